@@ -1,0 +1,44 @@
+# havring
+
+PYTHON ?= python3
+CONFIG := signoff/havring.toml
+CORNER ?= tt
+
+.PHONY: setup test pytest signoff loop ring bench plots lock clean
+
+# Install the Python packages that the benches and tests import
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# Run the unit tests, then the whole sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# Run the transistor loop at one corner (the main job)
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Run the ring tuning bench at one corner
+ring:
+	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+# Run any block bench at one corner, for example make bench BENCH=cp
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Draw the tuning curves and the lock transient from the last runs
+plots:
+	$(PYTHON) scripts/plot_tuning.py build/signoff/havring.sim.ring/spec/ring/$(CORNER) doc/tuning_curves.png
+	$(PYTHON) scripts/plot_lock.py build/signoff/havring.sim.loop/spec/loop/$(CORNER) doc/lock_transient.png
+
+# Compare the copy of the locked limits with the lock
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

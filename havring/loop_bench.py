@@ -1,0 +1,266 @@
+"""Closed loop on transistors"""
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from havring import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "analog" / "havring_analog.sp"
+STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+F_REF = 50e6
+N_DIV = 20
+V_MID = 0.575
+PHASE_STEP = 2e-9
+STOP = 3e-6
+STEPS_PER_CYCLE = 50
+R_FILTER = 30e3
+CROSSOVER = 1.6e6
+I_LSB = 2.5e-6
+LOCK_CYCLES = 20
+
+PORTS = ("vdda vssa vddd vssd ref_clk clk_out bias_en preset preset_sel0 preset_sel1 pump_en "
+         "icp_trim0 icp_trim1 icp_trim2 icp_trim3 icp_trim4 icp_trim5 fine_on0 fine_on1 fine_on2 "
+         "coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 "
+         "ring_en n_sel0 n_sel1 n_sel2 n_sel3 mmd_rst out_en "
+         "fb div8 ph0 ph1 ph2 ph3 vc_high vc_low up dn").split()
+
+
+def band_bits(band):
+    """Return the thermometer code of a band as a dictionary of port levels (1 on, 0 off)."""
+    fine, coarse = band % 4, band // 4
+    bits = {f"fine_on{k}": int(fine > k) for k in range(3)}
+    bits |= {f"coarse_on{k}": int(coarse > k) for k in range(7)}
+    return bits
+
+
+def trim_bits(code):
+    return {f"icp_trim{k}": (code >> k) & 1 for k in range(6)}
+
+
+def nsel_bits(n):
+    return {f"n_sel{k}": ((n - 16) >> k) & 1 for k in range(4)}
+
+
+def preamble(env, title):
+    return "\n".join([
+        title,
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {STDCELL}",
+        f".param vdd={env['vdd']}",
+        ".options method=trap",
+    ]) + "\n"
+
+
+def ring_deck(env, bands, vctrl_points):
+    """Deck that runs bias, ring and driver open loop at each (band, vctrl) and echoes the period."""
+    vdd = env["vdd"]
+    lines = [preamble(env, "ring at this corner for the loop"),
+             "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}",
+             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "cibn ibn 0 50f", "cibp ibp vdda 50f",
+             "vctl vctrl 0 0.575",
+             "xring vctrl " + " ".join(f"f{k}" for k in range(3)) + " " + " ".join(f"c{k}" for k in range(7))
+             + " ring_en vhdr ring_out vdda 0 twinring",
+             "xdrv ring_out vddd clk_out mmd_tap mon_tap vddd 0 drv",
+             "cload clk_out 0 0.5p", "cmmd mmd_tap 0 15f", "cmon mon_tap 0 15f",
+             "ven ring_en0 0 pwl(0 0 1n 0 1.05n {vdd})",
+             "xen ring_en ring_en0 vddd 0 sg13g2_buf_1"]
+    lines += [f"vf{k} f{k} 0 0" for k in range(3)] + [f"vc{k} c{k} 0 0" for k in range(7)]
+    lines += [".control", "set num_threads=1"]
+    for band, vctrl in ((b, v) for b in bands for v in vctrl_points):
+        bits = band_bits(band)
+        for k in range(3):
+            lines.append(f"alter vf{k} dc = {vdd * bits[f'fine_on{k}']}")
+        for k in range(7):
+            lines.append(f"alter vc{k} dc = {vdd * bits[f'coarse_on{k}']}")
+        lines += [f"alter vctl dc = {vctrl}",
+                  "tran 10p 40n",
+                  f"meas tran span trig v(mmd_tap) val={vdd / 2} rise=5 targ v(mmd_tap) val={vdd / 2} rise=13",
+                  f"echo ring_point {band} {vctrl} $&span"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_ring(env, bands, vctrl_points, name):
+    text = spice.run(ring_deck(env, bands, vctrl_points), env["dir"], name)
+    points = {}
+    for band, vctrl, span in re.findall(r"(?m)^ring_point (\d+) (\S+) (\S+)\s*$", text):
+        points[(int(band), round(float(vctrl), 4))] = float(span) / 8
+    wanted = {(b, round(v, 4)) for b in bands for v in vctrl_points}
+    if set(points) != wanted:
+        raise spice.SimulationError(f"ring run gave {len(points)} of {len(wanted)} periods; see {name}.log")
+    return points
+
+
+def choose_band(periods_mid, f_target):
+    """Pick the band whose frequency at vmid is nearest the target, as the search does."""
+    return min(periods_mid, key=lambda band: abs(1 / periods_mid[band] - f_target))
+
+
+def lock_point(curve, f_target):
+    """Interpolate the control voltage that gives the target in one band, with the local gain in Hz/V."""
+    volts = np.array(sorted(curve))
+    freq = np.array([1 / curve[v] for v in volts])
+    if not (freq.min() <= f_target <= freq.max()):
+        raise spice.SimulationError(f"the chosen band spans {freq.min() / 1e6:.1f} to {freq.max() / 1e6:.1f} MHz, "
+                                    f"not {f_target / 1e6:.1f} MHz")
+    order = np.argsort(freq)
+    vctrl = float(np.interp(f_target, freq[order], volts[order]))
+    index = int(np.clip(np.searchsorted(volts, vctrl), 1, len(volts) - 1))
+    gain = (freq[index] - freq[index - 1]) / (volts[index] - volts[index - 1])
+    return vctrl, gain
+
+
+def trim_code(gain_hz_per_volt):
+    """Pump code that puts the crossover Icp R |Kvco| / (2 pi N) at its design value."""
+    current = 2 * math.pi * N_DIV * CROSSOVER / (R_FILTER * abs(gain_hz_per_volt))
+    return int(min(63, max(1, round(current / I_LSB))))
+
+
+def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=False):
+    """Deck of the whole analog part with its logic held at the closing state."""
+    vdd = env["vdd"]
+    period = 1 / F_REF
+    levels = {"bias_en": 1, "preset": 0, "preset_sel0": 1, "preset_sel1": 0, "out_en": 1}
+    levels |= band_bits(band) | trim_bits(code) | nsel_bits(N_DIV)
+    driven = {"ring_en": (1e-9, 0, 1), "mmd_rst": (6e-9, 1, 0), "pump_en": (pump_on, 0, 1)}
+    lines = [preamble(env, "havring loop at N = 20"), f".include {TOP}",
+             "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vbench vbench 0 {vdd}"]
+
+    # Reference through a real buffer
+    lines.append(f"vref ref_src 0 pulse(0 {{vdd}} {ref_first - 40e-12:.6e} 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})")
+    lines.append("xrefbuf ref_clk ref_src vbench 0 sg13g2_buf_4")
+
+    # Logic outputs, static ties and timed edges
+    for name, (when, start, end) in driven.items():
+        lines.append(f"v{name} {name}_src 0 pwl(0 {start * vdd} {when:.6e} {start * vdd} {when + 50e-12:.6e} {end * vdd})")
+        lines.append(f"x{name}buf {name} {name}_src vbench 0 sg13g2_buf_1")
+    nets = []
+    for port in PORTS:
+        if port in levels:
+            nets.append("vddd" if levels[port] else "0")
+        elif port in ("vssa", "vssd"):
+            nets.append("0")
+        else:
+            nets.append(port)
+    lines.append("xtop " + " ".join(nets) + " havring_analog")
+
+    # Logic inputs and the clock-tree load
+    lines.append("cload clk_out 0 0.5p")
+    for port in ("fb", "div8", "ph0", "ph1", "ph2", "ph3", "vc_high", "vc_low", "up", "dn"):
+        lines.append(f"cin_{port} {port} 0 3f")
+    lines.append(f".ic v(xtop.vctrl)={vctrl0:.5f}")
+
+    saves = "all" if save_all else "v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)"
+    lines += [".control", "set num_threads=1", f"save {saves}",
+              f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata loop.dat v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_loop(folder):
+    path = Path(folder) / "loop.dat"
+    rows = path.read_text().splitlines()
+    if rows and not re.match(r"^\s*[-+0-9]", rows[0]):
+        path.write_text("\n".join(rows[1:]) + "\n")
+    t, waves = spice.read_wrdata(path, ["ref", "fb", "out", "vctrl", "idda", "iddd"])
+
+    # Drop the repeated time points that ngspice writes at breakpoints
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    return t[keep], {name: wave[keep] for name, wave in waves.items()}
+
+
+def main():
+    env = spice.environment()
+    folder = env["dir"]
+    vdd = env["vdd"]
+    started = time.process_time()
+    print(f"loop bench at {env['corner']}: {vdd} V, {env['temp']} C", flush=True)
+
+    # Measure the ring at vmid over every band
+    print("measuring the ring at vmid in every band", flush=True)
+    mid = measure_ring(env, range(32), [V_MID], "ring_mid")
+    periods_mid = {band: mid[(band, V_MID)] for band in range(32)}
+    f_target = N_DIV * F_REF
+    band = choose_band(periods_mid, f_target)
+    print(f"band {band} at vmid runs at {1e-6 / periods_mid[band]:.1f} MHz", flush=True)
+
+    # Find the lock voltage and the gain in that band
+    volts = [0.40, 0.475, 0.525, 0.575, 0.625, 0.675, 0.75]
+    curve = measure_ring(env, [band], volts, "ring_band")
+    vctrl0, gain = lock_point({v: curve[(band, round(v, 4))] for v in volts}, f_target)
+    code = trim_code(gain)
+    print(f"lock expected at vctrl {vctrl0:.4f} V, |Kvco| {abs(gain) / 1e6:.0f} MHz/V, trim code {code}", flush=True)
+
+    # Time the first feedback edge with the pump off
+    step = 1 / (f_target * STEPS_PER_CYCLE)
+    probe_stop = 6e-9 + (N_DIV + 8) * 1.5 / f_target + 5e-9
+    spice.run(loop_deck(env, band, code, vctrl0, ref_first=1.0, pump_on=1.0, stop=probe_stop, step=step),
+              folder, "loop_probe")
+    t, waves = read_loop(folder)
+    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    if len(fb_edges) == 0:
+        raise spice.SimulationError("the divider gave no feedback edge in the probe run")
+    ref_first = fb_edges[0] - PHASE_STEP
+    print(f"first feedback edge at {fb_edges[0] * 1e9:.3f} ns; reference placed {PHASE_STEP * 1e9:.1f} ns earlier",
+          flush=True)
+
+    # Run the loop from the lock voltage with the phase step
+    spice.run(loop_deck(env, band, code, vctrl0, ref_first=ref_first, pump_on=ref_first - 2.5e-9, stop=STOP,
+                        step=step), folder, "loop")
+    t, waves = read_loop(folder)
+    ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    offsets = measure.phase_offsets(ref_edges, fb_edges, 1 / F_REF)
+    print(f"first phase error {offsets[0] * 1e9:+.3f} ns, last {offsets[-1] * 1e12:+.1f} ps", flush=True)
+
+    # Judge lock over the last reference cycles
+    try:
+        held, details = measure.lock_held(ref_edges, fb_edges, t, waves["out"], vdd / 2, N_DIV, cycles=LOCK_CYCLES)
+    except measure.MeasureError as error:
+        print(f"lock could not be judged: {error}", flush=True)
+        held, details = False, None
+    window_start = ref_edges[-LOCK_CYCLES - 1]
+    power = measure.supply_power_w(t, {"vdda": waves["idda"], "vddd": waves["iddd"]}, {"vdda": vdd, "vddd": vdd},
+                                   window_start, t[-1])
+    duty = measure.duty_pct(t, waves["out"], vdd / 2, t[-1] - 100e-9, t[-1])
+    last = offsets[-LOCK_CYCLES:]
+
+    # Keep a decimated record for the lock-transient plot
+    pick = np.arange(0, len(t), max(1, len(t) // 4000))
+    np.savetxt(folder / "loop_vctrl.csv", np.column_stack([t[pick], waves["vctrl"][pick]]), delimiter=",",
+               header="time_s,vctrl_v", comments="")
+    np.savetxt(folder / "loop_phase.csv", np.column_stack([ref_edges[:len(offsets)], offsets]), delimiter=",",
+               header="ref_edge_s,offset_s", comments="")
+
+    cpu = time.process_time() - started + sum(os.times()[2:4])
+    print(f"band {band}, trim {code}, start {vctrl0:.4f} V, end {waves['vctrl'][-1]:.4f} V", flush=True)
+    if details is not None:
+        print(f"offsets over the last {LOCK_CYCLES} cycles span {details['spread_s'] * 1e12:.2f} ps, "
+              f"output {details['ppm_error']:.1f} ppm off", flush=True)
+    spice.figure("lock_held", 1 if held else 0)
+    spice.figure("static_phase_ps", measure.static_phase_s(last) * 1e12)
+    spice.figure("power_mw", power * 1e3)
+    spice.figure("duty_pct", duty)
+    spice.figure("loop_band", band)
+    spice.figure("loop_trim_code", code)
+    spice.figure("loop_cpu_s", cpu)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

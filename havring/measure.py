@@ -1,0 +1,241 @@
+"""Waveform and loop measurements"""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _number(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise MeasureError(f"{name} is not finite: {number}")
+    return number
+
+
+def _vector(values, name, least=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} has {array.ndim} dimensions, expected 1")
+    if array.size < least:
+        raise MeasureError(f"{name} has {array.size} values, needs at least {least}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _increasing(values, name, least=1):
+    array = _vector(values, name, least)
+    if np.any(np.diff(array) <= 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+    return array
+
+
+def _waveform(t, v):
+    time = _increasing(t, "time", least=2)
+    value = _vector(v, "waveform", least=2)
+    if value.size != time.size:
+        raise MeasureError(f"waveform has {value.size} samples against {time.size} time points")
+    return time, value
+
+
+def _window(time, start, stop):
+    start = _number(start, "start")
+    stop = _number(stop, "stop")
+    if stop <= start:
+        raise MeasureError(f"window [{start:g}, {stop:g}] is empty")
+
+    # Allow a rounding slack because a caller often passes the deck's tstop as stop
+    slack = 1e-6 * (time[-1] - time[0])
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasureError(f"window [{start:g}, {stop:g}] reaches outside the record "
+                           f"[{time[0]:g}, {time[-1]:g}]")
+    return start, stop
+
+
+def _edges(t, v, level, direction):
+    level = _number(level, "level")
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"direction must be 'rise' or 'fall', not {direction!r}")
+
+    # Find changes of the high state so that rises and falls always alternate
+    high = v >= level
+    if direction == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+
+    # Interpolate between the samples either side
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def crossings(t, v, level, direction="rise"):
+    """Return the times at which v crosses level, interpolated linearly between samples."""
+    time, value = _waveform(t, v)
+    return _edges(time, value, level, direction)
+
+
+def _rises_inside(t, v, level, start, stop, least):
+    time, value = _waveform(t, v)
+    start, stop = _window(time, start, stop)
+    rises = _edges(time, value, level, "rise")
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < least:
+        raise MeasureError(f"{inside.size} rising crossings of {level:g} in [{start:g}, {stop:g}], "
+                           f"needs at least {least}")
+    return time, value, inside
+
+
+def frequency(t, v, level, start, stop):
+    """Return the mean frequency over the whole periods between rising crossings inside the window."""
+    _, _, rises = _rises_inside(t, v, level, start, stop, least=3)
+    return float((rises.size - 1) / (rises[-1] - rises[0]))
+
+
+def periods(t, v, level, start, stop):
+    """Return the successive periods from rising edge to rising edge inside the window."""
+    _, _, rises = _rises_inside(t, v, level, start, stop, least=2)
+    return np.diff(rises)
+
+
+def duty_pct(t, v, level, start, stop):
+    """Return the high time over the period in percent, over the whole periods inside the window."""
+    time, value, rises = _rises_inside(t, v, level, start, stop, least=2)
+
+    # Take the fall inside each whole period, which exists because edges alternate
+    falls = _edges(time, value, level, "fall")
+    high = falls[np.searchsorted(falls, rises[:-1], side="left")] - rises[:-1]
+    return float(100.0 * np.sum(high) / (rises[-1] - rises[0]))
+
+
+def _pairs(ref_edges, fb_edges, ref_period):
+    reference = _increasing(ref_edges, "reference edges")
+    feedback = _increasing(fb_edges, "feedback edges")
+    period = _number(ref_period, "reference period")
+    if period <= 0:
+        raise MeasureError(f"reference period {period:g} is not positive")
+
+    # Pick the nearest feedback edge of every reference edge
+    after = np.clip(np.searchsorted(feedback, reference), 0, feedback.size - 1)
+    before = np.clip(after - 1, 0, feedback.size - 1)
+    late = feedback[after] - reference
+    early = feedback[before] - reference
+    offset = np.where(np.abs(early) < np.abs(late), early, late)
+
+    # Drop reference edges with no feedback edge in reach
+    paired = np.abs(offset) < period / 2
+    if not np.any(paired):
+        raise MeasureError("no feedback edge lies within half a reference period of a reference edge")
+    return reference, reference[paired], offset[paired]
+
+
+def phase_offsets(ref_edges, fb_edges, ref_period):
+    """Return feedback minus reference edge time for every reference edge with a feedback edge in reach.
+
+    A positive offset means the feedback is late. A feedback edge counts when it lies less than
+    half a reference period from the reference edge.
+    """
+    _, _, offsets = _pairs(ref_edges, fb_edges, ref_period)
+    return offsets
+
+
+def lock_held(ref_edges, fb_edges, out_t, out_v, level, ratio, cycles=20, window=150e-12, spread=10e-12,
+              ppm=100.0):
+    """Judge lock over the last cycles paired reference edges and return (held, details).
+
+    Lock is held when every offset is within window, the offsets spread by less than spread and
+    the output frequency over the same span is within ppm of ratio times the reference frequency.
+    """
+    number = _number(cycles, "cycles")
+    if number != int(number) or number < 2:
+        raise MeasureError(f"cycles must be a whole number of at least 2, not {cycles!r}")
+    cycles = int(number)
+    ratio = _number(ratio, "ratio")
+    window = _number(window, "window")
+    spread = _number(spread, "spread")
+    ppm = _number(ppm, "ppm")
+    if ratio <= 0 or window <= 0 or spread <= 0 or ppm <= 0:
+        raise MeasureError("ratio, window, spread and ppm must be positive")
+
+    # Pair the edges at the mean reference period
+    reference = _increasing(ref_edges, "reference edges", least=2)
+    mean_period = (reference[-1] - reference[0]) / (reference.size - 1)
+    reference, paired, offsets = _pairs(reference, fb_edges, mean_period)
+    if paired.size < cycles:
+        raise MeasureError(f"{paired.size} paired reference edges, needs {cycles} to judge lock")
+    first, last = paired[-cycles], paired[-1]
+    offsets = offsets[-cycles:]
+
+    # Take the reference frequency over the same span
+    count = np.count_nonzero((reference >= first) & (reference <= last))
+    ref_hz = float((count - 1) / (last - first))
+
+    # Compare the output with ratio times the reference
+    freq_hz = frequency(out_t, out_v, level, first, last)
+    target = ratio * ref_hz
+    ppm_error = (freq_hz - target) / target * 1e6
+
+    # Judge the last cycles
+    spread_s = float(np.max(offsets) - np.min(offsets))
+    max_abs_s = float(np.max(np.abs(offsets)))
+    held = bool(max_abs_s <= window and spread_s < spread and abs(ppm_error) <= ppm)
+    details = {
+        "offsets": offsets,
+        "spread_s": spread_s,
+        "max_abs_s": max_abs_s,
+        "freq_hz": float(freq_hz),
+        "ref_hz": float(ref_hz),
+        "ppm_error": float(ppm_error),
+    }
+    return held, details
+
+
+def static_phase_s(offsets):
+    """Return the magnitude of the mean phase offset in seconds."""
+    values = _vector(offsets, "offsets")
+    return float(abs(np.mean(values)))
+
+
+def _integral(time, value, start, stop):
+    inner = (time > start) & (time < stop)
+    x = np.concatenate(([start], time[inner], [stop]))
+    y = np.interp(x, time, value)
+    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2))
+
+
+def supply_power_w(t, currents, volts, start, stop):
+    """Return the mean power delivered by the supplies over the window.
+
+    currents maps each supply to its branch current as ngspice reports it, which is negative
+    while the source delivers power. volts maps the same names to their voltages.
+    """
+    time = _increasing(t, "time", least=2)
+    start, stop = _window(time, start, stop)
+    if not currents:
+        raise MeasureError("no supply currents given")
+    names = set(currents)
+    if names != set(volts):
+        missing = sorted(names.symmetric_difference(volts))
+        raise MeasureError("supplies without both a current and a voltage: " + ", ".join(map(str, missing)))
+
+    # Sum volts times the delivered current
+    energy = 0.0
+    for name in sorted(currents):
+        current = _vector(currents[name], f"current of {name}", least=2)
+        if current.size != time.size:
+            raise MeasureError(f"current of {name} has {current.size} samples against {time.size} time points")
+        voltage = _number(volts[name], f"voltage of {name}")
+        energy += voltage * -_integral(time, current, start, stop)
+
+    power = energy / (stop - start)
+    if power < 0:
+        raise MeasureError(f"supplies absorb {-power:g} W in total; check the current signs")
+    return power
