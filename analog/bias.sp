@@ -1,0 +1,69 @@
+* Bias current reference and taps
+
+.subckt bias vdda vssa bias_en ibp ibn vhdr vlo vtl vmid vth vhi
+
+* enable inverter
+XMIP en_b bias_en vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMIN en_b bias_en vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* beta multiplier core
+* XMN1 and XMP1 are the ibn and ibp unit diodes, copied exactly by every consumer
+XMN1 ibn ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* K = 4, four fingers of the ibn device
+XMN2 ibp ibn src vssa sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMP1 ibp ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMP2 mirr ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* XMC holds the drain of XMP2 near ibp, so XMP2 matches XMP1 to about 1%
+XMC ibn vssa mirr vdda sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* length sets 10 uA at tt
+XR1 src vssa vssa rppd w=1u l=38.2u b=0
+
+* start-up
+* long weak pull-up, under 0.5 uA once running
+XMS1 kick vssa vdda vdda sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMS2 kick ibn vssa vssa sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS3 ibp kick kick_s vssa sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* kick sits high while disabled, so this gate keeps it from fighting the ibp pull-up
+XMS4 kick_s bias_en vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* disable clamps
+XMD1 ibn en_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD2 ibp bias_en vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD3 vhdr bias_en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* header reference
+* one XMK per unit, add or remove lines to change the current
+* Each sink gives about 10.5 uA at tt, because its drain sits at vhdr, above ibn.
+XMH1 vhdr vhdr vdda vdda sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMH2 vhdr vhdr vdda vdda sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMK1 vhdr ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMK2 vhdr ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMK3 vhdr ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMK4 vhdr ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* header decoupling, bottom plate on vdda
+XC1 vhdr vdda cap_cmim w=25.8u l=25.8u
+* est. bottom plate
+Cbp vdda vssa 27f
+
+* tap string
+* wide switch drops about 4 mV, taken off the top resistor
+XMT top en_b vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XRT5 top vhi vssa rppd w=1u l=86u b=0
+XRT4 vhi vth vssa rppd w=1u l=13.27u b=0
+XRT3 vth vmid vssa rppd w=1u l=20.05u b=0
+XRT2 vmid vtl vssa rppd w=1u l=20.05u b=0
+XRT1 vtl vlo vssa rppd w=1u l=13.27u b=0
+XRT0 vlo vssa vssa rppd w=1u l=77.1u b=0
+
+* est. wire
+Cw_ibn ibn vssa 10f
+Cw_ibp ibp vssa 10f
+Cw_vhdr vhdr vssa 10f
+Cw_vlo vlo vssa 10f
+Cw_vtl vtl vssa 10f
+Cw_vmid vmid vssa 10f
+Cw_vth vth vssa 10f
+Cw_vhi vhi vssa 10f
+
+.ends bias

@@ -1,0 +1,76 @@
+* Twin ring oscillator
+
+.subckt twinring vctrl fine_on0 fine_on1 fine_on2 coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 ring_en vhdr out vdda vssa
+
+* shared header
+* 2u/0.26u fingers copy the bias diode at 20 uA each, so 40 fingers only starve the rings lightly
+XHDR vring vhdr vdda vdda sg13_lv_pmos w=80u l=0.26u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
+* header decoupling
+XDEC vring vssa cap_cmim w=30u l=30u
+
+* ring A
+XA1 out n1a vring vssa ring_stage
+XA2 n1a n2a vring vssa ring_stage
+XMA n2a ring_en out vring vssa ring_mnand
+
+* ring B
+XB1 out n1b vring vssa ring_stage
+XB2 n1b n2b vring vssa ring_stage
+XMB n2b ring_en out vring vssa ring_mnand
+
+* stage 1 fine cells
+XF10 n1a n1b fine_on0 vssa ring_load side=1.6u wsw=0.3u
+XF11 n1a n1b fine_on1 vssa ring_load side=1.6u wsw=0.3u
+XF12 n1a n1b fine_on2 vssa ring_load side=1.6u wsw=0.3u
+* stage 1 coarse cells, 3.25u side for 4 units with the perimeter term
+XC10 n1a n1b coarse_on0 vssa ring_load side=3.25u wsw=1.2u
+XC11 n1a n1b coarse_on1 vssa ring_load side=3.25u wsw=1.2u
+XC12 n1a n1b coarse_on2 vssa ring_load side=3.25u wsw=1.2u
+XC13 n1a n1b coarse_on3 vssa ring_load side=3.25u wsw=1.2u
+XC14 n1a n1b coarse_on4 vssa ring_load side=3.25u wsw=1.2u
+XC15 n1a n1b coarse_on5 vssa ring_load side=3.25u wsw=1.2u
+XC16 n1a n1b coarse_on6 vssa ring_load side=3.25u wsw=1.2u
+* stage 1 analog cell in three 1-unit slices
+* Switch widths are staggered by 4x so that the slices turn on one after another across the control window.
+XV10 n1a n1b vctrl vssa ring_load side=1.6u wsw=3.2u
+XV11 n1a n1b vctrl vssa ring_load side=1.6u wsw=0.8u
+XV12 n1a n1b vctrl vssa ring_load side=1.6u wsw=0.2u
+
+* stage 2 fine cells
+XF20 n2a n2b fine_on0 vssa ring_load side=1.6u wsw=0.3u
+XF21 n2a n2b fine_on1 vssa ring_load side=1.6u wsw=0.3u
+XF22 n2a n2b fine_on2 vssa ring_load side=1.6u wsw=0.3u
+* stage 2 coarse cells, 3.25u side for 4 units with the perimeter term
+XC20 n2a n2b coarse_on0 vssa ring_load side=3.25u wsw=1.2u
+XC21 n2a n2b coarse_on1 vssa ring_load side=3.25u wsw=1.2u
+XC22 n2a n2b coarse_on2 vssa ring_load side=3.25u wsw=1.2u
+XC23 n2a n2b coarse_on3 vssa ring_load side=3.25u wsw=1.2u
+XC24 n2a n2b coarse_on4 vssa ring_load side=3.25u wsw=1.2u
+XC25 n2a n2b coarse_on5 vssa ring_load side=3.25u wsw=1.2u
+XC26 n2a n2b coarse_on6 vssa ring_load side=3.25u wsw=1.2u
+* stage 2 analog cell in three 1-unit slices
+* Switch widths are staggered by 4x so that the slices turn on one after another across the control window.
+XV20 n2a n2b vctrl vssa ring_load side=1.6u wsw=3.2u
+XV21 n2a n2b vctrl vssa ring_load side=1.6u wsw=0.8u
+XV22 n2a n2b vctrl vssa ring_load side=1.6u wsw=0.2u
+
+* est. wire
+Cw_n1a n1a vssa 5f
+Cw_n1b n1b vssa 5f
+Cw_n2a n2a vssa 5f
+Cw_n2b n2b vssa 5f
+Cw_out out vssa 3f
+Cw_vring vring vssa 10f
+Cw_ring_en ring_en vssa 2f
+Cw_vctrl vctrl vssa 3f
+Cw_fine_on0 fine_on0 vssa 2f
+Cw_fine_on1 fine_on1 vssa 2f
+Cw_fine_on2 fine_on2 vssa 2f
+Cw_coarse_on0 coarse_on0 vssa 2f
+Cw_coarse_on1 coarse_on1 vssa 2f
+Cw_coarse_on2 coarse_on2 vssa 2f
+Cw_coarse_on3 coarse_on3 vssa 2f
+Cw_coarse_on4 coarse_on4 vssa 2f
+Cw_coarse_on5 coarse_on5 vssa 2f
+Cw_coarse_on6 coarse_on6 vssa 2f
+.ends twinring
