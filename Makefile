@@ -11,7 +11,9 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # Run the unit tests, then the whole sign-off
-test: pytest signoff
+test: setup
+	$(MAKE) pytest
+	$(MAKE) signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -20,7 +22,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # Run the transistor loop at one corner (the main job)
-loop:
+loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Run the ring tuning bench at one corner
