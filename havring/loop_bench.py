@@ -188,11 +188,20 @@ def main():
     started = time.process_time()
     print(f"loop bench at {env['corner']}: {vdd} V, {env['temp']} C", flush=True)
 
-    # Measure the ring at vmid over every band
-    print("measuring the ring at vmid in every band", flush=True)
-    mid = measure_ring(env, range(32), [V_MID], "ring_mid")
-    periods_mid = {band: mid[(band, V_MID)] for band in range(32)}
+    # Measure the ring at vmid on every eighth band, then inside the bracket
     f_target = N_DIV * F_REF
+    print("measuring the ring at vmid on bands 0, 8, 16, 24 and 31", flush=True)
+    coarse = [0, 8, 16, 24, 31]
+    mid = measure_ring(env, coarse, [V_MID], "ring_coarse")
+    periods_mid = {band: mid[(band, V_MID)] for band in coarse}
+    faster = [band for band in coarse if 1 / periods_mid[band] >= f_target]
+    low = max(faster) if faster else 0
+    high = min([band for band in coarse if band > low], default=31)
+    inside = [band for band in range(low + 1, high)]
+    if inside:
+        print(f"measuring bands {inside[0]} to {inside[-1]}", flush=True)
+        mid = measure_ring(env, inside, [V_MID], "ring_bracket")
+        periods_mid |= {band: mid[(band, V_MID)] for band in inside}
     band = choose_band(periods_mid, f_target)
     print(f"band {band} at vmid runs at {1e-6 / periods_mid[band]:.1f} MHz", flush=True)
 
@@ -206,7 +215,7 @@ def main():
     # Time the first feedback edge with the pump off
     step = 1 / (f_target * STEPS_PER_CYCLE)
     probe_stop = 6e-9 + (N_DIV + 8) * 1.5 / f_target + 5e-9
-    spice.run(loop_deck(env, band, code, vctrl0, ref_first=1.0, pump_on=1.0, stop=probe_stop, step=step),
+    spice.run(loop_deck(env, band, code, vctrl0, ref_first=1e-3, pump_on=1e-3, stop=probe_stop, step=step),
               folder, "loop_probe")
     t, waves = read_loop(folder)
     fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
