@@ -17,18 +17,22 @@ def _number(value, name):
     return number
 
 
-def _vector(values, name, least=1):
+def as_vector(values, name, least=1, error=MeasureError):
+    """Return values as a finite 1-D float array of at least `least` entries, or raise `error`."""
     try:
         array = np.asarray(values, dtype=float)
     except (TypeError, ValueError):
-        raise MeasureError(f"{name} is not numeric") from None
+        raise error(f"{name} is not numeric") from None
     if array.ndim != 1:
-        raise MeasureError(f"{name} has {array.ndim} dimensions, expected 1")
+        raise error(f"{name} has {array.ndim} dimensions, expected 1")
     if array.size < least:
-        raise MeasureError(f"{name} has {array.size} values, needs at least {least}")
+        raise error(f"{name} has {array.size} values, needs at least {least}")
     if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds a value that is not finite")
+        raise error(f"{name} holds a value that is not finite")
     return array
+
+
+_vector = as_vector
 
 
 def _increasing(values, name, least=1):

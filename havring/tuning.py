@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from havring.measure import as_vector
+
 BANDS = 32
 GRID_SLACK = 1e-9
 
@@ -11,16 +13,7 @@ class TuningError(ValueError):
 
 
 def _values(values, name, least=1, positive=True):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise TuningError(f"{name} is not numeric") from None
-    if array.ndim != 1:
-        raise TuningError(f"{name} has {array.ndim} dimensions, expected 1")
-    if array.size < least:
-        raise TuningError(f"{name} has {array.size} values, needs at least {least}")
-    if not np.all(np.isfinite(array)):
-        raise TuningError(f"{name} holds a value that is not finite")
+    array = as_vector(values, name, least, error=TuningError)
     if positive and np.any(array <= 0):
         raise TuningError(f"{name} holds a value that is not positive")
     return array
