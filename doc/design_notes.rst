@@ -107,3 +107,6 @@ Feedback retimed too late
 
 Droop on a dynamic node
    At ss_hot the output flop's second-stage node fell to 0.8 V whenever out fell, through the source of the output stage's data NMOS. The clock NMOS now sits at the top of that stack.
+
+Loop operating point at ff_cold
+   After the ring moved to four analog slices, the whole loop deck's operating point failed at ff_cold (band 18, pump code 11): gmin stepping, source stepping and the transient operating point all stopped, and the run ended with "timestep too small" on ring_en. The pump's PWL edge for a time beyond the run was also written with two equal times. The loop bench now gives ngspice a 1 TΩ shunt on every node (``rshunt``), with which source stepping converges, and writes its edge times with nine digits. The shunt draws 0.6 pA from vctrl against a pump current of about 20 µA.

@@ -50,13 +50,15 @@ def nsel_bits(n):
 
 
 def preamble(env, title):
+    # A 1 Tohm shunt on every node lets the operating point converge at ff_cold, where gmin and source
+    # stepping both failed on the whole deck; it draws 0.6 pA from vctrl, far below the pump's current.
     return "\n".join([
         title,
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {STDCELL}",
         f".param vdd={env['vdd']}",
-        ".options method=trap",
+        ".options method=trap rshunt=1e12",
     ]) + "\n"
 
 
@@ -142,7 +144,7 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
 
     # Logic outputs, static ties and timed edges
     for name, (when, start, end) in driven.items():
-        lines.append(f"v{name} {name}_src 0 pwl(0 {start * vdd} {when:.6e} {start * vdd} {when + 50e-12:.6e} {end * vdd})")
+        lines.append(f"v{name} {name}_src 0 pwl(0 {start * vdd} {when:.9e} {start * vdd} {when + 50e-12:.9e} {end * vdd})")
         lines.append(f"x{name}buf {name} {name}_src vbench 0 sg13g2_buf_1")
     nets = []
     for port in PORTS:
