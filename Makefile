@@ -33,10 +33,11 @@ ring:
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Draw the tuning curves and the lock transient from the last runs
+# Draw the tuning curves and the lock transient from the last sign-off run
+RUNS ?= build/signoff/havring/spec
 plots:
-	$(PYTHON) scripts/plot_tuning.py build/signoff/havring.sim.ring/spec/ring/$(CORNER) doc/tuning_curves.png
-	$(PYTHON) scripts/plot_lock.py build/signoff/havring.sim.loop/spec/loop/$(CORNER) doc/lock_transient.png
+	$(PYTHON) scripts/plot_tuning.py $(RUNS)/ring/$(CORNER) doc/tuning_curves.png
+	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/$(CORNER) doc/lock_transient.png
 
 # Compare the copy of the locked limits with the lock
 lock:

@@ -61,7 +61,61 @@ Macro ports
 Performance
 -----------
 
-PERFORMANCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Highest frequency, band 0 at vctrl 0.475 V
+     - at least 1000 MHz
+     - 1563 MHz
+     - 1093 MHz
+     - 2121 MHz
+   * - Lowest frequency, band 31 at vctrl 0.675 V
+     - at most 800 MHz
+     - 488 MHz
+     - 322 MHz
+     - 727 MHz
+   * - Least band step at vmid
+     - at least 0.5%
+     - 1.90%
+     - 1.95%
+     - 1.83%
+   * - Least band overlap
+     - at least 25%
+     - 56.4%
+     - 48.2%
+     - 60.7%
+   * - Ring gain over 0.475 to 0.675 V against vmid
+     - 0.76 to 1.3
+     - 0.92 to 1.21
+     - 0.83 to 1.21
+     - 0.81 to 1.27
+   * - Lock held at N = 20 after a 2 ns phase step
+     - held
+     - held
+     - held
+     - held
+   * - Static phase error
+     - at most 100 ps
+     - 88.7 ps
+     - 9.7 ps
+     - 63.2 ps
+   * - Power of vdda and vddd at 1.0 GHz
+     - at most 14 mW (tt)
+     - 1.92 mW
+     - 1.66 mW
+     - 2.32 mW
+   * - Duty cycle at clk_out into 0.5 pF
+     - 40 to 60%
+     - 50.1%
+     - 54.1%
+     - 48.4%
+
+The corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, passives wcs) and ff_cold (1.26 V, -40 °C, passives bcs). Every figure is from the schematic, made by the sign-off run of the ``ring`` and ``loop`` benches. Jitter, spur, bandwidth, lock time and the monitor's error wait for the spur bench and the loop model.
 
 Loop design
 -----------

@@ -6,7 +6,7 @@ The logic is not built yet. This page holds the rules that it must follow where 
 Interface to the analog part
 ----------------------------
 
-The logic drives the band code as thermometer bits (band b = 4 × coarse + fine, 0 fastest), the pump code, N − 16, and the enables and presets listed in the README's block table. It reads fb, div8 with ph0 to ph3, vc_high and vc_low. The divider's first fb edge comes exactly 15 input cycles after mmd_rst falls, so mmd_rst must fall only while the ring runs, and the logic releases it on a reference edge.
+The logic drives the band code as thermometer bits (band b = 4 × coarse + fine, 0 fastest), the pump code, N − 16, and the enables and presets listed in the README's block table. It reads fb, div8 with ph0 to ph3, vc_high and vc_low. The divider's first fb edge comes exactly 15 input cycles after mmd_rst falls, so mmd_rst must fall only while the ring runs, and the logic releases it on a reference edge. A release within a flop's setup time of an input edge moves the first fb edge by one input cycle.
 
 Loss of lock
 ------------

@@ -17,7 +17,30 @@ Raising vctrl switches in load and slows the ring, so the oscillator gain is neg
 
 Every figure below comes from the schematic (transistors with estimated junction, wire and bottom-plate loads); nothing is drawn or extracted yet, and the loop model does not exist yet. The run that made each figure is named in the last column. The sign-off itself is `signoff run signoff/havring.toml`, and only its last line SIGNOFF PASS is signed off.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| f_high, band 0 at vctrl 0.475 V (MHz) | ≥ 1000 | 1563 | 1093 | 2121 |
+| f_low, band 31 at vctrl 0.675 V (MHz) | ≤ 800 | 488 | 322 | 727 |
+| band_overlap (% of a band's fine range) | ≥ 25 | 56.4 | 48.2 | 60.7 |
+| band_overlap_mismatch, 5 samples at tt (%) | ≥ 25 | 54.9 to 58.3 | | |
+| monotonic, least band step at vmid (%) | ≥ 0.5 | 1.90 | 1.95 | 1.83 |
+| monotonic_mismatch, 5 samples at tt (%) | ≥ 0.5 | 1.89 to 1.92 | | |
+| analog_worth (unit loads) | ≥ 1.5 | 2.35 | 1.99 | 2.60 |
+| kvco_low, least gain over 0.475 to 0.675 V against vmid | ≥ 0.76 | 0.918 | 0.834 | 0.815 |
+| kvco_high, greatest gain against vmid | ≤ 1.3 | 1.214 | 1.212 | 1.271 |
+| unit_cap, C_u / (2 C_in/31 + C_j) | ≥ 1.0 | 3.44 | 3.84 | 3.01 |
+| twin_pull | 0.25 to 0.75 | 0.484 | | |
+| span_tt, band 0 over band 31 at vmid (stretch) | | 3.01 | | |
+| f_mid, band 15 at vmid (MHz, stretch) | | 734 | 493 | 1069 |
+| span_over_spread goal | ≥ 1.25 | 1.39 | | |
+| lock_tt and lock_all, lock held on transistors | 1 | 1 | 1 | 1 |
+| static_phase (ps) | ≤ 100 | 88.7 | 9.7 | 63.2 |
+| power, vdda and vddd at 1.0 GHz (mW) | ≤ 14 at tt | 1.92 | 1.66 | 2.32 |
+| duty at clk_out (%) | 40 to 60 | 50.1 | 54.1 | 48.4 |
+| Lock band and pump code in the loop bench | | 7, 8 | 1, 8 | 18, 11 |
+| Loop bench CPU time (s) | | 1895 | 1727 | 2018 |
+
+Every figure in the table is from the schematic, made by the `signoff run` of `.ci/run` on a clean clone (the ring and loop benches at each corner, and five fixed-seed mismatch samples of the ring at tt). The loop bench measures the ring at the corner, so its band and code differ by corner. The model rows, the spur rows and the logic's rows are not built yet.
 
 The rows of the specification that are not met or not built yet, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -56,9 +79,12 @@ The `ring` bench (`havring/ring_bench.py`) sweeps the twin ring over its 32 band
 
 ## Documents
 
+- `doc/datasheet.rst`: operating conditions, ports and measured performance.
 - `doc/design_review.rst`: the faults found in the plan and what covers each.
 - `doc/design_notes.rst`: design failures met while building, with cause and fix.
-- `doc/tuning_curves.png` and `doc/lock_transient.png`: made by `make plots`.
+- `doc/corner_crossings.rst`: the block benches at the crossings of the supply, temperature and passive ranges.
+- `doc/logic.rst`: rules for the logic, which is not built yet.
+- `doc/tuning_curves.png` and `doc/lock_transient.png`: drawn by `scripts/plot_tuning.py` and `scripts/plot_lock.py` (`make plots`) from the tt runs of the ring and loop benches in the sign-off run whose figures are in the table above.
 
 ## Continuous integration
 
