@@ -1,6 +1,6 @@
 # havring
 
-havring is an integer-N ring PLL hard macro in IHP SG13G2 that clocks the core and bus of a system on chip. It multiplies a 50 MHz reference by N = 16 to 20 to give 800 MHz to 1.0 GHz in 50 MHz steps, from sg13_lv devices at 1.2 V ±5% over -40 to 125 °C. Its oscillator is a twin ring: two identical three-stage rings joined by a merging NAND, loaded by switched MIM capacitors between the rings whose off state all but vanishes. Thirty-two bands are set by the switches, and one analog-gated load per stage, driven by the loop filter, closes the loop.
+havring is an integer-N ring PLL hard macro in IHP SG13G2 that clocks the core and bus of a system on chip. It multiplies a 50 MHz reference by N = 16 to 20 to give 800 MHz to 1.0 GHz in 50 MHz steps, from sg13_lv devices at 1.2 V ±5% over -40 to 125 °C. Its oscillator is a twin ring: two identical three-stage rings joined by a merging NAND, loaded by switched MIM capacitors between the rings whose off state all but vanishes. Thirty-two bands are set by the switches, and an analog-gated load in each stage, driven by the loop filter, closes the loop. That load is four slices of staggered switches rather than the single cell that the specification names, because one cell cannot hold the gain window in every band (see `doc/design_notes.rst` and `signoff/pending`).
 
 ```
  ref_clk ─┬─► PFD ─up/dn─► pump ──► filter ──vctrl──┬─► twin ring ──► driver ──► clk_out (0.5 pF)
@@ -15,7 +15,7 @@ Raising vctrl switches in load and slows the ring, so the oscillator gain is neg
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated junction, wire and bottom-plate loads); nothing is drawn or extracted yet, and the loop model does not exist yet. The run that made each figure is named in the last column. The sign-off itself is `signoff run signoff/havring.toml`, and only its last line SIGNOFF PASS is signed off.
+Every figure below comes from the schematic (transistors with estimated junction, wire and bottom-plate loads); nothing is drawn or extracted yet, and the loop model does not exist yet. The run that made the figures is named below the table. The sign-off itself is `signoff run signoff/havring.toml`, and only its last line SIGNOFF PASS is signed off.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from the schematic (transistors with estimated junction
 | power, vdda and vddd at 1.0 GHz (mW) | ≤ 14 at tt | 1.92 | 1.66 | 2.32 |
 | duty at clk_out (%) | 40 to 60 | 50.1 | 54.1 | 48.4 |
 | Lock band and pump code in the loop bench | | 7, 8 | 1, 8 | 18, 11 |
-| Loop bench CPU time (s) | | 1895 | 1727 | 2018 |
+| Loop bench CPU time (s) | | 1889 | 1729 | 2039 |
 
 Every figure in the table is from the schematic, made by the `signoff run` of `.ci/run` on a clean clone (the ring and loop benches at each corner, and five fixed-seed mismatch samples of the ring at tt). The loop bench measures the ring at the corner, so its band and code differ by corner. The model rows, the spur rows and the logic's rows are not built yet.
 
