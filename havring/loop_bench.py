@@ -13,7 +13,6 @@ from havring import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "analog" / "havring_analog.sp"
-STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 F_REF = 50e6
 N_DIV = 20
@@ -49,23 +48,15 @@ def nsel_bits(n):
     return {f"n_sel{k}": ((n - 16) >> k) & 1 for k in range(4)}
 
 
-def preamble(env, title):
-    # A 1 Tohm shunt on every node lets the operating point converge at ff_cold, where gmin and source
-    # stepping both failed on the whole deck; it draws 0.6 pA from vctrl, far below the pump's current.
-    return "\n".join([
-        title,
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {STDCELL}",
-        f".param vdd={env['vdd']}",
-        ".options method=trap rshunt=1e12",
-    ]) + "\n"
+# A 1 Tohm shunt on every node lets the operating point converge at ff_cold, where gmin and source
+# stepping both failed on the whole deck; it draws 0.6 pA from vctrl, far below the pump's current.
+OPTIONS = "method=trap rshunt=1e12"
 
 
 def ring_deck(env, bands, vctrl_points):
     """Deck that runs bias, ring and driver open loop at each (band, vctrl) and echoes the period."""
     vdd = env["vdd"]
-    lines = [preamble(env, "ring at this corner for the loop"),
+    lines = [spice.preamble(env, "ring at this corner for the loop", options=OPTIONS),
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}",
              "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
              "cibn ibn 0 50f", "cibp ibp vdda 50f",
@@ -135,7 +126,7 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
     levels = {"bias_en": 1, "preset": 0, "preset_sel0": 1, "preset_sel1": 0, "out_en": 1}
     levels |= band_bits(band) | trim_bits(code) | nsel_bits(N_DIV)
     driven = {"ring_en": (1e-9, 0, 1), "mmd_rst": (6e-9, 1, 0), "pump_en": (pump_on, 0, 1)}
-    lines = [preamble(env, "havring loop at N = 20"), f".include {TOP}",
+    lines = [spice.preamble(env, "havring loop at N = 20", options=OPTIONS), f".include {TOP}",
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vbench vbench 0 {vdd}"]
 
     # Reference through a real buffer
@@ -237,11 +228,7 @@ def main():
     print(f"first phase error {offsets[0] * 1e9:+.3f} ns, last {offsets[-1] * 1e12:+.1f} ps", flush=True)
 
     # Judge lock over the last reference cycles
-    try:
-        held, details = measure.lock_held(ref_edges, fb_edges, t, waves["out"], vdd / 2, N_DIV, cycles=LOCK_CYCLES)
-    except measure.MeasureError as error:
-        print(f"lock could not be judged: {error}", flush=True)
-        held, details = False, None
+    held, details = measure.lock_held(ref_edges, fb_edges, t, waves["out"], vdd / 2, N_DIV, cycles=LOCK_CYCLES)
     window_start = ref_edges[-LOCK_CYCLES - 1]
     power = measure.supply_power_w(t, {"vdda": waves["idda"], "vddd": waves["iddd"]}, {"vdda": vdd, "vddd": vdd},
                                    window_start, t[-1])
@@ -257,9 +244,8 @@ def main():
 
     cpu = time.process_time() - started + sum(os.times()[2:4])
     print(f"band {band}, trim {code}, start {vctrl0:.4f} V, end {waves['vctrl'][-1]:.4f} V", flush=True)
-    if details is not None:
-        print(f"offsets over the last {LOCK_CYCLES} cycles span {details['spread_s'] * 1e12:.2f} ps, "
-              f"output {details['ppm_error']:.1f} ppm off", flush=True)
+    print(f"offsets over the last {LOCK_CYCLES} cycles span {details['spread_s'] * 1e12:.2f} ps, "
+          f"output {details['ppm_error']:.1f} ppm off", flush=True)
     spice.figure("lock_held", 1 if held else 0)
     spice.figure("static_phase_ps", measure.static_phase_s(last) * 1e12)
     spice.figure("power_mw", power * 1e3)

@@ -10,8 +10,6 @@ import numpy as np
 
 from havring import measure, spice, tuning
 
-STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
 BANDS = 32
 GRID = (0.40, 0.475, 0.525, 0.575, 0.625, 0.675, 0.75)
 V_LO, V_MID, V_HI = 0.475, 0.575, 0.675
@@ -36,20 +34,10 @@ def band_levels(band):
     return [int(fine > k) for k in range(3)] + [int(coarse > k) for k in range(7)]
 
 
-def preamble(env, title, netlist):
-    return "\n".join([
-        title,
-        f".include {env['header']}",
-        f".include {netlist}",
-        f".include {STDCELL}",
-        ".options method=trap",
-    ]) + "\n"
-
-
 def ring_fixture(env, netlist, title):
     """Cell with its supply, bias diode, code ties, start edge and output load."""
     vdd = env["vdd"]
-    lines = [preamble(env, title, netlist),
+    lines = [spice.preamble(env, title, netlist),
              f"vdda vdda 0 {vdd}",
              "vctl vctrl 0 0.575",
 
@@ -196,7 +184,7 @@ def unit_capacitances(env):
     stage = instance_params(text, "twinring", "ring_stage")
 
     ramp = 100e-12
-    lines = [preamble(env, "twin ring unit capacitances", env["netlist"]),
+    lines = [spice.preamble(env, "twin ring unit capacitances"),
              f"vdda vdda 0 {vdd}",
              f"vdrive drive 0 pwl(0 0 0.2n 0 {0.2e-9 + ramp:.3e} {vdd} 1.2n {vdd} {1.2e-9 + ramp:.3e} 0)",
 

@@ -27,6 +27,21 @@ def environment():
     return found
 
 
+STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def preamble(env, title, netlist=None, options="method=trap"):
+    """Title, corner header, cells and standard cells of a bench deck."""
+    return "\n".join([
+        title,
+        f".include {env['header']}",
+        f".include {netlist or env['netlist']}",
+        f".include {STDCELL}",
+        f".param vdd={env['vdd']}",
+        f".options {options}",
+    ]) + "\n"
+
+
 def run(deck_text, folder, name):
     """Write a deck into folder, run ngspice in batch mode on one thread and return its log."""
     folder = Path(folder)
