@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/havring.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop ring bench plots lock clean
+.PHONY: setup test pytest signoff loop model logic ring bench plots lock clean
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -24,6 +24,14 @@ signoff:
 # Run the transistor loop at one corner (the main job)
 loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Run the block tables and the loop model with the logic at one corner
+model: setup
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Run the logic's own cocotb bench on the committed tables
+logic: setup
+	signoff sim $(CONFIG) logic --corner tt
 
 # Run the ring tuning bench at one corner
 ring:

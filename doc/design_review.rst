@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked from the specification and the plan alone. A second reading of the plan and the specification added the cases at the end of the table. Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked from the specification and the plan alone. A second reading of the plan and the specification added cases 13 to 16, and a review of the first transistor loop added cases 17 to 31. Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -74,21 +74,96 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - ``drv`` block bench (taps run with out_en low). ``loop`` bench. The lock_time row is not yet built.
    * - 13
      - high
-     - A one-band backstop step at lock moves the period by about 3.9%, the phase error then peaks near 3 ns and stays above 2 ns for about 23 cycles, so the four-cycle loss-of-lock rule drops out_en. A supply step after lock is not exercised either.
-     - The logic must ignore the 2 ns test, but not cycle slips, for about 80 cycles after a backstop step. The model bench must force one step in each direction at every corner, with a supply step after lock.
-     - Not yet built (logic, model).
+     - A one-band backstop step at lock moves the period by about 3.9%, the phase error then peaks near 3 ns and stays above 2 ns for about 23 cycles, so the four-cycle loss-of-lock rule drops out_en.
+     - For 80 reference cycles after a backstop step the logic ignores err2, while a cycle slip still counts as loss of lock.
+     - ``logic`` bench (backstop case each way). ``model`` bench (drift_hold, with one forced step each way and a 5% supply step after lock). The planted fault that drops the mask must fail the ``logic`` bench.
    * - 14
      - high
-     - The logic sees only the raw up and dn on ref_clk, so it cannot tell a 0.5 ns error from a 5 ns error. A delay in the RTL passes simulation and is dropped by synthesis.
-     - A circuit block that compares the up and dn widths with 1 ns and 2 ns delays and hands latched flags to the logic, with its thresholds benched at every corner and used in the model.
-     - Not yet built (a new analog block; listed in ``signoff/pending``).
+     - The logic sees only samples of the raw up and dn on ref_clk, so it cannot tell a 0.5 ns error from a 5 ns error.
+     - The ``phwin`` block samples up and dn on ref and fb delayed by 1 ns and 2 ns through rppd and MIM stages, and hands err1 and err2 to the logic.
+     - ``phwin`` bench (thresholds each way at every corner, the project's own rows). The model uses those thresholds (``model`` bench).
    * - 15
      - high
      - f_high taken at 0.40 V passes at ss_hot while the loop must lock near 0.44 V, below the gain window, where bandwidth is not held.
-     - The ``ring`` bench takes f_high at band 0 with vctrl 0.475 V and f_low at band 31 with 0.675 V, the ends of the gain window, and the ring is sized for that.
-     - ``ring`` bench (rows f_high and f_low at every corner). Bandwidth at each band's own lock voltage is for the model, not yet built.
+     - f_high at band 0 and f_low at band 31 are taken at the ends of the gain window.
+     - ``ring`` bench (f_high and f_low at every corner). Bandwidth at each band's own lock voltage: ``model`` bench.
    * - 16
      - medium
      - A span taken from band 0 at 0.40 V to band 31 at 0.75 V counts the analog cell's swing, so the goal passes while the bank alone falls short of 1.25 times the spread.
-     - span_ratio is band 0 over band 31, both at vmid, the same point at which the spread is taken.
+     - span_ratio is band 0 over band 31, both at vmid.
      - ``ring`` bench (span_tt and the span_over_spread goal).
+   * - 17
+     - high
+     - The first detector's precharged latch ended each output when its own input fell. fb is a 2 ns pulse, so with fb early by 2 to 4 ns the detector gave -153 fC a cycle of the wrong sign.
+     - Edge-triggered flip-flops whose state is cleared only by the reset.
+     - ``pfd`` bench driven by the real divider and loaded by the real pump over ±15 ns both ways at every corner. ``loop`` bench with its 2 ns step taken with fb early.
+   * - 18
+     - high
+     - At pump code 8 a 200 ps source pulse delivered 1.68 fC against 3.84 fC ideal, a net -98 ps from the pump alone.
+     - A source handover as fast as the sink's, and no skew trim.
+     - ``cp`` bench (pulse charge from the lowest code in use, driven by the real detector). ``loop`` bench (static_phase).
+   * - 19
+     - high
+     - With the crossover held by the trim, the static phase error does not depend on the code, and at R 30 kΩ it came to 89 ps at tt.
+     - R 15 kΩ, C1 40 pF and C2 1.2 pF, with 60 ps nominal allowed at every corner.
+     - ``loop`` bench (static_phase at every corner).
+   * - 20
+     - high
+     - The spreads of 1/R and of the gain across the window already span most of the loop-gain range that the bandwidth rows allow, and the trim's rounding and the pump's absolute current were not budgeted.
+     - The trim follows the ring's gain at each corner: the logic counts the chosen band at vlo and vhi and sets the code from that slope, with its gain constant placed at the geometric centre of the allowed range.
+     - ``model`` bench (bw_low, bw_high and peaking in every band at every corner).
+   * - 21
+     - high
+     - The taps are fractions of vdda, while the gain window and the range rows were taken at fixed voltages and the vwin and lpf benches used ideal taps.
+     - Every window figure is taken at the taps' own voltages at the corner's supply, and the benches take their taps from the real bias block.
+     - ``ring`` bench (kvco_low, kvco_high, f_high, f_low). ``vwin`` and ``lpf`` benches.
+   * - 22
+     - high
+     - A backstop step toward a faster band, taken with out_en high, overspeeds clk_out by one unit, 6.3% at ss_hot band 1.
+     - out_en is held low across such a step until err1 is low again, and a STATUS bit records it.
+     - ``logic`` bench (backstop case). ``model`` bench (drift_hold, and the highest clk_out frequency while out_en is high, the project's own row).
+   * - 23
+     - medium
+     - A live search of five counts cannot place the target among 32 bands and also decide that it lies outside them, so an out-of-band N written after power-up never raised search_fail.
+     - The live search counts band 0 at vlo and band 31 at vhi at the new N first.
+     - ``logic`` bench (out-of-band N written after lock).
+   * - 24
+     - medium
+     - The transistor loop took 29 to 34 minutes of one thread a corner.
+     - The ring is measured as fast as the ring bench measures it, the loop starts at the closed-loop lock point, and the run stops by count once 20 locked cycles are judged.
+     - ``loop`` bench (its CPU time printed at every corner).
+   * - 25
+     - medium
+     - The closed loop locked 45 to 50 mV below the open-loop ring table, because the table lacked the loop's loads, measured too early after start-up and used another time step.
+     - One ring measurement with the loop's own loads, bias and time step, taken after start-up has settled, serves the ring bench, the model and the loop bench.
+     - ``loop`` bench (lock voltage against the table's prediction, and model_match).
+   * - 26
+     - high
+     - The ring's header sits in deep triode with 54 mV across it, so the ring follows vdda like a bare inverter ring.
+     - A header saturated with at least 0.15 V across it at every corner, with the frequency benched against vdda.
+     - Not built yet. It belongs to the drawn ring, and stands in ``signoff/pending``.
+   * - 27
+     - medium
+     - The comparators put 3.2 to 3.7 fC onto about 0.78 pF at vctrl on every reference edge, a spur near -40 dBc.
+     - The comparators watch the top plate of C1 (vc1), where the same kick moves 40 pF by about 0.1 mV.
+     - ``vwin`` bench. The spur bench is not built yet.
+   * - 28
+     - medium
+     - Block benches were not driven or loaded by their real neighbours, stopped short of the fastest band, and the mmd bench printed its own test frequency.
+     - Every bench drives and loads its block with the real neighbours up to the fastest band and prints only results.
+     - Every block bench (``pfd``, ``cp``, ``lpf``, ``vwin``, ``phwin``, ``mmd``, ``div8``, ``drv``, ``ring``).
+   * - 29
+     - medium
+     - lock_held returned held with one feedback edge missing or one extra in the last 20 reference cycles.
+     - The last 20 reference edges are judged, each paired, with as many feedback edges as reference edges.
+     - pytest cases with a missing and an extra edge (``tests/test_measure.py``).
+   * - 30
+     - low
+     - The crossing search had no hysteresis, so ringing across the level doubled a measured frequency.
+     - Hysteresis in the crossing search.
+     - pytest case with ringing (``tests/test_measure.py``).
+   * - 31
+     - low
+     - The plan's bound on the fixed load was too loose, because the unit-capacitor condition leaves about 14.8 C_u even with no C_in or C_j.
+     - The extracted span of at least 2.9 governs the drawn wiring.
+     - Not built yet. It belongs to the drawn ring, and stands in ``signoff/pending``.

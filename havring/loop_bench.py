@@ -18,9 +18,12 @@ F_REF = 50e6
 N_DIV = 20
 V_MID = 0.575
 PHASE_STEP = 2e-9
-STOP = 3e-6
+FIRST_JUDGED = 80
+JUDGE_EVERY = 5
+MAX_CYCLES = 150
+STOP_MAX = 3.2e-6
 STEPS_PER_CYCLE = 50
-R_FILTER = 30e3
+R_FILTER = 15e3
 CROSSOVER = 1.6e6
 I_LSB = 2.5e-6
 LOCK_CYCLES = 20
@@ -120,7 +123,10 @@ def trim_code(gain_hz_per_volt):
 
 
 def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=False):
-    """Deck of the whole analog part with its logic held at the closing state."""
+    """Deck of the whole analog part with its logic held at the closing state.
+
+    With stop None the deck has no control block, for an interactive session.
+    """
     vdd = env["vdd"]
     period = 1 / F_REF
     levels = {"bias_en": 1, "preset": 0, "preset_sel0": 1, "preset_sel1": 0, "out_en": 1}
@@ -153,6 +159,8 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
         lines.append(f"cin_{port} {port} 0 3f")
     lines.append(f".ic v(xtop.vctrl)={vctrl0:.5f}")
 
+    if stop is None:
+        return "\n".join(lines + [".end"]) + "\n"
     saves = "all" if save_all else "v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)"
     lines += [".control", "set num_threads=1", f"save {saves}",
               f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
@@ -172,6 +180,39 @@ def read_loop(folder):
     # Drop the repeated time points that ngspice writes at breakpoints
     keep = np.concatenate([[True], np.diff(t) > 0])
     return t[keep], {name: wave[keep] for name, wave in waves.items()}
+
+
+def edges_so_far(folder, vdd):
+    t, waves = read_loop(folder)
+    ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    return t, waves, ref_edges, fb_edges
+
+
+def run_to_lock(env, deck, ref_first, step):
+    """Run the loop in chunks of reference cycles and stop once the last cycles hold lock."""
+    vdd = env["vdd"]
+    session = spice.Session(deck, env["dir"], "loop")
+    try:
+        session.command("save v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)")
+        session.command("set wr_singlescale")
+        start = f"tran {step:.4e} {STOP_MAX:.6e} 0 {step:.4e}"
+        cycles = FIRST_JUDGED
+        while True:
+            stop = ref_first + cycles / F_REF + 2e-9
+            session.run_until(stop, start=start)
+            start = None
+            session.command("wrdata loop.dat v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)")
+            t, waves, ref_edges, fb_edges = edges_so_far(env["dir"], vdd)
+            held, details = measure.lock_held(ref_edges, fb_edges, t, waves["out"], vdd / 2, N_DIV,
+                                              cycles=LOCK_CYCLES)
+            print(f"{cycles} reference cycles after the step: last {LOCK_CYCLES} offsets span "
+                  f"{details['spread_s'] * 1e12:.1f} ps, worst {details['max_abs_s'] * 1e12:.1f} ps", flush=True)
+            if held or cycles + JUDGE_EVERY > MAX_CYCLES:
+                return t, waves, ref_edges, fb_edges
+            cycles += JUDGE_EVERY
+    finally:
+        session.close()
 
 
 def main():
@@ -214,16 +255,14 @@ def main():
     fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
     if len(fb_edges) == 0:
         raise spice.SimulationError("the divider gave no feedback edge in the probe run")
-    ref_first = fb_edges[0] - PHASE_STEP
-    print(f"first feedback edge at {fb_edges[0] * 1e9:.3f} ns; reference placed {PHASE_STEP * 1e9:.1f} ns earlier",
+    print(f"first feedback edge at {fb_edges[0] * 1e9:.3f} ns; reference placed {PHASE_STEP * 1e9:.1f} ns later",
           flush=True)
 
-    # Run the loop from the lock voltage with the phase step
-    spice.run(loop_deck(env, band, code, vctrl0, ref_first=ref_first, pump_on=ref_first - 2.5e-9, stop=STOP,
-                        step=step), folder, "loop")
-    t, waves = read_loop(folder)
-    ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
-    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    # Run the loop from the lock voltage with fb early, judged every few cycles
+    ref_first = fb_edges[0] + PHASE_STEP
+    deck = loop_deck(env, band, code, vctrl0, ref_first=ref_first, pump_on=fb_edges[0] - 2.5e-9, stop=None,
+                     step=step)
+    t, waves, ref_edges, fb_edges = run_to_lock(env, deck, ref_first, step)
     offsets = measure.phase_offsets(ref_edges, fb_edges, 1 / F_REF)
     print(f"first phase error {offsets[0] * 1e9:+.3f} ns, last {offsets[-1] * 1e12:+.1f} ps", flush=True)
 

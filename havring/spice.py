@@ -89,3 +89,57 @@ def measures(text):
 def figure(name, value):
     """Print one figure in the form signoff reads."""
     print(f"{name} = {value:.6g}", flush=True)
+
+
+class Session:
+    """Interactive ngspice on a pipe, for runs that stop at breakpoints and resume."""
+
+    MARK = "@@havring_done"
+
+    def __init__(self, deck_text, folder, name):
+        self.folder = Path(folder)
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(deck_text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                        env=dict(os.environ, OMP_NUM_THREADS="1"))
+        self.command("set num_threads=1")
+
+    def command(self, line):
+        """Send one command, wait for it to finish and return what ngspice printed."""
+        if self.process.poll() is not None:
+            raise SimulationError(f"ngspice stopped with exit code {self.process.returncode}")
+        self.process.stdin.write(f"{line}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        printed = []
+        while True:
+            text = self.process.stdout.readline()
+            if not text:
+                raise SimulationError(f"ngspice ended during '{line}'; see {self.log.name}")
+            self.log.write(text)
+            if text.strip() == self.MARK:
+                break
+            printed.append(text)
+        self.log.flush()
+        output = "".join(printed)
+        bad = [found for found in ERROR.findall(output) if found]
+        if bad:
+            raise SimulationError(f"ngspice reported '{bad[0].strip()}' during '{line}'; see {self.log.name}")
+        return output
+
+    def run_until(self, stop_time, start=None):
+        """Start (with the tran line in start) or resume the transient until stop_time."""
+        self.command("delete all")
+        self.command(f"stop when time > {stop_time:.6e}")
+        output = self.command(start or "resume")
+        if "condition met" not in output:
+            raise SimulationError(f"the transient ended before {stop_time:g} s; see {self.log.name}")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
