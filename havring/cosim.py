@@ -1,0 +1,278 @@
+"""Logic against the loop model under cocotb"""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = ["wrap_counter", "phase_sampler", "ring_window", "band_search", "trim_divider", "slip_detector",
+           "lock_detector", "backstop", "freq_monitor", "apb_regs", "sequencer", "havring_logic"]
+TOP = "havring_logic"
+PLAN_VARIABLE = "HAVRING_COSIM_PLAN"
+
+# Register word addresses
+CTRL, STATUS, BAND, TRIM, MON_LO, MON_HI, MON_COUNT, WALK0, WALK1, GAIN = (4 * k for k in range(10))
+STATUS_BITS = ("lock", "lost_lock", "search_fail", "walk_fault", "phase_fault", "mon_fault", "fast_step")
+
+OUTPUTS = ("prdata", "pready", "lock", "fault", "fine_on", "coarse_on", "icp_trim", "n_sel", "mmd_rst", "ring_en",
+           "bias_en", "preset", "preset_sel", "pump_en", "out_en")
+
+# The wrap counter's clock tree and clock-to-output, as a lag of div8 behind the Johnson phase
+WRAP_LAG_S = 0.6e-9
+
+
+class CosimError(RuntimeError):
+    pass
+
+
+def load_tables(path):
+    """Read a tables file, dropping the generator's note that committed synthetic tables carry."""
+    from model.tables import Tables, TablesError
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise TablesError(f"{path}: not JSON ({error})") from None
+    if isinstance(data, dict):
+        data.pop("_generated", None)
+    return Tables.from_dict(data)
+
+
+def build(build_dir, parameters=None):
+    """Compile the RTL with Icarus and return the cocotb runner."""
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "logic" / f"{name}.sv" for name in SOURCES], hdl_toplevel=TOP,
+                 build_dir=build_dir, timescale=("1ns", "1ps"), parameters=parameters or {},
+                 always=True, log_file=Path(build_dir) / "build.log")
+    return runner
+
+
+def run_cases(tables_path, cases, build_dir, options=None, parameters=None, verbose=True):
+    """Run named cases on one tables file and return {case: results}.
+
+    Every case is listed in havring.logic_cases.CASES. A case that raises or can't run comes back with
+    passed False and its error, never as missing.
+    """
+    from havring.logic_cases import CASES
+    build_dir = Path(build_dir).resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    unknown = [name for name in cases if name not in CASES]
+    if unknown:
+        raise CosimError(f"unknown cases: {', '.join(unknown)}")
+    tables_path = Path(tables_path).resolve()
+    load_tables(tables_path)
+
+    results_path = build_dir / "results.json"
+    if results_path.exists():
+        results_path.unlink()
+    plan = {"tables": str(tables_path), "cases": list(cases), "options": options or {},
+            "results": str(results_path), "verbose": verbose}
+    plan_path = build_dir / "plan.json"
+    plan_path.write_text(json.dumps(plan, indent=1))
+
+    runner = build(build_dir, parameters)
+    path = os.pathsep.join([str(ROOT)] + [p for p in os.environ.get("PYTHONPATH", "").split(os.pathsep) if p])
+    runner.test(test_module="havring.logic_cases", hdl_toplevel=TOP, build_dir=build_dir, test_dir=build_dir,
+                extra_env={PLAN_VARIABLE: str(plan_path), "PYTHONPATH": path, "COCOTB_RANDOM_SEED": "1"},
+                results_xml=str(build_dir / "results.xml"), log_file=build_dir / "sim.log")
+
+    if not results_path.exists():
+        raise CosimError(f"the simulation wrote no results; see {build_dir / 'sim.log'}")
+    results = json.loads(results_path.read_text())
+    for name in cases:
+        if name not in results:
+            results[name] = {"passed": False, "error": "case did not report"}
+    return results
+
+
+class Harness:
+    """Closes the loop between the RTL in the simulator and the model, one reference period a call."""
+
+    def __init__(self, dut, tables, prescaler_state=0, wrap_lag_s=WRAP_LAG_S, seed=1, log=print):
+        from model.loop import Loop
+        self.dut = dut
+        self.tables = tables
+        self.loop = Loop(tables, prescaler_state=prescaler_state, seed=seed)
+        self.period = 1.0 / tables.f_ref_hz
+        self.wrap_lag_s = float(wrap_lag_s)
+        self.code = prescaler_state
+        self.cycles = 0
+        self.origin_ps = None
+        self.apb = (0, 0, 0, 0, 0)
+        self.prdata = None
+        self.force = {}
+        self.history = []
+        self.unknown_bits = 0
+        self.log = log
+
+    # Time
+
+    def _ps(self, seconds):
+        return self.origin_ps + int(round(seconds * 1e12))
+
+    def now(self):
+        return self.cycles * self.period
+
+    async def _until(self, seconds):
+        from cocotb.triggers import Timer
+        from cocotb.utils import get_sim_time
+        target = self._ps(seconds)
+        now = int(get_sim_time("ps"))
+        if target > now:
+            await Timer(target - now, unit="ps")
+
+    async def start(self):
+        """Drive every input to a known level with reset asserted."""
+        from cocotb.triggers import Timer
+        from cocotb.utils import get_sim_time
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.ref_clk.value = 0
+        for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "fb", "vc_high", "vc_low", "err1", "err2"):
+            getattr(dut, name).value = 0
+        dut.ph.value = self.code
+        dut.div8.value = self.code >> 3
+        await Timer(1, unit="ns")
+        self.origin_ps = int(get_sim_time("ps")) + 1000
+
+    # Outputs
+
+    def _read(self, name):
+        value = getattr(self.dut, name).value
+        if not value.is_resolvable:
+            raise CosimError(f"{name} is unknown ({value})")
+        return int(value)
+
+    def unknown_outputs(self):
+        count = 0
+        for name in OUTPUTS:
+            text = str(getattr(self.dut, name).value)
+            count += sum(1 for bit in text if bit not in "01")
+        return count
+
+    def controls(self):
+        from model.loop import Controls
+        fine = self._read("fine_on")
+        coarse = self._read("coarse_on")
+        fine_count, coarse_count = bin(fine).count("1"), bin(coarse).count("1")
+        if fine != (1 << fine_count) - 1 or coarse != (1 << coarse_count) - 1:
+            raise CosimError(f"band code is not a thermometer: fine {fine:03b}, coarse {coarse:07b}")
+        return Controls(bias_en=self._read("bias_en"), preset=self._read("preset"),
+                        preset_sel=self._read("preset_sel"), mmd_rst=self._read("mmd_rst"),
+                        n_sel=self._read("n_sel"), ring_en=self._read("ring_en"),
+                        band=4 * coarse_count + fine_count, trim=self._read("icp_trim"),
+                        pump_en=self._read("pump_en"), out_en=self._read("out_en"))
+
+    # One reference period
+
+    async def cycle(self):
+        from cocotb.triggers import ReadOnly
+        dut = self.dut
+        t0 = self.now()
+        t1 = t0 + self.period
+        await self._until(t0)
+        dut.ref_clk.value = 1
+        await ReadOnly()
+
+        # Read the logic after its edge and step the model
+        self.unknown_bits = max(self.unknown_bits, self.unknown_outputs()) if self.cycles > 2 else 0
+        controls = self.controls()
+        record = self.loop.step(controls, t0)
+        self.history.append((t0, controls, record.clk_out_hz, self._read("lock"), record.phase_error_s,
+                             record.vctrl))
+
+        # Gather the model's edges
+        events = [(t0 + self.period / 2, "ref_clk", 0), (t0 + 1e-9, "apb", None)]
+        events += [(t, "fb", 1) for t in record.fb_rises] + [(t, "fb", 0) for t in record.fb_falls]
+        events += [(t, "err1", level) for t, level in record.err1] + [(t, "err2", level) for t, level in record.err2]
+        events.append((t0 + 1e-9, "vc_high", self.force.get("vc_high", record.vc_high)))
+        events.append((t0 + 1e-9, "vc_low", self.force.get("vc_low", record.vc_low)))
+        for t, code in record.johnson:
+            if (code >> 3) != (self.code >> 3):
+                events.append((t, "ph", code))
+                events.append((t + self.wrap_lag_s, "div8", code >> 3))
+            self.code = code
+        events.append((t1 - 10e-12, "ph", self.code))
+        events.append((t0 + 0.75 * self.period, "prdata", None))
+
+        # Drive them in time order, never on the edge itself
+        events.sort(key=lambda event: event[0])
+        for t, name, value in events:
+            await self._until(max(t, t0 + 1e-12))
+            if name == "apb":
+                psel, penable, pwrite, paddr, pwdata = self.apb
+                dut.psel.value = psel
+                dut.penable.value = penable
+                dut.pwrite.value = pwrite
+                dut.paddr.value = paddr
+                dut.pwdata.value = pwdata
+            elif name == "prdata":
+                value = dut.prdata.value
+                self.prdata = int(value) if value.is_resolvable else None
+            else:
+                getattr(dut, name).value = value
+        self.cycles += 1
+        return record
+
+    async def run(self, cycles, until=None):
+        """Run cycles, or fewer if until(harness) turns true; returns the cycles run."""
+        for k in range(cycles):
+            await self.cycle()
+            if until is not None and until(self):
+                return k + 1
+        return cycles
+
+    # Reset and registers
+
+    async def reset(self, cycles=4):
+        self.dut.rst_n.value = 0
+        await self.run(cycles)
+        self.dut.rst_n.value = 1
+
+    async def write(self, address, data):
+        self.apb = (1, 0, 1, address, data)
+        await self.cycle()
+        self.apb = (1, 1, 1, address, data)
+        await self.cycle()
+        self.apb = (0, 0, 0, 0, 0)
+
+    async def read(self, address):
+        self.apb = (1, 0, 0, address, 0)
+        await self.cycle()
+        self.apb = (1, 1, 0, address, 0)
+        await self.cycle()
+        self.apb = (0, 0, 0, 0, 0)
+        if self.prdata is None:
+            raise CosimError(f"read of register {address:#04x} returned unknown bits")
+        return self.prdata
+
+    async def status(self):
+        word = await self.read(STATUS)
+        return {name: (word >> k) & 1 for k, name in enumerate(STATUS_BITS)}
+
+    def output(self, name):
+        return self._read(name)
+
+
+def main(argv=None):
+    """Run chosen cases on a tables file and print their figures."""
+    import argparse
+    parser = argparse.ArgumentParser(description=main.__doc__)
+    parser.add_argument("tables")
+    parser.add_argument("cases", nargs="+")
+    parser.add_argument("--build", default="build/cosim")
+    parser.add_argument("--option", action="append", default=[], help="name=value, given to every case")
+    args = parser.parse_args(argv)
+    options = {}
+    for item in args.option:
+        name, _, value = item.partition("=")
+        options[name] = json.loads(value)
+    results = run_cases(args.tables, args.cases, args.build, options)
+    print(json.dumps(results, indent=1))
+    return 0 if all(result.get("passed") for result in results.values()) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

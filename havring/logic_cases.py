@@ -1,0 +1,437 @@
+"""cocotb cases of the logic against the loop model"""
+
+import json
+import os
+import time
+import traceback
+
+from havring.cosim import (BAND, CTRL, MON_COUNT, MON_HI, MON_LO, PLAN_VARIABLE, WALK0, WALK1, CosimError,
+                           Harness, load_tables)
+
+# Spec limit on lock from reset
+LOCK_LIMIT_S = 20e-6
+# Cycles allowed for a power-up before a case gives up
+POWER_UP_CYCLES = 1500
+# Cycles allowed for a relock or a live search
+RELOCK_CYCLES = 1500
+# Illegal start states of the prescaler, ph[3:0]
+ILLEGAL_STATES = (0b0010, 0b0100, 0b0101, 0b0110, 0b1001, 0b1010, 0b1011, 0b1101)
+# The sequencer's state codes, in the order of its enum
+SEARCH_STATE = 4
+
+
+def ctrl_word(n, auto_relock=1, walk_en=1, band_override=0, trim_override=0):
+    return (n - 16) | auto_relock << 5 | walk_en << 6 | band_override << 7 | trim_override << 8
+
+
+class Check:
+    """Collects a case's figures and the conditions it failed."""
+
+    def __init__(self):
+        self.figures = {}
+        self.misses = []
+
+    def expect(self, condition, text):
+        if not condition:
+            self.misses.append(text)
+        return condition
+
+    def result(self):
+        return {"passed": not self.misses, "misses": self.misses, **self.figures}
+
+
+# Building blocks
+
+async def power_up(h, n=20, limit=POWER_UP_CYCLES, words=()):
+    """Reset, set N and any other registers, then run until lock; returns the release cycle and lock cycle."""
+    await h.start()
+    await h.reset(4)
+    release = h.cycles
+    await h.run(3)
+    if n != 20:
+        await h.write(CTRL, ctrl_word(n))
+    for address, data in words:
+        await h.write(address, data)
+    await h.run(limit - (h.cycles - release), until=lambda x: x.output("lock"))
+    locked = h.output("lock") == 1
+    return release, (h.cycles if locked else None)
+
+
+def clk_out_stats(h, start, stop=None):
+    """Mean ring frequency and highest cycle frequency with out_en high over history[start:stop]."""
+    rows = h.history[start:stop]
+    running = [row[2] for row in rows]
+    gated = [row[2] for row in rows if row[1].out_en]
+    mean = sum(running) / len(running) if running else 0.0
+    return mean, (max(gated) if gated else 0.0)
+
+
+async def lock_figures(h, check, n, release, locked, hold=64):
+    """Judge a power-up: lock within the limit, then the right frequency with out_en high."""
+    target = n * h.tables.f_ref_hz
+    check.figures["target_hz"] = target
+    if not check.expect(locked is not None, "no lock"):
+        check.figures["lock_time_us"] = None
+        return
+    lock_time = (locked - release) * h.period
+    check.figures["lock_time_us"] = round(lock_time * 1e6, 3)
+    check.expect(lock_time <= LOCK_LIMIT_S, f"lock took {lock_time * 1e6:.2f} us")
+    start = len(h.history)
+    await h.run(hold)
+    mean, _ = clk_out_stats(h, start)
+    _, highest = clk_out_stats(h, 0)
+    error = mean / target - 1
+    check.figures["freq_error_ppm"] = round(error * 1e6, 1)
+    check.figures["max_clk_out_hz"] = highest
+    check.expect(abs(error) < 1e-3, f"locked frequency off by {error * 100:.3f}%")
+    check.expect(all(row[1].out_en for row in h.history[start:]), "out_en dropped after lock")
+    check.expect(highest <= target * 1.01, f"clk_out reached {highest / target:.4f} of target with out_en high")
+    word = await h.read(BAND)
+    check.figures["band"] = word >> 8 & 31
+    check.figures["trim"] = h.output("icp_trim")
+    status = await h.status()
+    check.figures["status"] = status
+    check.expect(not status["search_fail"], "search_fail raised")
+    check.expect(not status["lost_lock"], "lost_lock raised")
+
+
+# Cases
+
+async def case_lock(dut, tables, options, n=None):
+    """Power-up and lock at N."""
+    check = Check()
+    n = n or options.get("n", 20)
+    h = Harness(dut, tables, prescaler_state=options.get("prescaler_state", 0),
+                wrap_lag_s=options.get("wrap_lag_s", 0.6e-9))
+    release, locked = await power_up(h, n)
+    await lock_figures(h, check, n, release, locked)
+    if "status" in check.figures:
+        check.expect(not check.figures["status"]["walk_fault"], "walk flag raised")
+    check.figures["unknown_outputs"] = h.unknown_bits
+    check.expect(h.unknown_bits == 0, f"{h.unknown_bits} output bits unknown after reset")
+    return check.result()
+
+
+def lock_at(n):
+    async def case(dut, tables, options):
+        return await case_lock(dut, tables, options, n)
+    case.__doc__ = f"Power-up and lock at N = {n}."
+    return case
+
+
+async def case_out_of_band(dut, tables, options):
+    """A target outside every band: search_fail rises and out_en stays low."""
+    check = Check()
+    n = options.get("n", 24)
+    h = Harness(dut, tables)
+    await power_up(h, n)
+    status = await h.status()
+    check.figures["search_fail"] = status["search_fail"]
+    check.figures["out_en_high_cycles"] = sum(row[1].out_en for row in h.history)
+    check.expect(status["search_fail"] == 1, "search_fail not raised")
+    check.expect(check.figures["out_en_high_cycles"] == 0, "out_en rose")
+    check.expect(h.output("lock") == 0, "lock raised")
+    check.figures["flagged"] = int(status["search_fail"] == 1 and check.figures["out_en_high_cycles"] == 0)
+    return check.result()
+
+
+async def case_between(dut, tables, options):
+    """Target between band 0 at vmid and band 0 at vlo: lock at band 0."""
+    check = Check()
+    n = options.get("n", 20)
+    h = Harness(dut, tables)
+    release, locked = await power_up(h, n)
+    await lock_figures(h, check, n, release, locked)
+    check.expect(check.figures.get("band") == 0, f"locked at band {check.figures.get('band')}, not 0")
+    return check.result()
+
+
+async def case_out_of_band_after_lock(dut, tables, options):
+    """Lock, then write an N beyond every band: the live search raises search_fail."""
+    check = Check()
+    n = options.get("n", 20)
+    far = options.get("far_n", 24)
+    h = Harness(dut, tables)
+    release, locked = await power_up(h, n)
+    if not check.expect(locked is not None, "no lock before the change of N"):
+        return check.result()
+    mark = len(h.history)
+    await h.write(CTRL, ctrl_word(far))
+    await h.run(RELOCK_CYCLES)
+    status = await h.status()
+    check.figures["search_fail"] = status["search_fail"]
+    check.figures["out_en_high_cycles"] = sum(row[1].out_en for row in h.history[mark + 4:])
+    check.expect(status["search_fail"] == 1, "search_fail not raised")
+    check.expect(check.figures["out_en_high_cycles"] == 0, "out_en high after the change of N")
+    check.expect(h.output("lock") == 0, "lock still high")
+    return check.result()
+
+
+async def case_relock(dut, tables, options):
+    """Force a loss of lock by a phase kick; lost_lock is set, out_en drops, and the loop relocks."""
+    check = Check()
+    n = options.get("n", 20)
+    h = Harness(dut, tables)
+    release, locked = await power_up(h, n)
+    if not check.expect(locked is not None, "no lock before the kick"):
+        return check.result()
+    await h.run(40)
+    h.loop.kick_phase(options.get("kick_s", 12e-9))
+    mark = len(h.history)
+    await h.run(20)
+    dropped = not all(row[1].out_en for row in h.history[mark:])
+    check.expect(dropped, "out_en stayed high through the loss of lock")
+    relocked = await h.run(RELOCK_CYCLES, until=lambda x: x.output("lock"))
+    check.figures["relock_time_us"] = round((relocked + 20) * h.period * 1e6, 3)
+    check.expect(h.output("lock") == 1, "no relock")
+    status = await h.status()
+    check.figures["lost_lock"] = status["lost_lock"]
+    check.expect(status["lost_lock"] == 1, "lost_lock not set")
+    start = len(h.history)
+    await h.run(64)
+    mean, _ = clk_out_stats(h, start)
+    check.figures["freq_error_ppm"] = round((mean / (n * tables.f_ref_hz) - 1) * 1e6, 1)
+    check.expect(abs(mean / (n * tables.f_ref_hz) - 1) < 1e-3, "relocked at the wrong frequency")
+    return check.result()
+
+
+async def reset_inside(dut, tables, options, when):
+    check = Check()
+    n = options.get("n", 20)
+    h = Harness(dut, tables)
+    await h.start()
+    await h.reset(4)
+    await h.run(1200, until=when)
+    check.expect(when(h), "the reset point was never reached")
+    await h.reset(3)
+    release = h.cycles
+    await h.run(POWER_UP_CYCLES, until=lambda x: x.output("lock"))
+    locked = h.cycles if h.output("lock") else None
+    await lock_figures(h, check, n, release, locked)
+    check.figures["unknown_outputs"] = h.unknown_bits
+    check.expect(h.unknown_bits == 0, f"{h.unknown_bits} output bits unknown")
+    return check.result()
+
+
+async def case_reset_in_walk(dut, tables, options):
+    """Reset in the middle of the walk, then lock."""
+    return await reset_inside(dut, tables, options, lambda h: h.cycles >= 300)
+
+
+async def case_reset_in_search(dut, tables, options):
+    """Reset while the band search runs, then lock."""
+    def searching(h):
+        value = h.dut.control.state.value
+        return value.is_resolvable and int(value) == SEARCH_STATE
+    return await reset_inside(dut, tables, options, searching)
+
+
+async def case_illegal_start(dut, tables, options):
+    """Every illegal prescaler start state: the same band, no walk flag, and lock."""
+    check = Check()
+    n = options.get("n", 20)
+    bands = {}
+    times = []
+    for state in options.get("states", ILLEGAL_STATES):
+        h = Harness(dut, tables, prescaler_state=state)
+        release, locked = await power_up(h, n)
+        if not check.expect(locked is not None, f"no lock from state {state:04b}"):
+            continue
+        times.append((locked - release) * h.period * 1e6)
+        bands[state] = (await h.read(BAND)) >> 8 & 31
+        walk = await h.read(WALK0) | (await h.read(WALK1)) << 16
+        check.expect(walk == 0, f"walk flags {walk:#010x} from state {state:04b}")
+    check.figures["bands"] = sorted(set(bands.values()))
+    check.figures["worst_lock_time_us"] = round(max(times), 3) if times else None
+    check.expect(len(set(bands.values())) <= 1, f"bands differ by start state: {bands}")
+    check.expect(not times or max(times) <= LOCK_LIMIT_S * 1e6, "lock too slow from an illegal state")
+    return check.result()
+
+
+async def case_wrap_lag(dut, tables, options):
+    """Reference edges inside the wrap counter's lag: right walk, lock and monitor reading."""
+    check = Check()
+    n = options.get("n", 20)
+    h = Harness(dut, tables, wrap_lag_s=options.get("lag_s", 2.0e-9))
+    release, locked = await power_up(h, n)
+    await lock_figures(h, check, n, release, locked)
+    if not check.figures.get("lock_time_us"):
+        return check.result()
+    check.expect(not check.figures["status"]["walk_fault"], "walk flag raised")
+    check.expect(not check.figures["status"]["phase_fault"], "phase fault raised")
+
+    # Two whole monitor windows after lock
+    await h.run(2100)
+    reading = await h.read(MON_COUNT)
+    truth = n * 1024 / 8
+    check.figures["mon_count"] = reading
+    check.figures["monitor_error_pct"] = round(100 * (reading - truth) / truth, 4)
+    check.expect(abs(reading - truth) <= 1, f"monitor read {reading} against {truth}")
+    return check.result()
+
+
+async def case_walk_flags(dut, tables, options):
+    """Walk flags against the table's own reversals."""
+    check = Check()
+    n = options.get("n", 20)
+    expected = options.get("flags", 0)
+    h = Harness(dut, tables)
+    release, locked = await power_up(h, n)
+    walk = await h.read(WALK0) | (await h.read(WALK1)) << 16
+    status = await h.status()
+    check.figures["walk_flags"] = walk
+    check.figures["walk_fault"] = status["walk_fault"]
+    check.figures["locked"] = int(locked is not None)
+    check.expect(walk == expected, f"walk flags {walk:#010x}, expected {expected:#010x}")
+    check.expect(status["walk_fault"] == int(expected != 0), "walk_fault does not match the flags")
+    return check.result()
+
+
+async def case_backstop(dut, tables, options):
+    """A forced comparator steps the band each way; out_en is held across the faster step only."""
+    check = Check()
+    n = options.get("n", 20)
+    target = n * tables.f_ref_hz
+    h = Harness(dut, tables)
+    release, locked = await power_up(h, n)
+    if not check.expect(locked is not None, "no lock before the steps"):
+        return check.result()
+    await h.run(40)
+
+    for side, direction in (("vc_high", -1), ("vc_low", 1)):
+        band = (await h.read(BAND)) >> 8 & 31
+        mark = len(h.history)
+        h.force[side] = 1
+        await h.run(300)
+        h.force.pop(side)
+        await h.run(200)
+        rows = h.history[mark:]
+        bands = [row[1].band for row in rows]
+        stepped = [k for k in range(1, len(bands)) if bands[k] != bands[k - 1]]
+        if not check.expect(len(stepped) == 1 and bands[-1] == band + direction,
+                            f"{side}: band moved {bands[0]} to {bands[-1]} in {len(stepped)} steps"):
+            continue
+        step = stepped[0]
+        gated = [k for k in range(step, len(rows)) if not rows[k][1].out_en]
+        after = [row[2] for row in rows[step:] if row[1].out_en]
+        highest = max(after) if after else 0.0
+        check.figures[f"{side}_step_cycle"] = step
+        check.figures[f"{side}_gated_cycles"] = len(gated)
+        check.figures[f"{side}_max_clk_out_ratio"] = round(highest / target, 5)
+        if direction < 0:
+            check.expect(len(gated) > 0, "out_en stayed high across the step to a faster band")
+            release_row = rows[gated[-1] + 1] if gated and gated[-1] + 1 < len(rows) else None
+            check.expect(release_row is not None and release_row[4] is not None and abs(release_row[4]) < 1e-9,
+                         "out_en rose with the phase error above 1 ns")
+            check.expect(highest <= target * 1.02, f"clk_out reached {highest / target:.4f} with out_en high")
+        else:
+            check.expect(not gated, "out_en dropped across the step to a slower band")
+        check.expect(all(row[3] for row in rows), f"lock dropped across the {side} step")
+    status = await h.status()
+    check.figures["fast_step"] = status["fast_step"]
+    check.expect(status["fast_step"] == 1, "fast_step not recorded")
+    check.expect(status["lost_lock"] == 0, "lost_lock raised by a backstop step")
+    return check.result()
+
+
+async def case_monitor(dut, tables, options):
+    """The monitor inside its limits, then outside them."""
+    check = Check()
+    n = options.get("n", 20)
+    truth = n * 1024 / 8
+    h = Harness(dut, tables)
+    release, locked = await power_up(h, n)
+    if not check.expect(locked is not None, "no lock"):
+        return check.result()
+    await h.write(MON_LO, int(truth) - 10)
+    await h.write(MON_HI, int(truth) + 10)
+    await h.run(2100)
+    reading = await h.read(MON_COUNT)
+    status = await h.status()
+    check.figures["mon_count"] = reading
+    check.figures["monitor_error_pct"] = round(100 * (reading - truth) / truth, 4)
+    check.expect(abs(reading - truth) / truth <= 1e-3, f"monitor read {reading} against {truth}")
+    check.expect(status["mon_fault"] == 0 and h.output("fault") == 0, "fault raised inside the limits")
+
+    await h.write(MON_HI, int(truth) - 5)
+    await h.run(1100)
+    status = await h.status()
+    check.figures["fault_outside"] = int(status["mon_fault"] == 1 and h.output("fault") == 1)
+    check.expect(check.figures["fault_outside"] == 1, "no fault outside the limits")
+    return check.result()
+
+
+async def case_drift(dut, tables, options):
+    """Lock, then ramp the temperature over the whole range and step the supply; lock must hold."""
+    check = Check()
+    n = options.get("n", 20)
+    target = n * tables.f_ref_hz
+    ramp = options.get("ramp_cycles", 6000)
+    low, high = options.get("temps", (-40.0, 125.0))
+    h = Harness(dut, tables)
+    release, locked = await power_up(h, n)
+    if not check.expect(locked is not None, "no lock"):
+        return check.result()
+    mark = len(h.history)
+    start = tables.temp
+    path = [(start, low), (low, high), (high, start)]
+    for begin, end in path:
+        for k in range(ramp):
+            h.loop.set_temp(begin + (end - begin) * (k + 1) / ramp)
+            await h.cycle()
+    h.loop.set_vdd(tables.vdd * (1 + options.get("vdd_step", 0.05)))
+    await h.run(options.get("after_cycles", 500))
+    rows = h.history[mark:]
+    status = await h.status()
+    gated = [row[2] for row in rows if row[1].out_en]
+    check.figures["drift_lock_held"] = int(all(row[3] for row in rows) and not status["lost_lock"])
+    check.figures["band_steps"] = sum(1 for a, b in zip(rows, rows[1:]) if a[1].band != b[1].band)
+    check.figures["max_clk_out_hz"] = max(gated) if gated else 0.0
+    check.figures["target_hz"] = target
+    check.expect(check.figures["drift_lock_held"] == 1, "lock lost during the drift")
+    return check.result()
+
+
+CASES = {
+    **{f"lock_n{n}": lock_at(n) for n in range(16, 21)},
+    "lock": case_lock,
+    "out_of_band": case_out_of_band,
+    "between": case_between,
+    "out_of_band_after_lock": case_out_of_band_after_lock,
+    "relock": case_relock,
+    "reset_in_walk": case_reset_in_walk,
+    "reset_in_search": case_reset_in_search,
+    "illegal_start": case_illegal_start,
+    "wrap_lag": case_wrap_lag,
+    "walk_flags": case_walk_flags,
+    "backstop": case_backstop,
+    "monitor": case_monitor,
+    "drift": case_drift,
+}
+
+
+try:
+    import cocotb
+except ImportError:
+    cocotb = None
+
+if cocotb is not None:
+    @cocotb.test()
+    async def run_plan(dut):
+        """Run the cases that the plan file names, each from its own reset."""
+        plan = json.loads(open(os.environ[PLAN_VARIABLE]).read())
+        tables = load_tables(plan["tables"])
+        results = {}
+        for name in plan["cases"]:
+            began = time.process_time()
+            print(f"case {name} on {os.path.basename(plan['tables'])}", flush=True)
+            try:
+                result = await CASES[name](dut, tables, plan["options"])
+            except (CosimError, Exception) as error:
+                result = {"passed": False, "error": f"{type(error).__name__}: {error}",
+                          "trace": traceback.format_exc(limit=4)}
+            result["cpu_s"] = round(time.process_time() - began, 2)
+            print(f"case {name}: {'pass' if result['passed'] else 'MISS'} {json.dumps(result)}", flush=True)
+            results[name] = result
+            with open(plan["results"], "w") as sink:
+                json.dump(results, sink, indent=1)
