@@ -103,6 +103,7 @@ class Harness:
         self.apb = (0, 0, 0, 0, 0)
         self.prdata = None
         self.force = {}
+        self.carry = []
         self.history = []
         self.unknown_bits = 0
         self.log = log
@@ -177,7 +178,7 @@ class Harness:
         await ReadOnly()
 
         # Read the logic after its edge and step the model
-        self.unknown_bits = max(self.unknown_bits, self.unknown_outputs()) if self.cycles > 2 else 0
+        self.unknown_bits = max(self.unknown_bits, self.unknown_outputs())
         controls = self.controls()
         record = self.loop.step(controls, t0)
         self.history.append((t0, controls, record.clk_out_hz, self._read("lock"), record.phase_error_s,
@@ -197,9 +198,10 @@ class Harness:
         events.append((t1 - 10e-12, "ph", self.code))
         events.append((t0 + 0.75 * self.period, "prdata", None))
 
-        # Drive them in time order, never on the edge itself
-        events.sort(key=lambda event: event[0])
-        for t, name, value in events:
+        # Drive them in time order, never on the edge itself, and hold a lagged div8 edge past t1 over
+        events = sorted(self.carry + events, key=lambda event: event[0])
+        self.carry = [event for event in events if event[0] >= t1 - 5e-12]
+        for t, name, value in events[:len(events) - len(self.carry)]:
             await self._until(max(t, t0 + 1e-12))
             if name == "apb":
                 psel, penable, pwrite, paddr, pwdata = self.apb

@@ -288,45 +288,60 @@ async def case_walk_flags(dut, tables, options):
 
 
 async def case_backstop(dut, tables, options):
-    """A forced comparator steps the band each way; out_en is held across the faster step only."""
+    """Temperature ramps walk vctrl out of the window, so the band steps each way; out_en is held across
+    a step toward a faster band only."""
     check = Check()
     n = options.get("n", 20)
     target = n * tables.f_ref_hz
+    ramp = options.get("ramp_cycles", 4000)
     h = Harness(dut, tables)
     release, locked = await power_up(h, n)
-    if not check.expect(locked is not None, "no lock before the steps"):
+    if not check.expect(locked is not None, "no lock before the ramps"):
         return check.result()
     await h.run(40)
 
-    for side, direction in (("vc_high", -1), ("vc_low", 1)):
-        band = (await h.read(BAND)) >> 8 & 31
+    # Hot ramp slows the ring (vc_low, faster band); cold ramp speeds it (vc_high, slower band)
+    segments = []
+    for label, end, direction in (("hot", options.get("hot", 125.0), -1), ("cold", options.get("cold", -40.0), 1)):
         mark = len(h.history)
-        h.force[side] = 1
+        begin = h.loop.temp
+        for k in range(ramp):
+            h.loop.set_temp(begin + (end - begin) * (k + 1) / ramp)
+            await h.cycle()
         await h.run(300)
-        h.force.pop(side)
-        await h.run(200)
-        rows = h.history[mark:]
-        bands = [row[1].band for row in rows]
-        stepped = [k for k in range(1, len(bands)) if bands[k] != bands[k - 1]]
-        if not check.expect(len(stepped) == 1 and bands[-1] == band + direction,
-                            f"{side}: band moved {bands[0]} to {bands[-1]} in {len(stepped)} steps"):
-            continue
-        step = stepped[0]
-        gated = [k for k in range(step, len(rows)) if not rows[k][1].out_en]
-        after = [row[2] for row in rows[step:] if row[1].out_en]
-        highest = max(after) if after else 0.0
-        check.figures[f"{side}_step_cycle"] = step
-        check.figures[f"{side}_gated_cycles"] = len(gated)
-        check.figures[f"{side}_max_clk_out_ratio"] = round(highest / target, 5)
-        if direction < 0:
-            check.expect(len(gated) > 0, "out_en stayed high across the step to a faster band")
-            release_row = rows[gated[-1] + 1] if gated and gated[-1] + 1 < len(rows) else None
-            check.expect(release_row is not None and release_row[4] is not None and abs(release_row[4]) < 1e-9,
-                         "out_en rose with the phase error above 1 ns")
-            check.expect(highest <= target * 1.02, f"clk_out reached {highest / target:.4f} with out_en high")
-        else:
-            check.expect(not gated, "out_en dropped across the step to a slower band")
-        check.expect(all(row[3] for row in rows), f"lock dropped across the {side} step")
+        segments.append((label, direction, mark - 1, len(h.history)))
+
+    # Judge each ramp's steps over the whole record, so a late step is followed past its ramp
+    for label, direction, first, last in segments:
+        rows = h.history[first:last]
+        steps = [k for k in range(1, len(rows)) if rows[k][1].band != rows[k - 1][1].band]
+        moves = [rows[k][1].band - rows[k - 1][1].band for k in steps]
+        check.figures[f"{label}_steps"] = moves
+        check.expect(bool(moves) and all(move == direction for move in moves),
+                     f"{label} ramp stepped the band by {moves}, expected steps of {direction:+d}")
+        held = []
+        for k, move in zip(steps, moves):
+            after = h.history[first + k:first + k + 300]
+            if move < 0:
+                run = next((j for j, row in enumerate(after) if row[1].out_en), None)
+                check.expect(run is not None and run > 0,
+                             f"{label}: out_en not held low and released within 300 cycles of a faster step")
+                if run:
+                    held.append(run)
+                    opened = after[run]
+                    check.expect(opened[4] is not None and abs(opened[4]) < 1e-9,
+                                 f"{label}: out_en rose again with the phase error above 1 ns")
+            else:
+                check.expect(all(row[1].out_en for row in after[:120]), f"{label}: out_en dropped at a slower step")
+        if held:
+            check.figures[f"{label}_held_cycles"] = held
+        gated_freq = [row[2] for row in rows if row[1].out_en]
+        highest = max(gated_freq) if gated_freq else 0.0
+        check.figures[f"{label}_max_clk_out_ratio"] = round(highest / target, 5)
+        check.expect(highest <= target * 1.01, f"{label}: clk_out reached {highest / target:.4f} of target "
+                                               "with out_en high")
+        check.expect(all(row[3] for row in rows), f"lock dropped during the {label} ramp")
+
     status = await h.status()
     check.figures["fast_step"] = status["fast_step"]
     check.expect(status["fast_step"] == 1, "fast_step not recorded")

@@ -25,7 +25,8 @@ module backstop (
   end
 
   // Count 256 cycles out of the window on one side.
-  // vc_high means the ring is too slow even at full analog load, so it asks for a faster band.
+  // vc_high means the loop holds the ring near full analog load, so the band is too fast and the
+  // next slower band is taken; vc_low asks for the next faster band.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       held        <= '0;
@@ -39,8 +40,8 @@ module backstop (
         held <= (enable && (high_sample != low_sample)) ? 9'd1 : 9'd0;
       end else if (held == 9'd255) begin
         held        <= '0;
-        step_faster <= high_sample;
-        step_slower <= low_sample;
+        step_faster <= low_sample;
+        step_slower <= high_sample;
       end else begin
         held <= held + 9'd1;
       end

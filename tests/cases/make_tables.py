@@ -68,6 +68,8 @@ CASES = {
     "slow_monotonic": dict(corner="ss_hot", top=1.05e9, span=3.0, small_steps=(4, 8, 12, 16, 20, 24, 28)),
     # Band 12 runs 4% faster than band 11
     "folded": dict(corner="tt", top=1.55e9, span=3.0, fold=(12, 1.04)),
+    # Typical ring drifting 8% a 82.5 K, so that a temperature ramp walks vctrl out of the window
+    "drifting": dict(corner="tt", top=1.55e9, span=3.0, drift=0.08),
     # 1.0 GHz lies between band 0 at vmid (0.98 GHz) and band 0 at vlo (1.037 GHz)
     "between": dict(corner="ss_hot", top=0.98e9, span=3.0),
 }
