@@ -87,6 +87,16 @@ def run_cases(tables_path, cases, build_dir, options=None, parameters=None, verb
     return results
 
 
+def band_from_thermometer(fine, coarse):
+    """Band code from fine_on[2:0] and coarse_on[6:0]; anything but a thermometer code is an error."""
+    fine_count, coarse_count = bin(fine).count("1"), bin(coarse).count("1")
+    if not 0 <= fine < 8 or not 0 <= coarse < 128:
+        raise CosimError(f"band bits out of range: fine {fine}, coarse {coarse}")
+    if fine != (1 << fine_count) - 1 or coarse != (1 << coarse_count) - 1:
+        raise CosimError(f"band code is not a thermometer: fine {fine:03b}, coarse {coarse:07b}")
+    return 4 * coarse_count + fine_count
+
+
 class Harness:
     """Closes the loop between the RTL in the simulator and the model, one reference period a call."""
 
@@ -155,15 +165,11 @@ class Harness:
 
     def controls(self):
         from model.loop import Controls
-        fine = self._read("fine_on")
-        coarse = self._read("coarse_on")
-        fine_count, coarse_count = bin(fine).count("1"), bin(coarse).count("1")
-        if fine != (1 << fine_count) - 1 or coarse != (1 << coarse_count) - 1:
-            raise CosimError(f"band code is not a thermometer: fine {fine:03b}, coarse {coarse:07b}")
+        band = band_from_thermometer(self._read("fine_on"), self._read("coarse_on"))
         return Controls(bias_en=self._read("bias_en"), preset=self._read("preset"),
                         preset_sel=self._read("preset_sel"), mmd_rst=self._read("mmd_rst"),
                         n_sel=self._read("n_sel"), ring_en=self._read("ring_en"),
-                        band=4 * coarse_count + fine_count, trim=self._read("icp_trim"),
+                        band=band, trim=self._read("icp_trim"),
                         pump_en=self._read("pump_en"), out_en=self._read("out_en"))
 
     # One reference period

@@ -57,13 +57,16 @@ async def power_up(h, n=20, limit=POWER_UP_CYCLES, words=()):
     return release, (h.cycles if locked else None)
 
 
-def clk_out_stats(h, start, stop=None):
-    """Mean ring frequency and highest cycle frequency with out_en high over history[start:stop]."""
-    rows = h.history[start:stop]
+def clk_out_stats(rows):
+    """Mean ring frequency over rows, and the highest cycle frequency among those with out_en high.
+
+    Each row is (t0, controls, clk_out_hz, lock, phase_error_s, vctrl), as the harness records it.
+    """
+    if not rows:
+        raise CosimError("no cycles to judge")
     running = [row[2] for row in rows]
     gated = [row[2] for row in rows if row[1].out_en]
-    mean = sum(running) / len(running) if running else 0.0
-    return mean, (max(gated) if gated else 0.0)
+    return sum(running) / len(running), (max(gated) if gated else 0.0)
 
 
 async def lock_figures(h, check, n, release, locked, hold=64):
@@ -78,8 +81,8 @@ async def lock_figures(h, check, n, release, locked, hold=64):
     check.expect(lock_time <= LOCK_LIMIT_S, f"lock took {lock_time * 1e6:.2f} us")
     start = len(h.history)
     await h.run(hold)
-    mean, _ = clk_out_stats(h, start)
-    _, highest = clk_out_stats(h, 0)
+    mean, _ = clk_out_stats(h.history[start:])
+    _, highest = clk_out_stats(h.history)
     error = mean / target - 1
     check.figures["freq_error_ppm"] = round(error * 1e6, 1)
     check.figures["max_clk_out_hz"] = highest
@@ -189,7 +192,7 @@ async def case_relock(dut, tables, options):
     check.expect(status["lost_lock"] == 1, "lost_lock not set")
     start = len(h.history)
     await h.run(64)
-    mean, _ = clk_out_stats(h, start)
+    mean, _ = clk_out_stats(h.history[start:])
     check.figures["freq_error_ppm"] = round((mean / (n * tables.f_ref_hz) - 1) * 1e6, 1)
     check.expect(abs(mean / (n * tables.f_ref_hz) - 1) < 1e-3, "relocked at the wrong frequency")
     return check.result()
@@ -335,8 +338,7 @@ async def case_backstop(dut, tables, options):
                 check.expect(all(row[1].out_en for row in after[:120]), f"{label}: out_en dropped at a slower step")
         if held:
             check.figures[f"{label}_held_cycles"] = held
-        gated_freq = [row[2] for row in rows if row[1].out_en]
-        highest = max(gated_freq) if gated_freq else 0.0
+        _, highest = clk_out_stats(rows)
         check.figures[f"{label}_max_clk_out_ratio"] = round(highest / target, 5)
         check.expect(highest <= target * 1.01, f"{label}: clk_out reached {highest / target:.4f} of target "
                                                "with out_en high")
@@ -398,10 +400,10 @@ async def case_drift(dut, tables, options):
     await h.run(options.get("after_cycles", 500))
     rows = h.history[mark:]
     status = await h.status()
-    gated = [row[2] for row in rows if row[1].out_en]
+    _, highest = clk_out_stats(rows)
     check.figures["drift_lock_held"] = int(all(row[3] for row in rows) and not status["lost_lock"])
     check.figures["band_steps"] = sum(1 for a, b in zip(rows, rows[1:]) if a[1].band != b[1].band)
-    check.figures["max_clk_out_hz"] = max(gated) if gated else 0.0
+    check.figures["max_clk_out_hz"] = highest
     check.figures["target_hz"] = target
     check.expect(check.figures["drift_lock_held"] == 1, "lock lost during the drift")
     return check.result()
