@@ -21,7 +21,7 @@ SEARCH_STATE = 4
 
 
 def ctrl_word(n, auto_relock=1, walk_en=1, band_override=0, trim_override=0):
-    return (n - 16) | auto_relock << 5 | walk_en << 6 | band_override << 7 | trim_override << 8
+    return n | auto_relock << 5 | walk_en << 6 | band_override << 7 | trim_override << 8
 
 
 class Check:
@@ -206,6 +206,7 @@ async def reset_inside(dut, tables, options, when):
     await h.reset(4)
     await h.run(1200, until=when)
     check.expect(when(h), "the reset point was never reached")
+    check.figures["reset_at_cycle"] = h.cycles
     await h.reset(3)
     release = h.cycles
     await h.run(POWER_UP_CYCLES, until=lambda x: x.output("lock"))

@@ -17,10 +17,9 @@ module freq_monitor (
   logic [15:0] origin, span;
   logic        clean, judged;
 
-  // Round the ring-cycle count to prescaler cycles
   assign span = position - origin;
 
-  // Count 1,024 reference cycles a window
+  // Count ring cycles over 1,024 reference cycles, rounded to prescaler cycles
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       cycles        <= '0;

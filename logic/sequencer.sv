@@ -76,7 +76,9 @@ module sequencer #(
   logic [2:0]  live_bit;
   logic [4:0]  live_band, chosen, band_active;
   logic        live, searched, counted, done;
-  logic [11:0] bound_low, bound_high, live_count, count_clip;
+  logic [11:0] bound_low, bound_high, live_count, count_clip, trim_low_count, trim_high_count;
+  logic [5:0]  length;
+  logic        busy;
   logic [6:0]  ignore_timer;
   logic [4:0]  hold_timer;
   logic        fast_hold, seen_err1, err1_sample;
@@ -101,7 +103,6 @@ module sequencer #(
   endfunction
 
   // Window length and target of the current search
-  logic [5:0] length;
   assign length = (state == WALK || ((state == BOUND_LO || state == BOUND_HI) && !live)) ?
                   6'(WALK_COUNT) : 6'(LIVE_COUNT);
   assign target = live ? {1'b0, n_active, 5'd0} : 11'(n_active * WALK_COUNT);
@@ -181,7 +182,7 @@ module sequencer #(
   assign walk_band  = tag_band_done;
   assign walk_count = (window_count > 16'd1023) ? 10'd1023 : window_count[9:0];
 
-  logic busy;
+  // Results still in the window pipeline
   assign busy = counted || window_stop || done;
 
   // Internal strobes
@@ -194,8 +195,8 @@ module sequencer #(
   assign locked          = state == LOCKED;
   assign counting        = state != BIAS && state != DIVIDER && state != RING;
 
-  logic [11:0] trim_low_count, trim_high_count;
-  assign trim_high = trim_high_count;
+  assign trim_low        = trim_low_count;
+  assign trim_high       = trim_high_count;
 
   // Main state machine
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -432,7 +433,5 @@ module sequencer #(
       end
     end
   end
-
-  assign trim_low = trim_low_count;
 
 endmodule

@@ -94,8 +94,8 @@ def test_clk_out_stats_fails_on_no_cycles():
 # Register words and tables
 
 def test_ctrl_word_places_n_and_the_enables():
-    assert ctrl_word(18) == 0b1100010
-    assert ctrl_word(20, auto_relock=0, walk_en=0, band_override=1) == 0b10000100
+    assert ctrl_word(18) == 0b1110010
+    assert ctrl_word(20, auto_relock=0, walk_en=0, band_override=1) == 0b10010100
 
 
 def test_load_tables_drops_the_generator_note(tmp_path):
