@@ -64,15 +64,15 @@ Walk            every band at vmid, 2 cycles to settle and 14 counted           
 Search          last window stored, 5 search steps and the nearer of the bracketing pair  11       561
 Lower bound     band 0 at vlo, 24 cycles of preset settling and 14 counted                38       599
 Trim at vlo     chosen band at vlo, 2 to settle and 32 counted                            34       633
-Trim at vhi     chosen band at vhi, 24 to settle and 32 counted                           56       689
-Upper bound     band 31 at vhi, 2 to settle and 14 counted                                16       705
+Upper bound     band 31 at vhi, 24 cycles of preset settling and 14 counted               38       671
+Trim at vhi     chosen band at vhi, 2 to settle and 32 counted                            34       705
 Check           last window stored, bounds compared with the target                       4        709
 Preset and trim preset back to vmid for 24 cycles while the trim is divided               25       734
 Close           preset low, mmd_rst released and pump_en high on one edge                 1        735
 Acquire         loop closed until 32 successive clean cycles                              90       825
 =============== ========================================================================= ======== =========
 
-Lock is raised, and ``out_en`` goes high, 825 cycles (16.5 µs) after the release at N = 20. Everything but the acquisition is a fixed count. The preset settling time is the parameter ``PRESET_SETTLE`` (24 cycles), which suits a tap source resistance of about 3.5 kΩ into C1. If the bias block's taps turn out slower, you must raise it, and each cycle added costs three cycles of lock time.
+Lock is raised, and ``out_en`` goes high, 825 cycles (16.5 µs) after the release at N = 20. Everything but the acquisition is a fixed count. The preset settling time is the parameter ``PRESET_SETTLE`` (24 cycles), which suits a tap source resistance of about 3.5 kΩ into C1. Each trim count follows a bound window at its own voltage, so the preset has settled for 40 cycles before the slope is counted. If the bias block's taps turn out slower, you must raise ``PRESET_SETTLE``, and each cycle added costs three cycles of lock time.
 
 A count is the number of ring cycles between two reference edges. Each band of the walk is counted over 14 cycles against a target of 14 N, and the trim and live search counts run over 32 cycles against 32 N.
 
@@ -106,7 +106,7 @@ Writing a new N to CTRL while the loop is closed, or after a failed search, also
 Live search
 -----------
 
-The live search runs on a relock and on a change of N, and skips the walk. It counts band 0 at vlo and band 31 at vhi over 32 cycles at the new N, and sets ``search_fail`` if the target lies outside them. It then runs a binary search of five 32-cycle counts at vmid, trims the chosen band as at power-up and closes the loop. A relock after a forced loss of lock on the typical tables took 11.4 µs.
+The live search runs on a relock and on a change of N, and skips the walk. It counts band 0 at vlo and band 31 at vhi over 32 cycles at the new N, and sets ``search_fail`` if the target lies outside them. It then runs a binary search of five 32-cycle counts at vmid, keeping the slowest band that still counts at least 32 N, counts that band at vlo and at vhi after 40 cycles of preset settling each, and closes the loop as at power-up. A relock after a forced loss of lock on the typical tables took 12.0 µs.
 
 Backstop
 --------
@@ -156,7 +156,7 @@ The reset value of CTRL sets N = 20 with auto_relock and walk_en. To power up at
 Synthesis
 ---------
 
-``logic/synth.tcl`` reads the RTL with ``read_slang``, maps it onto the typical sg13g2_stdcell library and checks that no latch and no undriven net remain. Run it from the project root with ``yosys -c logic/synth.tcl``; set ``SYNTH_STAT`` to a file name to keep the statistics. The logic maps onto 5,309 cells, of which 862 are flip-flops (320 of them hold the walk counts).
+``logic/synth.tcl`` reads the RTL with ``read_slang``, maps it onto the typical sg13g2_stdcell library and checks that no latch and no undriven net remain. Run it from the project root with ``yosys -c logic/synth.tcl``; set ``SYNTH_STAT`` to a file name to keep the statistics. The logic maps onto 5,277 cells, of which 862 are flip-flops (320 of them hold the walk counts).
 
 Verification
 ------------

@@ -69,6 +69,10 @@ module sequencer #(
   localparam int BIAS_CYCLES = 32, STEP_CYCLES = 2, WALK_COUNT = 14, LIVE_COUNT = 32;
   localparam int IGNORE_CYCLES = 80, HOLD_CYCLES = 16;
 
+  // A trim count straight after a preset change waits longer, because a residual of the
+  // step would bias the measured slope.
+  localparam int TRIM_SETTLE = PRESET_SETTLE + 16;
+
   state_t      state, tag_state, tag_window, tag_done;
   logic [7:0]  timer;
   logic [5:0]  settle;
@@ -327,19 +331,31 @@ module sequencer #(
               tag_band  <= band_c;
               timer     <= '0;
               settle    <= 6'(PRESET_SETTLE);
+
+              // Power-up order: band 0 and the trim at vlo, band 31 and the trim at vhi.
+              // Each trim count follows a bound at its own voltage, so the preset has settled
+              // through a whole bound window before the slope is taken.
               unique case (state)
                 BOUND_LO:
                   if (live) state <= BOUND_HI;
-                  else state <= TRIM_LO;
-                BOUND_HI: state <= CHECK;
-                LIVE_STEP: state <= LIVE_WAIT;
-                TRIM_LO: state <= TRIM_HI;
-                default:
+                  else begin
+                    state  <= TRIM_LO;
+                    settle <= 6'(BAND_SETTLE);
+                  end
+                BOUND_HI:
                   if (live) state <= CHECK;
-                  else state <= BOUND_HI;
+                  else begin
+                    state  <= TRIM_HI;
+                    settle <= 6'(BAND_SETTLE);
+                  end
+                LIVE_STEP: state <= LIVE_WAIT;
+                TRIM_LO:
+                  if (live) begin
+                    state  <= TRIM_HI;
+                    settle <= 6'(TRIM_SETTLE);
+                  end else state <= BOUND_HI;
+                default: state <= CHECK;
               endcase
-              if (state == BOUND_LO && !live) settle <= 6'(BAND_SETTLE);
-              if (state == TRIM_HI && !live) settle <= 6'(BAND_SETTLE);
             end
           end
 
@@ -354,7 +370,7 @@ module sequencer #(
                 chosen   <= (live_count >= {1'b0, target}) ?
                             (live_band | 5'd1) : live_band;
                 state    <= TRIM_LO;
-                settle   <= 6'(PRESET_SETTLE);
+                settle   <= 6'(TRIM_SETTLE);
               end else begin
                 live_bit <= live_bit - 3'd1;
                 state    <= LIVE_STEP;
