@@ -42,7 +42,7 @@ def synthetic(**changes):
         "vwin": {"vc_low_below_v": 0.47, "vc_high_above_v": 0.68},
         "divider": {"n": [16, 17, 18, 19, 20], "ratio": [16, 17, 18, 19, 20],
                     "delay_s": [2.0e-10] * 5, "pulse_s": [2.0e-9] * 5, "first_edge_cycles": 15},
-        "prescaler": {"recover_cycles": [0, 0, 4, 0, 1, 3, 3, 0, 0, 2, 2, 1, 0, 2, 0, 0], "delay_s": 1.0e-10},
+        "prescaler": {"recover_cycles": [0, 0, 4, 0, 1, 3, 4, 0, 0, 5, 2, 5, 0, 3, 0, 0], "delay_s": 1.0e-10},
         "driver": {"tap_delay_s": 1.0e-10},
     }
     for path, value in changes.items():

@@ -1,0 +1,136 @@
+"""Closed-loop measurements"""
+
+import numpy as np
+
+from havring.measure import MeasureError, as_vector
+
+HALF_POWER = 1 / np.sqrt(2)
+
+
+def _number(value, name, positive=False):
+    if isinstance(value, bool):
+        raise MeasureError(f"{name} is not a number: {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise MeasureError(f"{name} is not finite: {number}")
+    if positive and number <= 0:
+        raise MeasureError(f"{name} is not positive: {number}")
+    return number
+
+
+def _levels(values, name, size):
+    array = as_vector(values, name, least=1)
+    if array.size != size:
+        raise MeasureError(f"{name} has {array.size} samples against {size} time points")
+    if np.any((array != 0) & (array != 1)):
+        raise MeasureError(f"{name} holds a level that is neither 0 nor 1")
+    return array.astype(bool)
+
+
+def bandwidth_peaking(freq_hz, response):
+    """Return the -3 dB bandwidth (Hz) and the peaking (dB) of a closed-loop response.
+
+    Both are taken relative to the response at the lowest frequency, which must lie well inside the
+    loop's bandwidth. The response may be complex or a magnitude. The crossing is interpolated in
+    decibels against log frequency.
+    """
+    freq = as_vector(freq_hz, "frequencies", least=3)
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies are not positive and strictly ascending")
+    try:
+        magnitude = np.abs(np.asarray(response, dtype=complex))
+    except (TypeError, ValueError):
+        raise MeasureError("response is not numeric") from None
+    if magnitude.ndim != 1 or magnitude.size != freq.size:
+        raise MeasureError(f"response has shape {magnitude.shape} against {freq.size} frequencies")
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0):
+        raise MeasureError("response holds a value that is zero or not finite")
+
+    # Normalise to the lowest frequency
+    gain_db = 20 * np.log10(magnitude / magnitude[0])
+    below = np.flatnonzero(gain_db < 20 * np.log10(HALF_POWER))
+    if below.size == 0:
+        raise MeasureError(f"response stays within 3 dB up to {freq[-1]:g} Hz")
+    k = below[0]
+
+    # Interpolate the crossing between the samples either side
+    level = 20 * np.log10(HALF_POWER)
+    share = (level - gain_db[k - 1]) / (gain_db[k] - gain_db[k - 1])
+    log_f = np.log10(freq[k - 1]) + share * (np.log10(freq[k]) - np.log10(freq[k - 1]))
+    return float(10 ** log_f), float(max(np.max(gain_db[:k + 1]), 0.0))
+
+
+def lock_time_s(t, lock, out_en, start=0.0):
+    """Return the time from start until lock and out_en are both high for good.
+
+    The record gives both levels (0 or 1) at each time. The answer is the first time of the final
+    stretch in which both stay high to the end of the record, so a lock that is lost and regained
+    counts from the second lock.
+    """
+    time = as_vector(t, "time", least=1)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    start = _number(start, "start")
+    if start > time[0]:
+        raise MeasureError(f"record starts at {time[0]:g} s, before the start at {start:g} s")
+    both = _levels(lock, "lock", time.size) & _levels(out_en, "out_en", time.size)
+    if not both[-1]:
+        raise MeasureError("the record does not end with lock and out_en high")
+    low = np.flatnonzero(~both)
+    first = 0 if low.size == 0 else low[-1] + 1
+    return float(time[first] - start)
+
+
+def monitor_error_pct(count, f_true_hz, f_ref_hz=50e6, ref_cycles=1024, prescale=8):
+    """Return the monitor's error in percent, signed, from its count of the prescaler over ref_cycles."""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
+        raise MeasureError(f"count is not a whole number of at least 0: {count!r}")
+    f_true = _number(f_true_hz, "true frequency", positive=True)
+    f_ref = _number(f_ref_hz, "reference frequency", positive=True)
+    cycles = _number(ref_cycles, "reference cycles", positive=True)
+    scale = _number(prescale, "prescale", positive=True)
+    reading = count * scale * f_ref / cycles
+    return float((reading - f_true) / f_true * 100)
+
+
+def worst_monitor_error_pct(readings, f_ref_hz=50e6, ref_cycles=1024, prescale=8):
+    """Return the largest magnitude of the monitor's error over (count, true frequency) readings."""
+    if not readings:
+        raise MeasureError("no monitor readings")
+    errors = []
+    for entry in readings:
+        try:
+            count, f_true = entry
+        except (TypeError, ValueError):
+            raise MeasureError(f"reading {entry!r} is not a (count, frequency) pair") from None
+        errors.append(abs(monitor_error_pct(count, f_true, f_ref_hz, ref_cycles, prescale)))
+    return max(errors)
+
+
+def _phase_errors(values, name, count):
+    if values is None or len(values) < count:
+        raise MeasureError(f"{name} has {0 if values is None else len(values)} edges, needs {count}")
+    if any(value is None for value in values[:count]):
+        raise MeasureError(f"{name} lacks the phase error of an edge")
+    return as_vector(list(values[:count]), name, least=count)
+
+
+def model_agreement_pct(model_errors, transistor_errors, step_s, count=None):
+    """Return the largest difference of phase error between model and transistors over the step, in percent.
+
+    Both lists hold the phase error (fb minus ref) at each reference edge from the first edge after the
+    step, so the edges pair by index. count edges are compared, all of the transistors' by default.
+    """
+    step = _number(step_s, "step")
+    if step == 0:
+        raise MeasureError("step is zero")
+    if count is None:
+        count = 0 if transistor_errors is None else len(transistor_errors)
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+        raise MeasureError(f"count is not a whole number of at least 1: {count!r}")
+    model = _phase_errors(model_errors, "model phase errors", count)
+    transistors = _phase_errors(transistor_errors, "transistor phase errors", count)
+    return float(np.max(np.abs(model - transistors)) / abs(step) * 100)
