@@ -157,6 +157,7 @@ class Loop:
         # Ring
         self.running = False
         self.phase = 0.0
+        self.kick = 0.0
         self.curve = None
 
         # Divider
@@ -421,14 +422,20 @@ class Loop:
             raise ModelError("reference period must be positive")
         t1 = t0 + period
 
-        # Run any gap up to t0 under the previous controls
-        if t0 > self.t:
-            gap = Cycle(self.t, t0)
-            self.record = gap
+        # Run any gap up to t0 under the previous controls, ignoring rounding in the caller's sums
+        if t0 - self.t < 1e-15:
+            t0 = self.t
+            t1 = t0 + period
+        else:
+            self.record = Cycle(self.t, t0)
+            if self.kick:
+                self._apply_kick()
             self._run_to(t0)
 
         record = Cycle(t0, t1, out_en=int(controls.out_en))
         self.record = record
+        if self.kick:
+            self._apply_kick()
         vc1 = self.segment.vc1(t0)
         record.vc_high = int(vc1 > self.tables.window_trip("vc_high_above_v", self.vdd))
         record.vc_low = int(vc1 < self.tables.window_trip("vc_low_below_v", self.vdd))
@@ -456,10 +463,15 @@ class Loop:
         self.vdd = float(volts)
 
     def kick_phase(self, seconds):
-        """Move every later ring edge by seconds (positive: later, so fb is late)."""
+        """Move every later ring edge by seconds (positive: later, so fb is late), from the model's time on."""
         if not self.running:
             raise ModelError("the ring is not running")
-        self.phase -= float(seconds) * self._frequency(self.t)
+        self.kick += float(seconds)
+
+    def _apply_kick(self):
+        # Take the kick inside the next step so that an edge it fires lands in that step's record
+        self.phase -= self.kick * self._frequency(self.t)
+        self.kick = 0.0
         while self.phase >= 1.0:
             self.phase -= 1.0
             self._ring_edge(self.t)

@@ -1,5 +1,6 @@
 """Loop model tests"""
 
+import math
 from dataclasses import replace
 
 import numpy as np
@@ -322,3 +323,47 @@ def test_reference_edge_in_the_past_fails():
     loop.step(run, t)
     with pytest.raises(ModelError):
         loop.step(run, t + REF / 2)
+
+
+# Kicks and jitter
+
+def test_backward_kick_delays_the_next_edges_without_repeating_one():
+    tables, loop, run, t = free_running(band=11, vctrl=0.625)
+    loop.step(run, t)
+    before = loop.step(run, t + REF).ring_rises
+    loop.kick_phase(0.3e-9)
+    after = loop.step(run, t + 2 * REF).ring_rises
+    period = 1 / synthetic_frequency(11, 0.625)
+    assert after[0] - before[-1] == pytest.approx(period + 0.3e-9, rel=1e-5)
+    assert np.diff(after) == pytest.approx(period, rel=1e-5)
+
+
+def test_forward_kick_past_an_edge_fires_it_at_once():
+    tables, loop, run, t = free_running(band=11, vctrl=0.625)
+    loop.step(run, t)
+    loop.step(run, t + REF)
+    loop.kick_phase(-2e-9)
+    cycle = loop.step(run, t + 2 * REF)
+    assert cycle.ring_rises[0] == pytest.approx(t + 2 * REF, abs=1e-15)
+
+
+def test_period_jitter_repeats_with_its_seed():
+    def edges(seed):
+        tables = Tables.from_dict(synthetic())
+        loop = Loop(tables, seed=seed, period_jitter_s=1e-12)
+        run = Controls(bias_en=1, ring_en=1, band=11)
+        return [time for k in range(3) for time in loop.step(run, k * REF).ring_rises]
+    first, again, other = edges(3), edges(3), edges(4)
+    assert first == again
+    assert first != other
+    spread = np.std(np.diff(first))
+    assert 0.5e-12 < spread < 2e-12
+
+
+def test_preset_settles_through_the_tap_resistance():
+    tables = Tables.from_dict(synthetic())
+    loop = Loop(tables, tap_ohm=3.5e3)
+    controls = Controls(bias_en=1, preset=1, preset_sel=2)
+    tau = 3.5e3 * (40e-12 + 1.2e-12)
+    cycles = [loop.step(controls, k * REF) for k in range(5)]
+    assert cycles[-1].vc1 == pytest.approx(0.75 * (1 - math.exp(-5 * REF / tau)), rel=0.01)
