@@ -152,7 +152,6 @@ class Loop:
 
         # Filter starts discharged
         self.segment = Segment(0.0, 0.0, 0.0, 0.0, *self.filter)
-        self.current = 0.0
 
         # Ring
         self.running = False
@@ -172,7 +171,7 @@ class Loop:
 
         # Detector, pump and phase window
         self.up = self.dn = False
-        self.up_time = self.dn_time = None
+        self.dn_time = None
         self.faster = self.slower = False
         self.late = [False, False]
         self.early = [False, False]
@@ -207,7 +206,6 @@ class Loop:
         tap = None
         if c.preset:
             tap = tables.tap(PRESET_TAPS[c.preset_sel], self.vdd) if c.bias_en else 0.0
-        self.current = current
         self.segment = Segment(time, v2, v1, current, *self.filter, tap=tap, tap_ohm=self.tap_ohm)
 
     # Ring
@@ -279,7 +277,6 @@ class Loop:
         if self.up:
             return
         self.up = True
-        self.up_time = time
         self._push(time + self.tables.pfd["delay_s"], "pump", ("faster", True))
         if self.dn:
             self.record.phase_error_s = self.dn_time - time

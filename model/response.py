@@ -11,13 +11,14 @@ from havring.measure import MeasureError
 from model.tables import BANDS, Tables, TablesError
 
 # Pump codes per unit of N over the slope count; the logic's register takes this as its default
-TRIM_GAIN = 61
+TRIM_GAIN = 65
 
 N_RANGE = range(16, 21)
 COUNT_CYCLES = 32
 TRIM_CODES = (1, 63)
 BANDWIDTH_RANGE_HZ = (1.5e6, 3.5e6)
 POINTS = 1500
+GRID_SLACK_V = 1e-3
 
 
 class ResponseError(ValueError):
@@ -34,8 +35,14 @@ def trim_code(tables, band, n, gain=TRIM_GAIN, temp=None, vdd=None):
 
     A band with no slope between the taps takes the top code.
     """
-    slope = (ring_count(tables, band, tables.tap("vlo", vdd), temp, vdd)
-             - ring_count(tables, band, tables.tap("vhi", vdd), temp, vdd))
+    low, high = tables.tap("vlo", vdd), tables.tap("vhi", vdd)
+
+    # A tap beyond the table would count at the table's end and understate the slope
+    grid = tables.ring_vctrl
+    if low < grid[0] - GRID_SLACK_V or high > grid[-1] + GRID_SLACK_V:
+        raise ResponseError(f"taps {low:.3f} and {high:.3f} V reach outside the ring table's "
+                            f"{grid[0]:.3f} to {grid[-1]:.3f} V")
+    slope = ring_count(tables, band, low, temp, vdd) - ring_count(tables, band, high, temp, vdd)
     if slope <= 0:
         return TRIM_CODES[1]
     return min(max(math.floor(gain * n / slope + 0.5), TRIM_CODES[0]), TRIM_CODES[1])

@@ -367,3 +367,37 @@ def test_preset_settles_through_the_tap_resistance():
     tau = 3.5e3 * (40e-12 + 1.2e-12)
     cycles = [loop.step(controls, k * REF) for k in range(5)]
     assert cycles[-1].vc1 == pytest.approx(0.75 * (1 - math.exp(-5 * REF / tau)), rel=0.01)
+
+
+# Small steps against the linear sampled loop
+
+def linear_errors(tables, band, trim, n, vctrl, step, cycles):
+    """Phase error per reference edge of the linear loop: one charge impulse a cycle, exact filter between."""
+    from model.response import kvco_hz_per_v
+    slope = -kvco_hz_per_v(tables, band, vctrl)
+    f0 = n * 50e6
+    icp = tables.i_faster(trim, vctrl)
+    v2, v1 = vctrl, vctrl
+    error = step
+    errors = []
+    times = np.linspace(0.0, REF, 401)
+    for _ in range(cycles):
+        errors.append(error)
+        v2 -= icp * error / C2
+        segment = Segment(0.0, v2, v1, 0.0, R, C1, C2)
+        deviation = np.array([segment.vctrl(time) for time in times]) - vctrl
+        error -= np.trapezoid(slope * deviation, times) / f0
+        v2, v1 = segment.vctrl(REF), segment.vc1(REF)
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("step", [50e-12, -50e-12])
+def test_small_step_follows_the_linear_sampled_loop(step):
+    tables = Tables.from_dict(synthetic())
+    vctrl = lock_voltage(tables, 11, 900e6)
+    model = np.array(phase_step(tables, 11, 16, 18, vctrl, step_s=step, settle_cycles=5, cycles=80))
+    linear = linear_errors(tables, 11, 16, 18, vctrl, step, 80)
+    worst = np.max(np.abs(model - linear)) / abs(step)
+    print(f"largest difference from the linear loop: {worst * 100:.2f}% of the step")
+    assert worst < 0.03
+    assert np.max(np.abs(model)) > 0.1 * abs(step)

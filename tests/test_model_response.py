@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from havring.loopmeasure import bandwidth_peaking
-from model.response import (band_rows, centring, choose_gain, closed_loop, kvco_hz_per_v, lock_voltage, loop_gain,
+from model.response import (ResponseError, band_rows, centring, choose_gain, closed_loop, kvco_hz_per_v, lock_voltage, loop_gain,
                             ring_count, trim_code)
 from model.tables import Tables
 from test_model_tables import synthetic, synthetic_frequency
@@ -95,3 +95,19 @@ def test_chosen_gain_centres_the_bandwidth():
     gain = choose_gain([tables], gains=range(30, 100))
     assert abs(centring([band_rows(tables, gain)[0]])) < 0.03
     assert centring([band_rows(tables, gain + 10)[0]]) > centring([band_rows(tables, gain)[0]])
+
+
+def test_trim_fails_when_the_taps_reach_outside_the_ring_table():
+    tables = Tables.from_dict(synthetic(vdd=1.14, taps__vlo=0.38, taps__vtl=0.4465, taps__vmid=0.546,
+                                        taps__vth=0.646, taps__vhi=0.7125))
+    with pytest.raises(ResponseError, match="outside"):
+        trim_code(tables, 11, 18)
+
+
+def test_centring_reads_the_extremes_in_either_order():
+    rows = [{"bandwidth_hz": 2e6}, {"bandwidth_hz": 4e6}, {"bandwidth_hz": 3e6}]
+    expected = math.log(math.sqrt(8e12) / math.sqrt(1.5e6 * 3.5e6))
+    assert centring([rows]) == pytest.approx(expected, rel=1e-12)
+    assert centring([rows[::-1]]) == pytest.approx(expected, rel=1e-12)
+    assert centring([rows[:1], rows[1:]]) == pytest.approx(expected, rel=1e-12)
+    assert centring([[{"bandwidth_hz": 1.5e6}, {"bandwidth_hz": 3.5e6}]]) == pytest.approx(0.0, abs=1e-12)
