@@ -150,7 +150,7 @@ class Loop:
         self.queue = []
         self.sequence = 0
 
-        # Filter starts discharged
+        # Start with the filter discharged
         self.segment = Segment(0.0, 0.0, 0.0, 0.0, *self.filter)
 
         # Ring
@@ -234,7 +234,7 @@ class Loop:
                 return None
             guess = start + (limit - start) * needed / gained
 
-        # Newton on the integrated phase
+        # Solve for the edge by Newton's method on the integrated phase
         edge = guess
         for _ in range(NEWTON_LIMIT):
             miss = needed - self._phase_gain(start, edge, f_start)
@@ -253,11 +253,11 @@ class Loop:
         self._push(time + self.tables.tap_delay_s, "tap")
 
     def _tap(self, time):
-        # Prescaler on mon_tap
+        # Clock the prescaler from mon_tap
         self.johnson = johnson_next(self.johnson)
         self._push(time + self.tables.prescaler_delay_s, "johnson", self.johnson)
 
-        # Divider on mmd_tap
+        # Count the divider on mmd_tap
         if self.divider_target is None:
             return
         self.divider_count += 1
@@ -375,7 +375,7 @@ class Loop:
         self.controls = controls
         tables = self.tables
 
-        # Divider reset and release
+        # Reset or release the divider
         if controls.mmd_rst and not old.mmd_rst:
             self.divider_generation += 1
             self.divider_target = None
@@ -387,7 +387,7 @@ class Loop:
             self.divider_count = 0
             self.divider_target = tables.first_edge_cycles
 
-        # Ring start and stop
+        # Start or stop the ring
         run = bool(controls.ring_en and controls.bias_en)
         if run and not self.running:
             self.phase = 0.0
@@ -484,7 +484,7 @@ class Loop:
         period = interpolate(tables.ring_vctrl, self.curve, vctrl)
         ratio, delay, _ = tables.divider(16 + controls.n_sel)
 
-        # Last ring edge one period before the one that makes the fb edge
+        # Put the last ring edge one period before the one that makes the fb edge
         edge = t0 - delay - tables.tap_delay_s
         self.t = edge - period
         self.queue = []
@@ -519,7 +519,7 @@ def phase_step(tables, band, trim, n, vctrl, step_s=-2e-9, settle_cycles=200, cy
         loop.step(controls, t)
         t += loop.ref_period
 
-    # The cycle before the step stretches or shrinks by the step
+    # Stretch or shrink the cycle before the step
     last = loop.step(controls, t, period=loop.ref_period - step_s)
     t = last.t1
     errors = []

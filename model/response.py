@@ -10,7 +10,7 @@ from havring.loopmeasure import bandwidth_peaking
 from havring.measure import MeasureError
 from model.tables import BANDS, Tables, TablesError
 
-# Pump codes per unit of N over the slope count; the logic's register takes this as its default
+# Gain of the slope trim rule, and the default of the logic's register
 TRIM_GAIN = 65
 
 N_RANGE = range(16, 21)
@@ -54,7 +54,7 @@ def lock_voltage(tables, band, target_hz, temp=None, vdd=None):
     if not tables.frequency(band, high, temp, vdd) <= target_hz <= tables.frequency(band, low, temp, vdd):
         return None
 
-    # Bisect; the ring slows monotonically as vctrl rises
+    # Bisect, since the ring slows monotonically as vctrl rises
     for _ in range(60):
         middle = (low + high) / 2
         if tables.frequency(band, middle, temp, vdd) > target_hz:

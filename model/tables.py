@@ -172,7 +172,7 @@ class Tables:
             self.ring_period.append({band: _numbers(row, f"ring.period_s[{t}][{k}]", len(self.ring_vctrl), True)
                                      for k, (band, row) in enumerate(zip(self.ring_bands[t], rows))})
 
-        # Temperatures ascending, for interpolation
+        # Sort the temperatures for interpolation
         self._temp_order = sorted(range(count), key=lambda t: self.ring_temps[t])
         self._temps_sorted = [self.ring_temps[t] for t in self._temp_order]
         self._curve_cache = {}
