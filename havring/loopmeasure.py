@@ -74,13 +74,13 @@ def lock_time_s(t, lock, out_en, start=0.0):
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not strictly increasing")
     start = _number(start, "start")
-    if start > time[0]:
-        raise MeasureError(f"record starts at {time[0]:g} s, before the start at {start:g} s")
     both = _levels(lock, "lock", time.size) & _levels(out_en, "out_en", time.size)
     if not both[-1]:
         raise MeasureError("the record does not end with lock and out_en high")
     low = np.flatnonzero(~both)
     first = 0 if low.size == 0 else low[-1] + 1
+    if time[first] < start:
+        raise MeasureError(f"lock at {time[first]:g} s comes before the start at {start:g} s")
     return float(time[first] - start)
 
 

@@ -81,9 +81,10 @@ def test_lock_time_fails_without_a_held_lock_or_on_garbled_levels(lock, out_en):
         lock_time_s([0.0, 1e-6, 2e-6, 3e-6], lock, out_en)
 
 
-def test_lock_time_fails_on_a_record_before_its_start():
+def test_lock_time_fails_when_lock_comes_before_its_start():
     with pytest.raises(MeasureError):
         lock_time_s([0.0, 1e-6], [1, 1], [1, 1], start=0.5e-6)
+    assert lock_time_s([0.0, 1e-6, 2e-6], [0, 0, 1], [0, 0, 1], start=0.5e-6) == pytest.approx(1.5e-6)
 
 
 # Monitor
