@@ -150,13 +150,13 @@ class Loop:
         self.queue = []
         self.sequence = 0
 
-        # Filter starts discharged
+        # Start with the filter discharged
         self.segment = Segment(0.0, 0.0, 0.0, 0.0, *self.filter)
-        self.current = 0.0
 
         # Ring
         self.running = False
         self.phase = 0.0
+        self.kick = 0.0
         self.curve = None
 
         # Divider
@@ -171,7 +171,7 @@ class Loop:
 
         # Detector, pump and phase window
         self.up = self.dn = False
-        self.up_time = self.dn_time = None
+        self.dn_time = None
         self.faster = self.slower = False
         self.late = [False, False]
         self.early = [False, False]
@@ -206,7 +206,6 @@ class Loop:
         tap = None
         if c.preset:
             tap = tables.tap(PRESET_TAPS[c.preset_sel], self.vdd) if c.bias_en else 0.0
-        self.current = current
         self.segment = Segment(time, v2, v1, current, *self.filter, tap=tap, tap_ohm=self.tap_ohm)
 
     # Ring
@@ -235,7 +234,7 @@ class Loop:
                 return None
             guess = start + (limit - start) * needed / gained
 
-        # Newton on the integrated phase
+        # Solve for the edge by Newton's method on the integrated phase
         edge = guess
         for _ in range(NEWTON_LIMIT):
             miss = needed - self._phase_gain(start, edge, f_start)
@@ -254,11 +253,11 @@ class Loop:
         self._push(time + self.tables.tap_delay_s, "tap")
 
     def _tap(self, time):
-        # Prescaler on mon_tap
+        # Clock the prescaler from mon_tap
         self.johnson = johnson_next(self.johnson)
         self._push(time + self.tables.prescaler_delay_s, "johnson", self.johnson)
 
-        # Divider on mmd_tap
+        # Count the divider on mmd_tap
         if self.divider_target is None:
             return
         self.divider_count += 1
@@ -278,7 +277,6 @@ class Loop:
         if self.up:
             return
         self.up = True
-        self.up_time = time
         self._push(time + self.tables.pfd["delay_s"], "pump", ("faster", True))
         if self.dn:
             self.record.phase_error_s = self.dn_time - time
@@ -377,7 +375,7 @@ class Loop:
         self.controls = controls
         tables = self.tables
 
-        # Divider reset and release
+        # Reset or release the divider
         if controls.mmd_rst and not old.mmd_rst:
             self.divider_generation += 1
             self.divider_target = None
@@ -389,7 +387,7 @@ class Loop:
             self.divider_count = 0
             self.divider_target = tables.first_edge_cycles
 
-        # Ring start and stop
+        # Start or stop the ring
         run = bool(controls.ring_en and controls.bias_en)
         if run and not self.running:
             self.phase = 0.0
@@ -421,14 +419,20 @@ class Loop:
             raise ModelError("reference period must be positive")
         t1 = t0 + period
 
-        # Run any gap up to t0 under the previous controls
-        if t0 > self.t:
-            gap = Cycle(self.t, t0)
-            self.record = gap
+        # Run any gap up to t0 under the previous controls, ignoring rounding in the caller's sums
+        if t0 - self.t < 1e-15:
+            t0 = self.t
+            t1 = t0 + period
+        else:
+            self.record = Cycle(self.t, t0)
+            if self.kick:
+                self._apply_kick()
             self._run_to(t0)
 
         record = Cycle(t0, t1, out_en=int(controls.out_en))
         self.record = record
+        if self.kick:
+            self._apply_kick()
         vc1 = self.segment.vc1(t0)
         record.vc_high = int(vc1 > self.tables.window_trip("vc_high_above_v", self.vdd))
         record.vc_low = int(vc1 < self.tables.window_trip("vc_low_below_v", self.vdd))
@@ -456,10 +460,15 @@ class Loop:
         self.vdd = float(volts)
 
     def kick_phase(self, seconds):
-        """Move every later ring edge by seconds (positive: later, so fb is late)."""
+        """Move every later ring edge by seconds (positive: later, so fb is late), from the model's time on."""
         if not self.running:
             raise ModelError("the ring is not running")
-        self.phase -= float(seconds) * self._frequency(self.t)
+        self.kick += float(seconds)
+
+    def _apply_kick(self):
+        # Take the kick inside the next step so that an edge it fires lands in that step's record
+        self.phase -= self.kick * self._frequency(self.t)
+        self.kick = 0.0
         while self.phase >= 1.0:
             self.phase -= 1.0
             self._ring_edge(self.t)
@@ -475,7 +484,7 @@ class Loop:
         period = interpolate(tables.ring_vctrl, self.curve, vctrl)
         ratio, delay, _ = tables.divider(16 + controls.n_sel)
 
-        # Last ring edge one period before the one that makes the fb edge
+        # Put the last ring edge one period before the one that makes the fb edge
         edge = t0 - delay - tables.tap_delay_s
         self.t = edge - period
         self.queue = []
@@ -510,7 +519,7 @@ def phase_step(tables, band, trim, n, vctrl, step_s=-2e-9, settle_cycles=200, cy
         loop.step(controls, t)
         t += loop.ref_period
 
-    # The cycle before the step stretches or shrinks by the step
+    # Stretch or shrink the cycle before the step
     last = loop.step(controls, t, period=loop.ref_period - step_s)
     t = last.t1
     errors = []
