@@ -92,7 +92,7 @@ The trim follows the ring's measured gain. The chosen band is counted at vlo and
 
    icp_trim = round(TRIM_GAIN × N / (count_vlo − count_vhi))
 
-is computed by a restoring divider in 18 cycles and clamped to 1 to 63. A slope of zero or less gives 63. ``TRIM_GAIN`` is the GAIN register, whose reset value is the parameter ``TRIM_GAIN`` of ``havring_logic`` (64 until the loop model gives its value). On the typical tables at 1.0 GHz the slope is about 75 counts and the code 17.
+is computed by a restoring divider in 18 cycles and clamped to 1 to 63. A slope of zero or less gives 63. ``TRIM_GAIN`` is the GAIN register, whose reset value is the parameter ``TRIM_GAIN`` of ``havring_logic`` (65, the value that centres the bandwidth over the three corners in the loop model). On the typical tables at 1.0 GHz the slope is about 75 counts and the code 17.
 
 Lock and loss of lock
 ---------------------
@@ -156,7 +156,7 @@ The reset value of CTRL sets N = 20 with auto_relock and walk_en. To power up at
 Synthesis
 ---------
 
-``logic/synth.tcl`` reads the RTL with ``read_slang``, maps it onto the typical sg13g2_stdcell library and checks that no latch and no undriven net remain. Run it from the project root with ``yosys -c logic/synth.tcl``; set ``SYNTH_STAT`` to a file name to keep the statistics. The logic maps onto 5,277 cells, of which 862 are flip-flops (320 of them hold the walk counts).
+``logic/synth.tcl`` reads the RTL with ``read_slang``, maps it onto the typical sg13g2_stdcell library and checks that no latch and no undriven net remain. Run it from the project root with ``yosys -c logic/synth.tcl``; set ``SYNTH_STAT`` to a file name to keep the statistics. The logic maps onto 5,265 cells, of which 862 are flip-flops (320 of them hold the walk counts).
 
 Verification
 ------------

@@ -92,6 +92,13 @@ async def lock_figures(h, check, n, release, locked, hold=64):
     word = await h.read(BAND)
     check.figures["band"] = word >> 8 & 31
     check.figures["trim"] = h.output("icp_trim")
+
+    # Compare the trim with the model's own rule, which counts without quantization error
+    from model.response import trim_code
+    expected = trim_code(h.tables, check.figures["band"], n)
+    check.figures["model_trim"] = expected
+    check.expect(abs(check.figures["trim"] - expected) <= 1,
+                 f"trim {check.figures['trim']} against the model's {expected}")
     status = await h.status()
     check.figures["status"] = status
     check.expect(not status["search_fail"], "search_fail raised")

@@ -134,3 +134,13 @@ def test_committed_tables_match_their_generator(tmp_path):
     for made in sorted(tmp_path.glob("*.json")):
         print(f"comparing {made.name}")
         assert made.read_text() == (CASES / made.name).read_text()
+
+
+def test_rtl_trim_gain_matches_the_model():
+    import re
+    from havring.cosim import ROOT
+    from model.response import TRIM_GAIN
+    text = (ROOT / "logic" / "havring_logic.sv").read_text()
+    found = re.search(r"TRIM_GAIN\s*=\s*10'd(\d+)", text)
+    assert found, "no TRIM_GAIN default in the RTL"
+    assert int(found.group(1)) == TRIM_GAIN
