@@ -106,7 +106,7 @@ Writing a new N to CTRL while the loop is closed, or after a failed search, also
 Live search
 -----------
 
-The live search runs on a relock and on a change of N, and skips the walk. It counts band 0 at vlo and band 31 at vhi over 32 cycles at the new N, and sets ``search_fail`` if the target lies outside them. It then runs a binary search of five 32-cycle counts at vmid, keeping the slowest band that still counts at least 32 N, counts that band at vlo and at vhi after 40 cycles of preset settling each, and closes the loop as at power-up. A relock after a forced loss of lock on the typical tables took 12.0 µs.
+The live search runs on a relock and on a change of N, and skips the walk. It counts band 0 at vlo and band 31 at vhi over 32 cycles at the new N, and sets ``search_fail`` if the target lies outside them. It then runs a binary search of five 32-cycle counts at vmid, keeping the slowest band that still counts at least 32 N, counts that band at vlo and at vhi after 40 cycles of preset settling each, and closes the loop as at power-up. A relock after a forced loss of lock on the typical tables took 11.9 µs.
 
 Backstop
 --------
@@ -174,7 +174,8 @@ typical         relock                      a 12 ns phase kick sets lost_lock, d
 typical         reset_in_walk, _search      a reset in the walk or in the search, then lock
 typical         illegal_start               each of the eight illegal prescaler states gives the same band and
                                             no walk flag
-typical         wrap_lag                    div8 lagging the phase by 2 ns: no flag, lock, monitor within 1 count
+typical         wrap_lag                    div8 lagging the phase by 2 ns (441 reference edges inside the lag):
+                                            no flag, lock, monitor within 1 count
 typical         monitor                     reading within 0.1% and no fault inside the limits, fault outside
 drifting        backstop                    steps each way, out_en held across faster steps until the phase
                                             error is under 1 ns, no loss of lock

@@ -114,6 +114,7 @@ class Harness:
         self.prdata = None
         self.force = {}
         self.carry = []
+        self.edges_in_lag = 0
         self.history = []
         self.unknown_bits = 0
         self.log = log
@@ -200,6 +201,8 @@ class Harness:
             if (code >> 3) != (self.code >> 3):
                 events.append((t, "ph", code))
                 events.append((t + self.wrap_lag_s, "div8", code >> 3))
+                if t < t1 <= t + self.wrap_lag_s:
+                    self.edges_in_lag += 1
             self.code = code
         events.append((t1 - 10e-12, "ph", self.code))
         events.append((t0 + 0.75 * self.period, "prdata", None))

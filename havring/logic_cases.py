@@ -270,6 +270,8 @@ async def case_wrap_lag(dut, tables, options):
         return check.result()
     check.expect(not check.figures["status"]["walk_fault"], "walk flag raised")
     check.expect(not check.figures["status"]["phase_fault"], "phase fault raised")
+    check.figures["edges_in_lag"] = h.edges_in_lag
+    check.expect(h.edges_in_lag > 0, "no reference edge fell inside the lag")
 
     # Two whole monitor windows after lock
     await h.run(2100)
