@@ -100,6 +100,9 @@ def band_from_thermometer(fine, coarse):
 class Harness:
     """Closes the loop between the RTL in the simulator and the model, one reference period a call."""
 
+    # Most output bits seen unknown at one edge, over every harness since the last clear
+    unknown_seen = 0
+
     def __init__(self, dut, tables, prescaler_state=0, wrap_lag_s=WRAP_LAG_S, seed=1, log=print):
         from model.loop import Loop
         self.dut = dut
@@ -186,6 +189,7 @@ class Harness:
 
         # Read the logic after its edge and step the model
         self.unknown_bits = max(self.unknown_bits, self.unknown_outputs())
+        Harness.unknown_seen = max(Harness.unknown_seen, self.unknown_bits)
         controls = self.controls()
         record = self.loop.step(controls, t0)
         self.history.append((t0, controls, record.clk_out_hz, self._read("lock"), record.phase_error_s,

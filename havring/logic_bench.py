@@ -78,9 +78,9 @@ def main():
 
     misses = sorted(key for key, result in results.items() if not result.get("passed"))
     out_of_band = results["slow_monotonic/out_of_band"].get("flagged", 0)
-    unknown = [result.get("unknown_outputs") for result in results.values() if "unknown_outputs" in result]
-    if not unknown or any(value is None for value in unknown):
-        raise RuntimeError("no reset case reported its unknown outputs")
+    unknown = [result.get("unknown_outputs") for result in results.values()]
+    if any(value is None for value in unknown):
+        raise RuntimeError("a case did not report its unknown outputs")
     cpu = time.process_time() - started + sum(os.times()[2:4])
 
     for key in misses:

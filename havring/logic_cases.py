@@ -8,7 +8,7 @@ import traceback
 from havring.cosim import (BAND, CTRL, MON_COUNT, MON_HI, MON_LO, PLAN_VARIABLE, WALK0, WALK1, CosimError,
                            Harness, load_tables)
 
-# Spec limit on lock from reset
+# The specification's limit on lock from reset
 LOCK_LIMIT_S = 20e-6
 # Cycles allowed for a power-up before a case gives up
 POWER_UP_CYCLES = 1500
@@ -451,12 +451,14 @@ if cocotb is not None:
         results = {}
         for name in plan["cases"]:
             began = time.process_time()
+            Harness.unknown_seen = 0
             print(f"case {name} on {os.path.basename(plan['tables'])}", flush=True)
             try:
                 result = await CASES[name](dut, tables, plan["options"])
             except (CosimError, Exception) as error:
                 result = {"passed": False, "error": f"{type(error).__name__}: {error}",
                           "trace": traceback.format_exc(limit=4)}
+            result["unknown_outputs"] = Harness.unknown_seen
             result["cpu_s"] = round(time.process_time() - began, 2)
             print(f"case {name}: {'pass' if result['passed'] else 'MISS'} {json.dumps(result)}", flush=True)
             results[name] = result
