@@ -171,6 +171,11 @@ Tables          Case                        Checks
 typical         lock_n16 to lock_n20        lock within 20 µs, frequency within 0.1%, clk_out with out_en high
                                             within 1% of the target, no flag
 typical         relock                      a 12 ns phase kick sets lost_lock, drops out_en, and the loop relocks
+typical         change_n                    N changed from 20 to 18 after lock: out_en low through the live search,
+                                            lock at 900 MHz, no lost_lock
+typical         no_walk                     walk_en low at power-up: lock through the live search, no walk flag
+typical         hold_closed                 auto_relock low: the loop stays closed through a kick and lock is
+                                            qualified again; writing one clears lost_lock
 typical         reset_in_walk, _search      a reset in the walk or in the search, then lock
 typical         illegal_start               each of the eight illegal prescaler states gives the same band and
                                             no walk flag
@@ -186,7 +191,7 @@ folded          walk_flags                  band 12 faster than band 11 by 4% ra
 between         between                     1.0 GHz between band 0 at vmid and at vlo locks at band 0
 =============== =========================== =====================================================================
 
-All 17 cases pass, with no unknown output, in about 55 s of one thread.
+All 20 cases pass, with no unknown output, in about a minute of one thread.
 
 Another script can run any case on its own tables file, measured at a corner:
 

@@ -5,8 +5,8 @@ import os
 import time
 import traceback
 
-from havring.cosim import (BAND, CTRL, MON_COUNT, MON_HI, MON_LO, PLAN_VARIABLE, WALK0, WALK1, CosimError,
-                           Harness, load_tables)
+from havring.cosim import (BAND, CTRL, MON_COUNT, MON_HI, MON_LO, PLAN_VARIABLE, STATUS, STATUS_BITS, WALK0,
+                           WALK1, CosimError, Harness, load_tables)
 
 # The specification's limit on lock from reset
 LOCK_LIMIT_S = 20e-6
@@ -202,6 +202,79 @@ async def case_relock(dut, tables, options):
     mean, _ = clk_out_stats(h.history[start:])
     check.figures["freq_error_ppm"] = round((mean / (n * tables.f_ref_hz) - 1) * 1e6, 1)
     check.expect(abs(mean / (n * tables.f_ref_hz) - 1) < 1e-3, "relocked at the wrong frequency")
+    return check.result()
+
+
+async def case_change_n(dut, tables, options):
+    """Lock, then write another N inside the range: the live search relocks without lost_lock."""
+    check = Check()
+    n = options.get("n", 20)
+    other = options.get("other_n", 18)
+    h = Harness(dut, tables)
+    release, locked = await power_up(h, n)
+    if not check.expect(locked is not None, "no lock before the change of N"):
+        return check.result()
+    mark = len(h.history)
+    await h.write(CTRL, ctrl_word(other))
+    dropped = await h.run(10, until=lambda x: not x.output("lock"))
+    check.expect(h.output("lock") == 0, "lock still high after the change of N")
+    relocked = await h.run(RELOCK_CYCLES, until=lambda x: x.output("lock"))
+    check.expect(h.output("lock") == 1, "no lock at the new N")
+    check.figures["relock_time_us"] = round((dropped + relocked + 2) * h.period * 1e6, 3)
+
+    # The old N runs on, locked, until the register write reaches the sequencer
+    search = h.history[mark:-1]
+    opened = next((k for k, row in enumerate(search) if not row[1].out_en), None)
+    check.figures["out_en_drop_cycles"] = opened
+    check.expect(opened is not None and opened <= 4, "out_en not dropped after the change of N")
+    check.expect(opened is None or not any(row[1].out_en for row in search[opened:]),
+                 "out_en high during the live search")
+    start = len(h.history)
+    await h.run(64)
+    mean, _ = clk_out_stats(h.history[start:])
+    error = mean / (other * tables.f_ref_hz) - 1
+    check.figures["freq_error_ppm"] = round(error * 1e6, 1)
+    check.expect(abs(error) < 1e-3, f"locked {error * 100:.3f}% off the new target")
+    status = await h.status()
+    check.expect(not status["lost_lock"] and not status["search_fail"], f"status {status}")
+    return check.result()
+
+
+async def case_no_walk(dut, tables, options):
+    """With walk_en low, power-up runs the live search and locks."""
+    check = Check()
+    n = options.get("n", 20)
+    h = Harness(dut, tables)
+    release, locked = await power_up(h, n, words=[(CTRL, ctrl_word(n, walk_en=0))])
+    check.figures["lock_time_us"] = round((locked - release) * h.period * 1e6, 3) if locked else None
+    check.expect(locked is not None, "no lock through the live search")
+    walk = await h.read(WALK0) | (await h.read(WALK1)) << 16
+    check.expect(walk == 0, "walk flags raised without a walk")
+    return check.result()
+
+
+async def case_hold_closed(dut, tables, options):
+    """With auto_relock low a loss of lock keeps the loop closed and lock is qualified again; writing
+    one clears lost_lock."""
+    check = Check()
+    n = options.get("n", 20)
+    h = Harness(dut, tables)
+    release, locked = await power_up(h, n, words=[(CTRL, ctrl_word(n, auto_relock=0))])
+    if not check.expect(locked is not None, "no lock before the kick"):
+        return check.result()
+    await h.run(40)
+    h.loop.kick_phase(options.get("kick_s", 12e-9))
+    mark = len(h.history)
+    await h.run(20)
+    check.expect(not all(row[1].out_en for row in h.history[mark:]), "out_en stayed high")
+    check.expect(all(not row[1].mmd_rst and row[1].pump_en for row in h.history[mark:]), "the loop was opened")
+    relocked = await h.run(RELOCK_CYCLES, until=lambda x: x.output("lock"))
+    check.figures["relock_time_us"] = round((relocked + 20) * h.period * 1e6, 3)
+    check.expect(h.output("lock") == 1, "lock not qualified again")
+    before = await h.status()
+    await h.write(STATUS, 1 << STATUS_BITS.index("lost_lock"))
+    after = await h.status()
+    check.expect(before["lost_lock"] == 1 and after["lost_lock"] == 0, f"lost_lock {before} then {after}")
     return check.result()
 
 
@@ -426,6 +499,9 @@ CASES = {
     "between": case_between,
     "out_of_band_after_lock": case_out_of_band_after_lock,
     "relock": case_relock,
+    "change_n": case_change_n,
+    "no_walk": case_no_walk,
+    "hold_closed": case_hold_closed,
     "reset_in_walk": case_reset_in_walk,
     "reset_in_search": case_reset_in_search,
     "illegal_start": case_illegal_start,
