@@ -156,7 +156,7 @@ The reset value of CTRL sets N = 20 with auto_relock and walk_en. To power up at
 Synthesis
 ---------
 
-``logic/synth.tcl`` reads the RTL with ``read_slang``, maps it onto the typical sg13g2_stdcell library and checks that no latch and no undriven net remain. Run it from the project root with ``yosys -c logic/synth.tcl``; set ``SYNTH_STAT`` to a file name to keep the statistics. The logic maps onto 5,265 cells, of which 862 are flip-flops (320 of them hold the walk counts).
+``logic/synth.tcl`` reads the RTL with ``read_slang``, maps it onto the typical sg13g2_stdcell library and checks that no latch and no undriven net remain. Run it from the project root with ``yosys -c logic/synth.tcl``; set ``SYNTH_STAT`` to a file name to keep the statistics. The logic maps onto 5,338 cells, of which 862 are flip-flops (320 of them hold the walk counts).
 
 Verification
 ------------
@@ -177,8 +177,10 @@ typical         no_walk                     walk_en low at power-up: lock throug
 typical         hold_closed                 auto_relock low: the loop stays closed through a kick and lock is
                                             qualified again; writing one clears lost_lock
 typical         reset_in_walk, _search      a reset in the walk or in the search, then lock
-typical         illegal_start               each of the eight illegal prescaler states gives the same band and
-                                            no walk flag
+typical         illegal_start               each of the eight illegal prescaler states gives the same band, no
+                                            walk flag and no phase_fault
+typical         phase_glitch                an illegal phase sampled in the walk and in a monitor window sets
+                                            phase_fault, and the same band, flags and reading follow
 typical         wrap_lag                    div8 lagging the phase by 2 ns (441 reference edges inside the lag):
                                             no flag, lock, monitor within 1 count
 typical         monitor                     reading within 0.1% and no fault inside the limits, fault outside
@@ -191,7 +193,7 @@ folded          walk_flags                  band 12 faster than band 11 by 4% ra
 between         between                     1.0 GHz between band 0 at vmid and at vlo locks at band 0
 =============== =========================== =====================================================================
 
-All 20 cases pass, with no unknown output, in about a minute of one thread.
+All 21 cases pass, with no unknown output, in about a minute of one thread.
 
 Another script can run any case on its own tables file, measured at a corner:
 

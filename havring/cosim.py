@@ -208,7 +208,7 @@ class Harness:
                 if t < t1 <= t + self.wrap_lag_s:
                     self.edges_in_lag += 1
             self.code = code
-        events.append((t1 - 10e-12, "ph", self.code))
+        events.append((t1 - 10e-12, "ph", self.force.get("ph", self.code)))
         events.append((t0 + 0.75 * self.period, "prdata", None))
 
         # Drive them in time order, never on the edge itself, and hold a lagged div8 edge past t1 over

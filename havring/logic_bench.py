@@ -15,7 +15,8 @@ CASES = Path(ROOT) / "tests" / "cases"
 # Tables, cases and options of each simulator run
 RUNS = [
     ("typical", ["lock_n16", "lock_n17", "lock_n18", "lock_n19", "lock_n20", "relock", "change_n", "no_walk",
-                 "hold_closed", "reset_in_walk", "reset_in_search", "illegal_start", "wrap_lag", "monitor"], {}),
+                 "hold_closed", "reset_in_walk", "reset_in_search", "illegal_start", "phase_glitch", "wrap_lag",
+                 "monitor"], {}),
     ("drifting", ["backstop"], {}),
     ("slow_monotonic", ["walk_flags", "out_of_band", "out_of_band_after_lock"], {"far_n": 24}),
     ("folded", ["walk_flags"], {"flags": 1 << 12}),

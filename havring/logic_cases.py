@@ -325,10 +325,49 @@ async def case_illegal_start(dut, tables, options):
         bands[state] = (await h.read(BAND)) >> 8 & 31
         walk = await h.read(WALK0) | (await h.read(WALK1)) << 16
         check.expect(walk == 0, f"walk flags {walk:#010x} from state {state:04b}")
+        status = await h.status()
+        check.expect(not status["phase_fault"], f"phase_fault from state {state:04b}, which recovers in the ring step")
     check.figures["bands"] = sorted(set(bands.values()))
     check.figures["worst_lock_time_us"] = round(max(times), 3) if times else None
     check.expect(len(set(bands.values())) <= 1, f"bands differ by start state: {bands}")
     check.expect(not times or max(times) <= LOCK_LIMIT_S * 1e6, "lock too slow from an illegal state")
+    return check.result()
+
+
+async def case_phase_glitch(dut, tables, options):
+    """An illegal phase sampled in the walk and after lock sets phase_fault, and its window is counted
+    again, so the band, the flags and the monitor are unchanged."""
+    check = Check()
+    n = options.get("n", 20)
+    code = options.get("code", 0b0101)
+    h = Harness(dut, tables)
+    await h.start()
+    await h.reset(4)
+    release = h.cycles
+    await h.run(200)
+    h.force["ph"] = code
+    await h.cycle()
+    h.force.pop("ph")
+    await h.run(POWER_UP_CYCLES - 201, until=lambda x: x.output("lock"))
+    locked = h.cycles if h.output("lock") else None
+    await lock_figures(h, check, n, release, locked)
+    if locked is None:
+        return check.result()
+    check.expect(check.figures["status"]["phase_fault"] == 1, "phase_fault not set")
+    check.expect(not check.figures["status"]["walk_fault"], "walk flag raised")
+
+    # Glitch a monitor window too
+    await h.write(STATUS, 1 << STATUS_BITS.index("phase_fault"))
+    await h.run(1500)
+    h.force["ph"] = code
+    await h.cycle()
+    h.force.pop("ph")
+    await h.run(2100)
+    reading = await h.read(MON_COUNT)
+    check.figures["mon_count"] = reading
+    check.expect(reading == n * 128, f"monitor read {reading} after a glitched window")
+    status = await h.status()
+    check.expect(status["phase_fault"] == 1 and status["lock"] == 1, f"status after the glitch {status}")
     return check.result()
 
 
@@ -506,6 +545,7 @@ CASES = {
     "reset_in_search": case_reset_in_search,
     "illegal_start": case_illegal_start,
     "wrap_lag": case_wrap_lag,
+    "phase_glitch": case_phase_glitch,
     "walk_flags": case_walk_flags,
     "backstop": case_backstop,
     "monitor": case_monitor,

@@ -51,6 +51,7 @@ module havring_logic #(
   logic        step_faster, step_slower, backstop_enable;
   logic        counting, locked, set_lost_lock, set_search_fail, set_fast_step;
   logic        mon_updated, mon_out, mon_fault, walk_seen;
+  logic [1:0]  counting_delay;
 
   // Release reset on the reference edge
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -111,7 +112,7 @@ module havring_logic #(
   apb_regs #(.TRIM_GAIN(TRIM_GAIN)) registers (
       .ref_clk, .rst_n(rst_sync_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
       .lock(locked), .set_lost_lock, .set_search_fail, .set_walk_fault(|walk_flags && !walk_seen),
-      .set_phase_fault(counting && !legal), .set_mon_fault(mon_out), .set_fast_step,
+      .set_phase_fault(counting_delay[1] && !legal), .set_mon_fault(mon_out), .set_fast_step,
       .band_in_use(band), .trim_in_use(icp_trim), .mon_count, .walk_flags, .n_div, .auto_relock,
       .walk_en, .band_override, .trim_override, .band_value, .trim_value, .trim_gain, .mon_low,
       .mon_high, .mon_fault);
@@ -134,6 +135,14 @@ module havring_logic #(
       lock      <= locked;
       walk_seen <= |walk_flags;
     end
+  end
+
+  // Delay the phase check by the sampler's two stages.
+  // The phase sampled on the edge that raises ring_en is still the stopped prescaler's, which may
+  // be any of its 16 states.
+  always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) counting_delay <= '0;
+    else counting_delay <= {counting_delay[0], counting};
   end
 
 endmodule
