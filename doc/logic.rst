@@ -156,7 +156,7 @@ The reset value of CTRL sets N = 20 with auto_relock and walk_en. To power up at
 Synthesis
 ---------
 
-``logic/synth.tcl`` reads the RTL with ``read_slang``, maps it onto the typical sg13g2_stdcell library and checks that no latch and no undriven net remain. Run it from the project root with ``yosys -c logic/synth.tcl``; set ``SYNTH_STAT`` to a file name to keep the statistics. The logic maps onto 5,338 cells, of which 862 are flip-flops (320 of them hold the walk counts).
+``logic/synth.tcl`` reads the RTL with ``read_slang``, maps it onto the typical sg13g2_stdcell library and checks that no latch and no undriven net remain. Run it from the project root with ``yosys -c logic/synth.tcl``; set ``SYNTH_STAT`` to a file name to keep the statistics. The logic maps onto 5,338 cells, of which 865 are flip-flops (320 of them hold the walk counts).
 
 Verification
 ------------
