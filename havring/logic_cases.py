@@ -14,6 +14,8 @@ LOCK_LIMIT_S = 20e-6
 POWER_UP_CYCLES = 1500
 # Cycles allowed for a relock or a live search
 RELOCK_CYCLES = 1500
+# Cycles a comparator output is forced for a backstop step, beyond the logic's 256
+FORCE_CYCLES = 400
 # Illegal start states of the prescaler, ph[3:0]
 ILLEGAL_STATES = (0b0010, 0b0100, 0b0101, 0b0110, 0b1001, 0b1010, 0b1011, 0b1101)
 # The sequencer's state codes, in the order of its enum
@@ -501,7 +503,8 @@ async def case_monitor(dut, tables, options):
 
 
 async def case_drift(dut, tables, options):
-    """Lock, then ramp the temperature over the whole range and step the supply; lock must hold."""
+    """Lock, ramp the temperature over the whole range, step the supply and force a backstop step each way;
+    lock must hold."""
     check = Check()
     n = options.get("n", 20)
     target = n * tables.f_ref_hz
@@ -520,6 +523,20 @@ async def case_drift(dut, tables, options):
             await h.cycle()
     h.loop.set_vdd(tables.vdd * (1 + options.get("vdd_step", 0.05)))
     await h.run(options.get("after_cycles", 500))
+
+    # Force one backstop step each way by holding a comparator output until the band moves
+    forced = []
+    for name in options.get("force", ("vc_high", "vc_low")):
+        before = h.output("fine_on"), h.output("coarse_on")
+        h.force[name] = 1
+        moved = await h.run(FORCE_CYCLES, until=lambda harness: (harness.output("fine_on"),
+                                                                 harness.output("coarse_on")) != before)
+        del h.force[name]
+        forced.append(h.history[-1][1].band - h.history[-(moved + 1)][1].band)
+        await h.run(options.get("after_cycles", 500))
+    check.figures["forced_steps"] = forced
+    check.expect(forced == [1, -1][:len(forced)], f"forced steps moved the band by {forced}, expected +1 then -1")
+
     rows = h.history[mark:]
     status = await h.status()
     _, highest = clk_out_stats(rows)

@@ -1,0 +1,128 @@
+"""Loop model with the logic, and the transistor loop"""
+
+import argparse
+import json
+import os
+import sys
+import time
+
+from havring import blocks, cosim, loopmeasure, measure, spice
+from model import response
+from model.tables import Tables, TablesError
+
+N_VALUES = range(16, 21)
+N_LOOP = 20
+MONITOR_N = (16, 20)
+POWER_UP_LIMIT_US = 30.0
+
+
+def cpu_seconds():
+    return time.process_time() + sum(os.times()[2:4])
+
+
+def log(text):
+    print(text, flush=True)
+
+
+def bandwidth_figures(tables):
+    """Bandwidth and peaking of every band at the voltage where it locks, with the logic's trim."""
+    rows, unused = response.band_rows(tables)
+    log(" band  N   vctrl V  Kvco MHz/V  code  Icp uA  bandwidth MHz  peaking dB")
+    for row in rows:
+        log(f" {row['band']:4d} {row['n']:3d}  {row['vctrl']:.4f}  {row['kvco_hz_per_v'] / 1e6:9.1f}"
+            f"  {row['code']:4d}  {row['icp_a'] * 1e6:6.1f}  {row['bandwidth_hz'] / 1e6:13.3f}"
+            f"  {row['peaking_db']:10.2f}")
+    if unused:
+        log("bands that no N from 16 to 20 locks inside vtl to vth: " + ", ".join(map(str, unused)))
+    widths = [row["bandwidth_hz"] for row in rows]
+    return min(widths), max(widths), max(row["peaking_db"] for row in rows)
+
+
+def run_cases(tables_path, cases, folder, options=None):
+    """Run cocotb cases of the logic on the model and fail on any case that could not run."""
+    found = cosim.run_cases(tables_path, cases, folder, options or {}, verbose=False)
+    for name in cases:
+        result = found[name]
+        if "error" in result:
+            raise cosim.CosimError(f"case {name} could not run: {result['error']}")
+        verdict = "pass" if result.get("passed") else "miss: " + "; ".join(result.get("misses", []))
+        log(f"case {name}: {verdict}")
+    return found
+
+
+def logic_figures(env, tables_path, tables):
+    """Lock from reset at every N, the monitor at both ends of the range, and the drift case."""
+    folder = env["dir"] / "cosim"
+    found = run_cases(tables_path, [f"lock_n{n}" for n in N_VALUES] + ["drift"], folder / "lock")
+
+    # Take a power-up that never locked as the case's whole run, which fails the row
+    times = []
+    for n in N_VALUES:
+        result = found[f"lock_n{n}"]
+        if result.get("lock_time_us") is None:
+            log(f"N = {n} did not lock within the case's {POWER_UP_LIMIT_US:.0f} us")
+            times.append(POWER_UP_LIMIT_US)
+        else:
+            log(f"N = {n} locked in {result['lock_time_us']:.2f} us at band {result.get('band')}, "
+                f"trim {result.get('trim')}")
+            times.append(result["lock_time_us"])
+
+    readings = []
+    for n in MONITOR_N:
+        result = run_cases(tables_path, ["monitor"], folder / f"monitor_n{n}", {"n": n})["monitor"]
+        if "mon_count" not in result:
+            raise cosim.CosimError(f"the monitor case at N = {n} gave no reading")
+        readings.append((result["mon_count"], n * tables.f_ref_hz))
+        log(f"monitor at N = {n} read {result['mon_count']}")
+
+    drift = found["drift"]
+    if "drift_lock_held" not in drift:
+        raise cosim.CosimError("the drift case gave no verdict on lock")
+    log(f"drift: forced steps {drift.get('forced_steps')}, {drift.get('band_steps')} band steps in all")
+    over = (drift["max_clk_out_hz"] / drift["target_hz"] - 1) * 100
+    return max(times), loopmeasure.worst_monitor_error_pct(readings), drift["drift_lock_held"], over
+
+
+def model(env):
+    started = cpu_seconds()
+    log(f"model bench at {env['corner']}: {env['vdd']} V, {env['temp']} C")
+
+    # Measure the blocks at this corner
+    tables_path, figures = blocks.measure(env, log)
+    for name, value in figures.items():
+        spice.figure(name, value)
+    tables = Tables.load(tables_path)
+
+    # Reduce the model to the rows
+    bw_min, bw_max, peaking = bandwidth_figures(tables)
+    lock_time, monitor_error, drift_held, overspeed = logic_figures(env, tables_path, tables)
+
+    spice.figure("bw_min_mhz", bw_min / 1e6)
+    spice.figure("bw_max_mhz", bw_max / 1e6)
+    spice.figure("peaking_db", peaking)
+    spice.figure("lock_time_us", lock_time)
+    spice.figure("monitor_error_pct", monitor_error)
+    spice.figure("drift_lock_held", drift_held)
+    spice.figure("clk_out_over_pct", overspeed)
+    spice.figure("model_cpu_s", cpu_seconds() - started)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loop model with the logic, or the transistor loop beside it")
+    parser.add_argument("--loop", action="store_true", help="go on to the whole transistor loop")
+    args = parser.parse_args(argv)
+    env = spice.environment()
+    if args.loop:
+        from havring import loop_bench
+        loop_bench.main()
+    else:
+        model(env)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, blocks.BlockError, cosim.CosimError, TablesError,
+            response.ResponseError, OSError, ValueError) as error:
+        print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
