@@ -64,33 +64,62 @@ def _window(time, start, stop):
     return start, stop
 
 
-def _edges(t, v, level, direction):
+# Half-width of the crossing band when the caller gives none, as a share of the record's swing
+HYSTERESIS_FRACTION = 0.1
+
+
+def _hysteresis(value, hysteresis):
+    if hysteresis is None:
+        return HYSTERESIS_FRACTION * float(np.max(value) - np.min(value))
+    width = _number(hysteresis, "hysteresis")
+    if width < 0:
+        raise MeasureError(f"hysteresis {width:g} is negative")
+    return width
+
+
+def _edges(t, v, level, direction, hysteresis=None):
     level = _number(level, "level")
     if direction not in ("rise", "fall"):
         raise MeasureError(f"direction must be 'rise' or 'fall', not {direction!r}")
+    width = _hysteresis(v, hysteresis)
 
-    # Find changes of the high state so that rises and falls always alternate
+    # Settle the state only outside the band, so that ringing inside it changes nothing
+    state = np.zeros(v.size, dtype=int)
+    state[v >= level + width] = 1
+    state[v < level - width] = -1
+    settled = np.flatnonzero(state)
+    if settled.size < 2:
+        return np.empty(0)
+    change = np.flatnonzero(np.diff(state[settled]) != 0) + 1
+    wanted = 1 if direction == "rise" else -1
+    confirmed = settled[change[state[settled[change]] == wanted]]
+
+    # Time each edge at its last crossing of the level itself before the band was left
     high = v >= level
     if direction == "rise":
-        index = np.flatnonzero(~high[:-1] & high[1:])
+        through = np.flatnonzero(~high[:-1] & high[1:])
     else:
-        index = np.flatnonzero(high[:-1] & ~high[1:])
-
-    # Interpolate between the samples either side
+        through = np.flatnonzero(high[:-1] & ~high[1:])
+    index = through[np.searchsorted(through, confirmed, side="left") - 1]
     fraction = (level - v[index]) / (v[index + 1] - v[index])
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def crossings(t, v, level, direction="rise"):
-    """Return the times at which v crosses level, interpolated linearly between samples."""
+def crossings(t, v, level, direction="rise", hysteresis=None):
+    """Return the times at which v crosses level, interpolated linearly between samples.
+
+    A crossing counts once v has left the band of level plus or minus hysteresis on the far side,
+    and is timed where v last passed level itself. Without a hysteresis the band's half-width is
+    HYSTERESIS_FRACTION of the record's swing; pass 0 to count every crossing.
+    """
     time, value = _waveform(t, v)
-    return _edges(time, value, level, direction)
+    return _edges(time, value, level, direction, hysteresis)
 
 
-def _rises_inside(t, v, level, start, stop, least):
+def _rises_inside(t, v, level, start, stop, least, hysteresis):
     time, value = _waveform(t, v)
     start, stop = _window(time, start, stop)
-    rises = _edges(time, value, level, "rise")
+    rises = _edges(time, value, level, "rise", hysteresis)
     inside = rises[(rises >= start) & (rises <= stop)]
     if inside.size < least:
         raise MeasureError(f"{inside.size} rising crossings of {level:g} in [{start:g}, {stop:g}], "
@@ -98,24 +127,24 @@ def _rises_inside(t, v, level, start, stop, least):
     return time, value, inside
 
 
-def frequency(t, v, level, start, stop):
+def frequency(t, v, level, start, stop, hysteresis=None):
     """Return the mean frequency over the whole periods between rising crossings inside the window."""
-    _, _, rises = _rises_inside(t, v, level, start, stop, least=3)
+    _, _, rises = _rises_inside(t, v, level, start, stop, 3, hysteresis)
     return float((rises.size - 1) / (rises[-1] - rises[0]))
 
 
-def periods(t, v, level, start, stop):
+def periods(t, v, level, start, stop, hysteresis=None):
     """Return the successive periods from rising edge to rising edge inside the window."""
-    _, _, rises = _rises_inside(t, v, level, start, stop, least=2)
+    _, _, rises = _rises_inside(t, v, level, start, stop, 2, hysteresis)
     return np.diff(rises)
 
 
-def duty_pct(t, v, level, start, stop):
+def duty_pct(t, v, level, start, stop, hysteresis=None):
     """Return the high time over the period in percent, over the whole periods inside the window."""
-    time, value, rises = _rises_inside(t, v, level, start, stop, least=2)
+    time, value, rises = _rises_inside(t, v, level, start, stop, 2, hysteresis)
 
     # Take the fall inside each whole period, which exists because edges alternate
-    falls = _edges(time, value, level, "fall")
+    falls = _edges(time, value, level, "fall", hysteresis)
     high = falls[np.searchsorted(falls, rises[:-1], side="left")] - rises[:-1]
     return float(100.0 * np.sum(high) / (rises[-1] - rises[0]))
 
@@ -153,10 +182,14 @@ def phase_offsets(ref_edges, fb_edges, ref_period):
 
 def lock_held(ref_edges, fb_edges, out_t, out_v, level, ratio, cycles=20, window=150e-12, spread=10e-12,
               ppm=100.0):
-    """Judge lock over the last cycles paired reference edges and return (held, details).
+    """Judge lock over the last cycles reference edges and return (held, details).
 
-    Lock is held when every offset is within window, the offsets spread by less than spread and
-    the output frequency over the same span is within ppm of ratio times the reference frequency.
+    A reference edge is judged only when the output record runs on for half a reference period
+    after it. Every judged edge must have its own feedback edge within half a period, and the span
+    from half a period before the first to half a period after the last must hold exactly as many
+    feedback edges as reference edges. Lock is then held when every offset is within window, the
+    offsets spread by less than spread and the output frequency over the span is within ppm of
+    ratio times the reference frequency.
     """
     number = _number(cycles, "cycles")
     if number != int(number) or number < 2:
@@ -168,35 +201,48 @@ def lock_held(ref_edges, fb_edges, out_t, out_v, level, ratio, cycles=20, window
     ppm = _number(ppm, "ppm")
     if ratio <= 0 or window <= 0 or spread <= 0 or ppm <= 0:
         raise MeasureError("ratio, window, spread and ppm must be positive")
-
-    # Pair the edges at the mean reference period
     reference = _increasing(ref_edges, "reference edges", least=2)
-    mean_period = (reference[-1] - reference[0]) / (reference.size - 1)
-    reference, paired, offsets = _pairs(reference, fb_edges, mean_period)
-    if paired.size < cycles:
-        raise MeasureError(f"{paired.size} paired reference edges, needs {cycles} to judge lock")
-    first, last = paired[-cycles], paired[-1]
-    offsets = offsets[-cycles:]
+    feedback = _increasing(fb_edges, "feedback edges", least=1)
+    if feedback.size < cycles:
+        raise MeasureError(f"{feedback.size} feedback edges in the whole record, needs {cycles} to judge lock")
+    out_time, _ = _waveform(out_t, out_v)
 
-    # Take the reference frequency over the same span
-    count = np.count_nonzero((reference >= first) & (reference <= last))
-    ref_hz = float((count - 1) / (last - first))
+    # Take the last reference edges that the record covers
+    period = (reference[-1] - reference[0]) / (reference.size - 1)
+    covered = reference[reference + period / 2 <= out_time[-1]]
+    if covered.size < cycles:
+        raise MeasureError(f"{covered.size} reference edges covered by the record, needs {cycles} to judge lock")
+    judged = covered[-cycles:]
+    first, last = judged[0], judged[-1]
+
+    # Count the feedback edges over the span, and pair each reference edge with the nearest one
+    inside = feedback[(feedback >= first - period / 2) & (feedback < last + period / 2)]
+    after = np.clip(np.searchsorted(feedback, judged), 0, feedback.size - 1)
+    before = np.clip(after - 1, 0, feedback.size - 1)
+    late = feedback[after] - judged
+    early = feedback[before] - judged
+    offsets = np.where(np.abs(early) < np.abs(late), early, late)
+    paired = bool(inside.size == cycles and np.all(np.abs(inside - judged) < period / 2))
 
     # Compare the output with ratio times the reference
+    ref_hz = float((cycles - 1) / (last - first))
     freq_hz = frequency(out_t, out_v, level, first, last)
     target = ratio * ref_hz
     ppm_error = (freq_hz - target) / target * 1e6
 
-    # Judge the last cycles
+    # Judge the span
     spread_s = float(np.max(offsets) - np.min(offsets))
     max_abs_s = float(np.max(np.abs(offsets)))
-    held = bool(max_abs_s <= window and spread_s < spread and abs(ppm_error) <= ppm)
+    held = bool(paired and max_abs_s <= window and spread_s < spread and abs(ppm_error) <= ppm)
     details = {
         "offsets": offsets,
+        "paired": paired,
+        "ref_count": cycles,
+        "fb_count": int(inside.size),
         "spread_s": spread_s,
         "max_abs_s": max_abs_s,
         "freq_hz": float(freq_hz),
-        "ref_hz": float(ref_hz),
+        "ref_hz": ref_hz,
         "ppm_error": float(ppm_error),
     }
     return held, details

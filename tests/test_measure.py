@@ -49,10 +49,86 @@ def test_crossings_rise_and_fall_differ_on_sine():
 def test_crossings_alternate_when_a_sample_sits_on_the_level():
     t = np.arange(5.0)
     v = np.array([0.0, 0.5, 0.0, 0.5, 1.0])
-    rises = crossings(t, v, 0.5, "rise")
-    falls = crossings(t, v, 0.5, "fall")
+    rises = crossings(t, v, 0.5, "rise", hysteresis=0)
+    falls = crossings(t, v, 0.5, "fall", hysteresis=0)
     assert rises == pytest.approx([1.0, 3.0])
     assert falls == pytest.approx([1.0])
+
+
+def test_crossings_skip_a_touch_of_the_level_inside_the_band():
+    t = np.arange(5.0)
+    v = np.array([0.0, 0.5, 0.0, 0.5, 1.0])
+    assert crossings(t, v, 0.5, "rise") == pytest.approx([3.0])
+    assert crossings(t, v, 0.5, "fall").size == 0
+
+
+# Crossings with ringing
+
+def ringing_square(freq, cycles, dip=None, step=1e-12, edge=50e-12):
+    """Square wave from 0 to 1.2 V with linear edges, recrossing 0.6 V by dip just after each edge."""
+    t = np.arange(0.0, cycles / freq, step)
+    phase = (t * freq) % 1.0
+    period = 1 / freq
+    rise = np.clip(phase * period / edge, 0.0, 1.0)
+    fall = np.clip((phase - 0.5) * period / edge, 0.0, 1.0)
+    v = 1.2 * (rise - fall)
+    if dip is None:
+        return t, v
+
+    # Ring back through the level for 20 ps, starting 60 ps after each edge
+    since_rise = phase * period
+    since_fall = (phase - 0.5) * period
+    back = 0.6 + dip
+    v = np.where((since_rise > 60e-12) & (since_rise < 80e-12), 1.2 - back, v)
+    v = np.where((since_fall > 60e-12) & (since_fall < 80e-12), back, v)
+    return t, v
+
+
+def test_frequency_of_clean_square():
+    t, v = ringing_square(1e9, 20)
+    assert frequency(t, v, 0.6, 0.5e-9, 19.5e-9) == pytest.approx(1e9, rel=1e-6)
+    assert crossings(t, v, 0.6, "rise")[:3] == pytest.approx([25e-12, 1.025e-9, 2.025e-9], abs=1e-15)
+    assert crossings(t, v, 0.6, "fall")[:2] == pytest.approx([0.525e-9, 1.525e-9], abs=1e-15)
+
+
+def test_frequency_of_ringing_square_is_not_doubled():
+    t, v = ringing_square(1e9, 20, dip=0.05)
+
+    # Without a band every recrossing counts, three rises a period
+    assert crossings(t, v, 0.6, "rise", hysteresis=0).size == 60
+    assert frequency(t, v, 0.6, 0.5e-9, 19.5e-9, hysteresis=0) > 2.5e9
+
+    # With the default band the edges stay at the level itself, one per period
+    rises = crossings(t, v, 0.6, "rise")
+    assert rises.size == 20
+    assert rises[:3] == pytest.approx([25e-12, 1.025e-9, 2.025e-9], abs=1e-15)
+    assert frequency(t, v, 0.6, 0.5e-9, 19.5e-9) == pytest.approx(1e9, rel=1e-6)
+    assert duty_pct(t, v, 0.6, 0.5e-9, 19.5e-9) == pytest.approx(50.0, abs=1e-6)
+
+
+def test_ringing_beyond_the_band_still_counts():
+    t, v = ringing_square(1e9, 20, dip=0.2)
+    assert crossings(t, v, 0.6, "rise").size == 60
+    assert crossings(t, v, 0.6, "rise", hysteresis=0.3).size == 20
+
+
+@pytest.mark.parametrize("hysteresis", [-0.01, np.nan, np.inf, "wide", None])
+def test_crossings_reject_garbled_hysteresis(hysteresis):
+    t, v = ringing_square(1e9, 4)
+    if hysteresis is None:
+        assert crossings(t, v, 0.6, hysteresis=hysteresis).size == 4
+        return
+    with pytest.raises(MeasureError):
+        crossings(t, v, 0.6, hysteresis=hysteresis)
+
+
+def test_frequency_fails_on_ringing_alone():
+    t = np.arange(0.0, 20e-9, 1e-12)
+    v = 0.6 + 0.05 * np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.6, 0.5e-9, 19.5e-9, hysteresis=0.1)
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.6, 0.5e-9, 19.5e-9, hysteresis=-0.1)
 
 
 @pytest.mark.parametrize("t, v", [
@@ -288,6 +364,61 @@ def test_lock_counts_the_cycles_asked_for():
         lock_held(reference, feedback, out_t, out_v, 0.6, RATIO, cycles=13)
     with pytest.raises(MeasureError):
         lock_held(reference, feedback, out_t, out_v, 0.6, RATIO, cycles=1)
+
+
+def test_lock_not_held_with_one_feedback_edge_missing():
+    reference, feedback, out_t, out_v = loop_edges(30e-12)
+    held, details = lock_held(reference, np.delete(feedback, 15), out_t, out_v, 0.6, RATIO)
+    assert not held
+    assert not details["paired"]
+    assert details["fb_count"] == 19
+    assert details["ppm_error"] == pytest.approx(0.0, abs=0.1)
+
+
+@pytest.mark.parametrize("offset", [2e-9, -2e-9])
+def test_lock_not_held_with_one_extra_feedback_edge(offset):
+    reference, feedback, out_t, out_v = loop_edges(30e-12)
+    extra = np.sort(np.r_[feedback, feedback[12] + offset])
+    held, details = lock_held(reference, extra, out_t, out_v, 0.6, RATIO)
+    assert not held
+    assert details["fb_count"] == 21
+    assert details["max_abs_s"] == pytest.approx(30e-12, abs=1e-18)
+
+
+def test_lock_not_held_with_one_missing_and_one_extra():
+    reference, feedback, out_t, out_v = loop_edges(30e-12)
+
+    # Keep the count at 20 while one reference edge has no feedback edge of its own
+    shifted = np.sort(np.r_[np.delete(feedback, 10), feedback[14] + REF_PERIOD / 3])
+    held, details = lock_held(reference, shifted, out_t, out_v, 0.6, RATIO)
+    assert details["fb_count"] == 20
+    assert not details["paired"]
+    assert not held
+
+
+def test_lock_judges_only_edges_the_record_covers():
+    reference, feedback, out_t, out_v = loop_edges(30e-12)
+
+    # A reference edge past the record's end has no room for its feedback edge
+    late = np.r_[reference, out_t[-1] - 1e-9]
+    held, details = lock_held(late, feedback, out_t, out_v, 0.6, RATIO)
+    assert held
+    assert details["fb_count"] == 20
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_worst_offset_in_either_order(order):
+    reference, feedback, out_t, out_v = loop_edges(0.0)
+    offsets = np.zeros(reference.size)
+    offsets[-20:] = np.linspace(-40e-12, 100e-12, 20)[::order]
+    held, details = lock_held(reference, feedback + offsets, out_t, out_v, 0.6, RATIO, spread=200e-12)
+    assert held
+    assert details["max_abs_s"] == pytest.approx(100e-12, abs=1e-18)
+    assert details["spread_s"] == pytest.approx(140e-12, abs=1e-18)
+    held, details = lock_held(reference, feedback - offsets, out_t, out_v, 0.6, RATIO, spread=200e-12,
+                              window=90e-12)
+    assert not held
+    assert details["max_abs_s"] == pytest.approx(100e-12, abs=1e-18)
 
 
 def test_lock_raises_on_short_run():
