@@ -1,129 +1,274 @@
 drv bench
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/analog/ring_stage.sp
+.include $ROOT/analog/ring_mnand.sp
+.include $ROOT/analog/ring_load.sp
+* Gmin stepping fails on the floating load midpoints and dynamic nodes, and source stepping converges alone
+.options method=trap gminsteps=0
 
-.param vdd=1.2
-.param fin=1g vh=0.95
+.param fin=1g drop=0 slow=0
 .param ton=0.1n toff=1u
+.param vrail={vdd-drop}
 
-* Supplies, the enable buffer on its own rail
+* Supplies, with the ring's rail below its header
 vdd vddd 0 {vdd}
 vlogic vlogic 0 {vdd}
+vring vring 0 {vrail}
 
-* Ring node: reduced swing, edges of a third of the period
-vin src 0 pulse(0 {vh} 0 {1/(3*fin)} {1/(3*fin)} {1/(6*fin)} {1/fin})
-rin src in 2k
+* Band ties, band 0 with the analog slices off or band 31 with them on
+vband band 0 {slow*vdd}
+vctl vctrl 0 {0.4+0.35*slow}
+
+* Ring-like source
+* Buffers on the ring's rail drive the ring's own second stages, which drive its merging NAND,
+* so ring_out has the ring's edges at any test frequency.
+vsrc src 0 pulse(0 {vrail} {0.5/fin} 30p 30p {0.5/fin-30p} {1/fin})
+xbufa n1a src vring 0 sg13g2_buf_1
+xbufb n1b src vring 0 sg13g2_buf_1
+xa2 n1a n2a vring 0 ring_stage
+xb2 n1b n2b vring 0 ring_stage
+xma n2a vlogic ring_out vring 0 ring_mnand
+xmb n2b vlogic ring_out vring 0 ring_mnand
+
+* First stages of both rings on ring_out
+xa1 ring_out d1a vring 0 ring_stage
+xb1 ring_out d1b vring 0 ring_stage
+
+* Stage loads as in the twin ring
+xf10 d1a d1b band 0 ring_load side=1.6u wsw=0.3u
+xf11 d1a d1b band 0 ring_load side=1.6u wsw=0.3u
+xf12 d1a d1b band 0 ring_load side=1.6u wsw=0.3u
+xc10 d1a d1b band 0 ring_load side=3.25u wsw=1.2u
+xc11 d1a d1b band 0 ring_load side=3.25u wsw=1.2u
+xc12 d1a d1b band 0 ring_load side=3.25u wsw=1.2u
+xc13 d1a d1b band 0 ring_load side=3.25u wsw=1.2u
+xc14 d1a d1b band 0 ring_load side=3.25u wsw=1.2u
+xc15 d1a d1b band 0 ring_load side=3.25u wsw=1.2u
+xc16 d1a d1b band 0 ring_load side=3.25u wsw=1.2u
+xv10 d1a d1b vctrl 0 ring_load side=2.28u wsw=4u lsw=1u
+xv11 d1a d1b vctrl 0 ring_load side=1.6u wsw=0.5u lsw=0.5u
+xv12 d1a d1b vctrl 0 ring_load side=1.6u wsw=0.5u lsw=1u
+xv13 d1a d1b vctrl 0 ring_load side=1.6u wsw=0.2u
+xf20 n2a n2b band 0 ring_load side=1.6u wsw=0.3u
+xf21 n2a n2b band 0 ring_load side=1.6u wsw=0.3u
+xf22 n2a n2b band 0 ring_load side=1.6u wsw=0.3u
+xc20 n2a n2b band 0 ring_load side=3.25u wsw=1.2u
+xc21 n2a n2b band 0 ring_load side=3.25u wsw=1.2u
+xc22 n2a n2b band 0 ring_load side=3.25u wsw=1.2u
+xc23 n2a n2b band 0 ring_load side=3.25u wsw=1.2u
+xc24 n2a n2b band 0 ring_load side=3.25u wsw=1.2u
+xc25 n2a n2b band 0 ring_load side=3.25u wsw=1.2u
+xc26 n2a n2b band 0 ring_load side=3.25u wsw=1.2u
+xv20 n2a n2b vctrl 0 ring_load side=2.28u wsw=4u lsw=1u
+xv21 n2a n2b vctrl 0 ring_load side=1.6u wsw=0.5u lsw=0.5u
+xv22 n2a n2b vctrl 0 ring_load side=1.6u wsw=0.5u lsw=1u
+xv23 n2a n2b vctrl 0 ring_load side=1.6u wsw=0.2u
+
+* Ring wiring, and the macro's wire from the ring to the driver
+cw_d1a d1a 0 5f
+cw_d1b d1b 0 5f
+cw_n2a n2a 0 5f
+cw_n2b n2b 0 5f
+cw_out ring_out 0 3f
+cw_ring ring_out 0 1f
 
 * Enable from the 50 MHz domain
 ven enable 0 pwl(0 0 {ton} 0 {ton+40p} {vdd} {toff} {vdd} {toff+40p} 0)
 xen out_en enable vlogic 0 sg13g2_buf_1
 
-xdut in out_en out mmd_tap mon_tap vddd 0 drv
+xdut ring_out out_en out mmd_tap mon_tap vddd 0 drv
 
-* Clock tree and the two counters' first stages with their wires
+* Clock tree
 cout out 0 0.5p
-cmmd mmd_tap 0 15f
-cmon mon_tap 0 15f
+
+* Divider on mmd_tap at N = 20, running
+vsel0 n_sel0 0 0
+vsel1 n_sel1 0 0
+vsel2 n_sel2 0 {vdd}
+vsel3 n_sel3 0 0
+vrst mmd_rst 0 0
+xmmd mmd_tap n_sel0 n_sel1 n_sel2 n_sel3 mmd_rst fb vddd 0 mmd
+cfb fb 0 13f
+
+* Prescaler on mon_tap
+xdiv mon_tap ph0 ph1 ph2 ph3 div8 vddd 0 div8
+cph0 ph0 0 13f
+cph1 ph1 0 13f
+cph2 ph2 0 13f
+cph3 ph3 0 13f
+cdiv div8 0 13f
+
+* Macro wire on each tap
+cw_mmd mmd_tap 0 10f
+cw_mon mon_tap 0 10f
+
+* Load midpoints at their running level
+* From a DC start the first falls of n2a and n2b pull the midpoints below ground, and the
+* clamp they meet slows those edges into runts.
+.ic v(xf10.mid)={vrail-0.5}
+.ic v(xf11.mid)={vrail-0.5}
+.ic v(xf12.mid)={vrail-0.5}
+.ic v(xc10.mid)={vrail-0.5}
+.ic v(xc11.mid)={vrail-0.5}
+.ic v(xc12.mid)={vrail-0.5}
+.ic v(xc13.mid)={vrail-0.5}
+.ic v(xc14.mid)={vrail-0.5}
+.ic v(xc15.mid)={vrail-0.5}
+.ic v(xc16.mid)={vrail-0.5}
+.ic v(xv10.mid)={vrail-0.5}
+.ic v(xv11.mid)={vrail-0.5}
+.ic v(xv12.mid)={vrail-0.5}
+.ic v(xv13.mid)={vrail-0.5}
+.ic v(xf20.mid)={vrail-0.5}
+.ic v(xf21.mid)={vrail-0.5}
+.ic v(xf22.mid)={vrail-0.5}
+.ic v(xc20.mid)={vrail-0.5}
+.ic v(xc21.mid)={vrail-0.5}
+.ic v(xc22.mid)={vrail-0.5}
+.ic v(xc23.mid)={vrail-0.5}
+.ic v(xc24.mid)={vrail-0.5}
+.ic v(xc25.mid)={vrail-0.5}
+.ic v(xc26.mid)={vrail-0.5}
+.ic v(xv20.mid)={vrail-0.5}
+.ic v(xv21.mid)={vrail-0.5}
+.ic v(xv22.mid)={vrail-0.5}
+.ic v(xv23.mid)={vrail-0.5}
 
 .control
 set num_threads=1
-* Results live in the const plot, so every later plot sees them
-let vm = 0.6
-let duty_1g = 0
-let tduty_1g = 0
-let iavg_1g = 0
-let delay = 0
-let cin = 0
-let dmin = 100
-let dmax = 0
-let tdmin = 100
-let tdmax = 0
 
-* Sweep frequency and ring swing with the output enabled
-foreach swing 0.95 0.85
-foreach f 0.5e9 1e9 1.6e9
+* Every meas writes to /dev/null, so the log carries only the figures at the end
+save v(ring_out) v(out) v(mmd_tap) v(mon_tap) v(vddd) i(vdd)
+
+* Accumulators live in set variables, which outlast each run's plot
+set dmin = 100
+set dmax = 0
+set tmin = 100
+set tmax = 0
+set perr = 0
+set duty1g = 0
+set tduty1g = 0
+set i1g = 0
+set dout = 0
+set dtap = 0
+
+* Sweep the input up to the fastest band on the full ring rail, then at lock with the rail
+* 0.15 V down, as a saturated header leaves it. The ring's own stages in the source cannot
+* swing fully above about 1.6 GHz on the lower rail, so that rail stops at 1 GHz.
+set freqs = ( 0.3e9 1e9 1.6e9 2.1e9 2.3e9 0.3e9 1e9 )
+set drops = ( 0 0 0 0 0 0.15 0.15 )
+let index = 0
+while index lt 7
+  let index = index + 1
+  set position = "$&index"
+  set f = $freqs[$position]
+  set drop = $drops[$position]
+  let isslow = 1e9 gt $f
   alterparam fin = $f
-  alterparam vh = $swing
+  alterparam drop = $drop
+  alterparam slow = $&isslow
   alterparam ton = 0.1n
   alterparam toff = 1u
   reset
   let tper = 1 / $f
   let tstep = tper / 50
-  let tstop = 12 * tper
-  tran $&tstep $&tstop
+  let tstop = 14 * tper
+  tran $&tstep $&tstop 0 $&tstep
   let vm = v(vddd)[0] / 2
-  meas tran orise when v(out)=vm rise=7
-  meas tran ofall when v(out)=vm fall=7
-  meas tran onext when v(out)=vm rise=8
-  meas tran trise when v(mon_tap)=vm rise=7
-  meas tran tfall when v(mon_tap)=vm fall=7
-  meas tran tnext when v(mon_tap)=vm rise=8
+  let vr = (v(vddd)[0] - $drop) / 2
+
+  * Output and both taps over the first whole period after ten input periods
+  * The ring-like source and the enable synchronizer both take a few periods to settle.
+  let tsettle = 10 * tper
+  meas tran orise when v(out)=$&vm rise=1 td=$&tsettle > /dev/null
+  meas tran ofall when v(out)=$&vm fall=1 td=$&orise > /dev/null
+  meas tran onext when v(out)=$&vm rise=2 td=$&tsettle > /dev/null
+  meas tran mrise when v(mon_tap)=$&vm rise=1 td=$&tsettle > /dev/null
+  meas tran mfall when v(mon_tap)=$&vm fall=1 td=$&mrise > /dev/null
+  meas tran mnext when v(mon_tap)=$&vm rise=2 td=$&tsettle > /dev/null
+  meas tran drise when v(mmd_tap)=$&vm rise=1 td=$&tsettle > /dev/null
+  meas tran dfall when v(mmd_tap)=$&vm fall=1 td=$&drise > /dev/null
+  meas tran dnext when v(mmd_tap)=$&vm rise=2 td=$&tsettle > /dev/null
   let duty = 100 * (ofall - orise) / (onext - orise)
-  let tduty = 100 * (tfall - trise) / (tnext - trise)
-  echo "$f Hz, $swing V: duty $&duty %, tap $&tduty %"
-  if duty lt dmin
-    let dmin = duty
-  end
-  if duty gt dmax
-    let dmax = duty
-  end
-  if tduty lt tdmin
-    let tdmin = tduty
-  end
-  if tduty gt tdmax
-    let tdmax = tduty
-  end
+  let mduty = 100 * (mfall - mrise) / (mnext - mrise)
+  let dduty = 100 * (dfall - drise) / (dnext - drise)
+  let eout = abs(onext - orise - tper)
+  let emon = abs(mnext - mrise - tper)
+  let emmd = abs(dnext - drise - tper)
+  let err = eout + (emon - eout) * (emon gt eout)
+  let err = err + (emmd - err) * (emmd gt err)
+  let err = 100 * err / tper
+  meas tran rmax max v(ring_out) from=$&tsettle to=$&tstop > /dev/null
+  meas tran rmin min v(ring_out) from=$&tsettle to=$&tstop > /dev/null
+  echo "$f Hz, rail drop $drop V: ring_out $&rmin to $&rmax V, out $&duty %, mon_tap $&mduty %, mmd_tap $&dduty %"
+
+  * Running extremes
+  let x = $dmin + (duty - $dmin) * (duty lt $dmin)
+  set dmin = "$&x"
+  let x = $dmax + (duty - $dmax) * (duty gt $dmax)
+  set dmax = "$&x"
+  let x = $tmin + (mduty - $tmin) * (mduty lt $tmin)
+  let x = x + (dduty - x) * (dduty lt x)
+  set tmin = "$&x"
+  let x = $tmax + (mduty - $tmax) * (mduty gt $tmax)
+  let x = x + (dduty - x) * (dduty gt x)
+  set tmax = "$&x"
+  let x = $perr + (err - $perr) * (err gt $perr)
+  set perr = "$&x"
+
+  * Delay, duty and current at 1 GHz on the full rail
   if $f = 1e9
-    if $swing = 0.95
-      let duty_1g = duty
-      let tduty_1g = tduty
-      meas tran iavg avg i(vdd) from=orise to=onext
-      let iavg_1g = -iavg * 1e6
-      meas tran tin when v(in)=0.475 rise=7
-      meas tran tout when v(out)=vm rise=1 td=tin
-      let delay = (tout - tin) * 1e12
-      * Charge drawn through rin over one rise and the high plateau
-      let tedge = 6 * tper
-      let tflat = 6.5 * tper
-      meas tran qin integ i(vin) from=tedge to=tflat
-      let cin = -qin / 0.95 * 1e15
+    if $drop = 0
+      set duty1g = "$&duty"
+      let x = (mduty + dduty) / 2
+      set tduty1g = "$&x"
+      meas tran iavg avg i(vdd) from=orise to=onext > /dev/null
+      let x = -iavg * 1e6
+      set i1g = "$&x"
+      meas tran rin when v(ring_out)=$&vr rise=1 td=$&tsettle > /dev/null
+      meas tran rout when v(out)=$&vm rise=1 td=rin > /dev/null
+      meas tran rtap when v(mon_tap)=$&vm rise=1 td=rin > /dev/null
+      let x = (rout - rin) * 1e12
+      set dout = "$&x"
+      let x = (rtap - rin) * 1e12
+      set dtap = "$&x"
     end
   end
-end
+  destroy all
 end
 
-* Toggle the enable at eight phases of a 1.6 GHz clock
-setplot const
-alterparam fin = 1.6e9
-alterparam vh = 0.95
-let tper = 625p
-let tstep = 5p
-let runts = 0
-let lowok = 1
-let pmin = 100
-let pmax = 0
-let tup = 0
-let tdown = 0
-let early = 0
-let late = 0
+* Toggle the enable at eight phases of a 2.3 GHz input
+alterparam fin = 2.3e9
+alterparam drop = 0
+alterparam slow = 0
+let tper = 1 / 2.3e9
+set tper = "$&tper"
+let tstep = tper / 80
+let tstop = 19 * tper
+set runts = 0
+set lowok = 1
+set pmin = 100
+set pmax = 0
 foreach phase 0 1 2 3 4 5 6 7
-  setplot const
-  let tup = 4 * tper + $phase * tper / 8
-  let tdown = 14 * tper + (7 - $phase) * tper / 8
+  let tup = 4 * $tper + $phase * $tper / 8
+  let tdown = 11 * $tper + (7 - $phase) * $tper / 8
   alterparam ton = $&tup
   alterparam toff = $&tdown
   reset
-  tran 5p 22n
+  tran $&tstep $&tstop 0 $&tstep
+
   * Out must be quiet before the enable and once the synchronizer has let go
-  let quiet1 = 3 * tper
-  let quiet2 = tdown + 4 * tper
-  meas tran early max v(out) from=quiet1 to=tup
-  meas tran late max v(out) from=quiet2 to=22n
+  let quiet1 = 3 * $tper
+  let quiet2 = tdown + 4 * $tper
+  meas tran early max v(out) from=$&quiet1 to=$&tup > /dev/null
+  meas tran late max v(out) from=$&quiet2 to=$&tstop > /dev/null
   if early gt 0.1
-    let lowok = 0
+    set lowok = 0
   end
   if late gt 0.1
-    let lowok = 0
+    set lowok = 0
   end
+  set peaks = "$&early $&late"
   linearize v(out) v(vddd)
   let vdd_now = v(vddd)[0]
   let vm = vdd_now / 2
@@ -131,8 +276,9 @@ foreach phase 0 1 2 3 4 5 6 7
   let hi = v(out) gt vm
   let lo10 = v(out) gt 0.1 * vdd_now
   let hi90 = v(out) gt 0.9 * vdd_now
-  * Erode the high pulses by 40 % of a period, so each narrower one vanishes
-  let span = floor(0.4 * tper / tstep)
+
+  * Erode the high pulses by 40 % of a period, so that every narrower one vanishes
+  let span = floor(0.4 * $tper / tstep)
   let last = n - 1 - span
   let kept = hi[0,last]
   let j = 1
@@ -141,32 +287,34 @@ foreach phase 0 1 2 3 4 5 6 7
     let j = j + 1
   end
   let m = length(kept)
-  let pulses = mean(hi[1,n - 1] gt hi[0,n - 2]) * (n - 1)
-  let wide = mean(kept[1,m - 1] gt kept[0,m - 2]) * (m - 1)
-  let low_swing = mean(lo10[1,n - 1] gt lo10[0,n - 2]) * (n - 1) - mean(hi90[1,n - 1] gt hi90[0,n - 2]) * (n - 1)
-  let runts = runts + (pulses - wide) + low_swing
-  echo "enable phase $phase/8: $&pulses pulses, $&wide wide, $&low_swing short of full swing, peak low $&early $&late V"
-  if pulses lt pmin
-    let pmin = pulses
-  end
-  if pulses gt pmax
-    let pmax = pulses
-  end
+  * Count rising edges as the mean of a step vector times its length, rounded back to whole edges
+  let pulses = floor(mean(hi[1,n - 1] gt hi[0,n - 2]) * (n - 1) + 0.5)
+  let wide = floor(mean(kept[1,m - 1] gt kept[0,m - 2]) * (m - 1) + 0.5)
+  let short = floor(mean(lo10[1,n - 1] gt lo10[0,n - 2]) * (n - 1) + 0.5) - floor(mean(hi90[1,n - 1] gt hi90[0,n - 2]) * (n - 1) + 0.5)
+  let x = $runts + (pulses - wide) + short
+  set runts = "$&x"
+  echo "enable phase $phase/8: $&pulses pulses, $&wide wide, $&short short of full swing, peak low $peaks V"
+  let x = $pmin + (pulses - $pmin) * (pulses lt $pmin)
+  set pmin = "$&x"
+  let x = $pmax + (pulses - $pmax) * (pulses gt $pmax)
+  set pmax = "$&x"
+  destroy all
 end
 
-echo "duty_pct_1g = $&duty_1g"
-echo "duty_pct_min = $&dmin"
-echo "duty_pct_max = $&dmax"
-echo "tap_duty_pct_1g = $&tduty_1g"
-echo "tap_duty_pct_min = $&tdmin"
-echo "tap_duty_pct_max = $&tdmax"
-echo "t_in_out_ps = $&delay"
-echo "c_in_ff = $&cin"
-echo "i_avg_ua_1g = $&iavg_1g"
-echo "runt_count = $&runts"
-echo "gated_low_ok = $&lowok"
-echo "enabled_pulses_min = $&pmin"
-echo "enabled_pulses_max = $&pmax"
+echo "duty_pct_1g = $duty1g"
+echo "duty_pct_min = $dmin"
+echo "duty_pct_max = $dmax"
+echo "tap_duty_pct_1g = $tduty1g"
+echo "tap_duty_pct_min = $tmin"
+echo "tap_duty_pct_max = $tmax"
+echo "period_error_pct_max = $perr"
+echo "t_in_out_ps = $dout"
+echo "t_in_tap_ps = $dtap"
+echo "i_avg_ua_1g = $i1g"
+echo "runt_count = $runts"
+echo "gated_low_ok = $lowok"
+echo "enabled_pulses_min = $pmin"
+echo "enabled_pulses_max = $pmax"
 .endc
 
 .end
