@@ -20,13 +20,12 @@ vband band 0 {slow*vdd}
 vctl vctrl 0 {0.4+0.35*slow}
 
 * Ring-like source
-* Buffers on the ring's rail drive the ring's own second stages, which drive its merging NAND,
-* so ring_out has the ring's edges at any test frequency.
+* Inverters on the ring's rail drive the second-stage nodes, with their loads, into the ring's own
+* merging NAND, so ring_out has the ring's output stage at any test frequency. The ring's own
+* delay stages cannot swing fully above about 1.6 GHz at ss_hot, so they are not used here.
 vsrc src 0 pulse(0 {vrail} {0.5/fin} 30p 30p {0.5/fin-30p} {1/fin})
-xbufa n1a src vring 0 sg13g2_buf_1
-xbufb n1b src vring 0 sg13g2_buf_1
-xa2 n1a n2a vring 0 ring_stage
-xb2 n1b n2b vring 0 ring_stage
+xinva n2a src vring 0 sg13g2_inv_2
+xinvb n2b src vring 0 sg13g2_inv_2
 xma n2a vlogic ring_out vring 0 ring_mnand
 xmb n2b vlogic ring_out vring 0 ring_mnand
 
@@ -146,15 +145,18 @@ set dmax = 0
 set tmin = 100
 set tmax = 0
 set perr = 0
-set duty1g = 0
-set tduty1g = 0
-set i1g = 0
-set dout = 0
-set dtap = 0
+* Figures at 1 GHz stay unset words if that point fails, so that they cannot pass as numbers
+set duty1g = none
+set tduty1g = none
+set i1g = none
+set dout = none
+set dtap = none
+set fmax = 0
+set broken = 0
+set lowfail = 0
 
 * Sweep the input up to the fastest band on the full ring rail, then at lock with the rail
-* 0.15 V down, as a saturated header leaves it. The ring's own stages in the source cannot
-* swing fully above about 1.6 GHz on the lower rail, so that rail stops at 1 GHz.
+* 0.15 V down, as a saturated header leaves it.
 set freqs = ( 0.3e9 1e9 1.6e9 2.1e9 2.3e9 0.3e9 1e9 )
 set drops = ( 0 0 0 0 0 0.15 0.15 )
 let index = 0
@@ -177,71 +179,105 @@ while index lt 7
   let vm = v(vddd)[0] / 2
   let vr = (v(vddd)[0] - $drop) / 2
 
-  * Output and both taps over the first whole period after ten input periods
-  * The ring-like source and the enable synchronizer both take a few periods to settle.
+  * Count rising edges of the output and both taps over the last four input periods
   let tsettle = 10 * tper
-  meas tran orise when v(out)=$&vm rise=1 td=$&tsettle > /dev/null
-  meas tran ofall when v(out)=$&vm fall=1 td=$&orise > /dev/null
-  meas tran onext when v(out)=$&vm rise=2 td=$&tsettle > /dev/null
-  meas tran mrise when v(mon_tap)=$&vm rise=1 td=$&tsettle > /dev/null
-  meas tran mfall when v(mon_tap)=$&vm fall=1 td=$&mrise > /dev/null
-  meas tran mnext when v(mon_tap)=$&vm rise=2 td=$&tsettle > /dev/null
-  meas tran drise when v(mmd_tap)=$&vm rise=1 td=$&tsettle > /dev/null
-  meas tran dfall when v(mmd_tap)=$&vm fall=1 td=$&drise > /dev/null
-  meas tran dnext when v(mmd_tap)=$&vm rise=2 td=$&tsettle > /dev/null
-  let duty = 100 * (ofall - orise) / (onext - orise)
-  let mduty = 100 * (mfall - mrise) / (mnext - mrise)
-  let dduty = 100 * (dfall - drise) / (dnext - drise)
-  let eout = abs(onext - orise - tper)
-  let emon = abs(mnext - mrise - tper)
-  let emmd = abs(dnext - drise - tper)
-  let err = eout + (emon - eout) * (emon gt eout)
-  let err = err + (emmd - err) * (emmd gt err)
-  let err = 100 * err / tper
+  let n = length(time)
+  let late = time[1,n - 1] gt tsettle
+  let hi = v(out) gt vm
+  let cout = floor(mean((hi[1,n - 1] gt hi[0,n - 2]) * late) * (n - 1) + 0.5)
+  let hi = v(mon_tap) gt vm
+  let cmon = floor(mean((hi[1,n - 1] gt hi[0,n - 2]) * late) * (n - 1) + 0.5)
+  let hi = v(mmd_tap) gt vm
+  let cmmd = floor(mean((hi[1,n - 1] gt hi[0,n - 2]) * late) * (n - 1) + 0.5)
+  let whole = (cout eq 4) * (cmon eq 4) * (cmmd eq 4)
   meas tran rmax max v(ring_out) from=$&tsettle to=$&tstop > /dev/null
   meas tran rmin min v(ring_out) from=$&tsettle to=$&tstop > /dev/null
-  echo "$f Hz, rail drop $drop V: ring_out $&rmin to $&rmax V, out $&duty %, mon_tap $&mduty %, mmd_tap $&dduty %"
+  echo "$f Hz, rail drop $drop V: ring_out $&rmin to $&rmax V, $&cout $&cmon $&cmmd rising edges on out, mon_tap and mmd_tap in four periods"
 
-  * Running extremes
-  let x = $dmin + (duty - $dmin) * (duty lt $dmin)
-  set dmin = "$&x"
-  let x = $dmax + (duty - $dmax) * (duty gt $dmax)
-  set dmax = "$&x"
-  let x = $tmin + (mduty - $tmin) * (mduty lt $tmin)
-  let x = x + (dduty - x) * (dduty lt x)
-  set tmin = "$&x"
-  let x = $tmax + (mduty - $tmax) * (mduty gt $tmax)
-  let x = x + (dduty - x) * (dduty gt x)
-  set tmax = "$&x"
-  let x = $perr + (err - $perr) * (err gt $perr)
-  set perr = "$&x"
+  * Highest frequency on the full rail below which every edge arrives
+  if $drop = 0
+    if whole
+      if $broken = 0
+        let x = $f / 1e9
+        set fmax = "$&x"
+      end
+    else
+      set broken = 1
+    end
+  else
+    if whole eq 0
+      let x = $lowfail + 1
+      set lowfail = "$&x"
+    end
+  end
+
+  * Duty of the output and both taps over the first whole period after ten input periods
+  * The ring-like source and the enable synchronizer both take a few periods to settle.
+  if whole
+    meas tran orise when v(out)=$&vm rise=1 td=$&tsettle > /dev/null
+    meas tran ofall when v(out)=$&vm fall=1 td=$&orise > /dev/null
+    meas tran onext when v(out)=$&vm rise=2 td=$&tsettle > /dev/null
+    meas tran mrise when v(mon_tap)=$&vm rise=1 td=$&tsettle > /dev/null
+    meas tran mfall when v(mon_tap)=$&vm fall=1 td=$&mrise > /dev/null
+    meas tran mnext when v(mon_tap)=$&vm rise=2 td=$&tsettle > /dev/null
+    meas tran drise when v(mmd_tap)=$&vm rise=1 td=$&tsettle > /dev/null
+    meas tran dfall when v(mmd_tap)=$&vm fall=1 td=$&drise > /dev/null
+    meas tran dnext when v(mmd_tap)=$&vm rise=2 td=$&tsettle > /dev/null
+    let duty = 100 * (ofall - orise) / (onext - orise)
+    let mduty = 100 * (mfall - mrise) / (mnext - mrise)
+    let dduty = 100 * (dfall - drise) / (dnext - drise)
+    let eout = abs(onext - orise - tper)
+    let emon = abs(mnext - mrise - tper)
+    let emmd = abs(dnext - drise - tper)
+    let err = eout + (emon - eout) * (emon gt eout)
+    let err = err + (emmd - err) * (emmd gt err)
+    let err = 100 * err / tper
+    echo "$f Hz, rail drop $drop V: out $&duty %, mon_tap $&mduty %, mmd_tap $&dduty %"
+
+    * Running extremes
+    let x = $dmin + (duty - $dmin) * (duty lt $dmin)
+    set dmin = "$&x"
+    let x = $dmax + (duty - $dmax) * (duty gt $dmax)
+    set dmax = "$&x"
+    let x = $tmin + (mduty - $tmin) * (mduty lt $tmin)
+    let x = x + (dduty - x) * (dduty lt x)
+    set tmin = "$&x"
+    let x = $tmax + (mduty - $tmax) * (mduty gt $tmax)
+    let x = x + (dduty - x) * (dduty gt x)
+    set tmax = "$&x"
+    let x = $perr + (err - $perr) * (err gt $perr)
+    set perr = "$&x"
+  end
 
   * Delay, duty and current at 1 GHz on the full rail
   if $f = 1e9
     if $drop = 0
-      set duty1g = "$&duty"
-      let x = (mduty + dduty) / 2
-      set tduty1g = "$&x"
-      meas tran iavg avg i(vdd) from=orise to=onext > /dev/null
-      let x = -iavg * 1e6
-      set i1g = "$&x"
-      meas tran rin when v(ring_out)=$&vr rise=1 td=$&tsettle > /dev/null
-      meas tran rout when v(out)=$&vm rise=1 td=rin > /dev/null
-      meas tran rtap when v(mon_tap)=$&vm rise=1 td=rin > /dev/null
-      let x = (rout - rin) * 1e12
-      set dout = "$&x"
-      let x = (rtap - rin) * 1e12
-      set dtap = "$&x"
+      if whole
+        set duty1g = "$&duty"
+        let x = (mduty + dduty) / 2
+        set tduty1g = "$&x"
+        meas tran iavg avg i(vdd) from=orise to=onext > /dev/null
+        let x = -iavg * 1e6
+        set i1g = "$&x"
+        meas tran rin when v(ring_out)=$&vr rise=1 td=$&tsettle > /dev/null
+        meas tran rout when v(out)=$&vm rise=1 td=rin > /dev/null
+        meas tran rtap when v(mon_tap)=$&vm rise=1 td=rin > /dev/null
+        let x = (rout - rin) * 1e12
+        set dout = "$&x"
+        let x = (rtap - rin) * 1e12
+        set dtap = "$&x"
+      end
     end
   end
   destroy all
 end
 
-* Toggle the enable at eight phases of a 2.3 GHz input
-alterparam fin = 2.3e9
+* Toggle the enable at eight phases of a 1.6 GHz input
+* out_en is high only near lock, at 1.06 GHz at most after a backstop step.
+alterparam fin = 1.6e9
 alterparam drop = 0
 alterparam slow = 0
-let tper = 1 / 2.3e9
+let tper = 1 / 1.6e9
 set tper = "$&tper"
 let tstep = tper / 80
 let tstop = 19 * tper
@@ -301,6 +337,8 @@ foreach phase 0 1 2 3 4 5 6 7
   destroy all
 end
 
+echo "f_max_ghz = $fmax"
+echo "low_rail_failures = $lowfail"
 echo "duty_pct_1g = $duty1g"
 echo "duty_pct_min = $dmin"
 echo "duty_pct_max = $dmax"

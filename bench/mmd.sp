@@ -23,13 +23,12 @@ vband band 0 {slow*vdd}
 vctl vctrl 0 {0.4+0.35*slow}
 
 * Ring-like source
-* Buffers on the ring's rail drive the ring's own second stages, which drive its merging NAND,
-* so ring_out has the ring's edges at any test frequency.
+* Inverters on the ring's rail drive the second-stage nodes, with their loads, into the ring's own
+* merging NAND, so ring_out has the ring's output stage at any test frequency. The ring's own
+* delay stages cannot swing fully above about 1.6 GHz at ss_hot, so they are not used here.
 vsrc src 0 pulse(0 {vrail} {0.5/fin} 30p 30p {0.5/fin-30p} {1/fin})
-xbufa n1a src vring 0 sg13g2_buf_1
-xbufb n1b src vring 0 sg13g2_buf_1
-xa2 n1a n2a vring 0 ring_stage
-xb2 n1b n2b vring 0 ring_stage
+xinva n2a src vring 0 sg13g2_inv_2
+xinvb n2b src vring 0 sg13g2_inv_2
 xma n2a vlogic ring_out vring 0 ring_mnand
 xmb n2b vlogic ring_out vring 0 ring_mnand
 
