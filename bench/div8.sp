@@ -137,9 +137,9 @@ cw_mon mon_tap 0 10f
 
 .control
 set num_threads=1
-
-* Every meas writes to /dev/null, so the log carries only the figures at the end
 save v(mon_tap) v(ph0) v(ph1) v(ph2) v(ph3) v(div8) v(vddd) i(vdiv)
+
+* Every meas below writes to /dev/null, so that the log carries only the figures at the end
 
 * Successor of each state (ph3..ph0) in the count, -1 off it
 let succ = vector(16) * 0 - 1
@@ -158,12 +158,32 @@ set ratiofar = 8
 set iavg = 0
 let ncyc = 20
 
-* Start from each state at the fastest band
-let tper = 1 / 2.3e9
-let tstep = tper / 50
-let tstop = (ncyc + 6) * tper
+* Find the fastest input that the driver passes to mon_tap, 2.3 GHz or else 1.6 GHz
+* At ss_hot the driver's taps stop between 1.6 and 2.1 GHz, above that corner's own fastest band.
+set fast = 2.3e9
 alterparam fin = 2.3e9
 alterparam slow = 0
+reset
+let tper = 1 / 2.3e9
+let tstep = tper / 50
+let tstop = 14 * tper
+tran $&tstep $&tstop 0 $&tstep
+let vm = v(vddd)[0] / 2
+let n = length(time)
+let late = time[1,n - 1] gt 10 * tper
+let hi = v(mon_tap) gt vm
+let count = floor(mean((hi[1,n - 1] gt hi[0,n - 2]) * late) * (n - 1) + 0.5)
+if count ne 4
+  set fast = 1.6e9
+end
+echo "prescaler clocked at $fast Hz"
+destroy all
+
+* Start from each state at that input
+let tper = 1 / $fast
+let tstep = tper / 50
+let tstop = (ncyc + 6) * tper
+alterparam fin = $fast
 foreach b3 0 1
 foreach b2 0 1
 foreach b1 0 1

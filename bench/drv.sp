@@ -135,9 +135,9 @@ cw_mon mon_tap 0 10f
 
 .control
 set num_threads=1
-
-* Every meas writes to /dev/null, so the log carries only the figures at the end
 save v(ring_out) v(out) v(mmd_tap) v(mon_tap) v(vddd) i(vdd)
+
+* Every meas below writes to /dev/null, so that the log carries only the figures at the end
 
 * Accumulators live in set variables, which outlast each run's plot
 set dmin = 100

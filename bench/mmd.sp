@@ -145,9 +145,9 @@ cw_dnb dnb 0 3f
 
 .control
 set num_threads=1
-
-* Every meas writes to /dev/null, so the log carries only the figures at the end
 save v(mmd_tap) v(fb) v(mmd_rst) v(vddd) i(vdiv)
+
+* Every meas below writes to /dev/null, so that the log carries only the figures at the end
 
 set errors = 0
 set edgemin = 1000
