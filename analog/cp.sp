@@ -34,8 +34,8 @@ XT5 dac5 icp_trim5 sum vssa sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=
 XTC vgp vcn sum vssa sg13_lv_nmos w=20u l=0.25u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * take the DAC current in a low-voltage cascode diode, a copy of the source half
-XPR cpr vgp vdda vdda sg13_lv_pmos w=192u l=1u ng=32 as=38.28p ad=36.48p ps=216.76u pd=204.16u
-XPRC vgp vcp cpr vdda sg13_lv_pmos w=24u l=0.18u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XPR cpr vgp vdda vdda sg13_lv_pmos w=48u l=0.25u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XPRC vgp vcp cpr vdda sg13_lv_pmos w=12u l=0.18u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * regulate the sink cascode bias
 * XMA holds the DAC cells at its own gate voltage (0.24 to 0.27 V over code and corner).
@@ -47,7 +47,7 @@ XMA vcn sum vssa vssa sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u p
 * bias the source cascodes
 * The diode carries a quarter of the pump current plus 10 uA, so the source mirror keeps
 * about 0.2 V across it at every code. The fixed part from ibn starts the loop.
-XPQ vq vgp vdda vdda sg13_lv_pmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XPQ vq vgp vdda vdda sg13_lv_pmos w=12u l=0.25u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XNQD vq vq vssa vssa sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNQ vcp vq vssa vssa sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNB cbn ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -81,17 +81,16 @@ XCCN vcn vssa cap_cmim w=14u l=14u
 XCNR nref vssa cap_cmim w=14u l=14u
 
 * drive the source pair, s2 high while slower is asserted
-* The pull-ups are 5u here against 6u on the sink side. The longer source pulse
-* centres the net charge of a simultaneous up and down pulse over the corners.
+* Every driver repeats the sink side's, so both pairs hand over in the same time.
 XSNA_N1 s1 slower sna vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XSNA_N2 sna pump_en vssa vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XSNA_P1 s1 slower vdda vdda sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
-XSNA_P2 s1 pump_en vdda vdda sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
-XSI_N s2 s1 vssa vssa sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XSI_P s2 s1 vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XSNA_P1 s1 slower vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XSNA_P2 s1 pump_en vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XSI_N s2 s1 vssa vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XSI_P s2 s1 vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * match the inverter delay on the dump side
-XSTG_N s1d vdda s1 vssa sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XSTG_P s1d vssa s1 vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XSTG_N s1d vdda s1 vssa sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XSTG_P s1d vssa s1 vdda sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 
 * drive the sink pair, t1d low while faster is asserted
 XTNA_N1 t1 faster tna vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -107,16 +106,17 @@ XTTG_P t1d vssa t1 vdda sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.
 * The pair switches at its gates rather than through series switches, because a
 * cascode source left floating droops while off and its recharge outweighs a 200 ps pulse.
 * long mirror for output resistance, short cascodes for little gate charge
-XMP cp vgp vdda vdda sg13_lv_pmos w=192u l=1u ng=32 as=38.28p ad=36.48p ps=216.76u pd=204.16u
-XMPC out gp_out cp vdda sg13_lv_pmos w=24u l=0.18u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-XMPCD vssa gp_dump cp vdda sg13_lv_pmos w=24u l=0.18u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XMP cp vgp vdda vdda sg13_lv_pmos w=48u l=0.25u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+XMPC out gp_out cp vdda sg13_lv_pmos w=12u l=0.18u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMPCD vssa gp_dump cp vdda sg13_lv_pmos w=12u l=0.18u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 * swing the gates between vcp and vcp_off
-XGPO_N1 gp_out s2 vcp vssa sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XGPO_P1 gp_out s1d vcp vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* The on level sits mid-rail, so its pass gates are twice the size of the others.
+XGPO_N1 gp_out s2 vcp vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XGPO_P1 gp_out s1d vcp vdda sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XGPO_P2 gp_out s2 vcp_off vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XGPO_N2 gp_out s1d vcp_off vssa sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XGPD_N1 gp_dump s1d vcp vssa sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XGPD_P1 gp_dump s2 vcp vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XGPD_N1 gp_dump s1d vcp vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XGPD_P1 gp_dump s2 vcp vdda sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XGPD_P2 gp_dump s1d vcp_off vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XGPD_N2 gp_dump s2 vcp_off vssa sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

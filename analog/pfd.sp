@@ -1,54 +1,45 @@
 * Tristate phase-frequency detector
 
-* Resettable edge latch with D tied high
-* Node hold floats only while clk is high and rst is low, for less than half a reference period.
-.subckt pfd_flop clk rst q qb inner vddd vssd
-* precharge hold while clk is low
-XMPR pre rst vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPC hold clk pre vddd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* 1u so that reset clears hold quickly
-XMNR hold rst vssd vssd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Edge-triggered flop with D tied high
+* arm is set while clk is low and holds while clk is high, so state can only be set
+* by a rising clk edge. Only rst clears arm and state, whatever clk does.
+.subckt pfd_flop clk rst q qb state vddd vssd
+* invert the clock for the set stack
+XMPC clkb clk vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNC clkb clk vssd vssd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* evaluate latch on the rising clk edge
-XMPP latch clk vddd vddd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 1u stack sets the clk to output delay
-XMNC latch clk mid vssd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNA mid hold vssd vssd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* restore latch while clk is still high, 2u as it is in the reset loop
-XMPA latch hold vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* arm while clk is low, clear on rst
+XMPA1 arm_t clk vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPA2 arm rst arm_t vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1u so that arm is low long before rst ends
+XMNA arm rst vssd vssd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPAI armb arm vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNAI armb arm vssd vssd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* weak keeper, long so that the arm and clear devices win
+XMPAK arm armb vddd vddd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNAK arm armb vssd vssd sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* drive the reset gate
-XMPQ inner latch vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNQ inner latch vssd vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* The output path has its own driver. Kickback from the shared reset gate otherwise
-* shifts the rising output edge by 5 to 10 ps whenever both sides fire together.
-XMPO drive latch vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNO drive latch vssd vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* set state on the rising clk edge
+* rst cuts the stack, so the clear device never fights it. 4u each for the clk to output delay.
+XMPS1 set_a rst vddd vddd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPS2 set_b armb set_a vddd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPS3 state clkb set_b vddd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* clear state, 3u since it closes the reset loop
+XMNR state rst vssd vssd sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* Delay the rising output edge only, so the output pulse is the inner pulse less this lag.
-* The lag slows down more than the RC reset delay at ss_hot and less at ff_cold, which
-* holds the minimum pulse near 200 ps at every corner.
-XMPS1 lag drive vddd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* long always-on device sets the lag, with its gate kept off drive
-XMNL lag vddd starve vssd sg13_lv_nmos w=0.3u l=1.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNS1 starve drive vssd vssd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* square up the slow lag edge
-XMPS2 lagged lag vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNS2 lagged lag vssd vssd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* keep state
+XMPI stateb state vddd vddd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMNI stateb state vssd vssd sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMPSK state stateb vddd vddd sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNSK state stateb vssd vssd sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* gate the pulse
-XMPN1 pulseb drive vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Keep this device minimum. A wide one lets the tail of the lag edge speed up the end of short pulses.
-XMPN2 pulseb lagged vddd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNN1 pulseb lagged tail vssd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNN2 tail drive vssd vssd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* q through an inverter, qb through an always-on pass gate sized to the same delay
-XMPB q pulseb vddd vddd sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMNB q pulseb vssd vssd sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMPT qb vssd pulseb vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMNT qb vddd pulseb vssd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
+* drive the outputs from stateb, outside the reset loop
+* 4u/2u drives the pump inputs and the phase window
+XMPQ q stateb vddd vddd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNQ q stateb vssd vssd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* qb through an always-on pass gate sized to the inverter delay
+XMPT qb vssd stateb vddd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNT qb vddd stateb vssd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * weak cross-coupled pair, pulls the q and qb crossings together
 XMPK1 q qb vddd vddd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNK1 q qb vssd vssd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -57,29 +48,32 @@ XMNK2 qb q vssd vssd sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 .ends pfd_flop
 
 .subckt pfd ref fb up upb dn dnb vddd vssd
-* up and dn latches
-xup ref rst up upb up_inner vddd vssd pfd_flop
-xdn fb rst dn dnb dn_inner vddd vssd pfd_flop
+* up and dn flops
+xup ref rst up upb up_state vddd vssd pfd_flop
+xdn fb rst dn dnb dn_state vddd vssd pfd_flop
 * est. wire
-Cupinner up_inner vssd 1f
+Cupstate up_state vssd 1f
 * est. wire
-Cdninner dn_inner vssd 1f
+Cdnstate dn_state vssd 1f
 
-* reset gate, 2u stack to keep the loop short
-XMPG1 resetb up_inner vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPG2 resetb dn_inner vddd vddd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNG1 resetb up_inner stack vssd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNG2 stack dn_inner vssd vssd sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* reset gate
+* Two stacks in opposite order, so neither input is the faster one and the up and dn
+* pulses stay equal.
+XMPG1 resetb up_state vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPG2 resetb dn_state vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNG1 resetb up_state stack1 vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNG2 stack1 dn_state vssd vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNG3 resetb dn_state stack2 vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNG4 stack2 up_state vssd vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* reset delay, about 10k and 13.5f
-XRD resetb slow vssd rppd w=0.5u l=20u b=0
-XCD slow vssd cap_cmim w=3u l=3u
-* Weak keeper on slow. Without a DC path beside the rppd the operating point can
-* converge to a false solution with slow at -1e15 V. It also fights the discharge
-* hardest at ff_cold, which lengthens the shortest pulse there.
-XMPH slow rst vddd vddd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMPD rst slow vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMND rst slow vssd vssd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* reset delay, about 3.4k and 6f plus the driver's gate
+* The loop is three gates and this RC. The RC does not follow the transistor corner,
+* which keeps the pulse within 150 to 250 ps at the crossings too.
+XRD resetb slow vssd rppd w=0.5u l=6.3u b=0
+XCD slow vssd cap_cmim w=2u l=2u
+* 6u/3u drives both clear devices, both set stacks and both arm clears
+XMPD rst slow vddd vddd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMND rst slow vssd vssd sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * est. wire
 Crst rst vssd 2f
 .ends pfd
