@@ -47,23 +47,30 @@ XC1 vhdr vdda cap_cmim w=25.8u l=25.8u
 Cbp vdda vssa 27f
 
 * tap string
-* wide switch drops about 4 mV, taken off the top resistor
-XMT top en_b vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XRT5 top vhi vssa rppd w=1u l=86u b=0
-XRT4 vhi vth vssa rppd w=1u l=13.27u b=0
-XRT3 vth vmid vssa rppd w=1u l=20.05u b=0
-XRT2 vmid vtl vssa rppd w=1u l=20.05u b=0
-XRT1 vtl vlo vssa rppd w=1u l=13.27u b=0
-XRT0 vlo vssa vssa rppd w=1u l=77.1u b=0
+* About 24 kohm, 50 uA at 1.2 V. The filter adds its own low-resistance string to
+* vlo, vmid and vhi while preset is high, so this one only has to hold the taps
+* between presets and feed the comparators.
+* The enable switch drops about 5 mV, taken off the top resistor.
+XMT top en_b vdda vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XRT5 top vhi vssa rppd w=2u l=68.4u b=0
+XRT4 vhi vth vssa rppd w=2u l=10.53u b=0
+XRT3 vth vmid vssa rppd w=2u l=15.93u b=0
+XRT2 vmid vtl vssa rppd w=2u l=15.93u b=0
+XRT1 vtl vlo vssa rppd w=2u l=10.53u b=0
+XRT0 vlo vssa vssa rppd w=2u l=61.46u b=0
+
+* comparator threshold decoupling against kickback, 2.0 pF each
+XCTL vtl vssa cap_cmim w=36.45u l=36.45u
+XCTH vth vssa cap_cmim w=36.45u l=36.45u
 
 * est. wire
 Cw_ibn ibn vssa 10f
 Cw_ibp ibp vssa 10f
 Cw_vhdr vhdr vssa 10f
-Cw_vlo vlo vssa 10f
-Cw_vtl vtl vssa 10f
-Cw_vmid vmid vssa 10f
-Cw_vth vth vssa 10f
-Cw_vhi vhi vssa 10f
+Cw_vlo vlo vssa 20f
+Cw_vtl vtl vssa 20f
+Cw_vmid vmid vssa 20f
+Cw_vth vth vssa 20f
+Cw_vhi vhi vssa 20f
 
 .ends bias

@@ -17,8 +17,8 @@ xpfd ref_clk fb up upb dn dnb vddd vssd pfd
 xcp up dn icp_trim0 icp_trim1 icp_trim2 icp_trim3 icp_trim4 icp_trim5 pump_en ibp ibn vctrl vdda vssa cp
 
 * filter and window comparators
-xlpf vctrl preset preset_sel0 preset_sel1 vlo vmid vhi vdda vssa lpf
-xvwin vctrl vtl vth ref_clk vc_high vc_low vdda vssa vwin
+xlpf vctrl vc1 preset preset_sel0 preset_sel1 vlo vmid vhi vdda vssa lpf
+xvwin vc1 vtl vth ref_clk vc_high vc_low vdda vssa vwin
 
 * oscillator and output driver
 xring vctrl fine_on0 fine_on1 fine_on2

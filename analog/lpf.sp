@@ -1,50 +1,46 @@
 * Loop filter with preset
 
-.subckt lpf vctrl preset preset_sel0 preset_sel1 vlo vmid vhi vdda vssa
+.subckt lpf vctrl vc1 preset preset_sel0 preset_sel1 vlo vmid vhi vdda vssa
 
-* R, 6 units of 5 kohm in series
-* w=2u for matching and low flicker noise. The corners move R by about +-10%,
-* and C1 and C2 by +-10%.
+* R, three units of 5 kohm
+* w=2u for matching and low flicker noise
 XR1 vctrl r1 vssa rppd w=2u l=38.4u
 XR2 r1 r2 vssa rppd w=2u l=38.4u
-XR3 r2 r3 vssa rppd w=2u l=38.4u
-XR4 r3 r4 vssa rppd w=2u l=38.4u
-XR5 r4 r5 vssa rppd w=2u l=38.4u
-XR6 r5 vcap vssa rppd w=2u l=38.4u
+XR3 r2 vc1 vssa rppd w=2u l=38.4u
 
-* C1, 20 units of 1.0 pF (25.8 um square)
-XC1 vcap vssa cap_cmim w=25.8u l=25.8u
-XC2 vcap vssa cap_cmim w=25.8u l=25.8u
-XC3 vcap vssa cap_cmim w=25.8u l=25.8u
-XC4 vcap vssa cap_cmim w=25.8u l=25.8u
-XC5 vcap vssa cap_cmim w=25.8u l=25.8u
-XC6 vcap vssa cap_cmim w=25.8u l=25.8u
-XC7 vcap vssa cap_cmim w=25.8u l=25.8u
-XC8 vcap vssa cap_cmim w=25.8u l=25.8u
-XC9 vcap vssa cap_cmim w=25.8u l=25.8u
-XC10 vcap vssa cap_cmim w=25.8u l=25.8u
-XC11 vcap vssa cap_cmim w=25.8u l=25.8u
-XC12 vcap vssa cap_cmim w=25.8u l=25.8u
-XC13 vcap vssa cap_cmim w=25.8u l=25.8u
-XC14 vcap vssa cap_cmim w=25.8u l=25.8u
-XC15 vcap vssa cap_cmim w=25.8u l=25.8u
-XC16 vcap vssa cap_cmim w=25.8u l=25.8u
-XC17 vcap vssa cap_cmim w=25.8u l=25.8u
-XC18 vcap vssa cap_cmim w=25.8u l=25.8u
-XC19 vcap vssa cap_cmim w=25.8u l=25.8u
-XC20 vcap vssa cap_cmim w=25.8u l=25.8u
+* C1, 20 units of 2.0 pF (36.45 um square)
+XC1 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC2 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC3 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC4 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC5 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC6 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC7 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC8 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC9 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC10 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC11 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC12 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC13 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC14 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC15 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC16 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC17 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC18 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC19 vc1 vssa cap_cmim w=36.45u l=36.45u
+XC20 vc1 vssa cap_cmim w=36.45u l=36.45u
 
-* C2, one unit of 0.6 pF (20 um square)
-XC21 vctrl vssa cap_cmim w=20u l=20u
+* C2, one unit of 1.2 pF
+XC21 vctrl vssa cap_cmim w=28.25u l=28.25u
 
 * est. bottom plate
-* C1 and C2 have their bottom plates on vssa, so their 0.53 pF and 16 fF to the
-* substrate lie from vssa to vssa and are left out.
+* C1 and C2 have their bottom plates on vssa, so their plate-to-substrate
+* capacitance lies from vssa to vssa and is left out.
 
 * est. wire
 Cvctrl vctrl vssa 30f
-* est. wire
-Cvcap vcap vssa 40f
+* est. wire, across the C1 array and on to the comparators
+Cvc1 vc1 vssa 80f
 
 * Decode preset_sel
 XSEL0N sel0b preset_sel0 vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -59,8 +55,8 @@ XLON3 lo2 sel1b vssa vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.8
 XLOP1 lob preset vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XLOP2 lob sel0b vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XLOP3 lob sel1b vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XLOIN lo lob vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XLOIP lo lob vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XLOIN lo lob vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XLOIP lo lob vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Enable vhi on 10
 XHIN1 hib preset hi1 vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -69,25 +65,58 @@ XHIN3 hi2 preset_sel1 vssa vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p 
 XHIP1 hib preset vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XHIP2 hib sel0b vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XHIP3 hib preset_sel1 vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XHIIN hi hib vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XHIIP hi hib vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XHIIN hi hib vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHIIP hi hib vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Enable vmid on 01 and 11
 XMIDN1 midb preset mid1 vssa sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMIDN2 mid1 preset_sel0 vssa vssa sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMIDP1 midb preset vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMIDP2 midb preset_sel0 vdda vdda sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMIDIN mid midb vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIDIP mid midb vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMIDIN mid midb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIDIP mid midb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Preset string
+* While preset is high, a second string with the same ratios as the bias string is
+* switched in and joined to vlo, vmid and vhi, so that the taps drive 40 pF through
+* about 1.4 kohm and vctrl settles inside the bias step. It draws about 270 uA at
+* 1.2 V, only while preset is high. Its links sit on the taps, not on C1, so their
+* junction leakage does not reach the filter.
+XPBN presetb preset vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPBP presetb preset vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBT bt presetb vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XRB3 bt bhi vssa rppd w=4u l=24.6u b=0
+XRB2 bhi bmid vssa rppd w=4u l=9.69u b=0
+XRB1 bmid blo vssa rppd w=4u l=9.69u b=0
+XRB0 blo bb vssa rppd w=4u l=21.99u b=0
+XBB bb preset vssa vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XLKLN blo preset vlo vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XLKLP blo presetb vlo vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XLKMN bmid preset vmid vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XLKMP bmid presetb vmid vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XLKHN bhi preset vhi vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XLKHP bhi presetb vhi vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* est. wire
+Cbt bt vssa 10f
+* est. wire
+Cblo blo vssa 10f
+* est. wire
+Cbmid bmid vssa 10f
+* est. wire
+Cbhi bhi vssa 10f
 
 * Tap switches onto C1
-* They sit on the C1 side of R, so that their charge lands on 20 pF and vctrl
-* follows through R within about 20 ns. L=0.26u keeps leakage low at 125 C.
-XLOSN vlo lo vcap vssa sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XLOSP vlo lob vcap vdda sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMIDSN vmid mid vcap vssa sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMIDSP vmid midb vcap vdda sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XHISN vhi hi vcap vssa sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XHISP vhi hib vcap vdda sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* They sit on the C1 side of R, so that their charge lands on 40 pF and vctrl follows
+* through R within about 20 ns. The taps sit 0.4 V or more from either rail, so an off
+* switch has its gate 0.4 V beyond its source and its channel leaks little. An off PMOS
+* still leaks about 0.09 nA/um from drain to well at 125 C (gate-induced, not set by
+* junction area), so the PMOS side is kept as narrow as the settling allows.
+* Minimum length, because a longer sg13_lv channel leaks more at 125 C.
+XLOSN vc1 lo vlo vssa sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
+XLOSP vc1 lob vlo vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMIDSN vc1 mid vmid vssa sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+XMIDSP vc1 midb vmid vdda sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XHISN vc1 hi vhi vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XHISP vc1 hib vhi vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 .ends lpf

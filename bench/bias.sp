@@ -1,4 +1,5 @@
 Bias reference testbench
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -49,12 +50,12 @@ XLP9 vdda ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12
 * ring header gates, forty copies
 XLH1 vdda vhdr vdda vdda sg13_lv_pmos w=80u l=0.26u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
 
-* comparator gates and preset switch junctions on the taps
-Clo vlo 0 5f
-Ctl vtl 0 3f
-Cmid vmid 0 5f
-Cth vth 0 3f
-Chi vhi 0 5f
+* filter and comparators on the taps, preset low and reference held low as in lock
+Vlogic vlogic 0 {vdd}
+Xbpre preset 0 vlogic 0 sg13g2_buf_1
+Xbref ref 0 vlogic 0 sg13g2_buf_1
+xlpf vctrl vc1 preset preset preset vlo vmid vhi vdda 0 lpf
+xvwin vc1 vtl vth ref vc_high vc_low vdda 0 vwin
 
 * second copy on a supply ramp, enable tied high
 Rramp vramp en_ramp 1k
@@ -116,6 +117,9 @@ echo "v_th = $&tap_th"
 echo "v_hi = $&tap_hi"
 echo "v_kick_mv = $&v_kick_mv"
 echo "i_total_ua = $&i_total_ua"
+* The string takes what the core's two branches, the header sinks and the start-up do not.
+let i_string_ua = i_total_ua - i_unit_ua - i_unitp_ua - i_hdr_ua
+echo "i_string_ua = $&i_string_ua"
 echo "i_off_na = $&i_off_na"
 .endc
 

@@ -1,118 +1,215 @@
 Loop filter testbench
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2
+.param vstart=0 sel0=1 sel1=0
 
-Vdd vdda 0 {vdd}
+Vdda vdda 0 {vdd}
+Vbench vbench 0 {vdd}
 
-* Taps behind the bias string's Thevenin resistance
-Vlo tlo 0 0.475
-Vmid tmid 0 0.575
-Vhi thi 0 0.675
-Rlo tlo vlo 15k
-Rmid tmid vmid 15k
-Rhi thi vhi 15k
+* Power-up edges from the logic: bias_en and preset rise together, preset falls at 900 ns
+Ven en_src 0 pwl(0 0 20n 0 20.05n {vdd})
+Vpre pre_src 0 pwl(0 0 20n 0 20.05n {vdd} 900n {vdd} 900.05n 0)
+Vsel0 sel0_src 0 {sel0*vdd}
+Vsel1 sel1_src 0 {sel1*vdd}
+Xben bias_en en_src vbench 0 sg13g2_buf_1
+Xbpre preset pre_src vbench 0 sg13g2_buf_1
+Xbsel0 preset_sel0 sel0_src vbench 0 sg13g2_buf_1
+Xbsel1 preset_sel1 sel1_src vbench 0 sg13g2_buf_1
 
-* Preset pulse and select lines, buffered for real edges
-Vpre pre_in 0 pwl(0 0 100n 0 100.05n {vdd} 4.1u {vdd} 4.10005u 0)
-Vsel0 sel0_in 0 {vdd}
-Vsel1 sel1_in 0 0
-Xbpre preset pre_in vdda 0 sg13g2_buf_1
-Xbsel0 preset_sel0 sel0_in vdda 0 sg13g2_buf_1
-Xbsel1 preset_sel1 sel1_in vdda 0 sg13g2_buf_1
+* Bias and its taps
+xbias vdda 0 bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
 
-xdut vctrl preset preset_sel0 preset_sel1 vlo vmid vhi vdda 0 lpf
+* Filter under test, on its own supply so that the preset string's current can be read
+Vlpf vlpf 0 {vdd}
+xdut vctrl vc1 preset preset_sel0 preset_sel1 vlo vmid vhi vlpf 0 lpf
 
-* Pump output and ring gates on vctrl
-Cnext vctrl 0 100f
+* Pump on vctrl, held off at trim code 20 as during the bias step
+Xbfast faster 0 vbench 0 sg13g2_buf_1
+Xbslow slower 0 vbench 0 sg13g2_buf_1
+Xbpump pump_en 0 vbench 0 sg13g2_buf_1
+Xbt0 trim0 0 vbench 0 sg13g2_buf_1
+Xbt1 trim1 0 vbench 0 sg13g2_buf_1
+Xbt2 trim2 vbench vbench 0 sg13g2_buf_1
+Xbt3 trim3 0 vbench 0 sg13g2_buf_1
+Xbt4 trim4 vbench vbench 0 sg13g2_buf_1
+Xbt5 trim5 0 vbench 0 sg13g2_buf_1
+xcp faster slower trim0 trim1 trim2 trim3 trim4 trim5 pump_en ibp ibn vctrl vdda 0 cp
 
-* Holds vctrl for the leakage and impedance runs, open during transients
-Rhold vctrl hold 1e12
-Vhold hold 0 dc 0.575 ac 1
+* Ring on vctrl, band 15, held stopped so that only its analog gates load vctrl
+Xbring ring_en 0 vbench 0 sg13g2_buf_1
+Xbon band_on vbench vbench 0 sg13g2_buf_1
+Xboff band_off 0 vbench 0 sg13g2_buf_1
+xring vctrl band_on band_on band_on band_on band_on band_on band_off band_off band_off band_off
++ ring_en vhdr ring_out vdda 0 twinring
+Xload ring_load_out ring_out vbench 0 sg13g2_inv_1
 
-.ic v(vctrl)=0 v(xdut.vcap)=0
+* Comparators on vc1, sampled by a 50 MHz reference and read by the logic's flip-flops
+Vref ref_src 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
+Xbref ref ref_src vbench 0 sg13g2_buf_4
+xvwin vc1 vtl vth ref vc_high vc_low vdda 0 vwin
+Xfh qh qhb ref vc_high vbench vbench 0 sg13g2_dfrbp_1
+Xfl ql qlb ref vc_low vbench vbench 0 sg13g2_dfrbp_1
+
+* Second filter, preset held low, for the leakage and the R, C1 and C2 fit
+Xbiso iso_pre 0 vbench 0 sg13g2_buf_1
+xiso iso_vctrl iso_vc1 iso_pre iso_pre iso_pre vlo vmid vhi vdda 0 lpf
+Vhold iso_vctrl 0 dc 0.575 ac 1
+
+.ic v(vc1)={vstart} v(vctrl)={vstart}
+
+* Use Gear and a 1 Tohm shunt on every node, because without them the transient stops
+* with timestep too small at the end of the bias start-up (ff -40 C, ss -40 C 1.14 V)
+* or in a static stdcell buffer. The shunt draws under 1 pA from vc1.
+.options method=gear rshunt=1e12
 
 .control
 set num_threads=1
+op
+let supply = v(vdda)
+set vsup = "$&supply"
 
-* Settle from 0 V onto each tap, then release
-* code is preset_sel, stepped 01 00 10 11 so that each run alters one line
-foreach code 1 0 2 3
-  set vtap = 0.575
-  if $code = 0
-    set vtap = 0.475
-    alter Vsel0 dc=0
-  end
-  if $code = 2
-    set vtap = 0.675
-    alter Vsel1 dc=$vdd
-  end
-  if $code = 3
-    alter Vsel0 dc=$vdd
-  end
-  tran 2n 4.6u
-  if $code = 1
-    let vddv = v(vdda)[0]
-    set vdd = $&vddv
-  end
-  let vtrig = $vtap - 0.002
-  meas tran tcross when v(vctrl)=$&vtrig rise=1
-  meas tran vbefore find v(vctrl) at=4.09u
-  meas tran vafter find v(vctrl) at=4.4u
-  let tset = (tcross - 100n)*1e9
-  let qinj = (vafter - vbefore)*1e3
-  let verr = (vbefore - $vtap)*1e3
-  if $code = 1
-    echo "t_settle_mid_ns = $&tset"
-    echo "q_inject_mv = $&qinj"
-  end
-  if $code = 0
-    echo "t_settle_lo_ns = $&tset"
-    echo "q_inject_lo_mv = $&qinj"
-  end
-  if $code = 2
-    echo "t_settle_hi_ns = $&tset"
-    echo "q_inject_hi_mv = $&qinj"
-  end
-  if $code = 3
-    echo "v_err_sel11_mv = $&verr"
-  end
-end
-
-* Leakage with preset low, vctrl 0.3 V off the middle tap
-alter Rhold 1
-set leak = 0
-foreach vh 0.275 0.875
-  alter Vhold dc=$vh
-  op
-  let ileak = abs(i(Vhold))*1e9
-  if ileak > $leak
-    set leak = $&ileak
-  end
-end
-echo "i_leak_na = $leak"
-
-* Impedance at vctrl, total C at 1 kHz, R and C2 at 5 MHz
-alter Cnext c=1e-18
-alter Vhold dc=0.575
-ac lin 3 1k 5meg
-let y = -i(Vhold)
+* Fit R and C1 near the zero from the vc1 to vctrl ratio, and C2 where R isolates C1
+ac lin 1 265k 265k
 let w = 2*pi*real(frequency)
-let ctot = imag(y[0])/w[0]
-let wh = w[2]
-let gh = real(y[2])
-let bh = imag(y[2])
-
-* Solve Y = jwC2 + 1/(R + 1/jwC1) with C1 + C2 = ctot
-let b1 = gh*gh/(wh*ctot - bh)
-let c2 = (bh - b1)/wh
-let c1 = ctot - c2
-let r = gh/(gh*gh + b1*b1)
-let r_kohm = r/1e3
-let c1_pf = c1*1e12
+let hr = real(v(iso_vc1))
+let hi = imag(v(iso_vc1))
+let y = -i(Vhold)
+let c1 = -real(y)/(w*hi)
+let r = -hi/(hr*hr + hi*hi)/(w*c1)
+set c1_fit = "$&c1"
+set r_fit = "$&r"
+ac lin 1 20meg 20meg
+let w = 2*pi*real(frequency)
+let y = -i(Vhold)
+let c2 = imag(y)/w - $c1_fit*real(v(iso_vc1))
+let r_kohm = $r_fit/1e3
+let c1_pf = $c1_fit*1e12
 let c2_pf = c2*1e12
 echo "r_kohm = $&r_kohm"
 echo "c1_pf = $&c1_pf"
 echo "c2_pf = $&c2_pf"
+
+* Settle onto each tap from the far end of the range, counted from bias_en, then release
+* Runs: 00 from vdda, 01 from 0 V, 11 from vdda, 10 from 0 V
+set worst_lo = 0
+set worst_mid = 0
+set worst_hi = 0
+set inject_max = 0
+set error_max = 0
+set string_max = 0
+foreach run 0 1 2 3
+  if $run = 0
+    alterparam sel0 = 0
+    alterparam sel1 = 0
+    alterparam vstart = $vsup
+  end
+  if $run = 1
+    alterparam sel0 = 1
+    alterparam vstart = 0
+  end
+  if $run = 2
+    alterparam sel1 = 1
+    alterparam vstart = $vsup
+  end
+  if $run = 3
+    alterparam sel0 = 0
+    alterparam vstart = 0
+  end
+  reset
+  tran 2n 1u
+
+  * pick the tap that this code selects
+  let tap = v(vmid)
+  if $run = 0
+    let tap = v(vlo)
+  end
+  if $run = 3
+    let tap = v(vhi)
+  end
+
+  * Take the last exit from 2 mV about the tap's settled value, because the tap itself
+  * jumps by more than 2 mV when the switch gates move at the release.
+  let half = $vsup/2
+  meas tran t_enable when v(bias_en)=$&half rise=1
+  meas tran v_tap find tap at=890n
+  let gap = abs(v(vctrl) - v_tap)
+  meas tran t_last when gap=0.002 cross=last
+  let settle = (t_last - t_enable)*1e9
+  meas tran v_before find v(vctrl) at=890n
+  meas tran i_preset avg i(Vlpf) from=850n to=890n
+  meas tran v_after find v(vctrl) at=1u
+  let inject = abs(v_after - v_before)*1e3
+  let error = abs(v_before - v_tap)*1e3
+  set here = "$&settle"
+  set inject_here = "$&inject"
+  set error_here = "$&error"
+  let i_string = -i_preset*1e6
+  set string_here = "$&i_string"
+  echo "run $run: settled in $here ns, error $error_here mV, release step $inject_here mV"
+  if $run = 0
+    set worst_lo = $here
+  end
+  if $run = 3
+    set worst_hi = $here
+  end
+  if $run > 0
+    if $run < 3
+      if $here > $worst_mid
+        set worst_mid = $here
+      end
+    end
+  end
+  if $inject_here > $inject_max
+    set inject_max = $inject_here
+  end
+  if $error_here > $error_max
+    set error_max = $error_here
+  end
+  if $string_here > $string_max
+    set string_max = $string_here
+  end
+  destroy all
+end
+echo "t_settle_lo_ns = $worst_lo"
+echo "t_settle_mid_ns = $worst_mid"
+echo "t_settle_hi_ns = $worst_hi"
+echo "v_err_settled_mv = $error_max"
+echo "q_inject_mv = $inject_max"
+echo "i_preset_string_ua = $string_max"
+
+* Leakage of the off switches at vtl, vmid and vth, at this corner and then at 125 C
+set leak = 0
+set leak_hot = 0
+foreach hot 0 1
+  if $hot = 1
+    option temp=125
+  end
+  foreach point 0 1 2
+    op
+    let v_hold = v(vmid)
+    if $point = 0
+      let v_hold = v(vtl)
+    end
+    if $point = 2
+      let v_hold = v(vth)
+    end
+    alter Vhold dc = $&v_hold
+    op
+    let current = abs(i(Vhold))*1e9
+    set here = "$&current"
+    if $hot = 1
+      if $here > $leak_hot
+        set leak_hot = $here
+      end
+    else
+      if $here > $leak
+        set leak = $here
+      end
+    end
+  end
+end
+echo "i_leak_na = $leak"
+echo "i_leak_hot_na = $leak_hot"
 .endc
 
 .end

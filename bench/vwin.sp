@@ -2,120 +2,236 @@ Window comparator testbench
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.2
 
-* Levels for the overdrive check, set to 2 mV around each trip point after the ramp run.
-* They start far from the thresholds, because a copy held near balance cycle after cycle
-* stalls the simulator (timestep too small).
-.param high_above=0.8 high_below=0.55 low_below=0.35 low_above=0.6
-
-Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
+Vbench vbench 0 {vdd}
 
-* Thresholds
-Vtl vtl 0 0.47
-Vth vth 0 0.68
+* Bias and its taps
+Ven en_src 0 pwl(0 0 10n 0 10.05n {vdd})
+Xben bias_en en_src vbench 0 sg13g2_buf_1
+xbias vdda 0 bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
 
-* Reference clock, 50 MHz
-Vref ref_in 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-Xbref ref ref_in vdd 0 sg13g2_buf_4
+* Filter, preset to vlo, then to vhi
+* Low side: preset until 200 ns, up for 2.5 us, down for 2.5 us, hold 200 ns
+* High side: preset from 5.4 to 5.8 us, down for 2.5 us, up for 2.5 us, hold 200 ns
+* The ramps cross the threshold with the code-1 current at ss -40 C (about 1.4 uA), and
+* equal times up and down bring vc1 back across it at the fastest corner too.
+Vpre pre_src 0 pwl(0 0 10n 0 10.05n {vdd} 200n {vdd} 200.05n 0 5.4u 0 5.40005u {vdd} 5.8u {vdd} 5.80005u 0)
+Vsel1 sel1_src 0 pwl(0 0 5.3u 0 5.30005u {vdd})
+Xbpre preset pre_src vbench 0 sg13g2_buf_1
+Xbsel0 preset_sel0 0 vbench 0 sg13g2_buf_1
+Xbsel1 preset_sel1 sel1_src vbench 0 sg13g2_buf_1
+xlpf vctrl vc1 preset preset_sel0 preset_sel1 vlo vmid vhi vdda 0 lpf
 
-* Slow ramp on vctrl behind the filter resistor, with C1 as its load
-Vramp ramp 0 pwl(0 0.40 0.5u 0.40 6.5u 0.75 7u 0.75 13u 0.40)
-Rramp ramp vfilt 30k
-Cfilt vfilt 0 20p
-* Carries the current that the comparators draw from vctrl, integrated on Cq (1 mV per fC)
-Vsense vfilt vctrl 0
-Fq 0 qsum Vsense 1
-Cq qsum 0 1p
-Rq qsum 0 1e12
+* Pump at code 1 ramps vc1 by about 60 mV a microsecond
+Vslow slow_src 0 pwl(0 0 200n 0 200.05n {vdd} 2.7u {vdd} 2.70005u 0 8.3u 0 8.30005u {vdd} 10.8u {vdd} 10.80005u 0)
+Vfast fast_src 0 pwl(0 0 2.7u 0 2.70005u {vdd} 5.2u {vdd} 5.20005u 0 5.8u 0 5.80005u {vdd} 8.3u {vdd} 8.30005u 0)
+Xbslow slower slow_src vbench 0 sg13g2_buf_1
+Xbfast faster fast_src vbench 0 sg13g2_buf_1
+Xbpump pump_en en_src vbench 0 sg13g2_buf_1
+Xbt0 trim0 vbench vbench 0 sg13g2_buf_1
+Xbt1 trim1 0 vbench 0 sg13g2_buf_1
+Xbt2 trim2 0 vbench 0 sg13g2_buf_1
+Xbt3 trim3 0 vbench 0 sg13g2_buf_1
+Xbt4 trim4 0 vbench 0 sg13g2_buf_1
+Xbt5 trim5 0 vbench 0 sg13g2_buf_1
+xcp faster slower trim0 trim1 trim2 trim3 trim4 trim5 pump_en ibp ibn vctrl vdda 0 cp
 
-xdut vctrl vtl vth ref vc_high vc_low vdda 0 vwin
+* Comparators under test on their own supply, with the current into their vc1 input measured
+Vref ref_src 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
+Xbref ref ref_src vbench 0 sg13g2_buf_4
+Vsense vc1 vc1_in 0
+Vcmp vcmp 0 {vdd}
+xdut vc1_in vtl vth ref vc_high vc_low vcmp 0 vwin
 
-* Next stages
-Xlh nc_high vc_high vdd 0 sg13g2_inv_1
-Xll nc_low vc_low vdd 0 sg13g2_inv_1
+* Logic inputs
+Xfh qh qhb ref vc_high vbench vbench 0 sg13g2_dfrbp_1
+Xfl ql qlb ref vc_low vbench vbench 0 sg13g2_dfrbp_1
 
-* Overdrive check: a second copy sees trip +2, trip -2 mV at the high, then the low threshold
-Vod od_ctrl 0 pwl(0 {high_above} 15n {high_above} 15.05n {high_below} 35n {high_below} 35.05n {low_below}
-+ 55n {low_below} 55.05n {low_above} 75n {low_above} 75.05n {high_above} 95n {high_above} 95.05n {high_below}
-+ 115n {high_below} 115.05n {low_below} 135n {low_below} 135.05n {low_above} 155n {low_above} 155.05n 0.575)
-xod od_ctrl vtl vth ref od_high od_low vdd 0 vwin
-Xoh nod_high od_high vdd 0 sg13g2_inv_1
-Xol nod_low od_low vdd 0 sg13g2_inv_1
+.ic v(vc1)={vdd/3} v(vctrl)={vdd/3}
 
-.ic v(vfilt)=0.40 v(vctrl)=0.40 v(qsum)=0
-* Shunt every node with 1 Tohm and keep the step at 1 ns, because longer steps or gear
-* integration stopped with timestep too small on the clock nodes
-.option rshunt=1e12
+* Use Gear and a 1 Tohm shunt on every node, because without them the transient stops
+* with timestep too small at the end of the bias start-up (ff -40 C, ss -40 C 1.14 V)
+* or in a static stdcell buffer. The shunt draws under 1 pA from vc1.
+.options method=gear rshunt=1e12
 
 .control
 set num_threads=1
-
-* Ramp up and down across both thresholds
-tran 1n 13.2u
+tran 2n 11u
 let half = v(vdda)[0]/2
-meas tran t_high_up when v(vc_high)=$&half rise=1 td=0.3u
-meas tran t_high_down when v(vc_high)=$&half fall=1 td=0.3u
-meas tran t_low_up when v(vc_low)=$&half fall=1 td=0.3u
-meas tran t_low_down when v(vc_low)=$&half rise=1 td=0.3u
-meas tran v_high_up find v(vctrl) at=$&t_high_up
-meas tran v_high_down find v(vctrl) at=$&t_high_down
-meas tran v_low_up find v(vctrl) at=$&t_low_up
-meas tran v_low_down find v(vctrl) at=$&t_low_down
-let trip_high_up_mv = v_high_up*1e3
-let trip_high_down_mv = v_high_down*1e3
-let trip_low_up_mv = v_low_up*1e3
-let trip_low_down_mv = v_low_down*1e3
-let trip_high = (v_high_up + v_high_down)/2
-let trip_low = (v_low_up + v_low_down)/2
-let offset_high_mv = (trip_high - 0.68)*1e3
-let offset_low_mv = (trip_low - 0.47)*1e3
-echo "trip_high_up_mv = $&trip_high_up_mv"
-echo "trip_high_down_mv = $&trip_high_down_mv"
-echo "trip_low_up_mv = $&trip_low_up_mv"
-echo "trip_low_down_mv = $&trip_low_down_mv"
-echo "offset_high_mv = $&offset_high_mv"
-echo "offset_low_mv = $&offset_low_mv"
+set hv = "$&half"
 
-* Kickback: charge drawn from vctrl while evaluating, at 0.41, 0.575 and 0.74 V
-meas tran q_low_start find v(qsum) at=1.003u
-meas tran q_low_end find v(qsum) at=1.013u
-meas tran q_mid_start find v(qsum) at=3.503u
-meas tran q_mid_end find v(qsum) at=3.513u
-meas tran q_high_start find v(qsum) at=6.603u
-meas tran q_high_end find v(qsum) at=6.613u
-let q_low = q_low_end - q_low_start
-let q_mid = q_mid_end - q_mid_start
-let q_high = q_high_end - q_high_start
-let q_kick_fc = max(abs(q_low), max(abs(q_mid), abs(q_high)))*1e3
-echo "q_kick_fc = $&q_kick_fc"
+* Kickback over the last reference cycle of each hold, near vtl and near vth, once vctrl
+* has settled from the pump's last pulse
+set q_max = 0
+set dv_max = 0
+set tap_max = 0
+foreach start 5.36u 10.96u
+  let e_start = $start + 5n
+  let e_mid = e_start + 10n
+  let e_end = e_start + 20n
+  meas tran q_eval integ i(Vsense) from=$&e_start to=$&e_mid
+  meas tran vc1_top max v(vc1) from=$&e_start to=$&e_end
+  meas tran vc1_bottom min v(vc1) from=$&e_start to=$&e_end
+  meas tran tl_top max v(vtl) from=$&e_start to=$&e_end
+  meas tran tl_bottom min v(vtl) from=$&e_start to=$&e_end
+  meas tran th_top max v(vth) from=$&e_start to=$&e_end
+  meas tran th_bottom min v(vth) from=$&e_start to=$&e_end
+  let q = abs(q_eval)*1e15
+  let dv = (vc1_top - vc1_bottom)*1e6
+  let dtap = (tl_top - tl_bottom)*1e6
+  if th_top - th_bottom > tl_top - tl_bottom
+    let dtap = (th_top - th_bottom)*1e6
+  end
+  set q_here = "$&q"
+  set dv_here = "$&dv"
+  set tap_here = "$&dtap"
+  if $q_here > $q_max
+    set q_max = $q_here
+  end
+  if $dv_here > $dv_max
+    set dv_max = $dv_here
+  end
+  if $tap_here > $tap_max
+    set tap_max = $tap_here
+  end
+end
 
-meas tran iavg avg i(Vdda) from=0.5u to=13u
+meas tran iavg avg i(Vcmp) from=0.5u to=5.2u
 let i_avg_ua = -iavg*1e6
-echo "i_avg_ua = $&i_avg_ua"
+set supply_ua = "$&i_avg_ua"
 
-* Clock to output at 2 mV beyond each measured trip point
-let above = trip_high + 0.002
-let below = trip_high - 0.002
-alterparam high_above = $&above
-alterparam high_below = $&below
-let above = trip_low + 0.002
-let below = trip_low - 0.002
-alterparam low_above = $&above
-alterparam low_below = $&below
-reset
-tran 1n 160n
-let half = v(vdd)[0]/2
-meas tran e5 when v(ref)=$&half rise=5
-meas tran e6 when v(ref)=$&half rise=6
-meas tran e7 when v(ref)=$&half rise=7
-meas tran e8 when v(ref)=$&half rise=8
-meas tran o5 when v(od_high)=$&half rise=1 td=80n
-meas tran o6 when v(od_high)=$&half fall=1 td=100n
-meas tran o7 when v(od_low)=$&half rise=1 td=120n
-meas tran o8 when v(od_low)=$&half fall=1 td=140n
-let slowest = max(o5 - e5, max(o6 - e6, max(o7 - e7, o8 - e8)))
-let t_resolve_ns = slowest*1e9
-echo "t_resolve_ns = $&t_resolve_ns"
+* Sample vc1 and the taps 1 ns before each reference edge and the outputs 15 ns after it.
+* On the 2 ns grid, edge k at 5 + 20k ns has its samples at rows 2 + 10k and 10 + 10k.
+set tran_plot = $curplot
+linearize v(vc1) v(vtl) v(vth) v(vc_low) v(vc_high)
+let s_vc1 = v(vc1)
+let s_vtl = v(vtl)
+let s_vth = v(vth)
+let s_low = v(vc_low)
+let s_high = v(vc_high)
+
+* Walk the four ramps (1 low up, 2 low down, 3 high down, 4 high up) and keep the edge at which each output first takes its new value
+* Low up: edges 10 to 135, vc_low falls. Low down: 135 to 260, vc_low rises.
+* High down: 290 to 415, vc_high falls. High up: 415 to 540, vc_high rises.
+set flips = 0
+foreach side 1 2 3 4
+  if $side = 1
+    let k = 10
+    let k_end = 135
+    let want = 0
+  end
+  if $side = 2
+    let k = 135
+    let k_end = 260
+    let want = 1
+  end
+  if $side = 3
+    let k = 290
+    let k_end = 415
+    let want = 0
+  end
+  if $side = 4
+    let k = 415
+    let k_end = 540
+    let want = 1
+  end
+  let found = 0
+  let changes = 0
+  while k lt k_end
+    let k = k + 1
+    if $side lt 3
+      let now = s_low[10 + 10*k] gt $hv
+      let before = s_low[10*k] gt $hv
+      let tap = s_vtl[2 + 10*k]
+    else
+      let now = s_high[10 + 10*k] gt $hv
+      let before = s_high[10*k] gt $hv
+      let tap = s_vth[2 + 10*k]
+    end
+    if now ne before
+      let changes = changes + 1
+      if found eq 0
+        if now eq want
+          let found = k
+          let trip = (s_vc1[2 + 10*k] + s_vc1[2 + 10*(k - 1)])/2
+          let step = abs(s_vc1[2 + 10*k] - s_vc1[2 + 10*(k - 1)])*1e3
+          let tap_there = tap
+        end
+      end
+    end
+  end
+  set changes_here = "$&changes"
+  let flips = $flips + changes
+  set flips = "$&flips"
+  if found eq 0
+    echo "ramp $side: no decision change"
+    set trip_{$side} = 0
+    set tap_{$side} = 0
+    set edge_{$side} = 0
+  else
+    let edge_time = 5n + 20n*found
+    set trip_{$side} = "$&trip"
+    set tap_{$side} = "$&tap_there"
+    set edge_{$side} = "$&edge_time"
+    echo "ramp $side: trip at $&trip V between samples $&step mV apart, $changes_here changes"
+  end
+end
+
+* Time from the edge to the output's change, on the full-resolution transient
+setplot $tran_plot
+set resolve_max = 0
+foreach side 1 2 3 4
+  if $side = 1
+    set edge = $edge_1
+  end
+  if $side = 2
+    set edge = $edge_2
+  end
+  if $side = 3
+    set edge = $edge_3
+  end
+  if $side = 4
+    set edge = $edge_4
+  end
+  if $side lt 3
+    meas tran t_out when v(vc_low)=$hv cross=1 td=$edge
+  else
+    meas tran t_out when v(vc_high)=$hv cross=1 td=$edge
+  end
+  let resolve = (t_out - $edge)*1e9
+  set here = "$&resolve"
+  if $here > $resolve_max
+    set resolve_max = $here
+  end
+end
+
+* Trip points against the taps of this corner's supply
+let trip_low = ($trip_1 + $trip_2)/2
+let trip_high = ($trip_3 + $trip_4)/2
+let tap_low = ($tap_1 + $tap_2)/2
+let tap_high = ($tap_3 + $tap_4)/2
+let trip_low_mv = trip_low*1e3
+let trip_high_mv = trip_high*1e3
+let v_tl_mv = tap_low*1e3
+let v_th_mv = tap_high*1e3
+let offset_low_mv = (trip_low - tap_low)*1e3
+let offset_high_mv = (trip_high - tap_high)*1e3
+let hyst_low_mv = ($trip_2 - $trip_1)*1e3
+let hyst_high_mv = ($trip_4 - $trip_3)*1e3
+echo "trip_low_mv = $&trip_low_mv"
+echo "trip_high_mv = $&trip_high_mv"
+echo "v_tl_mv = $&v_tl_mv"
+echo "v_th_mv = $&v_th_mv"
+echo "offset_low_mv = $&offset_low_mv"
+echo "offset_high_mv = $&offset_high_mv"
+echo "hyst_low_mv = $&hyst_low_mv"
+echo "hyst_high_mv = $&hyst_high_mv"
+echo "decision_changes = $flips"
+echo "t_resolve_ns = $resolve_max"
+echo "q_kick_fc = $q_max"
+echo "v_kick_vc1_uv = $dv_max"
+echo "v_kick_tap_uv = $tap_max"
+echo "i_avg_ua = $supply_ua"
 .endc
 
 .end
