@@ -8,119 +8,25 @@ import time
 
 import numpy as np
 
-from havring import measure, spice, tuning
+from havring import measure, ringtable, spice, tuning
 
-BANDS = 32
-GRID = (0.40, 0.475, 0.525, 0.575, 0.625, 0.675, 0.75)
-V_LO, V_MID, V_HI = 0.475, 0.575, 0.675
+BANDS = ringtable.BANDS
 V_TOP, V_BOTTOM = 0.40, 0.75
 PULL_BAND = 0
 STRETCH = 1.1
 
-EN_TIME = 0.3e-9
-SKIP_CYCLES = 3
-MEASURE_CYCLES = 10
-STEPS_PER_CYCLE = 50
-MARGIN = 1.25
-
-CODES = [f"fine_on{k}" for k in range(3)] + [f"coarse_on{k}" for k in range(7)]
 RING_A_NETS = {"n1a", "n2a"}
 RING_B_NETS = {"n1b", "n2b"}
 
 
-def band_levels(band):
-    """Return the thermometer code of a band as a list of 0/1 levels in port order."""
-    coarse, fine = divmod(band, 4)
-    return [int(fine > k) for k in range(3)] + [int(coarse > k) for k in range(7)]
-
-
-def ring_fixture(env, netlist, title):
-    """Cell with its supply, bias diode, code ties, start edge and output load."""
-    vdd = env["vdd"]
-    lines = [spice.preamble(env, title, netlist),
-             f"vdda vdda 0 {vdd}",
-             "vctl vctrl 0 0.575",
-
-             # Copy of the bias block's header diode
-             "ihdr vhdr 0 40u",
-             "xd1 vhdr vhdr vdda vdda sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-             "xd2 vhdr vhdr vdda vdda sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u",
-
-             f"ven en_src 0 pwl(0 0 {EN_TIME:.3e} 0 {EN_TIME + 50e-12:.3e} {vdd})",
-             "xenbuf ring_en en_src vdda 0 sg13g2_buf_1"]
-    lines += [f"v{name} {name} 0 0" for name in CODES]
-    lines += ["xdut vctrl " + " ".join(CODES) + " ring_en vhdr out vdda 0 twinring",
-              "cout out 0 2f"]
-    return "\n".join(lines) + "\n"
-
-
-def tran_lines(env, band, vctrl, period, name):
-    """Control lines of one start-up run at a band and control voltage, saving out to name.dat."""
-    vdd = env["vdd"]
-    lines = [f"alter v{code} dc={vdd * level}" for code, level in zip(CODES, band_levels(band))]
-    step = period / STEPS_PER_CYCLE
-    stop = EN_TIME + (SKIP_CYCLES + MEASURE_CYCLES + 1) * period * MARGIN
-    lines += [f"alter vctl dc={vctrl}",
-              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-              f"wrdata {name}.dat v(out)"]
-    return lines
-
-
-def run_points(env, netlist, points, name):
-    """Run (band, vctrl, expected period, file) points in one ngspice and return their frequencies."""
-    lines = [ring_fixture(env, netlist, f"twin ring {name}"), ".control", "set num_threads=1",
-             "set wr_singlescale", "save v(out)"]
-    for band, vctrl, period, tag in points:
-        lines += tran_lines(env, band, vctrl, period, tag)
-    lines += [".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", env["dir"], name)
-
-    found = []
-    for band, vctrl, period, tag in points:
-        t, waves = spice.read_wrdata(env["dir"] / f"{tag}.dat", ["out"])
-        start = EN_TIME + SKIP_CYCLES * period * MARGIN
-        late = waves["out"][t >= start]
-        if late.size < 2:
-            raise measure.MeasureError(f"{tag}: no record after {start:g} s")
-        level = (late.max() + late.min()) / 2
-        found.append(measure.frequency(t, waves["out"], level, start, t[-1]))
-    return found
-
-
-def probe_periods(env):
-    """Find the corner periods of the bank with generous runs, for sizing the grid runs."""
-    guesses = {0: 0.4e-9, BANDS - 1: 1.5e-9}
-    points = []
-    for band, guess in guesses.items():
-        for vctrl in (V_TOP, V_BOTTOM):
-            points.append((band, vctrl, guess, f"probe_b{band}_v{vctrl:.3f}"))
-
-    # Size the probe for a ring up to four times slower than the guess
-    lines = [ring_fixture(env, env["netlist"], "twin ring probe"), ".control", "set num_threads=1",
-             "set wr_singlescale", "save v(out)"]
-    for band, vctrl, guess, tag in points:
-        vdd = env["vdd"]
-        lines += [f"alter v{code} dc={vdd * level}" for code, level in zip(CODES, band_levels(band))]
-        stop = EN_TIME + 4 * guess * (SKIP_CYCLES + MEASURE_CYCLES + 2)
-        step = guess / STEPS_PER_CYCLE
-        lines += [f"alter vctl dc={vctrl}", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {tag}.dat v(out)"]
-    lines += [".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", env["dir"], "probe")
-
-    found = {}
-    for band, vctrl, guess, tag in points:
-        t, waves = spice.read_wrdata(env["dir"] / f"{tag}.dat", ["out"])
-        late = waves["out"][t >= t[-1] / 2]
-        level = (late.max() + late.min()) / 2
-        found[(band, vctrl)] = 1 / measure.frequency(t, waves["out"], level, t[-1] / 2, t[-1])
-    return found
-
-
-def expected_period(probe, band):
-    """Longest period of a band over the control window, interpolated between bands 0 and 31."""
-    share = band / (BANDS - 1)
-    slow = [(1 - share) * probe[(0, v)] + share * probe[(BANDS - 1, v)] for v in (V_TOP, V_BOTTOM)]
-    return max(slow)
+def control_grid(taps):
+    """Control voltages of the sweep: the window's ends, the corner's own taps and the points between them."""
+    vtl, vmid, vth = (round(taps[name], 4) for name in ("vtl", "vmid", "vth"))
+    grid = (V_TOP, vtl, round((vtl + vmid) / 2, 4), vmid, round((vmid + vth) / 2, 4), vth, V_BOTTOM)
+    if np.any(np.diff(grid) <= 0):
+        raise tuning.TuningError("the bias taps " + ", ".join(f"{v:.4f}" for v in grid[1:-1])
+                                 + f" V do not lie in order inside {V_TOP} to {V_BOTTOM} V")
+    return grid, vtl, vmid, vth
 
 
 def stretched_netlist(env, nets, name):
@@ -228,63 +134,63 @@ def main():
     print(f"unit MIM {c_unit * 1e15:.3f} fF, stage input {c_in * 1e15:.3f} fF, "
           f"switch junction {c_j * 1e15:.3f} fF", flush=True)
 
-    # Probe the fastest and slowest bands to size the grid runs
-    probe = probe_periods(env)
-    print("probe periods: " + ", ".join(f"band {b} at {v} V {p * 1e12:.0f} ps" for (b, v), p in probe.items()),
-          flush=True)
+    # Load the ring as the macro does and read the taps
+    table = ringtable.RingTable(env, "grid")
+    grid, vtl, vmid, vth = control_grid(table.taps)
+    print("bias taps " + ", ".join(f"{name} {value:.4f} V" for name, value in table.taps.items()), flush=True)
+    print(f"divider input {table.loads[0] * 1e15:.2f} fF, prescaler input {table.loads[1] * 1e15:.2f} fF", flush=True)
 
-    # Run the whole grid, a few bands to each ngspice
-    freq = np.zeros((BANDS, len(GRID)))
-    for first in range(0, BANDS, 8):
-        points = []
-        for band in range(first, first + 8):
-            period = expected_period(probe, band)
-            points += [(band, vctrl, period, f"grid_b{band}_v{k}") for k, vctrl in enumerate(GRID)]
-        found = run_points(env, env["netlist"], points, f"grid_{first}")
-        for (band, vctrl, _, _), value in zip(points, found):
-            freq[band, GRID.index(vctrl)] = value
-        print(f"bands {first} to {first + 7} done, band {first + 7} at {V_MID} V runs at "
-              f"{freq[first + 7, GRID.index(V_MID)] / 1e6:.1f} MHz", flush=True)
+    # Sweep every band over the grid
+    def report(chunk, found):
+        bands = sorted({band for band, _ in chunk})
+        print(f"bands {bands[0]} to {bands[-1]} done", flush=True)
 
-    with open(folder / "tuning.csv", "w", newline="") as table:
-        writer = csv.writer(table)
+    points = [(band, vctrl) for band in range(BANDS) for vctrl in grid]
+    periods = table.measure(points, progress=report)
+    freq = np.array([[1 / periods[(band, vctrl)] for vctrl in grid] for band in range(BANDS)])
+
+    with open(folder / "tuning.csv", "w", newline="") as out:
+        writer = csv.writer(out)
         writer.writerow(["band", "vctrl", "f_mhz"])
         for band in range(BANDS):
-            for k, vctrl in enumerate(GRID):
-                writer.writerow([band, f"{vctrl:.3f}", f"{freq[band, k] / 1e6:.4f}"])
+            for k, vctrl in enumerate(grid):
+                writer.writerow([band, f"{vctrl:.4f}", f"{freq[band, k] / 1e6:.4f}"])
 
     # Lengthen ring A alone, then both rings
-    period = 1 / freq[PULL_BAND, GRID.index(V_MID)]
+    period = periods[(PULL_BAND, vmid)]
     shifted = {}
     for name, nets in (("pull_a", RING_A_NETS), ("pull_ab", RING_A_NETS | RING_B_NETS)):
         netlist = stretched_netlist(env, nets, name)
-        shifted[name] = 1 / run_points(env, netlist, [(PULL_BAND, V_MID, period * 1.2, name)], name)[0]
+        shifted[name] = table.measure([(PULL_BAND, vmid)], netlist=netlist, name=name)[(PULL_BAND, vmid)]
     pull = (shifted["pull_a"] - period) / (shifted["pull_ab"] - period)
     print(f"twin pull at band {PULL_BAND}: {period * 1e12:.2f} ps, ring A long {shifted['pull_a'] * 1e12:.2f} ps, "
           f"both long {shifted['pull_ab'] * 1e12:.2f} ps", flush=True)
 
     # Reduce the grid to the figures
-    column = {vctrl: freq[:, k] for k, vctrl in enumerate(GRID)}
-    kvco = [tuning.kvco_ratios(GRID, freq[band], v_mid=V_MID, v_lo=V_LO, v_hi=V_HI) for band in range(BANDS)]
+    column = {vctrl: freq[:, k] for k, vctrl in enumerate(grid)}
+    kvco = [tuning.kvco_ratios(grid, freq[band], v_mid=vmid, v_lo=vtl, v_hi=vth) for band in range(BANDS)]
     cpu = time.process_time() - started + sum(os.times()[2:4])
-    print(f"bench took {cpu:.0f} s of CPU", flush=True)
 
-    spice.figure("f_low_mhz", column[V_HI][BANDS - 1] / 1e6)
-    spice.figure("f_high_mhz", column[V_LO][0] / 1e6)
+    for name in ringtable.TAPS:
+        spice.figure(f"{name}_v", table.taps[name])
+    spice.figure("f_low_mhz", column[vth][BANDS - 1] / 1e6)
+    spice.figure("f_high_mhz", column[vtl][0] / 1e6)
     spice.figure("overlap_min_pct", tuning.overlap_min_pct(column[V_TOP], column[V_BOTTOM]))
-    spice.figure("step_min_pct", tuning.step_min_pct(column[V_MID]))
-    spice.figure("analog_units", tuning.analog_units(1 / column[V_TOP], 1 / column[V_BOTTOM], 1 / column[V_MID]))
+    spice.figure("step_min_pct", tuning.step_min_pct(column[vmid]))
+    spice.figure("analog_units", tuning.analog_units(1 / column[V_TOP], 1 / column[V_BOTTOM], 1 / column[vmid]))
     spice.figure("kvco_min_ratio", tuning.least([low for low, _ in kvco]))
     spice.figure("kvco_max_ratio", tuning.greatest([high for _, high in kvco]))
     spice.figure("c_unit_margin", margin)
     spice.figure("twin_pull", pull)
-    spice.figure("span_ratio", tuning.span_ratio(column[V_MID][0], column[V_MID][BANDS - 1]))
-    spice.figure("f_mid_mhz", column[V_MID][15] / 1e6)
+    spice.figure("span_ratio", tuning.span_ratio(column[vmid][0], column[vmid][BANDS - 1]))
+    spice.figure("f_mid_mhz", column[vmid][15] / 1e6)
+    spice.figure("ring_cpu_s", cpu)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, tuning.TuningError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, tuning.TuningError, ringtable.RingTableError,
+            OSError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         sys.exit(1)
