@@ -33,6 +33,9 @@ PROBE_WINDOW = 14e-9
 PROBE_STARTUP = 8e-9
 PROBE_MARGIN = 1.02
 
+# Bound at another temperature of the same corner, where the header holds the drift to a few percent
+LIKE_MARGIN = 1.25
+
 # Wire estimates of the macro's analog part, and the pump's mirror gates on the bias lines
 WIRE_RING_OUT = 1e-15
 WIRE_TAP = 10e-15
@@ -234,17 +237,28 @@ class RingTable:
 
     A probe run measures band 0 and band 31 at the top of the control range, which bounds the period of
     every point by interpolation in band, so each measuring window can hold a fixed number of periods.
+    A table made like another skips the probe and takes the other's loads and a wider bound.
     """
 
-    def __init__(self, env, name, temp=None, vdd=None, netlist=None, folder=None, v_top=0.75):
+    def __init__(self, env, name, temp=None, vdd=None, netlist=None, folder=None, v_top=0.75, like=None):
         self.env = env
         self.name = name
         self.temp = temp
         self.vdd = env["vdd"] if vdd is None else vdd
         self.netlist = netlist
         self.folder = Path(folder or env["dir"])
-        self.loads = tap_loads(env, self.folder, temp, self.vdd, netlist)
         self.v_top = v_top
+
+        # Take the loads and a widened bound from a table of the same corner at another temperature
+        if like is not None:
+            if like.v_top < v_top:
+                raise RingTableError(f"{like.name} is bounded up to {like.v_top} V, not {v_top} V")
+            self.loads = like.loads
+            self.taps = None
+            self.ends = tuple(LIKE_MARGIN * period for period in like.ends)
+            return
+
+        self.loads = tap_loads(env, self.folder, temp, self.vdd, netlist)
         ends = [(0, v_top), (BANDS - 1, v_top)]
         found, self.taps = run(env, ends, f"{name}_probe", lambda band, vctrl: PROBE_WINDOW / (CYCLES + 1),
                                self.loads, temp, self.vdd, netlist, self.folder, startup=PROBE_STARTUP)

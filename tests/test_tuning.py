@@ -215,3 +215,73 @@ def test_worst_rejects_garbled(values):
         least(values)
     with pytest.raises(TuningError):
         greatest(values)
+
+
+# Ring table schedule and fixture
+
+def test_band_levels_are_thermometer_codes():
+    from havring.ringtable import band_levels
+    assert band_levels(0) == [0] * 10
+    assert band_levels(5) == [1, 0, 0, 1, 0, 0, 0, 0, 0, 0]
+    assert band_levels(31) == [1] * 10
+    with pytest.raises(RuntimeError):
+        band_levels(32)
+
+
+def test_schedule_windows_hold_their_periods_and_settle():
+    from havring import ringtable
+    points = [(3, 0.40), (3, 0.60), (4, 0.60)]
+    schedule = ringtable.Schedule(points, lambda band, vctrl: 1e-9 * (1 + band / 10))
+    (start0, stop0), (start1, stop1), (start2, stop2) = schedule.windows
+    assert start0 == pytest.approx(ringtable.EN_TIME + ringtable.STARTUP)
+    assert stop0 - start0 == pytest.approx((ringtable.CYCLES + 1) * 1.3e-9)
+    assert start1 - stop0 == pytest.approx(max(ringtable.SETTLE_VCTRL, ringtable.SETTLE_CYCLES * 1.3e-9))
+    assert start2 - stop1 == pytest.approx(ringtable.SETTLE_BAND)
+    assert stop2 - start2 == pytest.approx((ringtable.CYCLES + 1) * 1.4e-9)
+    assert schedule.stop == stop2
+
+
+def test_schedule_steps_each_source_at_the_end_of_a_window():
+    from havring import ringtable
+    points = [(3, 0.40), (3, 0.60), (4, 0.60)]
+    schedule = ringtable.Schedule(points, lambda band, vctrl: 1e-9)
+    sources = {line.split()[0]: line for line in schedule.sources(1.2)}
+    end0, end1 = schedule.windows[0][1], schedule.windows[1][1]
+    assert sources["vctl"] == (f"vctl vctrl 0 pwl(0.000000e+00 0.4 {end0:.6e} 0.4 "
+                               f"{end0 + ringtable.EDGE:.6e} 0.6)")
+    assert sources["vfine_on0"] == (f"vfine_on0 fine_on0 0 pwl(0.000000e+00 1.2 {end1:.6e} 1.2 "
+                                    f"{end1 + ringtable.EDGE:.6e} 0)")
+    assert sources["vcoarse_on0"] == (f"vcoarse_on0 coarse_on0 0 pwl(0.000000e+00 0 {end1:.6e} 0 "
+                                      f"{end1 + ringtable.EDGE:.6e} 1.2)")
+    assert sources["vcoarse_on1"] == "vcoarse_on1 coarse_on1 0 pwl(0.000000e+00 0)"
+
+
+def test_header_takes_the_new_temperature(tmp_path):
+    from havring import ringtable
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_tt\n.temp 27\n.param vdd=1.2\n")
+    env = {"header": str(header), "temp": 27.0}
+    assert ringtable.header_at(env, 27.0, tmp_path) == str(header)
+    changed = ringtable.header_at(env, -40, tmp_path)
+    assert open(changed).read() == ".lib models mos_tt\n.temp -40\n.param vdd=1.2\n"
+    header.write_text(".lib models mos_tt\n")
+    with pytest.raises(ringtable.RingTableError):
+        ringtable.header_at(env, 125, tmp_path)
+
+
+# Control grid of the ring bench
+
+def test_grid_follows_the_corner_taps():
+    from havring.ring_bench import control_grid
+    taps = {"vlo": 0.38, "vtl": 0.4466, "vmid": 0.5463, "vth": 0.6460, "vhi": 0.7125}
+    grid, vtl, vmid, vth = control_grid(taps)
+    assert grid == pytest.approx((0.40, 0.4466, 0.49645, 0.5463, 0.59615, 0.646, 0.75), abs=1e-4)
+    assert (vtl, vmid, vth) == (0.4466, 0.5463, 0.646)
+
+
+def test_grid_rejects_taps_out_of_order():
+    from havring.ring_bench import control_grid
+    with pytest.raises(TuningError):
+        control_grid({"vtl": 0.6, "vmid": 0.5, "vth": 0.68})
+    with pytest.raises(TuningError):
+        control_grid({"vtl": 0.38, "vmid": 0.5, "vth": 0.68})

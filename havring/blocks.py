@@ -1,0 +1,664 @@
+"""Block tables for the loop model"""
+
+import json
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from havring import measure, ringtable, spice
+
+F_REF = 50e6
+N_VALUES = (16, 17, 18, 19, 20)
+N_LOOP = 20
+END_TEMPS = (-40.0, 125.0)
+END_BANDS = (0, 8, 16, 24, 31)
+PUMP_CODES = (1, 2, 4, 8, 12, 16, 20, 24, 28, 32, 40, 48, 56, 63)
+PUMP_VCTRL = tuple(round(0.35 + 0.025 * k, 3) for k in range(21))
+PUMP_CODE_IDLE = 16
+PUSH_STEP = 0.02
+# Up to about the reference, above which the resistor's own capacitance leaves the three-element model
+FILTER_BAND = (1e4, 3e7)
+V_TOP = 0.8
+SOURCE_START = 1e-9
+PRESCALER_CYCLES = 24
+# The taps sag by 10 to 25 mV under the comparators' kickback, so the ramp starts 30 mV from its tap
+VWIN_SPAN = 30e-3
+VWIN_RAMP = 50e-3 / 1e-6
+VWIN_TIME = 1.2e-6
+
+# Johnson count of the prescaler, state = ph0 + 2 ph1 + 4 ph2 + 8 ph3
+JOHNSON_NEXT = {0: 1, 1: 3, 3: 7, 7: 15, 15: 14, 14: 12, 12: 8, 8: 0}
+
+OPTIONS = ringtable.OPTIONS
+STEP = ringtable.STEP
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# Netlist ports
+
+def subckt_ports(text, name):
+    """Return the port names of a subcircuit in a netlist, joining continuation lines."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise BlockError(f"no subcircuit {name} in the netlist")
+
+
+def instance(text, cell, label, nets):
+    """Instance line of a cell with its ports joined by name; every port must be given a net.
+
+    A net given for a port that the cell does not have is left out, so that a deck can name the
+    ports of a block's next version beside those of its present one.
+    """
+    ports = subckt_ports(text, cell)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise BlockError(f"{cell} has ports {', '.join(missing)} that the deck does not connect")
+    return f"x{label} " + " ".join(nets[port] for port in ports) + f" {cell}"
+
+
+# Waveform reductions
+
+def johnson_recovery(states):
+    """Return the number of steps before the sequence of states follows the 8-state count for good.
+
+    states are the prescaler's codes sampled once an input cycle. The answer is the index of the
+    first sample from which every later step is a legal Johnson step.
+    """
+    codes = [int(state) for state in states]
+    if len(codes) < 10:
+        raise BlockError(f"{len(codes)} prescaler samples, needs at least 10 to judge recovery")
+    if any(not 0 <= code <= 15 for code in codes):
+        raise BlockError("a prescaler sample is not a 4-bit code")
+    last_bad = -1
+    for index in range(len(codes) - 1):
+        if JOHNSON_NEXT.get(codes[index]) != codes[index + 1]:
+            last_bad = index
+    if last_bad >= len(codes) - 9:
+        raise BlockError("the prescaler does not hold the 8-state count over its last 8 samples")
+    return last_bad + 1
+
+
+def division_ratios(input_rises, output_rises):
+    """Return the count of input rising edges between successive output rising edges."""
+    inputs = measure.as_vector(input_rises, "input edges", least=2, error=BlockError)
+    outputs = measure.as_vector(output_rises, "output edges", least=2, error=BlockError)
+    if np.any(np.diff(inputs) <= 0) or np.any(np.diff(outputs) <= 0):
+        raise BlockError("edge times are not increasing")
+    if outputs[0] < inputs[0] or outputs[-1] > inputs[-1]:
+        raise BlockError("the output edges are not covered by input edges")
+
+    # Each output edge follows the input edge that launched it
+    launched = np.searchsorted(inputs, outputs, side="right") - 1
+    return [int(count) for count in np.diff(launched)]
+
+
+def launch_delays(input_rises, output_rises):
+    """Return each output rise's delay from the latest input rise before it."""
+    inputs = measure.as_vector(input_rises, "input edges", least=1, error=BlockError)
+    outputs = measure.as_vector(output_rises, "output edges", least=1, error=BlockError)
+    launched = np.searchsorted(inputs, outputs, side="right") - 1
+    if np.any(launched < 0):
+        raise BlockError("an output edge comes before every input edge")
+    return outputs - inputs[launched]
+
+
+def fit_filter(freqs, impedance):
+    """Fit R, C1 and C2 of the series R-C1 branch beside C2 to the impedance at the control node.
+
+    The admittance Y = G + jwC2 + jwC1/(1 + jwRC1) is linear in a = RC1, G, e = C1 + C2 + G a and
+    c = a C2 once multiplied by (1 + jwa). G takes up the pump's and the bias path's conductance.
+    Returns (R, C1, C2, worst relative misfit of |Z|).
+    """
+    omega = 2 * np.pi * measure.as_vector(freqs, "frequencies", least=6, error=BlockError)
+    z = np.asarray(impedance, dtype=complex)
+    if z.shape != omega.shape or not np.all(np.isfinite(z)) or np.any(z == 0):
+        raise BlockError("the impedance does not match the frequencies or is not finite")
+    y = 1 / z
+
+    # Solve Y = -jwaY + G + jwe - w^2 c in least squares, each row scaled by |Y|
+    rows = np.column_stack([-1j * omega * y, np.ones_like(y), 1j * omega, -omega ** 2 + 0j])
+    scale = 1 / np.abs(y)
+    matrix = rows * scale[:, None]
+    target = y * scale
+    stacked = np.vstack([matrix.real, matrix.imag])
+    norms = np.linalg.norm(stacked, axis=0)
+    solution, *_ = np.linalg.lstsq(stacked / norms, np.concatenate([target.real, target.imag]), rcond=None)
+    a, g, e, c = solution / norms
+    if a <= 0 or c <= 0:
+        raise BlockError(f"the filter fit gave RC1 {a:g} s and RC1C2 {c:g}, which are not positive")
+    c2 = c / a
+    c1 = e - g * a - c2
+    if c1 <= 0:
+        raise BlockError(f"the filter fit gave C1 {c1:g} F")
+    r = a / c1
+
+    model = 1 / (g + 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1))
+    misfit = float(np.max(np.abs(np.abs(model) / np.abs(z) - 1)))
+    return float(r), float(c1), float(c2), misfit
+
+
+def trip_point(levels, decisions):
+    """Return the level midway between the last sample before the decision changes and the first after.
+
+    decisions are the comparator's outputs (0 or 1) at samples taken while the level ramps one way.
+    The decision must change once and stay changed.
+    """
+    values = measure.as_vector(levels, "levels", least=2, error=BlockError)
+    states = measure.as_vector(decisions, "decisions", least=2, error=BlockError)
+    if values.size != states.size:
+        raise BlockError(f"{values.size} levels against {states.size} decisions")
+    if np.any((states != 0) & (states != 1)):
+        raise BlockError("a decision is not 0 or 1")
+    changes = np.flatnonzero(np.diff(states) != 0)
+    if changes.size != 1:
+        raise BlockError(f"the decision changes {changes.size} times over the ramp, expected once")
+    index = changes[0]
+    return float((values[index] + values[index + 1]) / 2)
+
+
+# Deck helpers
+
+def cpu_seconds():
+    return time.process_time() + sum(os.times()[2:4])
+
+
+def logic_source(name, node, level_pairs, vdd, supply="vbench", cell="sg13g2_buf_1"):
+    """A logic signal through a standard-cell buffer, from (time, level) pairs with 50 ps edges."""
+    pairs = [(0.0, level_pairs[0][1])]
+    for when, level in level_pairs[1:]:
+        pairs += [(when, pairs[-1][1]), (when + 50e-12, level)]
+    wave = " ".join(f"{t:.6e} {vdd * v:.4g}" for t, v in pairs)
+    return [f"v{name} {node}_src 0 pwl({wave})", f"x{name}buf {node} {node}_src {supply} 0 {cell}"]
+
+
+def read_table(folder, name, columns):
+    t, waves = spice.read_wrdata(Path(folder) / f"{name}.dat", columns)
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    return t[keep], {key: wave[keep] for key, wave in waves.items()}
+
+
+def netlist_text(env):
+    return Path(env["netlist"]).read_text()
+
+
+# Ring
+
+def ring_tables(env, log):
+    """Ring periods at the corner and at the ends of the temperature range, the taps, pushing and tap delay."""
+    corner = ringtable.RingTable(env, "ring", v_top=V_TOP)
+    taps = corner.taps
+    grid = [round(taps[name], 4) for name in ringtable.TAPS]
+    if np.any(np.diff(grid) <= 0):
+        raise BlockError("the bias taps are not in order: " + ", ".join(f"{v:.4f}" for v in grid))
+    log("bias taps " + ", ".join(f"{name} {value:.4f} V" for name, value in taps.items()))
+
+    temps = [env["temp"]] + [temp for temp in END_TEMPS if temp != env["temp"]]
+    band_lists = [list(range(ringtable.BANDS))] + [list(END_BANDS) for _ in temps[1:]]
+    periods = []
+    tables = {env["temp"]: corner}
+    for temp, bands in zip(temps, band_lists):
+        table = tables.get(temp) or ringtable.RingTable(env, f"ring_{temp:g}C", temp=temp, v_top=V_TOP, like=corner)
+        found = table.measure([(band, v) for band in bands for v in grid])
+        periods.append([[found[(band, v)] for v in grid] for band in bands])
+        log(f"ring at {temp:g} C: band 0 at vmid {1e-6 / found[(0, grid[2])]:.1f} MHz, "
+            f"band {bands[-1]} at vmid {1e-6 / found[(bands[-1], grid[2])]:.1f} MHz")
+    ring = {"temps": temps, "vctrl": grid, "bands": band_lists, "period_s": periods}
+
+    # Push the supply at the band nearest the loop's 1.0 GHz
+    middle = [row[2] for row in periods[0]]
+    band = int(np.argmin([abs(1 / p - N_LOOP * F_REF) for p in middle]))
+    point = (band, grid[2])
+    table = tables[env["temp"]]
+    nominal, delays = table.measure([point], name="push_0", tap_delays=True)
+    pushed = {}
+    for sign in (-1, 1):
+        vdda = env["vdd"] * (1 + sign * PUSH_STEP)
+        pushed[sign] = table.measure([point], name=f"push_{'up' if sign > 0 else 'down'}", vdda=vdda)[point]
+    pushing = (1 / pushed[1] - 1 / pushed[-1]) * nominal[point] / (2 * PUSH_STEP * env["vdd"])
+    log(f"supply pushing at band {band}, vmid: {pushing * 100:+.3f} %/V; driver taps {delays * 1e12:.1f} ps")
+
+    fastest = 1 / min(row[0] for row in periods[0])
+    return ring, {name: taps[name] for name in ringtable.TAPS}, pushing, delays, fastest, table.loads
+
+
+# Filter
+
+def filter_fit(env, log):
+    """Fit R, C1 and C2 from the impedance at vctrl with the pump, ring and comparators attached."""
+    vdd = env["vdd"]
+    text = netlist_text(env)
+    nets = {"vctrl": "vctrl", "vc1": "vc1", "preset": "0", "preset_sel0": "0", "preset_sel1": "0",
+            "vlo": "vlo", "vmid": "vmid", "vhi": "vhi", "vdda": "vdda", "vssa": "0"}
+    watched = "vc1" if "vc1" in subckt_ports(text, "lpf") else "vctrl"
+    lines = [spice.preamble(env, "filter impedance", options=OPTIONS),
+             f"vdda vdda 0 {vdd}",
+             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             instance(text, "lpf", "lpf", nets),
+             pump_instance(text, 16, "0", "0", "vdda", vdd),
+             "xring vctrl 0 0 0 0 0 0 0 0 0 0 0 vhdr ring_out vdda 0 twinring",
+             instance(text, "vwin", "vwin", {"vc1": watched, "vctrl": watched, "vtl": "vtl", "vth": "vth",
+                                              "ref": "0", "vc_high": "vc_high", "vc_low": "vc_low",
+                                              "vdda": "vdda", "vssa": "0"}),
+             # Hold the operating point at vmid through 10 Mohm, which the fit takes as conductance
+             "rhold vctrl vmid 10meg",
+             "iac 0 vctrl dc 0 ac 1",
+             ".control", "set num_threads=1",
+             f"ac dec 10 {FILTER_BAND[0]:g} {FILTER_BAND[1]:g}",
+             "set wr_singlescale",
+             "wrdata filter.dat real(v(vctrl)) imag(v(vctrl))",
+             ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", env["dir"], "filter")
+    table = np.loadtxt(env["dir"] / "filter.dat", ndmin=2)
+    if table.shape[1] != 3 or table.shape[0] < 20:
+        raise BlockError("the filter run wrote no impedance table")
+    freqs, z = table[:, 0], table[:, 1] + 1j * table[:, 2]
+    r, c1, c2, misfit = fit_filter(freqs, z)
+    if misfit > 0.03:
+        raise BlockError(f"the filter fit misses |Z| by {misfit * 100:.1f}%")
+    log(f"filter R {r / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, misfit {misfit * 100:.2f}%")
+    return {"r_ohm": r, "c1_f": c1, "c2_f": c2}
+
+
+# Pump
+
+def pump_instance(text, code, faster, slower, enable, vdd):
+    """The pump on vctrl with its trim bits on sources named vtrim0 to vtrim5."""
+    nets = {"faster": faster, "slower": slower, "pump_en": enable, "ibp": "ibp", "ibn": "ibn", "out": "vctrl",
+            "vdda": "vdda", "vssa": "0"}
+    nets |= {f"icp_trim{k}": f"trim{k}" for k in range(6)}
+    lines = [instance(text, "cp", "cp", nets)]
+    lines += [f"vtrim{k} trim{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(6)]
+    return "\n".join(lines)
+
+
+def pump_currents(env, log):
+    """DC currents of the pump into the control node against code and vctrl, with the filter and loads on it."""
+    vdd = env["vdd"]
+    text = netlist_text(env)
+    watched = "vc1" if "vc1" in subckt_ports(text, "lpf") else "vctrl"
+    lines = [spice.preamble(env, "pump currents", options=OPTIONS),
+             f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
+             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "vfast fast_src 0 0", "xfastbuf faster fast_src vbench 0 sg13g2_buf_4",
+             "vslow slow_src 0 0", "xslowbuf slower slow_src vbench 0 sg13g2_buf_4",
+             pump_instance(text, PUMP_CODE_IDLE, "faster", "slower", "vdda", vdd),
+             "vctl vctrl 0 0.575",
+             instance(text, "lpf", "lpf", {"vctrl": "vctrl", "vc1": "vc1", "preset": "0", "preset_sel0": "0",
+                                           "preset_sel1": "0", "vlo": "vlo", "vmid": "vmid", "vhi": "vhi",
+                                           "vdda": "vdda", "vssa": "0"}),
+             "xring vctrl 0 0 0 0 0 0 0 0 0 0 0 vhdr ring_out vdda 0 twinring",
+             instance(text, "vwin", "vwin", {"vc1": watched, "vctrl": watched, "vtl": "vtl", "vth": "vth",
+                                              "ref": "0", "vc_high": "vc_high", "vc_low": "vc_low",
+                                              "vdda": "vdda", "vssa": "0"}),
+             ".control", "set num_threads=1", "set wr_singlescale"]
+    start, stop, step = PUMP_VCTRL[0], PUMP_VCTRL[-1], PUMP_VCTRL[1] - PUMP_VCTRL[0]
+    for code in PUMP_CODES:
+        lines += [f"alter vtrim{k} dc={vdd if (code >> k) & 1 else 0}" for k in range(6)]
+        for state, (fast, slow) in (("idle", (0, 0)), ("faster", (1, 0)), ("slower", (0, 1))):
+            lines += [f"alter vfast dc={vdd * fast}", f"alter vslow dc={vdd * slow}",
+                      f"dc vctl {start} {stop + step / 2:.4f} {step:.4f}",
+                      f"wrdata pump_{code}_{state}.dat i(vctl)"]
+    lines += [".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", env["dir"], "pump")
+
+    # The source takes every current that flows into vctrl
+    def current(code, state):
+        table = np.loadtxt(env["dir"] / f"pump_{code}_{state}.dat", ndmin=2)
+        if table.shape != (len(PUMP_VCTRL), 2) or not np.allclose(table[:, 0], PUMP_VCTRL, atol=1e-4):
+            raise BlockError(f"pump_{code}_{state}.dat does not hold the vctrl sweep")
+        return table[:, 1]
+
+    faster, slower, leak = [], [], None
+    for code in PUMP_CODES:
+        idle = current(code, "idle")
+        faster.append(list(idle - current(code, "faster")))
+        slower.append(list(current(code, "slower") - idle))
+        if code == PUMP_CODE_IDLE:
+            leak = list(idle)
+    for name, table in (("faster", faster), ("slower", slower)):
+        if np.any(np.array(table) <= 0):
+            raise BlockError(f"the pump's {name} current is not positive at every code and vctrl")
+    middle = PUMP_VCTRL.index(0.575)
+    log(f"pump at code 16, 0.575 V: faster {faster[PUMP_CODES.index(16)][middle] * 1e6:.2f} uA, "
+        f"slower {slower[PUMP_CODES.index(16)][middle] * 1e6:.2f} uA, leak {leak[middle] * 1e12:+.1f} pA")
+    return {"codes": list(PUMP_CODES), "vctrl": list(PUMP_VCTRL), "i_faster_a": faster, "i_slower_a": slower,
+            "leak_a": leak}
+
+
+# Divider and detector
+
+def has_cell(text, name):
+    try:
+        subckt_ports(text, name)
+    except BlockError:
+        return False
+    return True
+
+
+def divider_deck(env, n, loads, ref_edges=None, vctrl=None):
+    """The driver clocked at N times the reference, the divider released from reset, and the detector on fb.
+
+    ref_edges places reference rising edges (through the reference buffer) for the detector runs, and
+    vctrl puts the pump with its bias on the detector, its output held at that voltage.
+    """
+    vdd = env["vdd"]
+    text = netlist_text(env)
+    period = 1 / (n * F_REF)
+    release = 3e-9
+
+    # Three feedback edges, about 15 input cycles apart from the release, and room for the pump's pulses
+    stop = release + (2 * n + 24) * period
+    c_mmd, c_div = loads
+    lines = [spice.preamble(env, f"divider at N = {n}", options=OPTIONS),
+             f"vddd vddd 0 {vdd}", f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
+
+             # Ring edges from a standard cell into the driver
+             f"vin in_src 0 pulse(0 {vdd} {SOURCE_START:.4e} 30p 30p {period / 2 - 30e-12:.5e} {period:.5e})",
+             "xinbuf ring_out in_src vbench 0 sg13g2_buf_2",
+             "cw_ring ring_out 0 1f",
+             "xdrv ring_out vddd clk_out mmd_tap mon_tap vddd 0 drv",
+             "cload clk_out 0 0.5p",
+             "cw_mmd mmd_tap 0 10f",
+             f"cmon mon_tap 0 {10e-15 + c_div:.4g}"]
+    lines += logic_source("rst", "mmd_rst", [(0, 1), (release, 0)], vdd)
+    sel = {f"n_sel{k}": "vddd" if ((n - 16) >> k) & 1 else "0" for k in range(4)}
+    lines += [instance(text, "mmd", "mmd", {"in": "mmd_tap", "mmd_rst": "mmd_rst", "fb": "fb", "vddd": "vddd",
+                                            "vssd": "0"} | sel),
+              "cw_fb fb 0 10f"]
+
+    # Reference through the macro's input buffer
+    if ref_edges:
+        pairs = [(0, 0)]
+        for edge in ref_edges:
+            pairs += [(edge - 70e-12, 1), (edge + 4e-9, 0)]
+        lines += logic_source("ref", "ref_clk", pairs, vdd, cell="sg13g2_buf_4")
+    else:
+        lines.append("vref ref_clk 0 0")
+    lines += [instance(text, "pfd", "pfd", {"ref": "ref_clk", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
+                                            "dnb": "dnb", "vddd": "vddd", "vssd": "0"}),
+              "cw_ref ref_clk 0 20f", "cw_up up 0 5f", "cw_upb upb 0 3f", "cw_dn dn 0 5f", "cw_dnb dnb 0 3f"]
+    if has_cell(text, "phwin"):
+        lines += [instance(text, "phwin", "phwin", {"ref": "ref_clk", "fb": "fb", "up": "up", "dn": "dn",
+                                                    "err1": "err1", "err2": "err2", "vddd": "vddd", "vssd": "0"}),
+                  "cerr1 err1 0 5f", "cerr2 err2 0 5f"]
+    pump = vctrl is not None
+    if pump:
+        lines += ["xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+                  pump_instance(text, PUMP_CODE_IDLE, "up", "dn", "vdda", vdd),
+                  f"vctl vctrl 0 {vctrl:.5f}"]
+    else:
+        lines += ["cfaster up 0 10f", "cslower dn 0 10f"]
+    saves = ["v(mmd_tap)", "v(mmd_rst)", "v(fb)"] + (["v(ref_clk)", "v(up)", "v(dn)", "i(vctl)"] if pump else [])
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "save " + " ".join(saves),
+              f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
+              f"wrdata {{name}}.dat " + " ".join(saves),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", saves
+
+
+def divider_tables(env, loads, vmid, log):
+    """Ratio, delay, pulse and first edge of the divider at every N, with the detector timed at N = 20.
+
+    The runs below N = 20 give the latency from a source edge to fb, so the last run can place the
+    reference on one feedback edge, 3 ns ahead of the next and 3 ns behind the third, with the pump on.
+    """
+    vdd = env["vdd"]
+    found = {"n": list(N_VALUES), "ratio": [], "delay_s": [], "pulse_s": []}
+    first_edges = []
+    errors = 0
+    offset = 3e-9
+    latency = None
+    detector = None
+    for n in N_VALUES:
+        name = f"divider_{n}"
+        period = 1 / (n * F_REF)
+        ref_edges = None
+        if n == N_LOOP:
+            if latency is None:
+                raise BlockError(f"the divider must run below N = {N_LOOP} first")
+            source = SOURCE_START + np.arange(4 * n + 40) * period
+            before = np.count_nonzero(source + latency[1] < latency[2])
+            launch = before + first_edges[0] - 1
+            feedback = SOURCE_START + (launch + n * np.arange(3)) * period + latency[0]
+            ref_edges = [feedback[0], feedback[1] - offset, feedback[2] + offset]
+        deck, _ = divider_deck(env, n, loads, ref_edges=ref_edges, vctrl=vmid if ref_edges else None)
+        spice.run(deck.replace("{name}", name), env["dir"], name)
+        columns = ["tap", "rst", "fb"] + (["ref", "up", "dn", "ivctl"] if ref_edges else [])
+        t, waves = read_table(env["dir"], name, columns)
+        inputs = measure.crossings(t, waves["tap"], vdd / 2, "rise")
+        rises = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+        falls = measure.crossings(t, waves["fb"], vdd / 2, "fall")
+        release = measure.crossings(t, waves["rst"], vdd / 2, "fall")
+        if rises.size < 3 or release.size != 1:
+            raise BlockError(f"the divider at N = {n} gave {rises.size} feedback edges, needs 3")
+        ratios = division_ratios(inputs, rises)
+        ratio = ratios[0]
+        if any(count != n for count in ratios):
+            errors += 1
+            ratio = max(ratios, key=lambda count: abs(count - n))
+        delay = launch_delays(inputs, rises)
+        highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
+        first_edges.append(int(np.count_nonzero((inputs > release[0]) & (inputs < rises[0]))))
+        found["ratio"].append(int(ratio))
+        found["delay_s"].append(float(np.mean(delay)))
+        found["pulse_s"].append(float(np.mean(highs)))
+        log(f"divider N = {n}: ratios {ratios}, delay {np.mean(delay) * 1e12:.1f} ps, "
+            f"fb high {np.mean(highs) * 1e9:.3f} ns, first edge after {first_edges[-1]} input cycles")
+
+        # Source edge to fb, source edge to the divider's input, and the release
+        launched = int(np.searchsorted(inputs, rises[0]) - 1)
+        shift = inputs[0] - SOURCE_START
+        if not 0 < shift < period:
+            raise BlockError(f"the driver's tap follows its source by {shift * 1e12:.0f} ps, not within a period")
+        latency = (rises[0] - (SOURCE_START + launched * period), shift, release[0])
+        if ref_edges:
+            detector = detector_timing(t, waves, rises, vdd)
+    if len(set(first_edges)) != 1:
+        raise BlockError(f"the first feedback edge comes after {first_edges} input cycles, which differ with N")
+    found["first_edge_cycles"] = first_edges[0]
+    log(f"detector: reset pulse {detector['reset_s'] * 1e12:.1f} ps, pump switching "
+        f"{detector['delay_s'] * 1e12:.1f} ps after its edge")
+    return found, errors, detector
+
+
+def detector_timing(t, waves, fbs, vdd):
+    """Reset pulse at coincident edges, and the delay from an edge to half the pump's current step."""
+    refs = measure.crossings(t, waves["ref"], vdd / 2, "rise")
+    if refs.size != 3:
+        raise BlockError(f"the detector run has {refs.size} reference edges, expected 3")
+    if abs(refs[0] - fbs[0]) > 100e-12:
+        raise BlockError(f"the coincident edges are {(refs[0] - fbs[0]) * 1e12:.0f} ps apart")
+
+    # The later of the two pulses at coincidence lasts exactly the reset
+    widths = {}
+    for label in ("up", "dn"):
+        rise = measure.crossings(t, waves[label], vdd / 2, "rise")
+        fall = measure.crossings(t, waves[label], vdd / 2, "fall")
+        first = rise[(rise > min(refs[0], fbs[0]) - 1e-9) & (rise < max(refs[0], fbs[0]) + 1e-9)]
+        if first.size != 1 or not np.any(fall > first[0]):
+            raise BlockError(f"{label} gave {first.size} pulses at the coincident edges")
+        widths[label] = float(fall[fall > first[0]][0] - first[0])
+
+    # Time the pump's output current against the edge that starts each long pulse
+    current = waves["ivctl"]
+    delays = []
+    for edge, sign, label in ((refs[1], -1, "faster"), (fbs[2], 1, "slower")):
+        inside = (t > edge + 1.5e-9) & (t < edge + 2.5e-9)
+        before = (t > edge - 1.5e-9) & (t < edge - 0.5e-9)
+        if not np.any(inside) or not np.any(before):
+            raise BlockError(f"the {label} pulse is not covered by the record")
+        low, high = np.mean(current[before]), np.mean(current[inside])
+        if sign * (high - low) <= 0:
+            raise BlockError(f"the {label} pulse moves the pump's current the wrong way")
+        after = t > edge
+        crossing = measure.crossings(t[after], sign * current[after], sign * (low + high) / 2, "rise")
+        if crossing.size == 0:
+            raise BlockError(f"the pump's current never reaches half its {label} step")
+        delays.append(float(crossing[0] - edge))
+    return {"reset_s": min(widths.values()), "delay_s": float(np.mean(delays))}
+
+
+# Prescaler
+
+def prescaler_table(env, loads, frequency, log):
+    """Recovery of the prescaler from each of its 16 start states, clocked through the driver."""
+    vdd = env["vdd"]
+    text = netlist_text(env)
+    period = 1 / frequency
+    start = 1e-9
+    stop = start + (PRESCALER_CYCLES + 1.5) * period
+    c_mmd, _ = loads
+    lines = [spice.preamble(env, "prescaler start states", options=OPTIONS),
+             ".param s0=0 s1=0 s2=0 s3=0",
+             f"vddd vddd 0 {vdd}", f"vbench vbench 0 {vdd}",
+             f"vin in_src 0 pulse(0 {vdd} {start:.4e} 30p 30p {period / 2 - 30e-12:.5e} {period:.5e})",
+             "xinbuf ring_out in_src vbench 0 sg13g2_buf_2",
+             "cw_ring ring_out 0 1f",
+             "xdrv ring_out vddd clk_out mmd_tap mon_tap vddd 0 drv",
+             "cload clk_out 0 0.5p",
+             f"cmmd mmd_tap 0 {10e-15 + c_mmd:.4g}",
+             "cw_mon mon_tap 0 10f",
+             instance(text, "div8", "div", {"in": "mon_tap", "ph0": "ph0", "ph1": "ph1", "ph2": "ph2", "ph3": "ph3",
+                                            "div8": "div8", "vddd": "vddd", "vssd": "0"}),
+
+             # A logic input and its wire on each output
+             "cph0 ph0 0 13f", "cph1 ph1 0 13f", "cph2 ph2 0 13f", "cph3 ph3 0 13f", "cdiv8 div8 0 13f",
+
+             # The flops' output nodes hold while the clock is low, so they set the start state
+             ".ic " + " ".join(f"v(xdiv.qb{k})={{{vdd}*(1-s{k})}}" for k in range(4)),
+             ".control", "set num_threads=1", "set wr_singlescale",
+             "save v(mon_tap) v(ph0) v(ph1) v(ph2) v(ph3) v(div8)"]
+    for state in range(16):
+        lines += [f"alterparam s{k} = {(state >> k) & 1}" for k in range(4)]
+        lines += ["reset", f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
+                  f"wrdata prescaler_{state}.dat v(mon_tap) v(ph0) v(ph1) v(ph2) v(ph3) v(div8)"]
+    lines += [".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", env["dir"], "prescaler")
+
+    recover = []
+    delays = []
+    for state in range(16):
+        t, waves = read_table(env["dir"], f"prescaler_{state}", ["in", "ph0", "ph1", "ph2", "ph3", "div8"])
+        inputs = measure.crossings(t, waves["in"], vdd / 2, "rise")
+        if inputs.size < PRESCALER_CYCLES:
+            raise BlockError(f"the prescaler run from state {state} has {inputs.size} input edges")
+        samples = np.concatenate([[inputs[0] - 0.2 * period], inputs + 0.8 * period])
+        samples = samples[samples < t[-1]]
+        codes = sum((np.interp(samples, t, waves[f"ph{k}"]) > vdd / 2).astype(int) << k for k in range(4))
+        if codes[0] != state:
+            raise BlockError(f"the prescaler started in state {codes[0]}, not {state}")
+        recover.append(johnson_recovery(codes))
+        delays += list(launch_delays(inputs, measure.crossings(t, waves["div8"], vdd / 2, "rise")))
+    log(f"prescaler at {frequency / 1e6:.0f} MHz: recovery cycles {recover}, delay {np.mean(delays) * 1e12:.1f} ps")
+    return {"recover_cycles": recover, "delay_s": float(np.mean(delays))}
+
+
+# Comparators
+
+def comparator_trips(env, taps, capacitance, log):
+    """Trip points of the window comparators on vc1, ramped slowly past each tap by a current into the filter."""
+    vdd = env["vdd"]
+    text = netlist_text(env)
+    watched = "vc1" if "vc1" in subckt_ports(text, "lpf") else "vctrl"
+    current = capacitance * VWIN_RAMP
+    trips = {}
+    for label, tap, output, sign in (("high", "vth", "vc_high", 1), ("low", "vtl", "vc_low", -1)):
+        begin = taps[tap] - sign * VWIN_SPAN
+        name = f"vwin_{label}"
+        lines = [spice.preamble(env, f"window comparator {label}", options=OPTIONS),
+                 f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
+                 "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+                 instance(text, "lpf", "lpf", {"vctrl": "vctrl", "vc1": "vc1", "preset": "0", "preset_sel0": "0",
+                                               "preset_sel1": "0", "vlo": "vlo", "vmid": "vmid", "vhi": "vhi",
+                                               "vdda": "vdda", "vssa": "0"}),
+
+                 # The pump's part, a small steady current that ramps the filter past the tap
+                 f".ic v(vctrl)={begin:.5f}",
+                 f"iramp 0 vctrl pwl(0 0 20n 0 21n {sign * current:.5e})",
+                 f"vref ref_src 0 pulse(0 {vdd} 10n 40p 40p {0.5 / F_REF - 40e-12:.5e} {1 / F_REF:.5e})",
+                 "xrefbuf ref_clk ref_src vbench 0 sg13g2_buf_4",
+                 "cw_ref ref_clk 0 20f",
+                 instance(text, "vwin", "vwin", {"vc1": watched, "vctrl": watched, "vtl": "vtl", "vth": "vth",
+                                                  "ref": "ref_clk", "vc_high": "vc_high", "vc_low": "vc_low",
+                                                  "vdda": "vdda", "vssa": "0"}),
+                 "cvch vc_high 0 5f", "cvcl vc_low 0 5f",
+                 ".control", "set num_threads=1", "set wr_singlescale",
+                 f"save v(ref_clk) v({watched}) v({output})",
+                 f"tran 0.1n {VWIN_TIME:.4e} 0 0.2n",
+                 f"wrdata {name}.dat v(ref_clk) v({watched}) v({output})",
+                 ".endc", ".end"]
+        spice.run("\n".join(lines) + "\n", env["dir"], name)
+        t, waves = read_table(env["dir"], name, ["ref", "vc1", "out"])
+        edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
+        if edges.size < 20:
+            raise BlockError(f"the {label} comparator saw {edges.size} reference edges")
+
+        # Read vc1 at each sampling edge and the decision 5 ns later
+        edges = edges[edges + 5e-9 < t[-1]]
+        levels = np.interp(edges, t, waves["vc1"])
+        decisions = (np.interp(edges + 5e-9, t, waves["out"]) > vdd / 2).astype(int)
+        trips[label] = trip_point(levels, decisions)
+        log(f"vc_{label} trips at {trips[label]:.4f} V against {tap} {taps[tap]:.4f} V")
+    return {"vc_low_below_v": trips["low"], "vc_high_above_v": trips["high"]}
+
+
+# Phase window
+
+def phase_window(env, loads, log):
+    """Phase errors at which err1 and err2 rise, fb late and fb early, with the detector and divider around it."""
+    text = netlist_text(env)
+    if not has_cell(text, "phwin"):
+        raise BlockError("the netlist has no phwin block, so the phase window's thresholds cannot be measured")
+    raise BlockError("the phase window measurement is not written yet")
+
+
+def main():
+    env = spice.environment()
+    started = cpu_seconds()
+
+    def log(text):
+        print(text, flush=True)
+
+    log(f"block tables at {env['corner']}: {env['vdd']} V, {env['temp']} C")
+    tables = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "f_ref_hz": F_REF}
+
+    ring, taps, pushing, tap_delay, fastest, loads = ring_tables(env, log)
+    tables |= {"ring": ring, "supply_pushing_per_v": pushing, "taps": taps}
+    tables["filter"] = filter_fit(env, log)
+    tables["pump"] = pump_currents(env, log)
+    divider, errors, detector = divider_tables(env, loads, taps["vmid"], log)
+    spice.figure("divider_errors", errors)
+    tables |= {"divider": divider, "pfd": detector}
+    tables["prescaler"] = prescaler_table(env, loads, fastest, log)
+    spice.figure("div8_recover_cycles", max(tables["prescaler"]["recover_cycles"]))
+    tables["driver"] = {"tap_delay_s": tap_delay}
+    tables["vwin"] = comparator_trips(env, taps, tables["filter"]["c1_f"] + tables["filter"]["c2_f"], log)
+    tables["phwin"] = phase_window(env, loads, log)
+
+    (env["dir"] / "tables.json").write_text(json.dumps(tables, indent=1) + "\n")
+    log(f"tables written to {env['dir'] / 'tables.json'}")
+    spice.figure("blocks_cpu_s", cpu_seconds() - started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, ringtable.RingTableError, BlockError, OSError,
+            ValueError) as error:
+        print(f"block tables failed: {error}", file=sys.stderr)
+        sys.exit(1)

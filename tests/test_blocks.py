@@ -1,0 +1,164 @@
+"""Block table measurement tests"""
+
+import numpy as np
+import pytest
+
+from havring.blocks import (BlockError, division_ratios, fit_filter, instance, johnson_recovery, launch_delays,
+                            subckt_ports, trip_point)
+
+LEGAL = [0, 1, 3, 7, 15, 14, 12, 8]
+
+
+def filter_impedance(r, c1, c2, g=0.0, freqs=np.logspace(4, 7.5, 36)):
+    s = 2j * np.pi * freqs
+    return freqs, 1 / (g + s * c2 + s * c1 / (1 + s * r * c1))
+
+
+# Filter fit
+
+def test_fit_recovers_the_planned_filter():
+    freqs, z = filter_impedance(15e3, 40e-12, 1.2e-12, g=1e-7)
+    r, c1, c2, misfit = fit_filter(freqs, z)
+    assert r == pytest.approx(15e3, rel=1e-6)
+    assert c1 == pytest.approx(40e-12, rel=1e-6)
+    assert c2 == pytest.approx(1.2e-12, rel=1e-6)
+    assert misfit < 1e-6
+
+
+def test_fit_keeps_the_capacitors_apart():
+    freqs, z = filter_impedance(30e3, 20e-12, 0.6e-12)
+    r, c1, c2, _ = fit_filter(freqs, z)
+    assert (r, c1, c2) == pytest.approx((30e3, 20e-12, 0.6e-12), rel=1e-6)
+    freqs, z = filter_impedance(30e3, 0.6e-12, 20e-12)
+    r, c1, c2, _ = fit_filter(freqs, z)
+    assert (r, c1, c2) == pytest.approx((30e3, 0.6e-12, 20e-12), rel=1e-6)
+
+
+def test_fit_reports_a_bad_model():
+    freqs, z = filter_impedance(15e3, 40e-12, 1.2e-12)
+    z = z * (1 + 0.1 * np.sin(np.arange(z.size)))
+    assert fit_filter(freqs, z)[3] > 0.02
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "zero", "few"])
+def test_fit_rejects_garbled(change):
+    freqs, z = filter_impedance(15e3, 40e-12, 1.2e-12)
+    if change == "short":
+        z = z[:-1]
+    elif change == "nan":
+        z[3] = np.nan
+    elif change == "zero":
+        z[3] = 0
+    else:
+        freqs, z = freqs[:4], z[:4]
+    with pytest.raises(BlockError):
+        fit_filter(freqs, z)
+
+
+# Prescaler recovery
+
+def test_recovery_of_a_legal_start_is_zero():
+    assert johnson_recovery((LEGAL * 4)[3:]) == 0
+
+
+def test_recovery_counts_the_illegal_steps():
+    assert johnson_recovery([5, 10, 4, 9] + LEGAL * 3) == 4
+    assert johnson_recovery([5, 10] + LEGAL * 3) == 2
+
+
+def test_recovery_finds_a_late_slip():
+    codes = LEGAL * 2 + [2] + LEGAL * 2
+    assert johnson_recovery(codes) == 17
+
+
+@pytest.mark.parametrize("codes", [[0, 1, 3], LEGAL * 2 + [16], LEGAL * 2 + [5, 10] * 4, [5, 10] * 8])
+def test_recovery_rejects_garbled_or_unsettled(codes):
+    with pytest.raises(BlockError):
+        johnson_recovery(codes)
+
+
+# Divider ratio and delays
+
+def test_ratio_of_an_even_divider():
+    inputs = np.arange(100) * 1e-9
+    outputs = inputs[[15, 35, 55]] + 0.15e-9
+    assert division_ratios(inputs, outputs) == [20, 20]
+
+
+@pytest.mark.parametrize("second", [34, 36])
+def test_ratio_finds_a_wrong_interval_either_side(second):
+    inputs = np.arange(100) * 1e-9
+    outputs = inputs[[15, second, second + 20]] + 0.15e-9
+    assert division_ratios(inputs, outputs) == [second - 15, 20]
+
+
+def test_ratio_rejects_garbled():
+    inputs = np.arange(100) * 1e-9
+    with pytest.raises(BlockError):
+        division_ratios(inputs[::-1], [20e-9, 40e-9])
+    with pytest.raises(BlockError):
+        division_ratios(inputs, [20e-9, 120e-9])
+    with pytest.raises(BlockError):
+        division_ratios(inputs, [20e-9])
+
+
+def test_delay_from_the_launching_edge():
+    inputs = np.arange(50) * 1e-9
+    delays = launch_delays(inputs, [15.15e-9, 35.25e-9])
+    assert delays == pytest.approx([0.15e-9, 0.25e-9], abs=1e-15)
+
+
+def test_delay_rejects_an_output_before_every_input():
+    with pytest.raises(BlockError):
+        launch_delays(np.arange(1, 50) * 1e-9, [0.5e-9])
+
+
+# Comparator trip point
+
+def test_trip_on_a_rising_ramp():
+    levels = 0.65 + np.arange(60) * 1e-3
+    decisions = (levels > 0.6805).astype(int)
+    assert trip_point(levels, decisions) == pytest.approx(0.6805, abs=1e-9)
+
+
+def test_trip_on_a_falling_ramp():
+    levels = 0.50 - np.arange(60) * 1e-3
+    decisions = (levels < 0.4695).astype(int)
+    assert trip_point(levels, decisions) == pytest.approx(0.4695, abs=1e-9)
+
+
+@pytest.mark.parametrize("decisions", [[0] * 10, [0, 1, 0, 1, 1, 1, 1, 1, 1, 1], [0, 0, 2, 1, 1, 1, 1, 1, 1, 1],
+                                       [0, 1]])
+def test_trip_rejects_garbled(decisions):
+    levels = 0.65 + np.arange(10) * 1e-3
+    with pytest.raises(BlockError):
+        trip_point(levels, decisions)
+
+
+# Netlist ports
+
+NETLIST = """* cells
+.subckt lpf vctrl vc1 preset
++ preset_sel0 preset_sel1 vdda vssa
+R1 vctrl vc1 15k
+.ends lpf
+.subckt cp out vdda vssa width=2u
+.ends cp
+"""
+
+
+def test_ports_join_continuation_lines():
+    assert subckt_ports(NETLIST, "lpf") == ["vctrl", "vc1", "preset", "preset_sel0", "preset_sel1", "vdda", "vssa"]
+    assert subckt_ports(NETLIST, "cp") == ["out", "vdda", "vssa"]
+
+
+def test_instance_joins_by_name_and_skips_unknown_ports():
+    line = instance(NETLIST, "cp", "pump", {"vssa": "0", "out": "vctrl", "vdda": "vdda", "spare": "x"})
+    assert line == "xpump vctrl vdda 0 cp"
+
+
+def test_instance_rejects_an_unconnected_port_or_a_missing_cell():
+    with pytest.raises(BlockError):
+        instance(NETLIST, "cp", "pump", {"out": "vctrl", "vdda": "vdda"})
+    with pytest.raises(BlockError):
+        subckt_ports(NETLIST, "vwin")
