@@ -30,6 +30,14 @@ VWIN_SPAN = 30e-3
 VWIN_RAMP = 50e-3 / 1e-6
 VWIN_TIME = 1.2e-6
 
+# Phase window sweeps: offsets up to 3 ns, narrowed in steps of 500, 100 and 25 ps. The cycle is kept
+# long enough for the window's RC lines to settle, because a shorter one moved err2 by 100 ps.
+PHWIN_REACH = 3e-9
+PHWIN_STEPS = (500e-12, 100e-12, 25e-12)
+PHWIN_PERIOD = 12e-9
+PHWIN_LEAD = 5e-9
+PHWIN_READ = 4.5e-9
+
 # Johnson count of the prescaler, state = ph0 + 2 ph1 + 4 ph2 + 8 ph3
 JOHNSON_NEXT = {0: 1, 1: 3, 3: 7, 7: 15, 15: 14, 14: 12, 12: 8, 8: 0}
 
@@ -619,12 +627,84 @@ def comparator_trips(env, taps, capacitance, log):
 
 # Phase window
 
-def phase_window(env, loads, log):
-    """Phase errors at which err1 and err2 rise, fb late and fb early, with the detector and divider around it."""
+def phase_window_run(env, name, offsets, pulse, vmid):
+    """Run the detector and the phase window through one cycle per offset and return err1 and err2 of each.
+
+    A positive offset puts the feedback edge after the reference edge. Each flag is read once both of
+    its samples are taken and before the next cycle's first edge.
+    """
+    vdd = env["vdd"]
+    text = netlist_text(env)
+    offsets = np.asarray(offsets, dtype=float)
+    if np.any(np.abs(offsets) > PHWIN_REACH + 1e-15):
+        raise BlockError(f"a phase window offset lies beyond {PHWIN_REACH * 1e9:.1f} ns")
+    refs = PHWIN_LEAD + PHWIN_PERIOD * np.arange(offsets.size)
+    fbs = refs + offsets
+    reads = np.maximum(refs, fbs) + PHWIN_READ
+
+    # Edges through buffers, fb shaped as the divider's own pulse
+    ref_pairs = [(0, 0)] + [pair for edge in refs for pair in ((edge - 70e-12, 1), (edge + PHWIN_PERIOD / 2, 0))]
+    fb_pairs = [(0, 0)] + [pair for edge in fbs for pair in ((edge - 70e-12, 1), (edge - 70e-12 + pulse, 0))]
+    lines = [spice.preamble(env, f"phase window {name}", options=OPTIONS),
+             f"vddd vddd 0 {vdd}", f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}"]
+    lines += logic_source("ref", "ref_clk", ref_pairs, vdd, cell="sg13g2_buf_4")
+    lines += logic_source("fb", "fb", fb_pairs, vdd, cell="sg13g2_buf_2")
+    lines += [instance(text, "pfd", "pfd", {"ref": "ref_clk", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
+                                            "dnb": "dnb", "vddd": "vddd", "vssd": "0"}),
+              "cw_ref ref_clk 0 20f", "cw_fb fb 0 10f", "cw_up up 0 5f", "cw_upb upb 0 3f", "cw_dn dn 0 5f",
+              "cw_dnb dnb 0 3f",
+              "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+              pump_instance(text, PUMP_CODE_IDLE, "up", "dn", "vdda", vdd),
+              f"vctl vctrl 0 {vmid:.5f}",
+              instance(text, "phwin", "phwin", {"ref": "ref_clk", "fb": "fb", "up": "up", "dn": "dn", "err1": "err1",
+                                                "err2": "err2", "vddd": "vddd", "vssd": "0"}),
+              "cerr1 err1 0 5f", "cerr2 err2 0 5f",
+              ".control", "set num_threads=1", "set wr_singlescale", "save v(err1) v(err2)",
+              f"tran {STEP:.4e} {reads[-1] + 0.1e-9:.6e} 0 {STEP:.4e}",
+              f"wrdata {name}.dat v(err1) v(err2)",
+              ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", env["dir"], name)
+    t, waves = read_table(env["dir"], name, ["err1", "err2"])
+    return {label: (np.interp(reads, t, waves[label]) > vdd / 2).astype(int) for label in ("err1", "err2")}
+
+
+def phase_window(env, pulse, vmid, log):
+    """Phase errors at which err1 and err2 rise, fb late and fb early, narrowed in three sweeps.
+
+    Each sweep runs the four thresholds together, a feedback edge late or early in each cycle.
+    """
     text = netlist_text(env)
     if not has_cell(text, "phwin"):
         raise BlockError("the netlist has no phwin block, so the phase window's thresholds cannot be measured")
-    raise BlockError("the phase window measurement is not written yet")
+    keys = [(label, direction) for direction in ("late", "early") for label in ("err1", "err2")]
+    low = {key: 0.0 for key in keys}
+    span = PHWIN_REACH
+    found = {}
+    for stage, step in enumerate(PHWIN_STEPS):
+        # The first sweep is shared by both flags of a direction
+        count = round(span / step) - (0 if stage == 0 else 1)
+        points = {key: low[key] + step * np.arange(1, count + 1) for key in keys}
+        runs = [("late", "err1"), ("early", "err1")] if stage == 0 else [(d, l) for l, d in keys]
+        offsets = np.concatenate([(1 if direction == "late" else -1) * points[(label, direction)]
+                                  for direction, label in runs])
+        flags = phase_window_run(env, f"phwin_{stage}", offsets, pulse, vmid)
+        for label, direction in keys:
+            index = [d for d, _ in runs].index(direction) if stage == 0 else runs.index((direction, label))
+            decisions = flags[label][index * count:(index + 1) * count]
+            levels = points[(label, direction)]
+            if stage > 0:
+                decisions = np.concatenate([[0], decisions, [1]])
+                levels = np.concatenate([[low[(label, direction)]], levels, [low[(label, direction)] + span]])
+            rises = np.flatnonzero(np.diff(decisions) != 0)
+            if rises.size != 1 or decisions[0] != 0:
+                raise BlockError(f"{label} with fb {direction} does not rise once over "
+                                 f"{levels[0] * 1e9:.2f} to {levels[-1] * 1e9:.2f} ns: {list(decisions)}")
+            if stage == len(PHWIN_STEPS) - 1:
+                found[f"{label}_{direction}_s"] = trip_point(levels, decisions)
+            low[(label, direction)] = levels[rises[0]]
+        span = step
+    log("phase window: " + ", ".join(f"{key} {value * 1e9:.3f} ns" for key, value in found.items()))
+    return found
 
 
 def main():
@@ -648,7 +728,7 @@ def main():
     spice.figure("div8_recover_cycles", max(tables["prescaler"]["recover_cycles"]))
     tables["driver"] = {"tap_delay_s": tap_delay}
     tables["vwin"] = comparator_trips(env, taps, tables["filter"]["c1_f"] + tables["filter"]["c2_f"], log)
-    tables["phwin"] = phase_window(env, loads, log)
+    tables["phwin"] = phase_window(env, divider["pulse_s"][N_VALUES.index(N_LOOP)], taps["vmid"], log)
 
     (env["dir"] / "tables.json").write_text(json.dumps(tables, indent=1) + "\n")
     log(f"tables written to {env['dir'] / 'tables.json'}")
