@@ -15,7 +15,7 @@ F_REF = 50e6
 N_VALUES = (16, 17, 18, 19, 20)
 N_LOOP = 20
 END_TEMPS = (-40.0, 125.0)
-END_BANDS = (0, 8, 16, 24, 31)
+END_BANDS = (0, 16, 31)
 PUMP_CODES = (1, 2, 4, 8, 12, 16, 20, 24, 28, 32, 40, 48, 56, 63)
 PUMP_VCTRL = tuple(round(0.35 + 0.025 * k, 3) for k in range(21))
 PUMP_CODE_IDLE = 16
@@ -712,7 +712,7 @@ def main():
     started = cpu_seconds()
 
     def log(text):
-        print(text, flush=True)
+        print(f"{text} ({cpu_seconds() - started:.0f} s)", flush=True)
 
     log(f"block tables at {env['corner']}: {env['vdd']} V, {env['temp']} C")
     tables = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "f_ref_hz": F_REF}

@@ -36,13 +36,13 @@ PROBE_MARGIN = 1.02
 # Bound at another temperature of the same corner, where the header holds the drift to a few percent
 LIKE_MARGIN = 1.25
 
-# Wire estimates of the macro's analog part, and the pump's mirror gates on the bias lines
+# Wire estimates of the macro's analog part
 WIRE_RING_OUT = 1e-15
 WIRE_TAP = 10e-15
+
+# The pump's mirror gates on the bias lines, 36 um2 on ibp and 2 um2 on ibn
 C_IBP = 300e-15
 C_IBN = 20e-15
-
-N_LOOP = 20
 
 
 class RingTableError(RuntimeError):
