@@ -2,7 +2,6 @@
 
 import json
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -19,16 +18,17 @@ END_BANDS = (0, 16, 31)
 PUMP_CODES = (1, 2, 4, 8, 12, 16, 20, 24, 28, 32, 40, 48, 56, 63)
 PUMP_VCTRL = tuple(round(0.35 + 0.025 * k, 3) for k in range(21))
 PUMP_CODE_IDLE = 16
+PUMP_PLATEAU = 2.5e-9
 PUSH_STEP = 0.02
 # Up to about the reference, above which the resistor's own capacitance leaves the three-element model
 FILTER_BAND = (1e4, 3e7)
 V_TOP = 0.8
 SOURCE_START = 1e-9
-PRESCALER_CYCLES = 24
+PRESCALER_CYCLES = 20
 # The taps sag by 10 to 25 mV under the comparators' kickback, so the ramp starts 30 mV from its tap
 VWIN_SPAN = 30e-3
-VWIN_RAMP = 50e-3 / 1e-6
-VWIN_TIME = 1.2e-6
+VWIN_RAMP = 75e-3 / 1e-6
+VWIN_TIME = 0.82e-6
 
 # Phase window sweeps: offsets up to 3 ns, narrowed in steps of 500, 100 and 25 ps. The cycle is kept
 # long enough for the window's RC lines to settle, because a shorter one moved err2 by 100 ps.
@@ -179,6 +179,34 @@ def trip_point(levels, decisions):
     return float((values[index] + values[index + 1]) / 2)
 
 
+def charge_delay(t, current, edge, plateau):
+    """Return when a step to the current's plateau, starting after edge, would deliver the same charge.
+
+    The step is taken from the mean current over 1 ns before edge to its mean over the last nanosecond
+    of the plateau window after edge, so the pump's switching spikes count by their charge alone.
+    """
+    time = measure.as_vector(t, "time", least=2, error=BlockError)
+    wave = measure.as_vector(current, "current", least=2, error=BlockError)
+    if wave.size != time.size:
+        raise BlockError(f"{wave.size} current samples against {time.size} time points")
+    end = edge + plateau
+    before = (time >= edge - 1e-9) & (time < edge)
+    late = (time >= end - 1e-9) & (time <= end)
+    if not np.any(before) or not np.any(late) or end > time[-1]:
+        raise BlockError(f"the record does not cover 1 ns before and {plateau * 1e9:.1f} ns after {edge:g} s")
+    base = float(np.mean(wave[before]))
+    step = float(np.mean(wave[late])) - base
+    if abs(step) < 1e-9:
+        raise BlockError(f"the current steps by {step:g} A after {edge:g} s")
+
+    # Integrate the change from the edge to the end of the window
+    inside = (time > edge) & (time < end)
+    x = np.concatenate([[edge], time[inside], [end]])
+    y = np.interp(x, time, wave) - base
+    charge = float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2))
+    return plateau - charge / step
+
+
 # Deck helpers
 
 def cpu_seconds():
@@ -238,7 +266,7 @@ def ring_tables(env, log):
         vdda = env["vdd"] * (1 + sign * PUSH_STEP)
         pushed[sign] = table.measure([point], name=f"push_{'up' if sign > 0 else 'down'}", vdda=vdda)[point]
     pushing = (1 / pushed[1] - 1 / pushed[-1]) * nominal[point] / (2 * PUSH_STEP * env["vdd"])
-    log(f"supply pushing at band {band}, vmid: {pushing * 100:+.3f} %/V; driver taps {delays * 1e12:.1f} ps")
+    log(f"supply pushing at band {band}, vmid: {pushing:+.4f} per volt; driver taps {delays * 1e12:.1f} ps")
 
     fastest = 1 / min(row[0] for row in periods[0])
     return ring, {name: taps[name] for name in ringtable.TAPS}, pushing, delays, fastest, table.loads
@@ -369,8 +397,8 @@ def divider_deck(env, n, loads, ref_edges=None, vctrl=None):
     period = 1 / (n * F_REF)
     release = 3e-9
 
-    # Three feedback edges, about 15 input cycles apart from the release, and room for the pump's pulses
-    stop = release + (2 * n + 24) * period
+    # Three feedback edges, the first about 15 input cycles after the release, and room for the pump's pulses
+    stop = release + (2 * n + (24 if ref_edges else 18)) * period
     c_mmd, c_div = loads
     lines = [spice.preamble(env, f"divider at N = {n}", options=OPTIONS),
              f"vddd vddd 0 {vdd}", f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
@@ -485,7 +513,7 @@ def divider_tables(env, loads, vmid, log):
 
 
 def detector_timing(t, waves, fbs, vdd):
-    """Reset pulse at coincident edges, and the delay from an edge to half the pump's current step."""
+    """Reset pulse at coincident edges, and the delay from an edge to the pump's charge-equivalent step."""
     refs = measure.crossings(t, waves["ref"], vdd / 2, "rise")
     if refs.size != 3:
         raise BlockError(f"the detector run has {refs.size} reference edges, expected 3")
@@ -503,21 +531,7 @@ def detector_timing(t, waves, fbs, vdd):
         widths[label] = float(fall[fall > first[0]][0] - first[0])
 
     # Time the pump's output current against the edge that starts each long pulse
-    current = waves["ivctl"]
-    delays = []
-    for edge, sign, label in ((refs[1], -1, "faster"), (fbs[2], 1, "slower")):
-        inside = (t > edge + 1.5e-9) & (t < edge + 2.5e-9)
-        before = (t > edge - 1.5e-9) & (t < edge - 0.5e-9)
-        if not np.any(inside) or not np.any(before):
-            raise BlockError(f"the {label} pulse is not covered by the record")
-        low, high = np.mean(current[before]), np.mean(current[inside])
-        if sign * (high - low) <= 0:
-            raise BlockError(f"the {label} pulse moves the pump's current the wrong way")
-        after = t > edge
-        crossing = measure.crossings(t[after], sign * current[after], sign * (low + high) / 2, "rise")
-        if crossing.size == 0:
-            raise BlockError(f"the pump's current never reaches half its {label} step")
-        delays.append(float(crossing[0] - edge))
+    delays = [charge_delay(t, waves["ivctl"], edge, PUMP_PLATEAU) for edge in (refs[1], fbs[2])]
     return {"reset_s": min(widths.values()), "delay_s": float(np.mean(delays))}
 
 

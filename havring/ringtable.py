@@ -25,7 +25,7 @@ STARTUP = 32e-9
 SETTLE_VCTRL = 2.5e-9
 SETTLE_BAND = 6e-9
 SETTLE_CYCLES = 2
-CYCLES = 4
+CYCLES = 3
 POINTS_PER_RUN = 64
 
 # Probe window, long enough for three periods of the slowest band at ss_hot

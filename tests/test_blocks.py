@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from havring.blocks import (BlockError, division_ratios, fit_filter, instance, johnson_recovery, launch_delays,
-                            subckt_ports, trip_point)
+from havring.blocks import (BlockError, charge_delay, division_ratios, fit_filter, instance, johnson_recovery,
+                            launch_delays, subckt_ports, trip_point)
 
 LEGAL = [0, 1, 3, 7, 15, 14, 12, 8]
 
@@ -111,6 +111,39 @@ def test_delay_from_the_launching_edge():
 def test_delay_rejects_an_output_before_every_input():
     with pytest.raises(BlockError):
         launch_delays(np.arange(1, 50) * 1e-9, [0.5e-9])
+
+
+# Pump switching delay
+
+def pump_step(size, at, spike=0.0):
+    t = np.arange(0, 10e-9, 5e-12)
+    i = 1e-9 + np.where(t >= 5e-9 + at, size, 0.0)
+
+    # A spike of no net charge at the switching time
+    i += np.where((t >= 5e-9 + at - 0.1e-9) & (t < 5e-9 + at), spike, 0.0)
+    i -= np.where((t >= 5e-9 + at) & (t < 5e-9 + at + 0.1e-9), spike, 0.0)
+    return t, i
+
+
+@pytest.mark.parametrize("size", [40e-6, -38e-6])
+def test_delay_of_a_clean_step_either_way(size):
+    t, i = pump_step(size, 0.6e-9)
+    assert charge_delay(t, i, 5e-9, 2.5e-9) == pytest.approx(0.6e-9, abs=6e-12)
+
+
+def test_delay_ignores_a_spike_of_no_charge():
+    t, i = pump_step(-38e-6, 0.45e-9, spike=60e-6)
+    assert charge_delay(t, i, 5e-9, 2.5e-9) == pytest.approx(0.45e-9, abs=6e-12)
+
+
+def test_delay_rejects_a_short_record_or_no_step():
+    t, i = pump_step(40e-6, 0.6e-9)
+    with pytest.raises(BlockError):
+        charge_delay(t, i, 8e-9, 2.5e-9)
+    with pytest.raises(BlockError):
+        charge_delay(t, np.full_like(t, 1e-9), 5e-9, 2.5e-9)
+    with pytest.raises(BlockError):
+        charge_delay(t, i[:-1], 5e-9, 2.5e-9)
 
 
 # Comparator trip point
