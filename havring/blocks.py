@@ -44,6 +44,10 @@ JOHNSON_NEXT = {0: 1, 1: 3, 3: 7, 7: 15, 15: 14, 14: 12, 12: 8, 8: 0}
 OPTIONS = ringtable.OPTIONS
 STEP = ringtable.STEP
 
+# The comparators' slow ramp takes Gear integration, because trapezoidal steps collapsed on the bias
+# block's enable node at ss_hot after 0.59 us
+SLOW_OPTIONS = "method=gear rshunt=1e12"
+
 
 class BlockError(RuntimeError):
     pass
@@ -592,6 +596,19 @@ def prescaler_table(env, loads, frequency, log):
 
 # Comparators
 
+def decision_edges(t, clock, output, vdd):
+    """Return the clock edges of the kind, rising or falling, that last came before the output's first change."""
+    rises = measure.crossings(t, clock, vdd / 2, "rise")
+    falls = measure.crossings(t, clock, vdd / 2, "fall")
+    changes = np.sort(np.concatenate([measure.crossings(t, output, vdd / 2, direction) for direction in ("rise", "fall")]))
+    changes = changes[changes > min(rises[0] if rises.size else np.inf, falls[0] if falls.size else np.inf)]
+    if changes.size == 0:
+        raise BlockError("the comparator's output never changes after the first clock edge")
+    last_rise = rises[rises < changes[0]].max(initial=-np.inf)
+    last_fall = falls[falls < changes[0]].max(initial=-np.inf)
+    return rises if last_rise > last_fall else falls
+
+
 def comparator_trips(env, taps, capacitance, log):
     """Trip points of the window comparators on vc1, ramped slowly past each tap by a current into the filter."""
     vdd = env["vdd"]
@@ -602,7 +619,7 @@ def comparator_trips(env, taps, capacitance, log):
     for label, tap, output, sign in (("high", "vth", "vc_high", 1), ("low", "vtl", "vc_low", -1)):
         begin = taps[tap] - sign * VWIN_SPAN
         name = f"vwin_{label}"
-        lines = [spice.preamble(env, f"window comparator {label}", options=OPTIONS),
+        lines = [spice.preamble(env, f"window comparator {label}", options=SLOW_OPTIONS),
                  f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
                  "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
                  instance(text, "lpf", "lpf", {"vctrl": "vctrl", "vc1": "vc1", "preset": "0", "preset_sel0": "0",
@@ -626,7 +643,7 @@ def comparator_trips(env, taps, capacitance, log):
                  ".endc", ".end"]
         spice.run("\n".join(lines) + "\n", env["dir"], name)
         t, waves = read_table(env["dir"], name, ["ref", "vc1", "out"])
-        edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
+        edges = decision_edges(t, waves["ref"], waves["out"], vdd)
         if edges.size < 20:
             raise BlockError(f"the {label} comparator saw {edges.size} reference edges")
 

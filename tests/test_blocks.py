@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from havring.blocks import (BlockError, charge_delay, division_ratios, fit_filter, instance, johnson_recovery,
-                            launch_delays, subckt_ports, trip_point)
+from havring.blocks import (BlockError, charge_delay, decision_edges, division_ratios, fit_filter, instance,
+                            johnson_recovery, launch_delays, subckt_ports, trip_point)
 
 LEGAL = [0, 1, 3, 7, 15, 14, 12, 8]
 
@@ -158,6 +158,24 @@ def test_trip_on_a_falling_ramp():
     levels = 0.50 - np.arange(60) * 1e-3
     decisions = (levels < 0.4695).astype(int)
     assert trip_point(levels, decisions) == pytest.approx(0.4695, abs=1e-9)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_decisions_follow_their_own_clock_edge(edge):
+    t = np.arange(0, 200e-9, 0.1e-9)
+    clock = np.where((t % 20e-9) < 10e-9, 1.2, 0.0)
+    change = 100.3e-9 if edge == "rise" else 90.3e-9
+    output = np.where(t >= change, 1.2, 0.0)
+    edges = decision_edges(t, clock, output, 1.2)
+    expected = np.arange(20e-9, 200e-9, 20e-9) if edge == "rise" else np.arange(10e-9, 200e-9, 20e-9)
+    assert edges == pytest.approx(expected, abs=0.11e-9)
+
+
+def test_decisions_need_an_output_change():
+    t = np.arange(0, 200e-9, 0.1e-9)
+    clock = np.where((t % 20e-9) < 10e-9, 1.2, 0.0)
+    with pytest.raises(BlockError):
+        decision_edges(t, clock, np.zeros_like(t), 1.2)
 
 
 @pytest.mark.parametrize("decisions", [[0] * 10, [0, 1, 0, 1, 1, 1, 1, 1, 1, 1], [0, 0, 2, 1, 1, 1, 1, 1, 1, 1],
