@@ -6,7 +6,7 @@
 + fine_on0 fine_on1 fine_on2
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6
 + ring_en n_sel0 n_sel1 n_sel2 n_sel3 mmd_rst out_en
-+ fb div8 ph0 ph1 ph2 ph3 vc_high vc_low up dn
++ fb div8 ph0 ph1 ph2 ph3 vc_high vc_low up dn err1 err2
 
 * bias and reference taps
 xbias vdda vssa bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
@@ -15,6 +15,9 @@ xbias vdda vssa bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
 * up means the feedback is late, so it drives the sink through faster
 xpfd ref_clk fb up upb dn dnb vddd vssd pfd
 xcp up dn icp_trim0 icp_trim1 icp_trim2 icp_trim3 icp_trim4 icp_trim5 pump_en ibp ibn vctrl vdda vssa cp
+
+* phase window for the lock detector
+xphwin ref_clk fb up dn err1 err2 vddd vssd phwin
 
 * filter and window comparators
 xlpf vctrl vc1 preset preset_sel0 preset_sel1 vlo vmid vhi vdda vssa lpf

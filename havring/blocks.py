@@ -738,6 +738,32 @@ def phase_window(env, pulse, vmid, log):
     return found
 
 
+def measure(env, log):
+    """Measure every block at the corner, write tables.json and return its path and the transistor figures."""
+    started = cpu_seconds()
+    log(f"block tables at {env['corner']}: {env['vdd']} V, {env['temp']} C")
+    tables = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "f_ref_hz": F_REF}
+    figures = {}
+
+    ring, taps, pushing, tap_delay, fastest, loads = ring_tables(env, log)
+    tables |= {"ring": ring, "supply_pushing_per_v": pushing, "taps": taps}
+    tables["filter"] = filter_fit(env, log)
+    tables["pump"] = pump_currents(env, log)
+    divider, figures["divider_errors"], detector = divider_tables(env, loads, taps["vmid"], log)
+    tables |= {"divider": divider, "pfd": detector}
+    tables["prescaler"] = prescaler_table(env, loads, fastest, log)
+    figures["div8_recover_cycles"] = max(tables["prescaler"]["recover_cycles"])
+    tables["driver"] = {"tap_delay_s": tap_delay}
+    tables["vwin"] = comparator_trips(env, taps, tables["filter"]["c1_f"] + tables["filter"]["c2_f"], log)
+    tables["phwin"] = phase_window(env, divider["pulse_s"][N_VALUES.index(N_LOOP)], taps["vmid"], log)
+
+    path = env["dir"] / "tables.json"
+    path.write_text(json.dumps(tables, indent=1) + "\n")
+    log(f"tables written to {path}")
+    figures["blocks_cpu_s"] = cpu_seconds() - started
+    return path, figures
+
+
 def main():
     env = spice.environment()
     started = cpu_seconds()
@@ -745,25 +771,8 @@ def main():
     def log(text):
         print(f"{text} ({cpu_seconds() - started:.0f} s)", flush=True)
 
-    log(f"block tables at {env['corner']}: {env['vdd']} V, {env['temp']} C")
-    tables = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "f_ref_hz": F_REF}
-
-    ring, taps, pushing, tap_delay, fastest, loads = ring_tables(env, log)
-    tables |= {"ring": ring, "supply_pushing_per_v": pushing, "taps": taps}
-    tables["filter"] = filter_fit(env, log)
-    tables["pump"] = pump_currents(env, log)
-    divider, errors, detector = divider_tables(env, loads, taps["vmid"], log)
-    spice.figure("divider_errors", errors)
-    tables |= {"divider": divider, "pfd": detector}
-    tables["prescaler"] = prescaler_table(env, loads, fastest, log)
-    spice.figure("div8_recover_cycles", max(tables["prescaler"]["recover_cycles"]))
-    tables["driver"] = {"tap_delay_s": tap_delay}
-    tables["vwin"] = comparator_trips(env, taps, tables["filter"]["c1_f"] + tables["filter"]["c2_f"], log)
-    tables["phwin"] = phase_window(env, divider["pulse_s"][N_VALUES.index(N_LOOP)], taps["vmid"], log)
-
-    (env["dir"] / "tables.json").write_text(json.dumps(tables, indent=1) + "\n")
-    log(f"tables written to {env['dir'] / 'tables.json'}")
-    spice.figure("blocks_cpu_s", cpu_seconds() - started)
+    for name, value in measure(env, log)[1].items():
+        spice.figure(name, value)
 
 
 if __name__ == "__main__":

@@ -32,7 +32,7 @@ PORTS = ("vdda vssa vddd vssd ref_clk clk_out bias_en preset preset_sel0 preset_
          "icp_trim0 icp_trim1 icp_trim2 icp_trim3 icp_trim4 icp_trim5 fine_on0 fine_on1 fine_on2 "
          "coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 "
          "ring_en n_sel0 n_sel1 n_sel2 n_sel3 mmd_rst out_en "
-         "fb div8 ph0 ph1 ph2 ph3 vc_high vc_low up dn").split()
+         "fb div8 ph0 ph1 ph2 ph3 vc_high vc_low up dn err1 err2").split()
 
 
 def band_bits(band):
@@ -155,7 +155,7 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
 
     # Logic inputs and the clock-tree load
     lines.append("cload clk_out 0 0.5p")
-    for port in ("fb", "div8", "ph0", "ph1", "ph2", "ph3", "vc_high", "vc_low", "up", "dn"):
+    for port in ("fb", "div8", "ph0", "ph1", "ph2", "ph3", "vc_high", "vc_low", "up", "dn", "err1", "err2"):
         lines.append(f"cin_{port} {port} 0 3f")
     lines.append(f".ic v(xtop.vctrl)={vctrl0:.5f}")
 
