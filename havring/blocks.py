@@ -738,7 +738,7 @@ def phase_window(env, pulse, vmid, log):
     return found
 
 
-def measure(env, log):
+def measure_all(env, log):
     """Measure every block at the corner, write tables.json and return its path and the transistor figures."""
     started = cpu_seconds()
     log(f"block tables at {env['corner']}: {env['vdd']} V, {env['temp']} C")
@@ -771,7 +771,7 @@ def main():
     def log(text):
         print(f"{text} ({cpu_seconds() - started:.0f} s)", flush=True)
 
-    for name, value in measure(env, log)[1].items():
+    for name, value in measure_all(env, log)[1].items():
         spice.figure(name, value)
 
 

@@ -21,7 +21,7 @@ def cpu_seconds():
 
 
 def log(text):
-    print(text, flush=True)
+    print(f"{text} ({cpu_seconds():.0f} s)", flush=True)
 
 
 def bandwidth_figures(tables):
@@ -88,7 +88,7 @@ def model(env):
     log(f"model bench at {env['corner']}: {env['vdd']} V, {env['temp']} C")
 
     # Measure the blocks at this corner
-    tables_path, figures = blocks.measure(env, log)
+    tables_path, figures = blocks.measure_all(env, log)
     for name, value in figures.items():
         spice.figure(name, value)
     tables = Tables.load(tables_path)

@@ -42,7 +42,13 @@ def trim_code(tables, band, n, gain=TRIM_GAIN, temp=None, vdd=None):
     if low < grid[0] - GRID_SLACK_V or high > grid[-1] + GRID_SLACK_V:
         raise ResponseError(f"taps {low:.3f} and {high:.3f} V reach outside the ring table's "
                             f"{grid[0]:.3f} to {grid[-1]:.3f} V")
-    slope = ring_count(tables, band, low, temp, vdd) - ring_count(tables, band, high, temp, vdd)
+    return trim_from_counts(ring_count(tables, band, low, temp, vdd), ring_count(tables, band, high, temp, vdd), n,
+                            gain)
+
+
+def trim_from_counts(count_low, count_high, n, gain=TRIM_GAIN):
+    """The pump code from the band's counts at vlo and at vhi, as the logic computes it."""
+    slope = count_low - count_high
     if slope <= 0:
         return TRIM_CODES[1]
     return min(max(math.floor(gain * n / slope + 0.5), TRIM_CODES[0]), TRIM_CODES[1])
