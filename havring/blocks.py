@@ -326,7 +326,7 @@ def pump_instance(text, code, faster, slower, enable, vdd):
     return "\n".join(lines)
 
 
-def pump_currents(env, log):
+def pump_currents(env, log, codes=PUMP_CODES):
     """DC currents of the pump into the control node against code and vctrl, with the filter and loads on it."""
     vdd = env["vdd"]
     text = netlist_text(env)
@@ -347,7 +347,7 @@ def pump_currents(env, log):
                                               "vdda": "vdda", "vssa": "0"}),
              ".control", "set num_threads=1", "set wr_singlescale"]
     start, stop, step = PUMP_VCTRL[0], PUMP_VCTRL[-1], PUMP_VCTRL[1] - PUMP_VCTRL[0]
-    for code in PUMP_CODES:
+    for code in codes:
         lines += [f"alter vtrim{k} dc={vdd if (code >> k) & 1 else 0}" for k in range(6)]
         for state, (fast, slow) in (("idle", (0, 0)), ("faster", (1, 0)), ("slower", (0, 1))):
             lines += [f"alter vfast dc={vdd * fast}", f"alter vslow dc={vdd * slow}",
@@ -364,19 +364,20 @@ def pump_currents(env, log):
         return table[:, 1]
 
     faster, slower, leak = [], [], None
-    for code in PUMP_CODES:
+    for code in codes:
         idle = current(code, "idle")
         faster.append(list(idle - current(code, "faster")))
         slower.append(list(current(code, "slower") - idle))
-        if code == PUMP_CODE_IDLE:
+        if leak is None or code == PUMP_CODE_IDLE:
             leak = list(idle)
     for name, table in (("faster", faster), ("slower", slower)):
         if np.any(np.array(table) <= 0):
             raise BlockError(f"the pump's {name} current is not positive at every code and vctrl")
     middle = PUMP_VCTRL.index(0.575)
-    log(f"pump at code 16, 0.575 V: faster {faster[PUMP_CODES.index(16)][middle] * 1e6:.2f} uA, "
-        f"slower {slower[PUMP_CODES.index(16)][middle] * 1e6:.2f} uA, leak {leak[middle] * 1e12:+.1f} pA")
-    return {"codes": list(PUMP_CODES), "vctrl": list(PUMP_VCTRL), "i_faster_a": faster, "i_slower_a": slower,
+    shown = min(range(len(codes)), key=lambda k: abs(codes[k] - PUMP_CODE_IDLE))
+    log(f"pump at code {codes[shown]}, 0.575 V: faster {faster[shown][middle] * 1e6:.2f} uA, "
+        f"slower {slower[shown][middle] * 1e6:.2f} uA, leak {leak[middle] * 1e12:+.1f} pA")
+    return {"codes": list(codes), "vctrl": list(PUMP_VCTRL), "i_faster_a": faster, "i_slower_a": slower,
             "leak_a": leak}
 
 
@@ -451,20 +452,20 @@ def divider_deck(env, n, loads, ref_edges=None, vctrl=None):
     return "\n".join(lines) + "\n", saves
 
 
-def divider_tables(env, loads, vmid, log):
+def divider_tables(env, loads, vmid, log, n_values=N_VALUES):
     """Ratio, delay, pulse and first edge of the divider at every N, with the detector timed at N = 20.
 
     The runs below N = 20 give the latency from a source edge to fb, so the last run can place the
     reference on one feedback edge, 3 ns ahead of the next and 3 ns behind the third, with the pump on.
     """
     vdd = env["vdd"]
-    found = {"n": list(N_VALUES), "ratio": [], "delay_s": [], "pulse_s": []}
+    found = {"n": list(n_values), "ratio": [], "delay_s": [], "pulse_s": []}
     first_edges = []
     errors = 0
     offset = 3e-9
     latency = None
     detector = None
-    for n in N_VALUES:
+    for n in n_values:
         name = f"divider_{n}"
         period = 1 / (n * F_REF)
         ref_edges = None

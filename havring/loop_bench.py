@@ -1,6 +1,6 @@
 """Closed loop on transistors"""
 
-import math
+import json
 import os
 import re
 import sys
@@ -9,23 +9,21 @@ from pathlib import Path
 
 import numpy as np
 
-from havring import measure, spice
+from havring import blocks, loopmeasure, measure, ringtable, spice
+from model import response
+from model.loop import ModelError, phase_step
+from model.tables import Tables, TablesError
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "analog" / "havring_analog.sp"
 
 F_REF = 50e6
 N_DIV = 20
-V_MID = 0.575
 PHASE_STEP = 2e-9
 FIRST_JUDGED = 80
 JUDGE_EVERY = 5
 MAX_CYCLES = 150
 STOP_MAX = 3.2e-6
-STEPS_PER_CYCLE = 50
-R_FILTER = 15e3
-CROSSOVER = 1.6e6
-I_LSB = 2.5e-6
 LOCK_CYCLES = 20
 
 PORTS = ("vdda vssa vddd vssd ref_clk clk_out bias_en preset preset_sel0 preset_sel1 pump_en "
@@ -53,48 +51,7 @@ def nsel_bits(n):
 
 # A 1 Tohm shunt on every node lets the operating point converge at ff_cold, where gmin and source
 # stepping both failed on the whole deck; it draws 0.6 pA from vctrl, far below the pump's current.
-OPTIONS = "method=trap rshunt=1e12"
-
-
-def ring_deck(env, bands, vctrl_points):
-    """Deck that runs bias, ring and driver open loop at each (band, vctrl) and echoes the period."""
-    vdd = env["vdd"]
-    lines = [spice.preamble(env, "ring at this corner for the loop", options=OPTIONS),
-             "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}",
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
-             "cibn ibn 0 50f", "cibp ibp vdda 50f",
-             "vctl vctrl 0 0.575",
-             "xring vctrl " + " ".join(f"f{k}" for k in range(3)) + " " + " ".join(f"c{k}" for k in range(7))
-             + " ring_en vhdr ring_out vdda 0 twinring",
-             "xdrv ring_out vddd clk_out mmd_tap mon_tap vddd 0 drv",
-             "cload clk_out 0 0.5p", "cmmd mmd_tap 0 15f", "cmon mon_tap 0 15f",
-             "ven ring_en0 0 pwl(0 0 1n 0 1.05n {vdd})",
-             "xen ring_en ring_en0 vddd 0 sg13g2_buf_1"]
-    lines += [f"vf{k} f{k} 0 0" for k in range(3)] + [f"vc{k} c{k} 0 0" for k in range(7)]
-    lines += [".control", "set num_threads=1"]
-    for band, vctrl in ((b, v) for b in bands for v in vctrl_points):
-        bits = band_bits(band)
-        for k in range(3):
-            lines.append(f"alter vf{k} dc = {vdd * bits[f'fine_on{k}']}")
-        for k in range(7):
-            lines.append(f"alter vc{k} dc = {vdd * bits[f'coarse_on{k}']}")
-        lines += [f"alter vctl dc = {vctrl}",
-                  "tran 10p 40n",
-                  f"meas tran span trig v(mmd_tap) val={vdd / 2} rise=5 targ v(mmd_tap) val={vdd / 2} rise=13",
-                  f"echo ring_point {band} {vctrl} $&span"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def measure_ring(env, bands, vctrl_points, name):
-    text = spice.run(ring_deck(env, bands, vctrl_points), env["dir"], name)
-    points = {}
-    for band, vctrl, span in re.findall(r"(?m)^ring_point (\d+) (\S+) (\S+)\s*$", text):
-        points[(int(band), round(float(vctrl), 4))] = float(span) / 8
-    wanted = {(b, round(v, 4)) for b in bands for v in vctrl_points}
-    if set(points) != wanted:
-        raise spice.SimulationError(f"ring run gave {len(points)} of {len(wanted)} periods; see {name}.log")
-    return points
+OPTIONS = ringtable.OPTIONS
 
 
 def choose_band(periods_mid, f_target):
@@ -114,12 +71,6 @@ def lock_point(curve, f_target):
     index = int(np.clip(np.searchsorted(volts, vctrl), 1, len(volts) - 1))
     gain = (freq[index] - freq[index - 1]) / (volts[index] - volts[index - 1])
     return vctrl, gain
-
-
-def trim_code(gain_hz_per_volt):
-    """Pump code that puts the crossover Icp R |Kvco| / (2 pi N) at its design value."""
-    current = 2 * math.pi * N_DIV * CROSSOVER / (R_FILTER * abs(gain_hz_per_volt))
-    return int(min(63, max(1, round(current / I_LSB))))
 
 
 def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=False):
@@ -215,6 +166,56 @@ def run_to_lock(env, deck, ref_first, step):
         session.close()
 
 
+def ring_at_corner(env):
+    """Choose the band as the search does and measure its curve with the loop's own loads and step."""
+    f_target = N_DIV * F_REF
+    table = ringtable.RingTable(env, "ring")
+    taps = table.taps
+    mid = table.measure([(band, taps["vmid"]) for band in range(ringtable.BANDS)], name="ring_mid")
+    periods_mid = {band: period for (band, _), period in mid.items()}
+    band = choose_band(periods_mid, f_target)
+    print(f"band {band} at vmid runs at {1e-6 / periods_mid[band]:.1f} MHz", flush=True)
+
+    volts = sorted({round(taps[name], 4) for name in ringtable.TAPS}
+                   | {round((taps[a] + taps[b]) / 2, 4) for a, b in (("vtl", "vmid"), ("vmid", "vth"))})
+    found, tap_delay = table.measure([(band, v) for v in volts], name="ring_band", tap_delays=True)
+    curve = {v: found[(band, v)] for v in volts}
+    return table, band, curve, tap_delay
+
+
+def step_tables(env, table, band, curve, tap_delay, code):
+    """Block tables for the model's phase step: the chosen band at this temperature and the loop's blocks."""
+    def log(text):
+        print(text, flush=True)
+
+    volts = sorted(curve)
+    point = (band, round(table.taps["vmid"], 4))
+    pushed = {}
+    for sign in (-1, 1):
+        vdda = env["vdd"] * (1 + sign * blocks.PUSH_STEP)
+        pushed[sign] = table.measure([point], name=f"push_{'up' if sign > 0 else 'down'}", vdda=vdda)[point]
+    pushing = (1 / pushed[1] - 1 / pushed[-1]) * curve[point[1]] / (2 * blocks.PUSH_STEP * env["vdd"])
+
+    tables = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "f_ref_hz": F_REF,
+              "ring": {"temps": [env["temp"]], "vctrl": volts, "bands": [[band]],
+                       "period_s": [[[curve[v] for v in volts]]]},
+              "supply_pushing_per_v": pushing,
+              "taps": {name: table.taps[name] for name in ringtable.TAPS},
+              "filter": blocks.filter_fit(env, log),
+              "pump": blocks.pump_currents(env, log, codes=sorted({max(1, code - 1), code, min(63, code + 1)})),
+              "driver": {"tap_delay_s": tap_delay}}
+    divider, _, detector = blocks.divider_tables(env, table.loads, table.taps["vmid"], log,
+                                                 n_values=(N_DIV - 1, N_DIV))
+    tables |= {"divider": divider, "pfd": detector}
+    tables["prescaler"] = blocks.prescaler_table(env, table.loads, 1 / min(curve.values()), log)
+    tables["vwin"] = blocks.comparator_trips(env, table.taps, tables["filter"]["c1_f"] + tables["filter"]["c2_f"],
+                                             log)
+    tables["phwin"] = blocks.phase_window(env, divider["pulse_s"][-1], table.taps["vmid"], log)
+    path = env["dir"] / "step_tables.json"
+    path.write_text(json.dumps(tables, indent=1) + "\n")
+    return Tables.load(path)
+
+
 def main():
     env = spice.environment()
     folder = env["dir"]
@@ -222,32 +223,24 @@ def main():
     started = time.process_time()
     print(f"loop bench at {env['corner']}: {vdd} V, {env['temp']} C", flush=True)
 
-    # Measure the ring at vmid on every eighth band, then inside the bracket
+    # Measure the ring with the loop's loads, and set the pump by the logic's rule
     f_target = N_DIV * F_REF
-    print("measuring the ring at vmid on bands 0, 8, 16, 24 and 31", flush=True)
-    coarse = [0, 8, 16, 24, 31]
-    mid = measure_ring(env, coarse, [V_MID], "ring_coarse")
-    periods_mid = {band: mid[(band, V_MID)] for band in coarse}
-    faster = [band for band in coarse if 1 / periods_mid[band] >= f_target]
-    low = max(faster) if faster else 0
-    high = min([band for band in coarse if band > low], default=31)
-    inside = [band for band in range(low + 1, high)]
-    if inside:
-        print(f"measuring bands {inside[0]} to {inside[-1]}", flush=True)
-        mid = measure_ring(env, inside, [V_MID], "ring_bracket")
-        periods_mid |= {band: mid[(band, V_MID)] for band in inside}
-    band = choose_band(periods_mid, f_target)
-    print(f"band {band} at vmid runs at {1e-6 / periods_mid[band]:.1f} MHz", flush=True)
+    table, band, curve, tap_delay = ring_at_corner(env)
+    vctrl0, gain = lock_point(curve, f_target)
+    low, high = (min(curve, key=lambda v: abs(v - table.taps[name])) for name in ("vlo", "vhi"))
+    counts = [int(response.COUNT_CYCLES * F_REF ** -1 / curve[v]) for v in (low, high)]
+    code = response.trim_from_counts(counts[0], counts[1], N_DIV)
+    print(f"lock expected at vctrl {vctrl0:.4f} V, |Kvco| {abs(gain) / 1e6:.0f} MHz/V, counts {counts[0]} at vlo "
+          f"and {counts[1]} at vhi, trim code {code}", flush=True)
 
-    # Find the lock voltage and the gain in that band
-    volts = [0.40, 0.475, 0.525, 0.575, 0.625, 0.675, 0.75]
-    curve = measure_ring(env, [band], volts, "ring_band")
-    vctrl0, gain = lock_point({v: curve[(band, round(v, 4))] for v in volts}, f_target)
-    code = trim_code(gain)
-    print(f"lock expected at vctrl {vctrl0:.4f} V, |Kvco| {abs(gain) / 1e6:.0f} MHz/V, trim code {code}", flush=True)
+    # Run the model's step from the same band, code and control voltage
+    tables = step_tables(env, table, band, curve, tap_delay, code)
+    model_errors = phase_step(tables, band, code, N_DIV, vctrl0, step_s=-PHASE_STEP, cycles=MAX_CYCLES)
+    print(f"model: phase error {model_errors[0] * 1e9:+.3f} ns after the step, "
+          f"{model_errors[-1] * 1e12:+.1f} ps after {len(model_errors)} cycles", flush=True)
 
     # Time the first feedback edge with the pump off
-    step = 1 / (f_target * STEPS_PER_CYCLE)
+    step = ringtable.STEP
     probe_stop = 6e-9 + (N_DIV + 8) * 1.5 / f_target + 5e-9
     spice.run(loop_deck(env, band, code, vctrl0, ref_first=1e-3, pump_on=1e-3, stop=probe_stop, step=step),
               folder, "loop_probe")
@@ -274,21 +267,31 @@ def main():
     duty = measure.duty_pct(t, waves["out"], vdd / 2, t[-1] - 100e-9, t[-1])
     last = offsets[-LOCK_CYCLES:]
 
+    # Compare the model with the transistors edge by edge
+    agreement = loopmeasure.model_agreement_pct(model_errors, list(offsets), PHASE_STEP)
+    worst = int(np.argmax(np.abs(np.array(model_errors[:len(offsets)]) - offsets)))
+    print(f"model against transistors: largest difference at edge {worst}, model "
+          f"{model_errors[worst] * 1e12:+.1f} ps, transistors {offsets[worst] * 1e12:+.1f} ps", flush=True)
+
     # Keep a decimated record for the lock-transient plot
     pick = np.arange(0, len(t), max(1, len(t) // 4000))
     np.savetxt(folder / "loop_vctrl.csv", np.column_stack([t[pick], waves["vctrl"][pick]]), delimiter=",",
                header="time_s,vctrl_v", comments="")
-    np.savetxt(folder / "loop_phase.csv", np.column_stack([ref_edges[:len(offsets)], offsets]), delimiter=",",
-               header="ref_edge_s,offset_s", comments="")
+    np.savetxt(folder / "loop_phase.csv", np.column_stack([ref_edges[:len(offsets)], offsets,
+                                                           model_errors[:len(offsets)]]),
+               delimiter=",", header="ref_edge_s,offset_s,model_offset_s", comments="")
 
     cpu = time.process_time() - started + sum(os.times()[2:4])
-    print(f"band {band}, trim {code}, start {vctrl0:.4f} V, end {waves['vctrl'][-1]:.4f} V", flush=True)
+    print(f"band {band}, trim {code}, start {vctrl0:.4f} V, end {waves['vctrl'][-1]:.4f} V, "
+          f"{len(offsets)} reference cycles run", flush=True)
     print(f"offsets over the last {LOCK_CYCLES} cycles span {details['spread_s'] * 1e12:.2f} ps, "
           f"output {details['ppm_error']:.1f} ppm off", flush=True)
     spice.figure("lock_held", 1 if held else 0)
     spice.figure("static_phase_ps", measure.static_phase_s(last) * 1e12)
     spice.figure("power_mw", power * 1e3)
     spice.figure("duty_pct", duty)
+    spice.figure("model_error_pct", agreement)
+    spice.figure("lock_vctrl_offset_mv", (float(np.mean(waves["vctrl"][t >= window_start])) - vctrl0) * 1e3)
     spice.figure("loop_band", band)
     spice.figure("loop_trim_code", code)
     spice.figure("loop_cpu_s", cpu)
@@ -297,6 +300,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, ringtable.RingTableError, blocks.BlockError, ModelError,
+            TablesError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
