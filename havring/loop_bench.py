@@ -265,7 +265,7 @@ def main():
     power = measure.supply_power_w(t, {"vdda": waves["idda"], "vddd": waves["iddd"]}, {"vdda": vdd, "vddd": vdd},
                                    window_start, t[-1])
     duty = measure.duty_pct(t, waves["out"], vdd / 2, t[-1] - 100e-9, t[-1])
-    last = offsets[-LOCK_CYCLES:]
+    last = details["offsets"]
 
     # Compare the model with the transistors edge by edge
     agreement = loopmeasure.model_agreement_pct(model_errors, list(offsets), PHASE_STEP)
