@@ -521,8 +521,10 @@ async def case_drift(dut, tables, options):
         for k in range(ramp):
             h.loop.set_temp(begin + (end - begin) * (k + 1) / ramp)
             await h.cycle()
+    ramp_end = len(h.history)
     h.loop.set_vdd(tables.vdd * (1 + options.get("vdd_step", 0.05)))
     await h.run(options.get("after_cycles", 500))
+    supply_end = len(h.history)
 
     # Force one backstop step each way by holding a comparator output until the band moves
     forced = []
@@ -541,6 +543,13 @@ async def case_drift(dut, tables, options):
     status = await h.status()
     _, highest = clk_out_stats(rows)
     check.figures["drift_lock_held"] = int(all(row[3] for row in rows) and not status["lost_lock"])
+
+    # Tell the temperature ramps, the supply step and the forced steps apart
+    for label, first, last in (("ramp", mark, ramp_end), ("supply", ramp_end, supply_end),
+                               ("forced", supply_end, len(h.history))):
+        part = h.history[first:last]
+        check.figures[f"{label}_lock_held"] = int(all(row[3] for row in part))
+        check.figures[f"{label}_max_clk_out_hz"] = clk_out_stats(part)[1]
     check.figures["band_steps"] = sum(1 for a, b in zip(rows, rows[1:]) if a[1].band != b[1].band)
     check.figures["max_clk_out_hz"] = highest
     check.figures["target_hz"] = target

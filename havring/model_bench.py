@@ -79,6 +79,9 @@ def logic_figures(env, tables_path, tables):
     if "drift_lock_held" not in drift:
         raise cosim.CosimError("the drift case gave no verdict on lock")
     log(f"drift: forced steps {drift.get('forced_steps')}, {drift.get('band_steps')} band steps in all")
+    for label in ("ramp", "supply", "forced"):
+        log(f"drift, {label}: lock held {drift.get(f'{label}_lock_held')}, highest clk_out with out_en high "
+            f"{drift.get(f'{label}_max_clk_out_hz', 0) / 1e6:.1f} MHz")
     over = (drift["max_clk_out_hz"] / drift["target_hz"] - 1) * 100
     return max(times), loopmeasure.worst_monitor_error_pct(readings), drift["drift_lock_held"], over
 
