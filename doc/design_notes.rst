@@ -110,3 +110,49 @@ Droop on a dynamic node
 
 Loop operating point at ff_cold
    After the ring moved to four analog slices, the whole loop deck's operating point failed at ff_cold (band 18, pump code 11): gmin stepping, source stepping and the transient operating point all stopped, and the run ended with "timestep too small" on ring_en. The pump's PWL edge for a time beyond the run was also written with two equal times. The loop bench now gives ngspice a 1 TΩ shunt on every node (``rshunt``), with which source stepping converges, and writes its edge times with nine digits. The shunt draws 0.6 pA from vctrl against a pump current of about 20 µA.
+
+Waveform measurements
+---------------------
+
+Unpaired edges dropped by the lock judgement
+   lock_held paired each reference edge with its nearest feedback edge and dropped the rest, so a record with one feedback edge missing or one extra in the last 20 cycles still read as held. It now judges the last 20 reference edges, each with its own feedback edge within half a period, and needs exactly as many feedback edges as reference edges over that span (``tests/test_measure.py``).
+
+Ringing counted as edges
+   The crossing search had no hysteresis, so ringing that recrossed the level after each edge doubled a measured frequency. A crossing now counts only after the signal has left a band of ±10% of its swing around the level, and it is still timed at the level itself (``tests/test_measure.py``, ringing case).
+
+Divider, prescaler and driver benches
+-------------------------------------
+
+Bench source too weak at the top bands
+   The ring's own delay stages, used as the benches' source, could not swing ring_out fully at 2.1 GHz at ss_hot or at 2.3 GHz at tt with the rail 0.2 V down. The benches now drive the stage-2 nodes from stdcell inverters into the real merging NAND, with the stage-2 load cells and wire on them.
+
+Runt edges at start-up
+   From a DC start the first falls of the stage-2 nodes pulled the load midpoints to -0.59 V, and the clamp stretched the first edges into runts on ring_out and mon_tap, which moved the prescaler's start state. The benches now set every midpoint with ``.ic`` near its running level, and all 16 prescaler starts read back as set (``div8`` bench).
+
+Slow operating point
+   Gmin stepping failed on every run, because of floating midpoints and dynamic nodes, and cost about 7.5 s an operating point. The benches set ``gminsteps=0`` and source stepping converges in about 1.5 s.
+
+Driver at ss_hot
+   At ss_hot the driver passes every edge up to 1.6 GHz and loses them at 2.1 GHz. The ring's band 0 runs at about 1.5 GHz at ss_hot at the bottom of the control range, so the driver is left as it is, and the ``div8`` bench clocks the prescaler at 1.6 GHz at that corner (``drv`` bench).
+
+Logic
+-----
+
+Backstop toward the wrong band
+   The first RTL stepped to a faster band on vc_high. vc_high means that vctrl sits above vth, where the ring carries nearly its whole analog load, so the band is too fast and the step must go to the next slower band. With the comparator held high the band ran from 8 to 16 in five steps and the loop lost lock. The backstop now takes b+1 on vc_high and b-1 on vc_low, which brings vctrl back toward vmid (``logic`` bench, backstop case).
+
+Phase fault on every illegal start
+   The phase sampler's two stages still held the stopped prescaler's code when ring_en rose, so each illegal start state raised phase_fault. The phase check is now enabled two cycles after the sampler sees the running prescaler (``logic`` bench, illegal start case).
+
+Trim counts taken too soon after a preset step
+   A trim count taken 24 cycles after the 350 mV step from vlo to vhi still carried about 11 mV of the step, which read the slope about 3% low. The counts now run in the order bound at vlo, trim at vlo, bound at vhi, trim at vhi, which gives each trim count 40 cycles to settle, and lock time is unchanged.
+
+Loop model
+----------
+
+An edge counted twice after a backward kick
+   A phase kick that carried the ring's phase back across an edge fired that edge again, so fb came one ring period early. The model now counts cycles since the last edge and applies a kick inside the next step (``tests/test_model_loop.py``).
+
+A rounding gap
+   A reference time that differed from the model's own time by one unit of rounding opened a gap interval that swallowed kicked edges. Gaps under 1 fs are ignored.
+
