@@ -184,22 +184,16 @@ def ring_at_corner(env):
 
 
 def step_tables(env, table, band, curve, tap_delay, code):
-    """Block tables for the model's phase step: the chosen band at this temperature and the loop's blocks."""
+    """Partial block tables for the model's phase step: the chosen band, the filter, the pump at its code,
+    and the divider and detector at N = 20. The comparators, the phase window, the prescaler and the supply
+    pushing play no part in the step and are left out."""
     def log(text):
         print(text, flush=True)
 
     volts = sorted(curve)
-    point = (band, round(table.taps["vmid"], 4))
-    pushed = {}
-    for sign in (-1, 1):
-        vdda = env["vdd"] * (1 + sign * blocks.PUSH_STEP)
-        pushed[sign] = table.measure([point], name=f"push_{'up' if sign > 0 else 'down'}", vdda=vdda)[point]
-    pushing = (1 / pushed[1] - 1 / pushed[-1]) * curve[point[1]] / (2 * blocks.PUSH_STEP * env["vdd"])
-
     tables = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "f_ref_hz": F_REF,
               "ring": {"temps": [env["temp"]], "vctrl": volts, "bands": [[band]],
                        "period_s": [[[curve[v] for v in volts]]]},
-              "supply_pushing_per_v": pushing,
               "taps": {name: table.taps[name] for name in ringtable.TAPS},
               "filter": blocks.filter_fit(env, log),
               "pump": blocks.pump_currents(env, log, codes=sorted({max(1, code - 1), code, min(63, code + 1)})),
@@ -207,13 +201,9 @@ def step_tables(env, table, band, curve, tap_delay, code):
     divider, _, detector = blocks.divider_tables(env, table.loads, table.taps["vmid"], log,
                                                  n_values=(N_DIV - 1, N_DIV))
     tables |= {"divider": divider, "pfd": detector}
-    tables["prescaler"] = blocks.prescaler_table(env, table.loads, 1 / min(curve.values()), log)
-    tables["vwin"] = blocks.comparator_trips(env, table.taps, tables["filter"]["c1_f"] + tables["filter"]["c2_f"],
-                                             log)
-    tables["phwin"] = blocks.phase_window(env, divider["pulse_s"][-1], table.taps["vmid"], log)
     path = env["dir"] / "step_tables.json"
     path.write_text(json.dumps(tables, indent=1) + "\n")
-    return Tables.load(path)
+    return Tables.load(path, partial=True)
 
 
 def main():

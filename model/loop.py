@@ -255,7 +255,8 @@ class Loop:
     def _tap(self, time):
         # Clock the prescaler from mon_tap
         self.johnson = johnson_next(self.johnson)
-        self._push(time + self.tables.prescaler_delay_s, "johnson", self.johnson)
+        if self.tables.prescaler_delay_s is not None:
+            self._push(time + self.tables.prescaler_delay_s, "johnson", self.johnson)
 
         # Count the divider on mmd_tap
         if self.divider_target is None:
@@ -272,8 +273,9 @@ class Loop:
 
     def _ref(self, time):
         phwin = self.tables.phwin
-        self._push(time + phwin["err1_late_s"], "late", 0)
-        self._push(time + phwin["err2_late_s"], "late", 1)
+        if phwin is not None:
+            self._push(time + phwin["err1_late_s"], "late", 0)
+            self._push(time + phwin["err2_late_s"], "late", 1)
         if self.up:
             return
         self.up = True
@@ -289,8 +291,9 @@ class Loop:
         self.record.fb_rises.append(time)
         self._push(time + pulse, "fb_fall", self.divider_generation)
         phwin = self.tables.phwin
-        self._push(time + phwin["err1_early_s"], "early", 0)
-        self._push(time + phwin["err2_early_s"], "early", 1)
+        if phwin is not None:
+            self._push(time + phwin["err1_early_s"], "early", 0)
+            self._push(time + phwin["err2_early_s"], "early", 1)
         if self.dn:
             return
         self.dn = True
@@ -433,9 +436,10 @@ class Loop:
         self.record = record
         if self.kick:
             self._apply_kick()
-        vc1 = self.segment.vc1(t0)
-        record.vc_high = int(vc1 > self.tables.window_trip("vc_high_above_v", self.vdd))
-        record.vc_low = int(vc1 < self.tables.window_trip("vc_low_below_v", self.vdd))
+        if self.tables.vwin is not None:
+            vc1 = self.segment.vc1(t0)
+            record.vc_high = int(vc1 > self.tables.window_trip("vc_high_above_v", self.vdd))
+            record.vc_low = int(vc1 < self.tables.window_trip("vc_low_below_v", self.vdd))
         self._apply(controls, t0)
         start_phase = self.phase
         was_running = self.running

@@ -22,14 +22,18 @@ SCHEMA = {
 BANDS = 32
 PRESCALER_STATES = 16
 
+# Sections that a partial table, made for a phase step in one band, may leave unmeasured
+STEP_OPTIONAL = ("supply_pushing_per_v", "phwin", "vwin", "prescaler")
+
 
 class TablesError(ValueError):
     pass
 
 
-def _check_keys(data, schema, where):
+def _check_keys(data, schema, where, optional=()):
     if not isinstance(data, dict):
         raise TablesError(f"{where} is not a table")
+    schema = {key: kind for key, kind in schema.items() if key in data or key not in optional}
     unknown = sorted(set(data) - set(schema))
     missing = sorted(set(schema) - set(data))
     if unknown:
@@ -95,8 +99,11 @@ def interpolate(grid, values, x):
 class Tables:
     """One corner's block tables, checked against the schema on loading."""
 
-    def __init__(self, data):
-        _check_keys(data, SCHEMA, "")
+    def __init__(self, data, partial=False):
+        """Check and load the tables. A partial table may hold a few bands at the corner temperature and
+        leave the sections in STEP_OPTIONAL out; whatever needs an absent part then fails."""
+        self.partial = bool(partial)
+        _check_keys(data, SCHEMA, "", STEP_OPTIONAL if partial else ())
         self.data = data
         self.corner = data["corner"]
         self.vdd = _number(data["vdd"], "vdd")
@@ -104,7 +111,9 @@ class Tables:
         self.f_ref_hz = _number(data["f_ref_hz"], "f_ref_hz")
         if self.f_ref_hz <= 0 or self.vdd <= 0:
             raise TablesError("f_ref_hz and vdd must be positive")
-        self.pushing_per_v = _number(data["supply_pushing_per_v"], "supply_pushing_per_v")
+        self.pushing_per_v = None
+        if "supply_pushing_per_v" in data:
+            self.pushing_per_v = _number(data["supply_pushing_per_v"], "supply_pushing_per_v")
         self.taps = {name: _number(value, f"taps.{name}") for name, value in data["taps"].items()}
         if not self.taps["vlo"] < self.taps["vtl"] < self.taps["vmid"] < self.taps["vth"] < self.taps["vhi"]:
             raise TablesError("taps are not in the order vlo < vtl < vmid < vth < vhi")
@@ -112,28 +121,34 @@ class Tables:
         if min(self.filter.values()) <= 0:
             raise TablesError("filter holds a value that is not positive")
         self.pfd = {name: _number(value, f"pfd.{name}") for name, value in data["pfd"].items()}
-        self.phwin = {name: _number(value, f"phwin.{name}") for name, value in data["phwin"].items()}
-        self.vwin = {name: _number(value, f"vwin.{name}") for name, value in data["vwin"].items()}
+        self.phwin = None
+        if "phwin" in data:
+            self.phwin = {name: _number(value, f"phwin.{name}") for name, value in data["phwin"].items()}
+        self.vwin = None
+        if "vwin" in data:
+            self.vwin = {name: _number(value, f"vwin.{name}") for name, value in data["vwin"].items()}
         self.tap_delay_s = _number(data["driver"]["tap_delay_s"], "driver.tap_delay_s")
-        if min(list(self.pfd.values()) + list(self.phwin.values()) + [self.tap_delay_s]) < 0:
+        if min(list(self.pfd.values()) + list((self.phwin or {}).values()) + [self.tap_delay_s]) < 0:
             raise TablesError("a delay or threshold is negative")
         self._load_ring(data["ring"])
         self._load_pump(data["pump"])
         self._load_divider(data["divider"])
-        self._load_prescaler(data["prescaler"])
+        self.prescaler_recover = self.prescaler_delay_s = None
+        if "prescaler" in data:
+            self._load_prescaler(data["prescaler"])
 
     @classmethod
     def from_dict(cls, data):
         return cls(data)
 
     @classmethod
-    def load(cls, path):
+    def load(cls, path, partial=False):
         try:
             with open(path) as source:
                 data = json.load(source)
         except json.JSONDecodeError as error:
             raise TablesError(f"{path}: not JSON ({error})") from None
-        return cls(data)
+        return cls(data, partial)
 
     # Ring
 
@@ -162,7 +177,7 @@ class Tables:
             if any(b < 0 or b >= BANDS for b in found) or found != sorted(set(found)):
                 raise TablesError(f"ring.bands[{t}] is not an ascending list of bands 0 to {BANDS - 1}")
             self.ring_bands.append(found)
-        if self.ring_bands[0] != list(range(BANDS)):
+        if self.ring_bands[0] != list(range(BANDS)) and not self.partial:
             raise TablesError("the ring table must hold every band at the corner temperature")
 
         periods = _grid(ring["period_s"], "ring.period_s", count)
@@ -186,6 +201,8 @@ class Tables:
         rows = self.ring_period[t]
         if band in rows:
             return rows[band]
+        if band not in self.ring_period[0]:
+            raise TablesError(f"band {band} is not in this partial table")
         measured = self.ring_bands[t]
         base = self.ring_period[0]
         lower = max((b for b in measured if b < band), default=None)
@@ -228,7 +245,9 @@ class Tables:
         row_high = self._band_at(high, band)
 
         # Supply pushing scales frequency, so it divides the period
-        push = 1.0 + self.pushing_per_v * (vdd - self.vdd)
+        if self.pushing_per_v is None and vdd != self.vdd:
+            raise TablesError("this partial table has no supply pushing")
+        push = 1.0 + (self.pushing_per_v or 0.0) * (vdd - self.vdd)
         if push <= 0:
             raise TablesError(f"supply pushing gives no frequency at {vdd} V")
         curve = [(a + share * (b - a)) / push for a, b in zip(row_low, row_high)]
@@ -339,5 +358,7 @@ class Tables:
 
     def window_trip(self, name, vdd=None):
         """Comparator trip point at a supply, scaled with the taps it compares against."""
+        if self.vwin is None:
+            raise TablesError("this partial table has no comparator trip points")
         vdd = self.vdd if vdd is None else float(vdd)
         return self.vwin[name] * vdd / self.vdd
