@@ -30,6 +30,9 @@ VWIN_SPAN = 30e-3
 VWIN_RAMP = 75e-3 / 1e-6
 VWIN_TIME = 0.82e-6
 
+# A comparator that dithers near its threshold over more than this is not given a trip point
+TRIP_SPREAD = 5e-3
+
 # Phase window sweeps: offsets up to 3 ns, narrowed in steps of 500, 100 and 25 ps. The cycle is kept
 # long enough for the window's RC lines to settle, because a shorter one moved err2 by 100 ps.
 PHWIN_REACH = 3e-9
@@ -164,11 +167,12 @@ def fit_filter(freqs, impedance):
     return float(r), float(c1), float(c2), misfit
 
 
-def trip_point(levels, decisions):
-    """Return the level midway between the last sample before the decision changes and the first after.
+def trip_point(levels, decisions, spread=TRIP_SPREAD):
+    """Return the level midway between the first sample that decides 1 and the last that decides 0.
 
-    decisions are the comparator's outputs (0 or 1) at samples taken while the level ramps one way.
-    The decision must change once and stay changed.
+    decisions are the comparator's outputs (0 or 1) at samples taken while the level ramps one way,
+    starting at 0 and ending at 1. A comparator may dither near its threshold, but the first 1 and
+    the last 0 must lie within spread of each other.
     """
     values = measure.as_vector(levels, "levels", least=2, error=BlockError)
     states = measure.as_vector(decisions, "decisions", least=2, error=BlockError)
@@ -176,11 +180,14 @@ def trip_point(levels, decisions):
         raise BlockError(f"{values.size} levels against {states.size} decisions")
     if np.any((states != 0) & (states != 1)):
         raise BlockError("a decision is not 0 or 1")
-    changes = np.flatnonzero(np.diff(states) != 0)
-    if changes.size != 1:
-        raise BlockError(f"the decision changes {changes.size} times over the ramp, expected once")
-    index = changes[0]
-    return float((values[index] + values[index + 1]) / 2)
+    if states[0] != 0 or states[-1] != 1:
+        raise BlockError(f"the decisions run from {states[0]:.0f} to {states[-1]:.0f}, not from 0 to 1")
+    first_one = values[np.flatnonzero(states == 1)[0]]
+    last_zero = values[np.flatnonzero(states == 0)[-1]]
+    if abs(last_zero - first_one) > spread:
+        raise BlockError(f"the decisions dither over {abs(last_zero - first_one):g} between "
+                         f"{min(first_one, last_zero):g} and {max(first_one, last_zero):g}")
+    return float((first_one + last_zero) / 2)
 
 
 def charge_delay(t, current, edge, plateau):
@@ -731,7 +738,7 @@ def phase_window(env, pulse, vmid, log):
                 raise BlockError(f"{label} with fb {direction} does not rise once over "
                                  f"{levels[0] * 1e9:.2f} to {levels[-1] * 1e9:.2f} ns: {list(decisions)}")
             if stage == len(PHWIN_STEPS) - 1:
-                found[f"{label}_{direction}_s"] = trip_point(levels, decisions)
+                found[f"{label}_{direction}_s"] = trip_point(levels, decisions, spread=1.01 * step)
             low[(label, direction)] = levels[rises[0]]
         span = step
     log("phase window: " + ", ".join(f"{key} {value * 1e9:.3f} ns" for key, value in found.items()))

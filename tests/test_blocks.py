@@ -178,8 +178,14 @@ def test_decisions_need_an_output_change():
         decision_edges(t, clock, np.zeros_like(t), 1.2)
 
 
-@pytest.mark.parametrize("decisions", [[0] * 10, [0, 1, 0, 1, 1, 1, 1, 1, 1, 1], [0, 0, 2, 1, 1, 1, 1, 1, 1, 1],
-                                       [0, 1]])
+def test_trip_takes_the_middle_of_a_dither():
+    levels = 0.640 + np.arange(10) * 1.5e-3
+    decisions = [0, 0, 0, 1, 0, 1, 1, 1, 1, 1]
+    assert trip_point(levels, decisions) == pytest.approx((0.6445 + 0.646) / 2, abs=1e-9)
+
+
+@pytest.mark.parametrize("decisions", [[0] * 10, [1, 0, 0, 0, 1, 1, 1, 1, 1, 1], [0, 1, 1, 1, 1, 1, 1, 1, 0, 1],
+                                       [0, 0, 2, 1, 1, 1, 1, 1, 1, 1], [0, 1]])
 def test_trip_rejects_garbled(decisions):
     levels = 0.65 + np.arange(10) * 1e-3
     with pytest.raises(BlockError):
