@@ -33,11 +33,12 @@ VWIN_TIME = 0.82e-6
 # A comparator that dithers near its threshold over more than this is not given a trip point
 TRIP_SPREAD = 5e-3
 
-# Phase window sweeps: offsets up to 3 ns, narrowed in steps of 500, 100 and 25 ps. The cycle is kept
-# long enough for the window's RC lines to settle, because a shorter one moved err2 by 100 ps.
-PHWIN_REACH = 3e-9
+# Phase window sweeps: offsets up to 4.5 ns, narrowed in steps of 500, 100 and 25 ps. The reach covers
+# err2 at ss_hot, which stayed low with fb 3 ns early. The cycle is kept long enough for the window's
+# RC lines to settle, because a shorter one moved err2 by 100 ps.
+PHWIN_REACH = 4.5e-9
 PHWIN_STEPS = (500e-12, 100e-12, 25e-12)
-PHWIN_PERIOD = 12e-9
+PHWIN_PERIOD = 14e-9
 PHWIN_LEAD = 5e-9
 PHWIN_READ = 4.5e-9
 
