@@ -37,8 +37,11 @@ Xbt5 trim5 0 vbench 0 sg13g2_buf_1
 xcp faster slower trim0 trim1 trim2 trim3 trim4 trim5 pump_en ibp ibn vctrl vdda 0 cp
 
 * Comparators under test on their own supply, with the current into their vc1 input measured
-Vref ref_src 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
-Xbref ref ref_src vbench 0 sg13g2_buf_4
+* The reference is a sine squared up by two buffers, rising through vdd/2 near 5 ns + 20k ns.
+* A pulse source's corners made the transient stop with timestep too small at some edges.
+Vref ref_src 0 sin({vdd/2} {vdd/2} 50meg 0 0 -90)
+Xbref0 ref_mid ref_src vbench 0 sg13g2_buf_1
+Xbref ref ref_mid vbench 0 sg13g2_buf_4
 Vsense vc1 vc1_in 0
 Vcmp vcmp 0 {vdd}
 xdut vc1_in vtl vth ref vc_high vc_low vcmp 0 vwin
@@ -177,7 +180,7 @@ foreach side 1 2 3 4
   end
 end
 
-* Time from the edge to the output's change, on the full-resolution transient
+* Time from the buffered edge to the output's change, on the full-resolution transient
 setplot $tran_plot
 set resolve_max = 0
 foreach side 1 2 3 4
@@ -193,12 +196,14 @@ foreach side 1 2 3 4
   if $side = 4
     set edge = $edge_4
   end
+  let early = $edge - 2n
+  meas tran t_ref when v(ref)=$hv rise=1 td=$&early
   if $side lt 3
-    meas tran t_out when v(vc_low)=$hv cross=1 td=$edge
+    meas tran t_out when v(vc_low)=$hv cross=1 td=$&t_ref
   else
-    meas tran t_out when v(vc_high)=$hv cross=1 td=$edge
+    meas tran t_out when v(vc_high)=$hv cross=1 td=$&t_ref
   end
-  let resolve = (t_out - $edge)*1e9
+  let resolve = (t_out - t_ref)*1e9
   set here = "$&resolve"
   if $here > $resolve_max
     set resolve_max = $here
