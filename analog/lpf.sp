@@ -88,8 +88,9 @@ XBT bt presetb vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6
 XRB3 bt bhi vssa rppd w=4u l=24.6u b=0
 XRB2 bhi bmid vssa rppd w=4u l=9.69u b=0
 XRB1 bmid blo vssa rppd w=4u l=9.69u b=0
-XRB0 blo bb vssa rppd w=4u l=21.99u b=0
-XBB bb preset vssa vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* The foot is tied to vssa, so that the string rests at 0 V while it is off instead
+* of floating between off switches.
+XRB0 blo vssa vssa rppd w=4u l=22.47u b=0
 XLKLN blo preset vlo vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XLKLP blo presetb vlo vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XLKMN bmid preset vmid vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u

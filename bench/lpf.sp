@@ -43,15 +43,19 @@ xring vctrl band_on band_on band_on band_on band_on band_on band_off band_off ba
 + ring_en vhdr ring_out vdda 0 twinring
 Xload ring_load_out ring_out vbench 0 sg13g2_inv_1
 
-* Comparators on vc1, sampled by a 50 MHz reference and read by the logic's flip-flops
+* Comparators on vc1, sampled by a 50 MHz reference
 * The reference is a sine squared up by two buffers, rising through vdd/2 near 5 ns + 20k ns.
 * A pulse source's corners made the transient stop with timestep too small at some edges.
 Vref ref_src 0 sin({vdd/2} {vdd/2} 50meg 0 0 -90)
 Xbref0 ref_mid ref_src vbench 0 sg13g2_buf_1
 Xbref ref ref_mid vbench 0 sg13g2_buf_4
 xvwin vc1 vtl vth ref vc_high vc_low vdda 0 vwin
-Xfh qh qhb ref vc_high vbench vbench 0 sg13g2_dfrbp_1
-Xfl ql qlb ref vc_low vbench vbench 0 sg13g2_dfrbp_1
+
+* Logic inputs, a stdcell gate each
+* A flip-flop clocked by the same reference made the transient stop with timestep too
+* small when the comparator output changed just after the clock edge.
+Xlh nc_high vc_high vbench 0 sg13g2_inv_1
+Xll nc_low vc_low vbench 0 sg13g2_inv_1
 
 * Second filter, preset held low, for the leakage and the R, C1 and C2 fit
 Xbiso iso_pre 0 vbench 0 sg13g2_buf_1

@@ -46,9 +46,11 @@ Vsense vc1 vc1_in 0
 Vcmp vcmp 0 {vdd}
 xdut vc1_in vtl vth ref vc_high vc_low vcmp 0 vwin
 
-* Logic inputs
-Xfh qh qhb ref vc_high vbench vbench 0 sg13g2_dfrbp_1
-Xfl ql qlb ref vc_low vbench vbench 0 sg13g2_dfrbp_1
+* Logic inputs, a stdcell gate each
+* A flip-flop clocked by the same reference made the transient stop with timestep too
+* small when the comparator output changed just after the clock edge.
+Xlh nc_high vc_high vbench 0 sg13g2_inv_1
+Xll nc_low vc_low vbench 0 sg13g2_inv_1
 
 .ic v(vc1)={vdd/3} v(vctrl)={vdd/3}
 
