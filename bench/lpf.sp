@@ -64,10 +64,10 @@ Vhold iso_vctrl 0 dc 0.575 ac 1
 
 .ic v(vc1)={vstart} v(vctrl)={vstart}
 
-* Use Gear, a 1 Tohm shunt on every node and steps of 0.5 ns at most, because with
-* longer steps the transient stops with timestep too small once the comparators run
-* (at 65 ns to 2.5 us, in different runs and corners). The shunt draws under 1 pA from vc1.
-.options method=gear rshunt=1e12
+* Use Gear and put 10 aF and 1 Tohm on every node, because without them the transient
+* stops with timestep too small at a static stdcell node once the comparators run (at
+* 25 ns to 8 us, in different runs and corners). The shunt draws under 1 pA from vc1.
+.options method=gear rshunt=1e12 cshunt=1e-17
 
 .control
 set num_threads=1
@@ -123,7 +123,7 @@ foreach run 0 1 2 3
     alterparam vstart = 0
   end
   reset
-  tran 2n 1u 0 0.5n
+  tran 2n 1u
 
   * pick the tap that this code selects
   let tap = v(vmid)

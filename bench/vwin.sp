@@ -54,14 +54,14 @@ Xll nc_low vc_low vbench 0 sg13g2_inv_1
 
 .ic v(vc1)={vdd/3} v(vctrl)={vdd/3}
 
-* Use Gear, a 1 Tohm shunt on every node and steps of 0.5 ns at most, because with
-* longer steps the transient stops with timestep too small once the comparators run
-* (at 65 ns to 2.5 us, in different runs and corners). The shunt draws under 1 pA from vc1.
-.options method=gear rshunt=1e12
+* Use Gear and put 10 aF and 1 Tohm on every node, because without them the transient
+* stops with timestep too small at a static stdcell node once the comparators run (at
+* 25 ns to 8 us, in different runs and corners). The shunt draws under 1 pA from vc1.
+.options method=gear rshunt=1e12 cshunt=1e-17
 
 .control
 set num_threads=1
-tran 2n 11u 0 0.5n
+tran 2n 11u
 let half = v(vdda)[0]/2
 set hv = "$&half"
 
