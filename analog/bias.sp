@@ -3,8 +3,9 @@
 .subckt bias vdda vssa bias_en ibp ibn vhdr vlo vtl vmid vth vhi
 
 * enable inverter
-XMIP en_b bias_en vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMIN en_b bias_en vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* sized to hold en_b against the 20u tap string switch
+XMIP en_b bias_en vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMIN en_b bias_en vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * beta multiplier core
 * XMN1 and XMP1 are the ibn and ibp unit diodes, copied exactly by every consumer

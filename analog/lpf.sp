@@ -79,7 +79,7 @@ XMIDIP mid midb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 * Preset string
 * While preset is high, a second string with the same ratios as the bias string is
 * switched in and joined to vlo, vmid and vhi, so that the taps drive 40 pF through
-* about 1.4 kohm and vctrl settles inside the bias step. It draws about 270 uA at
+* about 1.2 kohm and vctrl settles inside the bias step. It draws about 270 uA at
 * 1.2 V, only while preset is high. Its links sit on the taps, not on C1, so their
 * junction leakage does not reach the filter.
 XPBN presetb preset vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -91,12 +91,12 @@ XRB1 bmid blo vssa rppd w=4u l=9.69u b=0
 * The foot is tied to vssa, so that the string rests at 0 V while it is off instead
 * of floating between off switches.
 XRB0 blo vssa vssa rppd w=4u l=22.47u b=0
-XLKLN blo preset vlo vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XLKLP blo presetb vlo vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XLKMN bmid preset vmid vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XLKMP bmid presetb vmid vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XLKHN bhi preset vhi vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XLKHP bhi presetb vhi vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XLKLN blo preset vlo vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKLP blo presetb vlo vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKMN bmid preset vmid vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKMP bmid presetb vmid vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKHN bhi preset vhi vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKHP bhi presetb vhi vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 * est. wire
 Cbt bt vssa 10f
 * est. wire

@@ -67,6 +67,9 @@ XLNR 0 ibn_r 0 0 sg13_lv_nmos w=18u l=1u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.
 XLPR vramp ibp_r vramp vramp sg13_lv_pmos w=60u l=1u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
 XLHR vramp vhdr_r vramp vramp sg13_lv_pmos w=80u l=0.26u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
 
+* 1 Tohm on every node gives the filter's floating vc1 and vctrl a DC path
+.options rshunt=1e12
+
 .control
 set num_threads=1
 * Use Gear, because trapezoidal integration rings on the replica drains

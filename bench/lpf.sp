@@ -6,15 +6,18 @@ Loop filter testbench
 Vdda vdda 0 {vdd}
 Vbench vbench 0 {vdd}
 
+* Control lines come through 1 kohm. With stdcell buffers on them, the transient stopped
+* with timestep too small at a buffer's inner node once the comparators ran.
+
 * Power-up edges from the logic: bias_en and preset rise together, preset falls at 900 ns
 Ven en_src 0 pwl(0 0 20n 0 20.05n {vdd})
 Vpre pre_src 0 pwl(0 0 20n 0 20.05n {vdd} 900n {vdd} 900.05n 0)
 Vsel0 sel0_src 0 {sel0*vdd}
 Vsel1 sel1_src 0 {sel1*vdd}
-Xben bias_en en_src vbench 0 sg13g2_buf_1
-Xbpre preset pre_src vbench 0 sg13g2_buf_1
-Xbsel0 preset_sel0 sel0_src vbench 0 sg13g2_buf_1
-Xbsel1 preset_sel1 sel1_src vbench 0 sg13g2_buf_1
+Rben en_src bias_en 1k
+Rbpre pre_src preset 1k
+Rbsel0 sel0_src preset_sel0 1k
+Rbsel1 sel1_src preset_sel1 1k
 
 * Bias and its taps
 xbias vdda 0 bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
@@ -24,41 +27,37 @@ Vlpf vlpf 0 {vdd}
 xdut vctrl vc1 preset preset_sel0 preset_sel1 vlo vmid vhi vlpf 0 lpf
 
 * Pump on vctrl, held off at trim code 20 as during the bias step
-Xbfast faster 0 vbench 0 sg13g2_buf_1
-Xbslow slower 0 vbench 0 sg13g2_buf_1
-Xbpump pump_en 0 vbench 0 sg13g2_buf_1
-Xbt0 trim0 0 vbench 0 sg13g2_buf_1
-Xbt1 trim1 0 vbench 0 sg13g2_buf_1
-Xbt2 trim2 vbench vbench 0 sg13g2_buf_1
-Xbt3 trim3 0 vbench 0 sg13g2_buf_1
-Xbt4 trim4 vbench vbench 0 sg13g2_buf_1
-Xbt5 trim5 0 vbench 0 sg13g2_buf_1
+Rbfast faster 0 1k
+Rbslow slower 0 1k
+Rbpump pump_en 0 1k
+Rbt0 trim0 0 1k
+Rbt1 trim1 0 1k
+Rbt2 trim2 vbench 1k
+Rbt3 trim3 0 1k
+Rbt4 trim4 vbench 1k
+Rbt5 trim5 0 1k
 xcp faster slower trim0 trim1 trim2 trim3 trim4 trim5 pump_en ibp ibn vctrl vdda 0 cp
 
 * Ring on vctrl, band 15, held stopped so that only its analog gates load vctrl
-Xbring ring_en 0 vbench 0 sg13g2_buf_1
-Xbon band_on vbench vbench 0 sg13g2_buf_1
-Xboff band_off 0 vbench 0 sg13g2_buf_1
+Rbring ring_en 0 1k
+Rbon band_on vbench 1k
+Rboff band_off 0 1k
 xring vctrl band_on band_on band_on band_on band_on band_on band_off band_off band_off band_off
 + ring_en vhdr ring_out vdda 0 twinring
 Xload ring_load_out ring_out vbench 0 sg13g2_inv_1
 
-* Comparators on vc1, sampled by a 50 MHz reference
-* The reference is a sine squared up by two buffers, rising through vdd/2 near 5 ns + 20k ns.
-* A pulse source's corners made the transient stop with timestep too small at some edges.
-Vref ref_src 0 sin({vdd/2} {vdd/2} 50meg 0 0 -90)
-Xbref0 ref_mid ref_src vbench 0 sg13g2_buf_1
-Xbref ref ref_mid vbench 0 sg13g2_buf_4
+* Comparators on vc1, held in reset with the reference low. Clocked, they made this deck
+* stop with timestep too small at static nodes. The vwin bench clocks them and measures
+* their kickback on vc1, about 0.1 mV.
+Rref ref 0 1k
 xvwin vc1 vtl vth ref vc_high vc_low vdda 0 vwin
 
 * Logic inputs, a stdcell gate each
-* A flip-flop clocked by the same reference made the transient stop with timestep too
-* small when the comparator output changed just after the clock edge.
 Xlh nc_high vc_high vbench 0 sg13g2_inv_1
 Xll nc_low vc_low vbench 0 sg13g2_inv_1
 
 * Second filter, preset held low, for the leakage and the R, C1 and C2 fit
-Xbiso iso_pre 0 vbench 0 sg13g2_buf_1
+Rbiso iso_pre 0 1k
 xiso iso_vctrl iso_vc1 iso_pre iso_pre iso_pre vlo vmid vhi vdda 0 lpf
 Vhold iso_vctrl 0 dc 0.575 ac 1
 

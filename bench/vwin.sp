@@ -5,10 +5,12 @@ Window comparator testbench
 Vdda vdda 0 {vdd}
 Vbench vbench 0 {vdd}
 
-* Bias and its taps
+* Control lines come through 1 kohm. With stdcell buffers on them, the transient stopped
+* with timestep too small at a buffer's inner node once the comparators ran.
+
+* Bias and its taps, enabled from the start, so that its enable carries no edge
 Ven en_src 0 pwl(0 0 10n 0 10.05n {vdd})
-Xben bias_en en_src vbench 0 sg13g2_buf_1
-xbias vdda 0 bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
+xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias
 
 * Filter, preset to vlo, then to vhi
 * Low side: preset until 200 ns, up for 2.5 us, down for 2.5 us, hold 200 ns
@@ -17,31 +19,29 @@ xbias vdda 0 bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
 * equal times up and down bring vc1 back across it at the fastest corner too.
 Vpre pre_src 0 pwl(0 0 10n 0 10.05n {vdd} 200n {vdd} 200.05n 0 5.4u 0 5.40005u {vdd} 5.8u {vdd} 5.80005u 0)
 Vsel1 sel1_src 0 pwl(0 0 5.3u 0 5.30005u {vdd})
-Xbpre preset pre_src vbench 0 sg13g2_buf_1
-Xbsel0 preset_sel0 0 vbench 0 sg13g2_buf_1
-Xbsel1 preset_sel1 sel1_src vbench 0 sg13g2_buf_1
+Rbpre pre_src preset 1k
+Rbsel0 preset_sel0 0 1k
+Rbsel1 sel1_src preset_sel1 1k
 xlpf vctrl vc1 preset preset_sel0 preset_sel1 vlo vmid vhi vdda 0 lpf
 
 * Pump at code 1 ramps vc1 by about 60 mV a microsecond
 Vslow slow_src 0 pwl(0 0 200n 0 200.05n {vdd} 2.7u {vdd} 2.70005u 0 8.3u 0 8.30005u {vdd} 10.8u {vdd} 10.80005u 0)
 Vfast fast_src 0 pwl(0 0 2.7u 0 2.70005u {vdd} 5.2u {vdd} 5.20005u 0 5.8u 0 5.80005u {vdd} 8.3u {vdd} 8.30005u 0)
-Xbslow slower slow_src vbench 0 sg13g2_buf_1
-Xbfast faster fast_src vbench 0 sg13g2_buf_1
-Xbpump pump_en en_src vbench 0 sg13g2_buf_1
-Xbt0 trim0 vbench vbench 0 sg13g2_buf_1
-Xbt1 trim1 0 vbench 0 sg13g2_buf_1
-Xbt2 trim2 0 vbench 0 sg13g2_buf_1
-Xbt3 trim3 0 vbench 0 sg13g2_buf_1
-Xbt4 trim4 0 vbench 0 sg13g2_buf_1
-Xbt5 trim5 0 vbench 0 sg13g2_buf_1
+Rbslow slow_src slower 1k
+Rbfast fast_src faster 1k
+Rbpump en_src pump_en 1k
+Rbt0 trim0 vbench 1k
+Rbt1 trim1 0 1k
+Rbt2 trim2 0 1k
+Rbt3 trim3 0 1k
+Rbt4 trim4 0 1k
+Rbt5 trim5 0 1k
 xcp faster slower trim0 trim1 trim2 trim3 trim4 trim5 pump_en ibp ibn vctrl vdda 0 cp
 
 * Comparators under test on their own supply, with the current into their vc1 input measured
-* The reference is a sine squared up by two buffers, rising through vdd/2 near 5 ns + 20k ns.
-* A pulse source's corners made the transient stop with timestep too small at some edges.
-Vref ref_src 0 sin({vdd/2} {vdd/2} 50meg 0 0 -90)
-Xbref0 ref_mid ref_src vbench 0 sg13g2_buf_1
-Xbref ref ref_mid vbench 0 sg13g2_buf_4
+* Reference, 50 MHz through a stdcell buffer
+Vref ref_src 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
+Xbref ref ref_src vbench 0 sg13g2_buf_4
 Vsense vc1 vc1_in 0
 Vcmp vcmp 0 {vdd}
 xdut vc1_in vtl vth ref vc_high vc_low vcmp 0 vwin
