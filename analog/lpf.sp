@@ -82,8 +82,17 @@ XMIDIP mid midb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 * about 1.2 kohm and vctrl settles inside the bias step. It draws about 270 uA at
 * 1.2 V, only while preset is high. Its links sit on the taps, not on C1, so their
 * junction leakage does not reach the filter.
-XPBN presetb preset vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPBP presetb preset vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Delay the string's enables by three and four stages, so that the tap switch opens
+* before its tap moves when preset falls. With the links switched on preset itself,
+* the release step reached 1.03 mV at ff -40 C.
+XPD1N pd1 preset vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPD1P pd1 preset vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPD2N pd2 pd1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPD2P pd2 pd1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPBN presetb pd2 vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPBP presetb pd2 vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPLN plink presetb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPLP plink presetb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBT bt presetb vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XRB3 bt bhi vssa rppd w=4u l=24.6u b=0
 XRB2 bhi bmid vssa rppd w=4u l=9.69u b=0
@@ -91,11 +100,11 @@ XRB1 bmid blo vssa rppd w=4u l=9.69u b=0
 * The foot is tied to vssa, so that the string rests at 0 V while it is off instead
 * of floating between off switches.
 XRB0 blo vssa vssa rppd w=4u l=22.47u b=0
-XLKLN blo preset vlo vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKLN blo plink vlo vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XLKLP blo presetb vlo vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XLKMN bmid preset vmid vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKMN bmid plink vmid vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XLKMP bmid presetb vmid vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XLKHN bhi preset vhi vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKHN bhi plink vhi vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XLKHP bhi presetb vhi vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 * est. wire
 Cbt bt vssa 10f
