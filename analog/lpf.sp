@@ -79,23 +79,33 @@ XMIDIP mid midb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u p
 * Preset string
 * While preset is high, a second string with the same ratios as the bias string is
 * switched in and joined to vlo, vmid and vhi, so that the taps drive 40 pF through
-* about 1.4 kohm and vctrl settles inside the bias step. It draws about 270 uA at
+* about 1.2 kohm and vctrl settles inside the bias step. It draws about 270 uA at
 * 1.2 V, only while preset is high. Its links sit on the taps, not on C1, so their
 * junction leakage does not reach the filter.
-XPBN presetb preset vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPBP presetb preset vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Delay the string's enables by three and four stages, so that the tap switch opens
+* before its tap moves when preset falls. With the links switched on preset itself,
+* the release step reached 1.03 mV at ff -40 C.
+XPD1N pd1 preset vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPD1P pd1 preset vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPD2N pd2 pd1 vssa vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPD2P pd2 pd1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPBN presetb pd2 vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPBP presetb pd2 vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPLN plink presetb vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPLP plink presetb vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBT bt presetb vdda vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XRB3 bt bhi vssa rppd w=4u l=24.6u b=0
 XRB2 bhi bmid vssa rppd w=4u l=9.69u b=0
 XRB1 bmid blo vssa rppd w=4u l=9.69u b=0
-XRB0 blo bb vssa rppd w=4u l=21.99u b=0
-XBB bb preset vssa vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XLKLN blo preset vlo vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XLKLP blo presetb vlo vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XLKMN bmid preset vmid vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XLKMP bmid presetb vmid vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XLKHN bhi preset vhi vssa sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XLKHP bhi presetb vhi vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* The foot is tied to vssa, so that the string rests at 0 V while it is off instead
+* of floating between off switches.
+XRB0 blo vssa vssa rppd w=4u l=22.47u b=0
+XLKLN blo plink vlo vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKLP blo presetb vlo vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKMN bmid plink vmid vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKMP bmid presetb vmid vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKHN bhi plink vhi vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XLKHP bhi presetb vhi vdda sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 * est. wire
 Cbt bt vssa 10f
 * est. wire
@@ -114,8 +124,8 @@ Cbhi bhi vssa 10f
 * Minimum length, because a longer sg13_lv channel leaks more at 125 C.
 XLOSN vc1 lo vlo vssa sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 XLOSP vc1 lob vlo vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMIDSN vc1 mid vmid vssa sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-XMIDSP vc1 midb vmid vdda sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMIDSN vc1 mid vmid vssa sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMIDSP vc1 midb vmid vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XHISN vc1 hi vhi vssa sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XHISP vc1 hib vhi vdda sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 

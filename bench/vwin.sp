@@ -5,10 +5,12 @@ Window comparator testbench
 Vdda vdda 0 {vdd}
 Vbench vbench 0 {vdd}
 
-* Bias and its taps
+* Control lines come through 1 kohm. With stdcell buffers on them, the transient stopped
+* with timestep too small at a buffer's inner node once the comparators ran.
+
+* Bias and its taps, enabled from the start, so that its enable carries no edge
 Ven en_src 0 pwl(0 0 10n 0 10.05n {vdd})
-Xben bias_en en_src vbench 0 sg13g2_buf_1
-xbias vdda 0 bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
+xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias
 
 * Filter, preset to vlo, then to vhi
 * Low side: preset until 200 ns, up for 2.5 us, down for 2.5 us, hold 200 ns
@@ -17,42 +19,45 @@ xbias vdda 0 bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
 * equal times up and down bring vc1 back across it at the fastest corner too.
 Vpre pre_src 0 pwl(0 0 10n 0 10.05n {vdd} 200n {vdd} 200.05n 0 5.4u 0 5.40005u {vdd} 5.8u {vdd} 5.80005u 0)
 Vsel1 sel1_src 0 pwl(0 0 5.3u 0 5.30005u {vdd})
-Xbpre preset pre_src vbench 0 sg13g2_buf_1
-Xbsel0 preset_sel0 0 vbench 0 sg13g2_buf_1
-Xbsel1 preset_sel1 sel1_src vbench 0 sg13g2_buf_1
+Rbpre pre_src preset 1k
+Rbsel0 preset_sel0 0 1k
+Rbsel1 sel1_src preset_sel1 1k
 xlpf vctrl vc1 preset preset_sel0 preset_sel1 vlo vmid vhi vdda 0 lpf
 
 * Pump at code 1 ramps vc1 by about 60 mV a microsecond
 Vslow slow_src 0 pwl(0 0 200n 0 200.05n {vdd} 2.7u {vdd} 2.70005u 0 8.3u 0 8.30005u {vdd} 10.8u {vdd} 10.80005u 0)
 Vfast fast_src 0 pwl(0 0 2.7u 0 2.70005u {vdd} 5.2u {vdd} 5.20005u 0 5.8u 0 5.80005u {vdd} 8.3u {vdd} 8.30005u 0)
-Xbslow slower slow_src vbench 0 sg13g2_buf_1
-Xbfast faster fast_src vbench 0 sg13g2_buf_1
-Xbpump pump_en en_src vbench 0 sg13g2_buf_1
-Xbt0 trim0 vbench vbench 0 sg13g2_buf_1
-Xbt1 trim1 0 vbench 0 sg13g2_buf_1
-Xbt2 trim2 0 vbench 0 sg13g2_buf_1
-Xbt3 trim3 0 vbench 0 sg13g2_buf_1
-Xbt4 trim4 0 vbench 0 sg13g2_buf_1
-Xbt5 trim5 0 vbench 0 sg13g2_buf_1
+Rbslow slow_src slower 1k
+Rbfast fast_src faster 1k
+Rbpump en_src pump_en 1k
+Rbt0 trim0 vbench 1k
+Rbt1 trim1 0 1k
+Rbt2 trim2 0 1k
+Rbt3 trim3 0 1k
+Rbt4 trim4 0 1k
+Rbt5 trim5 0 1k
 xcp faster slower trim0 trim1 trim2 trim3 trim4 trim5 pump_en ibp ibn vctrl vdda 0 cp
 
 * Comparators under test on their own supply, with the current into their vc1 input measured
+* Reference, 50 MHz through a stdcell buffer
 Vref ref_src 0 pulse(0 {vdd} 5n 50p 50p 9.95n 20n)
 Xbref ref ref_src vbench 0 sg13g2_buf_4
 Vsense vc1 vc1_in 0
 Vcmp vcmp 0 {vdd}
 xdut vc1_in vtl vth ref vc_high vc_low vcmp 0 vwin
 
-* Logic inputs
-Xfh qh qhb ref vc_high vbench vbench 0 sg13g2_dfrbp_1
-Xfl ql qlb ref vc_low vbench vbench 0 sg13g2_dfrbp_1
+* Logic inputs, a stdcell gate each
+* A flip-flop clocked by the same reference made the transient stop with timestep too
+* small when the comparator output changed just after the clock edge.
+Xlh nc_high vc_high vbench 0 sg13g2_inv_1
+Xll nc_low vc_low vbench 0 sg13g2_inv_1
 
 .ic v(vc1)={vdd/3} v(vctrl)={vdd/3}
 
-* Use Gear and a 1 Tohm shunt on every node, because without them the transient stops
-* with timestep too small at the end of the bias start-up (ff -40 C, ss -40 C 1.14 V)
-* or in a static stdcell buffer. The shunt draws under 1 pA from vc1.
-.options method=gear rshunt=1e12
+* Use Gear and put 10 aF and 1 Tohm on every node, because without them the transient
+* stops with timestep too small at a static stdcell node once the comparators run (at
+* 25 ns to 8 us, in different runs and corners). The shunt draws under 1 pA from vc1.
+.options method=gear rshunt=1e12 cshunt=1e-17
 
 .control
 set num_threads=1
@@ -177,7 +182,7 @@ foreach side 1 2 3 4
   end
 end
 
-* Time from the edge to the output's change, on the full-resolution transient
+* Time from the buffered edge to the output's change, on the full-resolution transient
 setplot $tran_plot
 set resolve_max = 0
 foreach side 1 2 3 4
@@ -193,12 +198,14 @@ foreach side 1 2 3 4
   if $side = 4
     set edge = $edge_4
   end
+  let early = $edge - 2n
+  meas tran t_ref when v(ref)=$hv rise=1 td=$&early
   if $side lt 3
-    meas tran t_out when v(vc_low)=$hv cross=1 td=$edge
+    meas tran t_out when v(vc_low)=$hv cross=1 td=$&t_ref
   else
-    meas tran t_out when v(vc_high)=$hv cross=1 td=$edge
+    meas tran t_out when v(vc_high)=$hv cross=1 td=$&t_ref
   end
-  let resolve = (t_out - $edge)*1e9
+  let resolve = (t_out - t_ref)*1e9
   set here = "$&resolve"
   if $here > $resolve_max
     set resolve_max = $here
