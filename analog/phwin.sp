@@ -1,35 +1,29 @@
 * Phase window
 
 * Two-tap RC delay line, taps rising one and two windows after in rises
-* Every RC node is driven through its rppd by an inverter sized well below the resistor,
-* so the corner spread of the taps stays close to that of rppd and cap_cmim alone.
+* The input flop holds each edge until tap2 clears it. The 2 ns fb pulse alone
+* shrank to 1.1 ns through the first window at ss_hot and never reached tap2.
 .subckt phwin_line in tap1 tap2 vddd vssd
-* small input, to load ref and fb little
-XP0 n0 in vddd vddd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XN0 n0 in vssd vssd sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* drive the first resistor, Ron under a tenth of it
-XP1 n1 n0 vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN1 n1 n0 vssd vssd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold held in vddd clear vddd vssd sg13g2_dfrbpq_1
+xclear clear tap2 vddd vssd sg13g2_inv_1
 
-* first window, two stages
-XR1 n1 c1 vssd rppd w=0.5u l=34u b=0
+* first window, one stage
+* Drivers are 3u/1.5u so that their Ron stays a small part of each rppd, which
+* keeps the spread of the taps near that of rppd and cap_cmim alone.
+XP1 n1 held vddd vddd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XN1 n1 held vssd vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XR1 n1 c1 vssd rppd w=0.5u l=67u b=0
 XC1 c1 vssd cap_cmim w=5.2u l=5.2u
-XP2 n2 c1 vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN2 n2 c1 vssd vssd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XR2 n2 c2 vssd rppd w=0.5u l=34u b=0
-XC2 c2 vssd cap_cmim w=5.2u l=5.2u
-XP3 tap1 c2 vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN3 tap1 c2 vssd vssd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP2 tap1 c1 vddd vddd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XN2 tap1 c1 vssd vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* second window, two more stages
-XR3 tap1 c3 vssd rppd w=0.5u l=20u b=0
-XC3 c3 vssd cap_cmim w=5.2u l=5.2u
-XP4 n4 c3 vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN4 n4 c3 vssd vssd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XR4 n4 c4 vssd rppd w=0.5u l=20u b=0
-XC4 c4 vssd cap_cmim w=5.2u l=5.2u
-XP5 tap2 c4 vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN5 tap2 c4 vssd vssd sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* second window, one stage and a plain inverter
+XR2 tap1 c2 vssd rppd w=0.5u l=41.5u b=0
+XC2 c2 vssd cap_cmim w=5.2u l=5.2u
+XP3 n3 c2 vddd vddd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XN3 n3 c2 vssd vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XP4 tap2 n3 vddd vddd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XN4 tap2 n3 vssd vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * est. wire
 Cw1 tap1 vssd 2f

@@ -1,6 +1,6 @@
 phwin testbench
 .include sg13g2_stdcell.spice
-.options method=trap
+.options method=trap klu
 
 * reference edges at the buffer input, set by the control loop
 .param r1=100n r2=120n r3=140n r4=160n
@@ -56,7 +56,7 @@ op
 let level = v(vddd)/2
 set half = "$&level"
 
-* Brackets of each threshold in ns, and whether each end has been seen.
+* Start each threshold's bracket in ns, with neither end measured yet.
 * Trials go late, early, late, early, the first pair aimed at err1 and the second at err2.
 set lo1l = 0.3
 set hi1l = 2.4
@@ -76,8 +76,8 @@ set seen_lo2e = 0
 set seen_hi2e = 0
 set failed = 0
 
-* The first fb edge comes about 17 input cycles after the reset is released.
-* Each round moves the reference edges by what the last one measured.
+* Guess the first fb edge, then place each round's reference edges from the
+* fb edge and buffer delay that the last round measured.
 set first = 17.2e-9
 set delay = 60e-12
 
