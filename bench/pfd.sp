@@ -179,8 +179,10 @@ echo i_up_ua = $&iup_ua
 echo i_dn_ua = $&idn_ua
 
 * gain error against each side's own current, and charge of the wrong sign
+* Up to 4 ns the error is taken in ps, beyond it as a share of the phase error.
 let q0 = charge[9]
 let worst = 0
+let share = 0
 let wrong = 0
 let k = 2
 while k < cycles
@@ -188,8 +190,13 @@ while k < cycles
     let p = measured[k]
     let side = iup * (p gt 0) + idn * (p lt 0)
     let effective = (q0 - charge[k]) / side
-    let miss = abs(effective - p) * 1e12
-    let worst = worst + (miss - worst) * (miss gt worst)
+    if abs(p) lt 4e-9
+      let miss = abs(effective - p) * 1e12
+      let worst = worst + (miss - worst) * (miss gt worst)
+    else
+      let miss = abs(effective / p - 1) * 100
+      let share = share + (miss - share) * (miss gt share)
+    end
     if abs(p) gt 0.25e-9
       let against = charge[k] * (p gt 0) - charge[k] * (p lt 0)
       let wrong = wrong + (against - wrong) * (against gt wrong)
@@ -199,6 +206,7 @@ while k < cycles
 end
 let wrong_fc = wrong * 1e15
 echo gain_error_max_ps = $&worst
+echo gain_error_pct = $&share
 echo q_wrong_sign_fc = $&wrong_fc
 
 * phase at which the net charge is zero, through the cycles at -20, 0 and +20 ps
