@@ -18,6 +18,10 @@ xcp up dn icp_trim0 icp_trim1 icp_trim2 icp_trim3 icp_trim4 icp_trim5 pump_en ib
 
 * phase window for the lock detector
 xphwin ref_clk fb up dn err1 err2 vddd vssd phwin
+* est. wire to the logic
+cw_err1 err1 vssd 5f
+* est. wire to the logic
+cw_err2 err2 vssd 5f
 
 * filter and window comparators
 xlpf vctrl vc1 preset preset_sel0 preset_sel1 vlo vmid vhi vdda vssa lpf

@@ -100,6 +100,8 @@ def model(env):
     bw_min, bw_max, peaking = bandwidth_figures(tables)
     lock_time, monitor_error, drift_held, overspeed = logic_figures(env, tables_path, tables)
 
+    for name, value in tables.phwin.items():
+        spice.figure(name.replace("_s", "_ns"), value * 1e9)
     spice.figure("bw_min_mhz", bw_min / 1e6)
     spice.figure("bw_max_mhz", bw_max / 1e6)
     spice.figure("peaking_db", peaking)

@@ -122,11 +122,28 @@ def unit_capacitances(env):
     return q_unit / (2 * vdd), (q_rise + q_fall) / (2 * vdd), q_junction / vdd
 
 
+def sample(env, started):
+    """Overlap and band steps of one mismatch sample, from the ends of the control range and vmid."""
+    table = ringtable.RingTable(env, "grid")
+    vmid = round(table.taps["vmid"], 4)
+    grid = (V_TOP, vmid, V_BOTTOM)
+    periods = table.measure([(band, vctrl) for band in range(BANDS) for vctrl in grid])
+    column = {vctrl: np.array([1 / periods[(band, vctrl)] for band in range(BANDS)]) for vctrl in grid}
+    spice.figure("overlap_min_pct", tuning.overlap_min_pct(column[V_TOP], column[V_BOTTOM]))
+    spice.figure("step_min_pct", tuning.step_min_pct(column[vmid]))
+    spice.figure("ring_cpu_s", time.process_time() - started + sum(os.times()[2:4]))
+
+
 def main():
     env = spice.environment()
     folder = env["dir"]
     started = time.process_time()
     print(f"ring bench at {env['corner']}: {env['vdd']} V, {env['temp']} C, seed {env['seed'] or 'none'}", flush=True)
+
+    # A mismatch sample needs only the overlap and the band steps
+    if env["seed"]:
+        sample(env, started)
+        return
 
     # Size the unit capacitor against this kit's loads
     c_unit, c_in, c_j = unit_capacitances(env)
