@@ -6,10 +6,9 @@ Loop filter testbench
 Vdda vdda 0 {vdd}
 Vbench vbench 0 {vdd}
 
-* Control lines come through 1 kohm. With stdcell buffers on them, the transient stopped
-* with timestep too small at a buffer's inner node once the comparators ran.
-
 * Power-up edges from the logic: bias_en and preset rise together, preset falls at 900 ns
+* Control lines come through 1 kohm. With stdcell buffers on them, the transient stopped
+* with timestep too small at a buffer's inner node.
 Ven en_src 0 pwl(0 0 20n 0 20.05n {vdd})
 Vpre pre_src 0 pwl(0 0 20n 0 20.05n {vdd} 900n {vdd} 900.05n 0)
 Vsel0 sel0_src 0 {sel0*vdd}
@@ -63,9 +62,9 @@ Vhold iso_vctrl 0 dc 0.575 ac 1
 
 .ic v(vc1)={vstart} v(vctrl)={vstart}
 
-* Use Gear and put 10 aF and 1 Tohm on every node, because without them the transient
-* stops with timestep too small at a static stdcell node once the comparators run (at
-* 25 ns to 8 us, in different runs and corners). The shunt draws under 1 pA from vc1.
+* Use Gear and put 10 aF and 1 Tohm on every node, as in the vwin bench, because the
+* transient stopped with timestep too small at static nodes in some runs and corners.
+* The shunt draws under 1 pA from vc1.
 .options method=gear rshunt=1e12 cshunt=1e-17
 
 .control

@@ -5,12 +5,13 @@ Window comparator testbench
 Vdda vdda 0 {vdd}
 Vbench vbench 0 {vdd}
 
+* Bias and its taps, enabled from the start, so that its enable carries no edge
+xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias
+
+* Pump enable edge
 * Control lines come through 1 kohm. With stdcell buffers on them, the transient stopped
 * with timestep too small at a buffer's inner node once the comparators ran.
-
-* Bias and its taps, enabled from the start, so that its enable carries no edge
 Ven en_src 0 pwl(0 0 10n 0 10.05n {vdd})
-xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias
 
 * Filter, preset to vlo, then to vhi
 * Low side: preset until 200 ns, up for 2.5 us, down for 2.5 us, hold 200 ns
