@@ -94,7 +94,9 @@ The three vwin runs failed and were not repeated, because the decks are determin
 Bias
 ----
 
-The start-up holds at every point. The unit current follows the rppd corner and the transistors together, from 6.28 µA at ss_cold_low to 16.29 µA at ff_hot_low, that is 37% below and 63% above the 10 µA target. The taps are ratiometric. Each tap divided by the supply agrees within 0.1% of the supply across the five points (v_mid is 0.478 to 0.480 of vdd).
+The tap string now carries about 50 µA at 1.2 V (24 kΩ in all), vtl and vth carry 2 pF of decoupling each, and the enable inverter is sized for the 20 µm string switch. The bias bench now loads the taps with the real filter (preset low) and the real comparators (reference held low), and it was rerun at all five points. The start-up holds everywhere, within 91 to 112 ns of the enable edge. The unit current still follows the rppd corner and the transistors together, as in the first run. i_string_ua is the supply current less the two core branches and the header sinks.
+
+The taps stay within 0.1% of their fractions of the supply at -40 °C. At 125 °C they sit low, by 0.8 to 1.6 mV at ss_bcs and by 3.2 to 3.6 mV at ff_hot_low (v_lo 0.3768 V against 0.380 V, v_hi 0.7089 V against 0.7125 V). The filter's NMOS links to its preset string have their gate and the string side at 0 V while preset is low, so they leak from the taps into the string when hot.
 
 .. list-table::
    :header-rows: 1
@@ -102,57 +104,69 @@ The start-up holds at every point. The unit current follows the rppd corner and 
    * - Point
      - t_start_ns
      - i_unit_ua
-     - i_unitp_ua
      - i_hdr_ua
+     - i_string_ua
      - v_lo
+     - v_tl
      - v_mid
+     - v_th
      - v_hi
      - i_off_na
    * - ss_cold_low
-     - 111.89
-     - 6.2814
-     - 6.3149
-     - 25.729
-     - 0.37989
-     - 0.54612
-     - 0.71235
-     - 0.07061
+     - 111.908
+     - 6.28143
+     - 25.7291
+     - 43.9961
+     - 0.379969
+     - 0.446419
+     - 0.54611
+     - 0.645802
+     - 0.712251
+     - 0.300666
    * - ss_cold_high
-     - 106.73
-     - 6.7854
-     - 6.7607
-     - 28.987
-     - 0.42008
-     - 0.60389
-     - 0.7877
-     - 0.099923
+     - 106.741
+     - 6.78535
+     - 28.9867
+     - 48.7219
+     - 0.42021
+     - 0.493697
+     - 0.603946
+     - 0.714195
+     - 0.787682
+     - 0.43605
    * - ff_hot_low
-     - 90.771
-     - 16.289
-     - 16.284
-     - 66.808
-     - 0.37995
-     - 0.54623
-     - 0.7125
-     - 754.87
+     - 90.7808
+     - 16.2886
+     - 66.8075
+     - 53.326
+     - 0.376821
+     - 0.443002
+     - 0.542283
+     - 0.642272
+     - 0.708926
+     - 1625.72
    * - ss_bcs
-     - 92.07
-     - 15.212
-     - 15.408
-     - 59.501
-     - 0.37933
-     - 0.54534
-     - 0.71134
-     - 79.576
+     - 92.0756
+     - 15.2117
+     - 59.5013
+     - 51.9934
+     - 0.379212
+     - 0.445549
+     - 0.545062
+     - 0.644586
+     - 0.71093
+     - 144.632
    * - ff_wcs
-     - 102.67
-     - 7.3658
-     - 7.2285
-     - 33.664
-     - 0.42046
-     - 0.60444
-     - 0.78842
-     - 1.2577
+     - 102.658
+     - 7.36578
+     - 33.6642
+     - 48.8951
+     - 0.420688
+     - 0.494258
+     - 0.604633
+     - 0.715009
+     - 0.788579
+     - 4.86256
 
 Phase detector
 --------------
@@ -277,7 +291,9 @@ The current match holds everywhere (1.7 to 3.9%). The static offset is negative 
 Loop filter
 -----------
 
-R, C1 and C2 follow the passives alone. They read 32.6 kΩ, 22.1 pF and 0.711 pF with wcs and 27.5 kΩ, 18.1 pF and 0.592 pF with bcs. Leakage and injection stay far inside their limits. The largest leakage is 0.66 nA at ff_hot_low.
+The filter is now R 15 kΩ, C1 40 pF and C2 1.2 pF. While preset is high, a second resistor string in the filter (about 4.4 kΩ, with the ratios of the bias string) is switched in and joined to vlo, vmid and vhi, so the selected tap drives C1 through about 1.2 kΩ. The lpf bench takes its taps from the real bias at the point's supply, with the real pump held off at code 20, the stopped ring and the comparators (held in reset) on its nodes. Each preset starts from the far end of the range (vdda for vlo and for sel 11, 0 V for vmid and vhi). Its settling time is counted from bias_en to the last exit of vctrl from 2 mV about the tap, against the bias step of 640 ns. q_inject_mv is the largest step of vctrl when preset falls, i_leak_hot_na is the off-switch leakage at 125 °C with the point's transistors and passives, and i_preset_string_ua is the filter's supply current while preset is high.
+
+R, C1 and C2 follow the passives alone. Every preset settles inside the bias step except at ff_hot_low, and the slowest is vhi from 0 V at ss_cold_low (629 ns). At ff_hot_low vctrl settles within 1.4 to 2.2 mV of the tap but no closer, so the settling time of vhi was not found (printed as 0). The filter's own off-switch leakage is about 7 nA there, so the offset comes from other current into vctrl, about 150 nA through R, from the pump held off or the ring's analog gates (this bench does not separate them). With links of 20 µm and the vmid switch at 30 µm and 16 µm, ss_cold_low took 701 ns for vmid and 679 ns for vhi. The release step reached 1.03 mV at ff_cold before the string's enables were delayed behind the tap switches.
 
 .. list-table::
    :header-rows: 1
@@ -286,109 +302,128 @@ R, C1 and C2 follow the passives alone. They read 32.6 kΩ, 22.1 pF and 0.711 pF
      - r_kohm
      - c1_pf
      - c2_pf
-     - i_leak_na
-     - q_inject_mv
-     - q_inject_lo_mv
-     - q_inject_hi_mv
+     - t_settle_lo_ns
      - t_settle_mid_ns
+     - t_settle_hi_ns
+     - q_inject_mv
+     - i_leak_na
+     - i_leak_hot_na
+     - i_preset_string_ua
    * - ss_cold_low
-     - 32.6318
-     - 22.1294
-     - 0.711494
-     - 0.000428879
-     - 0.0115
-     - 0.0126
-     - 0.0274
-     - 2440.17
+     - 16.3299
+     - 44.1031
+     - 1.36473
+     - 512.041
+     - 594.906
+     - 628.531
+     - 0.1655
+     - 0.00589164
+     - 4.78319
+     - 236.27
    * - ss_cold_high
-     - 32.6318
-     - 22.1293
-     - 0.711494
-     - 0.000588418
-     - 0.0288
-     - -0.0254
-     - 0.0315
-     - 2168.94
+     - 16.3299
+     - 44.1024
+     - 1.36473
+     - 436.286
+     - 435.016
+     - 485.803
+     - 0.1486
+     - 0.00905831
+     - 5.32522
+     - 261.593
    * - ff_hot_low
-     - 27.5082
-     - 18.1468
-     - 0.591845
-     - 0.660483
-     - 0.0457
-     - -0.0131
-     - 0.067
-     - 1794.48
+     - 13.6813
+     - 36.3844
+     - 1.12595
+     - 248.941
+     - 334.578
+     - 0
+     - 0.3133
+     - 5.15871
+     - 7.1241
+     - 280.891
    * - ss_bcs
-     - 27.508
-     - 18.147
-     - 0.59185
-     - 0.49685
-     - 0.0195
-     - 0.0034
-     - 0.0431
-     - 1913.9
+     - 13.7633
+     - 36.1678
+     - 1.12602
+     - 322.594
+     - 297.876
+     - 358.186
+     - 0.1567
+     - 4.77287
+     - 4.78368
+     - 278.614
    * - ff_wcs
-     - 32.632
-     - 22.129
-     - 0.71149
-     - 0.0068794
-     - -0.0076
-     - -0.033
-     - 0.0367
-     - 2094.6
+     - 16.3299
+     - 44.1018
+     - 1.36473
+     - 374.058
+     - 361.192
+     - 386.506
+     - 0.2089
+     - 0.0914876
+     - 8.59796
+     - 262.547
 
 Window comparator
 -----------------
 
-Every vwin run failed, so vwin has no valid figure at any crossing.
+The comparators now watch vc1, the top plate of C1. The vwin bench takes vtl and vth from the real bias at the point's supply, ramps vc1 with the real pump at code 1 through the real filter (preset first to vlo, then to vhi), clocks the comparators from a 50 MHz reference through a stdcell buffer, and loads their outputs with stdcell gates. Each decision is sampled 15 ns after its reference edge. Each trip point is the mean of vc1 at the two edges around the first change on a ramp, so it is known to within half a sample step (about 0.6 mV). The offsets are taken against the tap voltages at the same edges, and the hysteresis is the falling-ramp trip less the rising-ramp trip. decision_changes counts every change over the four ramps (4 when no decision dithers).
 
-At ss_cold_low and ss_cold_high the ramp run completed, but in the overdrive run ``od_low`` never fell after the eighth reference edge, with the input 2 mV above the mean of the measured low trips. The log ends with:
+The first run failed at all three points for two reasons:
 
-.. code-block:: text
+- The vtl comparator had an NMOS input pair, whose gates sit at vtl (0.45 to 0.49 V). At ss and -40 °C this is near the pair's threshold. In a rerun at ss_cold_low it took 8.4 ns to resolve 12 mV, against the 10 ns for which the clock is high, and with 2 mV of overdrive it did not resolve at all, which is why ``od_low`` never fell. The vtl comparator now has a PMOS input pair, which keeps about 0.65 V of gate drive there. The vth comparator keeps its NMOS pair, whose gates sit at 0.65 V or more.
+- The transient stopped with timestep too small (at ff_hot_low in the reference buffer). The reworked bench met the same stop, at varying times and nodes (static stdcell buffer nodes, the bias enable, the taps), whenever the comparators were clocked. It now runs with Gear integration, 10 aF and 1 TΩ on every node, control lines through 1 kΩ and the bias enabled from the start. These settings were found by trial, and the lpf bench holds the comparators in reset for the same reason.
 
-   Error: measure  o8  when(WHEN) : out of interval
-    meas tran o8 when v(od_low)=5.700000e-01 fall=1 td=140n failed!
-
-so t_resolve_ns was not printed. At ss_cold_high the same message reads ``v(od_low)=6.300000e-01``. At both points the low comparator's rising trip lies below its falling trip (467.737 and 469.991 mV at ss_cold_low, 466.62 and 470.091 mV at ss_cold_high), so the 2 mV step from their mean may not cross the falling trip at all. Whether the comparator or the bench's step size is at fault has not been checked.
-
-At ff_hot_low the ramp transient stopped at 6.0 µs:
-
-.. code-block:: text
-
-   doAnalyses: TRAN:  Timestep too small; time = 6.00541e-06, timestep = 1.25e-21: trouble with node "xbref.net1"
-   tran simulation(s) aborted
-
-The node is inside the reference clock buffer of the bench, not the comparator.
-
-The figures that these failed runs printed before they stopped are listed below for reference only. None of them counts as a pass.
+The bench was rerun at ss_cold_low, ss_cold_high and ff_hot_low, and not at ss_bcs or ff_wcs. At ss_cold_low and ff_hot_low the run completed. The trip points sit within 0.5 mV of the taps at ss_cold_low. At ff_hot_low the vtl comparator trips 1.9 mV above vtl, with 4.8 mV between its rising and falling trips, as it does at the sign-off corner ff_cold (2.8 mV above vtl). Its PMOS pair kicks vtl by 2.7 mV peak to peak there, through the tap's 2 pF and about 6 kΩ, while vc1 moves by under 0.1 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - Point
-     - offset_high_mv
+     - trip_low_mv
+     - v_tl_mv
      - offset_low_mv
-     - q_kick_fc
+     - hyst_low_mv
+     - trip_high_mv
+     - v_th_mv
+     - offset_high_mv
+     - hyst_high_mv
+     - decision_changes
      - t_resolve_ns
-     - Run
+     - q_kick_fc
+     - v_kick_vc1_uv
+     - v_kick_tap_uv
    * - ss_cold_low
-     - -0.2194
-     - -1.13605
-     - 2.78966
-     - not printed
-     - failed (measure o8)
-   * - ss_cold_high
-     - 0.3114
-     - -1.64405
-     - 2.93275
-     - not printed
-     - failed (measure o8)
+     - 446.75
+     - 446.252
+     - 0.4975
+     - -0.536
+     - 645.749
+     - 645.806
+     - -0.0575
+     - 0.056
+     - 4
+     - 1.117
+     - 1.70165
+     - 61.6
+     - 1485.5
    * - ff_hot_low
-     - -0.34045
-     - not printed
-     - not printed
-     - not printed
-     - failed (timestep too small)
+     - 445.702
+     - 443.778
+     - 1.9235
+     - -4.768
+     - 643.69
+     - 643.141
+     - 0.5485
+     - 0.185
+     - 4
+     - 0.613
+     - 1.9739
+     - 92.8
+     - 2696
+
+At ss_cold_high the run stopped with timestep too small at 8.99 µs (node xbias.en_b), inside the last ramp, so only the vtl side counts there: trip_low_mv = 493.949 against v_tl_mv = 493.491 (offset_low_mv = 0.458, hyst_low_mv = 3.616), with 15 decision changes on the three completed ramps. The run was not repeated.
 
 Modulus divider
 ---------------
