@@ -108,7 +108,7 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
     lines.append("cload clk_out 0 0.5p")
     for port in ("fb", "div8", "ph0", "ph1", "ph2", "ph3", "vc_high", "vc_low", "up", "dn", "err1", "err2"):
         lines.append(f"cin_{port} {port} 0 3f")
-    lines.append(f".ic v(xtop.vctrl)={vctrl0:.5f}")
+    lines.append(f".ic v(xtop.vctrl)={vctrl0:.5f} v(xtop.vc1)={vctrl0:.5f}")
 
     if stop is None:
         return "\n".join(lines + [".end"]) + "\n"
