@@ -157,76 +157,84 @@ The start-up holds at every point. The unit current follows the rppd corner and 
 Phase detector
 --------------
 
-The reset pulse is set by an rppd and MIM delay, so it moves with both the logic and the passives. It is 300 to 340 ps at the slow cold points and about 112 to 118 ps where the passives are bcs at 125 °C. The pulse mismatch stays under 0.35 ps everywhere. Where the pulse is short, the net up width no longer follows the phase error, by up to 46 ps at ss_bcs.
+Each flop of the detector is set only by a rising edge of its input and cleared only by the reset, so a pulse no longer ends when its own input falls. The reset loop is three gates and an rppd and MIM delay. The RC part does not follow the transistor corner, which narrows the spread of the reset pulse enough to hold 150 to 250 ps.
+
+The pfd bench clocks the divider at 1 GHz with N = 20 through a stdcell buffer, so fb is the divider's own pulse of about 2 ns. The reference comes through a stdcell buffer, and the detector drives the pump at code 16 with the bias block feeding it and the pump's output held at 0.575 V. The bench steps fb from 15 ns early to 15 ns late over 17 reference cycles and integrates the pump's charge in each. ``gain_error_max_ps`` is the largest difference, up to 4 ns, between the phase error and the charge of a cycle divided by the pump current of its side. ``gain_error_pct`` is the same difference beyond 4 ns as a share of the phase error. ``q_wrong_sign_fc`` is the largest charge of the wrong sign at 0.3 ns and beyond, and ``offset_ps`` is the phase error at which the net charge is zero.
+
+At the sign-off corners the reset pulse is 195 ps at tt, 247 ps at ss_hot and 152 ps at ff_cold, and no cycle gives charge of the wrong sign. The gain error has two parts. When fb is more than its own 2 ns pulse early, the dn flop's clock is low at the reset and the flop clears about 25 to 30 ps sooner than with its clock high. Close to zero the charge also steps by more than the phase error, because the later flop's output is still rising when the reset starts (about ±16 ps at tt and ±40 ps at ss_hot at 0.3 ns). Neither changes the sign, and the zero of the net charge stays within 11 ps.
+
+At the crossings the reset pulse stays within 150 to 250 ps except at ss_cold_low, where it is 254 ps. The near-zero step of the charge grows with slow transistors, to 76 ps at ss_cold_low and 81 ps at ss_bcs, because they lengthen the flop's clock-to-output delay more than the reset loop. No point gives charge of the wrong sign.
 
 .. list-table::
    :header-rows: 1
 
    * - Point
+     - t_reset_ps
      - up_min_ps
      - dn_min_ps
-     - pulse_mismatch_ps
-     - up_net_ps_p20
-     - up_net_ps_m20
-     - up_net_ps_p100
-     - up_net_ps_m100
-     - up_net_ps_m2000
+     - t_ref_up_ps
      - gain_error_max_ps
+     - gain_error_pct
+     - q_wrong_sign_fc
+     - offset_ps
    * - ss_cold_low
-     - 339.46
-     - 339.61
-     - -0.15
-     - 19.78
-     - -20.08
-     - 99.65
-     - -99.78
-     - -1999.8
-     - 0.68
+     - 254.2
+     - 260.1
+     - 248.3
+     - 277.1
+     - 75.8
+     - 0.3008
+     - 0
+     - 18.77
    * - ss_cold_high
-     - 299.9
-     - 300.02
-     - -0.12
-     - 19.9
-     - -20.12
-     - 99.57
-     - -99.85
-     - -1999.9
-     - 0.49
+     - 211.4
+     - 214
+     - 208.8
+     - 216.2
+     - 37.66
+     - 0.2128
+     - 0
+     - -2.658
    * - ff_hot_low
-     - 111.93
-     - 112.18
-     - -0.25
-     - 25.95
-     - -26.37
-     - 109.18
-     - -111.85
-     - -2012.2
-     - 12.23
+     - 171.4
+     - 171.8
+     - 171.1
+     - 186.4
+     - 33.05
+     - 0.5838
+     - 0
+     - 16.58
    * - ss_bcs
-     - 117.9
-     - 118.21
-     - -0.31
-     - 39.24
-     - -40.41
-     - 137.36
-     - -143.48
-     - -2046.3
-     - 46.35
+     - 223.7
+     - 226.4
+     - 221
+     - 286.5
+     - 80.7
+     - 0.04723
+     - 0
+     - 9.768
    * - ff_wcs
-     - 249.08
-     - 249.22
-     - -0.14
-     - 19.83
-     - -20
-     - 99.58
-     - -99.94
-     - -2000
-     - 0.42
+     - 167.7
+     - 168.6
+     - 166.8
+     - 147.4
+     - 34.19
+     - 0.4779
+     - 0
+     - -8.382
 
 Charge pump
 -----------
 
-The current match holds everywhere (1.7 to 3.9%). The static offset is negative at the points with wcs passives at -40 °C and positive at those with bcs passives at 125 °C. It passes 35 ps at both slow cold points.
+The pump's source drivers and on-level pass gates now repeat the sink's, and its source mirror and cascodes were made smaller, so the source hands over as fast as the sink. There is no skew trim. At code 8 a 200 ps source pulse from ideal edges delivers 3.19 fC against 3.61 fC from the sink, where it delivered 1.68 fC before.
+
+The cp bench sweeps the DC match at every code from 8 to 63 with out at 0.40, 0.575 and 0.75 V. There the inputs are held by stdcell buffers, because the detector's held state has no unique DC operating point. The bench then drives the pump through the detector at codes 8, 11, 16, 22, 32, 45 and 63 with fb 20 ps early, on time and 20 ps late, and prints the phase at which the net charge is zero at each code (``offset_ps_cN``). ``offset_ps`` is the largest magnitude among them.
+
+At the sign-off corners the match is within 2.7% at tt, 3.4% at ss_hot and 3.2% at ff_cold. The offset runs from -12 ps at code 8 to +38 ps at code 63 at tt, from +14 to +35 ps at ss_hot and from -16 to +34 ps at ff_cold. It rises with the code because the source's effective pulse is about 35 to 45 ps longer than the sink's, while a fixed charge of about 1 fC favours the sink.
+
+The match holds at every crossing but ss_bcs, where the bcs resistors raise the full-scale current to 226 µA and the source falls to 215.7 µA at 0.75 V at code 63 (5.28%). Codes up to 32 stay within 2.3% there. The offset does not hold at the slow cold points, where the source's longer effective pulse grows with the slower switching. It reaches 86 ps at code 63 at ss_cold_low and spans -37 to +70 ps at ss_cold_high.
+
+The pfdcp bench gives the same offset at codes 8, 16 and 32 and was run once at tt with five mismatch samples, from a scratch configuration with a row that asks for them. Its ``offset_ps`` (largest magnitude of the three codes) reads 24.87, 21.08, 23.70, 23.24 and 24.55 ps for seeds 1 to 5, and code 16 alone reads 2.8 to 14.3 ps.
 
 .. list-table::
    :header-rows: 1
@@ -234,45 +242,57 @@ The current match holds everywhere (1.7 to 3.9%). The static offset is negative 
    * - Point
      - pump_mismatch_pct
      - offset_ps
+     - offset_ps_c8
+     - offset_ps_c16
+     - offset_ps_c32
+     - offset_ps_c63
      - i_full_ua
      - i_lsb_ua
-     - q_up_fc
-     - q_dn_fc
    * - ss_cold_low
-     - 1.69164
-     - -48.146
-     - 145.024
-     - 2.30534
-     - 14.5566
-     - 10.8094
+     - 3.1
+     - 85.56
+     - -1.725
+     - 48.51
+     - 82.34
+     - 83.78
+     - 91.81
+     - 1.467
    * - ss_cold_high
-     - 2.27716
-     - -52.487
-     - 148.004
-     - 2.35673
-     - 16.5338
-     - 12.4322
+     - 3.32
+     - 69.77
+     - -36.53
+     - 15.43
+     - 54.58
+     - 69.77
+     - 100.3
+     - 1.599
    * - ff_hot_low
-     - 3.86832
-     - 23.8014
-     - 149.38
-     - 2.52248
-     - 13.5913
-     - 16.1889
+     - 3.927
+     - 27.88
+     - 20.66
+     - 27
+     - 27.81
+     - 27.66
+     - 247.3
+     - 4.144
    * - ss_bcs
-     - 2.15292
-     - 32.1561
-     - 147.044
-     - 2.37251
-     - 14.588
-     - 17.8336
+     - 5.284
+     - 33.73
+     - 27.31
+     - 33.73
+     - 31.01
+     - 26.46
+     - 225.8
+     - 3.653
    * - ff_wcs
-     - 2.30446
-     - -31.3564
-     - 152.448
-     - 2.43369
-     - 15.7003
-     - 13.1647
+     - 3.439
+     - 38.54
+     - -21.77
+     - -0.7132
+     - 22.45
+     - 38.54
+     - 110.7
+     - 1.766
 
 Loop filter
 -----------
@@ -563,36 +583,28 @@ The bias target gives no tolerance on the unit current, so every point is listed
      - near 10
    * - pfd
      - ss_cold_low
-     - up_min_ps = 339.46, dn_min_ps = 339.61
+     - t_reset_ps = 254.2 (up_min_ps = 260.1, dn_min_ps = 248.3)
      - 150 to 250
    * - pfd
-     - ss_cold_high
-     - up_min_ps = 299.9, dn_min_ps = 300.02
-     - 150 to 250
-   * - pfd
-     - ff_hot_low
-     - up_min_ps = 111.93, dn_min_ps = 112.18
-     - 150 to 250
-   * - pfd
-     - ff_hot_low
-     - gain_error_max_ps = 12.23 (up_net_ps_m100 = -111.85, up_net_ps_m2000 = -2012.2)
-     - within 10 ps of the phase error
+     - ss_cold_low
+     - gain_error_max_ps = 75.8 (charge step near zero phase)
+     - no wrong sign, small step
    * - pfd
      - ss_bcs
-     - up_min_ps = 117.9, dn_min_ps = 118.21
-     - 150 to 250
-   * - pfd
+     - gain_error_max_ps = 80.7 (charge step near zero phase)
+     - no wrong sign, small step
+   * - cp
      - ss_bcs
-     - gain_error_max_ps = 46.35 (every up_net figure is 19 to 46 ps off, for example up_net_ps_p20 = 39.24)
-     - within 10 ps of the phase error
+     - pump_mismatch_pct = 5.28 (code 63, out 0.75 V)
+     - at most 5
    * - cp
      - ss_cold_low
-     - offset_ps = -48.146
-     - under 35 in magnitude
+     - offset_ps = 85.56 (offset_ps_c63 = 83.78, offset_ps_c16 = 48.51)
+     - loop's nominal static phase error within 60
    * - cp
      - ss_cold_high
-     - offset_ps = -52.487
-     - under 35 in magnitude
+     - offset_ps = 69.77 (offset_ps_c8 = -36.53)
+     - loop's nominal static phase error within 60
    * - vwin
      - ss_cold_low
      - run failed (measure o8), t_resolve_ns not printed
