@@ -105,7 +105,9 @@ XTTG_P t1d vssa t1 vdda sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.
 * steer the source current between out and the dump
 * The pair switches at its gates rather than through series switches, because a
 * cascode source left floating droops while off and its recharge outweighs a 200 ps pulse.
-* long mirror for output resistance, short cascodes for little gate charge
+* The mirror is 0.25u long and the cascodes 12u wide, so the source node carries little
+* capacitance and hands over as fast as the sink. 1u and 24u left half the charge of a
+* 200 ps pulse on that node at code 8.
 XMP cp vgp vdda vdda sg13_lv_pmos w=48u l=0.25u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 XMPC out gp_out cp vdda sg13_lv_pmos w=12u l=0.18u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMPCD vssa gp_dump cp vdda sg13_lv_pmos w=12u l=0.18u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
