@@ -30,14 +30,16 @@ XC13 n1a n1b coarse_on3 vssa ring_load side=3.25u wsw=1.2u
 XC14 n1a n1b coarse_on4 vssa ring_load side=3.25u wsw=1.2u
 XC15 n1a n1b coarse_on5 vssa ring_load side=3.25u wsw=1.2u
 XC16 n1a n1b coarse_on6 vssa ring_load side=3.25u wsw=1.2u
-* stage 1 analog cell in four slices, 5 units
+* stage 1 analog cell in four slices, about 5.1 units
 * Switch strengths are staggered so that some slice is mid-turn-on in every band across the window.
 * One cell cannot do this, because the conductance it needs scales with the ring frequency.
 * 2.28u side for 2 units
 XV10 n1a n1b vctrl vssa ring_load side=2.28u wsw=4u lsw=1u
 XV11 n1a n1b vctrl vssa ring_load side=1.6u wsw=0.5u lsw=0.5u
 XV12 n1a n1b vctrl vssa ring_load side=1.6u wsw=0.5u lsw=1u
-XV13 n1a n1b vctrl vssa ring_load side=1.6u wsw=0.2u
+* 1.7u side for about 1.1 units puts the weakest switch's turn-on near vth in band 31 at ff_cold.
+* A larger cell steepens the top of the window at ss_hot.
+XV13 n1a n1b vctrl vssa ring_load side=1.7u wsw=0.2u
 
 * stage 2 fine cells
 XF20 n2a n2b fine_on0 vssa ring_load side=1.6u wsw=0.3u
@@ -51,14 +53,16 @@ XC23 n2a n2b coarse_on3 vssa ring_load side=3.25u wsw=1.2u
 XC24 n2a n2b coarse_on4 vssa ring_load side=3.25u wsw=1.2u
 XC25 n2a n2b coarse_on5 vssa ring_load side=3.25u wsw=1.2u
 XC26 n2a n2b coarse_on6 vssa ring_load side=3.25u wsw=1.2u
-* stage 2 analog cell in four slices, 5 units
+* stage 2 analog cell in four slices, about 5.1 units
 * Switch strengths are staggered so that some slice is mid-turn-on in every band across the window.
 * One cell cannot do this, because the conductance it needs scales with the ring frequency.
 * 2.28u side for 2 units
 XV20 n2a n2b vctrl vssa ring_load side=2.28u wsw=4u lsw=1u
 XV21 n2a n2b vctrl vssa ring_load side=1.6u wsw=0.5u lsw=0.5u
 XV22 n2a n2b vctrl vssa ring_load side=1.6u wsw=0.5u lsw=1u
-XV23 n2a n2b vctrl vssa ring_load side=1.6u wsw=0.2u
+* 1.7u side for about 1.1 units puts the weakest switch's turn-on near vth in band 31 at ff_cold.
+* A larger cell steepens the top of the window at ss_hot.
+XV23 n2a n2b vctrl vssa ring_load side=1.7u wsw=0.2u
 
 * est. wire
 Cw_n1a n1a vssa 5f
