@@ -25,6 +25,11 @@ JUDGE_EVERY = 5
 MAX_CYCLES = 150
 STOP_MAX = 3.2e-6
 LOCK_CYCLES = 20
+CHECK_CYCLES = 10
+CHECK_STEP = 0.5e-9
+FB_CYCLES = 2
+FB_SHARPNESS = 400
+SETTLE_TMAX = 100e-12
 
 PORTS = ("vdda vssa vddd vssd ref_clk clk_out bias_en preset preset_sel0 preset_sel1 pump_en "
          "icp_trim0 icp_trim1 icp_trim2 icp_trim3 icp_trim4 icp_trim5 fine_on0 fine_on1 fine_on2 "
@@ -140,22 +145,26 @@ def edges_so_far(folder, vdd):
     return t, waves, ref_edges, fb_edges
 
 
-def run_to_lock(env, deck, ref_first, step):
-    """Run the loop in chunks of reference cycles and stop once the last cycles hold lock."""
+LOOP_VECTORS = "v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)"
+SETTLE_VECTORS = "v(ref_clk) v(fb) v(ring8) v(vctrl) i(vdda) i(vddd)"
+
+
+def run_to_lock(env, deck, ref_first, step, name, vectors, ratio, tmax=None):
+    """Run a loop deck in chunks of reference cycles and stop once the last cycles hold lock."""
     vdd = env["vdd"]
-    session = spice.Session(deck, env["dir"], "loop")
+    session = spice.Session(deck, env["dir"], name)
     try:
-        session.command("save v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)")
+        session.command(f"save {vectors}")
         session.command("set wr_singlescale")
-        start = f"tran {step:.4e} {STOP_MAX:.6e} 0 {step:.4e}"
+        start = f"tran {step:.4e} {STOP_MAX:.6e} 0 {tmax or step:.4e}"
         cycles = FIRST_JUDGED
         while True:
             stop = ref_first + cycles / F_REF + 2e-9
             session.run_until(stop, start=start)
             start = None
-            session.command("wrdata loop.dat v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)")
+            session.command(f"wrdata loop.dat {vectors}")
             t, waves, ref_edges, fb_edges = edges_so_far(env["dir"], vdd)
-            held, details = measure.lock_held(ref_edges, fb_edges, t, waves["out"], vdd / 2, N_DIV,
+            held, details = measure.lock_held(ref_edges, fb_edges, t, waves["out"], vdd / 2, ratio,
                                               cycles=LOCK_CYCLES)
             print(f"{cycles} reference cycles after the step: last {LOCK_CYCLES} offsets span "
                   f"{details['spread_s'] * 1e12:.1f} ps, worst {details['max_abs_s'] * 1e12:.1f} ps", flush=True)
@@ -164,6 +173,55 @@ def run_to_lock(env, deck, ref_first, step):
             cycles += JUDGE_EVERY
     finally:
         session.close()
+
+
+def settle_deck(env, band, code, vctrl0, curve, ref_first, gate):
+    """Settling run: detector, phase window, pump, filter, comparators and bias on transistors, with the ring
+    and divider behavioural and fitted to this corner's ring measurement in the chosen band.
+
+    The ring's phase is kept as its departure from 1/(N f_ref), so the integrating node stays small, and fb
+    is high for FB_CYCLES ring cycles out of N. The ring divided by eight (ring8) carries its frequency.
+    """
+    vdd = env["vdd"]
+    period = 1 / F_REF
+    nominal = 1 / (N_DIV * F_REF)
+    volts = sorted(curve)
+    table = ", ".join(f"{v:.5f}, {1 / curve[v] - 1 / nominal:.6e}" for v in volts)
+    level = np.cos(np.pi * FB_CYCLES / N_DIV)
+    levels = {"bias_en": 1, "preset": 0, "preset_sel0": 1, "preset_sel1": 0} | trim_bits(code)
+    tie = {name: ("vddd" if value else "0") for name, value in levels.items()}
+    lines = [spice.preamble(env, "havring settling run at N = 20", options=OPTIONS),
+             "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vbench vbench 0 {vdd}",
+
+             # Reference through a real buffer, and the pump's enable
+             f"vref ref_src 0 pulse(0 {{vdd}} {ref_first - 40e-12:.6e} 40p 40p {period / 2 - 40e-12:.6e} "
+             f"{period:.6e})",
+             "xrefbuf ref_clk ref_src vbench 0 sg13g2_buf_4",
+             f"vpump_en pump_en_src 0 pwl(0 0 {gate:.9e} 0 {gate + 50e-12:.9e} {vdd})",
+             "xpump_enbuf pump_en pump_en_src vbench 0 sg13g2_buf_1",
+
+             # Blocks on transistors, joined as in the macro
+             f"xbias vdda 0 {tie['bias_en']} ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xpfd ref_clk fb up upb dn dnb vddd 0 pfd",
+             "xphwin ref_clk fb up dn err1 err2 vddd 0 phwin",
+             "xcp up dn " + " ".join(tie[f"icp_trim{k}"] for k in range(6)) + " pump_en ibp ibn vctrl vdda 0 cp",
+             f"xlpf vctrl vc1 {tie['preset']} {tie['preset_sel0']} {tie['preset_sel1']} vlo vmid vhi vdda 0 lpf",
+             "xvwin vc1 vtl vth ref_clk vc_high vc_low vdda 0 vwin",
+             "cw_ref ref_clk 0 20f", "cw_fb fb 0 10f", "cw_up up 0 5f", "cw_upb upb 0 3f", "cw_dn dn 0 5f",
+             "cw_dnb dnb 0 3f", "cw_err1 err1 0 5f", "cw_err2 err2 0 5f",
+             "cin_err1 err1 0 3f", "cin_err2 err2 0 3f", "cin_vch vc_high 0 3f", "cin_vcl vc_low 0 3f",
+
+             # Ring and divider, behavioural
+             f"bfreq dfreq 0 v = pwl(v(vctrl), {table})",
+             "bphase 0 slip i = v(dfreq)*1e-9",
+             "cslip slip 0 1e-9",
+             "rslip slip 0 1e15",
+             f"bfb fb 0 v = {vdd / 2}*(1 + tanh({FB_SHARPNESS}*(cos(6.283185307*(time/{nominal:.6e} + v(slip))/{N_DIV})"
+             f" - {level:.6f})))*0.5*(1 + tanh((time - {gate:.6e})/50e-12))",
+             f"bring8 ring8 0 v = {vdd / 2}*(1 + tanh({FB_SHARPNESS}*cos(6.283185307*(time/{nominal:.6e} + v(slip))/8)))",
+             f".ic v(vctrl)={vctrl0:.5f} v(vc1)={vctrl0:.5f} v(slip)=0",
+             ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def ring_at_corner(env):
@@ -229,41 +287,30 @@ def main():
     print(f"model: phase error {model_errors[0] * 1e9:+.3f} ns after the step, "
           f"{model_errors[-1] * 1e12:+.1f} ps after {len(model_errors)} cycles", flush=True)
 
-    # Time the first feedback edge with the pump off
+    # Settle from the 2 ns step with fb early, the ring and divider behavioural
     step = ringtable.STEP
-    probe_stop = 6e-9 + (N_DIV + 8) * 1.5 / f_target + 5e-9
-    spice.run(loop_deck(env, band, code, vctrl0, ref_first=1e-3, pump_on=1e-3, stop=probe_stop, step=step),
-              folder, "loop_probe")
-    t, waves = read_loop(folder)
-    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
-    if len(fb_edges) == 0:
-        raise spice.SimulationError("the divider gave no feedback edge in the probe run")
-    print(f"first feedback edge at {fb_edges[0] * 1e9:.3f} ns; reference placed {PHASE_STEP * 1e9:.1f} ns later",
-          flush=True)
-
-    # Run the loop from the lock voltage with fb early, judged every few cycles
-    ref_first = fb_edges[0] + PHASE_STEP
-    deck = loop_deck(env, band, code, vctrl0, ref_first=ref_first, pump_on=fb_edges[0] - 2.5e-9, stop=None,
-                     step=step)
-    t, waves, ref_edges, fb_edges = run_to_lock(env, deck, ref_first, step)
+    gate = 2.5 / F_REF - 3e-9
+    nominal = 1 / (N_DIV * F_REF)
+    first_fb = (3 - FB_CYCLES / (2 * N_DIV)) * N_DIV * nominal
+    ref_first = first_fb + PHASE_STEP
+    deck = settle_deck(env, band, code, vctrl0, curve, ref_first, gate)
+    print(f"settling run: first feedback edge near {first_fb * 1e9:.2f} ns, reference {PHASE_STEP * 1e9:.1f} ns "
+          "later", flush=True)
+    t, waves, ref_edges, fb_edges = run_to_lock(env, deck, ref_first, step, "settle", SETTLE_VECTORS, N_DIV / 8,
+                                                tmax=SETTLE_TMAX)
     offsets = measure.phase_offsets(ref_edges, fb_edges, 1 / F_REF)
-    print(f"first phase error {offsets[0] * 1e9:+.3f} ns, last {offsets[-1] * 1e12:+.1f} ps", flush=True)
-
-    # Judge lock over the last reference cycles
-    held, details = measure.lock_held(ref_edges, fb_edges, t, waves["out"], vdd / 2, N_DIV, cycles=LOCK_CYCLES)
+    print(f"settling run: first phase error {offsets[0] * 1e9:+.3f} ns, last {offsets[-1] * 1e12:+.1f} ps", flush=True)
+    held, details = measure.lock_held(ref_edges, fb_edges, t, waves["out"], vdd / 2, N_DIV / 8, cycles=LOCK_CYCLES)
     window_start = ref_edges[-LOCK_CYCLES - 1]
-    power = measure.supply_power_w(t, {"vdda": waves["idda"], "vddd": waves["iddd"]}, {"vdda": vdd, "vddd": vdd},
-                                   window_start, t[-1])
-    duty = measure.duty_pct(t, waves["out"], vdd / 2, t[-1] - 100e-9, t[-1])
-    last = details["offsets"]
+    vctrl_lock = float(np.mean(waves["vctrl"][t >= window_start]))
+    static = measure.static_phase_s(details["offsets"])
+    settle_cpu = time.process_time() - started + sum(os.times()[2:4])
 
-    # Compare the model with the transistors edge by edge
+    # Compare the model with the settling run edge by edge
     agreement = loopmeasure.model_agreement_pct(model_errors, list(offsets), PHASE_STEP)
     worst = int(np.argmax(np.abs(np.array(model_errors[:len(offsets)]) - offsets)))
-    print(f"model against transistors: largest difference at edge {worst}, model "
-          f"{model_errors[worst] * 1e12:+.1f} ps, transistors {offsets[worst] * 1e12:+.1f} ps", flush=True)
-
-    # Keep a decimated record for the lock-transient plot
+    print(f"model against the settling run: largest difference at edge {worst}, model "
+          f"{model_errors[worst] * 1e12:+.1f} ps, settling run {offsets[worst] * 1e12:+.1f} ps", flush=True)
     pick = np.arange(0, len(t), max(1, len(t) // 4000))
     np.savetxt(folder / "loop_vctrl.csv", np.column_stack([t[pick], waves["vctrl"][pick]]), delimiter=",",
                header="time_s,vctrl_v", comments="")
@@ -271,17 +318,52 @@ def main():
                                                            model_errors[:len(offsets)]]),
                delimiter=",", header="ref_edge_s,offset_s,model_offset_s", comments="")
 
+    # Time the first feedback edge of the transistor loop with the pump off
+    probe_stop = 6e-9 + (N_DIV + 8) * 1.5 / f_target + 5e-9
+    spice.run(loop_deck(env, band, code, vctrl_lock, ref_first=1e-3, pump_on=1e-3, stop=probe_stop, step=step),
+              folder, "loop_probe")
+    t, waves = read_loop(folder)
+    fb_first = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    if len(fb_first) == 0:
+        raise spice.SimulationError("the divider gave no feedback edge in the probe run")
+
+    # Run ten reference cycles on transistors from lock, with fb a little early
+    ref_first = fb_first[0] + CHECK_STEP
+    stop = ref_first + (CHECK_CYCLES + 0.5) / F_REF
+    spice.run(loop_deck(env, band, code, vctrl_lock, ref_first=ref_first, pump_on=fb_first[0] - 2.5e-9, stop=stop,
+                        step=step), folder, "loop")
+    t, waves = read_loop(folder)
+    ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > ref_first - 0.5 / F_REF]
+    out_edges = measure.crossings(t, waves["out"], vdd / 2, "rise")
+    checked = measure.phase_offsets(ref_edges, fb_edges, 1 / F_REF)
+    between = [np.count_nonzero((out_edges > a) & (out_edges <= b)) for a, b in zip(fb_edges[:-1], fb_edges[1:])]
+    count_right = len(ref_edges) == CHECK_CYCLES + 1 and len(fb_edges) == len(ref_edges) \
+        and all(count == N_DIV for count in between)
+    end_window = t >= ref_edges[-2]
+    rise = float(np.mean(waves["vctrl"][end_window])) - vctrl_lock
+    sign_right = rise > 0 and abs(checked[-1]) < abs(checked[0])
+    print(f"transistor run: {len(ref_edges)} reference and {len(fb_edges)} feedback edges, ring cycles between "
+          f"feedback edges {between}", flush=True)
+    print(f"transistor run: phase error {checked[0] * 1e12:+.1f} ps first, {checked[-1] * 1e12:+.1f} ps last, "
+          f"vctrl {rise * 1e3:+.2f} mV from the lock point (fb early must raise it)", flush=True)
+    power = measure.supply_power_w(t, {"vdda": waves["idda"], "vddd": waves["iddd"]}, {"vdda": vdd, "vddd": vdd},
+                                   ref_edges[1], ref_edges[-1])
+    duty = measure.duty_pct(t, waves["out"], vdd / 2, ref_edges[1], ref_edges[-1])
+
     cpu = time.process_time() - started + sum(os.times()[2:4])
-    print(f"band {band}, trim {code}, start {vctrl0:.4f} V, end {waves['vctrl'][-1]:.4f} V, "
-          f"{len(offsets)} reference cycles run", flush=True)
-    print(f"offsets over the last {LOCK_CYCLES} cycles span {details['spread_s'] * 1e12:.2f} ps, "
-          f"output {details['ppm_error']:.1f} ppm off", flush=True)
-    spice.figure("lock_held", 1 if held else 0)
-    spice.figure("static_phase_ps", measure.static_phase_s(last) * 1e12)
+    print(f"band {band}, trim {code}, table lock point {vctrl0:.4f} V, settled {vctrl_lock:.4f} V; "
+          f"settling run held lock after {len(offsets)} reference cycles", flush=True)
+    print(f"settling run: offsets over the last {LOCK_CYCLES} cycles span {details['spread_s'] * 1e12:.2f} ps, "
+          f"ring {details['ppm_error']:.1f} ppm off; CPU to the end of it {settle_cpu:.0f} s", flush=True)
+    spice.figure("lock_held", 1 if held and count_right and sign_right else 0)
+    spice.figure("static_phase_ps", static * 1e12)
     spice.figure("power_mw", power * 1e3)
     spice.figure("duty_pct", duty)
     spice.figure("model_error_pct", agreement)
-    spice.figure("lock_vctrl_offset_mv", (float(np.mean(waves["vctrl"][t >= window_start])) - vctrl0) * 1e3)
+    spice.figure("count_right", int(count_right))
+    spice.figure("correction_right", int(sign_right))
     spice.figure("loop_band", band)
     spice.figure("loop_trim_code", code)
     spice.figure("loop_cpu_s", cpu)
