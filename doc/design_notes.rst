@@ -156,3 +156,84 @@ An edge counted twice after a backward kick
 A rounding gap
    A reference time that differed from the model's own time by one unit of rounding opened a gap interval that swallowed kicked edges. Gaps under 1 fs are ignored.
 
+Detector and pump after the first loop
+--------------------------------------
+
+Wrong sign with fb early
+   The first detector's precharged latch ended each output when its own input fell. fb from the divider is high for about 2 ns, so with fb early by 2 to 4 ns dn stopped before ref arrived and up ran on, a charge of -153 fC a cycle of the wrong sign. Each flip-flop now has an arm node that can be set only while its clock is low, so its state is set on a rising edge and cleared only by the reset. The ``pfd`` bench, driven by the real divider and loaded by the real pump, finds no charge of the wrong sign from fb 15 ns early to 15 ns late at every corner and crossing.
+
+Arm node stuck half way
+   The 0.5 µm series PMOS that arms the flip-flop lost to its keeper and left the arm node at 0.36 V. 1 µm arm devices with a 0.15/1 µm keeper mend it.
+
+Reset pulse spread
+   The old RC with five gates gave 532 ps at tt, and five gates without the RC gave 210, 282 and 156 ps at tt, ss_hot and ff_cold, a spread beyond what 150 to 250 ps allows. Three gates and a small rppd and MIM delay give 195, 247 and 152 ps (``pfd`` bench).
+
+Unequal up and dn pulses
+   The series NAND stack favoured one input by 7 to 10 ps. Two stacks in opposite order match the pulses within 0.1 ps.
+
+Source pulse short at low codes
+   At code 8 a 200 ps source pulse delivered 1.68 fC against 3.84 fC ideal. The source drivers and pass gates now repeat the sink's, the skew trim is gone, and the source mirror went from 192/1 µm to 48/0.25 µm with narrower cascodes. The pulse now gives 3.19 fC against the sink's 3.61 fC, and the offset at the codes in use is within ±38 ps at the sign-off corners (``cp`` bench). Over five fixed seeds at tt the detector and pump together gave 21 to 25 ps (``pfdcp`` bench, run outside CI).
+
+Charge integration step
+   A 20 ps maximum step put the offset at 3.6 ps against 11.8 ps with a 2 ps step. The benches set ``trtol=1``, which comes within 1 ps at a seventh of the CPU time.
+
+Filter, bias and comparators after the first loop
+-------------------------------------------------
+
+Filter values
+   The filter moved to R 15 kΩ (three 5 kΩ rppd), C1 40 pF (twenty 2 pF cap_cmim) and C2 1.2 pF, which keeps the zero, the pole and the bandwidth and doubles the pump codes. The fitted values at tt, ss_hot and ff_cold are 14.99, 16.80 and 13.38 kΩ with 40.1, 44.1 and 36.1 pF (``lpf`` bench).
+
+Preset too slow from the bias string alone
+   A 6.5 kΩ bias string drawing 183 µA still took 642 ns to settle vhi from 0 V at ss_hot. The filter now carries its own preset string of about 4.4 kΩ with the bias string's ratios, switched on only while preset is high. The preset settles within 2 mV in 251 to 493 ns at the sign-off corners and within 629 ns at ss -40 °C 1.14 V, against the 640 ns of the bias step (``lpf`` bench).
+
+Preset string loading the taps
+   Wired straight to the taps, the switched-off preset string pulled vlo to 0.526 V and vhi to 0.608 V. Link switches and a switched top isolate it.
+
+Tap switches leaking at 125 °C
+   The off PMOS tap switches leak about 0.09 nA/µm at 125 °C, gate-induced drain leakage with or without junction area. Narrowed to 40 µm in all, they leak 4.8 nA at ss_hot and 8.3 nA at ff 125 °C, about 0.1 to 0.17 fC a cycle.
+
+Preset release step
+   The release of the preset moved vctrl by 1.03 mV at ff_cold while the links switched with preset itself. Their enables now turn off three and four gate delays after preset falls, and the step is 0.13 to 0.25 mV.
+
+Comparator at ss -40 °C
+   The NMOS-input comparator for vtl took 8.4 ns to resolve 12 mV at ss -40 °C 1.14 V, against the 10 ns that the clock is high, which made the first crossing runs fail. It now has a PMOS input pair. The comparators watch vc1, the top plate of C1, where their kick of about 2 fC moves 40 pF by 65 to 100 µV (``vwin`` bench).
+
+Phase window
+------------
+
+Transistor delay widening the spread
+   The first cut had four RC stages with 2/1 µm inverters, and the drivers' on-resistance against 17.7 kΩ widened the corner spread of err2 to +30% at ss_hot against the passives' +23%. One RC stage a window with 3/1.5 µm drivers against larger resistors holds the spread near that of the passives.
+
+fb pulse lost in the delay line
+   At ss_hot the divider's 2 ns fb pulse shrank to 1.12 ns at the first tap and never reached the second, so err2 could never flag fb early. A flip-flop at each line's input, set by the edge and cleared by the second tap, now holds the pulse. The first detector's fault hid this, because up ran on and set err2 anyway.
+
+Thresholds over the corners
+   err1 lies at 0.98 to 1.04 ns at tt, 1.19 to 1.27 ns at ss_hot and 0.76 to 0.82 ns at ff_cold, and err2 at 1.92 to 1.96, 2.37 to 2.45 and 1.56 to 1.61 ns (``phwin`` bench with the running divider). rppd and cap_cmim move the delay by 1.23 times at ss_hot and 0.8 times at ff_cold, so err2 cannot come within ±0.4 ns of 2 ns at every corner with an RC delay. The project's own rows hold err1 to 0.7 to 1.3 ns and err2 to 1.5 to 2.5 ns, which keeps err1 clear of the static phase error and err2 below the 3 ns peak after a backstop step.
+
+Ring table and block tables
+---------------------------
+
+Start-up kick on the header
+   The ring's start kicks vhdr by about 3 mV, and the first period comes out 4.3% short, 0.125% short after 14 ns and within 0.01% only after about 30 ns. The ring table now starts the ring once per run, waits 32 ns and steps through its points with PWL sources.
+
+Divider in the ring fixture
+   With the real divider and prescaler running from the start, the ring fixture's operating point failed at tt. The fixture loads the taps with their measured input capacitance (16.2 and 10.4 fF at tt) plus the macro's wire.
+
+Filter fit range
+   A fit of R, C1 and C2 up to 100 MHz missed the impedance by 7.4%, because of the resistor's own capacitance. Fitted from 10 kHz to 30 MHz it misses by 0.06 to 0.18%.
+
+Comparator trip points under kickback
+   With the first bias string the comparators' kickback sagged the taps, and the trips came 23.5 mV below vth and 15 mV below vtl at tt. With the decoupled taps they lie within 2.5 mV at the sign-off corners except vtl at ff_cold (+2.8 mV).
+
+Gain window at the corner's own taps
+   With the window taken at the corner's vtl and vth, kvco_min_ratio at ff_cold fell to 0.689, because vth there is 0.715 V and the last analog slice is fully on in the slow bands. A narrower or longer switch conducts more in this kit, so the switch cannot move its turn-on higher. The weakest slice's capacitor went from 1 C_u to about 1.1 C_u (1.7 µm side), which needs more conductance to switch and so turns on nearer vth. kvco_min_ratio is now 0.933, 0.893 and 0.815 and kvco_max_ratio 1.230, 1.246 and 1.190 at tt, ss_hot and ff_cold (``ring`` bench). Larger slices were tried and steepened the top of the window at ss_hot (1.5 C_u: 1.358), and a wider second slice dropped band 31 at ss_hot to 0.741.
+
+Transistor loop
+---------------
+
+Lock offset against the ring table
+   The first loop locked 45 to 50 mV below the open-loop table. The table lacked the 1 fF wire on the merging NAND's output, measured edges 5 to 13 after the ring started, used half the loop's time step and fed the header from an ideal source. One ring measurement with the loop's own loads, bias and 20 ps step, counted after start-up, now serves the ring bench, the model and the loop bench (``havring/ringtable.py``).
+
+Phase window in the loop deck
+   With the phase window in the deck the whole transistor loop ran at about 26 ms of one thread a 20 ps step, against about 17 ms without it on the same machine, and needed about 35 minutes to reach the first lock judgement 80 cycles after the 2 ns step at tt. That is over the specification's 30 minutes a corner, so the loop bench takes the two-run form: a settling run in which the ring and divider are behavioural, fitted to the ring measured at that corner in the chosen band, and ten reference cycles on transistors started in lock with fb 0.5 ns early, which must show 20 ring cycles between feedback edges and a rising vctrl.
+
