@@ -82,7 +82,7 @@ Folding tuning curve
    One 4 C_u analog cell with a 1.2 µm switch made the frequency rise slightly before the switch turned on, at 0.65 to 0.8 V. The curve folded (kvco_min_ratio -0.64), overlap fell to 13% and the cell was worth 1.27 units.
 
 Gain window with one analog cell
-   A cell's load passes from off to C as the switch conductance passes about ω·2C, and the gain stays within 0.76 of its peak only over about a 5:1 range of conductance. The ring frequency alone spans 3.3:1 from band 0 to band 31, so one cell per stage cannot hold the gain window in every band. Eight designs were tried (one cell with a long switch, one with a degenerated switch, searched single cells, three and six slices). The ring now carries four slices per stage of 2, 1, 1 and 1 C_u with staggered switches, which gives kvco_min_ratio 0.92, 0.83 and 0.82 at tt, ss_hot and ff_cold (``ring`` bench). The specification names one analog-gated cell per stage, so this stands in ``signoff/pending``.
+   A cell's load passes from off to C as the switch conductance passes about ω·2C, and the gain stays within 0.76 of its peak only over about a 5:1 range of conductance. The ring frequency alone spans 3.3:1 from band 0 to band 31, so one cell per stage cannot hold the gain window in every band. Eight designs were tried (one cell with a long switch, one with a degenerated switch, searched single cells, three and six slices). The ring carries four slices per stage of 2, 1, 1 and 1 C_u with staggered switches, which gave kvco_min_ratio 0.92, 0.83 and 0.82 at tt, ss_hot and ff_cold over the fixed window of 0.475 to 0.675 V (the last slice is now about 1.1 C_u, below). The specification names one analog-gated cell per stage, so this stands in ``signoff/pending``.
 
 Coarse cells short of four units
    cap_cmim has a perimeter term of about 0.04 fF/µm, so a 3.2 µm square came out 3% short of four fine units. The coarse cells use a 3.25 µm side.
