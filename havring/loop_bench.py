@@ -56,7 +56,7 @@ def nsel_bits(n):
 
 # A 1 Tohm shunt on every node lets the operating point converge at ff_cold, where gmin and source
 # stepping both failed on the whole deck; it draws 0.6 pA from vctrl, far below the pump's current.
-OPTIONS = ringtable.OPTIONS
+OPTIONS = ringtable.OPTIONS + " gminsteps=0"
 
 
 def choose_band(periods_mid, f_target):
@@ -87,7 +87,11 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
     period = 1 / F_REF
     levels = {"bias_en": 1, "preset": 0, "preset_sel0": 1, "preset_sel1": 0, "out_en": 1}
     levels |= band_bits(band) | trim_bits(code) | nsel_bits(N_DIV)
-    driven = {"ring_en": (1e-9, 0, 1), "mmd_rst": (6e-9, 1, 0), "pump_en": (pump_on, 0, 1)}
+    driven = {"ring_en": (1e-9, 0, 1), "mmd_rst": (6e-9, 1, 0)}
+    if pump_on is None:
+        levels["pump_en"] = 1
+    else:
+        driven["pump_en"] = (pump_on, 0, 1)
     lines = [spice.preamble(env, "havring loop at N = 20", options=OPTIONS), f".include {TOP}",
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vbench vbench 0 {vdd}"]
 
@@ -113,7 +117,9 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
     lines.append("cload clk_out 0 0.5p")
     for port in ("fb", "div8", "ph0", "ph1", "ph2", "ph3", "vc_high", "vc_low", "up", "dn", "err1", "err2"):
         lines.append(f"cin_{port} {port} 0 3f")
-    lines.append(f".ic v(xtop.vctrl)={vctrl0:.5f} v(xtop.vc1)={vctrl0:.5f}")
+    # Start the detector cleared, which the operating point does not find alone
+    lines.append(f".ic v(xtop.vctrl)={vctrl0:.5f} v(xtop.vc1)={vctrl0:.5f} v(xtop.xpfd.rst)=0 "
+                 "v(xtop.xpfd.up_state)=0 v(xtop.xpfd.dn_state)=0")
 
     if stop is None:
         return "\n".join(lines + [".end"]) + "\n"
@@ -193,18 +199,16 @@ def settle_deck(env, band, code, vctrl0, curve, ref_first, gate):
     lines = [spice.preamble(env, "havring settling run at N = 20", options=OPTIONS),
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vbench vbench 0 {vdd}",
 
-             # Reference through a real buffer, and the pump's enable
+             # Reference through a real buffer, with the pump on from the start
              f"vref ref_src 0 pulse(0 {{vdd}} {ref_first - 40e-12:.6e} 40p 40p {period / 2 - 40e-12:.6e} "
              f"{period:.6e})",
              "xrefbuf ref_clk ref_src vbench 0 sg13g2_buf_4",
-             f"vpump_en pump_en_src 0 pwl(0 0 {gate:.9e} 0 {gate + 50e-12:.9e} {vdd})",
-             "xpump_enbuf pump_en pump_en_src vbench 0 sg13g2_buf_1",
 
              # Blocks on transistors, joined as in the macro
              f"xbias vdda 0 {tie['bias_en']} ibp ibn vhdr vlo vtl vmid vth vhi bias",
              "xpfd ref_clk fb up upb dn dnb vddd 0 pfd",
              "xphwin ref_clk fb up dn err1 err2 vddd 0 phwin",
-             "xcp up dn " + " ".join(tie[f"icp_trim{k}"] for k in range(6)) + " pump_en ibp ibn vctrl vdda 0 cp",
+             "xcp up dn " + " ".join(tie[f"icp_trim{k}"] for k in range(6)) + " vddd ibp ibn vctrl vdda 0 cp",
              f"xlpf vctrl vc1 {tie['preset']} {tie['preset_sel0']} {tie['preset_sel1']} vlo vmid vhi vdda 0 lpf",
              "xvwin vc1 vtl vth ref_clk vc_high vc_low vdda 0 vwin",
              "cw_ref ref_clk 0 20f", "cw_fb fb 0 10f", "cw_up up 0 5f", "cw_upb upb 0 3f", "cw_dn dn 0 5f",
@@ -219,7 +223,8 @@ def settle_deck(env, band, code, vctrl0, curve, ref_first, gate):
              f"bfb fb 0 v = {vdd / 2}*(1 + tanh({FB_SHARPNESS}*(cos(6.283185307*(time/{nominal:.6e} + v(slip))/{N_DIV})"
              f" - {level:.6f})))*0.5*(1 + tanh((time - {gate:.6e})/50e-12))",
              f"bring8 ring8 0 v = {vdd / 2}*(1 + tanh({FB_SHARPNESS}*cos(6.283185307*(time/{nominal:.6e} + v(slip))/8)))",
-             f".ic v(vctrl)={vctrl0:.5f} v(vc1)={vctrl0:.5f} v(slip)=0",
+             f".ic v(vctrl)={vctrl0:.5f} v(vc1)={vctrl0:.5f} v(slip)=0 v(xpfd.rst)=0 v(xpfd.up_state)=0 "
+             "v(xpfd.dn_state)=0",
              ".end"]
     return "\n".join(lines) + "\n"
 
@@ -330,8 +335,8 @@ def main():
     # Run ten reference cycles on transistors from lock, with fb a little early
     ref_first = fb_first[0] + CHECK_STEP
     stop = ref_first + (CHECK_CYCLES + 0.5) / F_REF
-    spice.run(loop_deck(env, band, code, vctrl_lock, ref_first=ref_first, pump_on=fb_first[0] - 2.5e-9, stop=stop,
-                        step=step), folder, "loop")
+    spice.run(loop_deck(env, band, code, vctrl_lock, ref_first=ref_first, pump_on=None, stop=stop, step=step),
+              folder, "loop")
     t, waves = read_loop(folder)
     ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
