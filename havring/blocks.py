@@ -32,6 +32,9 @@ VWIN_TIME = 0.82e-6
 
 # A comparator that dithers near its threshold over more than this is not given a trip point
 TRIP_SPREAD = 5e-3
+# The vtl comparator dithers over 7.5 mV at ff_cold, so the window comparators are allowed a wider band,
+# whose width is logged; 20 mV still places the trip within 3% of the control window
+COMPARATOR_SPREAD = 20e-3
 
 # Phase window sweeps: offsets up to 4.5 ns, narrowed in steps of 500, 100 and 25 ps. The reach covers
 # err2 at ss_hot, which stayed low with fb 3 ns early. The cycle is kept long enough for the window's
@@ -660,8 +663,11 @@ def comparator_trips(env, taps, capacitance, log):
         edges = edges[edges + 5e-9 < t[-1]]
         levels = np.interp(edges, t, waves["vc1"])
         decisions = (np.interp(edges + 5e-9, t, waves["out"]) > vdd / 2).astype(int)
-        trips[label] = trip_point(levels, decisions)
-        log(f"vc_{label} trips at {trips[label]:.4f} V against {tap} {taps[tap]:.4f} V")
+        trips[label] = trip_point(levels, decisions, spread=COMPARATOR_SPREAD)
+        ones, zeros = levels[decisions == 1], levels[decisions == 0]
+        band = abs(zeros.max() - ones.min()) if label == "high" else abs(ones.max() - zeros.min())
+        log(f"vc_{label} trips at {trips[label]:.4f} V against {tap} {taps[tap]:.4f} V, "
+            f"decisions mixed over {band * 1e3:.1f} mV")
     return {"vc_low_below_v": trips["low"], "vc_high_above_v": trips["high"]}
 
 
