@@ -56,7 +56,7 @@ def nsel_bits(n):
 
 # A 1 Tohm shunt on every node lets the operating point converge at ff_cold, where gmin and source
 # stepping both failed on the whole deck; it draws 0.6 pA from vctrl, far below the pump's current.
-OPTIONS = ringtable.OPTIONS + " gminsteps=0"
+OPTIONS = ringtable.OPTIONS
 
 
 def choose_band(periods_mid, f_target):
