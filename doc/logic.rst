@@ -92,7 +92,7 @@ The trim follows the ring's measured gain. The chosen band is counted at vlo and
 
    icp_trim = round(TRIM_GAIN × N / (count_vlo − count_vhi))
 
-is computed by a restoring divider in 18 cycles and clamped to 1 to 63. A slope of zero or less gives 63. ``TRIM_GAIN`` is the GAIN register, whose reset value is the parameter ``TRIM_GAIN`` of ``havring_logic`` (65, the value that centres the bandwidth over the three corners in the loop model). On the typical tables at 1.0 GHz the slope is about 75 counts and the code 17.
+is computed by a restoring divider in 18 cycles and clamped to 1 to 63. A slope of zero or less gives 63. ``TRIM_GAIN`` is the GAIN register, whose reset value is the parameter ``TRIM_GAIN`` of ``havring_logic`` (60, the value that centres the bandwidth over the three corners in the loop model on the block tables measured at tt, ss_hot and ff_cold). At tt and 1.0 GHz the slope is about 73 counts and the code 16.
 
 Lock and loss of lock
 ---------------------

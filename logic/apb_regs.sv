@@ -1,7 +1,7 @@
 // APB register block
 
 module apb_regs #(
-    parameter logic [9:0] TRIM_GAIN = 10'd65
+    parameter logic [9:0] TRIM_GAIN = 10'd60
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

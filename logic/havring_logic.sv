@@ -1,7 +1,7 @@
 // havring control logic
 
 module havring_logic #(
-    parameter logic [9:0] TRIM_GAIN     = 10'd65,
+    parameter logic [9:0] TRIM_GAIN     = 10'd60,
     parameter int         PRESET_SETTLE = 24
 ) (
     input  logic        ref_clk,

@@ -11,7 +11,7 @@ from havring.measure import MeasureError
 from model.tables import BANDS, Tables, TablesError
 
 # Gain of the slope trim rule, and the default of the logic's register
-TRIM_GAIN = 65
+TRIM_GAIN = 60
 
 N_RANGE = range(16, 21)
 COUNT_CYCLES = 32
