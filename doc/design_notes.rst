@@ -237,3 +237,12 @@ Lock offset against the ring table
 Phase window in the loop deck
    With the phase window in the deck the whole transistor loop ran at about 26 ms of one thread a 20 ps step, against about 17 ms without it on the same machine, and needed about 35 minutes to reach the first lock judgement 80 cycles after the 2 ns step at tt. That is over the specification's 30 minutes a corner, so the loop bench takes the two-run form: a settling run in which the ring and divider are behavioural, fitted to the ring measured at that corner in the chosen band, and ten reference cycles on transistors started in lock with fb 0.5 ns early, which must show 20 ring cycles between feedback edges and a rising vctrl.
 
+Trim gain from stand-in tables
+   The trim rule's gain was first centred at 65 on tables built from the ring bench alone, with assumed pump and filter corners. On the block tables measured at the corners the bandwidth ran from 1.99 to 2.42 MHz at tt, 3.06 to 3.53 MHz at ss_hot and 1.66 to 2.09 MHz at ff_cold, so ss_hot passed bw_high's 3.5 MHz. The gain is now 60, which gives 1.56 MHz at the bottom (ff_cold) and 3.31 MHz at the top (ss_hot) on the same tables (``model/response.py`` run on the ``model`` bench's tables of the three corners).
+
+Detector state at the start of the transistor run
+   With the pump on from the start, the transistor run's operating point left dn high, and the pump drove vctrl to the rail before the first reference edge. With gmin stepping switched off the ``.ic`` on vctrl was not honoured either. The deck now starts the detector's reset and state nodes at 0 with ``.ic`` and keeps gmin stepping, and dn starts low.
+
+Pump enabled late in the settling run
+   The first settling run enabled the pump 12 ns before the first feedback edge, and the phase error stayed at -2.07 ns for three cycles while the pump's bias came up, so the model and the settling run differed by 36% of the step. The pump is now on from the start, and the difference is 4% (``loop`` bench at tt).
+
