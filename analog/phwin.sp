@@ -12,16 +12,17 @@ xclear clear tap2 vddd vssd sg13g2_inv_1
 * keeps the spread of the taps near that of rppd and cap_cmim alone.
 XP1 n1 held vddd vddd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XN1 n1 held vssd vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* 57.5u of rppd (30 kohm) into 40 fF puts err1 near 1.0 ns of phase error at tt
-XR1 n1 c1 vssd rppd w=0.5u l=57.5u b=0
+* 52u of rppd (27 kohm) into 40 fF puts err1 near 0.95 ns of phase error at tt, which leaves
+* room for the 1.23 times longer RC at ss_hot with the final detector
+XR1 n1 c1 vssd rppd w=0.5u l=52u b=0
 * 5.2u square, bottom plate on vssd, far above the next inverter's gate
 XC1 c1 vssd cap_cmim w=5.2u l=5.2u
 XP2 tap1 c1 vddd vddd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XN2 tap1 c1 vssd vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * second window, one stage and a plain inverter for the polarity
-* 38.5u (20 kohm) adds the second nanosecond
-XR2 tap1 c2 vssd rppd w=0.5u l=38.5u b=0
+* 37.5u (19.5 kohm) adds the second nanosecond
+XR2 tap1 c2 vssd rppd w=0.5u l=37.5u b=0
 XC2 c2 vssd cap_cmim w=5.2u l=5.2u
 XP3 n3 c2 vddd vddd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XN3 n3 c2 vssd vssd sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u

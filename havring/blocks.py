@@ -673,7 +673,7 @@ def comparator_trips(env, taps, capacitance, log):
 
 # Phase window
 
-def phase_window_run(env, name, offsets, pulse, vmid):
+def phase_window_run(env, name, offsets, pulse, vmid, options=OPTIONS):
     """Run the detector and the phase window through one cycle per offset and return err1 and err2 of each.
 
     A positive offset puts the feedback edge after the reference edge. Each flag is read once both of
@@ -691,7 +691,7 @@ def phase_window_run(env, name, offsets, pulse, vmid):
     # Edges through buffers, fb shaped as the divider's own pulse
     ref_pairs = [(0, 0)] + [pair for edge in refs for pair in ((edge - 70e-12, 1), (edge + PHWIN_PERIOD / 2, 0))]
     fb_pairs = [(0, 0)] + [pair for edge in fbs for pair in ((edge - 70e-12, 1), (edge - 70e-12 + pulse, 0))]
-    lines = [spice.preamble(env, f"phase window {name}", options=OPTIONS),
+    lines = [spice.preamble(env, f"phase window {name}", options=options),
              f"vddd vddd 0 {vdd}", f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}"]
     lines += logic_source("ref", "ref_clk", ref_pairs, vdd, cell="sg13g2_buf_4")
     lines += logic_source("fb", "fb", fb_pairs, vdd, cell="sg13g2_buf_2")
@@ -714,7 +714,7 @@ def phase_window_run(env, name, offsets, pulse, vmid):
     return {label: (np.interp(reads, t, waves[label]) > vdd / 2).astype(int) for label in ("err1", "err2")}
 
 
-def phase_window(env, pulse, vmid, log):
+def phase_window(env, pulse, vmid, log, options=OPTIONS):
     """Phase errors at which err1 and err2 rise, fb late and fb early, narrowed in three sweeps.
 
     Each sweep runs the four thresholds together, a feedback edge late or early in each cycle.
@@ -733,7 +733,7 @@ def phase_window(env, pulse, vmid, log):
         runs = [("late", "err1"), ("early", "err1")] if stage == 0 else [(d, l) for l, d in keys]
         offsets = np.concatenate([(1 if direction == "late" else -1) * points[(label, direction)]
                                   for direction, label in runs])
-        flags = phase_window_run(env, f"phwin_{stage}", offsets, pulse, vmid)
+        flags = phase_window_run(env, f"phwin_{stage}", offsets, pulse, vmid, options)
         for label, direction in keys:
             index = [d for d, _ in runs].index(direction) if stage == 0 else runs.index((direction, label))
             decisions = flags[label][index * count:(index + 1) * count]
@@ -770,7 +770,14 @@ def measure_all(env, log):
     figures["div8_recover_cycles"] = max(tables["prescaler"]["recover_cycles"])
     tables["driver"] = {"tap_delay_s": tap_delay}
     tables["vwin"] = comparator_trips(env, taps, tables["filter"]["c1_f"] + tables["filter"]["c2_f"], log)
-    tables["phwin"] = phase_window(env, divider["pulse_s"][N_VALUES.index(N_LOOP)], taps["vmid"], log)
+    # The window's flip-flops can settle set in the operating point that gmin stepping finds (tt), which
+    # holds err1 high at every offset; source stepping alone starts them cleared
+    pulse = divider["pulse_s"][N_VALUES.index(N_LOOP)]
+    try:
+        tables["phwin"] = phase_window(env, pulse, taps["vmid"], log)
+    except BlockError as error:
+        log(f"phase window sweep failed ({error}); sweeping again without gmin stepping")
+        tables["phwin"] = phase_window(env, pulse, taps["vmid"], log, OPTIONS + " gminsteps=0")
 
     path = env["dir"] / "tables.json"
     path.write_text(json.dumps(tables, indent=1) + "\n")

@@ -27,6 +27,7 @@ STOP_MAX = 3.2e-6
 LOCK_CYCLES = 20
 CHECK_CYCLES = 10
 CHECK_STEP = 0.5e-9
+PUMP_ON = 1e-9
 FB_CYCLES = 2
 FB_SHARPNESS = 400
 SETTLE_TMAX = 100e-12
@@ -78,7 +79,7 @@ def lock_point(curve, f_target):
     return vctrl, gain
 
 
-def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=False):
+def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=False, options=OPTIONS):
     """Deck of the whole analog part with its logic held at the closing state.
 
     With stop None the deck has no control block, for an interactive session.
@@ -92,7 +93,7 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
         levels["pump_en"] = 1
     else:
         driven["pump_en"] = (pump_on, 0, 1)
-    lines = [spice.preamble(env, "havring loop at N = 20", options=OPTIONS), f".include {TOP}",
+    lines = [spice.preamble(env, "havring loop at N = 20", options=options), f".include {TOP}",
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vbench vbench 0 {vdd}"]
 
     # Reference through a real buffer
@@ -232,7 +233,7 @@ def settle_deck(env, band, code, vctrl0, curve, ref_first, gate):
 def ring_at_corner(env):
     """Choose the band as the search does and measure its curve with the loop's own loads and step."""
     f_target = N_DIV * F_REF
-    table = ringtable.RingTable(env, "ring")
+    table = ringtable.RingTable(env, "ring", v_top=blocks.V_TOP)
     taps = table.taps
     mid = table.measure([(band, taps["vmid"]) for band in range(ringtable.BANDS)], name="ring_mid")
     periods_mid = {band: period for (band, _), period in mid.items()}
@@ -335,8 +336,15 @@ def main():
     # Run ten reference cycles on transistors from lock, with fb a little early
     ref_first = fb_first[0] + CHECK_STEP
     stop = ref_first + (CHECK_CYCLES + 0.5) / F_REF
-    spice.run(loop_deck(env, band, code, vctrl_lock, ref_first=ref_first, pump_on=None, stop=stop, step=step),
-              folder, "loop")
+    # The whole deck's operating point is found with the pump off, and the pump turns on long before the first
+    # feedback edge; a failed operating point is tried once more without gmin stepping
+    try:
+        spice.run(loop_deck(env, band, code, vctrl_lock, ref_first=ref_first, pump_on=PUMP_ON, stop=stop, step=step),
+                  folder, "loop")
+    except spice.SimulationError as error:
+        print(f"transistor run failed ({error}); running it again without gmin stepping", flush=True)
+        spice.run(loop_deck(env, band, code, vctrl_lock, ref_first=ref_first, pump_on=PUMP_ON, stop=stop, step=step,
+                            options=OPTIONS + " gminsteps=0"), folder, "loop")
     t, waves = read_loop(folder)
     ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
