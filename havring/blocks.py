@@ -402,7 +402,7 @@ def has_cell(text, name):
     return True
 
 
-def divider_deck(env, n, loads, ref_edges=None, vctrl=None):
+def divider_deck(env, n, loads, ref_edges=None, vctrl=None, options=OPTIONS):
     """The driver clocked at N times the reference, the divider released from reset, and the detector on fb.
 
     ref_edges places reference rising edges (through the reference buffer) for the detector runs, and
@@ -416,7 +416,7 @@ def divider_deck(env, n, loads, ref_edges=None, vctrl=None):
     # Three feedback edges, the first about 15 input cycles after the release, and room for the pump's pulses
     stop = release + (2 * n + (24 if ref_edges else 18)) * period
     c_mmd, c_div = loads
-    lines = [spice.preamble(env, f"divider at N = {n}", options=OPTIONS),
+    lines = [spice.preamble(env, f"divider at N = {n}", options=options),
              f"vddd vddd 0 {vdd}", f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
 
              # Ring edges from a standard cell into the driver
@@ -463,7 +463,7 @@ def divider_deck(env, n, loads, ref_edges=None, vctrl=None):
     return "\n".join(lines) + "\n", saves
 
 
-def divider_tables(env, loads, vmid, log, n_values=N_VALUES):
+def divider_tables(env, loads, vmid, log, n_values=N_VALUES, options=OPTIONS):
     """Ratio, delay, pulse and first edge of the divider at every N, with the detector timed at N = 20.
 
     The runs below N = 20 give the latency from a source edge to fb, so the last run can place the
@@ -488,7 +488,8 @@ def divider_tables(env, loads, vmid, log, n_values=N_VALUES):
             launch = before + first_edges[0] - 1
             feedback = SOURCE_START + (launch + n * np.arange(3)) * period + latency[0]
             ref_edges = [feedback[0], feedback[1] - offset, feedback[2] + offset]
-        deck, _ = divider_deck(env, n, loads, ref_edges=ref_edges, vctrl=vmid if ref_edges else None)
+        deck, _ = divider_deck(env, n, loads, ref_edges=ref_edges, vctrl=vmid if ref_edges else None,
+                               options=options)
         spice.run(deck.replace("{name}", name), env["dir"], name)
         columns = ["tap", "rst", "fb"] + (["ref", "up", "dn", "ivctl"] if ref_edges else [])
         t, waves = read_table(env["dir"], name, columns)
@@ -542,9 +543,14 @@ def detector_timing(t, waves, fbs, vdd):
         rise = measure.crossings(t, waves[label], vdd / 2, "rise")
         fall = measure.crossings(t, waves[label], vdd / 2, "fall")
         first = rise[(rise > min(refs[0], fbs[0]) - 1e-9) & (rise < max(refs[0], fbs[0]) + 1e-9)]
-        if first.size != 1 or not np.any(fall > first[0]):
+        if first.size > 1:
             raise BlockError(f"{label} gave {first.size} pulses at the coincident edges")
-        widths[label] = float(fall[fall > first[0]][0] - first[0])
+        if first.size == 1 and np.any(fall > first[0]):
+            widths[label] = float(fall[fall > first[0]][0] - first[0])
+
+    # The later flip-flop's pulse can stay a runt when the reset starts while it rises, so one full pulse serves
+    if not widths:
+        raise BlockError("neither up nor dn gave a full pulse at the coincident edges")
 
     # Time the pump's output current against the edge that starts each long pulse
     delays = [charge_delay(t, waves["ivctl"], edge, PUMP_PLATEAU) for edge in (refs[1], fbs[2])]
