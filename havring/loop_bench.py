@@ -133,6 +133,15 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
     return "\n".join(lines) + "\n"
 
 
+def run_loop(env, name, **deck):
+    """Run a transistor loop deck, and once more without gmin stepping if its operating point fails."""
+    try:
+        return spice.run(loop_deck(env, **deck), env["dir"], name)
+    except spice.SimulationError as error:
+        print(f"{name} failed ({error}); running it again without gmin stepping", flush=True)
+        return spice.run(loop_deck(env, options=OPTIONS + " gminsteps=0", **deck), env["dir"], name)
+
+
 def read_loop(folder):
     path = Path(folder) / "loop.dat"
     rows = path.read_text().splitlines()
@@ -326,8 +335,8 @@ def main():
 
     # Time the first feedback edge of the transistor loop with the pump off
     probe_stop = 6e-9 + (N_DIV + 8) * 1.5 / f_target + 5e-9
-    spice.run(loop_deck(env, band, code, vctrl_lock, ref_first=1e-3, pump_on=1e-3, stop=probe_stop, step=step),
-              folder, "loop_probe")
+    run_loop(env, "loop_probe", band=band, code=code, vctrl0=vctrl_lock, ref_first=1e-3, pump_on=1e-3,
+             stop=probe_stop, step=step)
     t, waves = read_loop(folder)
     fb_first = measure.crossings(t, waves["fb"], vdd / 2, "rise")
     if len(fb_first) == 0:
@@ -337,14 +346,9 @@ def main():
     ref_first = fb_first[0] + CHECK_STEP
     stop = ref_first + (CHECK_CYCLES + 0.5) / F_REF
     # The whole deck's operating point is found with the pump off, and the pump turns on long before the first
-    # feedback edge; a failed operating point is tried once more without gmin stepping
-    try:
-        spice.run(loop_deck(env, band, code, vctrl_lock, ref_first=ref_first, pump_on=PUMP_ON, stop=stop, step=step),
-                  folder, "loop")
-    except spice.SimulationError as error:
-        print(f"transistor run failed ({error}); running it again without gmin stepping", flush=True)
-        spice.run(loop_deck(env, band, code, vctrl_lock, ref_first=ref_first, pump_on=PUMP_ON, stop=stop, step=step,
-                            options=OPTIONS + " gminsteps=0"), folder, "loop")
+    # feedback edge
+    run_loop(env, "loop", band=band, code=code, vctrl0=vctrl_lock, ref_first=ref_first, pump_on=PUMP_ON, stop=stop,
+             step=step)
     t, waves = read_loop(folder)
     ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
