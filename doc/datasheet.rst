@@ -61,7 +61,221 @@ Macro ports
 Performance
 -----------
 
-PERFORMANCE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source and run
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - f_high, band 0 at the corner's vtl (MHz)
+     - schematic, ring (A)
+     - ≥ 1000
+     - 1555
+     - 1102
+     - 2085
+   * - f_low, band 31 at the corner's vth (MHz)
+     - schematic, ring (A)
+     - ≤ 800
+     - 487
+     - 325
+     - 723
+   * - band_overlap (% of a band's fine range)
+     - schematic, ring (A)
+     - ≥ 25
+     - 56.5
+     - 47.9
+     - 60.9
+   * - monotonic, least band step at vmid (%)
+     - schematic, ring (A)
+     - ≥ 0.5
+     - 1.90
+     - 1.95
+     - 1.81
+   * - analog_worth (unit loads)
+     - schematic, ring (A)
+     - ≥ 1.5
+     - 2.35
+     - 1.99
+     - 2.59
+   * - kvco_low, least gain over vtl to vth against vmid
+     - schematic, ring (A)
+     - ≥ 0.76
+     - 0.933
+     - 0.893
+     - 0.815
+   * - kvco_high, greatest gain against vmid
+     - schematic, ring (A)
+     - ≤ 1.3
+     - 1.230
+     - 1.246
+     - 1.188
+   * - unit_cap, C_u / (2 C_in/31 + C_j)
+     - schematic, ring (A)
+     - ≥ 1.0
+     - 3.44
+     - 3.84
+     - 3.01
+   * - twin_pull (row at tt)
+     - schematic, ring (A)
+     - 0.25 to 0.75
+     - 0.483
+     - 0.479
+     - 0.477
+   * - span, band 0 over band 31 at vmid (stretch)
+     - schematic, ring (A)
+     -  
+     - 2.99
+     - 3.21
+     - 2.71
+   * - f_mid, band 15 at vmid (MHz, stretch)
+     - schematic, ring (A)
+     -  
+     - 732
+     - 496
+     - 1060
+   * - lock_time, from reset, walk included (µs)
+     - model with the logic, block tables from the schematic, model
+     - ≤ 20
+     - 16.80
+     - 16.56
+     - 17.36
+   * - bw_low, least bandwidth over the bands in use (MHz)
+     - model with the logic, block tables from the schematic, model
+     - ≥ 1.5
+     - 1.84
+     - 2.77
+     - 1.56
+   * - bw_high, greatest bandwidth (MHz)
+     - model with the logic, block tables from the schematic, model
+     - ≤ 3.5
+     - 2.28
+     - 3.31
+     - 1.95
+   * - peaking (dB)
+     - model with the logic, block tables from the schematic, model
+     - ≤ 2
+     - 1.20
+     - 0.78
+     - 1.61
+   * - monitor error at N = 16 and 20 (%)
+     - model with the logic, block tables from the schematic, model
+     - ≤ 0.1
+     - 0.000
+     - 0.000
+     - 0.000
+   * - drift_hold (1 held)
+     - model with the logic, block tables from the schematic, model
+     - 1
+     - 0
+     - 0
+     - 0
+   * - clk_out overspeed with out_en high (%, own row)
+     - model with the logic, block tables from the schematic, model
+     - ≤ 1
+     - 9.3
+     - 9.2
+     - 8.5
+   * - divider errors at N = 16 to 20
+     - schematic, model (B)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - prescaler_recovery, worst of 16 starts (cycles)
+     - schematic, model (B)
+     - ≤ 8
+     - 5
+     - 5
+     - 5
+   * - err1 with fb late (ns, own row)
+     - schematic, phwin (C)
+     - 0.7 to 1.3
+     - 0.950
+     - 1.157
+     - 0.735
+   * - err1 with fb early (ns, own row)
+     - schematic, phwin (C)
+     - 0.7 to 1.3
+     - 1.000
+     - 1.233
+     - 0.784
+   * - err2 with fb late (ns, own row)
+     - schematic, phwin (C)
+     - 1.5 to 2.5
+     - 1.888
+     - 2.327
+     - 1.522
+   * - err2 with fb early (ns, own row)
+     - schematic, phwin (C)
+     - 1.5 to 2.5
+     - 1.953
+     - 2.403
+     - 1.514
+   * - lock_tt and lock_all (1 held)
+     - settling run and transistor run, loop (D)
+     - 1
+     - 1
+     - 1
+     - not finished
+   * - static_phase (ps)
+     - settling run, loop (D)
+     - ≤ 100
+     - 9.3
+     - 49.1
+     - not finished
+   * - power, vdda and vddd at 1.0 GHz (mW)
+     - schematic, transistor run, loop (D)
+     - ≤ 14 at tt
+     - 2.12
+     - 1.82
+     - not finished
+   * - duty at clk_out (%)
+     - schematic, transistor run, loop (D)
+     - 40 to 60
+     - 50.0
+     - 54.1
+     - not finished
+   * - model_match, model against the settling run (%)
+     - model and settling run, loop (D)
+     - ≤ 20
+     - 4.0
+     - 5.7
+     - not finished
+   * - band in the loop
+     - loop (D)
+     -  
+     - 7
+     - 1
+     - not finished
+   * - pump code in the loop
+     - loop (D)
+     -  
+     - 18
+     - 16
+     - not finished
+   * - CPU time, ring bench (s)
+     - (A)
+     -  
+     - 375
+     - 443
+     - 344
+   * - CPU time, model bench (s)
+     - (B)
+     -  
+     - 949
+     - 1226
+     - 1182
+   * - CPU time, loop bench (s)
+     - (D)
+     -  
+     - 1226
+     - 930
+     - not finished
+
+The runs (A) to (D) are named in the README's results. The corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, passives wcs) and ff_cold (1.26 V, -40 °C, passives bcs). Jitter, spur and the logic's routed power wait for their benches.
 
 Loop design
 -----------
