@@ -356,8 +356,10 @@ def main():
     out_edges = measure.crossings(t, waves["out"], vdd / 2, "rise")
     checked = measure.phase_offsets(ref_edges, fb_edges, 1 / F_REF)
     between = [np.count_nonzero((out_edges > a) & (out_edges <= b)) for a, b in zip(fb_edges[:-1], fb_edges[1:])]
+    # An output edge that falls within the edge timing of a feedback edge can move one count between
+    # neighbouring intervals, so the total over the run is judged
     count_right = len(ref_edges) == CHECK_CYCLES + 1 and len(fb_edges) == len(ref_edges) \
-        and all(count == N_DIV for count in between)
+        and sum(between) == N_DIV * len(between) and all(abs(count - N_DIV) <= 1 for count in between)
     # The error must move toward zero and end smaller. vctrl is only logged, because the transistor ring's own
     # lock point lies a few mV from the settling run's and the pump's start adds a small step of its own.
     rise = float(np.mean(waves["vctrl"][t >= ref_edges[-2]])) - vctrl_lock
