@@ -219,43 +219,43 @@ Performance
      - 1
      - 1
      - 1
-     - not finished
+     - 1
    * - static_phase (ps)
      - settling run, loop (D)
      - ≤ 100
      - 9.3
      - 49.1
-     - not finished
+     - 4.3
    * - power, vdda and vddd at 1.0 GHz (mW)
      - schematic, transistor run, loop (D)
      - ≤ 14 at tt
      - 2.12
      - 1.82
-     - not finished
+     - 2.57
    * - duty at clk_out (%)
      - schematic, transistor run, loop (D)
      - 40 to 60
      - 50.0
      - 54.1
-     - not finished
+     - 48.4
    * - model_match, model against the settling run (%)
      - model and settling run, loop (D)
      - ≤ 20
      - 4.0
      - 5.7
-     - not finished
+     - 2.9
    * - band in the loop
      - loop (D)
      -  
      - 7
      - 1
-     - not finished
+     - 17
    * - pump code in the loop
      - loop (D)
      -  
      - 18
      - 16
-     - not finished
+     - 24
    * - CPU time, ring bench (s)
      - (A)
      -  
@@ -273,7 +273,7 @@ Performance
      -  
      - 1226
      - 930
-     - not finished
+     - 1049
 
 The runs (A) to (D) are named in the README's results. The corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, passives wcs) and ff_cold (1.26 V, -40 °C, passives bcs). Jitter, spur and the logic's routed power wait for their benches.
 
