@@ -82,6 +82,9 @@ def logic_figures(env, tables_path, tables):
     for label in ("ramp", "supply", "forced"):
         log(f"drift, {label}: lock held {drift.get(f'{label}_lock_held')}, highest clk_out with out_en high "
             f"{drift.get(f'{label}_max_clk_out_hz', 0) / 1e6:.1f} MHz")
+    # A drift case in which out_en never rose has no overspeed to give, which must not read as none
+    if not drift.get("max_clk_out_hz"):
+        raise cosim.CosimError("the drift case never had out_en high, so its overspeed cannot be judged")
     over = (drift["max_clk_out_hz"] / drift["target_hz"] - 1) * 100
     return max(times), loopmeasure.worst_monitor_error_pct(readings), drift["drift_lock_held"], over
 
