@@ -4,22 +4,19 @@ import re
 import sys
 from pathlib import Path
 
-# Command benches print NAME_cpu_s, and decks end with ngspice's rusage line
+# Command benches print NAME_cpu_s; the plain decks print no CPU figure
 FIGURE = re.compile(r"(?m)^\s*(\w*cpu_s)\s*=\s*([0-9.eE+-]+)\s*$")
-ANALYSIS = re.compile(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 
 
 def run_cpu(log):
     """Return the CPU seconds that one run's log prints, or None."""
     text = log.read_text(errors="replace")
     found = FIGURE.findall(text)
-    if found:
-        # The whole-bench figure is the largest of those printed
-        return max(float(value) for _, value in found)
-    found = ANALYSIS.findall(text)
-    if found:
-        return sum(float(value) for value in found)
-    return None
+    if not found:
+        return None
+
+    # Take the whole bench's figure, the largest of the running totals printed
+    return max(float(value) for _, value in found)
 
 
 def main(root):
