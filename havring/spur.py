@@ -5,6 +5,8 @@ import numpy as np
 HARMONICS = 3
 LEAST_CYCLES = 4
 SAMPLES_PER_CYCLE = 1024
+# A running control voltage always ripples by far more, so less than this at every harmonic marks a held node
+LEAST_RIPPLE = 1e-9
 
 
 class SpurError(ValueError):
@@ -95,8 +97,8 @@ def spur_dbc(time, voltage, f_ref, kvco_hz_per_v, harmonics=HARMONICS, least_cyc
         raise SpurError(f"Kvco is not a number: {kvco_hz_per_v!r}") from None
     kvco = _positive(kvco, "|Kvco|")
     amplitudes = harmonic_amplitudes(time, voltage, f_ref, harmonics, least_cycles)
-    if not any(amplitude > 0 for amplitude in amplitudes):
-        raise SpurError("the voltage carries no ripple at all, so it is not a running control voltage")
+    if max(amplitudes) < LEAST_RIPPLE:
+        raise SpurError(f"the voltage ripples by {max(amplitudes):.3g} V at most, so it is not a running control voltage")
     spurs = [20 * np.log10(kvco * amplitude / (2 * k * f_ref)) if amplitude > 0 else -np.inf
              for k, amplitude in enumerate(amplitudes, start=1)]
     return float(max(spurs)), [float(spur) for spur in spurs]
