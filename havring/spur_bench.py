@@ -21,7 +21,7 @@ MATCH_VCTRL = tuple(round(0.40 + 0.025 * k, 3) for k in range(15))
 
 # Detector offset: codes across the range in use, and the feedback delays stepped after two settling cycles
 OFFSET_CODES = (14, 22, 32)
-OFFSETS = (-120e-12, -60e-12, -20e-12, 0.0, 20e-12, 60e-12, 120e-12)
+OFFSETS = (-300e-12, -120e-12, -60e-12, -20e-12, 0.0, 20e-12, 60e-12, 120e-12, 300e-12)
 OFFSET_SETTLE = 2
 OFFSET_START = 10e-9
 FB_HIGH = 2e-9
