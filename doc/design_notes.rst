@@ -246,3 +246,15 @@ Detector state at the start of the transistor run
 Pump enabled late in the settling run
    The first settling run enabled the pump 12 ns before the first feedback edge, and the phase error stayed at -2.07 ns for three cycles while the pump's bias came up, so the model and the settling run differed by 36% of the step. The pump is now on from the start, and the difference is 4% (``loop`` bench at tt).
 
+
+Spur bench
+----------
+
+Phase window in the transient runs
+   With the phase window in the offset run, one code's 180 ns transient took 32 s of CPU at tt and 8.8 s without it. The offset and lock runs of the ``spur`` bench leave the window out and load its inputs with the charge they took on a rising edge at tt on the schematic, 5.5 fF on up and dn and 3.7 fF on ref and fb.
+
+Step limit between edges
+   With trtol=1 the step may grow to 100 ps between edges. Against a 20 ps limit this moved the offsets at tt by under 0.3 ps and the spur by 0.06 dB, and it more than halved the lock run's CPU time (``spur`` bench, schematic).
+
+Detector reset without its RC
+   A reset path cut to its driver alone, with the rppd and MIM delay removed, gave zero-charge offsets of 13.8 to 14.2 ps at codes 14 to 32 and a spur of -80.7 dBc at tt, so that slip leaves every row of the bench met. The bench's planted fault is a sink cell drawn short instead (``tests/faults/sink_bit5_short.patch``), which moves the offset at code 32 to 222 ps at tt.
