@@ -15,8 +15,8 @@ PERIOD = 1 / F_REF
 NOMINAL = 1 / (N_DIV * F_REF)
 EDGE = 40e-12
 
-# Trim codes and control voltages of the pump match
-MATCH_CODES = tuple(range(14, 64))
+# Pump match from a little below the lowest code in use (about 15, at ss_hot) to the top code
+MATCH_CODES = tuple(range(12, 64))
 MATCH_VCTRL = tuple(round(0.40 + 0.025 * k, 3) for k in range(15))
 
 # Detector offset: codes across the range in use, and the feedback delays stepped after two settling cycles
@@ -51,10 +51,6 @@ CHARGE_MAX_STEP = 100e-12
 
 def cpu_seconds():
     return time.process_time() + sum(os.times()[2:4])
-
-
-def trim_sources(code, vdd):
-    return [f"vtrim{k} trim{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(6)]
 
 
 def trim_alters(code, vdd):
