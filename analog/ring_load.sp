@@ -4,8 +4,6 @@
 .subckt ring_load a b gate vssa side=1.6u wsw=0.3u lsw=0.13u
 XCA a mid cap_cmim w={side} l={side}
 XCB b mid cap_cmim w={side} l={side}
-* est. bottom plate
-Cbp mid vssa {4e-5*side*side+0.05f}
 * min L unless the analog slices set lsw
 XSW mid gate vssa vssa sg13_lv_nmos w={wsw} l={lsw} as={wsw*0.34u} ad={wsw*0.34u} ps={2*(wsw+0.34u)} pd={2*(wsw+0.34u)}
 .ends ring_load

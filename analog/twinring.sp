@@ -64,23 +64,4 @@ XV22 n2a n2b vctrl vssa ring_load side=1.6u wsw=0.5u lsw=1u
 * A larger cell steepens the top of the window at ss_hot.
 XV23 n2a n2b vctrl vssa ring_load side=1.7u wsw=0.2u
 
-* est. wire
-Cw_n1a n1a vssa 5f
-Cw_n1b n1b vssa 5f
-Cw_n2a n2a vssa 5f
-Cw_n2b n2b vssa 5f
-Cw_out out vssa 3f
-Cw_vring vring vssa 10f
-Cw_ring_en ring_en vssa 2f
-Cw_vctrl vctrl vssa 3f
-Cw_fine_on0 fine_on0 vssa 2f
-Cw_fine_on1 fine_on1 vssa 2f
-Cw_fine_on2 fine_on2 vssa 2f
-Cw_coarse_on0 coarse_on0 vssa 2f
-Cw_coarse_on1 coarse_on1 vssa 2f
-Cw_coarse_on2 coarse_on2 vssa 2f
-Cw_coarse_on3 coarse_on3 vssa 2f
-Cw_coarse_on4 coarse_on4 vssa 2f
-Cw_coarse_on5 coarse_on5 vssa 2f
-Cw_coarse_on6 coarse_on6 vssa 2f
 .ends twinring
