@@ -36,10 +36,9 @@ METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 VIAS = ["v1", "v2", "v3", "v4", "tv1"]
 
 # Capacitor gap inside a cell, gap between rows, and top-plate track width
-MIM_GAP = 1.7
-ROW_GAP = 1.7
+MIM_GAP = 1.4
+ROW_GAP = 1.5
 TM1_WIDTH = 1.64
-TM1_SPACE = 1.64
 
 
 class Drawing:
@@ -47,11 +46,12 @@ class Drawing:
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("twinring")
+        self.cell = self.top
         self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
         self.cells = {}
 
     def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        self.cell.shapes(self.index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def pad(self, layer, x, y, width, height=None):
         height = width if height is None else height
@@ -71,7 +71,7 @@ class Drawing:
         return self.cells[key]
 
     def place(self, cell, trans):
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
     def shapes_of(self, cell, trans, layer):
         found = []
@@ -276,77 +276,69 @@ def draw_nand(drawing, row, x):
     return {"in": (in_x, row.gap_mid), "en": (en_x, row.gap_mid), "out": (out_x, y_out)}
 
 
+WIDEST = max(side for _, side, _, _ in LOADS)
+PLATE_X = MIM_GAP / 2 + WIDEST / 2
+EDGE = PLATE_X + WIDEST / 2 + 0.6
+STRAP = EDGE + 0.7
+
+
+def plate_height(side):
+    # The kit's top plate under 1.98 um is narrower than TM1.a, so every plate is drawn at least 1.64 um
+    return max(TM1_WIDTH, side - 0.34)
+
+
 class Bank:
-    """Load cells of both delay stages, one column each, rows running down from y = 0."""
+    """Load cells in one column: stage 1 rows up from the gap, stage 2 rows down from it."""
 
-    def __init__(self, drawing, centers):
+    def __init__(self, drawing, stage1_bottom, stage2_top):
         self.drawing = drawing
-        self.centers = centers
-        widest = max(side for _, side, _, _ in LOADS)
-        self.half = MIM_GAP / 2 + widest + 0.7
-        self.bands = []
-        self.bottom = 0.0
-        self.mim = drawing.pcell("cmim", w="1.6u", l="1.6u")
-        self.draw_rows()
-
-    def trunk(self, center, side):
-        """x range of the top-plate track of ring A (side -1) or B (side +1) in a column."""
-        inner = center + side * self.half
-        return (inner - TM1_WIDTH, inner) if side < 0 else (inner, inner + TM1_WIDTH)
-
-    def draw_rows(self):
-        y = 0.0
+        self.rows = {1: [], 2: []}
+        y = stage1_bottom
         for net, side, width, length in LOADS:
-            bottom = y - side - ROW_GAP
-            band_y = None
-            for center in self.centers:
-                band_y = self.draw_cell(center, bottom, side, width, length)
-            self.bands.append((net, band_y))
-            y = bottom
+            self.rows[1].append((net, y, side, self.draw_cell(y, side, width, length)))
+            y += side + ROW_GAP
+        self.top = y
+        y = stage2_top
+        for net, side, width, length in LOADS:
+            y -= side + ROW_GAP
+            self.rows[2].append((net, y, side, self.draw_cell(y, side, width, length)))
         self.bottom = y
 
-        # Top-plate tracks and the vssa straps at the column edges
-        for center in self.centers:
-            for side in (-1, 1):
-                left, right = self.trunk(center, side)
-                self.drawing.box("tm1", left, self.bottom + 0.2, right, -0.2)
-                x = (left + right) / 2
-                # Contacts only in the rows, where the straps cross them
-                self.drawing.ptap(x - 0.2, self.bottom, x + 0.2, 0.0, contacts=False)
+        # vssa straps at both column edges, without contacts where they cross the rows' taps
+        for x in (-STRAP, STRAP):
+            drawing.ptap(x - 0.2, stage1_bottom, x + 0.2, self.top, contacts=False)
+            drawing.ptap(x - 0.2, self.bottom, x + 0.2, stage2_top, contacts=False)
+            drawing.box("m1", x - 0.18, stage2_top - 0.5, x + 0.18, stage1_bottom + 0.5)
 
-    def draw_cell(self, center, bottom, side, width, length):
+    def plate_span(self, stage):
+        """Lowest and highest top-plate edge of a stage's capacitors."""
+        middles = [(bottom + 0.9 + side / 2, plate_height(side) / 2) for _, bottom, side, _ in self.rows[stage]]
+        return min(mid - half for mid, half in middles), max(mid + half for mid, half in middles)
+
+    def draw_cell(self, bottom, side, width, length):
         drawing = self.drawing
-
-        # Tap row along the cell's foot
-        left, right = self.trunk(center, -1)[0], self.trunk(center, 1)[1]
-        drawing.ptap((left + right) / 2 - (right - left) / 2 + 0.82 - 0.2, bottom + 0.1,
-                     (left + right) / 2 + (right - left) / 2 - 0.82 + 0.2, bottom + 0.5)
+        drawing.ptap(-STRAP - 0.2, bottom + 0.1, STRAP + 0.2, bottom + 0.5)
 
         # Capacitor pair on one bottom plate, ring A's on the left
         cap = drawing.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
         y = bottom + 0.9
-        for x in (center - MIM_GAP / 2 - side, center + MIM_GAP / 2):
-            drawing.place(cap, pya.DCplxTrans(1, 0, False, x, y))
-        drawing.box("m5", center - MIM_GAP / 2 - side - 0.6, y - 0.6, center + MIM_GAP / 2 + side + 0.6, y + side + 0.6)
-        # The kit's top plate under 1.98 um is narrower than TM1.a, so every plate is drawn at least 1.64 um
-        plate = max(TM1_WIDTH, side - 0.34)
-        low, high = y + side / 2 - plate / 2, y + side / 2 + plate / 2
-        for x in (center - MIM_GAP / 2 - side / 2, center + MIM_GAP / 2 + side / 2):
-            drawing.box("tm1", x - plate / 2, low, x + plate / 2, high)
-        drawing.box("tm1", self.trunk(center, -1)[1] - 0.1, low, center - MIM_GAP / 2 - side / 2, high)
-        drawing.box("tm1", center + MIM_GAP / 2 + side / 2, low, self.trunk(center, 1)[0] + 0.1, high)
+        plate = plate_height(side)
+        for x in (-PLATE_X, PLATE_X):
+            drawing.place(cap, pya.DCplxTrans(1, 0, False, x - side / 2, y))
+            drawing.box("tm1", x - plate / 2, y + side / 2 - plate / 2, x + plate / 2, y + side / 2 + plate / 2)
+        drawing.box("m5", -PLATE_X - side / 2 - 0.6, y - 0.6, PLATE_X + side / 2 + 0.6, y + side + 0.6)
 
         # Switch turned on its side under the pair, drain up to the plates, source down to the taps
-        switch = Mos(drawing, "nmos", (width, length, 1), center - width / 2, bottom + 0.9, rotation=90)
+        switch = Mos(drawing, "nmos", (width, length, 1), -width / 2, bottom + 0.9, rotation=90)
         source, drain = switch.strips[0], switch.strips[-1]
         drawing.box("m1", source.left, bottom + 0.3, source.right, source.center().y)
-        gate_y = switch.gates[0].center().y
+        gate = switch.gates[0]
+        gate_y = gate.center().y
         stack_y = gate_y + 0.75
-        drawing.box("m1", center - 0.15, drain.center().y, center + 0.15, stack_y)
-        drawing.stack(center, stack_y, "m1", "m5")
+        drawing.box("m1", -0.15, drain.center().y, 0.15, stack_y)
+        drawing.stack(0.0, stack_y, "m1", "m5")
 
         # Gate out to the band line on Metal3
-        gate = switch.gates[0]
         contact_x = switch.activ.left - 0.45
         drawing.box("poly", contact_x, gate.bottom, gate.left + 0.01, gate.top)
         drawing.poly_contact(contact_x, gate_y)
@@ -354,20 +346,40 @@ class Bank:
         return gate_y
 
 
-def draw_header(drawing, bottom, x):
-    """Header PMOS with its gate bar below, drains down to vring at y = bottom, sources up to vdda."""
-    gate_y = bottom + 3.2
-    device = Mos(drawing, "pmos", HEADER, x, gate_y + 0.6)
-    top = device.activ.top + 0.6
-    drawing.ntap(device.activ.left - 0.6, top, device.activ.right + 0.6, top + 0.4)
-    drawing.box("nwell", device.activ.left - 1.1, gate_y - 0.5, device.activ.right + 1.1, top + 0.8)
-    to_rail(drawing, device.even(), top + 0.2)
-    to_rail(drawing, device.odd(), bottom)
-    ends = (device.activ.left - 0.6, device.activ.right + 0.6)
-    for contact_x in ends:
-        join_gates(drawing, [device], gate_y, contact_x)
-    drawing.box("m2", ends[0] - 0.2, gate_y - 0.2, ends[1] + 0.2, gate_y + 0.2)
-    return {"vdda": (device.activ.left, top + 0.2), "vhdr": (ends[0], gate_y)}
+# Tracks in the gap between the stages, and the ring A transistors left of the column
+TRACKS = {"n2": 0.0, "ring_en": 1.2, "out": 2.4, "n1": 3.6}
+SLOTS = {"stage2": -16.2, "stage1": -13.4, "nand": -10.6}
+BLOCK_LEFT = SLOTS["stage2"] - 1.22
+BLOCK_RIGHT = SLOTS["nand"] + 4.4
+
+
+def draw_half(drawing, bank, row):
+    """Ring A's transistors, node tracks and top-plate bridges; ring B is this cell mirrored."""
+    spans = {"n1": [-PLATE_X], "n2": [-PLATE_X]}
+    wiring = (("stage2", "n1", "n2"), ("stage1", "out", "n1"))
+    for slot, net_in, net_out in wiring:
+        pins = draw_stage(drawing, row, SLOTS[slot], {})
+        for net, key in ((net_in, "in"), (net_out, "out")):
+            drop(drawing, pins[key], TRACKS[net])
+            spans.setdefault(net, []).append(pins[key][0])
+    pins = draw_nand(drawing, row, SLOTS["nand"])
+    for net, key in (("n2", "in"), ("ring_en", "en"), ("out", "out")):
+        drop(drawing, pins[key], TRACKS[net])
+    for net in ("n1", "n2"):
+        xs = spans[net]
+        drawing.box("m2", min(xs) - 0.2, TRACKS[net] - 0.1, max(xs) + 0.2, TRACKS[net] + 0.1)
+
+    # Top-plate bridges of both stages, down or up to their tracks
+    low, high = bank.plate_span(1)
+    drawing.box("tm1", -PLATE_X - 0.82, TRACKS["n1"] - 0.82, -PLATE_X + 0.82, high)
+    drawing.stack(-PLATE_X, TRACKS["n1"], "m2", "tm1")
+    low, high = bank.plate_span(2)
+    drawing.box("tm1", -PLATE_X - 0.82, low, -PLATE_X + 0.82, TRACKS["n2"] + 0.82)
+    drawing.stack(-PLATE_X, TRACKS["n2"], "m2", "tm1")
+
+    # vring rail in the block's NWell
+    drawing.ntap(BLOCK_LEFT + 0.4, row.tap_p[0], BLOCK_RIGHT - 0.4, row.tap_p[1])
+    drawing.box("nwell", BLOCK_LEFT, row.well[0], BLOCK_RIGHT, row.well[1])
 
 
 def drop(drawing, start, track_y):
@@ -381,96 +393,81 @@ def drop(drawing, start, track_y):
     drawing.pad("m2", x, track_y, 0.41)
 
 
+def draw_header(drawing, bottom, x):
+    """Header PMOS with its gate bar below, drains down to vring at y = bottom, sources up to vdda."""
+    gate_y = bottom + 1.0
+    device = Mos(drawing, "pmos", HEADER, x, gate_y + 0.6)
+    top = device.activ.top + 0.6
+    drawing.ntap(device.activ.left - 0.6, top, device.activ.right + 0.6, top + 0.4)
+    drawing.box("nwell", device.activ.left - 1.1, gate_y - 0.5, device.activ.right + 1.1, top + 0.8)
+    to_rail(drawing, device.even(), top + 0.2)
+    to_rail(drawing, device.odd(), bottom)
+    ends = (device.activ.left - 0.6, device.activ.right + 0.6)
+    for contact_x in ends:
+        join_gates(drawing, [device], gate_y, contact_x)
+    drawing.box("m2", ends[0] - 0.2, gate_y - 0.2, ends[1] + 0.2, gate_y + 0.2)
+    return {"vdda": (device.activ.left, top + 0.2), "vhdr": (ends[0], gate_y),
+            "span": (device.activ.left - 1.1, device.activ.right + 1.1)}
+
+
 def main():
     drawing = Drawing()
-    half = MIM_GAP / 2 + max(side for _, side, _, _ in LOADS) + 0.7
-    pitch = 2 * half + 3 * TM1_WIDTH
-    bank = Bank(drawing, [0.0, pitch])
-    trunks = {"n1a": bank.trunk(0.0, -1), "n1b": bank.trunk(0.0, 1),
-              "n2a": bank.trunk(pitch, -1), "n2b": bank.trunk(pitch, 1)}
-    left_edge = trunks["n1a"][0] - 0.6
-    right_edge = trunks["n2b"][1] + 0.6
+    row = Row(TRACKS["n1"] + 0.7)
+    bank = Bank(drawing, row.well[1] + 0.4, TRACKS["n2"] - 0.8)
 
-    # Channel tracks between the bank and the ring transistors
-    tracks = {name: 1.0 + 0.8 * k for k, name in enumerate(["n2b", "n2a", "n1b", "n1a", "ring_en", "out"])}
-    row = Row(tracks["out"] + 0.7)
+    # Ring A on the left, ring B its mirror image on the right
+    half = drawing.layout.create_cell("twinring_half")
+    drawing.cell = half
+    draw_half(drawing, bank, row)
+    drawing.cell = drawing.top
+    for trans in (pya.DCplxTrans(), pya.DCplxTrans(1, 0, True, 0, 0) * pya.DCplxTrans(1, 180, False, 0, 0)):
+        drawing.place(half, trans)
 
-    # Ring transistors, each stage above its own track
-    slots = {"XA1": -3.0, "XB1": 0.5, "XA2": 3.5, "XB2": pitch - 3.7, "XMA": pitch - 0.8, "XMB": pitch + 6.8}
-    wiring = {"XA1": ("out", "n1a"), "XB1": ("out", "n1b"), "XA2": ("n1a", "n2a"), "XB2": ("n1b", "n2b")}
-    spans = {name: [] for name in tracks}
-    for name, (net_in, net_out) in wiring.items():
-        pins = draw_stage(drawing, row, slots[name], {})
-        for net, key in ((net_in, "in"), (net_out, "out")):
-            drop(drawing, pins[key], tracks[net])
-            spans[net].append(pins[key][0])
-    for name, net_in in (("XMA", "n2a"), ("XMB", "n2b")):
-        pins = draw_nand(drawing, row, slots[name])
-        for net, key in ((net_in, "in"), ("ring_en", "en"), ("out", "out")):
-            drop(drawing, pins[key], tracks[net])
-            spans[net].append(pins[key][0])
-
-    # Stage nodes down to their top-plate tracks
-    for net, (left, right) in trunks.items():
-        x = (left + right) / 2
-        drawing.box("tm1", left, -0.3, right, tracks[net] + 0.82)
-        drawing.stack(x, tracks[net], "m2", "tm1")
-        spans[net].append(x)
-
-    # Pins of out and ring_en at the left edge
+    # Shared nets across the column: out, ring_en, vssa rail and vring
     for net in ("out", "ring_en"):
-        spans[net].append(left_edge - 1.5)
-    for net, xs in spans.items():
-        drawing.box("m2", min(xs) - 0.2, tracks[net] - 0.1, max(xs) + 0.2, tracks[net] + 0.1)
-    drawing.label("m2", "out", left_edge - 1.4, tracks["out"])
-    drawing.label("m2", "ring_en", left_edge - 1.4, tracks["ring_en"])
-
-    # Rails of the ring row, joined to the bank's straps
-    device_right = slots["XMB"] + 5.0
-    drawing.ptap(left_edge, row.tap_n[0], device_right, row.tap_n[1])
-    drawing.ntap(left_edge + 0.4, row.tap_p[0], device_right - 0.4, row.tap_p[1])
-    drawing.box("nwell", left_edge, row.well[0], device_right, row.well[1])
-    for center in bank.centers:
-        for side in (-1, 1):
-            x = sum(bank.trunk(center, side)) / 2
-            drawing.box("m1", x - 0.2, -0.1, x + 0.2, row.tap_n[1] - 0.05)
-    drawing.label("m1", "vssa", left_edge + 0.5, sum(row.tap_n) / 2)
-
-    # Header above the ring row, its drains landing on the vring rail
+        drawing.box("m2", BLOCK_LEFT - 0.6, TRACKS[net] - 0.1, -BLOCK_LEFT, TRACKS[net] + 0.1)
+        drawing.label("m2", net, BLOCK_LEFT - 0.5, TRACKS[net])
+    drawing.ptap(BLOCK_LEFT, row.tap_n[0], -BLOCK_LEFT, row.tap_n[1])
+    drawing.label("m1", "vssa", BLOCK_LEFT + 0.3, sum(row.tap_n) / 2)
     vring_y = sum(row.tap_p) / 2
-    header = draw_header(drawing, vring_y, left_edge + 1.0)
+    riser = STRAP + 1.2
+    for x in (BLOCK_RIGHT - 0.8, -BLOCK_RIGHT + 0.8):
+        drawing.pad("v1", x, vring_y, 0.19)
+    drawing.box("m2", BLOCK_RIGHT - 1.0, vring_y - 0.2, -BLOCK_RIGHT + 1.0, vring_y + 0.2)
+
+    # Header above stage 1, its drains on a vring rail joined to the riser
+    rail_y = bank.top + 1.0
+    header = draw_header(drawing, rail_y, -13.0)
+    drawing.box("m1", header["span"][0], rail_y - 0.2, max(header["span"][1], riser + 0.2), rail_y + 0.2)
+    drawing.pad("v1", riser, rail_y, 0.19)
+    drawing.box("m2", riser - 0.2, vring_y - 0.2, riser + 0.2, rail_y + 0.2)
     drawing.label("m1", "vdda", *header["vdda"])
     drawing.label("m2", "vhdr", header["vhdr"][0] - 0.1, header["vhdr"][1])
 
-    # Band lines across both columns on Metal3, the analog slices joined on Metal4
-    controls = []
-    for net, y in bank.bands:
-        drawing.box("m3", left_edge - 2.0, y - 0.15, right_edge, y + 0.15)
-        if net == "vctrl":
-            controls.append(y)
-        else:
-            drawing.label("m3", net, left_edge - 1.9, y)
-    strap_x = left_edge - 1.0
-    drawing.box("m4", strap_x - 0.15, min(controls) - 0.2, strap_x + 0.15, max(controls) + 0.2)
-    for y in controls:
-        drawing.pad("v3", strap_x, y, 0.19)
-    drawing.label("m3", "vctrl", left_edge - 1.9, controls[0])
+    # Band lines across the column on Metal3, joined between the stages on Metal4 left of ring A
+    names = [f"fine_on{k}" for k in range(3)] + [f"coarse_on{k}" for k in range(7)] + ["vctrl"]
+    for index, name in enumerate(names):
+        x = BLOCK_LEFT - 1.2 - 0.6 * index
+        ys = [band_y for stage in (1, 2) for net, _, _, band_y in bank.rows[stage] if net == name]
+        for y in ys:
+            drawing.box("m3", x - 0.2, y - 0.15, STRAP + 0.4, y + 0.15)
+            drawing.pad("v3", x, y, 0.19)
+        drawing.box("m4", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
+        drawing.label("m3", name, x, max(ys))
 
-    # Header decoupling right of the bank, top plate up to vring and bottom plate down to the taps
+    # Header decoupling right of stage 1, top plate to the riser and bottom plate to the strap
     decap = drawing.pcell("cmim", w=f"{DECAP_SIDE:g}u", l=f"{DECAP_SIDE:g}u")
-    x = right_edge + 2.0
-    y = -1.0 - DECAP_SIDE
+    x = riser + 2.5
+    y = bank.rows[1][0][1] + 1.0
     drawing.place(decap, pya.DCplxTrans(1, 0, False, x, y))
-    plate = drawing.shapes_of(decap, pya.DCplxTrans(), "tm1")[0]
-    riser = x + DECAP_SIDE / 2
-    drawing.box("tm1", riser - 0.82, y + plate.top - 0.5, riser + 0.82, vring_y + 0.82)
-    drawing.stack(riser, vring_y, "m1", "tm1")
-    drawing.box("m1", device_right - 1.0, row.tap_p[0] + 0.02, riser + 0.2, row.tap_p[1] - 0.02)
-    strap = sum(bank.trunk(pitch, 1)) / 2
-    tab_y = bank.bottom + 0.3
-    drawing.box("m5", strap - 0.31, tab_y - 0.31, x, tab_y + 0.31)
-    drawing.box("m5", x - 0.6, tab_y - 0.31, x, y + 1.0)
-    drawing.stack(strap, tab_y, "m1", "m5")
+    tab_y = y + DECAP_SIDE / 2
+    drawing.box("tm1", riser - 0.82, tab_y - 0.82, x + 1.0, tab_y + 0.82)
+    drawing.stack(riser, tab_y, "m2", "tm1")
+    net, bottom, side, band_y = bank.rows[1][1]
+    tap_y = bottom + 0.3
+    drawing.box("m5", STRAP - 0.31, tap_y - 0.31, x, tap_y + 0.31)
+    drawing.box("m5", x - 0.6, tap_y - 0.31, x, y)
+    drawing.stack(STRAP, tap_y, "m1", "m5")
 
     drawing.write(OUTPUT)
     print(f"wrote {OUTPUT}")
