@@ -342,12 +342,12 @@ class Bank:
         contact_x = switch.activ.left - 0.45
         drawing.box("poly", contact_x, gate.bottom, gate.left + 0.01, gate.top)
         drawing.poly_contact(contact_x, gate_y)
-        drawing.stack(contact_x, gate_y, "m1", "m3")
+        drawing.stack(contact_x, gate_y, "m1", "m2")
         return gate_y
 
 
 # Tracks in the gap between the stages, and the ring A transistors left of the column
-TRACKS = {"n2": 0.0, "ring_en": 1.2, "out": 2.4, "n1": 3.6}
+TRACKS = {"n2": 0.0, "out": 1.8, "n1": 3.6}
 SLOTS = {"stage2": -16.2, "stage1": -13.4, "nand": -10.6}
 BLOCK_LEFT = SLOTS["stage2"] - 1.22
 BLOCK_RIGHT = SLOTS["nand"] + 4.4
@@ -363,8 +363,15 @@ def draw_half(drawing, bank, row):
             drop(drawing, pins[key], TRACKS[net])
             spans.setdefault(net, []).append(pins[key][0])
     pins = draw_nand(drawing, row, SLOTS["nand"])
-    for net, key in (("n2", "in"), ("ring_en", "en"), ("out", "out")):
+    for net, key in (("n2", "in"), ("out", "out")):
         drop(drawing, pins[key], TRACKS[net])
+        spans[net].append(pins[key][0])
+
+    # ring_en rises to its own line above the PMOS, away from the stage nodes
+    x, y = pins["en"]
+    drawing.pad("v2", x, y, 0.19)
+    drawing.pad("m3", x, y, 0.41)
+    drawing.box("m3", x - 0.1, y, x + 0.1, row.tap_p[0] - 0.3)
     for net in ("n1", "n2"):
         xs = spans[net]
         drawing.box("m2", min(xs) - 0.2, TRACKS[net] - 0.1, max(xs) + 0.2, TRACKS[net] + 0.1)
@@ -380,6 +387,7 @@ def draw_half(drawing, bank, row):
     # vring rail in the block's NWell
     drawing.ntap(BLOCK_LEFT + 0.4, row.tap_p[0], BLOCK_RIGHT - 0.4, row.tap_p[1])
     drawing.box("nwell", BLOCK_LEFT, row.well[0], BLOCK_RIGHT, row.well[1])
+    return {"en": x, "out": min(spans["out"])}
 
 
 def drop(drawing, start, track_y):
@@ -412,21 +420,25 @@ def draw_header(drawing, bottom, x):
 
 def main():
     drawing = Drawing()
-    row = Row(TRACKS["n1"] + 0.7)
+    row = Row(TRACKS["n1"] + 1.3)
     bank = Bank(drawing, row.well[1] + 0.4, TRACKS["n2"] - 0.8)
 
     # Ring A on the left, ring B its mirror image on the right
     half = drawing.layout.create_cell("twinring_half")
     drawing.cell = half
-    draw_half(drawing, bank, row)
+    ends = draw_half(drawing, bank, row)
     drawing.cell = drawing.top
     for trans in (pya.DCplxTrans(), pya.DCplxTrans(1, 0, True, 0, 0) * pya.DCplxTrans(1, 180, False, 0, 0)):
         drawing.place(half, trans)
 
     # Shared nets across the column: out, ring_en, vssa rail and vring
-    for net in ("out", "ring_en"):
-        drawing.box("m2", BLOCK_LEFT - 0.6, TRACKS[net] - 0.1, -BLOCK_LEFT, TRACKS[net] + 0.1)
-        drawing.label("m2", net, BLOCK_LEFT - 0.5, TRACKS[net])
+    out_x = ends["out"]
+    drawing.box("m2", out_x - 0.2, TRACKS["out"] - 0.1, -out_x + 0.2, TRACKS["out"] + 0.1)
+    drawing.label("m2", "out", out_x, TRACKS["out"])
+    en_x = ends["en"]
+    en_y = row.tap_p[0] - 0.3
+    drawing.box("m3", en_x - 0.15, en_y - 0.15, -en_x + 0.15, en_y + 0.15)
+    drawing.label("m3", "ring_en", en_x, en_y)
     drawing.ptap(BLOCK_LEFT, row.tap_n[0], -BLOCK_LEFT, row.tap_n[1])
     drawing.label("m1", "vssa", BLOCK_LEFT + 0.3, sum(row.tap_n) / 2)
     vring_y = sum(row.tap_p) / 2
@@ -444,16 +456,16 @@ def main():
     drawing.label("m1", "vdda", *header["vdda"])
     drawing.label("m2", "vhdr", header["vhdr"][0] - 0.1, header["vhdr"][1])
 
-    # Band lines across the column on Metal3, joined between the stages on Metal4 left of ring A
+    # Band lines across the column on Metal2, joined between the stages on Metal3 left of ring A
     names = [f"fine_on{k}" for k in range(3)] + [f"coarse_on{k}" for k in range(7)] + ["vctrl"]
     for index, name in enumerate(names):
         x = BLOCK_LEFT - 1.2 - 0.6 * index
         ys = [band_y for stage in (1, 2) for net, _, _, band_y in bank.rows[stage] if net == name]
         for y in ys:
-            drawing.box("m3", x - 0.2, y - 0.15, STRAP + 0.4, y + 0.15)
-            drawing.pad("v3", x, y, 0.19)
-        drawing.box("m4", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
-        drawing.label("m3", name, x, max(ys))
+            drawing.box("m2", x - 0.2, y - 0.15, STRAP + 0.4, y + 0.15)
+            drawing.pad("v2", x, y, 0.19)
+        drawing.box("m3", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
+        drawing.label("m2", name, x, max(ys))
 
     # Header decoupling right of stage 1, top plate to the riser and bottom plate to the strap
     decap = drawing.pcell("cmim", w=f"{DECAP_SIDE:g}u", l=f"{DECAP_SIDE:g}u")
