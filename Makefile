@@ -1,25 +1,36 @@
 # havring
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/havring.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff loop model logic ring bench plots lock clean
+.PHONY: setup test pytest signoff layout layout_picture loop model logic ring bench plots lock clean
 
 # Install the Python packages that the benches and tests import
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# Run the unit tests, then the whole sign-off
+# Draw the layout, run the unit tests, then the whole sign-off
 test: setup
+	$(MAKE) layout
 	$(MAKE) pytest
 	$(MAKE) signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/twinring.toml
+
+# Draw the twin ring with the kit's device cells (needs the klayout module of PYTHON_EXE)
+layout:
+	$(PYTHON_EXE) layout/twinring.py
+
+# Draw the layout picture of the documentation
+layout_picture: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/twinring.gds doc/layout.png
 
 # Run the transistor loop at one corner (the main job)
 loop: setup

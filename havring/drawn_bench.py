@@ -9,6 +9,9 @@ from havring import ringtable, spice
 RING = ["analog/twinring.sp", "analog/ring_stage.sp", "analog/ring_load.sp", "analog/ring_mnand.sp"]
 AROUND = ["analog/bias.sp", "analog/drv.sp", "analog/mmd.sp", "analog/tspc23.sp", "analog/div8.sp"]
 
+# The bare ring runs near 2 GHz at band 0, so the table's 20 ps step is halved to keep 50 steps a cycle
+STEP = 10e-12
+
 
 class DrawnError(RuntimeError):
     pass
@@ -35,6 +38,7 @@ def netlist(folder, name, ring):
 
 def main():
     env = spice.environment()
+    ringtable.STEP = STEP
     schematic = netlist(env["dir"], "schematic_ring", RING)
     drawn = netlist(env["dir"], "drawn_ring", [env["netlist"]])
 
