@@ -217,8 +217,8 @@ class Row:
         self.well = (self.gap_mid + 0.19, self.tap_p[1] + 0.4)
 
 
-def draw_stage(drawing, row, x, nets):
-    """Inverter of one delay stage: nets maps in and out to the x where their verticals drop."""
+def draw_stage(drawing, row, x):
+    """Inverter of one delay stage."""
     nmos = Mos(drawing, "nmos", STAGE_N, x, row.n)
     pmos = Mos(drawing, "pmos", STAGE_P, x, row.p)
     to_rail(drawing, nmos.even(), sum(row.tap_n) / 2)
@@ -241,36 +241,36 @@ def draw_stage(drawing, row, x, nets):
 
 
 def draw_nand(drawing, row, x):
-    """Merging NAND half: in and en pairs side by side, with the NMOS stack joined on Metal2."""
-    inner = Mos(drawing, "nmos", NAND_NI, x, row.n)
-    lower = Mos(drawing, "nmos", NAND_NE, inner.activ.right + 0.62, row.n)
-    pull = Mos(drawing, "pmos", NAND_PI, x, row.p)
-    enable = Mos(drawing, "pmos", NAND_PE, lower.activ.left, row.p)
+    """Merging NAND half: the enable pair left of the input pair, with the NMOS stack joined on Metal2."""
+    lower = Mos(drawing, "nmos", NAND_NE, x, row.n)
+    inner = Mos(drawing, "nmos", NAND_NI, lower.activ.right + 0.92, row.n)
+    enable = Mos(drawing, "pmos", NAND_PE, x, row.p)
+    pull = Mos(drawing, "pmos", NAND_PI, inner.activ.left, row.p)
     to_rail(drawing, lower.even(), sum(row.tap_n) / 2)
     to_rail(drawing, pull.even() + enable.even(), sum(row.tap_p) / 2)
-    drawing.box("psd", pull.activ.left - 0.18, row.p - 0.3, enable.activ.right + 0.18, pull.activ.top + 0.3)
+    drawing.box("psd", enable.activ.left - 0.18, row.p - 0.3, pull.activ.right + 0.18, pull.activ.top + 0.3)
 
     # Stack node low on the NMOS pair, output high
     y_stack = inner.activ.bottom + 0.2
     y_out = inner.activ.top - 0.2
-    for strip in inner.even():
+    stack = lower.odd() + inner.even()
+    for strip in stack:
         strip_via(drawing, strip, y_stack)
-    for strip in lower.odd():
-        strip_via(drawing, strip, y_stack)
-    drawing.box("m2", inner.even()[0].left - 0.06, y_stack - 0.1, lower.odd()[-1].right + 0.06, y_stack + 0.1)
+    drawing.box("m2", stack[0].left - 0.06, y_stack - 0.1, stack[-1].right + 0.06, y_stack + 0.1)
     for strip in inner.odd():
         strip_via(drawing, strip, y_out)
 
     # Output on Metal2 from the NMOS drain up to both PMOS drains
     y_p = pull.activ.bottom + 0.25
-    for strip in pull.odd() + enable.odd():
+    drains = enable.odd() + pull.odd()
+    for strip in drains:
         strip_via(drawing, strip, y_p)
     out_x = inner.odd()[0].center().x
     drawing.box("m2", out_x - 0.1, y_out, out_x + 0.1, y_p)
-    drawing.box("m2", out_x - 0.1, y_p - 0.1, (pull.odd() + enable.odd())[-1].right + 0.06, y_p + 0.1)
+    drawing.box("m2", drains[0].left - 0.06, y_p - 0.1, drains[-1].right + 0.06, y_p + 0.1)
 
     in_x = inner.activ.left - 0.45
-    en_x = lower.activ.right + 0.45
+    en_x = lower.activ.left - 0.45
     join_gates(drawing, [inner, pull], row.gap_mid, in_x)
     join_gates(drawing, [lower, enable], row.gap_mid, en_x)
     return {"in": (in_x, row.gap_mid), "en": (en_x, row.gap_mid), "out": (out_x, y_out)}
@@ -279,7 +279,7 @@ def draw_nand(drawing, row, x):
 WIDEST = max(side for _, side, _, _ in LOADS)
 PLATE_X = MIM_GAP / 2 + WIDEST / 2
 EDGE = PLATE_X + WIDEST / 2 + 0.6
-STRAP = EDGE + 0.7
+STRAP = EDGE + 1.95
 
 
 def plate_height(side):
@@ -346,59 +346,85 @@ class Bank:
         return gate_y
 
 
-# Tracks in the gap between the stages, and the ring A transistors left of the column
-TRACKS = {"n2": 0.0, "out": 1.8, "n1": 3.6}
-SLOTS = {"stage2": -16.2, "stage1": -13.4, "nand": -10.6}
-BLOCK_LEFT = SLOTS["stage2"] - 1.22
-BLOCK_RIGHT = SLOTS["nand"] + 4.4
+# Heights in the gap between the stages, which holds the ring transistors
+RING_EN_Y = 0.6
+LOWER = Row(1.0)
+UPPER = Row(LOWER.well[1] + 0.6)
+
+# Ring A's cells: the stages mirrored so that their inputs face the centre, and the NAND
+STAGE1_X = -1.59
+STAGE2_X = -4.09
+NAND_X = -4.43
 
 
-def draw_half(drawing, bank, row):
-    """Ring A's transistors, node tracks and top-plate bridges; ring B is this cell mirrored."""
-    spans = {"n1": [-PLATE_X], "n2": [-PLATE_X]}
-    wiring = (("stage2", "n1", "n2"), ("stage1", "out", "n1"))
-    for slot, net_in, net_out in wiring:
-        pins = draw_stage(drawing, row, SLOTS[slot], {})
-        for net, key in ((net_in, "in"), (net_out, "out")):
-            drop(drawing, pins[key], TRACKS[net])
-            spans.setdefault(net, []).append(pins[key][0])
-    pins = draw_nand(drawing, row, SLOTS["nand"])
-    for net, key in (("n2", "in"), ("out", "out")):
-        drop(drawing, pins[key], TRACKS[net])
-        spans[net].append(pins[key][0])
-
-    # ring_en rises to its own line above the PMOS, away from the stage nodes
-    x, y = pins["en"]
+def via23(drawing, x, y):
     drawing.pad("v2", x, y, 0.19)
     drawing.pad("m3", x, y, 0.41)
-    drawing.box("m3", x - 0.1, y, x + 0.1, row.tap_p[0] - 0.3)
-    for net in ("n1", "n2"):
-        xs = spans[net]
-        drawing.box("m2", min(xs) - 0.2, TRACKS[net] - 0.1, max(xs) + 0.2, TRACKS[net] + 0.1)
-
-    # Top-plate bridges of both stages, down or up to their tracks
-    low, high = bank.plate_span(1)
-    drawing.box("tm1", -PLATE_X - 0.82, TRACKS["n1"] - 0.82, -PLATE_X + 0.82, high)
-    drawing.stack(-PLATE_X, TRACKS["n1"], "m2", "tm1")
-    low, high = bank.plate_span(2)
-    drawing.box("tm1", -PLATE_X - 0.82, low, -PLATE_X + 0.82, TRACKS["n2"] + 0.82)
-    drawing.stack(-PLATE_X, TRACKS["n2"], "m2", "tm1")
-
-    # vring rail in the block's NWell
-    drawing.ntap(BLOCK_LEFT + 0.4, row.tap_p[0], BLOCK_RIGHT - 0.4, row.tap_p[1])
-    drawing.box("nwell", BLOCK_LEFT, row.well[0], BLOCK_RIGHT, row.well[1])
-    return {"en": x, "out": min(spans["out"])}
 
 
-def drop(drawing, start, track_y):
-    """Metal3 vertical from a Metal2 pad at start down to a Metal2 track."""
-    x, y = start
-    drawing.pad("v2", x, y, 0.19)
+def via34(drawing, x, y):
     drawing.pad("m3", x, y, 0.41)
-    drawing.box("m3", x - 0.1, track_y, x + 0.1, y)
-    drawing.pad("v2", x, track_y, 0.19)
-    drawing.pad("m3", x, track_y, 0.41)
-    drawing.pad("m2", x, track_y, 0.41)
+    drawing.pad("v3", x, y, 0.19)
+    drawing.pad("m4", x, y, 0.41)
+
+
+def riser(drawing, x, low, high):
+    drawing.box("m3", x - 0.1, low, x + 0.1, high)
+
+
+def draw_half(drawing, bank, cells):
+    """Ring A's transistors and top-plate bridges; ring B is this cell mirrored."""
+    stage, nand = cells
+    pins = {}
+    for name, x in (("XA1", STAGE1_X), ("XA2", STAGE2_X)):
+        trans = pya.DCplxTrans(1, 180, True, x, UPPER.tap_n[0])
+        drawing.place(stage["cell"], trans)
+        pins[name] = {key: trans * pya.DPoint(*point) for key, point in stage["pins"].items()}
+    trans = pya.DCplxTrans(1, 0, False, NAND_X, LOWER.tap_n[0])
+    drawing.place(nand["cell"], trans)
+    pins["XMA"] = {key: trans * pya.DPoint(*point) for key, point in nand["pins"].items()}
+
+    # out straight up from the NAND to the first stage's input
+    low, high = pins["XMA"]["out"], pins["XA1"]["in"]
+    via23(drawing, low.x, low.y)
+    via23(drawing, high.x, high.y)
+    riser(drawing, low.x, low.y, high.y)
+
+    # n1 up over the PMOS to a Metal4 bar, joined to the stage-1 bridge
+    bar = sum(UPPER.tap_p) / 2
+    ends = [pins["XA1"]["out"], pins["XA2"]["in"]]
+    for point in ends:
+        via23(drawing, point.x, point.y)
+        riser(drawing, point.x, point.y, bar)
+        via34(drawing, point.x, bar)
+    drawing.box("m4", min(p.x for p in ends) - 0.2, bar - 0.15, -PLATE_X + 0.2, bar + 0.15)
+    landing = bar + 0.7
+    drawing.box("m4", -PLATE_X - 0.15, bar, -PLATE_X + 0.15, landing)
+    drawing.stack(-PLATE_X, landing, "m4", "tm1")
+    drawing.box("tm1", -PLATE_X - 0.82, landing - 0.82, -PLATE_X + 0.82, bank.plate_span(1)[1])
+
+    # n2 down from the second stage to a Metal4 bar over the NAND, joined to the stage-2 bridge
+    bar = sum(LOWER.tap_p) / 2
+    drain, gate = pins["XA2"]["out"], pins["XMA"]["in"]
+    via23(drawing, drain.x, drain.y)
+    riser(drawing, drain.x, bar, drain.y)
+    via34(drawing, drain.x, bar)
+    via23(drawing, gate.x, gate.y)
+    riser(drawing, gate.x, gate.y, bar)
+    via34(drawing, gate.x, bar)
+    drawing.box("m4", drain.x - 0.2, bar - 0.15, -PLATE_X + 0.2, bar + 0.15)
+    landing = bar + 0.7
+    drawing.box("m4", -PLATE_X - 0.15, bar, -PLATE_X + 0.15, landing)
+    drawing.stack(-PLATE_X, landing, "m4", "tm1")
+    drawing.box("tm1", -PLATE_X - 0.82, bank.plate_span(2)[0], -PLATE_X + 0.82, landing + 0.82)
+
+    # ring_en down to its line under the NAND
+    enable = pins["XMA"]["en"]
+    via23(drawing, enable.x, enable.y)
+    riser(drawing, enable.x, RING_EN_Y, enable.y)
+    drawing.pad("v3", enable.x, RING_EN_Y, 0.19)
+    drawing.pad("m3", enable.x, RING_EN_Y, 0.41)
+    return {"en": enable.x, "out": high}
 
 
 def draw_header(drawing, bottom, x):
@@ -418,48 +444,59 @@ def draw_header(drawing, bottom, x):
             "span": (device.activ.left - 1.1, device.activ.right + 1.1)}
 
 
+def device_cell(drawing, name, draw):
+    """Draw one ring cell at the origin of its own cell and return it with its pins."""
+    cell = drawing.layout.create_cell(name)
+    drawing.cell = cell
+    pins = draw(drawing, Row(0.0), 0.0)
+    drawing.cell = drawing.top
+    return {"cell": cell, "pins": pins}
+
+
 def main():
     drawing = Drawing()
-    row = Row(TRACKS["n1"] + 1.3)
-    bank = Bank(drawing, row.well[1] + 0.4, TRACKS["n2"] - 0.8)
+    bank = Bank(drawing, UPPER.well[1] + 0.4, 0.0)
+    cells = (device_cell(drawing, "ring_stage", draw_stage), device_cell(drawing, "ring_nand", draw_nand))
 
     # Ring A on the left, ring B its mirror image on the right
-    half = drawing.layout.create_cell("twinring_half")
+    half = drawing.layout.create_cell("ring_half")
     drawing.cell = half
-    ends = draw_half(drawing, bank, row)
+    ends = draw_half(drawing, bank, cells)
     drawing.cell = drawing.top
-    for trans in (pya.DCplxTrans(), pya.DCplxTrans(1, 0, True, 0, 0) * pya.DCplxTrans(1, 180, False, 0, 0)):
+    for trans in (pya.DCplxTrans(), pya.DCplxTrans(1, 180, True, 0, 0)):
         drawing.place(half, trans)
 
-    # Shared nets across the column: out, ring_en, vssa rail and vring
-    out_x = ends["out"]
-    drawing.box("m2", out_x - 0.2, TRACKS["out"] - 0.1, -out_x + 0.2, TRACKS["out"] + 0.1)
-    drawing.label("m2", "out", out_x, TRACKS["out"])
-    en_x = ends["en"]
-    en_y = row.tap_p[0] - 0.3
-    drawing.box("m3", en_x - 0.15, en_y - 0.15, -en_x + 0.15, en_y + 0.15)
-    drawing.label("m3", "ring_en", en_x, en_y)
-    drawing.ptap(BLOCK_LEFT, row.tap_n[0], -BLOCK_LEFT, row.tap_n[1])
-    drawing.label("m1", "vssa", BLOCK_LEFT + 0.3, sum(row.tap_n) / 2)
-    vring_y = sum(row.tap_p) / 2
-    riser = STRAP + 1.2
-    for x in (BLOCK_RIGHT - 0.8, -BLOCK_RIGHT + 0.8):
-        drawing.pad("v1", x, vring_y, 0.19)
-    drawing.box("m2", BLOCK_RIGHT - 1.0, vring_y - 0.2, -BLOCK_RIGHT + 1.0, vring_y + 0.2)
+    # Shared nets across the centre: out, ring_en, the vssa and vring rails
+    out = ends["out"]
+    drawing.box("m2", out.x - 0.2, out.y - 0.1, -out.x + 0.2, out.y + 0.1)
+    drawing.label("m2", "out", 0.0, out.y)
+    drawing.box("m4", -STRAP - 0.9, RING_EN_Y - 0.15, -ends["en"] + 0.2, RING_EN_Y + 0.15)
+    drawing.label("m4", "ring_en", -STRAP - 0.8, RING_EN_Y)
+    for row in (LOWER, UPPER):
+        drawing.ptap(-STRAP - 0.2, row.tap_n[0], STRAP + 0.2, row.tap_n[1])
+        drawing.ntap(-6.0, row.tap_p[0], 6.0, row.tap_p[1])
+        drawing.box("nwell", -6.3, row.well[0], 6.3, row.well[1])
+    drawing.label("m1", "vssa", -STRAP, sum(LOWER.tap_n) / 2)
+    vring_y = sum(LOWER.tap_p) / 2
+    riser_x = STRAP + 1.2
+    for row in (LOWER, UPPER):
+        y = sum(row.tap_p) / 2
+        drawing.pad("v1", 5.6, y, 0.19)
+        drawing.box("m2", 5.4, y - 0.2, riser_x + 0.2, y + 0.2)
 
     # Header above stage 1, its drains on a vring rail joined to the riser
     rail_y = bank.top + 1.0
     header = draw_header(drawing, rail_y, -13.0)
-    drawing.box("m1", header["span"][0], rail_y - 0.2, max(header["span"][1], riser + 0.2), rail_y + 0.2)
-    drawing.pad("v1", riser, rail_y, 0.19)
-    drawing.box("m2", riser - 0.2, vring_y - 0.2, riser + 0.2, rail_y + 0.2)
+    drawing.box("m1", header["span"][0], rail_y - 0.2, max(header["span"][1], riser_x + 0.2), rail_y + 0.2)
+    drawing.pad("v1", riser_x, rail_y, 0.19)
+    drawing.box("m2", riser_x - 0.2, vring_y - 0.2, riser_x + 0.2, rail_y + 0.2)
     drawing.label("m1", "vdda", *header["vdda"])
     drawing.label("m2", "vhdr", header["vhdr"][0] - 0.1, header["vhdr"][1])
 
     # Band lines across the column on Metal2, joined between the stages on Metal3 left of ring A
     names = [f"fine_on{k}" for k in range(3)] + [f"coarse_on{k}" for k in range(7)] + ["vctrl"]
     for index, name in enumerate(names):
-        x = BLOCK_LEFT - 1.2 - 0.6 * index
+        x = -STRAP - 2.0 - 0.6 * index
         ys = [band_y for stage in (1, 2) for net, _, _, band_y in bank.rows[stage] if net == name]
         for y in ys:
             drawing.box("m2", x - 0.2, y - 0.15, STRAP + 0.4, y + 0.15)
@@ -469,12 +506,12 @@ def main():
 
     # Header decoupling right of stage 1, top plate to the riser and bottom plate to the strap
     decap = drawing.pcell("cmim", w=f"{DECAP_SIDE:g}u", l=f"{DECAP_SIDE:g}u")
-    x = riser + 2.5
+    x = riser_x + 2.5
     y = bank.rows[1][0][1] + 1.0
     drawing.place(decap, pya.DCplxTrans(1, 0, False, x, y))
     tab_y = y + DECAP_SIDE / 2
-    drawing.box("tm1", riser - 0.82, tab_y - 0.82, x + 1.0, tab_y + 0.82)
-    drawing.stack(riser, tab_y, "m2", "tm1")
+    drawing.box("tm1", riser_x - 0.82, tab_y - 0.82, x + 1.0, tab_y + 0.82)
+    drawing.stack(riser_x, tab_y, "m2", "tm1")
     net, bottom, side, band_y = bank.rows[1][1]
     tap_y = bottom + 0.3
     drawing.box("m5", STRAP - 0.31, tap_y - 0.31, x, tap_y + 0.31)
