@@ -346,10 +346,17 @@ class Bank:
         return gate_y
 
 
-# Heights in the gap between the stages, which holds the ring transistors
+# Heights in the gap between the stages: the stage inverters in the upper row, the NAND in the lower
+# row turned upside down, so that both NMOS rows share one vssa rail
 RING_EN_Y = 0.6
-LOWER = Row(1.0)
-UPPER = Row(LOWER.well[1] + 0.6)
+UPPER = Row(6.5)
+LOWER = Row(0.0)
+FLIP = UPPER.tap_n[1]
+
+
+def flipped(low, high):
+    """A height range of the lower row's cell, in the top cell."""
+    return FLIP - high, FLIP - low
 
 # Ring A's cells: the stages mirrored so that their inputs face the centre, and the NAND
 STAGE1_X = -1.59
@@ -380,7 +387,7 @@ def draw_half(drawing, bank, cells):
         trans = pya.DCplxTrans(1, 180, True, x, UPPER.tap_n[0])
         drawing.place(stage["cell"], trans)
         pins[name] = {key: trans * pya.DPoint(*point) for key, point in stage["pins"].items()}
-    trans = pya.DCplxTrans(1, 0, False, NAND_X, LOWER.tap_n[0])
+    trans = pya.DCplxTrans(1, 0, True, NAND_X, FLIP)
     drawing.place(nand["cell"], trans)
     pins["XMA"] = {key: trans * pya.DPoint(*point) for key, point in nand["pins"].items()}
 
@@ -403,8 +410,8 @@ def draw_half(drawing, bank, cells):
     drawing.stack(-PLATE_X, landing, "m4", "tm1")
     drawing.box("tm1", -PLATE_X - 0.82, landing - 0.82, -PLATE_X + 0.82, bank.plate_span(1)[1])
 
-    # n2 down from the second stage to a Metal4 bar over the NAND, joined to the stage-2 bridge
-    bar = sum(LOWER.tap_p) / 2
+    # n2 down from the second stage and up from the NAND to a Metal4 bar over the vssa rail
+    bar = sum(UPPER.tap_n) / 2
     drain, gate = pins["XA2"]["out"], pins["XMA"]["in"]
     via23(drawing, drain.x, drain.y)
     riser(drawing, drain.x, bar, drain.y)
@@ -413,8 +420,8 @@ def draw_half(drawing, bank, cells):
     riser(drawing, gate.x, gate.y, bar)
     via34(drawing, gate.x, bar)
     drawing.box("m4", drain.x - 0.2, bar - 0.15, -PLATE_X + 0.2, bar + 0.15)
-    landing = bar + 0.7
-    drawing.box("m4", -PLATE_X - 0.15, bar, -PLATE_X + 0.15, landing)
+    landing = bar - 0.7
+    drawing.box("m4", -PLATE_X - 0.15, landing, -PLATE_X + 0.15, bar)
     drawing.stack(-PLATE_X, landing, "m4", "tm1")
     drawing.box("tm1", -PLATE_X - 0.82, bank.plate_span(2)[0], -PLATE_X + 0.82, landing + 0.82)
 
@@ -472,15 +479,16 @@ def main():
     drawing.label("m2", "out", 0.0, out.y)
     drawing.box("m4", -STRAP - 0.9, RING_EN_Y - 0.15, -ends["en"] + 0.2, RING_EN_Y + 0.15)
     drawing.label("m4", "ring_en", -STRAP - 0.8, RING_EN_Y)
-    for row in (LOWER, UPPER):
-        drawing.ptap(-STRAP - 0.2, row.tap_n[0], STRAP + 0.2, row.tap_n[1])
-        drawing.ntap(-6.0, row.tap_p[0], 6.0, row.tap_p[1])
-        drawing.box("nwell", -6.3, row.well[0], 6.3, row.well[1])
-    drawing.label("m1", "vssa", -STRAP, sum(LOWER.tap_n) / 2)
-    vring_y = sum(LOWER.tap_p) / 2
+    drawing.ptap(-STRAP - 0.2, UPPER.tap_n[0], STRAP + 0.2, UPPER.tap_n[1])
+    drawing.label("m1", "vssa", -STRAP, sum(UPPER.tap_n) / 2)
+    taps = (flipped(*LOWER.tap_p), UPPER.tap_p)
+    for (low, high), well in zip(taps, (flipped(*LOWER.well), UPPER.well)):
+        drawing.ntap(-6.0, low, 6.0, high)
+        drawing.box("nwell", -6.3, well[0], 6.3, well[1])
+    vring_y = sum(taps[0]) / 2
     riser_x = STRAP + 1.2
-    for row in (LOWER, UPPER):
-        y = sum(row.tap_p) / 2
+    for low, high in taps:
+        y = (low + high) / 2
         drawing.pad("v1", 5.6, y, 0.19)
         drawing.box("m2", 5.4, y - 0.2, riser_x + 0.2, y + 0.2)
 
