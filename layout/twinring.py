@@ -512,19 +512,18 @@ def main():
         drawing.box("m3", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
         drawing.label("m2", name, x, max(ys))
 
-    # Header decoupling right of stage 1, top plate to the riser and bottom plate to the strap
+    # Header decoupling centred under stage 2, so that both rings' plates see it alike
     decap = drawing.pcell("cmim", w=f"{DECAP_SIDE:g}u", l=f"{DECAP_SIDE:g}u")
-    x = riser_x + 2.5
-    y = bank.rows[1][0][1] + 1.0
+    x = -DECAP_SIDE / 2
+    top = bank.bottom - 3.0
+    y = top - DECAP_SIDE
     drawing.place(decap, pya.DCplxTrans(1, 0, False, x, y))
-    tab_y = y + DECAP_SIDE / 2
-    drawing.box("tm1", riser_x - 0.82, tab_y - 0.82, x + 1.0, tab_y + 0.82)
-    drawing.stack(riser_x, tab_y, "m2", "tm1")
-    net, bottom, side, band_y = bank.rows[1][1]
-    tap_y = bottom + 0.3
-    drawing.box("m5", STRAP - 0.31, tap_y - 0.31, x, tap_y + 0.31)
-    drawing.box("m5", x - 0.6, tap_y - 0.31, x, y)
-    drawing.stack(STRAP, tap_y, "m1", "m5")
+    drawing.box("m2", riser_x - 0.2, top + 1.6, riser_x + 0.2, vring_y + 0.2)
+    drawing.box("tm1", riser_x - 0.82, top - 1.0, riser_x + 0.82, top + 2.4)
+    drawing.box("tm1", x + DECAP_SIDE - 1.0, top - 2.64, riser_x + 0.82, top - 1.0)
+    drawing.stack(riser_x, top + 1.6, "m2", "tm1")
+    drawing.box("m5", STRAP - 0.31, top + 0.6, STRAP + 0.31, bank.bottom + 0.6)
+    drawing.stack(STRAP, bank.bottom + 0.3, "m1", "m5")
 
     drawing.write(OUTPUT)
     print(f"wrote {OUTPUT}")
