@@ -36,7 +36,7 @@ METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 VIAS = ["v1", "v2", "v3", "v4", "tv1"]
 
 # Capacitor gap inside a cell, gap between rows, and top-plate track width
-MIM_GAP = 1.4
+MIM_GAP = 1.7
 ROW_GAP = 1.5
 TM1_WIDTH = 1.64
 
@@ -277,9 +277,10 @@ def draw_nand(drawing, row, x):
 
 
 WIDEST = max(side for _, side, _, _ in LOADS)
-PLATE_X = MIM_GAP / 2 + WIDEST / 2
-EDGE = PLATE_X + WIDEST / 2 + 0.6
-STRAP = EDGE + 1.95
+# Capacitors line up on their inner edges, and each ring's bridge runs over the inner 1.64 um of its plates
+PLATE_X = MIM_GAP / 2 + TM1_WIDTH / 2
+EDGE = MIM_GAP / 2 + WIDEST + 0.6
+STRAP = EDGE + 2.35
 
 
 def plate_height(side):
@@ -306,9 +307,7 @@ class Bank:
 
         # vssa straps at both column edges, without contacts where they cross the rows' taps
         for x in (-STRAP, STRAP):
-            drawing.ptap(x - 0.2, stage1_bottom, x + 0.2, self.top, contacts=False)
-            drawing.ptap(x - 0.2, self.bottom, x + 0.2, stage2_top, contacts=False)
-            drawing.box("m1", x - 0.18, stage2_top - 0.5, x + 0.18, stage1_bottom + 0.5)
+            drawing.ptap(x - 0.2, self.bottom, x + 0.2, self.top, contacts=False)
 
     def plate_span(self, stage):
         """Lowest and highest top-plate edge of a stage's capacitors."""
@@ -323,10 +322,15 @@ class Bank:
         cap = drawing.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
         y = bottom + 0.9
         plate = plate_height(side)
-        for x in (-PLATE_X, PLATE_X):
+        for sign in (-1, 1):
+            x = sign * (MIM_GAP / 2 + side / 2)
             drawing.place(cap, pya.DCplxTrans(1, 0, False, x - side / 2, y))
+
+            # A plate no wider than the bridge is drawn exactly under it, to leave no notch
+            if plate <= TM1_WIDTH:
+                x = sign * PLATE_X
             drawing.box("tm1", x - plate / 2, y + side / 2 - plate / 2, x + plate / 2, y + side / 2 + plate / 2)
-        drawing.box("m5", -PLATE_X - side / 2 - 0.6, y - 0.6, PLATE_X + side / 2 + 0.6, y + side + 0.6)
+        drawing.box("m5", -MIM_GAP / 2 - side - 0.6, y - 0.6, MIM_GAP / 2 + side + 0.6, y + side + 0.6)
 
         # Switch turned on its side under the pair, drain up to the plates, source down to the taps
         switch = Mos(drawing, "nmos", (width, length, 1), -width / 2, bottom + 0.9, rotation=90)
@@ -479,7 +483,10 @@ def main():
     drawing.label("m2", "out", 0.0, out.y)
     drawing.box("m4", -STRAP - 0.9, RING_EN_Y - 0.15, -ends["en"] + 0.2, RING_EN_Y + 0.15)
     drawing.label("m4", "ring_en", -STRAP - 0.8, RING_EN_Y)
+    # ptap enclosure of the ring transistors: the straps, the shared rail, a stripe under the NAND row
+    # and stage 1's first tap row
     drawing.ptap(-STRAP - 0.2, UPPER.tap_n[0], STRAP + 0.2, UPPER.tap_n[1])
+    drawing.ptap(-STRAP - 0.2, 0.1, STRAP + 0.2, 0.5)
     drawing.label("m1", "vssa", -STRAP, sum(UPPER.tap_n) / 2)
     taps = (flipped(*LOWER.tap_p), UPPER.tap_p)
     for (low, high), well in zip(taps, (flipped(*LOWER.well), UPPER.well)):
