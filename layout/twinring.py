@@ -35,7 +35,7 @@ LAYERS = {
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 VIAS = ["v1", "v2", "v3", "v4", "tv1"]
 
-# Capacitor gap inside a cell, gap between rows, and top-plate track width
+# Capacitor gap inside a cell, gap between rows, and top-plate bridge width
 MIM_GAP = 1.7
 ROW_GAP = 1.5
 TM1_WIDTH = 1.64
@@ -87,10 +87,8 @@ class Drawing:
         for level in range(first, last + 1):
             metal = METALS[level]
             if metal == "tm1":
-                self.pad(metal, x, y, 1.64)
-            elif metal == "m5" and level > first and METALS[level - 1] == "m4" and last == level + 1:
-                self.pad(metal, x, y, 0.62)
-            elif metal == "m5" and last > level:
+                self.pad(metal, x, y, TM1_WIDTH)
+            elif metal == "m5" and level < last:
                 self.pad(metal, x, y, 0.62)
             elif metal == "m1":
                 self.pad(metal, x, y, 0.29, 0.39)
@@ -135,7 +133,7 @@ class Drawing:
 
 
 class Mos:
-    """One placed transistor with its diffusion strips and gate fingers, in top-cell coordinates."""
+    """One placed transistor with its diffusion strips and gate fingers, in the drawn cell's coordinates."""
 
     def __init__(self, drawing, kind, size, x, y, rotation=0):
         width, length, fingers = size
@@ -237,7 +235,7 @@ def draw_stage(drawing, row, x):
 
     in_x = nmos.activ.left - 0.45
     join_gates(drawing, [nmos, pmos], row.gap_mid, in_x)
-    return {"in": (in_x, row.gap_mid), "out": (out_x, y_n)}
+    return {"in": (in_x, row.gap_mid), "out": (out_x, y_n), "right": max(nmos.activ.right, pmos.activ.right)}
 
 
 def draw_nand(drawing, row, x):
@@ -273,7 +271,8 @@ def draw_nand(drawing, row, x):
     en_x = lower.activ.left - 0.45
     join_gates(drawing, [inner, pull], row.gap_mid, in_x)
     join_gates(drawing, [lower, enable], row.gap_mid, en_x)
-    return {"in": (in_x, row.gap_mid), "en": (en_x, row.gap_mid), "out": (out_x, y_out)}
+    return {"in": (in_x, row.gap_mid), "en": (en_x, row.gap_mid), "out": (out_x, y_out),
+            "right": max(inner.activ.right, pull.activ.right)}
 
 
 WIDEST = max(side for _, side, _, _ in LOADS)
@@ -362,10 +361,9 @@ def flipped(low, high):
     """A height range of the lower row's cell, in the top cell."""
     return FLIP - high, FLIP - low
 
-# Ring A's cells: the stages mirrored so that their inputs face the centre, and the NAND
-STAGE1_X = -1.59
-STAGE2_X = -4.09
-NAND_X = -4.43
+
+# Clearance of ring A's transistors from the centre line
+CENTRE = 0.35
 
 
 def via23(drawing, x, y):
@@ -386,14 +384,20 @@ def riser(drawing, x, low, high):
 def draw_half(drawing, bank, cells):
     """Ring A's transistors and top-plate bridges; ring B is this cell mirrored."""
     stage, nand = cells
+
+    # NAND against the centre, the first stage mirrored with its input over the NAND's output,
+    # and the second stage mirrored left of the first
+    nand_x = -CENTRE - nand["pins"]["right"]
+    first_x = nand_x + nand["pins"]["out"][0] + stage["pins"]["in"][0]
+    second_x = first_x - stage["pins"]["right"] + 2 * stage["pins"]["in"][0] - 0.02
+    places = {"XA1": pya.DCplxTrans(1, 180, True, first_x, UPPER.tap_n[0]),
+              "XA2": pya.DCplxTrans(1, 180, True, second_x, UPPER.tap_n[0]),
+              "XMA": pya.DCplxTrans(1, 0, True, nand_x, FLIP)}
     pins = {}
-    for name, x in (("XA1", STAGE1_X), ("XA2", STAGE2_X)):
-        trans = pya.DCplxTrans(1, 180, True, x, UPPER.tap_n[0])
-        drawing.place(stage["cell"], trans)
-        pins[name] = {key: trans * pya.DPoint(*point) for key, point in stage["pins"].items()}
-    trans = pya.DCplxTrans(1, 0, True, NAND_X, FLIP)
-    drawing.place(nand["cell"], trans)
-    pins["XMA"] = {key: trans * pya.DPoint(*point) for key, point in nand["pins"].items()}
+    for name, trans in places.items():
+        cell = nand if name == "XMA" else stage
+        drawing.place(cell["cell"], trans)
+        pins[name] = {key: trans * pya.DPoint(*point) for key, point in cell["pins"].items() if key != "right"}
 
     # out straight up from the NAND to the first stage's input
     low, high = pins["XMA"]["out"], pins["XA1"]["in"]
@@ -501,7 +505,9 @@ def main():
 
     # Header above stage 1, its drains on a vring rail joined to the riser
     rail_y = bank.top + 1.0
-    header = draw_header(drawing, rail_y, -13.0)
+    header_cell = drawing.pcell("pmos", w=f"{HEADER[0]:g}u", l=f"{HEADER[1]:g}u", ng=HEADER[2])
+    width = Mos._merge(drawing.shapes_of(header_cell, pya.DCplxTrans(), "activ")).width()
+    header = draw_header(drawing, rail_y, -width / 2)
     drawing.box("m1", header["span"][0], rail_y - 0.2, max(header["span"][1], riser_x + 0.2), rail_y + 0.2)
     drawing.pad("v1", riser_x, rail_y, 0.19)
     drawing.box("m2", riser_x - 0.2, vring_y - 0.2, riser_x + 0.2, rail_y + 0.2)
