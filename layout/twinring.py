@@ -279,7 +279,6 @@ WIDEST = max(side for _, side, _, _ in LOADS)
 # Capacitors line up on their inner edges, and each ring's bridge runs over the inner 1.64 um of its plates
 PLATE_X = MIM_GAP / 2 + TM1_WIDTH / 2
 EDGE = MIM_GAP / 2 + WIDEST + 0.6
-STRAP = EDGE + 2.35
 
 
 def plate_height(side):
@@ -290,8 +289,9 @@ def plate_height(side):
 class Bank:
     """Load cells in one column: stage 1 rows up from the gap, stage 2 rows down from it."""
 
-    def __init__(self, drawing, stage1_bottom, stage2_top):
+    def __init__(self, drawing, stage1_bottom, stage2_top, strap):
         self.drawing = drawing
+        self.strap = strap
         self.rows = {1: [], 2: []}
         y = stage1_bottom
         for net, side, width, length in LOADS:
@@ -305,7 +305,7 @@ class Bank:
         self.bottom = y
 
         # vssa straps at both column edges, without contacts where they cross the rows' taps
-        for x in (-STRAP, STRAP):
+        for x in (-strap, strap):
             drawing.ptap(x - 0.2, self.bottom, x + 0.2, self.top, contacts=False)
 
     def plate_span(self, stage):
@@ -315,7 +315,7 @@ class Bank:
 
     def draw_cell(self, bottom, side, width, length):
         drawing = self.drawing
-        drawing.ptap(-STRAP - 0.2, bottom + 0.1, STRAP + 0.2, bottom + 0.5)
+        drawing.ptap(-self.strap - 0.2, bottom + 0.1, self.strap + 0.2, bottom + 0.5)
 
         # Capacitor pair on one bottom plate, ring A's on the left
         cap = drawing.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
@@ -381,8 +381,8 @@ def riser(drawing, x, low, high):
     drawing.box("m3", x - 0.1, low, x + 0.1, high)
 
 
-def draw_half(drawing, bank, cells):
-    """Ring A's transistors and top-plate bridges; ring B is this cell mirrored."""
+def half_places(cells):
+    """Where ring A's cells go, and how far left of the centre their transistors reach."""
     stage, nand = cells
 
     # NAND against the centre, the first stage mirrored with its input over the NAND's output,
@@ -393,6 +393,13 @@ def draw_half(drawing, bank, cells):
     places = {"XA1": pya.DCplxTrans(1, 180, True, first_x, UPPER.tap_n[0]),
               "XA2": pya.DCplxTrans(1, 180, True, second_x, UPPER.tap_n[0]),
               "XMA": pya.DCplxTrans(1, 0, True, nand_x, FLIP)}
+    reach = max(stage["pins"]["right"] - second_x, 0.17 - nand["pins"]["en"][0] - nand_x)
+    return places, reach
+
+
+def draw_half(drawing, bank, cells, places):
+    """Ring A's transistors and top-plate bridges; ring B is this cell mirrored."""
+    stage, nand = cells
     pins = {}
     for name, trans in places.items():
         cell = nand if name == "XMA" else stage
@@ -470,13 +477,18 @@ def device_cell(drawing, name, draw):
 
 def main():
     drawing = Drawing()
-    bank = Bank(drawing, UPPER.well[1] + 0.4, 0.0)
     cells = (device_cell(drawing, "ring_stage", draw_stage), device_cell(drawing, "ring_nand", draw_nand))
+    places, reach = half_places(cells)
+
+    # NWells and vring rails span both rings, and the vssa straps clear them
+    well = reach + 0.45
+    strap = max(EDGE + 2.35, well + 0.9)
+    bank = Bank(drawing, UPPER.well[1] + 0.4, 0.0, strap)
 
     # Ring A on the left, ring B its mirror image on the right
     half = drawing.layout.create_cell("ring_half")
     drawing.cell = half
-    ends = draw_half(drawing, bank, cells)
+    ends = draw_half(drawing, bank, cells, places)
     drawing.cell = drawing.top
     for trans in (pya.DCplxTrans(), pya.DCplxTrans(1, 180, True, 0, 0)):
         drawing.place(half, trans)
@@ -485,23 +497,23 @@ def main():
     out = ends["out"]
     drawing.box("m2", out.x - 0.2, out.y - 0.1, -out.x + 0.2, out.y + 0.1)
     drawing.label("m2", "out", 0.0, out.y)
-    drawing.box("m4", -STRAP - 0.9, RING_EN_Y - 0.15, -ends["en"] + 0.2, RING_EN_Y + 0.15)
-    drawing.label("m4", "ring_en", -STRAP - 0.8, RING_EN_Y)
+    drawing.box("m4", -strap - 0.9, RING_EN_Y - 0.15, -ends["en"] + 0.2, RING_EN_Y + 0.15)
+    drawing.label("m4", "ring_en", -strap - 0.8, RING_EN_Y)
     # ptap enclosure of the ring transistors: the straps, the shared rail, a stripe under the NAND row
     # and stage 1's first tap row
-    drawing.ptap(-STRAP - 0.2, UPPER.tap_n[0], STRAP + 0.2, UPPER.tap_n[1])
-    drawing.ptap(-STRAP - 0.2, 0.1, STRAP + 0.2, 0.5)
-    drawing.label("m1", "vssa", -STRAP, sum(UPPER.tap_n) / 2)
+    drawing.ptap(-strap - 0.2, UPPER.tap_n[0], strap + 0.2, UPPER.tap_n[1])
+    drawing.ptap(-strap - 0.2, 0.1, strap + 0.2, 0.5)
+    drawing.label("m1", "vssa", -strap, sum(UPPER.tap_n) / 2)
     taps = (flipped(*LOWER.tap_p), UPPER.tap_p)
-    for (low, high), well in zip(taps, (flipped(*LOWER.well), UPPER.well)):
-        drawing.ntap(-6.0, low, 6.0, high)
-        drawing.box("nwell", -6.3, well[0], 6.3, well[1])
+    for (low, high), nwell in zip(taps, (flipped(*LOWER.well), UPPER.well)):
+        drawing.ntap(-reach - 0.2, low, reach + 0.2, high)
+        drawing.box("nwell", -well, nwell[0], well, nwell[1])
     vring_y = sum(taps[0]) / 2
-    riser_x = STRAP + 1.2
+    riser_x = strap + 1.2
     for low, high in taps:
         y = (low + high) / 2
-        drawing.pad("v1", 5.6, y, 0.19)
-        drawing.box("m2", 5.4, y - 0.2, riser_x + 0.2, y + 0.2)
+        drawing.pad("v1", reach - 0.1, y, 0.19)
+        drawing.box("m2", reach - 0.3, y - 0.2, riser_x + 0.2, y + 0.2)
 
     # Header above stage 1, its drains on a vring rail joined to the riser
     rail_y = bank.top + 1.0
@@ -517,10 +529,10 @@ def main():
     # Band lines across the column on Metal2, joined between the stages on Metal3 left of ring A
     names = [f"fine_on{k}" for k in range(3)] + [f"coarse_on{k}" for k in range(7)] + ["vctrl"]
     for index, name in enumerate(names):
-        x = -STRAP - 2.0 - 0.6 * index
+        x = -strap - 2.0 - 0.6 * index
         ys = [band_y for stage in (1, 2) for net, _, _, band_y in bank.rows[stage] if net == name]
         for y in ys:
-            drawing.box("m2", x - 0.2, y - 0.15, STRAP + 0.4, y + 0.15)
+            drawing.box("m2", x - 0.2, y - 0.15, strap + 0.4, y + 0.15)
             drawing.pad("v2", x, y, 0.19)
         drawing.box("m3", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
         drawing.label("m2", name, x, max(ys))
@@ -535,8 +547,8 @@ def main():
     drawing.box("tm1", riser_x - 0.82, top - 1.0, riser_x + 0.82, top + 2.4)
     drawing.box("tm1", x + DECAP_SIDE - 1.0, top - 2.64, riser_x + 0.82, top - 1.0)
     drawing.stack(riser_x, top + 1.6, "m2", "tm1")
-    drawing.box("m5", STRAP - 0.31, top + 0.6, STRAP + 0.31, bank.bottom + 0.6)
-    drawing.stack(STRAP, bank.bottom + 0.3, "m1", "m5")
+    drawing.box("m5", strap - 0.31, top + 0.6, strap + 0.31, bank.bottom + 0.6)
+    drawing.stack(strap, bank.bottom + 0.3, "m1", "m5")
 
     drawing.write(OUTPUT)
     print(f"wrote {OUTPUT}")
