@@ -246,3 +246,32 @@ Detector state at the start of the transistor run
 Pump enabled late in the settling run
    The first settling run enabled the pump 12 ns before the first feedback edge, and the phase error stayed at -2.07 ns for three cycles while the pump's bias came up, so the model and the settling run differed by 36% of the step. The pump is now on from the start, and the difference is 4% (``loop`` bench at tt).
 
+
+Twin ring layout
+----------------
+
+The layout is drawn by ``layout/twinring.py`` (``make layout``) with the kit's nmos, pmos and cmim cells. One column holds the load cells, stage 1 above the transistors and stage 2 below them, with ring A's capacitors on the left and ring B's on the right of each shared bottom plate. Ring B's transistors and bridges are ring A's cell mirrored. Figures below come from ``signoff sim signoff/twinring.toml drawn`` on the extracted layout unless a note says otherwise, and the final ones from ``signoff run signoff/twinring.toml``.
+
+Kit top plate narrower than TM1.a
+   The cmim cell draws its TopMetal1 plate 0.17 µm inside the MIM, so a capacitor under 1.98 µm has a plate under the 1.64 µm of TM1.a. The kit's own deck flags a lone 1.6 µm cmim. Every plate is drawn at least 1.64 µm wide, which for the 1.6 and 1.7 µm capacitors lies up to 0.04 µm over the MIM edge, and the deck accepts it.
+
+Contact bars where taps cross
+   Contacts drawn in both the tap rows and the vssa straps merged into bars where they crossed (CntB.a, Cnt.b). The straps now carry no contacts.
+
+Split pSD under the NAND
+   The enable and input PMOS of the NAND each brought their own pSD, 0.2 µm apart (pSD.b). One pSD box covers both.
+
+Stage-node wiring of the first drawing
+   The first drawing had the two stages' load cells in two columns side by side, a TopMetal1 track beside each column for every stage node, and the ring transistors in a row above the bank. It reached a band-0 ratio of 0.678 at tt. Deleting groups of capacitors from its extracted netlist showed where the time went (1215 MHz with all of them): without the stage nodes' wiring the ring ran at 1579 MHz, without the bottom plates' capacitance to ground at 1387 MHz and without the wiring of out at 1321 MHz. TopMetal1 is 2 µm thick and couples strongly sideways, so the tracks of n1b and n2a, 5 µm apart over 60 µm, still shared 2.5 fF, which acts doubly because the two stages switch at different times.
+
+Column with bridged top plates
+   Stage 1 and stage 2 now sit end to end in one column, so no node runs beside a node of the other stage. Each ring's top plates are joined by a 1.64 µm TopMetal1 bridge over the capacitors' inner edges in place of a separate track, and the transistors of each ring sit in two rows between the stages, beside their bridges. The NAND row is drawn upside down so that both NMOS rows share one vssa rail and out rises about 4 µm from the NAND to the first stage. ring_en runs under the NAND row on Metal4, away from the stage nodes, and the band lines run on Metal2, further from the bottom plates than Metal3. The ratio went from 0.678 to 0.730 with the column, to 0.806 with the transistors beside the bridges and to 0.811 with the NAND row turned over and the capacitors lined up on their inner edges (tt).
+
+Header decoupling beside ring B
+   Placed right of stage 1, the 30 µm decoupling capacitor's vring plate added 0.75 fF to ring B's stage-1 node and none to ring A's. It is now centred under stage 2.
+
+Extracted devices
+   Magic writes pre_layout=0 on every transistor. With every wiring capacitor deleted, the first drawing's extracted ring ran at 2038 MHz against the bare schematic's 1791 MHz at tt, so the ratio does not measure the wiring alone.
+
+Final figures
+   DRC shows no errors and LVS matches. The extracted wiring is 292.7 fF over a 5112 µm² bounding box. The band-0 ratio is 0.811 at tt (1457 against 1797 MHz), 0.801 at ss_hot and 0.826 at ff_cold, so ss_hot holds the 0.8 row with almost no margin. What remains is mostly inherent in the capacitors: each bottom plate keeps the 0.6 µm Metal5 margin of MIM.c and carries about 1 fF to ground on a coarse cell, and deleting those capacitors would give 15% more frequency. The TopMetal1 bridges and their edges give the stage nodes about 3 fF to the substrate, which is worth about 9%.
