@@ -274,4 +274,4 @@ Extracted devices
    Magic writes pre_layout=0 on every transistor. With every wiring capacitor deleted, the first drawing's extracted ring ran at 2038 MHz against the bare schematic's 1791 MHz at tt, so the ratio does not measure the wiring alone.
 
 Final figures
-   DRC shows no errors and LVS matches. The extracted wiring is 292.7 fF over a 5112 µm² bounding box. The band-0 ratio is 0.811 at tt (1457 against 1797 MHz), 0.801 at ss_hot and 0.826 at ff_cold, so ss_hot holds the 0.8 row with almost no margin. What remains is mostly inherent in the capacitors: each bottom plate keeps the 0.6 µm Metal5 margin of MIM.c and carries about 1 fF to ground on a coarse cell, and deleting those capacitors would give 15% more frequency. The TopMetal1 bridges and their edges give the stage nodes about 3 fF to the substrate, which is worth about 9%.
+   DRC shows no errors and LVS matches. The extracted wiring is 292.7 fF over a 5112 µm² bounding box. The band-0 ratio is 0.811 at tt (1457 against 1797 MHz), 0.801 at ss_hot and 0.826 at ff_cold, so ss_hot holds the 0.8 row with almost no margin. What remains is mostly inherent in the capacitors. Each bottom plate keeps the 0.6 µm Metal5 margin of MIM.c and carries about 1 fF to ground on a coarse cell, and deleting those capacitors from the extracted deck at tt gave 15% more frequency. Each stage node carries about 3 fF to the substrate, most of it from the edges of its TopMetal1 bridge, and deleting that gave 9%.

@@ -25,7 +25,7 @@ def main(gds, target):
         if layer.source_datatype not in (0, -1):
             layer.visible = False
     view.zoom_fit()
-    view.save_image(str(target), 900, 700)
+    view.save_image(str(target), 560, 900)
     print(f"wrote {target} ({Path(target).stat().st_size // 1024} kB)")
 
 
