@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from havring import ringtable, spice
+from havring.blocks import cpu_seconds
 
 RING = ["analog/twinring.sp", "analog/ring_stage.sp", "analog/ring_load.sp", "analog/ring_mnand.sp"]
 AROUND = ["analog/bias.sp", "analog/drv.sp", "analog/mmd.sp", "analog/tspc23.sp", "analog/div8.sp"]
@@ -58,6 +59,7 @@ def main():
 
     for name, value in band0_figures(periods["drawn"], periods["schematic"]).items():
         spice.figure(name, value)
+    spice.figure("drawn_cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":
