@@ -141,7 +141,7 @@ class Mos:
         cell = drawing.pcell(kind, **params)
         bbox = self._merge(drawing.shapes_of(cell, pya.DCplxTrans(), "activ"))
 
-        # Move the active area's lower left onto (x, y) after rotation
+        # Put the active area's lower left on (x, y)
         rotate = pya.DCplxTrans(1, rotation, False, 0, 0)
         turned = bbox.transformed(rotate)
         self.trans = pya.DCplxTrans(1, 0, False, x - turned.left, y - turned.bottom) * rotate
@@ -222,7 +222,7 @@ def draw_stage(drawing, row, x):
     to_rail(drawing, nmos.even(), sum(row.tap_n) / 2)
     to_rail(drawing, pmos.even(), sum(row.tap_p) / 2)
 
-    # Drains joined on Metal2
+    # Join the drains on Metal2
     y_n, y_p = nmos.activ.center().y, pmos.activ.center().y
     for strip in nmos.odd():
         strip_via(drawing, strip, y_n)
@@ -248,7 +248,7 @@ def draw_nand(drawing, row, x):
     to_rail(drawing, pull.even() + enable.even(), sum(row.tap_p) / 2)
     drawing.box("psd", enable.activ.left - 0.18, row.p - 0.3, pull.activ.right + 0.18, pull.activ.top + 0.3)
 
-    # Stack node low on the NMOS pair, output high
+    # Join the NMOS stack node
     y_stack = inner.activ.bottom + 0.2
     y_out = inner.activ.top - 0.2
     stack = lower.odd() + inner.even()
@@ -258,7 +258,7 @@ def draw_nand(drawing, row, x):
     for strip in inner.odd():
         strip_via(drawing, strip, y_out)
 
-    # Output on Metal2 from the NMOS drain up to both PMOS drains
+    # Join the output drains
     y_p = pull.activ.bottom + 0.25
     drains = enable.odd() + pull.odd()
     for strip in drains:
@@ -304,7 +304,8 @@ class Bank:
             self.rows[2].append((net, y, side, self.draw_cell(y, side, width, length)))
         self.bottom = y
 
-        # vssa straps at both column edges, without contacts where they cross the rows' taps
+        # Draw the vssa straps
+        # They carry no contacts, because contacts where they cross a tap row merge into bars.
         for x in (-strap, strap):
             drawing.ptap(x - 0.2, self.bottom, x + 0.2, self.top, contacts=False)
 
@@ -317,7 +318,7 @@ class Bank:
         drawing = self.drawing
         drawing.ptap(-self.strap - 0.2, bottom + 0.1, self.strap + 0.2, bottom + 0.5)
 
-        # Capacitor pair on one bottom plate, ring A's on the left
+        # Place the capacitor pair on one bottom plate
         cap = drawing.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
         y = bottom + 0.9
         plate = plate_height(side)
@@ -325,13 +326,13 @@ class Bank:
             x = sign * (MIM_GAP / 2 + side / 2)
             drawing.place(cap, pya.DCplxTrans(1, 0, False, x - side / 2, y))
 
-            # A plate no wider than the bridge is drawn exactly under it, to leave no notch
+            # Draw a plate no wider than the bridge exactly under it, which leaves no notch
             if plate <= TM1_WIDTH:
                 x = sign * PLATE_X
             drawing.box("tm1", x - plate / 2, y + side / 2 - plate / 2, x + plate / 2, y + side / 2 + plate / 2)
         drawing.box("m5", -MIM_GAP / 2 - side - 0.6, y - 0.6, MIM_GAP / 2 + side + 0.6, y + side + 0.6)
 
-        # Switch turned on its side under the pair, drain up to the plates, source down to the taps
+        # Turn the switch on its side under the pair
         switch = Mos(drawing, "nmos", (width, length, 1), -width / 2, bottom + 0.9, rotation=90)
         source, drain = switch.strips[0], switch.strips[-1]
         drawing.box("m1", source.left, bottom + 0.3, source.right, source.center().y)
@@ -341,7 +342,7 @@ class Bank:
         drawing.box("m1", -0.15, drain.center().y, 0.15, stack_y)
         drawing.stack(0.0, stack_y, "m1", "m5")
 
-        # Gate out to the band line on Metal3
+        # Bring the gate up to its band line
         contact_x = switch.activ.left - 0.45
         drawing.box("poly", contact_x, gate.bottom, gate.left + 0.01, gate.top)
         drawing.poly_contact(contact_x, gate_y)
@@ -385,8 +386,7 @@ def half_places(cells):
     """Where ring A's cells go, and how far left of the centre their transistors reach."""
     stage, nand = cells
 
-    # NAND against the centre, the first stage mirrored with its input over the NAND's output,
-    # and the second stage mirrored left of the first
+    # Put the NAND against the centre and the first stage's input over the NAND's output
     nand_x = -CENTRE - nand["pins"]["right"]
     first_x = nand_x + nand["pins"]["out"][0] + stage["pins"]["in"][0]
     second_x = first_x - stage["pins"]["right"] + 2 * stage["pins"]["in"][0] - 0.02
@@ -406,13 +406,13 @@ def draw_half(drawing, bank, cells, places):
         drawing.place(cell["cell"], trans)
         pins[name] = {key: trans * pya.DPoint(*point) for key, point in cell["pins"].items() if key != "right"}
 
-    # out straight up from the NAND to the first stage's input
+    # Run out up to the first stage
     low, high = pins["XMA"]["out"], pins["XA1"]["in"]
     via23(drawing, low.x, low.y)
     via23(drawing, high.x, high.y)
     riser(drawing, low.x, low.y, high.y)
 
-    # n1 up over the PMOS to a Metal4 bar, joined to the stage-1 bridge
+    # Join n1 to the stage-1 bridge above the PMOS
     bar = sum(UPPER.tap_p) / 2
     ends = [pins["XA1"]["out"], pins["XA2"]["in"]]
     for point in ends:
@@ -425,7 +425,7 @@ def draw_half(drawing, bank, cells, places):
     drawing.stack(-PLATE_X, landing, "m4", "tm1")
     drawing.box("tm1", -PLATE_X - 0.82, landing - 0.82, -PLATE_X + 0.82, bank.plate_span(1)[1])
 
-    # n2 down from the second stage and up from the NAND to a Metal4 bar over the vssa rail
+    # Join n2 to the stage-2 bridge over the vssa rail
     bar = sum(UPPER.tap_n) / 2
     drain, gate = pins["XA2"]["out"], pins["XMA"]["in"]
     via23(drawing, drain.x, drain.y)
@@ -440,7 +440,7 @@ def draw_half(drawing, bank, cells, places):
     drawing.stack(-PLATE_X, landing, "m4", "tm1")
     drawing.box("tm1", -PLATE_X - 0.82, bank.plate_span(2)[0], -PLATE_X + 0.82, landing + 0.82)
 
-    # ring_en down to its line under the NAND
+    # Take ring_en down under the NAND
     enable = pins["XMA"]["en"]
     via23(drawing, enable.x, enable.y)
     riser(drawing, enable.x, RING_EN_Y, enable.y)
@@ -480,12 +480,12 @@ def main():
     cells = (device_cell(drawing, "ring_stage", draw_stage), device_cell(drawing, "ring_nand", draw_nand))
     places, reach = half_places(cells)
 
-    # NWells and vring rails span both rings, and the vssa straps clear them
+    # Size the wells and straps from the transistors
     well = reach + 0.45
     strap = max(EDGE + 2.35, well + 0.9)
     bank = Bank(drawing, UPPER.well[1] + 0.4, 0.0, strap)
 
-    # Ring A on the left, ring B its mirror image on the right
+    # Place ring A and its mirror image, ring B
     half = drawing.layout.create_cell("ring_half")
     drawing.cell = half
     ends = draw_half(drawing, bank, cells, places)
@@ -493,17 +493,20 @@ def main():
     for trans in (pya.DCplxTrans(), pya.DCplxTrans(1, 180, True, 0, 0)):
         drawing.place(half, trans)
 
-    # Shared nets across the centre: out, ring_en, the vssa and vring rails
+    # Join out and ring_en across the centre
     out = ends["out"]
     drawing.box("m2", out.x - 0.2, out.y - 0.1, -out.x + 0.2, out.y + 0.1)
     drawing.label("m2", "out", 0.0, out.y)
     drawing.box("m4", -strap - 0.9, RING_EN_Y - 0.15, -ends["en"] + 0.2, RING_EN_Y + 0.15)
     drawing.label("m4", "ring_en", -strap - 0.8, RING_EN_Y)
-    # ptap enclosure of the ring transistors: the straps, the shared rail, a stripe under the NAND row
-    # and stage 1's first tap row
+
+    # Close the ptap around the ring transistors
+    # The straps, the shared rail, a stripe under the NAND row and stage 1's first tap row enclose them.
     drawing.ptap(-strap - 0.2, UPPER.tap_n[0], strap + 0.2, UPPER.tap_n[1])
     drawing.ptap(-strap - 0.2, 0.1, strap + 0.2, 0.5)
     drawing.label("m1", "vssa", -strap, sum(UPPER.tap_n) / 2)
+
+    # Lay the vring rails and join them to the riser
     taps = (flipped(*LOWER.tap_p), UPPER.tap_p)
     for (low, high), nwell in zip(taps, (flipped(*LOWER.well), UPPER.well)):
         drawing.ntap(-reach - 0.2, low, reach + 0.2, high)
@@ -515,7 +518,7 @@ def main():
         drawing.pad("v1", reach - 0.1, y, 0.19)
         drawing.box("m2", reach - 0.3, y - 0.2, riser_x + 0.2, y + 0.2)
 
-    # Header above stage 1, its drains on a vring rail joined to the riser
+    # Draw the header above stage 1
     rail_y = bank.top + 1.0
     header_cell = drawing.pcell("pmos", w=f"{HEADER[0]:g}u", l=f"{HEADER[1]:g}u", ng=HEADER[2])
     width = Mos._merge(drawing.shapes_of(header_cell, pya.DCplxTrans(), "activ")).width()
@@ -526,7 +529,8 @@ def main():
     drawing.label("m1", "vdda", *header["vdda"])
     drawing.label("m2", "vhdr", header["vhdr"][0] - 0.1, header["vhdr"][1])
 
-    # Band lines across the column on Metal2, joined between the stages on Metal3 left of ring A
+    # Run the band lines across the column
+    # Metal2 keeps them further from the bottom plates than Metal3, and Metal3 joins the stages.
     names = [f"fine_on{k}" for k in range(3)] + [f"coarse_on{k}" for k in range(7)] + ["vctrl"]
     for index, name in enumerate(names):
         x = -strap - 2.0 - 0.6 * index
@@ -537,7 +541,8 @@ def main():
         drawing.box("m3", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
         drawing.label("m2", name, x, max(ys))
 
-    # Header decoupling centred under stage 2, so that both rings' plates see it alike
+    # Centre the header decoupling under stage 2
+    # Beside the column its vring plate loaded one ring's plates more than the other's.
     decap = drawing.pcell("cmim", w=f"{DECAP_SIDE:g}u", l=f"{DECAP_SIDE:g}u")
     x = -DECAP_SIDE / 2
     top = bank.bottom - 3.0
