@@ -10,8 +10,9 @@ from havring.blocks import cpu_seconds
 RING = ["analog/twinring.sp", "analog/ring_stage.sp", "analog/ring_load.sp", "analog/ring_mnand.sp"]
 AROUND = ["analog/bias.sp", "analog/drv.sp", "analog/mmd.sp", "analog/tspc23.sp", "analog/div8.sp"]
 
-# The bare ring runs near 2 GHz at band 0, so the table's 20 ps step is halved to keep 50 steps a cycle
-STEP = 10e-12
+# The bare ring runs at up to 2.4 GHz at band 0 (ff_cold), so the table's 20 ps step is cut to keep
+# 50 steps a cycle
+STEP = 8e-12
 
 
 class DrawnError(RuntimeError):
