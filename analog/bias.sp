@@ -35,8 +35,9 @@ XMD3 vhdr bias_en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * header reference
 * one XMK per unit, add or remove lines to change the current
 * Each sink gives about 10.5 uA at tt, because its drain sits at vhdr, above ibn.
-XMH1 vhdr vhdr vdda vdda sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMH2 vhdr vhdr vdda vdda sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The diode has the ring header's 2u/1u finger, and 16 of them keep its overdrive near 0.12 V,
+* so that the header saturates with 0.15 to 0.2 V across it.
+XMH vhdr vhdr vdda vdda sg13_lv_pmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 XMK1 vhdr ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMK2 vhdr ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMK3 vhdr ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

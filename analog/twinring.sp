@@ -3,8 +3,9 @@
 .subckt twinring vctrl fine_on0 fine_on1 fine_on2 coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 ring_en vhdr out vdda vssa
 
 * shared header
-* 2u/0.26u fingers copy the bias diode at 20 uA each, so 40 fingers only starve the rings lightly
-XHDR vring vhdr vdda vdda sg13_lv_pmos w=80u l=0.26u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
+* Each 2u/1u finger copies a finger of the bias diode at about 2.6 uA. The rings are starved hard,
+* so their speed follows this current and vring sits 0.2 to 0.5 V below vdda, in saturation.
+XHDR vring vhdr vdda vdda sg13_lv_pmos w=192u l=1u ng=96 as=37.08p ad=36.48p ps=233.1u pd=228.5u
 * header decoupling
 XDEC vring vssa cap_cmim w=30u l=30u
 

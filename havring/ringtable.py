@@ -178,16 +178,15 @@ class Schedule:
 
 def run(env, points, name, expected, loads, temp=None, vdd=None, netlist=None, folder=None, startup=STARTUP,
         vdda=None, tap_delays=False):
-    """Run one ngspice through the points and return their periods and the bias taps.
-
-    With tap_delays the mean delay from a rising edge of the ring to the rising edges of the
-    driver's two taps, over every measuring window, is returned as well.
+    """Run one ngspice through the points and return their periods, the bias taps, the ring's rail by point
+    and, with tap_delays, the mean delay from a rising edge of the ring to the rising edges of the driver's
+    two taps over every measuring window (None without).
     """
     vdd = env["vdd"] if vdd is None else vdd
     folder = Path(folder or env["dir"])
     schedule = Schedule(points, expected, startup)
     header = header_at(env, temp, folder)
-    waves = ["v(ring_out)"] + (["v(mmd_tap)", "v(mon_tap)"] if tap_delays else [])
+    waves = ["v(ring_out)", "v(xring.vring)"] + (["v(mmd_tap)", "v(mon_tap)"] if tap_delays else [])
     lines = [fixture(env, f"twin ring table {name}", loads, vdd, netlist, header, vdda)]
     lines += schedule.sources(vdd)
     lines += [".control", "set num_threads=1", "set wr_singlescale",
@@ -206,11 +205,12 @@ def run(env, points, name, expected, loads, temp=None, vdd=None, netlist=None, f
     taps = dict(zip(TAPS, (float(value) for value in found[0])))
 
     # Drop the repeated time points that ngspice writes at breakpoints
-    t, waves = spice.read_wrdata(folder / f"{name}.dat", ["out", "mmd", "mon"][:len(waves)])
+    t, waves = spice.read_wrdata(folder / f"{name}.dat", ["out", "vring", "mmd", "mon"][:len(waves)])
     keep = np.concatenate([[True], np.diff(t) > 0])
-    t, out = t[keep], waves["out"][keep]
+    t, out, vring = t[keep], waves["out"][keep], waves["vring"][keep]
 
     periods = {}
+    rails = {}
     delays = []
     for (band, vctrl), (start, stop) in zip(schedule.points, schedule.windows):
         inside = out[(t >= start) & (t <= stop)]
@@ -218,6 +218,7 @@ def run(env, points, name, expected, loads, temp=None, vdd=None, netlist=None, f
             raise RingTableError(f"{name}: the ring is not running at band {band}, {vctrl:.4f} V")
         level = (inside.max() + inside.min()) / 2
         periods[(band, vctrl)] = 1 / measure.frequency(t, out, level, start, stop)
+        rails[(band, vctrl)] = float(np.mean(vring[(t >= start) & (t <= stop)]))
         if tap_delays:
             rises = measure.crossings(t, out, level, "rise")
             rises = rises[(rises >= start) & (rises <= stop - periods[(band, vctrl)])]
@@ -227,9 +228,7 @@ def run(env, points, name, expected, loads, temp=None, vdd=None, netlist=None, f
                 if rises.size == 0 or np.any(after >= edges.size):
                     raise RingTableError(f"{name}: no {tap}_tap edge follows a ring edge at band {band}")
                 delays += list(edges[after] - rises)
-    if tap_delays:
-        return periods, taps, float(np.mean(delays))
-    return periods, taps
+    return periods, taps, rails, float(np.mean(delays)) if tap_delays else None
 
 
 class RingTable:
@@ -248,6 +247,7 @@ class RingTable:
         self.netlist = netlist
         self.folder = Path(folder or env["dir"])
         self.v_top = v_top
+        self.headroom = {}
 
         # Take the loads and a widened bound from a table of the same corner at another temperature
         if like is not None:
@@ -260,8 +260,8 @@ class RingTable:
 
         self.loads = tap_loads(env, self.folder, temp, self.vdd, netlist)
         ends = [(0, v_top), (BANDS - 1, v_top)]
-        found, self.taps = run(env, ends, f"{name}_probe", lambda band, vctrl: PROBE_WINDOW / (CYCLES + 1),
-                               self.loads, temp, self.vdd, netlist, self.folder, startup=PROBE_STARTUP)
+        found, self.taps, _, _ = run(env, ends, f"{name}_probe", lambda band, vctrl: PROBE_WINDOW / (CYCLES + 1),
+                                     self.loads, temp, self.vdd, netlist, self.folder, startup=PROBE_STARTUP)
         self.ends = (found[ends[0]], found[ends[1]])
 
     def expected(self, band, vctrl):
@@ -275,7 +275,8 @@ class RingTable:
         Bands run in ascending order, with the control swept up in one band and down in the next,
         so that a point differs from the one before in band or in control alone. A netlist or an
         analog supply given here replaces the fixture's for these points alone. With tap_delays
-        the driver's mean tap delay is returned beside the periods.
+        the driver's mean tap delay is returned beside the periods. The header's mean drop over each
+        window, vdda less vring, is kept in headroom by name and point.
         """
         name = name or self.name
         points = sorted(set((int(band), round(float(vctrl), 6)) for band, vctrl in points))
@@ -299,8 +300,10 @@ class RingTable:
             found = run(self.env, chunk, f"{name}_{first // POINTS_PER_RUN}", self.expected, self.loads,
                         self.temp, self.vdd, netlist or self.netlist, self.folder, vdda=vdda, tap_delays=tap_delays)
             periods |= found[0]
+            supply = self.vdd if vdda is None else vdda
+            self.headroom |= {(name, *point): supply - rail for point, rail in found[2].items()}
             if tap_delays:
-                delays.append(found[2])
+                delays.append(found[3])
             if progress:
                 progress(chunk, found[0])
         if tap_delays:
