@@ -5,6 +5,7 @@ import os
 import re
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -17,6 +18,16 @@ STRETCH = 1.1
 
 RING_A_NETS = {"n1a", "n2a"}
 RING_B_NETS = {"n1b", "n2b"}
+RING_A_INSTANCES = ("xa1", "xa2", "xma")
+RING_B_INSTANCES = ("xb1", "xb2", "xmb")
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+PUSH_BAND = 15
+PUSH_STEP = 0.05
+PROBE_FREQ = 1e9
+
+ANALOG = Path(__file__).resolve().parents[1] / "analog"
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def control_grid(taps):
@@ -29,27 +40,133 @@ def control_grid(taps):
     return grid, vtl, vmid, vth
 
 
-def stretched_netlist(env, nets, name):
-    """Copy the netlist with every channel of the ring stages and NAND halves on nets lengthened."""
-    text = open(env["netlist"]).read()
-    lines = text.splitlines()
-    inside = False
-    changed = 0
+def logical_lines(text):
+    """Return the netlist's lines with every continuation joined to the line it continues."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def spice_number(text):
+    """Read a SPICE number with its scale suffix and any unit letters after it."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not found:
+        raise spice.SimulationError(f"'{text}' is not a number")
+    return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0)
+
+
+def subckt_span(lines, name):
+    """Return the indices of the .subckt line of name and of its .ends."""
+    start = None
     for index, line in enumerate(lines):
         words = line.split()
         if not words:
             continue
         head = words[0].lower()
-        if head == ".subckt":
-            inside = words[1].lower() == "twinring"
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x") and words[-1].lower() in ("ring_stage", "ring_mnand"):
-            if nets & {word.lower() for word in words[1:-1]}:
-                lines[index] = f"{line} stretch={STRETCH}"
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            start = index
+        elif head == ".ends" and start is not None:
+            return start, index
+    raise spice.SimulationError(f"no subcircuit {name} in the netlist")
+
+
+def transistor_terminals(line):
+    """Return the four terminals of a kit transistor line, or None for any other line."""
+    words = line.split()
+    if not words or words[0][0].lower() not in "xm":
+        return None
+    lowered = [word.lower() for word in words]
+    for model in TRANSISTORS:
+        if model in lowered:
+            at = lowered.index(model)
+            if at != 5:
+                raise spice.SimulationError(f"transistor line without four terminals: {line}")
+            return lowered[1:5]
+    return None
+
+
+def schematic_ring_count():
+    """Transistors of one ring in the schematic: two stages and one NAND half, as devices and as fingers."""
+    counts = {}
+    for cell in ("ring_stage", "ring_mnand"):
+        lines = logical_lines((ANALOG / f"{cell}.sp").read_text())
+        start, end = subckt_span(lines, cell)
+        devices = [line for line in lines[start + 1:end] if transistor_terminals(line)]
+        fingers = 0
+        for line in devices:
+            found = re.search(r"(?i)\bng=(\d+)", line)
+            fingers += int(found.group(1)) if found else 1
+        counts[cell] = (len(devices), fingers)
+    if not all(counts.values()):
+        raise spice.SimulationError("the ring stage or NAND schematic holds no transistor")
+    return tuple(2 * stage + nand for stage, nand in zip(counts["ring_stage"], counts["ring_mnand"]))
+
+
+def lengthen(line, factor):
+    """Multiply the channel length of one transistor line by factor."""
+    found = list(re.finditer(r"(?i)(?<=\s)l\s*=\s*(\{[^}]*\}|\S+)", line))
+    if len(found) != 1:
+        raise spice.SimulationError(f"transistor line without exactly one length: {line}")
+    value = found[0].group(1)
+    if value.startswith("{"):
+        text = f"{{({value[1:-1]})*{factor}}}"
+    else:
+        text = f"{spice_number(value) * factor:.6g}"
+    return line[:found[0].start(1)] + text + line[found[0].end(1):]
+
+
+def stretched_netlist(env, nets, name):
+    """Copy the netlist with every channel of the rings on nets lengthened.
+
+    On the schematic the ring stages and NAND halves are instances and take a stretch parameter. On a
+    flat extracted ring every transistor with a terminal on the nets, or on a net inside one of their
+    instances, is lengthened instead.
+    """
+    lines = logical_lines(open(env["netlist"]).read())
+    start, end = subckt_span(lines, "twinring")
+    rings = int(bool(nets & RING_A_NETS)) + int(bool(nets & RING_B_NETS))
+    hierarchical = any(line.split() and line.split()[0].lower().startswith("x")
+                       and line.split()[-1].lower() in ("ring_stage", "ring_mnand") for line in lines[start + 1:end])
+    changed = 0
+
+    # Lengthen the stage and NAND instances on the nets
+    if hierarchical:
+        for index in range(start + 1, end):
+            words = lines[index].split()
+            if words and words[0].lower().startswith("x") and words[-1].lower() in ("ring_stage", "ring_mnand"):
+                if nets & {word.lower() for word in words[1:-1]}:
+                    lines[index] = f"{lines[index]} stretch={STRETCH}"
+                    changed += 1
+        if changed != 3 * rings:
+            raise spice.SimulationError(f"{name}: lengthened {changed} ring instances, expected {3 * rings}")
+
+    # Lengthen the flat ring's transistors, taking one of the parallel enable pull-ups per ring
+    else:
+        prefixes = tuple(f"{instance}_" for instance in
+                         (RING_A_INSTANCES if nets & RING_A_NETS else ()) + (RING_B_INSTANCES if nets & RING_B_NETS else ()))
+        pullups = 0
+        for index in range(start + 1, end):
+            terminals = transistor_terminals(lines[index])
+            if terminals is None:
+                continue
+            ours = bool(nets & set(terminals)) or any(net.startswith(prefixes) for net in terminals)
+            if not ours and terminals[1] == "ring_en" and "out" in (terminals[0], terminals[2]) and pullups < rings:
+                pullups += 1
+                ours = True
+            if ours:
+                lines[index] = lengthen(lines[index], STRETCH)
                 changed += 1
-    if changed != 3 * len(nets) // 2:
-        raise spice.SimulationError(f"{name}: lengthened {changed} ring instances, expected {3 * len(nets) // 2}")
+
+        # An extraction may list each finger as its own device
+        devices, fingers = schematic_ring_count()
+        if changed not in (devices * rings, fingers * rings):
+            raise spice.SimulationError(f"{name}: lengthened {changed} transistors of {rings} flat ring(s), "
+                                        f"expected {devices * rings} devices or {fingers * rings} fingers")
+
     path = env["dir"] / f"{name}.spice"
     path.write_text("\n".join(lines) + "\n")
     return str(path)
@@ -57,40 +174,43 @@ def stretched_netlist(env, nets, name):
 
 def instance_params(text, subckt, cell):
     """Return the parameter text of the first instance of cell inside subckt."""
-    inside = False
-    for line in text.splitlines():
+    lines = logical_lines(text)
+    start, end = subckt_span(lines, subckt)
+    for line in lines[start + 1:end]:
         words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = words[1].lower() == subckt
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x") and cell in [word.lower() for word in words]:
+        if words and words[0].lower().startswith("x") and cell in [word.lower() for word in words]:
             at = [word.lower() for word in words].index(cell)
             return " ".join(words[at + 1:])
     raise spice.SimulationError(f"no {cell} instance in {subckt}")
 
 
-def unit_capacitances(env):
-    """Simulate the unit MIM, the stage input and the unit switch's junction on the netlist's own cells."""
-    vdd = env["vdd"]
-    text = open(env["netlist"]).read()
+def schematic_cells(folder):
+    """Write the schematic's stage and load cells into one file and return it, the fine cell's and the stage's sizes.
 
-    # Take the fine cell's sizes from its instance on fine_on0
+    The sizes come from the product's schematic, because an extracted ring keeps no cells.
+    """
+    twinring = (ANALOG / "twinring.sp").read_text()
     fine = None
-    for line in text.splitlines():
+    for line in logical_lines(twinring):
         words = line.split()
         if len(words) > 5 and words[0].lower().startswith("x") and words[3].lower() == "fine_on0":
             fine = " ".join(words[6:])
             break
     if fine is None:
-        raise spice.SimulationError("no load cell on fine_on0 in the netlist")
-    stage = instance_params(text, "twinring", "ring_stage")
+        raise spice.SimulationError("no load cell on fine_on0 in the twin ring schematic")
+    stage = instance_params(twinring, "twinring", "ring_stage")
+    cells = Path(folder) / "ring_cells.spice"
+    cells.write_text((ANALOG / "ring_stage.sp").read_text() + "\n" + (ANALOG / "ring_load.sp").read_text())
+    return cells, fine, stage
+
+
+def unit_capacitances(env):
+    """Simulate the unit MIM, the stage input and the unit switch's junction on the schematic's cells."""
+    vdd = env["vdd"]
+    cells, fine, stage = schematic_cells(env["dir"])
 
     ramp = 100e-12
-    lines = [spice.preamble(env, "twin ring unit capacitances"),
+    lines = [spice.preamble(env, "twin ring unit capacitances", str(cells)),
              f"vdda vdda 0 {vdd}",
              f"vdrive drive 0 pwl(0 0 0.2n 0 {0.2e-9 + ramp:.3e} {vdd} 1.2n {vdd} {1.2e-9 + ramp:.3e} 0)",
 
@@ -120,6 +240,65 @@ def unit_capacitances(env):
         raise spice.SimulationError("unit capacitance run printed no charges; see unit_caps.log")
     q_unit, q_junction, q_rise, q_fall = (abs(float(value)) for value in found[-1])
     return q_unit / (2 * vdd), (q_rise + q_fall) / (2 * vdd), q_junction / vdd
+
+
+def probed_netlist(env, folder):
+    """Copy the netlist with a unit AC current into each of n1a and n1b, inside the twin ring."""
+    lines = logical_lines(open(env["netlist"]).read())
+    _, end = subckt_span(lines, "twinring")
+    lines[end:end] = ["iprobe_a 0 n1a dc 0 ac 1", "iprobe_b 0 n1b dc 0 ac 1"]
+    path = Path(folder) / "probed.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def fixed_load(env, loads):
+    """Return the capacitance on n1a with every switch off, less the bank's share, at the stopped ring.
+
+    Both rings' first nodes are driven alike, as they run in step. The stopped ring holds n1a low, so
+    this is the small-signal load at that state. The bank's share comes from the schematic's cells on n1a,
+    driven the same way, so that whatever the drawing adds stays in the fixed load.
+    """
+    folder = env["dir"]
+    lines = [ringtable.fixture(env, "twin ring fixed load", loads, netlist=probed_netlist(env, folder)),
+             *(f"v{code} {code} 0 0" for code in ringtable.CODES),
+             "vctl vctrl 0 0",
+             ".control", "set num_threads=1",
+             f"ac lin 1 {PROBE_FREQ:.4e} {PROBE_FREQ:.4e}",
+             f"let c_node = imag(1 / v(xring.n1a)) / {2 * np.pi * PROBE_FREQ:.6e}",
+             "echo node_load $&c_node",
+             ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", folder, "fixed_load")
+    found = re.findall(r"(?m)^node_load (\S+)\s*$", log)
+    if not found:
+        raise spice.SimulationError("the fixed load run printed no capacitance; see fixed_load.log")
+    total = float(found[-1])
+
+    # Drive the schematic's cells on n1a and n1b alone, switches off
+    cells, _, _ = schematic_cells(folder)
+    bank = []
+    for line in logical_lines((ANALOG / "twinring.sp").read_text()):
+        words = line.split()
+        if len(words) > 5 and words[0].lower().startswith("x") and words[5].lower() == "ring_load" \
+                and [word.lower() for word in words[1:3]] == ["n1a", "n1b"]:
+            bank.append(f"{words[0]} a a 0 0 ring_load " + " ".join(words[6:]))
+    if not bank:
+        raise spice.SimulationError("no load cell on n1a in the twin ring schematic")
+    lines = [spice.preamble(env, "twin ring bank off load", str(cells)),
+             "vdrive a 0 dc 0 ac 1", *bank,
+             ".control", "set num_threads=1",
+             f"ac lin 1 {PROBE_FREQ:.4e} {PROBE_FREQ:.4e}",
+             f"let c_bank = imag(-i(vdrive)) / {2 * np.pi * PROBE_FREQ:.6e} / 2",
+             "echo bank_load $&c_bank",
+             ".endc", ".end"]
+    log = spice.run("\n".join(lines) + "\n", folder, "bank_load")
+    found = re.findall(r"(?m)^bank_load (\S+)\s*$", log)
+    if not found:
+        raise spice.SimulationError("the bank load run printed no capacitance; see bank_load.log")
+    bank_off = float(found[-1])
+    if not 0 < bank_off < total < 1e-12:
+        raise spice.SimulationError(f"node load {total:g} F and bank share {bank_off:g} F are not plausible")
+    return total - bank_off, total, bank_off
 
 
 def sample(env, started):
@@ -157,6 +336,10 @@ def main():
     print("bias taps " + ", ".join(f"{name} {value:.4f} V" for name, value in table.taps.items()), flush=True)
     print(f"divider input {table.loads[0] * 1e15:.2f} fF, prescaler input {table.loads[1] * 1e15:.2f} fF", flush=True)
 
+    # Take the fixed load on a stage node from the netlist's own ring
+    c_fixed, c_node, c_bank = fixed_load(env, table.loads)
+    print(f"n1a with every switch off {c_node * 1e15:.2f} fF, of which the bank {c_bank * 1e15:.2f} fF", flush=True)
+
     # Sweep every band over the grid
     def report(chunk, found):
         bands = sorted({band for band, _ in chunk})
@@ -183,6 +366,17 @@ def main():
     print(f"twin pull at band {PULL_BAND}: {period * 1e12:.2f} ps, ring A long {shifted['pull_a'] * 1e12:.2f} ps, "
           f"both long {shifted['pull_ab'] * 1e12:.2f} ps", flush=True)
 
+    # Push the supply with the bias at each supply
+    supplies = [env["vdd"] * (1 - PUSH_STEP), env["vdd"] * (1 + PUSH_STEP)]
+    pushed = [table.measure([(PUSH_BAND, vmid)], name=f"push_{k}", vdda=vdda)[(PUSH_BAND, vmid)]
+              for k, vdda in enumerate(supplies)]
+    pushing = tuning.pushing_pct_per_v(1 / pushed[0], 1 / pushed[1], 1 / periods[(PUSH_BAND, vmid)], *supplies)
+    print(f"band {PUSH_BAND} at vmid: {1e-6 / pushed[0]:.2f} MHz at {supplies[0]:.4f} V, "
+          f"{1e-6 / pushed[1]:.2f} MHz at {supplies[1]:.4f} V", flush=True)
+    least_run, least_band, least_vctrl = min(table.headroom, key=table.headroom.get)
+    print(f"least header drop {table.headroom[(least_run, least_band, least_vctrl)]:.4f} V in {least_run} "
+          f"at band {least_band}, {least_vctrl:.4f} V", flush=True)
+
     # Reduce the grid to the figures
     column = {vctrl: freq[:, k] for k, vctrl in enumerate(grid)}
     kvco = [tuning.kvco_ratios(grid, freq[band], v_mid=vmid, v_lo=vtl, v_hi=vth) for band in range(BANDS)]
@@ -198,6 +392,12 @@ def main():
     spice.figure("kvco_min_ratio", tuning.least([low for low, _ in kvco]))
     spice.figure("kvco_max_ratio", tuning.greatest([high for _, high in kvco]))
     spice.figure("c_unit_margin", margin)
+    spice.figure("c_unit_ff", c_unit * 1e15)
+    spice.figure("c_in_ff", c_in * 1e15)
+    spice.figure("c_j_ff", c_j * 1e15)
+    spice.figure("c_fixed_ff", c_fixed * 1e15)
+    spice.figure("supply_pushing_pct_per_v", pushing)
+    spice.figure("header_vds_min_v", tuning.least(list(table.headroom.values())))
     spice.figure("twin_pull", pull)
     spice.figure("span_ratio", tuning.span_ratio(column[vmid][0], column[vmid][BANDS - 1]))
     spice.figure("f_mid_mhz", column[vmid][15] / 1e6)

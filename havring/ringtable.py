@@ -18,10 +18,10 @@ OPTIONS = "method=trap rshunt=1e12"
 EN_TIME = 1e-9
 EDGE = 50e-12
 
-# The header's bias node takes about 30 ns after the ring starts to settle within 0.01%, while a new
-# control voltage settles within 2.5 ns and a new band code within 6 ns, so every run starts the ring once
-# and steps through its points.
-STARTUP = 32e-9
+# The ring's period settles within 0.01% about 65 ns after the ring starts at ss_hot, behind the header's
+# gate node, while a new control voltage settles within 2.5 ns and a new band code within 6 ns, so every
+# run starts the ring once and steps through its points.
+STARTUP = 70e-9
 SETTLE_VCTRL = 2.5e-9
 SETTLE_BAND = 6e-9
 SETTLE_CYCLES = 2

@@ -122,3 +122,11 @@ def span_ratio(f_band0_mid, f_band31_mid):
     """Return band 0 over band 31 frequency at mid control."""
     fast, slow = _values([f_band0_mid, f_band31_mid], "span frequencies")
     return float(fast / slow)
+
+
+def pushing_pct_per_v(f_down, f_up, f_nominal, v_down, v_up):
+    """Return the supply pushing, df/f per volt in percent, from runs at two supplies around the nominal one."""
+    f_down, f_up, f_nominal, v_down, v_up = _values([f_down, f_up, f_nominal, v_down, v_up], "pushing inputs")
+    if v_up <= v_down:
+        raise TuningError(f"supply {v_up:g} V is not above {v_down:g} V")
+    return float((f_up - f_down) / f_nominal / (v_up - v_down) * 100)

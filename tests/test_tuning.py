@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from havring.tuning import (TuningError, analog_units, greatest, kvco_ratios, least, overlap_min_pct, span_ratio,
-                            step_min_pct)
+from havring.tuning import (TuningError, analog_units, greatest, kvco_ratios, least, overlap_min_pct,
+                            pushing_pct_per_v, span_ratio, step_min_pct)
 
 CASES = Path(__file__).parent / "cases"
 BAND = np.arange(32)
@@ -285,3 +285,26 @@ def test_grid_rejects_taps_out_of_order():
         control_grid({"vtl": 0.6, "vmid": 0.5, "vth": 0.68})
     with pytest.raises(TuningError):
         control_grid({"vtl": 0.38, "vmid": 0.5, "vth": 0.68})
+
+
+# Supply pushing
+
+def test_pushing_of_known_slope():
+    # 2% over 0.12 V is 16.7 %/V
+    assert pushing_pct_per_v(990e6, 1010e6, 1000e6, 1.14, 1.26) == pytest.approx(100 * 0.02 / 0.12, rel=1e-9)
+
+
+def test_pushing_sign_follows_the_frequencies():
+    assert pushing_pct_per_v(1010e6, 990e6, 1000e6, 1.14, 1.26) == pytest.approx(-100 * 0.02 / 0.12, rel=1e-9)
+
+
+@pytest.mark.parametrize("supplies", [(1.26, 1.14), (1.2, 1.2)])
+def test_pushing_rejects_swapped_supplies(supplies):
+    with pytest.raises(TuningError):
+        pushing_pct_per_v(990e6, 1010e6, 1000e6, *supplies)
+
+
+@pytest.mark.parametrize("values", [(0.0, 1e9, 1e9), (np.nan, 1e9, 1e9), (1e9, 1e9, -1e9)])
+def test_pushing_rejects_garbled(values):
+    with pytest.raises(TuningError):
+        pushing_pct_per_v(*values, 1.14, 1.26)
