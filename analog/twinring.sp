@@ -3,9 +3,11 @@
 .subckt twinring vctrl fine_on0 fine_on1 fine_on2 coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 ring_en vhdr out vdda vssa
 
 * shared header
-* Each 2u/1u finger copies a finger of the bias diode at about 2.6 uA. The rings are starved hard,
-* so their speed follows this current and vring sits 0.2 to 0.5 V below vdda, in saturation.
-XHDR vring vhdr vdda vdda sg13_lv_pmos w=192u l=1u ng=96 as=37.08p ad=36.48p ps=233.1u pd=228.5u
+* Each 2u/1u finger copies a finger of the bias diode at about 2.6 uA. The rings are starved, so their
+* speed follows this current and vring sits 0.2 to 0.45 V below vdda, with the header in saturation.
+* 128 fingers keep the analog cells' turn-on inside the control window at ff_cold, where the ring runs
+* at nearly the same speed as at ss_hot and the switches' lower threshold moves the turn-on down.
+XHDR vring vhdr vdda vdda sg13_lv_pmos w=256u l=1u ng=128 as=49.24p ad=48.64p ps=309.2u pd=304.6u
 * header decoupling
 XDEC vring vssa cap_cmim w=30u l=30u
 
