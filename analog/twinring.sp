@@ -5,9 +5,9 @@
 * shared header
 * Each 2u/1u finger copies a finger of the bias diode at about 2.6 uA. The rings are starved, so their
 * speed follows this current and vring sits 0.2 to 0.45 V below vdda, with the header in saturation.
-* 128 fingers keep the analog cells' turn-on inside the control window at ff_cold, where the ring runs
-* at nearly the same speed as at ss_hot and the switches' lower threshold moves the turn-on down.
-XHDR vring vhdr vdda vdda sg13_lv_pmos w=256u l=1u ng=128 as=49.24p ad=48.64p ps=309.2u pd=304.6u
+* The finger count trades the analog cells' worth at ss_hot, which falls as the ring speeds up, against
+* their gain window at ff_cold, which needs a faster ring to hold the switches' turn-on inside it.
+XHDR vring vhdr vdda vdda sg13_lv_pmos w=224u l=1u ng=112 as=43.16p ad=42.56p ps=271.2u pd=266.6u
 * header decoupling
 XDEC vring vssa cap_cmim w=30u l=30u
 
