@@ -87,6 +87,30 @@ Gain window with one analog cell
 Coarse cells short of four units
    cap_cmim has a perimeter term of about 0.04 fF/µm, so a 3.2 µm square came out 3% short of four fine units. The coarse cells use a 3.25 µm side.
 
+Header in triode
+   The first header, 40 fingers of 2u/0.26u on a 2u/0.26u diode, had 0.64 V of gate drive and only 31 to 56 mV across it, so it acted as a resistor and the ring pushed +159 %/V at tt and +176 %/V at ss_hot. The header is now 112 fingers of 2u/1u, and the bias diode is 16 fingers of the same size (``analog/bias.sp``). At about 2.6 µA a finger the diode's overdrive is near 0.12 V, so a header finger carries 87 to 92% of its saturated current with 0.15 V across it and 94 to 95% with 0.2 V (DC sweeps of one finger at the three corners). A 1 µm header on the old 0.26 µm diode was tried first, but its overdrive was near 0.3 V at ss_hot, and 60 fingers still sat at 64 to 107 mV. The figures in this note and the next two come from few-point runs of the ring table (``havring/ringtable.py``) on the schematic with the stage-node wire raised to 12 fF and the out wire to 6 fF, unless a ring bench run is named.
+
+Starved ring speed
+   With the rings starved, their speed follows the header current, and vring settles where the stages draw it. The stages were moved to 0.13 µm with wider devices, so that band 0 stays far above 1.0 GHz at ss_hot with vring near 0.9 V. With the same header a 0.18 µm stage lost 13% of band 0 and 6% of span at ss_hot, and a 0.26 µm stage gave 904 MHz at vtl, so the stages stay at minimum length and their flicker noise is left to the jitter estimate. The ring now runs at nearly the same speed at every corner (band 15 at vmid 815 MHz at ss_hot and 861 MHz at ff_cold in the ring bench with the raised wire), against 496 and 1060 MHz with the old header and the 5 fF estimates (run A of the README).
+
+Slow start of the header's gate
+   After the ring starts, the period settles with a time constant near 10 ns, set by the header's gate node, and reaches 0.01% of its final value only after about 65 ns at ss_hot. With the table's first window at 32 ns, each run's first point read about 0.3% fast and folded the gain in two bands (kvco_min_ratio 0.58). Every run of the table now starts 70 ns ahead of its first point.
+
+Gain window at ff_cold (open)
+   The analog slices were staggered for a ring that ran 2.2 times faster at ff_cold than at ss_hot, and the faster ring needed more switch conductance, which moved their turn-on up at ff_cold. The starved ring runs at nearly the same speed at every corner, while the switches' threshold is lower at ff_cold and the control window, a fraction of vdda, sits higher. At ff_cold the slices are then nearly all on before vth, and the gain falls across the window. The ring bench with the raised wire gives kvco_min_ratio 0.47 and kvco_max_ratio 1.37 at ff_cold, with 0.90 and 1.23 at ss_hot. Three attempts were made:
+
+   * More header current raises the ring's speed at every corner. With 96, 112 and 128 fingers kvco_min_ratio at ff_cold was 0.40, 0.47 and 0.56, but analog_worth at ss_hot fell to 1.76, 1.58 and 1.44 (ring bench, raised wire), so 112 fingers is the most that keeps the row at ss_hot.
+   * With 96 header fingers, weaker switches in every slice (lsw doubled) and a weaker last slice (0.15u/0.4u) both moved more of the gain below vtl at ff_cold: kvco_max_ratio 2.1 and 2.5 at band 31.
+   * With 96 header fingers, a larger last slice (2.2 µm side, 0.15u/0.3u switch) gave kvco ratios of 0.51 and 1.46 at band 31, and weaker stages (1.5u and 3.75u) gave a least ratio of 0.44.
+
+   The slices must be restaggered for a corner-independent ring speed, so that their turn-on follows the switches' threshold and the taps rather than the ring frequency. Until then kvco_low and kvco_high are missed at ff_cold.
+
+Supply pushing (open)
+   The supply_pushing row holds the ring within ±25 %/V. The drift_hold case steps vdda by 5% (about 60 mV), and for a type-II loop with a damping near 0.7 a frequency step Δf/f gives a peak time error near 0.46·(Δf/f)/ωn at the detector. With ωn from 1.5 to 2.25 MHz of bandwidth, 25 %/V gives 1.5% and a peak of 1.0 to 1.5 ns, under the 2 ns err2 threshold that drops lock, and the step stays within about one band unit of the analog window. The saturated header gives 68 to 89 %/V (ring bench, raised wire), against the old +150 to +176 %/V. The bias reference sets most of it: over ±5% of vdda the ibn current rises 48 to 56 %/V at the three corners (DC sweeps of the bias alone), because the voltage across the reference resistor (node src) rises with vdda, and the header sinks, whose drains sit at vhdr, add 21 to 23 %/V. The ring turns a current change into about 0.72 of that change in frequency. Three header designs were tried: 60 fingers of 2u/1u on the old diode (150 to 168 %/V, still in triode), the 16-finger 2u/1u diode with 64 to 128 header fingers (68 to 112 %/V, higher where the header has less drop), and 2u/2u fingers with a 32-finger diode (102 %/V at ss_hot, with 0.175 V of drop). The row needs a reference whose current holds against vdda, outside the header.
+
+Merging NAND output load
+   out carries the two first-stage inputs, the driver's input, the two NAND halves' drains and the drawn wire, and two halves drive it in parallel. Each half is therefore sized as a stage, with its NMOS stack at twice the stage width, so that each sees about the load of a stage node. Adding 20 fF on out at ss_hot lengthened band 0's period at vtl by 9.3%, or 0.47% a femtofarad (128-finger header, raised wire). With band 0 at 1544 MHz at vtl at ss_hot (ring bench, raised wire), the drawing may add about 115 fF on out beyond the 6 fF estimate before f_high misses 1.0 GHz, and about 60 fF to keep 1.2 GHz.
+
 Output driver and prescaler
 ---------------------------
 
