@@ -108,7 +108,7 @@ Gain window at ff_cold (open)
    The slices must be restaggered for a corner-independent ring speed, so that their turn-on follows the switches' threshold and the taps rather than the ring frequency. Until then kvco_low and kvco_high are missed at ff_cold, and analog_worth at ss_hot on the schematic's own wire estimates.
 
 Supply pushing (open)
-   The supply_pushing row holds the ring within ±25 %/V. The drift_hold case steps vdda by 5% (about 60 mV), and for a type-II loop with a damping near 0.7 a frequency step Δf/f gives a peak time error near 0.46·(Δf/f)/ωn at the detector. With ωn from 1.5 to 2.25 MHz of bandwidth, 25 %/V gives 1.5% and a peak of 1.0 to 1.5 ns, under the 2 ns err2 threshold that drops lock, and the step stays within about one band unit of the analog window. The saturated header gives 68 to 89 %/V (ring bench, raised wire) and 68 to 90 %/V on the schematic's own estimates, against the old +150 to +176 %/V. The bias reference sets most of it: over ±5% of vdda the ibn current rises 48 to 56 %/V at the three corners (DC sweeps of the bias alone), because the voltage across the reference resistor (node src) rises with vdda, and the header sinks, whose drains sit at vhdr, add 21 to 23 %/V. The ring turns a current change into about 0.72 of that change in frequency. Three header designs were tried: 60 fingers of 2u/1u on the old diode (150 to 168 %/V, still in triode), the 16-finger 2u/1u diode with 64 to 128 header fingers (68 to 112 %/V, higher where the header has less drop), and 2u/2u fingers with a 32-finger diode (102 %/V at ss_hot, with 0.175 V of drop). With the four header sinks replaced by an ideal 42 µA source in a scratch copy of the bias, the ring pushes +21.7 %/V at ss_hot, so the header and the ring alone meet the row. It needs a reference whose current holds against vdda, outside the header.
+   The supply_pushing row holds the ring within ±25 %/V. The drift_hold case steps vdda by 5% (about 60 mV), and for a type-II loop with a damping near 0.7 a frequency step Δf/f gives a peak time error near 0.46·(Δf/f)/ωn at the detector. With the loop's bandwidth between 1.5 and 2.25 MHz (ωn near 4.6 to 6.9 Mrad/s), 25 %/V gives 1.5% and a peak of 1.0 to 1.5 ns, under the 2 ns err2 threshold that drops lock, and the step stays within about one band unit of the analog window. The saturated header gives 68 to 89 %/V (ring bench, raised wire) and 68 to 90 %/V on the schematic's own estimates, against the old +159 to +176 %/V. The bias reference sets most of it: over ±5% of vdda the ibn current rises 48 to 56 %/V at the three corners (DC sweeps of the bias alone), because the voltage across the reference resistor (node src) rises with vdda, and the header sinks, whose drains sit at vhdr, add 21 to 23 %/V. The ring turns a current change into about 0.72 of that change in frequency. Three header designs were tried: 60 fingers of 2u/1u on the old diode (150 to 168 %/V, still in triode), the 16-finger 2u/1u diode with 64 to 128 header fingers (68 to 112 %/V, higher where the header has less drop), and 2u/2u fingers with a 32-finger diode (102 %/V at ss_hot, with 0.175 V of drop). With the four header sinks replaced by an ideal 42 µA source in a scratch copy of the bias, the ring pushes +21.7 %/V at ss_hot, so the header and the ring alone meet the row. It needs a reference whose current holds against vdda, outside the header.
 
 Merging NAND output load
    out carries the two first-stage inputs, the driver's input, the two NAND halves' drains and the drawn wire, and two halves drive it in parallel. Each half is therefore sized as a stage, with its NMOS stack at twice the stage width, so that each sees about the load of a stage node. Adding 20 fF on out at ss_hot lengthened band 0's period at vtl by 9.3%, or 0.47% a femtofarad (128-finger header, raised wire). With band 0 at 1544 MHz at vtl at ss_hot (ring bench, raised wire), the drawing may add about 115 fF on out beyond the 6 fF estimate before f_high misses 1.0 GHz, and about 60 fF to keep 1.2 GHz.
