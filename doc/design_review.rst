@@ -140,13 +140,13 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - 26
      - high
      - The ring's header sits in deep triode with 54 mV across it, so the ring follows vdda like a bare inverter ring.
-     - A header saturated with at least 0.15 V across it at every corner, with the frequency benched against vdda.
-     - Not built yet. It belongs to the drawn ring, and stands in ``signoff/pending``.
+     - A header of 112 fingers of 2u/1u copying a 16-finger diode at about 0.12 V of overdrive, so it stays saturated, and the frequency benched against vdda.
+     - ``ring`` bench at every corner on the extracted ring: header_headroom (least drop across the header over the sweep, own row) and supply_pushing (own row); drift_hold in the ``model`` bench.
    * - 27
      - medium
      - The comparators put 3.2 to 3.7 fC onto about 0.78 pF at vctrl on every reference edge, a spur near -40 dBc.
      - The comparators watch the top plate of C1 (vc1), where the same kick moves 40 pF by about 0.1 mV.
-     - ``vwin`` bench. The spur bench is not built yet.
+     - ``vwin`` bench, and the ``spur`` bench at ss_hot.
    * - 28
      - medium
      - Block benches were not driven or loaded by their real neighbours, stopped short of the fastest band, and the mmd bench printed its own test frequency.
@@ -165,5 +165,5 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
    * - 31
      - low
      - The plan's bound on the fixed load was too loose, because the unit-capacitor condition leaves about 14.8 C_u even with no C_in or C_j.
-     - The extracted span of at least 2.9 governs the drawn wiring.
-     - Not built yet. It belongs to the drawn ring, and stands in ``signoff/pending``.
+     - The extracted span governs the drawn wiring, and the condition's terms are measured on the drawn ring.
+     - ``ring`` bench on the extracted ring at every corner: span_ratio, f_high, f_low, unit_cap, and the terms c_unit_ff, c_in_ff, c_j_ff and c_fixed_ff; the ``drawn`` bench of ``signoff/twinring.toml`` (drawn_ratio).
