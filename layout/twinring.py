@@ -13,13 +13,13 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 OUTPUT = Path("build/layout/twinring.gds")
 
 # Device sizes from the schematic: (total width, length, fingers)
-HEADER = (80.0, 0.26, 40)
-STAGE_N = (1.0, 0.26, 2)
-STAGE_P = (3.0, 0.26, 2)
-NAND_PI = (3.0, 0.26, 2)
-NAND_PE = (0.5, 0.26, 1)
-NAND_NI = (2.0, 0.26, 2)
-NAND_NE = (2.0, 0.26, 2)
+HEADER = (224.0, 1.0, 112)
+STAGE_N = (2.5, 0.13, 2)
+STAGE_P = (6.0, 0.13, 2)
+NAND_PI = (6.0, 0.13, 2)
+NAND_PE = (0.5, 0.13, 1)
+NAND_NI = (5.0, 0.13, 2)
+NAND_NE = (5.0, 0.13, 2)
 DECAP_SIDE = 30.0
 
 # Load cells of one delay stage: (gate net, capacitor side, switch width, switch length)
@@ -353,8 +353,8 @@ class Bank:
 # Heights in the gap between the stages: the stage inverters in the upper row, the NAND in the lower
 # row turned upside down, so that both NMOS rows share one vssa rail
 RING_EN_Y = 0.6
-UPPER = Row(6.5)
 LOWER = Row(0.0)
+UPPER = Row(LOWER.well[1] + 0.6)
 FLIP = UPPER.tap_n[1]
 
 
@@ -419,9 +419,9 @@ def draw_half(drawing, bank, cells, places):
         via23(drawing, point.x, point.y)
         riser(drawing, point.x, point.y, bar)
         via34(drawing, point.x, bar)
-    drawing.box("m4", min(p.x for p in ends) - 0.2, bar - 0.15, -PLATE_X + 0.2, bar + 0.15)
+    drawing.box("m4", min(p.x for p in ends) - 0.205, bar - 0.205, -PLATE_X + 0.205, bar + 0.205)
     landing = bar + 0.7
-    drawing.box("m4", -PLATE_X - 0.15, bar, -PLATE_X + 0.15, landing)
+    drawing.box("m4", -PLATE_X - 0.205, bar, -PLATE_X + 0.205, landing)
     drawing.stack(-PLATE_X, landing, "m4", "tm1")
     drawing.box("tm1", -PLATE_X - 0.82, landing - 0.82, -PLATE_X + 0.82, bank.plate_span(1)[1])
 
@@ -434,9 +434,9 @@ def draw_half(drawing, bank, cells, places):
     via23(drawing, gate.x, gate.y)
     riser(drawing, gate.x, gate.y, bar)
     via34(drawing, gate.x, bar)
-    drawing.box("m4", drain.x - 0.2, bar - 0.15, -PLATE_X + 0.2, bar + 0.15)
+    drawing.box("m4", drain.x - 0.205, bar - 0.205, -PLATE_X + 0.205, bar + 0.205)
     landing = bar - 0.7
-    drawing.box("m4", -PLATE_X - 0.15, landing, -PLATE_X + 0.15, bar)
+    drawing.box("m4", -PLATE_X - 0.205, landing, -PLATE_X + 0.205, bar)
     drawing.stack(-PLATE_X, landing, "m4", "tm1")
     drawing.box("tm1", -PLATE_X - 0.82, bank.plate_span(2)[0], -PLATE_X + 0.82, landing + 0.82)
 
