@@ -14,6 +14,7 @@ OUTPUT = Path("build/layout/twinring.gds")
 
 # Device sizes from the schematic: (total width, length, fingers)
 HEADER = (224.0, 1.0, 112)
+HEADER_ROWS = 7
 STAGE_N = (2.5, 0.13, 2)
 STAGE_P = (6.0, 0.13, 2)
 NAND_PI = (6.0, 0.13, 2)
@@ -450,20 +451,40 @@ def draw_half(drawing, bank, cells, places):
 
 
 def draw_header(drawing, bottom, x):
-    """Header PMOS with its gate bar below, drains down to vring at y = bottom, sources up to vdda."""
-    gate_y = bottom + 1.0
-    device = Mos(drawing, "pmos", HEADER, x, gate_y + 0.6)
-    top = device.activ.top + 0.6
-    drawing.ntap(device.activ.left - 0.6, top, device.activ.right + 0.6, top + 0.4)
-    drawing.box("nwell", device.activ.left - 1.1, gate_y - 0.5, device.activ.right + 1.1, top + 0.8)
-    to_rail(drawing, device.even(), top + 0.2)
-    to_rail(drawing, device.odd(), bottom)
-    ends = (device.activ.left - 0.6, device.activ.right + 0.6)
-    for contact_x in ends:
-        join_gates(drawing, [device], gate_y, contact_x)
-    drawing.box("m2", ends[0] - 0.2, gate_y - 0.2, ends[1] + 0.2, gate_y + 0.2)
-    return {"vdda": (device.activ.left, top + 0.2), "vhdr": (ends[0], gate_y),
-            "span": (device.activ.left - 1.1, device.activ.right + 1.1)}
+    """Header PMOS in rows stacked upwards, each with its gate bar below, drains down to its vring rail and
+    sources up to its vdda tap."""
+    width, length, fingers = HEADER
+    assert fingers % HEADER_ROWS == 0, "header fingers must split evenly into rows"
+    size = (width / HEADER_ROWS, length, fingers // HEADER_ROWS)
+    rails, taps = [], []
+    for row in range(HEADER_ROWS):
+        gate_y = bottom + 1.0
+        device = Mos(drawing, "pmos", size, x, gate_y + 0.6)
+        top = device.activ.top + 0.6
+        drawing.ntap(device.activ.left - 0.6, top, device.activ.right + 0.6, top + 0.4)
+        to_rail(drawing, device.even(), top + 0.2)
+        to_rail(drawing, device.odd(), bottom)
+        ends = (device.activ.left - 0.6, device.activ.right + 0.6)
+        for contact_x in ends:
+            join_gates(drawing, [device], gate_y, contact_x)
+        drawing.box("m2", ends[0] - 0.2, gate_y - 0.2, ends[1] + 0.2, gate_y + 0.2)
+        rails.append(bottom)
+        taps.append(top + 0.2)
+        if row == 0:
+            first_gate = gate_y
+        bottom = top + 1.0
+
+    # Cover every row with one NWell
+    drawing.box("nwell", device.activ.left - 1.1, first_gate - 0.5, device.activ.right + 1.1, taps[-1] + 0.6)
+
+    # Join the gate bars on the left and the vdda taps inside the right end of the taps
+    drawing.box("m2", ends[0] - 0.2, first_gate - 0.2, ends[0] + 0.2, gate_y + 0.2)
+    tie_x = device.activ.right + 0.3
+    for y in taps:
+        drawing.stack(tie_x, y, "m1", "m3")
+    drawing.box("m3", tie_x - 0.2, taps[0] - 0.2, tie_x + 0.2, taps[-1] + 0.2)
+    return {"vdda": (device.activ.left, taps[0]), "vhdr": (ends[0], first_gate), "rails": rails,
+            "span": (device.activ.left - 1.1, device.activ.right + 1.1), "gate_end": ends[1] + 0.2}
 
 
 def device_cell(drawing, name, draw):
@@ -520,10 +541,17 @@ def main():
 
     # Draw the header above stage 1
     rail_y = bank.top + 1.0
-    header_cell = drawing.pcell("pmos", w=f"{HEADER[0]:g}u", l=f"{HEADER[1]:g}u", ng=HEADER[2])
+    row_size = (HEADER[0] / HEADER_ROWS, HEADER[1], HEADER[2] // HEADER_ROWS)
+    header_cell = drawing.pcell("pmos", w=f"{row_size[0]:g}u", l=f"{row_size[1]:g}u", ng=row_size[2])
     width = Mos._merge(drawing.shapes_of(header_cell, pya.DCplxTrans(), "activ")).width()
     header = draw_header(drawing, rail_y, -width / 2)
-    drawing.box("m1", header["span"][0], rail_y - 0.2, max(header["span"][1], riser_x + 0.2), rail_y + 0.2)
+
+    # Join the header's vring rails clear of its gate bars
+    join_x = max(riser_x, header["gate_end"] + 0.45)
+    for y in header["rails"]:
+        drawing.box("m1", header["span"][0], y - 0.2, max(header["span"][1], join_x + 0.2), y + 0.2)
+        drawing.pad("v1", join_x, y, 0.19)
+    drawing.box("m2", join_x - 0.2, rail_y - 0.2, join_x + 0.2, header["rails"][-1] + 0.2)
     drawing.pad("v1", riser_x, rail_y, 0.19)
     drawing.box("m2", riser_x - 0.2, vring_y - 0.2, riser_x + 0.2, rail_y + 0.2)
     drawing.label("m1", "vdda", *header["vdda"])
