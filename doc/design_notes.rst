@@ -313,3 +313,15 @@ Extracted devices
 
 Final figures
    DRC shows no errors and LVS matches. The extracted wiring is 292.7 fF over a 5112 µm² bounding box. The band-0 ratio is 0.811 at tt (1457 against 1797 MHz), 0.801 at ss_hot and 0.826 at ff_cold, so ss_hot holds the 0.8 row with almost no margin. What remains is mostly inherent in the capacitors. Each bottom plate keeps the 0.6 µm Metal5 margin of MIM.c and carries about 1 fF to ground on a coarse cell, and deleting those capacitors from the extracted deck at tt gave 15% more frequency. Each stage node carries about 3 fF to the substrate, most of it from the edges of its TopMetal1 bridge, and deleting that gave 9%.
+
+Rows at the re-sized transistors
+   With the 0.13 µm transistors of the re-sized schematic the NAND's 2.5 µm NMOS fingers made the lower row 8.9 µm tall, while the upper row still started at a fixed 6.5 µm. The flipped NAND's PMOS then lay across the vssa stripe under the NAND row, whose contacts and Metal1 landed on its gates and drains, so out was shorted to vssa and the NWell, pSD, contact and contact-bar rules failed there. The upper row now starts 0.6 µm above the lower row's NWell, which is the spacing the first sizes had.
+
+Metal4 notch at the bridge landings
+   The wider stage moved the Metal4 pad of each stage node's via 0.04 µm from the pad of its TopMetal1 landing, and the 0.3 µm bar between them left notches (M4.b). The bar and the landing column are now drawn at the 0.41 µm pad width.
+
+Header in rows
+   The 112 header fingers (2 µm by 1 µm) were 155 µm wide in one row and set the bounding box at 26678 µm². They are now drawn as seven rows of 16 fingers under one NWell, 25 µm wide and 36 µm tall, inside the column's width. The gate bars are joined on Metal2 at their left ends, the vdda taps on Metal3 inside their right ends, and the vring rails on Metal2 right of the gate bars.
+
+Figures at the re-sized transistors
+   ``signoff run signoff/twinring.toml`` on the extracted layout gives no DRC errors, an LVS match, 405.0 fF of wiring and a 6273 µm² bounding box. The band-0 ratio is 0.861 at tt (1624.9 against 1887.5 MHz), 0.852 at ss_hot (1722.2 against 2022.5 MHz) and 0.877 at ff_cold (1677.5 against 1912.2 MHz). The ratio rose from the first sizes' 0.801 at ss_hot mostly because the wider transistors drive about the same stage-node wiring.
