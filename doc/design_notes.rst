@@ -324,4 +324,4 @@ Header in rows
    The 112 header fingers (2 µm by 1 µm) were 155 µm wide in one row and set the bounding box at 26678 µm². They are now drawn as seven rows of 16 fingers under one NWell, 25 µm wide and 36 µm tall, inside the column's width. The gate bars are joined on Metal2 at their left ends, the vdda taps on Metal3 inside their right ends, and the vring rails on Metal2 right of the gate bars.
 
 Figures at the re-sized transistors
-   ``signoff run signoff/twinring.toml`` on the extracted layout gives no DRC errors, an LVS match, 405.0 fF of wiring and a 6273 µm² bounding box. The band-0 ratio is 0.861 at tt (1624.9 against 1887.5 MHz), 0.852 at ss_hot (1722.2 against 2022.5 MHz) and 0.877 at ff_cold (1677.5 against 1912.2 MHz). The ratio rose from the first sizes' 0.801 at ss_hot mostly because the wider transistors drive about the same stage-node wiring.
+   ``signoff run signoff/twinring.toml`` on the extracted layout gives no DRC errors, an LVS match, 405.0 fF of wiring and a 6273 µm² bounding box. The band-0 ratio is 0.861 at tt (1624.9 against 1887.5 MHz), 0.852 at ss_hot (1722.2 against 2022.5 MHz) and 0.877 at ff_cold (1677.5 against 1912.2 MHz). Each stage node carries 15.4 to 16.7 fF of extracted wiring capacitance, the stage-2 nodes about 1.1 fF more than the stage-1 nodes.
