@@ -13,13 +13,14 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 OUTPUT = Path("build/layout/twinring.gds")
 
 # Device sizes from the schematic: (total width, length, fingers)
-HEADER = (80.0, 0.26, 40)
-STAGE_N = (1.0, 0.26, 2)
-STAGE_P = (3.0, 0.26, 2)
-NAND_PI = (3.0, 0.26, 2)
-NAND_PE = (0.5, 0.26, 1)
-NAND_NI = (2.0, 0.26, 2)
-NAND_NE = (2.0, 0.26, 2)
+HEADER = (224.0, 1.0, 112)
+HEADER_ROWS = 7
+STAGE_N = (2.5, 0.13, 2)
+STAGE_P = (6.0, 0.13, 2)
+NAND_PI = (6.0, 0.13, 2)
+NAND_PE = (0.5, 0.13, 1)
+NAND_NI = (5.0, 0.13, 2)
+NAND_NE = (5.0, 0.13, 2)
 DECAP_SIDE = 30.0
 
 # Load cells of one delay stage: (gate net, capacitor side, switch width, switch length)
@@ -353,8 +354,8 @@ class Bank:
 # Heights in the gap between the stages: the stage inverters in the upper row, the NAND in the lower
 # row turned upside down, so that both NMOS rows share one vssa rail
 RING_EN_Y = 0.6
-UPPER = Row(6.5)
 LOWER = Row(0.0)
+UPPER = Row(LOWER.well[1] + 0.6)
 FLIP = UPPER.tap_n[1]
 
 
@@ -419,9 +420,9 @@ def draw_half(drawing, bank, cells, places):
         via23(drawing, point.x, point.y)
         riser(drawing, point.x, point.y, bar)
         via34(drawing, point.x, bar)
-    drawing.box("m4", min(p.x for p in ends) - 0.2, bar - 0.15, -PLATE_X + 0.2, bar + 0.15)
+    drawing.box("m4", min(p.x for p in ends) - 0.205, bar - 0.205, -PLATE_X + 0.205, bar + 0.205)
     landing = bar + 0.7
-    drawing.box("m4", -PLATE_X - 0.15, bar, -PLATE_X + 0.15, landing)
+    drawing.box("m4", -PLATE_X - 0.205, bar, -PLATE_X + 0.205, landing)
     drawing.stack(-PLATE_X, landing, "m4", "tm1")
     drawing.box("tm1", -PLATE_X - 0.82, landing - 0.82, -PLATE_X + 0.82, bank.plate_span(1)[1])
 
@@ -434,9 +435,9 @@ def draw_half(drawing, bank, cells, places):
     via23(drawing, gate.x, gate.y)
     riser(drawing, gate.x, gate.y, bar)
     via34(drawing, gate.x, bar)
-    drawing.box("m4", drain.x - 0.2, bar - 0.15, -PLATE_X + 0.2, bar + 0.15)
+    drawing.box("m4", drain.x - 0.205, bar - 0.205, -PLATE_X + 0.205, bar + 0.205)
     landing = bar - 0.7
-    drawing.box("m4", -PLATE_X - 0.15, landing, -PLATE_X + 0.15, bar)
+    drawing.box("m4", -PLATE_X - 0.205, landing, -PLATE_X + 0.205, bar)
     drawing.stack(-PLATE_X, landing, "m4", "tm1")
     drawing.box("tm1", -PLATE_X - 0.82, bank.plate_span(2)[0], -PLATE_X + 0.82, landing + 0.82)
 
@@ -450,20 +451,40 @@ def draw_half(drawing, bank, cells, places):
 
 
 def draw_header(drawing, bottom, x):
-    """Header PMOS with its gate bar below, drains down to vring at y = bottom, sources up to vdda."""
-    gate_y = bottom + 1.0
-    device = Mos(drawing, "pmos", HEADER, x, gate_y + 0.6)
-    top = device.activ.top + 0.6
-    drawing.ntap(device.activ.left - 0.6, top, device.activ.right + 0.6, top + 0.4)
-    drawing.box("nwell", device.activ.left - 1.1, gate_y - 0.5, device.activ.right + 1.1, top + 0.8)
-    to_rail(drawing, device.even(), top + 0.2)
-    to_rail(drawing, device.odd(), bottom)
-    ends = (device.activ.left - 0.6, device.activ.right + 0.6)
-    for contact_x in ends:
-        join_gates(drawing, [device], gate_y, contact_x)
-    drawing.box("m2", ends[0] - 0.2, gate_y - 0.2, ends[1] + 0.2, gate_y + 0.2)
-    return {"vdda": (device.activ.left, top + 0.2), "vhdr": (ends[0], gate_y),
-            "span": (device.activ.left - 1.1, device.activ.right + 1.1)}
+    """Header PMOS in rows stacked upwards, each with its gate bar below, drains down to its vring rail and
+    sources up to its vdda tap."""
+    width, length, fingers = HEADER
+    assert fingers % HEADER_ROWS == 0, "header fingers must split evenly into rows"
+    size = (width / HEADER_ROWS, length, fingers // HEADER_ROWS)
+    rails, taps = [], []
+    for row in range(HEADER_ROWS):
+        gate_y = bottom + 1.0
+        device = Mos(drawing, "pmos", size, x, gate_y + 0.6)
+        top = device.activ.top + 0.6
+        drawing.ntap(device.activ.left - 0.6, top, device.activ.right + 0.6, top + 0.4)
+        to_rail(drawing, device.even(), top + 0.2)
+        to_rail(drawing, device.odd(), bottom)
+        ends = (device.activ.left - 0.6, device.activ.right + 0.6)
+        for contact_x in ends:
+            join_gates(drawing, [device], gate_y, contact_x)
+        drawing.box("m2", ends[0] - 0.2, gate_y - 0.2, ends[1] + 0.2, gate_y + 0.2)
+        rails.append(bottom)
+        taps.append(top + 0.2)
+        if row == 0:
+            first_gate = gate_y
+        bottom = top + 1.0
+
+    # Cover every row with one NWell
+    drawing.box("nwell", device.activ.left - 1.1, first_gate - 0.5, device.activ.right + 1.1, taps[-1] + 0.6)
+
+    # Join the gate bars on the left and the vdda taps inside the right end of the taps
+    drawing.box("m2", ends[0] - 0.2, first_gate - 0.2, ends[0] + 0.2, gate_y + 0.2)
+    tie_x = device.activ.right + 0.3
+    for y in taps:
+        drawing.stack(tie_x, y, "m1", "m3")
+    drawing.box("m3", tie_x - 0.2, taps[0] - 0.2, tie_x + 0.2, taps[-1] + 0.2)
+    return {"vdda": (device.activ.left, taps[0]), "vhdr": (ends[0], first_gate), "rails": rails,
+            "span": (device.activ.left - 1.1, device.activ.right + 1.1), "gate_end": ends[1] + 0.2}
 
 
 def device_cell(drawing, name, draw):
@@ -520,10 +541,17 @@ def main():
 
     # Draw the header above stage 1
     rail_y = bank.top + 1.0
-    header_cell = drawing.pcell("pmos", w=f"{HEADER[0]:g}u", l=f"{HEADER[1]:g}u", ng=HEADER[2])
+    row_size = (HEADER[0] / HEADER_ROWS, HEADER[1], HEADER[2] // HEADER_ROWS)
+    header_cell = drawing.pcell("pmos", w=f"{row_size[0]:g}u", l=f"{row_size[1]:g}u", ng=row_size[2])
     width = Mos._merge(drawing.shapes_of(header_cell, pya.DCplxTrans(), "activ")).width()
     header = draw_header(drawing, rail_y, -width / 2)
-    drawing.box("m1", header["span"][0], rail_y - 0.2, max(header["span"][1], riser_x + 0.2), rail_y + 0.2)
+
+    # Join the header's vring rails clear of its gate bars
+    join_x = max(riser_x, header["gate_end"] + 0.45)
+    for y in header["rails"]:
+        drawing.box("m1", header["span"][0], y - 0.2, max(header["span"][1], join_x + 0.2), y + 0.2)
+        drawing.pad("v1", join_x, y, 0.19)
+    drawing.box("m2", join_x - 0.2, rail_y - 0.2, join_x + 0.2, header["rails"][-1] + 0.2)
     drawing.pad("v1", riser_x, rail_y, 0.19)
     drawing.box("m2", riser_x - 0.2, vring_y - 0.2, riser_x + 0.2, rail_y + 0.2)
     drawing.label("m1", "vdda", *header["vdda"])
