@@ -311,8 +311,8 @@ Header decoupling beside ring B
 Extracted devices
    Magic writes pre_layout=0 on every transistor. With every wiring capacitor deleted, the first drawing's extracted ring ran at 2038 MHz against the bare schematic's 1791 MHz at tt, so the ratio does not measure the wiring alone.
 
-Final figures
-   DRC shows no errors and LVS matches. The extracted wiring is 292.7 fF over a 5112 µm² bounding box. The band-0 ratio is 0.811 at tt (1457 against 1797 MHz), 0.801 at ss_hot and 0.826 at ff_cold, so ss_hot holds the 0.8 row with almost no margin. What remains is mostly inherent in the capacitors. Each bottom plate keeps the 0.6 µm Metal5 margin of MIM.c and carries about 1 fF to ground on a coarse cell, and deleting those capacitors from the extracted deck at tt gave 15% more frequency. Each stage node carries about 3 fF to the substrate, most of it from the edges of its TopMetal1 bridge, and deleting that gave 9%.
+Band-0 ratio at the first sizes
+   At the first transistor sizes (0.26 µm stages, a 40-finger header) DRC showed no errors and LVS matched, with 292.7 fF of extracted wiring over a 5112 µm² bounding box. The band-0 ratio was 0.811 at tt (1457 against 1797 MHz), 0.801 at ss_hot and 0.826 at ff_cold, so ss_hot held the 0.8 row with almost no margin. The re-sized transistors drive the same wiring harder, and the ratio rose to 0.861, 0.852 and 0.877 (``signoff run signoff/twinring.toml``, extracted layout, 405 fF of wiring over 6273 µm²). What remains is mostly inherent in the capacitors. Each bottom plate keeps the 0.6 µm Metal5 margin of MIM.c and carries about 1 fF to ground on a coarse cell, and deleting those capacitors from the extracted deck at tt gave 15% more frequency. Each stage node carries about 3 fF to the substrate, most of it from the edges of its TopMetal1 bridge, and deleting that gave 9%.
 
 Rows at the re-sized transistors
    With the 0.13 µm transistors of the re-sized schematic the NAND's 2.5 µm NMOS fingers made the lower row 8.9 µm tall, while the upper row still started at a fixed 6.5 µm. The flipped NAND's PMOS then lay across the vssa stripe under the NAND row, whose contacts and Metal1 landed on its gates and drains, so out was shorted to vssa and the NWell, pSD, contact and contact-bar rules failed there. The upper row now starts 0.6 µm above the lower row's NWell, which is the spacing the first sizes had.
