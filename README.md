@@ -69,9 +69,9 @@ You need the machine's `signoff` command (the project's sign-off, `signoff help`
 | Command | What it does |
 |---|---|
 | `make loop` | Installs the Python packages, then runs the main job at the typical corner: the loop bench, which settles the loop from a 2 ns step and checks ten cycles on transistors (`signoff sim signoff/havring.toml loop --corner tt`) |
-| `make test` | Installs the Python packages, runs the unit tests (pytest) and the whole sign-off (`signoff run signoff/havring.toml`) |
+| `make test` | Installs the Python packages, draws the twin ring, runs the unit tests (pytest) and the whole sign-off of both configurations (`signoff run signoff/havring.toml` and `signoff run signoff/twinring.toml`) |
 
-`make model`, `make logic`, `make ring`, `make bench BENCH=cp` and `CORNER=ss_hot` run one bench at one corner while you design. `make plots` draws the tuning curves and the lock transient from the last ring and loop runs. `scripts/loop_by_hand.sh` runs the loop bench outside signoff at the typical corner with behavioural stand-ins (in `model/spice/`) for any blocks named on its command line.
+`make model`, `make logic`, `make ring`, `make bench BENCH=cp` and `CORNER=ss_hot` run one bench at one corner while you design. `make layout` draws the twin ring into `build/layout/twinring.gds` with `layout/twinring.py`, which needs the klayout module of `PYTHON_EXE` (default `/opt/eda/bin/python3`), and `make layout_picture` redraws `doc/layout.png`. `make plots` draws the tuning curves and the lock transient from the last ring and loop runs. `scripts/loop_by_hand.sh` runs the loop bench outside signoff at the typical corner with behavioural stand-ins (in `model/spice/`) for any blocks named on its command line.
 
 ## Blocks
 
@@ -90,6 +90,8 @@ Each block is one hand-written SPICE subcircuit in `analog/`, with its bench in 
 | Prescaler | `div8.sp` | in ph0..3 div8 vddd vssd |
 | Output driver | `drv.sp` | in out_en out mmd_tap mon_tap vddd vssd |
 
+The twin ring is the one drawn block. `layout/twinring.py` places its two rings mirrored about one column of load cells, with the transistors of both rings between the two stages' cells and the header with its decoupling at the ends. `signoff/twinring.toml` (kind analog) checks it with the kit's KLayout DRC deck, Magic and netgen LVS and Magic's capacitance extraction, and from then on every bench of `signoff/havring.toml` simulates the extracted ring in place of its schematic.
+
 `analog/havring_analog.sp` joins them into the macro's analog part, which the loop bench includes. The loop filter has a vdda pin, because its preset transmission gates need inverted gate drive, and a vc1 pin, the top plate of C1, which the window comparators watch.
 
 The logic is synthesisable SystemVerilog in `logic/`, one module a function, with `logic/synth.tcl` for Yosys onto sg13g2_stdcell. `doc/logic.rst` gives its sequence and registers.
@@ -102,6 +104,8 @@ The logic is synthesisable SystemVerilog in `logic/`, one module a function, wit
 | `model` | command, `havring/model_bench.py` | Measures every block at the corner through its real neighbours (`havring/blocks.py`: the ring at the corner's temperature and at -40 and 125 °C, supply pushing, taps, filter, pump, divider at N = 16 to 20, detector, prescaler from its 16 start states, comparators, phase window), then gives the bandwidth and peaking of every band at its own lock voltage from the loop's small-signal response (`model/response.py`) and runs the logic in Icarus under cocotb against the edge-by-edge model (`model/loop.py`) for lock time, the monitor and the drift case. |
 | `loop` | command, the same script with `--loop` | Measures the ring in the band that the search picks and the blocks that the step needs, runs the model's 2 ns step with fb early, and then the loop in two runs: a settling run with the detector, phase window, pump, filter, comparators and bias on transistors and the ring and divider behavioural (fitted to the ring measured in that band), and ten reference cycles of the whole analog part on transistors, started in lock with fb 0.5 ns early. |
 | `logic` | command, no corners, `havring/logic_bench.py` | Synthesises the logic (no latch, cell count) and runs its cocotb cases on the committed tables in `tests/cases/` (made by `tests/cases/make_tables.py`). |
+| `spur` | command, `havring/spur_bench.py` | Measures the ring's gain at the band and control voltage that lock 1.0 GHz, locks the real detector, pump and filter to a reference with the ring and divider behavioural at that gain, and gives the reference spur from the control voltage's ripple at the first three reference harmonics (`havring/spur.py`). It also gives the pump's source against sink current over 0.40 to 0.75 V at every code from 12 to 63, and the phase offset at which detector and pump deliver no net charge, which the five mismatch samples judge. |
+| `drawn` | command in `signoff/twinring.toml`, `havring/drawn_bench.py` | Band 0 at vmid on the extracted ring and on its bare schematic, each biased by the real bias block and loaded by the real driver, and their ratio. |
 | `phwin` | deck, `bench/phwin.sp` | The phase window's four thresholds, driven by the real detector and the running divider and loaded by the real pump. |
 | `pfd`, `cp`, `pfdcp`, `lpf`, `vwin`, `bias`, `mmd`, `div8`, `drv` | decks in `bench/` | Block benches, each driven and loaded by its real neighbours, run by hand while designing. |
 
@@ -120,4 +124,4 @@ The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loo
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test` with an empty home folder, prints each bench's CPU time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR. The four planted faults that the specification asks for are patches in `tests/faults/`, each applied to a copy by the sign-off: two are built so far.
+`.ci/run` installs what it uses, runs `make test` with an empty home folder, prints each bench's CPU time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR of either configuration. The four planted faults are patches in `tests/faults/`, each applied to a copy by the sign-off: a pump DAC bit halved, which the model's bw_low row catches; a sink cell of the pump drawn short, which the spur bench's offset samples catch; the logic's err2 mask dropped, which the logic bench catches; and in the layout a switch gate left off its band line, which LVS catches.
