@@ -148,12 +148,21 @@ def stretched_netlist(env, nets, name):
     else:
         prefixes = tuple(f"{instance}_" for instance in
                          (RING_A_INSTANCES if nets & RING_A_NETS else ()) + (RING_B_INSTANCES if nets & RING_B_NETS else ()))
+
+        # An extraction names only labelled nets, so also follow the nets that a ring's transistors
+        # share with no port and no other stage, such as the NAND's stack node
+        shared = {word.lower() for word in lines[start].split()[2:]} | {"vring"} | RING_A_NETS | RING_B_NETS
+        inner = set()
+        for index in range(start + 1, end):
+            terminals = transistor_terminals(lines[index])
+            if terminals and nets & set(terminals):
+                inner |= set(terminals) - shared
         pullups = 0
         for index in range(start + 1, end):
             terminals = transistor_terminals(lines[index])
             if terminals is None:
                 continue
-            ours = bool(nets & set(terminals)) or any(net.startswith(prefixes) for net in terminals)
+            ours = bool((nets | inner) & set(terminals)) or any(net.startswith(prefixes) for net in terminals)
             if not ours and terminals[1] == "ring_en" and "out" in (terminals[0], terminals[2]) and pullups < rings:
                 pullups += 1
                 ours = True

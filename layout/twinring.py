@@ -65,6 +65,10 @@ class Drawing:
         self.top.shapes(pin).insert(pya.DText(name, pya.DTrans(x, y)))
         self.top.shapes(self.layout.layer(number, 25)).insert(pya.DText(name, pya.DTrans(x, y)))
 
+    def name_net(self, layer, name, x, y):
+        number, _ = LAYERS[layer]
+        self.top.shapes(self.layout.layer(number, 25)).insert(pya.DText(name, pya.DTrans(x, y)))
+
     def pcell(self, kind, **params):
         key = (kind, tuple(sorted(params.items())))
         if key not in self.cells:
@@ -425,6 +429,7 @@ def draw_half(drawing, bank, cells, places):
     drawing.box("m4", -PLATE_X - 0.205, bar, -PLATE_X + 0.205, landing)
     drawing.stack(-PLATE_X, landing, "m4", "tm1")
     drawing.box("tm1", -PLATE_X - 0.82, landing - 0.82, -PLATE_X + 0.82, bank.plate_span(1)[1])
+    first = (-PLATE_X, landing)
 
     # Join n2 to the stage-2 bridge over the vssa rail
     bar = sum(UPPER.tap_n) / 2
@@ -440,6 +445,7 @@ def draw_half(drawing, bank, cells, places):
     drawing.box("m4", -PLATE_X - 0.205, landing, -PLATE_X + 0.205, bar)
     drawing.stack(-PLATE_X, landing, "m4", "tm1")
     drawing.box("tm1", -PLATE_X - 0.82, bank.plate_span(2)[0], -PLATE_X + 0.82, landing + 0.82)
+    second = (-PLATE_X, landing)
 
     # Take ring_en down under the NAND
     enable = pins["XMA"]["en"]
@@ -447,7 +453,7 @@ def draw_half(drawing, bank, cells, places):
     riser(drawing, enable.x, RING_EN_Y, enable.y)
     drawing.pad("v3", enable.x, RING_EN_Y, 0.19)
     drawing.pad("m3", enable.x, RING_EN_Y, 0.41)
-    return {"en": enable.x, "out": high}
+    return {"en": enable.x, "out": high, "n1": first, "n2": second}
 
 
 def draw_header(drawing, bottom, x):
@@ -518,6 +524,13 @@ def main():
     out = ends["out"]
     drawing.box("m2", out.x - 0.2, out.y - 0.1, -out.x + 0.2, out.y + 0.1)
     drawing.label("m2", "out", 0.0, out.y)
+
+    # Name the stage nodes, which the benches probe, on both rings
+    # Ring B is ring A mirrored about the centre line.
+    for node in ("n1", "n2"):
+        x, y = ends[node]
+        drawing.name_net("tm1", f"{node}a", x, y)
+        drawing.name_net("tm1", f"{node}b", -x, y)
     drawing.box("m4", -strap - 0.9, RING_EN_Y - 0.15, -ends["en"] + 0.2, RING_EN_Y + 0.15)
     drawing.label("m4", "ring_en", -strap - 0.8, RING_EN_Y)
 
