@@ -30,12 +30,97 @@ def environment():
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SIZES = ("w", "as", "ad", "ps", "pd")
+MERGE_FINGERS = 16
+
+
+def _value(text):
+    """A SPICE number with an SI suffix."""
+    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk])?", text.strip().lower())
+    if not found:
+        raise SimulationError(f"not a number: {text}")
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(found.group(1)) * scale.get(found.group(2), 1.0)
+
+
+def merge_fingers(text, subckt="twinring"):
+    """Join the parallel fingers of a flat extracted subcircuit into one device each.
+
+    Magic lists every finger of a transistor as its own device, and the header's 112 fingers made the
+    extracted ring run at half the schematic's speed. Fingers with the same model, length, finger width,
+    gate, bulk and pair of drain and source nets become one device with ng fingers and the summed
+    widths and junctions. A finger drawn the other way round gives its source to the drain's sums.
+    Only groups of at least MERGE_FINGERS are joined. Joining the stages' two-finger devices moved
+    band 0 by 8.7% at tt, while joining the header moved it by under 0.01%.
+    """
+    lines = text.replace("\n+", " ").splitlines()
+    inside = False
+    groups = {}
+    order = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or not head.startswith("x") or len(words) < 6 or words[5].lower() not in MOS_MODELS:
+            continue
+        params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in params or "l" not in params:
+            raise SimulationError(f"transistor without w and l: {line}")
+        fingers = int(float(params.get("ng", "1")))
+        drain, gate, source, bulk = (word.lower() for word in words[1:5])
+        key = (words[5].lower(), gate, bulk, frozenset((drain, source)), params["l"],
+               round(_value(params["w"]) / fingers, 12))
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append((index, drain, source, params, fingers))
+    for key in order:
+        members = groups[key]
+        if len(members) < MERGE_FINGERS:
+            continue
+        first, drain, source, params, _ = members[0]
+        sums = dict.fromkeys(SIZES, 0.0)
+        for _, this_drain, _, this, _ in members:
+            swap = this_drain != drain and drain != source
+            for name in SIZES:
+                taken = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}.get(name, name) if swap else name
+                sums[name] += _value(this.get(taken, "0"))
+        merged = dict(params)
+        merged.update({name: f"{value:.6g}" for name, value in sums.items()})
+        merged["ng"] = str(sum(member[4] for member in members))
+        words = lines[first].split()
+        lines[first] = " ".join(words[:6] + [f"{name}={value}" for name, value in merged.items()])
+        for index, *_ in members[1:]:
+            lines[index] = "* merged finger: " + lines[index]
+    return "\n".join(lines) + "\n"
+
+
+_merged = {}
+
+
+def merged_netlist(path, folder):
+    """The netlist with the twin ring's parallel fingers joined, written once into folder."""
+    path = Path(path)
+    if path not in _merged:
+        text = path.read_text()
+        target = Path(folder) / f"{path.stem}_merged.spice"
+        target.write_text(merge_fingers(text))
+        _merged[path] = target
+    return _merged[path]
+
+
 def preamble(env, title, netlist=None, options="method=trap"):
     """Title, corner header, cells and standard cells of a bench deck."""
     return "\n".join([
         title,
         f".include {env['header']}",
-        f".include {netlist or env['netlist']}",
+        f".include {merged_netlist(netlist or env['netlist'], env['dir'])}",
         f".include {STDCELL}",
         f".param vdd={env['vdd']}",
         f".options {options}",
