@@ -11,19 +11,38 @@ XMIN en_b bias_en vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * XMN1 and XMP1 are the ibn and ibp unit diodes, copied exactly by every consumer
 XMN1 ibn ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * K = 4, four fingers of the ibn device
-XMN2 ibp ibn src vssa sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMN2 ncas ibn src vssa sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMP1 ibp ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMP2 mirr ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* XMC holds the drain of XMP2 near ibp, so XMP2 matches XMP1 to about 1%
-XMC ibn vssa mirr vdda sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* length sets 10 uA at tt
-XR1 src vssa vssa rppd w=1u l=38.2u b=0
+* The loop doubles any ratio error between its two mirrors, so both non-diode devices are
+* cascoded. XNC holds the drain of XMN2 about 0.3 V above ground, and XMC holds the drain of
+* XMP2 a fixed 0.25 to 0.35 V below vdda, where it used to follow vdda up from a fixed level.
+XNC ibp vbn ncas vssa sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* wide, so that its low gate-source voltage leaves XMP2 in saturation
+XMC ibn vbp mirr vdda sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* length sets 10 uA at tt with the cascodes in place
+XR1 src vssa vssa rppd w=1u l=32u b=0
+
+* NMOS cascode gate
+* vbn is two diode drops above ground, fed by a long copy of ibp, whose current hardly
+* moves with its drain-source voltage.
+XPB vbn ibp vdda vdda sg13_lv_pmos w=24u l=4u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+XNB1 vbn vbn nb vssa sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XNB2 nb nb vssa vssa sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+
+* PMOS cascode gate
+* vbp is one narrow diode drop below vdda, so it follows vdda. The sink is long and draws
+* under 3 uA, which keeps it saturated with vbp near 0.26 V at ss, 125 C and 1.08 V.
+XPBP vbp vbp vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNBP vbp ibn vssa vssa sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * start-up
 * long weak pull-up, under 0.5 uA once running
 XMS1 kick vssa vdda vdda sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMS2 kick ibn vssa vssa sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS3 ibp kick kick_s vssa sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* vbp rests near vdda while ibn is off, which would hold XMC off, so the kick pulls it down too
+XMS5 vbp kick kick_s vssa sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * kick sits high while disabled, so this gate keeps it from fighting the ibp pull-up
 XMS4 kick_s bias_en vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -34,14 +53,16 @@ XMD3 vhdr bias_en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 
 * header reference
 * one XMK per unit, add or remove lines to change the current
-* Each sink gives about 10.5 uA at tt, because its drain sits at vhdr, above ibn.
+* XKC holds the sinks' drains near 0.28 V, so the header current no longer follows vhdr and
+* vdda. Each sink is 2.3u wide to give back the 10.9 uA that a 2u sink drew with its drain at vhdr.
 * The diode has the ring header's 2u/1u finger, and 16 of them keep its overdrive near 0.12 V,
 * so that the header saturates with 0.15 to 0.2 V across it.
 XMH vhdr vhdr vdda vdda sg13_lv_pmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-XMK1 vhdr ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMK2 vhdr ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMK3 vhdr ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMK4 vhdr ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XKC vhdr vbn kd vssa sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XMK1 kd ibn vssa vssa sg13_lv_nmos w=2.3u l=1u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+XMK2 kd ibn vssa vssa sg13_lv_nmos w=2.3u l=1u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+XMK3 kd ibn vssa vssa sg13_lv_nmos w=2.3u l=1u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+XMK4 kd ibn vssa vssa sg13_lv_nmos w=2.3u l=1u as=0.782p ad=0.782p ps=5.28u pd=5.28u
 
 * header decoupling, bottom plate on vdda
 XC1 vhdr vdda cap_cmim w=25.8u l=25.8u
