@@ -13,15 +13,18 @@ XMN1 ibn ibn vssa vssa sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * K = 4, four fingers of the ibn device
 XMN2 ncas ibn src vssa sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XMP1 ibp ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP2 mirr ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* XMP2 has half the drain-source voltage of XMP1, which costs it 3.5% of current, so it is 3% wider
+XMP2 mirr ibp vdda vdda sg13_lv_pmos w=6.2u l=1u as=2.108p ad=2.108p ps=13.08u pd=13.08u
 * The loop doubles any ratio error between its two mirrors, so both non-diode devices are
 * cascoded. XNC holds the drain of XMN2 about 0.3 V above ground, and XMC holds the drain of
 * XMP2 a fixed 0.25 to 0.35 V below vdda, where it used to follow vdda up from a fixed level.
 XNC ibp vbn ncas vssa sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * wide, so that its low gate-source voltage leaves XMP2 in saturation
 XMC ibn vbp mirr vdda sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-* length sets 10 uA at tt with the cascodes in place
-XR1 src vssa vssa rppd w=1u l=32u b=0
+* The rsil part rises 0.3% a degree and sets the current's spread over the corners (ss 125 C +15%,
+* ff -40 C -6% from tt), which would be +29% and -14% with rppd alone. The rppd length sets 10 uA at tt.
+XR1 src sr vssa rppd w=1u l=25.7u b=0
+XR2 sr vssa vssa rsil w=0.5u l=150u b=0
 
 * NMOS cascode gate
 * vbn is two diode drops above ground, fed by a long copy of ibp, whose current hardly

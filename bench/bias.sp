@@ -22,8 +22,7 @@ Vmn rn_f rn 0
 XRP rp ibp vrep vrep sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 Erp rp_f 0 ibp 0 1
 Vmp rp rp_f 0
-XRH1 rh vhdr vrep vrep sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRH2 rh vhdr vrep vrep sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRH rh vhdr vrep vrep sg13_lv_pmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 Erh rh_f 0 vhdr 0 1
 Vmh rh rh_f 0
 
@@ -47,8 +46,8 @@ XLP7 vdda ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12
 XLP8 vdda ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XLP9 vdda ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* ring header gates, forty copies
-XLH1 vdda vhdr vdda vdda sg13_lv_pmos w=80u l=0.26u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
+* ring header gate, 112 fingers
+XLH1 vdda vhdr vdda vdda sg13_lv_pmos w=224u l=1u ng=112 as=43.16p ad=42.56p ps=271.2u pd=266.6u
 
 * filter and comparators on the taps, preset low and reference held low as in lock
 Vlogic vlogic 0 {vdd}
@@ -65,7 +64,7 @@ Ernr rnr_f 0 ibn_r 0 1
 Vmnr rnr_f rnr 0
 XLNR 0 ibn_r 0 0 sg13_lv_nmos w=18u l=1u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 XLPR vramp ibp_r vramp vramp sg13_lv_pmos w=60u l=1u ng=10 as=13.2p ad=11.4p ps=76.4u pd=63.8u
-XLHR vramp vhdr_r vramp vramp sg13_lv_pmos w=80u l=0.26u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
+XLHR vramp vhdr_r vramp vramp sg13_lv_pmos w=224u l=1u ng=112 as=43.16p ad=42.56p ps=271.2u pd=266.6u
 
 * 1 Tohm on every node gives the filter's floating vc1 and vctrl a DC path
 .options rshunt=1e12
