@@ -17,14 +17,14 @@ XMP1 ibp ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.
 XMP2 mirr ibp vdda vdda sg13_lv_pmos w=6.2u l=1u as=2.108p ad=2.108p ps=13.08u pd=13.08u
 * The loop doubles any ratio error between its two mirrors, so both non-diode devices are
 * cascoded. XNC holds the drain of XMN2 about 0.3 V above ground, and XMC holds the drain of
-* XMP2 a fixed 0.25 to 0.35 V below vdda, where it used to follow vdda up from a fixed level.
+* XMP2 a fixed 0.24 to 0.34 V below vdda, where it used to follow vdda up from a fixed level.
 XNC ibp vbn ncas vssa sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * wide, so that its low gate-source voltage leaves XMP2 in saturation
 XMC ibn vbp mirr vdda sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-* The rsil part rises 0.3% a degree and sets the current's spread over the corners (ss 125 C +15%,
-* ff -40 C -6% from tt), which would be +29% and -14% with rppd alone. The rppd length sets 10 uA at tt.
-XR1 src sr vssa rppd w=1u l=25.7u b=0
-XR2 sr vssa vssa rsil w=0.5u l=150u b=0
+* The rsil part rises 0.3% a degree and sets the current's spread over the corners (ss 125 C +14%,
+* ff -40 C -5% from tt), which would be +29% and -14% with rppd alone. The rppd length sets 10 uA at tt.
+XR1 src sr vssa rppd w=1u l=24.9u b=0
+XR2 sr vssa vssa rsil w=0.5u l=165u b=0
 
 * NMOS cascode gate
 * vbn is two diode drops above ground, fed by a long copy of ibp, whose current hardly
@@ -35,7 +35,7 @@ XNB2 nb nb vssa vssa sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=
 
 * PMOS cascode gate
 * vbp is one narrow diode drop below vdda, so it follows vdda. The sink is long and draws
-* under 3 uA, which keeps it saturated with vbp near 0.26 V at ss, 125 C and 1.08 V.
+* about 3.7 uA, which keeps it saturated with vbp near 0.28 V at ss, 125 C and 1.08 V.
 XPBP vbp vbp vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNBP vbp ibn vssa vssa sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -55,17 +55,19 @@ XMD2 ibp bias_en vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 XMD3 vhdr bias_en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * header reference
-* one XMK per unit, add or remove lines to change the current
-* XKC holds the sinks' drains near 0.28 V, so the header current no longer follows vhdr and
-* vdda. Each sink is 2.3u wide to give back the 10.9 uA that a 2u sink drew with its drain at vhdr.
+* XKC holds the sinks' drains near 0.35 V, so the header current no longer follows vhdr and vdda.
+* The sinks are wide and XRS sets most of the current (42 uA at tt). XRS rises 0.3% a degree, so the
+* current is 4% lower at ss_hot, where the ring's header runs short of drop and the ring pushes hardest,
+* and 12% higher at ff_cold, where the ring is slowest against its gain window.
 * The diode has the ring header's 2u/1u finger, and 16 of them keep its overdrive near 0.12 V,
 * so that the header saturates with 0.15 to 0.2 V across it.
 XMH vhdr vhdr vdda vdda sg13_lv_pmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-XKC vhdr vbn kd vssa sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMK1 kd ibn vssa vssa sg13_lv_nmos w=2.3u l=1u as=0.782p ad=0.782p ps=5.28u pd=5.28u
-XMK2 kd ibn vssa vssa sg13_lv_nmos w=2.3u l=1u as=0.782p ad=0.782p ps=5.28u pd=5.28u
-XMK3 kd ibn vssa vssa sg13_lv_nmos w=2.3u l=1u as=0.782p ad=0.782p ps=5.28u pd=5.28u
-XMK4 kd ibn vssa vssa sg13_lv_nmos w=2.3u l=1u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+XKC vhdr vbn kd vssa sg13_lv_nmos w=64u l=2u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+XMK1 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XMK2 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XMK3 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XMK4 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+XRS ks vssa vssa rsil w=0.5u l=234u b=0
 
 * header decoupling, bottom plate on vdda
 XC1 vhdr vdda cap_cmim w=25.8u l=25.8u
