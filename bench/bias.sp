@@ -74,6 +74,7 @@ set num_threads=1
 * Use Gear, because trapezoidal integration rings on the replica drains
 * held by ideal followers and corrupts the start-up time.
 option method=gear
+save all @n.xdut.xpb.nsg13_lv_pmos[ids] @n.xdut.xnbp.nsg13_lv_nmos[ids]
 tran 0.2n 2u
 
 * running figures at the end of the run
@@ -87,6 +88,8 @@ meas tran tap_mid find v(vmid) at=2u
 meas tran tap_th find v(vth) at=2u
 meas tran tap_hi find v(vhi) at=2u
 meas tran kick_v find v(xdut.kick) at=2u
+let i_gates = abs(@n.xdut.xpb.nsg13_lv_pmos[ids]) + abs(@n.xdut.xnbp.nsg13_lv_nmos[ids])
+meas tran gates_a find i_gates at=2u
 
 * supply current before the enable edge
 meas tran off_a avg i(vdda) from=100n to=190n
@@ -119,8 +122,10 @@ echo "v_th = $&tap_th"
 echo "v_hi = $&tap_hi"
 echo "v_kick_mv = $&v_kick_mv"
 echo "i_total_ua = $&i_total_ua"
-* The string takes what the core's two branches, the header sinks and the start-up do not.
-let i_string_ua = i_total_ua - i_unit_ua - i_unitp_ua - i_hdr_ua
+let i_gates_ua = gates_a*1e6
+echo "i_gates_ua = $&i_gates_ua"
+* The string takes what the core's two branches, the two cascode-gate branches, the header sinks and the start-up do not.
+let i_string_ua = i_total_ua - i_unit_ua - i_unitp_ua - i_gates_ua - i_hdr_ua
 echo "i_string_ua = $&i_string_ua"
 echo "i_off_na = $&i_off_na"
 .endc

@@ -313,3 +313,55 @@ Extracted devices
 
 Final figures
    DRC shows no errors and LVS matches. The extracted wiring is 292.7 fF over a 5112 µm² bounding box. The band-0 ratio is 0.811 at tt (1457 against 1797 MHz), 0.801 at ss_hot and 0.826 at ff_cold, so ss_hot holds the 0.8 row with almost no margin. What remains is mostly inherent in the capacitors. Each bottom plate keeps the 0.6 µm Metal5 margin of MIM.c and carries about 1 fF to ground on a coarse cell, and deleting those capacitors from the extracted deck at tt gave 15% more frequency. Each stage node carries about 3 fF to the substrate, most of it from the edges of its TopMetal1 bridge, and deleting that gave 9%.
+
+Bias reference against the supply
+---------------------------------
+
+The figures in these notes come from DC sweeps of the bias alone over ±5% of each corner's supply, with the three diodes copied by replicas whose drains follow their gates (``ibn``, ``ibp`` and the whole 16-finger header diode), and from ``signoff sim signoff/havring.toml ring --schematic`` where the ring bench is named. The ring bench ran on the schematic because the extracted twin ring gave a zero node load while its layout was being redrawn.
+
+Cause of the supply dependence
+   In the first reference the drain of XMN2 sat on ibp and the drain of XMP2 sat one gate-source drop above vssa, under XMC's grounded gate. Both non-diode devices therefore saw their drain-source voltage move one for one with vdda while their diodes stood still, and a K = 4 beta multiplier doubles such a ratio error. ibn rose 52 %/V at tt, 55 %/V at ss_hot and 48 %/V at ff_cold. The header sinks, whose drains sat on vhdr, brought the header current to 75, 74 and 71 %/V.
+
+Cascoded mirrors
+   XNC now holds the drain of XMN2 near 0.32 V. Its gate vbn is two diode drops above ground, fed by a long (4 µm) copy of ibp. XMC holds the drain of XMP2 0.24 to 0.34 V below vdda, because its gate vbp is one narrow PMOS diode drop below vdda, fed by a long copy of ibn. XMC is 32 µm wide, so that XMP2 keeps enough drop at ss_hot. A third start-up device pulls vbp down with ibp, because vbp rests near vdda while the core is off. XMP2 is 6.2 µm wide, so that ibp and ibn agree within 1.3% at every corner despite the drop XMP2 has lost.
+
+Headroom at ss_hot
+   At ss_hot and 1.083 V ibp sits at 0.51 V and the resistor at 0.12 V, so XNC and XMN2 share under 0.4 V at 125 °C, and vbp is only 0.28 V above ground. Both cascodes work near the edge of saturation there, and ibn still moves 7.2 %/V. With ideal sources on vbn and vbp ibn moved 3.7 %/V at ss_hot. A PMOS diode of 0.5u/2u or 0.5u/3u with a longer sink raises vbp but leaves XMP2 too little drop, and ibn then moved 8 to 10 %/V.
+
+Corner spread of the reference
+   With the cascodes and rppd alone, ibn was 29% above tt at ss_hot and 14% below at ff_cold, against +16% and -4% in the first reference. The first reference's supply dependence had folded the corners' supplies into its corner figures, and its drains sat higher. The resistor is now 24.9 µm of rppd in series with 165 µm of rsil. rsil rises about 0.3% a degree and 14% at res wcs, so it takes the current down at ss_hot and up at ff_cold.
+
+Header current
+   The header sinks are cascoded by XKC (64u/2u, gate on vbn), so their drains no longer follow vhdr. At ss_hot the ring's own pushing depends strongly on the header current, because the header has less drop as the current grows. On the ring bench at ss_hot a header of 56.3 µA pushed +67.5 %/V, 49.6 µA pushed +46.4 %/V and 41.4 µA pushed +25.1 %/V, all with cascoded sinks. The sinks are now four 24u/1u devices whose sources share 234 µm of rsil (XRS). XRS sets most of the current, so the header current falls with temperature and with res wcs, and it depends less on ibn.
+
+.. list-table:: Reference currents at each corner's own supply, and their change over ±5% of it
+   :header-rows: 1
+
+   * - Corner
+     - ibn before
+     - ibn now
+     - ibp before
+     - ibp now
+     - Header before
+     - Header now
+   * - tt
+     - 10.00 µA, +52 %/V
+     - 10.00 µA, +5.4 %/V
+     - 9.98 µA, +46 %/V
+     - 10.03 µA, +4.4 %/V
+     - 43.6 µA, +75 %/V
+     - 42.4 µA, +3.4 %/V
+   * - ss_hot
+     - 11.62 µA, +55 %/V
+     - 11.36 µA, +7.2 %/V
+     - 11.70 µA, +48 %/V
+     - 11.28 µA, +6.0 %/V
+     - 48.2 µA, +74 %/V
+     - 40.5 µA, +4.5 %/V
+   * - ff_cold
+     - 9.59 µA, +48 %/V
+     - 9.46 µA, +5.3 %/V
+     - 9.46 µA, +42 %/V
+     - 9.58 µA, +4.1 %/V
+     - 44.2 µA, +71 %/V
+     - 47.4 µA, +3.3 %/V
