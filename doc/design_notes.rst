@@ -326,7 +326,7 @@ Cascoded mirrors
    XNC now holds the drain of XMN2 near 0.32 V. Its gate vbn is two diode drops above ground, fed by a long (4 µm) copy of ibp. XMC holds the drain of XMP2 0.24 to 0.34 V below vdda, because its gate vbp is one narrow PMOS diode drop below vdda, fed by a long copy of ibn. XMC is 32 µm wide, so that XMP2 keeps enough drop at ss_hot. A third start-up device pulls vbp down with ibp, because vbp rests near vdda while the core is off. XMP2 is 6.2 µm wide, so that ibp and ibn agree within 1.3% at every corner despite the drop XMP2 has lost.
 
 Headroom at ss_hot
-   At ss_hot and 1.083 V ibp sits at 0.51 V and the resistor at 0.12 V, so XNC and XMN2 share under 0.4 V at 125 °C, and vbp is only 0.28 V above ground. Both cascodes work near the edge of saturation there, and ibn still moves 7.2 %/V. With ideal sources on vbn and vbp ibn moved 3.7 %/V at ss_hot. A PMOS diode of 0.5u/2u or 0.5u/3u with a longer sink raises vbp but leaves XMP2 too little drop, and ibn then moved 8 to 10 %/V.
+   At ss_hot and 1.083 V ibp sits at 0.51 V and the resistor at 0.12 V, so XNC and XMN2 share under 0.4 V at 125 °C, and vbp is only 0.28 V above ground. Both cascodes work near the edge of saturation there, and ibn still moves 7.2 %/V. With ideal sources on vbn and vbp ibn moved 3.7 %/V at ss_hot. A PMOS diode of 0.5u/2u or 0.5u/3u with a 1u/8u sink (the same core with 150 µm of rsil) raises vbp but leaves XMP2 too little drop, and ibn then moved 8 to 10 %/V.
 
 Corner spread of the reference
    With the cascodes and rppd alone, ibn was 29% above tt at ss_hot and 14% below at ff_cold, against +16% and -4% in the first reference. The first reference's supply dependence had folded the corners' supplies into its corner figures, and its drains sat higher. The resistor is now 24.9 µm of rppd in series with 165 µm of rsil. rsil rises about 0.3% a degree and 14% at res wcs, so it takes the current down at ss_hot and up at ff_cold.
@@ -365,3 +365,38 @@ Header current
      - 9.58 µA, +4.1 %/V
      - 44.2 µA, +71 %/V
      - 47.4 µA, +3.3 %/V
+
+Ring and pump with the new reference
+   The ring's supply pushing now meets the ±25 %/V row at every corner on the schematic, with little margin at ss_hot. analog_worth at ss_hot and the gain window at ff_cold (kvco_low, kvco_high) stay open, as before, though all three moved towards their limits. The pump's own bench at tt gave a full-scale current of 150.45 µA against 149.65 µA, 2.70% mismatch as before and an offset of 37.5 ps against 38.2 ps. The start-up now takes 221 to 245 ns from the enable edge (``bias`` bench), inside the 640 ns that the sequencer allows, and the disabled block draws 226 nA at ss_hot against 145 nA before.
+
+.. list-table:: Ring bench on the schematic, band 15 at vmid, before and after the new reference
+   :header-rows: 1
+
+   * - Corner
+     - supply_pushing (%/V)
+     - f_mid (MHz)
+     - analog_worth
+     - band_overlap (%)
+     - kvco_min_ratio
+     - kvco_max_ratio
+   * - tt
+     - 74.7 / 14.0
+     - 904.5 / 883.7
+     - 2.22 / 2.25
+     - 56.0 / 56.8
+     - 0.872 / 0.870
+     - 1.192 / 1.197
+   * - ss_hot
+     - 92.2 / 23.8
+     - 945.1 / 820.3
+     - 1.30 / 1.47
+     - 22.0 / 32.0
+     - 0.899 / 0.883
+     - 1.264 / 1.213
+   * - ff_cold
+     - 68.9 / 12.2
+     - 985.9 / 1045.2
+     - 2.57 / 2.59
+     - 65.1 / 64.0
+     - 0.527 / 0.574
+     - 1.364 / 1.356
