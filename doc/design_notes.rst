@@ -369,7 +369,9 @@ Header current
 Ring and pump with the new reference
    The ring's supply pushing now meets the ±25 %/V row at every corner on the schematic, with little margin at ss_hot. analog_worth at ss_hot and the gain window at ff_cold (kvco_low, kvco_high) stay open, as before, though all three moved towards their limits. The pump's own bench at tt gave a full-scale current of 150.45 µA against 149.65 µA, 2.70% mismatch as before and an offset of 37.5 ps against 38.2 ps. The start-up now takes 221 to 245 ns from the enable edge (``bias`` bench), inside the 640 ns that the sequencer allows, and the disabled block draws 226 nA at ss_hot against 145 nA before.
 
-.. list-table:: Ring bench on the schematic, band 15 at vmid, before and after the new reference
+Each cell of the table below gives the first reference's figure and then the new one.
+
+.. list-table:: Ring bench on the schematic, before and after the new reference
    :header-rows: 1
 
    * - Corner
