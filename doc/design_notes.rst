@@ -323,7 +323,7 @@ Cause of the supply dependence
    In the first reference the drain of XMN2 sat on ibp and the drain of XMP2 sat one gate-source drop above vssa, under XMC's grounded gate. Both non-diode devices therefore saw their drain-source voltage move one for one with vdda while their diodes stood still, and a K = 4 beta multiplier doubles such a ratio error. ibn rose 52 %/V at tt, 55 %/V at ss_hot and 48 %/V at ff_cold. The header sinks, whose drains sat on vhdr, brought the header current to 75, 74 and 71 %/V.
 
 Cascoded mirrors
-   XNC now holds the drain of XMN2 near 0.32 V. Its gate vbn is two diode drops above ground, fed by a long (4 µm) copy of ibp. XMC holds the drain of XMP2 0.24 to 0.34 V below vdda, because its gate vbp is one narrow PMOS diode drop below vdda, fed by a long copy of ibn. XMC is 32 µm wide, so that XMP2 keeps enough drop at ss_hot. A third start-up device pulls vbp down with ibp, because vbp rests near vdda while the core is off. XMP2 is 6.2 µm wide, so that ibp and ibn agree within 1.3% at every corner despite the drop XMP2 has lost.
+   XNC now holds the drain of XMN2 near 0.32 V. Its gate vbn is two diode drops above ground, fed by a long (4 µm) copy of ibp. XMC holds the drain of XMP2 0.24 to 0.34 V below vdda, because its gate vbp is one narrow PMOS diode drop below vdda, fed by a long copy of ibn. XMC is 32 µm wide, so that XMP2 keeps enough drop at ss_hot. A third start-up device pulls vbp down along with ibp, because vbp rests near vdda while the core is off. XMP2 is 6.2 µm wide, so that ibp and ibn agree within 1.3% at every corner despite the drop XMP2 has lost.
 
 Headroom at ss_hot
    At ss_hot and 1.083 V ibp sits at 0.51 V and the resistor at 0.12 V, so XNC and XMN2 share under 0.4 V at 125 °C, and vbp is only 0.28 V above ground. Both cascodes work near the edge of saturation there, and ibn still moves 7.2 %/V. With ideal sources on vbn and vbp ibn moved 3.7 %/V at ss_hot. A PMOS diode of 0.5u/2u or 0.5u/3u with a 1u/8u sink (the same core with 150 µm of rsil) raises vbp but leaves XMP2 too little drop, and ibn then moved 8 to 10 %/V.
