@@ -33,16 +33,18 @@ XC13 n1a n1b coarse_on3 vssa ring_load side=3.25u wsw=1.2u
 XC14 n1a n1b coarse_on4 vssa ring_load side=3.25u wsw=1.2u
 XC15 n1a n1b coarse_on5 vssa ring_load side=3.25u wsw=1.2u
 XC16 n1a n1b coarse_on6 vssa ring_load side=3.25u wsw=1.2u
-* stage 1 analog cell in four slices, about 5.1 units
-* Switch strengths are staggered so that some slice is mid-turn-on in every band across the window.
-* One cell cannot do this, because the conductance it needs scales with the ring frequency.
-* 2.28u side for 2 units
-XV10 n1a n1b vctrl vssa ring_load side=2.28u wsw=4u lsw=1u
-XV11 n1a n1b vctrl vssa ring_load side=1.6u wsw=0.5u lsw=0.5u
-XV12 n1a n1b vctrl vssa ring_load side=1.6u wsw=0.5u lsw=1u
-* 1.7u side for about 1.1 units puts the weakest switch's turn-on near vth in band 31 at ff_cold.
-* A larger cell steepens the top of the window at ss_hot.
-XV13 n1a n1b vctrl vssa ring_load side=1.7u wsw=0.2u
+* stage 1 analog cell in four slices, about 7.5 units
+* The slices turn on one after another across the window, so that the gain holds in every band.
+* A switch turns on at a lower vctrl at ff_cold than at ss_hot, by about 0.1 V in a narrow one and 0.01 V
+* in a wide one, while the taps sit about 0.06 V higher at ff_cold. The slices therefore span both corners'
+* windows, wide switches take the low end and the width falls as the turn-on rises.
+* lowest turn-on, near vtl at ss_hot in the fast bands and below vtl at ff_cold
+XV10 n1a n1b vctrl vssa ring_load side=1.8u wsw=3.4u lsw=0.35u
+XV11 n1a n1b vctrl vssa ring_load side=1.8u wsw=1.6u lsw=0.2u
+XV12 n1a n1b vctrl vssa ring_load side=2.0u wsw=1.0u lsw=0.16u
+* 3.0u side for about 3.4 units turns on near vth at ff_cold and above it at ss_hot.
+* A narrower switch leaves the slow bands short of gain at vth at ff_cold.
+XV13 n1a n1b vctrl vssa ring_load side=3.0u wsw=0.58u
 
 * stage 2 fine cells
 XF20 n2a n2b fine_on0 vssa ring_load side=1.6u wsw=0.3u
@@ -56,15 +58,17 @@ XC23 n2a n2b coarse_on3 vssa ring_load side=3.25u wsw=1.2u
 XC24 n2a n2b coarse_on4 vssa ring_load side=3.25u wsw=1.2u
 XC25 n2a n2b coarse_on5 vssa ring_load side=3.25u wsw=1.2u
 XC26 n2a n2b coarse_on6 vssa ring_load side=3.25u wsw=1.2u
-* stage 2 analog cell in four slices, about 5.1 units
-* Switch strengths are staggered so that some slice is mid-turn-on in every band across the window.
-* One cell cannot do this, because the conductance it needs scales with the ring frequency.
-* 2.28u side for 2 units
-XV20 n2a n2b vctrl vssa ring_load side=2.28u wsw=4u lsw=1u
-XV21 n2a n2b vctrl vssa ring_load side=1.6u wsw=0.5u lsw=0.5u
-XV22 n2a n2b vctrl vssa ring_load side=1.6u wsw=0.5u lsw=1u
-* 1.7u side for about 1.1 units puts the weakest switch's turn-on near vth in band 31 at ff_cold.
-* A larger cell steepens the top of the window at ss_hot.
-XV23 n2a n2b vctrl vssa ring_load side=1.7u wsw=0.2u
+* stage 2 analog cell in four slices, about 7.5 units
+* The slices turn on one after another across the window, so that the gain holds in every band.
+* A switch turns on at a lower vctrl at ff_cold than at ss_hot, by about 0.1 V in a narrow one and 0.01 V
+* in a wide one, while the taps sit about 0.06 V higher at ff_cold. The slices therefore span both corners'
+* windows, wide switches take the low end and the width falls as the turn-on rises.
+* lowest turn-on, near vtl at ss_hot in the fast bands and below vtl at ff_cold
+XV20 n2a n2b vctrl vssa ring_load side=1.8u wsw=3.4u lsw=0.35u
+XV21 n2a n2b vctrl vssa ring_load side=1.8u wsw=1.6u lsw=0.2u
+XV22 n2a n2b vctrl vssa ring_load side=2.0u wsw=1.0u lsw=0.16u
+* 3.0u side for about 3.4 units turns on near vth at ff_cold and above it at ss_hot.
+* A narrower switch leaves the slow bands short of gain at vth at ff_cold.
+XV23 n2a n2b vctrl vssa ring_load side=3.0u wsw=0.58u
 
 .ends twinring

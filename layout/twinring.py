@@ -25,7 +25,7 @@ DECAP_SIDE = 30.0
 # Load cells of one delay stage: (gate net, capacitor side, switch width, switch length)
 LOADS = ([(f"fine_on{k}", 1.6, 0.3, 0.13) for k in range(3)]
          + [(f"coarse_on{k}", 3.25, 1.2, 0.13) for k in range(7)]
-         + [("vctrl", 2.28, 4.0, 1.0), ("vctrl", 1.6, 0.5, 0.5), ("vctrl", 1.6, 0.5, 1.0), ("vctrl", 1.7, 0.2, 0.13)])
+         + [("vctrl", 1.8, 3.4, 0.35), ("vctrl", 1.8, 1.6, 0.2), ("vctrl", 2.0, 1.0, 0.16), ("vctrl", 3.0, 0.58, 0.13)])
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
