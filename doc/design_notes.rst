@@ -107,6 +107,16 @@ Gain window at ff_cold (open)
 
    The slices must be restaggered for a corner-independent ring speed, so that their turn-on follows the switches' threshold and the taps rather than the ring frequency. Until then kvco_low and kvco_high are missed at ff_cold, and analog_worth at ss_hot on the schematic's own wire estimates.
 
+Slices restaggered for the starved ring
+   A switch turns on at a lower vctrl at ff_cold than at ss_hot, while the taps sit about 0.06 V higher there, so a slice that holds the window at one corner lies outside it at the other. DC sweeps of single switches at 0.4 V drain, read at 10 µA, put the shift from ss_hot to ff_cold near -0.1 V for 0.2u/0.13u, -0.17 V for 0.5u/1u and -0.01 V for 2u/0.13u, so long or narrow switches move most. The slices now span both corners' windows in turn, with wide switches at the low end: 1.8 µm with 3.4u/0.35u, 1.8 µm with 1.6u/0.2u, 2.0 µm with 1.0u/0.16u and 3.0 µm with 0.58u/0.13u, about 7.5 units in all. Each attempt was first screened on bands 0, 4 to 28 in steps of 4, and 31 at ff_cold and ss_hot (ring bench on the schematic with the raised wire, kvco_min_ratio, kvco_max_ratio and analog_units):
+
+   * Minimum-length switches in the three upper slices (0.7u, 0.3u and 0.2u), over a 6u/0.2u low slice, turned on together: 0.33, 1.10 and 2.9 at ff_cold, and 0.36, 3.05 and 2.5 at ss_hot.
+   * Spreading the capacitors to 1.3 to 2.9 µm with 4u/0.35u, 1u/0.26u, 0.5u/0.13u and 2u/0.7u gave 0.74, 1.20 and 4.0 at ff_cold, but at ss_hot the gain rose across the window (0.51, 1.54 and 2.2).
+   * A 2u/0.2u low slice in place of the 4u/0.35u one lifted ss_hot to 0.53, 1.18 and 3.6, but put too much gain at vtl at ff_cold (0.69 and 1.64).
+   * Nine further sets, screened at one or both corners, traded the gain at vtl in the fast bands at ss_hot against that at vth in the slow bands at ff_cold, and each left the least ratio at 0.66 or below at one corner. The final set widens the low slice's switch to 3.4u on a 1.8 µm capacitor, which lifts the gain at vtl at ss_hot, and sets the top switch to 0.58u. With 0.65u the slow bands at ff_cold fell short at vth (0.62 at band 31).
+
+   The full ring bench with the raised wire gives kvco_min_ratio 0.788, 0.841 and 0.762 and kvco_max_ratio 1.231, 1.060 and 1.271 at ff_cold, ss_hot and tt, with analog_worth 4.30, 3.57 and 4.01 and band_overlap 77.9, 71.8 and 76.1%. The margins are thin at tt, where the top slice reaches vth in the slow bands and lies above it in the fast ones. With the 5 fF estimates and no wire on out the ring runs faster, and ff_cold gives 0.759 and 1.247 (band 0), just short of the kvco_low row, so the extracted ring must be run before the sizes are taken as final. The analog worth is about 1.7 times its old value at ff_cold and 2.3 times at ss_hot, and the gain at vmid rises with it (band 16 at ss_hot from 120 to 251 MHz/V), so the trim rule will pick lower pump codes. The ``model`` and ``loop`` benches have not been rerun with these slices.
+
 Supply pushing (open)
    The supply_pushing row holds the ring within ±25 %/V. The drift_hold case steps vdda by 5% (about 60 mV), and for a type-II loop with a damping near 0.7 a frequency step Δf/f gives a peak time error near 0.46·(Δf/f)/ωn at the detector. With the loop's bandwidth between 1.5 and 2.25 MHz (ωn near 4.6 to 6.9 Mrad/s), 25 %/V gives 1.5% and a peak of 1.0 to 1.5 ns, under the 2 ns err2 threshold that drops lock, and the step stays within about one band unit of the analog window. The saturated header gives 68 to 89 %/V (ring bench, raised wire) and 68 to 90 %/V on the schematic's own estimates, against the old +159 to +176 %/V. The bias reference sets most of it: over ±5% of vdda the ibn current rises 48 to 56 %/V at the three corners (DC sweeps of the bias alone), because the voltage across the reference resistor (node src) rises with vdda, and the header sinks, whose drains sit at vhdr, add 21 to 23 %/V. The ring turns a current change into about 0.72 of that change in frequency. Three header designs were tried: 60 fingers of 2u/1u on the old diode (150 to 168 %/V, still in triode), the 16-finger 2u/1u diode with 64 to 128 header fingers (68 to 112 %/V, higher where the header has less drop), and 2u/2u fingers with a 32-finger diode (102 %/V at ss_hot, with 0.175 V of drop). With the four header sinks replaced by an ideal 42 µA source in a scratch copy of the bias, the ring pushes +21.7 %/V at ss_hot, so the header and the ring alone meet the row. It needs a reference whose current holds against vdda, outside the header.
 
