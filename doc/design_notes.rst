@@ -27,8 +27,8 @@ False slow start in the bench
 Start-up branch current
    With a 10 µm pull-up the start-up branch drew 0.96 µA at ff_cold once running. A 20 µm pull-up brings it to 0.48 µA.
 
-Header current
-   The kit's NMOS output conductance barely improves with length, and a cascode does not fit below vhdr at ss_hot, so the header sinks are plain. vhdr carries 42 µA at tt, 46 µA at ss_hot and 43 µA at ff_cold against the 40 µA aimed at.
+Header current of the first bias
+   The kit's NMOS output conductance barely improves with length, and the first bias put no cascode below vhdr because it did not fit at ss_hot with the old 0.26 µm diode, so its header sinks were plain. vhdr carried 42 µA at tt, 46 µA at ss_hot and 43 µA at ff_cold against the 40 µA aimed at. The present sinks are cascoded (see Bias reference against the supply).
 
 Phase detector
 --------------
@@ -336,8 +336,6 @@ Header in rows
 Figures at the re-sized transistors
    ``signoff run signoff/twinring.toml`` on the extracted layout gives no DRC errors, an LVS match, 405.0 fF of wiring and a 6273 µm² bounding box. The band-0 ratio is 0.861 at tt (1624.9 against 1887.5 MHz), 0.852 at ss_hot (1722.2 against 2022.5 MHz) and 0.877 at ff_cold (1677.5 against 1912.2 MHz). Each stage node carries 15.4 to 16.7 fF of extracted wiring capacitance, the stage-2 nodes about 1.1 fF more than the stage-1 nodes.
 
-Final figures
-   DRC shows no errors and LVS matches. The extracted wiring is 292.7 fF over a 5112 µm² bounding box. The band-0 ratio is 0.811 at tt (1457 against 1797 MHz), 0.801 at ss_hot and 0.826 at ff_cold, so ss_hot holds the 0.8 row with almost no margin. What remains is mostly inherent in the capacitors. Each bottom plate keeps the 0.6 µm Metal5 margin of MIM.c and carries about 1 fF to ground on a coarse cell, and deleting those capacitors from the extracted deck at tt gave 15% more frequency. Each stage node carries about 3 fF to the substrate, most of it from the edges of its TopMetal1 bridge, and deleting that gave 9%.
 
 Bias reference against the supply
 ---------------------------------
