@@ -21,10 +21,11 @@ XMP2 mirr ibp vdda vdda sg13_lv_pmos w=6.2u l=1u as=2.108p ad=2.108p ps=13.08u p
 XNC ibp vbn ncas vssa sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * wide, so that its low gate-source voltage leaves XMP2 in saturation
 XMC ibn vbp mirr vdda sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-* The rsil part rises 0.3% a degree and sets the current's spread over the corners (ss 125 C +14%,
-* ff -40 C -5% from tt), which would be +29% and -14% with rppd alone. The rppd length sets 10 uA at tt.
-XR1 src sr vssa rppd w=1u l=24.9u b=0
-XR2 sr vssa vssa rsil w=0.5u l=165u b=0
+* 85% of the resistance is rsil, which rises 0.3% a degree and cancels most of the core's rise with
+* temperature. With 26% rsil the starved ring rose 37% from -40 to 125 C at a fixed band, and 9%
+* with all of it rsil. The rppd length sets 10 uA at tt.
+XR1 src sr vssa rppd w=1u l=5.07u b=0
+XR2 sr vssa vssa rsil w=0.5u l=533.3u b=0
 
 * NMOS cascode gate
 * vbn is two diode drops above ground, fed by a long copy of ibp, whose current hardly
@@ -57,8 +58,8 @@ XMD3 vhdr bias_en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * header reference
 * XKC holds the sinks' drains near 0.35 V, so the header current no longer follows vhdr and vdda.
 * The sinks are wide and XRS sets most of the current (42 uA at tt). XRS rises 0.3% a degree, so the
-* current is 4% lower at ss_hot, where the ring's header runs short of drop and the ring pushes hardest,
-* and 12% higher at ff_cold, where the ring is slowest against its gain window.
+* current is lower at ss_hot, where the ring's header runs short of drop and the ring pushes hardest,
+* and higher at ff_cold.
 * The diode has the ring header's 2u/1u finger, and 16 of them keep its overdrive near 0.12 V,
 * so that the header saturates with 0.15 to 0.2 V across it.
 XMH vhdr vhdr vdda vdda sg13_lv_pmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u

@@ -15,12 +15,12 @@ PERIOD = 1 / F_REF
 NOMINAL = 1 / (N_DIV * F_REF)
 EDGE = 40e-12
 
-# Pump match from a little below the lowest code in use (about 15, at ss_hot) to the top code
-MATCH_CODES = tuple(range(12, 64))
+# Pump match from below the lowest code in use (10, at ss_hot in the model bench) to the top code
+MATCH_CODES = tuple(range(8, 64))
 MATCH_VCTRL = tuple(round(0.40 + 0.025 * k, 3) for k in range(15))
 
 # Detector offset: codes across the range in use, and the feedback delays stepped after two settling cycles
-OFFSET_CODES = (14, 22, 32)
+OFFSET_CODES = (10, 16, 22, 32)
 OFFSETS = (-300e-12, -120e-12, -60e-12, -20e-12, 0.0, 20e-12, 60e-12, 120e-12, 300e-12)
 OFFSET_SETTLE = 2
 OFFSET_START = 10e-9
