@@ -322,15 +322,17 @@ def main():
     settle_cpu = time.process_time() - started + sum(os.times()[2:4])
 
     # Compare the model with the settling run edge by edge
-    agreement = loopmeasure.model_agreement_pct(model_errors, list(offsets), PHASE_STEP)
-    worst = int(np.argmax(np.abs(np.array(model_errors[:len(offsets)]) - offsets)))
+    # The settling run can end one edge past the model's last cycle, so both are cut to the shorter
+    shared = min(len(model_errors), len(offsets))
+    agreement = loopmeasure.model_agreement_pct(model_errors, list(offsets), PHASE_STEP, count=shared)
+    worst = int(np.argmax(np.abs(np.array(model_errors[:shared]) - offsets[:shared])))
     print(f"model against the settling run: largest difference at edge {worst}, model "
           f"{model_errors[worst] * 1e12:+.1f} ps, settling run {offsets[worst] * 1e12:+.1f} ps", flush=True)
     pick = np.arange(0, len(t), max(1, len(t) // 4000))
     np.savetxt(folder / "loop_vctrl.csv", np.column_stack([t[pick], waves["vctrl"][pick]]), delimiter=",",
                header="time_s,vctrl_v", comments="")
-    np.savetxt(folder / "loop_phase.csv", np.column_stack([ref_edges[:len(offsets)], offsets,
-                                                           model_errors[:len(offsets)]]),
+    np.savetxt(folder / "loop_phase.csv", np.column_stack([ref_edges[:shared], offsets[:shared],
+                                                           model_errors[:shared]]),
                delimiter=",", header="ref_edge_s,offset_s,model_offset_s", comments="")
 
     # Time the first feedback edge of the transistor loop with the pump off
