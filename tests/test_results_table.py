@@ -1,0 +1,44 @@
+"""Results table from a sign-off run's logs"""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("results_table", Path(__file__).parent.parent / "scripts/results_table.py")
+results_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results_table)
+
+
+def write(root, config, bench, corner, text):
+    folder = root / config / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_figures_read_from_the_log(tmp_path):
+    write(tmp_path, "havring", "ring", "tt", "ring bench at tt\nf_high_mhz = 1630.5\nnoise = line\nspan_ratio = 2.7\n")
+    found = results_table.figures(tmp_path, "havring", "ring", "tt")
+    assert found == {"f_high_mhz": 1630.5, "span_ratio": 2.7}
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results_table.figures(tmp_path, "havring", "ring", "tt")
+
+
+def test_missing_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(results_table, "ROWS", [("f_high", "extracted ring", "havring", "ring", "f_high_mhz", "≥ 1000",
+                                                 ".0f")])
+    for corner in results_table.CORNERS:
+        write(tmp_path, "havring", "ring", corner, "f_high_mhz = 1500\n" if corner != "ss_hot" else "f_low_mhz = 500\n")
+    with pytest.raises(KeyError):
+        results_table.table(tmp_path, "md")
+
+
+def test_row_in_corner_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(results_table, "ROWS", [("f_high", "extracted ring", "havring", "ring", "f_high_mhz", "≥ 1000",
+                                                 ".0f")])
+    for corner, value in zip(results_table.CORNERS, (1630, 1410, 2060)):
+        write(tmp_path, "havring", "ring", corner, f"f_high_mhz = {value}\n")
+    assert results_table.table(tmp_path, "md") == "| f_high | extracted ring | ≥ 1000 | 1630 | 1410 | 2060 |"
