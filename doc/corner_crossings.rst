@@ -1,7 +1,7 @@
 Corner crossings
 ================
 
-The three sign-off corners (tt, ss_hot and ff_cold) pair slow transistors with heat and low supply, and fast transistors with cold and high supply. The crossings below pair them the other way, and pair each transistor corner with the opposite passives. Every block bench was run once at each crossing that applies to it, on the schematics, outside CI, with ``signoff sim`` on one thread. The ring bench was run at two of them with ``--samples 0``.
+The three sign-off corners (tt, ss_hot and ff_cold) pair slow transistors with heat and low supply, and fast transistors with cold and high supply. The crossings below pair them the other way, and pair each transistor corner with the opposite passives. Every block bench was run once at each crossing that applies to it, on the schematics, outside CI, with ``signoff sim`` on one thread. Once the twin ring was drawn, the ring bench on the extracted ring and the loop bench were run at four crossings (see The drawn ring and the loop at the crossings). The block benches' figures below are of the schematics as they stood before the ring's header, the bias reference and the drawing changed, and were not run again.
 
 Running a crossing
 ------------------
@@ -542,10 +542,10 @@ The duty cycle stays within 40 to 60% at every point and swing. With the 0.85 V 
      - 1
      - 414.249
 
-Twin ring
----------
+Twin ring, first schematic
+--------------------------
 
-Both ring runs completed, and ``signoff sim`` returned 1 only because rows were missed. The frequency plan holds at both points. The gain flatness does not. At ss_cold_low the tuning curve is nearly flat from 0.475 to 0.525 V in every band, where the frequency moves by at most 0.22% (band 0 reads 1455.9 and 1454.8 MHz in the run's ``tuning.csv``), so kvco_min_ratio falls to 0.0024.
+These two runs are of the first ring, with its triode header and its schematic wire estimates. Both ring runs completed, and ``signoff sim`` returned 1 only because rows were missed. The frequency plan holds at both points. The gain flatness does not. At ss_cold_low the tuning curve is nearly flat from 0.475 to 0.525 V in every band, where the frequency moves by at most 0.22% (band 0 reads 1455.9 and 1454.8 MHz in the run's ``tuning.csv``), so kvco_min_ratio falls to 0.0024.
 
 .. list-table::
    :header-rows: 1
@@ -682,3 +682,106 @@ The bias target gives no tolerance on the unit current, so every point is listed
      - at most 1.3
 
 Every other figure named by a block target is inside it at every point where the bench ran. lpf, mmd and div8 have no figure outside their targets.
+
+The drawn ring and the loop at the crossings
+--------------------------------------------
+
+The ring bench (``--samples 0``) and the loop bench were run once at four crossings on the circuits of commit 6a60c53, with the extracted twin ring, outside CI. The runs at ss_cold_low and ff_hot_low used ``--at`` on ss_hot and ff_cold, and those at ss_bcs and ff_wcs the scratch configuration above. A dash marks a figure inside its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - f_high_mhz
+     - f_low_mhz
+     - overlap_min_pct
+     - analog_units
+     - kvco_min_ratio
+     - kvco_max_ratio
+     - supply_pushing_pct_per_v
+     - header_vds_min_v
+   * - ss_cold_low
+     - 1355.4
+     - 393.8
+     - 73.3
+     - 3.87
+     - 0.470
+     - 1.085
+     - 24.8
+     - 0.218
+   * - ff_hot_low
+     - 2152.3
+     - 862.2
+     - 68.4
+     - 3.85
+     - 0.763
+     - 1.210
+     - 17.4
+     - 0.324
+   * - ss_bcs
+     - 1944.1
+     - 709.9
+     - 67.2
+     - 3.60
+     - 0.752
+     - 1.000
+     - 62.2
+     - 0.181
+   * - ff_wcs
+     - 1426.6
+     - 457.4
+     - 76.1
+     - 4.49
+     - 0.688
+     - 1.330
+     - 11.7
+     - 0.450
+
+Out of their rows are kvco_min_ratio at ss_cold_low, ss_bcs and ff_wcs, kvco_max_ratio at ff_wcs, f_low at ff_hot_low and supply_pushing at ss_bcs, where the header has the least drop across it (0.181 V). The monotonic, unit_cap and twin_pull rows hold at every point (step_min_pct 1.41 to 1.73, c_unit_margin 2.87 to 3.69, twin_pull 0.468 to 0.479).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Loop bench
+     - lock_held
+     - static_phase_ps
+     - power_mw
+     - duty_pct
+     - model_error_pct
+     - Band, code
+   * - ss_cold_low
+     - stopped at the model comparison
+     - settling run locked (last edge +3.0 ps)
+     - 
+     - 
+     - 
+     - 
+     - 3, 10
+   * - ff_hot_low
+     - completed
+     - 1
+     - 34.0
+     - 2.23
+     - 46.2
+     - 4.7
+     - 24, 24
+   * - ss_bcs
+     - completed
+     - 1
+     - 27.1
+     - 2.14
+     - 48.5
+     - 6.4
+     - 16, 20
+   * - ff_wcs
+     - stopped at the transistor run's operating point
+     - settling run locked (last edge -35.1 ps, spread 1.8 ps)
+     - 
+     - 
+     - 
+     - 
+     - 5, 9
+
+At ss_cold_low the settling run ended one edge past the model's 150 cycles, and the comparison refused the unequal lists. The bench now compares the edges both have (commit d15f5b0), and the point was not run again. At ff_wcs the settling run locked, but the operating point of the transistor run's first probe failed with a time step too small on ref_clk, also without gmin stepping, so the transistor run at that point is open.
+

@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from havring import measure
+
 HARMONICS = 3
 LEAST_CYCLES = 4
 SAMPLES_PER_CYCLE = 1024
@@ -16,17 +18,7 @@ class SpurError(ValueError):
 def _vector(values, name, least=1):
     if values is None:
         raise SpurError(f"{name} is missing")
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise SpurError(f"{name} is not numeric") from None
-    if array.ndim != 1:
-        raise SpurError(f"{name} has {array.ndim} dimensions, expected 1")
-    if array.size < least:
-        raise SpurError(f"{name} has {array.size} values, needs at least {least}")
-    if not np.all(np.isfinite(array)):
-        raise SpurError(f"{name} holds a value that is not finite")
-    return array
+    return measure.as_vector(values, name, least=least, error=SpurError)
 
 
 def _positive(value, name):
