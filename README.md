@@ -16,51 +16,61 @@ Raising vctrl switches in load and slows the ring, so the oscillator gain is neg
 
 ## Results
 
-Every figure comes from the schematic (transistors with estimated junction, wire and bottom-plate loads) or from the loop model fed by block tables that the model bench measures on the schematic at the same corner. Nothing is drawn or extracted yet. Each row names its source and its run:
+The twin ring is drawn, and every ring, model, loop and spur figure below comes from its Magic extraction (capacitance only), with the other blocks as schematics with their estimated junction, wire and bottom-plate loads. Every figure comes from one run, (A): the `signoff run` of `.ci/run` on a clean clone of commit d15f5b0, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml`. The table is printed from that run's logs by `scripts/results_table.py`. Each row's source names the netlist: extracted ring, schematic, or the model fed by block tables that the `model` bench measures on the extracted ring and the schematics at the same corner. signoff's own report calls these rows "on the schematic", because the other blocks are schematics; the ring's netlist in them is the extracted one.
 
-- (A) the `signoff run` of `.ci/run` on a clean clone of commit 58778a7 (ring bench, and its five fixed-seed mismatch samples at tt, whose least overlap is 55.5 to 58.5% and least band step 1.89 to 1.91%);
-- (B) the same sign-off run for ss_hot and ff_cold, and `signoff sim ... model --corner tt` of commit 5c3dafb for tt, because the tt run of (A) stopped in its phase-window sweep (the retry without gmin stepping came after it);
-- (C) `signoff sim ... phwin` of commit edf4a4e, after the phase window's delays were shortened for the final detector;
-- (D) `signoff sim ... loop` of commit 976ed83 at ss_hot and of commit 29bb953 at tt, which still had the trim gain at 65 (code 18 against the 16 of the final rule). At ff_cold the figures come from the run of commit 613ada4, whose probe and transistor run were both retried without gmin stepping. That run printed lock_held 0 because one output edge fell on the other side of a feedback edge (19 and 21 ring cycles in neighbouring intervals, 200 over ten); its record read again under the count over the whole run of commit b8f60d5 holds lock, and the table gives that reading.
-
-| Row | Source and run | Limit | tt | ss_hot | ff_cold |
+| Row | Source, run (A) | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| f_high, band 0 at the corner's vtl (MHz) | schematic, ring (A) | ≥ 1000 | 1555 | 1102 | 2085 |
-| f_low, band 31 at the corner's vth (MHz) | schematic, ring (A) | ≤ 800 | 487 | 325 | 723 |
-| band_overlap (% of a band's fine range) | schematic, ring (A) | ≥ 25 | 56.5 | 47.9 | 60.9 |
-| monotonic, least band step at vmid (%) | schematic, ring (A) | ≥ 0.5 | 1.90 | 1.95 | 1.81 |
-| analog_worth (unit loads) | schematic, ring (A) | ≥ 1.5 | 2.35 | 1.99 | 2.59 |
-| kvco_low, least gain over vtl to vth against vmid | schematic, ring (A) | ≥ 0.76 | 0.933 | 0.893 | 0.815 |
-| kvco_high, greatest gain against vmid | schematic, ring (A) | ≤ 1.3 | 1.230 | 1.246 | 1.188 |
-| unit_cap, C_u / (2 C_in/31 + C_j) | schematic, ring (A) | ≥ 1.0 | 3.44 | 3.84 | 3.01 |
-| twin_pull (row at tt) | schematic, ring (A) | 0.25 to 0.75 | 0.483 | 0.479 | 0.477 |
-| span, band 0 over band 31 at vmid (stretch) | schematic, ring (A) |  | 2.99 | 3.21 | 2.71 |
-| f_mid, band 15 at vmid (MHz, stretch) | schematic, ring (A) |  | 732 | 496 | 1060 |
-| lock_time, from reset, walk included (µs) | model with the logic, block tables from the schematic, model | ≤ 20 | 16.80 | 16.56 | 17.36 |
-| bw_low, least bandwidth over the bands in use (MHz) | model with the logic, block tables from the schematic, model | ≥ 1.5 | 1.84 | 2.77 | 1.56 |
-| bw_high, greatest bandwidth (MHz) | model with the logic, block tables from the schematic, model | ≤ 3.5 | 2.28 | 3.31 | 1.95 |
-| peaking (dB) | model with the logic, block tables from the schematic, model | ≤ 2 | 1.20 | 0.78 | 1.61 |
-| monitor error at N = 16 and 20 (%) | model with the logic, block tables from the schematic, model | ≤ 0.1 | 0.000 | 0.000 | 0.000 |
-| drift_hold (1 held) | model with the logic, block tables from the schematic, model | 1 | 0 | 0 | 0 |
-| clk_out overspeed with out_en high (%, own row) | model with the logic, block tables from the schematic, model | ≤ 1 | 9.3 | 9.2 | 8.5 |
-| divider errors at N = 16 to 20 | schematic, model (B) | 0 | 0 | 0 | 0 |
-| prescaler_recovery, worst of 16 starts (cycles) | schematic, model (B) | ≤ 8 | 5 | 5 | 5 |
-| err1 with fb late (ns, own row) | schematic, phwin (C) | 0.7 to 1.3 | 0.950 | 1.157 | 0.735 |
-| err1 with fb early (ns, own row) | schematic, phwin (C) | 0.7 to 1.3 | 1.000 | 1.233 | 0.784 |
-| err2 with fb late (ns, own row) | schematic, phwin (C) | 1.5 to 2.5 | 1.888 | 2.327 | 1.522 |
-| err2 with fb early (ns, own row) | schematic, phwin (C) | 1.5 to 2.5 | 1.953 | 2.403 | 1.514 |
-| lock_tt and lock_all (1 held) | settling run and transistor run, loop (D) | 1 | 1 | 1 | 1 |
-| static_phase (ps) | settling run, loop (D) | ≤ 100 | 9.3 | 49.1 | 4.3 |
-| power, vdda and vddd at 1.0 GHz (mW) | schematic, transistor run, loop (D) | ≤ 14 at tt | 2.12 | 1.82 | 2.57 |
-| duty at clk_out (%) | schematic, transistor run, loop (D) | 40 to 60 | 50.0 | 54.1 | 48.4 |
-| model_match, model against the settling run (%) | model and settling run, loop (D) | ≤ 20 | 4.0 | 5.7 | 2.9 |
-| band in the loop | loop (D) |  | 7 | 1 | 17 |
-| pump code in the loop | loop (D) |  | 18 | 16 | 24 |
-| CPU time, ring bench (s) | (A) |  | 375 | 443 | 344 |
-| CPU time, model bench (s) | (B) |  | 949 | 1226 | 1182 |
-| CPU time, loop bench (s) | (D) |  | 1226 | 930 | 1049 |
+| f_high, band 0 at the corner's vtl (MHz) | extracted ring | ≥ 1000 | 1646 | 1408 | 2058 |
+| f_low, band 31 at the corner's vth (MHz) | extracted ring | ≤ 800 | 551 | 451 | 748 |
+| band_overlap (% of a band's fine range) | extracted ring | ≥ 25 | 73.3 | 70.5 | 73.7 |
+| monotonic, least band step at vmid (%) | extracted ring | ≥ 0.5 | 1.56 | 1.61 | 1.47 |
+| analog_worth (unit loads) | extracted ring | ≥ 1.5 | 4.14 | 3.92 | 4.21 |
+| kvco_low, least gain over vtl to vth against vmid | extracted ring | ≥ 0.76 | 0.774 | 0.816 | 0.687 |
+| kvco_high, greatest gain against vmid | extracted ring | ≤ 1.3 | 1.165 | 1.045 | 1.222 |
+| unit_cap, C_u / (2 C_in/31 + C_j) | extracted ring | ≥ 1.0 | 3.26 | 3.68 | 2.85 |
+| C_u, unit MIM (fF) | kit cells |  | 4.10 | 4.48 | 3.71 |
+| C_in, stage input (fF) | kit cells |  | 15.18 | 14.42 | 16.03 |
+| C_j, unit switch junction (fF) | kit cells |  | 0.277 | 0.289 | 0.268 |
+| fixed load on a stage node (fF) | extracted ring |  | 24.8 | 24.7 | 25.0 |
+| twin_pull (row at tt) | extracted ring | 0.25 to 0.75 | 0.475 | 0.471 | 0.479 |
+| span, band 0 over band 31 at vmid (stretch) | extracted ring |  | 2.70 | 2.84 | 2.49 |
+| f_mid, band 15 at vmid (MHz, stretch) | extracted ring |  | 818 | 676 | 1087 |
+| supply_pushing, band 15 at vmid (%/V, own row) | extracted ring | -25 to 25 | 14.2 | 19.2 | 12.7 |
+| header_headroom, least drop across the header (V, own row) | extracted ring | ≥ 0.15 | 0.320 | 0.255 | 0.382 |
+| drawn_ratio, band 0 drawn over bare schematic (own row) | extracted and schematic ring | ≥ 0.8 | 0.856 | 0.842 | 0.874 |
+| band 0 at vmid, drawn (MHz) | extracted ring |  | 1528 | 1314 | 1919 |
+| band 0 at vmid, bare schematic (MHz) | schematic ring |  | 1784 | 1560 | 2196 |
+| lock_time, from reset, walk included (µs) | model | ≤ 20 | 16.68 | 16.40 | 16.96 |
+| bw_low, least bandwidth over the bands in use (MHz) | model | ≥ 1.5 | 1.87 | 1.98 | 2.13 |
+| bw_high, greatest bandwidth (MHz) | model | ≤ 3.5 | 2.43 | 2.53 | 2.42 |
+| peaking (dB) | model | ≤ 2 | 1.17 | 0.97 | 1.26 |
+| monitor error at N = 16 and 20 (%) | model | ≤ 0.1 | 0.000 | 0.000 | 0.000 |
+| drift_hold (1 held) | model | 1 | 1 | 1 | 1 |
+| clk_out overspeed with out_en high (%, own row) | model | ≤ 1 | 0.84 | 1.02 | 0.80 |
+| divider errors at N = 16 to 20 | schematic, model bench | 0 | 0 | 0 | 0 |
+| prescaler_recovery, worst of 16 starts (cycles) | schematic, model bench | ≤ 8 | 5 | 5 | 5 |
+| lock_tt and lock_all (1 held) | settling and transistor runs | 1 | 1 | 1 | 1 |
+| static_phase (ps) | settling run | ≤ 100 | 8.0 | 50.2 | 4.1 |
+| power, vdda and vddd at 1.0 GHz (mW) | transistor run | ≤ 14 at tt | 2.07 | 1.76 | 2.53 |
+| duty at clk_out (%) | transistor run | 40 to 60 | 44.1 | 47.7 | 42.1 |
+| model_match, model against the settling run (%) | model and settling run | ≤ 20 | 4.0 | 5.6 | 2.9 |
+| band in the loop | loop bench |  | 9 | 5 | 18 |
+| pump code in the loop | loop bench |  | 13 | 11 | 16 |
+| spur, reference spur (dBc, row at ss_hot) | extracted ring's gain, spur bench | ≤ -33 | -74.2 | -72.6 | -72.3 |
+| pump_match, source against sink over 0.40 to 0.75 V (%) | schematic, spur bench | ≤ 5 | 2.66 | 3.10 | 2.95 |
+| detector and pump offset, no mismatch (ps) | schematic, spur bench |  | 15.3 | 37.2 | 22.6 |
+| CPU time, ring bench (s) |  |  | 343 | 350 | 340 |
+| CPU time, model bench (s) |  |  | 805 | 770 | 787 |
+| CPU time, loop bench (s) |  |  | 732 | 650 | 722 |
+| CPU time, spur bench (s) |  |  | 235 | 229 | 240 |
+| err1 with fb late (ns, own row) | schematic, phwin | 0.7 to 1.3 | 0.950 | 1.157 | 0.735 |
+| err1 with fb early (ns, own row) | schematic, phwin | 0.7 to 1.3 | 1.000 | 1.233 | 0.784 |
+| err2 with fb late (ns, own row) | schematic, phwin | 1.5 to 2.5 | 1.888 | 2.327 | 1.522 |
+| err2 with fb early (ns, own row) | schematic, phwin | 1.5 to 2.5 | 1.953 | 2.403 | 1.514 |
 
-The logic bench (no corners, the sign-off run (A)) gives 0 failed cases, out_of_band_flagged 1 and 0 unknown outputs after reset, with 5,337 sg13g2_stdcell cells and 61 s of CPU. The model rows at tt give the band and code that the logic chooses at each N in the bench's log. Rows not met or not built stand in `signoff/pending` with their reasons: drift_hold and the overspeed row fail on the 5% supply step, which the ring's triode header turns into a 9% frequency step; the spur, jitter and flow rows are not built yet.
+The five fixed-seed mismatch samples at tt give a least overlap of 71.9 to 74.5% and a least band step of 1.52 to 1.54% (ring), and detector and pump offsets of 10.9, 24.5, 17.5, 20.0 and 15.6 ps (spur, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. The logic bench (no corners) gives 0 failed cases, out_of_band_flagged 1 and 0 unknown outputs after reset, with 5,337 sg13g2_stdcell cells and 49 s of CPU. All four planted faults were caught. Every bench run of (A) together took 168 minutes of one thread, besides the three phase-window deck runs, which print no CPU figure, and the run took about 50 minutes on 8 cores.
+
+Two rows are missed and stand in `signoff/pending` with their reasons: kvco_low at ff_cold, in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the own row on clk_out overspeed at ss_hot, by 0.02%. The jitter and flow rows are not built yet.
 
 ## Using the project
 
@@ -104,12 +114,12 @@ The logic is synthesisable SystemVerilog in `logic/`, one module a function, wit
 | `model` | command, `havring/model_bench.py` | Measures every block at the corner through its real neighbours (`havring/blocks.py`: the ring at the corner's temperature and at -40 and 125 °C, supply pushing, taps, filter, pump, divider at N = 16 to 20, detector, prescaler from its 16 start states, comparators, phase window), then gives the bandwidth and peaking of every band at its own lock voltage from the loop's small-signal response (`model/response.py`) and runs the logic in Icarus under cocotb against the edge-by-edge model (`model/loop.py`) for lock time, the monitor and the drift case. |
 | `loop` | command, the same script with `--loop` | Measures the ring in the band that the search picks and the blocks that the step needs, runs the model's 2 ns step with fb early, and then the loop in two runs: a settling run with the detector, phase window, pump, filter, comparators and bias on transistors and the ring and divider behavioural (fitted to the ring measured in that band), and ten reference cycles of the whole analog part on transistors, started in lock with fb 0.5 ns early. |
 | `logic` | command, no corners, `havring/logic_bench.py` | Synthesises the logic (no latch, cell count) and runs its cocotb cases on the committed tables in `tests/cases/` (made by `tests/cases/make_tables.py`). |
-| `spur` | command, `havring/spur_bench.py` | Measures the ring's gain at the band and control voltage that lock 1.0 GHz, locks the real detector, pump and filter to a reference with the ring and divider behavioural at that gain, and gives the reference spur from the control voltage's ripple at the first three reference harmonics (`havring/spur.py`). It also gives the pump's source against sink current over 0.40 to 0.75 V at every code from 8 to 63 (the codes in use run from 10 at ss_hot to 20 at ff_cold), and the phase offset at which detector and pump deliver no net charge, which the five mismatch samples judge. |
+| `spur` | command, `havring/spur_bench.py` | Measures the ring's gain at the band and control voltage that lock 1.0 GHz, locks the real detector, pump and filter to a reference with the ring and divider behavioural at that gain, and gives the reference spur from the control voltage's ripple at the first three reference harmonics (`havring/spur.py`). It also gives the pump's source against sink current over 0.40 to 0.75 V at every code from 8 to 63 (the codes in use run from 10 at ss_hot to 22 at ff_cold), and the phase offset at which detector and pump deliver no net charge, which the five mismatch samples judge. |
 | `drawn` | command in `signoff/twinring.toml`, `havring/drawn_bench.py` | Band 0 at vmid on the extracted ring and on its bare schematic, each biased by the real bias block and loaded by the real driver, and their ratio. |
 | `phwin` | deck, `bench/phwin.sp` | The phase window's four thresholds, driven by the real detector and the running divider and loaded by the real pump. |
 | `pfd`, `cp`, `pfdcp`, `lpf`, `vwin`, `bias`, `mmd`, `div8`, `drv` | decks in `bench/` | Block benches, each driven and loaded by its real neighbours, run by hand while designing. |
 
-The whole transistor loop with the phase window in the deck runs at about 26 ms of one thread a 20 ps step and needs about 35 minutes a corner to settle the step, over the specification's 30, so the loop bench takes the specification's two-run form, and each loop figure below names its run. Lock is held when, over the last 20 reference cycles of the settling run, every feedback edge lies within 150 ps of its own reference edge with as many feedback as reference edges, the offsets vary by less than 10 ps and the ring runs within 100 ppm of 20 times the reference, and when the transistor run shows 20 ring cycles between successive feedback edges and a vctrl that rises against fb early. model_match is the largest difference of phase error between the model and the settling run at each reference edge after the step, over the step's size.
+The whole transistor loop with the phase window in the deck runs at about 26 ms of one thread a 20 ps step and needs about 35 minutes a corner to settle the step, over the specification's 30, so the loop bench takes the specification's two-run form, and each loop figure above names its run. Lock is held when, over the last 20 reference cycles of the settling run, every feedback edge lies within 150 ps of its own reference edge with as many feedback as reference edges, the offsets vary by less than 10 ps and the ring runs within 100 ppm of 20 times the reference, and when the transistor run shows 20 ring cycles between successive feedback edges and a vctrl that rises against fb early. model_match is the largest difference of phase error between the model and the settling run at each reference edge after the step, over the step's size.
 
 The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loopmeasure.py` and `havring/blocks.py`, with their tests in `tests/`.
 
@@ -118,9 +128,10 @@ The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loo
 - `doc/datasheet.rst`: operating conditions, ports and measured performance.
 - `doc/design_review.rst`: the faults found in the plan and what covers each.
 - `doc/design_notes.rst`: design failures met while building, with cause and fix.
-- `doc/corner_crossings.rst`: the block benches at the crossings of the supply, temperature and passive ranges.
+- `doc/corner_crossings.rst`: the block benches, and the ring and loop benches on the extracted ring, at the crossings of the supply, temperature and passive ranges.
 - `doc/logic.rst`: the logic's power-up sequence, rules and registers.
-- `doc/tuning_curves.png` and `doc/lock_transient.png`: drawn by `scripts/plot_tuning.py` and `scripts/plot_lock.py` (`make plots`) from the tt runs of the ring and loop benches in the sign-off run whose figures are in the table above. The lock transient is the settling run's.
+- `doc/tuning_curves.png` and `doc/lock_transient.png`: drawn by `scripts/plot_tuning.py` and `scripts/plot_lock.py` (`make plots`) from the tt runs of the ring and loop benches in run (A), on the extracted ring. The lock transient is the settling run's.
+- `doc/layout.png`: the twin ring's layout, drawn by `scripts/plot_layout.py` (`make layout_picture`).
 
 ## Continuous integration
 
