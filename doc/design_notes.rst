@@ -289,6 +289,9 @@ Spur bench
 Phase window in the transient runs
    With the phase window in the offset run, one code's 180 ns transient took 32 s of CPU at tt and 8.8 s without it. The offset and lock runs of the ``spur`` bench leave the window out and load its inputs with the charge they took on a rising edge at tt on the schematic, 5.5 fF on up and dn and 3.7 fF on ref and fb.
 
+Phase window in the lock run
+   The first spur bench loaded up, dn, ref and fb with the charge that the phase window took at tt, at every corner. The lock run, which gives the spur, now carries the phase window itself, which moved the spur by under 0.1 dB (-72.47 against -72.57 dBc at ss_hot) and added 50 to 60 s of CPU a corner. The offset runs, repeated at five codes and in every mismatch sample, keep the fixed loads.
+
 Step limit between edges
    With trtol=1 the step may grow to 100 ps between edges. Against a 20 ps limit this moved the offsets at tt by under 0.3 ps and the spur by 0.06 dB, and it more than halved the lock run's CPU time (``spur`` bench, schematic).
 

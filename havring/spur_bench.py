@@ -33,9 +33,11 @@ LOCK_SPREAD = 10e-12
 FB_CYCLES = 2
 FB_SHARPNESS = 400
 
-# The phase window is left out of the transient runs, which it slowed about fourfold, and its inputs
-# carry the charge they took on a rising edge at tt instead
+# The phase window slowed the offset runs about fourfold, so there its inputs carry the charge they took
+# on a rising edge at tt instead. The lock run, which gives the spur, carries the phase window itself.
 PHWIN_LOADS = ("cphwin_up up 0 5.5f", "cphwin_dn dn 0 5.5f", "cphwin_ref ref_clk 0 3.7f", "cphwin_fb fb 0 3.7f")
+PHWIN_NETS = {"ref": "ref_clk", "fb": "fb", "up": "up", "dn": "dn", "err1": "err1", "err2": "err2", "vddd": "vddd",
+              "vssd": "0"}
 
 OPTIONS = ringtable.OPTIONS
 STEP = ringtable.STEP
@@ -226,7 +228,8 @@ def lock_deck(env, code, vctrl0, kvco, ref_first, gate, stop, max_step=CHARGE_MA
                                                     "ref": "ref_clk", "vc_high": "vc_high", "vc_low": "vc_low",
                                                     "vdda": "vdda", "vssa": "0"}),
              "cw_ref ref_clk 0 20f", "cw_fb fb 0 10f", "cw_up up 0 5f", "cw_upb upb 0 3f", "cw_dn dn 0 5f",
-             "cw_dnb dnb 0 3f", *PHWIN_LOADS, "cin_vch vc_high 0 3f", "cin_vcl vc_low 0 3f",
+             "cw_dnb dnb 0 3f", blocks.instance(text, "phwin", "phwin", PHWIN_NETS), "cw_err1 err1 0 3f",
+             "cw_err2 err2 0 3f", "cin_vch vc_high 0 3f", "cin_vcl vc_low 0 3f",
 
              # Ring and divider, behavioural, with fb through a real buffer
              f"bfreq dfreq 0 v = {kvco:.6e}*(v(vctrl) - {vctrl0:.6f})",

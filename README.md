@@ -68,7 +68,7 @@ The twin ring is drawn, and every ring, model, loop and spur figure below comes 
 | err2 with fb late (ns, own row) | schematic, phwin | 1.5 to 2.5 | 1.888 | 2.327 | 1.522 |
 | err2 with fb early (ns, own row) | schematic, phwin | 1.5 to 2.5 | 1.953 | 2.403 | 1.514 |
 
-The five fixed-seed mismatch samples at tt give a least overlap of 71.9 to 74.5% and a least band step of 1.52 to 1.54% (ring), and detector and pump offsets of 10.9, 24.5, 17.5, 20.0 and 15.6 ps (spur, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. The logic bench (no corners) gives 0 failed cases, out_of_band_flagged 1 and 0 unknown outputs after reset, with 5,337 sg13g2_stdcell cells and 49 s of CPU. All four planted faults were caught. Every bench run of (A) together took 168 minutes of one thread, besides the three phase-window deck runs, which print no CPU figure, and the run took about 50 minutes on 8 cores.
+The five fixed-seed mismatch samples at tt give a least overlap of 71.9 to 74.5% and a least band step of 1.52 to 1.54% (ring), and detector and pump offsets of 10.9, 24.5, 17.5, 20.0 and 15.6 ps (spur, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. In run (A) the spur bench's lock run loaded the detector with fixed capacitors in place of the phase window; with the phase window itself in the lock run, `signoff sim signoff/havring.toml spur --samples 0` of the next commit gives -74.1, -72.5 and -72.4 dBc at tt, ss_hot and ff_cold, with 50 to 60 s more CPU a corner. The logic bench (no corners) gives 0 failed cases, out_of_band_flagged 1 and 0 unknown outputs after reset, with 5,337 sg13g2_stdcell cells and 49 s of CPU. All four planted faults were caught. Every bench run of (A) together took 168 minutes of one thread, besides the three phase-window deck runs, which print no CPU figure, and the run took about 50 minutes on 8 cores.
 
 Two rows are missed and stand in `signoff/pending` with their reasons: kvco_low at ff_cold, in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the own row on clk_out overspeed at ss_hot, by 0.02%. The jitter and flow rows are not built yet.
 
