@@ -33,11 +33,11 @@ layout_picture: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/twinring.gds doc/layout.png
 
 # Run the transistor loop at one corner (the main job)
-loop: setup
+loop: setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Run the block tables and the loop model with the logic at one corner
-model: setup
+model: setup layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # Run the logic's own cocotb bench on the committed tables
@@ -45,18 +45,19 @@ logic: setup
 	signoff sim $(CONFIG) logic --corner tt
 
 # Run the ring tuning bench at one corner
-ring:
+ring: layout
 	signoff sim $(CONFIG) ring --corner $(CORNER)
 
 # Run any block bench at one corner, for example make bench BENCH=cp
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Draw the tuning curves and the lock transient from the last sign-off run
+# Draw the tuning curves, the lock transient and the phase noise from the last sign-off run
 RUNS ?= build/signoff/havring/spec
 plots:
 	$(PYTHON) scripts/plot_tuning.py $(RUNS)/ring/$(CORNER) doc/tuning_curves.png
 	$(PYTHON) scripts/plot_lock.py $(RUNS)/loop/$(CORNER) doc/lock_transient.png
+	$(PYTHON) scripts/plot_phase_noise.py $(RUNS)/model doc/phase_noise.png
 
 # Compare the copy of the locked limits with the lock
 lock:

@@ -29,7 +29,7 @@ def main(folder, target):
     axis.axhspan(0.8, 1.0, color="grey", alpha=0.15, label="800 MHz to 1.0 GHz")
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"Twin ring, bands 0 (top) to 31, schematic ({folder.name})")
+    axis.set_title(f"Twin ring, bands 0 (top) to 31, extracted ring ({folder.name})")
     axis.grid(alpha=0.3)
     axis.legend(loc="upper right")
     figure.tight_layout()
