@@ -492,6 +492,7 @@ def loop_noise(env, tables, band, code, vctrl, vring_v, log):
 
     Pump: the bias and the pump at the trim code, its output held at vctrl. With both sides on, as during
     the reset pulse at lock, the spectrum is the output current noise of the two halves and their bias.
+    The filter, ring and comparators are left off, because the held output would take their noise too.
     The loop sees it for the reset pulse's share of each reference period, which the model must apply.
     With both sides off it is the noise of the idle pump.
 
@@ -507,8 +508,10 @@ def loop_noise(env, tables, band, code, vctrl, vring_v, log):
     capacitance. Each path sums its gates' variances. This neglects the change of S and I across the
     edge, noise gathered before the 20% point, correlation between gates, flicker noise (S is read at
     1 GHz, and S at 100 MHz over S at 1 GHz is logged), the reset delay's capacitor being held with its
-    node, and the driver's tap stage ahead of the divider. The detector's reset starts on fb, the later
-    input, and the larger of the up and dn pulse ends is returned.
+    node, and the driver's tap stage ahead of the divider. The transient loads up, dn, ref and fb with
+    the phase window's pin capacitances, the pump's inputs with 10 fF and mon_tap with a fixed prescaler
+    input, in place of those blocks. The detector's reset starts on fb, the later input, and the larger of
+    the up and dn pulse ends is returned.
     """
     started = blocks.cpu_seconds()
     freq = FREQ_HZ
@@ -573,7 +576,10 @@ def report(found, log):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="noise estimate of the loop's sources besides the ring")
+    parser = argparse.ArgumentParser(
+        description="noise estimate of the loop's sources besides the ring",
+        epilog="Outside signoff, set the SIGNOFF_ variables of the corner and point SPICE_USERINIT_DIR at a "
+               "folder whose .spiceinit loads the PDK's OSDI models, such as signoff's build/signoff/<job>/spice.")
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--vctrl", type=float, required=True, help="lock control voltage (V)")
