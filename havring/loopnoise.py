@@ -178,9 +178,16 @@ def transition(t, v, vdd, direction, after):
     _, starts = crossings(vdd * (0.5 - sign * 0.3))
     _, ends = crossings(vdd * (0.5 + sign * 0.3))
     starts, ends = starts[starts <= crossing], ends[ends >= crossing]
+
+    # The reset delay's RC node turns back before it reaches 20% at ff_cold, so a partial swing takes
+    # the 20-80% time of a ramp at its mid-swing slope
     if starts.size == 0 or ends.size == 0:
-        raise LoopNoiseError(f"the {direction} at {crossing * 1e9:.3f} ns does not span 20 to 80%")
-    return {"crossing_s": crossing, "slope_v_per_s": slope, "rise_time_s": float(ends[0] - starts[-1])}
+        if slope * sign <= 0:
+            raise LoopNoiseError(f"the {direction} at {crossing * 1e9:.3f} ns has no slope")
+        return {"crossing_s": crossing, "slope_v_per_s": slope, "rise_time_s": 0.6 * vdd / abs(slope),
+                "partial": True}
+    return {"crossing_s": crossing, "slope_v_per_s": slope, "rise_time_s": float(ends[0] - starts[-1]),
+            "partial": False}
 
 
 def subckt_lines(text, name):
@@ -463,7 +470,7 @@ def gate_noise(env, t, waves, events, log):
                      "slope_v_per_s": event["slope_v_per_s"], "current_a": current,
                      "node_capacitance_f": current / abs(event["slope_v_per_s"]),
                      "psd_a2_per_hz": float(psd[-1]), "flicker_ratio": float(psd[0] / psd[-1]),
-                     "jitter_s": jitter})
+                     "partial_swing": event["partial"], "jitter_s": jitter})
     return rows
 
 
@@ -553,7 +560,8 @@ def loop_noise(env, tables, band, code, vctrl, vring_v, log):
         log(f"{row['gate']:>11} {row['direction']}: t_r {row['rise_time_s'] * 1e12:6.1f} ps, "
             f"I {row['current_a'] * 1e6:7.2f} uA, I/slope {row['node_capacitance_f'] * 1e15:6.2f} fF, "
             f"S {row['psd_a2_per_hz']:.3e} A2/Hz (x{row['flicker_ratio']:.2f} at 100 MHz), "
-            f"jitter {row['jitter_s'] * 1e15:.1f} fs (estimate)")
+            f"jitter {row['jitter_s'] * 1e15:.1f} fs (estimate)"
+            + (", partial swing, t_r from the slope" if row["partial_swing"] else ""))
     divider, detector = path_jitter(rows)
     log(f"edge jitter estimate: divider {divider * 1e15:.1f} fs, detector {detector * 1e15:.1f} fs rms")
 

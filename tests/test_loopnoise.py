@@ -186,3 +186,12 @@ def test_echoed_numbers():
         echoed(text, "pump_on")
     with pytest.raises(LoopNoiseError):
         echoed("pump_on nan?\n", "pump_on")
+
+
+def test_a_partial_swing_takes_its_rise_time_from_the_slope():
+    print("timing a fall that turns back at 25%")
+    t = np.linspace(0, 1e-9, 1001)
+    v = 1.2 - np.clip((t - 400e-12) / 100e-12, 0, 0.75) * 1.2
+    found = transition(t, v, 1.2, "fall", 0.0)
+    assert found["partial"]
+    assert found["rise_time_s"] == pytest.approx(60e-12, rel=1e-6)
