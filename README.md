@@ -14,6 +14,8 @@ havring is an integer-N ring PLL hard macro in IHP SG13G2 that clocks the core a
 
 Raising vctrl switches in load and slows the ring, so the oscillator gain is negative. The detector's up (feedback late) therefore drives the pump's sink, and the pump's inputs are named by their effect, `faster` and `slower`.
 
+To integrate the macro, you need `doc/datasheet.rst`. It gives the operating conditions, the ports, the pins between the analog part and the logic, the registers, the power-up sequence, the procedures that software follows for lock, relock, a change of N, the backstop and the frequency monitor, the performance and the limitations of this release.
+
 ## Results
 
 The twin ring is drawn, and every ring, model, loop and spur figure below comes from its Magic extraction (capacitance only), with the other blocks as schematics with their estimated junction, wire and bottom-plate loads. Every figure comes from one run, (A): the `signoff run` of `.ci/run` on a clean clone of commit d15f5b0, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml`. The table is printed from that run's logs by `scripts/results_table.py`. Each row's source names the netlist: extracted ring, schematic, or the model fed by block tables that the `model` bench measures on the extracted ring and the schematics at the same corner. signoff's own report calls these rows "on the schematic", because the other blocks are schematics; the ring's netlist in them is the extracted one.
