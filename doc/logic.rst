@@ -1,7 +1,7 @@
 Logic
 =====
 
-The havring logic is the SystemVerilog module ``havring_logic`` in ``logic/``. It runs on ``ref_clk`` and maps onto sg13g2_stdcell. It powers the loop up, walks and searches the 32 bands, trims the pump for the chosen band, detects lock and loss of lock, steps the band when the control voltage leaves its window, and measures the output frequency. Only the prescaler's wrap counter runs in another domain, clocked by ``div8``, and a three-bit Gray counter of feedback edges runs on ``fb``.
+The havring logic is the SystemVerilog module ``havring_logic`` in ``logic/``. It runs on ``ref_clk`` and maps onto sg13g2_stdcell. It powers the loop up, walks and searches the 32 bands, trims the pump for the chosen band, detects lock and loss of lock, steps the band when the control voltage leaves its window, and measures the output frequency. Only the prescaler's wrap counter runs in another domain, clocked by ``div8``, and a three-bit binary counter of feedback edges runs on ``fb``.
 
 Each function is one module:
 
@@ -32,7 +32,7 @@ Port                               Dir    Use
 ref_clk                            in     50 MHz reference, clock of everything but the counters
 rst_n                              in     Asynchronous reset, released on ref_clk inside
 psel, penable, pwrite              in     APB control
-paddr[5:0], pwdata[15:0]           in     APB word address and write data
+paddr[5:0], pwdata[15:0]           in     APB byte address (paddr[5:2] decoded) and write data
 prdata[15:0], pready               out    APB read data, ready (always high, no wait states)
 fb                                 in     Divider output
 div8, ph[3:0]                      in     Prescaler output and its Johnson phases
@@ -97,7 +97,7 @@ is computed by a restoring divider in 18 cycles and clamped to 1 to 63. A slope 
 Lock and loss of lock
 ---------------------
 
-Once the loop is closed, lock is declared after 32 successive cycles with ``err1`` low and exactly one feedback edge in each reference cycle. The feedback edges are counted in Gray code on ``fb`` and sampled on the falling edge of ``ref_clk``, half a cycle away from the feedback edges of a locked loop. A cycle with no edge or two edges is a slip.
+Once the loop is closed, lock is declared after 32 successive cycles with ``err1`` low and exactly one feedback edge in each reference cycle. The feedback edges are counted in binary on ``fb``, encoded in Gray code by gates after the counter and sampled on the falling edge of ``ref_clk``, half a cycle away from the feedback edges of a locked loop. Because the code is formed after the counter, a sample that meets a feedback edge can read a mixed code, which can only happen far from lock. A cycle with no edge or two edges is a slip.
 
 Loss of lock is a slip, or ``err2`` high on four successive cycles. It sets the sticky ``lost_lock`` bit and drops ``lock`` and ``out_en``. With ``auto_relock`` set (the reset value) the loop is opened and the live search runs. Without it the loop stays closed and lock is qualified again.
 
@@ -132,7 +132,7 @@ The monitor counts ring cycles over every 1,024 reference cycles and rounds the 
 Registers
 ---------
 
-The registers are 16 bits wide at word addresses. Sticky STATUS bits are cleared by writing one. The reset column gives the writable fields.
+The registers are 16 bits wide and 4 bytes apart: ``paddr`` is a byte address, ``paddr[5:2]`` selects the register and ``paddr[1:0]`` is ignored. Sticky STATUS bits are cleared by writing one. The reset column gives the writable fields.
 
 ======= =========== ======= =========== =============================================================
 Address Register    Access  Reset       Fields
@@ -151,12 +151,12 @@ Address Register    Access  Reset       Fields
 0x24    GAIN        RW      TRIM_GAIN   [9:0] TRIM_GAIN
 ======= =========== ======= =========== =============================================================
 
-The reset value of CTRL sets N = 20 with auto_relock and walk_en. To power up at another N, write CTRL within the first 500 cycles after reset, before the search. With walk_en low the power-up runs the live search instead of the walk. The band override replaces the searched band when the loop is closed, and the trim override replaces the computed pump code at once.
+The reset value of CTRL sets N = 20 with auto_relock and walk_en. To power up at another N, write CTRL after the second cycle from the release of reset and before the walk ends (cycle 550). A write in the first two cycles is lost, because the registers leave reset with the synchronised reset. With walk_en low the power-up runs the live search instead of the walk. The band override replaces the searched band when the loop is closed, and the trim override replaces the computed pump code at once.
 
 Synthesis
 ---------
 
-``logic/synth.tcl`` reads the RTL with ``read_slang``, maps it onto the typical sg13g2_stdcell library and checks that no latch and no undriven net remain. Run it from the project root with ``yosys -c logic/synth.tcl``; set ``SYNTH_STAT`` to a file name to keep the statistics. The logic maps onto 5,338 cells, of which 865 are flip-flops (320 of them hold the walk counts).
+``logic/synth.tcl`` reads the RTL with ``read_slang``, maps it onto the typical sg13g2_stdcell library and checks that no latch and no undriven net remain. Run it from the project root with ``yosys -c logic/synth.tcl``; set ``SYNTH_STAT`` to a file name to keep the statistics. The logic bench prints the cell count after synthesis (the ``cells`` figure).
 
 Verification
 ------------

@@ -45,9 +45,6 @@ PHWIN_PINS = {"up": 4.84e-15, "dn": 4.84e-15, "ref_clk": 2.77e-15, "fb": 2.77e-1
 # Its 15 s run is skipped, because the load reaches the divider's edge only through the driver's shared stage.
 PRESCALER_LOAD = 10e-15
 
-# Figures to use while a corner has no tables.json yet
-DEVELOPMENT_TABLES = {"filter": {"r_ohm": 15.3e3, "c1_f": 40.9e-12, "c2_f": 1.23e-12}, "pfd": {"reset_s": 200e-12}}
-
 DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim")
 REPORT_FREQS = (1e4, 1e6, 1e7)
 
@@ -592,7 +589,7 @@ def main(argv=None):
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--vctrl", type=float, required=True, help="lock control voltage (V)")
     parser.add_argument("--vring", type=float, required=True, help="ring rail's mean running voltage (V)")
-    parser.add_argument("--tables", type=Path, help="the model bench's tables.json")
+    parser.add_argument("--tables", type=Path, required=True, help="the model bench's tables.json at the corner")
     parser.add_argument("--out", type=Path, help="JSON file for the results")
     args = parser.parse_args(argv)
     env = spice.environment()
@@ -601,11 +598,7 @@ def main(argv=None):
     def log(text):
         print(f"{text} ({blocks.cpu_seconds() - started:.0f} s)", flush=True)
 
-    if args.tables:
-        tables = json.loads(args.tables.read_text())
-    else:
-        tables = DEVELOPMENT_TABLES
-        log("no tables.json given, so the development filter and reset figures are used")
+    tables = json.loads(args.tables.read_text())
     found = loop_noise(env, tables, args.band, args.code, args.vctrl, args.vring, log)
     report(found, log)
     spice.figure("divider_edge_jitter_fs", found["divider_edge_jitter_s"] * 1e15)

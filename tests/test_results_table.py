@@ -42,3 +42,17 @@ def test_row_in_corner_order(tmp_path, monkeypatch):
     for corner, value in zip(results_table.CORNERS, (1630, 1410, 2060)):
         write(tmp_path, "havring", "ring", corner, f"f_high_mhz = {value}\n")
     assert results_table.table(tmp_path, "md") == "| f_high | extracted ring | ≥ 1000 | 1630 | 1410 | 2060 |"
+
+
+def test_one_corner_group_reads_the_tt_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(results_table, "ONE_CORNER", [("route_violations", "Routed logic, flow bench", "havring",
+                                                       "flow", "route_violations", "0", ".0f")])
+    write(tmp_path, "havring", "flow", "tt", "route_violations = 3\n")
+    assert results_table.table(tmp_path, "md", "logic") == "| route_violations | Routed logic, flow bench | 0 | 3 |"
+
+
+def test_a_deck_bench_is_read_from_its_run_log(tmp_path):
+    folder = tmp_path / "havring" / "spec" / "phwin" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("err1_late_ns = 0.95\n")
+    assert results_table.figures(tmp_path, "havring", "phwin", "tt") == {"err1_late_ns": 0.95}
