@@ -582,7 +582,7 @@ def isf_from(shifts, placed, phases):
     return isf, ratios
 
 
-def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=False):
+def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     """ESTIMATE the twin ring's phase noise from its ISF and the devices' .noise densities.
 
     ngspice has no periodic noise analysis and its devices are silent in a transient, so the result is
@@ -590,7 +590,9 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=False):
     fixture at the given band and control voltage, and the stages' output current noise from .noise at
     frozen bias points through one cycle. Ring B is taken equal to ring A. The header's current noise
     is left to the loop's noise budget through header_hz_per_a, and the load switches' noise is left out.
-    With reference, the kicked run is repeated unkicked and the two ways of finding the shifts are compared.
+    With reference (the default) the kicked run is repeated unkicked on the same step and the ISF comes from
+    the edge differences, with the one-run fit logged beside it. Without it the one-run fit alone is used,
+    which halves the CPU but differed from the two-run ISF by 5.9% RMS at tt, band 9, 0.575 V.
     Returns a dict ready for JSON.
     """
     started = cpu_seconds()
@@ -642,33 +644,35 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=False):
     log(f"header step {run.delta * 1e6:.2f} uA into vring: {(f_b - (f_a + f_c) / 2) / 1e6:.4g} MHz, "
         f"{header_hz_per_a * 1e-12:.4g} MHz/uA")
 
-    # Kick shifts, from the kicked run alone
+    # Kick shifts from the kicked run alone
     placed = run.placed
     starts = np.array([kick["start"] for kick in placed])
     centres = np.array([kick["centre"] for kick in placed])
     used = edges[(edges > starts[0] - 12 * run.period) & (edges < run.windows[0][0])]
-    shifts, fit = kick_shifts(used, starts)
     phases = kick_phases(used, centres)
+    shifts, fit = kick_shifts(used, starts)
     isf, ratios = isf_from(shifts, placed, phases)
-    log(f"kick fit: residual {fit['residual_s'] * 1e15:.1f} fs, tail ratio {fit['tail_ratio']:.2f} a cycle")
-    log("double-charge kicks shift the edges by " + ", ".join(f"{r:.3f}" for r in ratios) + " times a single kick")
-    if not ratios or any(not LINEARITY[0] <= r <= LINEARITY[1] for r in ratios):
-        raise RingNoiseError(f"kick response is not linear: ratios {ratios} outside {LINEARITY[0]} to {LINEARITY[1]}")
+    log(f"one-run kick fit: residual {fit['residual_s'] * 1e15:.1f} fs, tail ratio {fit['tail_ratio']:.2f} a cycle")
 
+    # Kick shifts against the same deck unkicked
     comparison = None
     if reference:
         t_ref, ref_waves = reference_run(env, band, vctrl, loads, step, folder, run)
         ref_edges = rising(t_ref, ref_waves["out"], run.level)
         nearest = np.clip(np.searchsorted(ref_edges, used), 1, ref_edges.size - 1)
         nearest -= (used - ref_edges[nearest - 1]) < (ref_edges[nearest] - used)
-        ref_used = ref_edges[nearest]
-        ref_shifts, ref_fit = kick_shifts(used, starts, reference=ref_used)
-        ref_isf, _ = isf_from(ref_shifts, placed, phases)
+        ref_shifts, ref_fit = kick_shifts(used, starts, reference=ref_edges[nearest])
+        ref_isf, ref_ratios = isf_from(ref_shifts, placed, phases)
         one = np.concatenate([isf[node][1] for node in NODES])
         two = np.concatenate([ref_isf[node][1] for node in NODES])
         comparison = float(np.sqrt(np.mean((one - two) ** 2)) / np.sqrt(np.mean(two ** 2)))
         log(f"two-run kick shifts: residual {ref_fit['residual_s'] * 1e15:.1f} fs, tail ratio "
-            f"{ref_fit['tail_ratio']:.2f}; one-run ISF differs by {100 * comparison:.2f}% RMS of the ISF")
+            f"{ref_fit['tail_ratio']:.2f}; the one-run ISF differs by {100 * comparison:.2f}% RMS of the ISF")
+        isf, ratios = ref_isf, ref_ratios
+
+    log("double-charge kicks shift the edges by " + ", ".join(f"{r:.3f}" for r in ratios) + " times a single kick")
+    if not ratios or any(not LINEARITY[0] <= r <= LINEARITY[1] for r in ratios):
+        raise RingNoiseError(f"kick response is not linear: ratios {ratios} outside {LINEARITY[0]} to {LINEARITY[1]}")
 
     # Combine
     noise_sources = {node: (grid, *sources[STAGES[node]], RINGS) for node in NODES}
@@ -692,8 +696,9 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=False):
         "isf": {node: {"phase": isf[node][0].tolist(), "s_per_c": isf[node][1].tolist()} for node in NODES},
         "linearity": ratios, "cpu_s": float(cpu),
     }
+    result["method"] = "two-run" if reference else "one-run"
     if comparison is not None:
-        result["reference_rms"] = comparison
+        result["one_run_rms"] = comparison
     return result
 
 
@@ -701,7 +706,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="ESTIMATE of the ring's phase noise from its ISF and .noise")
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--vctrl", type=float, required=True)
-    parser.add_argument("--reference", action="store_true", help="also run unkicked and compare the two methods")
+    parser.add_argument("--reference", action="store_true", default=True,
+                        help="take the shifts against the same deck unkicked (the default)")
+    parser.add_argument("--one-run", dest="reference", action="store_false",
+                        help="take the shifts from the kicked run alone, at half the CPU")
     parser.add_argument("--step", type=float, default=STEP)
     args = parser.parse_args(argv)
     env = spice.environment()
