@@ -330,7 +330,8 @@ def double_plan(placed, shifts, phases):
 
 
 class KickRun:
-    """The kicked transient in one paused ngspice, placing each block of kicks from the edges so far."""
+    """The kicked transient for the ISF estimate, in one paused ngspice that places each block of kicks
+    from the edges so far."""
 
     def __init__(self, env, band, vctrl, loads, step, folder, log):
         self.env = env
@@ -502,7 +503,11 @@ def read_noise(path):
 
 
 def device_noise(env, states, folder, log):
-    """White and flicker output current noise of each stage kind at each phase, from .noise."""
+    """White and flicker output current noise of each stage kind at each phase, from .noise at frozen bias.
+
+    The quasi-static densities stand in for the cyclostationary noise of the running ring, which
+    ngspice cannot simulate, so they only serve the estimate. Also returns the DC output currents.
+    """
     phases = len(states["out"])
     deck, outputs = noise_deck(env, states, phases)
     printed = spice.run(deck, folder, "frozen")
@@ -553,10 +558,6 @@ def node_capacitance(t, wave, times, current, drivers):
 
 # Whole estimate
 
-def window_frequency(t, out, level, window):
-    return measure.frequency(t, out, level, *window)
-
-
 def mean_over_cycles(t, value, edges, window):
     inside = edges[(edges >= window[0]) & (edges <= window[1])]
     if inside.size < 2:
@@ -598,11 +599,16 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     started = cpu_seconds()
     folder = Path(env["dir"]) / f"ringnoise_b{band}"
     folder.mkdir(parents=True, exist_ok=True)
-    log(f"ring phase noise ESTIMATE (ISF kicks and frozen-bias .noise) at {env['corner']}, band {band}, "
-        f"vctrl {vctrl:.4f} V, step {step * 1e12:.1f} ps")
+
+    # Mark every line, because no figure here is a noise simulation
+    def note(text):
+        log(f"ring noise ESTIMATE: {text}")
+
+    note(f"ISF from charge kicks and frozen-bias .noise at {env['corner']}, band {band}, "
+         f"vctrl {vctrl:.4f} V, step {step * 1e12:.1f} ps")
 
     # Kicks and the header step in one transient
-    run = KickRun(env, band, vctrl, loads, step, folder, log)
+    run = KickRun(env, band, vctrl, loads, step, folder, note)
     try:
         run.start(step)
         t, waves = read_run(folder / "startup.dat")
@@ -616,7 +622,7 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
         start, stop = run.record
         times = start + grid * (stop - start)
         states = {name: np.interp(times, t, waves[name]) for name in ("out", "n1a", "n2a", "vring")}
-        sources, currents = device_noise(env, states, folder, log)
+        sources, currents = device_noise(env, states, folder, note)
 
         # Size the kicks from each node's capacitance and swing
         caps, swings = {}, {}
@@ -640,8 +646,8 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     if not header_hz_per_a > 0:
         raise RingNoiseError(f"a current into vring changed the ring by {header_hz_per_a:.4g} Hz/A, "
                              "expected a rise")
-    log(f"ring at {f0 / 1e9:.5f} GHz, header current {current * 1e6:.1f} uA, power {power * 1e3:.3f} mW")
-    log(f"header step {run.delta * 1e6:.2f} uA into vring: {(f_b - (f_a + f_c) / 2) / 1e6:.4g} MHz, "
+    note(f"ring at {f0 / 1e9:.5f} GHz, header current {current * 1e6:.1f} uA, power {power * 1e3:.3f} mW")
+    note(f"header step {run.delta * 1e6:.2f} uA into vring: {(f_b - (f_a + f_c) / 2) / 1e6:.4g} MHz, "
         f"{header_hz_per_a * 1e-12:.4g} MHz/uA")
 
     # Kick shifts from the kicked run alone
@@ -652,7 +658,7 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     phases = kick_phases(used, centres)
     shifts, fit = kick_shifts(used, starts)
     isf, ratios = isf_from(shifts, placed, phases)
-    log(f"one-run kick fit: residual {fit['residual_s'] * 1e15:.1f} fs, tail ratio {fit['tail_ratio']:.2f} a cycle")
+    note(f"one-run kick fit: residual {fit['residual_s'] * 1e15:.1f} fs, tail ratio {fit['tail_ratio']:.2f} a cycle")
 
     # Kick shifts against the same deck unkicked
     comparison = None
@@ -666,11 +672,11 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
         one = np.concatenate([isf[node][1] for node in NODES])
         two = np.concatenate([ref_isf[node][1] for node in NODES])
         comparison = float(np.sqrt(np.mean((one - two) ** 2)) / np.sqrt(np.mean(two ** 2)))
-        log(f"two-run kick shifts: residual {ref_fit['residual_s'] * 1e15:.1f} fs, tail ratio "
+        note(f"two-run kick shifts: residual {ref_fit['residual_s'] * 1e15:.1f} fs, tail ratio "
             f"{ref_fit['tail_ratio']:.2f}; the one-run ISF differs by {100 * comparison:.2f}% RMS of the ISF")
         isf, ratios = ref_isf, ref_ratios
 
-    log("double-charge kicks shift the edges by " + ", ".join(f"{r:.3f}" for r in ratios) + " times a single kick")
+    note("double-charge kicks shift the edges by " + ", ".join(f"{r:.3f}" for r in ratios) + " times a single kick")
     if not ratios or any(not LINEARITY[0] <= r <= LINEARITY[1] for r in ratios):
         raise RingNoiseError(f"kick response is not linear: ratios {ratios} outside {LINEARITY[0]} to {LINEARITY[1]}")
 
@@ -681,13 +687,13 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     figure = fom(levels[1e6], 1e6, f0, power)
     bound = float(bound_dbc(1e6, f0, power, env["temp"]))
     for offset, level in levels.items():
-        log(f"ESTIMATE L({offset / 1e6:g} MHz) = {level:.1f} dBc/Hz")
-    log(f"ESTIMATE FOM at 1 MHz {figure:.1f} dBc/Hz; 7.33 kT/P bound at 1 MHz {bound:.1f} dBc/Hz")
+        note(f"L({offset / 1e6:g} MHz) = {level:.1f} dBc/Hz")
+    note(f"FOM at 1 MHz {figure:.1f} dBc/Hz; 7.33 kT/P bound at 1 MHz {bound:.1f} dBc/Hz")
     margin = check_bound(FREQ_HZ, s_phi, f0, power, env["temp"])
-    log(f"ESTIMATE lies {margin:.1f} dB or more above the bound; S_phi = {white:.4g}/f2 + {flicker:.4g}/f3 rad2/Hz")
+    note(f"the estimate lies {margin:.1f} dB or more above the bound; S_phi = {white:.4g}/f2 + {flicker:.4g}/f3 rad2/Hz")
 
     cpu = cpu_seconds() - started
-    log(f"ring noise ESTIMATE took {cpu:.1f} s of CPU")
+    note(f"took {cpu:.1f} s of CPU")
     result = {
         "band": int(band), "vctrl": float(vctrl), "f0_hz": float(f0), "power_w": float(power),
         "header_current_a": float(current), "header_hz_per_a": float(header_hz_per_a),
