@@ -259,7 +259,7 @@ def pulses(kicks):
 
 
 def kick_deck(env, band, vctrl, loads, title):
-    """The ring fixture with the bias on its own supply and the kick, probe and header sources."""
+    """The ring fixture with the bias on its own supply, and the kick and header sources."""
     text = ringtable.fixture(env, title, loads)
 
     # Feed the bias from its own source, so that vdda carries the ring's current alone
