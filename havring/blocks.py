@@ -760,7 +760,8 @@ def phase_window(env, pulse, vmid, log, options=OPTIONS):
 
 
 def measure_all(env, log):
-    """Measure every block at the corner, write tables.json and return its path and the transistor figures."""
+    """Measure every block at the corner, write tables.json and return its path, the transistor figures and
+    the driver taps' loads."""
     started = cpu_seconds()
     log(f"block tables at {env['corner']}: {env['vdd']} V, {env['temp']} C")
     tables = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "f_ref_hz": F_REF}
@@ -789,7 +790,7 @@ def measure_all(env, log):
     path.write_text(json.dumps(tables, indent=1) + "\n")
     log(f"tables written to {path}")
     figures["blocks_cpu_s"] = cpu_seconds() - started
-    return path, figures
+    return path, figures, loads
 
 
 def main():

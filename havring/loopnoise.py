@@ -21,8 +21,10 @@ SWEEP = "dec 10 1e3 1e8"
 GATE_FREQ_HZ = np.array([1e8, 1e9])
 GATE_SWEEP = "dec 1 1e8 1e9"
 
-# ngspice's KLU solver breaks .noise, so every deck asks for the sparse solver
-OPTIONS = "sparse"
+# ngspice's KLU solver breaks .noise, so every deck asks for the sparse solver. The filter's inner
+# resistor node left the control deck's operating point singular at 0.5525 V (tt, band 9), and the
+# 1 Tohm shunt on every node that cures it adds under 0.1% to the hold's conductance.
+OPTIONS = "sparse rshunt=1e12"
 
 # The bench resistor that holds vctrl must be at least this many times the filter's impedance at 1 kHz
 HOLD_MARGIN = 100

@@ -5,13 +5,15 @@ import json
 import os
 import sys
 import time
+from pathlib import Path
 
-from havring import blocks, cosim, loopmeasure, measure, spice
-from model import response
+from havring import blocks, cosim, loopmeasure, loopnoise, measure, ringnoise, spice
+from model import jitter, response
 from model.tables import Tables, TablesError
 
 N_VALUES = range(16, 21)
 N_LOOP = 20
+F_OUT = 1.0e9
 MONITOR_N = (16, 20)
 POWER_UP_LIMIT_US = 30.0
 
@@ -86,7 +88,48 @@ def logic_figures(env, tables_path, tables):
     if not drift.get("max_clk_out_hz"):
         raise cosim.CosimError("the drift case never had out_en high, so its overspeed cannot be judged")
     over = (drift["max_clk_out_hz"] / drift["target_hz"] - 1) * 100
-    return max(times), loopmeasure.worst_monitor_error_pct(readings), drift["drift_lock_held"], over
+    lock_point = found[f"lock_n{N_LOOP}"]
+    if lock_point.get("band") is None or lock_point.get("trim") is None:
+        raise cosim.CosimError(f"the lock case at N = {N_LOOP} gave no band or trim")
+    return (max(times), loopmeasure.worst_monitor_error_pct(readings), drift["drift_lock_held"], over,
+            (int(lock_point["band"]), int(lock_point["trim"])))
+
+
+def jitter_figures(env, tables_path, tables, loads, lock_point):
+    """Random jitter at 1.0 GHz, an estimate from the ring's impulse sensitivity and .noise runs.
+
+    ngspice has no periodic noise analysis and its devices are silent in a transient, so the ring's
+    phase noise comes from charge kicks and frozen-bias .noise runs, and the other blocks' noise from
+    .noise at the lock point, all taken through the model's loop transfers.
+    """
+    band, code = lock_point
+    vctrl = response.lock_voltage(tables, band, F_OUT)
+    if vctrl is None:
+        raise response.ResponseError(f"band {band} does not lock {F_OUT / 1e9:.1f} GHz inside vtl to vth")
+    icp = (tables.i_faster(code, vctrl) + tables.i_slower(code, vctrl)) / 2
+    kvco = response.kvco_hz_per_v(tables, band, vctrl)
+    filter_values = tables.filter
+    loop = jitter.Loop(icp, kvco, N_LOOP, filter_values["r_ohm"], filter_values["c1_f"], filter_values["c2_f"],
+                       tables.f_ref_hz)
+    log(f"jitter estimate at band {band}, code {code}, vctrl {vctrl:.4f} V: Icp {icp * 1e6:.2f} uA, "
+        f"Kvco {kvco / 1e6:.1f} MHz/V")
+
+    # Measure the ring's and the other blocks' noise at the lock point. The kicked run's own fit gives
+    # the ISF at half the CPU of a second, unkicked run, against which it differed by 5 to 19% RMS.
+    ring = ringnoise.ring_noise(env, band, vctrl, loads, log, reference=False)
+    data = json.loads(Path(tables_path).read_text())
+    others = loopnoise.loop_noise(env, data, band, code, vctrl, ring["vring_v"], log)
+    others["pump_on_time_s"] = data["pfd"]["reset_s"]
+
+    # Take every source through the loop
+    found = jitter.estimate(loop, ring["freq_hz"], {"ring": ring, "loop": others}, env["temp"], F_OUT)
+    found |= {"corner": env["corner"], "band": band, "code": code, "vctrl": vctrl, "icp_a": icp,
+              "kvco_hz_per_v": kvco, "ring_power_w": ring["power_w"]}
+    (env["dir"] / "jitter.json").write_text(json.dumps(found, indent=1) + "\n")
+    for name, value in found["jitter_by_source_s"].items():
+        log(f"jitter estimate, {name}: {value * 1e12:.3f} ps")
+    log(f"jitter estimate, all sources: {found['jitter_s'] * 1e12:.3f} ps rms, 10 kHz to 25 MHz")
+    return found
 
 
 def model(env):
@@ -94,14 +137,15 @@ def model(env):
     log(f"model bench at {env['corner']}: {env['vdd']} V, {env['temp']} C")
 
     # Measure the blocks at this corner
-    tables_path, figures = blocks.measure_all(env, log)
+    tables_path, figures, loads = blocks.measure_all(env, log)
     for name, value in figures.items():
         spice.figure(name, value)
     tables = Tables.load(tables_path)
 
     # Reduce the model to the rows
     bw_min, bw_max, peaking = bandwidth_figures(tables)
-    lock_time, monitor_error, drift_held, overspeed = logic_figures(env, tables_path, tables)
+    lock_time, monitor_error, drift_held, overspeed, lock_point = logic_figures(env, tables_path, tables)
+    estimate = jitter_figures(env, tables_path, tables, loads, lock_point)
 
     for name, value in tables.phwin.items():
         spice.figure(name.replace("_s", "_ns"), value * 1e9)
@@ -112,6 +156,9 @@ def model(env):
     spice.figure("monitor_error_pct", monitor_error)
     spice.figure("drift_lock_held", drift_held)
     spice.figure("clk_out_over_pct", overspeed)
+    spice.figure("jitter_ps", estimate["jitter_s"] * 1e12)
+    for name, value in estimate["jitter_by_source_s"].items():
+        spice.figure("jitter_" + name.replace(" and ", "_").replace(" ", "_") + "_ps", value * 1e12)
     spice.figure("model_cpu_s", cpu_seconds() - started)
 
 
@@ -131,6 +178,7 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, blocks.BlockError, cosim.CosimError, TablesError,
-            response.ResponseError, OSError, ValueError) as error:
+            response.ResponseError, jitter.JitterError, ringnoise.RingNoiseError, loopnoise.LoopNoiseError, OSError,
+            ValueError) as error:
         print(f"model bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

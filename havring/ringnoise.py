@@ -616,6 +616,7 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
         supply = -float(np.mean(waves["ivdda"][cycle]))
         if not supply > 0:
             raise RingNoiseError(f"the ring draws {supply:.4g} A from vdda")
+        rail = float(np.mean(waves["vring"][cycle]))
 
         # Device noise at points through the last cycle before the kicks
         grid = np.arange(NOISE_PHASES) / NOISE_PHASES
@@ -696,7 +697,7 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     note(f"took {cpu:.1f} s of CPU")
     result = {
         "band": int(band), "vctrl": float(vctrl), "f0_hz": float(f0), "power_w": float(power),
-        "header_current_a": float(current), "header_hz_per_a": float(header_hz_per_a),
+        "header_current_a": float(current), "header_hz_per_a": float(header_hz_per_a), "vring_v": rail,
         "freq_hz": FREQ_HZ.tolist(), "phase_psd_rad2_per_hz": s_phi.tolist(),
         "white_rad2_hz": float(white), "flicker_rad2_hz2": float(flicker),
         "isf": {node: {"phase": isf[node][0].tolist(), "s_per_c": isf[node][1].tolist()} for node in NODES},

@@ -31,7 +31,13 @@ def single_sideband(values):
 
 def main(folder, target):
     data = load_worst(folder)
-    freq = data["freq_hz"]
+
+    # Stop at half the reference, where the sampled loop's transfers end
+    low, high = data["band_hz"]
+    keep = [k for k, f in enumerate(data["freq_hz"]) if f <= high * 1.0001]
+    freq = [data["freq_hz"][k] for k in keep]
+    data["sources"] = {name: [values[k] for k in keep] for name, values in data["sources"].items()}
+    data["free_ring"] = [data["free_ring"][k] for k in keep]
 
     # Draw each source's output phase noise and their sum
     figure, axis = plt.subplots(figsize=(6.4, 4.6), dpi=100)
@@ -43,9 +49,8 @@ def main(folder, target):
         axis.semilogx(freq, single_sideband(values), linewidth=1.1, label=f"{name} ({jitter:.2f} ps)")
     axis.semilogx(freq, single_sideband(total), color="black", linewidth=1.8,
                   label=f"all sources ({data['jitter_s'] * 1e12:.2f} ps)")
-    low, high = data["band_hz"]
-    axis.axvspan(low, high, color="grey", alpha=0.08)
-    axis.set_xlim(freq[0], freq[-1])
+    axis.axvspan(low, high, color="grey", alpha=0.08, label="integrated, 10 kHz to 25 MHz")
+    axis.set_xlim(freq[0], high)
     axis.set_ylim(bottom=max(-200, min(v for v in single_sideband(total) if v == v) - 40))
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
