@@ -451,3 +451,26 @@ Each cell of the table below gives the first reference's figure and then the new
      - 65.1 / 64.0
      - 0.527 / 0.574
      - 1.364 / 1.356
+
+Jitter estimate
+---------------
+
+The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench finds the ring's impulse sensitivity function from 20 charge kicks at each of n1a, n2a and out in one transient of the extracted ring at the lock point of 1.0 GHz, takes each stage's output current noise from ``.noise`` at 24 frozen bias points through one cycle, and combines them into the free-running ring's phase noise (``havring/ringnoise.py``). The header's current noise with the bias block, the pump's output noise with both sides on, the open-loop noise of the control node and the edge jitter of the divider and detector come from ``.noise`` at the same lock point (``havring/loopnoise.py``). ``model/jitter.py`` takes each source through the loop's transfers and integrates from 10 kHz to 25 MHz. The figures in these notes come from a hand run of the estimate at tt (band 9, code 12, vctrl 0.5525 V) on the tt tables of the model bench, unless a note names another run.
+
+Bias noise on the ring's header (open)
+   The estimate gives 52.3 ps at tt, against the specification's 12 ps. The header and bias term alone gives 50.3 ps and the ring's own devices 14.2 ps, while the pump, the control node, the divider and the detector give 1.1, 1.1, 0.09 and 0.07 ps. The ring turns header current into frequency at 2.79 MHz/µA (0.83 of the relative current change), and the header's current noise is 1.28e-20 A²/Hz at 1 MHz with the bias block against 1.0e-22 A²/Hz with vhdr held by a noiseless source, so the bias block sets it. At 1 MHz the largest parts are the beta multiplier's own devices (XMP1, XMP2, XMN1, and the rsil and rppd of its resistor), which the header copies with a gain of seven, and the vhdr node's 1 pF decoupling does not filter them below about 5 MHz. Three attempts were evaluated with the header deck of the estimate and the model's transfers at tt, and none was adopted:
+
+   * A pump current 1.3 times larger (a trim gain of 78 in place of 60) raises the bandwidth at band 9 from 2.19 to 2.90 MHz and gives 43.7 ps (ring 11.8 ps, header 42.1 ps). Over every band at tt the model then gives 2.43 to 3.34 MHz against 1.87 to 2.43 MHz, which leaves bw_high 5% of margin at tt before the other corners' spread is counted.
+   * 19 pF more decoupling on vhdr lowers the header's noise at 10 MHz from 1.85e-21 to 2.7e-22 A²/Hz but leaves it at 1.17e-20 A²/Hz at 1 MHz, and gives 47.6 ps.
+   * An RC low-pass on the gate of the header's sinks (21 kΩ of rppd, 10 pF) lowers the noise at 1 MHz to 2.3e-21 A²/Hz and gives 30.0 ps. With the 19 pF and the larger pump current as well it gives 23.0 ps (ring 11.8 ps, header 19.7 ps). Its 0.2 µs time constant would take about 1 µs to settle the header after bias_en, longer than the 0.64 µs bias step (computed, not simulated), so this filter and any lower corner need a bypass during start-up.
+
+   The row needs a header bias whose noise is filtered well below the loop's bandwidth, with a start-up bypass, and a ring whose flicker noise upconverts less (below).
+
+Flicker noise in the ring
+   The ring's free-running phase noise is -54.9, -84.4 and -111.2 dBc/Hz at 100 kHz, 1 MHz and 10 MHz, about 878.8/f² + 6.32e9/f³ rad²/Hz, so flicker noise dominates up to about 7 MHz. The ISF has a large mean, because the ring is starved on its PMOS side alone and its rising and falling edges differ, so the stages' low-frequency noise upconverts strongly. The thermal part lies 7.4 dB above the 7.33 kT/P bound for the ring's 0.36 mW. Balancing the edges, or longer stage channels, would lower it, and both change the drawn ring.
+
+One-run kick fit
+   The ISF can be taken from the kicked run against the same deck unkicked on the same step, or from the kicked run alone by fitting a smooth drift plus one step a kick. The two agree within 5.9% RMS of the ISF at tt, 4.8% at ff_cold and 19% at ss_hot, and L at 1 MHz differs by 0.1, 0 and 0.8 dB. The two-run form costs 250 to 280 s of CPU a corner against 110 s, and the model bench runs at every corner and again under the pump fault, so the bench takes the one-run fit, and ``python3 -m havring.ringnoise`` runs the two-run form by hand. A 5 ps step in place of 10 ps moved the ISF by 3.9% RMS and L at 1 MHz by 0.2 dB (one-run fit at tt). Twice the charge shifts the edges by 1.92 to 2.05 times a single kick.
+
+Singular operating point of the control-node deck
+   At vctrl 0.5525 V (tt, band 9) the control node's noise deck stopped on a singular matrix at the filter's inner resistor node before gmin stepping recovered it, which the run treats as an error. Every noise deck now sets a 1 TΩ shunt on each node, which adds under 0.1% to the noiseless 1 GΩ resistor that holds vctrl.
