@@ -464,7 +464,7 @@ Bias noise on the ring's header (open)
    * 19 pF more decoupling on vhdr lowers the header's noise at 10 MHz from 1.85e-21 to 2.7e-22 A²/Hz but leaves it at 1.17e-20 A²/Hz at 1 MHz, and gives 47.6 ps.
    * An RC low-pass on the gate of the header's sinks (21 kΩ of rppd, 10 pF) lowers the noise at 1 MHz to 2.3e-21 A²/Hz and gives 30.0 ps. With the 19 pF and the larger pump current as well it gives 23.0 ps (ring 11.8 ps, header 19.7 ps). Its 0.2 µs time constant would take about 1 µs to settle the header after bias_en, longer than the 0.64 µs bias step (computed, not simulated), so this filter and any lower corner need a bypass during start-up.
 
-   The row needs a header bias whose noise is filtered well below the loop's bandwidth, with a start-up bypass, and a ring whose flicker noise upconverts less (below).
+   A fourth evaluation puts 400 kΩ of rppd between the bias block's diode and the header's gate with 20 pF to vdda. The header's noise falls to 1.2e-22 A²/Hz at 1 MHz, near the header's own, and the estimate to 15.7 ps (header 6.3 ps, ring 14.3 ps). Its 8 µs time constant needs a switch across the resistor while the bias starts. The row therefore needs such a filtered header bias and a ring whose flicker noise upconverts less (below).
 
 Flicker noise in the ring
    The ring's free-running phase noise is -54.9, -84.4 and -111.2 dBc/Hz at 100 kHz, 1 MHz and 10 MHz, about 878.8/f² + 6.32e9/f³ rad²/Hz, so flicker noise dominates up to about 7 MHz. The ISF has a large mean, because the ring is starved on its PMOS side alone and its rising and falling edges differ, so the stages' low-frequency noise upconverts strongly. The thermal part lies 7.4 dB above the 7.33 kT/P bound for the ring's 0.36 mW. Balancing the edges, or longer stage channels, would lower it, and both change the drawn ring.
