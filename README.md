@@ -137,4 +137,4 @@ The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loo
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test` with an empty home folder, prints each bench's CPU time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR of either configuration. The four planted faults are patches in `tests/faults/`, each applied to a copy by the sign-off: a pump DAC bit halved, which the model's bw_low row catches; a sink cell of the pump drawn short, which the spur bench's offset samples catch; the logic's err2 mask dropped, which the logic bench catches; and in the layout a switch gate left off its band line, which LVS catches.
+`.ci/run` installs what it uses, runs `make test` with an empty home folder, prints each bench's CPU time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR of either configuration. The four planted faults are patches in `tests/faults/`, each applied to a copy by the sign-off: a pump DAC bit halved, which the model's bandwidth catches at the typical corner (own row bw_low_tt, so that the fault reruns the model bench at one corner); a sink cell of the pump drawn short, which the spur bench's offset samples catch; the logic's err2 mask dropped, which the logic bench catches; and in the layout a switch gate left off its band line, which LVS catches.
