@@ -62,13 +62,19 @@ XMD3 vhdr bias_en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * and higher at ff_cold.
 * The diode has the ring header's 2u/1u finger, and 16 of them keep its overdrive near 0.12 V,
 * so that the header saturates with 0.15 to 0.2 V across it.
-XMH vhdr vhdr vdda vdda sg13_lv_pmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+XMH vrep vhdr vdda vdda sg13_lv_pmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+* XMR holds the diode's drain near the ring's rail, with its gate on kd about 0.34 V above ground.
+* The diode's drain-source voltage then rises with vdda as the header's does, so the header's
+* channel-length modulation no longer pushes the ring. 32 fingers put vrep at 0.84 V at ss_hot, near
+* the ring's 0.83 V, and leave XMR 0.07 V of drop at ff_cold and 1.32 V.
+XMR vhdr kd vrep vdda sg13_lv_pmos w=64u l=1u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
 XKC vhdr vbn kd vssa sg13_lv_nmos w=64u l=2u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 XMK1 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XMK2 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XMK3 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XMK4 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-XRS ks vssa vssa rsil w=0.5u l=234u b=0
+* 241u rather than 234u takes back the 1 to 2% that the diode's lower drain-source voltage adds to the header
+XRS ks vssa vssa rsil w=0.5u l=241u b=0
 
 * header decoupling, bottom plate on vdda
 XC1 vhdr vdda cap_cmim w=25.8u l=25.8u
