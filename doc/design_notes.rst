@@ -118,7 +118,13 @@ Slices restaggered for the starved ring
    The full ring bench with the raised wire gives kvco_min_ratio 0.788, 0.841 and 0.762 and kvco_max_ratio 1.231, 1.060 and 1.271 at ff_cold, ss_hot and tt, with analog_worth 4.30, 3.57 and 4.01 and band_overlap 77.9, 71.8 and 76.1%. The margins are thin at tt, where the top slice reaches vth in the slow bands and lies above it in the fast ones. With the 5 fF estimates and no wire on out the ring runs faster, and ff_cold gives 0.759 and 1.247 (band 0), just short of the kvco_low row, so the extracted ring must be run before the sizes are taken as final. The analog worth is about 1.7 times its old value at ff_cold and 2.3 times at ss_hot, and the gain at vmid rises with it (band 16 at ss_hot from 120 to 251 MHz/V), so the trim rule will pick lower pump codes. The ``model`` and ``loop`` benches have not been rerun with these slices.
 
 Supply pushing
-   The supply_pushing row holds the ring within ±25 %/V. The drift_hold case steps vdda by 5% (about 60 mV), and for a type-II loop with a damping near 0.7 a frequency step Δf/f gives a peak time error near 0.46·(Δf/f)/ωn at the detector. With the loop's bandwidth between 1.5 and 2.25 MHz (ωn near 4.6 to 6.9 Mrad/s), 25 %/V gives 1.5% and a peak of 1.0 to 1.5 ns, under the 2 ns err2 threshold that drops lock, and the step stays within about one band unit of the analog window. The saturated header gives 68 to 89 %/V (ring bench, raised wire) and 68 to 90 %/V on the schematic's own estimates, against the old +159 to +176 %/V. The bias reference sets most of it: over ±5% of vdda the ibn current rises 48 to 56 %/V at the three corners (DC sweeps of the bias alone), because the voltage across the reference resistor (node src) rises with vdda, and the header sinks, whose drains sit at vhdr, add 21 to 23 %/V. The ring turns a current change into about 0.72 of that change in frequency. Three header designs were tried: 60 fingers of 2u/1u on the old diode (150 to 168 %/V, still in triode), the 16-finger 2u/1u diode with 64 to 128 header fingers (68 to 112 %/V, higher where the header has less drop), and 2u/2u fingers with a 32-finger diode (102 %/V at ss_hot, with 0.175 V of drop). With the four header sinks replaced by an ideal 42 µA source in a scratch copy of the bias, the ring pushes +21.7 %/V at ss_hot, so the header and the ring alone meet the row. It needs a reference whose current holds against vdda, outside the header. The cascoded reference (see Bias reference against the supply) with its 85% rsil resistor brings the extracted ring to 14.2, 19.2 and 12.7 %/V at tt, ss_hot and ff_cold.
+   The supply_pushing row holds the ring within ±25 %/V. The drift_hold case steps vdda by 5% (about 60 mV), and for a type-II loop with a damping near 0.7 a frequency step Δf/f gives a peak time error near 0.46·(Δf/f)/ωn at the detector. With the loop's bandwidth between 1.5 and 2.25 MHz (ωn near 4.6 to 6.9 Mrad/s), 25 %/V gives 1.5% and a peak of 1.0 to 1.5 ns, under the 2 ns err2 threshold that drops lock, and the step stays within about one band unit of the analog window. The saturated header gives 68 to 89 %/V (ring bench, raised wire) and 68 to 90 %/V on the schematic's own estimates, against the old +159 to +176 %/V. The bias reference sets most of it: over ±5% of vdda the ibn current rises 48 to 56 %/V at the three corners (DC sweeps of the bias alone), because the voltage across the reference resistor (node src) rises with vdda, and the header sinks, whose drains sit at vhdr, add 21 to 23 %/V. The ring turns a current change into about 0.72 of that change in frequency. Three header designs were tried: 60 fingers of 2u/1u on the old diode (150 to 168 %/V, still in triode), the 16-finger 2u/1u diode with 64 to 128 header fingers (68 to 112 %/V, higher where the header has less drop), and 2u/2u fingers with a 32-finger diode (102 %/V at ss_hot, with 0.175 V of drop). With the four header sinks replaced by an ideal 42 µA source in a scratch copy of the bias, the ring pushes +21.7 %/V at ss_hot, so the header and the ring alone meet the row. It needs a reference whose current holds against vdda, outside the header. The cascoded reference (see Bias reference against the supply) with its 85% rsil resistor brings the extracted ring to 14.2, 19.2 and 12.7 %/V at tt, ss_hot and ff_cold. The cascoded header reference below brings it to 3.1, 6.7 and 4.5 %/V.
+
+Header channel-length modulation
+   The 5% supply step of the drift case took clk_out 1.02% over its target at ss_hot (model bench of run (A)), because the first reference cycle after the step runs at the pushed frequency before the loop or the logic can act. The ring's stages sit on vring and the driver on vddd, so vdda reaches the ring only through the header's current, and vring moves by only 4.5 mV while vdda moves from 1.083 to 1.197 V (ss_hot, band 15, vmid). The header's drain-source voltage therefore follows vdda almost one for one. A deck of the bias block with one copy of the header, its drain held at 0.83 V, gives the header 21.9 %/V, and 17.8 %/V with its gate-source voltage held, which is the header's own channel-length modulation at 0.25 to 0.37 V of drop. A ring run with the header's gate shifted exactly with vdda reads 15.8 %/V against 19.2 %/V, so about 82% of the pushing is the header's and 18% the reference's tracking. Two attempts were made, each on the ring bench without mismatch samples at the three corners:
+
+   * A 310 kΩ rppd bleed (XRB) from vdda into kd, the drain of the header sinks, makes the diode's current fall about 3 %/V with vdda, with XRS shortened to 215 µm. The ring pushed 13.3, 8.3 and 7.6 %/V at ss_hot, tt and ff_cold, and the model at ss_hot gave clk_out_over_pct 0.670%, but the bias block's disabled current rose from 226 to 475 nA at ss_hot, because XRB feeds the sinks' leakage at 125 °C.
+   * A cascode (XMR, 64u/1u in 32 fingers, gate on kd) between the diode's drain (vrep) and vhdr holds vrep near 0.84 V at ss_hot, close to the ring's rail, so the diode's drain-source voltage follows vdda as the header's does. XRS is 241 µm to restore the header's current. The ring pushes 6.7, 3.1 and 4.5 %/V at ss_hot, tt and ff_cold, with f_high 1408, 1645 and 2042 MHz, f_low 451, 551 and 742 MHz, overlap 70.5, 73.5 and 73.8%, kvco_min_ratio 0.818, 0.775 and 0.694 and header drops of 0.252, 0.319 and 0.382 V. The model at ss_hot gives clk_out_over_pct 0.488%, now set by the forced band step, with lock_time 16.40 µs, bandwidth 1.98 to 2.54 MHz and drift lock held, and the bias bench at ss_hot is unchanged (227 nA disabled, start in 278 ns). XMR keeps about 0.07 V across it at ff_cold with vdda at 1.32 V (hand deck). This is the design.
 
 Merging NAND output load
    out carries the two first-stage inputs, the driver's input, the two NAND halves' drains and the drawn wire, and two halves drive it in parallel. Each half is therefore sized as a stage, with its NMOS stack at twice the stage width, so that each sees about the load of a stage node. Adding 20 fF on out at ss_hot lengthened band 0's period at vtl by 9.3%, or 0.47% a femtofarad (128-finger header, raised wire). With band 0 at 1544 MHz at vtl at ss_hot (ring bench, raised wire), the drawing may add about 115 fF on out beyond the 6 fF estimate before f_high misses 1.0 GHz, and about 60 fF to keep 1.2 GHz.
@@ -381,7 +387,7 @@ Corner spread of the reference
    With the cascodes and rppd alone, ibn was 29% above tt at ss_hot and 14% below at ff_cold, against +16% and -4% in the first reference. The first reference's supply dependence had folded the corners' supplies into its corner figures, and its drains sat higher. The resistor is now 24.9 µm of rppd in series with 165 µm of rsil. rsil rises about 0.3% a degree and 14% at res wcs, so it takes the current down at ss_hot and up at ff_cold.
 
 Header current
-   The header sinks are cascoded by XKC (64u/2u, gate on vbn), so their drains no longer follow vhdr. At ss_hot the ring's own pushing depends strongly on the header current, because the header has less drop as the current grows. On the ring bench at ss_hot a header of 56.3 µA pushed +67.5 %/V, 49.6 µA pushed +46.4 %/V and 41.4 µA pushed +25.1 %/V, all with cascoded sinks. The sinks are now four 24u/1u devices whose sources share 234 µm of rsil (XRS). XRS sets most of the current, so the header current falls with temperature and with res wcs, and it depends less on ibn.
+   The header sinks are cascoded by XKC (64u/2u, gate on vbn), so their drains no longer follow vhdr. At ss_hot the ring's own pushing depends strongly on the header current, because the header has less drop as the current grows. On the ring bench at ss_hot a header of 56.3 µA pushed +67.5 %/V, 49.6 µA pushed +46.4 %/V and 41.4 µA pushed +25.1 %/V, all with cascoded sinks. The sinks are now four 24u/1u devices whose sources share 241 µm of rsil (XRS, 234 µm before the header reference was cascoded). XRS sets most of the current, so the header current falls with temperature and with res wcs, and it depends less on ibn.
 
 .. list-table:: Reference currents at each corner's own supply, and their change over ±5% of it
    :header-rows: 1
