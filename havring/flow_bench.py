@@ -176,12 +176,19 @@ def run_report(work, corner, results, flow_home, power=False):
     errors = error_lines(text)
     if errors:
         raise FlowError(f"openroad at {corner} reports: {errors[0][:200]}")
-    section(text, "end")
+    if not re.search(r"(?m)^== end\s*$", text):
+        raise FlowError(f"openroad at {corner} stopped before the end of its report; see {report}")
     return text
+
+
+def electrical_violations(text):
+    """Count of pins that report_check_types lists as violating a slew, capacitance or fanout limit."""
+    return len(re.findall(r"\(VIOLATED\)", text))
 
 
 def main():
     started = time.process_time()
+    wall = time.monotonic()
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold the stock flow")
@@ -214,6 +221,10 @@ def main():
         figures[f"setup_slack_{corner}_ns"] = worst_slack(section(text, "setup"), "max")
         figures[f"hold_slack_{corner}_ns"] = worst_slack(section(text, "hold"), "min")
         figures[f"wrap_lag_{corner}_ns"] = wrap_lag(section(text, "wrap lag"))
+        electrical = electrical_violations(section(text, "electrical"))
+        if electrical:
+            print(f"note: {electrical} pins over a Liberty slew, capacitance or fanout limit at the {corner} corner; "
+                  f"see {folder / f'report_{corner}.txt'}", flush=True)
     print("power at the typical corner: " + POWER_ASSUMED, flush=True)
     text = run_report(folder, "typ", results, flow_home, power=True)
     power = total_power_mw(section(text, "power"))
@@ -221,6 +232,8 @@ def main():
     cells = logic_cells(section(text, "cells"))
     cpu = time.process_time() - started + sum(os.times()[2:4])
 
+    print("wrap lag: the fast corner's Liberty is at 1.32 V against ff_cold's 1.26 V; the typical corner's "
+          "figure, wrap_lag_typ_ns, is slower than ff_cold and bounds it from above", flush=True)
     print(f"cells: sg13g2_stdcell instances of LEF class CORE (logic, registers, clock and repair buffers, "
           f"tie cells); fill, decap and antenna cells left out", flush=True)
     print(f"route_violations = {violations}")
@@ -232,6 +245,7 @@ def main():
     print(f"wrap_lag_typ_ns = {wrap_typ:.4f}")
     print(f"power_mw = {power:.4f}")
     print(f"cells = {cells}")
+    print(f"wall_s = {time.monotonic() - wall:.0f}")
     print(f"cpu_s = {cpu:.1f}", flush=True)
 
 

@@ -2,8 +2,8 @@
 
 import pytest
 
-from havring.flow_bench import (FlowError, error_lines, logic_cells, route_violations, section, total_power_mw,
-                                worst_slack, wrap_lag)
+from havring.flow_bench import (FlowError, electrical_violations, error_lines, logic_cells, route_violations, section,
+                                total_power_mw, worst_slack, wrap_lag)
 
 CLEAN = """\
 OpenROAD 26Q2
@@ -145,6 +145,18 @@ def test_error_lines_found():
     assert error_lines(log) == ["[ERROR GRT-0116] Global routing finished with congestion."]
     assert error_lines("Error: report.tcl, 12 invalid command name\n")
     assert not error_lines("[WARNING STA-1010] No common period was found between clocks div8 and ref_clk.\n")
+
+
+def test_electrical_violations_counted():
+    report = """max fanout
+
+Pin                                   Limit Fanout  Slack
+---------------------------------------------------------
+_10580_/Y                                 8      9        (VIOLATED)
+_11710_/Y                                 8      9        (VIOLATED)
+"""
+    assert electrical_violations(report) == 2
+    assert electrical_violations("max slew\n") == 0
 
 
 # Missing or garbled sections
