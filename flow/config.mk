@@ -1,5 +1,5 @@
 # havring_logic through the stock OpenROAD flow on ihp-sg13g2.
-# Run from the flow's own folder: make -C $FLOW_HOME DESIGN_CONFIG=<this file> finish
+# Run as make -C $FLOW_HOME DESIGN_CONFIG=<absolute path of this file> finish
 # (havring/flow_bench.py does so, with WORK_HOME in its own folder).
 
 HAVRING_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
@@ -20,13 +20,21 @@ export SDC_FILE = $(HAVRING_FLOW)/constraint.sdc
 # Repair at the kit's slow and fast corners, not at the typical one only
 export CORNERS = slow fast
 
-# A modest utilisation keeps placement and routing short
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# A modest utilisation and two sites of padding on either side of each cell: the cells' pins are reached
+# by Via1 onto Metal2, and cells that abut leave Metal2 so crowded that the detailed router spends most
+# of its time on Metal2 spacing and shorts. Placement is not timing-driven: the slack is wide, and the
+# repair after the tree closes what is left.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+export GPL_TIMING_DRIVEN = 0
 
-# Liberty's fanout limit of 8 binds the clock tree too
+# Liberty's fanout limit of 8 binds the clock tree too. Small buffers serve a 50 MHz tree: the default
+# sg13g2_buf_16 throughout took 2.5 mW at the typical corner against about 1 mW for these.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 # Timing repair after the tree, with the SDC sourced again so that port budgets follow the tree
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -35,12 +43,15 @@ export HAVRING_SDC = $(SDC_FILE)
 export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.1
 
-# Tracks on the cells' grid and a lighter layer adjustment cut routing time
+# Tracks on the cells' grid, and global routing that leaves Metal2 and Metal3 mostly to pin access
 export MAKE_TRACKS = $(HAVRING_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(HAVRING_FLOW)/fastroute.tcl
 
 # Bound the detailed router by its iteration count
 export DETAILED_ROUTE_END_ITERATION = 20
+
+# The bench reads its own reports, not the flow's metrics at each step
+export SKIP_REPORT_METRICS = 1
 
 # Share the machine
 export NUM_CORES ?= 2
