@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/havring.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff layout layout_picture loop model logic ring bench plots lock clean
+.PHONY: setup test pytest signoff layout layout_picture loop model logic flow ring bench plots lock clean
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -43,6 +43,10 @@ model: setup
 # Run the logic's own cocotb bench on the committed tables
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
+
+# Put the logic through the stock OpenROAD flow and time and power the routed design
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt
 
 # Run the ring tuning bench at one corner
 ring:
