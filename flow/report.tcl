@@ -46,6 +46,9 @@ report_checks -from [get_clocks div8] -to [get_clocks ref_clk] -path_delay max \
 
 puts "== electrical"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "max slew violation count [sta::max_slew_violation_count]"
+puts "max capacitance violation count [sta::max_capacitance_violation_count]"
+puts "max fanout violation count [sta::max_fanout_violation_count]"
 
 if {$power} {
   # Switching activity: data inputs 0.1 transitions per ref_clk period, the Johnson phase two per div8

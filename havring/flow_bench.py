@@ -132,13 +132,15 @@ def run_flow(work, flow_home, log):
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}",
                f"NUM_CORES={CORES}", "finish"]
     print(f"running the stock flow: {' '.join(command)}", flush=True)
+    shown = set()
     with open(log, "w") as out:
         process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                    errors="replace")
         for line in process.stdout:
             out.write(line)
             stage = STAGE_LINE.match(line)
-            if stage:
+            if stage and stage.group(1) not in shown:
+                shown.add(stage.group(1))
                 print(f"  step {stage.group(1)} done in {stage.group(2)} s", flush=True)
             elif "[INFO DRT-0199]" in line:
                 print(f"  detailed routing: {line.split(']', 1)[1].strip().lower()}", flush=True)
@@ -182,8 +184,14 @@ def run_report(work, corner, results, flow_home, power=False):
 
 
 def electrical_violations(text):
-    """Count of pins that report_check_types lists as violating a slew, capacitance or fanout limit."""
-    return len(re.findall(r"\(VIOLATED\)", text))
+    """Pins over a Liberty slew, capacitance or fanout limit: the sum of the three counts that the report prints."""
+    total = 0
+    for kind in ("slew", "capacitance", "fanout"):
+        found = re.findall(rf"(?m)^max {kind} violation count (\d+)\s*$", text)
+        if len(found) != 1:
+            raise FlowError(f"expected one max {kind} violation count, found {len(found)}")
+        total += int(found[0])
+    return total
 
 
 def main():

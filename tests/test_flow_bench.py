@@ -154,9 +154,17 @@ Pin                                   Limit Fanout  Slack
 ---------------------------------------------------------
 _10580_/Y                                 8      9        (VIOLATED)
 _11710_/Y                                 8      9        (VIOLATED)
+
+max slew violation count 0
+max capacitance violation count 1
+max fanout violation count 2
 """
-    assert electrical_violations(report) == 2
-    assert electrical_violations("max slew\n") == 0
+    assert electrical_violations(report) == 3
+
+
+def test_electrical_counts_missing_raise():
+    with pytest.raises(FlowError, match="fanout"):
+        electrical_violations("max slew violation count 0\nmax capacitance violation count 0\n")
 
 
 # Missing or garbled sections
