@@ -17,7 +17,8 @@ export VERILOG_FILES = $(addprefix $(HAVRING_LOGIC)/, \
 	sequencer.sv havring_logic.sv)
 export SDC_FILE = $(HAVRING_FLOW)/constraint.sdc
 
-# Repair at the kit's slow and fast corners, not at the typical one only
+# Repair at the kit's slow and fast corners, not at the typical one only: the platform's SLOW_LIB_FILES
+# and FAST_LIB_FILES, sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C
 export CORNERS = slow fast
 
 # A modest utilisation and two sites of padding on either side of each cell: the cells' pins are reached
