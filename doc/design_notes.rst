@@ -480,3 +480,14 @@ One-run kick fit
 
 Singular operating point of the control-node deck
    At vctrl 0.5525 V (tt, band 9) the control node's noise deck stopped on a singular matrix at the filter's inner resistor node before gmin stepping recovered it, which the run treats as an error. Every noise deck now sets a 1 TΩ shunt on each node, which adds under 0.1% to the noiseless 1 GΩ resistor that holds vctrl.
+
+Logic implementation
+--------------------
+
+The logic goes through the stock OpenROAD flow for sg13g2_stdcell (``flow/config.mk``, ``flow/constraint.sdc``) with the platform's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners, and the ``flow`` bench (``havring/flow_bench.py``) times the routed design at both with a 5% derate and reads its power at the typical corner. The figures in these notes come from ``signoff sim signoff/havring.toml flow`` on the branch that added the bench.
+
+Routing time on Metal2
+   At 40% utilisation with abutting cells the first detailed-routing iteration took about 11 CPU-minutes with 2,867 violations, most of them Metal2 spacing and shorts where the router reaches the cells' pins. Two sites of padding on each side of every cell, 30% utilisation, a global route that keeps 90% of Metal2 and 60% of Metal3 for pin access, and the routing tracks on the LEF's 0.48 and 0.42 µm pitches (the platform's own script puts Metal2 and Metal4 on 0.42 µm) brought the whole flow from over 1,600 s to about 900 s of CPU with no violation left. Detailed routing still takes 566 s of it.
+
+Logic power (open)
+   The routed logic draws 4.37 mW at the typical corner against 1.5 mW, with ref_clk and fb at 50 MHz, div8 at 125 MHz and data inputs switching 0.1 times a reference period. The registers take 2.57 mW, the clock tree 1.12 mW and the other logic 0.69 mW. The 865 registers are clocked on every reference cycle, and their clock pins alone draw about 2.4 mW with every data input held still. The stock tree, built from sg13g2_buf_16, gave 6.2 mW in all, and a tree of sg13g2_buf_2 and sg13g2_buf_4 alone gives 4.37 mW. Because the registers and the other logic alone take 3.26 mW, no tree or placement setting reaches 1.5 mW. The 360 registers that hold the walk counts stay still after the walk, so gating their clock is the next attempt. It changes the RTL, and the platform marks its clock-gating cell (sg13g2_lgcp_1) as don't-use, so it is not made yet.

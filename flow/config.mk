@@ -1,6 +1,4 @@
-# havring_logic through the stock OpenROAD flow on ihp-sg13g2.
-# Run as make -C $FLOW_HOME DESIGN_CONFIG=<absolute path of this file> finish
-# (havring/flow_bench.py does so, with WORK_HOME in its own folder).
+# havring_logic on ihp-sg13g2
 
 HAVRING_FLOW := $(abspath $(dir $(DESIGN_CONFIG)))
 HAVRING_LOGIC := $(abspath $(HAVRING_FLOW)/../logic)

@@ -1,10 +1,4 @@
-"""Flow bench: the logic through the stock OpenROAD flow, then timing and power of the routed design.
-
-Runs the flow's own make targets on flow/config.mk through detailed routing and finish, then one
-openroad session a corner on the routed design (flow/report.tcl) with the flow's extracted parasitics:
-setup and hold at the kit's slow and fast corners, the wrap counter's lag at both, and the power at the
-typical corner.
-"""
+"""Flow bench"""
 
 import math
 import os
