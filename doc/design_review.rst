@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - high
      - The wrap counter lags the Johnson phase by 0.5 to 1 ns. A reference edge inside that lag reads a count eight cycles off in 12 to 24% of windows.
      - A copy of the wrap counter on the falling edge of div8. The sampled phase picks the copy that last changed at least four ring cycles earlier, and the lag is constrained in the flow.
-     - ``logic`` bench (reference edges inside a 2 ns lag). The flow's constraint on the lag is not built yet.
+     - ``logic`` bench (reference edges inside a 2 ns lag), and the ``flow`` bench's wrap_lag_slow and wrap_lag_fast rows, which hold the routed lag under four ring periods of band 0 at ss_hot and ff_cold.
    * - 7
      - high
      - At a fixed band the ring drifts about 0.1%/K while the analog cell covers about ±1%, so lock is lost after 10 to 20 K of warming, and a relock searches with the loop open while clk_out still runs.
@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - medium
      - At 1.14 V and 125 °C a cascoded pump has 0.29 V for its source stack at vctrl 0.85 V, against 0.30 to 0.39 V needed.
      - Control window 0.40 to 0.75 V, and the analog cell's range fitted inside it.
-     - ``cp`` block bench over 0.40 to 0.75 V at every corner. The pump_match row belongs to the spur bench, which is not built yet.
+     - ``cp`` block bench over 0.40 to 0.75 V at every corner, and the ``spur`` bench's pump_match row.
    * - 10
      - medium
      - Eight-cycle walk counts at the slowest band of ss_hot resolve only 1.5 to 2.2%, coarser than a band step, and raised false walk flags.
