@@ -167,3 +167,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The plan's bound on the fixed load was too loose, because the unit-capacitor condition leaves about 14.8 C_u even with no C_in or C_j.
      - The extracted span governs the drawn wiring, and the condition's terms are measured on the drawn ring.
      - ``ring`` bench on the extracted ring at every corner: span_ratio, f_high, f_low, unit_cap, and the terms c_unit_ff, c_in_ff, c_j_ff and c_fixed_ff; the ``drawn`` bench of ``signoff/twinring.toml`` (drawn_ratio).
+   * - 45
+     - low
+     - For the jitter estimate the model gave only the loop gain and the low-pass from reference to output, while the ring's noise needs the sampled high-pass 1/(1+L), the pump's noise a transfer weighted by its on-time, and the filter resistor's noise its own path through C1/(C1+C2).
+     - ``model/jitter.py`` carries the three transfers and the pump's duty, and the model bench takes every source through them.
+     - pytest cases with known answers (``tests/test_jitter.py``): the high-pass inside and outside the bandwidth and against one minus the low-pass, the pump transfer at 2πN/Icp, the resistor path through C1/(C1+C2) and its pole, and the integration of flat, 1/f² and spur spectra with the band's edges.

@@ -83,7 +83,7 @@ You need the machine's `signoff` command (the project's sign-off, `signoff help`
 | `make loop` | Installs the Python packages, then runs the main job at the typical corner: the loop bench, which settles the loop from a 2 ns step and checks ten cycles on transistors (`signoff sim signoff/havring.toml loop --corner tt`) |
 | `make test` | Installs the Python packages, draws the twin ring, runs the unit tests (pytest) and the whole sign-off of both configurations (`signoff run signoff/havring.toml` and `signoff run signoff/twinring.toml`) |
 
-`make model`, `make logic`, `make ring`, `make bench BENCH=cp` and `CORNER=ss_hot` run one bench at one corner while you design. `make layout` draws the twin ring into `build/layout/twinring.gds` with `layout/twinring.py`, which needs the klayout module of `PYTHON_EXE` (default `/opt/eda/bin/python3`), and `make layout_picture` redraws `doc/layout.png`. `make plots` draws the tuning curves and the lock transient from the last ring and loop runs. `scripts/loop_by_hand.sh` runs the loop bench outside signoff at the typical corner with behavioural stand-ins (in `model/spice/`) for any blocks named on its command line.
+`make model`, `make logic`, `make flow`, `make ring`, `make bench BENCH=cp` and `CORNER=ss_hot` run one bench at one corner while you design. `make layout` draws the twin ring into `build/layout/twinring.gds` with `layout/twinring.py`, which needs the klayout module of `PYTHON_EXE` (default `/opt/eda/bin/python3`), and `make layout_picture` redraws `doc/layout.png`. `make plots` draws the tuning curves, the lock transient and the phase noise by source from the last sign-off run's ring, loop and model benches. `scripts/loop_by_hand.sh` runs the loop bench outside signoff at the typical corner with behavioural stand-ins (in `model/spice/`) for any blocks named on its command line.
 
 ## Blocks
 
@@ -106,15 +106,16 @@ The twin ring is the one drawn block. `layout/twinring.py` places its two rings 
 
 `analog/havring_analog.sp` joins them into the macro's analog part, which the loop bench includes. The loop filter has a vdda pin, because its preset transmission gates need inverted gate drive, and a vc1 pin, the top plate of C1, which the window comparators watch.
 
-The logic is synthesisable SystemVerilog in `logic/`, one module a function, with `logic/synth.tcl` for Yosys onto sg13g2_stdcell. `doc/logic.rst` gives its sequence and registers.
+The logic is synthesisable SystemVerilog in `logic/`, one module a function, with `logic/synth.tcl` for Yosys onto sg13g2_stdcell and `flow/` for the stock OpenROAD flow. `doc/logic.rst` gives its sequence and registers.
 
 ## Benches
 
 | Bench | Kind | What it does |
 |---|---|---|
 | `ring` | command, `havring/ring_bench.py` | Sweeps the twin ring over its 32 bands at seven control voltages with the loop's own loads, bias and 20 ps step (`havring/ringtable.py`). f_high is band 0 at the corner's vtl, f_low band 31 at its vth, and the gain window runs from vtl to vth, all at the taps' own voltages at the corner's supply. A mismatch sample measures only the overlap and the band steps. |
-| `model` | command, `havring/model_bench.py` | Measures every block at the corner through its real neighbours (`havring/blocks.py`: the ring at the corner's temperature and at -40 and 125 °C, supply pushing, taps, filter, pump, divider at N = 16 to 20, detector, prescaler from its 16 start states, comparators, phase window), then gives the bandwidth and peaking of every band at its own lock voltage from the loop's small-signal response (`model/response.py`) and runs the logic in Icarus under cocotb against the edge-by-edge model (`model/loop.py`) for lock time, the monitor and the drift case. |
+| `model` | command, `havring/model_bench.py` | Measures every block at the corner through its real neighbours (`havring/blocks.py`: the ring at the corner's temperature and at -40 and 125 °C, supply pushing, taps, filter, pump, divider at N = 16 to 20, detector, prescaler from its 16 start states, comparators, phase window), then gives the bandwidth and peaking of every band at its own lock voltage from the loop's small-signal response (`model/response.py`) and runs the logic in Icarus under cocotb against the edge-by-edge model (`model/loop.py`) for lock time, the monitor and the drift case. At the lock point of 1.0 GHz it then estimates the random jitter: the ring's impulse sensitivity from charge kicks and its stages' `.noise` at frozen bias points (`havring/ringnoise.py`), the header, pump, control node, divider and detector from `.noise` (`havring/loopnoise.py`), each taken through the loop's transfers and integrated from 10 kHz to 25 MHz (`model/jitter.py`). |
 | `loop` | command, the same script with `--loop` | Measures the ring in the band that the search picks and the blocks that the step needs, runs the model's 2 ns step with fb early, and then the loop in two runs: a settling run with the detector, phase window, pump, filter, comparators and bias on transistors and the ring and divider behavioural (fitted to the ring measured in that band), and ten reference cycles of the whole analog part on transistors, started in lock with fb 0.5 ns early. |
+| `flow` | command, no corners, `havring/flow_bench.py` | Runs the logic through the stock OpenROAD flow for sg13g2_stdcell (`flow/config.mk`, `flow/constraint.sdc`), then times the routed design at the flow's slow and fast corners with a 5% derate, reads the wrap counter's lag behind the Johnson phase and the logic's power at the typical corner (`flow/report.tcl`). |
 | `logic` | command, no corners, `havring/logic_bench.py` | Synthesises the logic (no latch, cell count) and runs its cocotb cases on the committed tables in `tests/cases/` (made by `tests/cases/make_tables.py`). |
 | `spur` | command, `havring/spur_bench.py` | Measures the ring's gain at the band and control voltage that lock 1.0 GHz, locks the real detector, pump and filter to a reference with the ring and divider behavioural at that gain, and gives the reference spur from the control voltage's ripple at the first three reference harmonics (`havring/spur.py`). It also gives the pump's source against sink current over 0.40 to 0.75 V at every code from 8 to 63 (the codes in use run from 10 at ss_hot to 22 at ff_cold), and the phase offset at which detector and pump deliver no net charge, which the five mismatch samples judge. |
 | `drawn` | command in `signoff/twinring.toml`, `havring/drawn_bench.py` | Band 0 at vmid on the extracted ring and on its bare schematic, each biased by the real bias block and loaded by the real driver, and their ratio. |
@@ -127,7 +128,7 @@ The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loo
 
 ## Documents
 
-- `doc/datasheet.rst`: operating conditions, ports and measured performance.
+- `doc/datasheet.rst`: the integration guide, with the operating conditions, ports, registers, power-up sequence, software procedures, performance and limitations.
 - `doc/design_review.rst`: the faults found in the plan and what covers each.
 - `doc/design_notes.rst`: design failures met while building, with cause and fix.
 - `doc/corner_crossings.rst`: the block benches, and the ring and loop benches on the extracted ring, at the crossings of the supply, temperature and passive ranges.
