@@ -167,6 +167,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The plan's bound on the fixed load was too loose, because the unit-capacitor condition leaves about 14.8 C_u even with no C_in or C_j.
      - The extracted span governs the drawn wiring, and the condition's terms are measured on the drawn ring.
      - ``ring`` bench on the extracted ring at every corner: span_ratio, f_high, f_low, unit_cap, and the terms c_unit_ff, c_in_ff, c_j_ff and c_fixed_ff; the ``drawn`` bench of ``signoff/twinring.toml`` (drawn_ratio).
+   * - 32
+     - high
+     - ``make loop``, the README's main job, stopped on a fresh clone because no target drew the layout that its bench simulates.
+     - The targets that simulate the ring (``loop``, ``model``, ``ring``, ``bench``) draw it first.
+     - pytest cases that run ``make -n`` on each of them beside no build folder (``tests/test_makefile.py``), and ``make loop`` on a fresh clone with an empty home.
    * - 45
      - low
      - For the jitter estimate the model gave only the loop gain and the low-pass from reference to output, while the ring's noise needs the sampled high-pass 1/(1+L), the pump's noise a transfer weighted by its on-time, and the filter resistor's noise its own path through C1/(C1+C2).
