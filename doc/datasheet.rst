@@ -815,12 +815,12 @@ Every figure comes from run (A), the sign-off run named in the README's results,
 Jitter (estimate)
 ~~~~~~~~~~~~~~~~~
 
-These rows will give the output jitter estimated from the ring's impulse sensitivity and the blocks' noise runs, at the same three corners. The bench is not built yet, so no figure is given.
+The random jitter at 1.0 GHz, integrated from 10 kHz to 25 MHz, is an estimate from the extracted ring's impulse sensitivity and the blocks' ``.noise`` runs, taken through the loop model's transfers, because ngspice has no periodic noise analysis. The model bench of run (B) gives 47.3 ps at ff_cold, and a hand run of the same estimate on the model bench's tt tables gives 52.3 ps at tt, against the specification's 12 ps. At tt the bias block's noise on the ring's header gives 50.3 ps, the ring's own devices 14.2 ps, the pump and the control node 1.1 ps each, and the divider and detector under 0.1 ps each. ``doc/phase_noise.png`` will show the spectra by source once a run gives them at every corner. Your reference's own jitter adds to these through the loop's low-pass.
 
 Logic implementation (stock flow)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-These rows will give the routing violations, setup and hold slack and routed power of the logic from the stock place-and-route flow. The flow script is not built yet, so no figure is given.
+The flow bench of run (B) routes the logic through the stock OpenROAD flow for sg13g2_stdcell with no violation. Timed at the platform's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners with a 5% derate, the setup slack is 0.508 ns and the hold slack 0.084 ns, and the wrap counter lags the Johnson phase by 0.718 and 0.305 ns, under four ring periods of band 0 (2.84 and 1.94 ns). The routed logic draws 4.37 mW at the typical corner, with ref_clk and fb at 50 MHz and div8 at 125 MHz, against the specification's 1.5 mW.
 
 Limitations
 -----------
@@ -828,7 +828,9 @@ Limitations
 This release does not yet meet or contain the following.
 
 * kvco_low is missed at ff_cold (0.687 against at least 0.76, run (A), extracted layout). The low gains are in bands 0 and 1, which run near 2 GHz and lie above the bands in use at that corner.
-* The clk_out overspeed row is missed at ss_hot (1.02% against at most 1%, run (A), model). The 5% supply step of the drift case takes ``clk_out`` over its target there before the loop drops ``out_en``.
+* The random jitter estimate is 47 to 52 ps against 12 ps. The bias block's noise on the ring's header dominates it.
+* The logic draws 4.37 mW against 1.5 mW, because its 865 registers are clocked on every reference cycle.
+* In run (B) the loop bench at ff_cold stopped on its probe's operating point, so lock on transistors at ff_cold is not shown by that run.
 * There is no reference-loss detector. The logic is clocked by ``ref_clk``, so if the reference stops, ``lock`` and ``out_en`` stay high and ``clk_out`` runs on while the loop drifts.
 * There is no power-down. ``preset`` is high in reset, through the open-loop steps and after a failed search, and the filter's preset string draws current whenever it is.
 * There is no top-level netlist with the ports of this datasheet yet. The analog part and the logic have not been simulated together on transistors. The logic runs against the loop model, and the loop bench drives the logic's pins from sources.

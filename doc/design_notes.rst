@@ -491,3 +491,12 @@ Routing time on Metal2
 
 Logic power (open)
    The routed logic draws 4.37 mW at the typical corner against 1.5 mW, with ref_clk and fb at 50 MHz, div8 at 125 MHz and data inputs switching 0.1 times a reference period. The registers take 2.57 mW, the clock tree 1.12 mW and the other logic 0.69 mW. The 865 registers are clocked on every reference cycle, and their clock pins alone draw about 2.4 mW with every data input held still. The stock tree, built from sg13g2_buf_16, gave 6.2 mW in all, and a tree of sg13g2_buf_2 and sg13g2_buf_4 alone gives 4.37 mW. Because the registers and the other logic alone take 3.26 mW, no tree or placement setting reaches 1.5 mW. The 360 registers that hold the walk counts stay still after the walk, so gating their clock is the next attempt. It changes the RTL, and the platform marks its clock-gating cell (sg13g2_lgcp_1) as don't-use, so it is not made yet.
+
+Sign-off run with the jitter estimate
+-------------------------------------
+
+Model bench past its time limit
+   In the ``--release`` run of commit 93c546f the model bench at tt and ss_hot was stopped by its 30-minute limit during the ring's kick run, after about 27 minutes of block tables and logic cases on a loaded 8-core machine, where the same tables had taken about 13 minutes in run (A). The limit is now 45 minutes. The whole run took 70 minutes of wall time and 319 minutes of one thread, and every bench that ran both there and in run (A) took about twice the CPU time (ring bench at tt 730 s against 343 s).
+
+Loop probe at ff_cold (open)
+   In the same run the loop bench at ff_cold stopped before its settling run's transistor part: the probe's operating point failed with the time step too small at ring_en, both with and without gmin stepping. Hand runs of the same deck with the bias block before its header cascode fail the same way, so the cascode is not the cause. Run (A) of commit d15f5b0 held lock at ff_cold. The cause is not found yet, and the rows of that run stand in ``signoff/pending``.

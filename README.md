@@ -18,6 +18,8 @@ To integrate the macro, you need `doc/datasheet.rst`. It gives the operating con
 
 ## Results
 
+A sign-off run with `--release`, (B), on a clean clone of commit 93c546f ended SIGNOFF FAIL for `signoff/havring.toml`, as a release run must while rows stand open. In it the new rows read as follows. The jitter is an estimate, because ngspice has no periodic noise analysis: 47.3 ps at ff_cold (model bench), and 52.3 ps at tt in a hand run of the same estimate on the model bench's tt tables, against 12 ps, with the bias block's noise on the ring's header as its largest term (`doc/design_notes.rst`, Jitter estimate). The routed logic (flow bench) has no routing violation, setup slack 0.508 ns and hold slack 0.084 ns at the slow and fast corners with a 5% derate, a wrap counter lag of 0.718 and 0.305 ns, and 4.37 mW of power against 1.5 mW. With the header reference cascoded, the extracted ring pushes 3.1, 6.7 and 4.5 %/V at tt, ss_hot and ff_cold, and the clk_out overspeed of the drift case is 0.40% at ff_cold. The model bench at tt and ss_hot hit its 30-minute limit in run (B), which is now 45 minutes, and the loop bench at ff_cold stopped on its probe's operating point (`signoff/pending`). The table below is still that of run (A).
+
 The twin ring is drawn, and every ring, model, loop and spur figure below comes from its Magic extraction (capacitance only), with the other blocks as schematics with their estimated junction, wire and bottom-plate loads. Every figure comes from one run, (A): the `signoff run` of `.ci/run` on a clean clone of commit d15f5b0, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml`. The table is printed from that run's logs by `scripts/results_table.py`. Each row's source names the netlist: extracted ring, schematic, or the model fed by block tables that the `model` bench measures on the extracted ring and the schematics at the same corner. signoff's own report calls these rows "on the schematic", because the other blocks are schematics; the ring's netlist in them is the extracted one.
 
 | Row | Source, run (A) | Limit | tt | ss_hot | ff_cold |
@@ -72,7 +74,7 @@ The twin ring is drawn, and every ring, model, loop and spur figure below comes 
 
 The five fixed-seed mismatch samples at tt give a least overlap of 71.9 to 74.5% and a least band step of 1.52 to 1.54% (ring), and detector and pump offsets of 10.9, 24.5, 17.5, 20.0 and 15.6 ps (spur, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. In run (A) the spur bench's lock run loaded the detector with fixed capacitors in place of the phase window; with the phase window itself in the lock run, `signoff sim signoff/havring.toml spur --samples 0` of the next commit gives -74.1, -72.5 and -72.4 dBc at tt, ss_hot and ff_cold, with 50 to 60 s more CPU a corner. The logic bench (no corners) gives 0 failed cases, out_of_band_flagged 1 and 0 unknown outputs after reset, with 5,337 sg13g2_stdcell cells and 49 s of CPU. All four planted faults were caught. Every bench run of (A) together took 168 minutes of one thread, besides the three phase-window deck runs, which print no CPU figure, and the run took about 50 minutes on 8 cores.
 
-Two rows are missed and stand in `signoff/pending` with their reasons: kvco_low at ff_cold, in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the own row on clk_out overspeed at ss_hot, by 0.02%. The jitter and flow rows are not built yet.
+In run (A) two rows were missed: kvco_low at ff_cold, in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the own row on clk_out overspeed at ss_hot, by 0.02%, which the cascoded header reference has since mended. `signoff/pending` lists every row that is open now, with its figure and reason.
 
 ## Using the project
 
