@@ -498,5 +498,8 @@ Sign-off run with the jitter estimate
 Model bench past its time limit
    In the ``--release`` run of commit 93c546f the model bench at tt and ss_hot was stopped by its 30-minute limit during the ring's kick run, after about 27 minutes of block tables and logic cases on a loaded 8-core machine, where the same tables had taken about 13 minutes in run (A). The limit is now 45 minutes. The whole run took 70 minutes of wall time and 319 minutes of one thread, and every bench that ran both there and in run (A) took about twice the CPU time (ring bench at tt 730 s against 343 s).
 
+Kick linearity at ss_hot (open)
+   In the CI run of commit f66c36c one of the four double-charge kicks at ss_hot shifted the edges 1.64 times a single kick (the others 1.99, 2.00 and 2.06), outside the 1.8 to 2.2 that the estimate accepts, and the error stopped the whole model bench at that corner. The jitter estimate's failure now leaves the jitter row without a figure and lets the bench's other rows stand. The kick's placement at ss_hot, where the one-run fit already differed most from the two-run form, is still to be looked at.
+
 Loop probe at ff_cold (open)
    In the same run the loop bench at ff_cold stopped before its settling run's transistor part: the probe's operating point failed with the time step too small at ring_en, both with and without gmin stepping. Hand runs of the same deck with the bias block before its header cascode fail the same way, so the cascode is not the cause. Run (A) of commit d15f5b0 held lock at ff_cold. The cause is not found yet, and the rows of that run stand in ``signoff/pending``.

@@ -145,7 +145,14 @@ def model(env):
     # Reduce the model to the rows
     bw_min, bw_max, peaking = bandwidth_figures(tables)
     lock_time, monitor_error, drift_held, overspeed, lock_point = logic_figures(env, tables_path, tables)
-    estimate = jitter_figures(env, tables_path, tables, loads, lock_point)
+    # Leave the jitter row without a figure when its estimate cannot be made, so that the row fails alone
+    # while the bench's other rows stand
+    try:
+        estimate = jitter_figures(env, tables_path, tables, loads, lock_point)
+    except (ringnoise.RingNoiseError, loopnoise.LoopNoiseError, jitter.JitterError, spice.SimulationError,
+            measure.MeasureError) as error:
+        log(f"jitter estimate failed, so no jitter figure is printed: {type(error).__name__}: {error}")
+        estimate = None
 
     for name, value in tables.phwin.items():
         spice.figure(name.replace("_s", "_ns"), value * 1e9)
@@ -156,9 +163,10 @@ def model(env):
     spice.figure("monitor_error_pct", monitor_error)
     spice.figure("drift_lock_held", drift_held)
     spice.figure("clk_out_over_pct", overspeed)
-    spice.figure("jitter_ps", estimate["jitter_s"] * 1e12)
-    for name, value in estimate["jitter_by_source_s"].items():
-        spice.figure("jitter_" + name.replace(" and ", "_").replace(" ", "_") + "_ps", value * 1e12)
+    if estimate is not None:
+        spice.figure("jitter_ps", estimate["jitter_s"] * 1e12)
+        for name, value in estimate["jitter_by_source_s"].items():
+            spice.figure("jitter_" + name.replace(" and ", "_").replace(" ", "_") + "_ps", value * 1e12)
     spice.figure("model_cpu_s", cpu_seconds() - started)
 
 
