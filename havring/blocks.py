@@ -62,15 +62,20 @@ class BlockError(RuntimeError):
 
 # Netlist ports
 
-def subckt_ports(text, name):
-    """Return the port names of a subcircuit in a netlist, joining continuation lines."""
+def joined_lines(text):
+    """Lines of a netlist with every continuation line joined to the line it continues."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    for line in lines:
+    return lines
+
+
+def subckt_ports(text, name):
+    """Return the port names of a subcircuit in a netlist, joining continuation lines."""
+    for line in joined_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             return [word for word in words[2:] if "=" not in word]

@@ -191,13 +191,8 @@ def transition(t, v, vdd, direction, after):
 
 def subckt_lines(text, name):
     """Device lines of a subcircuit, continuation lines joined, by lower-case instance name."""
-    lines, inside, found = [], False, {}
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    for line in lines:
+    inside, found = False, {}
+    for line in blocks.joined_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
