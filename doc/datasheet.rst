@@ -834,8 +834,8 @@ This release does not yet meet or contain the following.
 * There is no reference-loss detector. The logic is clocked by ``ref_clk``, so if the reference stops, ``lock`` and ``out_en`` stay high and ``clk_out`` runs on while the loop drifts.
 * There is no power-down. ``preset`` is high in reset, through the open-loop steps and after a failed search, and the filter's preset string draws current whenever it is.
 * There is no top-level netlist with the ports of this datasheet yet. The analog part and the logic have not been simulated together on transistors. The logic runs against the loop model, and the loop bench drives the logic's pins from sources.
-* The logic has not been placed and routed, so its timing and power are not known, and the power row covers the analog part alone.
-* The jitter will be an estimate from the ring's impulse sensitivity and noise runs, not a measurement.
+* The power row covers the analog part alone. The routed logic's power is given by the flow bench on its own.
+* The jitter is an estimate from the ring's impulse sensitivity and the blocks' noise runs, not a measurement.
 * The specification names one analog-gated load cell a stage. The ring carries four slices a stage, because one cell cannot hold kvco_low over the span of the bands.
 * Some blocks are outside their targets at crossings of supply, temperature and passive corners beyond the three sign-off corners (``doc/corner_crossings.rst``).
 * The spread-spectrum mode is for a later release.
