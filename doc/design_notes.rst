@@ -498,6 +498,9 @@ Sign-off run with the jitter estimate
 Model bench past its time limit
    In the ``--release`` run of commit 93c546f the model bench at tt and ss_hot was stopped by its 30-minute limit during the ring's kick run, after about 27 minutes of block tables and logic cases on a loaded 8-core machine, where the same tables had taken about 13 minutes in run (A). The limit is now 45 minutes. The whole run took 70 minutes of wall time and 319 minutes of one thread, and every bench that ran both there and in run (A) took about twice the CPU time (ring bench at tt 730 s against 343 s).
 
+Threads of numpy's BLAS
+   numpy's OpenBLAS starts a thread on every core for each matrix call, and its threads spin while they wait. With the machine's eight cores busy, a least-squares fit of the size that the kick fit uses took 350 s of CPU against 4.6 s on one thread (a 200-call scratch script, run beside the day's bench runs). The benches' CPU figures count every thread of the bench's own process, so part of the doubling above is likely this. The benches and the model now set OPENBLAS_NUM_THREADS and OMP_NUM_THREADS to 1 on import unless they are set already, and ``.ci/run`` exports both.
+
 Kick linearity at ss_hot (open)
    In the CI run of commit f66c36c one of the four double-charge kicks at ss_hot shifted the edges 1.64 times a single kick (the others 1.99, 2.00 and 2.06), outside the 1.8 to 2.2 that the estimate accepts, and the error stopped the whole model bench at that corner. The jitter estimate's failure now leaves the jitter row without a figure and lets the bench's other rows stand. The kick's placement at ss_hot, where the one-run fit already differed most from the two-run form, is still to be looked at.
 
