@@ -18,6 +18,12 @@ BOLTZMANN = 1.380649e-23
 STEP = 10e-12
 STARTUP = 30e-9
 
+# The period settles with a time constant near 10 ns after the ring starts, and at ss_hot it is still
+# 3.5% off at 30 ns, so the kicks wait until two successive windows of cycles agree within the tolerance
+SETTLE_CYCLES = 8
+SETTLE_TOLERANCE = 1e-4
+SETTLE_STEPS = 12
+
 # The paused run is started with a far stop time and ended at its last breakpoint
 RUN_LIMIT = 1e-6
 
@@ -33,9 +39,10 @@ KICK_CENTER = KICK_EDGE + KICK_FLAT / 2
 # A 1% kick leaves 2 to 5% of its shift in the next four edges, in a fast part from the ring and a slower
 # part (about 0.5 a cycle) through vring and its decoupling, so the fit excludes the first edge after
 # a kick and carries a geometric tail for the rest. Four cycles apart is what the budget allows.
+# A slower tail can't be told from a step over four cycles, so a fit that picks the top ratio is refused.
 SPACING = 4
 BLOCK = 8
-TAIL_RATIOS = np.round(np.arange(0.10, 0.801, 0.02), 2)
+TAIL_RATIOS = np.round(np.arange(0.10, 0.701, 0.02), 2)
 DRIFT_KNOT = 8
 LINEARITY = (1.8, 2.2)
 FLAT = 0.1
@@ -92,6 +99,17 @@ def spline_basis(x, knot):
         d = np.abs(u - centre)
         columns.append(np.where(d < 1, 2 / 3 - d ** 2 + d ** 3 / 2, np.where(d < 2, (2 - d) ** 3 / 6, 0.0)))
     return np.array(columns).T
+
+
+def settling(edges, cycles=SETTLE_CYCLES):
+    """Relative change of the mean period from the second last to the last window of cycles edges."""
+    edges = measure.as_vector(edges, "start-up edges", 2 * cycles + 1, error=RingNoiseError)
+    recent = edges[-(2 * cycles + 1):]
+    before = recent[cycles] - recent[0]
+    after = recent[-1] - recent[cycles]
+    if not (before > 0 and after > 0):
+        raise RingNoiseError("start-up edges are not increasing")
+    return float(after / before - 1)
 
 
 def kick_edges(edges, starts):
@@ -152,6 +170,9 @@ def kick_shifts(edges, starts, reference=None, knot=DRIFT_KNOT):
         if best is None or error < best[0]:
             best = (error, ratio, solution)
     error, ratio, solution = best
+    if ratio >= TAIL_RATIOS[-1]:
+        raise RingNoiseError(f"the kick fit's tail ratio reached the top of its range ({ratio:.2f} a cycle), where "
+                             "the tails and the steps cannot be told apart; the record still drifts")
     count = base.shape[1]
     shifts = solution[count:count + last.size] * scale
     return shifts, {"residual_s": error * scale, "tail_ratio": float(ratio)}
@@ -377,15 +398,30 @@ class KickRun:
         return next_kick - self.edge_times[-1]
 
     def start(self, step):
-        # Start the ring and let it settle
+        # Start the ring
         self.session.run_until(STARTUP, start=f"tran {step:.4e} {RUN_LIMIT:.4e} 0 {step:.4e}")
         self.session.command(f"wrdata startup.dat {' '.join(SAVED)}")
         t, waves = read_run(self.folder / "startup.dat")
         tail = t > STARTUP / 2
         self.level = (waves["out"][tail].max() + waves["out"][tail].min()) / 2
         edges = self.edges()
-        if edges.size < 6:
+        if edges.size < 2 * SETTLE_CYCLES + 1:
             raise RingNoiseError(f"the ring gave {edges.size} rising edges in its first {STARTUP * 1e9:.0f} ns")
+
+        # Run on until the period holds still
+        for count in range(SETTLE_STEPS + 1):
+            change = settling(edges)
+            if abs(change) < SETTLE_TOLERANCE:
+                break
+            if count == SETTLE_STEPS:
+                raise RingNoiseError(f"the ring's period still moved by {change * 100:.4f}% over {SETTLE_CYCLES} "
+                                     f"cycles at {edges[-1] * 1e9:.1f} ns, after {SETTLE_STEPS} waits")
+            self.session.run_until(edges[-1] + SETTLE_CYCLES * self.period)
+            edges = self.edges()
+        self.settled = float(edges[-1])
+        self.log(f"period settled within {abs(change) * 100:.4f}% over {SETTLE_CYCLES} cycles at "
+                 f"{self.settled * 1e9:.1f} ns")
+        self.session.command(f"wrdata startup.dat {' '.join(SAVED)}")
         self.record = (float(edges[-2]), float(edges[-1]))
 
     def size(self, caps, swings):
@@ -398,8 +434,8 @@ class KickRun:
     def kicks(self):
         """Single kicks, then doubles at the phases of the largest singles, found from the record so far."""
         singles = single_plan()
-        self.log(f"ring at {1e-9 / self.period:.4f} GHz after {STARTUP * 1e9:.0f} ns; {len(singles)} single kicks, "
-                 f"{SPACING} cycles apart")
+        self.log(f"ring at {1e-9 / self.period:.4f} GHz after {self.settled * 1e9:.0f} ns; {len(singles)} single "
+                 f"kicks, {SPACING} cycles apart")
         gap = self.place(singles, 2 * self.period)
 
         # Fit the singles that already have room after them

@@ -79,6 +79,33 @@ def test_kicks_too_close_raise():
         ringnoise.kick_shifts(edges, starts)
 
 
+def test_a_tail_too_slow_to_tell_from_a_step_raises():
+    print("a settling tail of 0.95 a cycle must be refused, not fitted at the top ratio")
+    edges, starts = synthetic(known_shifts(), tail=-0.5, ratio=0.95)
+    with pytest.raises(RingNoiseError, match="tail ratio"):
+        ringnoise.kick_shifts(edges, starts)
+
+
+def test_settling_matches_an_exponential_start():
+    print("period 3.5% fast, settling with a 10-cycle time constant")
+    n = np.arange(60, dtype=float)
+    periods = PERIOD * (1 - 0.035 * np.exp(-n / 10))
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    cycles = ringnoise.SETTLE_CYCLES
+    before = periods[-2 * cycles:-cycles].sum()
+    after = periods[-cycles:].sum()
+    change = ringnoise.settling(edges)
+    print(f"change {change:.3e}, expected {after / before - 1:.3e}")
+    assert change == pytest.approx(after / before - 1, rel=1e-9)
+    assert abs(change) > ringnoise.SETTLE_TOLERANCE
+    assert abs(ringnoise.settling(np.arange(40) * PERIOD)) < 1e-12
+
+
+def test_settling_needs_two_windows():
+    with pytest.raises(RingNoiseError):
+        ringnoise.settling(np.arange(2 * ringnoise.SETTLE_CYCLES) * PERIOD)
+
+
 def test_kick_phase_is_measured_from_the_last_rising_edge():
     edges = np.arange(20) * PERIOD
     phases = ringnoise.kick_phases(edges, [5.25 * PERIOD, 9.9 * PERIOD])
