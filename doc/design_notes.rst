@@ -476,7 +476,7 @@ Flicker noise in the ring
    The ring's free-running phase noise is -54.9, -84.4 and -111.2 dBc/Hz at 100 kHz, 1 MHz and 10 MHz, about 878.8/f² + 6.32e9/f³ rad²/Hz, so flicker noise dominates up to about 7 MHz. The ISF has a large mean, because the ring is starved on its PMOS side alone and its rising and falling edges differ, so the stages' low-frequency noise upconverts strongly. The thermal part lies 7.4 dB above the 7.33 kT/P bound for the ring's 0.36 mW. Balancing the edges, or longer stage channels, would lower it, and both change the drawn ring.
 
 One-run kick fit
-   The ISF can be taken from the kicked run against the same deck unkicked on the same step, or from the kicked run alone by fitting a smooth drift plus one step a kick. The two agree within 5.9% RMS of the ISF at tt, 4.8% at ff_cold and 19% at ss_hot, and L at 1 MHz differs by 0.1, 0 and 0.8 dB. The two-run form costs 250 to 280 s of CPU a corner against 110 s, and the model bench runs at every corner and again under the pump fault, so the bench takes the one-run fit, and ``python3 -m havring.ringnoise`` runs the two-run form by hand. A 5 ps step in place of 10 ps moved the ISF by 3.9% RMS and L at 1 MHz by 0.2 dB (one-run fit at tt). Twice the charge shifts the edges by 1.92 to 2.05 times a single kick.
+   The ISF can be taken from the kicked run against the same deck unkicked on the same step, or from the kicked run alone by fitting a smooth drift plus one step a kick. With the kicks started 30 ns after the ring, the two agreed within 5.9% RMS of the ISF at tt, 4.8% at ff_cold and 19% at ss_hot, and L at 1 MHz differed by 0.1, 0 and 0.8 dB. Since the kicks wait for the period to settle (Kick linearity at ss_hot, below), they agree within 6.7% at tt and 6.2% at ss_hot. The two-run form costs 250 to 280 s of CPU a corner against 110 s, and the model bench runs at every corner and again under the pump fault, so the bench takes the one-run fit, and ``python3 -m havring.ringnoise`` runs the two-run form by hand. A 5 ps step in place of 10 ps moved the ISF by 3.9% RMS and L at 1 MHz by 0.2 dB (one-run fit at tt, before the settled start).
 
 Singular operating point of the control-node deck
    At vctrl 0.5525 V (tt, band 9) the control node's noise deck stopped on a singular matrix at the filter's inner resistor node before gmin stepping recovered it, which the run treats as an error. Every noise deck now sets a 1 TΩ shunt on each node, which adds under 0.1% to the noiseless 1 GΩ resistor that holds vctrl.
@@ -498,8 +498,31 @@ Sign-off run with the jitter estimate
 Model bench past its time limit
    In the ``--release`` run of commit 93c546f the model bench at tt and ss_hot was stopped by its 30-minute limit during the ring's kick run, after about 27 minutes of block tables and logic cases on a loaded 8-core machine, where the same tables had taken about 13 minutes in run (A). The limit is now 45 minutes. The whole run took 70 minutes of wall time and 319 minutes of one thread, and every bench that ran both there and in run (A) took about twice the CPU time (ring bench at tt 730 s against 343 s).
 
-Kick linearity at ss_hot (open)
-   In the CI run of commit f66c36c one of the four double-charge kicks at ss_hot shifted the edges 1.64 times a single kick (the others 1.99, 2.00 and 2.06), outside the 1.8 to 2.2 that the estimate accepts, and the error stopped the whole model bench at that corner. The jitter estimate's failure now leaves the jitter row without a figure and lets the bench's other rows stand. The kick's placement at ss_hot, where the one-run fit already differed most from the two-run form, is still to be looked at.
+Kick linearity at ss_hot
+   In the CI run of commit f66c36c one of the four double-charge kicks at ss_hot shifted the edges 1.64 times a single kick (the others 1.99, 2.00 and 2.06), outside the 1.8 to 2.2 that the estimate accepts, so the jitter row had no figure at that corner. ``signoff sim signoff/havring.toml model --corner ss_hot`` on commit 463285a repeats the four ratios to the last digit at the lock point (band 5, vctrl 0.5126 V). The failing kick is the second double on n1a, which lies on the narrow lobe of positive ISF just after the rising edge of out, where a single kick shifts the edges least.
+
+   The cause is the ring's start-up (Slow start of the header's gate, above). The kicks began 30 ns after the ring was enabled, while the period was still settling with a time constant near 10 ns. At the lock point the unkicked period at the first edge of the kick record was 5.4% short of its final value at ss_hot and 3.6% at tt. The first block of eight kicks was placed from a period 3.5% off, so its kicks landed up to 0.46 of a cycle from their planned phases (0.48 at tt). On n1a the kicks planned at 0, 0.35 and 0.70 of the cycle landed at 0.98, 0.05 and 0.03, next to the rising edge of out, where the ISF changes sign and its positive lobe is narrow. They also came in the part of the record that drifts most, where the one-run fit read them 42% low and 54% high against the same deck unkicked. The second double on n1a is placed at the largest single of the lobe, which the fit of the first blocks put at 0.05, on the lobe's steep side, and the linearity check compares it with the singles crowded there. The bench's run read 1.64, and a hand run of the same point read 1.49 with the one-run fit and 2.33 against the unkicked deck, so the two-run form fails there too. The kick's size, the step and the settling between kicks are not the cause, because the same kicks on a settled ring pass at both corners (below).
+
+   Two changes in the estimate fix this. The ring now runs on after its first 30 ns, 8 cycles at a time, until the mean period of the last 8 cycles lies within 0.01% of the 8 before, and the estimate stops with an error if that takes more than 12 such waits. The kicks then start at about 78 ns at tt and 92 ns at ss_hot, every kick lands within 0.01 of a cycle of its planned phase, and the second double on n1a lies at 0.006, next to its single. The tail ratio's range also ends at 0.70 a cycle in place of 0.80, and a fit whose best ratio lies at that end stops with an error instead of returning its steps, because a tail that slow cannot be told from a step over four cycles (the runs below give 0.36 to 0.50). Both checks have known-answer tests without ngspice.
+
+   The hand runs below are ``python3 -m havring.ringnoise`` with its unkicked reference on the extracted ring, at band 9, vctrl 0.5525 V at tt and band 5, vctrl 0.5126 V at ss_hot. The one-run figures are those of the same runs' one-run fit, and L is the ring's free-running phase noise at 1 MHz.
+
+   ==============================  ====================  ====================  ====================  ====================
+   Figure                          tt, 463285a           tt, d605609           ss_hot, 463285a       ss_hot, d605609
+   ==============================  ====================  ====================  ====================  ====================
+   Kicks start at                  30 ns                 78 ns                 30 ns                 92 ns
+   One-run against two-run ISF     7.97% RMS             6.68% RMS             7.91% RMS             6.16% RMS
+   Mean one-run step error         -34 fs                +6 fs                 -1 fs                 -18 fs
+   Doubles, one-run fit            1.97, 2.35, 1.93,     1.96, 1.86, 2.03,     2.00, 1.49, 1.97,     1.96, 2.02, 1.96,
+                                   1.93                  2.02                  2.05                  2.04
+   Doubles, two-run fit            1.97, 2.13, 1.93,     2.01, 2.06, 2.00,     2.00, 2.33, 1.97,     1.93, 2.10, 1.97,
+                                   2.01                  2.03                  2.03                  2.01
+   L(1 MHz), one-run fit           -84.0 dBc/Hz          -84.3 dBc/Hz          stopped               SSNEWLONE
+   L(1 MHz), two-run fit           -84.3 dBc/Hz          -84.4 dBc/Hz          stopped               -83.0 dBc/Hz
+   CPU of the two-run estimate     274 s                 318 s                 282 s, stopped        328 s
+   ==============================  ====================  ====================  ====================  ====================
+
+   Note that the earlier one-run fit also failed the linearity check at tt in this hand run (2.35), while the CI run of f66c36c had passed there. The ring's phase noise at tt moves by under 0.1 dB (two-run fit 904.1/f² + 6.44e9/f³ rad²/Hz against 898.9/f² + 6.52e9/f³), so the tt figures of the other notes stand. The second double on n1a keeps the least margin in the one-run fit (1.86 at tt), because a single kick there shifts the edges by only about 1 ps and the one-run steps scatter by about 75 fs against the two-run form. The settled start lengthens the kicked transient by about 48 ns at tt and 62 ns at ss_hot, and the kicked run took 5% more CPU in these hand runs (154 against 146 s at tt, 161 against 153 s at ss_hot), which shared the machine with other jobs. ``signoff sim signoff/havring.toml model --corner ss_hot`` on commit d605609 (the loop model with the extracted ring and the other blocks' schematics) gives 56.1 ps of jitter, of which the header and bias give 53.3 ps, the ring 17.4 ps, the filter and control node 1.6 ps and the pump 1.4 ps. Its one-run fit reads the doubles 1.94, 1.86, 2.10 and 2.06, with L(1 MHz) = -82.6 dBc/Hz, and the ring's estimate took 171 s of CPU there against 157 s in the same bench on commit 463285a. The jitter row therefore has a figure at ss_hot, and it stays open (Bias noise on the ring's header). The estimate has not been rerun at ff_cold, and the tt and ff_cold jitter figures of the CI run of f66c36c come from the earlier start.
 
 Loop probe at ff_cold (open)
    In the same run the loop bench at ff_cold stopped before its settling run's transistor part: the probe's operating point failed with the time step too small at ring_en, both with and without gmin stepping. Hand runs of the same deck with the bias block before its header cascode fail the same way, so the cascode is not the cause. Run (A) of commit d15f5b0 held lock at ff_cold. The cause is not found yet, and the rows of that run stand in ``signoff/pending``.

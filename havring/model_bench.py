@@ -115,7 +115,7 @@ def jitter_figures(env, tables_path, tables, loads, lock_point):
         f"Kvco {kvco / 1e6:.1f} MHz/V")
 
     # Measure the ring's and the other blocks' noise at the lock point. The kicked run's own fit gives
-    # the ISF at half the CPU of a second, unkicked run, against which it differed by 5 to 19% RMS.
+    # the ISF at half the CPU of a second, unkicked run, against which it differed by about 6% RMS.
     ring = ringnoise.ring_noise(env, band, vctrl, loads, log, reference=False)
     data = json.loads(Path(tables_path).read_text())
     others = loopnoise.loop_noise(env, data, band, code, vctrl, ring["vring_v"], log)

@@ -629,7 +629,8 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     is left to the loop's noise budget through header_hz_per_a, and the load switches' noise is left out.
     With reference (the default) the kicked run is repeated unkicked on the same step and the ISF comes from
     the edge differences, with the one-run fit logged beside it. Without it the one-run fit alone is used,
-    which halves the CPU but differed from the two-run ISF by 5.9% RMS at tt, 4.8% at ff_cold and 19% at ss_hot.
+    which halves the CPU and, with the kicks on a settled ring, differed from the two-run ISF by 6.7% RMS at tt
+    and 6.2% at ss_hot.
     Returns a dict ready for JSON.
     """
     started = cpu_seconds()
