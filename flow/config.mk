@@ -10,7 +10,7 @@ export PLATFORM = ihp-sg13g2
 # SystemVerilog through the slang frontend that is built into Yosys
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(HAVRING_LOGIC)/, \
-	wrap_counter.sv phase_sampler.sv ring_window.sv band_search.sv trim_divider.sv \
+	clock_gate.sv wrap_counter.sv phase_sampler.sv ring_window.sv band_search.sv trim_divider.sv \
 	slip_detector.sv lock_detector.sv backstop.sv freq_monitor.sv apb_regs.sv \
 	sequencer.sv havring_logic.sv)
 export SDC_FILE = $(HAVRING_FLOW)/constraint.sdc

@@ -6,9 +6,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["wrap_counter", "phase_sampler", "ring_window", "band_search", "trim_divider", "slip_detector",
-           "lock_detector", "backstop", "freq_monitor", "apb_regs", "sequencer", "havring_logic"]
+SOURCES = ["clock_gate", "wrap_counter", "phase_sampler", "ring_window", "band_search", "trim_divider",
+           "slip_detector", "lock_detector", "backstop", "freq_monitor", "apb_regs", "sequencer", "havring_logic"]
 TOP = "havring_logic"
+CELL_MODELS = ["sg13g2_stdcell.v", "sg13g2_udp.v"]
 PLAN_VARIABLE = "HAVRING_COSIM_PLAN"
 
 # Register word addresses
@@ -39,13 +40,28 @@ def load_tables(path):
     return Tables.from_dict(data)
 
 
+def cell_models():
+    """The kit's Verilog models of the standard cells that the RTL instantiates (the clock gate)."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise CosimError("PDK_ROOT is not set, so the kit's cell models can't be read")
+    folder = Path(kit) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    models = [folder / name for name in CELL_MODELS]
+    for path in models:
+        if not path.is_file():
+            raise CosimError(f"no cell model at {path}")
+    return models
+
+
 def build(build_dir, parameters=None):
     """Compile the RTL with Icarus and return the cocotb runner."""
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "logic" / f"{name}.sv" for name in SOURCES], hdl_toplevel=TOP,
-                 build_dir=build_dir, timescale=("1ns", "1ps"), parameters=parameters or {},
-                 always=True, log_file=Path(build_dir) / "build.log")
+
+    # Leave out the models' specify blocks, which Icarus can't read
+    runner.build(sources=[ROOT / "logic" / f"{name}.sv" for name in SOURCES] + cell_models(), hdl_toplevel=TOP,
+                 build_dir=build_dir, build_args=["-gno-specify"], timescale=("1ns", "1ps"),
+                 parameters=parameters or {}, always=True, log_file=Path(build_dir) / "build.log")
     return runner
 
 

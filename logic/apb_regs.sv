@@ -45,6 +45,7 @@ module apb_regs #(
   logic        write, clear;
   logic        lost_lock, search_fail, walk_fault, phase_fault, fast_step;
   logic [15:0] status;
+  logic        settings_clock;
 
   assign word   = paddr[5:2];
   assign write  = psel && penable && pwrite;
@@ -52,9 +53,12 @@ module apb_regs #(
   assign pready = 1'b1;
   assign status = {9'd0, fast_step, mon_fault, phase_fault, walk_fault, search_fail, lost_lock, lock};
 
+  // Clock the control and limit registers only on a write
+  clock_gate settings_gate (.clock(ref_clk), .enable(write), .gated_clock(settings_clock));
+
   // Control and limit registers.
   // N below 16 can't be divided, so the top bit of n_div is held at one.
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  always_ff @(posedge settings_clock or negedge rst_n) begin
     if (!rst_n) begin
       n_div         <= 5'd20;
       auto_relock   <= 1'b1;

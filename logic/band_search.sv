@@ -21,11 +21,16 @@ module band_search #(
   logic [2:0]             step;
   logic [4:0]             upper;
   logic [COUNT_WIDTH:0]   above, below;
+  logic                   store_clock, search_clock;
+
+  // Clock the store only on a clear or a write, and the search only while it runs
+  clock_gate store_gate (.clock(ref_clk), .enable(clear || write), .gated_clock(store_clock));
+  clock_gate search_gate (.clock(ref_clk), .enable(search || busy), .gated_clock(search_clock));
 
   // Store the walk counts and flag reversals.
   // A band is flagged only when it reads two or more counts above its predecessor,
   // because each count carries up to one count of quantization.
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  always_ff @(posedge store_clock or negedge rst_n) begin
     if (!rst_n) begin
       walk_flags <= '0;
       for (int band = 0; band < 32; band++) counts[band] <= '0;
@@ -44,7 +49,7 @@ module band_search #(
   assign below = {1'b0, target} - {1'b0, counts[upper]};
 
   // Search from the fastest band, one bit a cycle, then take the nearer neighbour
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  always_ff @(posedge search_clock or negedge rst_n) begin
     if (!rst_n) begin
       busy  <= 1'b0;
       step  <= '0;

@@ -14,22 +14,26 @@ module ring_window #(
 );
 
   logic [POS_WIDTH-1:0] origin;
-  logic                 clean;
+  logic                 clean, window_clock;
 
-  // Hold the start position and watch for illegal phases
+  // Clock the start and stop registers only at the window's ends
+  clock_gate gate (.clock(ref_clk), .enable(start || stop), .gated_clock(window_clock));
+
+  // Watch for illegal phases
   always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) clean <= 1'b0;
+    else if (start) clean <= legal;
+    else if (!legal) clean <= 1'b0;
+  end
+
+  // Hold the start position and take the count
+  always_ff @(posedge window_clock or negedge rst_n) begin
     if (!rst_n) begin
       origin <= '0;
-      clean  <= 1'b0;
       count  <= '0;
       valid  <= 1'b0;
     end else begin
-      if (start) begin
-        origin <= position;
-        clean  <= legal;
-      end else if (!legal) begin
-        clean <= 1'b0;
-      end
+      if (start) origin <= position;
       if (stop) begin
         count <= position - origin;
         valid <= clean & legal;

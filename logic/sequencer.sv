@@ -87,6 +87,7 @@ module sequencer #(
   logic [4:0]  hold_timer;
   logic        fast_hold, seen_err1, err1_sample;
   logic [10:0] target;
+  logic        result_clock, tag_clock;
 
   // Decoded controls, registered below
   logic [4:0]  band_c;
@@ -157,10 +158,6 @@ module sequencer #(
       window_start <= 1'b0;
       window_stop  <= 1'b0;
       done         <= 1'b0;
-      tag_window   <= BIAS;
-      tag_done     <= BIAS;
-      tag_band_window <= '0;
-      tag_band_done   <= '0;
     end else begin
       band         <= band_c;
       preset_sel   <= sel_c;
@@ -174,8 +171,24 @@ module sequencer #(
       window_start <= start_c;
       window_stop  <= counted;
       done         <= window_stop;
-      tag_window   <= tag_state;
-      tag_done     <= tag_window;
+    end
+  end
+
+  // Clock the window's tags only while they move down the pipeline.
+  // The tags change only on the edge that sets counted, so a tag moves one stage on the edge after
+  // counted and one more on the edge after window_stop, and the stages hold still otherwise.
+  clock_gate tag_gate (.clock(ref_clk), .enable(counted || window_stop), .gated_clock(tag_clock));
+
+  // Carry each window's state and band to its result
+  always_ff @(posedge tag_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      tag_window      <= BIAS;
+      tag_done        <= BIAS;
+      tag_band_window <= '0;
+      tag_band_done   <= '0;
+    end else begin
+      tag_window      <= tag_state;
+      tag_done        <= tag_window;
       tag_band_window <= tag_band;
       tag_band_done   <= tag_band_window;
     end
@@ -202,6 +215,29 @@ module sequencer #(
   assign trim_low        = trim_low_count;
   assign trim_high       = trim_high_count;
 
+  // Clock the results only when a valid window closes
+  clock_gate result_gate (.clock(ref_clk), .enable(done && window_valid), .gated_clock(result_clock));
+
+  // Store results
+  always_ff @(posedge result_clock or negedge rst_n) begin
+    if (!rst_n) begin
+      bound_low       <= '0;
+      bound_high      <= '0;
+      live_count      <= '0;
+      trim_low_count  <= '0;
+      trim_high_count <= '0;
+    end else begin
+      unique case (tag_done)
+        BOUND_LO:  bound_low       <= count_clip;
+        BOUND_HI:  bound_high      <= count_clip;
+        LIVE_STEP: live_count      <= count_clip;
+        TRIM_LO:   trim_low_count  <= count_clip;
+        TRIM_HI:   trim_high_count <= count_clip;
+        default: ;
+      endcase
+    end
+  end
+
   // Main state machine
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -218,11 +254,6 @@ module sequencer #(
       counted        <= 1'b0;
       tag_state      <= BIAS;
       tag_band       <= '0;
-      bound_low      <= '0;
-      bound_high     <= '0;
-      live_count     <= '0;
-      trim_low_count <= '0;
-      trim_high_count <= '0;
       n_active       <= 5'd20;
       ignore_timer   <= '0;
       hold_timer     <= '0;
@@ -240,18 +271,6 @@ module sequencer #(
       err1_sample     <= err1;
       timer           <= timer + 8'd1;
       if (ignore_timer != '0) ignore_timer <= ignore_timer - 7'd1;
-
-      // Store results
-      if (done && window_valid) begin
-        unique case (tag_done)
-          BOUND_LO:  bound_low       <= count_clip;
-          BOUND_HI:  bound_high      <= count_clip;
-          LIVE_STEP: live_count      <= count_clip;
-          TRIM_LO:   trim_low_count  <= count_clip;
-          TRIM_HI:   trim_high_count <= count_clip;
-          default: ;
-        endcase
-      end
 
       // Repeat a window that saw an illegal phase code
       if (done && !window_valid && measures(tag_done)) begin

@@ -2,7 +2,7 @@
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set sources {
-    wrap_counter phase_sampler ring_window band_search trim_divider slip_detector
+    clock_gate wrap_counter phase_sampler ring_window band_search trim_divider slip_detector
     lock_detector backstop freq_monitor apb_regs sequencer havring_logic
 }
 set here [file dirname [info script]]

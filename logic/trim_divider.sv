@@ -18,14 +18,17 @@ module trim_divider (
   logic [12:0]          slope;
   logic [13:0]          divisor;
   logic [4:0]           bit_index;
-  logic                 dividing;
+  logic                 dividing, divider_clock;
 
   assign slope          = {1'b0, count_low} - {1'b0, count_high};
   assign next_remainder = {remainder[NUM_WIDTH-2:0], numerator[bit_index]};
 
+  // Clock the divider only from its start until it is done
+  clock_gate gate (.clock(ref_clk), .enable(start || busy), .gated_clock(divider_clock));
+
   // Divide round(gain * N / slope) one bit a cycle, then clamp to 1..63.
   // A slope of zero or less means the ring did not respond, so the largest code is taken.
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  always_ff @(posedge divider_clock or negedge rst_n) begin
     if (!rst_n) begin
       busy      <= 1'b0;
       dividing  <= 1'b0;
