@@ -21,31 +21,23 @@ module band_search #(
   logic [2:0]             step;
   logic [4:0]             upper;
   logic [COUNT_WIDTH:0]   above, below;
-  logic                   count_clock, flag_clock, search_clock;
+  logic                   store_clock, search_clock;
 
-  // Clock the counts only on a write, the flags on a clear or a write, and the search while it runs
-  clock_gate count_gate (.clock(ref_clk), .enable(write), .gated_clock(count_clock));
-  clock_gate flag_gate (.clock(ref_clk), .enable(clear || write), .gated_clock(flag_clock));
+  // Clock the store only on a clear or a write, and the search only while it runs
+  clock_gate store_gate (.clock(ref_clk), .enable(clear || write), .gated_clock(store_clock));
   clock_gate search_gate (.clock(ref_clk), .enable(search || busy), .gated_clock(search_clock));
 
-  // Store the walk counts
-  always_ff @(posedge count_clock or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int band = 0; band < 32; band++) counts[band] <= '0;
-    end else if (write && !clear) begin
-      counts[write_band] <= write_count;
-    end
-  end
-
-  // Flag reversals.
+  // Store the walk counts and flag reversals.
   // A band is flagged only when it reads two or more counts above its predecessor,
   // because each count carries up to one count of quantization.
-  always_ff @(posedge flag_clock or negedge rst_n) begin
+  always_ff @(posedge store_clock or negedge rst_n) begin
     if (!rst_n) begin
       walk_flags <= '0;
+      for (int band = 0; band < 32; band++) counts[band] <= '0;
     end else if (clear) begin
       walk_flags <= '0;
     end else if (write) begin
+      counts[write_band] <= write_count;
       walk_flags[write_band] <= (write_band != 5'd0) &&
           ({1'b0, write_count} > {1'b0, counts[write_band - 5'd1]} + 1'b1);
     end

@@ -9,7 +9,6 @@ module freq_monitor (
     input  logic [15:0] limit_low,
     input  logic [15:0] limit_high,
     output logic [15:0] reading,
-    output logic        reads_next,
     output logic        updated,
     output logic        out_of_limits
 );
@@ -20,7 +19,6 @@ module freq_monitor (
 
   assign span = position - origin;
   assign last = cycles == 10'd1023;
-  assign reads_next = cycles == 10'd1022;
 
   // Clock the origin and the reading only on the window's last cycle
   clock_gate gate (.clock(ref_clk), .enable(last), .gated_clock(window_clock));

@@ -51,7 +51,6 @@ module havring_logic #(
   logic        step_faster, step_slower, backstop_enable;
   logic        counting, locked, set_lost_lock, set_search_fail, set_fast_step;
   logic        mon_updated, mon_out, mon_fault, walk_seen;
-  logic        window_next, monitor_next;
   logic [1:0]  counting_delay;
 
   // Release reset on the reference edge
@@ -71,8 +70,7 @@ module havring_logic #(
       .div8, .rst_n, .rise_count, .fall_copy);
 
   phase_sampler #(.WIDTH(13)) sampler (
-      .ref_clk, .rst_n(rst_sync_n), .ph, .take(window_next || monitor_next), .rise_count, .fall_copy,
-      .position, .legal);
+      .ref_clk, .rst_n(rst_sync_n), .ph, .rise_count, .fall_copy, .position, .legal);
 
   ring_window #(.POS_WIDTH(16)) window (
       .ref_clk, .rst_n(rst_sync_n), .start(window_start), .stop(window_stop), .position, .legal,
@@ -100,12 +98,11 @@ module havring_logic #(
 
   freq_monitor monitor (
       .ref_clk, .rst_n(rst_sync_n), .position, .legal, .judge(locked), .limit_low(mon_low),
-      .limit_high(mon_high), .reading(mon_count), .reads_next(monitor_next), .updated(mon_updated),
-      .out_of_limits(mon_out));
+      .limit_high(mon_high), .reading(mon_count), .updated(mon_updated), .out_of_limits(mon_out));
 
   sequencer #(.PRESET_SETTLE(PRESET_SETTLE)) control (
       .ref_clk, .rst_n(rst_sync_n), .n_div, .walk_en, .auto_relock, .band_override, .band_value,
-      .window_count, .window_valid, .window_start, .window_stop, .window_next, .search_busy, .search_found,
+      .window_count, .window_valid, .window_start, .window_stop, .search_busy, .search_found,
       .search_start, .search_target, .walk_clear, .walk_write, .walk_band, .walk_count,
       .trim_busy, .trim_start, .trim_low, .trim_high, .qualified, .lost, .err1, .lock_enable,
       .ignore_err2, .step_faster, .step_slower, .backstop_enable, .counting, .locked,

@@ -6,7 +6,6 @@ module phase_sampler #(
     input  logic              ref_clk,
     input  logic              rst_n,
     input  logic [3:0]        ph,
-    input  logic              take,
     input  logic [WIDTH-1:0]  rise_count,
     input  logic [WIDTH-1:0]  fall_copy,
     output logic [WIDTH+2:0]  position,
@@ -16,7 +15,7 @@ module phase_sampler #(
   logic [3:0]       ph_sample;
   logic [WIDTH-1:0] rise_sample, fall_sample;
   logic [2:0]       phase;
-  logic             phase_legal, position_clock;
+  logic             phase_legal;
 
   // Sample both copies and the phase on one edge
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -50,22 +49,17 @@ module phase_sampler #(
     endcase
   end
 
-  // Check the phase on every edge
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) legal <= 1'b0;
-    else legal <= phase_legal;
-  end
-
-  // Clock the position only on the edge before a window or monitor edge reads it.
-  // Between those edges position holds a stale value, which no one reads.
-  clock_gate position_gate (.clock(ref_clk), .enable(take), .gated_clock(position_clock));
-
   // Take the copy that settled at least four ring cycles ago.
   // The rising count changes at phase 4 and the falling copy at phase 0, so each
   // half of the cycle reads the copy that changed in the other half.
-  always_ff @(posedge position_clock or negedge rst_n) begin
-    if (!rst_n) position <= '0;
-    else position <= {phase[2] ? fall_sample : rise_sample, phase};
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      position <= '0;
+      legal    <= 1'b0;
+    end else begin
+      position <= {phase[2] ? fall_sample : rise_sample, phase};
+      legal    <= phase_legal;
+    end
   end
 
 endmodule

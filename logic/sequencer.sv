@@ -17,7 +17,6 @@ module sequencer #(
     input  logic        window_valid,
     output logic        window_start,
     output logic        window_stop,
-    output logic        window_next,
 
     input  logic        search_busy,
     input  logic [4:0]  search_found,
@@ -194,9 +193,6 @@ module sequencer #(
       tag_band_done   <= tag_band_window;
     end
   end
-
-  // Flag an edge of the window counter on the next cycle
-  assign window_next = start_c || counted;
 
   // Store each result when its window closes
   assign walk_write = done && window_valid && tag_done == WALK;

@@ -17,18 +17,11 @@ module trim_divider (
   logic [NUM_WIDTH-1:0] numerator, quotient, remainder, next_remainder;
   logic [12:0]          slope;
   logic [13:0]          divisor;
-  logic [9:0]           gain_operand;
-  logic [4:0]           n_operand;
   logic [4:0]           bit_index;
   logic                 dividing, divider_clock;
 
   assign slope          = {1'b0, count_low} - {1'b0, count_high};
   assign next_remainder = {remainder[NUM_WIDTH-2:0], numerator[bit_index]};
-
-  // Hold the product's operands at zero except on a start, so that register writes don't ripple
-  // through the multiplier while the divider is idle
-  assign gain_operand = start ? gain : '0;
-  assign n_operand    = start ? n_div : '0;
 
   // Clock the divider only from its start until it is done
   clock_gate gate (.clock(ref_clk), .enable(start || busy), .gated_clock(divider_clock));
@@ -51,7 +44,7 @@ module trim_divider (
       end else begin
         busy      <= 1'b1;
         dividing  <= 1'b1;
-        numerator <= ({8'd0, gain_operand} * {13'd0, n_operand} << 1) + {5'd0, slope};
+        numerator <= ({8'd0, gain} * {13'd0, n_div} << 1) + {5'd0, slope};
         divisor   <= {slope, 1'b0};
         quotient  <= '0;
         remainder <= '0;
