@@ -9,6 +9,10 @@ source /opt/signoff/sdc.tcl
 # ref_clk: the 50 MHz reference. Every register but the wrap counter and the feedback counter.
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
 
+# The idle register groups take ref_clk through the kit's integrated clock gates (sg13g2_lgcp_1).
+# OpenSTA propagates ref_clk through each gate and checks its enable against the gate's rising edge
+# with the cell's own setup and hold, so no clock is created on a gate's output.
+
 # div8: the prescaler's output, the ring divided by 8. Band 0 reaches 2058 MHz at ff_cold, so div8 runs
 # at up to 257 MHz; the same period serves at both corners. The power session passes 8.0 ns (1.0 GHz / 8).
 set div8_period [expr {[info exists ::havring_div8_period] ? $::havring_div8_period : 3.89}]
