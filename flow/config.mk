@@ -31,13 +31,9 @@ export GPL_TIMING_DRIVEN = 0
 
 # Liberty's fanout limit of 8 binds the clock tree too. Small buffers serve a 50 MHz tree: the default
 # sg13g2_buf_16 throughout took 2.5 mW at the typical corner against about 1 mW for these.
-# The tree builder treats the clock gates as macros and by default pads the registers' own tree with
-# delay buffers to the latency of the gated trees. Those buffers switch on every reference edge, and
-# the 20 ns period leaves room for the skew, so the balancing is left out (-no_insertion_delay, because
-# -delay_buffer_derate 0 left the same 15 delay buffers). Hold repair closes what the skew leaves.
-# CTS_ARGS replaces the stock argument list, so it gives all of them.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
-	-distance_between_buffers 100 -buf_list {sg13g2_buf_2 sg13g2_buf_4} -no_insertion_delay
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 # Timing repair after the tree, with the SDC sourced again so that port budgets follow the tree
 export SKIP_CTS_REPAIR_TIMING = 1

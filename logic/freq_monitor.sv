@@ -23,6 +23,7 @@ module freq_monitor (
   // Clock the origin and the reading only on the window's last cycle
   clock_gate gate (.clock(ref_clk), .enable(last), .gated_clock(window_clock));
 
+  // Store the origin and the reading
   always_ff @(posedge window_clock or negedge rst_n) begin
     if (!rst_n) begin
       origin  <= '0;
