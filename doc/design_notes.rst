@@ -484,13 +484,33 @@ Singular operating point of the control-node deck
 Logic implementation
 --------------------
 
-The logic goes through the stock OpenROAD flow for sg13g2_stdcell (``flow/config.mk``, ``flow/constraint.sdc``) with the platform's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners, and the ``flow`` bench (``havring/flow_bench.py``) times the routed design at both with a 5% derate and reads its power at the typical corner. The figures in these notes come from ``signoff sim signoff/havring.toml flow`` on the branch that added the bench.
+The logic goes through the stock OpenROAD flow for sg13g2_stdcell (``flow/config.mk``, ``flow/constraint.sdc``) with the platform's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners, and the ``flow`` bench (``havring/flow_bench.py``) times the routed design at both with a 5% derate and reads its power at the typical corner. The figures in these notes come from ``signoff sim signoff/havring.toml flow`` on the branch that added the bench, except where a commit is named.
 
 Routing time on Metal2
    At 40% utilisation with abutting cells the first detailed-routing iteration took about 11 CPU-minutes with 2,867 violations, most of them Metal2 spacing and shorts where the router reaches the cells' pins. Two sites of padding on each side of every cell, 30% utilisation, a global route that keeps 90% of Metal2 and 60% of Metal3 for pin access, and the routing tracks on the LEF's 0.48 and 0.42 µm pitches (the platform's own script puts Metal2 and Metal4 on 0.42 µm) brought the whole flow from over 1,600 s to about 900 s of CPU with no violation left. Detailed routing still takes 566 s of it.
 
 Logic power (open)
-   The routed logic draws 4.37 mW at the typical corner against 1.5 mW, with ref_clk and fb at 50 MHz, div8 at 125 MHz and data inputs switching 0.1 times a reference period. The registers take 2.57 mW, the clock tree 1.12 mW and the other logic 0.69 mW. The 865 registers are clocked on every reference cycle, and their clock pins alone draw about 2.4 mW with every data input held still. The stock tree, built from sg13g2_buf_16, gave 6.2 mW in all, and a tree of sg13g2_buf_2 and sg13g2_buf_4 alone gives 4.37 mW. Because the registers and the other logic alone take 3.26 mW, no tree or placement setting reaches 1.5 mW. The 360 registers that hold the walk counts stay still after the walk, so gating their clock is the next attempt. It changes the RTL, and the platform marks its clock-gating cell (sg13g2_lgcp_1) as don't-use, so it is not made yet.
+   Before clock gating the routed logic drew 4.37 mW at the typical corner against 1.5 mW, with ref_clk and fb at 50 MHz, div8 at 125 MHz and data inputs switching 0.1 times a reference period. The registers took 2.57 mW, the clock tree 1.12 mW and the other logic 0.69 mW. All 865 registers were clocked on every reference cycle, and their clock pins alone drew about 2.4 mW with every data input held still. The stock tree, built from sg13g2_buf_16, gave 6.2 mW in all, and a tree of sg13g2_buf_2 and sg13g2_buf_4 alone gave 4.37 mW. Because the registers and the other logic alone took 3.26 mW, no tree or placement setting could reach 1.5 mW.
+
+   The third attempt gates the clock of the eight register groups that hold still in lock, 652 of the 865 registers, through the kit's integrated gating cell sg13g2_lgcp_1 (Logic, Clock gating). The flow bench on commit 0a40fbc gives 1.597 mW, with no routing violation, setup slack 0.380 ns, hold slack 0.102 ns and wrap lags of 0.789 and 0.332 ns. It took 997 s of CPU (652 s of wall time). The breakdown is below.
+
+   ====================== ======== ==============================================================
+   Part                   Power    Largest items
+   ====================== ======== ==============================================================
+   Registers              0.841 mW sequencer 0.26, wrap counter 0.17, phase sampler 0.14 mW
+   Clock tree             0.385 mW ref_clk tree 0.22, its 15 delay buffers 0.05, div8 tree 0.05 mW
+   Other logic            0.371 mW repair and fanout buffers 0.10 mW
+   ====================== ======== ==============================================================
+
+   The 652 gated registers take about 0.1 mW together, the eight gates 0.007 mW and the trees below them 0.02 mW. The rest comes from the 213 registers that are clocked on every edge (184 on ref_clk, 26 on div8 and 3 on fb) and from their trees, so the row needs about 0.1 mW less in that part.
+
+   Three further changes were evaluated and not kept:
+
+   * A gate on the sampled ring position, loaded only on the edge before a window or monitor edge reads it, gave 3.34 mW (commit 392fb96).
+   * With that gate, the walk counts gated apart from the walk flags and the divider's product operands held at zero between starts gave 2.43 mW and left one routing violation (commit ae55486). The product's logic still switched as much as before in the estimate.
+   * Leaving out the tree builder's latency balancing (``-no_insertion_delay``) removed the 15 delay buffers but needed 99 hold buffers in place of 43, and gave 1.592 mW (commit 827fd42). A ``-delay_buffer_derate`` of 0 left the same 15 delay buffers and the same 1.597 mW (commit 15b9654).
+
+   In both RTL changes the gated registers drew little, and the rise came from the ungated logic. The flow bench has no simulated activity, so OpenSTA propagates the switching of every net from the inputs' 0.1 transitions a period through the logic and the registers. It put the sequencer's state bits at 1.1e6 transitions a second at most on commit 0a40fbc and at up to 4.9e7, near one a cycle, on the other two, so the state decodes and the arithmetic behind them switch far more there. The estimate therefore moves by more than 1 mW with small changes to the synthesized state logic, while in lock the state machine holds still. An activity file from the logic bench's lock case, which the flow bench does not read, would tie the figure to the locked loop.
 
 Sign-off run with the jitter estimate
 -------------------------------------

@@ -1,7 +1,7 @@
 Logic
 =====
 
-The havring logic is the SystemVerilog module ``havring_logic`` in ``logic/``. It runs on ``ref_clk`` and maps onto sg13g2_stdcell. It powers the loop up, walks and searches the 32 bands, trims the pump for the chosen band, detects lock and loss of lock, steps the band when the control voltage leaves its window, and measures the output frequency. Only the prescaler's wrap counter runs in another domain, clocked by ``div8``, and a three-bit binary counter of feedback edges runs on ``fb``.
+The havring logic is the SystemVerilog module ``havring_logic`` in ``logic/``. It runs on ``ref_clk`` and maps onto sg13g2_stdcell. It powers the loop up, walks and searches the 32 bands, trims the pump for the chosen band, detects lock and loss of lock, steps the band when the control voltage leaves its window, and measures the output frequency. Only the prescaler's wrap counter runs in another domain, clocked by ``div8``, and a three-bit binary counter of feedback edges runs on ``fb``. The register groups that hold still most of the time take ``ref_clk`` through clock gates (see Clock gating).
 
 Each function is one module:
 
@@ -9,6 +9,7 @@ Each function is one module:
 File               Function
 ================== ==========================================================================
 havring_logic.sv   Top level, reset synchronizer, band thermometer code
+clock_gate.sv      Clock gate on the kit's integrated gating cell sg13g2_lgcp_1
 sequencer.sv       Power-up, walk, search, trim, close, lock, relock and backstop steps
 wrap_counter.sv    Wrap count on the rising edge of div8 and its copy on the falling edge
 phase_sampler.sv   Samples ph[3:0] and both copies, decodes the Johnson phase
@@ -153,15 +154,41 @@ Address Register    Access  Reset       Fields
 
 The reset value of CTRL sets N = 20 with auto_relock and walk_en. To power up at another N, write CTRL after the second cycle from the release of reset and before the walk ends (cycle 550). A write in the first two cycles is lost, because the registers leave reset with the synchronised reset. With walk_en low the power-up runs the live search instead of the walk. The band override replaces the searched band when the loop is closed, and the trim override replaces the computed pump code at once.
 
+Clock gating
+------------
+
+Eight groups of registers take ``ref_clk`` through a clock gate, the module ``clock_gate``. It holds one instance of the kit's integrated gating cell sg13g2_lgcp_1, whose latch holds the enable while ``ref_clk`` is low and passes the next rising edge only if the enable was high. Each enable is high before every edge on which a register of its group can load, so the group takes the same values as on ``ref_clk``. The registers keep their asynchronous reset. In lock every gate stays closed except the monitor's, which opens once in 1,024 cycles.
+
+================ ============= ========= ===================================================
+Group            Module        Registers Enable
+================ ============= ========= ===================================================
+Walk store       band_search   351       clear or write (the counts and the walk flags)
+Search           band_search   9         search or busy
+Divider          trim_divider  77        start or busy
+Settings         apb_regs      61        APB write (psel, penable and pwrite high)
+Window ends      ring_window   33        start or stop
+Monitor reading  freq_monitor  29        last cycle of the window (cycles = 1023)
+Window tags      sequencer     18        counted or window_stop
+Window results   sequencer     58        done and window_valid
+================ ============= ========= ===================================================
+
+The counts are the registers left after synthesis, in which constant bits are removed. The tags change only on the edge that sets ``counted``, so each stage of the tag pipeline can load only on the cycle after ``counted`` or after ``window_stop``.
+
+The other 200 registers on ``ref_clk`` are clocked on every edge: the sequencer's state machine, timers and registered controls, the phase sampler, the monitor's cycle counter, the lock detector, the backstop, the slip detector's compare, the sticky STATUS bits and the reset synchronizer.
+
+The flow builds a clock tree below each gate. OpenSTA propagates ``ref_clk`` through the cell and times each enable as a clock gating check, with the cell's own setup and hold against the rising edge, so the constraints create no clock on a gate's output.
+
+The kit's Liberty marks sg13g2_lgcp_1 don't-use, as it marks the fill, decap and antenna cells, sg13g2_sighold and the obsolete sg13g2_sdfbbp_1, and the flow's platform repeats the mark. Neither the kit's release notes nor the platform give a defect of the cell. Its Liberty describes a complete gating cell (``clock_gating_integrated_cell`` latch_posedge, a state table, and setup and hold of GATE to the rising edge of CLK), its transistor netlist is a latch open while CLK is low followed by a NAND and an inverter, and the platform's own clock-gate map uses it. The mark is therefore read as keeping synthesis and the resizer from using the cell in data logic or inserting it on their own. The project instantiates the cell by hand in ``clock_gate.sv`` and leaves the mark in place, so no tool adds, removes or resizes a gate.
+
 Synthesis
 ---------
 
-``logic/synth.tcl`` reads the RTL with ``read_slang``, maps it onto the typical sg13g2_stdcell library and checks that no latch and no undriven net remain. Run it from the project root with ``yosys -c logic/synth.tcl``; set ``SYNTH_STAT`` to a file name to keep the statistics. The logic bench prints the cell count after synthesis (the ``cells`` figure).
+``logic/synth.tcl`` reads the RTL with ``read_slang``, maps it onto the typical sg13g2_stdcell library and checks that no latch and no undriven net remain. The clock gates pass through as sg13g2_lgcp_1 cells, which Yosys reads from the Liberty. Run it from the project root with ``yosys -c logic/synth.tcl``; set ``SYNTH_STAT`` to a file name to keep the statistics. The logic bench prints the cell count after synthesis (the ``cells`` figure).
 
 Verification
 ------------
 
-The logic bench (``signoff sim signoff/havring.toml logic``, command ``python3 -m havring.logic_bench``) synthesizes the RTL and runs the cocotb cases of ``havring/logic_cases.py`` in Icarus against the loop model. The harness steps the model once a reference period with the logic's outputs as they stand after the edge, and drives ``fb``, ``div8``, ``err1``, ``err2``, ``vc_high`` and ``vc_low`` at the model's times. ``ph[3:0]`` is driven at each edge of ``div8`` and 10 ps before each reference edge, and ``div8`` lags the phase by 0.6 ns as the wrap counter's clock would. Every output is checked for unknown bits at every reference edge from the assertion of reset on.
+The logic bench (``signoff sim signoff/havring.toml logic``, command ``python3 -m havring.logic_bench``) synthesizes the RTL and runs the cocotb cases of ``havring/logic_cases.py`` in Icarus against the loop model. Icarus compiles the RTL together with the kit's Verilog models of the standard cells (``sg13g2_stdcell.v`` and ``sg13g2_udp.v`` under ``$PDK_ROOT``), without their specify blocks, so the clock gates run on the kit's own model of sg13g2_lgcp_1. The harness steps the model once a reference period with the logic's outputs as they stand after the edge, and drives ``fb``, ``div8``, ``err1``, ``err2``, ``vc_high`` and ``vc_low`` at the model's times. ``ph[3:0]`` is driven at each edge of ``div8`` and 10 ps before each reference edge, and ``div8`` lags the phase by 0.6 ns as the wrap counter's clock would. Every output is checked for unknown bits at every reference edge from the assertion of reset on.
 
 The tables are synthetic, written by ``tests/cases/make_tables.py``. The bench prints ``failures``, ``out_of_band_flagged``, ``unknown_outputs``, ``cells`` and ``cpu_s``.
 
@@ -193,7 +220,7 @@ folded          walk_flags                  band 12 faster than band 11 by 4% ra
 between         between                     1.0 GHz between band 0 at vmid and at vlo locks at band 0
 =============== =========================== =====================================================================
 
-All 21 cases pass, with no unknown output, in about a minute of one thread.
+All 21 cases pass, with no unknown output, in about two minutes of one thread (116 s on commit 876a7de).
 
 Another script can run any case on its own tables file, measured at a corner:
 

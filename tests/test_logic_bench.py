@@ -5,7 +5,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from havring.cosim import CosimError, band_from_thermometer, load_tables
+from havring.cosim import CELL_MODELS, CosimError, band_from_thermometer, cell_models, load_tables
 from havring.logic_bench import SynthesisError, cell_count
 from havring.logic_cases import clk_out_stats, ctrl_word
 from model.tables import TablesError
@@ -144,3 +144,33 @@ def test_rtl_trim_gain_matches_the_model():
     found = re.search(r"TRIM_GAIN\s*=\s*10'd(\d+)", text)
     assert found, "no TRIM_GAIN default in the RTL"
     assert int(found.group(1)) == TRIM_GAIN
+
+
+# Kit cell models for the clock gate
+
+def test_cell_models_are_the_kit_files(tmp_path, monkeypatch):
+    folder = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    folder.mkdir(parents=True)
+    for name in CELL_MODELS:
+        (folder / name).write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert cell_models() == [folder / name for name in CELL_MODELS]
+
+
+def test_cell_models_without_the_kit_raise(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(CosimError, match="PDK_ROOT"):
+        cell_models()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CosimError, match="no cell model"):
+        cell_models()
+
+
+def test_only_the_clock_gate_instantiates_a_kit_cell():
+    import re
+    from havring.cosim import ROOT, SOURCES
+    for name in SOURCES:
+        text = (ROOT / "logic" / f"{name}.sv").read_text()
+        cells = re.findall(r"^\s*(sg13g2_\w+)\s+\w+\s*\(", text, re.MULTILINE)
+        print(f"{name}: {', '.join(cells) or 'no kit cell'}")
+        assert cells == (["sg13g2_lgcp_1"] if name == "clock_gate" else [])
