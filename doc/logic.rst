@@ -220,7 +220,7 @@ folded          walk_flags                  band 12 faster than band 11 by 4% ra
 between         between                     1.0 GHz between band 0 at vmid and at vlo locks at band 0
 =============== =========================== =====================================================================
 
-All 21 cases pass, with no unknown output, in about two minutes of one thread (116 s on commit 876a7de).
+All 21 cases pass, with no unknown output, in about two minutes of one thread (121 s on commit 876a7de).
 
 Another script can run any case on its own tables file, measured at a corner:
 
