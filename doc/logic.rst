@@ -157,7 +157,7 @@ The reset value of CTRL sets N = 20 with auto_relock and walk_en. To power up at
 Clock gating
 ------------
 
-Eight groups of registers take ``ref_clk`` through a clock gate, the module ``clock_gate``. It holds one instance of the kit's integrated gating cell sg13g2_lgcp_1, whose latch holds the enable while ``ref_clk`` is low and passes the next rising edge only if the enable was high. Each enable is high before every edge on which a register of its group can load, so the group takes the same values as on ``ref_clk``. The registers keep their asynchronous reset. In lock every gate stays closed except the monitor's, which opens once in 1,024 cycles.
+Eight groups of registers take ``ref_clk`` through a clock gate, the module ``clock_gate``. It holds one instance of the kit's integrated gating cell sg13g2_lgcp_1, whose latch follows the enable while ``ref_clk`` is low and holds it while ``ref_clk`` is high, so a rising edge passes only if the enable was high before it. Each enable is high before every edge on which a register of its group can load, so the group takes the same values as on ``ref_clk``. The registers keep their asynchronous reset. In lock, with no APB write, every gate stays closed except the monitor's, which opens once in 1,024 cycles.
 
 ================ ============= ========= ===================================================
 Group            Module        Registers Enable
@@ -172,9 +172,9 @@ Window tags      sequencer     18        counted or window_stop
 Window results   sequencer     58        done and window_valid
 ================ ============= ========= ===================================================
 
-The counts are the registers left after synthesis, in which constant bits are removed. The tags change only on the edge that sets ``counted``, so each stage of the tag pipeline can load only on the cycle after ``counted`` or after ``window_stop``.
+The register counts are those left after synthesis, which removes constant bits. The tags change only on the edge that sets ``counted``, so each stage of the tag pipeline can load only on the cycle after ``counted`` or after ``window_stop``.
 
-The other 200 registers on ``ref_clk`` are clocked on every edge: the sequencer's state machine, timers and registered controls, the phase sampler, the monitor's cycle counter, the lock detector, the backstop, the slip detector's compare, the sticky STATUS bits and the reset synchronizer.
+The other 200 registers on ``ref_clk`` are clocked in every reference cycle: the sequencer's state machine, timers and registered controls, the phase sampler, the monitor's cycle counter, the lock detector, the backstop, the slip detector's compare, the sticky STATUS bits and the reset synchronizer.
 
 The flow builds a clock tree below each gate. OpenSTA propagates ``ref_clk`` through the cell and times each enable as a clock gating check, with the cell's own setup and hold against the rising edge, so the constraints create no clock on a gate's output.
 
