@@ -492,23 +492,23 @@ Routing time on Metal2
 Logic power (open)
    Before clock gating the routed logic drew 4.37 mW at the typical corner against 1.5 mW, with ref_clk and fb at 50 MHz, div8 at 125 MHz and data inputs switching 0.1 times a reference period. The registers took 2.57 mW, the clock tree 1.12 mW and the other logic 0.69 mW. All 865 registers were clocked on every reference cycle, and their clock pins alone drew about 2.4 mW with every data input held still. The stock tree, built from sg13g2_buf_16, gave 6.2 mW in all, and a tree of sg13g2_buf_2 and sg13g2_buf_4 alone gave 4.37 mW. Because the registers and the other logic alone took 3.26 mW, no tree or placement setting could reach 1.5 mW.
 
-   The third attempt gates the clock of the eight register groups that hold still in lock, 652 of the 865 registers, through the kit's integrated gating cell sg13g2_lgcp_1 (Logic, Clock gating). The flow bench on commit 0a40fbc gives 1.597 mW, with no routing violation, setup slack 0.380 ns, hold slack 0.102 ns and wrap lags of 0.789 and 0.332 ns. It took 997 s of CPU (652 s of wall time). The breakdown is below.
+   The third attempt gates the clock of the eight register groups that hold still in lock, 652 of the 865 registers, through the kit's integrated gating cell sg13g2_lgcp_1 (Logic, Clock gating). The flow bench on commit 0a40fbc gave 1.597 mW in 997 s of CPU (652 s of wall time). With the gated registers off the tree, a tree of sg13g2_buf_1 and sg13g2_buf_2 in place of sg13g2_buf_2 and sg13g2_buf_4 gives 1.522 mW (commit 4b2b7ba), with no routing violation, setup slack 0.384 ns, hold slack 0.095 ns and wrap lags of 0.842 and 0.351 ns, in 1,212 s of CPU (730 s of wall time). The breakdown of that run is below.
 
    ====================== ======== ==============================================================
    Part                   Power    Largest items
    ====================== ======== ==============================================================
-   Registers              0.841 mW sequencer 0.26, wrap counter 0.17, phase sampler 0.14 mW
-   Clock tree             0.385 mW ref_clk tree 0.22, its 15 delay buffers 0.05, div8 tree 0.05 mW
-   Other logic            0.371 mW repair and fanout buffers 0.10 mW
+   Registers              0.836 mW sequencer 0.26, wrap counter 0.17, phase sampler 0.14 mW
+   Clock tree             0.315 mW ref_clk tree 0.18, its 20 delay buffers 0.04, div8 tree 0.04 mW
+   Other logic            0.372 mW repair and fanout buffers 0.10 mW
    ====================== ======== ==============================================================
 
-   The 652 gated registers take about 0.1 mW together, the eight gates 0.007 mW and the trees below them 0.02 mW. The rest comes from the 213 registers that are clocked on every edge (184 on ref_clk, 26 on div8 and 3 on fb) and from their trees, so the row needs about 0.1 mW less in that part.
+   The 652 gated registers take about 0.1 mW together, the eight gates 0.007 mW and the trees below them 0.014 mW. The rest comes from the 213 registers that are clocked in every cycle (184 on ref_clk, 26 on div8 and 3 on fb) and from their trees, so the row needs 0.022 mW less in that part.
 
-   Three further changes were evaluated and not kept:
+   Further changes were evaluated and not kept:
 
    * A gate on the sampled ring position, loaded only on the edge before a window or monitor edge reads it, gave 3.34 mW (commit 392fb96).
    * With that gate, the walk counts gated apart from the walk flags and the divider's product operands held at zero between starts gave 2.43 mW and left one routing violation (commit ae55486). The product's logic still switched as much as before in the estimate.
-   * Leaving out the tree builder's latency balancing (``-no_insertion_delay``) removed the 15 delay buffers but needed 99 hold buffers in place of 43, and gave 1.592 mW (commit 827fd42). A ``-delay_buffer_derate`` of 0 left the same 15 delay buffers and the same 1.597 mW (commit 15b9654).
+   * Leaving out the tree builder's latency balancing (``-no_insertion_delay``, with the sg13g2_buf_2 and sg13g2_buf_4 tree) removed the 15 delay buffers but needed 99 hold buffers in place of 43, and gave 1.592 mW against 1.597 mW (commit 827fd42). A ``-delay_buffer_derate`` of 0 left the same 15 delay buffers and the same 1.597 mW (commit 15b9654).
 
    In both RTL changes the gated registers drew little, and the rise came from the ungated logic. The flow bench has no simulated activity, so OpenSTA propagates the switching of every net from the inputs' 0.1 transitions a period through the logic and the registers. It put the sequencer's state bits at 1.1e6 transitions a second at most on commit 0a40fbc and at up to 4.9e7, near one a cycle, on the other two, so the state decodes and the arithmetic behind them switch far more there. The estimate therefore moves by more than 1 mW with small changes to the synthesized state logic, while in lock the state machine holds still. An activity file from the logic bench's lock case, which the flow bench does not read, would tie the figure to the locked loop.
 
