@@ -31,10 +31,11 @@ export GPL_TIMING_DRIVEN = 0
 
 # Liberty's fanout limit of 8 binds the clock tree too. Small buffers serve a 50 MHz tree: the default
 # sg13g2_buf_16 throughout took 2.5 mW at the typical corner against about 1 mW for sg13g2_buf_2 and
-# sg13g2_buf_4, and with the idle registers gated sg13g2_buf_1 and sg13g2_buf_2 save 0.07 mW more.
+# sg13g2_buf_4. With the idle registers gated, sg13g2_buf_1 and sg13g2_buf_2 saved 0.07 mW more, and
+# sg13g2_buf_1 alone another 0.04 mW.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
+export CTS_BUF_LIST = sg13g2_buf_1
 
 # Timing repair after the tree, with the SDC sourced again so that port budgets follow the tree
 export SKIP_CTS_REPAIR_TIMING = 1
