@@ -489,20 +489,22 @@ The logic goes through the stock OpenROAD flow for sg13g2_stdcell (``flow/config
 Routing time on Metal2
    At 40% utilisation with abutting cells the first detailed-routing iteration took about 11 CPU-minutes with 2,867 violations, most of them Metal2 spacing and shorts where the router reaches the cells' pins. Two sites of padding on each side of every cell, 30% utilisation, a global route that keeps 90% of Metal2 and 60% of Metal3 for pin access, and the routing tracks on the LEF's 0.48 and 0.42 µm pitches (the platform's own script puts Metal2 and Metal4 on 0.42 µm) brought the whole flow from over 1,600 s to about 900 s of CPU with no violation left. Detailed routing still takes 566 s of it.
 
-Logic power (open)
+Logic power
    Before clock gating the routed logic drew 4.37 mW at the typical corner against 1.5 mW, with ref_clk and fb at 50 MHz, div8 at 125 MHz and data inputs switching 0.1 times a reference period. The registers took 2.57 mW, the clock tree 1.12 mW and the other logic 0.69 mW. All 865 registers were clocked on every reference cycle, and their clock pins alone drew about 2.4 mW with every data input held still. The stock tree, built from sg13g2_buf_16, gave 6.2 mW in all, and a tree of sg13g2_buf_2 and sg13g2_buf_4 alone gave 4.37 mW. Because the registers and the other logic alone took 3.26 mW, no tree or placement setting could reach 1.5 mW.
 
-   The third attempt gates the clock of the eight register groups that hold still in lock, 652 of the 865 registers, through the kit's integrated gating cell sg13g2_lgcp_1 (Logic, Clock gating). The flow bench on commit 0a40fbc gave 1.597 mW in 997 s of CPU (652 s of wall time). With the gated registers off the tree, a tree of sg13g2_buf_1 and sg13g2_buf_2 in place of sg13g2_buf_2 and sg13g2_buf_4 gives 1.522 mW (commit 4b2b7ba), with no routing violation, setup slack 0.384 ns, hold slack 0.095 ns and wrap lags of 0.842 and 0.351 ns, in 1,212 s of CPU (730 s of wall time). The breakdown of that run is below.
+   The third attempt gates the clock of the eight register groups that hold still in lock, 652 of the 865 registers, through the kit's integrated gating cell sg13g2_lgcp_1 (Logic, Clock gating). The flow bench on commit 0a40fbc gave 1.597 mW in 997 s of CPU (652 s of wall time). With the gated registers off the main tree, smaller tree buffers then paid: sg13g2_buf_1 and sg13g2_buf_2 gave 1.522 mW (commit 4b2b7ba), and sg13g2_buf_1 alone gives 1.485 mW (flow bench on the flow inputs of commit 6e63624), which meets the row. That run has no routing violation, setup slack 0.359 ns, hold slack 0.066 ns and wrap lags of 1.041 and 0.430 ns, and took 1,166 s of CPU (696 s of wall time). Its breakdown is below.
 
    ====================== ======== ==============================================================
    Part                   Power    Largest items
    ====================== ======== ==============================================================
-   Registers              0.836 mW sequencer 0.26, wrap counter 0.17, phase sampler 0.14 mW
-   Clock tree             0.315 mW ref_clk tree 0.18, its 20 delay buffers 0.04, div8 tree 0.04 mW
+   Registers              0.832 mW sequencer 0.26, wrap counter 0.17, phase sampler 0.14 mW
+   Clock tree             0.282 mW ref_clk tree 0.15, its 30 delay buffers 0.04, div8 tree 0.04 mW
    Other logic            0.372 mW repair and fanout buffers 0.10 mW
    ====================== ======== ==============================================================
 
-   The 652 gated registers take about 0.1 mW together, the eight gates 0.007 mW and the trees below them 0.014 mW. The rest comes from the 213 registers that are clocked in every cycle (184 on ref_clk, 26 on div8 and 3 on fb) and from their trees, so the row needs 0.022 mW less in that part.
+   The 652 gated registers take about 0.1 mW together, the eight gates 0.007 mW and the trees below them 0.013 mW. The rest comes from the 213 registers that are clocked in every cycle (184 on ref_clk, 26 on div8 and 3 on fb) and from their trees. The margin is 0.015 mW, and because the estimate moves with the synthesized state logic (below), an RTL change can take it away, so you should rerun the flow bench after any change to the logic.
+
+   The gated runs leave Liberty fanout notes that the run before gating did not have. In the run of the sg13g2_buf_1 tree the root buffer of the tree below the results gate (``clkbuf_0_control.result_clock``) drives 16 sinks and two repair buffers drive 9, against the limit of 8, at both corners. No row judges them, and they are not mended yet.
 
    Further changes were evaluated and not kept:
 
