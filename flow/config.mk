@@ -10,7 +10,7 @@ export PLATFORM = ihp-sg13g2
 # SystemVerilog through the slang frontend that is built into Yosys
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(addprefix $(HAVRING_LOGIC)/, \
-	wrap_counter.sv phase_sampler.sv ring_window.sv band_search.sv trim_divider.sv \
+	clock_gate.sv wrap_counter.sv phase_sampler.sv ring_window.sv band_search.sv trim_divider.sv \
 	slip_detector.sv lock_detector.sv backstop.sv freq_monitor.sv apb_regs.sv \
 	sequencer.sv havring_logic.sv)
 export SDC_FILE = $(HAVRING_FLOW)/constraint.sdc
@@ -30,10 +30,12 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
 export GPL_TIMING_DRIVEN = 0
 
 # Liberty's fanout limit of 8 binds the clock tree too. Small buffers serve a 50 MHz tree: the default
-# sg13g2_buf_16 throughout took 2.5 mW at the typical corner against about 1 mW for these.
+# sg13g2_buf_16 throughout took 2.5 mW at the typical corner against about 1 mW for sg13g2_buf_2 and
+# sg13g2_buf_4. With the idle registers gated, sg13g2_buf_1 and sg13g2_buf_2 saved 0.07 mW more, and
+# sg13g2_buf_1 alone another 0.04 mW.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
+export CTS_BUF_LIST = sg13g2_buf_1
 
 # Timing repair after the tree, with the SDC sourced again so that port budgets follow the tree
 export SKIP_CTS_REPAIR_TIMING = 1
