@@ -36,11 +36,12 @@ TRIP_SPREAD = 5e-3
 # whose width is logged; 20 mV still places the trip within 3% of the control window
 COMPARATOR_SPREAD = 20e-3
 
-# Phase window sweeps: offsets up to 4.5 ns, narrowed in steps of 500, 100 and 25 ps. The reach covers
-# err2 at ss_hot, which stayed low with fb 3 ns early. The cycle is kept long enough for the window's
-# RC lines to settle, because a shorter one moved err2 by 100 ps.
+# Phase window sweeps: offsets up to 4.5 ns, narrowed in steps of 900, 300, 100, 50 and 25 ps. They end
+# on the same 25 ps grid as steps of 500, 100 and 25 ps, in 35 cycles in place of 46. The reach covers
+# err2 at ss_hot, which stayed low with fb 3 ns early. The cycle is kept long enough for the window's RC
+# lines to settle, because a shorter one moved err2 by 100 ps.
 PHWIN_REACH = 4.5e-9
-PHWIN_STEPS = (500e-12, 100e-12, 25e-12)
+PHWIN_STEPS = (900e-12, 300e-12, 100e-12, 50e-12, 25e-12)
 PHWIN_PERIOD = 14e-9
 PHWIN_LEAD = 5e-9
 PHWIN_READ = 4.5e-9
@@ -54,6 +55,10 @@ STEP = ringtable.STEP
 # The comparators' slow ramp takes Gear integration, because trapezoidal steps collapsed on the bias
 # block's enable node at ss_hot after 0.59 us
 SLOW_OPTIONS = "method=gear rshunt=1e12"
+
+# Gmin stepping fails on the counting divider decks and costs about 15 s before source stepping or the
+# transient operating point takes over, so those decks skip it and give the same edges
+COUNTING_OPTIONS = " gminsteps=0"
 
 
 class BlockError(RuntimeError):
@@ -264,23 +269,29 @@ def ring_tables(env, log):
     tables = {env["temp"]: corner}
     for temp, bands in zip(temps, band_lists):
         table = tables.get(temp) or ringtable.RingTable(env, f"ring_{temp:g}C", temp=temp, v_top=V_TOP, like=corner)
-        found = table.measure([(band, v) for band in bands for v in grid])
+        points = [(band, v) for band in bands for v in grid]
+
+        # Start the ring once a table, and keep the driver's tap delays at the corner's own temperature
+        if table is corner:
+            found, _ = table.measure(points, per_run=len(points), tap_delays=True)
+        else:
+            found = table.measure(points, per_run=len(points))
         periods.append([[found[(band, v)] for v in grid] for band in bands])
         log(f"ring at {temp:g} C: band 0 at vmid {1e-6 / found[(0, grid[2])]:.1f} MHz, "
             f"band {bands[-1]} at vmid {1e-6 / found[(bands[-1], grid[2])]:.1f} MHz")
     ring = {"temps": temps, "vctrl": grid, "bands": band_lists, "period_s": periods}
 
-    # Push the supply at the band nearest the loop's 1.0 GHz
+    # Push the supply at the band nearest the loop's 1.0 GHz, against that point of the corner's table
     middle = [row[2] for row in periods[0]]
     band = int(np.argmin([abs(1 / p - N_LOOP * F_REF) for p in middle]))
     point = (band, grid[2])
     table = tables[env["temp"]]
-    nominal, delays = table.measure([point], name="push_0", tap_delays=True)
+    delays = table.tap_delays[(table.name, *point)]
     pushed = {}
     for sign in (-1, 1):
         vdda = env["vdd"] * (1 + sign * PUSH_STEP)
         pushed[sign] = table.measure([point], name=f"push_{'up' if sign > 0 else 'down'}", vdda=vdda)[point]
-    pushing = (1 / pushed[1] - 1 / pushed[-1]) * nominal[point] / (2 * PUSH_STEP * env["vdd"])
+    pushing = (1 / pushed[1] - 1 / pushed[-1]) * middle[band] / (2 * PUSH_STEP * env["vdd"])
     log(f"supply pushing at band {band}, vmid: {pushing:+.4f} per volt; driver taps {delays * 1e12:.1f} ps")
 
     fastest = 1 / min(row[0] for row in periods[0])
@@ -463,11 +474,12 @@ def divider_deck(env, n, loads, ref_edges=None, vctrl=None, options=OPTIONS):
     return "\n".join(lines) + "\n", saves
 
 
-def divider_tables(env, loads, vmid, log, n_values=N_VALUES, options=OPTIONS):
+def divider_tables(env, loads, vmid, log, n_values=N_VALUES, options=OPTIONS, skip_gmin=False):
     """Ratio, delay, pulse and first edge of the divider at every N, with the detector timed at N = 20.
 
     The runs below N = 20 give the latency from a source edge to fb, so the last run can place the
     reference on one feedback edge, 3 ns ahead of the next and 3 ns behind the third, with the pump on.
+    With skip_gmin the runs below N = 20 first try their operating point without gmin stepping.
     """
     vdd = env["vdd"]
     found = {"n": list(n_values), "ratio": [], "delay_s": [], "pulse_s": []}
@@ -488,9 +500,17 @@ def divider_tables(env, loads, vmid, log, n_values=N_VALUES, options=OPTIONS):
             launch = before + first_edges[0] - 1
             feedback = SOURCE_START + (launch + n * np.arange(3)) * period + latency[0]
             ref_edges = [feedback[0], feedback[1] - offset, feedback[2] + offset]
+        counting = skip_gmin and not ref_edges
         deck, _ = divider_deck(env, n, loads, ref_edges=ref_edges, vctrl=vmid if ref_edges else None,
-                               options=options)
-        spice.run(deck.replace("{name}", name), env["dir"], name)
+                               options=options + (COUNTING_OPTIONS if counting else ""))
+        try:
+            spice.run(deck.replace("{name}", name), env["dir"], name)
+        except spice.SimulationError as error:
+            if not counting:
+                raise
+            log(f"divider N = {n} stopped without gmin stepping ({error}); running it again with it")
+            deck, _ = divider_deck(env, n, loads, options=options)
+            spice.run(deck.replace("{name}", name), env["dir"], name)
         columns = ["tap", "rst", "fb"] + (["ref", "up", "dn", "ivctl"] if ref_edges else [])
         t, waves = read_table(env["dir"], name, columns)
         inputs = measure.crossings(t, waves["tap"], vdd / 2, "rise")
@@ -721,9 +741,10 @@ def phase_window_run(env, name, offsets, pulse, vmid, options=OPTIONS):
 
 
 def phase_window(env, pulse, vmid, log, options=OPTIONS):
-    """Phase errors at which err1 and err2 rise, fb late and fb early, narrowed in three sweeps.
+    """Phase errors at which err1 and err2 rise, fb late and fb early, narrowed in successive sweeps.
 
-    Each sweep runs the four thresholds together, a feedback edge late or early in each cycle.
+    Each sweep runs the four thresholds together, a feedback edge late or early in each cycle. The first
+    sweep starts with one cycle of coincident edges, at which every flag must stay low.
     """
     text = netlist_text(env)
     if not has_cell(text, "phwin"):
@@ -737,14 +758,19 @@ def phase_window(env, pulse, vmid, log, options=OPTIONS):
         count = round(span / step) - (0 if stage == 0 else 1)
         points = {key: low[key] + step * np.arange(1, count + 1) for key in keys}
         runs = [("late", "err1"), ("early", "err1")] if stage == 0 else [(d, l) for l, d in keys]
-        offsets = np.concatenate([(1 if direction == "late" else -1) * points[(label, direction)]
+        offsets = np.concatenate([[0.0] if stage == 0 else []] +
+                                 [(1 if direction == "late" else -1) * points[(label, direction)]
                                   for direction, label in runs])
         flags = phase_window_run(env, f"phwin_{stage}", offsets, pulse, vmid, options)
         for label, direction in keys:
             index = [d for d, _ in runs].index(direction) if stage == 0 else runs.index((direction, label))
-            decisions = flags[label][index * count:(index + 1) * count]
+            first = 1 if stage == 0 else 0
+            decisions = flags[label][first + index * count:first + (index + 1) * count]
             levels = points[(label, direction)]
-            if stage > 0:
+            if stage == 0:
+                decisions = np.concatenate([flags[label][:1], decisions])
+                levels = np.concatenate([[0.0], levels])
+            else:
                 decisions = np.concatenate([[0], decisions, [1]])
                 levels = np.concatenate([[low[(label, direction)]], levels, [low[(label, direction)] + span]])
             rises = np.flatnonzero(np.diff(decisions) != 0)
@@ -771,7 +797,7 @@ def measure_all(env, log):
     tables |= {"ring": ring, "supply_pushing_per_v": pushing, "taps": taps}
     tables["filter"] = filter_fit(env, log)
     tables["pump"] = pump_currents(env, log)
-    divider, figures["divider_errors"], detector = divider_tables(env, loads, taps["vmid"], log)
+    divider, figures["divider_errors"], detector = divider_tables(env, loads, taps["vmid"], log, skip_gmin=True)
     tables |= {"divider": divider, "pfd": detector}
     tables["prescaler"] = prescaler_table(env, loads, fastest, log)
     figures["div8_recover_cycles"] = max(tables["prescaler"]["recover_cycles"])

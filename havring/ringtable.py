@@ -179,8 +179,8 @@ class Schedule:
 def run(env, points, name, expected, loads, temp=None, vdd=None, netlist=None, folder=None, startup=STARTUP,
         vdda=None, tap_delays=False):
     """Run one ngspice through the points and return their periods, the bias taps, the ring's rail by point
-    and, with tap_delays, the mean delay from a rising edge of the ring to the rising edges of the driver's
-    two taps over every measuring window (None without).
+    and, with tap_delays, the delays from each rising edge of the ring to the next rising edges of the
+    driver's two taps, listed by point (None without).
     """
     vdd = env["vdd"] if vdd is None else vdd
     folder = Path(folder or env["dir"])
@@ -211,7 +211,7 @@ def run(env, points, name, expected, loads, temp=None, vdd=None, netlist=None, f
 
     periods = {}
     rails = {}
-    delays = []
+    delays = {}
     for (band, vctrl), (start, stop) in zip(schedule.points, schedule.windows):
         inside = out[(t >= start) & (t <= stop)]
         if inside.size < 2 or inside.max() - inside.min() < vdd / 4:
@@ -222,13 +222,14 @@ def run(env, points, name, expected, loads, temp=None, vdd=None, netlist=None, f
         if tap_delays:
             rises = measure.crossings(t, out, level, "rise")
             rises = rises[(rises >= start) & (rises <= stop - periods[(band, vctrl)])]
+            delays[(band, vctrl)] = []
             for tap in ("mmd", "mon"):
                 edges = measure.crossings(t, waves[tap][keep], vdd / 2, "rise")
                 after = np.searchsorted(edges, rises)
                 if rises.size == 0 or np.any(after >= edges.size):
                     raise RingTableError(f"{name}: no {tap}_tap edge follows a ring edge at band {band}")
-                delays += list(edges[after] - rises)
-    return periods, taps, rails, float(np.mean(delays)) if tap_delays else None
+                delays[(band, vctrl)] += list(edges[after] - rises)
+    return periods, taps, rails, delays if tap_delays else None
 
 
 class RingTable:
@@ -248,6 +249,7 @@ class RingTable:
         self.folder = Path(folder or env["dir"])
         self.v_top = v_top
         self.headroom = {}
+        self.tap_delays = {}
 
         # Take the loads and a widened bound from a table of the same corner at another temperature
         if like is not None:
@@ -269,14 +271,17 @@ class RingTable:
         share = band / (BANDS - 1)
         return PROBE_MARGIN * ((1 - share) * self.ends[0] + share * self.ends[1])
 
-    def measure(self, points, progress=None, netlist=None, name=None, vdda=None, tap_delays=False):
+    def measure(self, points, progress=None, netlist=None, name=None, vdda=None, tap_delays=False,
+                per_run=POINTS_PER_RUN):
         """Return the ring's period at each (band, vctrl) point, by point.
 
         Bands run in ascending order, with the control swept up in one band and down in the next,
         so that a point differs from the one before in band or in control alone. A netlist or an
         analog supply given here replaces the fixture's for these points alone. With tap_delays
-        the driver's mean tap delay is returned beside the periods. The header's mean drop over each
-        window, vdda less vring, is kept in headroom by name and point.
+        the driver's mean tap delay is returned beside the periods, and each point's own mean is kept
+        in tap_delays by name and point. The header's mean drop over each window, vdda less vring, is
+        kept in headroom by name and point. Each ngspice run starts the ring once and takes up to
+        per_run points.
         """
         name = name or self.name
         points = sorted(set((int(band), round(float(vctrl), 6)) for band, vctrl in points))
@@ -295,15 +300,16 @@ class RingTable:
 
         periods = {}
         delays = []
-        for first in range(0, len(order), POINTS_PER_RUN):
-            chunk = order[first:first + POINTS_PER_RUN]
-            found = run(self.env, chunk, f"{name}_{first // POINTS_PER_RUN}", self.expected, self.loads,
+        for first in range(0, len(order), per_run):
+            chunk = order[first:first + per_run]
+            found = run(self.env, chunk, f"{name}_{first // per_run}", self.expected, self.loads,
                         self.temp, self.vdd, netlist or self.netlist, self.folder, vdda=vdda, tap_delays=tap_delays)
             periods |= found[0]
             supply = self.vdd if vdda is None else vdda
             self.headroom |= {(name, *point): supply - rail for point, rail in found[2].items()}
             if tap_delays:
-                delays.append(found[3])
+                delays.append(float(np.mean([delay for point in chunk for delay in found[3][point]])))
+                self.tap_delays |= {(name, *point): float(np.mean(found[3][point])) for point in chunk}
             if progress:
                 progress(chunk, found[0])
         if tap_delays:

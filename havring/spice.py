@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -127,6 +128,11 @@ def preamble(env, title, netlist=None, options="method=trap"):
     ]) + "\n"
 
 
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(deck_text, folder, name):
     """Write a deck into folder, run ngspice in batch mode on one thread and return its log."""
     folder = Path(folder)
@@ -134,10 +140,16 @@ def run(deck_text, folder, name):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     settings = dict(os.environ, OMP_NUM_THREADS="1")
+    before = _children_cpu()
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env=settings, check=False)
+    used = _children_cpu() - before
     text = log.read_text(errors="replace")
+
+    # Record the deck's own CPU time after the text that the caller reads
+    with open(log, "a") as out:
+        out.write(f"deck CPU time {used:.2f} s\n")
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode} on {deck}; see {log}")
     bad = [line for line in ERROR.findall(text) if line]

@@ -219,3 +219,44 @@ def test_instance_rejects_an_unconnected_port_or_a_missing_cell():
         instance(NETLIST, "cp", "pump", {"out": "vctrl", "vdda": "vdda"})
     with pytest.raises(BlockError):
         subckt_ports(NETLIST, "vwin")
+
+
+# Phase window sweep
+
+THRESHOLDS = {("err1", "late"): 0.988e-9, ("err2", "late"): 1.889e-9, ("err1", "early"): 0.731e-9,
+              ("err2", "early"): 2.463e-9}
+
+
+def sweep(monkeypatch, thresholds, steps):
+    import havring.blocks as blocks
+    cycles = []
+
+    def run(env, name, offsets, pulse, vmid, options):
+        cycles.append(len(offsets))
+        flags = {}
+        for label in ("err1", "err2"):
+            flags[label] = np.array([int((offset >= 0 and offset > thresholds[(label, "late")]) or
+                                         (offset <= 0 and -offset > thresholds[(label, "early")]))
+                                     for offset in offsets])
+        return flags
+
+    monkeypatch.setattr(blocks, "netlist_text", lambda env: ".subckt phwin ref fb\n.ends\n")
+    monkeypatch.setattr(blocks, "phase_window_run", run)
+    monkeypatch.setattr(blocks, "PHWIN_STEPS", steps)
+    found = blocks.phase_window({}, 2e-9, 0.575, lambda text: None)
+    return found, cycles
+
+
+def test_phase_window_sweep_lands_on_the_grid(monkeypatch):
+    found, cycles = sweep(monkeypatch, THRESHOLDS, (900e-12, 300e-12, 100e-12, 50e-12, 25e-12))
+    older, older_cycles = sweep(monkeypatch, THRESHOLDS, (500e-12, 100e-12, 25e-12))
+    assert sum(cycles) == 35 and sum(older_cycles) == 47
+    for (label, direction), threshold in THRESHOLDS.items():
+        value = found[f"{label}_{direction}_s"]
+        assert abs(value - threshold) <= 12.5e-12
+        assert value == pytest.approx(older[f"{label}_{direction}_s"], abs=1e-15)
+
+
+def test_phase_window_flag_high_at_coincident_edges_fails(monkeypatch):
+    with pytest.raises(BlockError):
+        sweep(monkeypatch, THRESHOLDS | {("err1", "late"): -1.0}, (900e-12, 300e-12, 100e-12, 50e-12, 25e-12))
