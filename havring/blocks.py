@@ -36,12 +36,13 @@ TRIP_SPREAD = 5e-3
 # whose width is logged; 20 mV still places the trip within 3% of the control window
 COMPARATOR_SPREAD = 20e-3
 
-# Phase window sweeps: offsets up to 4.5 ns, narrowed in steps of 900, 300, 100, 50 and 25 ps. They end
-# on the same 25 ps grid as steps of 500, 100 and 25 ps, in 35 cycles in place of 46. The reach covers
-# err2 at ss_hot, which stayed low with fb 3 ns early. The cycle is kept long enough for the window's RC
-# lines to settle, because a shorter one moved err2 by 100 ps.
+# Phase window sweeps: offsets up to 4.5 ns, narrowed in steps of 900, 300, 100 and 25 ps. The last sweep
+# must keep three points in each 100 ps bracket, because a flag's decision within a few ps of its
+# threshold follows the cycles before it: with steps of 50 and 25 ps err1 read 25 ps early at tt. The
+# reach covers err2 at ss_hot, which stayed low with fb 3 ns early. The cycle is kept long enough for the
+# window's RC lines to settle, because a shorter one moved err2 by 100 ps.
 PHWIN_REACH = 4.5e-9
-PHWIN_STEPS = (900e-12, 300e-12, 100e-12, 50e-12, 25e-12)
+PHWIN_STEPS = (900e-12, 300e-12, 100e-12, 25e-12)
 PHWIN_PERIOD = 14e-9
 PHWIN_LEAD = 5e-9
 PHWIN_READ = 4.5e-9
@@ -271,11 +272,11 @@ def ring_tables(env, log):
         table = tables.get(temp) or ringtable.RingTable(env, f"ring_{temp:g}C", temp=temp, v_top=V_TOP, like=corner)
         points = [(band, v) for band in bands for v in grid]
 
-        # Start the ring once a table, and keep the driver's tap delays at the corner's own temperature
+        # Keep the driver's tap delays at the corner's own temperature
         if table is corner:
-            found, _ = table.measure(points, per_run=len(points), tap_delays=True)
+            found, _ = table.measure(points, tap_delays=True)
         else:
-            found = table.measure(points, per_run=len(points))
+            found = table.measure(points)
         periods.append([[found[(band, v)] for v in grid] for band in bands])
         log(f"ring at {temp:g} C: band 0 at vmid {1e-6 / found[(0, grid[2])]:.1f} MHz, "
             f"band {bands[-1]} at vmid {1e-6 / found[(bands[-1], grid[2])]:.1f} MHz")

@@ -248,9 +248,9 @@ def sweep(monkeypatch, thresholds, steps):
 
 
 def test_phase_window_sweep_lands_on_the_grid(monkeypatch):
-    found, cycles = sweep(monkeypatch, THRESHOLDS, (900e-12, 300e-12, 100e-12, 50e-12, 25e-12))
+    found, cycles = sweep(monkeypatch, THRESHOLDS, (900e-12, 300e-12, 100e-12, 25e-12))
     older, older_cycles = sweep(monkeypatch, THRESHOLDS, (500e-12, 100e-12, 25e-12))
-    assert sum(cycles) == 35 and sum(older_cycles) == 47
+    assert sum(cycles) == 39 and sum(older_cycles) == 47
     for (label, direction), threshold in THRESHOLDS.items():
         value = found[f"{label}_{direction}_s"]
         assert abs(value - threshold) <= 12.5e-12
@@ -259,4 +259,4 @@ def test_phase_window_sweep_lands_on_the_grid(monkeypatch):
 
 def test_phase_window_flag_high_at_coincident_edges_fails(monkeypatch):
     with pytest.raises(BlockError):
-        sweep(monkeypatch, THRESHOLDS | {("err1", "late"): -1.0}, (900e-12, 300e-12, 100e-12, 50e-12, 25e-12))
+        sweep(monkeypatch, THRESHOLDS | {("err1", "late"): -1.0}, (900e-12, 300e-12, 100e-12, 25e-12))
