@@ -503,3 +503,85 @@ Kick linearity at ss_hot (open)
 
 Loop probe at ff_cold (open)
    In the same run the loop bench at ff_cold stopped before its settling run's transistor part: the probe's operating point failed with the time step too small at ring_en, both with and without gmin stepping. Hand runs of the same deck with the bias block before its header cascode fail the same way, so the cascode is not the cause. Run (A) of commit d15f5b0 held lock at ff_cold. The cause is not found yet, and the rows of that run stand in ``signoff/pending``.
+
+Model bench CPU time
+--------------------
+
+The model bench runs at tt, ss_hot and ff_cold and once more at tt under the planted pump fault, so its CPU time counts four times in CI. Every batch deck that the command benches run through ``spice.run`` (``havring/spice.py``) now ends its log with its own CPU time (``deck CPU time``), and ``python3 scripts/deck_cpu.py FOLDER`` lists the decks of one run folder in the order they ran. The table splits two runs of ``signoff sim signoff/havring.toml model --corner tt`` by the CPU stamps of their command.log: commit 463285a on the lightly loaded 8-core machine, and commit c2ccab1 with the machine fully loaded. Decks that did not change moved by up to 19% between the two (the pump by -19%, the ring at 27 °C by +12%), so the second column is not a clean measure of the cut. The runs named below are those of the bench's run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - 463285a (s)
+     - c2ccab1 (s)
+   * - Tap loads, probe and ring at 27 °C, 160 points
+     - ``tap_loads``, ``ring_probe``, ``ring_0`` to ``ring_2``
+     - 384
+     - 439
+   * - Ring at -40 and 125 °C, 15 points each
+     - ``ring_-40C_0``, ``ring_125C_0``
+     - 121
+     - 117
+   * - Supply pushing
+     - ``push_0_0`` (dropped), ``push_down_0``, ``push_up_0``
+     - 56
+     - 42
+   * - Filter and pump
+     - filter, pump
+     - 65
+     - 53
+   * - Divider at N = 16 to 20 and detector
+     - ``divider_16`` to ``divider_20``
+     - 473
+     - 446
+   * - Prescaler from 16 start states
+     - prescaler
+     - 68
+     - 59
+   * - Window comparators
+     - vwin_high, vwin_low
+     - 46
+     - 50
+   * - Phase window
+     - ``phwin_0`` to ``phwin_2``, now ``phwin_0`` to ``phwin_3``
+     - 376
+     - 353
+   * - Logic cases under cocotb and Icarus
+     - ``cosim/lock`` (drift 53 s), ``cosim/monitor_n16``, ``cosim/monitor_n20``
+     - 82
+     - 69
+   * - Jitter estimate, ring (kick run and .noise)
+     - ``havring/ringnoise.py``
+     - 156
+     - 132
+   * - Jitter estimate, other blocks
+     - ``header_noise``, ``pump_noise``, ``control_noise``, ``gates_run``, ``gate_noise``
+     - 27
+     - 24
+   * - Whole bench (``model_cpu_s``)
+     -
+     - 1854
+     - 1784
+
+Almost all of it is device evaluation. In a rerun of ``divider_16`` by hand, loading the PSP devices took 101 of 112 s and factoring and solving the matrix 8 s, and ``ring_probe`` took as long with KLU as with the default solver. A deck's cost follows its transistor count and its simulated time: about 0.22 s/ns for the ring fixture (about 140 transistors), 0.6 s/ns for the phase window deck and 1.5 s/ns for the divider deck (about 450 transistors, of which the phase window holds 224). The three cuts below save about 100 s a corner at equal load (5%, an estimate from the simulated time and the iterations saved), short of the quarter that was aimed at. At tt every model figure came out as before but for the last digit of two.
+
+Pushing point read from the table
+   ``push_0_0`` started the ring once more at the pushing point to read its nominal period and the driver's tap delays. The corner's table already holds that point, so the bench now takes both from it, and ``ring_0`` to ``ring_2`` save the two taps for this. At tt the tap delay moved from 292.10 to 292.00 ps and the pushing from 2.8761 to 2.8753 %/V, both 3e-4 of themselves, and the model's figures did not move beyond their last digit (``clk_out_over_pct`` 0.436509 to 0.436508, ``jitter_pump_ps`` 1.09163 to 1.09166). This saves one 75 ns run of the ring fixture (18 s at tt).
+
+Counting divider decks without gmin stepping
+   At tt the operating points of ``divider_16``, ``divider_17`` and ``divider_19`` failed direct iteration, both gmin steppings and source stepping before the transient operating point found them, about 3,200 iterations and 15 s a deck. With ``gminsteps=0`` source stepping or the transient operating point finds them in 300 to 1,500 iterations. In hand reruns at tt N = 16 and 17 gave the same ratios, delays to 1 fs and fb edges to 0.1 ps. In the bench run the largest change over N = 16 to 20 was 0.05 ps in a pulse width and 0.02 ps in the delay at N = 20, whose reference edges are placed from the runs before it. A deck that fails without gmin stepping is run again with it. ``divider_20`` keeps the usual options, because its operating point sets the detector's state before the first reference edge.
+
+Phase window in four sweeps
+   The sweep now narrows in steps of 900, 300, 100 and 25 ps in place of 500, 100 and 25 ps, and its first sweep starts with one cycle of coincident edges, at which every flag must stay low. That is 39 cycles of 14 ns in four runs, against 46 in three (528 ns against 631 ns simulated), about 55 s at tt at the first run's load. The last run is the old ``phwin_2`` deck with the same offsets in the same order, so the thresholds stay exactly as before (0.9875, 1.8875, 0.9875 and 1.9375 ns at tt).
+
+Two cuts that moved figures and were dropped
+   In the run of commit 642454c at tt, one ngspice run for all 160 points of the ring table saved two ring starts (about 31 s). It moved the two points that had followed a start by 397 and -263 ppm, because they now followed a control step like every other point, and every later point by 10 to 100 ppm, because the 20 ps steps fell differently on the ring's edges. Those changes moved ``lock_time`` from 16.6 to 16.7 µs (N = 16). In the same run a sweep ending in steps of 50 and 25 ps (35 cycles) read err1 with fb late at 0.9625 ns against 0.9875 ns: at 0.975 ns the flag was low as the third cycle of the old last run and high as the first cycle of the new one, so the decision within a few ps of a threshold follows the cycles before it. The table keeps its runs of 64 points, and the last sweep keeps three points in each 100 ps bracket.
+
+Parts left as they were
+   * Ring settling. After a control step the first period of a point is up to 0.7% off the settled period, the second up to 0.6% and the fourth up to 0.3% (``ring_0`` of 463285a at tt), so the two settling periods and the three measured ones cannot be shortened without moving the table.
+   * Maximum time step. With 100 ps in place of 20 ps, ``phwin_0`` took 75 s in place of 139 s but moved the flags' edges by 10 to 26 ps. With 40 ps, ``divider_20`` and ``phwin_2`` took about as long (122 and 92 s against 117 and 100 s), because the iterations at the edges and not the step limit set their cost.
+   * Idle pump sweeps. The idle current differs from that at code 16 by up to 78 nA (code 63), 5e-4 of the pump's step there, so each code keeps its own.
+   * Logic cases. The drift case takes 53 s of the 82 s over about 20,000 reference cycles, one model step a cycle, and has no finer step to coarsen.
+   * Jitter estimate. Not changed here.
