@@ -565,7 +565,7 @@ The model bench runs at tt, ss_hot and ff_cold and once more at tt under the pla
      - 1854
      - 1784
 
-Almost all of it is device evaluation. In a rerun of ``divider_16`` by hand, loading the PSP devices took 101 of 112 s and factoring and solving the matrix 8 s, and ``ring_probe`` took as long with KLU as with the default solver. A deck's cost follows its transistor count and its simulated time: about 0.22 s/ns for the ring fixture (about 140 transistors), 0.6 s/ns for the phase window deck and 1.5 s/ns for the divider deck (about 450 transistors, of which the phase window holds 224). The three cuts below save about 100 s a corner at equal load (5%, an estimate from the simulated time and the iterations saved), short of the quarter that was aimed at. At tt every model figure came out as before but for the last digit of two.
+Almost all of it is device evaluation. In a rerun of ``divider_16`` by hand, loading the PSP devices took 101 of 112 s and factoring and solving the matrix 8 s, and ``ring_probe`` took as long with KLU as with the default solver. A deck's cost follows its transistor count and its simulated time: about 0.22 s/ns for the ring fixture (about 140 transistors), 0.6 s/ns for the phase window deck and 1.5 s/ns for the divider deck (about 450 transistors, of which the phase window holds 224). The three cuts below save about 100 s a corner at equal load (5%, an estimate from the simulated time and the iterations saved), short of the quarter that was aimed at. At tt every model figure came out as before but for the last digit of two. On commit c2ccab1 the bench took 1784, 1760 and 1379 s at tt, ss_hot and ff_cold (one ``signoff sim`` run of the three corners on two cores), and at ss_hot the jitter estimate stopped on the kick linearity check as before (1.644 times a single kick).
 
 Pushing point read from the table
    ``push_0_0`` started the ring once more at the pushing point to read its nominal period and the driver's tap delays. The corner's table already holds that point, so the bench now takes both from it, and ``ring_0`` to ``ring_2`` save the two taps for this. At tt the tap delay moved from 292.10 to 292.00 ps and the pushing from 2.8761 to 2.8753 %/V, both 3e-4 of themselves, and the model's figures did not move beyond their last digit (``clk_out_over_pct`` 0.436509 to 0.436508, ``jitter_pump_ps`` 1.09163 to 1.09166). This saves one 75 ns run of the ring fixture (18 s at tt).
