@@ -121,6 +121,11 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
     # Start the detector cleared, which the operating point does not find alone
     lines.append(f".ic v(xtop.vctrl)={vctrl0:.5f} v(xtop.vc1)={vctrl0:.5f} v(xtop.xpfd.rst)=0 "
                  "v(xtop.xpfd.up_state)=0 v(xtop.xpfd.dn_state)=0")
+    # Start the prescaler at count zero. The held ring leaves its clock high, so in every flop the first two
+    # stages and the output stack's middle node float on leakage alone, as does the first flop's pull-up node.
+    # At ff_cold Newton drove them outside the rails into NaN.
+    held = [f"v(xtop.xdiv8.x{k})=0 v(xtop.xdiv8.y{k})=0 v(xtop.xdiv8.v{k})={vdd}" for k in range(4)]
+    lines.append(".ic " + " ".join(held) + f" v(xtop.xdiv8.s0)={vdd}")
 
     if stop is None:
         return "\n".join(lines + [".end"]) + "\n"
@@ -133,13 +138,23 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
     return "\n".join(lines) + "\n"
 
 
+def run_held(env, name, options, deck):
+    """Run a loop deck and refuse an operating point that ngspice found by its transient fallback."""
+    log = spice.run(loop_deck(env, options=options, **deck), env["dir"], name)
+    # The transient operating point does not hold the .ic nodes, and vctrl drifted 0.2 V in it at ff_cold
+    if "Transient op started" in log:
+        raise spice.SimulationError(f"the operating point of {name} came from the transient fallback, which "
+                                    "drops the initial conditions")
+    return log
+
+
 def run_loop(env, name, **deck):
     """Run a transistor loop deck, and once more without gmin stepping if its operating point fails."""
     try:
-        return spice.run(loop_deck(env, **deck), env["dir"], name)
+        return run_held(env, name, OPTIONS, deck)
     except spice.SimulationError as error:
         print(f"{name} failed ({error}); running it again without gmin stepping", flush=True)
-        return spice.run(loop_deck(env, options=OPTIONS + " gminsteps=0", **deck), env["dir"], name)
+        return run_held(env, name, OPTIONS + " gminsteps=0", deck)
 
 
 def read_loop(folder):
