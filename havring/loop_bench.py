@@ -149,12 +149,15 @@ def run_held(env, name, options, deck):
 
 
 def run_loop(env, name, **deck):
-    """Run a transistor loop deck, and once more without gmin stepping if its operating point fails."""
+    """Run a transistor loop deck, without gmin stepping if its operating point fails with it."""
+    # Check the operating point on a one-step run first, so that a refused one costs no full transient
+    options = OPTIONS
     try:
-        return run_held(env, name, OPTIONS, deck)
+        run_held(env, name + "_op", options, deck | {"stop": deck["step"]})
     except spice.SimulationError as error:
-        print(f"{name} failed ({error}); running it again without gmin stepping", flush=True)
-        return run_held(env, name, OPTIONS + " gminsteps=0", deck)
+        print(f"{name} operating point failed ({error}); running it without gmin stepping", flush=True)
+        options = OPTIONS + " gminsteps=0"
+    return run_held(env, name, options, deck)
 
 
 def read_loop(folder):
