@@ -502,6 +502,8 @@ Kick linearity at ss_hot (open)
    In the CI run of commit f66c36c one of the four double-charge kicks at ss_hot shifted the edges 1.64 times a single kick (the others 1.99, 2.00 and 2.06), outside the 1.8 to 2.2 that the estimate accepts, and the error stopped the whole model bench at that corner. The jitter estimate's failure now leaves the jitter row without a figure and lets the bench's other rows stand. The kick's placement at ss_hot, where the one-run fit already differed most from the two-run form, is still to be looked at.
 
 Loop probe at ff_cold
-   In the same run, and in the ``--release`` run of commit 93c546f, the loop bench at ff_cold stopped before its transistor run: the probe's operating point failed with the time step too small at ring_en, both with and without gmin stepping, and every node of the failed solution was NaN. The probe holds the ring with ring_en low, so the driver leaves the prescaler's clock high. In every TSPC flop of div8 the first two stages (x and y) and the middle node of the output stack (v) then have no path to a rail but junction leakage and the 1 TΩ shunt, and neither has the first flop's pull-up node (s0). At -40 °C that leakage is smallest, and the kit's OSDI models do not limit Newton's steps. In a probe deck that did converge, v2 sat at 1.70 V and the restart gate's node t at -0.58 V, the only nodes of the deck outside the rails. At some lock voltages the steps ran into NaN instead. Without gmin stepping, as in the bench's second try, the probe deck failed at 0.578, 0.580 and 0.58135 V (the run's own lock voltage) of nine lock voltages from 0.576 to 0.586 V, and it failed at 0.58135 V with the first bias as well. With div8 taken out of the deck it passed at all seven voltages it was run at, 0.578, 0.580 and 0.58135 V among them. Neither the bias nor its header cascode was the cause, and because the failure turns on fractions of a millivolt of lock voltage, run (A) of commit d15f5b0 could pass with the same deck.
+   In the same run, and in the ``--release`` run of commit 93c546f, the loop bench at ff_cold stopped before its transistor run: the probe's operating point failed with the time step too small at ring_en, both with and without gmin stepping, and every node of the failed solution was NaN. The probe holds the ring with ring_en low, so the driver leaves the prescaler's clock high. In every TSPC flop of div8 the first two stages (x and y) and the middle node of the output stack (v) then have no path to a rail but junction leakage and the 1 TΩ shunt, and neither has the first flop's pull-up node (s0). At -40 °C that leakage is smallest, and the kit's OSDI models do not limit Newton's steps. In one probe deck that did get an operating point, v2 sat at 1.70 V and the restart gate's node t at -0.58 V, the only nodes of the deck outside the rails. At some lock voltages the steps ran into NaN instead. Without gmin stepping, as in the bench's second try, the probe deck failed at 0.578, 0.580 and 0.58135 V (the run's own lock voltage) of nine lock voltages from 0.576 to 0.586 V, and it failed at 0.58135 V with the first bias as well. With div8 taken out of the deck it passed at all seven voltages it was run at, 0.578, 0.580 and 0.58135 V among them. Neither the bias nor its header cascode was the cause, and because the failure turns on fractions of a millivolt of lock voltage, run (A) of commit d15f5b0 could pass with the same deck.
 
-   The loop decks now start the prescaler at count zero, with ``.ic`` on x and y of each flop at 0 V and on v and s0 at vdda. In the loop deck div8 drives only logic input loads, so its start state bears on no loop figure but its own supply current. At ff_cold gmin stepping still fails on the first try, and ngspice then falls back to a transient operating point, which does not hold the ``.ic`` nodes: vctrl drifted from 0.581 to 0.381 V in it (hand run of the probe deck). The bench therefore refuses an operating point that ngspice found this way and runs the deck again without gmin stepping, and source stepping then converges with vctrl at its ``.ic`` value. RESULTS
+   The loop decks now start the prescaler at count zero, with ``.ic`` on x and y of each flop at 0 V and on v and s0 at vdda. In the loop deck div8 drives only logic input loads, so its start state bears on no loop figure but its own supply current. At ff_cold gmin stepping still fails on the first try, and ngspice then falls back to a transient operating point, which does not hold the ``.ic`` nodes: vctrl drifted from 0.581 to 0.381 V in it (hand run of the probe deck). The bench therefore checks each loop deck's operating point on a one-step run first, refuses one that ngspice found this way, and then runs the deck without gmin stepping, where source stepping converges with vctrl at its ``.ic`` value. In the run on commit 11d765d a refused operating point still ran its whole transient, and the run passed its 30 minutes on a loaded machine during the transistor run's retry, after the probe's retry had converged by source stepping.
+
+   At tt the probe and the transistor run still find their operating points by source stepping on the first try. A hand run of the loop bench at tt on commit 11d765d, with the sign-off run's extracted ring and cells, gave the figures of the CI run of commit f66c36c: lock_held 1, static_phase 8.15 ps, power 2.07 mW and model_match 4.00%, with duty 44.066% against 44.069%, in 1429 s of CPU. At ff_cold no figure has come from a finished run yet, and the rows of that corner stand in ``signoff/pending``.
