@@ -506,4 +506,4 @@ Loop probe at ff_cold
 
    The loop decks now start the prescaler at count zero, with ``.ic`` on x and y of each flop at 0 V and on v and s0 at vdda. In the loop deck div8 drives only logic input loads, so its start state bears on no loop figure but its own supply current. At ff_cold gmin stepping still fails on the first try, and ngspice then falls back to a transient operating point, which does not hold the ``.ic`` nodes: vctrl drifted from 0.581 to 0.381 V in it (hand run of the probe deck). The bench therefore checks each loop deck's operating point on a one-step run first, refuses one that ngspice found this way, and then runs the deck without gmin stepping, where source stepping converges with vctrl at its ``.ic`` value. In the run on commit 11d765d a refused operating point still ran its whole transient, and the run passed its 30 minutes on a loaded machine during the transistor run's retry, after the probe's retry had converged by source stepping.
 
-   At tt the probe and the transistor run still find their operating points by source stepping on the first try. A hand run of the loop bench at tt on commit 11d765d, with the sign-off run's extracted ring and cells, gave the figures of the CI run of commit f66c36c: lock_held 1, static_phase 8.15 ps, power 2.07 mW and model_match 4.00%, with duty 44.066% against 44.069%, in 1429 s of CPU. At ff_cold no figure has come from a finished run yet, and the rows of that corner stand in ``signoff/pending``.
+   At tt the probe and the transistor run still find their operating points by source stepping on the first try. A hand run of the loop bench at tt on commit 11d765d, with the sign-off run's extracted ring and cells, gave the figures of the CI run of commit f66c36c: lock_held 1, static_phase 8.15 ps, power 2.07 mW and model_match 4.00%, with duty 44.066% against 44.069%, in 1429 s of CPU. At ff_cold ``signoff sim signoff/havring.toml loop --corner ff_cold`` on commit 4b007ab, with the extracted ring, held lock at band 18 and code 16 (lock_held 1), with static_phase 0.23 ps, power 2.52 mW, duty 42.13% and model_match 3.17%, in 1159 s of CPU. Both transistor decks refused their first operating point and converged by source stepping.
