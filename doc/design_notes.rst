@@ -556,8 +556,12 @@ Kick linearity at ss_hot
 
    Note that the earlier one-run fit also failed the linearity check at tt in this hand run (2.35), while the CI run of f66c36c had passed there. The ring's phase noise at tt moves by under 0.1 dB (two-run fit 904.1/f² + 6.44e9/f³ rad²/Hz against 898.9/f² + 6.52e9/f³), so the tt figures of the other notes stand. The second double on n1a keeps the least margin in the one-run fit (1.86 at tt), because a single kick there shifts the edges by only about 1 ps and the one-run steps scatter by about 75 fs against the two-run form. The settled start lengthens the kicked transient by about 48 ns at tt and 62 ns at ss_hot, and the kicked run took 5% more CPU in these hand runs (154 against 146 s at tt, 161 against 153 s at ss_hot), which shared the machine with other jobs. ``signoff sim signoff/havring.toml model --corner ss_hot`` on commit d605609 (the loop model with the extracted ring and the other blocks' schematics) gives 56.1 ps of jitter, of which the header and bias give 53.3 ps, the ring 17.4 ps, the filter and control node 1.6 ps and the pump 1.4 ps. Its one-run fit reads the doubles 1.94, 1.86, 2.10 and 2.06, with L(1 MHz) = -82.6 dBc/Hz, and the ring's estimate took 171 s of CPU there against 157 s in the same bench on commit 463285a. The jitter row therefore has a figure at ss_hot, and it stays open (Bias noise on the ring's header). The estimate has not been rerun at ff_cold, and the tt and ff_cold jitter figures of the CI run of f66c36c come from the earlier start.
 
-Loop probe at ff_cold (open)
-   In the same run the loop bench at ff_cold stopped before its settling run's transistor part: the probe's operating point failed with the time step too small at ring_en, both with and without gmin stepping. Hand runs of the same deck with the bias block before its header cascode fail the same way, so the cascode is not the cause. Run (A) of commit d15f5b0 held lock at ff_cold. The cause is not found yet, and the rows of that run stand in ``signoff/pending``.
+Loop probe at ff_cold
+   In the same run, and in the ``--release`` run of commit 93c546f, the loop bench at ff_cold stopped before its transistor run: the probe's operating point failed with the time step too small at ring_en, both with and without gmin stepping, and every node of the failed solution was NaN. The probe holds the ring with ring_en low, so the driver leaves the prescaler's clock high. In every TSPC flop of div8 the first two stages (x and y) and the middle node of the output stack (v) then have no path to a rail but junction leakage and the 1 TΩ shunt, and neither has the first flop's pull-up node (s0). At -40 °C that leakage is smallest, and the kit's OSDI models do not limit Newton's steps. In one probe deck that did get an operating point, v2 sat at 1.70 V and the restart gate's node t at -0.58 V, the only nodes of the deck outside the rails. At some lock voltages the steps ran into NaN instead. Without gmin stepping, as in the bench's second try, the probe deck failed at 0.578, 0.580 and 0.58135 V (the run's own lock voltage) of nine lock voltages from 0.576 to 0.586 V, and it failed at 0.58135 V with the first bias as well. With div8 taken out of the deck it passed at all seven voltages it was run at, 0.578, 0.580 and 0.58135 V among them. Neither the bias nor its header cascode was the cause, and because the failure turns on fractions of a millivolt of lock voltage, run (A) of commit d15f5b0 could pass with the same deck.
+
+   The loop decks now start the prescaler at count zero, with ``.ic`` on x and y of each flop at 0 V and on v and s0 at vdda. In the loop deck div8 drives only logic input loads, so its start state bears on no loop figure but its own supply current. At ff_cold gmin stepping still fails on the first try, and ngspice then falls back to a transient operating point, which does not hold the ``.ic`` nodes: vctrl drifted from 0.581 to 0.381 V in it (hand run of the probe deck). The bench therefore checks each loop deck's operating point on a one-step run first, refuses one that ngspice found this way, and then runs the deck without gmin stepping, where source stepping converges with vctrl at its ``.ic`` value. In the run on commit 11d765d a refused operating point still ran its whole transient, and the run passed its 30 minutes on a loaded machine during the transistor run's retry, after the probe's retry had converged by source stepping.
+
+   At tt the probe and the transistor run still find their operating points by source stepping on the first try. A hand run of the loop bench at tt on commit 11d765d, with the sign-off run's extracted ring and cells, gave the figures of the CI run of commit f66c36c: lock_held 1, static_phase 8.15 ps, power 2.07 mW and model_match 4.00%, with duty 44.066% against 44.069%, in 1429 s of CPU. At ff_cold ``signoff sim signoff/havring.toml loop --corner ff_cold`` on commit 4b007ab, with the extracted ring, held lock at band 18 and code 16 (lock_held 1), with static_phase 0.23 ps, power 2.52 mW, duty 42.13% and model_match 3.17%, in 1159 s of CPU. Both transistor decks refused their first operating point and converged by source stepping.
 
 Model bench CPU time
 --------------------
