@@ -5,12 +5,12 @@ havring is an integer-N charge-pump PLL hard macro in IHP SG13G2 that clocks the
 
 The loop is a phase-frequency detector, a 6-bit charge pump, a passive filter, a twin ring oscillator and a multi-modulus divider. The twin ring is two three-stage rings joined by a merging NAND and loaded by switched MIM capacitors between the rings. Thirty-two bands are set by the switches (band 0 is the fastest), and four analog-gated load slices in each stage, driven by the filter, tune within a band. Raising the control voltage adds load and slows the ring. A Johnson prescaler divides the ring by 8 for the logic's frequency counts, a phase window flags phase errors over about 1 ns (``err1``) and 2 ns (``err2``), and two clocked comparators report when the filter's capacitor leaves its window (``vc_high`` above vth, ``vc_low`` below vtl).
 
-The logic runs on ``ref_clk``. At power-up it counts every band, searches for the band that holds the target, sets the pump current from that band's measured slope, closes the loop and declares lock. While locked it watches for loss of lock, steps the band if the control voltage stays out of its window, and measures the output frequency against limits that you program. The logic is synthesisable SystemVerilog, and the logic bench of run (A) mapped it onto 5,337 sg13g2_stdcell cells. ``doc/logic.rst`` describes its internals.
+The logic runs on ``ref_clk``. At power-up it counts every band, searches for the band that holds the target, sets the pump current from that band's measured slope, closes the loop and declares lock. While locked it watches for loss of lock, steps the band if the control voltage stays out of its window, and measures the output frequency against limits that you program. The logic is synthesisable SystemVerilog, and the logic bench of run (C) mapped it onto 5,340 sg13g2_stdcell cells. ``doc/logic.rst`` describes its internals.
 
 Loop design
 -----------
 
-The filter is R = 15 kΩ in rppd in series with C1 = 40 pF, with C2 = 1.2 pF across both, the capacitors in cap_cmim. The pump's LSB is 2.5 µA nominal (2.44, 2.11 and 3.04 µA at code 16 at tt, ss_hot and ff_cold, measured on the schematic by the model bench of run (A)). After the band is chosen, the logic counts that band over 32 reference cycles with the filter preset to vlo and to vhi and sets the pump code to
+The filter is R = 15 kΩ in rppd in series with C1 = 40 pF, with C2 = 1.2 pF across both, the capacitors in cap_cmim. The pump's LSB is 2.5 µA nominal (2.44, 2.11 and 3.04 µA at code 16 at tt, ss_hot and ff_cold, measured on the schematic by the model bench of run (C)). After the band is chosen, the logic counts that band over 32 reference cycles with the filter preset to vlo and to vhi and sets the pump code to
 
    icp_trim = round(GAIN × N / (count at vlo − count at vhi))
 
@@ -517,9 +517,9 @@ trim_override applies TRIM value to the pump at once, in place of the code from 
 Performance
 -----------
 
-Every figure comes from run (A), the sign-off run named in the README's results, and the table is printed from its logs by ``scripts/results_table.py``. The Source column names the netlist behind each row: the twin ring's Magic extraction (capacitance only), the schematics with their estimated junction, wire and bottom-plate loads, or the loop model, which is fed by block tables that the model bench measures on the extracted ring and the schematics at the same corner. In the loop bench's settling run the detector, phase window, pump, filter, comparators and bias are on transistors, and the ring and divider are behavioural, fitted to the extracted ring in the band that the search picks. Its transistor run holds the whole analog part for ten reference cycles. In run (A) the spur bench's lock run loaded the detector with fixed capacitors in place of the phase window.
+Every figure comes from run (C), the sign-off run named in the README's results (`.ci/run` on a clean clone of commit 8364498, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` after 72 minutes of wall time on 8 cores), and each table is printed from its logs by ``scripts/results_table.py``. The Source column names the netlist behind each row: the twin ring's Magic extraction (capacitance only), the schematics with their estimated junction, wire and bottom-plate loads, or the loop model, which is fed by block tables that the model bench measures on the extracted ring and the schematics at the same corner. In the loop bench's settling run the detector, phase window, pump, filter, comparators and bias are on transistors, and the ring and divider are behavioural, fitted to the extracted ring in the band that the search picks. Its transistor run holds the whole analog part for ten reference cycles.
 
-.. list-table::
+.. list-table:: Performance at the sign-off corners
    :header-rows: 1
    :widths: 40 24 10 9 9 9
 
@@ -532,45 +532,45 @@ Every figure comes from run (A), the sign-off run named in the README's results,
    * - f_high, band 0 at the corner's vtl (MHz)
      - Extracted layout, ring bench
      - ≥ 1000
-     - 1646
+     - 1645
      - 1408
-     - 2058
+     - 2041
    * - f_low, band 31 at the corner's vth (MHz)
      - Extracted layout, ring bench
      - ≤ 800
      - 551
      - 451
-     - 748
+     - 742
    * - band_overlap (% of a band's fine range)
      - Extracted layout, ring bench
      - ≥ 25
-     - 73.3
+     - 73.5
      - 70.5
-     - 73.7
+     - 73.8
    * - monotonic, least band step at vmid (%)
      - Extracted layout, ring bench
      - ≥ 0.5
-     - 1.56
+     - 1.55
      - 1.61
      - 1.47
    * - analog_worth (unit loads)
      - Extracted layout, ring bench
      - ≥ 1.5
      - 4.14
-     - 3.92
-     - 4.21
+     - 3.91
+     - 4.22
    * - kvco_low, least gain over vtl to vth against vmid
      - Extracted layout, ring bench
      - ≥ 0.76
-     - 0.774
-     - 0.816
-     - 0.687
+     - 0.775
+     - 0.818
+     - 0.694
    * - kvco_high, greatest gain against vmid
      - Extracted layout, ring bench
      - ≤ 1.3
-     - 1.165
-     - 1.045
-     - 1.222
+     - 1.162
+     - 1.044
+     - 1.226
    * - unit_cap, C_u / (2 C_in/31 + C_j)
      - Schematic cells, ring bench
      - ≥ 1.0
@@ -604,9 +604,9 @@ Every figure comes from run (A), the sign-off run named in the README's results,
    * - twin_pull (row at tt)
      - Extracted layout, ring bench
      - 0.25 to 0.75
+     - 0.474
+     - 0.468
      - 0.475
-     - 0.471
-     - 0.479
    * - span, band 0 over band 31 at vmid (stretch)
      - Extracted layout, ring bench
      -  
@@ -616,20 +616,20 @@ Every figure comes from run (A), the sign-off run named in the README's results,
    * - f_mid, band 15 at vmid (MHz, stretch)
      - Extracted layout, ring bench
      -  
-     - 818
+     - 817
      - 676
-     - 1087
+     - 1078
    * - supply_pushing, band 15 at vmid (%/V, own row)
      - Extracted layout, ring bench
      - -25 to 25
-     - 14.2
-     - 19.2
-     - 12.7
+     - 3.1
+     - 6.7
+     - 4.5
    * - header_headroom, least drop across the header (V, own row)
      - Extracted layout, ring bench
      - ≥ 0.15
-     - 0.320
-     - 0.255
+     - 0.319
+     - 0.252
      - 0.382
    * - drawn_ratio, band 0 drawn over bare schematic (own row)
      - Extracted layout over schematic, drawn bench
@@ -638,41 +638,41 @@ Every figure comes from run (A), the sign-off run named in the README's results,
      - 0.842
      - 0.874
    * - band 0 at vmid, drawn (MHz)
-     - Extracted layout, ring bench
+     - Extracted layout, drawn bench
      -  
-     - 1528
+     - 1527
      - 1314
-     - 1919
+     - 1904
    * - band 0 at vmid, bare schematic (MHz)
      - Schematic, drawn bench
      -  
-     - 1784
+     - 1782
      - 1560
-     - 2196
+     - 2178
    * - lock_time, from reset, walk included (µs)
      - Model, model bench
      - ≤ 20
-     - 16.68
+     - 16.60
      - 16.40
-     - 16.96
+     - 16.76
    * - bw_low, least bandwidth over the bands in use (MHz)
      - Model, model bench
      - ≥ 1.5
-     - 1.87
+     - 1.93
      - 1.98
-     - 2.13
+     - 2.01
    * - bw_high, greatest bandwidth (MHz)
      - Model, model bench
      - ≤ 3.5
+     - 2.50
+     - 2.54
      - 2.43
-     - 2.53
-     - 2.42
    * - peaking (dB)
      - Model, model bench
      - ≤ 2
-     - 1.17
+     - 1.15
      - 0.97
-     - 1.26
+     - 1.31
    * - monitor error at N = 16 and 20 (%)
      - Model, model bench
      - ≤ 0.1
@@ -688,9 +688,9 @@ Every figure comes from run (A), the sign-off run named in the README's results,
    * - clk_out overspeed with out_en high (%, own row)
      - Model, model bench
      - ≤ 1
-     - 0.84
-     - 1.02
-     - 0.80
+     - 0.44
+     - 0.49
+     - 0.40
    * - divider errors at N = 16 to 20
      - Schematic, model bench
      - 0
@@ -712,15 +712,15 @@ Every figure comes from run (A), the sign-off run named in the README's results,
    * - static_phase (ps)
      - Schematic with a fitted ring, loop bench
      - ≤ 100
-     - 8.0
+     - 8.2
      - 50.2
-     - 4.1
+     - 0.2
    * - power, vdda and vddd at 1.0 GHz (mW)
      - Schematic with the extracted ring, loop bench
      - ≤ 14 at tt
      - 2.07
      - 1.76
-     - 2.53
+     - 2.52
    * - duty at clk_out (%)
      - Schematic with the extracted ring, loop bench
      - 40 to 60
@@ -732,7 +732,7 @@ Every figure comes from run (A), the sign-off run named in the README's results,
      - ≤ 20
      - 4.0
      - 5.6
-     - 2.9
+     - 3.2
    * - band in the loop
      - Model on the extracted layout, loop bench
      -  
@@ -748,9 +748,9 @@ Every figure comes from run (A), the sign-off run named in the README's results,
    * - spur, reference spur (dBc, row at ss_hot)
      - Schematic with the extracted ring's gain, spur bench
      - ≤ -33
-     - -74.2
-     - -72.6
-     - -72.3
+     - -74.1
+     - -72.7
+     - -71.9
    * - pump_match, source against sink over 0.40 to 0.75 V (%)
      - Schematic, spur bench
      - ≤ 5
@@ -763,30 +763,6 @@ Every figure comes from run (A), the sign-off run named in the README's results,
      - 15.3
      - 37.2
      - 22.6
-   * - CPU time, ring bench (s)
-     - Run log
-     -  
-     - 343
-     - 350
-     - 340
-   * - CPU time, model bench (s)
-     - Run log
-     -  
-     - 805
-     - 770
-     - 787
-   * - CPU time, loop bench (s)
-     - Run log
-     -  
-     - 732
-     - 650
-     - 722
-   * - CPU time, spur bench (s)
-     - Run log
-     -  
-     - 235
-     - 229
-     - 240
    * - err1 with fb late (ns, own row)
      - Schematic, phwin deck
      - 0.7 to 1.3
@@ -809,28 +785,160 @@ Every figure comes from run (A), the sign-off run named in the README's results,
      - Schematic, phwin deck
      - 1.5 to 2.5
      - 1.953
-     - 2.403
+     - 2.404
      - 1.514
+   * - CPU time, ring bench (s)
+     - Run log
+     -  
+     - 648
+     - 694
+     - 649
+   * - CPU time, model bench (s)
+     - Run log
+     -  
+     - 1751
+     - 1739
+     - 1658
+   * - CPU time, loop bench (s)
+     - Run log
+     -  
+     - 1627
+     - 1469
+     - 1559
+   * - CPU time, spur bench (s)
+     - Run log
+     -  
+     - 745
+     - 706
+     - 712
 
 Jitter (estimate)
 ~~~~~~~~~~~~~~~~~
 
-The random jitter at 1.0 GHz, integrated from 10 kHz to 25 MHz, is an estimate from the extracted ring's impulse sensitivity and the blocks' ``.noise`` runs, taken through the loop model's transfers, because ngspice has no periodic noise analysis. The model bench of run (B) gives 47.3 ps at ff_cold, and a hand run of the same estimate on the model bench's tt tables gives 52.3 ps at tt, against the specification's 12 ps. At tt the bias block's noise on the ring's header gives 50.3 ps, the ring's own devices 14.2 ps, the pump and the control node 1.1 ps each, and the divider and detector under 0.1 ps each. ``doc/phase_noise.png`` will show the spectra by source once a run gives them at every corner. Your reference's own jitter adds to these through the loop's low-pass.
+The random jitter at 1.0 GHz, integrated from 10 kHz to 25 MHz, is an estimate from the extracted ring's impulse sensitivity and the blocks' ``.noise`` runs, taken through the loop model's transfers at the lock point of each corner, because ngspice has no periodic noise analysis. The bias block's noise on the ring's header is the largest term and the ring's own flicker noise the next. ``doc/phase_noise.png`` shows the phase noise by source at the worst corner. Your reference's own jitter adds to these through the loop's low-pass.
+
+.. list-table:: Random jitter by source (estimate)
+   :header-rows: 1
+   :widths: 40 24 10 9 9 9
+
+   * - Parameter
+     - Source
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - jitter, 10 kHz to 25 MHz at 1.0 GHz (ps rms)
+     - Model with .noise and the extracted ring's ISF, model bench (estimate)
+     - ≤ 12
+     - 50.68
+     - 56.06
+     - 47.29
+   * - ring devices (ps)
+     - Model with .noise and the extracted ring's ISF, model bench (estimate)
+     -  
+     - 13.12
+     - 17.37
+     - 11.64
+   * - header and bias (ps)
+     - Model with .noise and the extracted ring's ISF, model bench (estimate)
+     -  
+     - 48.93
+     - 53.26
+     - 45.82
+   * - filter and control node (ps)
+     - Model with .noise and the extracted ring's ISF, model bench (estimate)
+     -  
+     - 1.09
+     - 1.61
+     - 0.65
+   * - pump (ps)
+     - Model with .noise and the extracted ring's ISF, model bench (estimate)
+     -  
+     - 1.092
+     - 1.355
+     - 0.797
+   * - divider (ps)
+     - Model with .noise and the extracted ring's ISF, model bench (estimate)
+     -  
+     - 0.090
+     - 0.138
+     - 0.056
+   * - detector (ps)
+     - Model with .noise and the extracted ring's ISF, model bench (estimate)
+     -  
+     - 0.077
+     - 0.118
+     - 0.048
 
 Logic implementation (stock flow)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The flow bench of run (B) routes the logic through the stock OpenROAD flow for sg13g2_stdcell with no violation. Timed at the platform's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners with a 5% derate, the setup slack is 0.508 ns and the hold slack 0.084 ns, and the wrap counter lags the Johnson phase by 0.718 and 0.305 ns, under four ring periods of band 0 (2.84 and 1.94 ns). The routed logic draws 4.37 mW at the typical corner, with ref_clk and fb at 50 MHz and div8 at 125 MHz, against the specification's 1.5 mW.
+The flow bench routes the logic through the stock OpenROAD flow for sg13g2_stdcell and times the routed design at the platform's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners with a 5% derate. The wrap counter's lag behind the Johnson phase is held to four ring periods of band 0 (2.84 and 1.94 ns), and the power is taken at the typical corner with ref_clk and fb at 50 MHz, div8 at 125 MHz and data inputs switching 0.1 times a reference period. The idle register groups are clock-gated by the kit's sg13g2_lgcp_1 (``doc/logic.rst``).
+
+.. list-table:: Routed logic
+   :header-rows: 1
+   :widths: 40 30 12 18
+
+   * - Parameter
+     - Source
+     - Limit
+     - Figure
+   * - logic bench, failed cases
+     - RTL in Icarus, logic bench
+     - 0
+     - 0
+   * - out-of-band target flagged (1 raised)
+     - RTL in Icarus, logic bench
+     - 1
+     - 1
+   * - unknown outputs after reset
+     - RTL in Icarus, logic bench
+     - 0
+     - 0
+   * - cells after synthesis
+     - Yosys, logic bench
+     -  
+     - 5340
+   * - route_violations
+     - Routed logic, flow bench
+     - 0
+     - 0
+   * - setup_slack, worst of slow and fast (ns)
+     - Routed logic, flow bench
+     - ≥ 0
+     - 0.358
+   * - hold_slack, worst of slow and fast (ns)
+     - Routed logic, flow bench
+     - ≥ 0
+     - 0.066
+   * - logic_power at the typical corner (mW)
+     - Routed logic, flow bench
+     - ≤ 1.5
+     - 1.485
+   * - wrap counter lag, slow corner (ns, own row)
+     - Routed logic, flow bench
+     - ≤ 2.84
+     - 1.040
+   * - wrap counter lag, fast corner (ns, own row)
+     - Routed logic, flow bench
+     - ≤ 1.94
+     - 0.430
+   * - CPU time, logic bench (s)
+     - Run log
+     -  
+     - 114
+   * - CPU time, flow bench (s)
+     - Run log
+     -  
+     - 1177
 
 Limitations
 -----------
 
 This release does not yet meet or contain the following.
 
-* kvco_low is missed at ff_cold (0.687 against at least 0.76, run (A), extracted layout). The low gains are in bands 0 and 1, which run near 2 GHz and lie above the bands in use at that corner.
-* The random jitter estimate is 47 to 52 ps against 12 ps. The bias block's noise on the ring's header dominates it.
-* The logic draws 4.37 mW against 1.5 mW, because its 865 registers are clocked on every reference cycle.
-* In run (B) the loop bench at ff_cold stopped on its probe's operating point, so lock on transistors at ff_cold is not shown by that run.
+* kvco_low is missed at ff_cold (0.694 against at least 0.76, run (C), extracted layout). The low gains are in bands 0 and 1, which run near 2 GHz and lie above the bands in use at that corner.
+* The random jitter estimate is 47.3 to 56.1 ps against 12 ps (run (C), model bench). The bias block's noise on the ring's header dominates it.
 * There is no reference-loss detector. The logic is clocked by ``ref_clk``, so if the reference stops, ``lock`` and ``out_en`` stay high and ``clk_out`` runs on while the loop drifts.
 * There is no power-down. ``preset`` is high in reset, through the open-loop steps and after a failed search, and the filter's preset string draws current whenever it is.
 * There is no top-level netlist with the ports of this datasheet yet. The analog part and the logic have not been simulated together on transistors. The logic runs against the loop model, and the loop bench drives the logic's pins from sources.

@@ -528,7 +528,10 @@ Model bench past its time limit
    In the ``--release`` run of commit 93c546f the model bench at tt and ss_hot was stopped by its 30-minute limit during the ring's kick run, after about 27 minutes of block tables and logic cases on a loaded 8-core machine, where the same tables had taken about 13 minutes in run (A). The limit is now 45 minutes. The whole run took 70 minutes of wall time and 319 minutes of one thread, and every bench that ran both there and in run (A) took about twice the CPU time (ring bench at tt 730 s against 343 s).
 
 Threads of numpy's BLAS
-   numpy's OpenBLAS starts a thread on every core for each matrix call, and its threads spin while they wait. With the machine's eight cores busy, a least-squares fit of the size that the kick fit uses took 350 s of CPU against 4.6 s on one thread (a 200-call scratch script, run beside the day's bench runs). The benches' CPU figures count every thread of the bench's own process, so part of the doubling above is likely this. The benches and the model now set OPENBLAS_NUM_THREADS and OMP_NUM_THREADS to 1 on import unless they are set already, and ``.ci/run`` exports both.
+   numpy's OpenBLAS starts a thread on every core for each matrix call, and its threads spin while they wait. With the machine's eight cores busy, a least-squares fit of the size that the kick fit uses took 350 s of CPU against 4.6 s on one thread (a 200-call scratch script, run beside the day's bench runs). The benches' CPU figures count every thread of the bench's own process. The benches and the model now set OPENBLAS_NUM_THREADS and OMP_NUM_THREADS to 1 on import unless they are set already, and ``.ci/run`` exports both. In run (C) below the benches took about the CPU time that they took before (ring bench 647 to 694 s against 633 to 661 s), so these threads were not the cause of the doubling. Nearly all of a bench's time is ngspice's, and eight ngspice runs at once share the machine's 8 MiB of cache.
+
+Run (C)
+   ``.ci/run`` on a clean clone of commit 8364498, with an empty home folder, ended SIGNOFF OPEN for ``signoff/havring.toml`` (44 of 46 rows met, kvco_low at ff_cold and jitter open, 3 of 3 faults caught) and SIGNOFF PASS for ``signoff/twinring.toml`` after 72 minutes of wall time, with 503 pytest cases passed. The loop bench held lock at tt, ss_hot and ff_cold (static phase 8.2, 50.2 and 0.2 ps), the jitter estimate gave 50.7, 56.1 and 47.3 ps, and the routed logic drew 1.485 mW. The bench runs took 319 minutes of one thread over 34 runs: model 1,658 to 1,751 s a corner and 1,466 s under the pump fault, loop 1,469 to 1,627 s, flow 1,177 s, spur 706 to 745 s and ring 649 to 694 s. That is over the 200 minutes that would keep CI within its limit on a machine of two cores, and it stands in ``signoff/pending``.
 
 Kick linearity at ss_hot
    In the CI run of commit f66c36c one of the four double-charge kicks at ss_hot shifted the edges 1.64 times a single kick (the others 1.99, 2.00 and 2.06), outside the 1.8 to 2.2 that the estimate accepts, so the jitter row had no figure at that corner. ``signoff sim signoff/havring.toml model --corner ss_hot`` on commit 463285a repeats the four ratios to the last digit at the lock point (band 5, vctrl 0.5126 V). The failing kick is the second double on n1a, which lies on the narrow lobe of positive ISF just after the rising edge of out, where a single kick shifts the edges least.

@@ -1,6 +1,6 @@
 # havring
 
-havring is an integer-N ring PLL hard macro in IHP SG13G2 that clocks the core and bus of a system on chip. It multiplies a 50 MHz reference by N = 16 to 20 to give 800 MHz to 1.0 GHz in 50 MHz steps, from sg13_lv devices at 1.2 V ±5% over -40 to 125 °C. Its oscillator is a twin ring: two identical three-stage rings joined by a merging NAND, loaded by switched MIM capacitors between the rings whose off state all but vanishes. Thirty-two bands are set by the switches, and an analog-gated load in each stage, driven by the loop filter, closes the loop. That load is four slices of staggered switches rather than the single cell that the specification names, because one cell cannot hold the gain window in every band (see `doc/design_notes.rst` and `signoff/pending`). The logic picks the band by a walk and a binary search, trims the pump from the band's own measured slope, gates the output until lock and watches lock and frequency.
+havring is an integer-N ring PLL hard macro in IHP SG13G2 that clocks the core and bus of a system on chip. It multiplies a 50 MHz reference by N = 16 to 20 to give 800 MHz to 1.0 GHz in 50 MHz steps, from sg13_lv devices at 1.2 V ±5% over -40 to 125 °C. Its oscillator is a twin ring: two identical three-stage rings joined by a merging NAND, loaded by switched MIM capacitors between the rings whose off state all but vanishes. Thirty-two bands are set by the switches, and an analog-gated load in each stage, driven by the loop filter, closes the loop. That load is four slices of staggered switches rather than the single cell that the specification names, because one cell cannot hold the gain window in every band (see the design notes, Gain window with one analog cell, and `signoff/pending`). The logic picks the band by a walk and a binary search, trims the pump from the band's own measured slope, gates the output until lock and watches lock and frequency.
 
 ```
  ref_clk ─┬─► PFD ─up/dn─► pump ──► filter ──vctrl──┬─► twin ring ──► driver ──► clk_out (0.5 pF)
@@ -18,63 +18,90 @@ To integrate the macro, you need `doc/datasheet.rst`. It gives the operating con
 
 ## Results
 
-A sign-off run with `--release`, (B), on a clean clone of commit 93c546f ended SIGNOFF FAIL for `signoff/havring.toml`, as a release run must while rows stand open. In it the new rows read as follows. The jitter is an estimate, because ngspice has no periodic noise analysis: 47.3 ps at ff_cold (model bench), and 52.3 ps at tt in a hand run of the same estimate on the model bench's tt tables, against 12 ps, with the bias block's noise on the ring's header as its largest term (`doc/design_notes.rst`, Jitter estimate). The routed logic (flow bench) has no routing violation, setup slack 0.508 ns and hold slack 0.084 ns at the slow and fast corners with a 5% derate, a wrap counter lag of 0.718 and 0.305 ns, and 4.37 mW of power against 1.5 mW. With the header reference cascoded, the extracted ring pushes 3.1, 6.7 and 4.5 %/V at tt, ss_hot and ff_cold, and the clk_out overspeed of the drift case is 0.40% at ff_cold. The model bench at tt and ss_hot hit its 30-minute limit in run (B), which is now 45 minutes, and the loop bench at ff_cold stopped on its probe's operating point (`signoff/pending`). The table below is still that of run (A).
+The tables give the rows of the specification at the three sign-off corners from run (C): `.ci/run` on a clean clone of commit 8364498, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` after 72 minutes of wall time on 8 cores. `scripts/results_table.py` prints them from that run's logs. The twin ring is drawn, and every ring, model, loop and spur figure comes from its Magic extraction (capacitance only), with the other blocks as schematics with their estimated junction, wire and bottom-plate loads. The Source column names the netlist and the bench behind each row. The model rows come from the loop model, which is fed by block tables that the `model` bench measures on the extracted ring and the schematics at the same corner. signoff's own report calls these rows "on the schematic", because the other blocks are schematics, while the ring's netlist in them is the extracted one.
 
-The twin ring is drawn, and every ring, model, loop and spur figure below comes from its Magic extraction (capacitance only), with the other blocks as schematics with their estimated junction, wire and bottom-plate loads. Every figure comes from one run, (A): the `signoff run` of `.ci/run` on a clean clone of commit d15f5b0, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml`. The table is printed from that run's logs by `scripts/results_table.py`. Each row's source names the netlist: extracted ring, schematic, or the model fed by block tables that the `model` bench measures on the extracted ring and the schematics at the same corner. signoff's own report calls these rows "on the schematic", because the other blocks are schematics; the ring's netlist in them is the extracted one.
-
-| Row | Source, run (A) | Limit | tt | ss_hot | ff_cold |
+| Row | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| f_high, band 0 at the corner's vtl (MHz) | extracted ring | ≥ 1000 | 1646 | 1408 | 2058 |
-| f_low, band 31 at the corner's vth (MHz) | extracted ring | ≤ 800 | 551 | 451 | 748 |
-| band_overlap (% of a band's fine range) | extracted ring | ≥ 25 | 73.3 | 70.5 | 73.7 |
-| monotonic, least band step at vmid (%) | extracted ring | ≥ 0.5 | 1.56 | 1.61 | 1.47 |
-| analog_worth (unit loads) | extracted ring | ≥ 1.5 | 4.14 | 3.92 | 4.21 |
-| kvco_low, least gain over vtl to vth against vmid | extracted ring | ≥ 0.76 | 0.774 | 0.816 | 0.687 |
-| kvco_high, greatest gain against vmid | extracted ring | ≤ 1.3 | 1.165 | 1.045 | 1.222 |
-| unit_cap, C_u / (2 C_in/31 + C_j) | extracted ring | ≥ 1.0 | 3.26 | 3.68 | 2.85 |
-| C_u, unit MIM (fF) | kit cells |  | 4.10 | 4.48 | 3.71 |
-| C_in, stage input (fF) | kit cells |  | 15.18 | 14.42 | 16.03 |
-| C_j, unit switch junction (fF) | kit cells |  | 0.277 | 0.289 | 0.268 |
-| fixed load on a stage node (fF) | extracted ring |  | 24.8 | 24.7 | 25.0 |
-| twin_pull (row at tt) | extracted ring | 0.25 to 0.75 | 0.475 | 0.471 | 0.479 |
-| span, band 0 over band 31 at vmid (stretch) | extracted ring |  | 2.70 | 2.84 | 2.49 |
-| f_mid, band 15 at vmid (MHz, stretch) | extracted ring |  | 818 | 676 | 1087 |
-| supply_pushing, band 15 at vmid (%/V, own row) | extracted ring | -25 to 25 | 14.2 | 19.2 | 12.7 |
-| header_headroom, least drop across the header (V, own row) | extracted ring | ≥ 0.15 | 0.320 | 0.255 | 0.382 |
-| drawn_ratio, band 0 drawn over bare schematic (own row) | extracted and schematic ring | ≥ 0.8 | 0.856 | 0.842 | 0.874 |
-| band 0 at vmid, drawn (MHz) | extracted ring |  | 1528 | 1314 | 1919 |
-| band 0 at vmid, bare schematic (MHz) | schematic ring |  | 1784 | 1560 | 2196 |
-| lock_time, from reset, walk included (µs) | model | ≤ 20 | 16.68 | 16.40 | 16.96 |
-| bw_low, least bandwidth over the bands in use (MHz) | model | ≥ 1.5 | 1.87 | 1.98 | 2.13 |
-| bw_high, greatest bandwidth (MHz) | model | ≤ 3.5 | 2.43 | 2.53 | 2.42 |
-| peaking (dB) | model | ≤ 2 | 1.17 | 0.97 | 1.26 |
-| monitor error at N = 16 and 20 (%) | model | ≤ 0.1 | 0.000 | 0.000 | 0.000 |
-| drift_hold (1 held) | model | 1 | 1 | 1 | 1 |
-| clk_out overspeed with out_en high (%, own row) | model | ≤ 1 | 0.84 | 1.02 | 0.80 |
-| divider errors at N = 16 to 20 | schematic, model bench | 0 | 0 | 0 | 0 |
-| prescaler_recovery, worst of 16 starts (cycles) | schematic, model bench | ≤ 8 | 5 | 5 | 5 |
-| lock_tt and lock_all (1 held) | settling and transistor runs | 1 | 1 | 1 | 1 |
-| static_phase (ps) | settling run | ≤ 100 | 8.0 | 50.2 | 4.1 |
-| power, vdda and vddd at 1.0 GHz (mW) | transistor run | ≤ 14 at tt | 2.07 | 1.76 | 2.53 |
-| duty at clk_out (%) | transistor run | 40 to 60 | 44.1 | 47.7 | 42.1 |
-| model_match, model against the settling run (%) | model and settling run | ≤ 20 | 4.0 | 5.6 | 2.9 |
-| band in the loop | loop bench |  | 9 | 5 | 18 |
-| pump code in the loop | loop bench |  | 13 | 11 | 16 |
-| spur, reference spur (dBc, row at ss_hot) | extracted ring's gain, spur bench | ≤ -33 | -74.2 | -72.6 | -72.3 |
-| pump_match, source against sink over 0.40 to 0.75 V (%) | schematic, spur bench | ≤ 5 | 2.66 | 3.10 | 2.95 |
-| detector and pump offset, no mismatch (ps) | schematic, spur bench |  | 15.3 | 37.2 | 22.6 |
-| CPU time, ring bench (s) |  |  | 343 | 350 | 340 |
-| CPU time, model bench (s) |  |  | 805 | 770 | 787 |
-| CPU time, loop bench (s) |  |  | 732 | 650 | 722 |
-| CPU time, spur bench (s) |  |  | 235 | 229 | 240 |
-| err1 with fb late (ns, own row) | schematic, phwin | 0.7 to 1.3 | 0.950 | 1.157 | 0.735 |
-| err1 with fb early (ns, own row) | schematic, phwin | 0.7 to 1.3 | 1.000 | 1.233 | 0.784 |
-| err2 with fb late (ns, own row) | schematic, phwin | 1.5 to 2.5 | 1.888 | 2.327 | 1.522 |
-| err2 with fb early (ns, own row) | schematic, phwin | 1.5 to 2.5 | 1.953 | 2.403 | 1.514 |
+| f_high, band 0 at the corner's vtl (MHz) | Extracted layout, ring bench | ≥ 1000 | 1645 | 1408 | 2041 |
+| f_low, band 31 at the corner's vth (MHz) | Extracted layout, ring bench | ≤ 800 | 551 | 451 | 742 |
+| band_overlap (% of a band's fine range) | Extracted layout, ring bench | ≥ 25 | 73.5 | 70.5 | 73.8 |
+| monotonic, least band step at vmid (%) | Extracted layout, ring bench | ≥ 0.5 | 1.55 | 1.61 | 1.47 |
+| analog_worth (unit loads) | Extracted layout, ring bench | ≥ 1.5 | 4.14 | 3.91 | 4.22 |
+| kvco_low, least gain over vtl to vth against vmid | Extracted layout, ring bench | ≥ 0.76 | 0.775 | 0.818 | 0.694 |
+| kvco_high, greatest gain against vmid | Extracted layout, ring bench | ≤ 1.3 | 1.162 | 1.044 | 1.226 |
+| unit_cap, C_u / (2 C_in/31 + C_j) | Schematic cells, ring bench | ≥ 1.0 | 3.26 | 3.68 | 2.85 |
+| C_u, unit MIM (fF) | Schematic cells, ring bench |  | 4.10 | 4.48 | 3.71 |
+| C_in, stage input (fF) | Schematic cells, ring bench |  | 15.18 | 14.42 | 16.03 |
+| C_j, unit switch junction (fF) | Schematic cells, ring bench |  | 0.277 | 0.289 | 0.268 |
+| fixed load on a stage node (fF) | Extracted layout, ring bench |  | 24.8 | 24.7 | 25.0 |
+| twin_pull (row at tt) | Extracted layout, ring bench | 0.25 to 0.75 | 0.474 | 0.468 | 0.475 |
+| span, band 0 over band 31 at vmid (stretch) | Extracted layout, ring bench |  | 2.70 | 2.84 | 2.49 |
+| f_mid, band 15 at vmid (MHz, stretch) | Extracted layout, ring bench |  | 817 | 676 | 1078 |
+| supply_pushing, band 15 at vmid (%/V, own row) | Extracted layout, ring bench | -25 to 25 | 3.1 | 6.7 | 4.5 |
+| header_headroom, least drop across the header (V, own row) | Extracted layout, ring bench | ≥ 0.15 | 0.319 | 0.252 | 0.382 |
+| drawn_ratio, band 0 drawn over bare schematic (own row) | Extracted layout over schematic, drawn bench | ≥ 0.8 | 0.856 | 0.842 | 0.874 |
+| band 0 at vmid, drawn (MHz) | Extracted layout, drawn bench |  | 1527 | 1314 | 1904 |
+| band 0 at vmid, bare schematic (MHz) | Schematic, drawn bench |  | 1782 | 1560 | 2178 |
+| lock_time, from reset, walk included (µs) | Model, model bench | ≤ 20 | 16.60 | 16.40 | 16.76 |
+| bw_low, least bandwidth over the bands in use (MHz) | Model, model bench | ≥ 1.5 | 1.93 | 1.98 | 2.01 |
+| bw_high, greatest bandwidth (MHz) | Model, model bench | ≤ 3.5 | 2.50 | 2.54 | 2.43 |
+| peaking (dB) | Model, model bench | ≤ 2 | 1.15 | 0.97 | 1.31 |
+| monitor error at N = 16 and 20 (%) | Model, model bench | ≤ 0.1 | 0.000 | 0.000 | 0.000 |
+| drift_hold (1 held) | Model, model bench | 1 | 1 | 1 | 1 |
+| clk_out overspeed with out_en high (%, own row) | Model, model bench | ≤ 1 | 0.44 | 0.49 | 0.40 |
+| divider errors at N = 16 to 20 | Schematic, model bench | 0 | 0 | 0 | 0 |
+| prescaler_recovery, worst of 16 starts (cycles) | Schematic, model bench | ≤ 8 | 5 | 5 | 5 |
+| lock_tt and lock_all (1 held) | Schematic with the extracted ring, loop bench | 1 | 1 | 1 | 1 |
+| static_phase (ps) | Schematic with a fitted ring, loop bench | ≤ 100 | 8.2 | 50.2 | 0.2 |
+| power, vdda and vddd at 1.0 GHz (mW) | Schematic with the extracted ring, loop bench | ≤ 14 at tt | 2.07 | 1.76 | 2.52 |
+| duty at clk_out (%) | Schematic with the extracted ring, loop bench | 40 to 60 | 44.1 | 47.7 | 42.1 |
+| model_match, model against the settling run (%) | Model against schematic, loop bench | ≤ 20 | 4.0 | 5.6 | 3.2 |
+| band in the loop | Model on the extracted layout, loop bench |  | 9 | 5 | 18 |
+| pump code in the loop | Model on the extracted layout, loop bench |  | 13 | 11 | 16 |
+| spur, reference spur (dBc, row at ss_hot) | Schematic with the extracted ring's gain, spur bench | ≤ -33 | -74.1 | -72.7 | -71.9 |
+| pump_match, source against sink over 0.40 to 0.75 V (%) | Schematic, spur bench | ≤ 5 | 2.66 | 3.10 | 2.95 |
+| detector and pump offset, no mismatch (ps) | Schematic, spur bench |  | 15.3 | 37.2 | 22.6 |
+| err1 with fb late (ns, own row) | Schematic, phwin deck | 0.7 to 1.3 | 0.950 | 1.157 | 0.735 |
+| err1 with fb early (ns, own row) | Schematic, phwin deck | 0.7 to 1.3 | 1.000 | 1.233 | 0.784 |
+| err2 with fb late (ns, own row) | Schematic, phwin deck | 1.5 to 2.5 | 1.888 | 2.327 | 1.522 |
+| err2 with fb early (ns, own row) | Schematic, phwin deck | 1.5 to 2.5 | 1.953 | 2.404 | 1.514 |
+| CPU time, ring bench (s) | Run log |  | 648 | 694 | 649 |
+| CPU time, model bench (s) | Run log |  | 1751 | 1739 | 1658 |
+| CPU time, loop bench (s) | Run log |  | 1627 | 1469 | 1559 |
+| CPU time, spur bench (s) | Run log |  | 745 | 706 | 712 |
 
-The five fixed-seed mismatch samples at tt give a least overlap of 71.9 to 74.5% and a least band step of 1.52 to 1.54% (ring), and detector and pump offsets of 10.9, 24.5, 17.5, 20.0 and 15.6 ps (spur, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. In run (A) the spur bench's lock run loaded the detector with fixed capacitors in place of the phase window; with the phase window itself in the lock run, `signoff sim signoff/havring.toml spur --samples 0` of the next commit gives -74.1, -72.5 and -72.4 dBc at tt, ss_hot and ff_cold, with 50 to 60 s more CPU a corner. The logic bench (no corners) gives 0 failed cases, out_of_band_flagged 1 and 0 unknown outputs after reset, with 5,337 sg13g2_stdcell cells and 49 s of CPU. All four planted faults were caught. Every bench run of (A) together took 168 minutes of one thread, besides the three phase-window deck runs, which print no CPU figure, and the run took about 50 minutes on 8 cores.
+The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench takes it at the lock point of 1.0 GHz at each corner from the extracted ring's impulse sensitivity and the blocks' `.noise` runs, through the loop model's transfers (design notes, Jitter estimate). `doc/phase_noise.png` shows the phase noise by source at the worst corner.
 
-In run (A) two rows were missed: kvco_low at ff_cold, in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the own row on clk_out overspeed at ss_hot, by 0.02%, which the cascoded header reference has since mended. `signoff/pending` lists every row that is open now, with its figure and reason.
+| Row | Source | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| jitter, 10 kHz to 25 MHz at 1.0 GHz (ps rms) | Model with .noise and the extracted ring's ISF, model bench (estimate) | ≤ 12 | 50.68 | 56.06 | 47.29 |
+| ring devices (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 13.12 | 17.37 | 11.64 |
+| header and bias (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 48.93 | 53.26 | 45.82 |
+| filter and control node (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.09 | 1.61 | 0.65 |
+| pump (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.092 | 1.355 | 0.797 |
+| divider (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.090 | 0.138 | 0.056 |
+| detector (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.077 | 0.118 | 0.048 |
+
+The logic's rows come from the benches that no corner bears on: the logic bench (RTL in Icarus against the model) and the flow bench (the routed logic, timed at the flow's slow and fast corners with a 5% derate, its power at the typical corner).
+
+| Row | Source | Limit | Figure |
+|---|---|---|---|
+| logic bench, failed cases | RTL in Icarus, logic bench | 0 | 0 |
+| out-of-band target flagged (1 raised) | RTL in Icarus, logic bench | 1 | 1 |
+| unknown outputs after reset | RTL in Icarus, logic bench | 0 | 0 |
+| cells after synthesis | Yosys, logic bench |  | 5340 |
+| route_violations | Routed logic, flow bench | 0 | 0 |
+| setup_slack, worst of slow and fast (ns) | Routed logic, flow bench | ≥ 0 | 0.358 |
+| hold_slack, worst of slow and fast (ns) | Routed logic, flow bench | ≥ 0 | 0.066 |
+| logic_power at the typical corner (mW) | Routed logic, flow bench | ≤ 1.5 | 1.485 |
+| wrap counter lag, slow corner (ns, own row) | Routed logic, flow bench | ≤ 2.84 | 1.040 |
+| wrap counter lag, fast corner (ns, own row) | Routed logic, flow bench | ≤ 1.94 | 0.430 |
+| CPU time, logic bench (s) | Run log |  | 114 |
+| CPU time, flow bench (s) | Run log |  | 1177 |
+
+The five fixed-seed mismatch samples at tt give a least overlap of 72.3 to 74.2% and a least band step of 1.51 to 1.53% (ring bench), and detector and pump offsets of 24.6, 40.1, 40.1, 16.4 and 15.5 ps (spur bench, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. All four planted faults were caught. The bench runs of (C) took 319 minutes of one thread together (34 runs, faults included, besides the three phase-window deck runs, which print no CPU figure), about 1.6 times the 200 minutes that a machine of two cores could run within CI's limit. The model and loop benches take 1,470 to 1,750 s a corner and the flow bench 1,177 s (design notes, Model bench CPU time).
+
+Two rows are missed in run (C): kvco_low at ff_cold, in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. A filter on the header's gate, built and run at tt, takes the estimate to 16.2 ps, and the ring's own flicker noise then sets most of what remains (design notes, Header gate filter (built, not adopted)). The stretch rows jitter_stretch and duty_stretch (42.1% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
 
 ## Using the project
 
@@ -135,7 +162,7 @@ The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loo
 - `doc/design_notes.rst`: design failures met while building, with cause and fix.
 - `doc/corner_crossings.rst`: the block benches, and the ring and loop benches on the extracted ring, at the crossings of the supply, temperature and passive ranges.
 - `doc/logic.rst`: the logic's power-up sequence, rules and registers.
-- `doc/tuning_curves.png` and `doc/lock_transient.png`: drawn by `scripts/plot_tuning.py` and `scripts/plot_lock.py` (`make plots`) from the tt runs of the ring and loop benches in run (A), on the extracted ring. The lock transient is the settling run's.
+- `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png`: drawn by `scripts/plot_tuning.py`, `scripts/plot_lock.py` and `scripts/plot_phase_noise.py` (`make plots`) from run (C): the tt runs of the ring and loop benches on the extracted ring (the lock transient is the settling run's), and the model bench's jitter estimate at its worst corner (ss_hot).
 - `doc/layout.png`: the twin ring's layout, drawn by `scripts/plot_layout.py` (`make layout_picture`).
 
 ## Continuous integration
