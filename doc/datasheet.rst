@@ -873,7 +873,7 @@ The random jitter at 1.0 GHz, integrated from 10 kHz to 25 MHz, is an estimate f
 Logic implementation (stock flow)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The flow bench routes the logic through the stock OpenROAD flow for sg13g2_stdcell and times the routed design at the platform's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners with a 5% derate. The wrap counter's lag behind the Johnson phase is held to four ring periods of band 0 (2.84 and 1.94 ns), and the power is taken at the typical corner with ref_clk and fb at 50 MHz, div8 at 125 MHz and data inputs switching 0.1 times a reference period. The idle register groups are clock-gated by the kit's sg13g2_lgcp_1 (``doc/logic.rst``).
+The flow bench routes the logic through the stock OpenROAD flow for sg13g2_stdcell and times the routed design at the platform's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners with a 5% derate. The wrap counter's lag behind the Johnson phase is held to four ring periods of band 0 (2.84 and 1.94 ns), and the power is taken at the typical corner with ref_clk and fb at 50 MHz, div8 at 125 MHz and data inputs switching 0.1 times a reference period. The idle register groups are clock-gated by the kit's sg13g2_lgcp_1 (logic guide, Clock gating).
 
 .. list-table:: Routed logic
    :header-rows: 1

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-ERROR = re.compile(r"(?im)^(error|.*fatal|.*timestep too small|.*singular matrix|.*aborted)")
+# ngspice only warns of an initial condition on a node that the deck lacks, and then drops it
+ERROR = re.compile(r"(?im)^(error|.*fatal|.*timestep too small|.*singular matrix|.*aborted|.*ic on non-existent node)")
 
 
 class SimulationError(RuntimeError):
