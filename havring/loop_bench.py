@@ -331,7 +331,7 @@ def main():
           "later", flush=True)
     t, waves, ref_edges, fb_edges = run_to_lock(env, deck, ref_first, step, "settle", SETTLE_VECTORS, N_DIV / 8,
                                                 tmax=SETTLE_TMAX)
-    offsets = measure.phase_offsets(ref_edges, fb_edges, 1 / F_REF)
+    paired, offsets = measure.phase_pairs(ref_edges, fb_edges, 1 / F_REF)
     print(f"settling run: first phase error {offsets[0] * 1e9:+.3f} ns, last {offsets[-1] * 1e12:+.1f} ps", flush=True)
     held, details = measure.lock_held(ref_edges, fb_edges, t, waves["out"], vdd / 2, N_DIV / 8, cycles=LOCK_CYCLES)
     window_start = ref_edges[-LOCK_CYCLES - 1]
@@ -342,7 +342,8 @@ def main():
     # Compare the model with the settling run edge by edge
     # The settling run can end one edge past the model's last cycle, so both are cut to the shorter
     shared = min(len(model_errors), len(offsets))
-    agreement = loopmeasure.model_agreement_pct(model_errors, list(offsets), PHASE_STEP, count=shared)
+    agreement = loopmeasure.model_agreement_pct(np.arange(len(model_errors)) / F_REF, model_errors,
+                                                paired - ref_edges[0], offsets, 1 / F_REF, count=shared)
     worst = int(np.argmax(np.abs(np.array(model_errors[:shared]) - offsets[:shared])))
     print(f"model against the settling run: largest difference at edge {worst}, model "
           f"{model_errors[worst] * 1e12:+.1f} ps, settling run {offsets[worst] * 1e12:+.1f} ps", flush=True)

@@ -110,27 +110,41 @@ def worst_monitor_error_pct(readings, f_ref_hz=50e6, ref_cycles=1024, prescale=8
     return max(errors)
 
 
-def _phase_errors(values, name, count):
-    if values is None or len(values) < count:
-        raise MeasureError(f"{name} has {0 if values is None else len(values)} edges, needs {count}")
-    if any(value is None for value in values[:count]):
-        raise MeasureError(f"{name} lacks the phase error of an edge")
-    return as_vector(list(values[:count]), name, least=count)
+def _record(edges, errors, name, count):
+    if edges is None or errors is None:
+        raise MeasureError(f"the {name} record is missing")
+    edges = as_vector(list(edges), f"{name} edge times", least=1)
+    errors = as_vector(list(errors), f"{name} phase errors", least=1)
+    if edges.size != errors.size:
+        raise MeasureError(f"the {name} record has {edges.size} edge times against {errors.size} phase errors")
+    if edges.size < count:
+        raise MeasureError(f"the {name} record has {edges.size} edges, needs {count}")
+    return edges[:count], errors[:count]
 
 
-def model_agreement_pct(model_errors, transistor_errors, step_s, count=None):
-    """Return the largest difference of phase error between model and transistors over the step, in percent.
+def model_agreement_pct(model_edges, model_errors, transistor_edges, transistor_errors, period_s, count=None):
+    """Return the model's disagreement with the transistors over a phase step, sqrt(sum d^2 / sum e^2) in percent.
 
-    Both lists hold the phase error (fb minus ref) at each reference edge from the first edge after the
-    step, so the edges pair by index. count edges are compared, all of the transistors' by default.
+    Each record gives the reference edges' times, counted from its own step, and the phase error (fb minus
+    ref) at each. d is the model's error less the transistors' and e the transistors' error. The edges pair
+    by index, and every pair must fall within a quarter of the reference period of each other, so that a
+    record that drops or adds an edge fails. count edges are compared, all of the transistors' by default.
     """
-    step = _number(step_s, "step")
-    if step == 0:
-        raise MeasureError("step is zero")
+    period = _number(period_s, "reference period", positive=True)
     if count is None:
         count = 0 if transistor_errors is None else len(transistor_errors)
-    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
-        raise MeasureError(f"count is not a whole number of at least 1: {count!r}")
-    model = _phase_errors(model_errors, "model phase errors", count)
-    transistors = _phase_errors(transistor_errors, "transistor phase errors", count)
-    return float(np.max(np.abs(model - transistors)) / abs(step) * 100)
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 2:
+        raise MeasureError(f"count is not a whole number of at least 2: {count!r}")
+    model_times, model = _record(model_edges, model_errors, "model", count)
+    transistor_times, transistors = _record(transistor_edges, transistor_errors, "transistor", count)
+    if np.any(np.diff(model_times) <= 0) or np.any(np.diff(transistor_times) <= 0):
+        raise MeasureError("edge times are not strictly increasing")
+    apart = np.abs(model_times - transistor_times)
+    if np.max(apart) > period / 4:
+        worst = int(np.argmax(apart))
+        raise MeasureError(f"edge {worst} of the two records lies {apart[worst] * 1e9:.2f} ns apart, so they are "
+                           "not aligned")
+    scale = float(np.sum(transistors ** 2))
+    if scale == 0:
+        raise MeasureError("the transistors' phase error is zero at every edge, so there is no step to compare")
+    return float(np.sqrt(np.sum((model - transistors) ** 2) / scale) * 100)

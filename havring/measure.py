@@ -180,6 +180,12 @@ def phase_offsets(ref_edges, fb_edges, ref_period):
     return offsets
 
 
+def phase_pairs(ref_edges, fb_edges, ref_period):
+    """Return the reference edges that have a feedback edge in reach, and feedback minus reference at each."""
+    _, paired, offsets = _pairs(ref_edges, fb_edges, ref_period)
+    return paired, offsets
+
+
 def lock_held(ref_edges, fb_edges, out_t, out_v, level, ratio, cycles=20, window=150e-12, spread=10e-12,
               ppm=100.0):
     """Judge lock over the last cycles reference edges and return (held, details).

@@ -6,6 +6,10 @@ import pytest
 from havring.loopmeasure import (bandwidth_peaking, lock_time_s, model_agreement_pct, monitor_error_pct,
                                  worst_monitor_error_pct)
 from havring.measure import MeasureError
+from model.loop import phase_step
+from model.response import lock_voltage, trim_code
+from model.tables import Tables
+from test_model_tables import synthetic
 
 FREQ = np.logspace(3, 8, 2001)
 
@@ -117,35 +121,76 @@ def test_worst_monitor_error_fails_on_garbled_readings(readings):
 
 # Model agreement
 
-def test_agreement_is_the_largest_edge_difference_over_the_step():
-    transistors = [-2.0e-9, -1.6e-9, -1.1e-9, -0.7e-9, -0.4e-9]
-    model = [-2.0e-9, -1.5e-9, -1.2e-9, -0.5e-9, -0.4e-9]
-    assert model_agreement_pct(model, transistors, -2e-9) == pytest.approx(10.0, rel=1e-9)
-    assert model_agreement_pct(transistors, model, -2e-9) == pytest.approx(10.0, rel=1e-9)
-    assert model_agreement_pct(model, transistors, 2e-9) == pytest.approx(10.0, rel=1e-9)
+PERIOD = 20e-9
 
 
-def test_agreement_pairs_edges_by_index():
-    transistors = [-2.0e-9, -1.0e-9, 0.0]
-    shifted = [-2.0e-9, -2.0e-9, -1.0e-9, 0.0]
-    assert model_agreement_pct(shifted, transistors, -2e-9) == pytest.approx(50.0, rel=1e-9)
+def stepped(scale, cycles=10):
+    """Phase errors of the model's 0.5 ns step on synthetic tables, with the pump's current scaled."""
+    data = synthetic()
+    data["pump"]["i_faster_a"] = [[current * scale for current in row] for row in data["pump"]["i_faster_a"]]
+    data["pump"]["i_slower_a"] = [[current * scale for current in row] for row in data["pump"]["i_slower_a"]]
+    tables = Tables.from_dict(data)
+    vctrl = lock_voltage(tables, 8, 1e9)
+    code = trim_code(tables, 8, 20)
+    return phase_step(tables, 8, code, 20, vctrl, step_s=-0.5e-9, settle_cycles=20, cycles=cycles)
 
 
-def test_agreement_compares_only_the_edges_asked_for():
-    transistors = [-2.0e-9, -1.0e-9, 0.0, 0.5e-9]
-    model = [-2.0e-9, -1.0e-9, 0.0, 0.0]
-    assert model_agreement_pct(model, transistors, -2e-9, count=3) == 0.0
-    assert model_agreement_pct(model, transistors, -2e-9) == pytest.approx(25.0, rel=1e-9)
+def edges(count):
+    return [k * PERIOD for k in range(count)]
 
 
-@pytest.mark.parametrize("model, transistors, step", [
-    ([-2e-9, -1e-9], [-2e-9, -1e-9, 0.0], -2e-9),
-    ([-2e-9, None, 0.0], [-2e-9, -1e-9, 0.0], -2e-9),
-    ([-2e-9, float("nan"), 0.0], [-2e-9, -1e-9, 0.0], -2e-9),
-    ([-2e-9, -1e-9, 0.0], [-2e-9, -1e-9, 0.0], 0.0),
-    ([-2e-9, -1e-9, 0.0], [], -2e-9),
-    (None, [-2e-9], -2e-9),
+def test_identical_records_agree_exactly():
+    errors = [-0.5e-9, -0.4e-9, -0.25e-9, -0.1e-9]
+    assert model_agreement_pct(edges(4), errors, edges(4), errors, PERIOD) == 0.0
+
+
+def test_agreement_is_the_root_of_summed_squares():
+    transistors = [-0.4e-9, -0.3e-9, 0.0]
+    model = [-0.4e-9, -0.2e-9, 0.1e-9]
+    expected = np.sqrt((0.1 ** 2 + 0.1 ** 2) / (0.4 ** 2 + 0.3 ** 2)) * 100
+    assert model_agreement_pct(edges(3), model, edges(3), transistors, PERIOD) == pytest.approx(expected, rel=1e-9)
+
+
+def test_a_loop_with_half_again_the_gain_fails_and_one_a_tenth_over_passes():
+    truth = stepped(1.0)
+    for scale, fails in ((1.5, True), (1.1, False)):
+        found = model_agreement_pct(edges(10), stepped(scale), edges(10), truth, PERIOD)
+        print(f"loop gain {scale} times the truth: {found:.1f}%")
+        assert (found > 20) == fails
+
+
+def test_only_the_edges_asked_for_are_compared():
+    transistors = [-0.5e-9, -0.3e-9, 0.0, 0.5e-9]
+    model = [-0.5e-9, -0.3e-9, 0.0, 0.0]
+    assert model_agreement_pct(edges(4), model, edges(4), transistors, PERIOD, count=3) == 0.0
+    assert model_agreement_pct(edges(4), model, edges(4), transistors, PERIOD) > 0
+
+
+def test_a_record_that_drops_an_edge_is_misaligned():
+    errors = [-0.5e-9, -0.4e-9, -0.25e-9, -0.1e-9]
+    dropped = [0.0, PERIOD, 3 * PERIOD, 4 * PERIOD]
+    with pytest.raises(MeasureError, match="not aligned"):
+        model_agreement_pct(edges(4), errors, dropped, errors, PERIOD)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    ([-2e-9, -1e-9], [-2e-9, -1e-9, 0.0]),
+    ([-2e-9, None, 0.0], [-2e-9, -1e-9, 0.0]),
+    ([-2e-9, float("nan"), 0.0], [-2e-9, -1e-9, 0.0]),
+    ([-2e-9, -1e-9, 0.0], []),
+    (None, [-2e-9, -1e-9]),
+    ([-2e-9, "x", 0.0], [-2e-9, -1e-9, 0.0]),
+    ([0.0, 0.0, 0.0], [0.0, 0.0, 0.0]),
 ])
-def test_agreement_fails_on_missing_or_garbled_edges(model, transistors, step):
+def test_agreement_fails_on_missing_or_garbled_records(model, transistors):
     with pytest.raises(MeasureError):
-        model_agreement_pct(model, transistors, step)
+        model_agreement_pct(edges(3), model, edges(3), transistors, PERIOD)
+
+
+def test_agreement_fails_on_garbled_edge_times():
+    errors = [-0.5e-9, -0.4e-9, -0.2e-9]
+    for times in ([0.0, PERIOD], [0.0, 0.0, PERIOD], None, [0.0, float("inf"), 2 * PERIOD]):
+        with pytest.raises(MeasureError):
+            model_agreement_pct(times, errors, edges(3), errors, PERIOD)
+    with pytest.raises(MeasureError):
+        model_agreement_pct(edges(3), errors, edges(3), errors, 0.0)
