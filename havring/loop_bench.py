@@ -27,7 +27,9 @@ STOP_MAX = 3.2e-6
 LOCK_CYCLES = 20
 CHECK_CYCLES = 10
 CHECK_STEP = 0.5e-9
-PUMP_ON = 1e-9
+PUMP_DELAY = 3e-9
+RING_SETTLE = 300e-9
+SETTLE_WINDOW = 4
 FB_CYCLES = 2
 FB_SHARPNESS = 400
 SETTLE_TMAX = 100e-12
@@ -79,16 +81,22 @@ def lock_point(curve, f_target):
     return vctrl, gain
 
 
-def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=False, options=OPTIONS):
+def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=False, options=OPTIONS,
+              snapshot=None, resume=None):
     """Deck of the whole analog part with its logic held at the closing state.
 
-    With stop None the deck has no control block, for an interactive session.
+    With stop None the deck has no control block, for an interactive session. A snapshot file receives
+    every node's voltage at the stop time as .ic lines, and a deck that resumes from one starts with the
+    ring running and the divider released.
     """
     vdd = env["vdd"]
     period = 1 / F_REF
     levels = {"bias_en": 1, "preset": 0, "preset_sel0": 1, "preset_sel1": 0, "out_en": 1}
     levels |= band_bits(band) | trim_bits(code) | nsel_bits(N_DIV)
     driven = {"ring_en": (1e-9, 0, 1), "mmd_rst": (6e-9, 1, 0)}
+    if resume is not None:
+        # Hold the settled levels through the same buffers, so that every node of the snapshot exists
+        driven = {"ring_en": (1e-12, 1, 1), "mmd_rst": (1e-12, 0, 0)}
     if pump_on is None:
         levels["pump_en"] = 1
     else:
@@ -118,14 +126,17 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
     lines.append("cload clk_out 0 0.5p")
     for port in ("fb", "div8", "ph0", "ph1", "ph2", "ph3", "vc_high", "vc_low", "up", "dn", "err1", "err2"):
         lines.append(f"cin_{port} {port} 0 3f")
-    # Start the detector cleared, which the operating point does not find alone
-    lines.append(f".ic v(xtop.vctrl)={vctrl0:.5f} v(xtop.vc1)={vctrl0:.5f} v(xtop.xpfd.rst)=0 "
-                 "v(xtop.xpfd.up_state)=0 v(xtop.xpfd.dn_state)=0")
-    # Start the prescaler at count zero. The held ring leaves its clock high, so in every flop the first two
-    # stages and the output stack's middle node float on leakage alone, as does the first flop's pull-up node.
-    # At ff_cold Newton drove them outside the rails into NaN.
-    held = [f"v(xtop.xdiv8.x{k})=0 v(xtop.xdiv8.y{k})=0 v(xtop.xdiv8.v{k})={vdd}" for k in range(4)]
-    lines.append(".ic " + " ".join(held) + f" v(xtop.xdiv8.s0)={vdd}")
+    if resume is not None:
+        lines.append(f".include {resume}")
+    else:
+        # Start the detector cleared, which the operating point does not find alone
+        lines.append(f".ic v(xtop.vctrl)={vctrl0:.5f} v(xtop.vc1)={vctrl0:.5f} v(xtop.xpfd.rst)=0 "
+                     "v(xtop.xpfd.up_state)=0 v(xtop.xpfd.dn_state)=0")
+        # Start the prescaler at count zero. The held ring leaves its clock high, so in every flop the first two
+        # stages and the output stack's middle node float on leakage alone, as does the first flop's pull-up
+        # node. At ff_cold Newton drove them outside the rails into NaN.
+        held = [f"v(xtop.xdiv8.x{k})=0 v(xtop.xdiv8.y{k})=0 v(xtop.xdiv8.v{k})={vdd}" for k in range(4)]
+        lines.append(".ic " + " ".join(held) + f" v(xtop.xdiv8.s0)={vdd}")
 
     if stop is None:
         return "\n".join(lines + [".end"]) + "\n"
@@ -133,8 +144,10 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
     lines += [".control", "set num_threads=1", f"save {saves}",
               f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               "set wr_singlescale", "set wr_vecnames",
-              "wrdata loop.dat v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)",
-              ".endc", ".end"]
+              "wrdata loop.dat v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)"]
+    if snapshot is not None:
+        lines.append(f"wrnodev {snapshot}")
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -158,6 +171,42 @@ def run_loop(env, name, **deck):
         print(f"{name} operating point failed ({error}); running it without gmin stepping", flush=True)
         options = OPTIONS + " gminsteps=0"
     return run_held(env, name, options, deck)
+
+
+def settled_period(fb_edges, window=SETTLE_WINDOW):
+    """Mean feedback period over the last window periods, and its change in ppm from the window before."""
+    edges = np.asarray(fb_edges, dtype=float)
+    if edges.size < 2 * window + 1:
+        raise measure.MeasureError(f"{edges.size} feedback edges cannot show whether the ring has settled")
+    last = (edges[-1] - edges[-1 - window]) / window
+    before = (edges[-1 - window] - edges[-1 - 2 * window]) / window
+    return float(last), float((last / before - 1) * 1e6)
+
+
+def write_snapshot(source, target, time_s):
+    """Keep the circuit nodes of a wrnodev file as .ic lines, dropping the devices' internal nodes."""
+    lines = Path(source).read_text().splitlines()
+    recorded = [line for line in lines if line.startswith("* Recorded at simulation time")]
+    if not recorded or abs(float(recorded[0].split(":")[1]) - time_s) > 1e-12:
+        raise spice.SimulationError(f"{source} does not hold the state at {time_s:g} s")
+    kept = []
+    for line in lines:
+        if line.startswith("*") or not line.strip():
+            continue
+        found = re.fullmatch(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
+        if not found:
+            raise spice.SimulationError(f"unreadable line in {source}: {line!r}")
+        node, value = found.groups()
+        if "#" in node:
+            continue
+        try:
+            kept.append(f".ic v({node})={float(value):.9g}")
+        except ValueError:
+            raise spice.SimulationError(f"unreadable voltage in {source}: {line!r}") from None
+    if not kept:
+        raise spice.SimulationError(f"{source} holds no node")
+    Path(target).write_text("\n".join(kept) + "\n")
+    return len(kept)
 
 
 def read_loop(folder):
@@ -345,7 +394,7 @@ def main():
     agreement = loopmeasure.model_agreement_pct(np.arange(len(model_errors)) / F_REF, model_errors,
                                                 paired - ref_edges[0], offsets, 1 / F_REF, count=shared)
     worst = int(np.argmax(np.abs(np.array(model_errors[:shared]) - offsets[:shared])))
-    print(f"model against the settling run: largest difference at edge {worst}, model "
+    print(f"model against the settling run: {agreement:.2f}%, largest difference at edge {worst}, model "
           f"{model_errors[worst] * 1e12:+.1f} ps, settling run {offsets[worst] * 1e12:+.1f} ps", flush=True)
     pick = np.arange(0, len(t), max(1, len(t) // 4000))
     np.savetxt(folder / "loop_vctrl.csv", np.column_stack([t[pick], waves["vctrl"][pick]]), delimiter=",",
@@ -354,44 +403,62 @@ def main():
                                                            model_errors[:shared]]),
                delimiter=",", header="ref_edge_s,offset_s,model_offset_s", comments="")
 
-    # Time the first feedback edge of the transistor loop with the pump off
-    probe_stop = 6e-9 + (N_DIV + 8) * 1.5 / f_target + 5e-9
-    run_loop(env, "loop_probe", band=band, code=code, vctrl0=vctrl_lock, ref_first=1e-3, pump_on=1e-3,
-             stop=probe_stop, step=step)
+    # Let the transistor ring and bias settle with the pump and reference off, and keep the state
+    snapshot = folder / "settled.ic"
+    run_loop(env, "loop_settle", band=band, code=code, vctrl0=vctrl_lock, ref_first=1e-3, pump_on=1e-3,
+             stop=RING_SETTLE, step=step, snapshot=snapshot.name)
     t, waves = read_loop(folder)
-    fb_first = measure.crossings(t, waves["fb"], vdd / 2, "rise")
-    if len(fb_first) == 0:
-        raise spice.SimulationError("the divider gave no feedback edge in the probe run")
+    fb_settle = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    fb_period, drift = settled_period(fb_settle)
+    print(f"transistor ring settled for {RING_SETTLE * 1e9:.0f} ns: fb period {fb_period * 1e9:.4f} ns, "
+          f"{drift:+.0f} ppm against the {SETTLE_WINDOW} periods before", flush=True)
+    write_snapshot(folder / snapshot.name, folder / "resume.ic", RING_SETTLE)
 
-    # Run ten reference cycles on transistors from lock, with fb a little early
-    ref_first = fb_first[0] + CHECK_STEP
-    stop = ref_first + (CHECK_CYCLES + 0.5) / F_REF
-    # The whole deck's operating point is found with the pump off, and the pump turns on long before the first
-    # feedback edge
-    run_loop(env, "loop", band=band, code=code, vctrl0=vctrl_lock, ref_first=ref_first, pump_on=PUMP_ON, stop=stop,
-             step=step)
+    # Step the reference 0.5 ns behind a settled feedback edge; the pump starts after the first reference edge,
+    # because the detector has held the feedback edges since ring_en and would give one long pulse
+    next_fb = fb_settle[-1] - RING_SETTLE + fb_period * np.arange(1, 4)
+    first_fb = float(next_fb[next_fb > 5e-9][0])
+    ref_first = first_fb + CHECK_STEP
+    pump_on = ref_first + PUMP_DELAY
+    stop = ref_first + (CHECK_CYCLES + 1.5) / F_REF
+    run_loop(env, "loop", band=band, code=code, vctrl0=vctrl_lock, ref_first=ref_first, pump_on=pump_on, stop=stop,
+             step=step, resume="resume.ic")
     t, waves = read_loop(folder)
     ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > ref_first - 0.5 / F_REF]
     out_edges = measure.crossings(t, waves["out"], vdd / 2, "rise")
-    checked = measure.phase_offsets(ref_edges, fb_edges, 1 / F_REF)
+    paired, checked = measure.phase_pairs(ref_edges, fb_edges, 1 / F_REF)
+    print(f"transistor run: feedback edge {(fb_edges[0] - first_fb) * 1e12:+.2f} ps from its planned time, "
+          f"first phase error {checked[0] * 1e12:+.1f} ps", flush=True)
     between = [np.count_nonzero((out_edges > a) & (out_edges <= b)) for a, b in zip(fb_edges[:-1], fb_edges[1:])]
     # An output edge that falls within the edge timing of a feedback edge can move one count between
     # neighbouring intervals, so the total over the run is judged
-    count_right = len(ref_edges) == CHECK_CYCLES + 1 and len(fb_edges) == len(ref_edges) \
+    count_right = len(ref_edges) == CHECK_CYCLES + 2 and len(fb_edges) == len(ref_edges) \
         and sum(between) == N_DIV * len(between) and all(abs(count - N_DIV) <= 1 for count in between)
     # The error must move toward zero and end smaller. vctrl is only logged, because the transistor ring's own
-    # lock point lies a few mV from the settling run's and the pump's start adds a small step of its own.
+    # lock point lies a few mV from the settling run's.
     rise = float(np.mean(waves["vctrl"][t >= ref_edges[-2]])) - vctrl_lock
-    sign_right = (checked[-1] - checked[0]) * -np.sign(checked[0]) > 0 and abs(checked[-1]) < abs(checked[0])
+    sign_right = (checked[-1] - checked[1]) * -np.sign(checked[1]) > 0 and abs(checked[-1]) < abs(checked[1])
     print(f"transistor run: {len(ref_edges)} reference and {len(fb_edges)} feedback edges, ring cycles between "
           f"feedback edges {between}", flush=True)
-    print(f"transistor run: phase error {checked[0] * 1e12:+.1f} ps first, {checked[-1] * 1e12:+.1f} ps last, "
-          f"vctrl {rise * 1e3:+.2f} mV from the settling run's lock point at the end", flush=True)
+    print(f"transistor run: phase error {checked[1] * 1e12:+.1f} ps at the first pumped edge, "
+          f"{checked[-1] * 1e12:+.1f} ps last, vctrl {rise * 1e3:+.2f} mV from the settling run's lock point",
+          flush=True)
     power = measure.supply_power_w(t, {"vdda": waves["idda"], "vddd": waves["iddd"]}, {"vdda": vdd, "vddd": vdd},
                                    ref_edges[1], ref_edges[-1])
     duty = measure.duty_pct(t, waves["out"], vdd / 2, ref_edges[1], ref_edges[-1])
+
+    # Compare the model's 0.5 ns step with the transistors from the first pumped edge on
+    check_errors = phase_step(tables, band, code, N_DIV, vctrl0, step_s=-CHECK_STEP, cycles=CHECK_CYCLES)
+    match = loopmeasure.model_agreement_pct(np.arange(CHECK_CYCLES) / F_REF, check_errors,
+                                            paired[1:] - ref_edges[1], checked[1:], 1 / F_REF, count=CHECK_CYCLES)
+    print(" edge  transistors ps  model ps", flush=True)
+    for k in range(CHECK_CYCLES):
+        print(f" {k + 1:4d}  {checked[k + 1] * 1e12:14.1f}  {check_errors[k] * 1e12:8.1f}", flush=True)
+    np.savetxt(folder / "check_phase.csv", np.column_stack([paired[1:CHECK_CYCLES + 1] - ref_edges[1],
+                                                            checked[1:CHECK_CYCLES + 1], check_errors]),
+               delimiter=",", header="ref_edge_s,offset_s,model_offset_s", comments="")
 
     cpu = time.process_time() - started + sum(os.times()[2:4])
     print(f"band {band}, trim {code}, table lock point {vctrl0:.4f} V, settled {vctrl_lock:.4f} V; "
@@ -402,7 +469,9 @@ def main():
     spice.figure("static_phase_ps", static * 1e12)
     spice.figure("power_mw", power * 1e3)
     spice.figure("duty_pct", duty)
-    spice.figure("model_error_pct", agreement)
+    spice.figure("model_error_pct", match)
+    spice.figure("model_settle_error_pct", agreement)
+    spice.figure("ring_settle_drift_ppm", drift)
     spice.figure("count_right", int(count_right))
     spice.figure("correction_right", int(sign_right))
     spice.figure("loop_band", band)

@@ -1,0 +1,67 @@
+"""Loop bench helper tests"""
+
+import pytest
+
+from havring import spice
+from havring.loop_bench import settled_period, write_snapshot
+from havring.measure import MeasureError
+
+
+# Settled ring
+
+def test_settled_period_of_a_steady_ring_has_no_drift():
+    print("steady feedback edges every 20 ns")
+    period, drift = settled_period([25e-9 + 20e-9 * k for k in range(12)])
+    assert period == pytest.approx(20e-9)
+    assert drift == pytest.approx(0.0, abs=1e-6)
+
+
+def test_settled_period_shows_a_ring_still_slowing():
+    print("feedback edges 0.1% further apart in the last window")
+    edges = [20e-9 * k for k in range(5)]
+    edges += [edges[-1] + 20.02e-9 * k for k in range(1, 5)]
+    period, drift = settled_period(edges)
+    assert period == pytest.approx(20.02e-9)
+    assert drift == pytest.approx(1000, rel=1e-6)
+
+
+def test_settled_period_needs_two_windows():
+    with pytest.raises(MeasureError):
+        settled_period([20e-9 * k for k in range(8)])
+
+
+# Snapshot of the settled state
+
+SNAPSHOT = """* Intermediate Transient Solution
+* Circuit: havring loop at N = 20
+* Recorded at simulation time: 3e-07
+.ic v(vdda) = 1.2
+.ic v(xtop.vctrl) = 0.551234
+.ic v(xtop.xpfd.m1#dbody) = 0.1
+.ic v(fb) = 1.19999
+"""
+
+
+def test_snapshot_keeps_circuit_nodes_and_drops_internal_ones(tmp_path):
+    print("a wrnodev file with one internal node")
+    (tmp_path / "state.ic").write_text(SNAPSHOT)
+    assert write_snapshot(tmp_path / "state.ic", tmp_path / "resume.ic", 300e-9) == 3
+    lines = (tmp_path / "resume.ic").read_text().splitlines()
+    assert lines == [".ic v(vdda)=1.2", ".ic v(xtop.vctrl)=0.551234", ".ic v(fb)=1.19999"]
+
+
+@pytest.mark.parametrize("text, when", [
+    (SNAPSHOT, 200e-9),
+    (SNAPSHOT.replace("* Recorded at simulation time: 3e-07\n", ""), 300e-9),
+    (SNAPSHOT + ".ic v(out) = high\n", 300e-9),
+    (SNAPSHOT.split(".ic")[0], 300e-9),
+])
+def test_a_snapshot_of_another_time_or_garbled_fails(tmp_path, text, when):
+    (tmp_path / "state.ic").write_text(text)
+    with pytest.raises(spice.SimulationError):
+        write_snapshot(tmp_path / "state.ic", tmp_path / "resume.ic", when)
+
+
+def test_a_missing_snapshot_fails(tmp_path):
+    with pytest.raises(OSError):
+        write_snapshot(tmp_path / "none.ic", tmp_path / "resume.ic", 300e-9)
