@@ -1,5 +1,5 @@
 * vwin stand-in
-.subckt vwin vctrl vtl vth ref vc_high vc_low vdda vssa
-bhigh vc_high vssa v = v(vdda)*(v(vctrl) > v(vth))
-blow vc_low vssa v = v(vdda)*(v(vctrl) < v(vtl))
+.subckt vwin vc1 vtl vth ref vc_high vc_low vdda vssa
+bhigh vc_high vssa v = v(vdda)*(v(vc1) > v(vth))
+blow vc_low vssa v = v(vdda)*(v(vc1) < v(vtl))
 .ends vwin
