@@ -5,8 +5,8 @@ import os
 import time
 import traceback
 
-from havring.cosim import (BAND, CTRL, MON_COUNT, MON_HI, MON_LO, PLAN_VARIABLE, STATUS, STATUS_BITS, WALK0,
-                           WALK1, CosimError, Harness, load_tables)
+from havring.harness import (BAND, CTRL, MON_COUNT, MON_HI, MON_LO, PLAN_VARIABLE, STATUS, STATUS_BITS, WALK0,
+                             WALK1, CosimError, Harness, load_tables)
 
 # The specification's limit on lock from reset
 LOCK_LIMIT_S = 20e-6

@@ -2,9 +2,7 @@
 
 import numpy as np
 
-
-class MeasureError(ValueError):
-    pass
+from model.measure import MeasureError, as_vector
 
 
 def _number(value, name):
@@ -15,21 +13,6 @@ def _number(value, name):
     if not np.isfinite(number):
         raise MeasureError(f"{name} is not finite: {number}")
     return number
-
-
-def as_vector(values, name, least=1, error=MeasureError):
-    """Return values as a finite 1-D float array of at least `least` entries, or raise `error`."""
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise error(f"{name} is not numeric") from None
-    if array.ndim != 1:
-        raise error(f"{name} has {array.ndim} dimensions, expected 1")
-    if array.size < least:
-        raise error(f"{name} has {array.size} values, needs at least {least}")
-    if not np.all(np.isfinite(array)):
-        raise error(f"{name} holds a value that is not finite")
-    return array
 
 
 _vector = as_vector

@@ -6,8 +6,7 @@ import sys
 
 import numpy as np
 
-from havring.loopmeasure import bandwidth_peaking
-from havring.measure import MeasureError
+from model.measure import MeasureError, bandwidth_peaking
 from model.tables import BANDS, Tables, TablesError
 
 # Gain of the slope trim rule, and the default of the logic's register

@@ -5,7 +5,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from havring.cosim import CELL_MODELS, CosimError, band_from_thermometer, cell_models, load_tables
+from havring.cosim import CELL_MODELS, cell_models
+from havring.harness import CosimError, band_from_thermometer, load_tables
 from havring.logic_bench import SynthesisError, cell_count
 from havring.logic_cases import clk_out_stats, ctrl_word
 from model.tables import TablesError

@@ -3,10 +3,10 @@
 import numpy as np
 import pytest
 
-from havring.loopmeasure import (bandwidth_peaking, lock_time_s, model_agreement_pct, monitor_error_pct,
-                                 worst_monitor_error_pct)
+from havring.loopmeasure import lock_time_s, model_agreement_pct, monitor_error_pct, worst_monitor_error_pct
 from havring.measure import MeasureError
 from model.loop import phase_step
+from model.measure import bandwidth_peaking
 from model.response import lock_voltage, trim_code
 from model.tables import Tables
 from test_model_tables import synthetic

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from havring.loopmeasure import bandwidth_peaking
+from model.measure import bandwidth_peaking
 from model.response import (ResponseError, band_rows, centring, choose_gain, closed_loop, kvco_hz_per_v, lock_voltage, loop_gain,
                             ring_count, trim_code)
 from model.tables import Tables

@@ -153,7 +153,7 @@ The logic is synthesisable SystemVerilog in `logic/`, one module a function, wit
 
 The whole transistor loop with the phase window in the deck runs at about 26 ms of one thread a 20 ps step and needs about 35 minutes a corner to settle the step, over the specification's 30, so the loop bench takes the specification's two-run form, and each loop figure above names its run. Lock is held when, over the last 20 reference cycles of the settling run, every feedback edge lies within 150 ps of its own reference edge with as many feedback as reference edges, the offsets vary by less than 10 ps and the ring runs within 100 ppm of 20 times the reference, and when the transistor run shows 20 ring cycles between successive feedback edges and a vctrl that rises against fb early. model_match is the largest difference of phase error between the model and the settling run at each reference edge after the step, over the step's size.
 
-The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loopmeasure.py` and `havring/blocks.py`, with their tests in `tests/`.
+The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loopmeasure.py` and `havring/blocks.py`, and the loop response's bandwidth and peaking in `model/measure.py`, with their tests in `tests/`. Nothing under `model/` imports from `havring/`.
 
 ## Documents
 
