@@ -24,6 +24,18 @@ class ResponseError(ValueError):
     pass
 
 
+def _positive(value, name):
+    if isinstance(value, bool):
+        raise ResponseError(f"{name} is not a number: {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ResponseError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number) or number <= 0:
+        raise ResponseError(f"{name} must be positive and finite, not {number:g}")
+    return number
+
+
 def ring_count(tables, band, vctrl, temp=None, vdd=None):
     """Ring cycles counted in COUNT_CYCLES reference cycles at a fixed control voltage."""
     return math.floor(tables.frequency(band, vctrl, temp, vdd) * COUNT_CYCLES / tables.f_ref_hz)
@@ -95,7 +107,12 @@ def loop_gain(freq_hz, icp_a, kvco_hz_per_v, n, r_ohm, c1_f, c2_f, f_ref_hz, sam
     Cs the series value of C1 and C2. The sampled form treats the pump's charge as one impulse a
     reference cycle and sums L(s + j*k*w_ref) over every k in closed form, from the partial fractions
     1/s^2 + (tz - tp)/s + (tp - tz)/(s + 1/tp) and the sums of 1/x and 1/x^2 over x + j*k*w_ref.
+    Every value but the frequency must be positive and finite. A signed oscillator gain is refused,
+    because its sign would silently halve the bandwidth and hide the peaking.
     """
+    values = {"pump current": icp_a, "oscillator gain": kvco_hz_per_v, "divide ratio": n, "R": r_ohm,
+              "C1": c1_f, "C2": c2_f, "reference frequency": f_ref_hz}
+    icp_a, kvco_hz_per_v, n, r_ohm, c1_f, c2_f, f_ref_hz = (_positive(value, name) for name, value in values.items())
     s = 2j * np.pi * np.asarray(freq_hz, dtype=float)
     total = c1_f + c2_f
     zero = r_ohm * c1_f

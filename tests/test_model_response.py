@@ -52,6 +52,39 @@ def test_less_gain_gives_less_bandwidth_and_more_peaking():
     assert low[1] > high[1]
 
 
+def test_signed_oscillator_gain_is_refused():
+    print("loop response at +332 and -332 MHz/V")
+    bandwidth, peaking = bandwidth_peaking(FREQ, closed_loop(FREQ, 40e-6, 332e6, 20, R, C1, C2, FREF))
+    assert bandwidth == pytest.approx(2.16e6, rel=0.01)
+    assert peaking == pytest.approx(1.03, abs=0.02)
+    with pytest.raises(ResponseError, match="oscillator gain"):
+        closed_loop(FREQ, 40e-6, -332e6, 20, R, C1, C2, FREF)
+    with pytest.raises(ResponseError, match="oscillator gain"):
+        loop_gain(FREQ, 40e-6, -332e6, 20, R, C1, C2, FREF, sampled=False)
+
+
+VALUES = {"icp_a": 40e-6, "kvco_hz_per_v": 332e6, "n": 20, "r_ohm": R, "c1_f": C1, "c2_f": C2, "f_ref_hz": FREF}
+
+
+@pytest.mark.parametrize("name", list(VALUES))
+@pytest.mark.parametrize("bad", [0, -1.0, math.nan, math.inf, -math.inf, "fast", None, True])
+@pytest.mark.parametrize("sampled", [True, False])
+def test_response_refuses_a_value_that_is_not_positive_and_finite(name, bad, sampled):
+    values = dict(VALUES)
+    values[name] = bad if isinstance(bad, (str, bool)) or bad is None else bad * abs(VALUES[name])
+    with pytest.raises(ResponseError):
+        loop_gain(FREQ, **values, sampled=sampled)
+    with pytest.raises(ResponseError):
+        closed_loop(FREQ, **values, sampled=sampled)
+
+
+def test_band_rows_refuse_a_pump_without_current():
+    silent = [[0.0 for _ in range(len(synthetic()["pump"]["vctrl"]))] for _ in synthetic()["pump"]["codes"]]
+    tables = Tables.from_dict(synthetic(pump__i_faster_a=silent, pump__i_slower_a=silent))
+    with pytest.raises(ResponseError, match="pump current"):
+        band_rows(tables, gain=61)
+
+
 # Trim rule and lock point
 
 def test_trim_code_follows_the_rule():
