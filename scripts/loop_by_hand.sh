@@ -16,7 +16,7 @@ END
 
 # Join stand-ins and transistor blocks
 : > "$folder/cells.spice"
-for block in bias pfd cp lpf vwin twinring mmd div8 drv; do
+for block in bias pfd cp phwin lpf vwin twinring mmd div8 drv; do
   if [[ " $* " == *" $block "* ]]; then
     cat "$root/model/spice/$block.sp" >> "$folder/cells.spice"
   else
