@@ -49,6 +49,9 @@ def _window(time, start, stop):
 
 # Half-width of the crossing band when the caller gives none, as a share of the record's swing
 HYSTERESIS_FRACTION = 0.1
+# Shortest period, high time or low time that a clock may show, as a share of the longest of its kind
+# in the window
+GLITCH_FRACTION = 0.5
 
 
 def _hysteresis(value, hysteresis):
@@ -93,7 +96,9 @@ def crossings(t, v, level, direction="rise", hysteresis=None):
 
     A crossing counts once v has left the band of level plus or minus hysteresis on the far side,
     and is timed where v last passed level itself. Without a hysteresis the band's half-width is
-    HYSTERESIS_FRACTION of the record's swing; pass 0 to count every crossing.
+    HYSTERESIS_FRACTION of the record's swing; pass 0 to count every crossing. Ringing that leaves
+    the band counts here. With the default band, frequency, periods and duty_pct refuse a record with
+    a period, high time or low time under GLITCH_FRACTION of the longest of its kind in the window.
     """
     time, value = _waveform(t, v)
     return _edges(time, value, level, direction, hysteresis)
@@ -107,7 +112,27 @@ def _rises_inside(t, v, level, start, stop, least, hysteresis):
     if inside.size < least:
         raise MeasureError(f"{inside.size} rising crossings of {level:g} in [{start:g}, {stop:g}], "
                            f"needs at least {least}")
+
+    # Refuse a glitch rather than count it, since a dip back through the band doubles the clock. A caller
+    # who gives the hysteresis sets what counts as an edge, so the check is left out then.
+    if hysteresis is None:
+        _glitch_check(time, value, level, inside)
     return time, value, inside
+
+
+def _glitch_check(time, value, level, rises):
+    """Raise when a period, high time or low time is under GLITCH_FRACTION of the longest of its kind."""
+    falls = _edges(time, value, level, "fall", None)
+    within = falls[np.searchsorted(falls, rises[:-1], side="left")]
+    spans = {"period": np.diff(rises), "high time": within - rises[:-1], "low time": rises[1:] - within}
+    for kind, values in spans.items():
+        longest = float(np.max(values))
+        short = np.flatnonzero(values < GLITCH_FRACTION * longest)
+        if short.size:
+            first = short[0]
+            raise MeasureError(f"{short.size} of {values.size} {kind}s from {rises[0]:g} s are under "
+                               f"{GLITCH_FRACTION:g} of the longest, {longest:g} s, the first {values[first]:g} s "
+                               f"at {rises[first]:g} s, so the clock glitches across {level:g}")
 
 
 def frequency(t, v, level, start, stop, hysteresis=None):

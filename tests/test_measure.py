@@ -112,6 +112,52 @@ def test_ringing_beyond_the_band_still_counts():
     assert crossings(t, v, 0.6, "rise", hysteresis=0.3).size == 20
 
 
+def dipping_clock(freq=1e9, cycles=20, low=0.42, width=30e-12, after=60e-12):
+    """Clean 1.2 V square wave that drops to low for width, starting after a delay past each rise."""
+    t, v = ringing_square(freq, cycles)
+    since_rise = (t * freq % 1.0) / freq
+    return t, np.where((since_rise > after) & (since_rise < after + width), low, v)
+
+
+def test_deep_dip_after_every_rise_is_refused_not_doubled():
+    print("1 GHz clock dipping to 0.42 V for 30 ps after every rise")
+    t, v = dipping_clock()
+
+    # The dip leaves the band, so the raw search counts it as an edge
+    assert crossings(t, v, 0.6, "rise").size == 40
+    for measure in (frequency, duty_pct, periods):
+        with pytest.raises(MeasureError, match="glitches"):
+            measure(t, v, 0.6, 0.5e-9, 19.5e-9)
+
+
+@pytest.mark.parametrize("after", [60e-12, 200e-12, 600e-12, 800e-12])
+@pytest.mark.parametrize("window", [(0.5e-9, 19.5e-9), (2.05e-9, 7.95e-9), (0.0, 19.99e-9)])
+def test_a_glitch_anywhere_in_the_period_is_refused(after, window):
+    # Dip from high before mid-period, and pulse up from low after it
+    t, v = dipping_clock(after=after) if after < 500e-12 else dipping_clock(low=0.78, after=after)
+    for measure in (frequency, duty_pct, periods):
+        with pytest.raises(MeasureError, match="glitches"):
+            measure(t, v, 0.6, *window)
+
+
+def test_a_shallow_dip_keeps_the_fundamental():
+    t, v = dipping_clock(low=0.55)
+    assert frequency(t, v, 0.6, 0.5e-9, 19.5e-9) == pytest.approx(1e9, rel=1e-6)
+    assert duty_pct(t, v, 0.6, 0.5e-9, 19.5e-9) == pytest.approx(50.0, abs=1e-6)
+
+
+def test_narrow_pulses_of_a_clean_clock_are_not_glitches():
+    t, v = square(2, 50, cycles=20)
+    assert frequency(t, v, 0.6, 0.0, t[-1]) == pytest.approx(1e9, rel=1e-9)
+    assert duty_pct(t, v, 0.6, 0.0, t[-1]) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_a_given_hysteresis_counts_every_edge_beyond_it():
+    t, v = dipping_clock()
+    assert frequency(t, v, 0.6, 0.5e-9, 19.5e-9, hysteresis=0.1) > 1.9e9
+    assert frequency(t, v, 0.6, 0.5e-9, 19.5e-9, hysteresis=0.2) == pytest.approx(1e9, rel=1e-6)
+
+
 @pytest.mark.parametrize("hysteresis", [-0.01, np.nan, np.inf, "wide", None])
 def test_crossings_reject_garbled_hysteresis(hysteresis):
     t, v = ringing_square(1e9, 4)
