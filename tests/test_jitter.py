@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.jitter import (BAND_HZ, JitterError, Loop, edge_jitter_psd, estimate, integrate, resistor_psd,
-                          rms_jitter_s)
+                          rms_jitter_s, source_spectra)
 
 GRID = np.logspace(3, 8, 51)
 ICP, KVCO, N, R, C1, C2, FREF = 40e-6, 330e6, 20, 15e3, 40e-12, 1.2e-12, 50e6
@@ -164,6 +164,57 @@ def noise_runs(ring_psd=1e-3 / GRID ** 2):
                                                   / (1 + (2 * math.pi * GRID * R * C1 * C2 / (C1 + C2)) ** 2)),
                  "divider_edge_jitter_s": 100e-15, "detector_edge_jitter_s": 100e-15}
     return {"ring": ring, "loop": loop_part}
+
+
+def test_ring_source_goes_through_the_sampled_high_pass():
+    print("ring source at 10 kHz against its density times |s^2 N (C1 + C2) / (Icp Kvco (1 + s R C1))|^2")
+    this = loop()
+    spectra, _ = source_spectra(this, GRID, noise_runs(), 27)
+    ring = 1e-3 / GRID ** 2
+    assert spectra["ring"] == pytest.approx(ring * np.abs(this.high_pass(GRID)) ** 2, rel=1e-12)
+    s = 2j * math.pi * GRID[10]
+    assert GRID[10] == pytest.approx(1e4)
+    expected = ring[10] * abs(N * (C1 + C2) * s ** 2 / (ICP * KVCO * (1 + s * R * C1))) ** 2
+    assert spectra["ring"][10] == pytest.approx(expected, rel=0.02)
+
+
+def test_pump_source_is_weighted_by_its_on_time():
+    print("pump source at 10 kHz against on-time x f_ref x density x (2 pi N / Icp)^2")
+    this = loop()
+    runs = noise_runs()
+    spectra, _ = source_spectra(this, GRID, runs, 27)
+    duty = 200e-12 * FREF
+    assert spectra["pump"] == pytest.approx(duty * 1e-24 * np.abs(this.pump(GRID)) ** 2, rel=1e-12)
+    assert spectra["pump"][10] == pytest.approx(duty * 1e-24 * (2 * math.pi * N / ICP) ** 2, rel=0.02)
+
+    # Twice the on-time gives twice the density and the other sources stay put
+    runs["loop"]["pump_on_time_s"] = 400e-12
+    doubled, _ = source_spectra(this, GRID, runs, 27)
+    assert doubled["pump"] == pytest.approx(2 * spectra["pump"], rel=1e-12)
+    assert doubled["ring"] == pytest.approx(spectra["ring"], rel=1e-12)
+
+
+@pytest.mark.parametrize("on_time", [0.0, -1e-12, 20e-9, 30e-9, float("nan"), "long", None])
+def test_a_pump_on_time_outside_the_reference_period_raises(on_time):
+    runs = noise_runs()
+    runs["loop"]["pump_on_time_s"] = on_time
+    with pytest.raises(JitterError):
+        source_spectra(loop(), GRID, runs, 27)
+
+
+def test_resistor_closed_form_goes_through_the_capacitor_divider():
+    print("resistor closed form at 10 kHz against 4kTR (4 pi^2 C1 N f / Icp)^2")
+    this = loop()
+    _, resistor = source_spectra(this, GRID, noise_runs(), 27)
+    through = np.abs(this.resistor_to_control(GRID) * this.control(GRID)) ** 2
+    assert resistor == pytest.approx(resistor_psd(R, 27) * through, rel=1e-12)
+    expected = resistor_psd(R, 27) * (4 * math.pi ** 2 * C1 * N * 1e4 / ICP) ** 2
+    assert resistor[10] == pytest.approx(expected, rel=0.04)
+
+    # Without C2 the divider passes the whole resistor noise
+    bare = Loop(ICP, KVCO, N, R, C1, 1e-20, FREF)
+    assert np.abs(bare.resistor_to_control(GRID)) == pytest.approx(np.ones(GRID.size), rel=1e-6)
+    assert np.abs(this.resistor_to_control(GRID[:1]))[0] == pytest.approx(C1 / (C1 + C2), rel=1e-6)
 
 
 def test_sum_of_sources_is_the_root_sum_square():
