@@ -172,8 +172,23 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - ``make loop``, the README's main job, stopped on a fresh clone because no target drew the layout that its bench simulates.
      - The targets that simulate the ring (``loop``, ``model``, ``ring``, ``bench``) draw it first.
      - pytest cases that run ``make -n`` on each of them beside no build folder (``tests/test_makefile.py``), and ``make loop`` on a fresh clone with an empty home.
+   * - 39
+     - low
+     - The crossing search took 10% of the swing as hysteresis, so a 1 GHz, 1.2 V clock that dips to 0.42 V for 30 ps after every rise still measured at twice its frequency (2.05 GHz and 47.0% duty over 0.5 to 19.5 ns of the synthetic record in ``tests/test_measure.py``, with the search before the fix).
+     - With the default band, the frequency, period and duty measurements raise MeasureError when a period, high time or low time in the window is under half the longest of its kind. A clock with a glitch is refused and never counted twice. A caller who gives the hysteresis still sets what counts as an edge.
+     - pytest cases (``tests/test_measure.py``): the 30 ps dip to 0.42 V after every rise, for the frequency, the periods and the duty, a glitch early and late in the high and in the low half of the period over three windows, a shallow dip that keeps the fundamental, and a clean clock of 4% pulses.
+   * - 40
+     - low
+     - The loop response took a signed oscillator gain silently. At 40 µA, N = 20, 15 kΩ, 40 pF, 1.2 pF and 50 MHz, -332 MHz/V gave 1.10 MHz and 0 dB in place of the 2.16 MHz and 1.03 dB of +332 MHz/V (model, the closed loop before the fix).
+     - The loop gain and the closed loop, and the band rows through them, raise ResponseError on a gain, current, divide ratio, filter value or reference frequency that is not positive and finite.
+     - pytest cases (``tests/test_model_response.py``): -332 MHz/V refused and +332 MHz/V at 2.16 MHz and 1.03 dB, each of the seven values at zero, negative, NaN, infinite, text, none and boolean for the sampled and the continuous loop, and the band rows of a pump without current.
+   * - 41
+     - low
+     - The filter stand-in that closes the loop by hand held 30 kΩ, 20 pF and 0.6 pF and had no vc1 pin, against the macro's 15 kΩ, 40 pF and 1.2 pF with vc1 as its second pin, so a loop closed by hand with it tested another filter than the macro's. The script that closes the loop by hand also left out the phase window, so its settling run stopped on an unknown subcircuit.
+     - The stand-in carries the macro's pins in the macro's order, an ideal 15 kΩ, 40 pF and 1.2 pF, and ideal switches from vc1 to vlo, vmid and vhi decoded from preset and preset_sel as in the macro. The window comparator's stand-in names its input vc1, and the script takes the phase window's transistors.
+     - The loop run by hand with the filter stand-in, ``bash scripts/loop_by_hand.sh lpf`` at tt on commit 8e50043, with every other block on its schematic. It held lock (lock_held, count_right and correction_right 1) in band 11 at trim code 12, settling after 86 reference cycles at 0.5913 V with the last 20 offsets spanning 8.46 ps and the ring 35.5 ppm slow. Its static phase was 7.16 ps, model_error_pct 10.3, duty 43.9% and power 2.06 mW, and the filter fit through the stand-in gave 15.00 kΩ, 40.00 pF and 1.283 pF.
    * - 45
      - low
      - For the jitter estimate the model gave only the loop gain and the low-pass from reference to output, while the ring's noise needs the sampled high-pass 1/(1+L), the pump's noise a transfer weighted by its on-time, and the filter resistor's noise its own path through C1/(C1+C2).
      - ``model/jitter.py`` carries the three transfers and the pump's duty, and the model bench takes every source through them.
-     - pytest cases with known answers (``tests/test_jitter.py``): the high-pass inside and outside the bandwidth and against one minus the low-pass, the pump transfer at 2πN/Icp, the resistor path through C1/(C1+C2) and its pole, and the integration of flat, 1/f² and spur spectra with the band's edges.
+     - pytest cases with known answers (``tests/test_jitter.py``): the high-pass inside and outside the bandwidth and against one minus the low-pass, the pump transfer at 2πN/Icp, the resistor path through C1/(C1+C2) and its pole, and the integration of flat, 1/f² and spur spectra with the band's edges. The sources as the estimate sums them: the ring's density through the sampled high-pass at 10 kHz, the pump's density weighted by its on-time times the reference frequency (twice the on-time gives twice the density, and an on-time outside the reference period raises), and the resistor's 4kTR through C1/(C1+C2) and the control transfer at 10 kHz.
