@@ -2,9 +2,7 @@
 
 import numpy as np
 
-
-class MeasureError(ValueError):
-    pass
+from model.measure import MeasureError, as_vector
 
 
 def _number(value, name):
@@ -15,21 +13,6 @@ def _number(value, name):
     if not np.isfinite(number):
         raise MeasureError(f"{name} is not finite: {number}")
     return number
-
-
-def as_vector(values, name, least=1, error=MeasureError):
-    """Return values as a finite 1-D float array of at least `least` entries, or raise `error`."""
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise error(f"{name} is not numeric") from None
-    if array.ndim != 1:
-        raise error(f"{name} has {array.ndim} dimensions, expected 1")
-    if array.size < least:
-        raise error(f"{name} has {array.size} values, needs at least {least}")
-    if not np.all(np.isfinite(array)):
-        raise error(f"{name} holds a value that is not finite")
-    return array
 
 
 _vector = as_vector
@@ -66,6 +49,9 @@ def _window(time, start, stop):
 
 # Half-width of the crossing band when the caller gives none, as a share of the record's swing
 HYSTERESIS_FRACTION = 0.1
+# Shortest period, high time or low time that a clock may show, as a share of the longest of its kind
+# in the window
+GLITCH_FRACTION = 0.5
 
 
 def _hysteresis(value, hysteresis):
@@ -110,7 +96,9 @@ def crossings(t, v, level, direction="rise", hysteresis=None):
 
     A crossing counts once v has left the band of level plus or minus hysteresis on the far side,
     and is timed where v last passed level itself. Without a hysteresis the band's half-width is
-    HYSTERESIS_FRACTION of the record's swing; pass 0 to count every crossing.
+    HYSTERESIS_FRACTION of the record's swing; pass 0 to count every crossing. Ringing that leaves
+    the band counts here. With the default band, frequency, periods and duty_pct refuse a record with
+    a period, high time or low time under GLITCH_FRACTION of the longest of its kind in the window.
     """
     time, value = _waveform(t, v)
     return _edges(time, value, level, direction, hysteresis)
@@ -124,7 +112,27 @@ def _rises_inside(t, v, level, start, stop, least, hysteresis):
     if inside.size < least:
         raise MeasureError(f"{inside.size} rising crossings of {level:g} in [{start:g}, {stop:g}], "
                            f"needs at least {least}")
+
+    # Refuse a glitch rather than count it, since a dip back through the band doubles the clock. A caller
+    # who gives the hysteresis sets what counts as an edge, so the check is left out then.
+    if hysteresis is None:
+        _glitch_check(time, value, level, inside)
     return time, value, inside
+
+
+def _glitch_check(time, value, level, rises):
+    """Raise when a period, high time or low time is under GLITCH_FRACTION of the longest of its kind."""
+    falls = _edges(time, value, level, "fall", None)
+    within = falls[np.searchsorted(falls, rises[:-1], side="left")]
+    spans = {"period": np.diff(rises), "high time": within - rises[:-1], "low time": rises[1:] - within}
+    for kind, values in spans.items():
+        longest = float(np.max(values))
+        short = np.flatnonzero(values < GLITCH_FRACTION * longest)
+        if short.size:
+            first = short[0]
+            raise MeasureError(f"{short.size} of {values.size} {kind}s from {rises[0]:g} s are under "
+                               f"{GLITCH_FRACTION:g} of the longest, {longest:g} s, the first {values[first]:g} s "
+                               f"at {rises[first]:g} s, so the clock glitches across {level:g}")
 
 
 def frequency(t, v, level, start, stop, hysteresis=None):
