@@ -273,15 +273,19 @@ def ring_tables(env, log):
     band_lists = [list(range(ringtable.BANDS))] + [list(END_BANDS) for _ in temps[1:]]
     periods = []
     tables = {env["temp"]: corner}
-    for temp, bands in zip(temps, band_lists):
+
+    def measured(temp, bands):
         table = tables.get(temp) or ringtable.RingTable(env, f"ring_{temp:g}C", temp=temp, v_top=V_TOP, like=corner)
         points = [(band, v) for band in bands for v in grid]
 
         # Keep the driver's tap delays at the corner's own temperature
         if table is corner:
-            found, _ = table.measure(points, tap_delays=True)
-        else:
-            found = table.measure(points)
+            return lambda: table.measure(points, tap_delays=True)[0]
+        return lambda: table.measure(points)
+
+    # Measure the three temperatures side by side
+    found_by_temp = spice.parallel([measured(temp, bands) for temp, bands in zip(temps, band_lists)])
+    for temp, bands, found in zip(temps, band_lists, found_by_temp):
         periods.append([[found[(band, v)] for v in grid] for band in bands])
         log(f"ring at {temp:g} C: band 0 at vmid {1e-6 / found[(0, grid[2])]:.1f} MHz, "
             f"band {bands[-1]} at vmid {1e-6 / found[(bands[-1], grid[2])]:.1f} MHz")
@@ -293,10 +297,11 @@ def ring_tables(env, log):
     point = (band, grid[2])
     table = tables[env["temp"]]
     delays = table.tap_delays[(table.name, *point)]
-    pushed = {}
-    for sign in (-1, 1):
+    def push(sign):
         vdda = env["vdd"] * (1 + sign * PUSH_STEP)
-        pushed[sign] = table.measure([point], name=f"push_{'up' if sign > 0 else 'down'}", vdda=vdda)[point]
+        return lambda: table.measure([point], name=f"push_{'up' if sign > 0 else 'down'}", vdda=vdda)[point]
+
+    pushed = dict(zip((-1, 1), spice.parallel([push(-1), push(1)])))
     pushing = (1 / pushed[1] - 1 / pushed[-1]) * middle[band] / (2 * PUSH_STEP * env["vdd"])
     log(f"supply pushing at band {band}, vmid: {pushing:+.4f} per volt; driver taps {delays * 1e12:.1f} ps")
 
@@ -801,22 +806,29 @@ def measure_all(env, log):
 
     ring, taps, pushing, tap_delay, fastest, loads = ring_tables(env, log)
     tables |= {"ring": ring, "supply_pushing_per_v": pushing, "taps": taps}
-    tables["filter"] = filter_fit(env, log)
-    tables["pump"] = pump_currents(env, log)
-    divider, figures["divider_errors"], detector = divider_tables(env, loads, taps["vmid"], log, skip_gmin=True)
-    tables |= {"divider": divider, "pfd": detector}
-    tables["prescaler"] = prescaler_table(env, loads, fastest, log)
+    def filter_and_comparators():
+        fitted = filter_fit(env, log)
+        return fitted, comparator_trips(env, taps, fitted["c1_f"] + fitted["c2_f"], log)
+
+    def divider_and_window():
+        divider, errors, detector = divider_tables(env, loads, taps["vmid"], log, skip_gmin=True)
+        # The window's flip-flops can settle set in the operating point that gmin stepping finds (tt), which
+        # holds err1 high at every offset; source stepping alone starts them cleared
+        pulse = divider["pulse_s"][N_VALUES.index(N_LOOP)]
+        try:
+            window = phase_window(env, pulse, taps["vmid"], log)
+        except BlockError as error:
+            log(f"phase window sweep failed ({error}); sweeping again without gmin stepping")
+            window = phase_window(env, pulse, taps["vmid"], log, OPTIONS + " gminsteps=0")
+        return divider, errors, detector, window
+
+    # Measure the blocks that hang off the ring side by side
+    found = spice.parallel([divider_and_window, filter_and_comparators, lambda: pump_currents(env, log),
+                            lambda: prescaler_table(env, loads, fastest, log)])
+    (divider, figures["divider_errors"], detector, window), (fitted, trips), pump, prescaler = found
+    tables |= {"filter": fitted, "pump": pump, "divider": divider, "pfd": detector, "prescaler": prescaler,
+               "driver": {"tap_delay_s": tap_delay}, "vwin": trips, "phwin": window}
     figures["div8_recover_cycles"] = max(tables["prescaler"]["recover_cycles"])
-    tables["driver"] = {"tap_delay_s": tap_delay}
-    tables["vwin"] = comparator_trips(env, taps, tables["filter"]["c1_f"] + tables["filter"]["c2_f"], log)
-    # The window's flip-flops can settle set in the operating point that gmin stepping finds (tt), which
-    # holds err1 high at every offset; source stepping alone starts them cleared
-    pulse = divider["pulse_s"][N_VALUES.index(N_LOOP)]
-    try:
-        tables["phwin"] = phase_window(env, pulse, taps["vmid"], log)
-    except BlockError as error:
-        log(f"phase window sweep failed ({error}); sweeping again without gmin stepping")
-        tables["phwin"] = phase_window(env, pulse, taps["vmid"], log, OPTIONS + " gminsteps=0")
 
     path = env["dir"] / "tables.json"
     path.write_text(json.dumps(tables, indent=1) + "\n")

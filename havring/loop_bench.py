@@ -82,7 +82,7 @@ def lock_point(curve, f_target):
 
 
 def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=False, options=OPTIONS,
-              snapshot=None, resume=None):
+              snapshot=None, resume=None, data="loop.dat"):
     """Deck of the whole analog part with its logic held at the closing state.
 
     With stop None the deck has no control block, for an interactive session. A snapshot file receives
@@ -144,7 +144,7 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
     lines += [".control", "set num_threads=1", f"save {saves}",
               f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
               "set wr_singlescale", "set wr_vecnames",
-              "wrdata loop.dat v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)"]
+              f"wrdata {data} v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)"]
     if snapshot is not None:
         lines.append(f"wrnodev {snapshot}")
     lines += [".endc", ".end"]
@@ -209,8 +209,8 @@ def write_snapshot(source, target, time_s):
     return len(kept)
 
 
-def read_loop(folder):
-    path = Path(folder) / "loop.dat"
+def read_loop(folder, data="loop.dat"):
+    path = Path(folder) / data
     rows = path.read_text().splitlines()
     if rows and not re.match(r"^\s*[-+0-9]", rows[0]):
         path.write_text("\n".join(rows[1:]) + "\n")
@@ -363,30 +363,45 @@ def main():
     print(f"lock expected at vctrl {vctrl0:.4f} V, |Kvco| {abs(gain) / 1e6:.0f} MHz/V, counts {counts[0]} at vlo "
           f"and {counts[1]} at vhi, trim code {code}", flush=True)
 
-    # Run the model's step from the same band, code and control voltage
-    tables = step_tables(env, table, band, curve, tap_delay, code)
-    model_errors = phase_step(tables, band, code, N_DIV, vctrl0, step_s=-PHASE_STEP, cycles=MAX_CYCLES)
-    print(f"model: phase error {model_errors[0] * 1e9:+.3f} ns after the step, "
-          f"{model_errors[-1] * 1e12:+.1f} ps after {len(model_errors)} cycles", flush=True)
+    step = ringtable.STEP
+
+    # Run the model's steps from the same band, code and control voltage
+    def model_steps():
+        tables = step_tables(env, table, band, curve, tap_delay, code)
+        errors = phase_step(tables, band, code, N_DIV, vctrl0, step_s=-PHASE_STEP, cycles=MAX_CYCLES)
+        print(f"model: phase error {errors[0] * 1e9:+.3f} ns after the step, "
+              f"{errors[-1] * 1e12:+.1f} ps after {len(errors)} cycles", flush=True)
+        return errors, phase_step(tables, band, code, N_DIV, vctrl0, step_s=-CHECK_STEP, cycles=CHECK_CYCLES)
 
     # Settle from the 2 ns step with fb early, the ring and divider behavioural
-    step = ringtable.STEP
-    gate = 2.5 / F_REF - 3e-9
-    nominal = 1 / (N_DIV * F_REF)
-    first_fb = (3 - FB_CYCLES / (2 * N_DIV)) * N_DIV * nominal
-    ref_first = first_fb + PHASE_STEP
-    deck = settle_deck(env, band, code, vctrl0, curve, ref_first, gate)
-    print(f"settling run: first feedback edge near {first_fb * 1e9:.2f} ns, reference {PHASE_STEP * 1e9:.1f} ns "
-          "later", flush=True)
-    t, waves, ref_edges, fb_edges = run_to_lock(env, deck, ref_first, step, "settle", SETTLE_VECTORS, N_DIV / 8,
-                                                tmax=SETTLE_TMAX)
+    def settling_run():
+        gate = 2.5 / F_REF - 3e-9
+        nominal = 1 / (N_DIV * F_REF)
+        first_fb = (3 - FB_CYCLES / (2 * N_DIV)) * N_DIV * nominal
+        ref_first = first_fb + PHASE_STEP
+        deck = settle_deck(env, band, code, vctrl0, curve, ref_first, gate)
+        print(f"settling run: first feedback edge near {first_fb * 1e9:.2f} ns, reference {PHASE_STEP * 1e9:.1f} ns "
+              "later", flush=True)
+        return run_to_lock(env, deck, ref_first, step, "settle", SETTLE_VECTORS, N_DIV / 8, tmax=SETTLE_TMAX)
+
+    # Let the transistor ring and bias settle at the lock point with the pump and reference off, and keep the
+    # state
+    def ring_settling():
+        run_loop(env, "loop_settle", band=band, code=code, vctrl0=vctrl0, ref_first=1e-3, pump_on=1e-3,
+                 stop=RING_SETTLE, step=step, snapshot="settled.ic", data="ring_settle.dat")
+        t, waves = read_loop(folder, "ring_settle.dat")
+        edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+        write_snapshot(folder / "settled.ic", folder / "resume.ic", RING_SETTLE)
+        return edges
+
+    (model_errors, check_errors), settled, fb_settle = spice.parallel([model_steps, settling_run, ring_settling])
+    t, waves, ref_edges, fb_edges = settled
     paired, offsets = measure.phase_pairs(ref_edges, fb_edges, 1 / F_REF)
     print(f"settling run: first phase error {offsets[0] * 1e9:+.3f} ns, last {offsets[-1] * 1e12:+.1f} ps", flush=True)
     held, details = measure.lock_held(ref_edges, fb_edges, t, waves["out"], vdd / 2, N_DIV / 8, cycles=LOCK_CYCLES)
     window_start = ref_edges[-LOCK_CYCLES - 1]
     vctrl_lock = float(np.mean(waves["vctrl"][t >= window_start]))
     static = measure.static_phase_s(details["offsets"])
-    settle_cpu = time.process_time() - started + sum(os.times()[2:4])
 
     # Compare the model with the settling run edge by edge
     # The settling run can end one edge past the model's last cycle, so both are cut to the shorter
@@ -399,20 +414,13 @@ def main():
     pick = np.arange(0, len(t), max(1, len(t) // 4000))
     np.savetxt(folder / "loop_vctrl.csv", np.column_stack([t[pick], waves["vctrl"][pick]]), delimiter=",",
                header="time_s,vctrl_v", comments="")
-    np.savetxt(folder / "loop_phase.csv", np.column_stack([ref_edges[:shared], offsets[:shared],
+    np.savetxt(folder / "loop_phase.csv", np.column_stack([paired[:shared], offsets[:shared],
                                                            model_errors[:shared]]),
                delimiter=",", header="ref_edge_s,offset_s,model_offset_s", comments="")
 
-    # Let the transistor ring and bias settle with the pump and reference off, and keep the state
-    snapshot = folder / "settled.ic"
-    run_loop(env, "loop_settle", band=band, code=code, vctrl0=vctrl_lock, ref_first=1e-3, pump_on=1e-3,
-             stop=RING_SETTLE, step=step, snapshot=snapshot.name)
-    t, waves = read_loop(folder)
-    fb_settle = measure.crossings(t, waves["fb"], vdd / 2, "rise")
     fb_period, drift = settled_period(fb_settle)
     print(f"transistor ring settled for {RING_SETTLE * 1e9:.0f} ns: fb period {fb_period * 1e9:.4f} ns, "
           f"{drift:+.0f} ppm against the {SETTLE_WINDOW} periods before", flush=True)
-    write_snapshot(folder / snapshot.name, folder / "resume.ic", RING_SETTLE)
 
     # Step the reference 0.5 ns behind a settled feedback edge; the pump starts after the first reference edge,
     # because the detector has held the feedback edges since ring_en and would give one long pulse
@@ -421,9 +429,9 @@ def main():
     ref_first = first_fb + CHECK_STEP
     pump_on = ref_first + PUMP_DELAY
     stop = ref_first + (CHECK_CYCLES + 1.5) / F_REF
-    run_loop(env, "loop", band=band, code=code, vctrl0=vctrl_lock, ref_first=ref_first, pump_on=pump_on, stop=stop,
-             step=step, resume="resume.ic")
-    t, waves = read_loop(folder)
+    run_loop(env, "loop", band=band, code=code, vctrl0=vctrl0, ref_first=ref_first, pump_on=pump_on, stop=stop,
+             step=step, resume="resume.ic", data="check.dat")
+    t, waves = read_loop(folder, "check.dat")
     ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > ref_first - 0.5 / F_REF]
@@ -437,20 +445,19 @@ def main():
     count_right = len(ref_edges) == CHECK_CYCLES + 2 and len(fb_edges) == len(ref_edges) \
         and sum(between) == N_DIV * len(between) and all(abs(count - N_DIV) <= 1 for count in between)
     # The error must move toward zero and end smaller. vctrl is only logged, because the transistor ring's own
-    # lock point lies a few mV from the settling run's.
-    rise = float(np.mean(waves["vctrl"][t >= ref_edges[-2]])) - vctrl_lock
+    # lock point lies a few mV from the table's.
+    rise = float(np.mean(waves["vctrl"][t >= ref_edges[-2]])) - vctrl0
     sign_right = (checked[-1] - checked[1]) * -np.sign(checked[1]) > 0 and abs(checked[-1]) < abs(checked[1])
     print(f"transistor run: {len(ref_edges)} reference and {len(fb_edges)} feedback edges, ring cycles between "
           f"feedback edges {between}", flush=True)
     print(f"transistor run: phase error {checked[1] * 1e12:+.1f} ps at the first pumped edge, "
-          f"{checked[-1] * 1e12:+.1f} ps last, vctrl {rise * 1e3:+.2f} mV from the settling run's lock point",
+          f"{checked[-1] * 1e12:+.1f} ps last, vctrl {rise * 1e3:+.2f} mV from the table's lock point",
           flush=True)
     power = measure.supply_power_w(t, {"vdda": waves["idda"], "vddd": waves["iddd"]}, {"vdda": vdd, "vddd": vdd},
                                    ref_edges[1], ref_edges[-1])
     duty = measure.duty_pct(t, waves["out"], vdd / 2, ref_edges[1], ref_edges[-1])
 
     # Compare the model's 0.5 ns step with the transistors from the first pumped edge on
-    check_errors = phase_step(tables, band, code, N_DIV, vctrl0, step_s=-CHECK_STEP, cycles=CHECK_CYCLES)
     match = loopmeasure.model_agreement_pct(np.arange(CHECK_CYCLES) / F_REF, check_errors,
                                             paired[1:] - ref_edges[1], checked[1:], 1 / F_REF, count=CHECK_CYCLES)
     print(" edge  transistors ps  model ps", flush=True)
@@ -464,7 +471,7 @@ def main():
     print(f"band {band}, trim {code}, table lock point {vctrl0:.4f} V, settled {vctrl_lock:.4f} V; "
           f"settling run held lock after {len(offsets)} reference cycles", flush=True)
     print(f"settling run: offsets over the last {LOCK_CYCLES} cycles span {details['spread_s'] * 1e12:.2f} ps, "
-          f"ring {details['ppm_error']:.1f} ppm off; CPU to the end of it {settle_cpu:.0f} s", flush=True)
+          f"ring {details['ppm_error']:.1f} ppm off", flush=True)
     spice.figure("lock_held", 1 if held and count_right and sign_right else 0)
     spice.figure("static_phase_ps", static * 1e12)
     spice.figure("power_mw", power * 1e3)

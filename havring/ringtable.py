@@ -66,7 +66,9 @@ def header_at(env, temp, folder):
     if count != 1:
         raise RingTableError(f"{env['header']} has {count} .temp lines, expected exactly one")
     path = Path(folder) / f"header_{float(temp):g}C.spice"
-    path.write_text(changed)
+    # Leave an equal file alone, because runs side by side read it
+    if not path.exists() or path.read_text() != changed:
+        path.write_text(changed)
     return str(path)
 
 
@@ -300,10 +302,15 @@ class RingTable:
 
         periods = {}
         delays = []
-        for first in range(0, len(order), per_run):
-            chunk = order[first:first + per_run]
-            found = run(self.env, chunk, f"{name}_{first // per_run}", self.expected, self.loads,
-                        self.temp, self.vdd, netlist or self.netlist, self.folder, vdda=vdda, tap_delays=tap_delays)
+        chunks = [order[first:first + per_run] for first in range(0, len(order), per_run)]
+        header_at(self.env, self.temp, self.folder)
+
+        def chunk_run(index, chunk):
+            return lambda: run(self.env, chunk, f"{name}_{index}", self.expected, self.loads, self.temp, self.vdd,
+                               netlist or self.netlist, self.folder, vdda=vdda, tap_delays=tap_delays)
+
+        results = spice.parallel([chunk_run(index, chunk) for index, chunk in enumerate(chunks)])
+        for chunk, found in zip(chunks, results):
             periods |= found[0]
             supply = self.vdd if vdda is None else vdda
             self.headroom |= {(name, *point): supply - rail for point, rail in found[2].items()}

@@ -2,8 +2,9 @@
 
 import os
 import re
-import resource
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,20 @@ def environment():
 
 
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+# Independent decks of one bench run side by side, each ngspice on one thread, to shorten CI's wall time
+DECK_WORKERS = 3
+
+
+def parallel(calls, workers=DECK_WORKERS):
+    """Run independent calls side by side and return their results in order; the first failure is raised."""
+    calls = list(calls)
+    if len(calls) < 2:
+        return [call() for call in calls]
+    with ThreadPoolExecutor(max_workers=min(workers, len(calls))) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
 
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -104,17 +119,19 @@ def merge_fingers(text, subckt="twinring"):
 
 
 _merged = {}
+_merging = threading.Lock()
 
 
 def merged_netlist(path, folder):
     """The netlist with the twin ring's parallel fingers joined, written once into folder."""
     path = Path(path)
-    if path not in _merged:
-        text = path.read_text()
-        target = Path(folder) / f"{path.stem}_merged.spice"
-        target.write_text(merge_fingers(text))
-        _merged[path] = target
-    return _merged[path]
+    with _merging:
+        if path not in _merged:
+            text = path.read_text()
+            target = Path(folder) / f"{path.stem}_merged.spice"
+            target.write_text(merge_fingers(text))
+            _merged[path] = target
+        return _merged[path]
 
 
 def preamble(env, title, netlist=None, options="method=trap"):
@@ -129,11 +146,6 @@ def preamble(env, title, netlist=None, options="method=trap"):
     ]) + "\n"
 
 
-def _children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(deck_text, folder, name):
     """Write a deck into folder, run ngspice in batch mode on one thread and return its log."""
     folder = Path(folder)
@@ -141,11 +153,13 @@ def run(deck_text, folder, name):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     settings = dict(os.environ, OMP_NUM_THREADS="1")
-    before = _children_cpu()
+    # Reap the run by its own pid, so that its CPU time stays its own while other decks run beside it
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              env=settings, check=False)
-    used = _children_cpu() - before
+        done = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                env=settings)
+        _, status, usage = os.wait4(done.pid, 0)
+        done.returncode = os.waitstatus_to_exitcode(status)
+    used = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
 
     # Record the deck's own CPU time after the text that the caller reads
