@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from havring import measure, ringtable, spice, tuning
+from havring import fastband, measure, ringtable, spice, tuning
 
 BANDS = ringtable.BANDS
 V_TOP, V_BOTTOM = 0.40, 0.75
@@ -386,6 +386,13 @@ def main():
     print(f"least header drop {table.headroom[(least_run, least_band, least_vctrl)]:.4f} V in {least_run} "
           f"at band {least_band}, {least_vctrl:.4f} V", flush=True)
 
+    # Run the dividers and the driver at band 0's fastest point, vlo or the sweep's top if that is faster
+    vlo = round(table.taps["vlo"], 4)
+    fast_volts = [vlo] + ([V_TOP] if V_TOP < vlo else [])
+    fast = fastband.run(env, fast_volts, {vctrl: periods[(fastband.BAND, vctrl)] for vctrl in grid})
+    fastest = max(fast["points"], key=lambda vctrl: fast["points"][vctrl]["f_hz"])
+    print(f"dividers and driver at band {fastband.BAND}: {fast['cpu_s']:.1f} s of CPU", flush=True)
+
     # Reduce the grid to the figures
     column = {vctrl: freq[:, k] for k, vctrl in enumerate(grid)}
     kvco = [tuning.kvco_ratios(grid, freq[band], v_mid=vmid, v_lo=vtl, v_hi=vth) for band in range(BANDS)]
@@ -410,6 +417,14 @@ def main():
     spice.figure("twin_pull", pull)
     spice.figure("span_ratio", tuning.span_ratio(column[vmid][0], column[vmid][BANDS - 1]))
     spice.figure("f_mid_mhz", column[vmid][15] / 1e6)
+    spice.figure("fast_vctrl_v", fastest)
+    spice.figure("fast_f_mhz", fast["points"][fastest]["f_hz"] / 1e6)
+    spice.figure("fast_header_v", fast["points"][fastest]["header_v"])
+    spice.figure("fast_duty_pct", fast["duty_pct"][fast_volts.index(fastest)])
+    spice.figure("fast_mmd_ok", int(fast["mmd_ok"]))
+    spice.figure("fast_div8_ok", int(fast["div8_ok"]))
+    spice.figure("fast_drv_ok", int(fast["drv_ok"]))
+    spice.figure("fast_cpu_s", fast["cpu_s"])
     spice.figure("ring_cpu_s", cpu)
 
 
@@ -417,6 +432,6 @@ if __name__ == "__main__":
     try:
         main()
     except (spice.SimulationError, measure.MeasureError, tuning.TuningError, ringtable.RingTableError,
-            OSError) as error:
+            fastband.FastError, OSError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         sys.exit(1)
