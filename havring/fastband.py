@@ -8,8 +8,8 @@ import numpy as np
 from havring import measure, ringtable, spice
 
 BAND = 0
-# 16 and 20 are the override's ends, and 19 and 20 set every n_sel bit in use, 19 the first cell's
-# divide-by-3 at the full input rate; 17 and 18 would add 40% to the run's CPU time
+# 16 and 20 are the override's ends, and 19 and 20 set every n_sel bit in use, 19 with the first cell
+# dividing by 3 at the full input rate. 17 and 18 would lengthen the run by about half.
 RATIOS = (16, 19, 20)
 SEL_RANGE = range(16, 21)
 PRESCALE = 8

@@ -387,10 +387,11 @@ def main():
           f"at band {least_band}, {least_vctrl:.4f} V", flush=True)
 
     # Run the dividers and the driver at band 0's fastest point, vlo or the sweep's top if that is faster
-    vlo = round(table.taps["vlo"], 4)
-    fast_volts = [vlo] + ([V_TOP] if V_TOP < vlo else [])
+    # Where vlo lies above the top (ff_cold), vlo itself is left out, because a second point nearly
+    # doubled the run's CPU time and passed as the top did.
+    fast_volts = [min(round(table.taps["vlo"], 4), V_TOP)]
     fast = fastband.run(env, fast_volts, {vctrl: periods[(fastband.BAND, vctrl)] for vctrl in grid})
-    fastest = max(fast["points"], key=lambda vctrl: fast["points"][vctrl]["f_hz"])
+    fastest = fast_volts[0]
     print(f"dividers and driver at band {fastband.BAND}: {fast['cpu_s']:.1f} s of CPU", flush=True)
 
     # Reduce the grid to the figures
@@ -420,7 +421,7 @@ def main():
     spice.figure("fast_vctrl_v", fastest)
     spice.figure("fast_f_mhz", fast["points"][fastest]["f_hz"] / 1e6)
     spice.figure("fast_header_v", fast["points"][fastest]["header_v"])
-    spice.figure("fast_duty_pct", fast["duty_pct"][fast_volts.index(fastest)])
+    spice.figure("fast_duty_pct", fast["duty_pct"][0])
     spice.figure("fast_mmd_ok", int(fast["mmd_ok"]))
     spice.figure("fast_div8_ok", int(fast["div8_ok"]))
     spice.figure("fast_drv_ok", int(fast["drv_ok"]))
