@@ -172,6 +172,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - ``make loop``, the README's main job, stopped on a fresh clone because no target drew the layout that its bench simulates.
      - The targets that simulate the ring (``loop``, ``model``, ``ring``, ``bench``) draw it first.
      - pytest cases that run ``make -n`` on each of them beside no build folder (``tests/test_makefile.py``), and ``make loop`` on a fresh clone with an empty home.
+   * - 37
+     - medium
+     - The divider was benched only up to 1.3 GHz, and the driver and prescaler at their fastest only on the ring's full rail, while band 0 runs faster than that at ss_hot and ff_cold with its swing cut by the header, and the band override releases mmd_rst in any band.
+     - The ring bench runs the extracted ring at band 0's fastest point (vlo, or 0.40 V where vlo lies above it) with the divider and prescaler on the driver's taps and the 0.5 pF tree on clk_out. The detector, the phase window and the logic's flops load fb, ph and div8 as their input capacitances, measured on them at the corner. The divider is released from reset at N = 16, 19 and 20 in turn. Every block passed at every corner, so no block was changed and the override keeps every band. ``signoff sim signoff/havring.toml ring --corner C --samples 0 -j 1`` on commit 2f8d48b ran the ring at 1724.4 MHz at tt, 1457.1 MHz at ss_hot and 2173.4 MHz at ff_cold, with 0.386, 0.318 and 0.451 V across its header and a clk_out duty of 44.9, 48.7 and 44.0%. On commit 659b294 ff_cold also ran vlo (0.42 V, 2149.7 MHz), and every block passed there.
+     - ``ring`` bench at every corner: rows fast_divider, fast_prescaler and fast_driver, with the figures fast_f_mhz, fast_header_v and fast_duty_pct. pytest cases of the judging (``tests/test_fastband.py``): a divider that miscounts at one N, a stuck prescaler phase, a clk_out at half rate, with a short duty or a cut swing, and a stopped ring.
    * - 45
      - low
      - For the jitter estimate the model gave only the loop gain and the low-pass from reference to output, while the ring's noise needs the sampled high-pass 1/(1+L), the pump's noise a transfer weighted by its on-time, and the filter resistor's noise its own path through C1/(C1+C2).

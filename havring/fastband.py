@@ -19,8 +19,8 @@ PERIODS = 2
 LEAD_CYCLES = 6
 RESET = 1e-9
 
-# The ring starts fast and slows to its settled period, 0.6% away 30 ns after the start at tt, so the
-# first ratios see a slightly faster ring than the table's
+# The ring starts fast and slows to its settled period over tens of nanoseconds, so the first ratios
+# see a slightly faster ring than the table's
 STARTUP = 30e-9
 BOUND_MARGIN = 1.02
 
