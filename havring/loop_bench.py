@@ -27,7 +27,6 @@ STOP_MAX = 3.2e-6
 LOCK_CYCLES = 20
 CHECK_CYCLES = 10
 CHECK_STEP = 0.5e-9
-PUMP_DELAY = 3e-9
 RING_SETTLE = 300e-9
 SETTLE_WINDOW = 4
 FB_CYCLES = 2
@@ -127,7 +126,9 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
     for port in ("fb", "div8", "ph0", "ph1", "ph2", "ph3", "vc_high", "vc_low", "up", "dn", "err1", "err2"):
         lines.append(f"cin_{port} {port} 0 3f")
     if resume is not None:
+        # The snapshot leaves out the detector and pump, which start cleared with the pump enabled
         lines.append(f".include {resume}")
+        lines.append(".ic v(xtop.xpfd.rst)=0 v(xtop.xpfd.up_state)=0 v(xtop.xpfd.dn_state)=0")
     else:
         # Start the detector cleared, which the operating point does not find alone
         lines.append(f".ic v(xtop.vctrl)={vctrl0:.5f} v(xtop.vc1)={vctrl0:.5f} v(xtop.xpfd.rst)=0 "
@@ -183,8 +184,14 @@ def settled_period(fb_edges, window=SETTLE_WINDOW):
     return float(last), float((last / before - 1) * 1e6)
 
 
-def write_snapshot(source, target, time_s):
-    """Keep the circuit nodes of a wrnodev file as .ic lines, dropping the devices' internal nodes."""
+# Nodes that the check run leaves to its operating point: the detector and pump, which restart cleared and
+# enabled, and the pump enable's source and buffer, which become a tie
+RESTARTED = re.compile(r"^(xtop\.xpfd\.|xtop\.xcp\.|up$|dn$|xtop\.upb$|xtop\.dnb$|pump_en|xpump_enbuf\.)")
+
+
+def write_snapshot(source, target, time_s, restarted=RESTARTED):
+    """Keep the circuit nodes of a wrnodev file as .ic lines, dropping the devices' internal nodes and the
+    nodes that restarted matches."""
     lines = Path(source).read_text().splitlines()
     recorded = [line for line in lines if line.startswith("* Recorded at simulation time")]
     if not recorded or abs(float(recorded[0].split(":")[1]) - time_s) > 1e-12:
@@ -197,7 +204,7 @@ def write_snapshot(source, target, time_s):
         if not found:
             raise spice.SimulationError(f"unreadable line in {source}: {line!r}")
         node, value = found.groups()
-        if "#" in node:
+        if "#" in node or restarted.search(node):
             continue
         try:
             kept.append(f".ic v({node})={float(value):.9g}")
@@ -371,7 +378,7 @@ def main():
         errors = phase_step(tables, band, code, N_DIV, vctrl0, step_s=-PHASE_STEP, cycles=MAX_CYCLES)
         print(f"model: phase error {errors[0] * 1e9:+.3f} ns after the step, "
               f"{errors[-1] * 1e12:+.1f} ps after {len(errors)} cycles", flush=True)
-        return errors, phase_step(tables, band, code, N_DIV, vctrl0, step_s=-CHECK_STEP, cycles=CHECK_CYCLES)
+        return errors, tables
 
     # Settle from the 2 ns step with fb early, the ring and divider behavioural
     def settling_run():
@@ -394,7 +401,7 @@ def main():
         write_snapshot(folder / "settled.ic", folder / "resume.ic", RING_SETTLE)
         return edges
 
-    (model_errors, check_errors), settled, fb_settle = spice.parallel([model_steps, settling_run, ring_settling])
+    (model_errors, tables), settled, fb_settle = spice.parallel([model_steps, settling_run, ring_settling])
     t, waves, ref_edges, fb_edges = settled
     paired, offsets = measure.phase_pairs(ref_edges, fb_edges, 1 / F_REF)
     print(f"settling run: first phase error {offsets[0] * 1e9:+.3f} ns, last {offsets[-1] * 1e12:+.1f} ps", flush=True)
@@ -422,14 +429,12 @@ def main():
     print(f"transistor ring settled for {RING_SETTLE * 1e9:.0f} ns: fb period {fb_period * 1e9:.4f} ns, "
           f"{drift:+.0f} ppm against the {SETTLE_WINDOW} periods before", flush=True)
 
-    # Step the reference 0.5 ns behind a settled feedback edge; the pump starts after the first reference edge,
-    # because the detector has held the feedback edges since ring_en and would give one long pulse
+    # Step the reference 0.5 ns behind a settled feedback edge, with the pump enabled and the detector cleared
     next_fb = fb_settle[-1] - RING_SETTLE + fb_period * np.arange(1, 4)
     first_fb = float(next_fb[next_fb > 5e-9][0])
     ref_first = first_fb + CHECK_STEP
-    pump_on = ref_first + PUMP_DELAY
-    stop = ref_first + (CHECK_CYCLES + 1.5) / F_REF
-    run_loop(env, "loop", band=band, code=code, vctrl0=vctrl0, ref_first=ref_first, pump_on=pump_on, stop=stop,
+    stop = ref_first + (CHECK_CYCLES + 0.5) / F_REF
+    run_loop(env, "loop", band=band, code=code, vctrl0=vctrl0, ref_first=ref_first, pump_on=None, stop=stop,
              step=step, resume="resume.ic", data="check.dat")
     t, waves = read_loop(folder, "check.dat")
     ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
@@ -442,29 +447,31 @@ def main():
     between = [np.count_nonzero((out_edges > a) & (out_edges <= b)) for a, b in zip(fb_edges[:-1], fb_edges[1:])]
     # An output edge that falls within the edge timing of a feedback edge can move one count between
     # neighbouring intervals, so the total over the run is judged
-    count_right = len(ref_edges) == CHECK_CYCLES + 2 and len(fb_edges) == len(ref_edges) \
+    count_right = len(ref_edges) == CHECK_CYCLES + 1 and len(fb_edges) == len(ref_edges) \
         and sum(between) == N_DIV * len(between) and all(abs(count - N_DIV) <= 1 for count in between)
     # The error must move toward zero and end smaller. vctrl is only logged, because the transistor ring's own
     # lock point lies a few mV from the table's.
     rise = float(np.mean(waves["vctrl"][t >= ref_edges[-2]])) - vctrl0
-    sign_right = (checked[-1] - checked[1]) * -np.sign(checked[1]) > 0 and abs(checked[-1]) < abs(checked[1])
+    sign_right = (checked[-1] - checked[0]) * -np.sign(checked[0]) > 0 and abs(checked[-1]) < abs(checked[0])
     print(f"transistor run: {len(ref_edges)} reference and {len(fb_edges)} feedback edges, ring cycles between "
-          f"feedback edges {between}", flush=True)
-    print(f"transistor run: phase error {checked[1] * 1e12:+.1f} ps at the first pumped edge, "
-          f"{checked[-1] * 1e12:+.1f} ps last, vctrl {rise * 1e3:+.2f} mV from the table's lock point",
-          flush=True)
+          f"feedback edges {[int(count) for count in between]}", flush=True)
+    print(f"transistor run: phase error {checked[0] * 1e12:+.1f} ps first, {checked[-1] * 1e12:+.1f} ps last, "
+          f"vctrl {rise * 1e3:+.2f} mV from the table's lock point", flush=True)
     power = measure.supply_power_w(t, {"vdda": waves["idda"], "vddd": waves["iddd"]}, {"vdda": vdd, "vddd": vdd},
                                    ref_edges[1], ref_edges[-1])
     duty = measure.duty_pct(t, waves["out"], vdd / 2, ref_edges[1], ref_edges[-1])
 
-    # Compare the model's 0.5 ns step with the transistors from the first pumped edge on
+    # Compare the model's step of the same size with the transistors, edge by edge. The reference buffer adds
+    # its delay to the planned 0.5 ns, so the model takes the step that the transistors saw.
+    check_errors = phase_step(tables, band, code, N_DIV, vctrl0, step_s=float(checked[0]), cycles=CHECK_CYCLES)
     match = loopmeasure.model_agreement_pct(np.arange(CHECK_CYCLES) / F_REF, check_errors,
-                                            paired[1:] - ref_edges[1], checked[1:], 1 / F_REF, count=CHECK_CYCLES)
+                                            paired - ref_edges[0], checked, 1 / F_REF, count=CHECK_CYCLES)
     print(" edge  transistors ps  model ps", flush=True)
     for k in range(CHECK_CYCLES):
-        print(f" {k + 1:4d}  {checked[k + 1] * 1e12:14.1f}  {check_errors[k] * 1e12:8.1f}", flush=True)
-    np.savetxt(folder / "check_phase.csv", np.column_stack([paired[1:CHECK_CYCLES + 1] - ref_edges[1],
-                                                            checked[1:CHECK_CYCLES + 1], check_errors]),
+        print(f" {k:4d}  {checked[k] * 1e12:14.1f}  {check_errors[k] * 1e12:8.1f}", flush=True)
+    print(f"model against the transistor run: {match:.2f}%", flush=True)
+    np.savetxt(folder / "check_phase.csv", np.column_stack([paired[:CHECK_CYCLES] - ref_edges[0],
+                                                            checked[:CHECK_CYCLES], check_errors]),
                delimiter=",", header="ref_edge_s,offset_s,model_offset_s", comments="")
 
     cpu = time.process_time() - started + sum(os.times()[2:4])

@@ -65,3 +65,16 @@ def test_a_snapshot_of_another_time_or_garbled_fails(tmp_path, text, when):
 def test_a_missing_snapshot_fails(tmp_path):
     with pytest.raises(OSError):
         write_snapshot(tmp_path / "none.ic", tmp_path / "resume.ic", 300e-9)
+
+
+def test_snapshot_leaves_the_detector_and_pump_to_the_operating_point(tmp_path):
+    print("a wrnodev file with detector, pump and pump-enable nodes")
+    text = SNAPSHOT + "".join(f".ic v({node}) = 0.5\n" for node in
+                              ("xtop.xpfd.up_state", "xtop.xcp.nsw", "up", "dn", "xtop.upb", "pump_en_src",
+                               "xpump_enbuf.net1", "pump_en", "upper", "xtop.up_filter"))
+    (tmp_path / "state.ic").write_text(text)
+    write_snapshot(tmp_path / "state.ic", tmp_path / "resume.ic", 300e-9)
+    kept = (tmp_path / "resume.ic").read_text()
+    assert "v(upper)" in kept and "v(xtop.up_filter)" in kept
+    for node in ("xtop.xpfd.up_state", "xtop.xcp.nsw", "(up)", "(dn)", "xtop.upb", "pump_en", "xpump_enbuf"):
+        assert node not in kept
