@@ -172,6 +172,16 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - ``make loop``, the README's main job, stopped on a fresh clone because no target drew the layout that its bench simulates.
      - The targets that simulate the ring (``loop``, ``model``, ``ring``, ``bench``) draw it first.
      - pytest cases that run ``make -n`` on each of them beside no build folder (``tests/test_makefile.py``), and ``make loop`` on a fresh clone with an empty home.
+   * - 34
+     - high
+     - model_match compared the model with the settling run, whose ring is the same table interpolated the same way and whose divider is ideal, so an error of the table against the real ring counted 0%.
+     - model_match compares the model's step with the transistor run edge by edge, at every corner, and the figure against the settling run stands as its own row, model_match_settling.
+     - ``loop`` bench at every corner (rows model_match and model_match_settling). At tt the model differed from the transistor run by RESULT_TT.
+   * - 35
+     - high
+     - The agreement figure, the largest difference of phase error over the step's size, passed a loop gain from 0.68 to 1.5 times the truth.
+     - sqrt(Σd²/Σe²) over the compared edges, with d the model's phase error less the transistors' and e the transistors'. The two records carry their reference edges' times, and a record that drops or adds an edge fails.
+     - pytest cases (``tests/test_loopmeasure.py``): the model's 0.5 ns step on synthetic tables with 1.5 times the pump current gives 27.7% and fails, with 1.1 times 6.7% and passes, identical records give 0, and missing, garbled, short or misaligned records fail.
    * - 37
      - medium
      - The divider was benched only up to 1.3 GHz, and the driver and prescaler at their fastest only on the ring's full rail, while band 0 runs faster than that at ss_hot and ff_cold with its swing cut by the header, and the band override releases mmd_rst in any band.
@@ -197,3 +207,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - For the jitter estimate the model gave only the loop gain and the low-pass from reference to output, while the ring's noise needs the sampled high-pass 1/(1+L), the pump's noise a transfer weighted by its on-time, and the filter resistor's noise its own path through C1/(C1+C2).
      - ``model/jitter.py`` carries the three transfers and the pump's duty, and the model bench takes every source through them.
      - pytest cases with known answers (``tests/test_jitter.py``): the high-pass inside and outside the bandwidth and against one minus the low-pass, the pump transfer at 2πN/Icp, the resistor path through C1/(C1+C2) and its pole, and the integration of flat, 1/f² and spur spectra with the band's edges. The sources as the estimate sums them: the ring's density through the sampled high-pass at 10 kHz, the pump's density weighted by its on-time times the reference frequency (twice the on-time gives twice the density, and an on-time outside the reference period raises), and the resistor's 4kTR through C1/(C1+C2) and the control transfer at 10 kHz.
+   * - 47
+     - high
+     - The ten-cycle transistor run "from lock" started the ring at 1 ns and the reference 0.5 ns after the first feedback edge near 19 ns, while the ring was still settling from ring_en, so it showed the ring's start-up and not the loop's response.
+     - The whole analog part runs 300 ns with the pump and reference off, the settled state is kept with ngspice's ``wrnodev``, and the check run starts from it with the reference 0.5 ns behind the next feedback edge, the detector cleared and the pump enabled (design notes, Transistor check from a ring still starting).
+     - ``loop`` bench at every corner: the figure ring_settle_drift_ppm (the feedback period's change over the last eight periods of the 300 ns), and model_match on the check run. pytest cases of the settled period and the snapshot (``tests/test_loop_bench.py``).
