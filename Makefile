@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/havring.toml
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff layout layout_picture loop model logic flow ring bench plots lock clean
+.PHONY: setup test pytest signoff layout layout_picture loop whole_loop model logic flow ring bench plots lock clean
 
 # Install the Python packages that the benches and tests import
 setup:
@@ -35,6 +35,10 @@ layout_picture: layout
 # Run the transistor loop at one corner (the main job)
 loop: setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Run the whole transistor loop from the phase step to lock at one corner (about an hour of one thread, not in CI)
+whole_loop: setup layout
+	signoff sim $(CONFIG) whole_loop --corner $(CORNER) -j 1 --out build/whole_loop/$(CORNER)
 
 # Run the block tables and the loop model with the logic at one corner
 model: setup layout
