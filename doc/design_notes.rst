@@ -288,6 +288,76 @@ Detector state at the start of the transistor run
 Pump enabled late in the settling run
    The first settling run enabled the pump 12 ns before the first feedback edge, and the phase error stayed at -2.07 ns for three cycles while the pump's bias came up, so the model and the settling run differed by 36% of the step. The pump is now on from the start, and the difference is 4% (``loop`` bench at tt).
 
+Static phase on the step's tail at ss_hot
+   The settling run gives 50.2 ps of static phase at ss_hot, where the whole transistor loop gives 8.1 ps (Whole transistor loop, below). No stand-in of the settling run accounts for the difference. The figure is the mean offset over the 20 cycles at which the lock rule first holds, and at ss_hot these cycles still lie on the step's slow tail. Over cycles 61 to 80 after the step the settling run's offset fell from +53.9 to +43.8 ps, a span of 9.5 ps that just meets the rule's 10 ps, and the model's step from the same band, code and vctrl fell from +71 to +43.5 ps over the same edges (``loop`` bench at ss_hot in the release run of commit 93c546f, the same 50.19 ps as run (C)). Continued to 600 cycles on that run's step tables, the model settles at +11.7 ps, within 1 ps by cycle 200, against +3.5 ps at tt and +2.5 ps at ff_cold. The pump's idle current into vctrl at the lock point, 9.9 nA at code 11 and 0.512 V against 23.3 µA of pump current, gives 8.5 ps of it (the same run's ``pump`` sweep). A run judged later on the tail, as the whole loop was at 125 cycles, gives a smaller figure for that reason alone.
+
+
+Whole transistor loop
+---------------------
+
+``make whole_loop CORNER=ss_hot`` runs every analog block on transistors, with the extracted twin ring, from the 2 ns step to lock at one corner (``signoff sim signoff/havring.toml whole_loop``, about 90 minutes of one thread). It is not part of ``make test``, and no row of the specification uses the bench, so ``signoff run`` leaves it out. The band, pump code and starting vctrl are the loop bench's. The deck first runs 300 ns with the reference and the pump off, so that the ring and bias settle, and a probe run of the same deck times the first feedback edge after that. The reference then starts 2 ns after the edge before it and the pump turns on 1 ns after the first reference edge, which only clears the detector. The step falls on the second reference edge, the first that the pump acts on. Lock is judged by the loop bench's rule every five cycles from 80 cycles after the step.
+
+The results below come from ``make whole_loop`` at each corner on commit 741d438, run in parallel on a loaded 8-core machine (schematics with the extracted ring). Cycles count from the stepped edge. Static phase is the mean offset over the last 20 cycles, and the model's agreement is the root of the summed squared differences over the summed squared transistor errors, taken over every edge up to lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Band and pump code
+     - 9, 13
+     - 5, 11
+     - 18, 16
+   * - Ring before the step (MHz)
+     - 999.5
+     - 1000.9
+     - 999.4
+   * - Phase error at the stepped edge (ns)
+     - -2.376
+     - -2.283
+     - -2.471
+   * - Largest phase error (ns)
+     - -3.673
+     - -4.061
+     - -3.578
+   * - Lock held after (cycles)
+     - 120
+     - 125
+     - 110
+   * - Static phase (ps)
+     - 6.6
+     - 8.1
+     - 10.7
+   * - Spread of the last 20 offsets (ps)
+     - 9.63
+     - 8.76
+     - 8.67
+   * - Ring against 20 f_ref (ppm)
+     - +25.9
+     - +23.3
+     - +24.4
+   * - vctrl in lock against the table's lock point (mV)
+     - -0.9
+     - +2.1
+     - -1.9
+   * - Model against the whole loop (%)
+     - 68.2
+     - 73.8
+     - 63.2
+   * - CPU (s)
+     - 5608
+     - 5390
+     - 5457
+
+The loop locks at every corner within 2 mV of the ring table's lock point. The model's agreement is poor because the stepped edges did not match the model's start, for the two reasons below, and it does not measure the model.
+
+Feedback edges that did not repeat
+   The stepped run's feedback edges came 0.31, 0.18 and 0.42 ns earlier than the probe's at tt, ss_hot and ff_cold, although the two decks differ only in the reference's and the pump's start, both after the timed edge, so the ring's phase after 300 ns differed by up to 0.14% between two decks that are the same up to that time. The step was 2.28 to 2.47 ns in place of 2 ns. The stepped run should start from the probe's own state, which ngspice can write with ``wrnodev`` as ``.ic`` lines, or time its reference from its own feedback edges.
+
+Pump start after pump_en
+   For about 40 ns after pump_en rose, the pump drew vctrl toward the fast side between its pulses. At ss_hot the mean of vctrl fell from 0.5125 V (310 to 317 ns) to 0.5064 V (330 to 337 ns), across a 2.3 ns dn pulse that should have raised it, and the phase error grew from -2.28 to -4.06 ns over three cycles before the loop turned it. The error grew in the same way at tt and ff_cold. A bench that compares with the model must turn the pump on several cycles before the step, with the loop already running, and step the reference by stretching one of its cycles as the model does.
 
 Spur bench
 ----------

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 
-@pytest.mark.parametrize("target", ["loop", "model", "ring", "bench"])
+@pytest.mark.parametrize("target", ["loop", "whole_loop", "model", "ring", "bench"])
 def test_a_target_that_simulates_the_ring_draws_it_first_in_a_clean_copy(tmp_path, target):
     print(f"make -n {target} beside no build folder")
     if shutil.which("make") is None:
