@@ -288,16 +288,22 @@ Detector state at the start of the transistor run
 Pump enabled late in the settling run
    The first settling run enabled the pump 12 ns before the first feedback edge, and the phase error stayed at -2.07 ns for three cycles while the pump's bias came up, so the model and the settling run differed by 36% of the step. The pump is now on from the start, and the difference is 4% (``loop`` bench at tt).
 
-Static phase on the step's tail at ss_hot
-   The settling run gives 50.2 ps of static phase at ss_hot, where the whole transistor loop gives 8.1 ps (Whole transistor loop, below). No stand-in of the settling run accounts for the difference. The figure is the mean offset over the 20 cycles at which the lock rule first holds, and at ss_hot these cycles still lie on the step's slow tail. Over cycles 61 to 80 after the step the settling run's offset fell from +53.9 to +43.8 ps, a span of 9.5 ps that just meets the rule's 10 ps, and the model's step from the same band, code and vctrl fell from +71 to +43.5 ps over the same edges (``loop`` bench at ss_hot in the release run of commit 93c546f, the same 50.19 ps as run (C)). Continued to 600 cycles on that run's step tables, the model settles at +11.7 ps, within 1 ps by cycle 200, against +3.5 ps at tt and +2.5 ps at ff_cold. The pump's idle current into vctrl at the lock point, 9.9 nA at code 11 and 0.512 V against 23.3 µA of pump current, gives 8.5 ps of it (the same run's ``pump`` sweep). A run judged later on the tail, as the whole loop was at 125 cycles, gives a smaller figure for that reason alone.
+Static phase of the settling run at ss_hot
+   The settling run gives 50.2 ps of static phase at ss_hot, against 8.1 ps in the whole transistor loop (Whole transistor loop, below). Two causes add up, and neither is a static offset of the design.
+
+   First, the figure is the mean offset over the 20 cycles at which the lock rule first holds, and at ss_hot these still lie on the step's slow tail. Over cycles 61 to 80 after the step the offset fell from +53.9 to +43.8 ps, a span of 9.5 ps that just meets the rule's 10 ps (``loop`` bench at ss_hot in the release run of commit 93c546f, the same 50.19 ps as run (C)). Carried on past lock, the same deck (which gives the same 50.19 ps at 80 cycles) had a mean over the last 20 cycles that fell to +27.2 ps at 120 cycles, +19.1 ps at 150 and +17.5 ps at 200. The model's step from the same band, code and vctrl follows a similar tail and settles at +11.7 ps, within 1 ps by cycle 200, against +3.5 ps at tt and +2.5 ps at ff_cold (model run over 600 cycles on the release run's step tables).
+
+   Second, the behavioural fb edge moves the settled figure. Started in lock with no step, the settling run settles at +16.8 ps (mean of cycles 61 to 80). With the sharpness of the fb edge's tanh halved from 400 to 200, which takes its 10 to 90% rise from 57 to 113 ps, near the 100 ps that the MMD's output stage is sized for, it settles at +1.5 ps (cycles 41 to 60, still falling by about 0.6 ps every 10 cycles). The fb stand-in should therefore be given the MMD's own rise time at each corner. The pump's idle current into vctrl at the lock point, 9.9 nA at code 11 and 0.512 V against 23.3 µA of pump current, accounts for 8.5 ps (the pump sweep of the whole-loop run at ss_hot).
+
+   The runs past lock, in lock and with the slower edge are hand runs of the loop bench's settling deck at ss_hot, with the band, code and ring curve of the whole-loop run on commit 741d438.
 
 
 Whole transistor loop
 ---------------------
 
-``make whole_loop CORNER=ss_hot`` runs every analog block on transistors, with the extracted twin ring, from the 2 ns step to lock at one corner (``signoff sim signoff/havring.toml whole_loop``, about 90 minutes of one thread). It is not part of ``make test``, and no row of the specification uses the bench, so ``signoff run`` leaves it out. The band, pump code and starting vctrl are the loop bench's. The deck first runs 300 ns with the reference and the pump off, so that the ring and bias settle, and a probe run of the same deck times the first feedback edge after that. The reference then starts 2 ns after the edge before it and the pump turns on 1 ns after the first reference edge, which only clears the detector. The step falls on the second reference edge, the first that the pump acts on. Lock is judged by the loop bench's rule every five cycles from 80 cycles after the step.
+``make whole_loop CORNER=ss_hot`` runs every analog block on transistors, with the extracted twin ring, from the 2 ns step to lock at one corner (``signoff sim signoff/havring.toml whole_loop``, about 90 minutes of one thread). It is not part of ``make test``, and no row of the specification uses the bench, so ``signoff run`` leaves it out. The band, pump code and starting vctrl are the loop bench's. The deck first runs 300 ns with the reference and the pump off, so that the ring and bias settle, and a probe run of the same deck times the first feedback edge after that. The reference then starts about 2 ns after the edge before it and the pump turns on 1 ns after the first reference edge, which only clears the detector. The step falls on the second reference edge, the first that the pump acts on. Lock is judged by the loop bench's rule every five cycles from 80 cycles after the step.
 
-The results below come from ``make whole_loop`` at each corner on commit 741d438, run in parallel on a loaded 8-core machine (schematics with the extracted ring). Cycles count from the stepped edge. Static phase is the mean offset over the last 20 cycles, and the model's agreement is the root of the summed squared differences over the summed squared transistor errors, taken over every edge up to lock.
+The results below come from ``make whole_loop`` at tt and the same ``signoff sim`` command at ss_hot and ff_cold on commit 741d438, run in parallel on a loaded 8-core machine (schematics with the extracted ring). Cycles count from the stepped edge. Static phase is the mean offset over the last 20 cycles, and the model's agreement is the root of the summed squared differences over the summed squared transistor errors, taken over every edge up to lock.
 
 .. list-table::
    :header-rows: 1
