@@ -369,7 +369,7 @@ Transistor check from a ring still starting
    The ten-cycle transistor run started the ring at 1 ns and placed the reference 0.5 ns after the first feedback edge near 19 ns, while the ring was still settling from ring_en, so it showed the ring's start-up rather than the loop's response. The bench now runs the whole analog part for 300 ns at the table's lock point with the pump and reference off, checks that the feedback period has settled (-1 ppm between the last two windows of four periods at tt), keeps every node's voltage with ngspice's ``wrnodev``, and starts the check run from that state with the reference 0.5 ns behind the next feedback edge. A restart from a ``wrnodev`` file continues the ring exactly, and the check run's first feedback edge came 0.07 ps from the time planned from the settling run (``loop`` bench at tt).
 
 Pump enabled after the first reference edge
-   The first check from the settled ring enabled the pump 3 ns after the first reference edge. The phase error grew from -570 ps to -2.5 ns over four cycles before it turned, vctrl ended 29 mV above the lock point, and the model differed from it by 89% (``loop`` bench at tt, commit 37c561d and its successor). The check run now leaves the detector's and pump's nodes out of the restart, starts the detector cleared and the pump enabled in the operating point, and the first feedback edge is the first that the pump sees. The error then fell from -570 ps to +21 ps over ten cycles with vctrl 0.5 mV from the lock point, and the model's step of the same size differed from it by 2.2% (check run by hand at tt from that bench's settled state, with the block tables of the same run). The reference buffer adds about 70 ps to the planned 0.5 ns, so the model takes the step that the transistors saw.
+   The first check from the settled ring enabled the pump 3 ns after the first reference edge. The phase error grew from -570 ps to -2.5 ns over four cycles before it turned, vctrl ended 29 mV above the lock point, and the model differed from it by 89% (``loop`` bench at tt on the tree committed as 37c561d). The check run now leaves the detector's and pump's nodes out of the restart, starts the detector cleared and the pump enabled in the operating point, and the first feedback edge is the first that the pump sees. The error then fell from -570 ps to +21 ps over ten cycles with vctrl 0.5 mV from the lock point, and the model's step of the same size differed from it by 2.2% (check run by hand at tt from that bench's settled state, with the block tables of the same run). The reference buffer adds about 70 ps to the planned 0.5 ns, so the model takes the step that the transistors saw.
 
 Spur bench
 ----------

@@ -176,7 +176,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - high
      - model_match compared the model with the settling run, whose ring is the same table interpolated the same way and whose divider is ideal, so an error of the table against the real ring counted 0%.
      - model_match compares the model's step with the transistor run edge by edge, at every corner, and the figure against the settling run stands as its own row, model_match_settling.
-     - ``loop`` bench at every corner (rows model_match and model_match_settling). At tt the model differed from the transistor run by RESULT_TT.
+     - ``loop`` bench at every corner (rows model_match and model_match_settling). On commit e8ecd84 with the machine loaded (``signoff sim signoff/havring.toml loop --corner C``), the model's step differed from the transistor run by 2.2, 11.1 and 3.6% at tt, ss_hot and ff_cold, and from the settling run by 8.3, 6.0 and 7.6%.
    * - 35
      - high
      - The agreement figure, the largest difference of phase error over the step's size, passed a loop gain from 0.68 to 1.5 times the truth.

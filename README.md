@@ -151,7 +151,7 @@ The logic is synthesisable SystemVerilog in `logic/`, one module a function, wit
 | `phwin` | deck, `bench/phwin.sp` | The phase window's four thresholds, driven by the real detector and the running divider and loaded by the real pump. |
 | `pfd`, `cp`, `pfdcp`, `lpf`, `vwin`, `bias`, `mmd`, `div8`, `drv` | decks in `bench/` | Block benches, each driven and loaded by its real neighbours, run by hand while designing. |
 
-The whole transistor loop with the phase window in the deck runs at about 26 ms of one thread a 20 ps step and needs about 35 minutes a corner to settle the step, over the specification's 30, so the loop bench takes the specification's two-run form, and each loop figure names its run. The static phase error and lock come from the settling run, the count, the correction's sign, power and duty from the transistor run, and `make whole_loop` runs the whole transistor loop from the 2 ns step at one corner outside CI (design notes, Whole transistor loop). Lock is held when, over the last 20 reference cycles of the settling run, every feedback edge lies within 150 ps of its own reference edge with as many feedback as reference edges, the offsets vary by less than 10 ps and the ring runs within 100 ppm of 20 times the reference, and when the transistor run shows 20 ring cycles between successive feedback edges and an error that moves toward zero. model_match compares the model's 0.5 ns step with the transistor run at the ten reference edges from the first that the pump acts on, as sqrt(Σd²/Σe²), with d the model's phase error less the transistors' and e the transistors'. A loop gain 1.5 times the truth gives about 28% and one 1.1 times gives about 7% over those ten edges (`tests/test_loopmeasure.py`), and a model run on the tt tables of run (C) changes them by under one percentage point from 10 to 60 edges, so ten are enough. model_match_settling is the same figure against the settling run over its whole record.
+The whole transistor loop with the phase window in the deck runs at about 26 ms of one thread a 20 ps step and needs about 35 minutes a corner to settle the step, over the specification's 30, so the loop bench takes the specification's two-run form, and each loop figure names its run. Lock and the static phase error come from the settling run, and the count, the correction's sign, power and duty from the transistor run. The static_phase figure is the mean offset over the 20 reference cycles at which the lock rule first holds after the 2 ns step, so at ss_hot its 50.2 ps still holds the step's slow tail and the effect of the behavioural feedback edge (design notes, Static phase of the settling run at ss_hot). `make whole_loop CORNER=tt` runs the whole transistor loop from the 2 ns step at one corner outside CI, and it gave 6.6, 8.1 and 10.7 ps at tt, ss_hot and ff_cold at its own first lock (design notes, Whole transistor loop). Lock is held when, over the last 20 reference cycles of the settling run, every feedback edge lies within 150 ps of its own reference edge with as many feedback as reference edges, the offsets vary by less than 10 ps and the ring runs within 100 ppm of 20 times the reference, and when the transistor run shows 20 ring cycles between successive feedback edges and an error that moves toward zero. model_match compares the model's 0.5 ns step with the transistor run at the ten reference edges from the first that the pump acts on, as sqrt(Σd²/Σe²), with d the model's phase error less the transistors' and e the transistors'. A loop gain 1.5 times the truth gives about 28% and one 1.1 times gives about 7% over those ten edges (`tests/test_loopmeasure.py`), and a model run on the tt tables of run (C) changes them by under one percentage point from 10 to 60 edges, so ten are enough. model_match_settling is the same figure against the settling run over its whole record.
 
 The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loopmeasure.py` and `havring/blocks.py`, and the loop response's bandwidth and peaking in `model/measure.py`, with their tests in `tests/`. Nothing under `model/` imports from `havring/`.
 
