@@ -172,6 +172,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - ``make loop``, the README's main job, stopped on a fresh clone because no target drew the layout that its bench simulates.
      - The targets that simulate the ring (``loop``, ``model``, ``ring``, ``bench``) draw it first.
      - pytest cases that run ``make -n`` on each of them beside no build folder (``tests/test_makefile.py``), and ``make loop`` on a fresh clone with an empty home.
+   * - 38
+     - low
+     - The model's pump table held codes 1, 2, 4, 8, 12 and 16 and above in steps of four or eight, so the codes in use (10 to 22) were interpolated, and a fault in bit 0 or 1 of the pump's DAC never reached the bandwidth rows.
+     - The model bench measures the pump at every code from 1 to 63, stepping the code inside one DC sweep for each state, in less CPU time than the sparse table took.
+     - ``pump`` bench at every corner: the least and largest step from one code to the next of the faster and slower currents (at least 0.5 and at most 1.5 LSB) and their monotonicity, with the detector driving the pump, and the planted fault with bit 4 halved, which must fail pump_monotonic. pytest cases for the code decoder, the sweep's parsing and the step reduction (``tests/test_pump.py``).
    * - 45
      - low
      - For the jitter estimate the model gave only the loop gain and the low-pass from reference to output, while the ring's noise needs the sampled high-pass 1/(1+L), the pump's noise a transfer weighted by its on-time, and the filter resistor's noise its own path through C1/(C1+C2).

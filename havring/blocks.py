@@ -15,7 +15,7 @@ N_VALUES = (16, 17, 18, 19, 20)
 N_LOOP = 20
 END_TEMPS = (-40.0, 125.0)
 END_BANDS = (0, 16, 31)
-PUMP_CODES = (1, 2, 4, 8, 12, 16, 20, 24, 28, 32, 40, 48, 56, 63)
+PUMP_CODES = tuple(range(1, 64))
 PUMP_VCTRL = tuple(round(0.35 + 0.025 * k, 3) for k in range(21))
 PUMP_CODE_IDLE = 16
 PUMP_PLATEAU = 2.5e-9
@@ -354,17 +354,62 @@ def pump_instance(text, code, faster, slower, enable, vdd):
     return "\n".join(lines)
 
 
+def trim_decoder(vdd):
+    """Trim bits trim0 to trim5 decoded from the voltage on node code, so that one .dc can step the code."""
+    lines = ["vcode code 0 0"]
+    for k in range(6):
+        # Read the code 0.01 above its value, because a sweep can land a hair below a whole code
+        low, high = 2 ** k, 2 ** (k + 1)
+        lines.append(f"btrim{k} trim{k} 0 v = {vdd}*(floor(v(code)/{low}+0.01) - 2*floor(v(code)/{high}+0.01))")
+    return lines
+
+
+def code_sweep(codes, volts):
+    """The .dc line that steps vctl over volts inside each code from the first to the last of codes."""
+    step = volts[1] - volts[0]
+    return f"dc vctl {volts[0]} {volts[-1] + step / 2:.4f} {step:.4f} vcode {codes[0]} {codes[-1] + 0.5} 1"
+
+
+def sweep_rows(table, codes, volts, name):
+    """Split a code and vctrl sweep, as wrdata writes it, into one row of values for each code.
+
+    table holds vctrl in its first column and one or more values beside it, the vctrl sweep
+    repeated once for each code from the first to the last of codes. Returns an array of
+    (code, vctrl, value) for the codes asked.
+    """
+    table = np.asarray(table, dtype=float)
+    span = list(range(codes[0], codes[-1] + 1))
+    if any(b <= a for a, b in zip(codes, codes[1:])):
+        raise BlockError(f"the codes of {name} are not ascending")
+    if table.ndim != 2 or table.shape[0] != len(span) * len(volts) or table.shape[1] < 2:
+        raise BlockError(f"{name} has {table.shape[0] if table.ndim == 2 else 0} rows, expected "
+                         f"{len(volts)} vctrl points for each of {len(span)} codes")
+    if not np.all(np.isfinite(table)):
+        raise BlockError(f"{name} holds a value that is not finite")
+    grid = table.reshape(len(span), len(volts), table.shape[1])
+    if not np.allclose(grid[:, :, 0], np.broadcast_to(volts, grid.shape[:2]), atol=1e-4):
+        raise BlockError(f"{name} does not hold the vctrl sweep at every code")
+    return grid[[span.index(code) for code in codes], :, 1:]
+
+
 def pump_currents(env, log, codes=PUMP_CODES):
-    """DC currents of the pump into the control node against code and vctrl, with the filter and loads on it."""
+    """DC currents of the pump into the control node against code and vctrl, with the filter and loads on it.
+
+    codes must ascend. The sweep steps every code from the first to the last, so a few neighbouring
+    codes cost little more than one.
+    """
     vdd = env["vdd"]
+    codes = [int(code) for code in codes]
     text = netlist_text(env)
     watched = "vc1" if "vc1" in subckt_ports(text, "lpf") else "vctrl"
+    nets = {"faster": "faster", "slower": "slower", "pump_en": "vdda", "ibp": "ibp", "ibn": "ibn", "out": "vctrl",
+            "vdda": "vdda", "vssa": "0"} | {f"icp_trim{k}": f"trim{k}" for k in range(6)}
     lines = [spice.preamble(env, "pump currents", options=OPTIONS),
              f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
              "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
              "vfast fast_src 0 0", "xfastbuf faster fast_src vbench 0 sg13g2_buf_4",
              "vslow slow_src 0 0", "xslowbuf slower slow_src vbench 0 sg13g2_buf_4",
-             pump_instance(text, PUMP_CODE_IDLE, "faster", "slower", "vdda", vdd),
+             instance(text, "cp", "cp", nets), *trim_decoder(vdd),
              "vctl vctrl 0 0.575",
              instance(text, "lpf", "lpf", {"vctrl": "vctrl", "vc1": "vc1", "preset": "0", "preset_sel0": "0",
                                            "preset_sel1": "0", "vlo": "vlo", "vmid": "vmid", "vhi": "vhi",
@@ -374,38 +419,34 @@ def pump_currents(env, log, codes=PUMP_CODES):
                                               "ref": "0", "vc_high": "vc_high", "vc_low": "vc_low",
                                               "vdda": "vdda", "vssa": "0"}),
              ".control", "set num_threads=1", "set wr_singlescale"]
-    start, stop, step = PUMP_VCTRL[0], PUMP_VCTRL[-1], PUMP_VCTRL[1] - PUMP_VCTRL[0]
-    for code in codes:
-        lines += [f"alter vtrim{k} dc={vdd if (code >> k) & 1 else 0}" for k in range(6)]
-        for state, (fast, slow) in (("idle", (0, 0)), ("faster", (1, 0)), ("slower", (0, 1))):
-            lines += [f"alter vfast dc={vdd * fast}", f"alter vslow dc={vdd * slow}",
-                      f"dc vctl {start} {stop + step / 2:.4f} {step:.4f}",
-                      f"wrdata pump_{code}_{state}.dat i(vctl)"]
+
+    # Step every code inside one .dc for each state, because a fresh operating point costs more than a sweep
+    for state, (fast, slow) in (("idle", (0, 0)), ("faster", (1, 0)), ("slower", (0, 1))):
+        lines += [f"alter vfast dc={vdd * fast}", f"alter vslow dc={vdd * slow}",
+                  code_sweep(codes, PUMP_VCTRL), f"wrdata pump_{state}.dat i(vctl)"]
     lines += [".endc", ".end"]
     spice.run("\n".join(lines) + "\n", env["dir"], "pump")
 
     # The source takes every current that flows into vctrl
-    def current(code, state):
-        table = np.loadtxt(env["dir"] / f"pump_{code}_{state}.dat", ndmin=2)
-        if table.shape != (len(PUMP_VCTRL), 2) or not np.allclose(table[:, 0], PUMP_VCTRL, atol=1e-4):
-            raise BlockError(f"pump_{code}_{state}.dat does not hold the vctrl sweep")
-        return table[:, 1]
+    def current(state):
+        try:
+            table = np.loadtxt(env["dir"] / f"pump_{state}.dat", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise BlockError(f"pump_{state}.dat cannot be read: {error}") from None
+        return sweep_rows(table, codes, PUMP_VCTRL, f"pump_{state}.dat")[:, :, 0]
 
-    faster, slower, leak = [], [], None
-    for code in codes:
-        idle = current(code, "idle")
-        faster.append(list(idle - current(code, "faster")))
-        slower.append(list(current(code, "slower") - idle))
-        if leak is None or code == PUMP_CODE_IDLE:
-            leak = list(idle)
+    idle = current("idle")
+    faster = idle - current("faster")
+    slower = current("slower") - idle
     for name, table in (("faster", faster), ("slower", slower)):
-        if np.any(np.array(table) <= 0):
+        if np.any(table <= 0):
             raise BlockError(f"the pump's {name} current is not positive at every code and vctrl")
-    middle = PUMP_VCTRL.index(0.575)
     shown = min(range(len(codes)), key=lambda k: abs(codes[k] - PUMP_CODE_IDLE))
+    leak = [float(value) for value in idle[codes.index(PUMP_CODE_IDLE) if PUMP_CODE_IDLE in codes else 0]]
+    middle = PUMP_VCTRL.index(0.575)
     log(f"pump at code {codes[shown]}, 0.575 V: faster {faster[shown][middle] * 1e6:.2f} uA, "
         f"slower {slower[shown][middle] * 1e6:.2f} uA, leak {leak[middle] * 1e12:+.1f} pA")
-    return {"codes": list(codes), "vctrl": list(PUMP_VCTRL), "i_faster_a": faster, "i_slower_a": slower,
+    return {"codes": codes, "vctrl": list(PUMP_VCTRL), "i_faster_a": faster.tolist(), "i_slower_a": slower.tolist(),
             "leak_a": leak}
 
 
