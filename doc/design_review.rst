@@ -187,6 +187,11 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The divider was benched only up to 1.3 GHz, and the driver and prescaler at their fastest only on the ring's full rail, while band 0 runs faster than that at ss_hot and ff_cold with its swing cut by the header, and the band override releases mmd_rst in any band.
      - The ring bench runs the extracted ring at band 0's fastest point (vlo, or 0.40 V where vlo lies above it) with the divider and prescaler on the driver's taps and the 0.5 pF tree on clk_out. The detector, the phase window and the logic's flops load fb, ph and div8 as their input capacitances, measured on them at the corner. The divider is released from reset at N = 16, 19 and 20 in turn. Every block passed at every corner, so no block was changed and the override keeps every band. ``signoff sim signoff/havring.toml ring --corner C --samples 0 -j 1`` on commit 2f8d48b ran the ring at 1724.4 MHz at tt, 1457.1 MHz at ss_hot and 2173.4 MHz at ff_cold, with 0.386, 0.318 and 0.451 V across its header and a clk_out duty of 44.9, 48.7 and 44.0%. On commit 659b294 ff_cold also ran vlo (0.42 V, 2149.7 MHz), and every block passed there.
      - ``ring`` bench at every corner: rows fast_divider, fast_prescaler and fast_driver, with the figures fast_f_mhz, fast_header_v and fast_duty_pct. pytest cases of the judging (``tests/test_fastband.py``): a divider that miscounts at one N, a stuck prescaler phase, a clk_out at half rate, with a short duty or a cut swing, and a stopped ring.
+   * - 38
+     - low
+     - The model's pump table held codes 1, 2, 4, 8, 12 and 16 and above in steps of four or eight, so the codes in use (10 to 22) were interpolated, and a fault in bit 0 or 1 of the pump's DAC never reached the bandwidth rows.
+     - The model bench measures the pump at every code from 1 to 63, stepping the code inside one DC sweep for each state, in less CPU time than the sparse table took.
+     - ``pump`` bench at every corner: the least and largest step from one code to the next of the faster and slower currents (at least 0.5 and at most 1.5 LSB) and their monotonicity, with the detector driving the pump, and the planted fault with bit 4 halved, which must fail pump_monotonic. pytest cases for the code decoder, the sweep's parsing and the step reduction (``tests/test_pump.py``).
    * - 39
      - low
      - The crossing search took 10% of the swing as hysteresis, so a 1 GHz, 1.2 V clock that dips to 0.42 V for 30 ps after every rise still measured at twice its frequency (2.05 GHz and 47.0% duty over 0.5 to 19.5 ns of the synthetic record in ``tests/test_measure.py``, with the search before the fix).
