@@ -355,7 +355,40 @@ Stage nodes unnamed in the extraction
    Magic names only the nets that carry a label, so the first extraction named the four stage nodes by their positions. The ring bench's fixed-load probe then drove a new node of its own and read 0 F, and the twin-pull run could not find ring A. The layout now labels n1a, n1b, n2a and n2b on their TopMetal1 bridges, and the lengthening also follows the nets that a ring's transistors share with no port and no other stage, such as the NAND's stack node.
 
 Header fingers in the extracted netlist
-   Magic lists each of the header's 112 fingers as its own transistor, 170 transistors in all against 45 in the schematic, and the ring bench took 620 to 660 s of CPU a corner on the extracted ring. Before a bench includes the netlist, groups of 16 or more parallel fingers are now joined into one device with the summed widths and junctions (``havring/spice.py``). In a scratch deck at tt this moved band 0 from 1622.50 to 1622.53 MHz and halved the CPU time. Joining the stages' two-finger devices as well moved band 0 by 8.7%, so those are left as extracted.
+   Magic lists each of the header's 112 fingers as its own transistor, 170 transistors in all against 45 in the schematic, and the ring bench took 620 to 660 s of CPU a corner on the extracted ring. Before a bench includes the netlist, every group of 16 or more parallel fingers is joined into one device (``havring/spice.py``). The device keeps the finger's width and ng, takes a multiplier m that counts the fingers, and carries the mean of their junctions, with a finger drawn the other way round counted on the drain's side. Only the header is joined, and the stages' two-finger devices are left as extracted. In a mismatch sample the joined header draws one width and length error for all of its fingers, which shifts every band alike and leaves the overlap and the band steps alone.
+
+Fringe capacitance of joined fingers
+   The first join gave the header one device with ng=112 and the summed widths and junctions. Joining the stages' two-finger devices the same way sped band 0 up by about 8%, although the joined device's drain current matched the two fingers' to six digits and its summed junctions equal those the kit computes for a two-finger device. The kit's model card divides the outer fringe capacitance by ng (cfrw is 2e-16/ng in sg13_lv_nmos and 1e-16/ng in sg13_lv_pmos), so a device with ng fingers carries the fringe of one finger only. Joined this way, a stage NMOS (two fingers of 1.25 µm) lost 0.50 of 2.50 fF of gate capacitance and 0.25 of 1.60 fF on its drain (AC at 1 GHz with vg at 0 V and vd at 0.6 V, tt), and the header lost 44.7 fF on vhdr and 22.4 fF on vring (vg 0.6 V, vring 0.85 V). The header's loss barely shows in band 0, because vring carries the decoupling capacitor and vhdr is held by the bias. A device joined with m has the fingers' capacitances and current exactly. Note that the schematic draws the stages, the NAND and the header with ng, so it carries the smaller fringe as well.
+
+   The figures below come from a scratch deck of the bias block and the extracted ring at band 0 with vctrl held at 0.575 V (vmid at tt) and the driver as load, at tt, with the period averaged from 70 to 120 ns. The extracted netlist is the one that ``signoff sim signoff/havring.toml ring --corner tt`` wrote at commit e950dc0. The CPU time is that of the whole 120 ns run.
+
+.. list-table:: Band 0 at vmid, tt, extracted ring, with and without joined fingers
+   :header-rows: 1
+
+   * - Netlist
+     - Band 0 (MHz)
+     - Change
+     - CPU (s)
+   * - Every finger as extracted
+     - 1524.423
+     - none
+     - 54.7
+   * - Header joined with ng (first join)
+     - 1524.399
+     - -0.002%
+     - 31.0
+   * - Header and stages joined with ng
+     - 1652.340
+     - +8.39%
+     - not timed
+   * - Header joined with m
+     - 1524.407
+     - -0.001%
+     - 29.2
+   * - Header and stages joined with m
+     - 1524.412
+     - -0.001%
+     - not timed
 
 Temperature drift of the starved ring
    A starved ring follows its header current, and a beta-multiplier current on a resistor whose value barely moves with temperature rises as the mobility falls. With the first cascoded reference (24.9 µm of rppd and 165 µm of rsil) band 15 ran at 978, 1102 and 1345 MHz at -40, 27 and 125 °C at tt (scratch deck), and the drift case of the ``model`` bench lost lock during its temperature ramp at ff_cold after 35 band steps. rsil rises about 0.31% a degree, so a reference resistor mostly of rsil cancels most of the rise: with all of it rsil the same deck gave 1120, 1123 and 1221 MHz, and with 60% 1034, 1108 and 1282 MHz. The corner spread widens as the drift narrows, and band 31 at ff_cold rises toward the 800 MHz of f_low, so the reference takes 85% rsil (5.07 µm of rppd and 533.3 µm of rsil), which gives f_low 748 MHz at ff_cold.

@@ -177,3 +177,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - For the jitter estimate the model gave only the loop gain and the low-pass from reference to output, while the ring's noise needs the sampled high-pass 1/(1+L), the pump's noise a transfer weighted by its on-time, and the filter resistor's noise its own path through C1/(C1+C2).
      - ``model/jitter.py`` carries the three transfers and the pump's duty, and the model bench takes every source through them.
      - pytest cases with known answers (``tests/test_jitter.py``): the high-pass inside and outside the bandwidth and against one minus the low-pass, the pump transfer at 2πN/Icp, the resistor path through C1/(C1+C2) and its pole, and the integration of flat, 1/f² and spur spectra with the band's edges.
+   * - 46
+     - low
+     - Joining the twin ring stages' two-finger devices in the extracted netlist moved band 0 by 8.7%, though joining parallel fingers with summed widths and junctions should be exact, so the joining code and its reading of Magic's junctions were not understood.
+     - The junctions were joined correctly. The kit's model card divides the outer fringe capacitance by ng, so a device joined with a larger ng kept the fringe of one finger only, and the header lost 45 fF on vhdr. Fingers are now joined with their own width and ng and a multiplier m, with the mean of their junctions, which gives band 0 within 0.001% of the unjoined ring with the stages joined as well.
+     - pytest cases that the join keeps ng and counts the fingers in m (``tests/test_merge_fingers.py``), and the scratch deck of the design notes (section Fringe capacitance of joined fingers).

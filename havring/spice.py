@@ -33,7 +33,8 @@ STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spi
 
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SIZES = ("w", "as", "ad", "ps", "pd")
+JUNCTIONS = ("as", "ad", "ps", "pd")
+SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 MERGE_FINGERS = 16
 
 
@@ -50,11 +51,13 @@ def merge_fingers(text, subckt="twinring"):
     """Join the parallel fingers of a flat extracted subcircuit into one device each.
 
     Magic lists every finger of a transistor as its own device, and the header's 112 fingers made the
-    extracted ring run at half the schematic's speed. Fingers with the same model, length, finger width,
-    gate, bulk and pair of drain and source nets become one device with ng fingers and the summed
-    widths and junctions. A finger drawn the other way round gives its source to the drain's sums.
-    Only groups of at least MERGE_FINGERS are joined. Joining the stages' two-finger devices moved
-    band 0 by 8.7% at tt, while joining the header moved it by under 0.01%.
+    extracted ring run at half the schematic's speed. Fingers with the same model, length, width, ng,
+    gate, bulk and pair of drain and source nets become one device whose multiplier m counts them, with
+    the mean of their junctions. A finger drawn the other way round gives its source to the drain's
+    side. Only groups of at least MERGE_FINGERS are joined.
+
+    The fingers are never joined into one device with a larger ng, because the kit's model card divides
+    the outer fringe capacitance (cfrw) by ng, so that device would lose the fringe of every finger but one.
     """
     lines = text.replace("\n+", " ").splitlines()
     inside = False
@@ -74,28 +77,34 @@ def merge_fingers(text, subckt="twinring"):
         params = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
         if "w" not in params or "l" not in params:
             raise SimulationError(f"transistor without w and l: {line}")
-        fingers = int(float(params.get("ng", "1")))
         drain, gate, source, bulk = (word.lower() for word in words[1:5])
-        key = (words[5].lower(), gate, bulk, frozenset((drain, source)), params["l"],
-               round(_value(params["w"]) / fingers, 12))
+        key = (words[5].lower(), gate, bulk, frozenset((drain, source)), round(_value(params["l"]), 12),
+               round(_value(params["w"]), 12), int(float(params.get("ng", "1"))))
         if key not in groups:
             groups[key] = []
             order.append(key)
-        groups[key].append((index, drain, source, params, fingers))
+        groups[key].append((index, drain, params, _value(params.get("m", "1"))))
+
     for key in order:
         members = groups[key]
         if len(members) < MERGE_FINGERS:
             continue
-        first, drain, source, params, _ = members[0]
-        sums = dict.fromkeys(SIZES, 0.0)
-        for _, this_drain, _, this, _ in members:
-            swap = this_drain != drain and drain != source
-            for name in SIZES:
-                taken = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}.get(name, name) if swap else name
-                sums[name] += _value(this.get(taken, "0"))
+        first, drain, params, _ = members[0]
+        drawn = [name for name in JUNCTIONS if any(name in member[2] for member in members)]
+        count = sum(member[3] for member in members)
+
+        # Average the junctions, weighted by each member's multiplier
+        sums = dict.fromkeys(drawn, 0.0)
+        for index, this_drain, this, multiplier in members:
+            swap = this_drain != drain
+            for name in drawn:
+                taken = SWAPPED[name] if swap else name
+                if taken not in this:
+                    raise SimulationError(f"finger without {taken} beside fingers that have it: {lines[index]}")
+                sums[name] += multiplier * _value(this[taken])
         merged = dict(params)
-        merged.update({name: f"{value:.6g}" for name, value in sums.items()})
-        merged["ng"] = str(sum(member[4] for member in members))
+        merged.update({name: f"{value / count:.6g}" for name, value in sums.items()})
+        merged["m"] = f"{count:g}"
         words = lines[first].split()
         lines[first] = " ".join(words[:6] + [f"{name}={value}" for name, value in merged.items()])
         for index, *_ in members[1:]:
