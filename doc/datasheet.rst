@@ -517,7 +517,7 @@ trim_override applies TRIM value to the pump at once, in place of the code from 
 Performance
 -----------
 
-Every figure comes from run (C), the sign-off run named in the README's results (`.ci/run` on a clean clone of commit 8364498, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` after 72 minutes of wall time on 8 cores), and each table is printed from its logs by ``scripts/results_table.py``. The Source column names the netlist behind each row: the twin ring's Magic extraction (capacitance only), the schematics with their estimated junction, wire and bottom-plate loads, or the loop model, which is fed by block tables that the model bench measures on the extracted ring and the schematics at the same corner. In the loop bench's settling run the detector, phase window, pump, filter, comparators and bias are on transistors, and the ring and divider are behavioural, fitted to the extracted ring in the band that the search picks. Its transistor run holds the whole analog part for ten reference cycles.
+Every figure comes from run (C), the sign-off run named in the README's results (`.ci/run` on a clean clone of commit 8364498, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` after 72 minutes of wall time on 8 cores), and each table is printed from its logs by ``scripts/results_table.py``. The Source column names the netlist behind each row: the twin ring's Magic extraction (capacitance only), the schematics with their estimated junction, wire and bottom-plate loads, or the loop model, which is fed by block tables that the model bench measures on the extracted ring and the schematics at the same corner. In the loop bench's settling run the detector, phase window, pump, filter, comparators and bias are on transistors, and the ring and divider are behavioural, fitted to the extracted ring in the band that the search picks. Its transistor run holds the whole analog part for ten reference cycles after a 0.5 ns step, started from the ring and bias settled for 300 ns at the lock point.
 
 .. list-table:: Performance at the sign-off corners
    :header-rows: 1

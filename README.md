@@ -109,10 +109,10 @@ You need the machine's `signoff` command (the project's sign-off, `signoff help`
 
 | Command | What it does |
 |---|---|
-| `make loop` | Installs the Python packages, then runs the main job at the typical corner: the loop bench, which settles the loop from a 2 ns step and checks ten cycles on transistors (`signoff sim signoff/havring.toml loop --corner tt`) |
+| `make loop` | Installs the Python packages, then runs the main job at the typical corner: the loop bench, which settles the loop from a 2 ns step and checks ten cycles on transistors from a settled ring (`signoff sim signoff/havring.toml loop --corner tt`) |
 | `make test` | Installs the Python packages, draws the twin ring, runs the unit tests (pytest) and the whole sign-off of both configurations (`signoff run signoff/havring.toml` and `signoff run signoff/twinring.toml`) |
 
-`make model`, `make logic`, `make flow`, `make ring`, `make bench BENCH=cp` and `CORNER=ss_hot` run one bench at one corner while you design. `make layout` draws the twin ring into `build/layout/twinring.gds` with `layout/twinring.py`, which needs the klayout module of `PYTHON_EXE` (default `/opt/eda/bin/python3`), and `make layout_picture` redraws `doc/layout.png`. `make plots` draws the tuning curves, the lock transient and the phase noise by source from the last sign-off run's ring, loop and model benches. Every batch ngspice deck of the command benches ends its log with its own CPU time, and `python3 scripts/deck_cpu.py FOLDER` lists the decks of one run folder in the order they ran (Design notes, Model bench CPU time). `scripts/loop_by_hand.sh` runs the loop bench outside signoff at the typical corner with behavioural stand-ins (in `model/spice/`) for any blocks named on its command line.
+`make model`, `make logic`, `make flow`, `make ring`, `make bench BENCH=cp` and `CORNER=ss_hot` run one bench at one corner while you design, and `make whole_loop CORNER=tt` runs the whole transistor loop from the 2 ns step (about 90 minutes of one thread, outside CI). `make layout` draws the twin ring into `build/layout/twinring.gds` with `layout/twinring.py`, which needs the klayout module of `PYTHON_EXE` (default `/opt/eda/bin/python3`), and `make layout_picture` redraws `doc/layout.png`. `make plots` draws the tuning curves, the lock transient and the phase noise by source from the last sign-off run's ring, loop and model benches. Every batch ngspice deck of the command benches ends its log with its own CPU time, and `python3 scripts/deck_cpu.py FOLDER` lists the decks of one run folder in the order they ran (Design notes, Model bench CPU time). `scripts/loop_by_hand.sh` runs the loop bench outside signoff at the typical corner with behavioural stand-ins (in `model/spice/`) for any blocks named on its command line.
 
 ## Blocks
 
