@@ -828,4 +828,4 @@ Parts left as they were
    * Jitter estimate. Not changed here.
 
 Decks side by side
-   The cuts above left CI at 72 minutes of wall time, with the model bench's rerun under the planted pump fault running alone at the end for 24 minutes. The benches now run their independent decks three at a time, each ngspice on one thread (``spice.parallel``): the chunks of a ring table, the three temperatures and the two supply pushes, the divider with the phase window beside the filter with the comparators, the pump and the prescaler, and in the loop bench the model's steps, the settling run and the transistor ring's settling. Every figure of ``signoff sim signoff/havring.toml model --corner tt`` stayed as in run (C) (bw 1.93 to 2.50 MHz, lock time 16.6 µs, jitter 50.7 ps), and the bench took 18.4 minutes of wall time for 1,403 s of CPU on the loaded machine (commit ade2c9a). A deck's CPU time is now taken from its own process, so decks that run together do not add to each other's figure.
+   The cuts above left CI at 72 minutes of wall time, with the model bench's rerun under the planted pump fault running alone at the end for 24 minutes. The benches now run their independent decks three at a time, each ngspice on one thread (``spice.parallel``): the chunks of a ring table, the three temperatures and the two supply pushes, the divider with the phase window beside the filter with the comparators, the pump and the prescaler, and in the loop bench the model's steps, the settling run and the transistor ring's settling. Every figure of ``signoff sim signoff/havring.toml model --corner tt`` stayed as in run (C) (bw 1.93 to 2.50 MHz, lock time 16.6 µs, jitter 50.7 ps), and the bench took 18.4 minutes of wall time for 1,403 s of CPU on the loaded machine (the tree committed as ade2c9a). A deck's CPU time is now taken from its own process, so decks that run together do not add to each other's figure.
