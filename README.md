@@ -103,6 +103,8 @@ The five fixed-seed mismatch samples at tt give a least overlap of 72.3 to 74.2%
 
 Two rows are missed in run (C): kvco_low at ff_cold, in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. A filter on the header's gate, built and run at tt, takes the estimate to 16.2 ps, and the ring's own flicker noise then sets most of what remains (design notes, Header gate filter (built, not adopted)). The stretch rows jitter_stretch and duty_stretch (42.1% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
 
+Run (D), `.ci/run` on a clean clone of commit 5c88e37 with an empty home folder, ended SIGNOFF FAIL for `signoff/havring.toml` after 62 minutes of wall time on 8 cores, so `signoff/twinring.toml` was not run and the tables above stay those of run (C). Its spec check was OPEN with 53 of 55 rows met (kvco_low at ff_cold, 0.699, and jitter missed as listed). The failure was the planted DAC fault, which bw_low_tt no longer catches now that the pump table holds every code (`signoff/pending`, havring:faults:dac_bit4_halved). Its figures for the rows added since run (C): model_match against the transistor run 3.4, 12.3 and 3.4% at tt, ss_hot and ff_cold, and model_match_settling 8.3, 6.0 and 7.7%. The fast-band run passed at 1724, 1457 and 2173 MHz (fast_divider, fast_prescaler and fast_driver all 1). The pump bench found the DAC monotonic, with steps of 0.91 to 1.05 LSB. The jitter estimate gave 50.3, 54.2 and 47.0 ps. The bench runs took 335 minutes of one thread, and the spec check took 45 minutes of wall time and the faults 17.
+
 ## Using the project
 
 You need the machine's `signoff` command (the project's sign-off, `signoff help`), ngspice 45, and the IHP SG13G2 PDK under `$PDK_ROOT`. Two commands do all the set-up on a fresh machine and run the work:
