@@ -170,4 +170,4 @@ The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loo
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test` with an empty home folder, prints each bench's CPU time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR of either configuration. The four planted faults are patches in `tests/faults/`, each applied to a copy by the sign-off: a pump DAC bit halved, which the model's bandwidth catches at the typical corner (own row bw_low_tt, so that the fault reruns the model bench at one corner, and the specification wants one circuit fault to move a row of the model), and which the pump bench's pump_monotonic also shows at every corner; a sink cell of the pump drawn short, which the spur bench's offset samples catch; the logic's err2 mask dropped, which the logic bench catches; and in the layout a switch gate left off its band line, which LVS catches.
+`.ci/run` installs what it uses, runs `make test` with an empty home folder, prints each bench's CPU time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR of either configuration. The four planted faults are patches in `tests/faults/`, each applied to a copy by the sign-off: a pump DAC bit halved, aimed at the model's bandwidth at the typical corner (own row bw_low_tt, so that the fault reruns the model bench at one corner, and the specification wants one circuit fault to move a row of the model), which that row no longer catches now that the pump table holds every code, so it stands in `signoff/pending` as a miss, while the pump bench's pump_monotonic shows it at every corner; a sink cell of the pump drawn short, which the spur bench's offset samples catch; the logic's err2 mask dropped, which the logic bench catches; and in the layout a switch gate left off its band line, which LVS catches.
