@@ -20,9 +20,14 @@ test: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The twin ring's own sign-off runs beside the macro's, its log printed once both have ended
 signoff: layout
-	signoff run $(CONFIG)
-	signoff run signoff/twinring.toml
+	@mkdir -p build
+	@signoff run signoff/twinring.toml > build/twinring_signoff.log 2>&1 & twin=$$!; \
+	  signoff run $(CONFIG); macro=$$?; \
+	  wait $$twin; twinring=$$?; \
+	  echo; echo "sign-off of signoff/twinring.toml:"; cat build/twinring_signoff.log; \
+	  test $$macro -eq 0 && test $$twinring -eq 0
 
 # Draw the twin ring with the kit's device cells (needs the klayout module of PYTHON_EXE)
 layout:

@@ -829,3 +829,12 @@ Parts left as they were
 
 Decks side by side
    The cuts above left CI at 72 minutes of wall time, with the model bench's rerun under the planted pump fault running alone at the end for 24 minutes. The benches now run their independent decks three at a time, each ngspice on one thread (``spice.parallel``): the chunks of a ring table, the three temperatures and the two supply pushes, the divider with the phase window beside the filter with the comparators, the pump and the prescaler, and in the loop bench the model's steps, the settling run and the transistor ring's settling. Every figure of ``signoff sim signoff/havring.toml model --corner tt`` stayed as in run (C) (bw 1.93 to 2.50 MHz, lock time 16.6 µs, jitter 50.7 ps), and the bench took 18.4 minutes of wall time for 1,403 s of CPU on the loaded machine (the tree committed as ade2c9a). A deck's CPU time is now taken from its own process, so decks that run together do not add to each other's figure.
+
+CI past 60 minutes
+   Run (D), ``.ci/run`` on a clean clone of commit 5c88e37, took 62 minutes for ``signoff/havring.toml`` alone, and the CI run of commit 9a3897a took 73 minutes with the twin ring's configuration after it. Three parts ran with most of the machine idle: the planted pump fault, which reran the whole model bench at tt for its one bandwidth row (17 minutes for the faults), the twin ring's DRC, LVS, extraction and drawn bench after the macro's sign-off (about 6 minutes), and inside the model bench the divider's five runs, one after another, before the phase window's sweep. Three changes shorten these without changing a figure.
+
+   * The divider runs at N = 16 to 19 go side by side, and the run at N = 20 follows them, because it places the reference from their latency. ``signoff sim signoff/havring.toml model --corner tt`` gave every figure of the run before to the last digit, in 9.7 minutes of wall time against 11.3 (1,009 against 1,017 s of CPU, the second run on a machine more loaded by three whole-loop runs).
+   * The own row bw_low_tt moves to a bandwidth bench, the same script with ``--bandwidth``, which measures the ring table, filter and pump exactly as the model bench does and runs at tt alone. It gave bw_min 1.93448 MHz, bw_max 2.50021 MHz and peaking 1.147 dB, the model bench's figures to the last digit, in 2.2 minutes of wall time and 289 s of CPU, so the pump fault now reruns 2 minutes of work in place of the whole model bench. The spec phase gains these 289 s at tt.
+   * ``make signoff`` runs the twin ring's configuration beside the macro's, writes its log to ``build/twinring_signoff.log`` and prints it once both have ended. The twin ring's run took 6.2 minutes of wall time and 5.3 minutes of CPU alone.
+
+   On an idle machine the model bench at tt takes 1,017 s of CPU and the loop bench 1,144 s, against 1,751 and 1,627 s in run (C), where about eight ngspice runs shared the machine. Nearly all of CI's 335 minutes of one thread is this slowdown under load over about 190 minutes of work, so a machine of two cores would run CI in about 100 minutes, inside the 120 allowed but over the 200 minutes of one thread that were aimed at.

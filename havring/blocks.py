@@ -260,14 +260,30 @@ def netlist_text(env):
 
 # Ring
 
-def ring_tables(env, log):
-    """Ring periods at the corner and at the ends of the temperature range, the taps, pushing and tap delay."""
-    corner = ringtable.RingTable(env, "ring", v_top=V_TOP)
-    taps = corner.taps
+def tap_grid(taps, log):
+    """The table's control voltages, the bias taps rounded to 0.1 mV, which must rise from vlo to vhi."""
     grid = [round(taps[name], 4) for name in ringtable.TAPS]
     if np.any(np.diff(grid) <= 0):
         raise BlockError("the bias taps are not in order: " + ", ".join(f"{v:.4f}" for v in grid))
     log("bias taps " + ", ".join(f"{name} {value:.4f} V" for name, value in taps.items()))
+    return grid
+
+
+def corner_ring_table(env, log):
+    """Every band at the taps at the corner's own temperature, run exactly as ring_tables runs it."""
+    corner = ringtable.RingTable(env, "ring", v_top=V_TOP)
+    grid = tap_grid(corner.taps, log)
+    found = corner.measure([(band, v) for band in range(ringtable.BANDS) for v in grid], tap_delays=True)[0]
+    ring = {"temps": [env["temp"]], "vctrl": grid, "bands": [list(range(ringtable.BANDS))],
+            "period_s": [[[found[(band, v)] for v in grid] for band in range(ringtable.BANDS)]]}
+    return ring, {name: corner.taps[name] for name in ringtable.TAPS}
+
+
+def ring_tables(env, log):
+    """Ring periods at the corner and at the ends of the temperature range, the taps, pushing and tap delay."""
+    corner = ringtable.RingTable(env, "ring", v_top=V_TOP)
+    taps = corner.taps
+    grid = tap_grid(taps, log)
 
     temps = [env["temp"]] + [temp for temp in END_TEMPS if temp != env["temp"]]
     band_lists = [list(range(ringtable.BANDS))] + [list(END_BANDS) for _ in temps[1:]]
@@ -529,76 +545,97 @@ def divider_deck(env, n, loads, ref_edges=None, vctrl=None, options=OPTIONS):
 def divider_tables(env, loads, vmid, log, n_values=N_VALUES, options=OPTIONS, skip_gmin=False):
     """Ratio, delay, pulse and first edge of the divider at every N, with the detector timed at N = 20.
 
-    The runs below N = 20 give the latency from a source edge to fb, so the last run can place the
-    reference on one feedback edge, 3 ns ahead of the next and 3 ns behind the third, with the pump on.
-    With skip_gmin the runs below N = 20 first try their operating point without gmin stepping.
+    The runs below N = 20 go side by side and give the latency from a source edge to fb, so the last run
+    can place the reference on one feedback edge, 3 ns ahead of the next and 3 ns behind the third, with
+    the pump on. With skip_gmin the runs below N = 20 first try their operating point without gmin stepping.
     """
     vdd = env["vdd"]
-    found = {"n": list(n_values), "ratio": [], "delay_s": [], "pulse_s": []}
-    first_edges = []
-    errors = 0
-    offset = 3e-9
-    latency = None
-    detector = None
-    for n in n_values:
-        name = f"divider_{n}"
-        period = 1 / (n * F_REF)
-        ref_edges = None
-        if n == N_LOOP:
-            if latency is None:
-                raise BlockError(f"the divider must run below N = {N_LOOP} first")
-            source = SOURCE_START + np.arange(4 * n + 40) * period
-            before = np.count_nonzero(source + latency[1] < latency[2])
-            launch = before + first_edges[0] - 1
-            feedback = SOURCE_START + (launch + n * np.arange(3)) * period + latency[0]
-            ref_edges = [feedback[0], feedback[1] - offset, feedback[2] + offset]
-        counting = skip_gmin and not ref_edges
-        deck, _ = divider_deck(env, n, loads, ref_edges=ref_edges, vctrl=vmid if ref_edges else None,
-                               options=options + (COUNTING_OPTIONS if counting else ""))
-        try:
-            spice.run(deck.replace("{name}", name), env["dir"], name)
-        except spice.SimulationError as error:
-            if not counting:
-                raise
-            log(f"divider N = {n} stopped without gmin stepping ({error}); running it again with it")
-            deck, _ = divider_deck(env, n, loads, options=options)
-            spice.run(deck.replace("{name}", name), env["dir"], name)
-        columns = ["tap", "rst", "fb"] + (["ref", "up", "dn", "ivctl"] if ref_edges else [])
-        t, waves = read_table(env["dir"], name, columns)
-        inputs = measure.crossings(t, waves["tap"], vdd / 2, "rise")
-        rises = measure.crossings(t, waves["fb"], vdd / 2, "rise")
-        falls = measure.crossings(t, waves["fb"], vdd / 2, "fall")
-        release = measure.crossings(t, waves["rst"], vdd / 2, "fall")
-        if rises.size < 3 or release.size != 1:
-            raise BlockError(f"the divider at N = {n} gave {rises.size} feedback edges, needs 3")
-        ratios = division_ratios(inputs, rises)
-        ratio = ratios[0]
-        if any(count != n for count in ratios):
-            errors += 1
-            ratio = max(ratios, key=lambda count: abs(count - n))
-        delay = launch_delays(inputs, rises)
-        highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
-        first_edges.append(int(np.count_nonzero((inputs > release[0]) & (inputs < rises[0]))))
-        found["ratio"].append(int(ratio))
-        found["delay_s"].append(float(np.mean(delay)))
-        found["pulse_s"].append(float(np.mean(highs)))
-        log(f"divider N = {n}: ratios {ratios}, delay {np.mean(delay) * 1e12:.1f} ps, "
-            f"fb high {np.mean(highs) * 1e9:.3f} ns, first edge after {first_edges[-1]} input cycles")
+    if N_LOOP in n_values and n_values[-1] != N_LOOP:
+        raise BlockError(f"the divider must run below N = {N_LOOP} first")
+    counting = [n for n in n_values if n != N_LOOP]
+    runs = spice.parallel([lambda n=n: divider_run(env, n, loads, options, skip_gmin, log) for n in counting],
+                          workers=len(counting) or 1)
+    if N_LOOP in n_values:
+        if not runs:
+            raise BlockError(f"the divider must run below N = {N_LOOP} first")
+        runs.append(divider_run(env, N_LOOP, loads, options, False, log, vmid=vmid, before=runs))
 
-        # Source edge to fb, source edge to the divider's input, and the release
-        launched = int(np.searchsorted(inputs, rises[0]) - 1)
-        shift = inputs[0] - SOURCE_START
-        if not 0 < shift < period:
-            raise BlockError(f"the driver's tap follows its source by {shift * 1e12:.0f} ps, not within a period")
-        latency = (rises[0] - (SOURCE_START + launched * period), shift, release[0])
-        if ref_edges:
-            detector = detector_timing(t, waves, rises, vdd)
+    found = {"n": list(n_values), "ratio": [], "delay_s": [], "pulse_s": []}
+    errors = 0
+    detector = None
+    for run in runs:
+        errors += run["errors"]
+        found["ratio"].append(run["ratio"])
+        found["delay_s"].append(run["delay_s"])
+        found["pulse_s"].append(run["pulse_s"])
+        detector = run.get("detector", detector)
+    first_edges = [run["first_edge"] for run in runs]
     if len(set(first_edges)) != 1:
         raise BlockError(f"the first feedback edge comes after {first_edges} input cycles, which differ with N")
     found["first_edge_cycles"] = first_edges[0]
-    log(f"detector: reset pulse {detector['reset_s'] * 1e12:.1f} ps, pump switching "
-        f"{detector['delay_s'] * 1e12:.1f} ps after its edge")
+    if detector is not None:
+        log(f"detector: reset pulse {detector['reset_s'] * 1e12:.1f} ps, pump switching "
+            f"{detector['delay_s'] * 1e12:.1f} ps after its edge")
     return found, errors, detector
+
+
+def divider_run(env, n, loads, options, skip_gmin, log, vmid=None, before=None):
+    """One divider run at N, and the detector's timing when before holds the runs below N = 20."""
+    vdd = env["vdd"]
+    name = f"divider_{n}"
+    period = 1 / (n * F_REF)
+    offset = 3e-9
+    ref_edges = None
+    if before:
+        # Place the reference from the latency of the run before and the first edge of the first run
+        latency = before[-1]["latency"]
+        source = SOURCE_START + np.arange(4 * n + 40) * period
+        launch = np.count_nonzero(source + latency[1] < latency[2]) + before[0]["first_edge"] - 1
+        feedback = SOURCE_START + (launch + n * np.arange(3)) * period + latency[0]
+        ref_edges = [feedback[0], feedback[1] - offset, feedback[2] + offset]
+    counting = skip_gmin and not ref_edges
+    deck, _ = divider_deck(env, n, loads, ref_edges=ref_edges, vctrl=vmid if ref_edges else None,
+                           options=options + (COUNTING_OPTIONS if counting else ""))
+    try:
+        spice.run(deck.replace("{name}", name), env["dir"], name)
+    except spice.SimulationError as error:
+        if not counting:
+            raise
+        log(f"divider N = {n} stopped without gmin stepping ({error}); running it again with it")
+        deck, _ = divider_deck(env, n, loads, options=options)
+        spice.run(deck.replace("{name}", name), env["dir"], name)
+
+    columns = ["tap", "rst", "fb"] + (["ref", "up", "dn", "ivctl"] if ref_edges else [])
+    t, waves = read_table(env["dir"], name, columns)
+    inputs = measure.crossings(t, waves["tap"], vdd / 2, "rise")
+    rises = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    falls = measure.crossings(t, waves["fb"], vdd / 2, "fall")
+    release = measure.crossings(t, waves["rst"], vdd / 2, "fall")
+    if rises.size < 3 or release.size != 1:
+        raise BlockError(f"the divider at N = {n} gave {rises.size} feedback edges, needs 3")
+    ratios = division_ratios(inputs, rises)
+    ratio = ratios[0]
+    errors = 0
+    if any(count != n for count in ratios):
+        errors = 1
+        ratio = max(ratios, key=lambda count: abs(count - n))
+    delay = launch_delays(inputs, rises)
+    highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
+    first_edge = int(np.count_nonzero((inputs > release[0]) & (inputs < rises[0])))
+    log(f"divider N = {n}: ratios {ratios}, delay {np.mean(delay) * 1e12:.1f} ps, "
+        f"fb high {np.mean(highs) * 1e9:.3f} ns, first edge after {first_edge} input cycles")
+
+    # Source edge to fb, source edge to the divider's input, and the release
+    launched = int(np.searchsorted(inputs, rises[0]) - 1)
+    shift = inputs[0] - SOURCE_START
+    if not 0 < shift < period:
+        raise BlockError(f"the driver's tap follows its source by {shift * 1e12:.0f} ps, not within a period")
+    found = {"ratio": int(ratio), "delay_s": float(np.mean(delay)), "pulse_s": float(np.mean(highs)),
+             "first_edge": first_edge, "errors": errors,
+             "latency": (rises[0] - (SOURCE_START + launched * period), shift, release[0])}
+    if ref_edges:
+        found["detector"] = detector_timing(t, waves, rises, vdd)
+    return found
 
 
 def detector_timing(t, waves, fbs, vdd):

@@ -170,14 +170,40 @@ def model(env):
     spice.figure("model_cpu_s", cpu_seconds() - started)
 
 
+def bandwidth(env):
+    """Bandwidth and peaking of every band from the ring table, filter and pump at the corner alone."""
+    started = cpu_seconds()
+    log(f"bandwidth bench at {env['corner']}: {env['vdd']} V, {env['temp']} C")
+
+    # Measure the ring beside the filter and the pump
+    (ring, taps), fitted, pump = spice.parallel([lambda: blocks.corner_ring_table(env, log),
+                                                 lambda: blocks.filter_fit(env, log),
+                                                 lambda: blocks.pump_currents(env, log)])
+    data = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "f_ref_hz": blocks.F_REF,
+            "ring": ring, "taps": taps, "filter": fitted, "pump": pump}
+    path = env["dir"] / "bandwidth_tables.json"
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    tables = Tables.load(path, bandwidth_only=True)
+
+    bw_min, bw_max, peaking = bandwidth_figures(tables)
+    spice.figure("bw_min_mhz", bw_min / 1e6)
+    spice.figure("bw_max_mhz", bw_max / 1e6)
+    spice.figure("peaking_db", peaking)
+    spice.figure("bandwidth_cpu_s", cpu_seconds() - started)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop model with the logic, or the transistor loop beside it")
     parser.add_argument("--loop", action="store_true", help="go on to the whole transistor loop")
+    parser.add_argument("--bandwidth", action="store_true", help="the bandwidth rows alone, from the ring, filter "
+                        "and pump")
     args = parser.parse_args(argv)
     env = spice.environment()
     if args.loop:
         from havring import loop_bench
         loop_bench.main()
+    elif args.bandwidth:
+        bandwidth(env)
     else:
         model(env)
 

@@ -134,6 +134,8 @@ class Loop:
 
     def __init__(self, tables, temp=None, vdd=None, prescaler_state=0, seed=1, period_jitter_s=0.0,
                  tap_ohm=TAP_SOURCE_OHM):
+        if tables.pfd is None or tables.tap_delay_s is None or tables.divider_n is None:
+            raise ModelError("the loop needs the detector, driver and divider tables")
         self.tables = tables
         self.temp = tables.temp if temp is None else float(temp)
         self.vdd = tables.vdd if vdd is None else float(vdd)

@@ -25,6 +25,9 @@ PRESCALER_STATES = 16
 # Sections that a partial table, made for a phase step in one band, may leave unmeasured
 STEP_OPTIONAL = ("supply_pushing_per_v", "phwin", "vwin", "prescaler")
 
+# Sections that the loop's small-signal response does not read, which a table for it alone may leave out
+BANDWIDTH_OPTIONAL = STEP_OPTIONAL + ("pfd", "divider", "driver")
+
 
 class TablesError(ValueError):
     pass
@@ -99,11 +102,14 @@ def interpolate(grid, values, x):
 class Tables:
     """One corner's block tables, checked against the schema on loading."""
 
-    def __init__(self, data, partial=False):
+    def __init__(self, data, partial=False, bandwidth_only=False):
         """Check and load the tables. A partial table may hold a few bands at the corner temperature and
-        leave the sections in STEP_OPTIONAL out; whatever needs an absent part then fails."""
+        leave the sections in STEP_OPTIONAL out, and a table for the bandwidth alone holds every band but
+        may leave the sections in BANDWIDTH_OPTIONAL out; whatever needs an absent part then fails."""
         self.partial = bool(partial)
-        _check_keys(data, SCHEMA, "", STEP_OPTIONAL if partial else ())
+        self.bandwidth_only = bool(bandwidth_only)
+        optional = BANDWIDTH_OPTIONAL if bandwidth_only else STEP_OPTIONAL if partial else ()
+        _check_keys(data, SCHEMA, "", optional)
         self.data = data
         self.corner = data["corner"]
         self.vdd = _number(data["vdd"], "vdd")
@@ -120,19 +126,28 @@ class Tables:
         self.filter = {name: _number(value, f"filter.{name}") for name, value in data["filter"].items()}
         if min(self.filter.values()) <= 0:
             raise TablesError("filter holds a value that is not positive")
-        self.pfd = {name: _number(value, f"pfd.{name}") for name, value in data["pfd"].items()}
+        self.pfd = None
+        if "pfd" in data:
+            self.pfd = {name: _number(value, f"pfd.{name}") for name, value in data["pfd"].items()}
         self.phwin = None
         if "phwin" in data:
             self.phwin = {name: _number(value, f"phwin.{name}") for name, value in data["phwin"].items()}
         self.vwin = None
         if "vwin" in data:
             self.vwin = {name: _number(value, f"vwin.{name}") for name, value in data["vwin"].items()}
-        self.tap_delay_s = _number(data["driver"]["tap_delay_s"], "driver.tap_delay_s")
-        if min(list(self.pfd.values()) + list((self.phwin or {}).values()) + [self.tap_delay_s]) < 0:
+        self.tap_delay_s = None
+        if "driver" in data:
+            self.tap_delay_s = _number(data["driver"]["tap_delay_s"], "driver.tap_delay_s")
+        delays = list((self.pfd or {}).values()) + list((self.phwin or {}).values())
+        if self.tap_delay_s is not None:
+            delays.append(self.tap_delay_s)
+        if delays and min(delays) < 0:
             raise TablesError("a delay or threshold is negative")
         self._load_ring(data["ring"])
         self._load_pump(data["pump"])
-        self._load_divider(data["divider"])
+        self.divider_n = None
+        if "divider" in data:
+            self._load_divider(data["divider"])
         self.prescaler_recover = self.prescaler_delay_s = None
         if "prescaler" in data:
             self._load_prescaler(data["prescaler"])
@@ -142,13 +157,13 @@ class Tables:
         return cls(data)
 
     @classmethod
-    def load(cls, path, partial=False):
+    def load(cls, path, partial=False, bandwidth_only=False):
         try:
             with open(path) as source:
                 data = json.load(source)
         except json.JSONDecodeError as error:
             raise TablesError(f"{path}: not JSON ({error})") from None
-        return cls(data, partial)
+        return cls(data, partial, bandwidth_only)
 
     # Ring
 
@@ -333,6 +348,8 @@ class Tables:
         """Ratio, delay and pulse width at N; an unmeasured N divides by N with the nearest N's timing."""
         if not isinstance(n, int) or n < 2:
             raise TablesError(f"divide ratio {n!r} is not a whole number of at least 2")
+        if self.divider_n is None:
+            raise TablesError("these tables hold no divider")
         if n in self.divider_ratio:
             return self.divider_ratio[n], self.divider_delay[n], self.divider_pulse[n]
         nearest = min(self.divider_n, key=lambda m: (abs(m - n), m))

@@ -185,3 +185,39 @@ def test_from_dict_leaves_its_input_alone():
     before = copy.deepcopy(data)
     Tables.from_dict(data)
     assert data == before
+
+
+# Tables for the bandwidth alone
+
+def bandwidth_data():
+    data = synthetic()
+    for section in ("supply_pushing_per_v", "phwin", "vwin", "prescaler", "pfd", "divider", "driver"):
+        del data[section]
+    return data
+
+
+def test_bandwidth_tables_give_the_same_rows_as_whole_tables():
+    print("bandwidth rows from whole tables and from the ring, taps, filter and pump alone")
+    from model.response import band_rows
+    whole, _ = band_rows(Tables.from_dict(synthetic()), gain=61)
+    alone, _ = band_rows(Tables(bandwidth_data(), bandwidth_only=True), gain=61)
+    assert [row["bandwidth_hz"] for row in alone] == [row["bandwidth_hz"] for row in whole]
+    assert [row["code"] for row in alone] == [row["code"] for row in whole]
+
+
+def test_bandwidth_tables_refuse_the_loop_and_the_divider():
+    print("the edge-by-edge loop and the divider need the sections that a bandwidth table leaves out")
+    from model.loop import Loop, ModelError
+    tables = Tables(bandwidth_data(), bandwidth_only=True)
+    with pytest.raises(ModelError):
+        Loop(tables)
+    with pytest.raises(TablesError):
+        tables.divider(20)
+
+
+def test_whole_tables_still_need_every_section():
+    print("a table without the detector loads only as a bandwidth table")
+    data = synthetic()
+    del data["pfd"]
+    with pytest.raises(TablesError):
+        Tables.from_dict(data)

@@ -146,6 +146,7 @@ The logic is synthesisable SystemVerilog in `logic/`, one module a function, wit
 | `ring` | command, `havring/ring_bench.py` | Sweeps the twin ring over its 32 bands at seven control voltages with the loop's own loads, bias and 20 ps step (`havring/ringtable.py`). f_high is band 0 at the corner's vtl, f_low band 31 at its vth, and the gain window runs from vtl to vth, all at the taps' own voltages at the corner's supply. A mismatch sample measures only the overlap and the band steps. |
 | `model` | command, `havring/model_bench.py` | Measures every block at the corner through its real neighbours (`havring/blocks.py`: the ring at the corner's temperature and at -40 and 125 °C, supply pushing, taps, filter, pump, divider at N = 16 to 20, detector, prescaler from its 16 start states, comparators, phase window), then gives the bandwidth and peaking of every band at its own lock voltage from the loop's small-signal response (`model/response.py`) and runs the logic in Icarus under cocotb against the edge-by-edge model (`model/loop.py`) for lock time, the monitor and the drift case. At the lock point of 1.0 GHz it then estimates the random jitter: the ring's impulse sensitivity from charge kicks and its stages' `.noise` at frozen bias points (`havring/ringnoise.py`), the header, pump, control node, divider and detector from `.noise` (`havring/loopnoise.py`), each taken through the loop's transfers and integrated from 10 kHz to 25 MHz (`model/jitter.py`). |
 | `loop` | command, the same script with `--loop` | Measures the ring in the band that the search picks and the blocks that the step needs, and then runs three parts side by side: the model's 2 ns and 0.5 ns steps with fb early, a settling run from the 2 ns step with the detector, phase window, pump, filter, comparators and bias on transistors and the ring and divider behavioural (fitted to the ring measured in that band), and 300 ns of the whole analog part on transistors with the pump and reference off, started at the table's lock point, so that the ring and bias settle. From that settled state (kept by ngspice's `wrnodev`) a last run places the reference 0.5 ns behind a feedback edge, turns the pump on after that reference edge, and runs ten more reference cycles. |
+| `bandwidth` | command, the same script with `--bandwidth`, at tt alone | Measures the ring table, the filter and the pump exactly as the model bench does at the corner, and gives the bandwidth and peaking of every band from the loop's small-signal response. It carries the own row bw_low_tt, so that the planted pump fault reruns a bench of about 2 minutes rather than the whole model bench. |
 | `flow` | command, no corners, `havring/flow_bench.py` | Runs the logic through the stock OpenROAD flow for sg13g2_stdcell (`flow/config.mk`, `flow/constraint.sdc`), then times the routed design at the flow's slow and fast corners with a 5% derate, reads the wrap counter's lag behind the Johnson phase and the logic's power at the typical corner (`flow/report.tcl`). |
 | `logic` | command, no corners, `havring/logic_bench.py` | Synthesises the logic (no latch, cell count) and runs its cocotb cases on the committed tables in `tests/cases/` (made by `tests/cases/make_tables.py`). |
 | `spur` | command, `havring/spur_bench.py` | Measures the ring's gain at the band and control voltage that lock 1.0 GHz, locks the real detector, pump and filter to a reference with the ring and divider behavioural at that gain, and gives the reference spur from the control voltage's ripple at the first three reference harmonics (`havring/spur.py`). It also gives the pump's source against sink current over 0.40 to 0.75 V at every code from 8 to 63 (the codes in use run from 10 at ss_hot to 22 at ff_cold), and the phase offset at which detector and pump deliver no net charge, which the five mismatch samples judge. |
@@ -170,4 +171,4 @@ The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loo
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test` with an empty home folder, prints each bench's CPU time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR of either configuration. The four planted faults are patches in `tests/faults/`, each applied to a copy by the sign-off: a pump DAC bit halved, aimed at the model's bandwidth at the typical corner (own row bw_low_tt, so that the fault reruns the model bench at one corner, and the specification wants one circuit fault to move a row of the model), which that row no longer catches now that the pump table holds every code, so it stands in `signoff/pending` as a miss, while the pump bench's pump_monotonic shows it at every corner; a sink cell of the pump drawn short, which the spur bench's offset samples catch; the logic's err2 mask dropped, which the logic bench catches; and in the layout a switch gate left off its band line, which LVS catches.
+`.ci/run` installs what it uses, runs `make test` with an empty home folder, prints each bench's CPU time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR of either configuration. The twin ring's configuration runs beside the macro's, and its log is printed once both have ended. The four planted faults are patches in `tests/faults/`, each applied to a copy by the sign-off: a pump DAC bit halved, aimed at the model's bandwidth at the typical corner (own row bw_low_tt on the bandwidth bench, because the specification wants one circuit fault to move a row of the model and that bench reruns in about 2 minutes), which that row no longer catches now that the pump table holds every code, so it stands in `signoff/pending` as a miss, while the pump bench's pump_monotonic shows it at every corner; a sink cell of the pump drawn short, which the spur bench's offset samples catch; the logic's err2 mask dropped, which the logic bench catches; and in the layout a switch gate left off its band line, which LVS catches.
