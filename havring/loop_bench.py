@@ -29,6 +29,9 @@ CHECK_CYCLES = 10
 CHECK_STEP = 0.5e-9
 RING_SETTLE = 300e-9
 SETTLE_WINDOW = 4
+# The restarted run's first feedback edge comes at least this long after its start, so that the buffers of the
+# reference and the held logic levels have settled before it
+RESUME_LEAD = 5e-9
 FB_CYCLES = 2
 FB_SHARPNESS = 400
 SETTLE_TMAX = 100e-12
@@ -216,6 +219,42 @@ def write_snapshot(source, target, time_s, restarted=RESTARTED):
     return len(kept)
 
 
+def ring_settling(env, band, code, vctrl0, step):
+    """Run the whole analog part RING_SETTLE at the table's lock point with the pump and reference off, keep its
+    state in resume.ic without the detector's and pump's nodes, and return the feedback edges of the run."""
+    folder = env["dir"]
+    run_loop(env, "loop_settle", band=band, code=code, vctrl0=vctrl0, ref_first=1e-3, pump_on=1e-3,
+             stop=RING_SETTLE, step=step, snapshot="settled.ic", data="ring_settle.dat")
+    t, waves = read_loop(folder, "ring_settle.dat")
+    edges = measure.crossings(t, waves["fb"], env["vdd"] / 2, "rise")
+    write_snapshot(folder / "settled.ic", folder / "resume.ic", RING_SETTLE)
+    return edges
+
+
+def resumed_edge(fb_edges, settle_s, period_s, lead_s=RESUME_LEAD):
+    """Time of the first feedback edge at least lead_s into a run restarted from the state at settle_s.
+
+    The edge is planned from the last feedback edge before settle_s at the settled period, and given in the
+    restarted run's time, which starts at zero.
+    """
+    edges = np.asarray(fb_edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise measure.MeasureError("no feedback edge to plan the restart from")
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("feedback edges are not strictly increasing")
+    values = [settle_s, period_s, lead_s]
+    if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values):
+        raise measure.MeasureError("settling time, period and lead must be finite numbers")
+    if period_s <= 0 or lead_s < 0:
+        raise measure.MeasureError("the period must be positive and the lead not negative")
+    since = settle_s - edges[-1]
+    if since < 0 or since >= 2 * period_s:
+        raise measure.MeasureError(f"the last feedback edge lies {since * 1e9:.2f} ns before the restart, not "
+                                   f"within two periods of {period_s * 1e9:.2f} ns")
+    cycles = max(1, int(np.floor((lead_s + since) / period_s)) + 1)
+    return float(cycles * period_s - since)
+
+
 def read_loop(folder, data="loop.dat"):
     path = Path(folder) / data
     rows = path.read_text().splitlines()
@@ -393,15 +432,8 @@ def main():
 
     # Let the transistor ring and bias settle at the lock point with the pump and reference off, and keep the
     # state
-    def ring_settling():
-        run_loop(env, "loop_settle", band=band, code=code, vctrl0=vctrl0, ref_first=1e-3, pump_on=1e-3,
-                 stop=RING_SETTLE, step=step, snapshot="settled.ic", data="ring_settle.dat")
-        t, waves = read_loop(folder, "ring_settle.dat")
-        edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
-        write_snapshot(folder / "settled.ic", folder / "resume.ic", RING_SETTLE)
-        return edges
-
-    (model_errors, tables), settled, fb_settle = spice.parallel([model_steps, settling_run, ring_settling])
+    (model_errors, tables), settled, fb_settle = spice.parallel(
+        [model_steps, settling_run, lambda: ring_settling(env, band, code, vctrl0, step)])
     t, waves, ref_edges, fb_edges = settled
     paired, offsets = measure.phase_pairs(ref_edges, fb_edges, 1 / F_REF)
     print(f"settling run: first phase error {offsets[0] * 1e9:+.3f} ns, last {offsets[-1] * 1e12:+.1f} ps", flush=True)
@@ -430,8 +462,7 @@ def main():
           f"{drift:+.0f} ppm against the {SETTLE_WINDOW} periods before", flush=True)
 
     # Step the reference 0.5 ns behind a settled feedback edge, with the pump enabled and the detector cleared
-    next_fb = fb_settle[-1] - RING_SETTLE + fb_period * np.arange(1, 4)
-    first_fb = float(next_fb[next_fb > 5e-9][0])
+    first_fb = resumed_edge(fb_settle, RING_SETTLE, fb_period)
     ref_first = first_fb + CHECK_STEP
     stop = ref_first + (CHECK_CYCLES + 0.5) / F_REF
     run_loop(env, "loop", band=band, code=code, vctrl0=vctrl0, ref_first=ref_first, pump_on=None, stop=stop,

@@ -1,4 +1,4 @@
-"""Whole transistor loop from the phase step"""
+"""Whole transistor loop from the phase step, started from the settled ring's saved state"""
 
 import json
 import os
@@ -9,46 +9,12 @@ import numpy as np
 
 from havring import blocks, loopmeasure, measure, ringtable, spice
 from havring.loop_bench import (F_REF, FIRST_JUDGED, JUDGE_EVERY, LOCK_CYCLES, LOOP_VECTORS, MAX_CYCLES, N_DIV,
-                                OPTIONS, PHASE_STEP, edges_so_far, lock_point, loop_deck, read_loop, ring_at_corner,
-                                run_held, step_tables)
+                                OPTIONS, PHASE_STEP, RING_SETTLE, SETTLE_WINDOW, edges_so_far, lock_point,
+                                loop_deck, resumed_edge, ring_at_corner, ring_settling, run_held, settled_period,
+                                step_tables)
 from model import response
 from model.loop import ModelError, phase_step
 from model.tables import TablesError
-
-SETTLE = 300e-9
-SETTLE_PERIODS = 5
-PUMP_DELAY = 1e-9
-
-
-def settled_edge(fb_edges, settle, periods=SETTLE_PERIODS):
-    """Return the first feedback edge after settle and the span (max less min) of the periods before it."""
-    edges = measure.as_vector(fb_edges, "feedback edges", least=periods + 2)
-    if np.any(np.diff(edges) <= 0):
-        raise measure.MeasureError("feedback edges are not strictly increasing")
-    later = np.flatnonzero(edges > settle)
-    if later.size == 0:
-        raise measure.MeasureError(f"no feedback edge after {settle * 1e9:.1f} ns")
-    index = int(later[0])
-    if index < periods:
-        raise measure.MeasureError(f"only {index} feedback edges before {settle * 1e9:.1f} ns, needs {periods}")
-    spans = np.diff(edges[index - periods:index + 1])
-    return float(edges[index]), float(np.max(spans) - np.min(spans))
-
-
-def step_timing(fb_edge, step, period, pump_delay=PUMP_DELAY):
-    """Place the reference and the pump for a step with fb early by step at the feedback edge fb_edge.
-
-    The first reference edge only clears the detector, which latched the feedback while the reference was off,
-    and the pump turns on pump_delay after it. The step falls on the second reference edge, one period later.
-    Return the first reference edge, the pump's turn-on time and the stepped edge.
-    """
-    if step <= 0 or period <= 0 or pump_delay <= 0:
-        raise measure.MeasureError("step, period and pump delay must be positive")
-    if pump_delay + step >= period:
-        raise measure.MeasureError("the pump must turn on before the stepped feedback edge")
-    stepped = fb_edge + step
-    first = stepped - period
-    return first, first + pump_delay, stepped
 
 
 def choose_options(env, name, deck):
@@ -108,67 +74,74 @@ def main():
     code = response.trim_from_counts(counts[0], counts[1], N_DIV)
     print(f"band {band}, trim code {code}, lock expected at vctrl {vctrl0:.4f} V, |Kvco| {abs(gain) / 1e6:.0f} "
           "MHz/V", flush=True)
-    (folder / "whole_start.json").write_text(json.dumps(
-        {"corner": env["corner"], "band": band, "code": code, "vctrl0": vctrl0,
-         "curve": {f"{v:.5f}": curve[v] for v in sorted(curve)}, "taps": {name: float(value) for name, value in table.taps.items()}}, indent=1) + "\n")
-
-    # Run the model's step from the same start
-    tables = step_tables(env, table, band, curve, tap_delay, code)
-    model_errors = phase_step(tables, band, code, N_DIV, vctrl0, step_s=-PHASE_STEP, cycles=MAX_CYCLES)
-    print(f"model: phase error {model_errors[0] * 1e9:+.3f} ns after the step, "
-          f"{model_errors[-1] * 1e12:+.1f} ps after {len(model_errors)} cycles", flush=True)
-
-    # Let the ring and bias settle with the reference and pump off, and time the feedback edges
     step = ringtable.STEP
-    probe = {"band": band, "code": code, "vctrl0": vctrl0, "ref_first": 1e-3, "pump_on": 1e-3, "step": step,
-             "stop": SETTLE + 2 / F_REF}
-    options = choose_options(env, "whole_probe", probe)
-    run_held(env, "whole_probe", options, probe)
-    t, waves = read_loop(folder)
-    fb_probe = measure.crossings(t, waves["fb"], vdd / 2, "rise")
-    fb_edge, jitter = settled_edge(fb_probe, SETTLE)
-    ring_hz = N_DIV / float(np.mean(np.diff(fb_probe[fb_probe <= fb_edge][-SETTLE_PERIODS - 1:])))
-    print(f"probe: feedback edge at {fb_edge * 1e9:.3f} ns, ring at {ring_hz / 1e6:.1f} MHz over the "
-          f"{SETTLE_PERIODS} periods before it, which span {jitter * 1e12:.1f} ps", flush=True)
 
-    # Step with fb early, the pump on just after the first reference edge
-    ref_first, pump_on, stepped = step_timing(fb_edge, PHASE_STEP, 1 / F_REF)
-    print(f"reference from {ref_first * 1e9:.3f} ns, pump on at {pump_on * 1e9:.3f} ns, step at "
-          f"{stepped * 1e9:.3f} ns", flush=True)
-    deck = {"band": band, "code": code, "vctrl0": vctrl0, "ref_first": ref_first, "pump_on": pump_on, "step": step,
-            "stop": None}
-    cycles, held, details, t, waves, ref_edges, fb_edges = run_whole(env, deck, options, stepped, step)
-    repeat = fb_edges[np.argmin(np.abs(fb_edges - fb_edge))] - fb_edge
-    print(f"the whole run's feedback edge lies {repeat * 1e15:+.1f} fs from the probe's", flush=True)
+    # The model's tables, before the long run, so that a failure among them costs no transistor loop
+    tables = step_tables(env, table, band, curve, tap_delay, code)
 
-    # Phase errors from the stepped edge on
+    # Let the ring and bias settle at the lock point with the pump and reference off, and keep the state, as the
+    # loop bench's check run does
+    fb_settle = ring_settling(env, band, code, vctrl0, step)
+    fb_period, drift = settled_period(fb_settle)
+    print(f"ring settled for {RING_SETTLE * 1e9:.0f} ns: {N_DIV / fb_period / 1e6:.2f} MHz, fb period "
+          f"{fb_period * 1e9:.4f} ns, {drift:+.0f} ppm against the {SETTLE_WINDOW} periods before", flush=True)
+
+    # Restart from that state with the detector cleared and the pump enabled, and the reference 2 ns behind the
+    # next settled feedback edge (fb early)
+    first_fb = resumed_edge(fb_settle, RING_SETTLE, fb_period)
+    ref_first = first_fb + PHASE_STEP
+    print(f"restart: feedback edge planned at {first_fb * 1e9:.4f} ns, reference from {ref_first * 1e9:.4f} ns",
+          flush=True)
+    (folder / "whole_start.json").write_text(json.dumps(
+        {"corner": env["corner"], "band": band, "code": code, "vctrl0": vctrl0, "fb_period_s": fb_period,
+         "settle_drift_ppm": drift, "first_fb_s": first_fb, "ref_first_s": ref_first,
+         "curve": {f"{v:.5f}": curve[v] for v in sorted(curve)},
+         "taps": {name: float(value) for name, value in table.taps.items()}}, indent=1) + "\n")
+    deck = {"band": band, "code": code, "vctrl0": vctrl0, "ref_first": ref_first, "pump_on": None, "step": step,
+            "stop": None, "resume": "resume.ic"}
+    options = choose_options(env, "whole_op", deck)
+    cycles, held, details, t, waves, ref_edges, fb_edges = run_whole(env, deck, options, ref_first, step)
+
+    # Phase errors from the first reference edge, the step, on
+    fb_edges = fb_edges[fb_edges > ref_first - 0.5 / F_REF]
     paired, offsets = measure.phase_pairs(ref_edges, fb_edges, 1 / F_REF)
-    keep = paired > stepped - 0.25 / F_REF
-    paired, offsets = paired[keep], offsets[keep]
+    if abs(paired[0] - ref_edges[0]) > 0.25 / F_REF:
+        raise measure.MeasureError(f"the first reference edge at {ref_edges[0] * 1e9:.3f} ns has no feedback edge "
+                                   "in reach")
+    print(f"first feedback edge {(fb_edges[0] - first_fb) * 1e12:+.2f} ps from its planned time "
+          f"({fb_edges[0] * 1e9:.4f} against {first_fb * 1e9:.4f} ns); step as measured "
+          f"{offsets[0] * 1e9:+.4f} ns against {-PHASE_STEP * 1e9:+.1f} ns planned", flush=True)
+
+    # The model takes the step that the transistors saw, over the same edges up to lock
+    model_errors = phase_step(tables, band, code, N_DIV, vctrl0, step_s=float(offsets[0]), cycles=len(offsets))
+    print(f"model: phase error {model_errors[0] * 1e9:+.3f} ns at the step, "
+          f"{model_errors[-1] * 1e12:+.1f} ps after {len(model_errors)} cycles", flush=True)
+    agreement = loopmeasure.model_agreement_pct(np.arange(len(model_errors)) / F_REF, model_errors,
+                                                paired - paired[0], offsets, 1 / F_REF, count=len(offsets))
     static = measure.static_phase_s(details["offsets"])
     window_start = ref_edges[-LOCK_CYCLES - 1]
     vctrl_lock = float(np.mean(waves["vctrl"][t >= window_start]))
-    shared = min(len(model_errors), len(offsets))
-    agreement = loopmeasure.model_agreement_pct(np.arange(len(model_errors)) / F_REF, model_errors,
-                                                paired - paired[0], offsets, 1 / F_REF, count=shared)
-    least = int(np.argmin(offsets))
+    worst = int(np.argmax(np.abs(offsets)))
     pick = np.arange(0, len(t), max(1, len(t) // 4000))
     np.savetxt(folder / "whole_vctrl.csv", np.column_stack([t[pick], waves["vctrl"][pick]]), delimiter=",",
                header="time_s,vctrl_v", comments="")
-    np.savetxt(folder / "whole_phase.csv", np.column_stack([paired[:shared], offsets[:shared],
-                                                            model_errors[:shared]]),
+    np.savetxt(folder / "whole_phase.csv", np.column_stack([paired, offsets, model_errors]),
                delimiter=",", header="ref_edge_s,offset_s,model_offset_s", comments="")
 
     cpu = time.process_time() - started + sum(os.times()[2:4])
-    print(f"phase error {offsets[0] * 1e9:+.3f} ns at the step, least {offsets[least] * 1e9:+.3f} ns at edge "
-          f"{least}, {offsets[-1] * 1e12:+.1f} ps at the end", flush=True)
+    print(" edge  transistors ps  model ps", flush=True)
+    for k in range(0, len(offsets), 5):
+        print(f" {k:4d}  {offsets[k] * 1e12:14.1f}  {model_errors[k] * 1e12:8.1f}", flush=True)
+    print(f"phase error {offsets[0] * 1e9:+.3f} ns at the step, largest {offsets[worst] * 1e9:+.3f} ns at edge "
+          f"{worst}, {offsets[-1] * 1e12:+.1f} ps at the end", flush=True)
     print(f"lock {'held' if held else 'not held'} {cycles} reference cycles after the step: last {LOCK_CYCLES} "
           f"offsets span {details['spread_s'] * 1e12:.2f} ps, ring {details['ppm_error']:+.1f} ppm off", flush=True)
     print(f"vctrl {vctrl_lock:.4f} V in lock, {(vctrl_lock - vctrl0) * 1e3:+.1f} mV from the table's lock point",
           flush=True)
-    print(f"model against the whole loop over {shared} edges: {agreement:.1f}%", flush=True)
+    print(f"model against the whole loop over {len(offsets)} edges: {agreement:.1f}%", flush=True)
     spice.figure("whole_lock_held", int(held))
     spice.figure("whole_cycles", cycles)
+    spice.figure("whole_step_ns", offsets[0] * 1e9)
     spice.figure("whole_static_phase_ps", static * 1e12)
     spice.figure("whole_spread_ps", details["spread_s"] * 1e12)
     spice.figure("whole_ppm", details["ppm_error"])

@@ -1,9 +1,10 @@
 """Loop bench helper tests"""
 
+import numpy as np
 import pytest
 
 from havring import spice
-from havring.loop_bench import settled_period, write_snapshot
+from havring.loop_bench import resumed_edge, settled_period, write_snapshot
 from havring.measure import MeasureError
 
 
@@ -28,6 +29,42 @@ def test_settled_period_shows_a_ring_still_slowing():
 def test_settled_period_needs_two_windows():
     with pytest.raises(MeasureError):
         settled_period([20e-9 * k for k in range(8)])
+
+
+# First feedback edge after the restart
+
+def test_resumed_edge_is_the_next_settled_edge_past_the_lead():
+    print("last settled edge at 293 ns, 20 ns period, restart at 300 ns: next edges at 13, 33 ns")
+    assert resumed_edge([253e-9, 273e-9, 293e-9], 300e-9, 20e-9) == pytest.approx(13e-9)
+    print("last settled edge at 299 ns: next edge at 19 ns, since 1 ns lies within the 5 ns lead")
+    assert resumed_edge([279e-9, 299e-9], 300e-9, 20e-9) == pytest.approx(19e-9)
+    print("last settled edge at 282 ns: the edge at 2 ns lies within the 5 ns lead, so the next at 22 ns")
+    assert resumed_edge([262e-9, 282e-9], 300e-9, 20e-9) == pytest.approx(22e-9)
+    print("no lead: the edge at 2 ns")
+    assert resumed_edge([262e-9, 282e-9], 300e-9, 20e-9, lead_s=0) == pytest.approx(2e-9)
+
+
+def test_resumed_edge_matches_the_check_runs_first_rule():
+    print("edges from 275 to 300 ns against the first of three projected edges past 5 ns")
+    for last in (275.5e-9, 281e-9, 285e-9, 290e-9, 299.9e-9):
+        projected = last - 300e-9 + 20e-9 * np.arange(1, 4)
+        assert resumed_edge([last - 20e-9, last], 300e-9, 20e-9) == pytest.approx(projected[projected > 5e-9][0])
+
+
+@pytest.mark.parametrize("edges, settle, period, lead", [
+    ([], 300e-9, 20e-9, 5e-9),
+    ([280e-9, 270e-9], 300e-9, 20e-9, 5e-9),
+    ([250e-9, 301e-9], 300e-9, 20e-9, 5e-9),
+    ([240e-9, 250e-9], 300e-9, 20e-9, 5e-9),
+    ([280e-9, 290e-9], 300e-9, 0.0, 5e-9),
+    ([280e-9, 290e-9], 300e-9, 20e-9, -1e-9),
+    ([280e-9, float("nan")], 300e-9, 20e-9, 5e-9),
+    ([280e-9, 290e-9], None, 20e-9, 5e-9),
+])
+def test_resumed_edge_refuses_a_record_it_cannot_plan_from(edges, settle, period, lead):
+    print(f"edges {edges}, restart at {settle}, period {period}, lead {lead}")
+    with pytest.raises(MeasureError):
+        resumed_edge(edges, settle, period, lead_s=lead)
 
 
 # Snapshot of the settled state

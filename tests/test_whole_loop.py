@@ -1,54 +1,43 @@
-"""Whole loop timing tests"""
+"""Whole loop start tests"""
 
-import numpy as np
+import re
+
 import pytest
 
-from havring.measure import MeasureError
-from havring.whole_loop import settled_edge, step_timing
+from havring.loop_bench import PHASE_STEP, PORTS, loop_deck
 
 
-def test_settled_edge_is_the_first_after_the_settling_time():
-    print("feedback edges every 20 ns, settled from 300 ns")
-    edges = 1e-9 + 20e-9 * np.arange(25)
-    edge, span = settled_edge(edges, 300e-9)
-    assert edge == pytest.approx(301e-9)
-    assert span == pytest.approx(0, abs=1e-15)
+def resumed_deck(tmp_path, ref_first):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    env = {"vdd": 1.2, "header": tmp_path / "header.spice", "netlist": netlist, "dir": tmp_path}
+    return loop_deck(env, band=9, code=13, vctrl0=0.55, ref_first=ref_first, pump_on=None, stop=None, step=20e-12,
+                     resume="resume.ic")
 
 
-def test_settled_edge_reports_the_spread_of_the_periods_before_it():
-    print("ring slowing down: periods 19.0 to 19.8 ns")
-    periods = np.linspace(19e-9, 21e-9, 26)
-    edges = np.concatenate([[0.0], np.cumsum(periods)])
-    edge, span = settled_edge(edges, 200e-9, periods=4)
-    index = int(np.flatnonzero(edges > 200e-9)[0])
-    assert edge == edges[index]
-    assert span == pytest.approx(periods[index - 1] - periods[index - 4])
+def test_resumed_deck_starts_from_the_snapshot_with_the_pump_on(tmp_path):
+    print("the whole loop's deck: reference 2 ns behind a feedback edge planned at 13 ns, for a session")
+    deck = resumed_deck(tmp_path, 13e-9 + PHASE_STEP)
+    assert ".include resume.ic" in deck
+    assert ".control" not in deck
+    print("the detector starts cleared and the table's vctrl is not forced, the snapshot's is kept")
+    assert ".ic v(xtop.xpfd.rst)=0 v(xtop.xpfd.up_state)=0 v(xtop.xpfd.dn_state)=0" in deck
+    assert "v(xtop.vctrl)=" not in deck
+    print("the pump is tied on, with no timed enable")
+    ports = next(line for line in deck.splitlines() if line.startswith("xtop ")).split()[1:-1]
+    assert ports[PORTS.index("pump_en")] == "vddd"
+    assert "pump_en_src" not in deck
+    print("the ring runs and the divider is released from the start")
+    assert re.search(r"^vring_en ring_en_src 0 pwl\(0 1\.2 ", deck, re.M)
+    assert re.search(r"^vmmd_rst mmd_rst_src 0 pwl\(0 0\.0 \S+ 0\.0 \S+ 0\.0\)", deck, re.M)
 
 
-@pytest.mark.parametrize("edges, settle", [
-    (1e-9 + 20e-9 * np.arange(10), 500e-9),
-    (1e-9 + 20e-9 * np.arange(10), 50e-9),
-    ([1e-9, 2e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9, 7e-9], 5.5e-9),
-    ([1e-9, 2e-9], 1.5e-9),
-])
-def test_settled_edge_refuses_a_record_it_cannot_judge(edges, settle):
-    print(f"{len(edges)} edges, settling time {settle * 1e9:.1f} ns")
-    with pytest.raises(MeasureError):
-        settled_edge(edges, settle)
-
-
-def test_step_timing_places_the_step_one_period_after_the_first_reference_edge():
-    print("feedback edge at 301 ns, 2 ns step, 20 ns period")
-    first, pump, stepped = step_timing(301e-9, 2e-9, 20e-9)
-    assert stepped == pytest.approx(303e-9)
-    assert first == pytest.approx(283e-9)
-    assert pump == pytest.approx(284e-9)
-    assert first < pump < stepped - 2e-9
-
-
-@pytest.mark.parametrize("step, period, delay", [(0, 20e-9, 1e-9), (2e-9, -20e-9, 1e-9), (2e-9, 20e-9, 0),
-                                                 (2e-9, 20e-9, 18e-9)])
-def test_step_timing_refuses_bad_values(step, period, delay):
-    print(f"step {step}, period {period}, pump delay {delay}")
-    with pytest.raises(MeasureError):
-        step_timing(301e-9, step, period, pump_delay=delay)
+def test_resumed_deck_places_the_reference_behind_the_planned_edge(tmp_path):
+    print("reference edge at 15 ns: the source rises over the 40 ps before it, every 20 ns")
+    deck = resumed_deck(tmp_path, 15e-9)
+    found = re.search(r"^vref ref_src 0 pulse\(0 \{vdd\} (\S+) 40p 40p (\S+) (\S+)\)", deck, re.M)
+    assert found
+    delay, high, period = map(float, found.groups())
+    assert delay + 40e-12 == pytest.approx(15e-9)
+    assert period == pytest.approx(20e-9)
+    assert high == pytest.approx(10e-9 - 40e-12)
