@@ -36,7 +36,7 @@ layout_picture: layout
 loop: setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# Run the whole transistor loop from the phase step to lock at one corner (about 90 minutes of one thread, not in CI)
+# Run the whole transistor loop from the phase step to lock at one corner (37 to 49 minutes of one thread, not in CI)
 whole_loop: setup layout
 	signoff sim $(CONFIG) whole_loop --corner $(CORNER) -j 1 --out build/whole_loop/$(CORNER)
 

@@ -289,7 +289,7 @@ Pump enabled late in the settling run
    The first settling run enabled the pump 12 ns before the first feedback edge, and the phase error stayed at -2.07 ns for three cycles while the pump's bias came up, so the model and the settling run differed by 36% of the step. The pump is now on from the start, and the difference is 4% (``loop`` bench at tt).
 
 Static phase of the settling run at ss_hot
-   The settling run gives 50.2 ps of static phase at ss_hot, against 8.1 ps in the whole transistor loop (Whole transistor loop, below). Two causes add up, and neither is a static offset of the design.
+   The settling run gives 50.2 ps of static phase at ss_hot, against 7.6 ps in the whole transistor loop (Whole transistor loop, below). Two causes add up, and neither is a static offset of the design.
 
    First, the figure is the mean offset over the 20 cycles at which the lock rule first holds, and at ss_hot these still lie on the step's slow tail. Over cycles 61 to 80 after the step the offset fell from +53.9 to +43.8 ps, a span of 9.5 ps that just meets the rule's 10 ps (``loop`` bench at ss_hot in the release run of commit 93c546f, the same 50.19 ps as run (C)). Carried on past lock, the same deck (which gives the same 50.19 ps at 80 cycles) had a mean over the last 20 cycles that fell to +27.2 ps at 120 cycles, +19.1 ps at 150 and +17.5 ps at 200. The model's step from the same band, code and vctrl follows a similar tail and settles at +11.7 ps, within 1 ps by cycle 200, against +3.5 ps at tt and +2.5 ps at ff_cold (model run over 600 cycles on the release run's step tables).
 
@@ -301,9 +301,9 @@ Static phase of the settling run at ss_hot
 Whole transistor loop
 ---------------------
 
-``make whole_loop CORNER=ss_hot`` runs every analog block on transistors, with the extracted twin ring, from the 2 ns step to lock at one corner (``signoff sim signoff/havring.toml whole_loop``, about 90 minutes of one thread). It is not part of ``make test``, and no row of the specification uses the bench, so ``signoff run`` leaves it out. The band, pump code and starting vctrl are the loop bench's. The deck first runs 300 ns with the reference and the pump off, so that the ring and bias settle, and a probe run of the same deck times the first feedback edge after that. The reference then starts about 2 ns after the edge before it and the pump turns on 1 ns after the first reference edge, which only clears the detector. The step falls on the second reference edge, the first that the pump acts on. Lock is judged by the loop bench's rule every five cycles from 80 cycles after the step.
+``make whole_loop CORNER=ss_hot`` runs every analog block on transistors, with the extracted twin ring, from the 2 ns step to lock at one corner (``signoff sim signoff/havring.toml whole_loop``, 37 to 49 minutes of one thread). It is not part of ``make test``, and no row of the specification uses the bench, so ``signoff run`` leaves it out. The band, pump code and starting vctrl are the loop bench's, and the start is that of the loop bench's check run, through that bench's own functions. The whole analog part first runs 300 ns at the table's lock point with the reference and the pump off, so that the ring and bias settle, and ngspice's ``wrnodev`` keeps every node. The stepped run restarts from that state without the detector's and pump's nodes, with the detector cleared and the pump enabled from the start, and places the reference 2 ns behind the next feedback edge planned from the settled ring (fb early). Its first reference edge is the step and the first edge that the pump acts on. The reference buffer makes the step 53 to 103 ps larger than planned, so the model takes the step that the transistors measured at that edge and runs over the same edges up to lock. Lock is judged by the loop bench's rule every five cycles from 80 cycles after the step.
 
-The results below come from ``make whole_loop`` at tt and the same ``signoff sim`` command at ss_hot and ff_cold on commit 741d438, run in parallel on a loaded 8-core machine (schematics with the extracted ring). Cycles count from the stepped edge. Static phase is the mean offset over the last 20 cycles, and the model's agreement is the root of the summed squared differences over the summed squared transistor errors, taken over every edge up to lock.
+The results below come from ``signoff sim signoff/havring.toml whole_loop --corner C -j 1 --out build/whole_loop/C``, the command of ``make whole_loop CORNER=C``, at tt, ss_hot and ff_cold on commit 2591bc4, run in parallel with one core each on an 8-core machine shared with other jobs (schematics with the extracted ring). Cycles count from the stepped edge. Static phase is the magnitude of the mean offset over the last 20 cycles, and the model's agreement is the root of the summed squared differences over the summed squared transistor errors (``loopmeasure.model_agreement_pct``), taken over every edge from the step to lock.
 
 .. list-table::
    :header-rows: 1
@@ -317,53 +317,65 @@ The results below come from ``make whole_loop`` at tt and the same ``signoff sim
      - 5, 11
      - 18, 16
    * - Ring before the step (MHz)
-     - 999.5
-     - 1000.9
-     - 999.4
-   * - Phase error at the stepped edge (ns)
-     - -2.376
-     - -2.283
-     - -2.471
+     - 999.47
+     - 1000.98
+     - 999.41
+   * - Settled ring's last four periods against the four before (ppm)
+     - -4
+     - -27
+     - +4
+   * - First feedback edge against its planned time (ps)
+     - -0.35
+     - +0.18
+     - -3.10
+   * - Step as measured (ns)
+     - -2.071
+     - -2.103
+     - -2.053
    * - Largest phase error (ns)
-     - -3.673
-     - -4.061
-     - -3.578
+     - -2.071
+     - -2.103
+     - -2.053
+   * - Largest overshoot, transistors and model (ps)
+     - +239, +246
+     - +118, +229
+     - +307, +300
    * - Lock held after (cycles)
-     - 120
-     - 125
-     - 110
+     - 100
+     - 80
+     - 95
    * - Static phase (ps)
-     - 6.6
-     - 8.1
-     - 10.7
+     - 8.0
+     - 7.6
+     - 12.0
    * - Spread of the last 20 offsets (ps)
-     - 9.63
-     - 8.76
-     - 8.67
+     - 7.78
+     - 9.03
+     - 8.32
    * - Ring against 20 f_ref (ppm)
-     - +25.9
-     - +23.3
-     - +24.4
+     - +21.1
+     - +23.8
+     - +23.6
    * - vctrl in lock against the table's lock point (mV)
-     - -0.9
+     - -1.0
      - +2.1
-     - -1.9
+     - -1.8
    * - Model against the whole loop (%)
-     - 68.2
-     - 73.8
-     - 63.2
+     - 7.5
+     - 19.9
+     - 6.3
    * - CPU (s)
-     - 5608
-     - 5390
-     - 5457
+     - 2852
+     - 2194
+     - 2938
 
-The loop locks at every corner within 2 mV of the ring table's lock point. The model's agreement is poor because the stepped edges did not match the model's start, for the two reasons below, and it does not measure the model.
+The loop locks at every corner within 2.1 mV of the ring table's lock point, and the error never grows past the step: the largest is the stepped edge itself, where the first start's grew to -3.6 to -4.1 ns. ss_hot held lock at the first judgement, 80 cycles after the step. At tt and ff_cold the model follows the transistors within 7.5%, with the overshoot within 3%. Most of what remains lies in the tail, where the transistors end 11 and 15 ps early and still drifting and the model 14 and 8 ps late. At ss_hot the model is only just within 20%: its overshoot is 229 ps against the transistors' 118 ps, and it ends 45 ps late against 3 ps. The loop bench's check run also shows the model furthest from the transistors at ss_hot (model_match 12.3% against 3.4% at tt and ff_cold in run (D)). The cause has not been found. The CPU time is 41 to 54% of the first start's (5,390 to 5,610 s), because one 300 ns run replaces the probe's and the stepped run's own, and lock comes 15 to 45 cycles sooner. The ring, block-table and settling decks take 537 to 619 s of it (``scripts/deck_cpu.py``), and the stepped run the rest.
 
 Feedback edges that did not repeat
-   The stepped run's feedback edges came 0.31, 0.18 and 0.42 ns earlier than the probe's at tt, ss_hot and ff_cold, although the two decks differ only in the reference's and the pump's start, both after the timed edge, so the ring's phase after 300 ns differed by up to 0.14% between two decks that are the same up to that time. The step was 2.28 to 2.47 ns in place of 2 ns. The stepped run should start from the probe's own state, which ngspice can write with ``wrnodev`` as ``.ic`` lines, or time its reference from its own feedback edges.
+   The first start ran the deck 300 ns with the reference and the pump off, timed the first feedback edge after that in a probe run, and ran the same deck again with the reference placed from that edge (commit 741d438). The stepped run's feedback edges came 0.31, 0.18 and 0.42 ns earlier than the probe's at tt, ss_hot and ff_cold. The two decks differ only in the reference's and the pump's start, both after the timed edge, so the ring's phase after 300 ns differed by up to 0.14% between two decks that are the same up to that time. The step was 2.28 to 2.47 ns in place of 2 ns, and the model's agreement, 63 to 74%, did not measure the model. The stepped run now restarts from the settled run's own state, kept with ``wrnodev``, and the reference is placed from the next feedback edge planned from that run. The first feedback edge came within 3.1 ps of its planned time at every corner, and the step as measured was 2.05 to 2.10 ns.
 
 Pump start after pump_en
-   For about 40 ns after pump_en rose, the pump drew vctrl toward the fast side between its pulses. At ss_hot the mean of vctrl fell from 0.5125 V (310 to 317 ns) to 0.5064 V (330 to 337 ns), across a 2.3 ns dn pulse that should have raised it, and the phase error grew from -2.28 to -4.06 ns over three cycles before the loop turned it. The error grew in the same way at tt and ff_cold. A bench that compares with the model must turn the pump on several cycles before the step, with the loop already running, and step the reference by stretching one of its cycles as the model does.
+   The first start turned the pump on 1 ns after the first reference edge, one cycle before the step. For about 40 ns after pump_en rose, the pump drew vctrl toward the fast side between its pulses. At ss_hot the mean of vctrl fell from 0.5125 V (310 to 317 ns) to 0.5064 V (330 to 337 ns), across a 2.3 ns dn pulse that should have raised it, and the phase error grew from -2.28 to -4.06 ns over three cycles before the loop turned it. The error grew in the same way at tt and ff_cold. The restart now leaves the detector's and pump's nodes out, starts the detector cleared and the pump enabled in the operating point, as the loop bench's check run does (Pump enabled after the first reference edge, below), and the first reference edge is the step. The error now falls from the step at every corner, and the model follows it within 6.3 to 19.9%.
 
 Transistor check from a ring still starting
    The ten-cycle transistor run started the ring at 1 ns and placed the reference 0.5 ns after the first feedback edge near 19 ns, while the ring was still settling from ring_en, so it showed the ring's start-up rather than the loop's response. The bench now runs the whole analog part for 300 ns at the table's lock point with the pump and reference off, checks that the feedback period has settled (-1 ppm between the last two windows of four periods at tt), keeps every node's voltage with ngspice's ``wrnodev``, and starts the check run from that state with the reference 0.5 ns behind the next feedback edge. A restart from a ``wrnodev`` file continues the ring exactly, and the check run's first feedback edge came 0.07 ps from the time planned from the settling run (``loop`` bench at tt).

@@ -114,7 +114,7 @@ You need the machine's `signoff` command (the project's sign-off, `signoff help`
 | `make loop` | Installs the Python packages, then runs the main job at the typical corner: the loop bench, which settles the loop from a 2 ns step and checks ten cycles on transistors from a settled ring (`signoff sim signoff/havring.toml loop --corner tt`) |
 | `make test` | Installs the Python packages, draws the twin ring, runs the unit tests (pytest) and the whole sign-off of both configurations (`signoff run signoff/havring.toml` and `signoff run signoff/twinring.toml`) |
 
-`make model`, `make logic`, `make flow`, `make ring`, `make bench BENCH=cp` and `CORNER=ss_hot` run one bench at one corner while you design, and `make whole_loop CORNER=tt` runs the whole transistor loop from the 2 ns step (about 90 minutes of one thread, outside CI). `make layout` draws the twin ring into `build/layout/twinring.gds` with `layout/twinring.py`, which needs the klayout module of `PYTHON_EXE` (default `/opt/eda/bin/python3`), and `make layout_picture` redraws `doc/layout.png`. `make plots` draws the tuning curves, the lock transient and the phase noise by source from the last sign-off run's ring, loop and model benches. Every batch ngspice deck of the command benches ends its log with its own CPU time, and `python3 scripts/deck_cpu.py FOLDER` lists the decks of one run folder in the order they ran (Design notes, Model bench CPU time). `scripts/loop_by_hand.sh` runs the loop bench outside signoff at the typical corner with behavioural stand-ins (in `model/spice/`) for any blocks named on its command line.
+`make model`, `make logic`, `make flow`, `make ring`, `make bench BENCH=cp` and `CORNER=ss_hot` run one bench at one corner while you design, and `make whole_loop CORNER=tt` runs the whole transistor loop from the 2 ns step (37 to 49 minutes of one thread, outside CI). `make layout` draws the twin ring into `build/layout/twinring.gds` with `layout/twinring.py`, which needs the klayout module of `PYTHON_EXE` (default `/opt/eda/bin/python3`), and `make layout_picture` redraws `doc/layout.png`. `make plots` draws the tuning curves, the lock transient and the phase noise by source from the last sign-off run's ring, loop and model benches. Every batch ngspice deck of the command benches ends its log with its own CPU time, and `python3 scripts/deck_cpu.py FOLDER` lists the decks of one run folder in the order they ran (Design notes, Model bench CPU time). `scripts/loop_by_hand.sh` runs the loop bench outside signoff at the typical corner with behavioural stand-ins (in `model/spice/`) for any blocks named on its command line.
 
 ## Blocks
 
@@ -154,7 +154,7 @@ The logic is synthesisable SystemVerilog in `logic/`, one module a function, wit
 | `phwin` | deck, `bench/phwin.sp` | The phase window's four thresholds, driven by the real detector and the running divider and loaded by the real pump. |
 | `pfd`, `cp`, `pfdcp`, `lpf`, `vwin`, `bias`, `mmd`, `div8`, `drv` | decks in `bench/` | Block benches, each driven and loaded by its real neighbours, run by hand while designing. |
 
-The whole transistor loop with the phase window in the deck runs at about 26 ms of one thread a 20 ps step and needs about 35 minutes a corner to settle the step, over the specification's 30, so the loop bench takes the specification's two-run form, and each loop figure names its run. Lock and the static phase error come from the settling run, and the count, the correction's sign, power and duty from the transistor run. The static_phase figure is the mean offset over the 20 reference cycles at which the lock rule first holds after the 2 ns step, so at ss_hot its 50.2 ps still holds the step's slow tail and the effect of the behavioural feedback edge (design notes, Static phase of the settling run at ss_hot). `make whole_loop CORNER=tt` runs the whole transistor loop from the 2 ns step at one corner outside CI, and it gave 6.6, 8.1 and 10.7 ps at tt, ss_hot and ff_cold at its own first lock (design notes, Whole transistor loop). Lock is held when, over the last 20 reference cycles of the settling run, every feedback edge lies within 150 ps of its own reference edge with as many feedback as reference edges, the offsets vary by less than 10 ps and the ring runs within 100 ppm of 20 times the reference, and when the transistor run shows 20 ring cycles between successive feedback edges and an error that moves toward zero. model_match compares the model's 0.5 ns step with the transistor run at the ten reference edges from the first that the pump acts on, as sqrt(Σd²/Σe²), with d the model's phase error less the transistors' and e the transistors'. A loop gain 1.5 times the truth gives about 28% and one 1.1 times gives about 7% over those ten edges (`tests/test_loopmeasure.py`), and a model run on the tt tables of run (C) changes them by under one percentage point from 10 to 60 edges, so ten are enough. model_match_settling is the same figure against the settling run over its whole record.
+The whole transistor loop with the phase window in the deck runs at about 26 ms of one thread a 20 ps step and needs about 35 minutes a corner to settle the step, over the specification's 30, so the loop bench takes the specification's two-run form, and each loop figure names its run. Lock and the static phase error come from the settling run, and the count, the correction's sign, power and duty from the transistor run. The static_phase figure is the mean offset over the 20 reference cycles at which the lock rule first holds after the 2 ns step, so at ss_hot its 50.2 ps still holds the step's slow tail and the effect of the behavioural feedback edge (design notes, Static phase of the settling run at ss_hot). `make whole_loop CORNER=tt` runs the whole transistor loop at one corner outside CI, from the 2 ns step placed behind a feedback edge of the settled ring's saved state as in the loop bench's transistor run, and it gave 8.0, 7.6 and 12.0 ps at tt, ss_hot and ff_cold at its own first lock, with the model within 7.5, 19.9 and 6.3% of it over the edges from the step to lock (design notes, Whole transistor loop). Lock is held when, over the last 20 reference cycles of the settling run, every feedback edge lies within 150 ps of its own reference edge with as many feedback as reference edges, the offsets vary by less than 10 ps and the ring runs within 100 ppm of 20 times the reference, and when the transistor run shows 20 ring cycles between successive feedback edges and an error that moves toward zero. model_match compares the model's 0.5 ns step with the transistor run at the ten reference edges from the first that the pump acts on, as sqrt(Σd²/Σe²), with d the model's phase error less the transistors' and e the transistors'. A loop gain 1.5 times the truth gives about 28% and one 1.1 times gives about 7% over those ten edges (`tests/test_loopmeasure.py`), and a model run on the tt tables of run (C) changes them by under one percentage point from 10 to 60 edges, so ten are enough. model_match_settling is the same figure against the settling run over its whole record.
 
 The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loopmeasure.py` and `havring/blocks.py`, and the loop response's bandwidth and peaking in `model/measure.py`, with their tests in `tests/`. Nothing under `model/` imports from `havring/`.
 
