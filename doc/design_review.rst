@@ -176,7 +176,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - high
      - model_match compared the model with the settling run, whose ring is the same table interpolated the same way and whose divider is ideal, so an error of the table against the real ring counted 0%.
      - model_match compares the model's step with the transistor run edge by edge, at every corner, and the figure against the settling run stands as its own row, model_match_settling.
-     - ``loop`` bench at every corner (rows model_match and model_match_settling). On commit e8ecd84 with the machine loaded (``signoff sim signoff/havring.toml loop --corner C``), the model's step differed from the transistor run by 2.2, 11.1 and 3.6% at tt, ss_hot and ff_cold, and from the settling run by 8.3, 6.0 and 7.6%.
+     - ``loop`` bench at every corner (rows model_match and model_match_settling). On commit e8ecd84 with the machine loaded (``signoff sim signoff/havring.toml loop --corner C``), the model's step differed from the transistor run by 2.2, 11.1 and 3.6% at tt, ss_hot and ff_cold, and from the settling run by 8.3, 6.0 and 7.6%. The whole transistor loop from the 2 ns step, started from the settled ring's saved state (``signoff sim signoff/havring.toml whole_loop --corner C`` on commit 2591bc4, outside CI), held lock at every corner, and the model's step differed from it by 7.5, 19.9 and 6.3% over the edges from the step to lock (design notes, Whole transistor loop).
    * - 35
      - high
      - The agreement figure, the largest difference of phase error over the step's size, passed a loop gain from 0.68 to 1.5 times the truth.
@@ -212,7 +212,6 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - For the jitter estimate the model gave only the loop gain and the low-pass from reference to output, while the ring's noise needs the sampled high-pass 1/(1+L), the pump's noise a transfer weighted by its on-time, and the filter resistor's noise its own path through C1/(C1+C2).
      - ``model/jitter.py`` carries the three transfers and the pump's duty, and the model bench takes every source through them.
      - pytest cases with known answers (``tests/test_jitter.py``): the high-pass inside and outside the bandwidth and against one minus the low-pass, the pump transfer at 2πN/Icp, the resistor path through C1/(C1+C2) and its pole, and the integration of flat, 1/f² and spur spectra with the band's edges. The sources as the estimate sums them: the ring's density through the sampled high-pass at 10 kHz, the pump's density weighted by its on-time times the reference frequency (twice the on-time gives twice the density, and an on-time outside the reference period raises), and the resistor's 4kTR through C1/(C1+C2) and the control transfer at 10 kHz.
-     - pytest cases with known answers (``tests/test_jitter.py``): the high-pass inside and outside the bandwidth and against one minus the low-pass, the pump transfer at 2πN/Icp, the resistor path through C1/(C1+C2) and its pole, and the integration of flat, 1/f² and spur spectra with the band's edges.
    * - 46
      - low
      - Joining the twin ring stages' two-finger devices in the extracted netlist moved band 0 by 8.7%, though joining parallel fingers with summed widths and junctions should be exact, so the joining code and its reading of Magic's junctions were not understood.
