@@ -496,7 +496,14 @@ Gain window in the fast bands at ff_cold (open)
 
    The 3.0 µm top slice is kept, and the row stands in ``signoff/pending`` with its best figure, 0.713.
 
-   A fourth attempt spent the unused top of the range on the window. A standing coarse unit (3.25 µm side, 1.2u switch) on each stage node, switched by ring_en, slows every band by about four unit loads, so that the old fast bands drop out of the range. It was run with ``signoff sim signoff/havring.toml ring --corner C -j 1`` on the extracted ring, drawn with the unit at the far end of each stage's column (DRC clean and LVS matched by ``signoff run signoff/twinring.toml``). Band 0 at vtl fell by 20% at ff_cold and 23.5% at ss_hot, far more than the gain window gained. The least ratio at ff_cold rose only to 0.744 (band 0, 0.769 in band 1), because the new band 0 kept a lower ratio than the old band 4 of about the same speed (0.766). f_high at ss_hot fell to 1077 MHz, so the range leaves room for little more than the unit already tried. The attempt does not close the row, so it is not adopted and stays on the branch fingers (commit b18461f). The tt run was not made.
+   A fourth attempt spent the unused top of the range on the window. A standing coarse unit (3.25 µm side, 1.2u switch) on each stage node, switched by ring_en, slows every band by about four unit loads, so that the old fast bands drop out of the range. It was run with ``signoff sim signoff/havring.toml ring --corner C -j 1`` on the extracted ring, drawn with the unit at the far end of each stage's column (DRC clean and LVS matched by ``signoff run signoff/twinring.toml``). Band 0 at vtl fell by 20% at ff_cold and 23.5% at ss_hot, far more than the gain window gained. The least ratio at ff_cold rose only to 0.744 (band 0, 0.769 in band 1), because the new band 0 kept a lower ratio than the old band 4 of about the same speed (0.766). f_high at ss_hot fell to 1077 MHz, so the range leaves room for little more than the unit already tried. The attempt does not close the row, so it is not adopted, and the branch that held it was not kept. To rebuild it, add one coarse cell a stage node to ``analog/twinring.sp``, switched by ring_en, and draw each at the far end of its stage's column in ``layout/twinring.py``:
+
+   .. code-block:: spice
+
+      XC17 n1a n1b ring_en vssa ring_load side=3.25u wsw=1.2u
+      XC27 n2a n2b ring_en vssa ring_load side=3.25u wsw=1.2u
+
+   The tt run was not made.
 
    The ff_cold figures before the unit come from the same bench at commit c950ced, without mismatch samples, and the ss_hot figures before it from the cascoded header reference above (see Header channel-length modulation). unit_cap (2.85 and 3.68) and header_headroom (0.382 and 0.252 V) held at ff_cold and ss_hot with the unit. At tt the same bench at commit e950dc0 gave kvco_min_ratio 0.775 in band 4, with bands 0 to 8 between 0.775 and 0.786.
 
