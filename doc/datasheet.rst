@@ -5,12 +5,12 @@ havring is an integer-N charge-pump PLL hard macro in IHP SG13G2 that clocks the
 
 The loop is a phase-frequency detector, a 6-bit charge pump, a passive filter, a twin ring oscillator and a multi-modulus divider. The twin ring is two three-stage rings joined by a merging NAND and loaded by switched MIM capacitors between the rings. Thirty-two bands are set by the switches (band 0 is the fastest), and four analog-gated load slices in each stage, driven by the filter, tune within a band. Raising the control voltage adds load and slows the ring. A Johnson prescaler divides the ring by 8 for the logic's frequency counts, a phase window flags phase errors over about 1 ns (``err1``) and 2 ns (``err2``), and two clocked comparators report when the filter's capacitor leaves its window (``vc_high`` above vth, ``vc_low`` below vtl).
 
-The logic runs on ``ref_clk``. At power-up it counts every band, searches for the band that holds the target, sets the pump current from that band's measured slope, closes the loop and declares lock. While locked it watches for loss of lock, steps the band if the control voltage stays out of its window, and measures the output frequency against limits that you program. The logic is synthesisable SystemVerilog, and the logic bench of run (C) mapped it onto 5,340 sg13g2_stdcell cells. ``doc/logic.rst`` describes its internals.
+The logic runs on ``ref_clk``. At power-up it counts every band, searches for the band that holds the target, sets the pump current from that band's measured slope, closes the loop and declares lock. While locked it watches for loss of lock, steps the band if the control voltage stays out of its window, and measures the output frequency against limits that you program. The logic is synthesisable SystemVerilog, and the logic bench of run (E) mapped it onto 5,340 sg13g2_stdcell cells. ``doc/logic.rst`` describes its internals.
 
 Loop design
 -----------
 
-The filter is R = 15 kΩ in rppd in series with C1 = 40 pF, with C2 = 1.2 pF across both, the capacitors in cap_cmim. The pump's LSB is 2.5 µA nominal (2.44, 2.11 and 3.04 µA at code 16 at tt, ss_hot and ff_cold, measured on the schematic by the model bench of run (C)). After the band is chosen, the logic counts that band over 32 reference cycles with the filter preset to vlo and to vhi and sets the pump code to
+The filter is R = 15 kΩ in rppd in series with C1 = 40 pF, with C2 = 1.2 pF across both, the capacitors in cap_cmim. The pump's LSB is 2.5 µA nominal (2.44, 2.11 and 3.04 µA at code 16 at tt, ss_hot and ff_cold, measured on the schematic by the model bench of run (E)). After the band is chosen, the logic counts that band over 32 reference cycles with the filter preset to vlo and to vhi and sets the pump code to
 
    icp_trim = round(GAIN × N / (count at vlo − count at vhi))
 
@@ -517,7 +517,7 @@ trim_override applies TRIM value to the pump at once, in place of the code from 
 Performance
 -----------
 
-Every figure comes from run (C), the sign-off run named in the README's results (`.ci/run` on a clean clone of commit 8364498, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` after 72 minutes of wall time on 8 cores), and each table is printed from its logs by ``scripts/results_table.py``. The Source column names the netlist behind each row: the twin ring's Magic extraction (capacitance only), the schematics with their estimated junction, wire and bottom-plate loads, or the loop model, which is fed by block tables that the model bench measures on the extracted ring and the schematics at the same corner. In the loop bench's settling run the detector, phase window, pump, filter, comparators and bias are on transistors, and the ring and divider are behavioural, fitted to the extracted ring in the band that the search picks. Its transistor run holds the whole analog part for ten reference cycles after a 0.5 ns step, started from the ring and bias settled for 300 ns at the lock point.
+Every figure comes from run (E), the sign-off run named in the README's results (`.ci/run` on a clean clone of commit 149ccd3, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` after 28 minutes of wall time on 8 cores), and each table is printed from its logs by ``scripts/results_table.py``. The Source column names the netlist behind each row: the twin ring's Magic extraction (capacitance only), the schematics with their estimated junction, wire and bottom-plate loads, or the loop model, which is fed by block tables that the model bench measures on the extracted ring and the schematics at the same corner. In the loop bench's settling run the detector, phase window, pump, filter, comparators and bias are on transistors, and the ring and divider are behavioural, fitted to the extracted ring in the band that the search picks. Its transistor run holds the whole analog part for ten reference cycles after a 0.5 ns step, started from the ring and bias settled for 300 ns at the lock point.
 
 .. list-table:: Performance at the sign-off corners
    :header-rows: 1
@@ -534,19 +534,19 @@ Every figure comes from run (C), the sign-off run named in the README's results 
      - ≥ 1000
      - 1645
      - 1408
-     - 2041
+     - 2042
    * - f_low, band 31 at the corner's vth (MHz)
      - Extracted layout, ring bench
      - ≤ 800
      - 551
      - 451
-     - 742
+     - 741
    * - band_overlap (% of a band's fine range)
      - Extracted layout, ring bench
      - ≥ 25
      - 73.5
-     - 70.5
-     - 73.8
+     - 70.6
+     - 73.9
    * - monotonic, least band step at vmid (%)
      - Extracted layout, ring bench
      - ≥ 0.5
@@ -562,15 +562,15 @@ Every figure comes from run (C), the sign-off run named in the README's results 
    * - kvco_low, least gain over vtl to vth against vmid
      - Extracted layout, ring bench
      - ≥ 0.76
-     - 0.775
-     - 0.818
-     - 0.694
+     - 0.776
+     - 0.817
+     - 0.699
    * - kvco_high, greatest gain against vmid
      - Extracted layout, ring bench
      - ≤ 1.3
      - 1.162
-     - 1.044
-     - 1.226
+     - 1.049
+     - 1.233
    * - unit_cap, C_u / (2 C_in/31 + C_j)
      - Schematic cells, ring bench
      - ≥ 1.0
@@ -604,9 +604,9 @@ Every figure comes from run (C), the sign-off run named in the README's results 
    * - twin_pull (row at tt)
      - Extracted layout, ring bench
      - 0.25 to 0.75
-     - 0.474
+     - 0.476
      - 0.468
-     - 0.475
+     - 0.464
    * - span, band 0 over band 31 at vmid (stretch)
      - Extracted layout, ring bench
      -  
@@ -623,14 +623,44 @@ Every figure comes from run (C), the sign-off run named in the README's results 
      - Extracted layout, ring bench
      - -25 to 25
      - 3.1
-     - 6.7
-     - 4.5
+     - 6.6
+     - 4.6
    * - header_headroom, least drop across the header (V, own row)
      - Extracted layout, ring bench
      - ≥ 0.15
      - 0.319
-     - 0.252
-     - 0.382
+     - 0.253
+     - 0.383
+   * - band 0's fastest point, fast-band run (MHz)
+     - Extracted layout with schematic neighbours, ring bench
+     -  
+     - 1724
+     - 1457
+     - 2173
+   * - header drop in the fast-band run (V)
+     - Extracted layout with schematic neighbours, ring bench
+     -  
+     - 0.386
+     - 0.318
+     - 0.451
+   * - fast_divider, N = 16, 19, 20 exact there (own row)
+     - Schematic on the extracted ring, ring bench
+     - 1
+     - 1
+     - 1
+     - 1
+   * - fast_prescaler, div8 and Johnson count there (own row)
+     - Schematic on the extracted ring, ring bench
+     - 1
+     - 1
+     - 1
+     - 1
+   * - fast_driver, clk_out there (own row)
+     - Schematic on the extracted ring, ring bench
+     - 1
+     - 1
+     - 1
+     - 1
    * - drawn_ratio, band 0 drawn over bare schematic (own row)
      - Extracted layout over schematic, drawn bench
      - ≥ 0.8
@@ -652,9 +682,9 @@ Every figure comes from run (C), the sign-off run named in the README's results 
    * - lock_time, from reset, walk included (µs)
      - Model, model bench
      - ≤ 20
-     - 16.60
-     - 16.40
-     - 16.76
+     - 16.68
+     - 16.42
+     - 16.78
    * - bw_low, least bandwidth over the bands in use (MHz)
      - Model, model bench
      - ≥ 1.5
@@ -665,7 +695,7 @@ Every figure comes from run (C), the sign-off run named in the README's results 
      - Model, model bench
      - ≤ 3.5
      - 2.50
-     - 2.54
+     - 2.50
      - 2.43
    * - peaking (dB)
      - Model, model bench
@@ -712,7 +742,7 @@ Every figure comes from run (C), the sign-off run named in the README's results 
    * - static_phase (ps)
      - Schematic with a fitted ring, loop bench
      - ≤ 100
-     - 8.2
+     - 8.1
      - 50.2
      - 0.2
    * - power, vdda and vddd at 1.0 GHz (mW)
@@ -725,14 +755,20 @@ Every figure comes from run (C), the sign-off run named in the README's results 
      - Schematic with the extracted ring, loop bench
      - 40 to 60
      - 44.1
-     - 47.7
-     - 42.1
-   * - model_match, model against the settling run (%)
-     - Model against schematic, loop bench
+     - 47.6
+     - 42.2
+   * - model_match, model against the transistor run's 0.5 ns step (%)
+     - Model against schematic with the extracted ring, loop bench
      - ≤ 20
-     - 4.0
-     - 5.6
-     - 3.2
+     - 3.4
+     - 12.3
+     - 3.4
+   * - model_match_settling, model against the settling run's 2 ns step (%, own row)
+     - Model against schematic with a fitted ring, loop bench
+     - ≤ 20
+     - 8.3
+     - 6.0
+     - 7.7
    * - band in the loop
      - Model on the extracted layout, loop bench
      -  
@@ -749,7 +785,7 @@ Every figure comes from run (C), the sign-off run named in the README's results 
      - Schematic with the extracted ring's gain, spur bench
      - ≤ -33
      - -74.1
-     - -72.7
+     - -72.5
      - -71.9
    * - pump_match, source against sink over 0.40 to 0.75 V (%)
      - Schematic, spur bench
@@ -757,6 +793,36 @@ Every figure comes from run (C), the sign-off run named in the README's results 
      - 2.66
      - 3.10
      - 2.95
+   * - pump_step_min_faster (LSB, own row)
+     - Schematic, pump bench
+     - ≥ 0.5
+     - 0.989
+     - 0.989
+     - 0.989
+   * - pump_step_max_faster (LSB, own row)
+     - Schematic, pump bench
+     - ≤ 1.5
+     - 1.009
+     - 1.013
+     - 1.007
+   * - pump_step_min_slower (LSB, own row)
+     - Schematic, pump bench
+     - ≥ 0.5
+     - 0.978
+     - 0.909
+     - 0.988
+   * - pump_step_max_slower (LSB, own row)
+     - Schematic, pump bench
+     - ≤ 1.5
+     - 1.022
+     - 1.045
+     - 1.014
+   * - pump_monotonic, codes 1 to 63 (own row)
+     - Schematic, pump bench
+     - 1
+     - 1
+     - 1
+     - 1
    * - detector and pump offset, no mismatch (ps)
      - Schematic, spur bench
      -  
@@ -790,27 +856,27 @@ Every figure comes from run (C), the sign-off run named in the README's results 
    * - CPU time, ring bench (s)
      - Run log
      -  
-     - 648
-     - 694
-     - 649
+     - 468
+     - 474
+     - 465
    * - CPU time, model bench (s)
      - Run log
      -  
-     - 1751
-     - 1739
-     - 1658
+     - 960
+     - 935
+     - 921
    * - CPU time, loop bench (s)
      - Run log
      -  
-     - 1627
-     - 1469
-     - 1559
+     - 1053
+     - 943
+     - 1081
    * - CPU time, spur bench (s)
      - Run log
      -  
-     - 745
-     - 706
-     - 712
+     - 354
+     - 339
+     - 356
 
 Jitter (estimate)
 ~~~~~~~~~~~~~~~~~
@@ -830,44 +896,44 @@ The random jitter at 1.0 GHz, integrated from 10 kHz to 25 MHz, is an estimate f
    * - jitter, 10 kHz to 25 MHz at 1.0 GHz (ps rms)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      - ≤ 12
-     - 50.68
-     - 56.06
-     - 47.29
+     - 50.27
+     - 54.16
+     - 47.01
    * - ring devices (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 13.12
-     - 17.37
-     - 11.64
+     - 13.00
+     - 16.51
+     - 11.52
    * - header and bias (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 48.93
-     - 53.26
-     - 45.82
+     - 48.53
+     - 51.54
+     - 45.57
    * - filter and control node (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
      - 1.09
-     - 1.61
+     - 1.64
      - 0.65
    * - pump (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
      - 1.092
-     - 1.355
+     - 1.367
      - 0.797
    * - divider (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
      - 0.090
-     - 0.138
+     - 0.140
      - 0.056
    * - detector (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
      - 0.077
-     - 0.118
+     - 0.120
      - 0.048
 
 Logic implementation (stock flow)
@@ -926,19 +992,19 @@ The flow bench routes the logic through the stock OpenROAD flow for sg13g2_stdce
    * - CPU time, logic bench (s)
      - Run log
      -  
-     - 114
+     - 55
    * - CPU time, flow bench (s)
      - Run log
      -  
-     - 1177
+     - 536
 
 Limitations
 -----------
 
 This release does not yet meet or contain the following.
 
-* kvco_low is missed at ff_cold (0.694 against at least 0.76, run (C), extracted layout). The low gains are in bands 0 and 1, which run near 2 GHz and lie above the bands in use at that corner.
-* The random jitter estimate is 47.3 to 56.1 ps against 12 ps (run (C), model bench). The bias block's noise on the ring's header dominates it.
+* kvco_low is missed at ff_cold (0.699 against at least 0.76, run (E), extracted layout). The low gains are in bands 0 and 1, which run near 2 GHz and lie above the bands in use at that corner.
+* The random jitter estimate is 47.0 to 54.2 ps against 12 ps (run (E), model bench). The bias block's noise on the ring's header dominates it.
 * There is no reference-loss detector. The logic is clocked by ``ref_clk``, so if the reference stops, ``lock`` and ``out_en`` stay high and ``clk_out`` runs on while the loop drifts.
 * There is no power-down. ``preset`` is high in reset, through the open-loop steps and after a failed search, and the filter's preset string draws current whenever it is.
 * There is no top-level netlist with the ports of this datasheet yet. The analog part and the logic have not been simulated together on transistors. The logic runs against the loop model, and the loop bench drives the logic's pins from sources.

@@ -856,4 +856,7 @@ CI past 60 minutes
    * The own row bw_low_tt moves to a bandwidth bench, the same script with ``--bandwidth``, which measures the ring table, filter and pump exactly as the model bench does and runs at tt alone. It gave bw_min 1.93448 MHz, bw_max 2.50021 MHz and peaking 1.147 dB, the model bench's figures to the last digit, in 2.2 minutes of wall time and 289 s of CPU, so the pump fault now reruns 2 minutes of work in place of the whole model bench. The spec phase gains these 289 s at tt.
    * ``make signoff`` runs the twin ring's configuration beside the macro's, writes its log to ``build/twinring_signoff.log`` and prints it once both have ended. The twin ring's run took 6.2 minutes of wall time and 5.3 minutes of CPU alone.
 
-   On an idle machine the model bench at tt takes 1,017 s of CPU and the loop bench 1,144 s, against 1,751 and 1,627 s in run (C), where about eight ngspice runs shared the machine. Nearly all of CI's 335 minutes of one thread is this slowdown under load over about 190 minutes of work, so a machine of two cores would run CI in about 100 minutes, inside the 120 allowed but over the 200 minutes of one thread that were aimed at.
+   On the same 8-core machine, run side by side with nothing else, the model bench at tt took 1,017 s of CPU and the loop bench 1,144 s, against 1,751 and 1,627 s in run (C). In run (E) below, with CI's own eight-way load, they took 960 and 1,053 s, so the doubling of runs (C) and (D) did not come from CI's own load. Its cause was not found, and a CI run on a slower or busier host can take up to twice the times of run (E).
+
+Run (E)
+   ``.ci/run`` on a clean clone of commit 149ccd3, with an empty home folder and no shared folder beside it, ended SIGNOFF OPEN for ``signoff/havring.toml`` (54 of 56 rows met, with kvco_low at ff_cold and jitter open, and 2 of 3 faults caught, the DAC fault listed) and SIGNOFF PASS for ``signoff/twinring.toml`` after 28 minutes of wall time, with 723 pytest cases passed. The spec check took 26 minutes and the faults 2 minutes (the bandwidth bench under the DAC fault 279 s of CPU). The bench runs took 187 minutes of one thread over 38 runs: loop 943 to 1,081 s a corner, model 921 to 960 s, flow 536 s, ring 465 to 474 s, spur 339 to 356 s and the bandwidth bench 282 s. Every figure of the loop and model benches at tt matched the ``signoff sim`` runs of commit 9a3897a at tt, above, to the last digit.

@@ -18,33 +18,38 @@ To integrate the macro, you need `doc/datasheet.rst`. It gives the operating con
 
 ## Results
 
-The tables give the rows of the specification at the three sign-off corners from run (C): `.ci/run` on a clean clone of commit 8364498, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` after 72 minutes of wall time on 8 cores. `scripts/results_table.py` prints them from that run's logs. The twin ring is drawn, and every ring, model, loop and spur figure comes from its Magic extraction (capacitance only), with the other blocks as schematics with their estimated junction, wire and bottom-plate loads. The Source column names the netlist and the bench behind each row. The model rows come from the loop model, which is fed by block tables that the `model` bench measures on the extracted ring and the schematics at the same corner. signoff's own report calls these rows "on the schematic", because the other blocks are schematics, while the ring's netlist in them is the extracted one.
+The tables give the rows of the specification at the three sign-off corners from run (E): `.ci/run` on a clean clone of commit 149ccd3, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` after 28 minutes of wall time on 8 cores. The clone had no shared folder beside it, so signoff's comparison with the locked limits read N/A in that run. `scripts/results_table.py` prints the tables from that run's logs. The twin ring is drawn, and every ring, model, loop and spur figure comes from its Magic extraction (capacitance only), with the other blocks as schematics with their estimated junction, wire and bottom-plate loads. The Source column names the netlist and the bench behind each row. The model rows come from the loop model, which is fed by block tables that the `model` bench measures on the extracted ring and the schematics at the same corner. signoff's own report calls these rows "on the schematic", because the other blocks are schematics, while the ring's netlist in them is the extracted one.
 
 | Row | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| f_high, band 0 at the corner's vtl (MHz) | Extracted layout, ring bench | ≥ 1000 | 1645 | 1408 | 2041 |
-| f_low, band 31 at the corner's vth (MHz) | Extracted layout, ring bench | ≤ 800 | 551 | 451 | 742 |
-| band_overlap (% of a band's fine range) | Extracted layout, ring bench | ≥ 25 | 73.5 | 70.5 | 73.8 |
+| f_high, band 0 at the corner's vtl (MHz) | Extracted layout, ring bench | ≥ 1000 | 1645 | 1408 | 2042 |
+| f_low, band 31 at the corner's vth (MHz) | Extracted layout, ring bench | ≤ 800 | 551 | 451 | 741 |
+| band_overlap (% of a band's fine range) | Extracted layout, ring bench | ≥ 25 | 73.5 | 70.6 | 73.9 |
 | monotonic, least band step at vmid (%) | Extracted layout, ring bench | ≥ 0.5 | 1.55 | 1.61 | 1.47 |
 | analog_worth (unit loads) | Extracted layout, ring bench | ≥ 1.5 | 4.14 | 3.91 | 4.22 |
-| kvco_low, least gain over vtl to vth against vmid | Extracted layout, ring bench | ≥ 0.76 | 0.775 | 0.818 | 0.694 |
-| kvco_high, greatest gain against vmid | Extracted layout, ring bench | ≤ 1.3 | 1.162 | 1.044 | 1.226 |
+| kvco_low, least gain over vtl to vth against vmid | Extracted layout, ring bench | ≥ 0.76 | 0.776 | 0.817 | 0.699 |
+| kvco_high, greatest gain against vmid | Extracted layout, ring bench | ≤ 1.3 | 1.162 | 1.049 | 1.233 |
 | unit_cap, C_u / (2 C_in/31 + C_j) | Schematic cells, ring bench | ≥ 1.0 | 3.26 | 3.68 | 2.85 |
 | C_u, unit MIM (fF) | Schematic cells, ring bench |  | 4.10 | 4.48 | 3.71 |
 | C_in, stage input (fF) | Schematic cells, ring bench |  | 15.18 | 14.42 | 16.03 |
 | C_j, unit switch junction (fF) | Schematic cells, ring bench |  | 0.277 | 0.289 | 0.268 |
 | fixed load on a stage node (fF) | Extracted layout, ring bench |  | 24.8 | 24.7 | 25.0 |
-| twin_pull (row at tt) | Extracted layout, ring bench | 0.25 to 0.75 | 0.474 | 0.468 | 0.475 |
+| twin_pull (row at tt) | Extracted layout, ring bench | 0.25 to 0.75 | 0.476 | 0.468 | 0.464 |
 | span, band 0 over band 31 at vmid (stretch) | Extracted layout, ring bench |  | 2.70 | 2.84 | 2.49 |
 | f_mid, band 15 at vmid (MHz, stretch) | Extracted layout, ring bench |  | 817 | 676 | 1078 |
-| supply_pushing, band 15 at vmid (%/V, own row) | Extracted layout, ring bench | -25 to 25 | 3.1 | 6.7 | 4.5 |
-| header_headroom, least drop across the header (V, own row) | Extracted layout, ring bench | ≥ 0.15 | 0.319 | 0.252 | 0.382 |
+| supply_pushing, band 15 at vmid (%/V, own row) | Extracted layout, ring bench | -25 to 25 | 3.1 | 6.6 | 4.6 |
+| header_headroom, least drop across the header (V, own row) | Extracted layout, ring bench | ≥ 0.15 | 0.319 | 0.253 | 0.383 |
+| band 0's fastest point, fast-band run (MHz) | Extracted layout with schematic neighbours, ring bench |  | 1724 | 1457 | 2173 |
+| header drop in the fast-band run (V) | Extracted layout with schematic neighbours, ring bench |  | 0.386 | 0.318 | 0.451 |
+| fast_divider, N = 16, 19, 20 exact there (own row) | Schematic on the extracted ring, ring bench | 1 | 1 | 1 | 1 |
+| fast_prescaler, div8 and Johnson count there (own row) | Schematic on the extracted ring, ring bench | 1 | 1 | 1 | 1 |
+| fast_driver, clk_out there (own row) | Schematic on the extracted ring, ring bench | 1 | 1 | 1 | 1 |
 | drawn_ratio, band 0 drawn over bare schematic (own row) | Extracted layout over schematic, drawn bench | ≥ 0.8 | 0.856 | 0.842 | 0.874 |
 | band 0 at vmid, drawn (MHz) | Extracted layout, drawn bench |  | 1527 | 1314 | 1904 |
 | band 0 at vmid, bare schematic (MHz) | Schematic, drawn bench |  | 1782 | 1560 | 2178 |
-| lock_time, from reset, walk included (µs) | Model, model bench | ≤ 20 | 16.60 | 16.40 | 16.76 |
+| lock_time, from reset, walk included (µs) | Model, model bench | ≤ 20 | 16.68 | 16.42 | 16.78 |
 | bw_low, least bandwidth over the bands in use (MHz) | Model, model bench | ≥ 1.5 | 1.93 | 1.98 | 2.01 |
-| bw_high, greatest bandwidth (MHz) | Model, model bench | ≤ 3.5 | 2.50 | 2.54 | 2.43 |
+| bw_high, greatest bandwidth (MHz) | Model, model bench | ≤ 3.5 | 2.50 | 2.50 | 2.43 |
 | peaking (dB) | Model, model bench | ≤ 2 | 1.15 | 0.97 | 1.31 |
 | monitor error at N = 16 and 20 (%) | Model, model bench | ≤ 0.1 | 0.000 | 0.000 | 0.000 |
 | drift_hold (1 held) | Model, model bench | 1 | 1 | 1 | 1 |
@@ -52,35 +57,41 @@ The tables give the rows of the specification at the three sign-off corners from
 | divider errors at N = 16 to 20 | Schematic, model bench | 0 | 0 | 0 | 0 |
 | prescaler_recovery, worst of 16 starts (cycles) | Schematic, model bench | ≤ 8 | 5 | 5 | 5 |
 | lock_tt and lock_all (1 held) | Schematic with the extracted ring, loop bench | 1 | 1 | 1 | 1 |
-| static_phase (ps) | Schematic with a fitted ring, loop bench | ≤ 100 | 8.2 | 50.2 | 0.2 |
+| static_phase (ps) | Schematic with a fitted ring, loop bench | ≤ 100 | 8.1 | 50.2 | 0.2 |
 | power, vdda and vddd at 1.0 GHz (mW) | Schematic with the extracted ring, loop bench | ≤ 14 at tt | 2.07 | 1.76 | 2.52 |
-| duty at clk_out (%) | Schematic with the extracted ring, loop bench | 40 to 60 | 44.1 | 47.7 | 42.1 |
-| model_match, model against the settling run (%) | Model against schematic, loop bench | ≤ 20 | 4.0 | 5.6 | 3.2 |
+| duty at clk_out (%) | Schematic with the extracted ring, loop bench | 40 to 60 | 44.1 | 47.6 | 42.2 |
+| model_match, model against the transistor run's 0.5 ns step (%) | Model against schematic with the extracted ring, loop bench | ≤ 20 | 3.4 | 12.3 | 3.4 |
+| model_match_settling, model against the settling run's 2 ns step (%, own row) | Model against schematic with a fitted ring, loop bench | ≤ 20 | 8.3 | 6.0 | 7.7 |
 | band in the loop | Model on the extracted layout, loop bench |  | 9 | 5 | 18 |
 | pump code in the loop | Model on the extracted layout, loop bench |  | 13 | 11 | 16 |
-| spur, reference spur (dBc, row at ss_hot) | Schematic with the extracted ring's gain, spur bench | ≤ -33 | -74.1 | -72.7 | -71.9 |
+| spur, reference spur (dBc, row at ss_hot) | Schematic with the extracted ring's gain, spur bench | ≤ -33 | -74.1 | -72.5 | -71.9 |
 | pump_match, source against sink over 0.40 to 0.75 V (%) | Schematic, spur bench | ≤ 5 | 2.66 | 3.10 | 2.95 |
+| pump_step_min_faster (LSB, own row) | Schematic, pump bench | ≥ 0.5 | 0.989 | 0.989 | 0.989 |
+| pump_step_max_faster (LSB, own row) | Schematic, pump bench | ≤ 1.5 | 1.009 | 1.013 | 1.007 |
+| pump_step_min_slower (LSB, own row) | Schematic, pump bench | ≥ 0.5 | 0.978 | 0.909 | 0.988 |
+| pump_step_max_slower (LSB, own row) | Schematic, pump bench | ≤ 1.5 | 1.022 | 1.045 | 1.014 |
+| pump_monotonic, codes 1 to 63 (own row) | Schematic, pump bench | 1 | 1 | 1 | 1 |
 | detector and pump offset, no mismatch (ps) | Schematic, spur bench |  | 15.3 | 37.2 | 22.6 |
 | err1 with fb late (ns, own row) | Schematic, phwin deck | 0.7 to 1.3 | 0.950 | 1.157 | 0.735 |
 | err1 with fb early (ns, own row) | Schematic, phwin deck | 0.7 to 1.3 | 1.000 | 1.233 | 0.784 |
 | err2 with fb late (ns, own row) | Schematic, phwin deck | 1.5 to 2.5 | 1.888 | 2.327 | 1.522 |
 | err2 with fb early (ns, own row) | Schematic, phwin deck | 1.5 to 2.5 | 1.953 | 2.404 | 1.514 |
-| CPU time, ring bench (s) | Run log |  | 648 | 694 | 649 |
-| CPU time, model bench (s) | Run log |  | 1751 | 1739 | 1658 |
-| CPU time, loop bench (s) | Run log |  | 1627 | 1469 | 1559 |
-| CPU time, spur bench (s) | Run log |  | 745 | 706 | 712 |
+| CPU time, ring bench (s) | Run log |  | 468 | 474 | 465 |
+| CPU time, model bench (s) | Run log |  | 960 | 935 | 921 |
+| CPU time, loop bench (s) | Run log |  | 1053 | 943 | 1081 |
+| CPU time, spur bench (s) | Run log |  | 354 | 339 | 356 |
 
 The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench takes it at the lock point of 1.0 GHz at each corner from the extracted ring's impulse sensitivity and the blocks' `.noise` runs, through the loop model's transfers (design notes, Jitter estimate). `doc/phase_noise.png` shows the phase noise by source at the worst corner.
 
 | Row | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| jitter, 10 kHz to 25 MHz at 1.0 GHz (ps rms) | Model with .noise and the extracted ring's ISF, model bench (estimate) | ≤ 12 | 50.68 | 56.06 | 47.29 |
-| ring devices (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 13.12 | 17.37 | 11.64 |
-| header and bias (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 48.93 | 53.26 | 45.82 |
-| filter and control node (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.09 | 1.61 | 0.65 |
-| pump (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.092 | 1.355 | 0.797 |
-| divider (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.090 | 0.138 | 0.056 |
-| detector (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.077 | 0.118 | 0.048 |
+| jitter, 10 kHz to 25 MHz at 1.0 GHz (ps rms) | Model with .noise and the extracted ring's ISF, model bench (estimate) | ≤ 12 | 50.27 | 54.16 | 47.01 |
+| ring devices (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 13.00 | 16.51 | 11.52 |
+| header and bias (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 48.53 | 51.54 | 45.57 |
+| filter and control node (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.09 | 1.64 | 0.65 |
+| pump (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.092 | 1.367 | 0.797 |
+| divider (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.090 | 0.140 | 0.056 |
+| detector (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.077 | 0.120 | 0.048 |
 
 The logic's rows come from the benches that no corner bears on: the logic bench (RTL in Icarus against the model) and the flow bench (the routed logic, timed at the flow's slow and fast corners with a 5% derate, its power at the typical corner).
 
@@ -96,14 +107,12 @@ The logic's rows come from the benches that no corner bears on: the logic bench 
 | logic_power at the typical corner (mW) | Routed logic, flow bench | ≤ 1.5 | 1.485 |
 | wrap counter lag, slow corner (ns, own row) | Routed logic, flow bench | ≤ 2.84 | 1.040 |
 | wrap counter lag, fast corner (ns, own row) | Routed logic, flow bench | ≤ 1.94 | 0.430 |
-| CPU time, logic bench (s) | Run log |  | 114 |
-| CPU time, flow bench (s) | Run log |  | 1177 |
+| CPU time, logic bench (s) | Run log |  | 55 |
+| CPU time, flow bench (s) | Run log |  | 536 |
 
-The five fixed-seed mismatch samples at tt give a least overlap of 72.3 to 74.2% and a least band step of 1.51 to 1.53% (ring bench), and detector and pump offsets of 24.6, 40.1, 40.1, 16.4 and 15.5 ps (spur bench, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. All four planted faults were caught. The bench runs of (C) took 319 minutes of one thread together (34 runs, faults included, besides the three phase-window deck runs, which print no CPU figure), about 1.6 times the 200 minutes that a machine of two cores could run within CI's limit. The model and loop benches take 1,470 to 1,750 s a corner and the flow bench 1,177 s (design notes, Model bench CPU time).
+The five fixed-seed mismatch samples at tt give a least overlap of 72.5 to 74.3% and a least band step of 1.49 to 1.53% (ring bench), and detector and pump offsets of 24.6, 40.1, 40.1, 16.4 and 15.5 ps (spur bench, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. The bandwidth bench, which carries bw_low_tt for the planted pump fault, gave the model bench's 1.934 MHz at tt. Three of the four planted faults were caught. The DAC fault was not, because the codes in use at tt do not use the halved bit, and it stands in `signoff/pending` as a listed miss. The bench runs of (E) took 187 minutes of one thread together (38 runs, faults and the twin ring's drawn bench included, besides the three phase-window deck runs, which print no CPU figure), the spec check 26 minutes of wall time and the faults 2 minutes.
 
-Two rows are missed in run (C): kvco_low at ff_cold, in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. A filter on the header's gate, built and run at tt, takes the estimate to 16.2 ps, and the ring's own flicker noise then sets most of what remains (design notes, Header gate filter (built, not adopted)). The stretch rows jitter_stretch and duty_stretch (42.1% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
-
-Run (D), `.ci/run` on a clean clone of commit 5c88e37 with an empty home folder, ended SIGNOFF FAIL for `signoff/havring.toml` after 62 minutes of wall time on 8 cores, so `signoff/twinring.toml` was not run and the tables above stay those of run (C). Its spec check was OPEN with 53 of 55 rows met (kvco_low at ff_cold, 0.699, and jitter missed as listed). The failure was the planted DAC fault, which bw_low_tt no longer catches now that the pump table holds every code (`signoff/pending`, havring:faults:dac_bit4_halved). Its figures for the rows added since run (C): model_match against the transistor run 3.4, 12.3 and 3.4% at tt, ss_hot and ff_cold, and model_match_settling 8.3, 6.0 and 7.7%. The fast-band run passed at 1724, 1457 and 2173 MHz (fast_divider, fast_prescaler and fast_driver all 1). The pump bench found the DAC monotonic, with steps of 0.91 to 1.05 LSB. The jitter estimate gave 50.3, 54.2 and 47.0 ps. The bench runs took 335 minutes of one thread, and the spec check took 45 minutes of wall time and the faults 17.
+Two rows are missed in run (E): kvco_low at ff_cold (0.699), in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. A filter on the header's gate, built and run at tt, takes the estimate to 16.2 ps, and the ring's own flicker noise then sets most of what remains (design notes, Header gate filter (built, not adopted)). The stretch rows jitter_stretch and duty_stretch (42.2% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
 
 ## Using the project
 
@@ -166,7 +175,7 @@ The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loo
 - `doc/design_notes.rst`: design failures met while building, with cause and fix.
 - `doc/corner_crossings.rst`: the block benches, and the ring and loop benches on the extracted ring, at the crossings of the supply, temperature and passive ranges.
 - `doc/logic.rst`: the logic's power-up sequence, rules and registers.
-- `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png`: drawn by `scripts/plot_tuning.py`, `scripts/plot_lock.py` and `scripts/plot_phase_noise.py` (`make plots`) from run (C): the tt runs of the ring and loop benches on the extracted ring (the lock transient is the settling run's), and the model bench's jitter estimate at its worst corner (ss_hot).
+- `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png`: drawn by `scripts/plot_tuning.py`, `scripts/plot_lock.py` and `scripts/plot_phase_noise.py` (`make plots`) from run (E): the tt runs of the ring and loop benches on the extracted ring (the lock transient is the settling run's), and the model bench's jitter estimate at its worst corner (ss_hot).
 - `doc/layout.png`: the twin ring's layout, drawn by `scripts/plot_layout.py` (`make layout_picture`).
 
 ## Continuous integration
