@@ -31,7 +31,7 @@ RING_SETTLE = 300e-9
 SETTLE_WINDOW = 4
 # The restarted run's first feedback edge comes at least this long after its start, so that the buffers of the
 # reference and the held logic levels have settled before it
-RESUME_LEAD = 5e-9
+RESUME_AHEAD = 5e-9
 FB_CYCLES = 2
 FB_SHARPNESS = 400
 SETTLE_TMAX = 100e-12
@@ -231,8 +231,8 @@ def ring_settling(env, band, code, vctrl0, step):
     return edges
 
 
-def resumed_edge(fb_edges, settle_s, period_s, lead_s=RESUME_LEAD):
-    """Time of the first feedback edge at least lead_s into a run restarted from the state at settle_s.
+def resumed_edge(fb_edges, settle_s, period_s, ahead_s=RESUME_AHEAD):
+    """Time of the first feedback edge at least ahead_s into a run restarted from the state at settle_s.
 
     The edge is planned from the last feedback edge before settle_s at the settled period, and given in the
     restarted run's time, which starts at zero.
@@ -242,16 +242,16 @@ def resumed_edge(fb_edges, settle_s, period_s, lead_s=RESUME_LEAD):
         raise measure.MeasureError("no feedback edge to plan the restart from")
     if np.any(np.diff(edges) <= 0):
         raise measure.MeasureError("feedback edges are not strictly increasing")
-    values = [settle_s, period_s, lead_s]
+    values = [settle_s, period_s, ahead_s]
     if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values):
-        raise measure.MeasureError("settling time, period and lead must be finite numbers")
-    if period_s <= 0 or lead_s < 0:
-        raise measure.MeasureError("the period must be positive and the lead not negative")
+        raise measure.MeasureError("settling time, period and time ahead must be finite numbers")
+    if period_s <= 0 or ahead_s < 0:
+        raise measure.MeasureError("the period must be positive and the time ahead not negative")
     since = settle_s - edges[-1]
     if since < 0 or since >= 2 * period_s:
         raise measure.MeasureError(f"the last feedback edge lies {since * 1e9:.2f} ns before the restart, not "
                                    f"within two periods of {period_s * 1e9:.2f} ns")
-    cycles = max(1, int(np.floor((lead_s + since) / period_s)) + 1)
+    cycles = max(1, int(np.floor((ahead_s + since) / period_s)) + 1)
     return float(cycles * period_s - since)
 
 

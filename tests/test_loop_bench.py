@@ -33,15 +33,15 @@ def test_settled_period_needs_two_windows():
 
 # First feedback edge after the restart
 
-def test_resumed_edge_is_the_next_settled_edge_past_the_lead():
+def test_resumed_edge_is_the_next_settled_edge_past_the_time_ahead():
     print("last settled edge at 293 ns, 20 ns period, restart at 300 ns: next edges at 13, 33 ns")
     assert resumed_edge([253e-9, 273e-9, 293e-9], 300e-9, 20e-9) == pytest.approx(13e-9)
-    print("last settled edge at 299 ns: next edge at 19 ns, since 1 ns lies within the 5 ns lead")
+    print("last settled edge at 299 ns: next edge at 19 ns, since 1 ns lies within the 5 ns ahead")
     assert resumed_edge([279e-9, 299e-9], 300e-9, 20e-9) == pytest.approx(19e-9)
-    print("last settled edge at 282 ns: the edge at 2 ns lies within the 5 ns lead, so the next at 22 ns")
+    print("last settled edge at 282 ns: the edge at 2 ns lies within the 5 ns ahead, so the next at 22 ns")
     assert resumed_edge([262e-9, 282e-9], 300e-9, 20e-9) == pytest.approx(22e-9)
-    print("no lead: the edge at 2 ns")
-    assert resumed_edge([262e-9, 282e-9], 300e-9, 20e-9, lead_s=0) == pytest.approx(2e-9)
+    print("nothing ahead: the edge at 2 ns")
+    assert resumed_edge([262e-9, 282e-9], 300e-9, 20e-9, ahead_s=0) == pytest.approx(2e-9)
 
 
 def test_resumed_edge_matches_the_check_runs_first_rule():
@@ -51,7 +51,7 @@ def test_resumed_edge_matches_the_check_runs_first_rule():
         assert resumed_edge([last - 20e-9, last], 300e-9, 20e-9) == pytest.approx(projected[projected > 5e-9][0])
 
 
-@pytest.mark.parametrize("edges, settle, period, lead", [
+@pytest.mark.parametrize("edges, settle, period, ahead", [
     ([], 300e-9, 20e-9, 5e-9),
     ([280e-9, 270e-9], 300e-9, 20e-9, 5e-9),
     ([250e-9, 301e-9], 300e-9, 20e-9, 5e-9),
@@ -61,10 +61,10 @@ def test_resumed_edge_matches_the_check_runs_first_rule():
     ([280e-9, float("nan")], 300e-9, 20e-9, 5e-9),
     ([280e-9, 290e-9], None, 20e-9, 5e-9),
 ])
-def test_resumed_edge_refuses_a_record_it_cannot_plan_from(edges, settle, period, lead):
-    print(f"edges {edges}, restart at {settle}, period {period}, lead {lead}")
+def test_resumed_edge_refuses_a_record_it_cannot_plan_from(edges, settle, period, ahead):
+    print(f"edges {edges}, restart at {settle}, period {period}, ahead {ahead}")
     with pytest.raises(MeasureError):
-        resumed_edge(edges, settle, period, lead_s=lead)
+        resumed_edge(edges, settle, period, ahead_s=ahead)
 
 
 # Snapshot of the settled state
