@@ -859,4 +859,4 @@ CI past 60 minutes
    On the same 8-core machine, run side by side with nothing else, the model bench at tt took 1,017 s of CPU and the loop bench 1,144 s, against 1,751 and 1,627 s in run (C). In run (E) below, with CI's own eight-way load, they took 960 and 1,053 s, so the doubling of runs (C) and (D) did not come from CI's own load. Its cause was not found, and a CI run on a slower or busier host can take up to twice the times of run (E).
 
 Run (E)
-   ``.ci/run`` on a clean clone of commit 149ccd3, with an empty home folder and no shared folder beside it, ended SIGNOFF OPEN for ``signoff/havring.toml`` (54 of 56 rows met, with kvco_low at ff_cold and jitter open, and 2 of 3 faults caught, the DAC fault listed) and SIGNOFF PASS for ``signoff/twinring.toml`` after 28 minutes of wall time, with 723 pytest cases passed. The spec check took 26 minutes and the faults 2 minutes (the bandwidth bench under the DAC fault 279 s of CPU). The bench runs took 187 minutes of one thread over 38 runs: loop 943 to 1,081 s a corner, model 921 to 960 s, flow 536 s, ring 465 to 474 s, spur 339 to 356 s and the bandwidth bench 282 s. Every figure of the loop and model benches at tt matched the ``signoff sim`` runs of commit 9a3897a at tt, above, to the last digit.
+   ``.ci/run`` on a clean clone of commit 149ccd3, with an empty home folder and no shared folder beside it, ended SIGNOFF OPEN for ``signoff/havring.toml`` (54 of 56 rows met, with kvco_low at ff_cold and jitter open, and 2 of 3 faults caught, the DAC fault listed) and SIGNOFF PASS for ``signoff/twinring.toml`` after 28 minutes of wall time, with 723 pytest cases passed. The spec check took 26 minutes and the faults 2 minutes (the bandwidth bench under the DAC fault 279 s of CPU). The bench runs took 187 minutes of one thread over 38 runs: loop 943 to 1,081 s a corner, model 921 to 960 s, flow 536 s, ring 465 to 474 s, spur 339 to 356 s and the bandwidth bench 282 s. Every figure of the loop and model benches at tt matched the ``signoff sim`` runs of commit 9a3897a at tt, above, to the last digit. A second clean-clone run of ``.ci/run`` on commit 3f0c4af, which changes only documents and one name since 149ccd3, gave every figure of run (E) again in 31 minutes of wall time and 206 minutes of one thread, so the time varies by about 10% from run to run and sits near the 200 minutes aimed at.
