@@ -671,7 +671,7 @@ Bias noise on the ring's header (open)
    A fourth evaluation put 400 kΩ of rppd between the bias block's diode and the header's gate with 20 pF to vdda. The header's noise fell to 1.2e-22 A²/Hz at 1 MHz, near the header's own, and the estimate to 15.7 ps (header 6.3 ps, ring 14.3 ps). The row needs such a filtered header bias and a ring whose flicker noise upconverts less (below).
 
 Header gate filter (built, not adopted)
-   The filter was then built into the bias block on the branch hdrfilter (commits dd7d5e7 to 1810d3b): XRF, 400 kΩ of rppd from the diode's gate to vhdr, four 5 pF cap_cmim plates from vhdr to vdda, a balanced 20 µm NMOS and PMOS bypass across XRF, a boost that slews the 20 pF while a one-finger header copy is short of half its final current, and a timer (XCT, 2.4 pF, charged from a copy of ibp) that holds the bypass on for 1.1 to 2.0 µs after bias_en, past the ring's enable. The model bench at tt on that branch gives 16.2 ps (ring 14.9 ps, header and bias 6.1 ps, pump 1.1 ps, control node 1.0 ps), with every other model row held (lock_time 16.66 µs, bandwidth 1.89 to 2.44 MHz, clk_out overspeed 0.50%), and its loop bench at tt holds lock (static phase 8.4 ps, duty 44.2%). The bias bench brings the header within 0.25% of its final current by 0.64 µs at tt, ss_hot, ff_cold and ss at -40 °C and 1.14 V. The filter is not in the macro yet, for three reasons:
+   The filter was then built into the bias block on a branch that was not kept, so the elements below are the record from which it must be rebuilt: XRF, 400 kΩ of rppd from the diode's gate to vhdr, four 5 pF cap_cmim plates from vhdr to vdda, a balanced 20 µm NMOS and PMOS bypass across XRF, a boost that slews the 20 pF while a one-finger header copy is short of half its final current, and a timer (XCT, 2.4 pF, charged from a copy of ibp) that holds the bypass on for 1.1 to 2.0 µs after bias_en, past the ring's enable. The model bench at tt on that branch gives 16.2 ps (ring 14.9 ps, header and bias 6.1 ps, pump 1.1 ps, control node 1.0 ps), with every other model row held (lock_time 16.66 µs, bandwidth 1.89 to 2.44 MHz, clk_out overspeed 0.50%), and its loop bench at tt holds lock (static phase 8.4 ps, duty 44.2%). The bias bench brings the header within 0.25% of its final current by 0.64 µs at tt, ss_hot, ff_cold and ss at -40 °C and 1.14 V. The filter is not in the macro yet, for three reasons:
 
    * When the ring starts, the header's gate charge moves vhdr by 6.3 mV at tt, about 6% of the header's current, and with the bypass open that shift decays over the filter's 8 µs. The power-up sequence enables the ring while the bypass holds, but the ring, model and loop benches start from an operating point with the bypass open and raise ring_en a few nanoseconds in. Their rings then run about 5% fast (f_high 1731 against 1645 MHz and f_low 580 against 551 MHz at tt, 790 MHz at ff_cold against the 800 MHz limit), so every ring figure would describe a state that the macro never has. The benches must first raise bias_en before ring_en as the sequencer does.
    * From about 20 kHz to 10 MHz the header's gate follows vdda through the 20 pF, so the header's current moves 21 to 23 %/V with vdda against 5 to 10 %/V without the filter (hand AC deck of the bias block with one header copy). That is about 16 to 19 %/V of ring frequency for supply noise in the loop's band, which the drift case, fed from DC tables, does not see.
