@@ -50,7 +50,7 @@ set_output_delay {*}$ref_budget -min 0.0 $apb_outputs
 
 # Analog controls, registered on ref_clk: settled within half a reference period
 set analog_outputs [get_ports {lock fault fine_on[*] coarse_on[*] icp_trim[*] n_sel[*] mmd_rst ring_en bias_en \
-  preset preset_sel[*] pump_en out_en}]
+  hdr_rel preset preset_sel[*] pump_en out_en}]
 set_output_delay {*}$ref_budget -max 10.0 $analog_outputs
 set_output_delay {*}$ref_budget -min 0.0 $analog_outputs
 

@@ -1,8 +1,9 @@
 // havring control logic
 
 module havring_logic #(
-    parameter logic [9:0] TRIM_GAIN     = 10'd60,
-    parameter int         PRESET_SETTLE = 24
+    parameter logic [9:0] TRIM_GAIN      = 10'd60,
+    parameter int         PRESET_SETTLE  = 24,
+    parameter int         RELEASE_CYCLES = 32
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -29,6 +30,7 @@ module havring_logic #(
     output logic        mmd_rst,
     output logic        ring_en,
     output logic        bias_en,
+    output logic        hdr_rel,
     output logic        preset,
     output logic [1:0]  preset_sel,
     output logic        pump_en,
@@ -100,14 +102,14 @@ module havring_logic #(
       .ref_clk, .rst_n(rst_sync_n), .position, .legal, .judge(locked), .limit_low(mon_low),
       .limit_high(mon_high), .reading(mon_count), .updated(mon_updated), .out_of_limits(mon_out));
 
-  sequencer #(.PRESET_SETTLE(PRESET_SETTLE)) control (
+  sequencer #(.PRESET_SETTLE(PRESET_SETTLE), .RELEASE_CYCLES(RELEASE_CYCLES)) control (
       .ref_clk, .rst_n(rst_sync_n), .n_div, .walk_en, .auto_relock, .band_override, .band_value,
       .window_count, .window_valid, .window_start, .window_stop, .search_busy, .search_found,
       .search_start, .search_target, .walk_clear, .walk_write, .walk_band, .walk_count,
       .trim_busy, .trim_start, .trim_low, .trim_high, .qualified, .lost, .err1, .lock_enable,
       .ignore_err2, .step_faster, .step_slower, .backstop_enable, .counting, .locked,
       .set_lost_lock, .set_search_fail, .set_fast_step, .n_active, .band, .n_sel, .mmd_rst,
-      .ring_en, .bias_en, .preset, .preset_sel, .pump_en, .out_en);
+      .ring_en, .bias_en, .hdr_rel, .preset, .preset_sel, .pump_en, .out_en);
 
   apb_regs #(.TRIM_GAIN(TRIM_GAIN)) registers (
       .ref_clk, .rst_n(rst_sync_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,

@@ -1,8 +1,9 @@
 // Power-up and relock sequencer
 
 module sequencer #(
-    parameter int PRESET_SETTLE = 24,
-    parameter int BAND_SETTLE   = 2
+    parameter int PRESET_SETTLE  = 24,
+    parameter int RELEASE_CYCLES = 32,
+    parameter int BAND_SETTLE    = 2
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -54,6 +55,7 @@ module sequencer #(
     output logic        mmd_rst,
     output logic        ring_en,
     output logic        bias_en,
+    output logic        hdr_rel,
     output logic        preset,
     output logic [1:0]  preset_sel,
     output logic        pump_en,
@@ -61,13 +63,18 @@ module sequencer #(
 );
 
   typedef enum logic [4:0] {
-    BIAS, DIVIDER, RING, WALK, SEARCH, OPEN, BOUND_LO, BOUND_HI, LIVE_STEP, LIVE_WAIT,
+    BIAS, DIVIDER, HEADER, RING, WALK, SEARCH, OPEN, BOUND_LO, BOUND_HI, LIVE_STEP, LIVE_WAIT,
     TRIM_LO, TRIM_HI, CHECK, CALC, CLOSE, ACQUIRE, LOCKED, FAIL
   } state_t;
 
   localparam logic [1:0] SEL_LO = 2'd0, SEL_MID = 2'd1, SEL_HI = 2'd2;
   localparam int BIAS_CYCLES = 32, STEP_CYCLES = 2, WALK_COUNT = 14, LIVE_COUNT = 32;
   localparam int IGNORE_CYCLES = 80, HOLD_CYCLES = 16;
+
+  // Check the release against the 8-bit timer
+  if (RELEASE_CYCLES < 1 || RELEASE_CYCLES > 256) begin : release_range
+    $error("RELEASE_CYCLES must lie from 1 to 256");
+  end
 
   // A trim count straight after a preset change waits longer, because a residual of the
   // step would bias the measured slope.
@@ -92,7 +99,7 @@ module sequencer #(
   // Decoded controls, registered below
   logic [4:0]  band_c;
   logic [1:0]  sel_c;
-  logic        preset_c, mmd_rst_c, ring_en_c, bias_en_c, pump_en_c, out_en_c, start_c;
+  logic        preset_c, mmd_rst_c, ring_en_c, bias_en_c, hdr_rel_c, pump_en_c, out_en_c, start_c;
 
   function automatic logic [1:0] sel_of(input state_t which);
     unique case (which)
@@ -124,9 +131,14 @@ module sequencer #(
     bias_en_c = 1'b1;
     pump_en_c = 1'b0;
     out_en_c  = 1'b0;
+    hdr_rel_c = bias_en_c;
     start_c   = measures(state) && timer == 8'(settle);
     unique case (state)
-      BIAS, DIVIDER:        ring_en_c = 1'b0;
+      BIAS, DIVIDER: begin
+        ring_en_c = 1'b0;
+        hdr_rel_c = 1'b0;
+      end
+      HEADER:               hdr_rel_c = 1'b0;
       WALK:                 band_c = walk_index;
       BOUND_LO:             band_c = 5'd0;
       BOUND_HI:             band_c = 5'd31;
@@ -152,6 +164,7 @@ module sequencer #(
       mmd_rst      <= 1'b1;
       ring_en      <= 1'b0;
       bias_en      <= 1'b0;
+      hdr_rel      <= 1'b0;
       pump_en      <= 1'b0;
       out_en       <= 1'b0;
       n_sel        <= 4'd4;
@@ -165,6 +178,7 @@ module sequencer #(
       mmd_rst      <= mmd_rst_c;
       ring_en      <= ring_en_c;
       bias_en      <= bias_en_c;
+      hdr_rel      <= hdr_rel_c;
       pump_en      <= pump_en_c;
       out_en       <= out_en_c;
       n_sel        <= n_active[3:0];
@@ -210,7 +224,7 @@ module sequencer #(
   assign backstop_enable = state == LOCKED;
   assign ignore_err2     = ignore_timer != '0;
   assign locked          = state == LOCKED;
-  assign counting        = state != BIAS && state != DIVIDER && state != RING;
+  assign counting        = state != BIAS && state != DIVIDER && state != HEADER && state != RING;
 
   assign trim_low        = trim_low_count;
   assign trim_high       = trim_high_count;
@@ -291,6 +305,14 @@ module sequencer #(
           DIVIDER: begin
             n_active <= n_div;
             if (timer == 8'(STEP_CYCLES - 1)) begin
+              state <= HEADER;
+              timer <= '0;
+            end
+          end
+
+          HEADER: begin
+            n_active <= n_div;
+            if (timer == 8'(RELEASE_CYCLES - 1)) begin
               state <= RING;
               timer <= '0;
             end
