@@ -10,7 +10,7 @@ CTRL, STATUS, BAND, TRIM, MON_LO, MON_HI, MON_COUNT, WALK0, WALK1, GAIN = (4 * k
 STATUS_BITS = ("lock", "lost_lock", "search_fail", "walk_fault", "phase_fault", "mon_fault", "fast_step")
 
 OUTPUTS = ("prdata", "pready", "lock", "fault", "fine_on", "coarse_on", "icp_trim", "n_sel", "mmd_rst", "ring_en",
-           "bias_en", "preset", "preset_sel", "pump_en", "out_en")
+           "bias_en", "hdr_rel", "preset", "preset_sel", "pump_en", "out_en")
 
 # The wrap counter's clock tree and clock-to-output, as a lag of div8 behind the Johnson phase
 WRAP_LAG_S = 0.6e-9
@@ -65,6 +65,7 @@ class Harness:
         self.carry = []
         self.edges_in_lag = 0
         self.history = []
+        self.released = 0
         self.unknown_bits = 0
         self.log = log
 
@@ -116,7 +117,7 @@ class Harness:
     def controls(self):
         from model.loop import Controls
         band = band_from_thermometer(self._read("fine_on"), self._read("coarse_on"))
-        return Controls(bias_en=self._read("bias_en"), preset=self._read("preset"),
+        return Controls(bias_en=self._read("bias_en"), hdr_rel=self._read("hdr_rel"), preset=self._read("preset"),
                         preset_sel=self._read("preset_sel"), mmd_rst=self._read("mmd_rst"),
                         n_sel=self._read("n_sel"), ring_en=self._read("ring_en"),
                         band=band, trim=self._read("icp_trim"),
@@ -191,6 +192,7 @@ class Harness:
         self.dut.rst_n.value = 0
         await self.run(cycles)
         self.dut.rst_n.value = 1
+        self.released = self.cycles
 
     async def write(self, address, data):
         self.apb = (1, 0, 1, address, data)

@@ -29,6 +29,8 @@ class ModelError(RuntimeError):
 @dataclass
 class Controls:
     bias_en: int = 0
+    # The model holds no header filter, so it records hdr_rel and runs the same either way
+    hdr_rel: int = 0
     preset: int = 0
     preset_sel: int = 0
     mmd_rst: int = 1
@@ -505,7 +507,7 @@ class Loop:
 
 
 def locked_controls(band, trim, n):
-    return Controls(bias_en=1, preset=0, preset_sel=1, mmd_rst=0, n_sel=n - 16, ring_en=1, band=band,
+    return Controls(bias_en=1, hdr_rel=1, preset=0, preset_sel=1, mmd_rst=0, n_sel=n - 16, ring_en=1, band=band,
                     trim=trim, pump_en=1, out_en=1)
 
 
