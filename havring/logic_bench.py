@@ -12,15 +12,16 @@ from havring.cosim import ROOT, run_cases
 
 CASES = Path(ROOT) / "tests" / "cases"
 
-# Tables, cases and options of each simulator run
+# Label, tables, cases, options and RTL parameters of each simulator run
 RUNS = [
-    ("typical", ["lock_n16", "lock_n17", "lock_n18", "lock_n19", "lock_n20", "relock", "change_n", "no_walk",
-                 "hold_closed", "reset_in_walk", "reset_in_search", "illegal_start", "phase_glitch", "wrap_lag",
-                 "monitor"], {}),
-    ("drifting", ["backstop"], {}),
-    ("slow_monotonic", ["walk_flags", "out_of_band", "out_of_band_after_lock"], {"far_n": 24}),
-    ("folded", ["walk_flags"], {"flags": 1 << 12}),
-    ("between", ["between"], {}),
+    ("typical", "typical", ["lock_n16", "lock_n17", "lock_n18", "lock_n19", "lock_n20", "relock", "change_n",
+                            "no_walk", "hold_closed", "reset_in_walk", "reset_in_search", "illegal_start",
+                            "phase_glitch", "wrap_lag", "monitor", "header_release"], {}, {}),
+    ("typical_release_64", "typical", ["header_release"], {}, {"RELEASE_CYCLES": 64}),
+    ("drifting", "drifting", ["backstop"], {}, {}),
+    ("slow_monotonic", "slow_monotonic", ["walk_flags", "out_of_band", "out_of_band_after_lock"], {"far_n": 24}, {}),
+    ("folded", "folded", ["walk_flags"], {"flags": 1 << 12}, {}),
+    ("between", "between", ["between"], {}, {}),
 ]
 
 LATCH_CELLS = re.compile(r"sg13g2_dl|\$_DLATCH|\$dlatch|\$_SR_", re.IGNORECASE)
@@ -66,12 +67,13 @@ def main():
     print(f"synthesis done, {cells} cells", flush=True)
 
     results = {}
-    for table, cases, options in RUNS:
-        print(f"running {', '.join(cases)} on {table}", flush=True)
-        found = run_cases(CASES / f"{table}.json", cases, folder / table, options, verbose=False)
+    for label, table, cases, options, parameters in RUNS:
+        built = "".join(f", {name} = {value}" for name, value in parameters.items())
+        print(f"running {', '.join(cases)} on {table}{built}", flush=True)
+        found = run_cases(CASES / f"{table}.json", cases, folder / label, options, parameters, verbose=False)
         for name in cases:
             result = found[name]
-            key = f"{table}/{name}"
+            key = f"{label}/{name}"
             results[key] = result
             verdict = "pass" if result.get("passed") else "MISS " + "; ".join(
                 result.get("misses") or [result.get("error", "no result")])

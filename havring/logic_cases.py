@@ -19,7 +19,10 @@ FORCE_CYCLES = 400
 # Illegal start states of the prescaler, ph[3:0]
 ILLEGAL_STATES = (0b0010, 0b0100, 0b0101, 0b0110, 0b1001, 0b1010, 0b1011, 0b1101)
 # The sequencer's state codes, in the order of its enum
-SEARCH_STATE = 4
+SEARCH_STATE = 5
+# Cycles from the rise of hdr_rel to the first window start: the two discarded ring cycles and the first
+# band's two cycles of settling
+RELEASE_TO_WINDOW = 4
 
 
 def ctrl_word(n, auto_relock=1, walk_en=1, band_override=0, trim_override=0):
@@ -57,6 +60,33 @@ async def power_up(h, n=20, limit=POWER_UP_CYCLES, words=()):
     await h.run(limit - (h.cycles - release), until=lambda x: x.output("lock"))
     locked = h.output("lock") == 1
     return release, (h.cycles if locked else None)
+
+
+def release_cycles(h):
+    """The sequencer's RELEASE_CYCLES, as the simulator built it."""
+    value = h.dut.control.RELEASE_CYCLES.value
+    try:
+        return int(value)
+    except ValueError:
+        raise CosimError(f"RELEASE_CYCLES reads {value}") from None
+
+
+def header_figures(h, check):
+    """Judge hdr_rel since the last reset: low until exactly RELEASE_CYCLES after ring_en rises, then high.
+
+    Returns the cycle of its rise counted from the release of reset, or None.
+    """
+    rows = h.history[h.released:]
+    ring = next((k for k, row in enumerate(rows) if row[1].ring_en), None)
+    header = next((k for k, row in enumerate(rows) if row[1].hdr_rel), None)
+    check.figures["ring_en_rise_cycle"] = ring
+    check.figures["hdr_rel_rise_cycle"] = header
+    if not check.expect(ring is not None and header is not None, "ring_en or hdr_rel never rose"):
+        return None
+    expected = release_cycles(h)
+    check.expect(header - ring == expected, f"hdr_rel rose {header - ring} cycles after ring_en, not {expected}")
+    check.expect(all(row[1].hdr_rel for row in rows[header:]), "hdr_rel fell after its release")
+    return header
 
 
 def clk_out_stats(rows):
@@ -105,6 +135,7 @@ async def lock_figures(h, check, n, release, locked, hold=64):
     check.figures["status"] = status
     check.expect(not status["search_fail"], "search_fail raised")
     check.expect(not status["lost_lock"], "lost_lock raised")
+    header_figures(h, check)
 
 
 # Cases
@@ -144,6 +175,7 @@ async def case_out_of_band(dut, tables, options):
     check.expect(check.figures["out_en_high_cycles"] == 0, "out_en rose")
     check.expect(h.output("lock") == 0, "lock raised")
     check.figures["flagged"] = int(status["search_fail"] == 1 and check.figures["out_en_high_cycles"] == 0)
+    header_figures(h, check)
     return check.result()
 
 
@@ -176,6 +208,7 @@ async def case_out_of_band_after_lock(dut, tables, options):
     check.expect(status["search_fail"] == 1, "search_fail not raised")
     check.expect(check.figures["out_en_high_cycles"] == 0, "out_en high after the change of N")
     check.expect(h.output("lock") == 0, "lock still high")
+    header_figures(h, check)
     return check.result()
 
 
@@ -204,6 +237,7 @@ async def case_relock(dut, tables, options):
     mean, _ = clk_out_stats(h.history[start:])
     check.figures["freq_error_ppm"] = round((mean / (n * tables.f_ref_hz) - 1) * 1e6, 1)
     check.expect(abs(mean / (n * tables.f_ref_hz) - 1) < 1e-3, "relocked at the wrong frequency")
+    header_figures(h, check)
     return check.result()
 
 
@@ -239,6 +273,7 @@ async def case_change_n(dut, tables, options):
     check.expect(abs(error) < 1e-3, f"locked {error * 100:.3f}% off the new target")
     status = await h.status()
     check.expect(not status["lost_lock"] and not status["search_fail"], f"status {status}")
+    header_figures(h, check)
     return check.result()
 
 
@@ -252,6 +287,7 @@ async def case_no_walk(dut, tables, options):
     check.expect(locked is not None, "no lock through the live search")
     walk = await h.read(WALK0) | (await h.read(WALK1)) << 16
     check.expect(walk == 0, "walk flags raised without a walk")
+    header_figures(h, check)
     return check.result()
 
 
@@ -277,6 +313,7 @@ async def case_hold_closed(dut, tables, options):
     await h.write(STATUS, 1 << STATUS_BITS.index("lost_lock"))
     after = await h.status()
     check.expect(before["lost_lock"] == 1 and after["lost_lock"] == 0, f"lost_lock {before} then {after}")
+    header_figures(h, check)
     return check.result()
 
 
@@ -472,6 +509,7 @@ async def case_backstop(dut, tables, options):
     check.figures["fast_step"] = status["fast_step"]
     check.expect(status["fast_step"] == 1, "fast_step not recorded")
     check.expect(status["lost_lock"] == 0, "lost_lock raised by a backstop step")
+    header_figures(h, check)
     return check.result()
 
 
@@ -557,6 +595,88 @@ async def case_drift(dut, tables, options):
     return check.result()
 
 
+async def case_header_release(dut, tables, options):
+    """hdr_rel rises RELEASE_CYCLES after ring_en and ahead of the first count window, holds through lock and a
+    relock, and falls with bias_en on a reset in lock and on a reset while the bypass is still on."""
+    check = Check()
+    n = options.get("n", 20)
+    h = Harness(dut, tables)
+    starts = []
+
+    def sample(harness):
+        if harness.dut.control.window_start.value == 1:
+            starts.append(harness.cycles - 1)
+        return harness.output("lock") == 1
+
+    async def power_up_sampled(label):
+        starts.clear()
+        await h.run(POWER_UP_CYCLES, until=sample)
+        locked = h.output("lock") == 1
+        check.expect(locked, f"{label}: no lock")
+        header = header_figures(h, check)
+        if header is None or not starts:
+            check.expect(False, f"{label}: no count window or no release")
+            return None
+        first = starts[0] - h.released
+        check.figures[f"{label}_hdr_rel_rise_cycle"] = header
+        check.figures[f"{label}_first_window_cycle"] = first
+        check.expect(first - header == RELEASE_TO_WINDOW,
+                     f"{label}: first window {first - header} cycles after hdr_rel, not {RELEASE_TO_WINDOW}")
+        if locked:
+            lock_time = (h.cycles - h.released) * h.period
+            check.figures[f"{label}_lock_time_us"] = round(lock_time * 1e6, 3)
+            check.expect(lock_time <= LOCK_LIMIT_S, f"{label}: lock took {lock_time * 1e6:.2f} us")
+        return header
+
+    def reset_rows(first, label):
+        rows = h.history[first:]
+        check.expect(bool(rows) and all(not row[1].bias_en and not row[1].hdr_rel and not row[1].ring_en
+                                        for row in rows), f"{label}: bias_en, hdr_rel or ring_en high in reset")
+
+    # Power up and lock
+    await h.start()
+    await h.reset(4)
+    reset_rows(0, "first reset")
+    check.figures["release_cycles"] = release_cycles(h)
+    header = await power_up_sampled("power_up")
+    if header is None:
+        return check.result()
+
+    # Relock after a phase kick
+    await h.run(40)
+    h.loop.kick_phase(options.get("kick_s", 12e-9))
+    await h.run(20, until=lambda x: not x.output("lock"))
+    check.expect(h.output("lock") == 0, "the kick did not drop lock")
+    relocked = await h.run(RELOCK_CYCLES, until=lambda x: x.output("lock"))
+    check.expect(h.output("lock") == 1, "no relock after the kick")
+    check.figures["relock_cycles"] = relocked
+    check.expect(all(row[1].hdr_rel for row in h.history[h.released + header:]), "hdr_rel fell in the relock")
+
+    # Reset in lock: hdr_rel falls with bias_en
+    mark = len(h.history)
+    await h.reset(3)
+    check.expect(h.history[mark - 1][1].hdr_rel == 1, "hdr_rel low before the reset in lock")
+    reset_rows(mark, "reset in lock")
+
+    # Reset while ring_en is high and the bypass still on
+    bypassed = await h.run(POWER_UP_CYCLES, until=lambda x: x.output("ring_en") == 1)
+    await h.run(release_cycles(h) // 2)
+    check.figures["bypass_reset_cycle"] = h.cycles - h.released
+    check.expect(h.output("ring_en") == 1 and h.output("hdr_rel") == 0,
+                 f"not inside the bypass {bypassed} cycles after the release")
+    mark = len(h.history)
+    await h.reset(3)
+    reset_rows(mark, "reset in the bypass")
+
+    # Power up again
+    await power_up_sampled("second_power_up")
+
+    # hdr_rel never high while bias_en or ring_en is low
+    check.expect(all(row[1].bias_en and row[1].ring_en for row in h.history if row[1].hdr_rel),
+                 "hdr_rel high while bias_en or ring_en is low")
+    return check.result()
+
+
 CASES = {
     **{f"lock_n{n}": lock_at(n) for n in range(16, 21)},
     "lock": case_lock,
@@ -576,6 +696,7 @@ CASES = {
     "backstop": case_backstop,
     "monitor": case_monitor,
     "drift": case_drift,
+    "header_release": case_header_release,
 }
 
 

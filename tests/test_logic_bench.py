@@ -119,7 +119,7 @@ def test_load_tables_fails_on_garbled_missing_or_unknown(tmp_path):
 
 def test_committed_tables_load_and_say_they_are_generated():
     from havring.logic_bench import CASES, RUNS
-    for table, _, _ in RUNS:
+    for _, table, _, _, _ in RUNS:
         path = CASES / f"{table}.json"
         assert "make_tables.py" in json.loads(path.read_text())["_generated"]
         load_tables(path)
@@ -175,3 +175,44 @@ def test_only_the_clock_gate_instantiates_a_kit_cell():
         cells = re.findall(r"^\s*(sg13g2_\w+)\s+\w+\s*\(", text, re.MULTILINE)
         print(f"{name}: {', '.join(cells) or 'no kit cell'}")
         assert cells == (["sg13g2_lgcp_1"] if name == "clock_gate" else [])
+
+
+# Output lists against the RTL
+
+def output_ports():
+    import re
+    from havring.cosim import ROOT
+    text = (ROOT / "logic" / "havring_logic.sv").read_text()
+    return re.findall(r"^\s*output\s+logic\s+(?:\[[^\]]*\]\s*)?(\w+)\s*[,)]?\s*$", text, re.MULTILINE)
+
+
+def test_harness_checks_every_output_port():
+    from havring.harness import OUTPUTS
+    ports = output_ports()
+    print(f"output ports: {', '.join(ports)}")
+    assert "hdr_rel" in ports
+    assert sorted(ports) == sorted(OUTPUTS)
+
+
+def test_constraints_time_every_control_output():
+    import re
+    from havring.cosim import ROOT
+    text = (ROOT / "flow" / "constraint.sdc").read_text().replace("\\\n", " ")
+    found = re.search(r"set analog_outputs \[get_ports \{([^}]*)\}\]", text)
+    assert found, "no analog_outputs in the constraints"
+    names = [name.split("[")[0] for name in found.group(1).split()]
+    print(f"control outputs in the constraints: {', '.join(names)}")
+    assert sorted(names) == sorted(set(output_ports()) - {"prdata", "pready"})
+
+
+def test_search_state_code_follows_the_enum():
+    import re
+    from havring.cosim import ROOT
+    from havring.logic_cases import SEARCH_STATE
+    text = (ROOT / "logic" / "sequencer.sv").read_text()
+    found = re.search(r"typedef enum logic \[4:0\] \{([^}]*)\}", text)
+    assert found, "no state enum in the sequencer"
+    names = [name.strip() for name in found.group(1).split(",")]
+    print(f"states: {', '.join(names)}")
+    assert names.index("SEARCH") == SEARCH_STATE
+    assert names.index("HEADER") == names.index("DIVIDER") + 1 == names.index("RING") - 1
