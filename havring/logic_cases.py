@@ -652,7 +652,7 @@ async def case_header_release(dut, tables, options):
     check.figures["relock_cycles"] = relocked
     check.expect(all(row[1].hdr_rel for row in h.history[h.released + header:]), "hdr_rel fell in the relock")
 
-    # Reset in lock: hdr_rel falls with bias_en
+    # Reset in lock
     mark = len(h.history)
     await h.reset(3)
     check.expect(h.history[mark - 1][1].hdr_rel == 1, "hdr_rel low before the reset in lock")
@@ -671,7 +671,7 @@ async def case_header_release(dut, tables, options):
     # Power up again
     await power_up_sampled("second_power_up")
 
-    # hdr_rel never high while bias_en or ring_en is low
+    # Check hdr_rel against bias_en and ring_en over the whole record
     check.expect(all(row[1].bias_en and row[1].ring_en for row in h.history if row[1].hdr_rel),
                  "hdr_rel high while bias_en or ring_en is low")
     return check.result()
