@@ -120,6 +120,10 @@ These pins are internal to the macro. Their direction is given from the analog p
      - in
      - vdda
      - Enables the bias reference and its taps (vhdr, vlo, vtl, vmid, vth, vhi)
+   * - hdr_rel
+     - in
+     - vdda
+     - Switches in the header gate filter. While it is low the filter's start-up bypass is on.
    * - preset
      - in
      - vdda
@@ -389,65 +393,72 @@ The sequence starts when ``rst_n`` is released and runs without software. The st
      - 2
      - 36
      - 0.72
+   * - Header
+     - ring_en high with the header gate filter bypassed (``hdr_rel`` low)
+     - 32
+     - 68
+     - 1.36
    * - Ring
-     - ring_en high, and the first count window is discarded
+     - ``hdr_rel`` high, and the first count window is discarded
      - 2
-     - 38
-     - 0.76
+     - 70
+     - 1.40
    * - Walk
      - Each band at vmid, 2 cycles to settle and 14 counted
      - 512
-     - 550
-     - 11.00
+     - 582
+     - 11.64
    * - Search
      - Last window stored, five search steps and the nearer of the bracketing pair
      - 11
-     - 561
-     - 11.22
+     - 593
+     - 11.86
    * - Lower bound
      - Band 0 at vlo, 24 cycles of preset settling and 14 counted
      - 38
-     - 599
-     - 11.98
+     - 631
+     - 12.62
    * - Trim at vlo
      - Chosen band at vlo, 2 to settle and 32 counted
      - 34
-     - 633
-     - 12.66
+     - 665
+     - 13.30
    * - Upper bound
      - Band 31 at vhi, 24 to settle and 14 counted
      - 38
-     - 671
-     - 13.42
+     - 703
+     - 14.06
    * - Trim at vhi
      - Chosen band at vhi, 2 to settle and 32 counted
      - 34
-     - 705
-     - 14.10
+     - 737
+     - 14.74
    * - Check
      - Last window stored, bounds compared with the target
      - 4
-     - 709
-     - 14.18
+     - 741
+     - 14.82
    * - Preset and trim
      - Preset back to vmid for 24 cycles while the pump code is divided
      - 25
-     - 734
-     - 14.68
+     - 766
+     - 15.32
    * - Close
      - Preset low, mmd_rst released and pump_en high on one edge
      - 1
-     - 735
-     - 14.70
+     - 767
+     - 15.34
    * - Acquire
      - Loop closed until 32 successive clean cycles, then ``lock`` and ``out_en`` rise together
      - 32 or more
      -
      -
 
-The fixed part therefore takes 735 cycles (14.70 µs), and the lock_time row of the performance table gives the whole time to lock. With walk_en low the ring step is followed by the live search of a relock, and the fixed part is 541 cycles (10.82 µs). The preset settling time is the parameter ``PRESET_SETTLE`` (24 cycles) of ``havring_logic``, and each cycle added to it costs three cycles of lock time.
+The fixed part therefore takes 767 cycles (15.34 µs). The lock_time row of the performance table gives the whole time to lock without the header step, which run (E) predates, so the present logic locks 32 cycles (0.64 µs) later than that row. On the typical synthetic tables at N = 20 the logic bench of commit 97ca2c3 locked in 17.10 µs (RTL in Icarus against the model). With walk_en low the ring step is followed by the live search of a relock, and the fixed part is 573 cycles (11.46 µs). The preset settling time is the parameter ``PRESET_SETTLE`` (24 cycles) of ``havring_logic``, and each cycle added to it costs three cycles of lock time.
 
-While ``rst_n`` is low, the bias, ring, pump and output are off, but ``preset`` is high, so the filter's preset string draws current (see Limitations).
+The header step lets the ring's header settle through the start-up bypass of its gate filter before the filter is switched in. ``hdr_rel`` rises exactly ``RELEASE_CYCLES`` reference cycles after ``ring_en``, and the two discarded ring cycles follow it, so no count is taken with the bypass on. ``RELEASE_CYCLES`` is a parameter of ``havring_logic`` (32 cycles, 0.64 µs, from 1 to 256), and each cycle added to it costs one cycle of lock time. Only reset lowers ``ring_en`` and ``bias_en``, so ``hdr_rel`` then stays high through the walk, the trim, lock, backstop steps, relock, a change of N and a failed search. It falls together with ``bias_en`` and ``ring_en`` when ``rst_n`` is asserted.
+
+While ``rst_n`` is low, the bias, ring, pump and output are off and the header filter's bypass is on, but ``preset`` is high, so the filter's preset string draws current (see Limitations).
 
 Using the macro
 ---------------
@@ -457,7 +468,7 @@ Power-up and lock
 
 1. Bring up vdda and vddd, start ``ref_clk`` and hold ``rst_n`` low.
 2. Release ``rst_n``. The sequence then runs on its own.
-3. To lock at an N other than 20, write CTRL with the new N between the third cycle after the release and the end of the walk at cycle 550 (11.0 µs). To skip the walk, clear walk_en in the same write before the ring step ends at cycle 38 (0.76 µs). An N written after the walk is taken when the loop closes, and the live search of a relock then runs first.
+3. To lock at an N other than 20, write CTRL with the new N between the third cycle after the release and the end of the walk at cycle 582 (11.64 µs). To skip the walk, clear walk_en in the same write before the ring step ends at cycle 70 (1.40 µs). An N written after the walk is taken when the loop closes, and the live search of a relock then runs first.
 4. Wait for the ``lock`` pin or STATUS bit 0. ``clk_out`` starts with ``lock``, within two ring cycles, because the driver retimes ``out_en`` on the ring's clock.
 5. Read STATUS. If search_fail is set, the target lies outside the ring's range, the loop stays open and ``clk_out`` stays low. The logic leaves this state only when you write another N or assert ``rst_n``. walk_fault with the set bits of WALK0 and WALK1 names a band that counted two or more counts faster than its predecessor, and phase_fault an illegal prescaler phase, which spoils the window it falls in and makes that window run again.
 6. Program MON_LO and MON_HI (see Frequency monitor).
@@ -997,6 +1008,8 @@ The flow bench routes the logic through the stock OpenROAD flow for sg13g2_stdce
      - Run log
      -  
      - 536
+
+The table is from run (E), which predates the header step. On commit e1b2f9e, which holds that step, the flow bench (``signoff sim signoff/havring.toml flow --corner tt``) gave a logic_power of 1.488 mW, a setup_slack of 0.489 ns, a hold_slack of 0.077 ns, wrap counter lags of 0.992 and 0.412 ns and no route violation on the routed logic, and the logic bench of commit 97ca2c3 passed all 23 of its cases with 5,331 cells after synthesis.
 
 Limitations
 -----------

@@ -44,6 +44,7 @@ fine_on[2:0], coarse_on[6:0]       out    Band b = 4 × coarse + fine as thermom
 icp_trim[5:0]                      out    Pump code
 n_sel[3:0]                         out    N − 16
 mmd_rst, ring_en, bias_en          out    Divider reset, ring enable, bias enable
+hdr_rel                            out    Header filter in (low keeps its start-up bypass on)
 preset, preset_sel[1:0]            out    Filter preset and its tap (0 vlo, 1 vmid, 2 vhi)
 pump_en, out_en                    out    Pump enable, clk_out gate
 ================================== ====== =====================================================
@@ -60,20 +61,23 @@ Step            Action                                                          
 =============== ========================================================================= ======== =========
 Bias            bias_en high, preset to vmid, ring, pump and out_en off                   32       34
 Divider         mmd_rst held, n_sel loaded                                                2        36
-Ring            ring_en high; these two cycles are the discarded first count window       2        38
-Walk            every band at vmid, 2 cycles to settle and 14 counted                     512      550
-Search          last window stored, 5 search steps and the nearer of the bracketing pair  11       561
-Lower bound     band 0 at vlo, 24 cycles of preset settling and 14 counted                38       599
-Trim at vlo     chosen band at vlo, 2 to settle and 32 counted                            34       633
-Upper bound     band 31 at vhi, 24 cycles of preset settling and 14 counted               38       671
-Trim at vhi     chosen band at vhi, 2 to settle and 32 counted                            34       705
-Check           last window stored, bounds compared with the target                       4        709
-Preset and trim preset back to vmid for 24 cycles while the trim is divided               25       734
-Close           preset low, mmd_rst released and pump_en high on one edge                 1        735
-Acquire         loop closed until 32 successive clean cycles                              90       825
+Header          ring_en high, header filter bypassed (hdr_rel low)                        32       68
+Ring            hdr_rel high; these two cycles are the discarded first count window       2        70
+Walk            every band at vmid, 2 cycles to settle and 14 counted                     512      582
+Search          last window stored, 5 search steps and the nearer of the bracketing pair  11       593
+Lower bound     band 0 at vlo, 24 cycles of preset settling and 14 counted                38       631
+Trim at vlo     chosen band at vlo, 2 to settle and 32 counted                            34       665
+Upper bound     band 31 at vhi, 24 cycles of preset settling and 14 counted               38       703
+Trim at vhi     chosen band at vhi, 2 to settle and 32 counted                            34       737
+Check           last window stored, bounds compared with the target                       4        741
+Preset and trim preset back to vmid for 24 cycles while the trim is divided               25       766
+Close           preset low, mmd_rst released and pump_en high on one edge                 1        767
+Acquire         loop closed until 32 successive clean cycles                              88       855
 =============== ========================================================================= ======== =========
 
-Lock is raised, and ``out_en`` goes high, 825 cycles (16.5 µs) after the release at N = 20. Everything but the acquisition is a fixed count. The preset settling time is the parameter ``PRESET_SETTLE`` (24 cycles), which suits a tap source resistance of about 3.5 kΩ into C1. Each trim count follows a bound window at its own voltage, so the preset has settled for 40 cycles before the slope is counted. If the bias block's taps turn out slower, you must raise ``PRESET_SETTLE``, and each cycle added costs three cycles of lock time.
+Lock is raised, and ``out_en`` goes high, 855 cycles (17.1 µs) after the release at N = 20 (logic bench, ``lock_n20``, commit 97ca2c3). Everything but the acquisition is a fixed count. The preset settling time is the parameter ``PRESET_SETTLE`` (24 cycles), which suits a tap source resistance of about 3.5 kΩ into C1. Each trim count follows a bound window at its own voltage, so the preset has settled for 40 cycles before the slope is counted. If the bias block's taps turn out slower, you must raise ``PRESET_SETTLE``, and each cycle added costs three cycles of lock time.
+
+The header step lets the ring's header settle through the bias block's start-up bypass before its gate filter is switched in. ``hdr_rel`` rises exactly ``RELEASE_CYCLES`` cycles after ``ring_en`` (a parameter of ``havring_logic``, 32 by default, from 1 to 256), and the two discarded ring cycles then follow, so no count window starts with the bypass on. Each cycle added to ``RELEASE_CYCLES`` costs one cycle of lock time. ``hdr_rel`` is registered like the other controls and is cleared with them by reset. Only reset lowers ``ring_en`` and ``bias_en``, because the logic has no power-down, so ``hdr_rel`` stays high from its rise through the walk, trim, lock, backstop steps, relock, a change of N and a failed search, and falls with ``bias_en`` when ``rst_n`` is asserted.
 
 A count is the number of ring cycles between two reference edges. Each band of the walk is counted over 14 cycles against a target of 14 N, and the trim and live search counts run over 32 cycles against 32 N.
 
@@ -152,7 +156,7 @@ Address Register    Access  Reset       Fields
 0x24    GAIN        RW      TRIM_GAIN   [9:0] TRIM_GAIN
 ======= =========== ======= =========== =============================================================
 
-The reset value of CTRL sets N = 20 with auto_relock and walk_en. To power up at another N, write CTRL after the second cycle from the release of reset and before the walk ends (cycle 550). A write in the first two cycles is lost, because the registers leave reset with the synchronised reset. With walk_en low the power-up runs the live search instead of the walk. The band override replaces the searched band when the loop is closed, and the trim override replaces the computed pump code at once.
+The reset value of CTRL sets N = 20 with auto_relock and walk_en. To power up at another N, write CTRL after the second cycle from the release of reset and before the walk ends (cycle 582). A write in the first two cycles is lost, because the registers leave reset with the synchronised reset. With walk_en low the power-up runs the live search instead of the walk. The band override replaces the searched band when the loop is closed, and the trim override replaces the computed pump code at once.
 
 Clock gating
 ------------
@@ -169,12 +173,12 @@ Settings         apb_regs      61        APB write (psel, penable and pwrite hig
 Window ends      ring_window   33        start or stop
 Monitor reading  freq_monitor  29        last cycle of the window (cycles = 1023)
 Window tags      sequencer     18        counted or window_stop
-Window results   sequencer     58        done and window_valid
+Window results   sequencer     59        done and window_valid
 ================ ============= ========= ===================================================
 
 The register counts are those left after synthesis, which removes constant bits. The tags change only on the edge that sets ``counted``, so each stage of the tag pipeline can load only on the cycle after ``counted`` or after ``window_stop``.
 
-The other 200 registers on ``ref_clk`` are clocked in every reference cycle: the sequencer's state machine, timers and registered controls, the phase sampler, the monitor's cycle counter, the lock detector, the backstop, the slip detector's compare, the sticky STATUS bits and the reset synchronizer.
+The other 201 registers on ``ref_clk`` are clocked in every reference cycle: the sequencer's state machine, timers and registered controls, the phase sampler, the monitor's cycle counter, the lock detector, the backstop, the slip detector's compare, the sticky STATUS bits and the reset synchronizer.
 
 The flow builds a clock tree below each gate. OpenSTA propagates ``ref_clk`` through the cell and times each enable as a clock gating check, with the cell's own setup and hold against the rising edge, so the constraints create no clock on a gate's output.
 
@@ -208,9 +212,14 @@ typical         illegal_start               each of the eight illegal prescaler 
                                             walk flag and no phase_fault
 typical         phase_glitch                an illegal phase sampled in the walk and in a monitor window sets
                                             phase_fault, and the same band, flags and reading follow
-typical         wrap_lag                    div8 lagging the phase by 2 ns (441 reference edges inside the lag):
+typical         wrap_lag                    div8 lagging the phase by 2 ns (465 reference edges inside the lag):
                                             no flag, lock, monitor within 1 count
 typical         monitor                     reading within 0.1% and no fault inside the limits, fault outside
+typical         header_release              hdr_rel rises RELEASE_CYCLES after ring_en and 4 cycles before the
+                                            first window start, holds through lock and a relock, and is low with
+                                            bias_en on a reset in lock and on one inside the bypass; lock within
+                                            20 µs after each power-up
+typical, 64     header_release              the same with RELEASE_CYCLES = 64
 drifting        backstop                    steps each way, out_en held across faster steps until the phase
                                             error is under 1 ns, no loss of lock
 slow_monotonic  walk_flags                  monotonic slowest-corner ring with 0.5% steps raises no walk flag
@@ -220,7 +229,9 @@ folded          walk_flags                  band 12 faster than band 11 by 4% ra
 between         between                     1.0 GHz between band 0 at vmid and at vlo locks at band 0
 =============== =========================== =====================================================================
 
-All 21 cases pass, with no unknown output, in about two minutes of one thread (121 s on commit 876a7de).
+Every other case but illegal_start, monitor and walk_flags also checks that ``hdr_rel`` rose exactly ``RELEASE_CYCLES`` after ``ring_en`` and stayed high until the end of the case.
+
+All 23 cases pass, with no unknown output, in about one minute of one thread (60 s of CPU on commit 97ca2c3).
 
 Another script can run any case on its own tables file, measured at a corner:
 

@@ -110,6 +110,8 @@ The logic's rows come from the benches that no corner bears on: the logic bench 
 | CPU time, logic bench (s) | Run log |  | 55 |
 | CPU time, flow bench (s) | Run log |  | 536 |
 
+Run (E) predates the sequencer's header step (logic guide, Power-up sequence), which holds the walk until `hdr_rel` has released the header filter's start-up bypass and adds 32 reference cycles (0.64 µs) to every lock from reset, so the lock_time rows above are that much short of the present logic. On commit 97ca2c3 the logic bench (`signoff sim signoff/havring.toml logic --corner tt`) passed all 23 of its cases with 5,331 cells after synthesis and no unknown output, and locked the typical synthetic tables at N = 20 in 17.10 µs (RTL in Icarus against the model). The flow bench (`signoff sim signoff/havring.toml flow --corner tt`) on commit e1b2f9e, whose RTL and flow files are those of 97ca2c3, gave on the routed logic a logic_power of 1.488 mW, a setup_slack of 0.489 ns, a hold_slack of 0.077 ns, wrap counter lags of 0.992 and 0.412 ns at the slow and fast corners and no route violation, in 456 s of CPU.
+
 The five fixed-seed mismatch samples at tt give a least overlap of 72.5 to 74.3% and a least band step of 1.49 to 1.53% (ring bench), and detector and pump offsets of 24.6, 40.1, 40.1, 16.4 and 15.5 ps (spur bench, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. The bandwidth bench, which carries bw_low_tt for the planted pump fault, gave the model bench's 1.934 MHz at tt. Three of the four planted faults were caught. The DAC fault was not, because the codes in use at tt do not use the halved bit, and it stands in `signoff/pending` as a listed miss. The bench runs of (E) took 187 minutes of one thread together (38 runs, faults and the twin ring's drawn bench included, besides the three phase-window deck runs, which print no CPU figure), the spec check 26 minutes of wall time and the faults 2 minutes.
 
 Two rows are missed in run (E): kvco_low at ff_cold (0.699), in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. A filter on the header's gate, built and run at tt, takes the estimate to 16.2 ps, and the ring's own flicker noise then sets most of what remains (design notes, Header gate filter (built, not adopted)). The stretch rows jitter_stretch and duty_stretch (42.2% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
