@@ -128,6 +128,9 @@ def jitter_figures(env, tables_path, tables, loads, lock_point):
     (env["dir"] / "jitter.json").write_text(json.dumps(found, indent=1) + "\n")
     for name, value in found["jitter_by_source_s"].items():
         log(f"jitter estimate, {name}: {value * 1e12:.3f} ps")
+    for key, value in found["ring_by_group_s"].items():
+        log(f"jitter estimate, ring, {ringnoise.GROUPS[key]}: {value * 1e12:.3f} ps")
+    log(f"jitter estimate, ring with each stage lumped as one source: {found['ring_lumped_s'] * 1e12:.3f} ps")
     log(f"jitter estimate, all sources: {found['jitter_s'] * 1e12:.3f} ps rms, 10 kHz to 25 MHz")
     return found
 
@@ -167,6 +170,8 @@ def model(env):
         spice.figure("jitter_ps", estimate["jitter_s"] * 1e12)
         for name, value in estimate["jitter_by_source_s"].items():
             spice.figure("jitter_" + name.replace(" and ", "_").replace(" ", "_") + "_ps", value * 1e12)
+        for key, value in estimate["ring_by_group_s"].items():
+            spice.figure(f"jitter_ring_{key}_ps", value * 1e12)
     spice.figure("model_cpu_s", cpu_seconds() - started)
 
 

@@ -54,12 +54,28 @@ HEADER_WINDOW = 5
 
 NOISE_PHASES = 24
 NOISE_SWEEP = "dec 4 1k 10g"
+NOISE_TOP = 10e9
 FIT_TOLERANCE = 0.25
 CALIBRATION_OHMS = 10e3
+
+# A device whose density stays under this share of its stage's is let through a poor W + F/f fit,
+# because off devices give gate and junction shot noise of other shapes
+FIT_FLOOR = 0.01
 
 # Devices on each kicked node, per ring, and the count of rings
 STAGES = {"n1a": "stage1", "n2a": "stage2", "out": "nand"}
 RINGS = 2
+
+# Frozen circuits of each stage kind, by instance prefix, with their subcircuit files
+FROZEN = {"stage1": ("x1", "ring_stage.sp"), "stage2": ("x2", "ring_stage.sp"), "nand": ("x3", "ring_mnand.sp")}
+KIND_NODE = {kind: node for node, kind in STAGES.items()}
+
+# Device groups of the ring's share, in the order they are reported
+GROUPS = {"stage_nmos": "stage NMOS", "stage_pmos": "stage PMOS", "nand": "merging NAND",
+          "analog_slices": "analog slices", "band_switches": "band switches"}
+
+# Load cells by the stage node they load in ring A
+LOAD_NODES = {"n1a": "n1a", "n2a": "n2a"}
 
 FREQ_HZ = np.logspace(3, 8, 51)
 REPORT_HZ = (1e5, 1e6, 1e7)
@@ -214,31 +230,80 @@ def periodic(phases, values, grid):
     return np.interp(grid, phases[order], np.asarray(values, dtype=float)[order], period=1.0)
 
 
-def phase_noise(freq, isf, sources, f0, points=360):
-    """Return S_phi(f) in rad2/Hz and its white and flicker coefficients a and b (S_phi = a/f2 + b/f3).
+def isf_of(isf, weights, grid):
+    """A source's ISF on grid, the weighted sum of the node ISFs its current enters and leaves."""
+    missing = [node for node in weights if node not in isf]
+    if missing:
+        raise RingNoiseError(f"no ISF for {', '.join(missing)}")
+    return sum(weight * periodic(*isf[node], grid) for node, weight in weights.items())
 
-    isf maps a node to (phases, s_per_c); sources maps it to (phases, white A2/Hz, flicker A2, count),
-    where count is the number of independent, equal sources on that node's kind of node.
+
+def stationary_density(freq, psd, points):
+    """A stationary source's density at points, log-log between the sweep's points and flat beyond its ends."""
+    freq = measure.as_vector(freq, "noise frequencies", 2, error=RingNoiseError)
+    psd = measure.as_vector(psd, "noise density", freq.size, error=RingNoiseError)
+    if psd.size != freq.size or np.any(psd <= 0):
+        raise RingNoiseError("a stationary source's density must be positive at every frequency of its sweep")
+    where = np.clip(np.log(np.asarray(points, dtype=float)), np.log(freq[0]), np.log(freq[-1]))
+    return np.exp(np.interp(where, np.log(freq), np.log(psd)))
+
+
+def phase_noise(freq, isf, sources, f0, points=360):
+    """Return S_phi(f) in rad2/Hz, its white and flicker coefficients a and b, and the same by group.
+
+    isf maps a node to (phases, s_per_c). Each source is a dict with its group, its count of independent
+    equal copies and weights, which map nodes to the share of its current that enters them (a PMOS on
+    vring enters its node and leaves vring: {node: 1, "vring": -1}). A device frozen through the cycle
+    gives phases, white (A2/Hz) and flicker (A2), and adds count mean(h2 W) to the white part and
+    count mean(h sqrt(F))2 to the flicker part. A source that does not vary over the cycle gives freq and
+    psd (A2/Hz), and each harmonic k of its ISF picks up its density at k f0. The sources add in power,
+    so S_phi = a/f2 + b/f3 plus the stationary sources' own density near the carrier.
     """
     freq = measure.as_vector(freq, "frequencies", 1, error=RingNoiseError)
     grid = (np.arange(points) + 0.5) / points
+    total = np.zeros_like(freq)
     white = flicker = 0.0
-    if set(isf) != set(sources):
-        raise RingNoiseError("the ISF and the noise sources name different nodes")
-    for node in isf:
-        h = periodic(*isf[node], grid)
-        phases, w, f, count = sources[node]
-        w = periodic(phases, w, grid)
-        f = periodic(phases, f, grid)
-        if np.any(w < 0) or np.any(f < 0):
-            raise RingNoiseError(f"negative noise density on {node}")
-        white += count * np.mean(h ** 2 * w)
-        flicker += count * np.mean(h * np.sqrt(f)) ** 2
+    groups = {}
+    for source in sources:
+        h = isf_of(isf, source["weights"], grid)
+        count = source["count"]
+        if "psd" in source:
+            # Two-sided harmonics of h, paired into one-sided terms
+            harmonics = np.abs(np.fft.rfft(h) / points) ** 2
+            pairs = np.full(harmonics.size, 2.0)
+            pairs[0] = 1.0
+            if points % 2 == 0:
+                pairs[-1] = 1.0
+            k = np.arange(1, harmonics.size)
+            w = count * float(np.sum(pairs[1:] * harmonics[1:] * stationary_density(source["freq"], source["psd"],
+                                                                                     k * f0)))
+            f = 0.0
+            near = count * harmonics[0] * stationary_density(source["freq"], source["psd"], freq)
+        else:
+            density = periodic(source["phases"], source["white"], grid)
+            corner = periodic(source["phases"], source["flicker"], grid)
+            if np.any(density < 0) or np.any(corner < 0):
+                raise RingNoiseError(f"negative noise density in {source.get('name', source['group'])}")
+            w = count * float(np.mean(h ** 2 * density))
+            f = count * float(np.mean(h * np.sqrt(corner)) ** 2)
+            near = np.zeros_like(freq)
 
-    # S_eps = (white + flicker/f)/(2 pi f)^2 and S_phi = (2 pi f0)^2 S_eps
-    a = f0 ** 2 * white
-    b = f0 ** 2 * flicker
-    return a / freq ** 2 + b / freq ** 3, a, b
+        # S_eps = (white + flicker/f)/(2 pi f)^2 and S_phi = (2 pi f0)^2 S_eps
+        psd = f0 ** 2 * (w / freq ** 2 + f / freq ** 3 + near / freq ** 2)
+        part = groups.setdefault(source["group"], {"s_phi": np.zeros_like(freq), "white": 0.0, "flicker": 0.0})
+        part["s_phi"] = part["s_phi"] + psd
+        part["white"] += f0 ** 2 * w
+        part["flicker"] += f0 ** 2 * f
+        total = total + psd
+        white += w
+        flicker += f
+    return total, f0 ** 2 * white, f0 ** 2 * flicker, groups
+
+
+def lumped_sources(sources):
+    """Each node's stage total as one source, the form the estimate took before devices were parted."""
+    return [{"group": node, "weights": {node: 1.0}, "phases": phases, "white": white, "flicker": flicker,
+             "count": count} for node, (phases, white, flicker, count) in sources.items()]
 
 
 def dbc(s_phi):
@@ -491,62 +556,158 @@ def reference_run(env, band, vctrl, loads, step, folder, run):
 
 # Frozen-bias noise
 
-def noise_deck(env, states, phases):
-    """One deck with every stage kind frozen at every phase, and a resistor to check the units."""
+def netlist_lines(path):
+    """Lines of a netlist file with continuation lines joined and comments dropped."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def rail_devices(path):
+    """MOS devices of a cell by lower-case name, each True when its source is the starved rail vring."""
+    found = {}
+    for line in netlist_lines(path):
+        words = line.split()
+        if words[0][0] in "Xx" and len(words) > 5 and words[5] in spice.MOS_MODELS:
+            found[words[0].lower()] = words[3] == "vring"
+    if not found:
+        raise RingNoiseError(f"{path} holds no MOS device")
+    return found
+
+
+def load_cells(path, band, vctrl, vdd):
+    """Frozen load cells of the twin ring at a band and control voltage, with the stage nodes they load.
+
+    Returns {cell: (parameters, gate voltage, group)} and {node: {cell: count}}. Cells with the same
+    parameters and gate voltage share one frozen copy, because a cell's switch sits behind its
+    capacitors and its bias does not follow the node.
+    """
+    levels = dict(zip(ringtable.CODES, ringtable.band_levels(band)))
+    cells, counts = {}, {node: {} for node in LOAD_NODES}
+    for line in netlist_lines(path):
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "Xx" or words[5] != "ring_load" or words[1] not in LOAD_NODES:
+            continue
+        gate = words[3]
+        if gate == "vctrl":
+            voltage, group = vctrl, "analog_slices"
+        elif gate in levels:
+            voltage, group = vdd * levels[gate], "band_switches"
+        else:
+            raise RingNoiseError(f"load {words[0]} is gated by {gate}, neither vctrl nor a band line")
+        parameters = " ".join(words[6:])
+        key = f"{group} {parameters} {voltage:.6f}"
+        name = cells.setdefault(key, (f"l{len(cells)}", parameters, voltage, group))[0]
+        counts[words[1]][name] = counts[words[1]].get(name, 0) + 1
+    if not all(counts.values()):
+        raise RingNoiseError(f"{path} gives no load cell on " + ", ".join(n for n, c in counts.items() if not c))
+    return {name: (parameters, voltage, group) for name, parameters, voltage, group in cells.values()}, counts
+
+
+def noise_deck(env, states, phases, cells):
+    """One deck with every stage kind frozen at every phase, the load cells, and a resistor to check the units.
+
+    Every frozen output current is sensed into one summed output, so that one noise analysis gives each
+    device's own density (a device reaches only its own output).
+    """
     vdd = env["vdd"]
     lines = ["frozen ring stages for .noise",
              f".include {env['header']}",
              f".include {ANALOG / 'ring_stage.sp'}",
              f".include {ANALOG / 'ring_mnand.sp'}",
+             f".include {ANALOG / 'ring_load.sp'}",
              ".options method=trap",
              "vin_noise noise_in 0 dc 0 ac 1",
              "vcal_supply cal_top 0 dc 0.5",
              f"rcal cal_top cal_sense {CALIBRATION_OHMS:g}",
-             "vcal cal_sense 0 dc 0",
-             "hcal s_cal 0 vcal 1"]
+             "vcal cal_sense 0 dc 0"]
+    sensed = []
     for j in range(phases):
         out, n1a, n2a, vring = (states[name][j] for name in ("out", "n1a", "n2a", "vring"))
         lines += [f"vr{j} r{j} 0 dc {vring:.6f}",
                   f"vin1_{j} a{j} 0 dc {out:.6f}",
                   f"vo1_{j} b{j} 0 dc {n1a:.6f}",
                   f"x1_{j} a{j} b{j} r{j} 0 ring_stage",
-                  f"h1_{j} s_stage1_{j} 0 vo1_{j} 1",
                   f"vin2_{j} c{j} 0 dc {n1a:.6f}",
                   f"vo2_{j} d{j} 0 dc {n2a:.6f}",
                   f"x2_{j} c{j} d{j} r{j} 0 ring_stage",
-                  f"h2_{j} s_stage2_{j} 0 vo2_{j} 1",
                   f"vin3_{j} e{j} 0 dc {n2a:.6f}",
                   f"ven_{j} g{j} 0 dc {vdd:.6f}",
                   f"vo3_{j} f{j} 0 dc {out:.6f}",
-                  f"x3_{j} e{j} g{j} f{j} r{j} 0 ring_mnand",
-                  f"h3_{j} s_nand_{j} 0 vo3_{j} 1"]
-    outputs = ["s_cal"] + [f"s_{kind}_{j}" for kind in ("stage1", "stage2", "nand") for j in range(phases)]
-    sensed = [f"vo{kind}_{j}" for kind in (1, 2, 3) for j in range(phases)]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "op",
+                  f"x3_{j} e{j} g{j} f{j} r{j} 0 ring_mnand"]
+        sensed += [f"vo{number}_{j}" for number in (1, 2, 3)]
+
+    # Both plates of a cell on one held node, as rings A and B run in phase
+    for name, (parameters, voltage, _) in cells.items():
+        lines += [f"v{name} p{name} 0 dc {vdd / 2:.6f}",
+                  f"vg{name} g{name} 0 dc {voltage:.6f}",
+                  f"x{name} p{name} p{name} g{name} 0 ring_load {parameters}"]
+    loads = [f"v{name}" for name in cells]
+
+    # Sum every sensed current
+    previous = "0"
+    for k, source in enumerate(["vcal"] + sensed + loads):
+        lines.append(f"hsum{k} sum{k} {previous} {source} 1")
+        previous = f"sum{k}"
+    lines += [".control", "set num_threads=1", "op",
               *[f"print {name}#branch" for name in sensed],
-              "foreach out " + " ".join(outputs),
-              f"  noise v($out) vin_noise {NOISE_SWEEP}",
-              "  setplot previous",
-              "  wrdata noise_$out onoise_spectrum",
-              "end", ".endc", ".end"]
-    return "\n".join(lines) + "\n", outputs
+              f"noise v({previous}) vin_noise {NOISE_SWEEP} 1",
+              "setplot noise1",
+              "set filetype=ascii",
+              "write frozen_noise.raw",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def read_noise(path):
-    table = spice.read_wrdata(path, ["density"])
-    freq, density = table[0], table[1]["density"]
-    return freq, density ** 2
+def read_raw(path):
+    """Scale and vectors of an ASCII raw file; a name written twice keeps its first vector."""
+    path = Path(path)
+    if not path.exists():
+        raise RingNoiseError(f"{path} was not written")
+    text = path.read_text(errors="replace")
+    try:
+        head, values = text.split("\nValues:\n", 1)
+        count = int(re.search(r"(?m)^No\. Variables:\s*(\d+)", head)[1])
+        points = int(re.search(r"(?m)^No\. Points:\s*(\d+)", head)[1])
+        names = re.findall(r"(?m)^\t\d+\t(\S+)\t", head.split("\nVariables:\n", 1)[1])
+        numbers = np.array([float(word) for word in values.split()]).reshape(points, count + 1)
+    except (ValueError, TypeError, IndexError) as error:
+        raise RingNoiseError(f"{path} is not an ASCII raw file of the expected shape: {error}") from None
+    if len(names) != count or not np.all(np.isfinite(numbers)):
+        raise RingNoiseError(f"{path} lists {len(names)} of {count} vectors or holds a value that is not finite")
+    found = {}
+    for index, name in enumerate(names):
+        found.setdefault(name, numbers[:, index + 1])
+    return found
 
 
-def device_noise(env, states, folder, log):
-    """White and flicker output current noise of each stage kind at each phase, from .noise at frozen bias.
+def device_totals(vectors):
+    """Each noise generator's own output density squared, by its path of lower-case instance names.
+
+    A device's total is the vector whose name others extend with the name of one of its sources.
+    """
+    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    found = {}
+    for name in names:
+        if any(other.startswith(name + "_") for other in names):
+            found[name[len("onoise_"):].lower()] = vectors[name] ** 2
+    return found
+
+
+def device_noise(env, states, folder, log, cells):
+    """White and flicker output current noise of each device at each phase, from .noise at frozen bias.
 
     The quasi-static densities stand in for the cyclostationary noise of the running ring, which
-    ngspice cannot simulate, so they only serve the estimate. Also returns the DC output currents.
+    ngspice cannot simulate, so they only serve the estimate. Returns the devices' (white, flicker)
+    by (stage kind, device), each load cell's density over the sweep, the sweep, each stage kind's total
+    (white, flicker) as the lumped form took it, and the DC output currents.
     """
     phases = len(states["out"])
-    deck, outputs = noise_deck(env, states, phases)
-    printed = spice.run(deck, folder, "frozen")
+    printed = spice.run(noise_deck(env, states, phases, cells), folder, "frozen")
 
     # Output currents at the frozen points, positive into the node
     values = dict(re.findall(r"(?m)^(vo\d_\d+)#branch\s*=\s*(\S+)", printed))
@@ -557,28 +718,64 @@ def device_noise(env, states, folder, log):
             raise RingNoiseError(f"the frozen deck printed no output current for some {kind} points")
         currents[kind] = np.array([float(values[name]) for name in names])
 
-    # Check the units on the resistor
-    freq, psd = read_noise(folder / "noise_s_cal")
-    expected = 4 * BOLTZMANN * (env["temp"] + 273.15) / CALIBRATION_OHMS
-    if np.max(np.abs(psd / expected - 1)) > 0.01:
-        raise RingNoiseError(f"the calibration resistor gave {psd.mean():.4g} A2/Hz against {expected:.4g}")
+    vectors = read_raw(folder / "frozen_noise.raw")
+    if "frequency" not in vectors:
+        raise RingNoiseError("the frozen deck's noise plot has no frequency")
+    freq = vectors["frequency"]
+    totals = device_totals(vectors)
 
-    found = {}
+    # Check the units on the resistor
+    expected = 4 * BOLTZMANN * (env["temp"] + 273.15) / CALIBRATION_OHMS
+    if "rcal" not in totals or np.max(np.abs(totals["rcal"] / expected - 1)) > 0.01:
+        got = totals["rcal"].mean() if "rcal" in totals else 0.0
+        raise RingNoiseError(f"the calibration resistor gave {got:.4g} A2/Hz against {expected:.4g}")
+
+    # Densities by stage kind, device and phase
+    devices, lumped = {}, {}
     worst = 0.0
-    for kind in ("stage1", "stage2", "nand"):
-        white, flicker = [], []
+    for kind, (prefix, cell) in FROZEN.items():
+        names = rail_devices(ANALOG / cell)
+        white = {name: [] for name in names}
+        flicker = {name: [] for name in names}
+        stage_white, stage_flicker = [], []
         for j in range(phases):
-            freq, psd = read_noise(folder / f"noise_s_{kind}_{j}")
-            w, f, deviation = split_flicker(freq, psd)
-            if deviation > FIT_TOLERANCE:
-                raise RingNoiseError(f"{kind} at phase {j}/{phases}: W + F/f misses the .noise density by "
-                                     f"{100 * deviation:.0f}%")
-            worst = max(worst, deviation)
-            white.append(w)
-            flicker.append(f)
-        found[kind] = (np.array(white), np.array(flicker))
-    log(f".noise at {phases} phases of 3 stage kinds; W + F/f fits within {100 * worst:.1f}%")
-    return found, currents
+            inside = {path: psd for path, psd in totals.items() if path.split(".")[1:2] == [f"{prefix}_{j}"]}
+            own = {}
+            for name in names:
+                paths = [path for path in inside if path.split(".")[2:3] == [name]]
+                if not paths:
+                    raise RingNoiseError(f"the noise plot lists no {name} in {kind} at phase {j}")
+                own[name] = sum(inside[path] for path in paths)
+            if len(inside) != sum(len([p for p in inside if p.split(".")[2:3] == [n]]) for n in names):
+                raise RingNoiseError(f"{kind} at phase {j} holds a noise generator outside its MOS devices")
+            stage = sum(own.values())
+            for name, psd in own.items():
+                w, f, deviation = split_flicker(freq, psd)
+                if deviation > FIT_TOLERANCE and np.max(psd / stage) > FIT_FLOOR:
+                    raise RingNoiseError(f"{kind} {name} at phase {j}/{phases}: W + F/f misses the .noise density "
+                                         f"by {100 * deviation:.0f}%")
+                if np.max(psd / stage) > FIT_FLOOR:
+                    worst = max(worst, deviation)
+                white[name].append(w)
+                flicker[name].append(f)
+            w, f, deviation = split_flicker(freq, stage)
+            stage_white.append(w)
+            stage_flicker.append(f)
+        for name, rail in names.items():
+            devices[(kind, name)] = (np.array(white[name]), np.array(flicker[name]), rail)
+        lumped[kind] = (np.array(stage_white), np.array(stage_flicker))
+
+    # Each load cell's whole density, its switch and its capacitors' resistors
+    loads = {}
+    for name in cells:
+        paths = [path for path in totals if path.split(".")[1:2] == [f"x{name}"]]
+        if not paths:
+            raise RingNoiseError(f"the noise plot lists no generator in load cell {name}")
+        loads[name] = sum(totals[path] for path in paths)
+    log(f".noise at {phases} phases of 3 stage kinds, {sum(len(rail_devices(ANALOG / c)) for _, c in FROZEN.values())} "
+        f"devices a phase, and {len(cells)} load cells in one run; W + F/f fits within {100 * worst:.1f}% "
+        f"wherever a device gives over {100 * FIT_FLOOR:g}% of its stage's density")
+    return devices, loads, freq, lumped, currents
 
 
 def node_capacitance(t, wave, times, current, drivers):
@@ -590,6 +787,32 @@ def node_capacitance(t, wave, times, current, drivers):
         raise RingNoiseError("a node's frozen-bias current opposes its slew; the recorded cycle and the "
                              "frozen points disagree")
     return float(np.median(values))
+
+
+def ring_sources(devices, loads, sweep, cells, cell_counts, grid):
+    """Every device and load cell of the twin ring as a source for phase_noise.
+
+    A PMOS whose source is vring takes its node's ISF less vring's, an NMOS its node's. Each stage device
+    has a copy in each ring, the merging NAND's two halves both drive out, and a load cell's current
+    enters the node of both rings at once.
+    """
+    sources = []
+    for (kind, name), (white, flicker, rail) in devices.items():
+        node = KIND_NODE[kind]
+        if kind == "nand":
+            group = "nand"
+        else:
+            group = "stage_pmos" if rail else "stage_nmos"
+        weights = {node: 1.0, "vring": -1.0} if rail else {node: 1.0}
+        sources.append({"name": f"{kind} {name}", "group": group, "weights": weights, "phases": grid,
+                        "white": white, "flicker": flicker, "count": RINGS})
+    for node, counted in cell_counts.items():
+        for cell, count in counted.items():
+            sources.append({"name": f"{node} {cell}", "group": cells[cell][2], "weights": {node: 1.0},
+                            "freq": sweep, "psd": loads[cell], "count": count})
+    if set(source["group"] for source in sources) - set(GROUPS):
+        raise RingNoiseError("a source falls outside the reported groups")
+    return sources
 
 
 # Whole estimate
@@ -625,8 +848,8 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     ngspice has no periodic noise analysis and its devices are silent in a transient, so the result is
     an estimate: the ISF of each stage node of ring A from charge kicks in one transient of the ring
     fixture at the given band and control voltage, and the stages' output current noise from .noise at
-    frozen bias points through one cycle. Ring B is taken equal to ring A. The header's current noise
-    is left to the loop's noise budget through header_hz_per_a, and the load switches' noise is left out.
+    frozen bias points through one cycle, device by device. Ring B is taken equal to ring A. The header's
+    current noise is left to the loop's noise budget through header_hz_per_a.
     With reference (the default) the kicked run is repeated unkicked on the same step and the ISF comes from
     the edge differences, with the one-run fit logged beside it. Without it the one-run fit alone is used,
     which halves the CPU and, with the kicks on a settled ring, differed from the two-run ISF by 6.7% RMS at tt
@@ -660,7 +883,8 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
         start, stop = run.record
         times = start + grid * (stop - start)
         states = {name: np.interp(times, t, waves[name]) for name in ("out", "n1a", "n2a", "vring")}
-        sources, currents = device_noise(env, states, folder, note)
+        cells, cell_counts = load_cells(ANALOG / "twinring.sp", band, vctrl, env["vdd"])
+        devices, loads, sweep, lumped, currents = device_noise(env, states, folder, note, cells)
 
         # Size the kicks from each node's capacitance and swing
         caps, swings = {}, {}
@@ -718,9 +942,29 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     if not ratios or any(not LINEARITY[0] <= r <= LINEARITY[1] for r in ratios):
         raise RingNoiseError(f"kick response is not linear: ratios {ratios} outside {LINEARITY[0]} to {LINEARITY[1]}")
 
-    # Combine
-    noise_sources = {node: (grid, *sources[STAGES[node]], RINGS) for node in NODES}
-    s_phi, white, flicker = phase_noise(FREQ_HZ, isf, noise_sources, f0)
+    # vring's decoupling holds a charge for several cycles whatever its phase, so its ISF is taken flat at
+    # the header step's mean, which a current into vring sees as -K/f0
+    h_vring = -header_hz_per_a / f0
+    isf["vring"] = (np.array([0.0, 0.5]), np.array([h_vring, h_vring]))
+    note(f"vring's ISF {h_vring:.4g} s/C from the header step, against a mean of "
+         + ", ".join(f"{np.mean(isf[node][1]):.4g}" for node in NODES) + " s/C on " + ", ".join(NODES))
+
+    # Combine the devices in power
+    sources = ring_sources(devices, loads, sweep, cells, cell_counts, grid)
+    s_phi, white, flicker, groups = phase_noise(FREQ_HZ, isf, sources, f0)
+    lumped_phi, lumped_white, lumped_flicker, _ = phase_noise(
+        FREQ_HZ, isf, lumped_sources({node: (grid, *lumped[STAGES[node]], RINGS) for node in NODES}), f0)
+    note(f"stages lumped as before: S_phi = {lumped_white:.4g}/f2 + {lumped_flicker:.4g}/f3 rad2/Hz")
+    held = [dict(source, weights={node: 1.0 for node in source["weights"] if node != "vring"}) for source in sources]
+    _, held_white, held_flicker, _ = phase_noise(FREQ_HZ, isf, held, f0)
+    note(f"devices with vring held, each on its node's ISF alone: S_phi = {held_white:.4g}/f2 + "
+         f"{held_flicker:.4g}/f3 rad2/Hz")
+    for key, label in GROUPS.items():
+        part = groups.get(key, {"white": 0.0, "flicker": 0.0})
+        note(f"{label}: S_phi = {part['white']:.4g}/f2 + {part['flicker']:.4g}/f3 rad2/Hz")
+    shares = sorted(((source["name"], phase_noise(FREQ_HZ, isf, [source], f0)[2]) for source in sources
+                     if "phases" in source), key=lambda item: -item[1])
+    note("largest flicker terms: " + ", ".join(f"{name} {value:.3g}" for name, value in shares[:4]))
     levels = {offset: float(dbc(np.interp(np.log(offset), np.log(FREQ_HZ), s_phi))) for offset in REPORT_HZ}
     figure = fom(levels[1e6], 1e6, f0, power)
     bound = float(bound_dbc(1e6, f0, power, env["temp"]))
@@ -737,6 +981,11 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
         "header_current_a": float(current), "header_hz_per_a": float(header_hz_per_a), "vring_v": rail,
         "freq_hz": FREQ_HZ.tolist(), "phase_psd_rad2_per_hz": s_phi.tolist(),
         "white_rad2_hz": float(white), "flicker_rad2_hz2": float(flicker),
+        "groups": {key: {"phase_psd_rad2_per_hz": groups[key]["s_phi"].tolist(),
+                         "white_rad2_hz": float(groups[key]["white"]),
+                         "flicker_rad2_hz2": float(groups[key]["flicker"])} for key in GROUPS},
+        "lumped_phase_psd_rad2_per_hz": lumped_phi.tolist(), "lumped_white_rad2_hz": float(lumped_white),
+        "lumped_flicker_rad2_hz2": float(lumped_flicker), "vring_s_per_c": float(h_vring),
         "isf": {node: {"phase": isf[node][0].tolist(), "s_per_c": isf[node][1].tolist()} for node in NODES},
         "linearity": ratios, "cpu_s": float(cpu),
     }

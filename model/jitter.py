@@ -210,12 +210,46 @@ def source_spectra(loop, freq_hz, noise, temp_c):
     }, resistor * np.abs(loop.control(freq)) ** 2
 
 
+def ring_parts(loop, freq_hz, ring, carrier_hz, band=BAND_HZ):
+    """Jitter of each device group of the ring and of its stages lumped as before, through the loop's high pass.
+
+    ring["groups"] maps a group to its own phase density, and the groups add up to the ring's density.
+    """
+    groups = ring.get("groups")
+    if not isinstance(groups, dict) or not groups:
+        raise JitterError("the ring noise run gives no device groups")
+    high_pass = np.abs(loop.high_pass(freq_hz)) ** 2
+    parts = {}
+    for name, part in groups.items():
+        if not isinstance(part, dict):
+            raise JitterError(f"ring group {name} is not a record")
+        psd = _spectrum(freq_hz, _field(part, "phase_psd_rad2_per_hz"), f"ring group {name}")[1]
+        parts[name] = rms_jitter_s(freq_hz, psd * high_pass, carrier_hz, band)
+    whole = _spectrum(freq_hz, _field(ring, "phase_psd_rad2_per_hz"), "ring")[1]
+    summed = sum(np.asarray(part["phase_psd_rad2_per_hz"], dtype=float) for part in groups.values())
+    if not np.allclose(summed, whole, rtol=1e-6, atol=0):
+        raise JitterError("the ring's device groups do not add up to its phase density")
+    lumped = None
+    if "lumped_phase_psd_rad2_per_hz" in ring:
+        psd = _spectrum(freq_hz, ring["lumped_phase_psd_rad2_per_hz"], "lumped ring")[1]
+        lumped = rms_jitter_s(freq_hz, psd * high_pass, carrier_hz, band)
+    return parts, lumped
+
+
 def estimate(loop, freq_hz, noise, temp_c, carrier_hz, band=BAND_HZ):
-    """Jitter of each source and of their sum, uncorrelated, with the densities for a plot."""
+    """Jitter of each source and of their sum, uncorrelated, with the densities for a plot.
+
+    When the ring's run gives its device groups, their own jitter comes too.
+    """
     spectra, resistor = source_spectra(loop, freq_hz, noise, temp_c)
     total = sum(spectra.values())
     jitter = {name: rms_jitter_s(freq_hz, psd, carrier_hz, band) for name, psd in spectra.items()}
-    return {
+    extra = {}
+    if "groups" in noise["ring"]:
+        extra["ring_by_group_s"], lumped = ring_parts(loop, freq_hz, noise["ring"], carrier_hz, band)
+        if lumped is not None:
+            extra["ring_lumped_s"] = lumped
+    return extra | {
         "freq_hz": list(map(float, freq_hz)),
         "carrier_hz": carrier_hz,
         "band_hz": list(band),

@@ -106,6 +106,11 @@ JITTER = "Model with .noise and the extracted ring's ISF, model bench (estimate)
 JITTER_ROWS = [
     ("jitter, 10 kHz to 25 MHz at 1.0 GHz (ps rms)", JITTER, "havring", "model", "jitter_ps", "≤ 12", ".2f"),
     ("ring devices (ps)", JITTER, "havring", "model", "jitter_ring_ps", "", ".2f"),
+    ("ring devices, stage NMOS (ps)", JITTER, "havring", "model", "jitter_ring_stage_nmos_ps", "", ".2f"),
+    ("ring devices, stage PMOS (ps)", JITTER, "havring", "model", "jitter_ring_stage_pmos_ps", "", ".2f"),
+    ("ring devices, merging NAND (ps)", JITTER, "havring", "model", "jitter_ring_nand_ps", "", ".2f"),
+    ("ring devices, analog slices (ps)", JITTER, "havring", "model", "jitter_ring_analog_slices_ps", "", ".2f"),
+    ("ring devices, band switches (ps)", JITTER, "havring", "model", "jitter_ring_band_switches_ps", "", ".2f"),
     ("header and bias (ps)", JITTER, "havring", "model", "jitter_header_bias_ps", "", ".2f"),
     ("filter and control node (ps)", JITTER, "havring", "model", "jitter_filter_control_node_ps", "", ".2f"),
     ("pump (ps)", JITTER, "havring", "model", "jitter_pump_ps", "", ".3f"),

@@ -254,3 +254,35 @@ def test_a_missing_noise_figure_raises():
 
 def test_band_is_the_specification_s():
     assert BAND_HZ == (1e4, 25e6)
+
+
+# Ring by device group
+
+def test_ring_groups_give_their_own_jitter():
+    print("a ring in two groups, one three times the other's density")
+    runs = noise_runs()
+    whole = np.asarray(runs["ring"]["phase_psd_rad2_per_hz"])
+    runs["ring"]["groups"] = {"stage_pmos": {"phase_psd_rad2_per_hz": list(0.75 * whole)},
+                              "stage_nmos": {"phase_psd_rad2_per_hz": list(0.25 * whole)}}
+    runs["ring"]["lumped_phase_psd_rad2_per_hz"] = list(0.5 * whole)
+    found = estimate(loop(), GRID, runs, 27, 1e9)
+    ring = found["jitter_by_source_s"]["ring"]
+    parts = found["ring_by_group_s"]
+    assert parts["stage_pmos"] == pytest.approx(math.sqrt(0.75) * ring, rel=1e-9)
+    assert parts["stage_nmos"] == pytest.approx(math.sqrt(0.25) * ring, rel=1e-9)
+    assert found["ring_lumped_s"] == pytest.approx(math.sqrt(0.5) * ring, rel=1e-9)
+
+
+def test_ring_groups_that_do_not_add_up_raise():
+    runs = noise_runs()
+    whole = np.asarray(runs["ring"]["phase_psd_rad2_per_hz"])
+    runs["ring"]["groups"] = {"stage_pmos": {"phase_psd_rad2_per_hz": list(0.5 * whole)}}
+    with pytest.raises(JitterError, match="add up"):
+        estimate(loop(), GRID, runs, 27, 1e9)
+    runs["ring"]["groups"] = {}
+    with pytest.raises(JitterError):
+        estimate(loop(), GRID, runs, 27, 1e9)
+
+
+def test_a_ring_without_groups_gives_no_group_figures():
+    assert "ring_by_group_s" not in estimate(loop(), GRID, noise_runs(), 27, 1e9)

@@ -56,3 +56,25 @@ def test_a_deck_bench_is_read_from_its_run_log(tmp_path):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("err1_late_ns = 0.95\n")
     assert results_table.figures(tmp_path, "havring", "phwin", "tt") == {"err1_late_ns": 0.95}
+
+
+def test_jitter_table_gives_the_ring_by_device_group(tmp_path):
+    print("jitter table from model logs that print every jitter figure")
+    names = [row[4] for row in results_table.JITTER_ROWS]
+    for key in ("stage_nmos", "stage_pmos", "nand", "analog_slices", "band_switches"):
+        assert f"jitter_ring_{key}_ps" in names
+    for number, corner in enumerate(results_table.CORNERS):
+        write(tmp_path, "havring", "model", corner, "".join(f"{name} = {index + number / 10}\n"
+                                                            for index, name in enumerate(names)))
+    lines = results_table.table(tmp_path, "md", "jitter").splitlines()
+    assert len(lines) == len(names)
+    assert lines[names.index("jitter_ring_stage_pmos_ps")].endswith(
+        f"| {names.index('jitter_ring_stage_pmos_ps'):.2f} | {names.index('jitter_ring_stage_pmos_ps') + 0.1:.2f} | "
+        f"{names.index('jitter_ring_stage_pmos_ps') + 0.2:.2f} |")
+
+
+def test_jitter_table_from_a_run_without_the_device_groups_fails(tmp_path):
+    for corner in results_table.CORNERS:
+        write(tmp_path, "havring", "model", corner, "jitter_ps = 50.3\njitter_ring_ps = 13.0\n")
+    with pytest.raises(KeyError, match="jitter_header_bias_ps|jitter_ring_stage"):
+        results_table.table(tmp_path, "md", "jitter")
