@@ -739,15 +739,15 @@ def device_noise(env, states, folder, log, cells):
         flicker = {name: [] for name in names}
         stage_white, stage_flicker = [], []
         for j in range(phases):
-            inside = {path: psd for path, psd in totals.items() if path.split(".")[1:2] == [f"{prefix}_{j}"]}
-            own = {}
-            for name in names:
-                paths = [path for path in inside if path.split(".")[2:3] == [name]]
-                if not paths:
-                    raise RingNoiseError(f"the noise plot lists no {name} in {kind} at phase {j}")
-                own[name] = sum(inside[path] for path in paths)
-            if len(inside) != sum(len([p for p in inside if p.split(".")[2:3] == [n]]) for n in names):
-                raise RingNoiseError(f"{kind} at phase {j} holds a noise generator outside its MOS devices")
+            inside = {}
+            for path, psd in totals.items():
+                parts = path.split(".")
+                if parts[1:2] == [f"{prefix}_{j}"]:
+                    inside.setdefault(".".join(parts[2:3]), []).append(psd)
+            if set(inside) != set(names):
+                raise RingNoiseError(f"{kind} at phase {j} lists noise generators in {sorted(inside)}, not in its MOS "
+                                     f"devices {sorted(names)}")
+            own = {name: sum(inside[name]) for name in names}
             stage = sum(own.values())
             for name, psd in own.items():
                 w, f, deviation = split_flicker(freq, psd)
