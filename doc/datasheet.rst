@@ -881,7 +881,7 @@ Every figure comes from run (E), the sign-off run named in the README's results 
 Jitter (estimate)
 ~~~~~~~~~~~~~~~~~
 
-The random jitter at 1.0 GHz, integrated from 10 kHz to 25 MHz, is an estimate from the extracted ring's impulse sensitivity and the blocks' ``.noise`` runs, taken through the loop model's transfers at the lock point of each corner, because ngspice has no periodic noise analysis. The bias block's noise on the ring's header is the largest term and the ring's own flicker noise the next. ``doc/phase_noise.png`` shows the phase noise by source at the worst corner. Your reference's own jitter adds to these through the loop's low-pass.
+The random jitter at 1.0 GHz, integrated from 10 kHz to 25 MHz, is an estimate from the extracted ring's impulse sensitivity and the blocks' ``.noise`` runs, taken through the loop model's transfers at the lock point of each corner, because ngspice has no periodic noise analysis. The bias block's noise on the ring's header is the largest term and the ring's own devices the next. The table comes from the model bench at each corner on commit 66a680c, not from run (E), because that commit takes the ring's noise device by device and splits the ring's share by device group. In run (E), which took each ring stage's noise as one source, the ring gave 13.00, 16.51 and 11.52 ps and the whole estimate 50.27, 54.16 and 47.01 ps. ``doc/phase_noise.png`` shows the phase noise by source at the worst corner of run (E). Your reference's own jitter adds to these through the loop's low-pass.
 
 .. list-table:: Random jitter by source (estimate)
    :header-rows: 1
@@ -896,15 +896,45 @@ The random jitter at 1.0 GHz, integrated from 10 kHz to 25 MHz, is an estimate f
    * - jitter, 10 kHz to 25 MHz at 1.0 GHz (ps rms)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      - ≤ 12
-     - 50.27
-     - 54.16
-     - 47.01
+     - 48.67
+     - 51.80
+     - 45.68
    * - ring devices (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 13.00
-     - 16.51
-     - 11.52
+     - 3.39
+     - 4.79
+     - 3.01
+   * - ring devices, stage NMOS (ps)
+     - Model with .noise and the extracted ring's ISF, model bench (estimate)
+     -  
+     - 1.27
+     - 1.52
+     - 1.05
+   * - ring devices, stage PMOS (ps)
+     - Model with .noise and the extracted ring's ISF, model bench (estimate)
+     -  
+     - 1.98
+     - 3.07
+     - 1.63
+   * - ring devices, merging NAND (ps)
+     - Model with .noise and the extracted ring's ISF, model bench (estimate)
+     -  
+     - 2.31
+     - 3.16
+     - 2.22
+   * - ring devices, analog slices (ps)
+     - Model with .noise and the extracted ring's ISF, model bench (estimate)
+     -  
+     - 0.59
+     - 0.86
+     - 0.42
+   * - ring devices, band switches (ps)
+     - Model with .noise and the extracted ring's ISF, model bench (estimate)
+     -  
+     - 0.50
+     - 0.68
+     - 0.43
    * - header and bias (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
@@ -1004,7 +1034,7 @@ Limitations
 This release does not yet meet or contain the following.
 
 * kvco_low is missed at ff_cold (0.699 against at least 0.76, run (E), extracted layout). The low gains are in bands 0 and 1, which run near 2 GHz and lie above the bands in use at that corner.
-* The random jitter estimate is 47.0 to 54.2 ps against 12 ps (run (E), model bench). The bias block's noise on the ring's header dominates it.
+* The random jitter estimate is 45.7 to 51.8 ps against 12 ps (model bench on commit 66a680c). The bias block's noise on the ring's header dominates it.
 * There is no reference-loss detector. The logic is clocked by ``ref_clk``, so if the reference stops, ``lock`` and ``out_en`` stay high and ``clk_out`` runs on while the loop drifts.
 * There is no power-down. ``preset`` is high in reset, through the open-loop steps and after a failed search, and the filter's preset string draws current whenever it is.
 * There is no top-level netlist with the ports of this datasheet yet. The analog part and the logic have not been simulated together on transistors. The logic runs against the loop model, and the loop bench drives the logic's pins from sources.

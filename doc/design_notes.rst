@@ -659,7 +659,7 @@ Each cell of the table below gives the first reference's figure and then the new
 Jitter estimate
 ---------------
 
-The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench finds the ring's impulse sensitivity function from 20 charge kicks at each of n1a, n2a and out in one transient of the extracted ring at the lock point of 1.0 GHz, takes each stage's output current noise from ``.noise`` at 24 frozen bias points through one cycle, and combines them into the free-running ring's phase noise (``havring/ringnoise.py``). The header's current noise with the bias block, the pump's output noise with both sides on, the open-loop noise of the control node and the edge jitter of the divider and detector come from ``.noise`` at the same lock point (``havring/loopnoise.py``). ``model/jitter.py`` takes each source through the loop's transfers and integrates from 10 kHz to 25 MHz. The figures in these notes come from a hand run of the estimate at tt (band 9, code 12, vctrl 0.5525 V) on the tt tables of the model bench, unless a note names another run.
+The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench finds the ring's impulse sensitivity function from 20 charge kicks at each of n1a, n2a and out in one transient of the extracted ring at the lock point of 1.0 GHz, takes each device's output current noise from ``.noise`` at 24 frozen bias points through one cycle, and combines the devices in power into the free-running ring's phase noise (``havring/ringnoise.py``, see Ring noise device by device). The header's current noise with the bias block, the pump's output noise with both sides on, the open-loop noise of the control node and the edge jitter of the divider and detector come from ``.noise`` at the same lock point (``havring/loopnoise.py``). ``model/jitter.py`` takes each source through the loop's transfers and integrates from 10 kHz to 25 MHz. The figures in these notes come from a hand run of the estimate at tt (band 9, code 12, vctrl 0.5525 V) on the tt tables of the model bench, unless a note names another run.
 
 Bias noise on the ring's header (open)
    The estimate gives 52.3 ps at tt, against the specification's 12 ps. The header and bias term alone gives 50.3 ps and the ring's own devices 14.2 ps, while the pump, the control node, the divider and the detector give 1.1, 1.1, 0.09 and 0.07 ps. The ring turns header current into frequency at 2.79 MHz/µA (0.83 of the relative current change), and the header's current noise is 1.28e-20 A²/Hz at 1 MHz with the bias block against 1.0e-22 A²/Hz with vhdr held by a noiseless source, so the bias block sets it. At 1 MHz the largest parts are the beta multiplier's own devices (XMP1, XMP2, XMN1, and the rsil and rppd of its resistor), which the header copies with a gain of seven, and the vhdr node's 1 pF decoupling does not filter them below about 5 MHz. Three attempts were evaluated with the header deck of the estimate and the model's transfers at tt, and none was adopted:
@@ -678,10 +678,34 @@ Header gate filter (built, not adopted)
    * The filter adds about 15,000 µm² of MIM. A MOS capacitor of a seventh of the area was rejected, because its gate current through 400 kΩ would move vhdr by about 2 mV.
 
 Flicker noise in the ring
-   The ring's free-running phase noise is -54.9, -84.4 and -111.2 dBc/Hz at 100 kHz, 1 MHz and 10 MHz, about 878.8/f² + 6.32e9/f³ rad²/Hz, so flicker noise dominates up to about 7 MHz. The ISF has a large mean, because the ring is starved on its PMOS side alone and its rising and falling edges differ, so the stages' low-frequency noise upconverts strongly. The thermal part lies 7.4 dB above the 7.33 kT/P bound for the ring's 0.36 mW. Balancing the edges, or longer stage channels, would lower it, and both change the drawn ring.
+   The ring's free-running phase noise is -54.9, -84.4 and -111.2 dBc/Hz at 100 kHz, 1 MHz and 10 MHz, about 878.8/f² + 6.32e9/f³ rad²/Hz, so flicker noise dominates up to about 7 MHz. The ISF has a large mean, because the ring is starved on its PMOS side alone and its rising and falling edges differ, so the stages' low-frequency noise upconverts strongly. The thermal part lies 7.4 dB above the 7.33 kT/P bound for the ring's 0.36 mW. Balancing the edges, or longer stage channels, would lower it, and both change the drawn ring. These figures take each stage's noise as one source, and Ring noise device by device (below) replaces them.
 
 One-run kick fit
    The ISF can be taken from the kicked run against the same deck unkicked on the same step, or from the kicked run alone by fitting a smooth drift plus one step a kick. With the kicks started 30 ns after the ring, the two agreed within 5.9% RMS of the ISF at tt, 4.8% at ff_cold and 19% at ss_hot, and L at 1 MHz differed by 0.1, 0 and 0.8 dB. Since the kicks wait for the period to settle (Kick linearity at ss_hot, below), they agree within 6.7% at tt and 6.2% at ss_hot. The two-run form costs 250 to 280 s of CPU a corner against 110 s, and the model bench runs at every corner and again under the pump fault, so the bench takes the one-run fit, and ``python3 -m havring.ringnoise`` runs the two-run form by hand. A 5 ps step in place of 10 ps moved the ISF by 3.9% RMS and L at 1 MHz by 0.2 dB (one-run fit at tt, before the settled start).
+
+Ring noise device by device
+   The estimate first took each stage's whole output noise as one source on its node's ISF. A stage's NMOS conducts on its node's falling edge and its PMOS on the rising edge, where the ISF has opposite signs, so the two devices' flicker noise partly cancelled in that sum, where independent devices must add in power. The frozen deck now gives every device's own density, because ngspice's ``.noise`` with one point a summary lists each noise generator in the noise1 plot. Each frozen output current is summed into the one output, so that a single noise run holds the 24 phases, the three stage kinds and the load cells, in place of the 73 runs of the lumped form. An NMOS takes its node's ISF. A PMOS takes its node's ISF less vring's, because its noise current leaves the starved rail. The decoupling on vring holds a charge for several cycles, so vring's ISF is taken flat, at minus the header step's gain over f0 (-2794 s/C at tt), and the kick run needs no further kicks or transient. The load cells are sources too: the four analog slices at the lock voltage, and the fine and coarse switches on or off as the band sets them. Each cell is frozen with both plates on one held node, because rings A and B run in phase. Its switch sits behind its capacitors, so its noise does not change over the cycle, and each harmonic of the node's ISF takes the cell's density at that harmonic of f0.
+
+   The figures below come from ``signoff sim signoff/havring.toml model --corner C --out build/est_C`` at tt, ss_hot and ff_cold on commit 66a680c, on the extracted ring, one run at a time. Each run also gives the lumped form from the same frozen deck and ISF, which repeats run (E)'s ring figure within 0.01 ps, and every other source gives run (E)'s figure. The ring figures are integrated from 10 kHz to 25 MHz through the loop's high pass.
+
+   ==========================  =======  =======  =======
+   Ring jitter (ps)            tt       ss_hot   ff_cold
+   ==========================  =======  =======  =======
+   Stages lumped, as before    13.00    16.52    11.52
+   Device by device            3.39     4.79     3.01
+   Stage NMOS                  1.27     1.52     1.05
+   Stage PMOS                  1.98     3.07     1.63
+   Merging NAND                2.31     3.16     2.22
+   Analog slices               0.59     0.86     0.42
+   Band switches               0.50     0.68     0.43
+   Whole estimate              48.67    51.80    45.68
+   ==========================  =======  =======  =======
+
+   At tt the free-running ring goes from 873/f² + 6.02e9/f³ to 223/f² + 2.09e8/f³ rad²/Hz. With every device on its node's ISF alone, as if vring were held, the same run gives 894/f² + 7.03e9/f³, so the parting alone raises the flicker term by 17% and vring's return takes it down by a factor of 34. While a PMOS conducts, its node's ISF lies near vring's (-2,500 to -4,000 s/C on n1a against -2,794 s/C in the hand run named below), because a charge on the node then flows on to vring's decoupling, and the header's current, not the PMOS, sets the charge that each cycle gets. The largest flicker terms left are the NAND's input PMOS (1.06e8) and stage 1's PMOS (5.8e7). The load cells give white noise alone, because the frozen bias leaves no current in a switch. The flicker noise that the capacitor current would carry through a switch during an edge is therefore not counted.
+
+   The new figure leans on vring's ISF. A vring ISF 10% smaller or larger gives a flicker term of 4.0e8 or 1.3e8 rad²·Hz², and 20% gives up to 7.0e8, all still under a tenth of the lumped term (``python3 -m havring.ringnoise --band 9 --vctrl 0.5505 --one-run`` run by hand at tt with the corner header and extracted netlist of a bandwidth bench run, on the tree of commit 66a680c less one log line, and recombined with vring's ISF scaled). The ring's thermal part now lies 1.2 dB above the 7.33 kT/P bound at tt and ss_hot and 2.3 dB at ff_cold, against 7.4 dB before, because the header's noise, which the bound's power includes, is counted with the bias. The ring noise step took 106, 94 and 80 s of CPU at tt, ss_hot and ff_cold, against about 150 s before, and the model bench 961, 875 and 939 s.
+
+   With the header gate filter's other terms at tt (header and bias 6.1 ps, pump 1.1 ps, control node 1.0 ps), the ring's 3.4 ps would give about 7.1 ps. That figure is arithmetic on two runs, and the filter's branch has not been run with the ring taken device by device.
 
 Singular operating point of the control-node deck
    At vctrl 0.5525 V (tt, band 9) the control node's noise deck stopped on a singular matrix at the filter's inner resistor node before gmin stepping recovered it, which the run treats as an error. Every noise deck now sets a 1 TΩ shunt on each node, which adds under 0.1% to the noiseless 1 GΩ resistor that holds vctrl.

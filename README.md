@@ -81,12 +81,17 @@ The tables give the rows of the specification at the three sign-off corners from
 | CPU time, loop bench (s) | Run log |  | 1053 | 943 | 1081 |
 | CPU time, spur bench (s) | Run log |  | 354 | 339 | 356 |
 
-The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench takes it at the lock point of 1.0 GHz at each corner from the extracted ring's impulse sensitivity and the blocks' `.noise` runs, through the loop model's transfers (design notes, Jitter estimate). `doc/phase_noise.png` shows the phase noise by source at the worst corner.
+The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench takes it at the lock point of 1.0 GHz at each corner from the extracted ring's impulse sensitivity and the blocks' `.noise` runs, through the loop model's transfers (design notes, Jitter estimate). `doc/phase_noise.png` shows the phase noise by source at the worst corner (run (E)). The table below comes from `signoff sim signoff/havring.toml model --corner C` at each corner on commit 66a680c, which takes the ring's noise device by device and gives the ring's share by device group. Run (E), which took each ring stage's noise as one source, gave 50.27, 54.16 and 47.01 ps in all, of which the ring gave 13.00, 16.51 and 11.52 ps, and the other sources the same figures as below (design notes, Ring noise device by device).
 
 | Row | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| jitter, 10 kHz to 25 MHz at 1.0 GHz (ps rms) | Model with .noise and the extracted ring's ISF, model bench (estimate) | ≤ 12 | 50.27 | 54.16 | 47.01 |
-| ring devices (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 13.00 | 16.51 | 11.52 |
+| jitter, 10 kHz to 25 MHz at 1.0 GHz (ps rms) | Model with .noise and the extracted ring's ISF, model bench (estimate) | ≤ 12 | 48.67 | 51.80 | 45.68 |
+| ring devices (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 3.39 | 4.79 | 3.01 |
+| ring devices, stage NMOS (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.27 | 1.52 | 1.05 |
+| ring devices, stage PMOS (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.98 | 3.07 | 1.63 |
+| ring devices, merging NAND (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 2.31 | 3.16 | 2.22 |
+| ring devices, analog slices (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.59 | 0.86 | 0.42 |
+| ring devices, band switches (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.50 | 0.68 | 0.43 |
 | header and bias (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 48.53 | 51.54 | 45.57 |
 | filter and control node (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.09 | 1.64 | 0.65 |
 | pump (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.092 | 1.367 | 0.797 |
@@ -112,7 +117,7 @@ The logic's rows come from the benches that no corner bears on: the logic bench 
 
 The five fixed-seed mismatch samples at tt give a least overlap of 72.5 to 74.3% and a least band step of 1.49 to 1.53% (ring bench), and detector and pump offsets of 24.6, 40.1, 40.1, 16.4 and 15.5 ps (spur bench, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. The bandwidth bench, which carries bw_low_tt for the planted pump fault, gave the model bench's 1.934 MHz at tt. Three of the four planted faults were caught. The DAC fault was not, because the codes in use at tt do not use the halved bit, and it stands in `signoff/pending` as a listed miss. The bench runs of (E) took 187 minutes of one thread together (38 runs, faults and the twin ring's drawn bench included, besides the three phase-window deck runs, which print no CPU figure), the spec check 26 minutes of wall time and the faults 2 minutes.
 
-Two rows are missed in run (E): kvco_low at ff_cold (0.699), in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. A filter on the header's gate, built and run at tt, takes the estimate to 16.2 ps, and the ring's own flicker noise then sets most of what remains (design notes, Header gate filter (built, not adopted)). The stretch rows jitter_stretch and duty_stretch (42.2% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
+Two rows are missed in run (E): kvco_low at ff_cold (0.699), in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. A filter on the header's gate, built and run at tt while the ring's stages were still taken as one source each, took the estimate to 16.2 ps, most of it the ring's 14.9 ps (design notes, Header gate filter (built, not adopted)). Taken device by device, the ring gives 3.4 ps at tt, so with that filter the header's 6.1 ps would be the largest term (design notes, Ring noise device by device). The stretch rows jitter_stretch and duty_stretch (42.2% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
 
 ## Using the project
 
@@ -153,7 +158,7 @@ The logic is synthesisable SystemVerilog in `logic/`, one module a function, wit
 | Bench | Kind | What it does |
 |---|---|---|
 | `ring` | command, `havring/ring_bench.py` | Sweeps the twin ring over its 32 bands at seven control voltages with the loop's own loads, bias and 20 ps step (`havring/ringtable.py`). f_high is band 0 at the corner's vtl, f_low band 31 at its vth, and the gain window runs from vtl to vth, all at the taps' own voltages at the corner's supply. A mismatch sample measures only the overlap and the band steps. |
-| `model` | command, `havring/model_bench.py` | Measures every block at the corner through its real neighbours (`havring/blocks.py`: the ring at the corner's temperature and at -40 and 125 °C, supply pushing, taps, filter, pump, divider at N = 16 to 20, detector, prescaler from its 16 start states, comparators, phase window), then gives the bandwidth and peaking of every band at its own lock voltage from the loop's small-signal response (`model/response.py`) and runs the logic in Icarus under cocotb against the edge-by-edge model (`model/loop.py`) for lock time, the monitor and the drift case. At the lock point of 1.0 GHz it then estimates the random jitter: the ring's impulse sensitivity from charge kicks and its stages' `.noise` at frozen bias points (`havring/ringnoise.py`), the header, pump, control node, divider and detector from `.noise` (`havring/loopnoise.py`), each taken through the loop's transfers and integrated from 10 kHz to 25 MHz (`model/jitter.py`). |
+| `model` | command, `havring/model_bench.py` | Measures every block at the corner through its real neighbours (`havring/blocks.py`: the ring at the corner's temperature and at -40 and 125 °C, supply pushing, taps, filter, pump, divider at N = 16 to 20, detector, prescaler from its 16 start states, comparators, phase window), then gives the bandwidth and peaking of every band at its own lock voltage from the loop's small-signal response (`model/response.py`) and runs the logic in Icarus under cocotb against the edge-by-edge model (`model/loop.py`) for lock time, the monitor and the drift case. At the lock point of 1.0 GHz it then estimates the random jitter: the ring's impulse sensitivity from charge kicks and each of its devices' `.noise` at frozen bias points, load switches included (`havring/ringnoise.py`), the header, pump, control node, divider and detector from `.noise` (`havring/loopnoise.py`), each taken through the loop's transfers and integrated from 10 kHz to 25 MHz (`model/jitter.py`). |
 | `loop` | command, the same script with `--loop` | Measures the ring in the band that the search picks and the blocks that the step needs, and then runs three parts side by side: the model's 2 ns and 0.5 ns steps with fb early, a settling run from the 2 ns step with the detector, phase window, pump, filter, comparators and bias on transistors and the ring and divider behavioural (fitted to the ring measured in that band), and 300 ns of the whole analog part on transistors with the pump and reference off, started at the table's lock point, so that the ring and bias settle. From that settled state (kept by ngspice's `wrnodev`) a last run places the reference 0.5 ns behind a feedback edge, turns the pump on after that reference edge, and runs ten more reference cycles. |
 | `bandwidth` | command, the same script with `--bandwidth`, at tt alone | Measures the ring table, the filter and the pump exactly as the model bench does at the corner, and gives the bandwidth and peaking of every band from the loop's small-signal response. It carries the own row bw_low_tt, so that the planted pump fault reruns a bench of about 2 minutes rather than the whole model bench. |
 | `flow` | command, no corners, `havring/flow_bench.py` | Runs the logic through the stock OpenROAD flow for sg13g2_stdcell (`flow/config.mk`, `flow/constraint.sdc`), then times the routed design at the flow's slow and fast corners with a 5% derate, reads the wrap counter's lag behind the Johnson phase and the logic's power at the typical corner (`flow/report.tcl`). |
