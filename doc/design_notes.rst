@@ -686,7 +686,7 @@ One-run kick fit
 Ring noise device by device
    The estimate first took each stage's whole output noise as one source on its node's ISF. A stage's NMOS conducts on its node's falling edge and its PMOS on the rising edge, where the ISF has opposite signs, so the two devices' flicker noise partly cancelled in that sum, where independent devices must add in power. The frozen deck now gives every device's own density, because ngspice's ``.noise`` with one point a summary lists each noise generator in the noise1 plot. Each frozen output current is summed into the one output, so that a single noise run holds the 24 phases, the three stage kinds and the load cells, in place of the 73 runs of the lumped form. An NMOS takes its node's ISF. A PMOS takes its node's ISF less vring's, because its noise current leaves the starved rail. The decoupling on vring holds a charge for several cycles, so vring's ISF is taken flat, at minus the header step's gain over f0 (-2794 s/C at tt), and the kick run needs no further kicks or transient. The load cells are sources too: the four analog slices at the lock voltage, and the fine and coarse switches on or off as the band sets them. Each cell is frozen with both plates on one held node, because rings A and B run in phase. Its switch sits behind its capacitors, so its noise does not change over the cycle, and each harmonic of the node's ISF takes the cell's density at that harmonic of f0.
 
-   The figures below come from ``signoff sim signoff/havring.toml model --corner C --out build/est_C`` at tt, ss_hot and ff_cold on commit 66a680c, on the extracted ring, one run at a time. Each run also gives the lumped form from the same frozen deck and ISF, which repeats run (E)'s ring figure within 0.01 ps, and every other source gives run (E)'s figure. The ring figures are integrated from 10 kHz to 25 MHz through the loop's high pass.
+   The figures below come from ``signoff sim signoff/havring.toml model --corner C --out build/est_C`` at tt, ss_hot and ff_cold on commit 66a680c, on the extracted ring, one run at a time. Each run also gives the lumped form from the same frozen deck and ISF, which repeats run (E)'s ring figure within 0.01 ps, and every other source gives run (E)'s figure. The ring figures are integrated from 10 kHz to 25 MHz through the loop's high pass. The same command at tt on commit 5fda77e, whose frozen-deck check is rewritten, printed every jitter figure to the last digit of the first run.
 
    ==========================  =======  =======  =======
    Ring jitter (ps)            tt       ss_hot   ff_cold
