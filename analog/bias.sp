@@ -1,6 +1,6 @@
 * Bias current reference and taps
 
-.subckt bias vdda vssa bias_en ibp ibn vhdr vlo vtl vmid vth vhi
+.subckt bias vdda vssa bias_en hdr_rel ibp ibn vhdr vlo vtl vmid vth vhi
 
 * enable inverter
 * sized to hold en_b against the 20u tap string switch
@@ -53,7 +53,7 @@ XMS4 kick_s bias_en vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 * disable clamps
 XMD1 ibn en_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD2 ibp bias_en vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD3 vhdr bias_en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD3 vdio bias_en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * header reference
 * XKC holds the sinks' drains near 0.35 V, so the header current no longer follows vhdr and vdda.
@@ -62,13 +62,13 @@ XMD3 vhdr bias_en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * and higher at ff_cold.
 * The diode has the ring header's 2u/1u finger, and 16 of them keep its overdrive near 0.12 V,
 * so that the header saturates with 0.15 to 0.2 V across it.
-XMH vrep vhdr vdda vdda sg13_lv_pmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+XMH vrep vdio vdda vdda sg13_lv_pmos w=32u l=1u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 * XMR holds the diode's drain near the ring's rail, with its gate on kd about 0.34 V above ground.
 * The diode's drain-source voltage then rises with vdda as the header's does, so the header's
 * channel-length modulation no longer pushes the ring. 32 fingers put vrep at 0.84 V at ss_hot, near
 * the ring's 0.83 V, and leave XMR 0.07 V of drop at ff_cold and 1.32 V.
-XMR vhdr kd vrep vdda sg13_lv_pmos w=64u l=1u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
-XKC vhdr vbn kd vssa sg13_lv_nmos w=64u l=2u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+XMR vdio kd vrep vdda sg13_lv_pmos w=64u l=1u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u
+XKC vdio vbn kd vssa sg13_lv_nmos w=64u l=2u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 XMK1 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XMK2 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 XMK3 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
@@ -76,10 +76,26 @@ XMK4 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd
 * 241u rather than 234u takes back the 1 to 2% that the diode's lower drain-source voltage adds to the header
 XRS ks vssa vssa rsil w=0.5u l=241u b=0
 
-* header decoupling, bottom plate on vdda
-XC1 vhdr vdda cap_cmim w=25.8u l=25.8u
-* est. bottom plate
-Cbp vdda vssa 27f
+* header gate filter
+XRF vdio vhdr vdda rppd w=0.5u l=577u b=0
+XCF1 vhdr vdda cap_cmim w=57.7u l=57.7u
+XCF2 vhdr vdda cap_cmim w=57.7u l=57.7u
+XCF3 vhdr vdda cap_cmim w=57.7u l=57.7u
+XCF4 vhdr vdda cap_cmim w=57.7u l=57.7u
+XCF5 vhdr vdda cap_cmim w=57.7u l=57.7u
+XCF6 vhdr vdda cap_cmim w=57.7u l=57.7u
+* est. bottom plates
+Cbp vdda vssa 810f
+
+* start-up bypass
+XBN1 bypass hdr_rel nand_m vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBN2 nand_m bias_en vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBP1 bypass hdr_rel vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBP2 bypass bias_en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBIP bypass_b bypass vdda vdda sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBIN bypass_b bypass vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSN vdio bypass vhdr vssa sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSP vdio bypass_b vhdr vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * tap string
 * About 24 kohm, 50 uA at 1.2 V. The filter adds its own low-resistance string to
@@ -102,6 +118,7 @@ XCTH vth vssa cap_cmim w=36.45u l=36.45u
 Cw_ibn ibn vssa 10f
 Cw_ibp ibp vssa 10f
 Cw_vhdr vhdr vssa 10f
+Cw_vdio vdio vssa 10f
 Cw_vlo vlo vssa 20f
 Cw_vtl vtl vssa 20f
 Cw_vmid vmid vssa 20f

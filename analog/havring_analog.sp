@@ -9,7 +9,8 @@
 + fb div8 ph0 ph1 ph2 ph3 vc_high vc_low up dn err1 err2
 
 * bias and reference taps
-xbias vdda vssa bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
+* hdr_rel is tied high here, so the header filter's bypass holds only while bias_en is low
+xbias vdda vssa bias_en vddd ibp ibn vhdr vlo vtl vmid vth vhi bias
 
 * phase detector and pump
 * up means the feedback is late, so it drives the sink through faster

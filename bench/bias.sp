@@ -6,12 +6,20 @@ Vdda vdda 0 {vdd}
 Vrep vrep 0 {vdd}
 Vramp vramp 0 pwl(0 0 10n 0 1010n {vdd})
 
-* enable edge at 200 ns
-Ven en_src 0 pwl(0 0 200n 0 200.05n {vdd})
+* start order of the macro
+* bias_en rises at 200 ns, ring_en 34 reference cycles of 20 ns later and hdr_rel RELEASE cycles
+* after ring_en. With on=1 every enable starts high, for the settled operating points.
+.param on=0 rel_dc=0 t_ring=880n release=32 t_rel={t_ring + release*20n}
+Ven en_src 0 pwl(0 {on*vdd} 200n {on*vdd} 200.05n {vdd})
 Ren en_src bias_en 1k
+Vlogic vlogic 0 {vdd}
+Vren ring_src 0 pwl(0 {on*vdd} {t_ring} {on*vdd} {t_ring + 50p} {vdd})
+Xbren ring_en ring_src vlogic 0 sg13g2_buf_1
+Vrel rel_src 0 pwl(0 {on*rel_dc*vdd} {t_rel} {on*rel_dc*vdd} {t_rel + 50p} {vdd})
+Xbrel hdr_rel rel_src vlogic 0 sg13g2_buf_1
 
 * reference under test
-xdut vdda 0 bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
+xdut vdda 0 bias_en hdr_rel ibp ibn vhdr vlo vtl vmid vth vhi bias
 
 * replicas of the three diodes
 * Each drain is held at its own diode's gate by a follower, so each replica
@@ -46,11 +54,19 @@ XLP7 vdda ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12
 XLP8 vdda ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XLP9 vdda ibp vdda vdda sg13_lv_pmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* ring header gate, 112 fingers
-XLH1 vdda vhdr vdda vdda sg13_lv_pmos w=224u l=1u ng=112 as=43.16p ad=42.56p ps=271.2u pd=266.6u
+* twin ring on the header, band 15 at vmid
+* The ring's vdda pin feeds its header alone, so Vmring reads the header's current.
+Vmring vdda vdda_ring 0
+xring vctl_ring vlogic vlogic vlogic vlogic vlogic vlogic 0 0 0 0 ring_en vhdr ring_out vdda_ring 0 twinring
+Vctl vctl_ring 0 {0.47917*vdd}
+Cout ring_out 0 10f
+
+* one header finger on vhdr, its drain held near the ring's rail
+* Its current follows the header's gate alone, which the ring's ripple on vring does not disturb.
+XPH ph vhdr vdda vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Vph ph 0 {vdd - 0.33}
 
 * filter and comparators on the taps, preset low and reference held low as in lock
-Vlogic vlogic 0 {vdd}
 Xbpre preset 0 vlogic 0 sg13g2_buf_1
 Xbref ref 0 vlogic 0 sg13g2_buf_1
 xlpf vctrl vc1 preset preset preset vlo vmid vhi vdda 0 lpf
@@ -58,7 +74,7 @@ xvwin vc1 vtl vth ref vc_high vc_low vdda 0 vwin
 
 * second copy on a supply ramp, enable tied high
 Rramp vramp en_ramp 1k
-xramp vramp 0 en_ramp ibp_r ibn_r vhdr_r vlo_r vtl_r vmid_r vth_r vhi_r bias
+xramp vramp 0 en_ramp vramp ibp_r ibn_r vhdr_r vlo_r vtl_r vmid_r vth_r vhi_r bias
 XRNR rnr ibn_r 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Ernr rnr_f 0 ibn_r 0 1
 Vmnr rnr_f rnr 0
@@ -71,35 +87,74 @@ XLHR vramp vhdr_r vramp vramp sg13_lv_pmos w=224u l=1u ng=112 as=43.16p ad=42.56
 
 .control
 set num_threads=1
+
+* settled header gate, filter in and bypassed
+* The probe finger on vhdr gives the header's current change from its gate alone.
+alterparam on=1
+alterparam rel_dc=1
+reset
+op
+set probe_filter = "$&i(vph)"
+set vhdr_filter = "$&v(vhdr)"
+alterparam rel_dc=0
+reset
+op
+set probe_bypass = "$&i(vph)"
+alterparam on=0
+alterparam rel_dc=0
+reset
+
 * Use Gear, because trapezoidal integration rings on the replica drains
 * held by ideal followers and corrupts the start-up time.
 option method=gear
 save all @n.xdut.xpb.nsg13_lv_pmos[ids] @n.xdut.xnbp.nsg13_lv_nmos[ids]
-tran 0.2n 2u
+* release at 1520 ns, RELEASE = 32
+tran 0.2n 1.82u
 
-* running figures at the end of the run
-meas tran unit_a find i(vmn) at=2u
-meas tran unitp_a find i(vmp) at=2u
-meas tran hdr_a find i(vmh) at=2u
-meas tran total_a avg i(vdda) from=1.9u to=2u
-meas tran tap_lo find v(vlo) at=2u
-meas tran tap_tl find v(vtl) at=2u
-meas tran tap_mid find v(vmid) at=2u
-meas tran tap_th find v(vth) at=2u
-meas tran tap_hi find v(vhi) at=2u
-meas tran kick_v find v(xdut.kick) at=2u
+* running figures before the ring starts
+meas tran unit_a find i(vmn) at=860n
+meas tran unitp_a find i(vmp) at=860n
+meas tran hdr_a find i(vmh) at=860n
+meas tran total_a avg i(vdda) from=780n to=860n
+meas tran tap_lo find v(vlo) at=860n
+meas tran tap_tl find v(vtl) at=860n
+meas tran tap_mid find v(vmid) at=860n
+meas tran tap_th find v(vth) at=860n
+meas tran tap_hi find v(vhi) at=860n
+meas tran kick_v find v(xdut.kick) at=860n
 let i_gates = abs(@n.xdut.xpb.nsg13_lv_pmos[ids]) + abs(@n.xdut.xnbp.nsg13_lv_nmos[ids])
-meas tran gates_a find i_gates at=2u
+meas tran gates_a find i_gates at=860n
 
 * supply current before the enable edge
 meas tran off_a avg i(vdda) from=100n to=190n
 
-* last exit from a 2% band about the final current
+* last exit from a 2% band about the current before the ring starts
 let band = abs(i(vmn)/unit_a - 1)
 meas tran settle_s when band=0.02 cross=last
-meas tran ramp_a find i(vmnr) at=2u
+meas tran ramp_a find i(vmnr) at=1.8u
 let band_ramp = abs(i(vmnr)/ramp_a - 1)
 meas tran settle_ramp_s when band_ramp=0.02 cross=last
+
+* header at the release, against the settled header with the filter in
+let probe = -i(vph)
+meas tran probe_rel avg probe from=1480n to=1520n
+meas tran probe_after avg probe from=1620n to=1820n
+meas tran probe_max max probe from=880n to=1520n
+meas tran probe_min min probe from=880n to=1520n
+meas tran ring_hdr_a avg i(vmring) from=1480n to=1520n
+meas tran ring_hdr_after_a avg i(vmring) from=1620n to=1820n
+let probe_final = -$probe_filter
+let band_hdr = abs(probe/probe_final - 1)
+meas tran hdr_settle_s when band_hdr=0.0025 cross=last from=880n to=1520n
+let hdr_release_error_pct = 100*(probe_rel/probe_final - 1)
+let hdr_leak_step_pct = 100*($probe_filter/$probe_bypass - 1)
+let hdr_release_jump_pct = 100*(probe_after/probe_rel - 1)
+let hdr_kick_pct = 100*(probe_max/probe_rel - 1)
+let hdr_kick_low_pct = 100*(probe_min/probe_rel - 1)
+let t_hdr_settle_ns = (hdr_settle_s - 880n)*1e9
+let i_ring_hdr_ua = ring_hdr_a*1e6
+let ring_hdr_jump_pct = 100*(ring_hdr_after_a/ring_hdr_a - 1)
+let vhdr_filter_v = $vhdr_filter
 
 * print in the bench's units, start times from the edge and from the ramp's start
 let i_unit_ua = unit_a*1e6
@@ -128,6 +183,15 @@ echo "i_gates_ua = $&i_gates_ua"
 let i_string_ua = i_total_ua - i_unit_ua - i_unitp_ua - i_gates_ua - i_hdr_ua
 echo "i_string_ua = $&i_string_ua"
 echo "i_off_na = $&i_off_na"
+echo "i_ring_hdr_ua = $&i_ring_hdr_ua"
+echo "hdr_release_error_pct = $&hdr_release_error_pct"
+echo "hdr_leak_step_pct = $&hdr_leak_step_pct"
+echo "hdr_release_jump_pct = $&hdr_release_jump_pct"
+echo "ring_hdr_jump_pct = $&ring_hdr_jump_pct"
+echo "hdr_kick_pct = $&hdr_kick_pct"
+echo "hdr_kick_low_pct = $&hdr_kick_low_pct"
+echo "t_hdr_settle_ns = $&t_hdr_settle_ns"
+echo "vhdr_filter_v = $&vhdr_filter_v"
 .endc
 
 .end

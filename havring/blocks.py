@@ -336,7 +336,7 @@ def filter_fit(env, log):
     watched = "vc1" if "vc1" in subckt_ports(text, "lpf") else "vctrl"
     lines = [spice.preamble(env, "filter impedance", options=OPTIONS),
              f"vdda vdda 0 {vdd}",
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
              instance(text, "lpf", "lpf", nets),
              pump_instance(text, 16, "0", "0", "vdda", vdd),
              "xring vctrl 0 0 0 0 0 0 0 0 0 0 0 vhdr ring_out vdda 0 twinring",
@@ -427,7 +427,7 @@ def pump_currents(env, log, codes=PUMP_CODES):
             "vdda": "vdda", "vssa": "0"} | {f"icp_trim{k}": f"trim{k}" for k in range(6)}
     lines = [spice.preamble(env, "pump currents", options=OPTIONS),
              f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
              "vfast fast_src 0 0", "xfastbuf faster fast_src vbench 0 sg13g2_buf_4",
              "vslow slow_src 0 0", "xslowbuf slower slow_src vbench 0 sg13g2_buf_4",
              instance(text, "cp", "cp", nets), *trim_decoder(vdd),
@@ -529,7 +529,7 @@ def divider_deck(env, n, loads, ref_edges=None, vctrl=None, options=OPTIONS):
                   "cerr1 err1 0 5f", "cerr2 err2 0 5f"]
     pump = vctrl is not None
     if pump:
-        lines += ["xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+        lines += ["xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
                   pump_instance(text, PUMP_CODE_IDLE, "up", "dn", "vdda", vdd),
                   f"vctl vctrl 0 {vctrl:.5f}"]
     else:
@@ -748,7 +748,7 @@ def comparator_trips(env, taps, capacitance, log):
         name = f"vwin_{label}"
         lines = [spice.preamble(env, f"window comparator {label}", options=SLOW_OPTIONS),
                  f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
-                 "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+                 "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
                  instance(text, "lpf", "lpf", {"vctrl": "vctrl", "vc1": "vc1", "preset": "0", "preset_sel0": "0",
                                                "preset_sel1": "0", "vlo": "vlo", "vmid": "vmid", "vhi": "vhi",
                                                "vdda": "vdda", "vssa": "0"}),
@@ -814,7 +814,7 @@ def phase_window_run(env, name, offsets, pulse, vmid, options=OPTIONS):
                                             "dnb": "dnb", "vddd": "vddd", "vssd": "0"}),
               "cw_ref ref_clk 0 20f", "cw_fb fb 0 10f", "cw_up up 0 5f", "cw_upb upb 0 3f", "cw_dn dn 0 5f",
               "cw_dnb dnb 0 3f",
-              "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+              "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
               pump_instance(text, PUMP_CODE_IDLE, "up", "dn", "vdda", vdd),
               f"vctl vctrl 0 {vmid:.5f}",
               instance(text, "phwin", "phwin", {"ref": "ref_clk", "fb": "fb", "up": "up", "dn": "dn", "err1": "err1",

@@ -328,7 +328,7 @@ def settle_deck(env, band, code, vctrl0, curve, ref_first, gate):
              "xrefbuf ref_clk ref_src vbench 0 sg13g2_buf_4",
 
              # Blocks on transistors, joined as in the macro
-             f"xbias vdda 0 {tie['bias_en']} ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             f"xbias vdda 0 {tie['bias_en']} vddd ibp ibn vhdr vlo vtl vmid vth vhi bias",
              "xpfd ref_clk fb up upb dn dnb vddd 0 pfd",
              "xphwin ref_clk fb up dn err1 err2 vddd 0 phwin",
              "xcp up dn " + " ".join(tie[f"icp_trim{k}"] for k in range(6)) + " vddd ibp ibn vctrl vdda 0 cp",

@@ -122,7 +122,7 @@ def fixture(env, title, loads, vdd=None, netlist=None, header=None, vdda=None):
              f"vddd vddd 0 {vdd}",
 
              # Bias with the pump's mirror gates on its outputs
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
              f"cibp ibp vdda {C_IBP:.4g}",
              f"cibn ibn 0 {C_IBN:.4g}",
 
