@@ -9,7 +9,7 @@ Vramp vramp 0 pwl(0 0 10n 0 1010n {vdd})
 * start order of the macro
 * bias_en rises at 200 ns, ring_en 34 reference cycles of 20 ns later and hdr_rel RELEASE cycles
 * after ring_en. With on=1 every enable starts high, for the settled operating points.
-.param on=0 rel_dc=0 t_ring=880n release=32 t_rel={t_ring + release*20n}
+.param on=0 rel_dc=0 t_ring=880n release=64 t_rel={t_ring + release*20n}
 Ven en_src 0 pwl(0 {on*vdd} 200n {on*vdd} 200.05n {vdd})
 Ren en_src bias_en 1k
 Vlogic vlogic 0 {vdd}
@@ -108,8 +108,8 @@ reset
 * held by ideal followers and corrupts the start-up time.
 option method=gear
 save all @n.xdut.xpb.nsg13_lv_pmos[ids] @n.xdut.xnbp.nsg13_lv_nmos[ids]
-* release at 1520 ns, RELEASE = 32
-tran 0.2n 1.82u
+* release at 2160 ns, RELEASE = 64
+tran 0.2n 2.46u
 
 * running figures before the ring starts
 meas tran unit_a find i(vmn) at=860n
@@ -131,21 +131,21 @@ meas tran off_a avg i(vdda) from=100n to=190n
 * last exit from a 2% band about the current before the ring starts
 let band = abs(i(vmn)/unit_a - 1)
 meas tran settle_s when band=0.02 cross=last
-meas tran ramp_a find i(vmnr) at=1.8u
+meas tran ramp_a find i(vmnr) at=2.4u
 let band_ramp = abs(i(vmnr)/ramp_a - 1)
 meas tran settle_ramp_s when band_ramp=0.02 cross=last
 
 * header at the release, against the settled header with the filter in
 let probe = -i(vph)
-meas tran probe_rel avg probe from=1480n to=1520n
-meas tran probe_after avg probe from=1620n to=1820n
-meas tran probe_max max probe from=880n to=1520n
-meas tran probe_min min probe from=880n to=1520n
-meas tran ring_hdr_a avg i(vmring) from=1480n to=1520n
-meas tran ring_hdr_after_a avg i(vmring) from=1620n to=1820n
+meas tran probe_rel avg probe from=2120n to=2160n
+meas tran probe_after avg probe from=2260n to=2460n
+meas tran probe_max max probe from=880n to=2160n
+meas tran probe_min min probe from=880n to=2160n
+meas tran ring_hdr_a avg i(vmring) from=2120n to=2160n
+meas tran ring_hdr_after_a avg i(vmring) from=2260n to=2460n
 let probe_final = -$probe_filter
 let band_hdr = abs(probe/probe_final - 1)
-meas tran hdr_settle_s when band_hdr=0.0025 cross=last from=880n to=1520n
+meas tran hdr_settle_s when band_hdr=0.0025 cross=last from=880n to=2160n
 let hdr_release_error_pct = 100*(probe_rel/probe_final - 1)
 let hdr_leak_step_pct = 100*($probe_filter/$probe_bypass - 1)
 let hdr_release_jump_pct = 100*(probe_after/probe_rel - 1)

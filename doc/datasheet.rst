@@ -120,6 +120,10 @@ These pins are internal to the macro. Their direction is given from the analog p
      - in
      - vdda
      - Enables the bias reference and its taps (vhdr, vlo, vtl, vmid, vth, vhi)
+   * - hdr_rel
+     - in
+     - vdda
+     - Low holds the ring header's gate (vhdr) on the bias diode through the start-up bypass, high lets in the header's gate filter. It must rise RELEASE_CYCLES = 64 reference cycles after ring_en and fall with bias_en.
    * - preset
      - in
      - vdda

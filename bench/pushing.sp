@@ -1,0 +1,101 @@
+Supply pushing through the header gate filter
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies, vdda stepped by 5% at 520 ns
+.param from=1 to=1.05
+Vdda vdda 0 pwl(0 {from*vdd} 520n {from*vdd} 521n {to*vdd})
+Vlogic vlogic 0 {vdd}
+
+* start order, ring_en at 5 ns and hdr_rel at 485 ns
+* The bypass settles the ring's start on the header's gate before the filter is let in.
+Vren ring_src 0 pwl(0 0 5n 0 5.05n {vdd})
+Xbren ring_en ring_src vlogic 0 sg13g2_buf_1
+Vrel rel_src 0 pwl(0 0 485n 0 485.05n {vdd})
+Xbrel hdr_rel rel_src vlogic 0 sg13g2_buf_1
+
+* bias with the pump's mirror gates on its outputs
+xbias vdda 0 vdda hdr_rel ibp ibn vhdr vlo vtl vmid vth vhi bias
+Cibp ibp vdda 300f
+Cibn ibn 0 20f
+
+* twin ring at band 15, vctrl held at the nominal vmid as the loop filter holds it
+xring vctl vlogic vlogic vlogic vlogic vlogic vlogic 0 0 0 0 ring_en vhdr ring_out vdda 0 twinring
+Vctl vctl 0 {0.47917*vdd}
+Cout ring_out 0 10f
+
+.control
+set num_threads=1
+option method=gear
+
+* step up
+alterparam from=1
+alterparam to=1.05
+reset
+tran 0.1n 600n
+meas tran vdd_nom avg v(vdda) from=470n to=520n
+meas tran a1 when v(ring_out)=0.4 rise=1 td=470n
+meas tran a2 when v(ring_out)=0.4 rise=31 td=470n
+meas tran b1 when v(ring_out)=0.4 rise=1 td=540n
+meas tran b2 when v(ring_out)=0.4 rise=31 td=540n
+meas tran hdr_before avg v(vhdr) from=470n to=520n
+meas tran hdr_after avg v(vhdr) from=540n to=590n
+let f_nom = 30/(a2 - a1)
+let f_up = 30/(b2 - b1)
+let vhdr_up = (hdr_after - hdr_before)*1e3
+set f_nom = "$&f_nom"
+set f_up = "$&f_up"
+set vhdr_up = "$&vhdr_up"
+set vdd_nom = "$&vdd_nom"
+
+* settled at the higher supply
+alterparam from=1.05
+reset
+tran 0.1n 600n
+meas tran a1 when v(ring_out)=0.4 rise=1 td=470n
+meas tran a2 when v(ring_out)=0.4 rise=31 td=470n
+let f_high = 30/(a2 - a1)
+set f_high = "$&f_high"
+
+* step down
+alterparam from=1
+alterparam to=0.95
+reset
+tran 0.1n 600n
+meas tran a1 when v(ring_out)=0.4 rise=1 td=470n
+meas tran a2 when v(ring_out)=0.4 rise=31 td=470n
+meas tran b1 when v(ring_out)=0.4 rise=1 td=540n
+meas tran b2 when v(ring_out)=0.4 rise=31 td=540n
+let f_nom_dn = 30/(a2 - a1)
+let f_down = 30/(b2 - b1)
+set f_nom_dn = "$&f_nom_dn"
+set f_down = "$&f_down"
+
+* settled at the lower supply
+alterparam from=0.95
+reset
+tran 0.1n 600n
+meas tran a1 when v(ring_out)=0.4 rise=1 td=470n
+meas tran a2 when v(ring_out)=0.4 rise=31 td=470n
+let f_low = 30/(a2 - a1)
+
+* jumps in % of the unstepped frequency, and in %/V of the step
+let step_v = 0.05*$vdd_nom
+let f_mhz = $f_nom/1e6
+let up_fast_pct = 100*($f_up/$f_nom - 1)
+let up_settled_pct = 100*($f_high/$f_nom - 1)
+let down_fast_pct = 100*($f_down/$f_nom_dn - 1)
+let down_settled_pct = 100*(f_low/$f_nom_dn - 1)
+let fast_pct_per_v = (up_fast_pct - down_fast_pct)/(2*step_v)
+let settled_pct_per_v = (up_settled_pct - down_settled_pct)/(2*step_v)
+let vhdr_step_mv = $vhdr_up
+echo "f_mhz = $&f_mhz"
+echo "up_fast_pct = $&up_fast_pct"
+echo "up_settled_pct = $&up_settled_pct"
+echo "down_fast_pct = $&down_fast_pct"
+echo "down_settled_pct = $&down_settled_pct"
+echo "fast_pct_per_v = $&fast_pct_per_v"
+echo "settled_pct_per_v = $&settled_pct_per_v"
+echo "vhdr_step_mv = $&vhdr_step_mv"
+.endc
+
+.end
