@@ -111,10 +111,10 @@ save all @n.xdut.xpb.nsg13_lv_pmos[ids] @n.xdut.xnbp.nsg13_lv_nmos[ids]
 * release at 2160 ns, RELEASE = 64
 tran 0.2n 2.46u
 
-* running figures before the ring starts
+* running figures before the ring starts, and the header diode's copy once the bypass has settled vhdr
+meas tran hdr_a find i(vmh) at=2.1u
 meas tran unit_a find i(vmn) at=860n
 meas tran unitp_a find i(vmp) at=860n
-meas tran hdr_a find i(vmh) at=860n
 meas tran total_a avg i(vdda) from=780n to=860n
 meas tran tap_lo find v(vlo) at=860n
 meas tran tap_tl find v(vtl) at=860n
