@@ -94,11 +94,20 @@ foreach start 15 0
   meas tran p1 avg i(vph2) from=1.1u to=1.2u
   meas tran pend avg i(vph2) from=40.9u to=41u
   let dev = abs(i(vph2)/pend - 1)
-  meas tran t1 when dev=1e-3 cross=last from=1.01u
-  meas tran t2 when dev=1e-4 cross=last from=1.01u
+  meas tran dev_max max dev from=1.01u to=41u
   let held_pct = 100*(p1/p0 - 1)
-  let settle_01_us = (t1 - 1.01u)*1e6
-  let settle_001_us = (t2 - 1.01u)*1e6
+
+* time after the step of the last exit from 0.1% and 0.01% of the settled current, zero if never out
+  let settle_01_us = 0
+  let settle_001_us = 0
+  if dev_max > 1e-3
+    meas tran t1 when dev=1e-3 cross=last from=1.01u
+    let settle_01_us = (t1 - 1.01u)*1e6
+  end
+  if dev_max > 1e-4
+    meas tran t2 when dev=1e-4 cross=last from=1.01u
+    let settle_001_us = (t2 - 1.01u)*1e6
+  end
   echo "held_gate_pct_$start = $&held_pct"
   echo "settle_0p1_us_$start = $&settle_01_us"
   echo "settle_0p01_us_$start = $&settle_001_us"

@@ -1,16 +1,16 @@
 Supply pushing through the header gate filter
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* supplies, vdda stepped by 5% at 520 ns
+* supplies, vdda stepped by 5% at 740 ns
 .param from=1 to=1.05
-Vdda vdda 0 pwl(0 {from*vdd} 520n {from*vdd} 521n {to*vdd})
+Vdda vdda 0 pwl(0 {from*vdd} 740n {from*vdd} 741n {to*vdd})
 Vlogic vlogic 0 {vdd}
 
-* start order, ring_en at 5 ns and hdr_rel at 485 ns
+* start order, ring_en at 5 ns and hdr_rel at 690 ns
 * The bypass settles the ring's start on the header's gate before the filter is let in.
 Vren ring_src 0 pwl(0 0 5n 0 5.05n {vdd})
 Xbren ring_en ring_src vlogic 0 sg13g2_buf_1
-Vrel rel_src 0 pwl(0 0 485n 0 485.05n {vdd})
+Vrel rel_src 0 pwl(0 0 690n 0 690.05n {vdd})
 Xbrel hdr_rel rel_src vlogic 0 sg13g2_buf_1
 
 * bias with the pump's mirror gates on its outputs
@@ -31,16 +31,16 @@ option method=gear
 alterparam from=1
 alterparam to=1.05
 reset
-tran 0.1n 600n
-meas tran vdd_nom avg v(vdda) from=470n to=520n
-meas tran a1 when v(ring_out)=0.4 rise=1 td=470n
-meas tran a2 when v(ring_out)=0.4 rise=31 td=470n
-meas tran b1 when v(ring_out)=0.4 rise=1 td=540n
-meas tran b2 when v(ring_out)=0.4 rise=31 td=540n
-meas tran hdr_before avg v(vhdr) from=470n to=520n
-meas tran hdr_after avg v(vhdr) from=540n to=590n
-let f_nom = 30/(a2 - a1)
-let f_up = 30/(b2 - b1)
+tran 0.1n 800n
+meas tran vdd_nom avg v(vdda) from=700n to=740n
+meas tran a1 when v(ring_out)=0.4 rise=1 td=700n
+meas tran a2 when v(ring_out)=0.4 rise=21 td=700n
+meas tran b1 when v(ring_out)=0.4 rise=1 td=760n
+meas tran b2 when v(ring_out)=0.4 rise=21 td=760n
+meas tran hdr_before avg v(vhdr) from=700n to=740n
+meas tran hdr_after avg v(vhdr) from=760n to=800n
+let f_nom = 20/(a2 - a1)
+let f_up = 20/(b2 - b1)
 let vhdr_up = (hdr_after - hdr_before)*1e3
 set f_nom = "$&f_nom"
 set f_up = "$&f_up"
@@ -50,33 +50,33 @@ set vdd_nom = "$&vdd_nom"
 * settled at the higher supply
 alterparam from=1.05
 reset
-tran 0.1n 600n
-meas tran a1 when v(ring_out)=0.4 rise=1 td=470n
-meas tran a2 when v(ring_out)=0.4 rise=31 td=470n
-let f_high = 30/(a2 - a1)
+tran 0.1n 800n
+meas tran a1 when v(ring_out)=0.4 rise=1 td=700n
+meas tran a2 when v(ring_out)=0.4 rise=21 td=700n
+let f_high = 20/(a2 - a1)
 set f_high = "$&f_high"
 
 * step down
 alterparam from=1
 alterparam to=0.95
 reset
-tran 0.1n 600n
-meas tran a1 when v(ring_out)=0.4 rise=1 td=470n
-meas tran a2 when v(ring_out)=0.4 rise=31 td=470n
-meas tran b1 when v(ring_out)=0.4 rise=1 td=540n
-meas tran b2 when v(ring_out)=0.4 rise=31 td=540n
-let f_nom_dn = 30/(a2 - a1)
-let f_down = 30/(b2 - b1)
+tran 0.1n 800n
+meas tran a1 when v(ring_out)=0.4 rise=1 td=700n
+meas tran a2 when v(ring_out)=0.4 rise=21 td=700n
+meas tran b1 when v(ring_out)=0.4 rise=1 td=760n
+meas tran b2 when v(ring_out)=0.4 rise=21 td=760n
+let f_nom_dn = 20/(a2 - a1)
+let f_down = 20/(b2 - b1)
 set f_nom_dn = "$&f_nom_dn"
 set f_down = "$&f_down"
 
 * settled at the lower supply
 alterparam from=0.95
 reset
-tran 0.1n 600n
-meas tran a1 when v(ring_out)=0.4 rise=1 td=470n
-meas tran a2 when v(ring_out)=0.4 rise=31 td=470n
-let f_low = 30/(a2 - a1)
+tran 0.1n 800n
+meas tran a1 when v(ring_out)=0.4 rise=1 td=700n
+meas tran a2 when v(ring_out)=0.4 rise=21 td=700n
+let f_low = 20/(a2 - a1)
 
 * jumps in % of the unstepped frequency, and in %/V of the step
 let step_v = 0.05*$vdd_nom
