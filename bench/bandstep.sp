@@ -5,26 +5,26 @@ Band step on the filtered header gate
 Vdda vdda 0 {vdd}
 Vlogic vlogic 0 {vdd}
 
-* start order, ring_en at 5 ns and hdr_rel at 485 ns, band step at 520 ns
+* start order, ring_en at 5 ns and hdr_rel at 690 ns, band step at 740 ns
 .param ring=1 from=15 to=16
 Vren ring_src 0 pwl(0 0 5n 0 5.05n {ring*vdd})
 Xbren ring_en ring_src vlogic 0 sg13g2_buf_1
-Vrel rel_src 0 pwl(0 0 485n 0 485.05n {vdd})
+Vrel rel_src 0 pwl(0 0 690n 0 690.05n {vdd})
 Xbrel hdr_rel rel_src vlogic 0 sg13g2_buf_1
 
 * band code, fine_on k high for fine > k and coarse_on k high for coarse > k
 .func fine(band, k) {(band - 4*floor(band/4) > k) ? 1 : 0}
 .func coarse(band, k) {(floor(band/4) > k) ? 1 : 0}
-Vf0 f0 0 pwl(0 {vdd*fine(from,0)} 520n {vdd*fine(from,0)} 520.05n {vdd*fine(to,0)})
-Vf1 f1 0 pwl(0 {vdd*fine(from,1)} 520n {vdd*fine(from,1)} 520.05n {vdd*fine(to,1)})
-Vf2 f2 0 pwl(0 {vdd*fine(from,2)} 520n {vdd*fine(from,2)} 520.05n {vdd*fine(to,2)})
-Vc0 c0 0 pwl(0 {vdd*coarse(from,0)} 520n {vdd*coarse(from,0)} 520.05n {vdd*coarse(to,0)})
-Vc1 c1 0 pwl(0 {vdd*coarse(from,1)} 520n {vdd*coarse(from,1)} 520.05n {vdd*coarse(to,1)})
-Vc2 c2 0 pwl(0 {vdd*coarse(from,2)} 520n {vdd*coarse(from,2)} 520.05n {vdd*coarse(to,2)})
-Vc3 c3 0 pwl(0 {vdd*coarse(from,3)} 520n {vdd*coarse(from,3)} 520.05n {vdd*coarse(to,3)})
-Vc4 c4 0 pwl(0 {vdd*coarse(from,4)} 520n {vdd*coarse(from,4)} 520.05n {vdd*coarse(to,4)})
-Vc5 c5 0 pwl(0 {vdd*coarse(from,5)} 520n {vdd*coarse(from,5)} 520.05n {vdd*coarse(to,5)})
-Vc6 c6 0 pwl(0 {vdd*coarse(from,6)} 520n {vdd*coarse(from,6)} 520.05n {vdd*coarse(to,6)})
+Vf0 f0 0 pwl(0 {vdd*fine(from,0)} 740n {vdd*fine(from,0)} 740.05n {vdd*fine(to,0)})
+Vf1 f1 0 pwl(0 {vdd*fine(from,1)} 740n {vdd*fine(from,1)} 740.05n {vdd*fine(to,1)})
+Vf2 f2 0 pwl(0 {vdd*fine(from,2)} 740n {vdd*fine(from,2)} 740.05n {vdd*fine(to,2)})
+Vc0 c0 0 pwl(0 {vdd*coarse(from,0)} 740n {vdd*coarse(from,0)} 740.05n {vdd*coarse(to,0)})
+Vc1 c1 0 pwl(0 {vdd*coarse(from,1)} 740n {vdd*coarse(from,1)} 740.05n {vdd*coarse(to,1)})
+Vc2 c2 0 pwl(0 {vdd*coarse(from,2)} 740n {vdd*coarse(from,2)} 740.05n {vdd*coarse(to,2)})
+Vc3 c3 0 pwl(0 {vdd*coarse(from,3)} 740n {vdd*coarse(from,3)} 740.05n {vdd*coarse(to,3)})
+Vc4 c4 0 pwl(0 {vdd*coarse(from,4)} 740n {vdd*coarse(from,4)} 740.05n {vdd*coarse(to,4)})
+Vc5 c5 0 pwl(0 {vdd*coarse(from,5)} 740n {vdd*coarse(from,5)} 740.05n {vdd*coarse(to,5)})
+Vc6 c6 0 pwl(0 {vdd*coarse(from,6)} 740n {vdd*coarse(from,6)} 740.05n {vdd*coarse(to,6)})
 
 * bias with the pump's mirror gates on its outputs
 xbias vdda 0 vdda hdr_rel ibp ibn vhdr vlo vtl vmid vth vhi bias
@@ -67,13 +67,13 @@ foreach start 15 0
   alterparam to=$stop
   alterparam ring=1
   reset
-  tran 0.1n 600n
-  meas tran rail_a avg v(xring.vring) from=470n to=520n
-  meas tran rail_b avg v(xring.vring) from=540n to=590n
-  meas tran hdr_a avg i(vmring) from=470n to=520n
-  meas tran hdr_b avg i(vmring) from=540n to=590n
-  meas tran probe_a avg i(vph) from=470n to=520n
-  meas tran probe_b avg i(vph) from=540n to=590n
+  tran 0.1n 800n
+  meas tran rail_a avg v(xring.vring) from=700n to=740n
+  meas tran rail_b avg v(xring.vring) from=760n to=800n
+  meas tran hdr_a avg i(vmring) from=700n to=740n
+  meas tran hdr_b avg i(vmring) from=760n to=800n
+  meas tran probe_a avg i(vph) from=700n to=740n
+  meas tran probe_b avg i(vph) from=760n to=800n
   let rail_mv = (rail_b - rail_a)*1e3
   let hdr_pct = 100*(hdr_b/hdr_a - 1)
   let gate_pct = 100*(probe_b/probe_a - 1)
