@@ -112,7 +112,7 @@ The logic's rows come from the benches that no corner bears on: the logic bench 
 
 The five fixed-seed mismatch samples at tt give a least overlap of 72.5 to 74.3% and a least band step of 1.49 to 1.53% (ring bench), and detector and pump offsets of 24.6, 40.1, 40.1, 16.4 and 15.5 ps (spur bench, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. The bandwidth bench, which carries bw_low_tt for the planted pump fault, gave the model bench's 1.934 MHz at tt. Three of the four planted faults were caught. The DAC fault was not, because the codes in use at tt do not use the halved bit, and it stands in `signoff/pending` as a listed miss. The bench runs of (E) took 187 minutes of one thread together (38 runs, faults and the twin ring's drawn bench included, besides the three phase-window deck runs, which print no CPU figure), the spec check 26 minutes of wall time and the faults 2 minutes.
 
-Two rows are missed in run (E): kvco_low at ff_cold (0.699), in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. A filter on the header's gate, built and run at tt, takes the estimate to 16.2 ps, and the ring's own flicker noise then sets most of what remains (design notes, Header gate filter (built, not adopted)). The stretch rows jitter_stretch and duty_stretch (42.2% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
+Two rows are missed in run (E): kvco_low at ff_cold (0.699), in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. Since run (E) the bias block filters the header's gate (300 kΩ and 30 pF) behind a start-up bypass that the sequencer's hdr_rel opens 64 reference cycles after ring_en. That takes the header and bias term to 5.71 ps at tt (the estimate's header deck through the loop of the model bench at tt on commit 6d8e8bd, `scripts/header_term.py`), and the ring's own flicker noise then sets most of what remains. The benches still start the ring with the filter in, so their ring figures wait for the macro's start order (design notes, Header gate filter). The stretch rows jitter_stretch and duty_stretch (42.2% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
 
 ## Using the project
 
@@ -162,7 +162,9 @@ The logic is synthesisable SystemVerilog in `logic/`, one module a function, wit
 | `pump` | command, `havring/pump_bench.py` | Holds vctrl at 0.40 to 0.75 V and steps the pump's trim code from 1 to 63 inside each DC sweep, with the bias block and the detector driving the pump as in the macro, and gives the least and largest step of the faster and slower currents from one code to the next in LSB, and whether both rise with every code. |
 | `drawn` | command in `signoff/twinring.toml`, `havring/drawn_bench.py` | Band 0 at vmid on the extracted ring and on its bare schematic, each biased by the real bias block and loaded by the real driver, and their ratio. |
 | `phwin` | deck, `bench/phwin.sp` | The phase window's four thresholds, driven by the real detector and the running divider and loaded by the real pump. |
-| `pfd`, `cp`, `pfdcp`, `lpf`, `vwin`, `bias`, `mmd`, `div8`, `drv` | decks in `bench/` | Block benches, each driven and loaded by its real neighbours, run by hand while designing. |
+| `pfd`, `cp`, `pfdcp`, `lpf`, `vwin`, `mmd`, `div8`, `drv` | decks in `bench/` | Block benches, each driven and loaded by its real neighbours, run by hand while designing. |
+| `bias` | deck, `bench/bias.sp` | Besides the block's currents, taps and start, runs the twin ring's schematic on the header in the macro's start order and gives the header's current at the filter's release against its settled value (own row header_release). |
+| `pushing`, `bandstep` | decks, `bench/pushing.sp`, `bench/bandstep.sp` | The twin ring's frequency across a 5% vdda step both ways, and the header's current across a band step, with the header's gate filter in, run by hand. |
 
 The whole transistor loop with the phase window in the deck runs at about 26 ms of one thread a 20 ps step and needs about 35 minutes a corner to settle the step, over the specification's 30, so the loop bench takes the specification's two-run form, and each loop figure names its run. Lock and the static phase error come from the settling run, and the count, the correction's sign, power and duty from the transistor run. The static_phase figure is the mean offset over the 20 reference cycles at which the lock rule first holds after the 2 ns step, so at ss_hot its 50.2 ps still holds the step's slow tail and the effect of the behavioural feedback edge (design notes, Static phase of the settling run at ss_hot). `make whole_loop CORNER=tt` runs the whole transistor loop at one corner outside CI, from the 2 ns step placed behind a feedback edge of the settled ring's saved state as in the loop bench's transistor run, and it gave 8.0, 7.6 and 12.0 ps at tt, ss_hot and ff_cold at its own first lock, with the model within 7.5, 19.9 and 6.3% of it over the edges from the step to lock (design notes, Whole transistor loop). Lock is held when, over the last 20 reference cycles of the settling run, every feedback edge lies within 150 ps of its own reference edge with as many feedback as reference edges, the offsets vary by less than 10 ps and the ring runs within 100 ppm of 20 times the reference, and when the transistor run shows 20 ring cycles between successive feedback edges and an error that moves toward zero. model_match compares the model's 0.5 ns step with the transistor run at the ten reference edges from the first that the pump acts on, as sqrt(Σd²/Σe²), with d the model's phase error less the transistors' and e the transistors'. A loop gain 1.5 times the truth gives about 28% and one 1.1 times gives about 7% over those ten edges (`tests/test_loopmeasure.py`), and a model run on the tt tables of run (C) changes them by under one percentage point from 10 to 60 edges, so ten are enough. model_match_settling is the same figure against the settling run over its whole record.
 
