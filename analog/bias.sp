@@ -53,6 +53,7 @@ XMS4 kick_s bias_en vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 * disable clamps
 XMD1 ibn en_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD2 ibp bias_en vdda vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* XMD3 also holds vhdr through the bypass, which bias_en low turns on
 XMD3 vdio bias_en vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * header reference
@@ -77,6 +78,10 @@ XMK4 kd ibn ks vssa sg13_lv_nmos w=24u l=1u ng=12 as=5.16p ad=4.56p ps=33.16u pd
 XRS ks vssa vssa rsil w=0.5u l=241u b=0
 
 * header gate filter
+* 300 kohm and 30 pF, about 10 us with the header's gate. The header's gate current flows through XRF,
+* and the drop lowers the header's current by 0.1 to 0.15% after the release, so neither XRF nor the
+* header's length can grow without the header missing its settled current at the release.
+* XRF's body is on vdda: draw it over an n-well tied to vdda, so that it does not couple vhdr to vssa.
 XRF vdio vhdr vdda rppd w=0.5u l=577u b=0
 XCF1 vhdr vdda cap_cmim w=57.7u l=57.7u
 XCF2 vhdr vdda cap_cmim w=57.7u l=57.7u
@@ -88,6 +93,8 @@ XCF6 vhdr vdda cap_cmim w=57.7u l=57.7u
 Cbp vdda vssa 810f
 
 * start-up bypass
+* bypass is high while hdr_rel or bias_en is low. The two switches turn off in opposite directions,
+* so that their channel charges cancel at the release.
 XBN1 bypass hdr_rel nand_m vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBN2 nand_m bias_en vssa vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBP1 bypass hdr_rel vdda vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
