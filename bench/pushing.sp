@@ -2,7 +2,7 @@ Supply pushing through the header gate filter
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies, vdda stepped by 5% at 740 ns
-.param from=1 to=1.05
+.param from=1 to=1
 Vdda vdda 0 pwl(0 {from*vdd} 740n {from*vdd} 741n {to*vdd})
 Vlogic vlogic 0 {vdd}
 
@@ -27,9 +27,11 @@ Cout ring_out 0 10f
 set num_threads=1
 option method=gear
 
-* step up
+* unstepped reference
+* The twin ring's frequency still drifts by up to 0.5% between the windows, so every jump is taken
+* against this run in the same window.
 alterparam from=1
-alterparam to=1.05
+alterparam to=1
 reset
 tran 0.1n 800n
 meas tran vdd_nom avg v(vdda) from=700n to=740n
@@ -37,15 +39,26 @@ meas tran a1 when v(ring_out)=0.4 rise=1 td=700n
 meas tran a2 when v(ring_out)=0.4 rise=21 td=700n
 meas tran b1 when v(ring_out)=0.4 rise=1 td=760n
 meas tran b2 when v(ring_out)=0.4 rise=21 td=760n
+let f_before = 20/(a2 - a1)
+let f_after = 20/(b2 - b1)
+let drift_pct = 100*(f_after/f_before - 1)
+set f_before = "$&f_before"
+set f_after = "$&f_after"
+set vdd_nom = "$&vdd_nom"
+echo "drift_pct = $&drift_pct"
+
+* step up
+alterparam to=1.05
+reset
+tran 0.1n 800n
+meas tran b1 when v(ring_out)=0.4 rise=1 td=760n
+meas tran b2 when v(ring_out)=0.4 rise=21 td=760n
 meas tran hdr_before avg v(vhdr) from=700n to=740n
 meas tran hdr_after avg v(vhdr) from=760n to=800n
-let f_nom = 20/(a2 - a1)
 let f_up = 20/(b2 - b1)
 let vhdr_up = (hdr_after - hdr_before)*1e3
-set f_nom = "$&f_nom"
 set f_up = "$&f_up"
 set vhdr_up = "$&vhdr_up"
-set vdd_nom = "$&vdd_nom"
 
 * settled at the higher supply
 alterparam from=1.05
@@ -61,13 +74,9 @@ alterparam from=1
 alterparam to=0.95
 reset
 tran 0.1n 800n
-meas tran a1 when v(ring_out)=0.4 rise=1 td=700n
-meas tran a2 when v(ring_out)=0.4 rise=21 td=700n
 meas tran b1 when v(ring_out)=0.4 rise=1 td=760n
 meas tran b2 when v(ring_out)=0.4 rise=21 td=760n
-let f_nom_dn = 20/(a2 - a1)
 let f_down = 20/(b2 - b1)
-set f_nom_dn = "$&f_nom_dn"
 set f_down = "$&f_down"
 
 * settled at the lower supply
@@ -80,11 +89,11 @@ let f_low = 20/(a2 - a1)
 
 * jumps in % of the unstepped frequency, and in %/V of the step
 let step_v = 0.05*$vdd_nom
-let f_mhz = $f_nom/1e6
-let up_fast_pct = 100*($f_up/$f_nom - 1)
-let up_settled_pct = 100*($f_high/$f_nom - 1)
-let down_fast_pct = 100*($f_down/$f_nom_dn - 1)
-let down_settled_pct = 100*(f_low/$f_nom_dn - 1)
+let f_mhz = $f_before/1e6
+let up_fast_pct = 100*($f_up/$f_after - 1)
+let up_settled_pct = 100*($f_high/$f_before - 1)
+let down_fast_pct = 100*($f_down/$f_after - 1)
+let down_settled_pct = 100*(f_low/$f_before - 1)
 let fast_pct_per_v = (up_fast_pct - down_fast_pct)/(2*step_v)
 let settled_pct_per_v = (up_settled_pct - down_settled_pct)/(2*step_v)
 let vhdr_step_mv = $vhdr_up
