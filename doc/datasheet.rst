@@ -123,7 +123,7 @@ These pins are internal to the macro. Their direction is given from the analog p
    * - hdr_rel
      - in
      - vdda
-     - Low holds the ring header's gate (vhdr) on the bias diode through the start-up bypass, high lets in the header's gate filter. It must rise RELEASE_CYCLES = 64 reference cycles after ring_en and fall with bias_en.
+     - Low holds the ring header's gate (vhdr) on the bias diode through the start-up bypass, high lets in the header's gate filter. It must be low when ring_en rises and rise RELEASE_CYCLES = 64 reference cycles later. While bias_en is low the bypass holds whatever hdr_rel does.
    * - preset
      - in
      - vdda
