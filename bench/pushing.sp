@@ -28,7 +28,7 @@ set num_threads=1
 option method=gear
 
 * unstepped reference
-* The twin ring's frequency still drifts by up to 0.5% between the windows, so every jump is taken
+* The twin ring's frequency still drifts by up to 0.3% between the windows, so every jump is taken
 * against this run in the same window.
 alterparam from=1
 alterparam to=1

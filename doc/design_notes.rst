@@ -670,12 +670,181 @@ Bias noise on the ring's header (open)
 
    A fourth evaluation put 400 kΩ of rppd between the bias block's diode and the header's gate with 20 pF to vdda. The header's noise fell to 1.2e-22 A²/Hz at 1 MHz, near the header's own, and the estimate to 15.7 ps (header 6.3 ps, ring 14.3 ps). The row needs such a filtered header bias and a ring whose flicker noise upconverts less (below).
 
-Header gate filter (built, not adopted)
-   The filter was then built into the bias block on a branch that was not kept, so the elements below are the record from which it must be rebuilt: XRF, 400 kΩ of rppd from the diode's gate to vhdr, four 5 pF cap_cmim plates from vhdr to vdda, a balanced 20 µm NMOS and PMOS bypass across XRF, a boost that slews the 20 pF while a one-finger header copy is short of half its final current, and a timer (XCT, 2.4 pF, charged from a copy of ibp) that holds the bypass on for 1.1 to 2.0 µs after bias_en, past the ring's enable. The model bench at tt on that branch gives 16.2 ps (ring 14.9 ps, header and bias 6.1 ps, pump 1.1 ps, control node 1.0 ps), with every other model row held (lock_time 16.66 µs, bandwidth 1.89 to 2.44 MHz, clk_out overspeed 0.50%), and its loop bench at tt holds lock (static phase 8.4 ps, duty 44.2%). The bias bench brings the header within 0.25% of its final current by 0.64 µs at tt, ss_hot, ff_cold and ss at -40 °C and 1.14 V. The filter is not in the macro yet, for three reasons:
+Header gate filter
+   The ring header's gate (vhdr) is now fed from the bias diode's gate (vdio) through a low-pass in the bias block, so that the beta multiplier's noise no longer reaches the header (Bias noise on the ring's header). XRF, 300 kΩ of rppd (0.5 µm by 577 µm), runs from vdio to vhdr, and six 5 pF cap_cmim plates (XCF1 to XCF6) hold vhdr to vdda. With the header's own gate (1.8 pF at tt, hand AC deck) the node carries about 32 pF, a time constant near 10 µs and a corner near 17 kHz. The plates take about 20,000 µm² of MIM, three quarters of the loop filter's. XRF's body terminal is on vdda, so the resistor must be drawn over an n-well tied to vdda. Its substrate capacitance then does not couple vhdr to vssa, which would add to the supply pushing below.
 
-   * When the ring starts, the header's gate charge moves vhdr by 6.3 mV at tt, about 6% of the header's current, and with the bypass open that shift decays over the filter's 8 µs. The power-up sequence enables the ring while the bypass holds, but the ring, model and loop benches start from an operating point with the bypass open and raise ring_en a few nanoseconds in. Their rings then run about 5% fast (f_high 1731 against 1645 MHz and f_low 580 against 551 MHz at tt, 790 MHz at ff_cold against the 800 MHz limit), so every ring figure would describe a state that the macro never has. The benches must first raise bias_en before ring_en as the sequencer does.
-   * From about 20 kHz to 10 MHz the header's gate follows vdda through the 20 pF, so the header's current moves 21 to 23 %/V with vdda against 5 to 10 %/V without the filter (hand AC deck of the bias block with one header copy). That is about 16 to 19 %/V of ring frequency for supply noise in the loop's band, which the drift case, fed from DC tables, does not see.
-   * The filter adds about 15,000 µm² of MIM. A MOS capacitor of a seventh of the area was rejected, because its gate current through 400 kΩ would move vhdr by about 2 mV.
+   While hdr_rel or bias_en is low, a NAND of the two turns on a bypass across XRF (XSN and XSP, 4u/0.13u each, driven in opposite directions so that their channel charges cancel at the release), and the disable clamp XMD3 holds vdio, and through the bypass vhdr, at vdda. The bias block is therefore off with bias_en low whatever hdr_rel does. The sequencer raises hdr_rel RELEASE_CYCLES = 64 reference cycles (1.28 µs) after ring_en. Before the release the bypass must slew the 32 pF down from vdda after bias_en and then settle the ring's start. After ring_en the header's current lies up to 11% below its settled value at tt, and up to 28% at ss_hot, where the slew is not over when the ring starts. At ss_hot the header's current last leaves 0.25% of its settled value 954 ns after ring_en, and a 32-cycle release left it 1.08% off, so 64 cycles is the smallest power of two that holds the slowest corner.
+
+   .. list-table:: Header gate filter, schematic, bias bench (release 64 cycles after ring_en)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - header_release, header current at the release against its settled value (%, own row)
+        - +0.100
+        - +0.044
+        - +0.153
+      * - leakage step, filter in against bypass, DC (%)
+        - -0.099
+        - -0.094
+        - -0.150
+      * - header current change from 100 to 300 ns after the release (%)
+        - +0.013
+        - +0.017
+        - +0.007
+      * - last exit from 0.25% of the settled current, after ring_en (ns)
+        - 325
+        - 954
+        - 1280
+      * - header current at the release (µA)
+        - 295.6
+        - 248.1
+        - 375.0
+
+   The figures come from ``signoff sim signoff/havring.toml bias --corner C --out build/filt_bias_C64`` on commit 0f38cfe at tt and ff_cold and on commit 6d8e8bd at ss_hot, whose bias bench differs only in the time at which it reads the header diode's copy. The bench runs the bias block and the twin ring's schematic at band 15 and vmid in the macro's order (bias_en at 200 ns, ring_en 34 reference cycles later, hdr_rel 64 cycles after that), and it reads the header's gate through one header finger on vhdr with its drain held 0.33 V below vdda, so that the ring's ripple on vring does not enter the figure. The settled value comes from the deck's own operating point with every enable high. With the bypass on, the header sits above its settled value by the leakage step (below), so at ff_cold the ring's ripple on vhdr crosses the 0.25% band edge up to the release, while the mean over the last 40 ns before it reads +0.153%, as it did with a 32-cycle release (+0.154%).
+
+   The header and bias term of the jitter estimate is 5.71 ps at tt (header current noise 1.15e-22 A²/Hz at 1 MHz against 1.28e-20 A²/Hz unfiltered). It comes from ``python3 scripts/header_term.py build/filt_tt/spec/model/tt --out build/filt_term_tt``, which runs the estimate's header deck (``loopnoise.header_noise``) and takes it through the loop of ``signoff sim signoff/havring.toml model --corner tt --out build/filt_tt`` on commit 6d8e8bd (band 10, code 13, 2.755 MHz/µA from the ring's header step; model with the extracted ring and the other blocks' schematics). That model run gives no jitter figure of its own, because its ring starts behind the filter (Benches started with the filter in, below), and the kicks' linearity check failed there (1.76). At 1 MHz the header's own channel gives 5.7e-23 A²/Hz of thermal noise, 2.8e-23 A²/Hz of flicker noise and 1.3e-23 A²/Hz of induced gate noise, and XRF 1.25e-23 A²/Hz. At 200 kHz XRF's thermal noise is the largest part (3.1e-22 of 7.5e-22 A²/Hz), ahead of the header's flicker noise and the beta multiplier's devices (hand breakdown of the same deck at tt).
+
+   The 4 ps aim is not met, for two reasons found while sizing:
+
+   * The header's channel thermal noise alone gives about 3.6 ps at tt at its 0.12 V overdrive, and no filter reaches it. Only a lower gm/I, that is a larger overdrive and less headroom, would lower it.
+   * The header's gate leaks by tunnelling, and that current flows through XRF. Filter in, vhdr then sits I·R above vdio, and the header's current falls by the leakage step after the release, over the filter's 10 µs, which the sequencer cannot wait for. The leakage grows with the gate area, about as L² at a fixed overdrive, so a longer header needs a smaller XRF, and the resistor's own noise then grows. XRF is held to a 0.15% step at ff_cold, where the leakage is largest.
+
+   .. list-table:: Header length against XRF with the 30 pF, hand estimate at tt (header deck, loop fitted to the model)
+      :header-rows: 1
+
+      * - Header finger
+        - XRF
+        - Header and bias (ps)
+        - Leakage step at ff_cold (%)
+      * - 2u/1u (built)
+        - 300 kΩ
+        - 5.7
+        - -0.15
+      * - 4u/2u
+        - 800 kΩ
+        - 4.4
+        - -1.33
+      * - 8u/4u
+        - 800 kΩ
+        - 3.9
+        - -4.68
+      * - 4u/2u
+        - 75 kΩ
+        - 8.3
+        - -0.13
+      * - 8u/4u
+        - 19 kΩ
+        - 12.9
+        - -0.11
+
+   The table comes from hand decks of the estimate's header deck on the working tree of commit a861534 with the finger, XRF and plates varied, and the step from two operating points with hdr_rel low and high. Its ps column takes each spectrum through a second-order high-pass (0.7 MHz, damping 1.0) and the ring's 2.79 MHz/µA, scaled so that the unfiltered header gives the 48.5 ps of run (E) and the first filter below gives its 6.1 ps. It agrees with the model's loop within 1% for the built filter (5.74 against 5.71 ps), and gives 5.9 ps at ss_hot and 5.2 ps at ff_cold with the corners' scales of run (E). The header therefore keeps its 112 fingers of 2u/1u, and the twin ring's layout is unchanged.
+
+   Supply pushing. Above the filter's corner vhdr follows vdda through the plates, so the header's gate-source voltage holds and its channel-length modulation pushes the ring, which the cascoded reference (Header channel-length modulation) cancels only below the corner. The pushing deck (``bench/pushing.sp``) steps vdda by 5% both ways at 740 ns, 50 ns after the release, with the twin ring's schematic at band 15 and vmid, and compares the ring's frequency over 20 cycles before the step, 20 ns after it and in a run at the stepped supply with the filter settled:
+
+   .. list-table:: Ring frequency across a 5% vdda step, band 15 at vmid, pushing deck (schematic)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - band 15 at vmid before the step (MHz)
+        - 782.9
+        - 644.9
+        - 1020.8
+      * - step up, 20 to 46 ns after it (%)
+        - +0.79
+        - +0.96
+        - +1.05
+      * - step down, 20 to 46 ns after it (%)
+        - -1.58
+        - -1.16
+        - +0.59
+      * - right after the step, half the difference of the two over the 5% (%/V)
+        - 19.8
+        - 18.6
+        - 3.6
+      * - step up, filter settled (%)
+        - +0.12
+        - +0.28
+        - +0.20
+      * - step down, filter settled (%)
+        - -0.50
+        - -0.40
+        - -0.17
+      * - settled, half the difference over the 5% (%/V)
+        - 5.2
+        - 6.0
+        - 2.9
+      * - vhdr's move in the step up (mV)
+        - 59.8
+        - 56.8
+        - 62.7
+
+   The figures come from ``signoff sim signoff/havring.toml pushing --corner C --out build/filt_push2_C`` on commit aed71d2. Each jump is taken against an unstepped run in the same window, because the twin ring still drifts by 0.09, 0.05 and 0.27% between the windows at tt, ss_hot and ff_cold. vhdr follows vdda within 0.5% through the plates, so right after the step the ring pushes at about three times its settled rate at tt and ss_hot, as the hand AC decks predict. At ff_cold both steps raise the frequency, by a common 0.82% besides a 3.6 %/V part. vhdr follows vdda there too, so the common part is the twin ring's own response to the step rather than the header's, and its cause has not been found. The down steps also push more than the up steps at tt and ss_hot, where the header's drop falls to about 0.26 V and it leaves full saturation. The drift case of the model bench, fed from DC tables, does not see the faster pushing.
+
+   At 1 MHz the header's current moves 19.3, 24.6 and 17.5 %/V with vdda at tt, ss_hot and ff_cold with the filter, against 6.4, 11.5 and 6.8 %/V at DC (hand AC decks of the bias block with one header, its drain held at the ring's rail). Of the 19.3 %/V at tt, vhdr's coupling to its drain and to vssa gives about 3.5 %/V (3.4 mV/V of gate-source voltage), and the header's own channel-length modulation the rest. A 4u/2u header with 75 kΩ and the same plates gives 16.1 %/V, and 150 pF of plates at 2u/1u give 16.5 %/V, so near 10 %/V is out of reach at any length that the leakage step allows.
+
+   Band steps. A band step moves the ring's rail, and the header's gate-drain capacitance couples the move onto vhdr, where it settles with the filter's time constant. The band-step deck (``bench/bandstep.sp``) steps the band 50 ns after the release with the twin ring's schematic at vmid, and reads the rail, the header's current and the header finger on vhdr over 40 ns before and 20 to 60 ns after the step. Its second run applies the same rail step to a held 112-finger header on a second bias block, with the ring off, over 40 µs, for the settling:
+
+   .. list-table:: Band steps with the filter in, band-step deck (schematic)
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - 15 to 16, rail move (mV)
+        - +0.20
+        - -0.02
+        - +0.67
+      * - 15 to 16, header current through its gate (%)
+        - -0.00004
+        - -0.0004
+        - -0.0047
+      * - 15 to 16, header current (%)
+        - -0.054
+        - -0.036
+        - +0.014
+      * - 0 to 31, rail move (mV)
+        - -0.52
+        - +4.64
+        - +2.31
+      * - 0 to 31, header current through its gate (%)
+        - -0.0007
+        - -0.015
+        - -0.009
+      * - 0 to 31, header current (%)
+        - +0.015
+        - -0.233
+        - -0.081
+      * - 0 to 31, held header through its gate (%)
+        - +0.0015
+        - -0.011
+        - -0.0079
+      * - 0 to 31, last exit from 0.01% of the settled current, held header (µs)
+        - 0
+        - 1.09
+        - 0
+
+   The figures come from ``signoff sim signoff/havring.toml bandstep --corner C --out build/filt_band_C`` on commit 866e769 (ff_cold on c3ec5e5, which changed only the pushing deck). The starved ring draws the header's current at nearly the same rail in every band, so the rail moves by at most 4.6 mV across the whole range, and the gate-drain coupling moves the header's current by at most 0.015%, which returns within 0.01% in about 1 µs. Neither step leaves 0.1% at any corner. The header current's own change (ring's supply, 20 to 60 ns after the step) also holds the header's channel-length modulation at the new rail and the ring's own drift between the windows, and it is at most 0.23%, at ss_hot across the whole range, which the ring tables measure as part of each band. A band step therefore does not disturb the band walk's counts or the ring tables by more than 0.02% through the filter.
+
+   Benches started with the filter in. The ring, model, loop, spur, pump and drawn benches tie hdr_rel high and raise ring_en a few nanoseconds into their runs, so their rings start with the filter in, and the ring's start kick on vhdr decays over the filter's 10 µs instead of settling behind the bypass. In the model bench of commit 6d8e8bd at tt the ring read band 0 at vmid at 1582.5 MHz, against 1527 MHz in the drawn bench of run (E), the loop locked 1.0 GHz in band 10 rather than band 9, and the ring noise estimate stopped on its linearity check. The other rows of that run held (lock_time 16.68 µs, bandwidth 1.82 to 2.42 MHz, peaking 1.20 dB, clk_out overspeed 0.38%, monitor error 0, drift lock held). Every ring figure of those benches stays unreliable until they start the ring in the macro's order, with hdr_rel low until the settling is done.
+
+   The first filter was built on a branch that was not kept and is recorded here. It put 400 kΩ between the diode's gate and vhdr with 20 pF to vdda, a balanced 20 µm bypass, a boost that slewed the 20 pF while a one-finger header copy was short of half its final current, and a timer (XCT, 2.4 pF, charged from a copy of ibp) that held the bypass on for 1.1 to 2.0 µs after bias_en, past the ring's enable. The boost's and the timer's devices were not kept. On the present block, these lines rebuild its filter and bypass in place of XRF, XCF1 to XCF6, XSN and XSP::
+
+      XRF vdio vhdr vssa rppd w=0.5u l=770u b=0
+      XCF1 vhdr vdda cap_cmim w=57.7u l=57.7u
+      XCF2 vhdr vdda cap_cmim w=57.7u l=57.7u
+      XCF3 vhdr vdda cap_cmim w=57.7u l=57.7u
+      XCF4 vhdr vdda cap_cmim w=57.7u l=57.7u
+      XSN vdio bypass vhdr vssa sg13_lv_nmos w=20u l=0.13u
+      XSP vdio bypass_b vhdr vdda sg13_lv_pmos w=20u l=0.13u
+
+   The model bench at tt on that branch gave 16.2 ps (ring 14.9 ps, header and bias 6.1 ps, pump 1.1 ps, control node 1.0 ps), with every other model row held (lock_time 16.66 µs, bandwidth 1.89 to 2.44 MHz, clk_out overspeed 0.50%), and its loop bench at tt held lock (static phase 8.4 ps, duty 44.2%). The bias bench brought the header within 0.25% of its final current by 0.64 µs at tt, ss_hot, ff_cold and ss at -40 °C and 1.14 V. It was not adopted, because the benches start the ring with the filter in (6.3 mV on vhdr at tt, rings about 5% fast), because the header's current moved 21 to 23 %/V with vdda from about 20 kHz to 10 MHz, and because of its 15,000 µm² of MIM. The present filter takes its resistor and plates at 300 kΩ and 30 pF, replaces its timer by hdr_rel from the sequencer and its boost by a longer release, and ties XRF's body to vdda. With 400 kΩ the leakage step would be 0.20% at ff_cold, which leaves the release row too little margin.
 
 Flicker noise in the ring
    The ring's free-running phase noise is -54.9, -84.4 and -111.2 dBc/Hz at 100 kHz, 1 MHz and 10 MHz, about 878.8/f² + 6.32e9/f³ rad²/Hz, so flicker noise dominates up to about 7 MHz. The ISF has a large mean, because the ring is starved on its PMOS side alone and its rising and falling edges differ, so the stages' low-frequency noise upconverts strongly. The thermal part lies 7.4 dB above the 7.33 kT/P bound for the ring's 0.36 mW. Balancing the edges, or longer stage channels, would lower it, and both change the drawn ring.
