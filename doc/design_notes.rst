@@ -784,7 +784,7 @@ Header gate filter
         - 56.8
         - 62.7
 
-   The figures come from ``signoff sim signoff/havring.toml pushing --corner C --out build/filt_push2_C`` on commit aed71d2. Each jump is taken against an unstepped run in the same window, because the twin ring still drifts by 0.09, 0.05 and 0.27% between the windows at tt, ss_hot and ff_cold. vhdr follows vdda within 0.5% through the plates, so right after the step the ring pushes at about three times its settled rate at tt and ss_hot, as the hand AC decks predict. At ff_cold both steps raise the frequency, by a common 0.82% besides a 3.6 %/V part. vhdr follows vdda there too, so the common part is the twin ring's own response to the step rather than the header's, and its cause has not been found. The down steps also push more than the up steps at tt and ss_hot, where the header's drop falls to about 0.26 V and it leaves full saturation. The drift case of the model bench, fed from DC tables, does not see the faster pushing.
+   The figures come from ``signoff sim signoff/havring.toml pushing --corner C --out build/filt_push2_C`` on commit aed71d2. Each jump is taken against an unstepped run in the same window, because the twin ring still drifts by 0.09, 0.05 and 0.27% between the windows at tt, ss_hot and ff_cold. vhdr follows vdda within 0.5% through the plates, so right after the step the ring pushes at three to four times its settled rate at tt and ss_hot. At ff_cold both steps raise the frequency, by a common 0.82% besides a 3.6 %/V part. vhdr follows vdda there too, so the common part is the twin ring's own response to the step rather than the header's, and its cause has not been found. The down steps also push about twice as much as the up steps at tt and ss_hot, which the small-signal decks do not show. The drift case of the model bench, fed from DC tables, does not see the faster pushing.
 
    At 1 MHz the header's current moves 19.3, 24.6 and 17.5 %/V with vdda at tt, ss_hot and ff_cold with the filter, against 6.4, 11.5 and 6.8 %/V at DC (hand AC decks of the bias block with one header, its drain held at the ring's rail). Of the 19.3 %/V at tt, vhdr's coupling to its drain and to vssa gives about 3.5 %/V (3.4 mV/V of gate-source voltage), and the header's own channel-length modulation the rest. A 4u/2u header with 75 kΩ and the same plates gives 16.1 %/V, and 150 pF of plates at 2u/1u give 16.5 %/V, so near 10 %/V is out of reach at any length that the leakage step allows.
 
