@@ -703,7 +703,7 @@ Header gate filter
         - 248.1
         - 375.0
 
-   The figures come from ``signoff sim signoff/havring.toml bias --corner C --out build/filt_bias_C64`` on commit 0f38cfe at tt and ff_cold and on commit 6d8e8bd at ss_hot, whose bias bench differs only in the time at which it reads the header diode's copy. The bench runs the bias block and the twin ring's schematic at band 15 and vmid in the macro's order (bias_en at 200 ns, ring_en 34 reference cycles later, hdr_rel 64 cycles after that), and it reads the header's gate through one header finger on vhdr with its drain held 0.33 V below vdda, so that the ring's ripple on vring does not enter the figure. The settled value comes from the deck's own operating point with every enable high. With the bypass on, the header sits above its settled value by the leakage step (below), so at ff_cold the ring's ripple on vhdr crosses the 0.25% band edge up to the release, while the mean over the last 40 ns before it reads +0.153%, as it did with a 32-cycle release (+0.154%).
+   The figures come from ``signoff sim signoff/havring.toml bias --corner C --out build/filt_bias_X64`` (X is tt, ss or ff) on commit 0f38cfe at tt and ff_cold and on commit 6d8e8bd at ss_hot, whose bias bench differs only in the time at which it reads the header diode's copy. The bench runs the bias block and the twin ring's schematic at band 15 and vmid in the macro's order (bias_en at 200 ns, ring_en 34 reference cycles later, hdr_rel 64 cycles after that), and it reads the header's gate through one header finger on vhdr with its drain held 0.33 V below vdda, so that the ring's ripple on vring does not enter the figure. The settled value comes from the deck's own operating point with every enable high. With the bypass on, the header sits above its settled value by the leakage step (below), so at ff_cold the ring's ripple on vhdr crosses the 0.25% band edge up to the release, while the mean over the last 40 ns before it reads +0.153%, as it did with a 32-cycle release (+0.154%).
 
    The header and bias term of the jitter estimate is 5.71 ps at tt (header current noise 1.15e-22 A²/Hz at 1 MHz against 1.28e-20 A²/Hz unfiltered). It comes from ``python3 scripts/header_term.py build/filt_tt/spec/model/tt --out build/filt_term_tt``, which runs the estimate's header deck (``loopnoise.header_noise``) and takes it through the loop of ``signoff sim signoff/havring.toml model --corner tt --out build/filt_tt`` on commit 6d8e8bd (band 10, code 13, 2.755 MHz/µA from the ring's header step; model with the extracted ring and the other blocks' schematics). That model run gives no jitter figure of its own, because its ring starts behind the filter (Benches started with the filter in, below), and the kicks' linearity check failed there (1.76). At 1 MHz the header's own channel gives 5.7e-23 A²/Hz of thermal noise, 2.8e-23 A²/Hz of flicker noise and 1.3e-23 A²/Hz of induced gate noise, and XRF 1.25e-23 A²/Hz. At 200 kHz XRF's thermal noise is the largest part (3.1e-22 of 7.5e-22 A²/Hz), ahead of the header's flicker noise and the beta multiplier's devices (hand breakdown of the same deck at tt).
 
@@ -740,7 +740,7 @@ Header gate filter
         - 12.9
         - -0.11
 
-   The table comes from hand decks of the estimate's header deck on the working tree of commit a861534 with the finger, XRF and plates varied, and the step from two operating points with hdr_rel low and high. Its ps column takes each spectrum through a second-order high-pass (0.7 MHz, damping 1.0) and the ring's 2.79 MHz/µA, scaled so that the unfiltered header gives the 48.5 ps of run (E) and the first filter below gives its 6.1 ps. It agrees with the model's loop within 1% for the built filter (5.74 against 5.71 ps), and gives 5.9 ps at ss_hot and 5.2 ps at ff_cold with the corners' scales of run (E). The header therefore keeps its 112 fingers of 2u/1u, and the twin ring's layout is unchanged.
+   The table comes from hand decks of the estimate's header deck with analog/bias.sp as on commit a861534 and the finger, XRF and plates varied, and the step from two operating points with hdr_rel low and high. Its ps column takes each spectrum through a second-order high-pass (0.7 MHz, damping 1.0) and the ring's 2.79 MHz/µA, scaled so that the unfiltered header gives the 48.5 ps of run (E) and the first filter below gives its 6.1 ps. It agrees with the model's loop within 1% for the built filter (5.74 against 5.71 ps), and gives 5.9 ps at ss_hot and 5.2 ps at ff_cold with the corners' scales of run (E). The header therefore keeps its 112 fingers of 2u/1u, and the twin ring's layout is unchanged.
 
    Supply pushing. Above the filter's corner vhdr follows vdda through the plates, so the header's gate-source voltage holds and its channel-length modulation pushes the ring, which the cascoded reference (Header channel-length modulation) cancels only below the corner. The pushing deck (``bench/pushing.sp``) steps vdda by 5% both ways at 740 ns, 50 ns after the release, with the twin ring's schematic at band 15 and vmid, and compares the ring's frequency over 20 cycles before the step, 20 ns after it and in a run at the stepped supply with the filter settled:
 
@@ -830,7 +830,7 @@ Header gate filter
         - 1.09
         - 0
 
-   The figures come from ``signoff sim signoff/havring.toml bandstep --corner C --out build/filt_band_C`` on commit 866e769 (ff_cold on c3ec5e5, which changed only the pushing deck). The starved ring draws the header's current at nearly the same rail in every band, so the rail moves by at most 4.6 mV across the whole range, and the gate-drain coupling moves the header's current by at most 0.015%, which returns within 0.01% in about 1 µs. Neither step leaves 0.1% at any corner. The header current's own change (ring's supply, 20 to 60 ns after the step) also holds the header's channel-length modulation at the new rail and the ring's own drift between the windows, and it is at most 0.23%, at ss_hot across the whole range, which the ring tables measure as part of each band. A band step therefore does not disturb the band walk's counts or the ring tables by more than 0.02% through the filter.
+   The figures come from ``signoff sim signoff/havring.toml bandstep --corner C --out build/filt_band_C`` on commit 866e769 (ff_cold on c3ec5e5, which changed only the pushing deck). The starved ring draws the header's current at nearly the same rail in every band, so the rail moves by at most 4.6 mV across the whole range, and the gate-drain coupling moves the header's current by at most 0.015%, which returns within 0.01% in about 1 µs. The header current's own change (ring's supply, 20 to 60 ns after the step) also holds the header's channel-length modulation at the new rail and the ring's own drift between the windows, and it is at most 0.23%, at ss_hot across the whole range, which the ring tables measure as part of each band. A band step therefore does not disturb the band walk's counts or the ring tables by more than 0.02% through the filter.
 
    Benches started with the filter in. The ring, model, loop, spur, pump and drawn benches tie hdr_rel high and raise ring_en a few nanoseconds into their runs, so their rings start with the filter in, and the ring's start kick on vhdr decays over the filter's 10 µs instead of settling behind the bypass. In the model bench of commit 6d8e8bd at tt the ring read band 0 at vmid at 1582.5 MHz, against 1527 MHz in the drawn bench of run (E), the loop locked 1.0 GHz in band 10 rather than band 9, and the ring noise estimate stopped on its linearity check. The other rows of that run held (lock_time 16.68 µs, bandwidth 1.82 to 2.42 MHz, peaking 1.20 dB, clk_out overspeed 0.38%, monitor error 0, drift lock held). Every ring figure of those benches stays unreliable until they start the ring in the macro's order, with hdr_rel low until the settling is done.
 
