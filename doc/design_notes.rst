@@ -705,7 +705,7 @@ Header gate filter
 
    The figures come from ``signoff sim signoff/havring.toml bias --corner C --out build/filt_bias_X64`` (X is tt, ss or ff) on commit 0f38cfe at tt and ff_cold and on commit 6d8e8bd at ss_hot, whose bias bench differs only in the time at which it reads the header diode's copy. The bench runs the bias block and the twin ring's schematic at band 15 and vmid in the macro's order (bias_en at 200 ns, ring_en 34 reference cycles later, hdr_rel 64 cycles after that), and it reads the header's gate through one header finger on vhdr with its drain held 0.33 V below vdda, so that the ring's ripple on vring does not enter the figure. The settled value comes from the deck's own operating point with every enable high. With the bypass on, the header sits above its settled value by the leakage step (below), so at ff_cold the ring's ripple on vhdr crosses the 0.25% band edge up to the release, while the mean over the last 40 ns before it reads +0.153%, as it did with a 32-cycle release (+0.154%).
 
-   The header and bias term of the jitter estimate is 5.71 ps at tt (header current noise 1.15e-22 A²/Hz at 1 MHz against 1.28e-20 A²/Hz unfiltered). It comes from ``python3 scripts/header_term.py build/filt_tt/spec/model/tt --out build/filt_term_tt``, which runs the estimate's header deck (``loopnoise.header_noise``) and takes it through the loop of ``signoff sim signoff/havring.toml model --corner tt --out build/filt_tt`` on commit 6d8e8bd (band 10, code 13, 2.755 MHz/µA from the ring's header step; model with the extracted ring and the other blocks' schematics). That model run gives no jitter figure of its own, because its ring starts behind the filter (Benches started with the filter in, below), and the kicks' linearity check failed there (1.76). At 1 MHz the header's own channel gives 5.7e-23 A²/Hz of thermal noise, 2.8e-23 A²/Hz of flicker noise and 1.3e-23 A²/Hz of induced gate noise, and XRF 1.25e-23 A²/Hz. At 200 kHz XRF's thermal noise is the largest part (3.1e-22 of 7.5e-22 A²/Hz), ahead of the header's flicker noise and the beta multiplier's devices (hand breakdown of the same deck at tt).
+   The header and bias term of the jitter estimate is 5.71 ps at tt, 6.46 ps at ss_hot and 4.88 ps at ff_cold, against 48.5, 51.5 and 45.6 ps in run (E). At ss_hot and ff_cold it comes from ``signoff sim signoff/havring.toml model --corner C --out build/filt_C`` on commits aed71d2 and 3984984 (model with the extracted ring and the other blocks' schematics, estimate), which give the whole estimate as 18.3 ps at ss_hot (ring 17.0 ps, header and bias 6.46 ps, pump 1.36 ps, filter and control node 1.59 ps) and 12.8 ps at ff_cold (ring 11.8 ps, header and bias 4.88 ps, pump 0.78 ps, filter and control node 0.61 ps). At tt the same bench on commit 6d8e8bd (``--out build/filt_tt``) gives no jitter figure, because the kicks' linearity check failed (1.76) on a ring started behind the filter (Benches started with the filter in, below). Its tt figure comes from ``python3 scripts/header_term.py build/filt_tt/spec/model/tt --out build/filt_term_tt``, which runs the estimate's header deck (``loopnoise.header_noise``) and takes it through that run's loop (band 10, code 13, 2.755 MHz/µA from the ring's header step). The script gives 6.464 ps on the ss_hot run, where the bench gives 6.465 ps. The header's current noise at 1 MHz is 1.15e-22 A²/Hz at tt, against 1.28e-20 A²/Hz unfiltered. At 1 MHz the header's own channel gives 5.7e-23 A²/Hz of thermal noise, 2.8e-23 A²/Hz of flicker noise and 1.3e-23 A²/Hz of induced gate noise, and XRF 1.25e-23 A²/Hz. At 200 kHz XRF's thermal noise is the largest part (3.1e-22 of 7.5e-22 A²/Hz), ahead of the header's flicker noise and the beta multiplier's devices (hand breakdown of the same deck at tt).
 
    The 4 ps aim is not met, for two reasons found while sizing:
 
@@ -832,7 +832,7 @@ Header gate filter
 
    The figures come from ``signoff sim signoff/havring.toml bandstep --corner C --out build/filt_band_C`` on commit 866e769 (ff_cold on c3ec5e5, which changed only the pushing deck). The starved ring draws the header's current at nearly the same rail in every band, so the rail moves by at most 4.6 mV across the whole range, and the gate-drain coupling moves the header's current by at most 0.015%, which returns within 0.01% in about 1 µs. The header current's own change (ring's supply, 20 to 60 ns after the step) also holds the header's channel-length modulation at the new rail and the ring's own drift between the windows, and it is at most 0.23%, at ss_hot across the whole range, which the ring tables measure as part of each band. A band step therefore does not disturb the band walk's counts or the ring tables by more than 0.02% through the filter.
 
-   Benches started with the filter in. The ring, model, loop, spur, pump and drawn benches tie hdr_rel high and raise ring_en a few nanoseconds into their runs, so their rings start with the filter in, and the ring's start kick on vhdr decays over the filter's 10 µs instead of settling behind the bypass. In the model bench of commit 6d8e8bd at tt the ring read band 0 at vmid at 1582.5 MHz, against 1527 MHz in the drawn bench of run (E), the loop locked 1.0 GHz in band 10 rather than band 9, and the ring noise estimate stopped on its linearity check. The other rows of that run held (lock_time 16.68 µs, bandwidth 1.82 to 2.42 MHz, peaking 1.20 dB, clk_out overspeed 0.38%, monitor error 0, drift lock held). Every ring figure of those benches stays unreliable until they start the ring in the macro's order, with hdr_rel low until the settling is done.
+   Benches started with the filter in. The ring, model, loop, spur, pump and drawn benches tie hdr_rel high and raise ring_en a few nanoseconds into their runs, so their rings start with the filter in, and the ring's start kick on vhdr decays over the filter's 10 µs instead of settling behind the bypass. In the model bench of commit 6d8e8bd at tt the ring read band 0 at vmid at 1582.5 MHz, against 1527 MHz in the drawn bench of run (E), the loop locked 1.0 GHz in band 10 rather than band 9, and the ring noise estimate stopped on its linearity check. The model rows of the three runs held: lock_time 16.68, 16.42 and 16.92 µs, bandwidth 1.82 to 2.42, 1.93 to 2.61 and 2.03 to 2.48 MHz, peaking 1.20, 0.99 and 1.30 dB and clk_out overspeed 0.38, 0.52 and 0.49% at tt, ss_hot and ff_cold, with the monitor's error 0 and drift lock held. Every ring figure of those benches stays unreliable until they start the ring in the macro's order, with hdr_rel low until the settling is done.
 
    The first filter was built on a branch that was not kept and is recorded here. It put 400 kΩ between the diode's gate and vhdr with 20 pF to vdda, a balanced 20 µm bypass, a boost that slewed the 20 pF while a one-finger header copy was short of half its final current, and a timer (XCT, 2.4 pF, charged from a copy of ibp) that held the bypass on for 1.1 to 2.0 µs after bias_en, past the ring's enable. The boost's and the timer's devices were not kept. On the present block, these lines rebuild its filter and bypass in place of XRF, XCF1 to XCF6, XSN and XSP::
 

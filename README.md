@@ -112,7 +112,7 @@ The logic's rows come from the benches that no corner bears on: the logic bench 
 
 The five fixed-seed mismatch samples at tt give a least overlap of 72.5 to 74.3% and a least band step of 1.49 to 1.53% (ring bench), and detector and pump offsets of 24.6, 40.1, 40.1, 16.4 and 15.5 ps (spur bench, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. The bandwidth bench, which carries bw_low_tt for the planted pump fault, gave the model bench's 1.934 MHz at tt. Three of the four planted faults were caught. The DAC fault was not, because the codes in use at tt do not use the halved bit, and it stands in `signoff/pending` as a listed miss. The bench runs of (E) took 187 minutes of one thread together (38 runs, faults and the twin ring's drawn bench included, besides the three phase-window deck runs, which print no CPU figure), the spec check 26 minutes of wall time and the faults 2 minutes.
 
-Two rows are missed in run (E): kvco_low at ff_cold (0.699), in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. Since run (E) the bias block filters the header's gate (300 kΩ and 30 pF) behind a start-up bypass that the sequencer's hdr_rel opens 64 reference cycles after ring_en. That takes the header and bias term to 5.71 ps at tt (the estimate's header deck through the loop of the model bench at tt on commit 6d8e8bd, `scripts/header_term.py`), and the ring's own flicker noise then sets most of what remains. The benches still start the ring with the filter in, so their ring figures wait for the macro's start order (design notes, Header gate filter). The stretch rows jitter_stretch and duty_stretch (42.2% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
+Two rows are missed in run (E): kvco_low at ff_cold (0.699), in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. Since run (E) the bias block filters the header's gate (300 kΩ and 30 pF) behind a start-up bypass that the sequencer's hdr_rel opens 64 reference cycles after ring_en. That takes the header and bias term to 5.71, 6.46 and 4.88 ps at tt, ss_hot and ff_cold (model bench on commits 6d8e8bd, aed71d2 and 3984984, the tt figure through `scripts/header_term.py` because that run's ring noise stopped on its kick check), and the estimate to 18.3 ps at ss_hot and 12.8 ps at ff_cold, where the ring's own flicker noise sets most of it. The benches still start the ring with the filter in, so their ring figures wait for the macro's start order (design notes, Header gate filter). The stretch rows jitter_stretch and duty_stretch (42.2% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
 
 ## Using the project
 
