@@ -740,7 +740,7 @@ Header gate filter
         - 12.9
         - -0.11
 
-   The table comes from hand decks of the estimate's header deck with analog/bias.sp as on commit a861534 and the finger, XRF and plates varied, and the step from two operating points with hdr_rel low and high. Its ps column takes each spectrum through a second-order high-pass (0.7 MHz, damping 1.0) and the ring's 2.79 MHz/µA, scaled so that the unfiltered header gives the 48.5 ps of run (E) and the first filter below gives its 6.1 ps. It agrees with the model's loop within 1% for the built filter (5.74 against 5.71 ps), and gives 5.9 ps at ss_hot and 5.2 ps at ff_cold with the corners' scales of run (E). The header therefore keeps its 112 fingers of 2u/1u, and the twin ring's layout is unchanged.
+   The table comes from hand decks of the estimate's header deck with analog/bias.sp as on commit a861534 and the finger, XRF and plates varied, and the step from two operating points with hdr_rel low and high. Its ps column takes each spectrum through a second-order high-pass (0.7 MHz, damping 1.0) and the ring's 2.79 MHz/µA, scaled so that the unfiltered header gives the 48.5 ps of run (E) and the first filter below gives its 6.1 ps. It agrees with the model's loop within 1% at tt for the built filter (5.74 against 5.71 ps), and with the corners' scales of run (E) it gives 5.9 and 5.2 ps at ss_hot and ff_cold, against the model's 6.46 and 4.88 ps. The header therefore keeps its 112 fingers of 2u/1u, and the twin ring's layout is unchanged.
 
    Supply pushing. Above the filter's corner vhdr follows vdda through the plates, so the header's gate-source voltage holds and its channel-length modulation pushes the ring, which the cascoded reference (Header channel-length modulation) cancels only below the corner. The pushing deck (``bench/pushing.sp``) steps vdda by 5% both ways at 740 ns, 50 ns after the release, with the twin ring's schematic at band 15 and vmid, and compares the ring's frequency over 20 cycles before the step, 20 ns after it and in a run at the stepped supply with the filter settled:
 
