@@ -395,68 +395,68 @@ The sequence starts when ``rst_n`` is released and runs without software. The st
      - 0.72
    * - Header
      - ring_en high with the header gate filter bypassed (``hdr_rel`` low)
-     - 32
-     - 68
-     - 1.36
+     - 64
+     - 100
+     - 2.00
    * - Ring
      - ``hdr_rel`` high, and the first count window is discarded
      - 2
-     - 70
-     - 1.40
+     - 102
+     - 2.04
    * - Walk
      - Each band at vmid, 2 cycles to settle and 14 counted
      - 512
-     - 582
-     - 11.64
+     - 614
+     - 12.28
    * - Search
      - Last window stored, five search steps and the nearer of the bracketing pair
      - 11
-     - 593
-     - 11.86
+     - 625
+     - 12.50
    * - Lower bound
      - Band 0 at vlo, 24 cycles of preset settling and 14 counted
      - 38
-     - 631
-     - 12.62
+     - 663
+     - 13.26
    * - Trim at vlo
      - Chosen band at vlo, 2 to settle and 32 counted
      - 34
-     - 665
-     - 13.30
+     - 697
+     - 13.94
    * - Upper bound
      - Band 31 at vhi, 24 to settle and 14 counted
      - 38
-     - 703
-     - 14.06
+     - 735
+     - 14.70
    * - Trim at vhi
      - Chosen band at vhi, 2 to settle and 32 counted
      - 34
-     - 737
-     - 14.74
+     - 769
+     - 15.38
    * - Check
      - Last window stored, bounds compared with the target
      - 4
-     - 741
-     - 14.82
+     - 773
+     - 15.46
    * - Preset and trim
      - Preset back to vmid for 24 cycles while the pump code is divided
      - 25
-     - 766
-     - 15.32
+     - 798
+     - 15.96
    * - Close
      - Preset low, mmd_rst released and pump_en high on one edge
      - 1
-     - 767
-     - 15.34
+     - 799
+     - 15.98
    * - Acquire
      - Loop closed until 32 successive clean cycles, then ``lock`` and ``out_en`` rise together
      - 32 or more
      -
      -
 
-The fixed part therefore takes 767 cycles (15.34 µs). The lock_time row of the performance table gives the whole time to lock without the header step, which run (E) predates, so the present logic locks 32 cycles (0.64 µs) later than that row. On the typical synthetic tables at N = 20 the logic bench of commit 97ca2c3 locked in 17.10 µs (RTL in Icarus against the model). With walk_en low the ring step is followed by the live search of a relock, and the fixed part is 573 cycles (11.46 µs). The preset settling time is the parameter ``PRESET_SETTLE`` (24 cycles) of ``havring_logic``, and each cycle added to it costs three cycles of lock time.
+The fixed part therefore takes 799 cycles (15.98 µs). The lock_time row of the performance table gives the whole time to lock without the header step, which run (E) predates, so the present logic locks 64 cycles (1.28 µs) later than that row. With walk_en low the ring step is followed by the live search of a relock, and the fixed part is 605 cycles (12.10 µs). The preset settling time is the parameter ``PRESET_SETTLE`` (24 cycles) of ``havring_logic``, and each cycle added to it costs three cycles of lock time.
 
-The header step lets the ring's header settle through the start-up bypass of its gate filter before the filter is switched in. ``hdr_rel`` rises exactly ``RELEASE_CYCLES`` reference cycles after ``ring_en``, and the two discarded ring cycles follow it, so no count is taken with the bypass on. ``RELEASE_CYCLES`` is a parameter of ``havring_logic`` (32 cycles, 0.64 µs, from 1 to 256), and each cycle added to it costs one cycle of lock time. Only reset lowers ``ring_en`` and ``bias_en``, so ``hdr_rel`` then stays high through the walk, the trim, lock, backstop steps, relock, a change of N and a failed search. It falls together with ``bias_en`` and ``ring_en`` when ``rst_n`` is asserted.
+The header step lets the ring's header settle through the start-up bypass of its gate filter before the filter is switched in. ``hdr_rel`` rises exactly ``RELEASE_CYCLES`` reference cycles after ``ring_en``, and the two discarded ring cycles follow it, so no count is taken with the bypass on. ``RELEASE_CYCLES`` is a parameter of ``havring_logic`` (64 cycles, 1.28 µs, from 1 to 256), and each cycle added to it costs one cycle of lock time. Only reset lowers ``ring_en`` and ``bias_en``, so ``hdr_rel`` then stays high through the walk, the trim, lock, backstop steps, relock, a change of N and a failed search. It falls together with ``bias_en`` and ``ring_en`` when ``rst_n`` is asserted.
 
 While ``rst_n`` is low, the bias, ring, pump and output are off and the header filter's bypass is on, but ``preset`` is high, so the filter's preset string draws current (see Limitations).
 

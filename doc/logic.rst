@@ -61,23 +61,23 @@ Step            Action                                                          
 =============== ========================================================================= ======== =========
 Bias            bias_en high, preset to vmid, ring, pump and out_en off                   32       34
 Divider         mmd_rst held, n_sel loaded                                                2        36
-Header          ring_en high, header filter bypassed (hdr_rel low)                        32       68
-Ring            hdr_rel high; these two cycles are the discarded first count window       2        70
-Walk            every band at vmid, 2 cycles to settle and 14 counted                     512      582
-Search          last window stored, 5 search steps and the nearer of the bracketing pair  11       593
-Lower bound     band 0 at vlo, 24 cycles of preset settling and 14 counted                38       631
-Trim at vlo     chosen band at vlo, 2 to settle and 32 counted                            34       665
-Upper bound     band 31 at vhi, 24 cycles of preset settling and 14 counted               38       703
-Trim at vhi     chosen band at vhi, 2 to settle and 32 counted                            34       737
-Check           last window stored, bounds compared with the target                       4        741
-Preset and trim preset back to vmid for 24 cycles while the trim is divided               25       766
-Close           preset low, mmd_rst released and pump_en high on one edge                 1        767
-Acquire         loop closed until 32 successive clean cycles                              88       855
+Header          ring_en high, header filter bypassed (hdr_rel low)                        64       100
+Ring            hdr_rel high; these two cycles are the discarded first count window       2        102
+Walk            every band at vmid, 2 cycles to settle and 14 counted                     512      614
+Search          last window stored, 5 search steps and the nearer of the bracketing pair  11       625
+Lower bound     band 0 at vlo, 24 cycles of preset settling and 14 counted                38       663
+Trim at vlo     chosen band at vlo, 2 to settle and 32 counted                            34       697
+Upper bound     band 31 at vhi, 24 cycles of preset settling and 14 counted               38       735
+Trim at vhi     chosen band at vhi, 2 to settle and 32 counted                            34       769
+Check           last window stored, bounds compared with the target                       4        773
+Preset and trim preset back to vmid for 24 cycles while the trim is divided               25       798
+Close           preset low, mmd_rst released and pump_en high on one edge                 1        799
+Acquire         loop closed until 32 successive clean cycles                              88       887
 =============== ========================================================================= ======== =========
 
-Lock is raised, and ``out_en`` goes high, 855 cycles (17.1 µs) after the release at N = 20 (logic bench, ``lock_n20``, commit 97ca2c3). Everything but the acquisition is a fixed count. The preset settling time is the parameter ``PRESET_SETTLE`` (24 cycles), which suits a tap source resistance of about 3.5 kΩ into C1. Each trim count follows a bound window at its own voltage, so the preset has settled for 40 cycles before the slope is counted. If the bias block's taps turn out slower, you must raise ``PRESET_SETTLE``, and each cycle added costs three cycles of lock time.
+Lock is raised, and ``out_en`` goes high, 887 cycles (17.74 µs) after the release at N = 20 (logic bench, ``lock_n20``). Everything but the acquisition is a fixed count. The preset settling time is the parameter ``PRESET_SETTLE`` (24 cycles), which suits a tap source resistance of about 3.5 kΩ into C1. Each trim count follows a bound window at its own voltage, so the preset has settled for 40 cycles before the slope is counted. If the bias block's taps turn out slower, you must raise ``PRESET_SETTLE``, and each cycle added costs three cycles of lock time.
 
-The header step lets the ring's header settle through the bias block's start-up bypass before its gate filter is switched in. ``hdr_rel`` rises exactly ``RELEASE_CYCLES`` cycles after ``ring_en`` (a parameter of ``havring_logic``, 32 by default, from 1 to 256), and the two discarded ring cycles then follow, so no count window starts with the bypass on. Each cycle added to ``RELEASE_CYCLES`` costs one cycle of lock time. ``hdr_rel`` is registered like the other controls and is cleared with them by reset. Only reset lowers ``ring_en`` and ``bias_en``, because the logic has no power-down, so ``hdr_rel`` stays high from its rise through the walk, trim, lock, backstop steps, relock, a change of N and a failed search, and falls with ``bias_en`` when ``rst_n`` is asserted.
+The header step lets the ring's header settle through the bias block's start-up bypass before its gate filter is switched in. ``hdr_rel`` rises exactly ``RELEASE_CYCLES`` cycles after ``ring_en`` (a parameter of ``havring_logic``, 64 by default, from 1 to 256), and the two discarded ring cycles then follow, so no count window starts with the bypass on. Each cycle added to ``RELEASE_CYCLES`` costs one cycle of lock time. ``hdr_rel`` is registered like the other controls and is cleared with them by reset. Only reset lowers ``ring_en`` and ``bias_en``, because the logic has no power-down, so ``hdr_rel`` stays high from its rise through the walk, trim, lock, backstop steps, relock, a change of N and a failed search, and falls with ``bias_en`` when ``rst_n`` is asserted.
 
 A count is the number of ring cycles between two reference edges. Each band of the walk is counted over 14 cycles against a target of 14 N, and the trim and live search counts run over 32 cycles against 32 N.
 
@@ -219,7 +219,7 @@ typical         header_release              hdr_rel rises RELEASE_CYCLES after r
                                             first window start, holds through lock and a relock, and is low with
                                             bias_en on a reset in lock and on one inside the bypass; lock within
                                             20 µs after each power-up
-typical, 64     header_release              the same with RELEASE_CYCLES = 64
+typical, 32     header_release              the same with RELEASE_CYCLES = 32
 drifting        backstop                    steps each way, out_en held across faster steps until the phase
                                             error is under 1 ns, no loss of lock
 slow_monotonic  walk_flags                  monotonic slowest-corner ring with 0.5% steps raises no walk flag

@@ -17,7 +17,7 @@ RUNS = [
     ("typical", "typical", ["lock_n16", "lock_n17", "lock_n18", "lock_n19", "lock_n20", "relock", "change_n",
                             "no_walk", "hold_closed", "reset_in_walk", "reset_in_search", "illegal_start",
                             "phase_glitch", "wrap_lag", "monitor", "header_release"], {}, {}),
-    ("typical_release_64", "typical", ["header_release"], {}, {"RELEASE_CYCLES": 64}),
+    ("typical_release_32", "typical", ["header_release"], {}, {"RELEASE_CYCLES": 32}),
     ("drifting", "drifting", ["backstop"], {}, {}),
     ("slow_monotonic", "slow_monotonic", ["walk_flags", "out_of_band", "out_of_band_after_lock"], {"far_n": 24}, {}),
     ("folded", "folded", ["walk_flags"], {"flags": 1 << 12}, {}),

@@ -3,7 +3,7 @@
 module havring_logic #(
     parameter logic [9:0] TRIM_GAIN      = 10'd60,
     parameter int         PRESET_SETTLE  = 24,
-    parameter int         RELEASE_CYCLES = 32
+    parameter int         RELEASE_CYCLES = 64
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

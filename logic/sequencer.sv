@@ -2,7 +2,7 @@
 
 module sequencer #(
     parameter int PRESET_SETTLE  = 24,
-    parameter int RELEASE_CYCLES = 32,
+    parameter int RELEASE_CYCLES = 64,
     parameter int BAND_SETTLE    = 2
 ) (
     input  logic        ref_clk,
