@@ -36,6 +36,14 @@ FB_CYCLES = 2
 FB_SHARPNESS = 400
 SETTLE_TMAX = 100e-12
 
+# The band's curve is measured one point a run, each held from the ring's start. The ring table's sweep reads
+# each point 2.5 ns after a control step, while a few percent of the step's frequency change remains, and its
+# first point only 70 ns after the start, while the ring is still slowing; at ss_hot its lock point came out
+# 1.8 mV low, where the transistor ring ran 980 ppm fast.
+HELD_START = 200e-9
+HELD_WINDOW = 40e-9
+LOCK_SPAN = 8e-3
+
 PORTS = ("vdda vssa vddd vssd ref_clk clk_out bias_en preset preset_sel0 preset_sel1 pump_en "
          "icp_trim0 icp_trim1 icp_trim2 icp_trim3 icp_trim4 icp_trim5 fine_on0 fine_on1 fine_on2 "
          "coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 "
@@ -364,9 +372,56 @@ def ring_at_corner(env):
 
     volts = sorted({round(taps[name], 4) for name in ringtable.TAPS}
                    | {round((taps[a] + taps[b]) / 2, 4) for a, b in (("vtl", "vmid"), ("vmid", "vth"))})
-    found, tap_delay = table.measure([(band, v) for v in volts], name="ring_band", tap_delays=True)
-    curve = {v: found[(band, v)] for v in volts}
-    return table, band, curve, tap_delay
+    curve, delays = held_points(env, table, band, volts, "ring_band")
+
+    # Add a point either side of the lock point, where linear interpolation between the taps misses
+    vctrl, _ = lock_point(curve, f_target)
+    near = [round(vctrl + side * LOCK_SPAN, 4) for side in (-1, 1)]
+    found, more = held_points(env, table, band, near, "ring_lock")
+    curve |= found
+    delays += more
+    print(f"band {band}: {1e-6 / found[near[0]]:.3f} MHz at {near[0]:.4f} V and {1e-6 / found[near[1]]:.3f} MHz "
+          f"at {near[1]:.4f} V, each held {HELD_START * 1e9:.0f} ns", flush=True)
+    return table, band, curve, float(np.mean(delays))
+
+
+def held_deck(env, table, band, vctrl, name):
+    """The ring table's fixture at one band and control voltage, measured after HELD_START."""
+    vdd = env["vdd"]
+    lines = [ringtable.fixture(env, f"twin ring held at band {band}", table.loads)]
+    lines += [f"v{code} {code} 0 {vdd * level}" for code, level in zip(ringtable.CODES, ringtable.band_levels(band))]
+    lines += [f"vctl vctrl 0 {vctrl:.6f}", ".control", "set num_threads=1", "set wr_singlescale",
+              "save v(ring_out) v(mmd_tap) v(mon_tap)",
+              f"tran {ringtable.STEP:.4e} {HELD_START + HELD_WINDOW:.6e} 0 {ringtable.STEP:.4e}",
+              f"wrdata {name}.dat v(ring_out) v(mmd_tap) v(mon_tap)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def held_points(env, table, band, volts, name):
+    """Period at each control voltage, one run a point, and the driver's tap delays over the windows."""
+    def point(k, vctrl):
+        def run():
+            label = f"{name}_{k}"
+            spice.run(held_deck(env, table, band, vctrl, label), env["dir"], label)
+            t, waves = spice.read_wrdata(env["dir"] / f"{label}.dat", ["out", "mmd", "mon"])
+            keep = np.concatenate([[True], np.diff(t) > 0])
+            t, waves = t[keep], {key: wave[keep] for key, wave in waves.items()}
+            period = 1 / measure.frequency(t, waves["out"], env["vdd"] / 2, HELD_START, HELD_START + HELD_WINDOW)
+            rises = measure.crossings(t, waves["out"], env["vdd"] / 2, "rise")
+            rises = rises[(rises >= HELD_START) & (rises <= HELD_START + HELD_WINDOW - period)]
+            delays = []
+            for tap in ("mmd", "mon"):
+                edges = measure.crossings(t, waves[tap], env["vdd"] / 2, "rise")
+                after = np.searchsorted(edges, rises)
+                if rises.size == 0 or np.any(after >= edges.size):
+                    raise ringtable.RingTableError(f"{label}: no {tap}_tap edge follows a ring edge")
+                delays += list(edges[after] - rises)
+            return period, delays
+        return run
+
+    results = spice.parallel([point(k, vctrl) for k, vctrl in enumerate(volts)])
+    curve = {vctrl: period for vctrl, (period, _) in zip(volts, results)}
+    return curve, [delay for _, delays in results for delay in delays]
 
 
 def step_tables(env, table, band, curve, tap_delay, code):
