@@ -19,6 +19,7 @@ PUMP_CODES = tuple(range(1, 64))
 PUMP_VCTRL = tuple(round(0.35 + 0.025 * k, 3) for k in range(21))
 PUMP_CODE_IDLE = 16
 PUMP_PLATEAU = 2.5e-9
+SHORT_OFFSET = 0.5e-9
 PUSH_STEP = 0.02
 # Up to about the reference, above which the resistor's own capacitance leaves the three-element model
 FILTER_BAND = (1e4, 3e7)
@@ -664,6 +665,81 @@ def detector_timing(t, waves, fbs, vdd):
     # Time the pump's output current against the edge that starts each long pulse
     delays = [charge_delay(t, waves["ivctl"], edge, PUMP_PLATEAU) for edge in (refs[1], fbs[2])]
     return {"reset_s": min(widths.values()), "delay_s": float(np.mean(delays))}
+
+
+def short_pulse_loss(charge, error, i_faster, i_slower, reset_s):
+    """Width lost by the reset-width pulse in a cycle whose charge into vctrl is charge, with fb error after
+    the reference (negative: fb early, the faster side short). The long pulse lasts the error and the reset."""
+    if error < 0:
+        return (charge - i_slower * (reset_s - error) + i_faster * reset_s) / i_faster
+    return (-charge - i_faster * (reset_s + error) + i_slower * reset_s) / i_slower
+
+
+def short_pulses(env, code, vctrl, pump, reset_s, log, offset=SHORT_OFFSET):
+    """Width that the reset-width pulse of each side loses, from the detector and pump's charge with fb early and
+    late by offset at one code, vctrl held.
+
+    With fb early the faster side carries the reset-width pulse, and with fb late the slower side. The charge of
+    each cycle is compared with the pump table's currents over the detector's pulses, and the difference is
+    taken from the short pulse.
+    """
+    vdd = env["vdd"]
+    text = netlist_text(env)
+    period = 1 / F_REF
+    first = 3 * period
+    offsets = (0.0, -offset, offset)
+    refs = [first + k * period for k in range(len(offsets))]
+    ref_pairs, fb_pairs = [(0, 0)], [(0, 0)]
+    for ref, shift in zip(refs, offsets):
+        ref_pairs += [(ref - 70e-12, 1), (ref + period / 2, 0)]
+        fb_pairs += [(ref + shift - 70e-12, 1), (ref + shift + 2e-9, 0)]
+    lines = [spice.preamble(env, f"short pump pulses at code {code}", options=OPTIONS),
+             f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}", f"vbench vbench 0 {vdd}",
+             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             *logic_source("ref", "ref_clk", ref_pairs, vdd, cell="sg13g2_buf_4"),
+             *logic_source("fb", "fb", fb_pairs, vdd),
+             instance(text, "pfd", "pfd", {"ref": "ref_clk", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
+                                            "dnb": "dnb", "vddd": "vddd", "vssd": "0"}),
+             "cw_ref ref_clk 0 20f", "cw_fb fb 0 10f", "cw_up up 0 5f", "cw_upb upb 0 3f", "cw_dn dn 0 5f",
+             "cw_dnb dnb 0 3f",
+             pump_instance(text, code, "up", "dn", "vdda", vdd),
+             f"vctl vctrl 0 {vctrl:.5f}",
+             ".ic v(xpfd.rst)=0 v(xpfd.up_state)=0 v(xpfd.dn_state)=0"]
+    if has_cell(text, "phwin"):
+        lines += [instance(text, "phwin", "phwin", {"ref": "ref_clk", "fb": "fb", "up": "up", "dn": "dn",
+                                                    "err1": "err1", "err2": "err2", "vddd": "vddd", "vssd": "0"}),
+                  "cerr1 err1 0 5f", "cerr2 err2 0 5f"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "save v(ref_clk) v(fb) i(vctl)",
+              f"tran {STEP:.4e} {refs[-1] + period:.6e} 0 {STEP:.4e}",
+              "wrdata short_pulses.dat v(ref_clk) v(fb) i(vctl)", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", env["dir"], "short_pulses")
+    t, waves = read_table(env["dir"], "short_pulses", ["ref", "fb", "i"])
+    ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
+    fb_edges = measure.crossings(t, waves["fb"], vdd / 2, "rise")
+    if ref_edges.size != len(refs) or fb_edges.size != len(refs):
+        raise BlockError(f"the short pulse run gave {ref_edges.size} reference and {fb_edges.size} feedback edges, "
+                         f"expected {len(refs)} of each")
+
+    # Charge of each cycle over the idle current before the first edges
+    quiet = (t > first - 12e-9) & (t < first - 2e-9)
+    idle = float(np.trapezoid(waves["i"][quiet], t[quiet]) / (t[quiet][-1] - t[quiet][0]))
+    row = pump["codes"].index(code)
+    i_faster = float(np.interp(vctrl, pump["vctrl"], pump["i_faster_a"][row]))
+    i_slower = float(np.interp(vctrl, pump["vctrl"], pump["i_slower_a"][row]))
+    lost = {}
+    for k, side in ((1, "faster"), (2, "slower")):
+        inside = (t >= refs[k] - 5e-9) & (t <= refs[k] + 15e-9)
+        charge = float(np.trapezoid(waves["i"][inside] - idle, t[inside]))
+        error = float(fb_edges[k] - ref_edges[k])
+        if side != ("faster" if error < 0 else "slower"):
+            raise BlockError(f"fb came {error * 1e12:+.0f} ps from the reference where the {side} side was to be short")
+        lost[side] = short_pulse_loss(charge, error, i_faster, i_slower, reset_s)
+        log(f"short pulses at code {code}, {vctrl:.4f} V: fb {error * 1e12:+.0f} ps gives {charge * 1e15:+.2f} fC, "
+            f"the {side} side's reset pulse loses {lost[side] * 1e12:.1f} ps")
+    if not all(0 <= value <= reset_s for value in lost.values()):
+        raise BlockError(f"a short pulse loses {min(lost.values()) * 1e12:.1f} to {max(lost.values()) * 1e12:.1f} "
+                         f"ps, outside 0 to the {reset_s * 1e12:.0f} ps reset pulse")
+    return {"short_faster_s": lost["faster"], "short_slower_s": lost["slower"]}
 
 
 # Prescaler

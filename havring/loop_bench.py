@@ -441,6 +441,8 @@ def step_tables(env, table, band, curve, tap_delay, code):
               "driver": {"tap_delay_s": tap_delay}}
     divider, _, detector = blocks.divider_tables(env, table.loads, table.taps["vmid"], log,
                                                  n_values=(N_DIV - 1, N_DIV))
+    vctrl, _ = lock_point(curve, N_DIV * F_REF)
+    detector |= blocks.short_pulses(env, code, vctrl, tables["pump"], detector["reset_s"], log)
     tables |= {"divider": divider, "pfd": detector}
     path = env["dir"] / "step_tables.json"
     path.write_text(json.dumps(tables, indent=1) + "\n")

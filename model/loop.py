@@ -175,6 +175,7 @@ class Loop:
         self.up = self.dn = False
         self.dn_time = None
         self.faster = self.slower = False
+        self.short = None
         self.late = [False, False]
         self.early = [False, False]
         self.err = [0, 0]
@@ -284,6 +285,7 @@ class Loop:
         self._push(time + self.tables.pfd["delay_s"], "pump", ("faster", True))
         if self.dn:
             self.record.phase_error_s = self.dn_time - time
+            self.short = "faster"
             self._push(time + self.tables.pfd["reset_s"], "reset")
         else:
             self.pending_ref = (time, self.record)
@@ -306,14 +308,20 @@ class Loop:
                 ref_time, record = self.pending_ref
                 record.phase_error_s = time - ref_time
                 self.pending_ref = None
+            self.short = "slower"
             self._push(time + self.tables.pfd["reset_s"], "reset")
 
     def _reset(self, time):
         self.up = self.dn = False
         self.pending_ref = None
         delay = self.tables.pfd["delay_s"]
-        self._push(time + delay, "pump", ("faster", False))
-        self._push(time + delay, "pump", ("slower", False))
+
+        # The side that rose last carries the reset-width pulse, which the pump turns into less charge than its
+        # current over its width, so it ends early by its table's lost width
+        for side in ("faster", "slower"):
+            lost = self.tables.pfd[f"short_{side}_s"] if side == self.short else 0.0
+            self._push(time + delay - lost, "pump", (side, False))
+        self.short = None
 
     def _window(self, time, side, level):
         if side == "late":

@@ -11,7 +11,7 @@ SCHEMA = {
     "taps": {"vlo": float, "vtl": float, "vmid": float, "vth": float, "vhi": float},
     "filter": {"r_ohm": float, "c1_f": float, "c2_f": float},
     "pump": {"codes": list, "vctrl": list, "i_faster_a": list, "i_slower_a": list, "leak_a": list},
-    "pfd": {"reset_s": float, "delay_s": float},
+    "pfd": {"reset_s": float, "delay_s": float, "short_faster_s": float, "short_slower_s": float},
     "phwin": {"err1_late_s": float, "err1_early_s": float, "err2_late_s": float, "err2_early_s": float},
     "vwin": {"vc_low_below_v": float, "vc_high_above_v": float},
     "divider": {"n": list, "ratio": list, "delay_s": list, "pulse_s": list, "first_edge_cycles": int},
@@ -27,6 +27,9 @@ STEP_OPTIONAL = ("supply_pushing_per_v", "phwin", "vwin", "prescaler")
 
 # Sections that the loop's small-signal response does not read, which a table for it alone may leave out
 BANDWIDTH_OPTIONAL = STEP_OPTIONAL + ("pfd", "divider", "driver")
+
+# Keys inside a section that older tables lack, read as zero
+SECTION_OPTIONAL = {"pfd": ("short_faster_s", "short_slower_s")}
 
 
 class TablesError(ValueError):
@@ -46,7 +49,7 @@ def _check_keys(data, schema, where, optional=()):
     for key, kind in schema.items():
         path = f"{where}.{key}" if where else key
         if isinstance(kind, dict):
-            _check_keys(data[key], kind, path)
+            _check_keys(data[key], kind, path, SECTION_OPTIONAL.get(key, ()) if not where else ())
         elif kind is float:
             _number(data[key], path)
         elif kind is int:
@@ -128,7 +131,11 @@ class Tables:
             raise TablesError("filter holds a value that is not positive")
         self.pfd = None
         if "pfd" in data:
-            self.pfd = {name: _number(value, f"pfd.{name}") for name, value in data["pfd"].items()}
+            self.pfd = dict.fromkeys(SECTION_OPTIONAL["pfd"], 0.0)
+            self.pfd |= {name: _number(value, f"pfd.{name}") for name, value in data["pfd"].items()}
+            if not 0 <= self.pfd["short_faster_s"] <= self.pfd["reset_s"] \
+                    or not 0 <= self.pfd["short_slower_s"] <= self.pfd["reset_s"]:
+                raise TablesError("a short pulse's lost width must lie between 0 and the reset pulse")
         self.phwin = None
         if "phwin" in data:
             self.phwin = {name: _number(value, f"phwin.{name}") for name, value in data["phwin"].items()}

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from havring.blocks import (BlockError, charge_delay, decision_edges, division_ratios, fit_filter, instance,
-                            johnson_recovery, launch_delays, subckt_ports, trip_point)
+                            johnson_recovery, launch_delays, short_pulse_loss, subckt_ports, trip_point)
 
 LEGAL = [0, 1, 3, 7, 15, 14, 12, 8]
 
@@ -260,3 +260,23 @@ def test_phase_window_sweep_lands_on_the_grid(monkeypatch):
 def test_phase_window_flag_high_at_coincident_edges_fails(monkeypatch):
     with pytest.raises(BlockError):
         sweep(monkeypatch, THRESHOLDS | {("err1", "late"): -1.0}, (900e-12, 300e-12, 100e-12, 25e-12))
+
+
+# Short pump pulses
+
+@pytest.mark.parametrize("error", [-5e-10, 5e-10])
+def test_short_pulse_loss_recovers_a_planted_width(error):
+    print(f"short pulse loss with fb {error * 1e12:+.0f} ps")
+    i_faster, i_slower, reset, lost = 25e-6, 26e-6, 2.3e-10, 4e-11
+    if error < 0:
+        charge = i_slower * (reset - error) - i_faster * (reset - lost)
+    else:
+        charge = i_slower * (reset - lost) - i_faster * (reset + error)
+    assert short_pulse_loss(charge, error, i_faster, i_slower, reset) == pytest.approx(lost, rel=1e-9)
+
+
+def test_short_pulse_loss_is_zero_when_the_pulses_keep_their_width():
+    print("short pulse loss of ideal pulses")
+    charge = 25e-6 * 7e-10 - 25e-6 * 2e-10
+    assert short_pulse_loss(charge, -5e-10, 25e-6, 25e-6, 2e-10) == pytest.approx(0.0, abs=1e-20)
+
