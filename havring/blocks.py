@@ -669,7 +669,8 @@ def detector_timing(t, waves, fbs, vdd):
 
 def short_pulse_loss(charge, error, i_faster, i_slower, reset_s):
     """Width lost by the reset-width pulse in a cycle whose charge into vctrl is charge, with fb error after
-    the reference (negative: fb early, the faster side short). The long pulse lasts the error and the reset."""
+    the reference (negative: fb early, the faster side short). The long pulse lasts the error and the reset, and
+    a negative loss is a short pulse that gives more than the table's current over its width."""
     if error < 0:
         return (charge - i_slower * (reset_s - error) + i_faster * reset_s) / i_faster
     return (-charge - i_faster * (reset_s + error) + i_slower * reset_s) / i_slower
@@ -710,7 +711,8 @@ def short_pulses(env, code, vctrl, pump, reset_s, log, offset=SHORT_OFFSET):
                                                     "err1": "err1", "err2": "err2", "vddd": "vddd", "vssd": "0"}),
                   "cerr1 err1 0 5f", "cerr2 err2 0 5f"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "save v(ref_clk) v(fb) i(vctl)",
-              f"tran {STEP:.4e} {refs[-1] + period:.6e} 0 {STEP:.4e}",
+              # Stop half a step off the step grid, because a last step of a rounding residue failed on vctl
+              f"tran {STEP:.4e} {refs[-1] + 0.8 * period + STEP / 2:.6e} 0 {STEP:.4e}",
               "wrdata short_pulses.dat v(ref_clk) v(fb) i(vctl)", ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", env["dir"], "short_pulses")
     t, waves = read_table(env["dir"], "short_pulses", ["ref", "fb", "i"])
@@ -736,9 +738,9 @@ def short_pulses(env, code, vctrl, pump, reset_s, log, offset=SHORT_OFFSET):
         lost[side] = short_pulse_loss(charge, error, i_faster, i_slower, reset_s)
         log(f"short pulses at code {code}, {vctrl:.4f} V: fb {error * 1e12:+.0f} ps gives {charge * 1e15:+.2f} fC, "
             f"the {side} side's reset pulse loses {lost[side] * 1e12:.1f} ps")
-    if not all(0 <= value <= reset_s for value in lost.values()):
+    if max(abs(value) for value in lost.values()) > reset_s:
         raise BlockError(f"a short pulse loses {min(lost.values()) * 1e12:.1f} to {max(lost.values()) * 1e12:.1f} "
-                         f"ps, outside 0 to the {reset_s * 1e12:.0f} ps reset pulse")
+                         f"ps, more than the {reset_s * 1e12:.0f} ps reset pulse")
     return {"short_faster_s": lost["faster"], "short_slower_s": lost["slower"]}
 
 

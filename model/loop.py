@@ -316,8 +316,8 @@ class Loop:
         self.pending_ref = None
         delay = self.tables.pfd["delay_s"]
 
-        # The side that rose last carries the reset-width pulse, which the pump turns into less charge than its
-        # current over its width, so it ends early by its table's lost width
+        # The side that rose last carries the reset-width pulse, which the pump does not turn into its table
+        # current over its width, so it ends early by its table's lost width (late where that is negative)
         for side in ("faster", "slower"):
             lost = self.tables.pfd[f"short_{side}_s"] if side == self.short else 0.0
             self._push(time + delay - lost, "pump", (side, False))

@@ -133,9 +133,8 @@ class Tables:
         if "pfd" in data:
             self.pfd = dict.fromkeys(SECTION_OPTIONAL["pfd"], 0.0)
             self.pfd |= {name: _number(value, f"pfd.{name}") for name, value in data["pfd"].items()}
-            if not 0 <= self.pfd["short_faster_s"] <= self.pfd["reset_s"] \
-                    or not 0 <= self.pfd["short_slower_s"] <= self.pfd["reset_s"]:
-                raise TablesError("a short pulse's lost width must lie between 0 and the reset pulse")
+            if max(abs(self.pfd[key]) for key in SECTION_OPTIONAL["pfd"]) > self.pfd["reset_s"]:
+                raise TablesError("a short pulse's lost width must not exceed the reset pulse either way")
         self.phwin = None
         if "phwin" in data:
             self.phwin = {name: _number(value, f"phwin.{name}") for name, value in data["phwin"].items()}
@@ -145,7 +144,8 @@ class Tables:
         self.tap_delay_s = None
         if "driver" in data:
             self.tap_delay_s = _number(data["driver"]["tap_delay_s"], "driver.tap_delay_s")
-        delays = list((self.pfd or {}).values()) + list((self.phwin or {}).values())
+        timing = {key: value for key, value in (self.pfd or {}).items() if key not in SECTION_OPTIONAL["pfd"]}
+        delays = list(timing.values()) + list((self.phwin or {}).values())
         if self.tap_delay_s is not None:
             delays.append(self.tap_delay_s)
         if delays and min(delays) < 0:

@@ -212,7 +212,7 @@ def test_one_cycle_moves_the_charge_the_detector_asks_for(offset):
 def test_reset_width_pulse_loses_its_table_width(offset):
     print(f"fb {'late' if offset > 0 else 'early'} by {abs(offset) * 1e9} ns with short pulses losing charge")
     moved = []
-    for lost in (0.0, 5e-11):
+    for lost in (0.0, 5e-11, -5e-11):
         tables, loop, controls, t, vctrl = locked(pfd__short_faster_s=lost, pfd__short_slower_s=lost / 2)
         first = loop.step(controls, t, period=REF - offset)
         before = charge(loop, first.t1)
@@ -222,6 +222,7 @@ def test_reset_width_pulse_loses_its_table_width(offset):
     # fb early leaves the faster side with the reset pulse, fb late the slower side
     expected = 40e-6 * 5e-11 if offset < 0 else -40e-6 * 2.5e-11
     assert moved[1] - moved[0] == pytest.approx(expected, rel=0.02)
+    assert moved[2] - moved[0] == pytest.approx(-expected, rel=0.02)
 
 
 def test_late_fb_speeds_the_ring_up():

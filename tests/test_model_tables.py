@@ -104,7 +104,7 @@ def test_missing_key_fails(section, key):
     {"filter__c1_f": 0.0},
     {"pfd__reset_s": float("nan")},
     {"pfd__short_faster_s": 3e-10},
-    {"pfd__short_slower_s": -1e-12},
+    {"pfd__short_slower_s": -3e-10},
 ])
 def test_garbled_value_fails(changes):
     with pytest.raises(TablesError):
@@ -115,8 +115,8 @@ def test_pfd_without_short_pulses_reads_them_as_zero():
     print("detector table without the short pulses' lost widths")
     tables = Tables.from_dict(synthetic())
     assert tables.pfd["short_faster_s"] == 0.0 and tables.pfd["short_slower_s"] == 0.0
-    tables = Tables.from_dict(synthetic(pfd__short_faster_s=4e-11, pfd__short_slower_s=3e-11))
-    assert tables.pfd["short_faster_s"] == 4e-11 and tables.pfd["short_slower_s"] == 3e-11
+    tables = Tables.from_dict(synthetic(pfd__short_faster_s=4e-11, pfd__short_slower_s=-1e-11))
+    assert tables.pfd["short_faster_s"] == 4e-11 and tables.pfd["short_slower_s"] == -1e-11
 
 
 def test_short_period_row_fails():
