@@ -369,7 +369,7 @@ The results below come from ``signoff sim signoff/havring.toml whole_loop --corn
      - 2194
      - 2938
 
-The loop locks at every corner within 2.1 mV of the ring table's lock point, and the error never grows past the step: the largest is the stepped edge itself, where the first start's grew to -3.6 to -4.1 ns. ss_hot held lock at the first judgement, 80 cycles after the step. At tt and ff_cold the model follows the transistors within 7.5%, with the overshoot within 3%. Most of what remains lies in the tail, where the transistors end 11 and 15 ps early and still drifting and the model 14 and 8 ps late. At ss_hot the model is only just within 20%: its overshoot is 229 ps against the transistors' 118 ps, and it ends 45 ps late against 3 ps. The loop bench's check run also shows the model furthest from the transistors at ss_hot (model_match 12.3% against 3.4% at tt and ff_cold in run (D)). The cause has not been found. The CPU time is 41 to 54% of the first start's (5,390 to 5,610 s), because one 300 ns run replaces the probe's and the stepped run's own, and lock comes 15 to 45 cycles sooner. The ring, block-table and settling decks take 537 to 619 s of it (``scripts/deck_cpu.py``), and the stepped run the rest.
+The loop locks at every corner within 2.1 mV of the ring table's lock point, and the error never grows past the step: the largest is the stepped edge itself, where the first start's grew to -3.6 to -4.1 ns. ss_hot held lock at the first judgement, 80 cycles after the step. At tt and ff_cold the model follows the transistors within 7.5%, with the overshoot within 3%. Most of what remains lies in the tail, where the transistors end 11 and 15 ps early and still drifting and the model 14 and 8 ps late. At ss_hot the model is only just within 20%: its overshoot is 229 ps against the transistors' 118 ps, and it ends 45 ps late against 3 ps. The loop bench's check run also shows the model furthest from the transistors at ss_hot (model_match 12.3% against 3.4% at tt and ff_cold in run (D)). The causes are given under Model against the check run at ss_hot, below, and this bench has not been run again since. The CPU time is 41 to 54% of the first start's (5,390 to 5,610 s), because one 300 ns run replaces the probe's and the stepped run's own, and lock comes 15 to 45 cycles sooner. The ring, block-table and settling decks take 537 to 619 s of it (``scripts/deck_cpu.py``), and the stepped run the rest.
 
 Feedback edges that did not repeat
    The first start ran the deck 300 ns with the reference and the pump off, timed the first feedback edge after that in a probe run, and ran the same deck again with the reference placed from that edge (commit 741d438). The stepped run's feedback edges came 0.31, 0.18 and 0.42 ns earlier than the probe's at tt, ss_hot and ff_cold. The two decks differ only in the reference's and the pump's start, both after the timed edge, so the ring's phase after 300 ns differed by up to 0.14% between two decks that are the same up to that time. The step was 2.28 to 2.47 ns in place of 2 ns, and the model's agreement, 63 to 74%, did not measure the model. The stepped run now restarts from the settled run's own state, kept with ``wrnodev``, and the reference is placed from the next feedback edge planned from that run. The first feedback edge came within 3.1 ps of its planned time at every corner, and the step as measured was 2.05 to 2.10 ns.
@@ -382,6 +382,81 @@ Transistor check from a ring still starting
 
 Pump enabled after the first reference edge
    The first check from the settled ring enabled the pump 3 ns after the first reference edge. The phase error grew from -570 ps to -2.5 ns over four cycles before it turned, vctrl ended 29 mV above the lock point, and the model differed from it by 89% (``loop`` bench at tt on the tree committed as 37c561d). The check run now leaves the detector's and pump's nodes out of the restart, starts the detector cleared and the pump enabled in the operating point, and the first feedback edge is the first that the pump sees. The error then fell from -570 ps to +21 ps over ten cycles with vctrl 0.5 mV from the lock point, and the model's step of the same size differed from it by 2.2% (check run by hand at tt from that bench's settled state, with the block tables of the same run). The reference buffer adds about 70 ps to the planned 0.5 ns, so the model takes the step that the transistors saw.
+
+Model against the check run at ss_hot
+   At ss_hot the model corrected the check run's step faster than the transistors. After a step of 603 ps the first three corrections were 70.8, 98.7 and 100.5 ps against the transistors' 57.1, 87.9 and 93.0 ps, the transistors then lagged the model by 46 to 49 ps, and model_match was 12.35% (``signoff sim signoff/havring.toml loop --corner ss_hot -j 1`` on commit 568ecc2, band 5, code 11, the model against the schematic blocks with the extracted ring). Two causes were found, and both are now in the bench and the model.
+
+   First, the check run started the transistors off lock. Its 300 ns settling run at the table's lock point (0.5115 V) gave a feedback period of 19.9804 ns, a ring running 980 ppm fast, while the model starts exactly locked on its own table. The band's curve came from one run of the ring table, which reads each point 2.5 ns after a control step of 50 to 66 mV and within 110 ns of the ring's start, and the lock point was interpolated between points 50 mV apart. The same fixture held at one point for 200 ns (``scripts/ring_step.py`` on that run's folder) gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - vctrl (V)
+        - Table (MHz)
+        - Held 200 ns (MHz)
+        - Difference (ppm)
+      * - 0.3800
+        - 1068.646
+        - 1068.192
+        - -425
+      * - 0.4960
+        - 1008.634
+        - 1009.401
+        - +760
+      * - 0.5115 (lock point)
+        - 1000.000
+        - 1001.029
+        - +1029
+      * - 0.5457
+        - 980.889
+        - 981.486
+        - +608
+      * - 0.5955
+        - 955.262
+        - 955.786
+        - +548
+
+   The chord between the held points at 0.496 and 0.5457 V misses the held lock point by 334 ppm, and the swept points carry the rest. The model alone, given the held curve scaled to the settled ring (1000.98 MHz at 0.5115 V) and started there without settling, corrects by 55.6, 87.9, 92.8 and 84.8 ps against the transistors' 57.1, 87.9, 93.0 and 86.0 ps. The loop bench now measures each point of the band's curve in its own run, held 200 ns from the ring's start, and adds a point 8 mV either side of the first lock estimate. At ss_hot the lock point moves to 0.5133 V, where the settled transistor ring runs 40 ppm slow, and the counts at vlo and vhi become 683 and 579, so the trim code is 12 in place of 11. On commit 57fe9fe, which carries this change alone, model_match is 7.73% at ss_hot and 1.39% at tt, where the settled ring runs 225 ppm slow at the new lock point.
+
+   Second, the pump's reset-width pulse does not give the pump table's current over its width. The detector and pump at code 12 and 0.5133 V, with fb stepped against the reference (``scripts/pump_charge.py`` on the folder of the ss_hot run on commit a739899, below), move 1.00 to 1.07 fC more charge a cycle than the table's currents over the detector's pulses with fb 0.28 to 0.98 ns early, and 1.03 to 1.17 fC more the other way with fb 0.12 to 2.02 ns late. The charge slope is 25.5 µA with fb early up to 1 ns and 25.1 to 25.2 µA with fb late, against the table's 25.6 and 25.2 µA. The detector table puts the pump's charge-equivalent step 597 ps after its edge, longer than the 229 ps reset pulse, so the short pulse ends before the pump's current has settled. The detector table now holds the width that each side's reset-width pulse loses (``short_faster_s`` and ``short_slower_s``), measured with fb 0.5 ns early and late at the loop's code and lock point, and the model ends that pulse early by it. The losses are 40.6 and 44.3 ps at ss_hot (code 12) and -10.2 and 48.5 ps at tt (code 13), where a negative loss is a pulse that gives more than the table's current over its width.
+
+   The other candidates were ruled out:
+
+   * Ring gain at the lock point: the held fixture gives 555 MHz/V over ±5 mV around 0.5115 V against the table's 558 MHz/V. In the first check run the transistor ring's period against the mean vctrl over each feedback interval gives 539 to 545 MHz/V.
+   * Detector reset and dead zone: the up and dn pulses last 227 to 230 ps at every offset against the table's 229.2 ps, and the charge changes sign between fb 80 ps early and 20 ps late with no dead zone.
+   * Pump current: the charge slopes above lie within 2% of the table for pulses up to 1 ns.
+   * Filter: the fit misses the impedance by 0.02%, and with both causes taken in the model follows the check run within about 1%.
+   * Divider delay: fb followed clk_out by 4.1 to 4.4 ps at every edge of the first check run.
+   * Ring settling: the settled ring drifted -27 ppm between its last two windows of four periods, under 1 ps a reference cycle.
+
+   ``signoff sim signoff/havring.toml loop -j 1`` at ss_hot and tt on commit a739899 gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss_hot
+        - tt
+      * - Band, trim code and lock point
+        - 5, 12, 0.5133 V
+        - 9, 13, 0.5483 V
+      * - Short pulse losses, faster and slower side (ps)
+        - 40.6, 44.3
+        - -10.2, 48.5
+      * - model_match (%)
+        - 1.14
+        - 2.14
+      * - model_match_settling (%)
+        - 10.33
+        - 5.11
+      * - static_phase (ps)
+        - 31.5
+        - 5.6
+      * - CPU (s)
+        - 1225
+        - 1247
+
+   At tt the model's error now lies 4 to 9 ps further on the early side than the transistors', because its own lock offset moved from about +3.5 to -6.6 ps with the losses, and it carries that offset into the step. The held ring points and the short pulse run took the bench's CPU time from 972 s in the first ss_hot run to 1225 s. The settling comparison fell from 8.43% on commit 57fe9fe to 5.11% at tt, and rose from 5.80% to 10.33% at ss_hot. Most of the change lies in the tail after the overshoot, where the settling run's behavioural fb edge holds it about 17 ps late (Static phase of the settling run at ss_hot, above), while the model's own lock offset moved from about +12 ps to under 1 ps. The loss is also measured at 0.5 ns, and the source side's current sags by about 5% in pulses longer than 1 ns (24.4 µA from 0.98 to 1.98 ns early), so the model overstates the first cycles of a 2 ns step by about 1.3 fC each. The whole transistor loop has not been run again with these changes, and the model bench's block tables still take the swept ring table and no short pulse losses.
 
 Spur bench
 ----------

@@ -13,7 +13,7 @@ from model.tables import Tables
 PERIOD = 20e-9
 FB_HIGH = 2e-9
 FIRST = 40e-9
-OFFSETS = (0.0, -0.1e-9, -0.3e-9, -0.57e-9, -1e-9, -2e-9, 0.1e-9, 0.3e-9, 0.57e-9, 1e-9)
+OFFSETS = (0.0, -0.1e-9, -0.3e-9, -0.5e-9, -1e-9, -2e-9, 0.1e-9, 0.3e-9, 0.5e-9, 1e-9, 2e-9)
 
 
 def charge_deck(env, code, vctrl, offsets):
