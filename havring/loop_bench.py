@@ -37,9 +37,8 @@ FB_SHARPNESS = 400
 SETTLE_TMAX = 100e-12
 
 # The band's curve is measured one point a run, each held from the ring's start. The ring table's sweep reads
-# each point 2.5 ns after a control step, while a few percent of the step's frequency change remains, and its
-# first point only 70 ns after the start, while the ring is still slowing; at ss_hot its lock point came out
-# 1.8 mV low, where the transistor ring ran 980 ppm fast.
+# each point 2.5 ns after a control step and its first 70 ns after the start, and at ss_hot its points lay 425 to
+# 760 ppm from held ones and put the lock point 1.8 mV low, where the transistor ring ran 980 ppm fast.
 HELD_START = 200e-9
 HELD_WINDOW = 40e-9
 LOCK_SPAN = 8e-3
