@@ -384,7 +384,7 @@ Pump enabled after the first reference edge
    The first check from the settled ring enabled the pump 3 ns after the first reference edge. The phase error grew from -570 ps to -2.5 ns over four cycles before it turned, vctrl ended 29 mV above the lock point, and the model differed from it by 89% (``loop`` bench at tt on the tree committed as 37c561d). The check run now leaves the detector's and pump's nodes out of the restart, starts the detector cleared and the pump enabled in the operating point, and the first feedback edge is the first that the pump sees. The error then fell from -570 ps to +21 ps over ten cycles with vctrl 0.5 mV from the lock point, and the model's step of the same size differed from it by 2.2% (check run by hand at tt from that bench's settled state, with the block tables of the same run). The reference buffer adds about 70 ps to the planned 0.5 ns, so the model takes the step that the transistors saw.
 
 Model against the check run at ss_hot
-   At ss_hot the model corrected the check run's step faster than the transistors. After a step of 603 ps the first three corrections were 70.8, 98.7 and 100.5 ps against the transistors' 57.1, 87.9 and 93.0 ps, the transistors then lagged the model by 46 to 49 ps, and model_match was 12.35% (``signoff sim signoff/havring.toml loop --corner ss_hot -j 1`` on commit 568ecc2, band 5, code 11, the model against the schematic blocks with the extracted ring). Two causes were found, and both are now in the bench and the model.
+   At ss_hot the model corrected the check run's step faster than the transistors. After a step of 603 ps the first three corrections were 70.8, 98.7 and 100.5 ps against the transistors' 57.1, 87.9 and 93.0 ps, the transistors then lagged the model by 46 to 49 ps over edges 4 to 9, and model_match was 12.35% (``signoff sim signoff/havring.toml loop --corner ss_hot -j 1`` on commit 568ecc2, band 5, code 11, the model against the schematic blocks with the extracted ring). Two causes were found, and both are now in the bench and the model.
 
    First, the check run started the transistors off lock. Its 300 ns settling run at the table's lock point (0.5115 V) gave a feedback period of 19.9804 ns, a ring running 980 ppm fast, while the model starts exactly locked on its own table. The band's curve came from one run of the ring table, which reads each point 2.5 ns after a control step of 50 to 66 mV and within 110 ns of the ring's start, and the lock point was interpolated between points 50 mV apart. The same fixture held at one point for 200 ns (``scripts/ring_step.py`` on that run's folder) gives:
 
@@ -418,7 +418,7 @@ Model against the check run at ss_hot
 
    The chord between the held points at 0.496 and 0.5457 V misses the held lock point by 334 ppm, and the swept points carry the rest. The model alone, given the held curve scaled to the settled ring (1000.98 MHz at 0.5115 V) and started there without settling, corrects by 55.6, 87.9, 92.8 and 84.8 ps against the transistors' 57.1, 87.9, 93.0 and 86.0 ps. The loop bench now measures each point of the band's curve in its own run, held 200 ns from the ring's start, and adds a point 8 mV either side of the first lock estimate. At ss_hot the lock point moves to 0.5133 V, where the settled transistor ring runs 40 ppm slow, and the counts at vlo and vhi become 683 and 579, so the trim code is 12 in place of 11. On commit 57fe9fe, which carries this change alone, model_match is 7.73% at ss_hot and 1.39% at tt, where the settled ring runs 225 ppm slow at the new lock point.
 
-   Second, the reset-width pulse of the side that rises later does not move the pump table's current over its width. The detector and pump at code 12 and 0.5133 V, with fb stepped against the reference (``scripts/pump_charge.py`` on the folder of the ss_hot run on commit a739899, below), move 1.00 to 1.07 fC more charge a cycle than the table's currents over the detector's pulses with fb 0.28 to 0.98 ns early, and 1.03 to 1.17 fC more the other way with fb 0.12 to 2.02 ns late. The charge slope is 25.5 µA with fb early up to 1 ns and 25.1 to 25.2 µA with fb late, against the table's 25.6 and 25.2 µA. This is the detector's charge step either side of zero that ``signoff/pending`` lists as detector_step. The detector table now holds the width that each side's reset-width pulse loses (``short_faster_s`` and ``short_slower_s``), measured with fb 0.5 ns early and late at the loop's code and lock point, and the model ends that pulse early by it. The losses are 40.6 and 44.3 ps at ss_hot (code 12) and -10.2 and 48.5 ps at tt (code 13), where a negative loss is a pulse that gives more than the table's current over its width.
+   Second, the reset-width pulse of the side that rises later does not deliver the charge of the pump table's current over its width. The detector and pump at code 12 and 0.5133 V, with fb stepped against the reference (``scripts/pump_charge.py`` on the folder of the ss_hot run on commit a739899, below), move 1.00 to 1.07 fC more charge a cycle than the table's currents over the detector's pulses with fb 0.28 to 0.98 ns early, and 1.03 to 1.17 fC more the other way with fb 0.12 to 2.02 ns late. The charge slope is 25.5 µA with fb early up to 1 ns and 25.1 to 25.2 µA with fb late, against the table's 25.6 and 25.2 µA. This is the detector's charge step either side of zero that ``signoff/pending`` lists as detector_step. The detector table now holds the width that each side's reset-width pulse loses (``short_faster_s`` and ``short_slower_s``), measured with fb 0.5 ns early and late at the loop's code and lock point, and the model ends that pulse early by it. The losses are 40.6 and 44.3 ps at ss_hot (code 12) and -10.2 and 48.5 ps at tt (code 13), where a negative loss is a pulse that gives more than the table's current over its width.
 
    The other candidates were ruled out:
 
