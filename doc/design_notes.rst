@@ -429,7 +429,7 @@ Model against the check run at ss_hot
    * Divider delay: fb followed clk_out by 4.1 to 4.4 ps at every edge of the first check run.
    * Ring settling: the settled ring drifted -27 ppm between its last two windows of four periods, under 1 ps a reference cycle.
 
-   ``signoff sim signoff/havring.toml loop -j 1`` at each corner on commit a739899 (ff_cold with the design notes of commit 3709039 beside it) gives:
+   ``signoff sim signoff/havring.toml loop -j 1`` at each corner on commit a739899 (ff_cold on 3709039, which changes the documents alone) gives:
 
    .. list-table::
       :header-rows: 1
@@ -463,7 +463,7 @@ Model against the check run at ss_hot
         - 1247
         - 1527
 
-   At tt and ff_cold the model's error now lies further on the early side than the transistors' (4 to 9 ps at tt, 20 ps at ff_cold's first edge), because a negative loss on the faster side moves the model's own lock offset to -6.6 and about -20 ps, and the model carries that offset into the step, while the check run starts with the detector cleared. The held ring points and the short pulse run took the bench's CPU time from 972 s in the first ss_hot run to 1225 s. The settling comparison fell from 8.43% on commit 57fe9fe to 5.11% at tt, and rose from 5.80% to 10.33% at ss_hot. Most of the change lies in the tail after the overshoot, where the settling run's behavioural fb edge holds it about 17 ps late (Static phase of the settling run at ss_hot, above), while the model's own lock offset moved from about +12 ps to under 1 ps. The loss is also measured at 0.5 ns, and the source side's current sags by about 5% in pulses longer than 1 ns (24.4 µA from 0.98 to 1.98 ns early), so the model overstates the first cycles of a 2 ns step by about 1.3 fC each. The whole transistor loop has not been run again with these changes, and the model bench's block tables still take the swept ring table and no short pulse losses.
+   At tt and ff_cold the model's error now lies further on the early side than the transistors' (4 to 9 ps at tt, 20 ps at ff_cold's first edge), because a negative loss on the faster side moves the model's own lock offset to -6.6 and about -20 ps, and the model carries that offset into the step, while the check run starts with the detector cleared. The held ring points and the short pulse run took the bench's CPU time from 972 s in the first ss_hot run to 1225 s. The settling comparison fell from 8.43% on commit 57fe9fe to 5.11% at tt, and rose from 5.80% to 10.33% at ss_hot. At ss_hot most of the rise lies in the tail after the overshoot, where the settling run's behavioural fb edge holds it about 17 ps late (Static phase of the settling run at ss_hot, above), while the model's own lock offset moved from about +12 ps to under 1 ps. The loss is also measured at 0.5 ns, and the source side's current sags by about 5% in pulses longer than 1 ns (24.4 µA from 0.98 to 1.98 ns early), so the model overstates the first cycles of a 2 ns step by about 1.3 fC each. The whole transistor loop has not been run again with these changes, and the model bench's block tables still take the swept ring table and no short pulse losses.
 
 Spur bench
 ----------
