@@ -162,6 +162,7 @@ class Loop:
         self.phase = 0.0
         self.kick = 0.0
         self.curve = None
+        self.supply_excess = []
 
         # Divider
         self.divider_generation = 0
@@ -216,7 +217,11 @@ class Loop:
     # Ring
 
     def _frequency(self, t):
-        return 1.0 / interpolate(self.tables.ring_vctrl, self.curve, self.segment.vctrl(t))
+        f = 1.0 / interpolate(self.tables.ring_vctrl, self.curve, self.segment.vctrl(t))
+        for start, share, settle in self.supply_excess:
+            if t > start:
+                f *= 1.0 + share * math.exp(-(t - start) / settle)
+        return f
 
     def _phase_gain(self, start, stop, f_start):
         """Ring cycles from start to stop by Simpson's rule on the exact vctrl of the segment."""
@@ -471,8 +476,17 @@ class Loop:
         self.temp = float(celsius)
 
     def set_vdd(self, volts):
+        """Step the supply. The DC pushing of the ring table applies from the next edge, and with a supply_step
+        table the ring first jumps by the transistor step's own pushing, which decays to the DC rate as the
+        header's gate filter settles."""
         if volts <= 0:
             raise ModelError("supply must be positive")
+        step = float(volts) - self.vdd
+        table = self.tables.supply_step
+        if table is not None and step != 0 and self.running:
+            jump = (table["up_per_v"] if step > 0 else table["down_per_v"]) * step
+            settled = (self.tables.pushing_per_v or 0.0) * step
+            self.supply_excess.append((self.t, (1.0 + jump) / (1.0 + settled) - 1.0, table["settle_s"]))
         self.vdd = float(volts)
 
     def kick_phase(self, seconds):

@@ -8,6 +8,7 @@ SCHEMA = {
     "corner": str, "vdd": float, "temp": float, "f_ref_hz": float,
     "ring": {"temps": list, "vctrl": list, "bands": list, "period_s": list},
     "supply_pushing_per_v": float,
+    "supply_step": {"up_per_v": float, "down_per_v": float, "settle_s": float},
     "taps": {"vlo": float, "vtl": float, "vmid": float, "vth": float, "vhi": float},
     "filter": {"r_ohm": float, "c1_f": float, "c2_f": float},
     "pump": {"codes": list, "vctrl": list, "i_faster_a": list, "i_slower_a": list, "leak_a": list},
@@ -23,7 +24,10 @@ BANDS = 32
 PRESCALER_STATES = 16
 
 # Sections that a partial table, made for a phase step in one band, may leave unmeasured
-STEP_OPTIONAL = ("supply_pushing_per_v", "phwin", "vwin", "prescaler")
+STEP_OPTIONAL = ("supply_pushing_per_v", "supply_step", "phwin", "vwin", "prescaler")
+
+# Sections that tables measured before the header gate filter lack; the model then pushes at the DC rate alone
+LATER_OPTIONAL = ("supply_step",)
 
 # Sections that the loop's small-signal response does not read, which a table for it alone may leave out
 BANDWIDTH_OPTIONAL = STEP_OPTIONAL + ("pfd", "divider", "driver")
@@ -111,7 +115,7 @@ class Tables:
         may leave the sections in BANDWIDTH_OPTIONAL out; whatever needs an absent part then fails."""
         self.partial = bool(partial)
         self.bandwidth_only = bool(bandwidth_only)
-        optional = BANDWIDTH_OPTIONAL if bandwidth_only else STEP_OPTIONAL if partial else ()
+        optional = BANDWIDTH_OPTIONAL if bandwidth_only else STEP_OPTIONAL if partial else LATER_OPTIONAL
         _check_keys(data, SCHEMA, "", optional)
         self.data = data
         self.corner = data["corner"]
@@ -123,6 +127,12 @@ class Tables:
         self.pushing_per_v = None
         if "supply_pushing_per_v" in data:
             self.pushing_per_v = _number(data["supply_pushing_per_v"], "supply_pushing_per_v")
+        self.supply_step = None
+        if "supply_step" in data:
+            self.supply_step = {name: _number(value, f"supply_step.{name}")
+                                for name, value in data["supply_step"].items()}
+            if self.supply_step["settle_s"] <= 0:
+                raise TablesError("supply_step.settle_s must be positive")
         self.taps = {name: _number(value, f"taps.{name}") for name, value in data["taps"].items()}
         if not self.taps["vlo"] < self.taps["vtl"] < self.taps["vmid"] < self.taps["vth"] < self.taps["vhi"]:
             raise TablesError("taps are not in the order vlo < vtl < vmid < vth < vhi")

@@ -125,6 +125,35 @@ def test_ring_follows_temperature_and_supply():
     assert cycles[-1].clk_out_hz == pytest.approx(synthetic_frequency(6, 0.575, 1.03) * (1 + 0.4 * 0.06), rel=1e-5)
 
 
+@pytest.mark.parametrize("step, pushing", [(0.06, 0.20), (-0.06, 0.15)])
+def test_supply_step_jumps_by_its_own_pushing_and_settles_to_the_dc_rate(step, pushing):
+    settle = 2e-6
+    steps = {"up_per_v": 0.20, "down_per_v": 0.15, "settle_s": settle}
+    tables, loop, run, t = free_running(band=6, supply_pushing_per_v=0.05, supply_step=steps)
+    for k in range(3):
+        loop.step(run, t + k * REF)
+    t += 3 * REF
+    before = loop._frequency(loop.t)
+    loop.set_vdd(tables.vdd + step)
+    loop.step(run, t)
+    start = loop.supply_excess[-1][0]
+    assert loop._frequency(start + 1e-12) / before == pytest.approx(1 + pushing * step, rel=1e-6)
+    assert loop._frequency(start + settle) / before == pytest.approx(
+        1 + 0.05 * step + (pushing - 0.05) * step * math.exp(-1), rel=1e-3)
+    assert loop._frequency(start + 20 * settle) / before == pytest.approx(1 + 0.05 * step, rel=1e-6)
+
+
+def test_supply_step_without_its_table_pushes_at_the_dc_rate():
+    tables, loop, run, t = free_running(band=6, supply_pushing_per_v=0.05)
+    for k in range(3):
+        loop.step(run, t + k * REF)
+    before = loop._frequency(loop.t)
+    loop.set_vdd(tables.vdd + 0.06)
+    loop.step(run, t + 3 * REF)
+    assert loop.supply_excess == []
+    assert loop._frequency(loop.t) / before == pytest.approx(1 + 0.05 * 0.06, rel=1e-6)
+
+
 def test_no_ring_edges_while_ring_en_is_low():
     tables, loop, run, t = free_running()
     cycle = loop.step(replace(run, ring_en=0), t)
