@@ -131,6 +131,8 @@ def jitter_figures(env, tables_path, tables, loads, lock_point):
     for key, value in found["ring_by_group_s"].items():
         log(f"jitter estimate, ring, {ringnoise.GROUPS[key]}: {value * 1e12:.3f} ps")
     log(f"jitter estimate, ring with each stage lumped as one source: {found['ring_lumped_s'] * 1e12:.3f} ps")
+    log(f"jitter estimate, ring with vring's ISF flat at {ring['vring_flat_s_per_c']:.4g} s/C against "
+        f"{ring['vring_s_per_c']:.4g} s/C kicked: {found['ring_flat_vring_s'] * 1e12:.3f} ps")
     log(f"jitter estimate, all sources: {found['jitter_s'] * 1e12:.3f} ps rms, 10 kHz to 25 MHz")
     return found
 

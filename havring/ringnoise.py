@@ -29,6 +29,8 @@ RUN_LIMIT = 1e-6
 
 # Kicked nodes, by name, with the net a top-level source reaches
 NODES = {"n1a": "xring.n1a", "n2a": "xring.n2a", "out": "ring_out"}
+RAIL = "vring"
+KICKED = NODES | {RAIL: "xring.vring"}
 KICKS_PER_NODE = 20
 KICK_SHARE = 0.01
 KICK_EDGE = 5e-12
@@ -43,6 +45,9 @@ KICK_CENTER = KICK_EDGE + KICK_FLAT / 2
 SPACING = 4
 BLOCK = 8
 TAIL_RATIOS = np.round(np.arange(0.10, 0.701, 0.02), 2)
+
+# vring's recovery after a kick, fitted on its mean over each cycle
+RECOVERY_RATIOS = np.round(np.arange(0.02, 0.981, 0.01), 2)
 DRIFT_KNOT = 8
 LINEARITY = (1.8, 2.2)
 FLAT = 0.1
@@ -205,6 +210,37 @@ def kick_phases(edges, centres):
     return np.mod((centres - edges[last]) / period, 1.0)
 
 
+def rail_recovery(t, rail, edges, starts, knot=DRIFT_KNOT):
+    """Ratio a cycle at which vring's mean over each cycle returns after a kick, and each kick's first deviation.
+
+    The cycle means are fitted to a smooth drift plus, for each kick, a decay that starts in the first whole
+    cycle after it, with one ratio for all kicks chosen by least squares. The cycle a kick falls in is left out.
+    """
+    edges = edge_record(edges, "kicked edges")
+    last = kick_edges(edges, starts)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (rail[1:] + rail[:-1]) / 2)])
+    means = np.diff(np.interp(edges, t, area)) / np.diff(edges)
+    index = np.arange(means.size)
+    after = index[:, None] - last[None, :]
+    keep = ~np.any(after == 0, axis=1)
+    base = spline_basis(index.astype(float), knot)
+    scale = float(np.std(means)) or 1.0
+    best = None
+    for ratio in RECOVERY_RATIOS:
+        decays = np.where(after >= 1, ratio ** np.clip(after - 1, 0, None), 0.0)
+        matrix = np.hstack([base, decays])[keep]
+        solution, _, rank, _ = np.linalg.lstsq(matrix, means[keep] / scale, rcond=None)
+        if rank < matrix.shape[1]:
+            raise RingNoiseError("the recovery fit of vring is singular; the kicks are too close or the record short")
+        error = float(np.sqrt(np.mean((means[keep] / scale - matrix @ solution) ** 2)))
+        if best is None or error < best[0]:
+            best = (error, ratio, solution)
+    error, ratio, solution = best
+    if ratio >= RECOVERY_RATIOS[-1]:
+        raise RingNoiseError(f"vring's recovery ratio reached the top of its range ({ratio:.2f} a cycle)")
+    return float(ratio), solution[base.shape[1]:] * scale, error * scale
+
+
 # Noise sources and combination
 
 def split_flicker(freq, psd):
@@ -358,7 +394,7 @@ def kick_deck(env, band, vctrl, loads, title):
     lines.append(f"vctl vctrl 0 {vctrl}")
 
     # Kicks into ring A and the header step
-    for node, net in NODES.items():
+    for node, net in KICKED.items():
         lines.append(f"ik_{node} 0 {net} dc 0 pwl({pulses([])})")
     lines.append(f"ih 0 xring.vring dc 0 pwl({pulses([])})")
     return "\n".join(lines) + "\n"
@@ -386,8 +422,8 @@ def single_plan():
     """
     kicks = []
     for j in [(j * 7) % KICKS_PER_NODE for j in range(KICKS_PER_NODE)]:
-        for offset, node in enumerate(NODES):
-            kicks.append((node, (j + offset / len(NODES)) / KICKS_PER_NODE, 1))
+        for offset, node in enumerate(KICKED):
+            kicks.append((node, (j + offset / len(KICKED)) / KICKS_PER_NODE, 1))
     return kicks
 
 
@@ -399,7 +435,7 @@ def double_plan(placed, shifts, phases):
     Ring A's first node gets a second double at its largest flat shift of the other sign.
     """
     kicks = []
-    for node in NODES:
+    for node in KICKED:
         mine = sorted((phase, shift / kick["charge"]) for kick, shift, phase in zip(placed, shifts, phases)
                       if kick["node"] == node)
         if len(mine) < 3:
@@ -428,7 +464,7 @@ class KickRun:
         self.session.command("set wr_singlescale")
         self.session.command("save " + " ".join(SAVED))
         self.placed = []
-        self.trains = {node: [] for node in NODES}
+        self.trains = {node: [] for node in KICKED}
 
     def edges(self):
         self.session.command(f"wrdata edges.dat {SAVED[0]}")
@@ -453,7 +489,7 @@ class KickRun:
                 self.placed.append({"node": node, "phase": phase, "start": centre - KICK_CENTER, "centre": centre,
                                     "charge": scale * self.charge[node], "scale": scale})
                 cycles += SPACING
-            for node in NODES:
+            for node in KICKED:
                 pending = [kick for kick in self.trains[node] if kick[0] > anchor]
                 self.session.command(f"alter @ik_{node}[pwl] = [ {pulses(pending)} ]")
             next_kick = anchor + cycles * self.period
@@ -491,9 +527,10 @@ class KickRun:
 
     def size(self, caps, swings):
         """Set each node's kick to KICK_SHARE of its C V swing."""
-        self.charge = {node: KICK_SHARE * caps[node] * swings[node] for node in NODES}
-        for node in NODES:
-            self.log(f"{node}: {caps[node] * 1e15:.1f} fF, swing {swings[node]:.3f} V, "
+        self.caps = caps
+        self.charge = {node: KICK_SHARE * caps[node] * swings[node] for node in KICKED}
+        for node in KICKED:
+            self.log(f"{node}: {caps[node] * 1e15:.1f} fF, swing {swings[node]:.4f} V, "
                      f"kick {self.charge[node] * 1e15:.3f} fC")
 
     def kicks(self):
@@ -543,7 +580,7 @@ class KickRun:
 def reference_run(env, band, vctrl, loads, step, folder, run):
     """The same deck with every kick at zero charge, run through in one batch ngspice."""
     deck = kick_deck(env, band, vctrl, loads, f"twin ring unkicked band {band} vctrl {vctrl:g}")
-    for node, net in NODES.items():
+    for node, net in KICKED.items():
         silent = [(kick["start"], 0.0) for kick in run.placed if kick["node"] == node]
         deck = deck.replace(f"ik_{node} 0 {net} dc 0 pwl({pulses([])})", f"ik_{node} 0 {net} dc 0 pwl({pulses(silent)})")
     deck = deck.replace(f"ih 0 xring.vring dc 0 pwl({pulses([])})", f"ih 0 xring.vring dc 0 pwl({run.header_pwl()})")
@@ -654,7 +691,7 @@ def noise_deck(env, states, phases, cells):
         lines.append(f"hsum{k} sum{k} {previous} {source} 1")
         previous = f"sum{k}"
     lines += [".control", "set num_threads=1", "op",
-              *[f"print {name}#branch" for name in sensed],
+              *[f"print {name}#branch" for name in sensed + [f"vr{j}" for j in range(phases)]],
               f"noise v({previous}) vin_noise {NOISE_SWEEP} 1",
               "setplot noise1",
               "set filetype=ascii",
@@ -710,13 +747,19 @@ def device_noise(env, states, folder, log, cells):
     printed = spice.run(noise_deck(env, states, phases, cells), folder, "frozen")
 
     # Output currents at the frozen points, positive into the node
-    values = dict(re.findall(r"(?m)^(vo\d_\d+)#branch\s*=\s*(\S+)", printed))
+    values = dict(re.findall(r"(?m)^(vo\d_\d+|vr\d+)#branch\s*=\s*(\S+)", printed))
     currents = {}
     for number, kind in enumerate(("stage1", "stage2", "nand"), 1):
         names = [f"vo{number}_{j}" for j in range(phases)]
         if any(name not in values for name in names):
             raise RingNoiseError(f"the frozen deck printed no output current for some {kind} points")
         currents[kind] = np.array([float(values[name]) for name in names])
+
+    # One ring's draw from vring, positive out of the rail
+    names = [f"vr{j}" for j in range(phases)]
+    if any(name not in values for name in names):
+        raise RingNoiseError("the frozen deck printed no rail current for some points")
+    currents[RAIL] = -np.array([float(values[name]) for name in names])
 
     vectors = read_raw(folder / "frozen_noise.raw")
     if "frequency" not in vectors:
@@ -789,6 +832,17 @@ def node_capacitance(t, wave, times, current, drivers):
     return float(np.median(values))
 
 
+def rail_capacitance(t, wave, times, supply, drawn):
+    """Capacitance on vring from the header's current less the stages' frozen-bias draw, over its slew rate."""
+    slope = np.interp(times, t, np.gradient(wave, t))
+    fast = np.abs(slope) > 0.5 * np.abs(slope).max()
+    values = (np.interp(times, t, supply)[fast] - drawn[fast]) / slope[fast]
+    if np.median(values) <= 0:
+        raise RingNoiseError("vring's slew opposes the header's current less the stages' draw; the recorded "
+                             "cycle and the frozen points disagree")
+    return float(np.median(values))
+
+
 def ring_sources(devices, loads, sweep, cells, cell_counts, grid):
     """Every device and load cell of the twin ring as a source for phase_noise.
 
@@ -828,7 +882,7 @@ def mean_over_cycles(t, value, edges, window):
 
 def isf_from(shifts, placed, phases):
     """ISF samples by node from the single kicks, and each double's shift over a single's at its phase."""
-    isf = {node: ([], []) for node in NODES}
+    isf = {node: ([], []) for node in KICKED}
     for kick, shift, phase in zip(placed, shifts, phases):
         if kick["scale"] == 1:
             isf[kick["node"]][0].append(float(phase))
@@ -846,8 +900,8 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     """ESTIMATE the twin ring's phase noise from its ISF and the devices' .noise densities.
 
     ngspice has no periodic noise analysis and its devices are silent in a transient, so the result is
-    an estimate: the ISF of each stage node of ring A from charge kicks in one transient of the ring
-    fixture at the given band and control voltage, and the stages' output current noise from .noise at
+    an estimate: the ISF of each stage node of ring A and of vring from charge kicks in one transient of the
+    ring fixture at the given band and control voltage, and the stages' output current noise from .noise at
     frozen bias points through one cycle, device by device. Ring B is taken equal to ring A. The header's
     current noise is left to the loop's noise budget through header_hz_per_a.
     With reference (the default) the kicked run is repeated unkicked on the same step and the ISF comes from
@@ -892,6 +946,10 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
             drivers = RINGS if node == "out" else 1
             caps[node] = node_capacitance(t, waves[node], times, currents[STAGES[node]], drivers)
             swings[node] = float(waves[node][cycle].max() - waves[node][cycle].min())
+
+        # Take vring's capacitance from the header's current less the stages' draw, because no stage drives it
+        caps[RAIL] = rail_capacitance(t, waves[RAIL], times, -waves["ivdda"], RINGS * currents[RAIL])
+        swings[RAIL] = float(waves[RAIL][cycle].max() - waves[RAIL][cycle].min())
         run.size(caps, swings)
         run.kicks()
         t, waves = run.finish(supply)
@@ -911,6 +969,8 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     note(f"ring at {f0 / 1e9:.5f} GHz, header current {current * 1e6:.1f} uA, power {power * 1e3:.3f} mW")
     note(f"header step {run.delta * 1e6:.2f} uA into vring: {(f_b - (f_a + f_c) / 2) / 1e6:.4g} MHz, "
         f"{header_hz_per_a * 1e-12:.4g} MHz/uA")
+    v_a, v_b, v_c = (mean_over_cycles(t, waves[RAIL], edges, window) for window in run.windows)
+    rail_siemens = run.delta / (v_b - (v_a + v_c) / 2)
 
     # Kick shifts from the kicked run alone
     placed = run.placed
@@ -922,6 +982,20 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     isf, ratios = isf_from(shifts, placed, phases)
     note(f"one-run kick fit: residual {fit['residual_s'] * 1e15:.1f} fs, tail ratio {fit['tail_ratio']:.2f} a cycle")
 
+    # vring's recovery from the kicks, and its capacitance from the first deviation of each single on it
+    period = 1 / f0
+    recovery, deviations, _ = rail_recovery(t, waves[RAIL], used, starts)
+    tau = -period / np.log(recovery)
+    settled = used[np.searchsorted(used, starts)] - centres
+    singles = [k for k, kick in enumerate(placed) if kick["node"] == RAIL and kick["scale"] == 1]
+    kicked_caps = [placed[k]["charge"] / deviations[k] * np.exp(-settled[k] / tau) * tau / period * (1 - recovery)
+                   for k in singles]
+    rail_cap = float(np.median(kicked_caps))
+    note(f"vring recovers by {recovery:.2f} a cycle after a kick, a time constant of {tau * 1e12:.0f} ps "
+         f"({tau / period:.2f} cycles); its kicks give {rail_cap * 1e12:.3f} pF against "
+         f"{run.caps[RAIL] * 1e12:.3f} pF from the frozen draw, and C over the time constant "
+         f"{rail_cap / tau * 1e3:.2f} mS against {rail_siemens * 1e3:.2f} mS from the header step")
+
     # Kick shifts against the same deck unkicked
     comparison = None
     if reference:
@@ -931,23 +1005,26 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
         nearest -= (used - ref_edges[nearest - 1]) < (ref_edges[nearest] - used)
         ref_shifts, ref_fit = kick_shifts(used, starts, reference=ref_edges[nearest])
         ref_isf, ref_ratios = isf_from(ref_shifts, placed, phases)
-        one = np.concatenate([isf[node][1] for node in NODES])
-        two = np.concatenate([ref_isf[node][1] for node in NODES])
+        one = np.concatenate([isf[node][1] for node in KICKED])
+        two = np.concatenate([ref_isf[node][1] for node in KICKED])
         comparison = float(np.sqrt(np.mean((one - two) ** 2)) / np.sqrt(np.mean(two ** 2)))
         note(f"two-run kick shifts: residual {ref_fit['residual_s'] * 1e15:.1f} fs, tail ratio "
             f"{ref_fit['tail_ratio']:.2f}; the one-run ISF differs by {100 * comparison:.2f}% RMS of the ISF")
         isf, ratios = ref_isf, ref_ratios
 
-    note("double-charge kicks shift the edges by " + ", ".join(f"{r:.3f}" for r in ratios) + " times a single kick")
+    doubled = [kick["node"] for kick in placed if kick["scale"] != 1]
+    note("double-charge kicks shift the edges by " + ", ".join(f"{r:.3f} ({node})" for r, node in zip(ratios, doubled))
+         + " times a single kick")
     if not ratios or any(not LINEARITY[0] <= r <= LINEARITY[1] for r in ratios):
         raise RingNoiseError(f"kick response is not linear: ratios {ratios} outside {LINEARITY[0]} to {LINEARITY[1]}")
 
-    # vring's decoupling holds a charge for several cycles whatever its phase, so its ISF is taken flat at
-    # the header step's mean, which a current into vring sees as -K/f0
-    h_vring = -header_hz_per_a / f0
-    isf["vring"] = (np.array([0.0, 0.5]), np.array([h_vring, h_vring]))
-    note(f"vring's ISF {h_vring:.4g} s/C from the header step, against a mean of "
-         + ", ".join(f"{np.mean(isf[node][1]):.4g}" for node in NODES) + " s/C on " + ", ".join(NODES))
+    # Compare vring's kicked ISF with the flat -K/f0 of the header step
+    flat = -header_hz_per_a / f0
+    h_vring = float(np.mean(periodic(*isf[RAIL], grid)))
+    low, high = float(np.min(isf[RAIL][1])), float(np.max(isf[RAIL][1]))
+    note(f"vring's kicked ISF runs from {low:.4g} to {high:.4g} s/C with a mean of {h_vring:.4g} s/C, "
+         f"{100 * (h_vring / flat - 1):+.1f}% against {flat:.4g} s/C from the header step")
+    note("mean ISF " + ", ".join(f"{np.mean(isf[node][1]):.4g}" for node in NODES) + " s/C on " + ", ".join(NODES))
 
     # Combine the devices in power
     sources = ring_sources(devices, loads, sweep, cells, cell_counts, grid)
@@ -955,6 +1032,10 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     lumped_phi, lumped_white, lumped_flicker, _ = phase_noise(
         FREQ_HZ, isf, lumped_sources({node: (grid, *lumped[STAGES[node]], RINGS) for node in NODES}), f0)
     note(f"stages lumped as before: S_phi = {lumped_white:.4g}/f2 + {lumped_flicker:.4g}/f3 rad2/Hz")
+    flat_isf = dict(isf, **{RAIL: (np.array([0.0, 0.5]), np.full(2, flat))})
+    flat_phi, flat_white, flat_flicker, _ = phase_noise(FREQ_HZ, flat_isf, sources, f0)
+    note(f"devices with vring's ISF flat at the header step's value, as before: S_phi = {flat_white:.4g}/f2 + "
+         f"{flat_flicker:.4g}/f3 rad2/Hz")
     held = [dict(source, weights={node: 1.0 for node in source["weights"] if node != "vring"}) for source in sources]
     _, held_white, held_flicker, _ = phase_noise(FREQ_HZ, isf, held, f0)
     note(f"devices with vring held, each on its node's ISF alone: S_phi = {held_white:.4g}/f2 + "
@@ -985,8 +1066,11 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
                          "white_rad2_hz": float(groups[key]["white"]),
                          "flicker_rad2_hz2": float(groups[key]["flicker"])} for key in GROUPS},
         "lumped_phase_psd_rad2_per_hz": lumped_phi.tolist(), "lumped_white_rad2_hz": float(lumped_white),
-        "lumped_flicker_rad2_hz2": float(lumped_flicker), "vring_s_per_c": float(h_vring),
-        "isf": {node: {"phase": isf[node][0].tolist(), "s_per_c": isf[node][1].tolist()} for node in NODES},
+        "lumped_flicker_rad2_hz2": float(lumped_flicker), "vring_s_per_c": h_vring, "vring_flat_s_per_c": float(flat),
+        "flat_vring_phase_psd_rad2_per_hz": flat_phi.tolist(), "flat_vring_white_rad2_hz": float(flat_white),
+        "flat_vring_flicker_rad2_hz2": float(flat_flicker), "vring_recovery_ratio": recovery,
+        "vring_tau_s": float(tau), "vring_kicked_c_f": rail_cap, "vring_siemens": float(rail_siemens),
+        "isf": {node: {"phase": isf[node][0].tolist(), "s_per_c": isf[node][1].tolist()} for node in KICKED},
         "linearity": ratios, "cpu_s": float(cpu),
     }
     result["method"] = "two-run" if reference else "one-run"

@@ -239,7 +239,8 @@ def ring_parts(loop, freq_hz, ring, carrier_hz, band=BAND_HZ):
 def estimate(loop, freq_hz, noise, temp_c, carrier_hz, band=BAND_HZ):
     """Jitter of each source and of their sum, uncorrelated, with the densities for a plot.
 
-    When the ring's run gives its device groups, their own jitter comes too.
+    When the ring's run gives its device groups, their own jitter comes too, and so does the ring's jitter
+    with vring's ISF taken flat when the run gives that density.
     """
     spectra, resistor = source_spectra(loop, freq_hz, noise, temp_c)
     total = sum(spectra.values())
@@ -249,6 +250,10 @@ def estimate(loop, freq_hz, noise, temp_c, carrier_hz, band=BAND_HZ):
         extra["ring_by_group_s"], lumped = ring_parts(loop, freq_hz, noise["ring"], carrier_hz, band)
         if lumped is not None:
             extra["ring_lumped_s"] = lumped
+    if "flat_vring_phase_psd_rad2_per_hz" in noise["ring"]:
+        psd = _spectrum(freq_hz, noise["ring"]["flat_vring_phase_psd_rad2_per_hz"], "ring with vring flat")[1]
+        extra["ring_flat_vring_s"] = rms_jitter_s(freq_hz, psd * np.abs(loop.high_pass(freq_hz)) ** 2, carrier_hz,
+                                                  band)
     return extra | {
         "freq_hz": list(map(float, freq_hz)),
         "carrier_hz": carrier_hz,

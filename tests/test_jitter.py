@@ -273,6 +273,15 @@ def test_ring_groups_give_their_own_jitter():
     assert found["ring_lumped_s"] == pytest.approx(math.sqrt(0.5) * ring, rel=1e-9)
 
 
+def test_ring_with_vring_flat_gives_its_own_jitter():
+    print("the ring's density with vring's ISF flat, at four times the kicked form's")
+    runs = noise_runs()
+    whole = np.asarray(runs["ring"]["phase_psd_rad2_per_hz"])
+    runs["ring"]["flat_vring_phase_psd_rad2_per_hz"] = list(4 * whole)
+    found = estimate(loop(), GRID, runs, 27, 1e9)
+    assert found["ring_flat_vring_s"] == pytest.approx(2 * found["jitter_by_source_s"]["ring"], rel=1e-9)
+
+
 def test_ring_groups_that_do_not_add_up_raise():
     runs = noise_runs()
     whole = np.asarray(runs["ring"]["phase_psd_rad2_per_hz"])

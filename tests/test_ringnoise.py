@@ -209,6 +209,83 @@ def test_a_pmos_on_vring_takes_its_node_less_vring():
         ringnoise.phase_noise(FREQ, {"n": isf["n"]}, [pmos], 1e9)
 
 
+def test_a_flat_vring_isf_given_as_samples_gives_the_flat_form():
+    print("vring's ISF as 20 equal kicked samples against the two-point flat value")
+    grid = np.arange(24) / 24
+    h_node = 1e3 + 4e3 * np.sin(2 * np.pi * grid)
+    flat = {"n": (grid, h_node), "vring": (np.array([0.0, 0.5]), np.full(2, -2794.0))}
+    samples = {"n": (grid, h_node), "vring": ((np.arange(20) + 0.3) / 20, np.full(20, -2794.0))}
+    pmos = device("n", 1e-23 * (1.5 + np.cos(2 * np.pi * grid)), 1e-16 * (1.2 + np.sin(2 * np.pi * grid)),
+                  weights={"n": 1.0, "vring": -1.0})
+    s_flat, a_flat, b_flat, _ = ringnoise.phase_noise(FREQ, flat, [pmos], 1e9)
+    s_kicked, a_kicked, b_kicked, _ = ringnoise.phase_noise(FREQ, samples, [pmos], 1e9)
+    assert np.allclose(s_kicked, s_flat, rtol=1e-12)
+    assert (a_kicked, b_kicked) == pytest.approx((a_flat, b_flat), rel=1e-12)
+
+
+def test_a_pmos_follows_a_phase_resolved_vring_isf():
+    print("a PMOS whose node's ISF tracks a varying vring ISF 100 s/C below it")
+    grid = np.arange(360) / 360
+    wave = np.cos(2 * np.pi * grid)
+    h_vring = -2700 + 300 * wave
+    isf = {"n": (grid, h_vring - 100), "vring": (grid, h_vring)}
+    pmos = device("n", np.zeros(360), 1e-16 * (1 + wave) ** 2, weights={"n": 1.0, "vring": -1.0})
+    _, _, b, _ = ringnoise.phase_noise(FREQ, isf, [pmos], 1e9, points=360)
+    assert b == pytest.approx((1e9 * -100 * 1e-8) ** 2, rel=1e-3)
+
+    # With vring flat at its mean the node's swing meets the noise's, mean((300 cos - 100)(1 + cos)) = 50
+    flat = dict(isf, vring=(np.array([0.0, 0.5]), np.full(2, -2700.0)))
+    _, _, b_flat, _ = ringnoise.phase_noise(FREQ, flat, [pmos], 1e9, points=360)
+    assert b_flat == pytest.approx((1e9 * 50 * 1e-8) ** 2, rel=1e-3)
+
+
+def rail_run(ratio, amplitudes, spacing=ringnoise.SPACING, lead=12, trail=6, points=50):
+    """vring over a kicked record: a ripple each cycle, a slow drift and a decay after each kick."""
+    count = lead + spacing * len(amplitudes) + trail
+    edges = np.arange(count) * PERIOD
+    starts = edges[lead + spacing * np.arange(len(amplitudes))] + 0.3 * PERIOD
+    t = np.linspace(0, edges[-1], (count - 1) * points + 1)
+    rail = 0.9 + 0.02 * np.sin(2 * np.pi * t / PERIOD) + 1e-3 * np.sin(t / (60 * PERIOD))
+    tau = -PERIOD / np.log(ratio)
+    for start, amplitude in zip(starts, amplitudes):
+        rail = rail + np.where(t >= start, amplitude * np.exp(-(t - start) / tau), 0.0)
+    return t, rail, edges, starts
+
+
+def test_rail_recovery_finds_the_decay():
+    print("vring kicked 12 times, decaying by 0.34 a cycle")
+    amplitudes = np.random.default_rng(7).uniform(2e-4, 5e-4, 12)
+    t, rail, edges, starts = rail_run(0.34, amplitudes)
+    ratio, deviations, residual = ringnoise.rail_recovery(t, rail, edges, starts)
+    print(f"ratio {ratio}, residual {residual:.3g} V")
+    assert ratio == pytest.approx(0.34, abs=0.011)
+
+    # The first whole cycle starts 0.7 of a period after each kick
+    tau = -PERIOD / np.log(0.34)
+    expected = amplitudes * np.exp(-0.7 * PERIOD / tau) * tau / PERIOD * (1 - 0.34)
+    assert np.allclose(deviations, expected, rtol=0.03)
+
+
+def test_rail_recovery_too_slow_raises():
+    print("a decay of 0.995 a cycle must be refused, not fitted at the top ratio")
+    t, rail, edges, starts = rail_run(0.995, np.full(12, 4e-4))
+    with pytest.raises(RingNoiseError, match="recovery"):
+        ringnoise.rail_recovery(t, rail, edges, starts)
+
+
+def test_rail_capacitance_from_its_draw():
+    print("vring of 1.6 pF, drawn by pulses and fed by a steady header")
+    t = np.linspace(0, PERIOD, 1001)
+    drawn = 300e-6 * (1 + 2 * np.sin(2 * np.pi * t / PERIOD))
+    supply = np.full(t.size, 300e-6)
+    rail = 0.9 + np.cumsum(supply - drawn) * (t[1] - t[0]) / 1.6e-12
+    times = np.arange(24) / 24 * PERIOD
+    found = ringnoise.rail_capacitance(t, rail, times, supply, np.interp(times, t, drawn))
+    assert found == pytest.approx(1.6e-12, rel=0.01)
+    with pytest.raises(RingNoiseError):
+        ringnoise.rail_capacitance(t, -rail, times, supply, np.interp(times, t, drawn))
+
+
 def test_a_flat_stationary_source_gives_the_white_form():
     print("a load cell of flat density against a device of the same white density")
     grid = np.arange(24) / 24
