@@ -659,7 +659,7 @@ Each cell of the table below gives the first reference's figure and then the new
 Jitter estimate
 ---------------
 
-The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench finds the ring's impulse sensitivity function from 20 charge kicks at each of n1a, n2a and out in one transient of the extracted ring at the lock point of 1.0 GHz, takes each device's output current noise from ``.noise`` at 24 frozen bias points through one cycle, and combines the devices in power into the free-running ring's phase noise (``havring/ringnoise.py``, see Ring noise device by device). The header's current noise with the bias block, the pump's output noise with both sides on, the open-loop noise of the control node and the edge jitter of the divider and detector come from ``.noise`` at the same lock point (``havring/loopnoise.py``). ``model/jitter.py`` takes each source through the loop's transfers and integrates from 10 kHz to 25 MHz. The figures in these notes come from a hand run of the estimate at tt (band 9, code 12, vctrl 0.5525 V) on the tt tables of the model bench, unless a note names another run.
+The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench finds the ring's impulse sensitivity function from 20 charge kicks at each of n1a, n2a, out and vring in one transient of the extracted ring at the lock point of 1.0 GHz, takes each device's output current noise from ``.noise`` at 24 frozen bias points through one cycle, and combines the devices in power into the free-running ring's phase noise (``havring/ringnoise.py``, see Ring noise device by device). The header's current noise with the bias block, the pump's output noise with both sides on, the open-loop noise of the control node and the edge jitter of the divider and detector come from ``.noise`` at the same lock point (``havring/loopnoise.py``). ``model/jitter.py`` takes each source through the loop's transfers and integrates from 10 kHz to 25 MHz. The figures in these notes come from a hand run of the estimate at tt (band 9, code 12, vctrl 0.5525 V) on the tt tables of the model bench, unless a note names another run.
 
 Bias noise on the ring's header (open)
    The estimate gives 52.3 ps at tt, against the specification's 12 ps. The header and bias term alone gives 50.3 ps and the ring's own devices 14.2 ps, while the pump, the control node, the divider and the detector give 1.1, 1.1, 0.09 and 0.07 ps. The ring turns header current into frequency at 2.79 MHz/µA (0.83 of the relative current change), and the header's current noise is 1.28e-20 A²/Hz at 1 MHz with the bias block against 1.0e-22 A²/Hz with vhdr held by a noiseless source, so the bias block sets it. At 1 MHz the largest parts are the beta multiplier's own devices (XMP1, XMP2, XMN1, and the rsil and rppd of its resistor), which the header copies with a gain of seven, and the vhdr node's 1 pF decoupling does not filter them below about 5 MHz. Three attempts were evaluated with the header deck of the estimate and the model's transfers at tt, and none was adopted:
@@ -684,9 +684,9 @@ One-run kick fit
    The ISF can be taken from the kicked run against the same deck unkicked on the same step, or from the kicked run alone by fitting a smooth drift plus one step a kick. With the kicks started 30 ns after the ring, the two agreed within 5.9% RMS of the ISF at tt, 4.8% at ff_cold and 19% at ss_hot, and L at 1 MHz differed by 0.1, 0 and 0.8 dB. Since the kicks wait for the period to settle (Kick linearity at ss_hot, below), they agree within 6.7% at tt and 6.2% at ss_hot. The two-run form costs 250 to 280 s of CPU a corner against 110 s, and the model bench runs at every corner and again under the pump fault, so the bench takes the one-run fit, and ``python3 -m havring.ringnoise`` runs the two-run form by hand. A 5 ps step in place of 10 ps moved the ISF by 3.9% RMS and L at 1 MHz by 0.2 dB (one-run fit at tt, before the settled start).
 
 Ring noise device by device
-   The estimate first took each stage's whole output noise as one source on its node's ISF. A stage's NMOS conducts on its node's falling edge and its PMOS on the rising edge, where the ISF has opposite signs, so the two devices' flicker noise partly cancelled in that sum, where independent devices must add in power. The frozen deck now gives every device's own density, because ngspice's ``.noise`` with one point a summary lists each noise generator in the noise1 plot. Each frozen output current is summed into the one output, so that a single noise run holds the 24 phases, the three stage kinds and the load cells, in place of the 73 runs of the lumped form. An NMOS takes its node's ISF. A PMOS takes its node's ISF less vring's, because its noise current leaves the starved rail. The decoupling on vring holds a charge for several cycles, so vring's ISF is taken flat, at minus the header step's gain over f0 (-2794 s/C at tt), and the kick run needs no further kicks or transient. The load cells are sources too: the four analog slices at the lock voltage, and the fine and coarse switches on or off as the band sets them. Each cell is frozen with both plates on one held node, because rings A and B run in phase. Its switch sits behind its capacitors, so its noise does not change over the cycle, and each harmonic of the node's ISF takes the cell's density at that harmonic of f0.
+   The estimate first took each stage's whole output noise as one source on its node's ISF. A stage's NMOS conducts on its node's falling edge and its PMOS on the rising edge, where the ISF has opposite signs, so the two devices' flicker noise partly cancelled in that sum, where independent devices must add in power. The frozen deck now gives every device's own density, because ngspice's ``.noise`` with one point a summary lists each noise generator in the noise1 plot. Each frozen output current is summed into the one output, so that a single noise run holds the 24 phases, the three stage kinds and the load cells, in place of the 73 runs of the lumped form. An NMOS takes its node's ISF. A PMOS takes its node's ISF less vring's, because its noise current leaves the starved rail. vring's ISF now comes from its own kicks over the cycle, as the end of this note describes. The first form of this estimate took it flat, at minus the header step's gain over f0 (-2794 s/C at tt). The load cells are sources too: the four analog slices at the lock voltage, and the fine and coarse switches on or off as the band sets them. Each cell is frozen with both plates on one held node, because rings A and B run in phase. Its switch sits behind its capacitors, so its noise does not change over the cycle, and each harmonic of the node's ISF takes the cell's density at that harmonic of f0.
 
-   The figures below come from ``signoff sim signoff/havring.toml model --corner C --out build/est_C`` at tt, ss_hot and ff_cold on commit 66a680c, on the extracted ring, one run at a time. Each run also gives the lumped form from the same frozen deck and ISF, which repeats run (E)'s ring figure within 0.01 ps, and every other source gives run (E)'s figure. The ring figures are integrated from 10 kHz to 25 MHz through the loop's high pass. The same command at tt on commit 5fda77e, whose frozen-deck check is rewritten, printed every jitter figure to the last digit of the first run.
+   The figures below come from ``signoff sim signoff/havring.toml model --corner C --out build/est_C`` at tt, ss_hot and ff_cold on commit 66a680c, on the extracted ring, one run at a time, with vring's ISF flat. Each run also gives the lumped form from the same frozen deck and ISF, which repeats run (E)'s ring figure within 0.01 ps, and every other source gives run (E)'s figure. The ring figures are integrated from 10 kHz to 25 MHz through the loop's high pass. The same command at tt on commit 5fda77e, whose frozen-deck check is rewritten, printed every jitter figure to the last digit of the first run.
 
    ==========================  =======  =======  =======
    Ring jitter (ps)            tt       ss_hot   ff_cold
@@ -706,6 +706,108 @@ Ring noise device by device
    The new figure leans on vring's ISF. A vring ISF 10% smaller or larger gives a flicker term of 4.0e8 or 1.3e8 rad²·Hz², and 20% gives up to 7.0e8, all still under a tenth of the lumped term (``python3 -m havring.ringnoise --band 9 --vctrl 0.5505 --one-run`` run by hand at tt with the corner header and extracted netlist of a bandwidth bench run, on the tree of commit 66a680c less one log line, and recombined with vring's ISF scaled). The ring's thermal part now lies 1.2 dB above the 7.33 kT/P bound at tt and ss_hot and 2.3 dB at ff_cold, against 7.4 dB before, because the header's noise, which the bound's power includes, is counted with the bias. The ring noise step took 106, 94 and 80 s of CPU at tt, ss_hot and ff_cold, against about 150 s before, and the model bench 961, 875 and 939 s.
 
    With the header gate filter's other terms at tt (header and bias 6.1 ps, pump 1.1 ps, control node 1.0 ps), the ring's 3.4 ps would give about 7.1 ps. That figure is arithmetic on two runs, and the filter's branch has not been run with the ring taken device by device.
+
+   A 10% error in the flat value would have nearly doubled the flicker term, so vring is now kicked like the stage nodes. Its 20 single kicks are every fourth kick of the plan, interleaved with the stage nodes' kicks in the same transient, and it gets one double at its largest flat single, which the linearity check of 1.8 to 2.2 judges with the others. No stage drives vring, so its capacitance is taken from the header's current less the stages' frozen-bias draw (the frozen deck now prints each phase's rail current), over vring's slew rate. Its kick is 1% of that capacitance times vring's swing, like every node's. At tt that is 1.652 pF and 48.7 mV, a kick of 0.805 fC, which moves vring by 0.5 mV and the edges by about 2.2 ps. In a hand run with 0.4% of C·V on vring (0.32 fC, about 0.9 ps) single samples stood up to about 250 s/C off their neighbours in phase and the double read 2.098, against about 100 s/C and 1.971 with 1%, so the bench keeps the common share. Both hand runs were ``python3 -m havring.ringnoise --band 9 --vctrl 0.5505 --one-run`` at tt, with the corner header and extracted netlist of ``signoff sim signoff/havring.toml bandwidth --corner tt``, on the working tree that became commit f899c27 (the 0.4% share was not committed).
+
+   vring recovers from a kick with the time constant of its capacitance over the conductance that it sees. The kicked run measures it from vring's mean over each cycle, fitted to a smooth drift plus one geometric decay a kick with a ratio common to every kick. The singles on vring also give its capacitance from their first deviation, and the header step gives the conductance from vring's rise over window B. At tt vring recovers by 0.34 a cycle, a time constant of 0.93 ns (1.25 ns at ss_hot and 0.70 ns at ff_cold). The kicks give 1.673 pF at tt, within 1.3% of the frozen draw's figure (5% and 12% at ss_hot and ff_cold), and 1.80 mS over the time constant, against 1.70 mS from the header step. That conductance is the stages' draw rising with vring in parallel with the header's output conductance, and the run does not part the two. The kicks are four cycles apart, so at most 4% of a kick's deviation (ss_hot) is left when the next one comes, and the fit carries that tail. The kick fit's own tail ratio (0.36, 0.44 and 0.26 a cycle) lies next to vring's recovery (0.34, 0.45 and 0.24), because the slow part of every node's tail is vring's.
+
+   The table gives the kicked and the flat form from the same runs: ``signoff sim signoff/havring.toml model --corner C --out build/est2_C`` on commit f899c27, on the extracted ring (model bench, estimate), one run at a time. The flat form takes vring's ISF at minus the same run's header step gain over f0 and the devices and stage ISFs of the same run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - vring's ISF, flat at -K/f0 (s/C)
+        - -2799
+        - -3319
+        - -2227
+      * - vring's ISF, kicked, mean over the cycle (s/C)
+        - -2764
+        - -3221
+        - -2161
+      * - vring's ISF, kicked, least and greatest (s/C)
+        - -2979, -2616
+        - -3352, -3038
+        - -2353, -1943
+      * - Kicked mean against flat
+        - -1.2%
+        - -3.0%
+        - -3.0%
+      * - Flicker term, flat (rad²·Hz²)
+        - 2.19e8
+        - 3.05e8
+        - 1.79e8
+      * - Flicker term, kicked (rad²·Hz²)
+        - 2.28e8
+        - 3.55e8
+        - 1.94e8
+      * - Ring jitter, flat (ps)
+        - 3.42
+        - 4.30
+        - 3.06
+      * - Ring jitter, kicked (ps)
+        - 3.44
+        - 4.45
+        - 3.12
+      * - Stage NMOS, kicked (ps)
+        - 1.23
+        - 1.61
+        - 1.04
+      * - Stage PMOS, kicked (ps)
+        - 2.12
+        - 2.61
+        - 1.87
+      * - Merging NAND (ps)
+        - 2.29
+        - 3.04
+        - 2.19
+      * - Analog slices (ps)
+        - 0.58
+        - 0.85
+        - 0.42
+      * - Band switches (ps)
+        - 0.50
+        - 0.67
+        - 0.42
+      * - Stages lumped (ps)
+        - 13.18
+        - 15.32
+        - 11.60
+      * - Whole estimate (ps)
+        - 48.76
+        - 51.92
+        - 45.67
+      * - vring's recovery a cycle
+        - 0.34
+        - 0.45
+        - 0.24
+      * - vring's time constant (ns)
+        - 0.93
+        - 1.25
+        - 0.70
+      * - vring's capacitance, frozen draw and kicks (pF)
+        - 1.652, 1.673
+        - 1.871, 1.780
+        - 1.445, 1.620
+      * - Doubles on n1a, n2a, out and vring
+        - 1.982, 2.012, 2.022, 2.002
+        - 2.119, 2.053, 1.977, 2.012
+        - 2.000, 2.022, 1.978, 2.042
+      * - Ring noise step, CPU (s)
+        - 104.5
+        - 106.0
+        - 113.8
+      * - Model bench, CPU (s)
+        - 924
+        - 964
+        - 1083
+
+   The kicked mean is 1.2%, 3.0% and 3.0% smaller in magnitude than the flat value at tt, ss_hot and ff_cold, and at tt the kicked ISF runs from 5% above to 8% below its mean over the cycle. In the hand run with 1% kicks it was most negative within a tenth of a cycle of out's rising edge. A PMOS sees its node's ISF less vring's while it conducts, so that shape, more than the mean, moves the flicker term, by 4% at tt, 16% at ss_hot and 8% at ff_cold, and the ring's jitter by 0.03, 0.15 and 0.06 ps. The whole estimate moves by no more than 0.15 ps. The 10% error in the flat value that would have doubled the flicker term is not there, because the kicked mean lies within 3% of it at every corner.
+
+   The stage nodes' figures moved too, because with four kicked nodes their kicks fall at other phases (a quarter of a slot apart in place of a third) and the kicked transient is longer. The same runs' flat forms give 3.42, 4.30 and 3.06 ps at tt, ss_hot and ff_cold against 3.39, 4.79 and 3.01 ps on commit 66a680c, and their lumped forms 13.18, 15.32 and 11.60 ps against 13.00, 16.52 and 11.52 ps. Twenty kicks a node sample each stage node's ISF every 0.05 of a cycle, and at ss_hot the steep parts of the ISF fall between the samples differently, so the ring's figure there moves by about 10% with the kick phases alone. The header step's gain moved from 2.794 to 2.798 MHz/µA at tt, which moves the header and bias term from 48.53 to 48.62 ps (51.54 to 51.68 ps at ss_hot, 45.57 to 45.55 ps at ff_cold). The 21 more kicks lengthen the kicked transient by 84 cycles, about 18 s at the fixture's 0.22 s/ns. The ring noise step took 104.5, 106.0 and 113.8 s of CPU at tt, ss_hot and ff_cold against 106, 94 and 80 s on 66a680c, and the whole bench 924, 964 and 1083 s against 961, 875 and 939 s, so at ff_cold the machine's load accounts for part of the rise.
 
 Singular operating point of the control-node deck
    At vctrl 0.5525 V (tt, band 9) the control node's noise deck stopped on a singular matrix at the filter's inner resistor node before gmin stepping recovered it, which the run treats as an error. Every noise deck now sets a 1 TΩ shunt on each node, which adds under 0.1% to the noiseless 1 GΩ resistor that holds vctrl.
