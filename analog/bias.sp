@@ -1,6 +1,6 @@
 * Bias current reference and taps
 
-.subckt bias vdda vssa bias_en ibp ibn vhdr vlo vtl vmid vth vhi
+.subckt bias vdda vssa bias_en hdr_rel ibp ibn vhdr vlo vtl vmid vth vhi
 
 * enable inverter
 * sized to hold en_b against the 20u tap string switch

@@ -1,7 +1,7 @@
 * havring analog part
 
 .subckt havring_analog vdda vssa vddd vssd ref_clk clk_out
-+ bias_en preset preset_sel0 preset_sel1 pump_en
++ bias_en hdr_rel preset preset_sel0 preset_sel1 pump_en
 + icp_trim0 icp_trim1 icp_trim2 icp_trim3 icp_trim4 icp_trim5
 + fine_on0 fine_on1 fine_on2
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6
@@ -9,7 +9,7 @@
 + fb div8 ph0 ph1 ph2 ph3 vc_high vc_low up dn err1 err2
 
 * bias and reference taps
-xbias vdda vssa bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
+xbias vdda vssa bias_en hdr_rel ibp ibn vhdr vlo vtl vmid vth vhi bias
 
 * phase detector and pump
 * up means the feedback is late, so it drives the sink through faster

@@ -6,12 +6,14 @@ Vdda vdda 0 {vdd}
 Vrep vrep 0 {vdd}
 Vramp vramp 0 pwl(0 0 10n 0 1010n {vdd})
 
-* enable edge at 200 ns
+* enable edge at 200 ns, and hdr_rel 66 reference cycles later as the sequencer raises it
 Ven en_src 0 pwl(0 0 200n 0 200.05n {vdd})
 Ren en_src bias_en 1k
+Vrel rel_src 0 pwl(0 0 1520n 0 1520.05n {vdd})
+Rrel rel_src hdr_rel 1k
 
 * reference under test
-xdut vdda 0 bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
+xdut vdda 0 bias_en hdr_rel ibp ibn vhdr vlo vtl vmid vth vhi bias
 
 * replicas of the three diodes
 * Each drain is held at its own diode's gate by a follower, so each replica
@@ -58,7 +60,7 @@ xvwin vc1 vtl vth ref vc_high vc_low vdda 0 vwin
 
 * second copy on a supply ramp, enable tied high
 Rramp vramp en_ramp 1k
-xramp vramp 0 en_ramp ibp_r ibn_r vhdr_r vlo_r vtl_r vmid_r vth_r vhi_r bias
+xramp vramp 0 en_ramp en_ramp ibp_r ibn_r vhdr_r vlo_r vtl_r vmid_r vth_r vhi_r bias
 XRNR rnr ibn_r 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Ernr rnr_f 0 ibn_r 0 1
 Vmnr rnr_f rnr 0

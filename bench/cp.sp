@@ -58,7 +58,7 @@ xpfda ref fb upa upba dna dnba vddd 0 pfd
 Cupa upa 0 5f
 * est. wire
 Cdna dna 0 5f
-xbiasa vdda 0 bias_en ibpa ibna vhdra vloa vtla vmida vtha vhia bias
+xbiasa vdda 0 bias_en bias_en ibpa ibna vhdra vloa vtla vmida vtha vhia bias
 XHDRA 0 vhdra vdda vdda sg13_lv_pmos w=80u l=0.26u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
 xcpa upa dna icp_trim0 icp_trim1 icp_trim2 icp_trim3 icp_trim4 icp_trim5 pump_en ibpa ibna outa vdda 0 cp
 
@@ -71,7 +71,7 @@ xslbuf slb sl_src vddd 0 sg13g2_buf_2
 Cfab fab 0 5f
 * est. wire
 Cslb slb 0 5f
-xbiasb vdda 0 bias_en ibpb ibnb vhdrb vlob vtlb vmidb vthb vhib bias
+xbiasb vdda 0 bias_en bias_en ibpb ibnb vhdrb vlob vtlb vmidb vthb vhib bias
 XHDRB 0 vhdrb vdda vdda sg13_lv_pmos w=80u l=0.26u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
 xcpb fab slb icp_trim0 icp_trim1 icp_trim2 icp_trim3 icp_trim4 icp_trim5 pump_en ibpb ibnb outb vdda 0 cp
 

@@ -19,7 +19,7 @@ Rbsel0 sel0_src preset_sel0 1k
 Rbsel1 sel1_src preset_sel1 1k
 
 * Bias and its taps
-xbias vdda 0 bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
+xbias vdda 0 bias_en bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
 
 * Filter under test, on its own supply so that the preset string's current can be read
 Vlpf vlpf 0 {vdd}

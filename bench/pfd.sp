@@ -61,7 +61,7 @@ Cdnb dnb 0 3f
 
 * bias block and the ring header it feeds
 Ven bias_en 0 {vdd}
-xbias vdda 0 bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
+xbias vdda 0 bias_en bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
 XHDR 0 vhdr vdda vdda sg13_lv_pmos w=80u l=0.26u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
 
 * pump at code 16 into a held control voltage

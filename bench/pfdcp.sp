@@ -55,7 +55,7 @@ Cupb upb 0 3f
 Cdn dn 0 5f
 * est. wire
 Cdnb dnb 0 3f
-xbias vdda 0 bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
+xbias vdda 0 bias_en bias_en ibp ibn vhdr vlo vtl vmid vth vhi bias
 XHDR 0 vhdr vdda vdda sg13_lv_pmos w=80u l=0.26u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
 Vout out 0 0.575
 xcp up dn icp_trim0 icp_trim1 icp_trim2 icp_trim3 icp_trim4 icp_trim5 pump_en ibp ibn out vdda 0 cp

@@ -12,7 +12,7 @@ vddd vddd 0 {vdd}
 vbench vbench 0 {vdd}
 
 * bias and pump as in the macro, code 32
-xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias
+xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias
 xcp up dn 0 0 0 0 0 vdda vdda ibp ibn vctrl vdda 0 cp
 * hold vctrl at vmid in place of the filter, which does not reach up or dn
 vhold vctrl 0 0.575

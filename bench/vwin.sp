@@ -6,7 +6,7 @@ Vdda vdda 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * Bias and its taps, enabled from the start, so that its enable carries no edge
-xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias
+xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias
 
 * Pump enable edge
 * Control lines come through 1 kohm. With stdcell buffers on them, the transient stopped

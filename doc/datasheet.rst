@@ -120,6 +120,10 @@ These pins are internal to the macro. Their direction is given from the analog p
      - in
      - vdda
      - Enables the bias reference and its taps (vhdr, vlo, vtl, vmid, vth, vhi)
+   * - hdr_rel
+     - in
+     - vdda
+     - Low holds the start-up bypass of the header gate filter on, high puts the filter in. It is raised 32 reference cycles after ring_en. The bias block of this release has no filter and leaves the pin unused, and the logic does not drive it yet.
    * - preset
      - in
      - vdda

@@ -249,7 +249,7 @@ def header_device(path=TWINRING):
 
 def _bias_lines(vdd):
     return [f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
-            "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias"]
+            "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias"]
 
 
 def _ammeter(node, held, level):

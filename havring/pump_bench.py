@@ -48,7 +48,7 @@ def dac_deck(env):
             "vdda": "vdda", "vssa": "0"} | {f"icp_trim{k}": f"trim{k}" for k in range(6)}
     lines = [spice.preamble(env, "pump DAC at DC", options=blocks.OPTIONS),
              f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}",
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
 
              # Detector with both inputs low, its state set from outside
              "vref ref_clk 0 0", "vfb fb 0 0",

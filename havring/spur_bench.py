@@ -85,7 +85,7 @@ def pump_match(env, codes=MATCH_CODES, volts=MATCH_VCTRL):
     text = blocks.netlist_text(env)
     lines = [spice.preamble(env, "pump match", options=OPTIONS),
              f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
              "vfast fast_src 0 0", "xfastbuf faster fast_src vbench 0 sg13g2_buf_4",
              "vslow slow_src 0 0", "xslowbuf slower slow_src vbench 0 sg13g2_buf_4",
              blocks.pump_instance(text, codes[0], "faster", "slower", "vdda", vdd),
@@ -158,7 +158,7 @@ def offset_run(env, codes, max_step=CHARGE_MAX_STEP):
              "cw_dnb dnb 0 3f", *PHWIN_LOADS,
 
              # Bias and pump into vctrl, held at the bias block's own vmid
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
              blocks.pump_instance(text, codes[0], "up", "dn", "vdda", vdd),
              "vsense vctrl vhold 0",
              "ehold vhold 0 vmid 0 1",
@@ -217,7 +217,7 @@ def lock_deck(env, code, vctrl0, kvco, ref_first, gate, stop, max_step=CHARGE_MA
              "xrefbuf ref_clk ref_src vbench 0 sg13g2_buf_4",
 
              # Blocks on transistors, joined as in the macro
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
              blocks.instance(text, "pfd", "pfd", {"ref": "ref_clk", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
                                                   "dnb": "dnb", "vddd": "vddd", "vssd": "0"}),
              blocks.pump_instance(text, code, "up", "dn", "vdda", vdd),

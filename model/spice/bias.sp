@@ -1,5 +1,5 @@
 * bias stand-in
-.subckt bias vdda vssa bias_en ibp ibn vhdr vlo vtl vmid vth vhi
+.subckt bias vdda vssa bias_en hdr_rel ibp ibn vhdr vlo vtl vmid vth vhi
 
 * unit currents into the shared mirror devices
 in vdda ibn 10u

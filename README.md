@@ -131,7 +131,7 @@ Each block is one hand-written SPICE subcircuit in `analog/`, with its bench in 
 
 | Block | File | Ports |
 |---|---|---|
-| Bias | `bias.sp` | vdda vssa bias_en ibp ibn vhdr vlo vtl vmid vth vhi |
+| Bias | `bias.sp` | vdda vssa bias_en hdr_rel ibp ibn vhdr vlo vtl vmid vth vhi |
 | Phase detector | `pfd.sp` | ref fb up upb dn dnb vddd vssd |
 | Charge pump | `cp.sp` | faster slower icp_trim0..5 pump_en ibp ibn out vdda vssa |
 | Loop filter | `lpf.sp` | vctrl vc1 preset preset_sel0 preset_sel1 vlo vmid vhi vdda vssa |
