@@ -290,14 +290,18 @@ def ring_tables(env, log):
     periods = []
     tables = {env["temp"]: corner}
 
+    # Each other temperature starts its own ring inside its own thread
     def measured(temp, bands):
-        table = tables.get(temp) or ringtable.RingTable(env, f"ring_{temp:g}C", temp=temp, v_top=V_TOP, like=corner)
         points = [(band, v) for band in bands for v in grid]
 
         # Keep the driver's tap delays at the corner's own temperature
-        if table is corner:
-            return lambda: table.measure(points, tap_delays=True)[0]
-        return lambda: table.measure(points)
+        if temp in tables:
+            return lambda: tables[temp].measure(points, tap_delays=True)[0]
+
+        def other():
+            tables[temp] = ringtable.RingTable(env, f"ring_{temp:g}C", temp=temp, v_top=V_TOP, like=corner)
+            return tables[temp].measure(points)
+        return other
 
     # Measure the three temperatures side by side
     found_by_temp = spice.parallel([measured(temp, bands) for temp, bands in zip(temps, band_lists)])
@@ -321,8 +325,21 @@ def ring_tables(env, log):
     pushing = (1 / pushed[1] - 1 / pushed[-1]) * middle[band] / (2 * PUSH_STEP * env["vdd"])
     log(f"supply pushing at band {band}, vmid: {pushing:+.4f} per volt; driver taps {delays * 1e12:.1f} ps")
 
+    # Resume at the start's own point, and log vhdr's move and the drift over the resumed windows
+    resumed, _ = corner.start.check()
+    moves = {key: move for item in tables.values() for key, move in item.moves.items()}
+    worst_move = max(moves, key=lambda key: abs(moves[key]["vhdr_v"]))
+    worst_drift = max(moves, key=lambda key: abs(moves[key]["drift"]))
+    log(f"resumed at the start's point: {resumed * 100:+.5f}% from the start's period; over the corner's windows "
+        f"vhdr moved up to {moves[worst_move]['vhdr_v'] * 1e3:+.3f} mV from its start ({worst_move[0]}, band "
+        f"{worst_move[1]}) and the period drifted up to {moves[worst_drift]['drift'] * 1e6:+.0f} ppm ({worst_drift[0]}, "
+        f"band {worst_drift[1]})")
+    starts = [start for item in tables.values() for start in item.starts.values()]
+    log("full starts: " + ", ".join(f"{start.name} {start.cpu_s:.1f} s" for start in starts) + " of CPU")
+    resume = {"resume_error_pct": resumed * 100, "start_cpu_s": sum(start.cpu_s for start in starts)}
+
     fastest = 1 / min(row[0] for row in periods[0])
-    return ring, {name: taps[name] for name in ringtable.TAPS}, pushing, delays, fastest, table.loads
+    return ring, {name: taps[name] for name in ringtable.TAPS}, pushing, delays, fastest, table.loads, resume
 
 
 # Filter
@@ -336,7 +353,7 @@ def filter_fit(env, log):
     watched = "vc1" if "vc1" in subckt_ports(text, "lpf") else "vctrl"
     lines = [spice.preamble(env, "filter impedance", options=OPTIONS),
              f"vdda vdda 0 {vdd}",
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
              instance(text, "lpf", "lpf", nets),
              pump_instance(text, 16, "0", "0", "vdda", vdd),
              "xring vctrl 0 0 0 0 0 0 0 0 0 0 0 vhdr ring_out vdda 0 twinring",
@@ -427,7 +444,7 @@ def pump_currents(env, log, codes=PUMP_CODES):
             "vdda": "vdda", "vssa": "0"} | {f"icp_trim{k}": f"trim{k}" for k in range(6)}
     lines = [spice.preamble(env, "pump currents", options=OPTIONS),
              f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
              "vfast fast_src 0 0", "xfastbuf faster fast_src vbench 0 sg13g2_buf_4",
              "vslow slow_src 0 0", "xslowbuf slower slow_src vbench 0 sg13g2_buf_4",
              instance(text, "cp", "cp", nets), *trim_decoder(vdd),
@@ -529,7 +546,7 @@ def divider_deck(env, n, loads, ref_edges=None, vctrl=None, options=OPTIONS):
                   "cerr1 err1 0 5f", "cerr2 err2 0 5f"]
     pump = vctrl is not None
     if pump:
-        lines += ["xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+        lines += ["xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
                   pump_instance(text, PUMP_CODE_IDLE, "up", "dn", "vdda", vdd),
                   f"vctl vctrl 0 {vctrl:.5f}"]
     else:
@@ -748,7 +765,7 @@ def comparator_trips(env, taps, capacitance, log):
         name = f"vwin_{label}"
         lines = [spice.preamble(env, f"window comparator {label}", options=SLOW_OPTIONS),
                  f"vdda vdda 0 {vdd}", f"vbench vbench 0 {vdd}",
-                 "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+                 "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
                  instance(text, "lpf", "lpf", {"vctrl": "vctrl", "vc1": "vc1", "preset": "0", "preset_sel0": "0",
                                                "preset_sel1": "0", "vlo": "vlo", "vmid": "vmid", "vhi": "vhi",
                                                "vdda": "vdda", "vssa": "0"}),
@@ -814,7 +831,7 @@ def phase_window_run(env, name, offsets, pulse, vmid, options=OPTIONS):
                                             "dnb": "dnb", "vddd": "vddd", "vssd": "0"}),
               "cw_ref ref_clk 0 20f", "cw_fb fb 0 10f", "cw_up up 0 5f", "cw_upb upb 0 3f", "cw_dn dn 0 5f",
               "cw_dnb dnb 0 3f",
-              "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+              "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
               pump_instance(text, PUMP_CODE_IDLE, "up", "dn", "vdda", vdd),
               f"vctl vctrl 0 {vmid:.5f}",
               instance(text, "phwin", "phwin", {"ref": "ref_clk", "fb": "fb", "up": "up", "dn": "dn", "err1": "err1",
@@ -882,7 +899,8 @@ def measure_all(env, log):
     tables = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "f_ref_hz": F_REF}
     figures = {}
 
-    ring, taps, pushing, tap_delay, fastest, loads = ring_tables(env, log)
+    ring, taps, pushing, tap_delay, fastest, loads, resume = ring_tables(env, log)
+    figures |= resume
     tables |= {"ring": ring, "supply_pushing_per_v": pushing, "taps": taps}
     def filter_and_comparators():
         fitted = filter_fit(env, log)

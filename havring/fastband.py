@@ -19,9 +19,8 @@ PERIODS = 2
 LEAD_CYCLES = 6
 RESET = 1e-9
 
-# The ring starts fast and slows to its settled period over tens of nanoseconds, so the first ratios
-# see a slightly faster ring than the table's
-STARTUP = 30e-9
+# The run resumes the table's started ring, whose first ratio follows a step of band and control
+STARTUP = ringtable.RESUME_SETTLE
 BOUND_MARGIN = 1.02
 
 # A divided period may differ from its ratio by this share of an input cycle
@@ -131,7 +130,7 @@ def sel_levels(ratio):
 class Plan:
     """Times of the run: one ring start, then for each control voltage every ratio after its own reset."""
 
-    def __init__(self, volts, bounds, start=ringtable.EN_TIME + STARTUP):
+    def __init__(self, volts, bounds, start=STARTUP):
         self.volts = list(volts)
         self.start = start
         self.windows = []
@@ -215,8 +214,9 @@ def pin_loads(env, name="fast_pins"):
     return loads
 
 
-def deck(env, plan, loads, name):
-    """The ring fixture with the divider and prescaler on the driver's taps and their neighbours' loads."""
+def deck(env, plan, loads, name, state=None):
+    """The ring fixture with the divider and prescaler on the driver's taps and their neighbours' loads, resumed
+    from a started ring's state."""
     vdd = env["vdd"]
 
     # Taps carry their macro wire alone, with the real blocks on them
@@ -241,6 +241,8 @@ def deck(env, plan, loads, name):
     # dynamic nodes on leakage alone
     held = [f"v(xdiv.x{k})=0 v(xdiv.y{k})=0 v(xdiv.v{k})={vdd}" for k in range(4)]
     lines.append(".ic " + " ".join(held) + f" v(xdiv.s0)={vdd}")
+    if state is not None:
+        lines.append(f".include {state}")
 
     step = f"{ringtable.STEP:.4e}"
     lines += [".control", "set num_threads=1", "set wr_singlescale",
@@ -330,13 +332,15 @@ def bounds(grid_periods, volts):
     return found
 
 
-def run(env, volts, grid_periods, name="fast", report=print):
-    """Run the ring at band 0 with its neighbours at each control voltage and return the findings."""
+def run(env, volts, grid_periods, name="fast", report=print, start=None):
+    """Resume the started ring at band 0 with its neighbours at each control voltage and return the findings."""
     folder = Path(env["dir"])
+    if start is None:
+        raise FastError("no full start of the ring to resume from")
     plan = Plan(volts, bounds(grid_periods, volts))
     loads = pin_loads(env)
     report("pin loads " + ", ".join(f"{pin} {load * 1e15:.2f} fF" for pin, load in loads.items()))
-    spice.run(deck(env, plan, loads, name), folder, name)
+    spice.run(deck(env, plan, loads, name, start.state), folder, name)
     t, waves = spice.read_wrdata(folder / f"{name}.dat", list(NAMES))
     keep = np.concatenate([[True], np.diff(t) > 0])
     t, waves = t[keep], {key: wave[keep] for key, wave in waves.items()}

@@ -27,7 +27,9 @@ STOP_MAX = 3.2e-6
 LOCK_CYCLES = 20
 CHECK_CYCLES = 10
 CHECK_STEP = 0.5e-9
-RING_SETTLE = 300e-9
+# The whole analog part starts in the sequencer's order on the full start's coarse step limit, and then runs
+# RING_SETTLE on the fine step from that state with the pump and reference off
+RING_SETTLE = 200e-9
 SETTLE_WINDOW = 4
 # The restarted run's first feedback edge comes at least this long after its start, so that the buffers of the
 # reference and the held logic levels have settled before it
@@ -36,7 +38,7 @@ FB_CYCLES = 2
 FB_SHARPNESS = 400
 SETTLE_TMAX = 100e-12
 
-PORTS = ("vdda vssa vddd vssd ref_clk clk_out bias_en preset preset_sel0 preset_sel1 pump_en "
+PORTS = ("vdda vssa vddd vssd ref_clk clk_out bias_en hdr_rel preset preset_sel0 preset_sel1 pump_en "
          "icp_trim0 icp_trim1 icp_trim2 icp_trim3 icp_trim4 icp_trim5 fine_on0 fine_on1 fine_on2 "
          "coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 "
          "ring_en n_sel0 n_sel1 n_sel2 n_sel3 mmd_rst out_en "
@@ -84,21 +86,25 @@ def lock_point(curve, f_target):
 
 
 def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=False, options=OPTIONS,
-              snapshot=None, resume=None, data="loop.dat"):
+              snapshot=None, resume=None, data="loop.dat", tmax=None):
     """Deck of the whole analog part with its logic held at the closing state.
 
     With stop None the deck has no control block, for an interactive session. A snapshot file receives
-    every node's voltage at the stop time as .ic lines, and a deck that resumes from one starts with the
-    ring running and the divider released.
+    every node's voltage at the stop time as .ic lines. A deck that starts afresh raises bias_en, ring_en and
+    hdr_rel in the sequencer's order, and one that resumes from a snapshot starts with all three high and the
+    divider released.
     """
     vdd = env["vdd"]
     period = 1 / F_REF
-    levels = {"bias_en": 1, "preset": 0, "preset_sel0": 1, "preset_sel1": 0, "out_en": 1}
+    levels = {"preset": 0, "preset_sel0": 1, "preset_sel1": 0, "out_en": 1}
     levels |= band_bits(band) | trim_bits(code) | nsel_bits(N_DIV)
-    driven = {"ring_en": (1e-9, 0, 1), "mmd_rst": (6e-9, 1, 0)}
+    times = ringtable.sequence_times()
+    driven = {"bias_en": (times["bias_en"], 0, 1), "ring_en": (times["ring_en"], 0, 1),
+              "hdr_rel": (times["hdr_rel"], 0, 1), "mmd_rst": (6e-9, 1, 0)}
     if resume is not None:
         # Hold the settled levels through the same buffers, so that every node of the snapshot exists
-        driven = {"ring_en": (1e-12, 1, 1), "mmd_rst": (1e-12, 0, 0)}
+        driven = {"bias_en": (1e-12, 1, 1), "ring_en": (1e-12, 1, 1), "hdr_rel": (1e-12, 1, 1),
+                  "mmd_rst": (1e-12, 0, 0)}
     if pump_on is None:
         levels["pump_en"] = 1
     else:
@@ -146,7 +152,7 @@ def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=
         return "\n".join(lines + [".end"]) + "\n"
     saves = "all" if save_all else "v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)"
     lines += [".control", "set num_threads=1", f"save {saves}",
-              f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+              f"tran {step:.4e} {stop:.6e} 0 {tmax or step:.4e}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {data} v(ref_clk) v(fb) v(clk_out) v(xtop.vctrl) i(vdda) i(vddd)"]
     if snapshot is not None:
@@ -220,11 +226,16 @@ def write_snapshot(source, target, time_s, restarted=RESTARTED):
 
 
 def ring_settling(env, band, code, vctrl0, step):
-    """Run the whole analog part RING_SETTLE at the table's lock point with the pump and reference off, keep its
-    state in resume.ic without the detector's and pump's nodes, and return the feedback edges of the run."""
+    """Start the whole analog part in the sequencer's order at the table's lock point with the pump and reference
+    off, run it RING_SETTLE on the fine step from that state, keep its state in resume.ic without the detector's
+    and pump's nodes, and return the feedback edges of the fine run."""
     folder = env["dir"]
+    started = ringtable.sequence_times()["hdr_rel"] + ringtable.START_PAST_RELEASE
+    run_loop(env, "loop_start", band=band, code=code, vctrl0=vctrl0, ref_first=1e-3, pump_on=1e-3,
+             stop=started, step=step, snapshot="started.ic", data="loop_start.dat", tmax=ringtable.START_TMAX)
+    write_snapshot(folder / "started.ic", folder / "start_resume.ic", started)
     run_loop(env, "loop_settle", band=band, code=code, vctrl0=vctrl0, ref_first=1e-3, pump_on=1e-3,
-             stop=RING_SETTLE, step=step, snapshot="settled.ic", data="ring_settle.dat")
+             stop=RING_SETTLE, step=step, snapshot="settled.ic", resume="start_resume.ic", data="ring_settle.dat")
     t, waves = read_loop(folder, "ring_settle.dat")
     edges = measure.crossings(t, waves["fb"], env["vdd"] / 2, "rise")
     write_snapshot(folder / "settled.ic", folder / "resume.ic", RING_SETTLE)
@@ -317,7 +328,7 @@ def settle_deck(env, band, code, vctrl0, curve, ref_first, gate):
     volts = sorted(curve)
     table = ", ".join(f"{v:.5f}, {1 / curve[v] - 1 / nominal:.6e}" for v in volts)
     level = np.cos(np.pi * FB_CYCLES / N_DIV)
-    levels = {"bias_en": 1, "preset": 0, "preset_sel0": 1, "preset_sel1": 0} | trim_bits(code)
+    levels = {"bias_en": 1, "hdr_rel": 1, "preset": 0, "preset_sel0": 1, "preset_sel1": 0} | trim_bits(code)
     tie = {name: ("vddd" if value else "0") for name, value in levels.items()}
     lines = [spice.preamble(env, "havring settling run at N = 20", options=OPTIONS),
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vbench vbench 0 {vdd}",
@@ -328,7 +339,7 @@ def settle_deck(env, band, code, vctrl0, curve, ref_first, gate):
              "xrefbuf ref_clk ref_src vbench 0 sg13g2_buf_4",
 
              # Blocks on transistors, joined as in the macro
-             f"xbias vdda 0 {tie['bias_en']} ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             f"xbias vdda 0 {tie['bias_en']} {tie['hdr_rel']} ibp ibn vhdr vlo vtl vmid vth vhi bias",
              "xpfd ref_clk fb up upb dn dnb vddd 0 pfd",
              "xphwin ref_clk fb up dn err1 err2 vddd 0 phwin",
              "xcp up dn " + " ".join(tie[f"icp_trim{k}"] for k in range(6)) + " vddd ibp ibn vctrl vdda 0 cp",

@@ -269,7 +269,7 @@ def fixed_load(env, loads):
     driven the same way, so that whatever the drawing adds stays in the fixed load.
     """
     folder = env["dir"]
-    lines = [ringtable.fixture(env, "twin ring fixed load", loads, netlist=probed_netlist(env, folder)),
+    lines = [ringtable.fixture(env, "twin ring fixed load", loads, netlist=probed_netlist(env, folder), enables="held"),
              *(f"v{code} {code} 0 0" for code in ringtable.CODES),
              "vctl vctrl 0 0",
              ".control", "set num_threads=1",
@@ -339,11 +339,19 @@ def main():
     print(f"unit MIM {c_unit * 1e15:.3f} fF, stage input {c_in * 1e15:.3f} fF, "
           f"switch junction {c_j * 1e15:.3f} fF", flush=True)
 
-    # Load the ring as the macro does and read the taps
+    # Load the ring as the macro does, start it in the sequencer's order and read the taps
     table = ringtable.RingTable(env, "grid")
     grid, vtl, vmid, vth = control_grid(table.taps)
     print("bias taps " + ", ".join(f"{name} {value:.4f} V" for name, value in table.taps.items()), flush=True)
     print(f"divider input {table.loads[0] * 1e15:.2f} fF, prescaler input {table.loads[1] * 1e15:.2f} fF", flush=True)
+    start = table.start
+    print(f"full start: band {start.band} at {start.vctrl:.4f} V, {start.period * 1e12:.3f} ps, vhdr "
+          f"{start.vhdr:.5f} V, {start.cpu_s:.1f} s of CPU", flush=True)
+
+    # Resume at the start's own point
+    resumed, move = start.check()
+    print(f"resumed at the start's point: {resumed * 100:+.5f}% from the start's period, vhdr "
+          f"{move['vhdr_v'] * 1e3:+.3f} mV from the start's", flush=True)
 
     # Take the fixed load on a stage node from the netlist's own ring
     c_fixed, c_node, c_bank = fixed_load(env, table.loads)
@@ -375,10 +383,13 @@ def main():
     print(f"twin pull at band {PULL_BAND}: {period * 1e12:.2f} ps, ring A long {shifted['pull_a'] * 1e12:.2f} ps, "
           f"both long {shifted['pull_ab'] * 1e12:.2f} ps", flush=True)
 
-    # Push the supply with the bias at each supply
+    # Push the supply with the bias at each supply, each started at its own supply
     supplies = [env["vdd"] * (1 - PUSH_STEP), env["vdd"] * (1 + PUSH_STEP)]
-    pushed = [table.measure([(PUSH_BAND, vmid)], name=f"push_{k}", vdda=vdda)[(PUSH_BAND, vmid)]
-              for k, vdda in enumerate(supplies)]
+
+    def push(k, vdda):
+        return lambda: table.measure([(PUSH_BAND, vmid)], name=f"push_{k}", vdda=vdda)[(PUSH_BAND, vmid)]
+
+    pushed = spice.parallel([push(k, vdda) for k, vdda in enumerate(supplies)])
     pushing = tuning.pushing_pct_per_v(1 / pushed[0], 1 / pushed[1], 1 / periods[(PUSH_BAND, vmid)], *supplies)
     print(f"band {PUSH_BAND} at vmid: {1e-6 / pushed[0]:.2f} MHz at {supplies[0]:.4f} V, "
           f"{1e-6 / pushed[1]:.2f} MHz at {supplies[1]:.4f} V", flush=True)
@@ -390,9 +401,25 @@ def main():
     # Where vlo lies above the top (ff_cold), vlo itself is left out, because a second point nearly
     # doubled the run's CPU time and passed as the top did.
     fast_volts = [min(round(table.taps["vlo"], 4), V_TOP)]
-    fast = fastband.run(env, fast_volts, {vctrl: periods[(fastband.BAND, vctrl)] for vctrl in grid})
+    fast = fastband.run(env, fast_volts, {vctrl: periods[(fastband.BAND, vctrl)] for vctrl in grid}, start=start)
     fastest = fast_volts[0]
     print(f"dividers and driver at band {fastband.BAND}: {fast['cpu_s']:.1f} s of CPU", flush=True)
+
+    # Log vhdr's move from the start and the period's drift over every resumed window
+    worst_move = max(table.moves, key=lambda key: abs(table.moves[key]["vhdr_v"]))
+    worst_drift = max(table.moves, key=lambda key: abs(table.moves[key]["drift"]))
+    with open(folder / "resume_moves.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["run", "band", "vctrl", "vhdr_move_mv", "vhdr_span_mv", "drift_ppm"])
+        for (run, band, vctrl), move in sorted(table.moves.items()):
+            writer.writerow([run, band, f"{vctrl:.4f}", f"{move['vhdr_v'] * 1e3:.4f}",
+                             f"{move['vhdr_span_v'] * 1e3:.4f}", f"{move['drift'] * 1e6:.1f}"])
+    print(f"resumed windows: vhdr moved up to {table.moves[worst_move]['vhdr_v'] * 1e3:+.3f} mV from its start "
+          f"({worst_move[0]}, band {worst_move[1]}, {worst_move[2]:.4f} V), the period drifted up to "
+          f"{table.moves[worst_drift]['drift'] * 1e6:+.0f} ppm over a window ({worst_drift[0]}, band "
+          f"{worst_drift[1]}, {worst_drift[2]:.4f} V)", flush=True)
+    starts = list(table.starts.values())
+    print("full starts: " + ", ".join(f"{item.name} {item.cpu_s:.1f} s" for item in starts) + " of CPU", flush=True)
 
     # Reduce the grid to the figures
     column = {vctrl: freq[:, k] for k, vctrl in enumerate(grid)}
@@ -426,6 +453,10 @@ def main():
     spice.figure("fast_div8_ok", int(fast["div8_ok"]))
     spice.figure("fast_drv_ok", int(fast["drv_ok"]))
     spice.figure("fast_cpu_s", fast["cpu_s"])
+    spice.figure("resume_error_pct", resumed * 100)
+    spice.figure("resume_vhdr_move_mv", table.moves[worst_move]["vhdr_v"] * 1e3)
+    spice.figure("resume_drift_ppm", table.moves[worst_drift]["drift"] * 1e6)
+    spice.figure("start_cpu_s", sum(item.cpu_s for item in starts) + start.check_cpu_s)
     spice.figure("ring_cpu_s", cpu)
 
 

@@ -279,16 +279,17 @@ def pulses(kicks):
     return " ".join(f"{t:.9e} {v:.6g}" for t, v in pairs)
 
 
-def kick_deck(env, band, vctrl, loads, title):
-    """The ring fixture with the bias on its own supply, and the kick and header sources."""
+def kick_deck(env, band, vctrl, loads, title, state):
+    """The ring fixture with the bias on its own supply, and the kick and header sources, resumed from the state
+    of a full start."""
     text = ringtable.fixture(env, title, loads)
 
     # Feed the bias from its own source, so that vdda carries the ring's current alone
-    text, count = re.subn(r"(?m)^xbias vdda 0 vdda ", "xbias vbias 0 vbias ", text)
+    text, count = re.subn(r"(?m)^xbias vdda 0 bias_en hdr_rel ", "xbias vbias 0 bias_en hdr_rel ", text)
     if count != 1:
         raise RingNoiseError("the fixture's bias line has changed; cannot split its supply from the ring's")
     vdd = env["vdd"]
-    lines = [text.rstrip("\n"), f"vbias vbias 0 {vdd}"]
+    lines = [text.rstrip("\n"), f"vbias vbias 0 {vdd}", f".include {state}"]
     lines += [f"v{code} {code} 0 {vdd * level}" for code, level in zip(ringtable.CODES, ringtable.band_levels(band))]
     lines.append(f"vctl vctrl 0 {vctrl}")
 
@@ -354,11 +355,12 @@ class KickRun:
     """The kicked transient for the ISF estimate, in one paused ngspice that places each block of kicks
     from the edges so far."""
 
-    def __init__(self, env, band, vctrl, loads, step, folder, log):
+    def __init__(self, env, band, vctrl, loads, step, folder, log, state):
         self.env = env
         self.folder = folder
         self.log = log
-        deck = kick_deck(env, band, vctrl, loads, f"twin ring kicks band {band} vctrl {vctrl:g}")
+        self.state = state
+        deck = kick_deck(env, band, vctrl, loads, f"twin ring kicks band {band} vctrl {vctrl:g}", state)
         self.session = spice.Session(deck + ".end\n", folder, "kicks")
         self.session.command("set wr_singlescale")
         self.session.command("save " + " ".join(SAVED))
@@ -477,7 +479,7 @@ class KickRun:
 
 def reference_run(env, band, vctrl, loads, step, folder, run):
     """The same deck with every kick at zero charge, run through in one batch ngspice."""
-    deck = kick_deck(env, band, vctrl, loads, f"twin ring unkicked band {band} vctrl {vctrl:g}")
+    deck = kick_deck(env, band, vctrl, loads, f"twin ring unkicked band {band} vctrl {vctrl:g}", run.state)
     for node, net in NODES.items():
         silent = [(kick["start"], 0.0) for kick in run.placed if kick["node"] == node]
         deck = deck.replace(f"ik_{node} 0 {net} dc 0 pwl({pulses([])})", f"ik_{node} 0 {net} dc 0 pwl({pulses(silent)})")
@@ -619,7 +621,7 @@ def isf_from(shifts, placed, phases):
     return isf, ratios
 
 
-def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
+def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True, state=None):
     """ESTIMATE the twin ring's phase noise from its ISF and the devices' .noise densities.
 
     ngspice has no periodic noise analysis and its devices are silent in a transient, so the result is
@@ -631,9 +633,11 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
     the edge differences, with the one-run fit logged beside it. Without it the one-run fit alone is used,
     which halves the CPU and, with the kicks on a settled ring, differed from the two-run ISF by 6.7% RMS at tt
     and 6.2% at ss_hot.
+    The kicked run resumes from state, the saved end of a full start (by default the corner table's).
     Returns a dict ready for JSON.
     """
     started = cpu_seconds()
+    state = Path(state or ringtable.state_file(env["dir"], "ring")).resolve()
     folder = Path(env["dir"]) / f"ringnoise_b{band}"
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -645,7 +649,7 @@ def ring_noise(env, band, vctrl, loads, log, step=STEP, reference=True):
          f"vctrl {vctrl:.4f} V, step {step * 1e12:.1f} ps")
 
     # Kicks and the header step in one transient
-    run = KickRun(env, band, vctrl, loads, step, folder, note)
+    run = KickRun(env, band, vctrl, loads, step, folder, note, state)
     try:
         run.start(step)
         t, waves = read_run(folder / "startup.dat")
@@ -763,7 +767,10 @@ def main(argv=None):
 
     log("measuring the divider and prescaler input loads")
     loads = ringtable.tap_loads(env, env["dir"])
-    result = ring_noise(env, args.band, args.vctrl, loads, log, step=args.step, reference=args.reference)
+    log("starting the ring in the sequencer's order")
+    start = ringtable.Start(env, "ring", loads)
+    result = ring_noise(env, args.band, args.vctrl, loads, log, step=args.step, reference=args.reference,
+                        state=start.state)
     path = Path(env["dir"]) / f"ringnoise_b{args.band}.json"
     path.write_text(json.dumps(result, indent=1) + "\n")
     log(f"results written to {path}")

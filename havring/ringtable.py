@@ -18,19 +18,46 @@ OPTIONS = "method=trap rshunt=1e12"
 EN_TIME = 1e-9
 EDGE = 50e-12
 
-# The ring's period settles within 0.01% about 65 ns after the ring starts at ss_hot, behind the header's
-# gate node, while a new control voltage settles within 2.5 ns and a new band code within 6 ns, so every
-# run starts the ring once and steps through its points.
-STARTUP = 70e-9
+# A new control voltage settles within 2.5 ns and a new band code within 6 ns, while a fresh start takes about
+# 65 ns at ss_hot behind the header's gate node, so a corner starts the ring once and every run resumes from
+# that state and steps through its points
 SETTLE_VCTRL = 2.5e-9
 SETTLE_BAND = 6e-9
 SETTLE_CYCLES = 2
 CYCLES = 3
 POINTS_PER_RUN = 64
 
+# Power-up order of the macro's sequencer, in reference cycles: bias_en, then ring_en, then hdr_rel, which
+# puts the header gate filter in
+REF_PERIOD = 20e-9
+RING_EN_CYCLES = 34
+RELEASE_CYCLES = 32
+
+# The full start runs on coarse step limits up to a little past the release, because the ring is off before
+# ring_en and only the header's mean load on vhdr matters up to the release. Its last stretch is rerun on
+# the fine step from that state, and its period over the last CHECK_CYCLES cycles is the start's own.
+START_TMAX = 200e-12
+BIAS_TMAX = 1e-9
+BIAS_LEAD = 2e-9
+START_PAST_RELEASE = 10e-9
+START_FINE = 40e-9
+START_BAND = 15
+
+# A resumed run's first window follows a step of band and control from the start's point, which moves vring
+# and with it the header's gate. From band 15 at vmid to band 0 at 0.40 V the period still read 0.04% short
+# 20 ns after the resume at tt, so the first window waits 40 ns.
+RESUME_SETTLE = 40e-9
+
+# The resumed ring must give the start's period within CHECK_LIMIT at the start's own point
+CHECK_CYCLES = 16
+CHECK_LIMIT = 1e-4
+
+# Nodes that a resumed deck drives itself, which its state leaves to the sources
+DRIVEN = re.compile(r"^(vdda|vddd|vbias|vctrl|fine_on\d|coarse_on\d|\w+_src)$")
+
 # Probe window, long enough for three periods of the slowest band at ss_hot
 PROBE_WINDOW = 14e-9
-PROBE_STARTUP = 8e-9
+PROBE_SETTLE = 8e-9
 PROBE_MARGIN = 1.02
 
 # Bound at another temperature of the same corner, where the header holds the drift to a few percent
@@ -112,7 +139,37 @@ def tap_loads(env, folder, temp=None, vdd=None, netlist=None):
     return loads
 
 
-def fixture(env, title, loads, vdd=None, netlist=None, header=None, vdda=None):
+def sequence_times():
+    """Times at which the sequencer raises bias_en, ring_en and hdr_rel in a full start."""
+    ring_en = EN_TIME + RING_EN_CYCLES * REF_PERIOD
+    return {"bias_en": EN_TIME, "ring_en": ring_en, "hdr_rel": ring_en + RELEASE_CYCLES * REF_PERIOD}
+
+
+def enable_sources(vdd, mode, since=0.0):
+    """bias_en, hdr_rel and ring_en through logic buffers.
+
+    running holds all three high and held keeps the ring off. sequence raises them in the sequencer's
+    order, with the held levels as the sources' DC values, which the operating point of the taps takes
+    while the transient starts from all three low. A stretch of the sequence that resumes at since takes
+    the edges in its own time, with those already past held high.
+    """
+    held = {"bias_en": 1, "hdr_rel": 1, "ring_en": 0}
+    if mode not in ("running", "held", "sequence"):
+        raise RingTableError(f"unknown enable mode {mode!r}")
+    lines = []
+    for name, when in sequence_times().items():
+        if mode == "sequence" and when <= since:
+            wave = f"dc {vdd * held[name]:g} pwl(0 {vdd:g})"
+        elif mode == "sequence":
+            when -= since
+            wave = f"dc {vdd * held[name]:g} pwl(0 0 {when:.6e} 0 {when + EDGE:.6e} {vdd:g})"
+        else:
+            wave = f"{vdd * (held[name] if mode == 'held' else 1):g}"
+        lines += [f"v{name} {name}_src 0 {wave}", f"x{name}buf {name} {name}_src vddd 0 sg13g2_buf_1"]
+    return lines
+
+
+def fixture(env, title, loads, vdd=None, netlist=None, header=None, vdda=None, enables="running", since=0.0):
     """Bias, twin ring and driver as the macro joins them, with the code and control nodes free."""
     vdd = env["vdd"] if vdd is None else vdd
     corner = dict(env, header=header or env["header"])
@@ -121,14 +178,13 @@ def fixture(env, title, loads, vdd=None, netlist=None, header=None, vdda=None):
              f"vdda vdda 0 {vdd if vdda is None else vdda}",
              f"vddd vddd 0 {vdd}",
 
+             # Enables as the sequencer drives them
+             *enable_sources(vdd, enables, since),
+
              # Bias with the pump's mirror gates on its outputs
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xbias vdda 0 bias_en hdr_rel ibp ibn vhdr vlo vtl vmid vth vhi bias",
              f"cibp ibp vdda {C_IBP:.4g}",
              f"cibn ibn 0 {C_IBN:.4g}",
-
-             # Ring enable through a logic buffer
-             f"ven ring_en_src 0 pwl(0 0 {EN_TIME:.4e} 0 {EN_TIME + EDGE:.4e} {vdd})",
-             "xenbuf ring_en ring_en_src vddd 0 sg13g2_buf_1",
 
              "xring vctrl " + " ".join(CODES) + " ring_en vhdr ring_out vdda 0 twinring",
              f"cw_ring ring_out 0 {WIRE_RING_OUT:.4g}",
@@ -142,19 +198,19 @@ def fixture(env, title, loads, vdd=None, netlist=None, header=None, vdda=None):
 
 
 class Schedule:
-    """Times of a run that steps the ring through its points after one start."""
+    """Times of a run that resumes the started ring and steps it through its points."""
 
-    def __init__(self, points, expected, startup=STARTUP):
+    def __init__(self, points, expected, settle=RESUME_SETTLE, cycles=CYCLES):
         self.points = list(points)
         self.windows = []
-        time = EN_TIME + startup
+        time = settle
         previous = None
         for band, vctrl in self.points:
             period = expected(band, vctrl)
             if previous is not None:
                 settle = SETTLE_BAND if band != previous else SETTLE_VCTRL
                 time += max(settle, SETTLE_CYCLES * period)
-            stop = time + (CYCLES + 1) * period
+            stop = time + (cycles + 1) * period
             self.windows.append((time, stop))
             time = stop
             previous = band
@@ -178,52 +234,241 @@ class Schedule:
         return lines
 
 
-def run(env, points, name, expected, loads, temp=None, vdd=None, netlist=None, folder=None, startup=STARTUP,
-        vdda=None, tap_delays=False):
-    """Run one ngspice through the points and return their periods, the bias taps, the ring's rail by point
-    and, with tap_delays, the delays from each rising edge of the ring to the next rising edges of the
-    driver's two taps, listed by point (None without).
+def state_file(folder, name):
+    """The saved state of a table's full start, which its runs resume from."""
+    return Path(folder) / f"{name}_state.ic"
+
+
+def read_state(path, time_s):
+    """Return the circuit nodes' voltages of a wrnodev file recorded at time_s, without the devices' own nodes."""
+    path = Path(path)
+    if not path.exists():
+        raise RingTableError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    recorded = [line for line in lines if line.startswith("* Recorded at simulation time")]
+    try:
+        when = float(recorded[0].split(":")[1])
+    except (IndexError, ValueError):
+        raise RingTableError(f"{path} does not say when it was recorded") from None
+    # wrnodev prints the time to six digits
+    if abs(when - time_s) > max(1e-12, 1e-5 * abs(time_s)):
+        raise RingTableError(f"{path} holds the state at {when:g} s, not at {time_s:g} s")
+    state = {}
+    for line in lines:
+        if line.startswith("*") or not line.strip():
+            continue
+        found = re.fullmatch(r"\.ic v\(([^)]+)\) = (\S+)", line.strip())
+        if not found:
+            raise RingTableError(f"unreadable line in {path}: {line!r}")
+        node, value = found.groups()
+        if "#" in node:
+            continue
+        try:
+            state[node] = float(value)
+        except ValueError:
+            raise RingTableError(f"unreadable voltage in {path}: {line!r}") from None
+    if not state:
+        raise RingTableError(f"{path} holds no node")
+    return state
+
+
+def write_state(state, target, driven=DRIVEN):
+    """Write the nodes of a state as .ic lines, leaving out those that the resumed deck's sources drive."""
+    kept = [f".ic v({node})={value:.9g}" for node, value in state.items() if not driven.search(node)]
+    if not kept:
+        raise RingTableError("the state holds no node that the resumed deck leaves free")
+    Path(target).write_text("\n".join(kept) + "\n")
+    return len(kept)
+
+
+def point_sources(band, vctrl, vdd):
+    """Code bits and control voltage held at one point."""
+    lines = [f"v{code} {code} 0 {vdd * level}" for code, level in zip(CODES, band_levels(band))]
+    return lines + [f"vctl vctrl 0 {vctrl:.6g}"]
+
+
+def rises_of(path, names, vdd):
+    """Time, waves and the ring's rising edges at the middle of its swing, from a wrdata file."""
+    t, waves = spice.read_wrdata(path, names)
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    t, waves = t[keep], {name: wave[keep] for name, wave in waves.items()}
+    tail = t >= t[-1] / 2
+    out = waves["out"]
+    if out[tail].max() - out[tail].min() < vdd / 4:
+        raise RingTableError(f"the ring is not running in {Path(path).name}")
+    level = (out[tail].max() + out[tail].min()) / 2
+    return t, waves, measure.crossings(t, out, level, "rise")
+
+
+class Start:
+    """A full start of the fixture in the macro's power-up order, kept as a state that runs resume from.
+
+    A coarse run raises bias_en, ring_en and hdr_rel at the sequencer's times with the ring at START_BAND and
+    the control on vmid, and a fine run resumes from its state for START_FINE. The period over the fine run's
+    last CHECK_CYCLES cycles is the start's own, and its end state is kept in state_file(folder, name).
+    """
+
+    def __init__(self, env, name, loads, temp=None, vdd=None, netlist=None, folder=None, vdda=None,
+                 band=START_BAND):
+        self.env = env
+        self.name = name
+        self.vdd = env["vdd"] if vdd is None else vdd
+        self.vdda = vdda
+        self.netlist = netlist
+        self.folder = Path(folder or env["dir"])
+        self.band = band
+        self.header = header_at(env, temp, self.folder)
+        self.loads = loads
+        self.state = state_file(self.folder, name)
+        self.cpu_s = 0.0
+        self.coarse(self.power_up())
+        self.fine()
+
+    def deck(self, title, enables, since=0.0):
+        return fixture(self.env, title, self.loads, self.vdd, self.netlist, self.header, self.vdda, enables, since)
+
+    def power_up(self):
+        """Raise bias_en with the ring off, up to BIAS_LEAD before ring_en, and read the taps from the operating
+        point that holds the bias on and the ring off."""
+        name = f"{self.name}_bias"
+        stop = sequence_times()["ring_en"] - BIAS_LEAD
+        log = self.coarse_run(name, "twin ring full start {self.name}, bias", 0.0, stop, BIAS_TMAX, ["op",
+                              "echo taps " + " ".join(f"$&v({tap})" for tap in TAPS)])
+        found = re.findall(r"(?m)^taps" + r" (\S+)" * len(TAPS) + r"\s*$", log)
+        if not found:
+            raise RingTableError(f"{name}: no tap voltages in the log")
+        self.taps = dict(zip(TAPS, (float(value) for value in found[0])))
+        self.vctrl = round(self.taps["vmid"], 4)
+        return stop
+
+    def coarse(self, since):
+        """Resume the bias, raise ring_en and hdr_rel and run a little past the release."""
+        stop = sequence_times()["hdr_rel"] + START_PAST_RELEASE
+        self.coarse_run(f"{self.name}_start", "twin ring full start {self.name}, ring", since, stop, START_TMAX,
+                        resume=self.folder / f"{self.name}_bias_resume.ic")
+
+    def coarse_run(self, name, title, since, stop, tmax, first=(), resume=None):
+        """One stretch of the sequence from since to stop in the sequencer's time, with the control on vmid,
+        its state kept for the next stretch."""
+        vdd = self.vdd
+        waves = ["v(ring_out)", "v(vhdr)", "v(xring.vring)"]
+        lines = [self.deck(title.format(self=self), "sequence", since)]
+        lines += [f"v{code} {code} 0 {vdd * level}" for code, level in zip(CODES, band_levels(self.band))]
+
+        # Follow vmid, so that the start ends on the tap at its own supply and temperature
+        lines.append("bctl vctrl 0 v = v(vmid)")
+        if resume is not None:
+            lines.append(f".include {resume}")
+        lines += [".control", "set num_threads=1", "set wr_singlescale",
+                  "save " + " ".join(waves + [f"v({tap})" for tap in TAPS]),
+                  *first,
+                  f"tran {STEP:.4e} {stop - since:.6e} 0 {tmax:.4e}",
+                  f"wrdata {name}.dat " + " ".join(waves),
+                  f"wrnodev {name}.ic",
+                  ".endc", ".end"]
+        log = spice.run("\n".join(lines) + "\n", self.folder, name)
+        self.cpu_s += deck_cpu(self.folder / f"{name}.log")
+        write_state(read_state(self.folder / f"{name}.ic", stop - since), self.folder / f"{name}_resume.ic")
+        return log
+
+    def fine(self):
+        """Resume on the fine step, measure the start's period and keep its end state."""
+        vdd = self.vdd
+        name = f"{self.name}_settle"
+        waves = ["v(ring_out)", "v(vhdr)", "v(xring.vring)"]
+        lines = [self.deck(f"twin ring full start {self.name}, fine stretch", "running")]
+        lines += point_sources(self.band, self.vctrl, vdd)
+        lines += [f".include {self.folder / f'{self.name}_start_resume.ic'}",
+                  ".control", "set num_threads=1", "set wr_singlescale",
+                  "save " + " ".join(waves),
+                  f"tran {STEP:.4e} {START_FINE:.6e} 0 {STEP:.4e}",
+                  f"wrdata {name}.dat " + " ".join(waves),
+                  f"wrnodev {name}.ic",
+                  ".endc", ".end"]
+        spice.run("\n".join(lines) + "\n", self.folder, name)
+        self.cpu_s += deck_cpu(self.folder / f"{name}.log")
+        state = read_state(self.folder / f"{name}.ic", START_FINE)
+        write_state(state, self.state)
+        t, found_waves, rises = rises_of(self.folder / f"{name}.dat", ["out", "vhdr", "vring"], vdd)
+        if rises.size < CHECK_CYCLES + 1:
+            raise RingTableError(f"{name}: {rises.size} ring edges, needs {CHECK_CYCLES + 1}")
+        last = rises[-(CHECK_CYCLES + 1):]
+        self.period = float((last[-1] - last[0]) / CHECK_CYCLES)
+
+        # vhdr ripples with the ring, so its mean over the last cycles is the start's
+        span = (t >= last[0]) & (t <= last[-1])
+        self.vhdr = float(np.mean(found_waves["vhdr"][span]))
+        self.rail = float(np.mean(found_waves["vring"][span]))
+
+    def check(self):
+        """Resume at the start's own point and return the period's departure from the start's, relative."""
+        name = f"{self.name}_check"
+        point = (self.band, self.vctrl)
+        periods, _, _, moves = run(self.env, [point], name, lambda band, vctrl: self.period, self.loads,
+                                   vdd=self.vdd, netlist=self.netlist, folder=self.folder, vdda=self.vdda,
+                                   header=self.header, start=self, cycles=CHECK_CYCLES)
+        self.check_cpu_s = deck_cpu(self.folder / f"{name}.log")
+        return periods[point] / self.period - 1, moves[point]
+
+
+def deck_cpu(path):
+    """The CPU time that spice.run appended to a deck's log."""
+    found = re.findall(r"(?m)^deck CPU time (\S+) s", Path(path).read_text(errors="replace"))
+    if not found:
+        raise RingTableError(f"{path} holds no CPU time")
+    return float(found[-1])
+
+
+def run(env, points, name, expected, loads, temp=None, vdd=None, netlist=None, folder=None, vdda=None,
+        tap_delays=False, header=None, start=None, cycles=CYCLES, settle=RESUME_SETTLE):
+    """Resume the started ring, run it through the points and return their periods, the ring's rail by point,
+    with tap_delays the delays from each rising edge of the ring to the next rising edges of the driver's two
+    taps listed by point (None without), and by point the move of vhdr from the start's and the period's
+    drift over the window.
     """
     vdd = env["vdd"] if vdd is None else vdd
     folder = Path(folder or env["dir"])
-    schedule = Schedule(points, expected, startup)
-    header = header_at(env, temp, folder)
-    waves = ["v(ring_out)", "v(xring.vring)"] + (["v(mmd_tap)", "v(mon_tap)"] if tap_delays else [])
+    if start is None:
+        raise RingTableError(f"{name}: no full start to resume from")
+    schedule = Schedule(points, expected, settle, cycles)
+    header = header or header_at(env, temp, folder)
+    waves = ["v(ring_out)", "v(xring.vring)", "v(vhdr)"] + (["v(mmd_tap)", "v(mon_tap)"] if tap_delays else [])
     lines = [fixture(env, f"twin ring table {name}", loads, vdd, netlist, header, vdda)]
     lines += schedule.sources(vdd)
-    lines += [".control", "set num_threads=1", "set wr_singlescale",
-              "save " + " ".join(waves + [f"v({tap})" for tap in TAPS]),
-              "op",
-              "echo taps " + " ".join(f"$&v({tap})" for tap in TAPS),
+    lines += [f".include {start.state}",
+              ".control", "set num_threads=1", "set wr_singlescale",
+              "save " + " ".join(waves),
               f"tran {STEP:.4e} {schedule.stop:.6e} 0 {STEP:.4e}",
               f"wrdata {name}.dat " + " ".join(waves),
               ".endc", ".end"]
-    log = spice.run("\n".join(lines) + "\n", folder, name)
-
-    # Read the taps from the operating point
-    found = re.findall(r"(?m)^taps" + r" (\S+)" * len(TAPS) + r"\s*$", log)
-    if not found:
-        raise RingTableError(f"{name}: no tap voltages in the log")
-    taps = dict(zip(TAPS, (float(value) for value in found[0])))
+    spice.run("\n".join(lines) + "\n", folder, name)
 
     # Drop the repeated time points that ngspice writes at breakpoints
-    t, waves = spice.read_wrdata(folder / f"{name}.dat", ["out", "vring", "mmd", "mon"][:len(waves)])
+    t, waves = spice.read_wrdata(folder / f"{name}.dat", ["out", "vring", "vhdr", "mmd", "mon"][:len(waves)])
     keep = np.concatenate([[True], np.diff(t) > 0])
-    t, out, vring = t[keep], waves["out"][keep], waves["vring"][keep]
+    t, out, vring, vhdr = t[keep], waves["out"][keep], waves["vring"][keep], waves["vhdr"][keep]
 
     periods = {}
     rails = {}
     delays = {}
-    for (band, vctrl), (start, stop) in zip(schedule.points, schedule.windows):
-        inside = out[(t >= start) & (t <= stop)]
+    moves = {}
+    for (band, vctrl), (begin, stop) in zip(schedule.points, schedule.windows):
+        inside = out[(t >= begin) & (t <= stop)]
         if inside.size < 2 or inside.max() - inside.min() < vdd / 4:
             raise RingTableError(f"{name}: the ring is not running at band {band}, {vctrl:.4f} V")
         level = (inside.max() + inside.min()) / 2
-        periods[(band, vctrl)] = 1 / measure.frequency(t, out, level, start, stop)
-        rails[(band, vctrl)] = float(np.mean(vring[(t >= start) & (t <= stop)]))
+        periods[(band, vctrl)] = 1 / measure.frequency(t, out, level, begin, stop)
+        span = (t >= begin) & (t <= stop)
+        rails[(band, vctrl)] = float(np.mean(vring[span]))
+
+        # Keep vhdr's move from the start and the period's drift over the window
+        each = measure.periods(t, out, level, begin, stop)
+        moves[(band, vctrl)] = {"vhdr_v": float(np.mean(vhdr[span]) - start.vhdr),
+                                "vhdr_span_v": float(vhdr[span][-1] - vhdr[span][0]),
+                                "drift": float(each[-1] / each[0] - 1)}
         if tap_delays:
             rises = measure.crossings(t, out, level, "rise")
-            rises = rises[(rises >= start) & (rises <= stop - periods[(band, vctrl)])]
+            rises = rises[(rises >= begin) & (rises <= stop - periods[(band, vctrl)])]
             delays[(band, vctrl)] = []
             for tap in ("mmd", "mon"):
                 edges = measure.crossings(t, waves[tap][keep], vdd / 2, "rise")
@@ -231,15 +476,17 @@ def run(env, points, name, expected, loads, temp=None, vdd=None, netlist=None, f
                 if rises.size == 0 or np.any(after >= edges.size):
                     raise RingTableError(f"{name}: no {tap}_tap edge follows a ring edge at band {band}")
                 delays[(band, vctrl)] += list(edges[after] - rises)
-    return periods, taps, rails, delays if tap_delays else None
+    return periods, rails, delays if tap_delays else None, moves
 
 
 class RingTable:
-    """One corner's fixture: the dividers' input loads, the bias taps and a bound on the period of every point.
+    """One corner's fixture: the dividers' input loads, the full start, the bias taps and a bound on the period
+    of every point.
 
     A probe run measures band 0 and band 31 at the top of the control range, which bounds the period of
     every point by interpolation in band, so each measuring window can hold a fixed number of periods.
-    A table made like another skips the probe and takes the other's loads and a wider bound.
+    A table made like another skips the probe and takes the other's loads and a wider bound, and starts its
+    own ring. An analog supply given to measure starts the ring once more at that supply.
     """
 
     def __init__(self, env, name, temp=None, vdd=None, netlist=None, folder=None, v_top=0.75, like=None):
@@ -252,21 +499,34 @@ class RingTable:
         self.v_top = v_top
         self.headroom = {}
         self.tap_delays = {}
+        self.moves = {}
+        self.starts = {}
 
         # Take the loads and a widened bound from a table of the same corner at another temperature
         if like is not None:
             if like.v_top < v_top:
                 raise RingTableError(f"{like.name} is bounded up to {like.v_top} V, not {v_top} V")
             self.loads = like.loads
-            self.taps = None
+            self.start = self.start_at(None)
+            self.taps = self.start.taps
             self.ends = tuple(LIKE_MARGIN * period for period in like.ends)
             return
 
         self.loads = tap_loads(env, self.folder, temp, self.vdd, netlist)
+        self.start = self.start_at(None)
+        self.taps = self.start.taps
         ends = [(0, v_top), (BANDS - 1, v_top)]
-        found, self.taps, _, _ = run(env, ends, f"{name}_probe", lambda band, vctrl: PROBE_WINDOW / (CYCLES + 1),
-                                     self.loads, temp, self.vdd, netlist, self.folder, startup=PROBE_STARTUP)
+        found = run(env, ends, f"{name}_probe", lambda band, vctrl: PROBE_WINDOW / (CYCLES + 1), self.loads, temp,
+                    self.vdd, netlist, self.folder, start=self.start, settle=PROBE_SETTLE)[0]
         self.ends = (found[ends[0]], found[ends[1]])
+
+    def start_at(self, vdda):
+        """The full start at an analog supply (None for the corner's), run once and kept."""
+        if vdda not in self.starts:
+            name = self.name if vdda is None else f"{self.name}_{vdda:.4f}V"
+            self.starts[vdda] = Start(self.env, name, self.loads, self.temp, self.vdd, self.netlist, self.folder,
+                                      vdda)
+        return self.starts[vdda]
 
     def expected(self, band, vctrl):
         """Bound the period at a point, interpolating the top of the control range in band."""
@@ -305,18 +565,21 @@ class RingTable:
         chunks = [order[first:first + per_run] for first in range(0, len(order), per_run)]
         header_at(self.env, self.temp, self.folder)
 
+        start = self.start_at(vdda)
+
         def chunk_run(index, chunk):
             return lambda: run(self.env, chunk, f"{name}_{index}", self.expected, self.loads, self.temp, self.vdd,
-                               netlist or self.netlist, self.folder, vdda=vdda, tap_delays=tap_delays)
+                               netlist or self.netlist, self.folder, vdda=vdda, tap_delays=tap_delays, start=start)
 
         results = spice.parallel([chunk_run(index, chunk) for index, chunk in enumerate(chunks)])
         for chunk, found in zip(chunks, results):
             periods |= found[0]
             supply = self.vdd if vdda is None else vdda
-            self.headroom |= {(name, *point): supply - rail for point, rail in found[2].items()}
+            self.headroom |= {(name, *point): supply - rail for point, rail in found[1].items()}
+            self.moves |= {(name, *point): move for point, move in found[3].items()}
             if tap_delays:
-                delays.append(float(np.mean([delay for point in chunk for delay in found[3][point]])))
-                self.tap_delays |= {(name, *point): float(np.mean(found[3][point])) for point in chunk}
+                delays.append(float(np.mean([delay for point in chunk for delay in found[2][point]])))
+                self.tap_delays |= {(name, *point): float(np.mean(found[2][point])) for point in chunk}
             if progress:
                 progress(chunk, found[0])
         if tap_delays:

@@ -233,7 +233,7 @@ def test_schedule_windows_hold_their_periods_and_settle():
     points = [(3, 0.40), (3, 0.60), (4, 0.60)]
     schedule = ringtable.Schedule(points, lambda band, vctrl: 1e-9 * (1 + band / 10))
     (start0, stop0), (start1, stop1), (start2, stop2) = schedule.windows
-    assert start0 == pytest.approx(ringtable.EN_TIME + ringtable.STARTUP)
+    assert start0 == pytest.approx(ringtable.RESUME_SETTLE)
     assert stop0 - start0 == pytest.approx((ringtable.CYCLES + 1) * 1.3e-9)
     assert start1 - stop0 == pytest.approx(max(ringtable.SETTLE_VCTRL, ringtable.SETTLE_CYCLES * 1.3e-9))
     assert start2 - stop1 == pytest.approx(ringtable.SETTLE_BAND)
