@@ -303,13 +303,15 @@ def rises_of(path, names, vdd):
 class Start:
     """A full start of the fixture in the macro's power-up order, kept as a state that runs resume from.
 
-    A coarse run raises bias_en, ring_en and hdr_rel at the sequencer's times with the ring at START_BAND and
-    the control on vmid, and a fine run resumes from its state for START_FINE. The period over the fine run's
-    last CHECK_CYCLES cycles is the start's own, and its end state is kept in state_file(folder, name).
+    Two coarse runs raise bias_en, then ring_en and hdr_rel, at the sequencer's times with the ring at
+    START_BAND and the control on vmid. With fine, a run on the fine step resumes from their end for
+    START_FINE, and its period over the last CHECK_CYCLES cycles is the start's own. The last run's end state
+    is kept in state_file(folder, name). A start at another supply or temperature leaves out the fine run,
+    because the runs that resume from it wait RESUME_SETTLE on the fine step before their first window.
     """
 
     def __init__(self, env, name, loads, temp=None, vdd=None, netlist=None, folder=None, vdda=None,
-                 band=START_BAND):
+                 band=START_BAND, fine=True):
         self.env = env
         self.name = name
         self.vdd = env["vdd"] if vdd is None else vdd
@@ -321,8 +323,10 @@ class Start:
         self.loads = loads
         self.state = state_file(self.folder, name)
         self.cpu_s = 0.0
+        self.period = None
         self.coarse(self.power_up())
-        self.fine()
+        if fine:
+            self.fine()
 
     def deck(self, title, enables, since=0.0):
         return fixture(self.env, title, self.loads, self.vdd, self.netlist, self.header, self.vdda, enables, since)
@@ -342,10 +346,15 @@ class Start:
         return stop
 
     def coarse(self, since):
-        """Resume the bias, raise ring_en and hdr_rel and run a little past the release."""
+        """Resume the bias, raise ring_en and hdr_rel and run a little past the release. Without the fine stretch
+        this end is the start's state."""
+        name = f"{self.name}_start"
         stop = sequence_times()["hdr_rel"] + START_PAST_RELEASE
-        self.coarse_run(f"{self.name}_start", "twin ring full start {self.name}, ring", since, stop, START_TMAX,
+        self.coarse_run(name, "twin ring full start {self.name}, ring", since, stop, START_TMAX,
                         resume=self.folder / f"{self.name}_bias_resume.ic")
+        (self.folder / f"{name}_resume.ic").replace(self.state)
+        t, waves, _ = rises_of(self.folder / f"{name}.dat", ["out", "vhdr", "vring"], self.vdd)
+        self.vhdr = float(np.mean(waves["vhdr"][t >= t[-1] - START_PAST_RELEASE / 2]))
 
     def coarse_run(self, name, title, since, stop, tmax, first=(), resume=None):
         """One stretch of the sequence from since to stop in the sequencer's time, with the control on vmid,
@@ -378,7 +387,9 @@ class Start:
         waves = ["v(ring_out)", "v(vhdr)", "v(xring.vring)"]
         lines = [self.deck(f"twin ring full start {self.name}, fine stretch", "running")]
         lines += point_sources(self.band, self.vctrl, vdd)
-        lines += [f".include {self.folder / f'{self.name}_start_resume.ic'}",
+        coarse = self.folder / f"{self.name}_coarse.ic"
+        self.state.replace(coarse)
+        lines += [f".include {coarse}",
                   ".control", "set num_threads=1", "set wr_singlescale",
                   "save " + " ".join(waves),
                   f"tran {STEP:.4e} {START_FINE:.6e} 0 {STEP:.4e}",
@@ -402,6 +413,8 @@ class Start:
 
     def check(self):
         """Resume at the start's own point and return the period's departure from the start's, relative."""
+        if self.period is None:
+            raise RingTableError(f"{self.name} has no fine stretch to check against")
         name = f"{self.name}_check"
         point = (self.band, self.vctrl)
         periods, _, _, moves = run(self.env, [point], name, lambda band, vctrl: self.period, self.loads,
@@ -501,6 +514,7 @@ class RingTable:
         self.tap_delays = {}
         self.moves = {}
         self.starts = {}
+        self.like = like
 
         # Take the loads and a widened bound from a table of the same corner at another temperature
         if like is not None:
@@ -525,7 +539,7 @@ class RingTable:
         if vdda not in self.starts:
             name = self.name if vdda is None else f"{self.name}_{vdda:.4f}V"
             self.starts[vdda] = Start(self.env, name, self.loads, self.temp, self.vdd, self.netlist, self.folder,
-                                      vdda)
+                                      vdda, fine=vdda is None and self.like is None)
         return self.starts[vdda]
 
     def expected(self, band, vctrl):
