@@ -234,6 +234,11 @@ class Schedule:
         return lines
 
 
+def snapshot(name):
+    """File that a deck's wrnodev writes, which ngspice names in lower case."""
+    return f"{name.lower()}_nodes.ic"
+
+
 def state_file(folder, name):
     """The saved state of a table's full start, which its runs resume from."""
     return Path(folder) / f"{name}_state.ic"
@@ -373,11 +378,11 @@ class Start:
                   *first,
                   f"tran {STEP:.4e} {stop - since:.6e} 0 {tmax:.4e}",
                   f"wrdata {name}.dat " + " ".join(waves),
-                  f"wrnodev {name}.ic",
+                  f"wrnodev {snapshot(name)}",
                   ".endc", ".end"]
         log = spice.run("\n".join(lines) + "\n", self.folder, name)
         self.cpu_s += deck_cpu(self.folder / f"{name}.log")
-        write_state(read_state(self.folder / f"{name}.ic", stop - since), self.folder / f"{name}_resume.ic")
+        write_state(read_state(self.folder / snapshot(name), stop - since), self.folder / f"{name}_resume.ic")
         return log
 
     def fine(self):
@@ -394,11 +399,11 @@ class Start:
                   "save " + " ".join(waves),
                   f"tran {STEP:.4e} {START_FINE:.6e} 0 {STEP:.4e}",
                   f"wrdata {name}.dat " + " ".join(waves),
-                  f"wrnodev {name}.ic",
+                  f"wrnodev {snapshot(name)}",
                   ".endc", ".end"]
         spice.run("\n".join(lines) + "\n", self.folder, name)
         self.cpu_s += deck_cpu(self.folder / f"{name}.log")
-        state = read_state(self.folder / f"{name}.ic", START_FINE)
+        state = read_state(self.folder / snapshot(name), START_FINE)
         write_state(state, self.state)
         t, found_waves, rises = rises_of(self.folder / f"{name}.dat", ["out", "vhdr", "vring"], vdd)
         if rises.size < CHECK_CYCLES + 1:

@@ -176,3 +176,9 @@ def test_a_later_stretch_of_the_sequence_holds_the_past_edges_high():
     hdr_rel = next(line for line in lines if line.startswith("vhdr_rel "))
     assert float(ring_en.split()[7]) == pytest.approx(2e-9)
     assert float(hdr_rel.split()[7]) == pytest.approx(2e-9 + ringtable.RELEASE_CYCLES * 20e-9)
+
+
+def test_wrnodev_files_are_named_in_lower_case():
+    print("ngspice writes wrnodev's file in lower case, so a start at 1.14 V or -40 C must look for that name")
+    assert ringtable.snapshot("grid_1.1400V_bias") == "grid_1.1400v_bias_nodes.ic"
+    assert ringtable.snapshot("ring_-40C_start") == "ring_-40c_start_nodes.ic"
