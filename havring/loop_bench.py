@@ -86,25 +86,28 @@ def lock_point(curve, f_target):
 
 
 def loop_deck(env, band, code, vctrl0, ref_first, pump_on, stop, step, save_all=False, options=OPTIONS,
-              snapshot=None, resume=None, data="loop.dat", tmax=None):
+              snapshot=None, resume=None, data="loop.dat", tmax=None, since=None):
     """Deck of the whole analog part with its logic held at the closing state.
 
     With stop None the deck has no control block, for an interactive session. A snapshot file receives
     every node's voltage at the stop time as .ic lines. A deck that starts afresh raises bias_en, ring_en and
-    hdr_rel in the sequencer's order, and one that resumes from a snapshot starts with all three high and the
-    divider released.
+    hdr_rel in the sequencer's order, and one that resumes a start's later stretch from a snapshot takes the
+    edges after since in its own time. A deck that resumes from a snapshot otherwise starts with all three high
+    and the divider released.
     """
     vdd = env["vdd"]
     period = 1 / F_REF
     levels = {"preset": 0, "preset_sel0": 1, "preset_sel1": 0, "out_en": 1}
     levels |= band_bits(band) | trim_bits(code) | nsel_bits(N_DIV)
-    times = ringtable.sequence_times()
-    driven = {"bias_en": (times["bias_en"], 0, 1), "ring_en": (times["ring_en"], 0, 1),
-              "hdr_rel": (times["hdr_rel"], 0, 1), "mmd_rst": (6e-9, 1, 0)}
-    if resume is not None:
-        # Hold the settled levels through the same buffers, so that every node of the snapshot exists
-        driven = {"bias_en": (1e-12, 1, 1), "ring_en": (1e-12, 1, 1), "hdr_rel": (1e-12, 1, 1),
-                  "mmd_rst": (1e-12, 0, 0)}
+    # Hold the levels already raised through the same buffers, so that every node of the snapshot exists
+    driven = {"mmd_rst": (6e-9, 1, 0) if resume is None else (1e-12, 0, 0)}
+    for name, when in ringtable.sequence_times().items():
+        if resume is None:
+            driven[name] = (when, 0, 1)
+        elif since is not None and when > since:
+            driven[name] = (when - since, 0, 1)
+        else:
+            driven[name] = (1e-12, 1, 1)
     if pump_on is None:
         levels["pump_en"] = 1
     else:
@@ -230,9 +233,17 @@ def ring_settling(env, band, code, vctrl0, step):
     off, run it RING_SETTLE on the fine step from that state, keep its state in resume.ic without the detector's
     and pump's nodes, and return the feedback edges of the fine run."""
     folder = env["dir"]
-    started = ringtable.sequence_times()["hdr_rel"] + ringtable.START_PAST_RELEASE
-    run_loop(env, "loop_start", band=band, code=code, vctrl0=vctrl0, ref_first=1e-3, pump_on=1e-3,
-             stop=started, step=step, snapshot="started.ic", data="loop_start.dat", tmax=ringtable.START_TMAX)
+    times = ringtable.sequence_times()
+    deck = {"band": band, "code": code, "vctrl0": vctrl0, "ref_first": 1e-3, "pump_on": 1e-3, "step": step}
+
+    # Raise the bias with the ring off, then ring_en and hdr_rel, on the full start's step limits
+    biased = times["ring_en"] - ringtable.BIAS_LEAD
+    run_loop(env, "loop_bias", stop=biased, snapshot="biased.ic", data="loop_bias.dat", tmax=ringtable.BIAS_TMAX,
+             **deck)
+    write_snapshot(folder / "biased.ic", folder / "bias_resume.ic", biased)
+    started = times["hdr_rel"] + ringtable.START_PAST_RELEASE - biased
+    run_loop(env, "loop_start", stop=started, snapshot="started.ic", data="loop_start.dat",
+             tmax=ringtable.START_TMAX, resume="bias_resume.ic", since=biased, **deck)
     write_snapshot(folder / "started.ic", folder / "start_resume.ic", started)
     run_loop(env, "loop_settle", band=band, code=code, vctrl0=vctrl0, ref_first=1e-3, pump_on=1e-3,
              stop=RING_SETTLE, step=step, snapshot="settled.ic", resume="start_resume.ic", data="ring_settle.dat")

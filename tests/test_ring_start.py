@@ -182,3 +182,40 @@ def test_wrnodev_files_are_named_in_lower_case():
     print("ngspice writes wrnodev's file in lower case, so a start at 1.14 V or -40 C must look for that name")
     assert ringtable.snapshot("grid_1.1400V_bias") == "grid_1.1400v_bias_nodes.ic"
     assert ringtable.snapshot("ring_-40C_start") == "ring_-40c_start_nodes.ic"
+
+
+def loop_source(deck, name):
+    found = re.search(rf"^v{name} {name}_src 0 pwl\((.*)\)$", deck, re.M)
+    assert found, name
+    return [float(value) for value in found.group(1).split()]
+
+
+def test_loop_deck_starts_in_the_sequencers_order(tmp_path):
+    from havring.loop_bench import PORTS, loop_deck
+    print("hdr_rel follows bias_en on the analog part, and a fresh deck raises bias_en, ring_en and hdr_rel in turn")
+    assert PORTS.index("hdr_rel") == PORTS.index("bias_en") + 1
+    env = environment(tmp_path)
+    deck = loop_deck(env, band=9, code=13, vctrl0=0.55, ref_first=1e-3, pump_on=1e-3, stop=None, step=20e-12)
+    times = ringtable.sequence_times()
+    for name in ("bias_en", "ring_en", "hdr_rel"):
+        wave = loop_source(deck, name)
+        assert wave[1] == 0 and wave[2] == pytest.approx(times[name]) and wave[-1] == pytest.approx(1.2)
+    ports = next(line for line in deck.splitlines() if line.startswith("xtop ")).split()[1:-1]
+    assert ports[PORTS.index("hdr_rel")] == "hdr_rel"
+
+
+def test_loop_deck_resumes_the_start_after_the_bias(tmp_path):
+    from havring.loop_bench import loop_deck
+    print("the ring stretch resumed 2 ns before ring_en: bias_en held high, ring_en at 2 ns, hdr_rel 640 ns later")
+    times = ringtable.sequence_times()
+    since = times["ring_en"] - 2e-9
+    deck = loop_deck(environment(tmp_path), band=9, code=13, vctrl0=0.55, ref_first=1e-3, pump_on=1e-3, stop=None,
+                     step=20e-12, resume="bias_resume.ic", since=since)
+    assert ".include bias_resume.ic" in deck
+    assert loop_source(deck, "bias_en")[1] == pytest.approx(1.2)
+    assert loop_source(deck, "ring_en")[2] == pytest.approx(2e-9)
+    assert loop_source(deck, "hdr_rel")[2] == pytest.approx(times["hdr_rel"] - since)
+    held = loop_deck(environment(tmp_path), band=9, code=13, vctrl0=0.55, ref_first=1e-3, pump_on=None, stop=None,
+                     step=20e-12, resume="resume.ic")
+    for name in ("bias_en", "ring_en", "hdr_rel"):
+        assert loop_source(held, name)[1] == pytest.approx(1.2)
