@@ -270,6 +270,16 @@ Comparator trip points under kickback
 Gain window at the corner's own taps
    With the window taken at the corner's vtl and vth, kvco_min_ratio at ff_cold fell to 0.689, because vth there is 0.715 V and the last analog slice is fully on in the slow bands. A narrower or longer switch conducts more in this kit, so the switch cannot move its turn-on higher. The weakest slice's capacitor went from 1 C_u to about 1.1 C_u (1.7 µm side), which needs more conductance to switch and so turns on nearer vth. kvco_min_ratio is now 0.933, 0.893 and 0.815 and kvco_max_ratio 1.230, 1.246 and 1.190 at tt, ss_hot and ff_cold (``ring`` bench). Larger slices were tried and steepened the top of the window at ss_hot (1.5 C_u: 1.358), and a wider second slice dropped band 31 at ss_hot to 0.741.
 
+Full start in the power-up order
+   The sequencer raises bias_en, then ring_en 34 reference cycles later and hdr_rel 32 cycles after ring_en (``ringtable.RELEASE_CYCLES``), and hdr_rel puts the header gate filter in (Header gate filter (built, not adopted), below). A deck that raised ring_en a few nanoseconds after an operating point with the filter in would read its ring about 5% fast, and a start from bias_en in every deck would add 1.3 µs of transient to each. Every corner's ring table therefore starts the ring once in the sequencer's order (``ringtable.Start``), and every ring deck resumes from its saved end with bias_en, ring_en and hdr_rel high from the first step.
+
+   The start runs the ring fixture (bias, twin ring and driver with the dividers' loads) at band 15 with the control on vmid, in three decks. The first raises bias_en at 1 ns with the ring off, on a 1 ns step limit, and stops 2 ns before ring_en. Its operating point, with the enables at their held levels (bias on, ring off), gives the taps as before. The second resumes from that state on a 200 ps step limit, raises ring_en and hdr_rel, and stops 10 ns after the release. The third resumes on the 20 ps step for 40 ns, and its mean period over the last 16 cycles is the start's own. Each state is kept by ngspice's ``wrnodev`` and read back as ``.ic`` lines, as in the loop bench's check run, without the devices' internal nodes and the nodes that the next deck's sources drive. A start at another supply (supply pushing) or temperature (the model's ring at -40 and 125 °C) leaves out the third deck, because the decks that resume from it wait 40 ns on the fine step before their first window. That wait follows a step of band and control from the start's point: from band 15 at vmid to band 0 at 0.40 V the period still read 0.04% short 20 ns after the resume at tt, so the first window of every resumed run waits 40 ns, in place of the 70 ns after a fresh start.
+
+   The loop bench's transistor ring starts the whole analog part in the same order, on the 200 ps step limit up to 10 ns past the release, and then runs 200 ns on the fine step, in place of 300 ns from an operating point, before the check run resumes from its state. The kick run of the jitter estimate resumes from the model bench's corner start.
+
+Step limit of the full start
+   Up to the release the ring's edges, not the step limit, set the step: a start with one step limit throughout took 66, 61 and 135 s of CPU at 100 ps, 500 ps and 20 ps, on the loaded machine (hand runs at tt, extracted ring, bias with the hdr_rel pin and no filter). Looser tolerances (reltol 2e-3 or 3e-3, trtol 15, chgtol 1e-13) saved under 20%, moved the ring's rail by up to 5 mV or stopped on a step too small, and gear with trtol 50 stopped the ring, so none is used. Over the 20 ns after the release the 500 ps start gave vhdr within 6 µV and the ring's rail within 1 mV of the 20 ps start.
+
 Transistor loop
 ---------------
 

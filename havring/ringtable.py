@@ -41,16 +41,19 @@ BIAS_TMAX = 1e-9
 BIAS_LEAD = 2e-9
 START_PAST_RELEASE = 10e-9
 START_FINE = 40e-9
-START_BAND = 15
+
+# The start runs band 0, the walk's first band, with every load switch off. A run resumed from it only turns
+# switches on, while one resumed from band 15 at band 0 left the plates of the switches it turned off to
+# settle over hundreds of nanoseconds and read bands 0 to 9 up to 0.07% slow at tt.
+START_BAND = 0
 
 # A resumed run's first window follows a step of band and control from the start's point, which moves vring
-# and with it the header's gate. From band 15 at vmid to band 0 at 0.40 V the period still read 0.04% short
-# 20 ns after the resume at tt, so the first window waits 40 ns.
+# and with it the header's gate, whose time constant is near 10 ns
 RESUME_SETTLE = 40e-9
 
-# The resumed ring must give the start's period within CHECK_LIMIT at the start's own point
+# The start's period and the check of a resumed ring against it are taken over this many cycles, which
+# holds the error of timing the end edges on the 20 ps step to a few ppm
 CHECK_CYCLES = 16
-CHECK_LIMIT = 1e-4
 
 # Nodes that a resumed deck drives itself, which its state leaves to the sources
 DRIVEN = re.compile(r"^(vdda|vddd|vbias|vctrl|fine_on\d|coarse_on\d|\w+_src)$")
@@ -272,6 +275,8 @@ def read_state(path, time_s):
             state[node] = float(value)
         except ValueError:
             raise RingTableError(f"unreadable voltage in {path}: {line!r}") from None
+        if not np.isfinite(state[node]):
+            raise RingTableError(f"{path} holds {value} on {node}")
     if not state:
         raise RingTableError(f"{path} holds no node")
     return state
