@@ -313,8 +313,8 @@ def rises_of(path, names, vdd):
 class Start:
     """A full start of the fixture in the macro's power-up order, kept as a state that runs resume from.
 
-    Two coarse runs raise bias_en, then ring_en and hdr_rel, at the sequencer's times with the ring at
-    START_BAND and the control on vmid. With fine, a run on the fine step resumes from their end for
+    Two coarse runs raise bias_en, then ring_en and hdr_rel, at the sequencer's times with the ring at its band
+    (START_BAND unless given) and the control on vmid. With fine, a run on the fine step resumes from their end for
     START_FINE, and its period over the last CHECK_CYCLES cycles is the start's own. The last run's end state
     is kept in state_file(folder, name). A start at another supply or temperature leaves out the fine run,
     because the runs that resume from it wait RESUME_SETTLE on the fine step before their first window.
@@ -509,7 +509,8 @@ class RingTable:
     A probe run measures band 0 and band 31 at the top of the control range, which bounds the period of
     every point by interpolation in band, so each measuring window can hold a fixed number of periods.
     A table made like another skips the probe and takes the other's loads and a wider bound, and starts its
-    own ring. An analog supply given to measure starts the ring once more at that supply.
+    own ring. An analog supply given to measure starts the ring once more at that supply, at the band of the
+    first point measured there.
     """
 
     def __init__(self, env, name, temp=None, vdd=None, netlist=None, folder=None, v_top=0.75, like=None):
@@ -544,12 +545,13 @@ class RingTable:
                     self.vdd, netlist, self.folder, start=self.start, settle=PROBE_SETTLE)[0]
         self.ends = (found[ends[0]], found[ends[1]])
 
-    def start_at(self, vdda):
-        """The full start at an analog supply (None for the corner's), run once and kept."""
+    def start_at(self, vdda, band=START_BAND):
+        """The full start at an analog supply (None for the corner's), run once at the band first asked for and
+        kept."""
         if vdda not in self.starts:
             name = self.name if vdda is None else f"{self.name}_{vdda:.4f}V"
             self.starts[vdda] = Start(self.env, name, self.loads, self.temp, self.vdd, self.netlist, self.folder,
-                                      vdda, fine=vdda is None and self.like is None)
+                                      vdda, band, fine=vdda is None and self.like is None)
         return self.starts[vdda]
 
     def expected(self, band, vctrl):
@@ -589,7 +591,9 @@ class RingTable:
         chunks = [order[first:first + per_run] for first in range(0, len(order), per_run)]
         header_at(self.env, self.temp, self.folder)
 
-        start = self.start_at(vdda)
+        # A start at another supply runs at the band of the first point, which its decks then reach with no
+        # step of band, and a faster band costs its start more CPU
+        start = self.start_at(vdda, START_BAND if vdda is None else order[0][0])
 
         def chunk_run(index, chunk):
             return lambda: run(self.env, chunk, f"{name}_{index}", self.expected, self.loads, self.temp, self.vdd,
