@@ -271,14 +271,20 @@ Gain window at the corner's own taps
    With the window taken at the corner's vtl and vth, kvco_min_ratio at ff_cold fell to 0.689, because vth there is 0.715 V and the last analog slice is fully on in the slow bands. A narrower or longer switch conducts more in this kit, so the switch cannot move its turn-on higher. The weakest slice's capacitor went from 1 C_u to about 1.1 C_u (1.7 µm side), which needs more conductance to switch and so turns on nearer vth. kvco_min_ratio is now 0.933, 0.893 and 0.815 and kvco_max_ratio 1.230, 1.246 and 1.190 at tt, ss_hot and ff_cold (``ring`` bench). Larger slices were tried and steepened the top of the window at ss_hot (1.5 C_u: 1.358), and a wider second slice dropped band 31 at ss_hot to 0.741.
 
 Full start in the power-up order
-   The sequencer raises bias_en, then ring_en 34 reference cycles later and hdr_rel 32 cycles after ring_en (``ringtable.RELEASE_CYCLES``), and hdr_rel puts the header gate filter in (Header gate filter (built, not adopted), below). A deck that raised ring_en a few nanoseconds after an operating point with the filter in would read its ring about 5% fast, and a start from bias_en in every deck would add 1.3 µs of transient to each. Every corner's ring table therefore starts the ring once in the sequencer's order (``ringtable.Start``), and every ring deck resumes from its saved end with bias_en, ring_en and hdr_rel high from the first step.
+   The sequencer raises bias_en, then ring_en 34 reference cycles later and hdr_rel 32 cycles after ring_en (``ringtable.RELEASE_CYCLES``), and hdr_rel puts the header gate filter in (Header gate filter (built, not adopted), below). A deck that raised ring_en a few nanoseconds after an operating point with the filter in would read its ring about 5% fast, and a start from bias_en in every deck would add 1.3 µs of transient to each. Every ring table therefore starts the ring once in the sequencer's order (``ringtable.Start``), and every ring deck resumes from the saved end of that start with bias_en, ring_en and hdr_rel high from its first step. A deck that holds the ring off keeps its own operating point.
 
-   The start runs the ring fixture (bias, twin ring and driver with the dividers' loads) at band 15 with the control on vmid, in three decks. The first raises bias_en at 1 ns with the ring off, on a 1 ns step limit, and stops 2 ns before ring_en. Its operating point, with the enables at their held levels (bias on, ring off), gives the taps as before. The second resumes from that state on a 200 ps step limit, raises ring_en and hdr_rel, and stops 10 ns after the release. The third resumes on the 20 ps step for 40 ns, and its mean period over the last 16 cycles is the start's own. Each state is kept by ngspice's ``wrnodev`` and read back as ``.ic`` lines, as in the loop bench's check run, without the devices' internal nodes and the nodes that the next deck's sources drive. A start at another supply (supply pushing) or temperature (the model's ring at -40 and 125 °C) leaves out the third deck, because the decks that resume from it wait 40 ns on the fine step before their first window. That wait follows a step of band and control from the start's point: from band 15 at vmid to band 0 at 0.40 V the period still read 0.04% short 20 ns after the resume at tt, so the first window of every resumed run waits 40 ns, in place of the 70 ns after a fresh start.
+   The start runs the ring fixture (bias, twin ring and driver with the dividers' loads) at band 0 with the control on vmid, in three decks. The first raises bias_en at 1 ns with the ring off, on a 1 ns step limit, and stops 2 ns before ring_en. Its operating point, with the enables at their held levels (bias on, ring off), gives the taps as before. The second resumes from that state on a 200 ps step limit, raises ring_en and hdr_rel, and stops 10 ns after the release. The third resumes on the 20 ps step for 40 ns, and its mean period over the last 16 cycles is the start's own. Each state is kept by ngspice's ``wrnodev`` and read back as ``.ic`` lines, as in the loop bench's check run, without the devices' internal nodes and the nodes that the next deck's sources drive. A start at another supply (supply pushing) or temperature (the model's ring at -40 and 125 °C) leaves out the third deck, because the decks that resume from it wait 40 ns on the fine step before their first window, over three of the header gate's 10 ns time constant. A start at another supply runs at the band of the point that it serves.
 
-   The loop bench's transistor ring starts the whole analog part in the same order, on the 200 ps step limit up to 10 ns past the release, and then runs 200 ns on the fine step, in place of 300 ns from an operating point, before the check run resumes from its state. The kick run of the jitter estimate resumes from the model bench's corner start.
+   Band 0 is the walk's first band and has every load switch off, so a run that resumes from it only turns switches on. A first version started at band 15. Its runs that began at band 0 turned six switches off, whose plates then settled over hundreds of nanoseconds, and bands 0 to 9 read up to 0.07% slow against the bench before, with f_high 1643.88 against 1644.89 MHz and twin_pull 0.4807 against 0.4760 (``signoff sim signoff/havring.toml ring --corner tt`` on commit 1441024, extracted ring).
+
+   The loop bench's transistor ring starts the whole analog part in the same order and on the same step limits at the table's lock point, and then runs 200 ns on the fine step, in place of 300 ns from an operating point, before the check run resumes from its state. The kick run of the jitter estimate resumes from the model bench's corner start.
+
+   The own rows resume_match (ring bench) and resume_match_model (model bench) hold a ring resumed at the start's own point, after the usual 40 ns, to within 0.01% of the start's period over 16 cycles. With the bias as it stands (hdr_rel pin, no filter) the ring bench gave -0.00042% at tt, and every other figure within the digits of the README's table except three (``signoff sim signoff/havring.toml ring --corner tt --samples 0`` on commit 483e711 against ``signoff sim signoff/havring.toml ring --corner tt`` on commit 568ecc2, extracted ring, both on this machine). Every point of the table moved by up to 400 ppm, because its ring has run 650 ns at band 0 rather than 70 ns from an operating point and the 20 ps steps fall differently on its edges. That moved kvco_min_ratio from 0.7756 to 0.7768 and kvco_max_ratio from 1.1623 to 1.1642, and f_high from 1644.89 to 1645.26 MHz. The pushed decks of that run followed a step from band 0 and moved the least header drop from 0.3185 to 0.3172 V and supply_pushing from 3.05 to 3.15 %/V.
+
+   The start costs about three times the 70 ns start of a run that it replaces, so the benches' CPU rises. The ring bench at tt took 675 s of CPU against 446 s, of which the three starts took 286 s (101 s at the corner's supply, of which 91 s is the ring's stretch up to the release, and 92 and 86 s at the pushed supplies) and the check 8 s, while its table, pull and push runs took 60 s less. A mismatch sample took 203 and 232 s against 144 to 154 s (two samples of the band-15 version, which run one start each).
 
 Step limit of the full start
-   Up to the release the ring's edges, not the step limit, set the step: a start with one step limit throughout took 66, 61 and 135 s of CPU at 100 ps, 500 ps and 20 ps, on the loaded machine (hand runs at tt, extracted ring, bias with the hdr_rel pin and no filter). Looser tolerances (reltol 2e-3 or 3e-3, trtol 15, chgtol 1e-13) saved under 20%, moved the ring's rail by up to 5 mV or stopped on a step too small, and gear with trtol 50 stopped the ring, so none is used. Over the 20 ns after the release the 500 ps start gave vhdr within 6 µV and the ring's rail within 1 mV of the 20 ps start.
+   Up to the release the ring's edges, not the step limit, set the step: a start with one step limit throughout took 66, 61 and 135 s of CPU at 100 ps, 500 ps and 20 ps on the loaded machine (hand runs at tt, extracted ring, bias with the hdr_rel pin and no filter). Looser tolerances (reltol 2e-3 or 3e-3, trtol 15, chgtol 1e-13) saved under 20%, moved the ring's rail by up to 5 mV or stopped on a step too small, and gear with trtol 50 stopped the ring, so none is used. Over the 20 ns after the release the 500 ps start gave vhdr within 6 µV and the ring's rail within 1 mV of the 20 ps start. With a stand-in of the filter in a scratch copy of the bias (400 kΩ, 20 pF and an ideal switch across the resistor while hdr_rel is low, no boost), the start on the step limits above gave 1224.491 ps and vhdr 0.682705 V at band 15, and the start on the 20 ps step throughout 1224.513 ps and 0.682706 V, and a ring resumed from each matched its start within 0.0009%.
 
 Transistor loop
 ---------------
