@@ -281,6 +281,8 @@ Full start in the power-up order
 
    The own rows resume_match (ring bench) and resume_match_model (model bench) hold a ring resumed at the start's own point, after the usual 40 ns, to within 0.01% of the start's period over 16 cycles. With the bias as it stands (hdr_rel pin, no filter) the ring bench gave -0.00042% at tt, and every other figure within the digits of the README's table except three (``signoff sim signoff/havring.toml ring --corner tt --samples 0`` on commit 483e711 against ``signoff sim signoff/havring.toml ring --corner tt`` on commit 568ecc2, extracted ring, both on this machine). Every point of the table moved by up to 400 ppm, because its ring has run 650 ns at band 0 rather than 70 ns from an operating point and the 20 ps steps fall differently on its edges. That moved kvco_min_ratio from 0.7756 to 0.7768 and kvco_max_ratio from 1.1623 to 1.1642, and f_high from 1644.89 to 1645.26 MHz. The pushed decks of that run followed a step from band 0 and moved the least header drop from 0.3185 to 0.3172 V and supply_pushing from 3.05 to 3.15 %/V.
 
+   The model bench at tt gave resume_match_model -0.00042%, lock_time 16.64 µs, bw_min 1.935 MHz, peaking 1.15 dB, clk_out overspeed 0.44% and jitter 50.38 ps, against 16.68 µs, 1.93 MHz, 1.15 dB, 0.44% and 50.27 ps in run (E), but bw_max 2.41 MHz against 2.50 MHz (``signoff sim signoff/havring.toml model --corner tt`` on commit 483e711). The bandwidth follows the trim code that the logic takes from whole counts of the table's periods at vlo and vhi, and the moved points are the likely cause; the model bench was not run on the tree before on this machine to confirm it. The kick run's period settled within 0.0062% by 37 ns, its first check.
+
    The start costs about three times the 70 ns start of a run that it replaces, so the benches' CPU rises. The ring bench at tt took 675 s of CPU against 446 s, of which the three starts took 286 s (101 s at the corner's supply, of which 91 s is the ring's stretch up to the release, and 92 and 86 s at the pushed supplies) and the check 8 s, while its table, pull and push runs took 60 s less. A mismatch sample took 203 and 232 s against 144 to 154 s (two samples of the band-15 version, which run one start each).
 
 Step limit of the full start
