@@ -279,11 +279,16 @@ Full start in the power-up order
 
    The loop bench's transistor ring starts the whole analog part in the same order and on the same step limits at the table's lock point, and then runs 200 ns on the fine step, in place of 300 ns from an operating point, before the check run resumes from its state. The kick run of the jitter estimate resumes from the model bench's corner start.
 
-   The own rows resume_match (ring bench) and resume_match_model (model bench) hold a ring resumed at the start's own point, after the usual 40 ns, to within 0.01% of the start's period over 16 cycles. With the bias as it stands (hdr_rel pin, no filter) the ring bench gave -0.00042% at tt, and every other figure within the digits of the README's table except three (``signoff sim signoff/havring.toml ring --corner tt --samples 0`` on commit 483e711 against ``signoff sim signoff/havring.toml ring --corner tt`` on commit 568ecc2, extracted ring, both on this machine). Every point of the table moved by up to 400 ppm, because its ring has run 650 ns at band 0 rather than 70 ns from an operating point and the 20 ps steps fall differently on its edges. That moved kvco_min_ratio from 0.7756 to 0.7768 and kvco_max_ratio from 1.1623 to 1.1642, and f_high from 1644.89 to 1645.26 MHz. The pushed decks of that run followed a step from band 0 and moved the least header drop from 0.3185 to 0.3172 V and supply_pushing from 3.05 to 3.15 %/V.
+   The own rows resume_match (ring bench) and resume_match_model (model bench) hold a ring resumed at the start's own point, after the usual 40 ns, to within 0.01% of the start's period over 16 cycles. With the bias as it stands (hdr_rel pin, no filter) the ring bench gave -0.00042% at tt and met every row (``signoff sim signoff/havring.toml ring --corner tt --samples 0`` on commit 65cd504, extracted ring). Against ``signoff sim signoff/havring.toml ring --corner tt`` on commit 568ecc2, run on the same machine, the taps and unit capacitances are unchanged, and every point of the table moved by up to 400 ppm, because its ring has run 650 ns at band 0 rather than 70 ns from an operating point and the 20 ps steps fall differently on its edges. Three figures moved past the digits of the README's table: kvco_min_ratio from 0.7756 to 0.7768, kvco_max_ratio from 1.1623 to 1.1642 and the least header drop from 0.3185 to 0.3181 V. f_high read 1645.26 against 1644.89 MHz, supply_pushing 3.07 against 3.05 %/V and twin_pull 0.4760 against 0.4760.
 
    The model bench at tt gave resume_match_model -0.00042%, lock_time 16.64 µs, bw_min 1.935 MHz, peaking 1.15 dB, clk_out overspeed 0.44% and jitter 50.38 ps, against 16.68 µs, 1.93 MHz, 1.15 dB, 0.44% and 50.27 ps in run (E), but bw_max 2.41 MHz against 2.50 MHz (``signoff sim signoff/havring.toml model --corner tt`` on commit 483e711). The bandwidth follows the trim code that the logic takes from whole counts of the table's periods at vlo and vhi, and the moved points are the likely cause; the model bench was not run on the tree before on this machine to confirm it. The kick run's period settled within 0.0062% by 37 ns, its first check.
 
-   The start costs about three times the 70 ns start of a run that it replaces, so the benches' CPU rises. The ring bench at tt took 675 s of CPU against 446 s, of which the three starts took 286 s (101 s at the corner's supply, of which 91 s is the ring's stretch up to the release, and 92 and 86 s at the pushed supplies) and the check 8 s, while its table, pull and push runs took 60 s less. A mismatch sample took 203 and 232 s against 144 to 154 s (two samples of the band-15 version, which run one start each).
+   The start costs more than the 70 ns starts that it replaces, so the benches' CPU rises. In the ring bench at tt on commit 65cd504 the three starts took 252 s of CPU (112 s at the corner's supply, of which 104 s is the ring's stretch up to the release at band 0, and 65 and 67 s at the pushed supplies at band 15) and the check 7 s, while the table, pull and push runs took about 60 s less than before, so the bench took 635 s against 446 s. The model bench at tt took 1,305 s against 960 s in run (E), with 462 s in its five starts, all at band 0 on commit 483e711. A mismatch sample of the ring bench took 203 and 232 s against 144 to 154 s (two samples of the band-15 version on commit 1441024, one start each). The loop and spur benches were not run.
+
+Band steps with the header gate filter
+   A run resumed at another band or control voltage moves vring, which couples through the header's gate-drain capacitance onto vhdr, and with the filter in that move settles over the filter's 8 µs. Every resumed run logs, at each point, vhdr's mean move from the start's and the period's change from the first to the last cycle of the window (``resume_moves.csv`` and the figures resume_vhdr_move_mv and resume_drift_ppm of the ring bench). Without the filter vhdr moved by at most 0.10 mV at tt, and the change over a window, up to 0.13%, is the control step's own settling (Parts left as they were, below), in the ring and model benches at tt on commit 483e711.
+
+   The same was run by hand at tt on a scratch copy of the bias with a stand-in of the filter (400 kΩ and 20 pF, an ideal switch across the resistor while hdr_rel is low, no boost), from a start at band 0 and vmid, through band 0 at 0.40 and 0.75 V, band 15 at vmid and band 31 at 0.75 and 0.40 V, 8 cycles a window. vhdr moved by at most 31 µV, and the periods differed from the same run without the filter by -0.034% (band 15 at vmid), +0.024% (band 31 at 0.75 V), +0.034% (band 31 at 0.40 V), -0.009% (band 0 at 0.40 V) and -0.057% (band 0 at 0.75 V). With the stand-in the check read +0.019% at band 0 and so would fail resume_match, against +0.0008% from a start at band 15. The start's fine stretch held 655.65 ps from its second window of 8 cycles on, while the check resumed from its end rose to 655.81 ps about 25 ns in. Without the filter both ended at 655.84 ps. The cause was not found, and the check must be run again on the filter that is merged.
 
 Step limit of the full start
    Up to the release the ring's edges, not the step limit, set the step: a start with one step limit throughout took 66, 61 and 135 s of CPU at 100 ps, 500 ps and 20 ps on the loaded machine (hand runs at tt, extracted ring, bias with the hdr_rel pin and no filter). Looser tolerances (reltol 2e-3 or 3e-3, trtol 15, chgtol 1e-13) saved under 20%, moved the ring's rail by up to 5 mV or stopped on a step too small, and gear with trtol 50 stopped the ring, so none is used. Over the 20 ns after the release the 500 ps start gave vhdr within 6 µV and the ring's rail within 1 mV of the 20 ps start. With a stand-in of the filter in a scratch copy of the bias (400 kΩ, 20 pF and an ideal switch across the resistor while hdr_rel is low, no boost), the start on the step limits above gave 1224.491 ps and vhdr 0.682705 V at band 15, and the start on the 20 ps step throughout 1224.513 ps and 0.682706 V, and a ring resumed from each matched its start within 0.0009%.
@@ -691,7 +696,7 @@ Bias noise on the ring's header (open)
 Header gate filter (built, not adopted)
    The filter was then built into the bias block on a branch that was not kept, so the elements below are the record from which it must be rebuilt: XRF, 400 kΩ of rppd from the diode's gate to vhdr, four 5 pF cap_cmim plates from vhdr to vdda, a balanced 20 µm NMOS and PMOS bypass across XRF, a boost that slews the 20 pF while a one-finger header copy is short of half its final current, and a timer (XCT, 2.4 pF, charged from a copy of ibp) that holds the bypass on for 1.1 to 2.0 µs after bias_en, past the ring's enable. The model bench at tt on that branch gives 16.2 ps (ring 14.9 ps, header and bias 6.1 ps, pump 1.1 ps, control node 1.0 ps), with every other model row held (lock_time 16.66 µs, bandwidth 1.89 to 2.44 MHz, clk_out overspeed 0.50%), and its loop bench at tt holds lock (static phase 8.4 ps, duty 44.2%). The bias bench brings the header within 0.25% of its final current by 0.64 µs at tt, ss_hot, ff_cold and ss at -40 °C and 1.14 V. The filter is not in the macro yet, for three reasons:
 
-   * When the ring starts, the header's gate charge moves vhdr by 6.3 mV at tt, about 6% of the header's current, and with the bypass open that shift decays over the filter's 8 µs. The power-up sequence enables the ring while the bypass holds, but the ring, model and loop benches start from an operating point with the bypass open and raise ring_en a few nanoseconds in. Their rings then run about 5% fast (f_high 1731 against 1645 MHz and f_low 580 against 551 MHz at tt, 790 MHz at ff_cold against the 800 MHz limit), so every ring figure would describe a state that the macro never has. The benches must first raise bias_en before ring_en as the sequencer does.
+   * When the ring starts, the header's gate charge moves vhdr by 6.3 mV at tt, about 6% of the header's current, and with the bypass open that shift decays over the filter's 8 µs. The power-up sequence enables the ring while the bypass holds, but the ring, model and loop benches start from an operating point with the bypass open and raise ring_en a few nanoseconds in. Their rings then run about 5% fast (f_high 1731 against 1645 MHz and f_low 580 against 551 MHz at tt, 790 MHz at ff_cold against the 800 MHz limit), so every ring figure would describe a state that the macro never has. The benches must first raise bias_en before ring_en as the sequencer does, and they now do (Full start in the power-up order, above).
    * From about 20 kHz to 10 MHz the header's gate follows vdda through the 20 pF, so the header's current moves 21 to 23 %/V with vdda against 5 to 10 %/V without the filter (hand AC deck of the bias block with one header copy). That is about 16 to 19 %/V of ring frequency for supply noise in the loop's band, which the drift case, fed from DC tables, does not see.
    * The filter adds about 15,000 µm² of MIM. A MOS capacitor of a seventh of the area was rejected, because its gate current through 400 kΩ would move vhdr by about 2 mV.
 
