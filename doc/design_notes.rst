@@ -283,7 +283,7 @@ Full start in the power-up order
 
    The model bench at tt gave resume_match_model -0.00042%, lock_time 16.64 µs, bw_min 1.935 MHz, peaking 1.15 dB, clk_out overspeed 0.44% and jitter 50.38 ps, against 16.68 µs, 1.93 MHz, 1.15 dB, 0.44% and 50.27 ps in run (E), but bw_max 2.41 MHz against 2.50 MHz (``signoff sim signoff/havring.toml model --corner tt`` on commit 483e711). The bandwidth follows the trim code that the logic takes from whole counts of the table's periods at vlo and vhi, and the moved points are the likely cause; the model bench was not run on the tree before on this machine to confirm it. The kick run's period settled within 0.0062% by 37 ns, its first check.
 
-   The start costs more than the 70 ns starts that it replaces, so the benches' CPU rises. In the ring bench at tt on commit 65cd504 the three starts took 252 s of CPU (112 s at the corner's supply, of which 104 s is the ring's stretch up to the release at band 0, and 65 and 67 s at the pushed supplies at band 15) and the check 7 s, while the table, pull and push runs took about 60 s less than before, so the bench took 635 s against 446 s. The model bench at tt took 1,305 s against 960 s in run (E), with 462 s in its five starts, all at band 0 on commit 483e711. A mismatch sample of the ring bench took 203 and 232 s against 144 to 154 s (two samples of the band-15 version on commit 1441024, one start each). The loop and spur benches were not run.
+   The start costs more than the 70 ns starts that it replaces, so the benches' CPU rises. In the ring bench at tt on commit 65cd504 the three starts took 252 s of CPU (112 s at the corner's supply, of which 104 s is the ring's stretch up to the release at band 0, and 65 and 67 s at the pushed supplies at band 15) and the check 7 s, while the table, pull and push runs took about 60 s less than before, so the bench took 635 s against 446 s. The model bench at tt took 1,305 s with 462 s in its five starts, all at band 0 on commit 483e711, against 960 s in run (E) under CI's own load, and it was not run on the tree before on this machine. A mismatch sample of the ring bench took 203 and 232 s against 144 to 154 s (two samples of the band-15 version on commit 1441024, one start each). The loop and spur benches were not run.
 
 Band steps with the header gate filter
    A run resumed at another band or control voltage moves vring, which couples through the header's gate-drain capacitance onto vhdr, and with the filter in that move settles over the filter's 8 µs. Every resumed run logs, at each point, vhdr's mean move from the start's and the period's change from the first to the last cycle of the window (``resume_moves.csv`` and the figures resume_vhdr_move_mv and resume_drift_ppm of the ring bench). Without the filter vhdr moved by at most 0.10 mV at tt, and the change over a window, up to 0.13%, is the control step's own settling (Parts left as they were, below), in the ring and model benches at tt on commit 483e711.

@@ -27,8 +27,8 @@ STOP_MAX = 3.2e-6
 LOCK_CYCLES = 20
 CHECK_CYCLES = 10
 CHECK_STEP = 0.5e-9
-# The whole analog part starts in the sequencer's order on the full start's coarse step limit, and then runs
-# RING_SETTLE on the fine step from that state with the pump and reference off
+# The whole analog part starts in the sequencer's order on the full start's coarse step limits, and then runs
+# RING_SETTLE on the fine step from START_LEAD before the release with the pump and reference off
 RING_SETTLE = 200e-9
 SETTLE_WINDOW = 4
 # The restarted run's first feedback edge comes at least this long after its start, so that the buffers of the
@@ -230,23 +230,25 @@ def write_snapshot(source, target, time_s, restarted=RESTARTED):
 
 def ring_settling(env, band, code, vctrl0, step):
     """Start the whole analog part in the sequencer's order at the table's lock point with the pump and reference
-    off, run it RING_SETTLE on the fine step from that state, keep its state in resume.ic without the detector's
-    and pump's nodes, and return the feedback edges of the fine run."""
+    off, run it RING_SETTLE on the fine step through the release, keep its state in resume.ic without the
+    detector's and pump's nodes, and return the feedback edges of the fine run."""
     folder = env["dir"]
     times = ringtable.sequence_times()
     deck = {"band": band, "code": code, "vctrl0": vctrl0, "ref_first": 1e-3, "pump_on": 1e-3, "step": step}
 
-    # Raise the bias with the ring off, then ring_en and hdr_rel, on the full start's step limits
+    # Raise the bias with the ring off, then ring_en, on the full start's step limits
     biased = times["ring_en"] - ringtable.BIAS_LEAD
     run_loop(env, "loop_bias", stop=biased, snapshot="biased.ic", data="loop_bias.dat", tmax=ringtable.BIAS_TMAX,
              **deck)
     write_snapshot(folder / "biased.ic", folder / "bias_resume.ic", biased)
-    started = times["hdr_rel"] + ringtable.START_PAST_RELEASE - biased
-    run_loop(env, "loop_start", stop=started, snapshot="started.ic", data="loop_start.dat",
+    started = times["hdr_rel"] - ringtable.START_LEAD
+    run_loop(env, "loop_start", stop=started - biased, snapshot="started.ic", data="loop_start.dat",
              tmax=ringtable.START_TMAX, resume="bias_resume.ic", since=biased, **deck)
-    write_snapshot(folder / "started.ic", folder / "start_resume.ic", started)
-    run_loop(env, "loop_settle", band=band, code=code, vctrl0=vctrl0, ref_first=1e-3, pump_on=1e-3,
-             stop=RING_SETTLE, step=step, snapshot="settled.ic", resume="start_resume.ic", data="ring_settle.dat")
+    write_snapshot(folder / "started.ic", folder / "start_resume.ic", started - biased)
+
+    # Raise hdr_rel on the fine step and settle
+    run_loop(env, "loop_settle", stop=RING_SETTLE, snapshot="settled.ic", data="ring_settle.dat",
+             resume="start_resume.ic", since=started, **deck)
     t, waves = read_loop(folder, "ring_settle.dat")
     edges = measure.crossings(t, waves["fb"], env["vdd"] / 2, "rise")
     write_snapshot(folder / "settled.ic", folder / "resume.ic", RING_SETTLE)

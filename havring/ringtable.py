@@ -33,14 +33,16 @@ REF_PERIOD = 20e-9
 RING_EN_CYCLES = 34
 RELEASE_CYCLES = 32
 
-# The full start runs on coarse step limits up to a little past the release, because the ring is off before
-# ring_en and only the header's mean load on vhdr matters up to the release. Its last stretch is rerun on
-# the fine step from that state, and its period over the last CHECK_CYCLES cycles is the start's own.
+# The full start runs on coarse step limits up to START_LEAD before the release, because the ring is off
+# before ring_en and only the header's mean load on vhdr matters up to the release. Its last stretch runs on
+# the fine step from that state through the release, and its period over the last CHECK_CYCLES cycles is
+# the start's own. With a stand-in of the filter, a fine stretch that began 10 ns after the release kept the
+# coarse run's error in vhdr, and a ring resumed from its end read 0.019% slow against it at band 0.
 START_TMAX = 200e-12
 BIAS_TMAX = 1e-9
 BIAS_LEAD = 2e-9
-START_PAST_RELEASE = 10e-9
-START_FINE = 40e-9
+START_LEAD = 20e-9
+START_FINE = 60e-9
 
 # The start runs band 0, the walk's first band, with every load switch off. A run resumed from it only turns
 # switches on, while one resumed from band 15 at band 0 left the plates of the switches it turned off to
@@ -313,15 +315,14 @@ def rises_of(path, names, vdd):
 class Start:
     """A full start of the fixture in the macro's power-up order, kept as a state that runs resume from.
 
-    Two coarse runs raise bias_en, then ring_en and hdr_rel, at the sequencer's times with the ring at its band
-    (START_BAND unless given) and the control on vmid. With fine, a run on the fine step resumes from their end for
-    START_FINE, and its period over the last CHECK_CYCLES cycles is the start's own. The last run's end state
-    is kept in state_file(folder, name). A start at another supply or temperature leaves out the fine run,
-    because the runs that resume from it wait RESUME_SETTLE on the fine step before their first window.
+    Two coarse runs raise bias_en and then ring_en at the sequencer's times with the ring at its band
+    (START_BAND unless given) and the control on vmid, up to START_LEAD before the release. A run on the fine
+    step resumes from their end, raises hdr_rel and runs START_FINE in all, and its period over the last
+    CHECK_CYCLES cycles is the start's own. Its end state is kept in state_file(folder, name).
     """
 
     def __init__(self, env, name, loads, temp=None, vdd=None, netlist=None, folder=None, vdda=None,
-                 band=START_BAND, fine=True):
+                 band=START_BAND):
         self.env = env
         self.name = name
         self.vdd = env["vdd"] if vdd is None else vdd
@@ -333,10 +334,7 @@ class Start:
         self.loads = loads
         self.state = state_file(self.folder, name)
         self.cpu_s = 0.0
-        self.period = None
-        self.coarse(self.power_up())
-        if fine:
-            self.fine()
+        self.fine(self.coarse(self.power_up()))
 
     def deck(self, title, enables, since=0.0):
         return fixture(self.env, title, self.loads, self.vdd, self.netlist, self.header, self.vdda, enables, since)
@@ -356,15 +354,11 @@ class Start:
         return stop
 
     def coarse(self, since):
-        """Resume the bias, raise ring_en and hdr_rel and run a little past the release. Without the fine stretch
-        this end is the start's state."""
-        name = f"{self.name}_start"
-        stop = sequence_times()["hdr_rel"] + START_PAST_RELEASE
-        self.coarse_run(name, "twin ring full start {self.name}, ring", since, stop, START_TMAX,
+        """Resume the bias, raise ring_en and run up to START_LEAD before the release."""
+        stop = sequence_times()["hdr_rel"] - START_LEAD
+        self.coarse_run(f"{self.name}_start", "twin ring full start {self.name}, ring", since, stop, START_TMAX,
                         resume=self.folder / f"{self.name}_bias_resume.ic")
-        (self.folder / f"{name}_resume.ic").replace(self.state)
-        t, waves, _ = rises_of(self.folder / f"{name}.dat", ["out", "vhdr", "vring"], self.vdd)
-        self.vhdr = float(np.mean(waves["vhdr"][t >= t[-1] - START_PAST_RELEASE / 2]))
+        return stop
 
     def coarse_run(self, name, title, since, stop, tmax, first=(), resume=None):
         """One stretch of the sequence from since to stop in the sequencer's time, with the control on vmid,
@@ -390,16 +384,14 @@ class Start:
         write_state(read_state(self.folder / snapshot(name), stop - since), self.folder / f"{name}_resume.ic")
         return log
 
-    def fine(self):
-        """Resume on the fine step, measure the start's period and keep its end state."""
+    def fine(self, since):
+        """Resume on the fine step, raise hdr_rel, measure the start's period and keep its end state."""
         vdd = self.vdd
         name = f"{self.name}_settle"
         waves = ["v(ring_out)", "v(vhdr)", "v(xring.vring)"]
-        lines = [self.deck(f"twin ring full start {self.name}, fine stretch", "running")]
+        lines = [self.deck(f"twin ring full start {self.name}, fine stretch", "sequence", since)]
         lines += point_sources(self.band, self.vctrl, vdd)
-        coarse = self.folder / f"{self.name}_coarse.ic"
-        self.state.replace(coarse)
-        lines += [f".include {coarse}",
+        lines += [f".include {self.folder / f'{self.name}_start_resume.ic'}",
                   ".control", "set num_threads=1", "set wr_singlescale",
                   "save " + " ".join(waves),
                   f"tran {STEP:.4e} {START_FINE:.6e} 0 {STEP:.4e}",
@@ -423,8 +415,6 @@ class Start:
 
     def check(self):
         """Resume at the start's own point and return the period's departure from the start's, relative."""
-        if self.period is None:
-            raise RingTableError(f"{self.name} has no fine stretch to check against")
         name = f"{self.name}_check"
         point = (self.band, self.vctrl)
         periods, _, _, moves = run(self.env, [point], name, lambda band, vctrl: self.period, self.loads,
@@ -525,7 +515,6 @@ class RingTable:
         self.tap_delays = {}
         self.moves = {}
         self.starts = {}
-        self.like = like
 
         # Take the loads and a widened bound from a table of the same corner at another temperature
         if like is not None:
@@ -551,7 +540,7 @@ class RingTable:
         if vdda not in self.starts:
             name = self.name if vdda is None else f"{self.name}_{vdda:.4f}V"
             self.starts[vdda] = Start(self.env, name, self.loads, self.temp, self.vdd, self.netlist, self.folder,
-                                      vdda, band, fine=vdda is None and self.like is None)
+                                      vdda, band)
         return self.starts[vdda]
 
     def expected(self, band, vctrl):
