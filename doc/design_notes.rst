@@ -273,22 +273,22 @@ Gain window at the corner's own taps
 Full start in the power-up order
    The sequencer raises bias_en, then ring_en 34 reference cycles later and hdr_rel 32 cycles after ring_en (``ringtable.RELEASE_CYCLES``), and hdr_rel puts the header gate filter in (Header gate filter (built, not adopted), below). A deck that raised ring_en a few nanoseconds after an operating point with the filter in would read its ring about 5% fast, and a start from bias_en in every deck would add 1.3 µs of transient to each. Every ring table therefore starts the ring once in the sequencer's order (``ringtable.Start``), and every ring deck resumes from the saved end of that start with bias_en, ring_en and hdr_rel high from its first step. A deck that holds the ring off keeps its own operating point.
 
-   The start runs the ring fixture (bias, twin ring and driver with the dividers' loads) at band 0 with the control on vmid, in three decks. The first raises bias_en at 1 ns with the ring off, on a 1 ns step limit, and stops 2 ns before ring_en. Its operating point, with the enables at their held levels (bias on, ring off), gives the taps as before. The second resumes from that state on a 200 ps step limit, raises ring_en and hdr_rel, and stops 10 ns after the release. The third resumes on the 20 ps step for 40 ns, and its mean period over the last 16 cycles is the start's own. Each state is kept by ngspice's ``wrnodev`` and read back as ``.ic`` lines, as in the loop bench's check run, without the devices' internal nodes and the nodes that the next deck's sources drive. A start at another supply (supply pushing) or temperature (the model's ring at -40 and 125 °C) leaves out the third deck, because the decks that resume from it wait 40 ns on the fine step before their first window, over three of the header gate's 10 ns time constant. A start at another supply runs at the band of the point that it serves.
+   The start runs the ring fixture (bias, twin ring and driver with the dividers' loads) at band 0 with the control on vmid, in three decks. The first raises bias_en at 1 ns with the ring off, on a 1 ns step limit, and stops 2 ns before ring_en. Its operating point, with the enables at their held levels (bias on, ring off), gives the taps as before. The second resumes from that state on a 200 ps step limit, raises ring_en, and stops 20 ns before the release. The third resumes on the 20 ps step, raises hdr_rel 20 ns in and runs 60 ns in all, and its mean period over the last 16 cycles is the start's own. Each state is kept by ngspice's ``wrnodev`` and read back as ``.ic`` lines, as in the loop bench's check run, without the nodes that the next deck's sources drive. A deck that resumes waits 40 ns on the fine step before its first window, over three of the header gate's 10 ns time constant. A supply (supply pushing) or temperature (the model's ring at -40 and 125 °C) other than the corner's has its own start, and a start at another supply runs at the band of the point that it serves.
 
    Band 0 is the walk's first band and has every load switch off, so a run that resumes from it only turns switches on. A first version started at band 15. Its runs that began at band 0 turned six switches off, whose plates then settled over hundreds of nanoseconds, and bands 0 to 9 read up to 0.07% slow against the bench before, with f_high 1643.88 against 1644.89 MHz and twin_pull 0.4807 against 0.4760 (``signoff sim signoff/havring.toml ring --corner tt`` on commit 1441024, extracted ring).
 
    The loop bench's transistor ring starts the whole analog part in the same order and on the same step limits at the table's lock point, and then runs 200 ns on the fine step, in place of 300 ns from an operating point, before the check run resumes from its state. The kick run of the jitter estimate resumes from the model bench's corner start.
 
-   The own rows resume_match (ring bench) and resume_match_model (model bench) hold a ring resumed at the start's own point, after the usual 40 ns, to within 0.01% of the start's period over 16 cycles. With the bias as it stands (hdr_rel pin, no filter) the ring bench gave -0.00042% at tt and met every row (``signoff sim signoff/havring.toml ring --corner tt --samples 0`` on commit 65cd504, extracted ring). Against ``signoff sim signoff/havring.toml ring --corner tt`` on commit 568ecc2, run on the same machine, the taps and unit capacitances are unchanged, and every point of the table moved by up to 400 ppm, because its ring has run 650 ns at band 0 rather than 70 ns from an operating point and the 20 ps steps fall differently on its edges. Three figures moved past the digits of the README's table: kvco_min_ratio from 0.7756 to 0.7768, kvco_max_ratio from 1.1623 to 1.1642 and the least header drop from 0.3185 to 0.3181 V. f_high read 1645.26 against 1644.89 MHz, supply_pushing 3.07 against 3.05 %/V and twin_pull 0.4760 against 0.4760.
+   The own rows resume_match (ring bench) and resume_match_model (model bench) hold a ring resumed at the start's own point, after the usual 40 ns, to within 0.01% of the start's period over 16 cycles. With the bias as it stands (hdr_rel pin, no filter) the ring bench gave -0.00088% at tt and met every row (``signoff sim signoff/havring.toml ring --corner tt --samples 0`` on commit fc3e095, extracted ring). Against ``signoff sim signoff/havring.toml ring --corner tt`` on commit 568ecc2, run on the same machine, the taps and unit capacitances are unchanged, and every point of the table moved by up to about 400 ppm, because its ring has run 650 ns at band 0 rather than 70 ns from an operating point and the 20 ps steps fall differently on its edges. Five figures moved past the digits of the README's table: kvco_min_ratio from 0.7756 to 0.7746, kvco_max_ratio from 1.1623 to 1.1605, supply_pushing from 3.05 to 3.00 %/V, the least header drop from 0.3185 to 0.3182 V and twin_pull from 0.4760 to 0.4766. f_high read 1645.26 against 1644.89 MHz and the fast band 1723.79 against 1724.50 MHz.
 
    The model bench at tt gave resume_match_model -0.00042%, lock_time 16.64 µs, bw_min 1.935 MHz, peaking 1.15 dB, clk_out overspeed 0.44% and jitter 50.38 ps, against 16.68 µs, 1.93 MHz, 1.15 dB, 0.44% and 50.27 ps in run (E), but bw_max 2.41 MHz against 2.50 MHz (``signoff sim signoff/havring.toml model --corner tt`` on commit 483e711). The bandwidth follows the trim code that the logic takes from whole counts of the table's periods at vlo and vhi, and the moved points are the likely cause; the model bench was not run on the tree before on this machine to confirm it. The kick run's period settled within 0.0062% by 37 ns, its first check.
 
-   The start costs more than the 70 ns starts that it replaces, so the benches' CPU rises. In the ring bench at tt on commit 65cd504 the three starts took 252 s of CPU (112 s at the corner's supply, of which 104 s is the ring's stretch up to the release at band 0, and 65 and 67 s at the pushed supplies at band 15) and the check 7 s, while the table, pull and push runs took about 60 s less than before, so the bench took 635 s against 446 s. The model bench at tt took 1,305 s with 462 s in its five starts, all at band 0 on commit 483e711, against 960 s in run (E) under CI's own load, and it was not run on the tree before on this machine. A mismatch sample of the ring bench took 203 and 232 s against 144 to 154 s (two samples of the band-15 version on commit 1441024, one start each). The loop and spur benches were not run.
+   The start costs more than the 70 ns starts that it replaces, so the benches' CPU rises. In the ring bench at tt on commit fc3e095 the three starts took 217 s of CPU (94 s at the corner's supply, of which 83 s is the ring's coarse stretch at band 0, and 57 and 58 s at the pushed supplies at band 15) and the check 9 s, while the table, pull and push runs took about 65 s less than before, so the bench took 608 s against 446 s. The model bench at tt took 1,305 s with 462 s in its five starts, all at band 0 on commit 483e711, against 960 s in run (E) under CI's own load, and it was not run on the tree before on this machine. A mismatch sample of the ring bench took 203 and 232 s against 144 to 154 s (two samples of the band-15 version on commit 1441024, one start each). The loop and spur benches were not run.
 
 Band steps with the header gate filter
    A run resumed at another band or control voltage moves vring, which couples through the header's gate-drain capacitance onto vhdr, and with the filter in that move settles over the filter's 8 µs. Every resumed run logs, at each point, vhdr's mean move from the start's and the period's change from the first to the last cycle of the window (``resume_moves.csv`` and the figures resume_vhdr_move_mv and resume_drift_ppm of the ring bench). Without the filter vhdr moved by at most 0.10 mV at tt, and the change over a window, up to 0.13%, is the control step's own settling (Parts left as they were, below), in the ring and model benches at tt on commit 483e711.
 
-   The same was run by hand at tt on a scratch copy of the bias with a stand-in of the filter (400 kΩ and 20 pF, an ideal switch across the resistor while hdr_rel is low, no boost), from a start at band 0 and vmid, through band 0 at 0.40 and 0.75 V, band 15 at vmid and band 31 at 0.75 and 0.40 V, 8 cycles a window. vhdr moved by at most 31 µV, and the periods differed from the same run without the filter by -0.034% (band 15 at vmid), +0.024% (band 31 at 0.75 V), +0.034% (band 31 at 0.40 V), -0.009% (band 0 at 0.40 V) and -0.057% (band 0 at 0.75 V). With the stand-in the check read +0.019% at band 0 and so would fail resume_match, against +0.0008% from a start at band 15. The start's fine stretch held 655.65 ps from its second window of 8 cycles on, while the check resumed from its end rose to 655.81 ps about 25 ns in. Without the filter both ended at 655.84 ps. The cause was not found, and the check must be run again on the filter that is merged.
+   The same was run by hand at tt on a scratch copy of the bias with a stand-in of the filter (400 kΩ and 20 pF, an ideal switch across the resistor while hdr_rel is low, no boost), from a start at band 0 and vmid, through band 0 at 0.40 and 0.75 V, band 15 at vmid and band 31 at 0.75 and 0.40 V, 8 cycles a window. vhdr moved by at most 31 µV, and the periods differed from the same run without the filter by -0.034% (band 15 at vmid), +0.024% (band 31 at 0.75 V), +0.034% (band 31 at 0.40 V), -0.009% (band 0 at 0.40 V) and -0.057% (band 0 at 0.75 V). With the stand-in and a fine stretch that began 10 ns after the release, the check read +0.019% at band 0 and would have failed resume_match: the fine stretch held 655.65 ps from its second window of 8 cycles on, while the check resumed from its end rose to 655.81 ps about 25 ns in, and without the filter both ended at 655.84 ps. The filter most likely kept the error that the coarse run had left in vhdr. With the fine stretch from 20 ns before the release, as now, the check read +0.0069% with the stand-in and -0.0009% without it, and the starts gave 655.777 and 655.844 ps. The margin with the filter is small, so the check must be run again on the filter that is merged.
 
 Step limit of the full start
    Up to the release the ring's edges, not the step limit, set the step: a start with one step limit throughout took 66, 61 and 135 s of CPU at 100 ps, 500 ps and 20 ps on the loaded machine (hand runs at tt, extracted ring, bias with the hdr_rel pin and no filter). Looser tolerances (reltol 2e-3 or 3e-3, trtol 15, chgtol 1e-13) saved under 20%, moved the ring's rail by up to 5 mV or stopped on a step too small, and gear with trtol 50 stopped the ring, so none is used. Over the 20 ns after the release the 500 ps start gave vhdr within 6 µV and the ring's rail within 1 mV of the 20 ps start. With a stand-in of the filter in a scratch copy of the bias (400 kΩ, 20 pF and an ideal switch across the resistor while hdr_rel is low, no boost), the start on the step limits above gave 1224.491 ps and vhdr 0.682705 V at band 15, and the start on the 20 ps step throughout 1224.513 ps and 0.682706 V, and a ring resumed from each matched its start within 0.0009%.
