@@ -286,7 +286,7 @@ Full start in the power-up order
    The start costs more than the 70 ns starts that it replaces, so the benches' CPU rises. In the ring bench at tt on commit fc3e095 the three starts took 217 s of CPU (94 s at the corner's supply, of which 83 s is the ring's coarse stretch at band 0, and 57 and 58 s at the pushed supplies at band 15) and the check 9 s, while the table, pull and push runs took about 65 s less than before, so the bench took 608 s against 446 s. The model bench at tt took 1,305 s with 462 s in its five starts, all at band 0 on commit 483e711, against 960 s in run (E) under CI's own load, and it was not run on the tree before on this machine. A mismatch sample of the ring bench took 203 and 232 s against 144 to 154 s (two samples of the band-15 version on commit 1441024, one start each). The loop and spur benches were not run.
 
 Band steps with the header gate filter
-   A run resumed at another band or control voltage moves vring, which couples through the header's gate-drain capacitance onto vhdr, and with the filter in that move settles over the filter's 8 µs. Every resumed run logs, at each point, vhdr's mean move from the start's and the period's change from the first to the last cycle of the window (``resume_moves.csv`` and the figures resume_vhdr_move_mv and resume_drift_ppm of the ring bench). Without the filter vhdr moved by at most 0.10 mV at tt, and the change over a window, up to 0.13%, is the control step's own settling (Parts left as they were, below), in the ring and model benches at tt on commit 483e711.
+   A run resumed at another band or control voltage moves vring, which couples through the header's gate-drain capacitance onto vhdr, and with the filter in that move settles over the filter's 8 µs. Every resumed run logs, at each point, vhdr's mean move from the start's and the period's change from the first to the last cycle of the window (``resume_moves.csv`` and the figures resume_vhdr_move_mv and resume_drift_ppm of the ring bench). Without the filter vhdr moved by at most 0.10 mV at tt, and the change over a window, up to 0.13%, is the control step's own settling (Parts left as they were, below), in the ring bench at tt on commit fc3e095 and the model bench at tt on commit 483e711.
 
    The same was run by hand at tt on a scratch copy of the bias with a stand-in of the filter (400 kΩ and 20 pF, an ideal switch across the resistor while hdr_rel is low, no boost), from a start at band 0 and vmid, through band 0 at 0.40 and 0.75 V, band 15 at vmid and band 31 at 0.75 and 0.40 V, 8 cycles a window. vhdr moved by at most 31 µV, and the periods differed from the same run without the filter by -0.034% (band 15 at vmid), +0.024% (band 31 at 0.75 V), +0.034% (band 31 at 0.40 V), -0.009% (band 0 at 0.40 V) and -0.057% (band 0 at 0.75 V). With the stand-in and a fine stretch that began 10 ns after the release, the check read +0.019% at band 0 and would have failed resume_match: the fine stretch held 655.65 ps from its second window of 8 cycles on, while the check resumed from its end rose to 655.81 ps about 25 ns in, and without the filter both ended at 655.84 ps. The filter most likely kept the error that the coarse run had left in vhdr. With the fine stretch from 20 ns before the release, as now, the check read +0.0069% with the stand-in and -0.0009% without it, and the starts gave 655.777 and 655.844 ps. The margin with the filter is small, so the check must be run again on the filter that is merged.
 
