@@ -281,12 +281,12 @@ Full start in the power-up order
 
    The own rows resume_match (ring bench) and resume_match_model (model bench) hold a ring resumed at the start's own point, after the usual 40 ns, to within 0.01% of the start's period over 16 cycles. With the bias as it stands (hdr_rel pin, no filter) the ring bench gave -0.00088% at tt and met every row (``signoff sim signoff/havring.toml ring --corner tt --samples 0`` on commit fc3e095, extracted ring). Against ``signoff sim signoff/havring.toml ring --corner tt`` on commit 568ecc2, run on the same machine, the taps and unit capacitances are unchanged, and every point of the table moved by up to about 400 ppm, because its ring has run 650 ns at band 0 rather than 70 ns from an operating point and the 20 ps steps fall differently on its edges. Five figures moved past the digits of the README's table: kvco_min_ratio from 0.7756 to 0.7746, kvco_max_ratio from 1.1623 to 1.1605, supply_pushing from 3.05 to 3.00 %/V, the least header drop from 0.3185 to 0.3182 V and twin_pull from 0.4760 to 0.4766. f_high read 1645.26 against 1644.89 MHz and the fast band 1723.79 against 1724.50 MHz.
 
-   The model bench at tt gave resume_match_model -0.00042%, lock_time 16.64 µs, bw_min 1.935 MHz, peaking 1.15 dB, clk_out overspeed 0.44% and jitter 50.38 ps, against 16.68 µs, 1.93 MHz, 1.15 dB, 0.44% and 50.27 ps in run (E), but bw_max 2.41 MHz against 2.50 MHz (``signoff sim signoff/havring.toml model --corner tt`` on commit 483e711). The bandwidth follows the trim code that the logic takes from whole counts of the table's periods at vlo and vhi, and the moved points are the likely cause; the model bench was not run on the tree before on this machine to confirm it. The kick run's period settled within 0.0062% by 37 ns, its first check.
+   The model bench at tt gave resume_match_model -0.00088%, lock_time 16.62 µs, bw_min 1.933 MHz, peaking 1.15 dB, clk_out overspeed 0.44%, supply pushing 2.81 %/V and jitter 50.37 ps, against 16.68 µs, 1.93 MHz, 1.15 dB, 0.44%, 2.88 %/V and 50.27 ps in run (E), but bw_max 2.41 MHz against 2.50 MHz (``signoff sim signoff/havring.toml model --corner tt`` on commit c9b5209). The bandwidth follows the trim code that the logic takes from whole counts of the table's periods at vlo and vhi, and the moved points are the likely cause. The model bench was not run on the tree before on this machine to confirm it. The kick run's period settled within 0.0058% by 37 ns, its first check.
 
-   The start costs more than the 70 ns starts that it replaces, so the benches' CPU rises. In the ring bench at tt on commit fc3e095 the three starts took 217 s of CPU (94 s at the corner's supply, of which 83 s is the ring's coarse stretch at band 0, and 57 and 58 s at the pushed supplies at band 15) and the check 9 s, while the table, pull and push runs took about 65 s less than before, so the bench took 608 s against 446 s. The model bench at tt took 1,305 s with 462 s in its five starts, all at band 0 on commit 483e711, against 960 s in run (E) under CI's own load, and it was not run on the tree before on this machine. A mismatch sample of the ring bench took 203 and 232 s against 144 to 154 s (two samples of the band-15 version on commit 1441024, one start each). The loop and spur benches were not run.
+   The start costs more than the 70 ns starts that it replaces, so the benches' CPU rises. In the ring bench at tt on commit fc3e095 the three starts took 217 s of CPU (94 s at the corner's supply, of which 83 s is the ring's coarse stretch at band 0, and 57 and 58 s at the pushed supplies at band 15) and the check 9 s, while the table, pull and push runs took about 65 s less than before, so the bench took 608 s against 446 s. The model bench at tt took 1,519 s with 519 s in its five starts (on commit c9b5209), against 960 s in run (E) under CI's own load, and it was not run on the tree before on this machine. A mismatch sample of the ring bench took 203 and 232 s against 144 to 154 s (two samples of the band-15 version on commit 1441024, one start each). The loop and spur benches were not run.
 
 Band steps with the header gate filter
-   A run resumed at another band or control voltage moves vring, which couples through the header's gate-drain capacitance onto vhdr, and with the filter in that move settles over the filter's 8 µs. Every resumed run logs, at each point, vhdr's mean move from the start's and the period's change from the first to the last cycle of the window (``resume_moves.csv`` and the figures resume_vhdr_move_mv and resume_drift_ppm of the ring bench). Without the filter vhdr moved by at most 0.10 mV at tt, and the change over a window, up to 0.13%, is the control step's own settling (Parts left as they were, below), in the ring bench at tt on commit fc3e095 and the model bench at tt on commit 483e711.
+   A run resumed at another band or control voltage moves vring, which couples through the header's gate-drain capacitance onto vhdr, and with the filter in that move settles over the filter's 8 µs. Every resumed run logs, at each point, vhdr's mean move from the start's and the period's change from the first to the last cycle of the window (``resume_moves.csv`` and the figures resume_vhdr_move_mv and resume_drift_ppm of the ring bench). Without the filter vhdr moved by at most 0.10 mV at tt, and the change over a window, up to 0.13%, is the control step's own settling (Parts left as they were, below), in the ring bench at tt on commit fc3e095 and the model bench at tt on commit c9b5209.
 
    The same was run by hand at tt on a scratch copy of the bias with a stand-in of the filter (400 kΩ and 20 pF, an ideal switch across the resistor while hdr_rel is low, no boost), from a start at band 0 and vmid, through band 0 at 0.40 and 0.75 V, band 15 at vmid and band 31 at 0.75 and 0.40 V, 8 cycles a window. vhdr moved by at most 31 µV, and the periods differed from the same run without the filter by -0.034% (band 15 at vmid), +0.024% (band 31 at 0.75 V), +0.034% (band 31 at 0.40 V), -0.009% (band 0 at 0.40 V) and -0.057% (band 0 at 0.75 V). With the stand-in and a fine stretch that began 10 ns after the release, the check read +0.019% at band 0 and would have failed resume_match: the fine stretch held 655.65 ps from its second window of 8 cycles on, while the check resumed from its end rose to 655.81 ps about 25 ns in, and without the filter both ended at 655.84 ps. The filter most likely kept the error that the coarse run had left in vhdr. With the fine stretch from 20 ns before the release, as now, the check read +0.0069% with the stand-in and -0.0009% without it, and the starts gave 655.777 and 655.844 ps. The margin with the filter is small, so the check must be run again on the filter that is merged.
 
