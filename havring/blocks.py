@@ -291,14 +291,18 @@ def ring_tables(env, log):
     periods = []
     tables = {env["temp"]: corner}
 
+    # Each other temperature starts its own ring inside its own thread
     def measured(temp, bands):
-        table = tables.get(temp) or ringtable.RingTable(env, f"ring_{temp:g}C", temp=temp, v_top=V_TOP, like=corner)
         points = [(band, v) for band in bands for v in grid]
 
         # Keep the driver's tap delays at the corner's own temperature
-        if table is corner:
-            return lambda: table.measure(points, tap_delays=True)[0]
-        return lambda: table.measure(points)
+        if temp in tables:
+            return lambda: tables[temp].measure(points, tap_delays=True)[0]
+
+        def other():
+            tables[temp] = ringtable.RingTable(env, f"ring_{temp:g}C", temp=temp, v_top=V_TOP, like=corner)
+            return tables[temp].measure(points)
+        return other
 
     # Measure the three temperatures side by side
     found_by_temp = spice.parallel([measured(temp, bands) for temp, bands in zip(temps, band_lists)])
@@ -322,8 +326,21 @@ def ring_tables(env, log):
     pushing = (1 / pushed[1] - 1 / pushed[-1]) * middle[band] / (2 * PUSH_STEP * env["vdd"])
     log(f"supply pushing at band {band}, vmid: {pushing:+.4f} per volt; driver taps {delays * 1e12:.1f} ps")
 
+    # Resume at the start's own point, and log vhdr's move and the drift over the resumed windows
+    resumed, _ = corner.start.check()
+    moves = {key: move for item in tables.values() for key, move in item.moves.items()}
+    worst_move = max(moves, key=lambda key: abs(moves[key]["vhdr_v"]))
+    worst_drift = max(moves, key=lambda key: abs(moves[key]["drift"]))
+    log(f"resumed at the start's point: {resumed * 100:+.5f}% from the start's period; over the corner's windows "
+        f"vhdr moved up to {moves[worst_move]['vhdr_v'] * 1e3:+.3f} mV from its start ({worst_move[0]}, band "
+        f"{worst_move[1]}) and the period drifted up to {moves[worst_drift]['drift'] * 1e6:+.0f} ppm ({worst_drift[0]}, "
+        f"band {worst_drift[1]})")
+    starts = [start for item in tables.values() for start in item.starts.values()]
+    log("full starts: " + ", ".join(f"{start.name} {start.cpu_s:.1f} s" for start in starts) + " of CPU")
+    resume = {"resume_error_pct": resumed * 100, "start_cpu_s": sum(start.cpu_s for start in starts)}
+
     fastest = 1 / min(row[0] for row in periods[0])
-    return ring, {name: taps[name] for name in ringtable.TAPS}, pushing, delays, fastest, table.loads
+    return ring, {name: taps[name] for name in ringtable.TAPS}, pushing, delays, fastest, table.loads, resume
 
 
 # Filter
@@ -960,7 +977,8 @@ def measure_all(env, log):
     tables = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "f_ref_hz": F_REF}
     figures = {}
 
-    ring, taps, pushing, tap_delay, fastest, loads = ring_tables(env, log)
+    ring, taps, pushing, tap_delay, fastest, loads, resume = ring_tables(env, log)
+    figures |= resume
     tables |= {"ring": ring, "supply_pushing_per_v": pushing, "taps": taps}
     def filter_and_comparators():
         fitted = filter_fit(env, log)
