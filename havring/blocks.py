@@ -21,6 +21,17 @@ PUMP_CODE_IDLE = 16
 PUMP_PLATEAU = 2.5e-9
 SHORT_OFFSET = 0.5e-9
 PUSH_STEP = 0.02
+
+# Supply step of the drift case, taken on the transistor ring with the header's gate filter in
+SUPPLY_STEP = 0.05
+STEP_EDGE = 1e-9
+STEP_SETTLE = 60e-9
+STEP_CYCLES = 16
+STEP_AFTER = 2e-9
+# The header's gate settles back over the filter's time constant, near 10 us, which a deck with the header
+# alone and its drain held at the ring's rail follows to the end
+FILTER_RUN = 80e-6
+FILTER_STEP = 20e-9
 # Up to about the reference, above which the resistor's own capacitance leaves the three-element model
 FILTER_BAND = (1e4, 3e7)
 V_TOP = 0.8
@@ -335,15 +346,103 @@ def ring_tables(env, log):
         f"vhdr moved up to {moves[worst_move]['vhdr_v'] * 1e3:+.3f} mV from its start ({worst_move[0]}, band "
         f"{worst_move[1]}) and the period drifted up to {moves[worst_drift]['drift'] * 1e6:+.0f} ppm ({worst_drift[0]}, "
         f"band {worst_drift[1]})")
+    step = supply_step(env, table, point, pushing, log)
+
     starts = [start for item in tables.values() for start in item.starts.values()]
     log("full starts: " + ", ".join(f"{start.name} {start.cpu_s:.1f} s" for start in starts) + " of CPU")
-    resume = {"resume_error_pct": resumed * 100, "start_cpu_s": sum(start.cpu_s for start in starts)}
+    resume = {"resume_error_pct": resumed * 100, "start_cpu_s": sum(start.cpu_s for start in starts),
+              "step_up_pct_per_v": step["up_per_v"] * 100, "step_down_pct_per_v": step["down_per_v"] * 100,
+              "step_settle_us": step["settle_s"] * 1e6}
 
     fastest = 1 / min(row[0] for row in periods[0])
-    return ring, {name: taps[name] for name in ringtable.TAPS}, pushing, delays, fastest, table.loads, resume
+    return (ring, {name: taps[name] for name in ringtable.TAPS}, pushing, delays, fastest, table.loads, resume,
+            step)
 
 
 # Filter
+
+def step_deck(env, table, point, level, name):
+    """The corner's ring resumed at one point with vdda stepped to level times the corner's supply, and its
+    frequency before and after the step over STEP_CYCLES cycles each."""
+    vdd = env["vdd"]
+    start = table.start
+    period = table.expected(*point)
+    before = (STEP_SETTLE, STEP_SETTLE + (STEP_CYCLES + 1) * period)
+    when = before[1] + STEP_EDGE
+    after = (when + STEP_EDGE + STEP_AFTER, when + STEP_EDGE + STEP_AFTER + (STEP_CYCLES + 1) * period)
+    supply = f"pwl(0 {vdd:g} {when:.6e} {vdd:g} {when + STEP_EDGE:.6e} {vdd * level:.6g})"
+    lines = [ringtable.fixture(env, f"twin ring supply step {name}", table.loads, vdd, table.netlist,
+                               start.header, supply)]
+    lines += ringtable.point_sources(*point, vdd)
+    lines += [f".include {start.state}",
+              ".control", "set num_threads=1", "set wr_singlescale", "save v(ring_out)",
+              f"tran {STEP:.4e} {after[1]:.6e} 0 {STEP:.4e}",
+              f"wrdata {name}.dat v(ring_out)", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", table.folder, name)
+    t, waves = spice.read_wrdata(table.folder / f"{name}.dat", ["out"])
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    t, out = t[keep], waves["out"][keep]
+    level_v = (out.max() + out.min()) / 2
+    return measure.frequency(t, out, level_v, *before), measure.frequency(t, out, level_v, *after)
+
+
+def filter_settling(env, rail, level, log):
+    """Time constant of the header's current after a supply step, from the bias block and one header with its
+    drain held at the ring's rail."""
+    vdd = env["vdd"]
+    name = f"filter_step_{'up' if level > 1 else 'down'}"
+    when = 1e-6
+    supply = f"pwl(0 {vdd:g} {when:.6e} {vdd:g} {when + STEP_EDGE:.6e} {vdd * level:.6g})"
+    lines = [spice.preamble(env, "header current after a supply step", options=OPTIONS),
+             f"vdda vdda 0 {supply}", f"vbench vbench 0 {vdd}",
+             "xbias vdda 0 vbench vbench ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             f"cibp ibp vdda {ringtable.C_IBP:.4g}", f"cibn ibn 0 {ringtable.C_IBN:.4g}",
+             f"xheader drain vhdr vdda vdda {ringtable.header_device()}",
+             f"vhold held 0 {rail:.6f}", "vsense drain held 0",
+             ".control", "set num_threads=1", "set wr_singlescale",
+             f"tran {FILTER_STEP:.4e} {when + FILTER_RUN:.6e} 0 {FILTER_STEP:.4e}",
+             f"wrdata {name}.dat i(vsense)", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", env["dir"], name)
+    t, waves = spice.read_wrdata(env["dir"] / f"{name}.dat", ["i"])
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    t, current = t[keep], np.abs(waves["i"][keep])
+    later = t >= when + STEP_EDGE + STEP_AFTER
+    settled = float(np.mean(current[t >= t[-1] - 2e-6]))
+    excess = current[later] - settled
+    if abs(excess[0]) < 1e-6 * settled:
+        raise BlockError(f"{name}: the header's current did not move with the supply")
+    crossed = np.nonzero(np.abs(excess) <= abs(excess[0]) / np.e)[0]
+    if crossed.size == 0 or t[later][-1] - t[later][crossed[0]] < 3 * (t[later][crossed[0]] - t[later][0]):
+        raise BlockError(f"{name}: the header's current has not settled {FILTER_RUN * 1e6:g} us after the step")
+    settle = float(t[later][crossed[0]] - t[later][0])
+    log(f"header after a {100 * (level - 1):+.0f}% supply step: {100 * excess[0] / settled:+.3f}% at first, "
+        f"settling over {settle * 1e6:.2f} us")
+    return settle
+
+
+def supply_step(env, table, point, pushing, log):
+    """The ring's own pushing right after a SUPPLY_STEP step each way, at the loop's band and vmid, against an
+    unstepped run in the same windows, and the time over which it decays to the DC rate."""
+    key = (table.name, point[0], round(float(point[1]), 6))
+    if key not in table.headroom:
+        raise BlockError(f"no rail of the corner's ring at band {point[0]}, {point[1]:.4f} V")
+    rail = env["vdd"] - table.headroom[key]
+    levels = {"flat": 1.0, "up": 1 + SUPPLY_STEP, "down": 1 - SUPPLY_STEP}
+    runs = spice.parallel([lambda name=name, level=level: step_deck(env, table, point, level, f"step_{name}")
+                           for name, level in levels.items()]
+                          + [lambda: filter_settling(env, rail, levels["up"], log)])
+    found = dict(zip(levels, runs[:3]))
+    flat_before, flat_after = found["flat"]
+    step = {}
+    for name in ("up", "down"):
+        before, after = found[name]
+        jump = (after / before) / (flat_after / flat_before) - 1
+        step[f"{name}_per_v"] = jump / ((levels[name] - 1) * env["vdd"])
+        log(f"supply step {name}: the ring jumps {100 * jump:+.3f}% ({100 * step[f'{name}_per_v']:+.1f} %/V) "
+            f"against {100 * pushing:+.1f} %/V at DC; unstepped drift {1e6 * (flat_after / flat_before - 1):+.0f} ppm")
+    step["settle_s"] = runs[3]
+    return step
+
 
 def filter_fit(env, log):
     """Fit R, C1 and C2 from the impedance at vctrl with the pump, ring and comparators attached."""
@@ -977,9 +1076,9 @@ def measure_all(env, log):
     tables = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"], "f_ref_hz": F_REF}
     figures = {}
 
-    ring, taps, pushing, tap_delay, fastest, loads, resume = ring_tables(env, log)
+    ring, taps, pushing, tap_delay, fastest, loads, resume, step = ring_tables(env, log)
     figures |= resume
-    tables |= {"ring": ring, "supply_pushing_per_v": pushing, "taps": taps}
+    tables |= {"ring": ring, "supply_pushing_per_v": pushing, "supply_step": step, "taps": taps}
     def filter_and_comparators():
         fitted = filter_fit(env, log)
         return fitted, comparator_trips(env, taps, fitted["c1_f"] + fitted["c2_f"], log)

@@ -11,7 +11,6 @@ import numpy as np
 from havring import blocks, measure, ringtable, spice
 
 ROOT = Path(__file__).resolve().parents[1]
-TWINRING = ROOT / "analog" / "twinring.sp"
 
 BOLTZMANN = 1.380649e-23
 FREQ_HZ = np.logspace(3, 8, 51)
@@ -236,15 +235,6 @@ def filter_resistors(text):
     return path
 
 
-def header_device(path=TWINRING):
-    """Model and parameters of the ring's header, as drawn in the twin ring's schematic."""
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and words[0].upper() == "XHDR":
-            return " ".join(words[5:])
-    raise LoopNoiseError(f"{path} has no XHDR")
-
-
 # Decks
 
 def _bias_lines(vdd):
@@ -269,7 +259,7 @@ def header_noise(env, vring_v, log):
     vdd = env["vdd"]
     lines = [spice.preamble(env, "header current noise", options=OPTIONS)] + _bias_lines(vdd)
     lines += [f"cibp ibp vdda {ringtable.C_IBP:.4g}", f"cibn ibn 0 {ringtable.C_IBN:.4g}",
-              f"xheader drain vhdr vdda vdda {header_device()}"]
+              f"xheader drain vhdr vdda vdda {ringtable.header_device()}"]
     lines += _ammeter("drain", "vring", vring_v)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set sqrnoise",
               "op", "echo header_dc $&i(vsense) $&v(vhdr)"]

@@ -144,6 +144,16 @@ def tap_loads(env, folder, temp=None, vdd=None, netlist=None):
     return loads
 
 
+def header_device(path=None):
+    """Model and parameters of the ring's header, as drawn in the twin ring's schematic."""
+    path = Path(path or Path(__file__).resolve().parents[1] / "analog" / "twinring.sp")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper() == "XHDR":
+            return " ".join(words[5:])
+    raise RingTableError(f"{path} has no XHDR")
+
+
 def sequence_times():
     """Times at which the sequencer raises bias_en, ring_en and hdr_rel in a full start."""
     ring_en = EN_TIME + RING_EN_CYCLES * REF_PERIOD

@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
+from havring import ringtable
 from havring.loopnoise import (BOLTZMANN, FREQ_HZ, GATE_FREQ_HZ, GATES, LoopNoiseError, device_nodes, echoed,
-                               edge_jitter, filter_impedance, filter_resistors, header_device, path_jitter,
+                               edge_jitter, filter_impedance, filter_resistors, path_jitter,
                                read_spectra, resistor_psd, subckt_lines, transition)
 
 FILTER = """* filter
@@ -174,7 +175,7 @@ def test_device_lines_and_nodes():
 
 
 def test_the_header_copies_the_drawn_size():
-    words = header_device().split()
+    words = ringtable.header_device().split()
     assert words[0] == "sg13_lv_pmos"
     assert "w=224u" in words and "l=1u" in words and "ng=112" in words
 
