@@ -33,10 +33,9 @@ REF_PERIOD = 20e-9
 RING_EN_CYCLES = 34
 RELEASE_CYCLES = 64
 
-# The benches' starts raise ring_en HOLD_CYCLES before the sequencer's release rather than RELEASE_CYCLES,
-# because the ring's 1.3 us at band 0 up to the release cost each start about 200 s of CPU. The bias and the
-# header gate's 32 pF still slew from bias_en to the release over the sequencer's time, with the ring off for
-# longer. The ring bench runs the sequencer's own start once a corner beside it and prints the difference.
+# The benches' starts hold the bypass for HOLD_CYCLES after ring_en, not the sequencer's RELEASE_CYCLES, because
+# the ring's 1.3 us at band 0 up to the sequencer's release cost each start about 200 s of CPU. The ring bench
+# runs the sequencer's own start once a corner beside it and prints the difference of their periods.
 HOLD_CYCLES = 16
 
 # The full start runs on coarse step limits up to START_LEAD before the release, because the ring is off
@@ -161,10 +160,10 @@ def header_device(path=None):
 
 
 def sequence_times(release_cycles=HOLD_CYCLES):
-    """Times at which bias_en, ring_en and hdr_rel rise in a start: hdr_rel at the sequencer's release, and
-    ring_en release_cycles before it, which is the sequencer's own ring_en for RELEASE_CYCLES."""
-    released = EN_TIME + (RING_EN_CYCLES + RELEASE_CYCLES) * REF_PERIOD
-    return {"bias_en": EN_TIME, "ring_en": released - release_cycles * REF_PERIOD, "hdr_rel": released}
+    """Times at which the sequencer raises bias_en, ring_en and hdr_rel in a start, with hdr_rel release_cycles
+    after ring_en."""
+    ring_en = EN_TIME + RING_EN_CYCLES * REF_PERIOD
+    return {"bias_en": EN_TIME, "ring_en": ring_en, "hdr_rel": ring_en + release_cycles * REF_PERIOD}
 
 
 def enable_sources(vdd, mode, since=0.0, release_cycles=HOLD_CYCLES):

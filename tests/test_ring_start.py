@@ -69,13 +69,12 @@ def test_resumed_state_leaves_the_driven_nodes_to_their_sources(tmp_path):
 
 
 def test_sequence_follows_the_sequencer():
-    print("bias_en at 1 ns, hdr_rel 98 reference cycles later, ring_en HOLD_CYCLES before it or 34 cycles after bias_en")
+    print("bias_en at 1 ns, ring_en 34 reference cycles later, hdr_rel HOLD_CYCLES after ring_en, or the given count")
     times = ringtable.sequence_times()
     assert times["bias_en"] == pytest.approx(ringtable.EN_TIME)
-    assert times["hdr_rel"] - times["bias_en"] == pytest.approx(98 * 20e-9)
+    assert times["ring_en"] - times["bias_en"] == pytest.approx(34 * 20e-9)
     assert times["hdr_rel"] - times["ring_en"] == pytest.approx(ringtable.HOLD_CYCLES * 20e-9)
     full = ringtable.sequence_times(ringtable.RELEASE_CYCLES)
-    assert full["ring_en"] - full["bias_en"] == pytest.approx(34 * 20e-9)
     assert full["hdr_rel"] - full["ring_en"] == pytest.approx(64 * 20e-9)
     assert ringtable.HOLD_CYCLES < ringtable.RELEASE_CYCLES
 
