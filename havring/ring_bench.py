@@ -353,17 +353,8 @@ def main():
     print(f"resumed at the start's point: {resumed * 100:+.5f}% from the start's period, vhdr "
           f"{move['vhdr_v'] * 1e3:+.3f} mV from the start's", flush=True)
 
-    # Run the sequencer's own start beside the fixed load, and hold the benches' shorter start against it
-    def sequencer_start():
-        return ringtable.Start(env, "sequencer", table.loads, netlist=table.netlist, folder=table.folder,
-                               release_cycles=ringtable.RELEASE_CYCLES)
-
-    full, (c_fixed, c_node, c_bank) = spice.parallel([sequencer_start, lambda: fixed_load(env, table.loads)])
-    short_error = start.period / full.period - 1
-    print(f"sequencer's start, hdr_rel {ringtable.RELEASE_CYCLES} cycles after ring_en: {full.period * 1e12:.3f} ps, "
-          f"vhdr {full.vhdr:.5f} V, {full.cpu_s:.1f} s of CPU; the benches' start, {ringtable.HOLD_CYCLES} cycles: "
-          f"{short_error * 100:+.4f}% from it", flush=True)
-    spice.figure("hold_start_error_pct", short_error * 100)
+    # Take the fixed load on a stage node from the netlist's own ring
+    c_fixed, c_node, c_bank = fixed_load(env, table.loads)
     print(f"n1a with every switch off {c_node * 1e15:.2f} fF, of which the bank {c_bank * 1e15:.2f} fF", flush=True)
 
     # Sweep every band over the grid
@@ -466,7 +457,6 @@ def main():
     spice.figure("resume_vhdr_move_mv", table.moves[worst_move]["vhdr_v"] * 1e3)
     spice.figure("resume_drift_ppm", table.moves[worst_drift]["drift"] * 1e6)
     spice.figure("start_cpu_s", sum(item.cpu_s for item in starts) + start.check_cpu_s)
-    spice.figure("sequencer_start_cpu_s", full.cpu_s)
     spice.figure("ring_cpu_s", cpu)
 
 

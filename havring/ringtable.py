@@ -33,11 +33,6 @@ REF_PERIOD = 20e-9
 RING_EN_CYCLES = 34
 RELEASE_CYCLES = 64
 
-# The benches' starts hold the bypass for HOLD_CYCLES after ring_en, not the sequencer's RELEASE_CYCLES, because
-# the ring's 1.3 us at band 0 up to the sequencer's release cost each start about 200 s of CPU. The ring bench
-# runs the sequencer's own start once a corner beside it and prints the difference of their periods.
-HOLD_CYCLES = 16
-
 # The full start runs on coarse step limits up to START_LEAD before the release, because the ring is off
 # before ring_en and only the header's mean load on vhdr matters up to the release. Its last stretch runs on
 # the fine step from that state through the release, and its period over the last CHECK_CYCLES cycles is
@@ -159,14 +154,13 @@ def header_device(path=None):
     raise RingTableError(f"{path} has no XHDR")
 
 
-def sequence_times(release_cycles=HOLD_CYCLES):
-    """Times at which the sequencer raises bias_en, ring_en and hdr_rel in a start, with hdr_rel release_cycles
-    after ring_en."""
+def sequence_times():
+    """Times at which the sequencer raises bias_en, ring_en and hdr_rel in a full start."""
     ring_en = EN_TIME + RING_EN_CYCLES * REF_PERIOD
-    return {"bias_en": EN_TIME, "ring_en": ring_en, "hdr_rel": ring_en + release_cycles * REF_PERIOD}
+    return {"bias_en": EN_TIME, "ring_en": ring_en, "hdr_rel": ring_en + RELEASE_CYCLES * REF_PERIOD}
 
 
-def enable_sources(vdd, mode, since=0.0, release_cycles=HOLD_CYCLES):
+def enable_sources(vdd, mode, since=0.0):
     """bias_en, hdr_rel and ring_en through logic buffers.
 
     running holds all three high and held keeps the ring off. sequence raises them in the sequencer's
@@ -178,7 +172,7 @@ def enable_sources(vdd, mode, since=0.0, release_cycles=HOLD_CYCLES):
     if mode not in ("running", "held", "sequence"):
         raise RingTableError(f"unknown enable mode {mode!r}")
     lines = []
-    for name, when in sequence_times(release_cycles).items():
+    for name, when in sequence_times().items():
         if mode == "sequence" and when <= since:
             wave = f"dc {vdd * held[name]:g} pwl(0 {vdd:g})"
         elif mode == "sequence":
@@ -190,8 +184,7 @@ def enable_sources(vdd, mode, since=0.0, release_cycles=HOLD_CYCLES):
     return lines
 
 
-def fixture(env, title, loads, vdd=None, netlist=None, header=None, vdda=None, enables="running", since=0.0,
-            release_cycles=HOLD_CYCLES):
+def fixture(env, title, loads, vdd=None, netlist=None, header=None, vdda=None, enables="running", since=0.0):
     """Bias, twin ring and driver as the macro joins them, with the code and control nodes free."""
     vdd = env["vdd"] if vdd is None else vdd
     corner = dict(env, header=header or env["header"])
@@ -201,7 +194,7 @@ def fixture(env, title, loads, vdd=None, netlist=None, header=None, vdda=None, e
              f"vddd vddd 0 {vdd}",
 
              # Enables as the sequencer drives them
-             *enable_sources(vdd, enables, since, release_cycles),
+             *enable_sources(vdd, enables, since),
 
              # Bias with the pump's mirror gates on its outputs
              "xbias vdda 0 bias_en hdr_rel ibp ibn vhdr vlo vtl vmid vth vhi bias",
@@ -339,9 +332,8 @@ class Start:
     """
 
     def __init__(self, env, name, loads, temp=None, vdd=None, netlist=None, folder=None, vdda=None,
-                 band=START_BAND, release_cycles=HOLD_CYCLES):
+                 band=START_BAND):
         self.env = env
-        self.release_cycles = release_cycles
         self.name = name
         self.vdd = env["vdd"] if vdd is None else vdd
         self.vdda = vdda
@@ -355,14 +347,13 @@ class Start:
         self.fine(self.coarse(self.power_up()))
 
     def deck(self, title, enables, since=0.0):
-        return fixture(self.env, title, self.loads, self.vdd, self.netlist, self.header, self.vdda, enables, since,
-                       self.release_cycles)
+        return fixture(self.env, title, self.loads, self.vdd, self.netlist, self.header, self.vdda, enables, since)
 
     def power_up(self):
         """Raise bias_en with the ring off, up to BIAS_LEAD before ring_en, and read the taps from the operating
         point that holds the bias on and the ring off."""
         name = f"{self.name}_bias"
-        stop = sequence_times(self.release_cycles)["ring_en"] - BIAS_LEAD
+        stop = sequence_times()["ring_en"] - BIAS_LEAD
         log = self.coarse_run(name, "twin ring full start {self.name}, bias", 0.0, stop, BIAS_TMAX, ["op",
                               "echo taps " + " ".join(f"$&v({tap})" for tap in TAPS)])
         found = re.findall(r"(?m)^taps" + r" (\S+)" * len(TAPS) + r"\s*$", log)
@@ -374,7 +365,7 @@ class Start:
 
     def coarse(self, since):
         """Resume the bias, raise ring_en and run up to START_LEAD before the release."""
-        stop = sequence_times(self.release_cycles)["hdr_rel"] - START_LEAD
+        stop = sequence_times()["hdr_rel"] - START_LEAD
         self.coarse_run(f"{self.name}_start", "twin ring full start {self.name}, ring", since, stop, START_TMAX,
                         resume=self.folder / f"{self.name}_bias_resume.ic")
         return stop

@@ -68,15 +68,14 @@ def test_resumed_state_leaves_the_driven_nodes_to_their_sources(tmp_path):
         {"vhdr", "xring.vring", "ring_out", "bias_en"}
 
 
-def test_sequence_follows_the_sequencer():
-    print("bias_en at 1 ns, ring_en 34 reference cycles later, hdr_rel HOLD_CYCLES after ring_en, or the given count")
+def test_sequence_follows_the_sequencer(monkeypatch):
+    print("bias_en at 1 ns, ring_en 34 reference cycles later, hdr_rel RELEASE_CYCLES after ring_en")
     times = ringtable.sequence_times()
     assert times["bias_en"] == pytest.approx(ringtable.EN_TIME)
     assert times["ring_en"] - times["bias_en"] == pytest.approx(34 * 20e-9)
-    assert times["hdr_rel"] - times["ring_en"] == pytest.approx(ringtable.HOLD_CYCLES * 20e-9)
-    full = ringtable.sequence_times(ringtable.RELEASE_CYCLES)
-    assert full["hdr_rel"] - full["ring_en"] == pytest.approx(64 * 20e-9)
-    assert ringtable.HOLD_CYCLES < ringtable.RELEASE_CYCLES
+    assert times["hdr_rel"] - times["ring_en"] == pytest.approx(ringtable.RELEASE_CYCLES * 20e-9)
+    monkeypatch.setattr(ringtable, "RELEASE_CYCLES", 48)
+    assert ringtable.sequence_times()["hdr_rel"] - times["ring_en"] == pytest.approx(48 * 20e-9)
 
 
 def test_enables_of_a_full_start_hold_the_ring_off_in_the_operating_point():
@@ -168,7 +167,7 @@ def test_fast_band_deck_resumes_from_the_state(tmp_path):
 
 
 def test_a_later_stretch_of_the_sequence_holds_the_past_edges_high():
-    print("a stretch resumed 2 ns before ring_en: bias_en already high, ring_en at 2 ns, hdr_rel 320 ns later")
+    print("a stretch resumed 2 ns before ring_en: bias_en already high, ring_en at 2 ns, hdr_rel 640 ns later")
     times = ringtable.sequence_times()
     since = times["ring_en"] - 2e-9
     lines = ringtable.enable_sources(1.2, "sequence", since)
@@ -176,7 +175,7 @@ def test_a_later_stretch_of_the_sequence_holds_the_past_edges_high():
     ring_en = next(line for line in lines if line.startswith("vring_en "))
     hdr_rel = next(line for line in lines if line.startswith("vhdr_rel "))
     assert float(ring_en.split()[7]) == pytest.approx(2e-9)
-    assert float(hdr_rel.split()[7]) == pytest.approx(2e-9 + ringtable.HOLD_CYCLES * 20e-9)
+    assert float(hdr_rel.split()[7]) == pytest.approx(2e-9 + ringtable.RELEASE_CYCLES * 20e-9)
 
 
 def test_wrnodev_files_are_named_in_lower_case():
