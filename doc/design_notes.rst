@@ -271,7 +271,7 @@ Gain window at the corner's own taps
    With the window taken at the corner's vtl and vth, kvco_min_ratio at ff_cold fell to 0.689, because vth there is 0.715 V and the last analog slice is fully on in the slow bands. A narrower or longer switch conducts more in this kit, so the switch cannot move its turn-on higher. The weakest slice's capacitor went from 1 C_u to about 1.1 C_u (1.7 µm side), which needs more conductance to switch and so turns on nearer vth. kvco_min_ratio is now 0.933, 0.893 and 0.815 and kvco_max_ratio 1.230, 1.246 and 1.190 at tt, ss_hot and ff_cold (``ring`` bench). Larger slices were tried and steepened the top of the window at ss_hot (1.5 C_u: 1.358), and a wider second slice dropped band 31 at ss_hot to 0.741.
 
 Full start in the power-up order
-   The sequencer raises bias_en, then ring_en 34 reference cycles later and hdr_rel 64 cycles after ring_en (``ringtable.RELEASE_CYCLES``), and hdr_rel puts the header gate filter in (Header gate filter (built, not adopted), below). A deck that raised ring_en a few nanoseconds after an operating point with the filter in would read its ring about 5% fast, and a start from bias_en in every deck would add 1.3 µs of transient to each. Every ring table therefore starts the ring once in the sequencer's order (``ringtable.Start``), and every ring deck resumes from the saved end of that start with bias_en, ring_en and hdr_rel high from its first step. A deck that holds the ring off keeps its own operating point.
+   The sequencer raises bias_en, then ring_en 34 reference cycles later and hdr_rel 64 cycles after ring_en (``ringtable.RELEASE_CYCLES``), and hdr_rel puts the header gate filter in (Header gate filter, below). A deck that raised ring_en a few nanoseconds after an operating point with the filter in would read its ring about 5% fast, and a start from bias_en in every deck would add 1.3 µs of transient to each. Every ring table therefore starts the ring once in the sequencer's order (``ringtable.Start``), and every ring deck resumes from the saved end of that start with bias_en, ring_en and hdr_rel high from its first step. A deck that holds the ring off keeps its own operating point.
 
    The start runs the ring fixture (bias, twin ring and driver with the dividers' loads) at band 0 with the control on vmid, in three decks. The first raises bias_en at 1 ns with the ring off, on a 1 ns step limit, and stops 2 ns before ring_en. Its operating point, with the enables at their held levels (bias on, ring off), gives the taps as before. The second resumes from that state on a 200 ps step limit, raises ring_en, and stops 20 ns before the release. The third resumes on the 20 ps step, raises hdr_rel 20 ns in and runs 60 ns in all, and its mean period over the last 16 cycles is the start's own. Each state is kept by ngspice's ``wrnodev`` and read back as ``.ic`` lines, as in the loop bench's check run, without the nodes that the next deck's sources drive. A deck that resumes waits 40 ns on the fine step before its first window, over three of the header gate's 10 ns time constant. A supply (supply pushing) or temperature (the model's ring at -40 and 125 °C) other than the corner's has its own start, and a start at another supply runs at the band of the point that it serves.
 
@@ -289,6 +289,14 @@ Band steps with the header gate filter
    A run resumed at another band or control voltage moves vring, which couples through the header's gate-drain capacitance onto vhdr, and with the filter in that move settles over the filter's 8 µs. Every resumed run logs, at each point, vhdr's mean move from the start's and the period's change from the first to the last cycle of the window (``resume_moves.csv`` and the figures resume_vhdr_move_mv and resume_drift_ppm of the ring bench). Without the filter vhdr moved by at most 0.10 mV at tt, and the change over a window, up to 0.13%, is the control step's own settling (Parts left as they were, below), in the ring bench at tt on commit fc3e095 and the model bench at tt on commit c9b5209.
 
    The same was run by hand at tt on a scratch copy of the bias with a stand-in of the filter (400 kΩ and 20 pF, an ideal switch across the resistor while hdr_rel is low, no boost), from a start at band 0 and vmid, through band 0 at 0.40 and 0.75 V, band 15 at vmid and band 31 at 0.75 and 0.40 V, 8 cycles a window. vhdr moved by at most 31 µV, and the periods differed from the same run without the filter by -0.034% (band 15 at vmid), +0.024% (band 31 at 0.75 V), +0.034% (band 31 at 0.40 V), -0.009% (band 0 at 0.40 V) and -0.057% (band 0 at 0.75 V). With the stand-in and a fine stretch that began 10 ns after the release, the check read +0.019% at band 0 and would have failed resume_match: the fine stretch held 655.65 ps from its second window of 8 cycles on, while the check resumed from its end rose to 655.81 ps about 25 ns in, and without the filter both ended at 655.84 ps. The filter most likely kept the error that the coarse run had left in vhdr. With the fine stretch from 20 ns before the release, as now, the check read +0.0069% with the stand-in and -0.0009% without it, and the starts gave 655.777 and 655.844 ps. The margin with the filter is small, so the check must be run again on the filter that is merged.
+
+Supply step on transistors
+   Above the header gate filter's corner vhdr follows vdda, so a supply step pushes the ring through the header's channel-length modulation at more than the DC rate of the ring table, and then decays to it as the filter settles. The model bench measures both on transistors and gives them to the loop model's drift case. The corner's ring, resumed from its start at the band nearest 1.0 GHz and vmid, runs 60 ns and then takes a 5% step of vdda up or down over 1 ns. Its frequency over 16 cycles from 2 ns after the step, against the 16 cycles before it, is taken against a third run without the step in the same windows (``blocks.supply_step``). The time over which the step's excess decays comes from the bias block with one header, its drain held at the ring's rail, over 80 µs after the same step (``blocks.filter_settling``). The model then multiplies the ring's frequency after a step by one plus the excess of the step's own pushing over the DC rate, decaying over that time (``Loop.set_vdd``).
+
+   ``signoff sim signoff/havring.toml model --corner tt`` on commit e919ca1 (the model with the extracted ring and the other blocks' schematics, with the benches' starts of that commit) gave a jump of +0.795% for the step up (13.2 %/V) and -0.936% for the step down (15.6 %/V), against 3.0 %/V at DC, with 20 ppm of drift in the unstepped run, and 9.44 µs for the header's current to fall to 1/e of its excess after the step. The drift case held lock, and its highest clk_out with out_en high after the supply step was 1008.0 MHz, so clk_out_overspeed read 0.795% against at most 1%. The same bench's jitter estimate gave 6.84 ps, of which the header and bias 5.76 ps and the ring 3.35 ps (stage NMOS 1.21, stage PMOS 2.06, merging NAND 2.22, analog slices 0.59 and band switches 0.51 ps), with lock_time 17.92 µs. That run took 2,194 s of CPU, of which its five starts, each with the ring running for the sequencer's 64 cycles up to the release, took 231, 152, 168, 216 and 239 s.
+
+Shorter bypass hold in the benches (not adopted)
+   To cut the starts' CPU, the benches' starts were tried with hdr_rel 16 reference cycles after ring_en in place of the sequencer's 64, and the ring bench ran the sequencer's own start beside them (``ringtable.HOLD_CYCLES`` and the figure hold_start_error_pct, commits 49a5eb1 and 1c284fa, both reverted). At ss_hot (``signoff sim signoff/havring.toml ring --corner ss_hot --samples 0``) the shorter start cost 56 s of CPU against about 250 s, but its ring ran 4.42% slow against the sequencer's start (795.754 against 762.1 ps at band 0 and vmid), because the header gate's 32 pF was still slewing from bias_en at the early release. With ring_en moved later instead, 16 cycles before the sequencer's release, so that the bias slewed over the sequencer's time with the ring off, the ring read 757.732 ps, 0.57% fast, because the ring's start on vhdr had not drained through the bypass. A hold long enough to bring that under 0.05% at ss_hot would be about 36 cycles, which saves only about a third of the start, so every start keeps the sequencer's timing and the starts' CPU stands (Bench CPU with the macro's start).
 
 Step limit of the full start
    Up to the release the ring's edges, not the step limit, set the step: a start with one step limit throughout took 66, 61 and 135 s of CPU at 100 ps, 500 ps and 20 ps on the loaded machine (hand runs at tt, extracted ring, bias with the hdr_rel pin and no filter). Looser tolerances (reltol 2e-3 or 3e-3, trtol 15, chgtol 1e-13) saved under 20%, moved the ring's rail by up to 5 mV or stopped on a step too small, and gear with trtol 50 stopped the ring, so none is used. Over the 20 ns after the release the 500 ps start gave vhdr within 6 µV and the ring's rail within 1 mV of the 20 ps start. With a stand-in of the filter in a scratch copy of the bias (400 kΩ, 20 pF and an ideal switch across the resistor while hdr_rel is low, no boost), the start on the step limits above gave 1224.491 ps and vhdr 0.682705 V at band 15, and the start on the 20 ps step throughout 1224.513 ps and 0.682706 V, and a ring resumed from each matched its start within 0.0009%.

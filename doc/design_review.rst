@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked from the specification and the plan alone. A second reading of the plan and the specification added cases 13 to 16, a review of the first transistor loop added cases 17 to 31, and a review after the ring was drawn added cases 32 to 47, of which the table carries those already covered. Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked from the specification and the plan alone. A second reading of the plan and the specification added cases 13 to 16, a review of the first transistor loop added cases 17 to 31, a review after the ring was drawn added cases 32 to 47, of which the table carries those already covered, and a review of the noise changes added cases 48 to 57. Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -222,3 +222,53 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The ten-cycle transistor run "from lock" started the ring at 1 ns and the reference 0.5 ns after the first feedback edge near 19 ns, while the ring was still settling from ring_en, so it showed the ring's start-up and not the loop's response.
      - The whole analog part runs 300 ns with the pump and reference off, the settled state is kept with ngspice's ``wrnodev``, and the check run starts from it with the reference 0.5 ns behind the next feedback edge, the detector cleared and the pump enabled (design notes, Transistor check from a ring still starting).
      - ``loop`` bench at every corner: the figure ring_settle_drift_ppm (the feedback period's change over the last eight periods of the 300 ns), and model_match on the check run. pytest cases of the settled period and the snapshot (``tests/test_loop_bench.py``).
+   * - 48
+     - high
+     - The ring's jitter estimate took each frozen stage's total output noise as one source, so the NMOS's flicker (falling edge, one sign of the ISF) and the PMOS's (rising edge, the other sign) cancelled where they add in power, to zero for balanced edges. The PMOS's noise returns through vring, not ground, and the load switches were left out.
+     - Each device's own noise from ngspice's noise analysis is taken through its own ISF and summed in power: an NMOS through its node's ISF, a PMOS through its node's less vring's, with vring's ISF from its own charge kicks. The analog slices at the lock voltage and the fine and coarse switches as the band sets them are sources too (design notes, Ring noise device by device).
+     - pytest cases with known answers (``tests/test_ringnoise.py``): a balanced two-lobe ISF with equal independent sources gives twice one lobe's share, a single device gives the lumped form's figure, and a flat vring ISF given as samples gives the flat form's. The ``model`` bench at every corner prints the ring's share by device group (stage NMOS, stage PMOS, merging NAND, analog slices, band switches).
+   * - 49
+     - medium
+     - The budget's ring line (7 ps with the load switches) is spent before the switches count, and the stated RSS of the budget was wrong.
+     - Separate budget lines for the ring's devices (6 ps) and the load switches (3 ps), with the ring's scale chosen from the corrected estimate against the ring's 4 mW power line.
+     - Not covered yet: the ring scaled for its noise is a later part, listed in ``signoff/pending`` (ring_scaling). The corrected estimate that it starts from is in place (case 48).
+   * - 50
+     - high
+     - Starting every ring deck from bias_en through a bypass held for microseconds would add thousands of seconds of CPU a corner to the benches, and a ring scaled with many fingers would make the extracted netlist several hundred devices long.
+     - The sequencer raises hdr_rel RELEASE_CYCLES = 64 reference cycles after ring_en (logic guide, Power-up sequence). Each bench starts the ring in the macro's order once for each corner, supply and temperature it needs, keeps the state with ngspice's ``wrnodev`` and resumes every ring deck from it. The benches hold the bypass for 16 cycles, and the ring bench runs the sequencer's own 64-cycle start once a corner beside it (design notes, Full start in the power-up order). Joining the scaled ring's finger groups belongs to the ring's scaling.
+     - ``logic`` bench (header_release at 64 and 32 cycles). ``ring`` bench at every corner: the own row resume_match (a resumed ring within 0.01% of its start's period) and the figure hold_start_error_pct. ``model`` bench: resume_match_model. The benches' CPU figures in CI. The finger join is listed in ``signoff/pending`` (ring_scaling).
+   * - 51
+     - medium
+     - Through a filter cap to vdda the header's channel-length modulation returns above the filter's corner (16 to 19 %/V of ring frequency against 3.1 to 6.7 %/V at DC), so a 5% supply step overspeeds the ring by more than the model, fed from DC tables, can see.
+     - The model bench steps vdda by 5% each way on the transistor ring, resumed at the loop's band with the filter in, and measures the header's settling after the step on the bias block. The model's drift case jumps by the transistor step's own pushing, which decays to the DC rate over that time (design notes, Supply step on transistors). The header was not resized for 10 %/V, because its gate leakage through the filter resistor bars a longer header (design notes, Header gate filter).
+     - ``model`` bench at every corner: the figures step_up_pct_per_v, step_down_pct_per_v and step_settle_us, and the rows clk_out_overspeed and drift_lock_held through the drift case. The ``pushing`` deck bench gives the same step on the schematic. The AC pushing near 10 %/V is listed in ``signoff/pending`` (ac_pushing).
+   * - 52
+     - medium
+     - The first filter's bypass hold and boost were sized for a smaller gate node, so at its short end the bypass opened with about 6% of header current still to settle over tens of microseconds, and the walk would count a ring about one band unit fast.
+     - The release is a sequencer output 64 reference cycles (1.28 µs) after ring_en, sized from the last exit of the header's current from 0.25% of its settled value at ss_hot (954 ns after ring_en in the bias bench). The boost and the self-timed bypass were dropped.
+     - ``bias`` bench at tt, ss_hot and ff_cold: the own row header_release (header current at the release within 0.25% of its settled value, with the twin ring started in the macro's order).
+   * - 53
+     - low
+     - The filter resistor's thermal noise does not fall with the ring's scale, so the header and bias line of the budget had no margin.
+     - The filter is sized from the whole gate node (300 kΩ and 30 pF with the header's own 1.8 pF), and the estimate's header deck holds the whole bias block, the filter resistor included.
+     - ``model`` bench at every corner: the header and bias term of the jitter estimate (5.7, 6.5 and 4.9 ps at tt, ss_hot and ff_cold in the design notes, Header gate filter, against the budget's 4 ps, which stays open with the jitter row).
+   * - 54
+     - low
+     - The fixed load on the merging NAND's output does not scale with the ring, so band 0 speeds up by 1.2 to 5.1% and the fast-band runs move.
+     - Rerun the fast-band benches of the divider, prescaler and driver once the ring is scaled.
+     - Not covered yet: the ring scaled for its noise is a later part, listed in ``signoff/pending`` (ring_scaling). Today's rows fast_divider, fast_prescaler and fast_driver hold on the ring as drawn.
+   * - 55
+     - medium
+     - The built header filter and the fourth kvco_low attempt were kept on branches that are not in the repository, so the design notes cited commits that do not exist.
+     - A design that is not adopted is recorded in the design notes with the lines needed to rebuild it, and no document cites a commit that the main line does not hold.
+     - Reading: the design notes give the first header filter's element lines (Header gate filter) and the fourth kvco_low attempt's lines (Gain window at ff_cold), and every commit named in the documents was checked against the main line's history before release.
+   * - 56
+     - medium
+     - In the transistor check at ss_hot the first corrections after the 0.5 ns step were 57, 88 and 93 ps against the model's 71, 99 and 100 ps, and model_match was 12.3% against 3.4% at tt and ff_cold.
+     - Two causes, both carried now. The loop bench's swept ring curve read each point 2.5 ns after a control step, which put the lock point where the transistor ring ran 980 ppm fast, so each curve point is now its own held run. The later side's reset-width pulse delivers less charge than the pump table's current over its width, so the model ends it early by the width measured at the loop's code and lock point (design notes, Model against the check run at ss_hot).
+     - ``loop`` bench at every corner: model_match (1.14% at ss_hot and 2.14% at tt on commit a739899). The model bench's ring tables still sweep their points and carry no short-pulse loss, which ``signoff/pending`` lists (ring_table_settling, detector_step).
+   * - 57
+     - high
+     - The planted DAC fault no longer moved a model row once the pump table held every code, because the codes in use at tt (12 to 15) do not set bit 4, so no circuit fault moved a model row.
+     - A second DAC fault draws bit 3, which every code in use at tt sets, with bit 2's fingers (``tests/faults/dac_bit3_halved.patch``). The bit-4 fault stays as a listed miss.
+     - The planted fault dac_bit3_halved, which fails bw_low_tt on the ``bandwidth`` bench (1.308 MHz against at least 1.5 at tt, patched copy of commit 568ecc2).
