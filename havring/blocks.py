@@ -812,7 +812,7 @@ def short_pulses(env, code, vctrl, pump, reset_s, log, offset=SHORT_OFFSET):
         fb_pairs += [(ref + shift - 70e-12, 1), (ref + shift + 2e-9, 0)]
     lines = [spice.preamble(env, f"short pump pulses at code {code}", options=OPTIONS),
              f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}", f"vbench vbench 0 {vdd}",
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
              *logic_source("ref", "ref_clk", ref_pairs, vdd, cell="sg13g2_buf_4"),
              *logic_source("fb", "fb", fb_pairs, vdd),
              instance(text, "pfd", "pfd", {"ref": "ref_clk", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",

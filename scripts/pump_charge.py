@@ -30,7 +30,7 @@ def charge_deck(env, code, vctrl, offsets):
     stop = refs[-1] + PERIOD / 2
     lines = [spice.preamble(env, f"pump charge at code {code}", options=blocks.OPTIONS),
              f"vdda vdda 0 {vdd}", f"vddd vddd 0 {vdd}", f"vbench vbench 0 {vdd}",
-             "xbias vdda 0 vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
+             "xbias vdda 0 vdda vdda ibp ibn vhdr vlo vtl vmid vth vhi bias",
              *blocks.logic_source("ref", "ref_clk", ref_pairs, vdd, cell="sg13g2_buf_4"),
              *blocks.logic_source("fb", "fb", fb_pairs, vdd),
              blocks.instance(text, "pfd", "pfd", {"ref": "ref_clk", "fb": "fb", "up": "up", "upb": "upb",
