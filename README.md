@@ -160,7 +160,7 @@ The logic is synthesisable SystemVerilog in `logic/`, one module a function, wit
 | Bench | Kind | What it does |
 |---|---|---|
 | `ring` | command, `havring/ring_bench.py` | Sweeps the twin ring over its 32 bands at seven control voltages with the loop's own loads, bias and 20 ps step (`havring/ringtable.py`). Every ring deck resumes from one start of the ring a corner in the sequencer's order, bias_en, ring_en and then hdr_rel, and the own row resume_match holds the resumed ring's period within 0.01% of the start's (design notes, Full start in the power-up order). f_high is band 0 at the corner's vtl, f_low band 31 at its vth, and the gain window runs from vtl to vth, all at the taps' own voltages at the corner's supply. A mismatch sample measures only the overlap and the band steps. |
-| `model` | command, `havring/model_bench.py` | Measures every block at the corner through its real neighbours (`havring/blocks.py`: the ring at the corner's temperature and at -40 and 125 °C, supply pushing, taps, filter, pump, divider at N = 16 to 20, detector, prescaler from its 16 start states, comparators, phase window), then gives the bandwidth and peaking of every band at its own lock voltage from the loop's small-signal response (`model/response.py`) and runs the logic in Icarus under cocotb against the edge-by-edge model (`model/loop.py`) for lock time, the monitor and the drift case. At the lock point of 1.0 GHz it then estimates the random jitter: the ring's impulse sensitivity from charge kicks and its stages' `.noise` at frozen bias points (`havring/ringnoise.py`), the header, pump, control node, divider and detector from `.noise` (`havring/loopnoise.py`), each taken through the loop's transfers and integrated from 10 kHz to 25 MHz (`model/jitter.py`). |
+| `model` | command, `havring/model_bench.py` | Measures every block at the corner through its real neighbours (`havring/blocks.py`: the ring at the corner's temperature and at -40 and 125 °C, supply pushing, the ring's jump across a 5% supply step each way with the header gate filter in and the filter's settling after it, taps, filter, pump, divider at N = 16 to 20, detector, prescaler from its 16 start states, comparators, phase window), then gives the bandwidth and peaking of every band at its own lock voltage from the loop's small-signal response (`model/response.py`) and runs the logic in Icarus under cocotb against the edge-by-edge model (`model/loop.py`) for lock time, the monitor and the drift case. At the lock point of 1.0 GHz it then estimates the random jitter: the ring's impulse sensitivity from charge kicks on each stage node and on its rail, and each of its devices' own `.noise` at frozen bias points, a PMOS through its node's sensitivity less the rail's (`havring/ringnoise.py`), the header, pump, control node, divider and detector from `.noise` (`havring/loopnoise.py`), each taken through the loop's transfers and integrated from 10 kHz to 25 MHz (`model/jitter.py`). |
 | `loop` | command, the same script with `--loop` | Measures the ring in the band that the search picks and the blocks that the step needs, and then runs three parts side by side: the model's 2 ns and 0.5 ns steps with fb early, a settling run from the 2 ns step with the detector, phase window, pump, filter, comparators and bias on transistors and the ring and divider behavioural (fitted to the ring measured in that band), and the whole analog part on transistors with the pump and reference off at the table's lock point, started in the sequencer's order (bias_en, ring_en, hdr_rel) and run 200 ns past that on the fine step, so that the ring and bias settle. From that settled state (kept by ngspice's `wrnodev`) a last run places the reference 0.5 ns behind a feedback edge, turns the pump on after that reference edge, and runs ten more reference cycles. |
 | `bandwidth` | command, the same script with `--bandwidth`, at tt alone | Measures the ring table, the filter and the pump exactly as the model bench does at the corner, and gives the bandwidth and peaking of every band from the loop's small-signal response. It carries the own row bw_low_tt, so that the planted pump fault reruns a bench of about 2 minutes rather than the whole model bench. |
 | `flow` | command, no corners, `havring/flow_bench.py` | Runs the logic through the stock OpenROAD flow for sg13g2_stdcell (`flow/config.mk`, `flow/constraint.sdc`), then times the routed design at the flow's slow and fast corners with a 5% derate, reads the wrap counter's lag behind the Johnson phase and the logic's power at the typical corner (`flow/report.tcl`). |
