@@ -295,6 +295,21 @@ Supply step on transistors
 
    ``signoff sim signoff/havring.toml model --corner tt`` on commit e919ca1 (the model with the extracted ring and the other blocks' schematics, with the benches' starts of that commit) gave a jump of +0.795% for the step up (13.2 %/V) and -0.936% for the step down (15.6 %/V), against 3.0 %/V at DC, with 20 ppm of drift in the unstepped run, and 9.44 µs for the header's current to fall to 1/e of its excess after the step. The drift case held lock, and its highest clk_out with out_en high after the supply step was 1008.0 MHz, so clk_out_overspeed read 0.795% against at most 1%. The same bench's jitter estimate gave 6.84 ps, of which the header and bias 5.76 ps and the ring 3.35 ps (stage NMOS 1.21, stage PMOS 2.06, merging NAND 2.22, analog slices 0.59 and band switches 0.51 ps), with lock_time 17.92 µs. That run took 2,194 s of CPU, of which its five starts, each with the ring running for the sequencer's 64 cycles up to the release, took 231, 152, 168, 216 and 239 s.
 
+Run (F)
+   ``.ci/run`` on a clean clone of commit 78b2ec5, with an empty home folder, ended SIGNOFF FAIL for ``signoff/havring.toml`` and SIGNOFF PASS for ``signoff/twinring.toml`` after 67 minutes of wall time. The jitter row is met at every corner: the estimate gives 6.84, 7.65 and 6.09 ps at tt, ss_hot and ff_cold (header and bias 5.76, 6.13 and 5.19 ps, ring 3.35, 4.06 and 3.02 ps), inside the 9 ps stretch row as well. The model bench's drift case held lock with the transistor supply step, with clk_out_overspeed 0.80, 0.86 and 0.82%, and lock_time was 17.92, 17.64 and 18.10 µs. The ring bench gave f_high 1645.8, 1408.5 and 2043.0 MHz, as in run (E), and kvco_low at ff_cold is still 0.694. Four of the five planted faults were caught, with dac_bit3_halved failing bw_low_tt, and dac_bit4_halved stays a listed miss. The run failed on three things, which now stand in ``signoff/pending``:
+
+   * resume_match and resume_match_model read -0.0139% at ff_cold against 0.01%.
+   * The loop bench at tt and ff_cold did not finish within its 45 minutes (Loop bench with the filtered header, below).
+   * At ss_hot the loop bench's settling run held lock only after 151 reference cycles, one past the rule's 150, with trim code 11, so lock_held read 0.
+
+   The bench runs took 340 minutes of one thread over the 37 runs that printed a CPU figure, without the two loop runs that ran out their time (Bench CPU with the macro's start, below).
+
+Loop bench with the filtered header
+   In run (F) the loop bench's transistor ring, started with the whole analog part in the sequencer's order at the table's lock point, settled at an fb period of 20.2463 ns at tt, 20.2383 ns at ss_hot and 20.1875 ns at ff_cold, 0.9 to 1.2% slower than the 20 ns that the bench's own held ring curve puts at that control voltage, although vhdr in its saved state (0.631389 V at ss_hot) matched the ring table's start (0.63144 V) within 0.06 mV. The held curve resumes from the ring table's start at band 0 and vmid, while the loop deck starts at the lock point's band and control voltage with the real pump, dividers and logic loads. The cause of the difference is not found, and the check run therefore starts about 1% off lock. The bench's CPU also grew from about 1,000 to 2,479 s at ss_hot, with the 1.28 µs start of the whole analog part and the held points, so at tt and ff_cold it ran past its 45 minutes under CI's own load.
+
+Bench CPU with the macro's start
+   Every start in the macro's order runs the ring for the sequencer's 1.28 µs between ring_en and the release, and the ring's edges, not the step limit, set the time step there. In run (F) the model bench's five starts at tt took 217, 144, 147, 187 and 196 s of CPU, and the bench 1,907, 1,561 and 1,750 s at tt, ss_hot and ff_cold against 921 to 960 s in run (E). The ring bench took 1,025, 905 and 1,122 s against 465 to 474 s, each mismatch sample 377 to 421 s against 144 to 154 s, the spur bench 882 to 1,042 s against 339 to 356 s, and the bandwidth bench and each of its two fault reruns 461 to 488 s against 282 s. A shorter hold in the benches was tried and not adopted (below).
+
 Shorter bypass hold in the benches (not adopted)
    To cut the starts' CPU, the benches' starts were tried with hdr_rel 16 reference cycles after ring_en in place of the sequencer's 64, and the ring bench ran the sequencer's own start beside them (``ringtable.HOLD_CYCLES`` and the figure hold_start_error_pct, commits 49a5eb1 and 1c284fa, both reverted). At ss_hot (``signoff sim signoff/havring.toml ring --corner ss_hot --samples 0``) the shorter start cost 56 s of CPU against about 250 s, but its ring ran 4.42% slow against the sequencer's start (795.754 against 762.1 ps at band 0 and vmid), because the header gate's 32 pF was still slewing from bias_en at the early release. With ring_en moved later instead, 16 cycles before the sequencer's release, so that the bias slewed over the sequencer's time with the ring off, the ring read 757.732 ps, 0.57% fast, because the ring's start on vhdr had not drained through the bypass. A hold long enough to bring that under 0.05% at ss_hot would be about 36 cycles, which saves only about a third of the start, so every start keeps the sequencer's timing and the starts' CPU stands (Bench CPU with the macro's start).
 
@@ -945,7 +960,7 @@ Header gate filter
 
    The figures come from ``signoff sim signoff/havring.toml bandstep --corner C --out build/filt_band_C`` on commit 866e769 (ff_cold on c3ec5e5, which changed only the pushing deck). The starved ring draws the header's current at nearly the same rail in every band, so the rail moves by at most 4.6 mV across the whole range, and the gate-drain coupling moves the header's current by at most 0.015%, which returns within 0.01% in about 1 µs. The header current's own change (ring's supply, 20 to 60 ns after the step) also holds the header's channel-length modulation at the new rail and the ring's own drift between the windows, and it is at most 0.23%, at ss_hot across the whole range, which the ring tables measure as part of each band. A band step therefore does not disturb the band walk's counts or the ring tables by more than 0.02% through the filter.
 
-   Benches started with the filter in. The ring, model, loop, spur, pump and drawn benches tie hdr_rel high and raise ring_en a few nanoseconds into their runs, so their rings start with the filter in, and the ring's start kick on vhdr decays over the filter's 10 µs instead of settling behind the bypass. In the model bench of commit 6d8e8bd at tt the ring read band 0 at vmid at 1582.5 MHz, against 1527 MHz in the drawn bench of run (E), the loop locked 1.0 GHz in band 10 rather than band 9, and the ring noise estimate stopped on its linearity check. The model rows of the three runs held: lock_time 16.68, 16.42 and 16.92 µs, bandwidth 1.82 to 2.42, 1.93 to 2.61 and 2.03 to 2.48 MHz, peaking 1.20, 0.99 and 1.30 dB and clk_out overspeed 0.38, 0.52 and 0.49% at tt, ss_hot and ff_cold, with the monitor's error 0 and drift lock held. Every ring figure of those benches stays unreliable until they start the ring in the macro's order, with hdr_rel low until the settling is done.
+   Benches started with the filter in. The ring, model, loop, spur, pump and drawn benches tie hdr_rel high and raise ring_en a few nanoseconds into their runs, so their rings start with the filter in, and the ring's start kick on vhdr decays over the filter's 10 µs instead of settling behind the bypass. In the model bench of commit 6d8e8bd at tt the ring read band 0 at vmid at 1582.5 MHz, against 1527 MHz in the drawn bench of run (E), the loop locked 1.0 GHz in band 10 rather than band 9, and the ring noise estimate stopped on its linearity check. The model rows of the three runs held: lock_time 16.68, 16.42 and 16.92 µs, bandwidth 1.82 to 2.42, 1.93 to 2.61 and 2.03 to 2.48 MHz, peaking 1.20, 0.99 and 1.30 dB and clk_out overspeed 0.38, 0.52 and 0.49% at tt, ss_hot and ff_cold, with the monitor's error 0 and drift lock held. Every ring figure of those benches stays unreliable until they start the ring in the macro's order, with hdr_rel low until the settling is done. That held until every ring deck was made to resume from a start in the macro's order (Full start in the power-up order), with which run (F) gave band 0 at vmid at tt within 0.1% of run (E)'s ring bench (f_high 1645.8 against 1645 MHz).
 
    The first filter was built on a branch that was not kept and is recorded here. It put 400 kΩ between the diode's gate and vhdr with 20 pF to vdda, a balanced 20 µm bypass, a boost that slewed the 20 pF while a one-finger header copy was short of half its final current, and a timer (XCT, 2.4 pF, charged from a copy of ibp) that held the bypass on for 1.1 to 2.0 µs after bias_en, past the ring's enable. The boost's and the timer's devices were not kept. On the present block, these lines rebuild its filter and bypass in place of XRF, XCF1 to XCF6, XSN and XSP::
 
