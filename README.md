@@ -18,7 +18,7 @@ To integrate the macro, you need `doc/datasheet.rst`. It gives the operating con
 
 ## Results
 
-The tables give the rows of the specification at the three sign-off corners from run (E): `.ci/run` on a clean clone of commit 149ccd3, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` after 28 minutes of wall time on 8 cores. The clone had no shared folder beside it, so signoff's comparison with the locked limits read N/A in that run. `scripts/results_table.py` prints the tables from that run's logs. The twin ring is drawn, and every ring, model, loop and spur figure comes from its Magic extraction (capacitance only), with the other blocks as schematics with their estimated junction, wire and bottom-plate loads. The Source column names the netlist and the bench behind each row. The model rows come from the loop model, which is fed by block tables that the `model` bench measures on the extracted ring and the schematics at the same corner. signoff's own report calls these rows "on the schematic", because the other blocks are schematics, while the ring's netlist in them is the extracted one.
+The tables give the rows of the specification at the three sign-off corners from run (E), except the jitter table, which comes from run (F) (below): `.ci/run` on a clean clone of commit 149ccd3, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` after 28 minutes of wall time on 8 cores. The clone had no shared folder beside it, so signoff's comparison with the locked limits read N/A in that run. `scripts/results_table.py` prints the tables from that run's logs. The twin ring is drawn, and every ring, model, loop and spur figure comes from its Magic extraction (capacitance only), with the other blocks as schematics with their estimated junction, wire and bottom-plate loads. The Source column names the netlist and the bench behind each row. The model rows come from the loop model, which is fed by block tables that the `model` bench measures on the extracted ring and the schematics at the same corner. signoff's own report calls these rows "on the schematic", because the other blocks are schematics, while the ring's netlist in them is the extracted one.
 
 | Row | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -119,7 +119,7 @@ Run (E) predates the sequencer's header step (logic guide, Power-up sequence), w
 
 The five fixed-seed mismatch samples at tt give a least overlap of 72.5 to 74.3% and a least band step of 1.49 to 1.53% (ring bench), and detector and pump offsets of 24.6, 40.1, 40.1, 16.4 and 15.5 ps (spur bench, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. The bandwidth bench, which carries bw_low_tt for the planted pump fault, gave the model bench's 1.934 MHz at tt. Three of the four planted faults were caught. The DAC fault was not, because the codes in use at tt do not use the halved bit, and it stands in `signoff/pending` as a listed miss. The bench runs of (E) took 187 minutes of one thread together (38 runs, faults and the twin ring's drawn bench included, besides the three phase-window deck runs, which print no CPU figure), the spec check 26 minutes of wall time and the faults 2 minutes.
 
-Two rows are missed in run (E): kvco_low at ff_cold (0.699), in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. Since run (E) the bias block filters the header's gate (300 kΩ and 30 pF) behind a start-up bypass that the sequencer's hdr_rel opens 64 reference cycles after ring_en. That takes the header and bias term to 5.71, 6.46 and 4.88 ps at tt, ss_hot and ff_cold (model bench on commits 6d8e8bd, aed71d2 and 3984984, the tt figure through `scripts/header_term.py` because that run's ring noise stopped on its kick check), and the estimate to 18.3 ps at ss_hot and 12.8 ps at ff_cold, where the ring's own flicker noise sets most of it. The benches still start the ring with the filter in, so their ring figures wait for the macro's start order (design notes, Header gate filter). The stretch rows jitter_stretch and duty_stretch (42.2% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
+Run (F), `.ci/run` on a clean clone of commit 78b2ec5 with the header gate filter, the sequencer's release and every ring deck started in the macro's order, met the jitter row at every corner (6.84, 7.65 and 6.09 ps) and caught four of the five planted faults, but ended SIGNOFF FAIL after 67 minutes: the loop bench did not finish at tt and ff_cold within its 45 minutes, its transistor ring started about 1% off the lock point, lock_held read 0 at ss_hot one reference cycle past the lock rule, and resume_match read -0.0139% at ff_cold (design notes, Run (F)). Those rows now stand in `signoff/pending`, so the other tables stay those of run (E). Two rows are missed in run (E): kvco_low at ff_cold (0.699), in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. Since run (E) the bias block filters the header's gate (300 kΩ and 30 pF) behind a start-up bypass that the sequencer's hdr_rel opens 64 reference cycles after ring_en. That takes the header and bias term to 5.71, 6.46 and 4.88 ps at tt, ss_hot and ff_cold (model bench on commits 6d8e8bd, aed71d2 and 3984984, the tt figure through `scripts/header_term.py` because that run's ring noise stopped on its kick check), and the estimate to 18.3 ps at ss_hot and 12.8 ps at ff_cold, where the ring's own flicker noise sets most of it. The benches still start the ring with the filter in, so their ring figures wait for the macro's start order (design notes, Header gate filter). The stretch rows jitter_stretch and duty_stretch (42.2% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
 
 ## Using the project
 
