@@ -9,9 +9,9 @@ from havring.ringnoise import RingNoiseError
 PERIOD = 1e-9
 
 
-def synthetic(shifts, spacing=ringnoise.SPACING, lead=12, trail=6, drift=True, tail=0.0, ratio=0.4):
+def synthetic(shifts, spacing=ringnoise.SPACING, opening=12, trail=6, drift=True, tail=0.0, ratio=0.4):
     """Rising edges of a ring kicked once every spacing cycles, with a smooth drift and a settling tail."""
-    count = lead + spacing * len(shifts) + trail
+    count = opening + spacing * len(shifts) + trail
     n = np.arange(count, dtype=float)
     edges = n * PERIOD
     if drift:
@@ -19,7 +19,7 @@ def synthetic(shifts, spacing=ringnoise.SPACING, lead=12, trail=6, drift=True, t
         edges += -0.02 * PERIOD * 40 * (1 - np.exp(-n / 40)) + 3e-12 * np.sin(n / 50)
     starts = []
     for k, shift in enumerate(shifts):
-        last = lead + spacing * k
+        last = opening + spacing * k
         starts.append(edges[last] + 0.3 * PERIOD)
         after = n - last
         edges = edges + np.where(after >= 1, shift, 0.0) + np.where(after >= 1, tail * shift * ratio ** (after - 1), 0.0)
@@ -239,11 +239,11 @@ def test_a_pmos_follows_a_phase_resolved_vring_isf():
     assert b_flat == pytest.approx((1e9 * 50 * 1e-8) ** 2, rel=1e-3)
 
 
-def rail_run(ratio, amplitudes, spacing=ringnoise.SPACING, lead=12, trail=6, points=50):
+def rail_run(ratio, amplitudes, spacing=ringnoise.SPACING, opening=12, trail=6, points=50):
     """vring over a kicked record: a ripple each cycle, a slow drift and a decay after each kick."""
-    count = lead + spacing * len(amplitudes) + trail
+    count = opening + spacing * len(amplitudes) + trail
     edges = np.arange(count) * PERIOD
-    starts = edges[lead + spacing * np.arange(len(amplitudes))] + 0.3 * PERIOD
+    starts = edges[opening + spacing * np.arange(len(amplitudes))] + 0.3 * PERIOD
     t = np.linspace(0, edges[-1], (count - 1) * points + 1)
     rail = 0.9 + 0.02 * np.sin(2 * np.pi * t / PERIOD) + 1e-3 * np.sin(t / (60 * PERIOD))
     tau = -PERIOD / np.log(ratio)
