@@ -409,11 +409,13 @@ def ring_at_corner(env):
 
 
 def held_deck(env, table, band, vctrl, name):
-    """The ring table's fixture at one band and control voltage, measured after HELD_START."""
+    """The ring table's fixture at one band and control voltage, resumed from the table's start in the macro's
+    order and measured after HELD_START."""
     vdd = env["vdd"]
     lines = [ringtable.fixture(env, f"twin ring held at band {band}", table.loads)]
     lines += [f"v{code} {code} 0 {vdd * level}" for code, level in zip(ringtable.CODES, ringtable.band_levels(band))]
-    lines += [f"vctl vctrl 0 {vctrl:.6f}", ".control", "set num_threads=1", "set wr_singlescale",
+    lines += [f"vctl vctrl 0 {vctrl:.6f}", f".include {table.start.state}",
+              ".control", "set num_threads=1", "set wr_singlescale",
               "save v(ring_out) v(mmd_tap) v(mon_tap)",
               f"tran {ringtable.STEP:.4e} {HELD_START + HELD_WINDOW:.6e} 0 {ringtable.STEP:.4e}",
               f"wrdata {name}.dat v(ring_out) v(mmd_tap) v(mon_tap)", ".endc", ".end"]
