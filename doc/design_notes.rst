@@ -305,7 +305,9 @@ Run (F)
    The bench runs took 340 minutes of one thread over the 37 runs that printed a CPU figure, without the two loop runs that ran out their time (Bench CPU with the macro's start, below).
 
 Loop bench with the filtered header
-   In run (F) the loop bench's transistor ring, started with the whole analog part in the sequencer's order at the table's lock point, settled at an fb period of 20.2463 ns at tt, 20.2383 ns at ss_hot and 20.1875 ns at ff_cold, 0.9 to 1.2% slower than the 20 ns that the bench's own held ring curve puts at that control voltage, although vhdr in its saved state (0.631389 V at ss_hot) matched the ring table's start (0.63144 V) within 0.06 mV. The held curve resumes from the ring table's start at band 0 and vmid, while the loop deck starts at the lock point's band and control voltage with the real pump, dividers and logic loads. The cause of the difference is not found, and the check run therefore starts about 1% off lock. The bench's CPU also grew from about 1,000 to 2,479 s at ss_hot, with the 1.28 µs start of the whole analog part and the held points, so at tt and ff_cold it ran past its 45 minutes under CI's own load.
+   In run (F) the loop bench's transistor ring, started with the whole analog part in the sequencer's order at the table's lock point, settled at an fb period of 20.2463 ns at tt, 20.2383 ns at ss_hot and 20.1875 ns at ff_cold, 0.9 to 1.2% slower than the 20 ns that the bench's own held ring curve put at that control voltage, although vhdr in its saved state (0.631389 V at ss_hot) matched the ring table's start (0.63144 V) within 0.06 mV. The held curve was at fault. Each of its points ran the ring fixture from an operating point with every enable high (``held_deck``), so the filter was in when the ring started, its start kick on vhdr stayed for the filter's 10 µs, and the point read the ring about 1% fast 200 ns in. The held points now resume from the ring table's start in the macro's order, as every other ring deck does. ``signoff sim signoff/havring.toml loop --corner ss_hot`` on commit 459b69c then put the lock point at 0.5132 V, against 0.5338 V in run (F) and 0.5133 V before the filter. On a fresh clone of the commit before the fix, ``make loop`` (the loop bench at tt, 2,402 s of CPU) read lock_held 0 and model_match 115%, because its check run started 1.2% off lock.
+
+   The bench's CPU also grew from about 1,000 s to 2,402 s at tt and 2,479 s at ss_hot, with the 1.28 µs start of the whole analog part and the held points, so at tt and ff_cold it ran past its 45 minutes under CI's own load in run (F).
 
 Bench CPU with the macro's start
    Every start in the macro's order runs the ring for the sequencer's 1.28 µs between ring_en and the release, and the ring's edges, not the step limit, set the time step there. In run (F) the model bench's five starts at tt took 217, 144, 147, 187 and 196 s of CPU, and the bench 1,907, 1,561 and 1,750 s at tt, ss_hot and ff_cold against 921 to 960 s in run (E). The ring bench took 1,025, 905 and 1,122 s against 465 to 474 s, each mismatch sample 377 to 421 s against 144 to 154 s, the spur bench 882 to 1,042 s against 339 to 356 s, and the bandwidth bench and each of its two fault reruns 461 to 488 s against 282 s. A shorter hold in the benches was tried and not adopted (below).
