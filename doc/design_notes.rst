@@ -305,7 +305,7 @@ Run (F)
    The bench runs took 340 minutes of one thread over the 37 runs that printed a CPU figure, without the two loop runs that ran out their time (Bench CPU with the macro's start, below).
 
 Loop bench with the filtered header
-   In run (F) the loop bench's transistor ring, started with the whole analog part in the sequencer's order at the table's lock point, settled at an fb period of 20.2463 ns at tt, 20.2383 ns at ss_hot and 20.1875 ns at ff_cold, 0.9 to 1.2% slower than the 20 ns that the bench's own held ring curve put at that control voltage, although vhdr in its saved state (0.631389 V at ss_hot) matched the ring table's start (0.63144 V) within 0.06 mV. The held curve was at fault. Each of its points ran the ring fixture from an operating point with every enable high (``held_deck``), so the filter was in when the ring started, its start kick on vhdr stayed for the filter's 10 µs, and the point read the ring about 1% fast 200 ns in. The held points now resume from the ring table's start in the macro's order, as every other ring deck does. ``signoff sim signoff/havring.toml loop --corner ss_hot`` on commit 459b69c then put the lock point at 0.5132 V, against 0.5338 V in run (F) and 0.5133 V before the filter, and its transistor ring settled at an fb period of 20.0001 ns. That run met every row of the bench at ss_hot: lock_held 1, static_phase 29.5 ps, power 1.76 mW, duty 47.7%, model_match 4.0% and model_match_settling 10.0%, in 2,479 s of CPU. At tt, ``make loop`` on a fresh clone of the same commit moved the lock point from 0.5764 to 0.5484 V (trim code 13), and the first deck of the whole analog part's start (``loop_bias``, bias_en raised with the ring off) found no operating point with gmin stepping or without it, because source stepping failed too. ngspice then fell back to a transient operating point, which drops the initial conditions, so the bench refused it and stopped. This is the fragile operating point of the loop decks (Loop probe at ff_cold), and it is not mended yet. On a fresh clone of the commit before the fix, ``make loop`` (the loop bench at tt, 2,402 s of CPU) read lock_held 0 and model_match 115%, because its check run started 1.2% off lock.
+   In run (F) the loop bench's transistor ring, started with the whole analog part in the sequencer's order at the table's lock point, settled at an fb period of 20.2463 ns at tt, 20.2383 ns at ss_hot and 20.1875 ns at ff_cold, 0.9 to 1.2% slower than the 20 ns that the bench's own held ring curve put at that control voltage, although vhdr in its saved state (0.631389 V at ss_hot) matched the ring table's start (0.63144 V) within 0.06 mV. The held curve was at fault. Each of its points ran the ring fixture from an operating point with every enable high (``held_deck``), so the filter was in when the ring started, its start kick on vhdr stayed for the filter's 10 µs, and the point read the ring about 1% fast 200 ns in. The held points now resume from the ring table's start in the macro's order, as every other ring deck does. ``signoff sim signoff/havring.toml loop --corner ss_hot`` on commit 459b69c then put the lock point at 0.5132 V, against 0.5338 V in run (F) and 0.5133 V before the filter, and its transistor ring settled at an fb period of 20.0001 ns. That run met every row of the bench at ss_hot: lock_held 1, static_phase 29.5 ps, power 1.76 mW, duty 47.7%, model_match 4.0% and model_match_settling 10.0%, in 2,333 s of CPU. At tt, ``make loop`` on a fresh clone of the same commit moved the lock point from 0.5764 to 0.5484 V (trim code 13), and the first deck of the whole analog part's start (``loop_bias``, bias_en raised with the ring off) found no operating point with gmin stepping or without it, because source stepping failed too. ngspice then fell back to a transient operating point, which drops the initial conditions, so the bench refused it and stopped. This is the fragile operating point of the loop decks (Loop probe at ff_cold), and it is not mended yet. On a fresh clone of the commit before the fix, ``make loop`` (the loop bench at tt, 2,402 s of CPU) read lock_held 0 and model_match 115%, because its check run started 1.2% off lock.
 
    The bench's CPU also grew from about 1,000 s to 2,402 s at tt and 2,479 s at ss_hot, with the 1.28 µs start of the whole analog part and the held points, so at tt and ff_cold it ran past its 45 minutes under CI's own load in run (F).
 
