@@ -1047,7 +1047,7 @@ Limitations
 This release does not yet meet or contain the following.
 
 * kvco_low is missed at ff_cold (0.699 against at least 0.76, run (E), extracted layout). The low gains are in bands 0 and 1, which run near 2 GHz and lie above the bands in use at that corner.
-* The loop bench's transistor ring starts about 1% off the lock point that its ring curve gives, and in run (F) the bench did not finish at tt and ff_cold within its time and read lock_held 0 at ss_hot, one reference cycle past its lock rule (``signoff/pending``).
+* In run (F) the loop bench's transistor ring started about 1% off the lock point, because its held ring curve started the ring with the header filter in. That is mended, and the bench then met every row at ss_hot, but at tt its first start deck finds no operating point and the bench stops (``signoff/pending``, lock_tt).
 * There is no reference-loss detector. The logic is clocked by ``ref_clk``, so if the reference stops, ``lock`` and ``out_en`` stay high and ``clk_out`` runs on while the loop drifts.
 * There is no power-down. ``preset`` is high in reset, through the open-loop steps and after a failed search, and the filter's preset string draws current whenever it is.
 * There is no top-level netlist with the ports of this datasheet yet. The analog part and the logic have not been simulated together on transistors. The logic runs against the loop model, and the loop bench drives the logic's pins from sources.

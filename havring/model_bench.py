@@ -147,6 +147,10 @@ def model(env):
         spice.figure(name, value)
     tables = Tables.load(tables_path)
 
+    # Refuse tables without the transistor supply step, which the drift case would otherwise push at the DC rate
+    if tables.supply_step is None:
+        raise blocks.BlockError(f"{tables_path} holds no supply_step")
+
     # Reduce the model to the rows
     bw_min, bw_max, peaking = bandwidth_figures(tables)
     lock_time, monitor_error, drift_held, overspeed, lock_point = logic_figures(env, tables_path, tables)
