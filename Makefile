@@ -20,14 +20,17 @@ test: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The twin ring's own sign-off runs beside the macro's, its log printed once both have ended
+# The twin ring's own sign-off and its hot fast points run beside the macro's, their logs printed once all have ended
 signoff: layout
 	@mkdir -p build
 	@signoff run signoff/twinring.toml > build/twinring_signoff.log 2>&1 & twin=$$!; \
+	  signoff run signoff/ring_hot.toml > build/ring_hot_signoff.log 2>&1 & hot=$$!; \
 	  signoff run $(CONFIG); macro=$$?; \
 	  wait $$twin; twinring=$$?; \
+	  wait $$hot; ring_hot=$$?; \
 	  echo; echo "sign-off of signoff/twinring.toml:"; cat build/twinring_signoff.log; \
-	  test $$macro -eq 0 && test $$twinring -eq 0
+	  echo; echo "sign-off of signoff/ring_hot.toml:"; cat build/ring_hot_signoff.log; \
+	  test $$macro -eq 0 && test $$twinring -eq 0 && test $$ring_hot -eq 0
 
 # Draw the twin ring with the kit's device cells (needs the klayout module of PYTHON_EXE)
 layout:

@@ -22,6 +22,8 @@ RING_A_INSTANCES = ("xa1", "xa2", "xma")
 RING_B_INSTANCES = ("xb1", "xb2", "xmb")
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
+SLOW_TOP = 0.8
+
 PUSH_BAND = 15
 PUSH_STEP = 0.05
 PROBE_FREQ = 1e9
@@ -322,6 +324,20 @@ def sample(env, started):
     spice.figure("ring_cpu_s", time.process_time() - started + sum(os.times()[2:4]))
 
 
+def slowest_band(env, started):
+    """The slowest band at each of the bias block's taps, and f_low at vth, for the hot fast points."""
+    # vhi sits at 0.79 V at 1.26 V, above the tuning sweep's top
+    table = ringtable.RingTable(env, "slow", v_top=SLOW_TOP)
+    print("bias taps " + ", ".join(f"{name} {value:.4f} V" for name, value in table.taps.items()), flush=True)
+    points = [(BANDS - 1, round(table.taps[name], 4)) for name in ringtable.TAPS]
+    periods = table.measure(points)
+    for name, point in zip(ringtable.TAPS, points):
+        print(f"band {BANDS - 1} at {name} ({point[1]:.4f} V): {1e-6 / periods[point]:.1f} MHz", flush=True)
+    spice.figure("f_low_mhz", 1e-6 / periods[points[ringtable.TAPS.index("vth")]])
+    spice.figure("f_low_vhi_mhz", 1e-6 / periods[points[ringtable.TAPS.index("vhi")]])
+    spice.figure("ring_cpu_s", time.process_time() - started + sum(os.times()[2:4]))
+
+
 def main():
     env = spice.environment()
     folder = env["dir"]
@@ -331,6 +347,11 @@ def main():
     # A mismatch sample needs only the overlap and the band steps
     if env["seed"]:
         sample(env, started)
+        return
+
+    # The crossings of fast transistors with heat need only the slowest band
+    if "--slowest" in sys.argv[1:]:
+        slowest_band(env, started)
         return
 
     # Size the unit capacitor against this kit's loads

@@ -118,6 +118,14 @@ JITTER_ROWS = [
     ("detector (ps)", JITTER, "havring", "model", "jitter_detector_ps", "", ".3f"),
 ]
 
+# The slowest band at fast transistors and 125 C, at both ends of the supply
+HOT_CORNERS = ("ff_hot_low", "ff_hot_high")
+HOT_ROWS = [
+    ("f_low, band 31 at the point's vth (MHz)", RING, "ring_hot", "ring", "f_low_mhz", "≤ 800", ".1f"),
+    ("band 31 at the point's vhi (MHz)", RING, "ring_hot", "ring", "f_low_vhi_mhz", "", ".1f"),
+    ("CPU time, ring bench (s)", "Run log", "ring_hot", "ring", "ring_cpu_s", "", ".0f"),
+]
+
 # Rows of the benches that no corner bears on, printed in their own table
 ONE_CORNER = [
     ("logic bench, failed cases", "RTL in Icarus, logic bench", "havring", "logic", "failures", "0", ".0f"),
@@ -139,7 +147,8 @@ ONE_CORNER = [
     ("CPU time, logic bench (s)", "Run log", "havring", "logic", "cpu_s", "", ".0f"),
     ("CPU time, flow bench (s)", "Run log", "havring", "flow", "cpu_s", "", ".0f"),
 ]
-GROUPS = {"corners": ("ROWS", CORNERS), "jitter": ("JITTER_ROWS", CORNERS), "logic": ("ONE_CORNER", ("tt",))}
+GROUPS = {"corners": ("ROWS", CORNERS), "jitter": ("JITTER_ROWS", CORNERS), "hot": ("HOT_ROWS", HOT_CORNERS),
+          "logic": ("ONE_CORNER", ("tt",))}
 
 FIGURE = re.compile(r"(?m)^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf)\s*$")
 

@@ -78,3 +78,12 @@ def test_jitter_table_from_a_run_without_the_device_groups_fails(tmp_path):
         write(tmp_path, "havring", "model", corner, "jitter_ps = 50.3\njitter_ring_ps = 13.0\n")
     with pytest.raises(KeyError, match="jitter_header_bias_ps|jitter_ring_stage"):
         results_table.table(tmp_path, "md", "jitter")
+
+
+def test_hot_table_reads_the_hot_configuration_in_its_point_order(tmp_path):
+    print("hot table from ring_hot logs at both supplies")
+    for corner, low, top in (("ff_hot_low", 768.4, 758.9), ("ff_hot_high", 763.4, 756.7)):
+        write(tmp_path, "ring_hot", "ring", corner, f"f_low_mhz = {low}\nf_low_vhi_mhz = {top}\nring_cpu_s = 300\n")
+    lines = results_table.table(tmp_path, "md", "hot").splitlines()
+    assert lines[0].endswith("| ≤ 800 | 768.4 | 763.4 |")
+    assert lines[1].endswith("| 758.9 | 756.7 |")

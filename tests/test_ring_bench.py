@@ -234,3 +234,27 @@ def test_cell_sizes_come_from_the_schematic(tmp_path):
     assert stage == ""
     text = Path(cells).read_text()
     assert ".subckt ring_stage" in text and ".subckt ring_load" in text
+
+
+# Slowest band at the hot fast points
+
+class FakeTable:
+    """Band 31's period rises with the control voltage; any other band is refused."""
+
+    def __init__(self, env, name, v_top=0.75):
+        assert v_top >= 0.79
+        self.taps = {"vlo": 0.42, "vtl": 0.49, "vmid": 0.60, "vth": 0.71, "vhi": 0.79}
+
+    def measure(self, points):
+        assert all(band == ring_bench.BANDS - 1 for band, _ in points)
+        return {(band, vctrl): 1e-9 * (1 + vctrl) for band, vctrl in points}
+
+
+def test_slowest_band_takes_f_low_at_vth_not_vhi(monkeypatch, capsys):
+    print("slowest band on a table whose band 31 slows with the control")
+    monkeypatch.setattr(ring_bench.ringtable, "RingTable", FakeTable)
+    ring_bench.slowest_band({"dir": Path(".")}, 0.0)
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(figures["f_low_mhz"]) == pytest.approx(1e3 / 1.71, rel=1e-5)
+    assert float(figures["f_low_vhi_mhz"]) == pytest.approx(1e3 / 1.79, rel=1e-5)
