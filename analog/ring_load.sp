@@ -1,7 +1,7 @@
 * Switched MIM load
 
 * a and b are the same node of rings A and B, and the bottom plates meet at mid
-.subckt ring_load a b gate vssa side=1.6u wsw=0.3u lsw=0.13u
+.subckt ring_load a b gate vssa side=1.75u wsw=0.36u lsw=0.13u
 XCA a mid cap_cmim w={side} l={side}
 XCB b mid cap_cmim w={side} l={side}
 * min L unless the analog slices set lsw

@@ -22,17 +22,19 @@ XB2 n1b n2b vring vssa ring_stage
 XMB n2b ring_en out vring vssa ring_mnand
 
 * stage 1 fine cells
-XF10 n1a n1b fine_on0 vssa ring_load side=1.6u wsw=0.3u
-XF11 n1a n1b fine_on1 vssa ring_load side=1.6u wsw=0.3u
-XF12 n1a n1b fine_on2 vssa ring_load side=1.6u wsw=0.3u
-* stage 1 coarse cells, 3.25u side for 4 units with the perimeter term
-XC10 n1a n1b coarse_on0 vssa ring_load side=3.25u wsw=1.2u
-XC11 n1a n1b coarse_on1 vssa ring_load side=3.25u wsw=1.2u
-XC12 n1a n1b coarse_on2 vssa ring_load side=3.25u wsw=1.2u
-XC13 n1a n1b coarse_on3 vssa ring_load side=3.25u wsw=1.2u
-XC14 n1a n1b coarse_on4 vssa ring_load side=3.25u wsw=1.2u
-XC15 n1a n1b coarse_on5 vssa ring_load side=3.25u wsw=1.2u
-XC16 n1a n1b coarse_on6 vssa ring_load side=3.25u wsw=1.2u
+* The 1.75u side takes band 31 below 800 MHz at ff and 125 C, where the ring runs fastest.
+* Switch width follows the plate area.
+XF10 n1a n1b fine_on0 vssa ring_load side=1.75u wsw=0.36u
+XF11 n1a n1b fine_on1 vssa ring_load side=1.75u wsw=0.36u
+XF12 n1a n1b fine_on2 vssa ring_load side=1.75u wsw=0.36u
+* stage 1 coarse cells, 3.55u side for 4 units with the perimeter term
+XC10 n1a n1b coarse_on0 vssa ring_load side=3.55u wsw=1.44u
+XC11 n1a n1b coarse_on1 vssa ring_load side=3.55u wsw=1.44u
+XC12 n1a n1b coarse_on2 vssa ring_load side=3.55u wsw=1.44u
+XC13 n1a n1b coarse_on3 vssa ring_load side=3.55u wsw=1.44u
+XC14 n1a n1b coarse_on4 vssa ring_load side=3.55u wsw=1.44u
+XC15 n1a n1b coarse_on5 vssa ring_load side=3.55u wsw=1.44u
+XC16 n1a n1b coarse_on6 vssa ring_load side=3.55u wsw=1.44u
 * stage 1 analog cell in four slices, about 7.5 units
 * The slices turn on one after another across the window, so that the gain holds in every band.
 * A switch turns on at a lower vctrl at ff_cold than at ss_hot, by about 0.1 V in a narrow one and 0.01 V
@@ -46,18 +48,18 @@ XV12 n1a n1b vctrl vssa ring_load side=2.0u wsw=1.0u lsw=0.16u
 * A narrower switch leaves the slow bands short of gain at vth at ff_cold.
 XV13 n1a n1b vctrl vssa ring_load side=3.0u wsw=0.58u
 
-* stage 2 fine cells
-XF20 n2a n2b fine_on0 vssa ring_load side=1.6u wsw=0.3u
-XF21 n2a n2b fine_on1 vssa ring_load side=1.6u wsw=0.3u
-XF22 n2a n2b fine_on2 vssa ring_load side=1.6u wsw=0.3u
-* stage 2 coarse cells, 3.25u side for 4 units with the perimeter term
-XC20 n2a n2b coarse_on0 vssa ring_load side=3.25u wsw=1.2u
-XC21 n2a n2b coarse_on1 vssa ring_load side=3.25u wsw=1.2u
-XC22 n2a n2b coarse_on2 vssa ring_load side=3.25u wsw=1.2u
-XC23 n2a n2b coarse_on3 vssa ring_load side=3.25u wsw=1.2u
-XC24 n2a n2b coarse_on4 vssa ring_load side=3.25u wsw=1.2u
-XC25 n2a n2b coarse_on5 vssa ring_load side=3.25u wsw=1.2u
-XC26 n2a n2b coarse_on6 vssa ring_load side=3.25u wsw=1.2u
+* stage 2 fine cells, sized as stage 1's
+XF20 n2a n2b fine_on0 vssa ring_load side=1.75u wsw=0.36u
+XF21 n2a n2b fine_on1 vssa ring_load side=1.75u wsw=0.36u
+XF22 n2a n2b fine_on2 vssa ring_load side=1.75u wsw=0.36u
+* stage 2 coarse cells, 3.55u side for 4 units with the perimeter term
+XC20 n2a n2b coarse_on0 vssa ring_load side=3.55u wsw=1.44u
+XC21 n2a n2b coarse_on1 vssa ring_load side=3.55u wsw=1.44u
+XC22 n2a n2b coarse_on2 vssa ring_load side=3.55u wsw=1.44u
+XC23 n2a n2b coarse_on3 vssa ring_load side=3.55u wsw=1.44u
+XC24 n2a n2b coarse_on4 vssa ring_load side=3.55u wsw=1.44u
+XC25 n2a n2b coarse_on5 vssa ring_load side=3.55u wsw=1.44u
+XC26 n2a n2b coarse_on6 vssa ring_load side=3.55u wsw=1.44u
 * stage 2 analog cell in four slices, about 7.5 units
 * The slices turn on one after another across the window, so that the gain holds in every band.
 * A switch turns on at a lower vctrl at ff_cold than at ss_hot, by about 0.1 V in a narrow one and 0.01 V

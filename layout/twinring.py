@@ -24,8 +24,8 @@ NAND_NE = (5.0, 0.13, 2)
 DECAP_SIDE = 30.0
 
 # Load cells of one delay stage: (gate net, capacitor side, switch width, switch length)
-LOADS = ([(f"fine_on{k}", 1.6, 0.3, 0.13) for k in range(3)]
-         + [(f"coarse_on{k}", 3.25, 1.2, 0.13) for k in range(7)]
+LOADS = ([(f"fine_on{k}", 1.75, 0.36, 0.13) for k in range(3)]
+         + [(f"coarse_on{k}", 3.55, 1.44, 0.13) for k in range(7)]
          + [("vctrl", 1.8, 3.4, 0.35), ("vctrl", 1.8, 1.6, 0.2), ("vctrl", 2.0, 1.0, 0.16), ("vctrl", 3.0, 0.58, 0.13)])
 
 LAYERS = {

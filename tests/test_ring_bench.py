@@ -230,7 +230,7 @@ def test_transistor_line_needs_four_terminals():
 def test_cell_sizes_come_from_the_schematic(tmp_path):
     print("reading the fine cell and stage sizes")
     cells, fine, stage = ring_bench.schematic_cells(tmp_path)
-    assert fine == "side=1.6u wsw=0.3u"
+    assert fine == "side=1.75u wsw=0.36u"
     assert stage == ""
     text = Path(cells).read_text()
     assert ".subckt ring_stage" in text and ".subckt ring_load" in text
