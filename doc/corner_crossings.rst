@@ -739,6 +739,8 @@ The ring bench (``--samples 0``) and the loop bench were run once at four crossi
 
 Out of their rows are kvco_min_ratio at ss_cold_low, ss_bcs and ff_wcs, kvco_max_ratio at ff_wcs, f_low at ff_hot_low and supply_pushing at ss_bcs, where the header has the least drop across it (0.181 V). The monotonic, unit_cap and twin_pull rows hold at every point (step_min_pct 1.41 to 1.73, c_unit_margin 2.87 to 3.69, twin_pull 0.468 to 0.479).
 
+f_low at fast transistors and 125 °C is now a row of its own configuration, ``signoff/ring_hot.toml``, judged at 1.14 V and 1.26 V with bcs passives in every CI run. The bank's unit was enlarged for it (design notes, Slowest band at fast transistors and heat), and the other points of this table were not run again on the enlarged bank.
+
 .. list-table::
    :header-rows: 1
 

@@ -39,7 +39,7 @@ Operating conditions
    * - Devices
      - sg13_lv_nmos, sg13_lv_pmos, rppd, rsil, cap_cmim and sg13g2_stdcell
 
-The sign-off corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, passives wcs) and ff_cold (1.26 V, -40 °C, passives bcs).
+The sign-off corners are tt (1.2 V, 27 °C), ss_hot (1.14 V, 125 °C, passives wcs) and ff_cold (1.26 V, -40 °C, passives bcs). The ring runs fastest at fast transistors and 125 °C, so its slowest band is also held at or below 800 MHz there, at 1.14 V and 1.26 V with bcs passives (``signoff/ring_hot.toml``).
 
 Macro ports
 -----------

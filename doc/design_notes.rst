@@ -85,7 +85,7 @@ Gain window with one analog cell
    A cell's load passes from off to C as the switch conductance passes about ω·2C, and the gain stays within 0.76 of its peak only over about a 5:1 range of conductance. The ring frequency alone spans 3.3:1 from band 0 to band 31, so one cell per stage cannot hold the gain window in every band. Eight designs were tried (one cell with a long switch, one with a degenerated switch, searched single cells, three and six slices). The ring carries four slices per stage of 2, 1, 1 and 1 C_u with staggered switches, which gave kvco_min_ratio 0.92, 0.83 and 0.82 at tt, ss_hot and ff_cold over the fixed window of 0.475 to 0.675 V (the last slice is now about 1.1 C_u, below). The specification names one analog-gated cell per stage, so this stands in ``signoff/pending``.
 
 Coarse cells short of four units
-   cap_cmim has a perimeter term of about 0.04 fF/µm, so a 3.2 µm square came out 3% short of four fine units. The coarse cells use a 3.25 µm side.
+   cap_cmim has a perimeter term of about 0.04 fF/µm, so a 3.2 µm square came out 3% short of four fine units of 1.6 µm, and the coarse cells took a 3.25 µm side. With the fine unit at 1.75 µm (Slowest band at fast transistors and heat, below) they take 3.55 µm.
 
 Header in triode
    The first header, 40 fingers of 2u/0.26u on a 2u/0.26u diode, had 0.64 V of gate drive and only 31 to 56 mV across it, so it acted as a resistor and the ring pushed +159 %/V at tt and +176 %/V at ss_hot. The header is now 112 fingers of 2u/1u, and the bias diode is 16 fingers of the same size (``analog/bias.sp``). At about 2.6 µA a finger the diode's overdrive is near 0.12 V, so a header finger carries 87 to 92% of its saturated current with 0.15 V across it and 94 to 95% with 0.2 V (DC sweeps of one finger at the three corners). A 1 µm header on the old 0.26 µm diode was tried first, but its overdrive was near 0.3 V at ss_hot, and 60 fingers still sat at 64 to 107 mV. The figures in this note and the next two come from few-point runs of the ring table (``havring/ringtable.py``) on the schematic with the stage-node wire raised to 12 fF and the out wire to 6 fF, unless a ring bench run is named.
@@ -1285,3 +1285,85 @@ CI past 60 minutes
 
 Run (E)
    ``.ci/run`` on a clean clone of commit 149ccd3, with an empty home folder and no shared folder beside it, ended SIGNOFF OPEN for ``signoff/havring.toml`` (54 of 56 rows met, with kvco_low at ff_cold and jitter open, and 2 of 3 faults caught, the DAC fault listed) and SIGNOFF PASS for ``signoff/twinring.toml`` after 28 minutes of wall time, with 723 pytest cases passed. The spec check took 26 minutes and the faults 2 minutes (the bandwidth bench under the DAC fault 279 s of CPU). The bench runs took 187 minutes of one thread over 38 runs: loop 943 to 1,081 s a corner, model 921 to 960 s, flow 536 s, ring 465 to 474 s, spur 339 to 356 s and the bandwidth bench 282 s. Every figure of the loop and model benches at tt matched the ``signoff sim`` runs of commit 9a3897a at tt, above, to the last digit. A second clean-clone run of ``.ci/run`` on commit 3f0c4af, which changes only documents and one name since 149ccd3, gave every figure of run (E) again in 31 minutes of wall time and 206 minutes of one thread, so the time varies by about 10% from run to run and sits near the 200 minutes aimed at.
+
+Slowest band at fast transistors and heat
+-----------------------------------------
+
+The sign-off corners pair fast transistors with -40 °C alone, while the starved ring runs faster hot than cold, and its slow bands more so than its fast ones. Band 31 at vth read 741 MHz at ff_cold and 851.3 MHz at ff, bcs passives, 125 °C and 1.14 V (843.5 MHz at 1.26 V), against at most 800 MHz, while band 0 at vtl moved only from 2042 to about 2129 MHz. The band plan had been sized at the sign-off corners, so with N = 16 the search would have found its target below band 31 at these two points and raised search_fail. ``signoff/ring_hot.toml`` now holds the row f_low_hot at both points, ff_hot_low and ff_hot_high, on the ring bench's ``--slowest`` mode, which starts the extracted ring with the real bias, driver and divider loads as the ring bench does and measures band 31 at the bias block's five taps (about 250 s of CPU a point on the idle machine).
+
+Enlarged bank unit
+   The range could move down at its slow end, because f_high kept 41% of margin at ss_hot. Six changes were first screened at ff_hot_low on the extracted netlist, with its devices scaled in place rather than redrawn (band 31 at vth and band 0 at vtl, in MHz):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Band 31
+        - Band 0
+      * - none
+        - 851.2
+        - 2128.7
+      * - fine and coarse switches twice as wide
+        - 810.4
+        - 2016.0
+      * - switches three times as wide
+        - 798.8
+        - 1921.7
+      * - fine and coarse plates 1.15 times the area
+        - 799.4
+        - 2125.4
+      * - plates 1.2 times the area
+        - 784.2
+        - 2124.4
+      * - plates 1.25 times the area
+        - 769.6
+        - 2123.4
+      * - plates and switches 1.2 times
+        - 767.6
+        - 2099.5
+
+   Wider switches lower band 31 too, but on their own they also load band 0 through their junctions. Larger plates slow the loaded bands and leave band 0 alone. The design takes plates and switches 1.2 times: the fine cells have 1.75 µm plates with 0.36u switches and the coarse cells 3.55 µm plates with 1.44u switches, four fine units with the perimeter term. The analog slices are unchanged, so the window's worth in units falls by the same fifth.
+
+   Redrawn, the twin ring is DRC clean and LVS matched, with a 31.2 by 209.0 µm bounding box against 203.9 µm before, and drawn_ratio 0.851, 0.837 and 0.869 at tt, ss_hot and ff_cold (``signoff run signoff/twinring.toml``, SIGNOFF PASS). On the extracted ring, ``signoff sim signoff/ring_hot.toml ring`` gives f_low_hot 768.4 MHz at 1.14 V and 763.4 MHz at 1.26 V, and band 31 runs from 807.8 MHz at vlo to 758.9 MHz at vhi at 1.14 V. ``signoff sim signoff/havring.toml ring`` at each sign-off corner gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - tt
+        - ss_hot
+        - ff_cold
+      * - f_high (MHz)
+        - 1606
+        - 1373
+        - 1995
+      * - f_low (MHz)
+        - 493
+        - 403
+        - 667
+      * - band_overlap (%)
+        - 68.0
+        - 64.4
+        - 68.5
+      * - kvco_low
+        - 0.772
+        - 0.815
+        - 0.706
+      * - kvco_high
+        - 1.222
+        - 1.137
+        - 1.231
+      * - analog_worth (units)
+        - 3.53
+        - 3.33
+        - 3.61
+      * - unit_cap
+        - 3.73
+        - 4.19
+        - 3.26
+      * - span, band 0 over band 31 at vmid
+        - 2.95
+        - 3.12
+        - 2.71
+
+   kvco_low at tt keeps 0.012 of margin (0.776 before), and at ff_cold it stays short of its row, as before (0.699 in run (E)). The mismatch samples at tt and ss_hot held overlap at 67.3 and 63.9% and the least band step at 1.62 and 1.66% at worst. The loop, model and spur rows were run only in the clean-clone run below.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked from the specification and the plan alone. A second reading of the plan and the specification added cases 13 to 16, a review of the first transistor loop added cases 17 to 31, a review after the ring was drawn added cases 32 to 47, of which the table carries those already covered, and a review of the noise changes added cases 48 to 57. Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked from the specification and the plan alone. A second reading of the plan and the specification added cases 13 to 16, a review of the first transistor loop added cases 17 to 31, a review after the ring was drawn added cases 32 to 47, of which the table carries those already covered, a review of the noise changes added cases 48 to 57, and a ring run at fast transistors and heat added case 58. Each row gives the failing case, its severity, the fix that the design carries, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had no p
      - The planted DAC fault no longer moved a model row once the pump table held every code, because the codes in use at tt (12 to 15) do not set bit 4, so no circuit fault moved a model row.
      - A second DAC fault draws bit 3, which every code in use at tt sets, with bit 2's fingers (``tests/faults/dac_bit3_halved.patch``). The bit-4 fault stays as a listed miss.
      - The planted fault dac_bit3_halved, which fails bw_low_tt on the ``bandwidth`` bench (1.308 MHz against at least 1.5 at tt, patched copy of commit 568ecc2).
+   * - 58
+     - high
+     - Band 31 ran 851 MHz at ff, 125 °C and 1.14 V, because the band plan was sized at corners pairing fast transistors with cold.
+     - Bank plates and switches 1.2 times larger.
+     - Row f_low_hot of ``signoff/ring_hot.toml``.

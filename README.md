@@ -128,7 +128,7 @@ You need the machine's `signoff` command (the project's sign-off, `signoff help`
 | Command | What it does |
 |---|---|
 | `make loop` | Installs the Python packages, then runs the main job at the typical corner: the loop bench, which settles the loop from a 2 ns step and checks ten cycles on transistors from a settled ring (`signoff sim signoff/havring.toml loop --corner tt`) |
-| `make test` | Installs the Python packages, draws the twin ring, runs the unit tests (pytest) and the whole sign-off of both configurations (`signoff run signoff/havring.toml` and `signoff run signoff/twinring.toml`) |
+| `make test` | Installs the Python packages, draws the twin ring, runs the unit tests (pytest) and the whole sign-off of the three configurations (`signoff run` on `signoff/havring.toml`, `signoff/twinring.toml` and `signoff/ring_hot.toml`) |
 
 `make model`, `make logic`, `make flow`, `make ring`, `make bench BENCH=cp` and `CORNER=ss_hot` run one bench at one corner while you design, and `make whole_loop CORNER=tt` runs the whole transistor loop from the 2 ns step (37 to 49 minutes of one thread, outside CI). `make layout` draws the twin ring into `build/layout/twinring.gds` with `layout/twinring.py`, which needs the klayout module of `PYTHON_EXE` (default `/opt/eda/bin/python3`), and `make layout_picture` redraws `doc/layout.png`. `make plots` draws the tuning curves, the lock transient and the phase noise by source from the last sign-off run's ring, loop and model benches. Every batch ngspice deck of the command benches ends its log with its own CPU time, and `python3 scripts/deck_cpu.py FOLDER` lists the decks of one run folder in the order they ran (Design notes, Model bench CPU time). `scripts/loop_by_hand.sh` runs the loop bench outside signoff at the typical corner with behavioural stand-ins (in `model/spice/`) for any blocks named on its command line.
 
@@ -149,7 +149,7 @@ Each block is one hand-written SPICE subcircuit in `analog/`, with its bench in 
 | Prescaler | `div8.sp` | in ph0..3 div8 vddd vssd |
 | Output driver | `drv.sp` | in out_en out mmd_tap mon_tap vddd vssd |
 
-The twin ring is the one drawn block. `layout/twinring.py` places its two rings mirrored about one column of load cells, with the transistors of both rings between the two stages' cells and the header with its decoupling at the ends. `signoff/twinring.toml` (kind analog) checks it with the kit's KLayout DRC deck, Magic and netgen LVS and Magic's capacitance extraction, and from then on every bench of `signoff/havring.toml` simulates the extracted ring in place of its schematic.
+The twin ring is the one drawn block. `layout/twinring.py` places its two rings mirrored about one column of load cells, with the transistors of both rings between the two stages' cells and the header with its decoupling at the ends. `signoff/twinring.toml` (kind analog) checks it with the kit's KLayout DRC deck, Magic and netgen LVS and Magic's capacitance extraction, and from then on every bench of `signoff/havring.toml` simulates the extracted ring in place of its schematic. The sign-off corners pair fast transistors with -40 °C alone, while the ring runs fastest at fast transistors and heat, so `signoff/ring_hot.toml` holds f_low (row f_low_hot) at ff, 125 °C and bcs passives, at 1.14 V and at 1.26 V.
 
 `analog/havring_analog.sp` joins them into the macro's analog part, which the loop bench includes. The loop filter has a vdda pin, because its preset transmission gates need inverted gate drive, and a vc1 pin, the top plate of C1, which the window comparators watch.
 
@@ -159,7 +159,7 @@ The logic is synthesisable SystemVerilog in `logic/`, one module a function, wit
 
 | Bench | Kind | What it does |
 |---|---|---|
-| `ring` | command, `havring/ring_bench.py` | Sweeps the twin ring over its 32 bands at seven control voltages with the loop's own loads, bias and 20 ps step (`havring/ringtable.py`). Every ring deck resumes from one start of the ring a corner in the sequencer's order, bias_en, ring_en and then hdr_rel, and the own row resume_match holds the resumed ring's period within 0.01% of the start's (design notes, Full start in the power-up order). f_high is band 0 at the corner's vtl, f_low band 31 at its vth, and the gain window runs from vtl to vth, all at the taps' own voltages at the corner's supply. A mismatch sample measures only the overlap and the band steps. |
+| `ring` | command, `havring/ring_bench.py` | Sweeps the twin ring over its 32 bands at seven control voltages with the loop's own loads, bias and 20 ps step (`havring/ringtable.py`). Every ring deck resumes from one start of the ring a corner in the sequencer's order, bias_en, ring_en and then hdr_rel, and the own row resume_match holds the resumed ring's period within 0.01% of the start's (design notes, Full start in the power-up order). f_high is band 0 at the corner's vtl, f_low band 31 at its vth, and the gain window runs from vtl to vth, all at the taps' own voltages at the corner's supply. A mismatch sample measures only the overlap and the band steps, and with `--slowest` (in `signoff/ring_hot.toml`) the bench measures band 31 at the bias block's five taps alone. |
 | `model` | command, `havring/model_bench.py` | Measures every block at the corner through its real neighbours (`havring/blocks.py`: the ring at the corner's temperature and at -40 and 125 °C, supply pushing, the ring's jump across a 5% supply step each way with the header gate filter in and the filter's settling after it, taps, filter, pump, divider at N = 16 to 20, detector, prescaler from its 16 start states, comparators, phase window), then gives the bandwidth and peaking of every band at its own lock voltage from the loop's small-signal response (`model/response.py`) and runs the logic in Icarus under cocotb against the edge-by-edge model (`model/loop.py`) for lock time, the monitor and the drift case. At the lock point of 1.0 GHz it then estimates the random jitter: the ring's impulse sensitivity from charge kicks on each stage node and on its rail, and each of its devices' own `.noise` at frozen bias points, a PMOS through its node's sensitivity less the rail's (`havring/ringnoise.py`), the header, pump, control node, divider and detector from `.noise` (`havring/loopnoise.py`), each taken through the loop's transfers and integrated from 10 kHz to 25 MHz (`model/jitter.py`). |
 | `loop` | command, the same script with `--loop` | Measures the ring in the band that the search picks and the blocks that the step needs, and then runs three parts side by side: the model's 2 ns and 0.5 ns steps with fb early, a settling run from the 2 ns step with the detector, phase window, pump, filter, comparators and bias on transistors and the ring and divider behavioural (fitted to the ring measured in that band), and the whole analog part on transistors with the pump and reference off at the table's lock point, started in the sequencer's order (bias_en, ring_en, hdr_rel) and run 200 ns past that on the fine step, so that the ring and bias settle. From that settled state (kept by ngspice's `wrnodev`) a last run places the reference 0.5 ns behind a feedback edge, turns the pump on after that reference edge, and runs ten more reference cycles. |
 | `bandwidth` | command, the same script with `--bandwidth`, at tt alone | Measures the ring table, the filter and the pump exactly as the model bench does at the corner, and gives the bandwidth and peaking of every band from the loop's small-signal response. It carries the own row bw_low_tt, so that the planted pump fault reruns a bench of about 2 minutes rather than the whole model bench. |
@@ -189,4 +189,4 @@ The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loo
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test` with an empty home folder, prints each bench's CPU time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR of either configuration. The twin ring's configuration runs beside the macro's, and its log is printed once both have ended. The five planted faults are patches in `tests/faults/`, each applied to a copy by the sign-off: bit 3 of the pump's DAC drawn with bit 2's fingers, which every trim code in use at the typical corner sets, aimed at the model's bandwidth there (own row bw_low_tt on the bandwidth bench, because the specification wants one circuit fault to move a row of the model and that bench reruns in a few minutes); bit 4 of the same DAC halved, aimed at the same row, which the codes in use do not set, so that it stands in `signoff/pending` as a listed miss, while the pump bench's pump_monotonic shows it at every corner; a sink cell of the pump drawn short, which the spur bench's offset samples catch; the logic's err2 mask dropped, which the logic bench catches; and in the layout a switch gate left off its band line, which LVS catches.
+`.ci/run` installs what it uses, runs `make test` with an empty home folder, prints each bench's CPU time and `signoff/pending`, and fails on SIGNOFF FAIL or ERROR of any configuration. The twin ring's configuration and `signoff/ring_hot.toml` run beside the macro's, and their logs are printed once all have ended. The five planted faults are patches in `tests/faults/`, each applied to a copy by the sign-off: bit 3 of the pump's DAC drawn with bit 2's fingers, which every trim code in use at the typical corner sets, aimed at the model's bandwidth there (own row bw_low_tt on the bandwidth bench, because the specification wants one circuit fault to move a row of the model and that bench reruns in a few minutes); bit 4 of the same DAC halved, aimed at the same row, which the codes in use do not set, so that it stands in `signoff/pending` as a listed miss, while the pump bench's pump_monotonic shows it at every corner; a sink cell of the pump drawn short, which the spur bench's offset samples catch; the logic's err2 mask dropped, which the logic bench catches; and in the layout a switch gate left off its band line, which LVS catches.
