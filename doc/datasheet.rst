@@ -5,7 +5,7 @@ havring is an integer-N charge-pump PLL hard macro in IHP SG13G2 that clocks the
 
 The loop is a phase-frequency detector, a 6-bit charge pump, a passive filter, a twin ring oscillator and a multi-modulus divider. The twin ring is two three-stage rings joined by a merging NAND and loaded by switched MIM capacitors between the rings. Thirty-two bands are set by the switches (band 0 is the fastest), and four analog-gated load slices in each stage, driven by the filter, tune within a band. Raising the control voltage adds load and slows the ring. A Johnson prescaler divides the ring by 8 for the logic's frequency counts, a phase window flags phase errors over about 1 ns (``err1``) and 2 ns (``err2``), and two clocked comparators report when the filter's capacitor leaves its window (``vc_high`` above vth, ``vc_low`` below vtl).
 
-The logic runs on ``ref_clk``. At power-up it counts every band, searches for the band that holds the target, sets the pump current from that band's measured slope, closes the loop and declares lock. While locked it watches for loss of lock, steps the band if the control voltage stays out of its window, and measures the output frequency against limits that you program. The logic is synthesisable SystemVerilog, and the logic bench of run (E) mapped it onto 5,340 sg13g2_stdcell cells. ``doc/logic.rst`` describes its internals.
+The logic runs on ``ref_clk``. At power-up it counts every band, searches for the band that holds the target, sets the pump current from that band's measured slope, closes the loop and declares lock. While locked it watches for loss of lock, steps the band if the control voltage stays out of its window, and measures the output frequency against limits that you program. The logic is synthesisable SystemVerilog, and the logic bench of run (G) mapped it onto 5,352 sg13g2_stdcell cells. ``doc/logic.rst`` describes its internals.
 
 Loop design
 -----------
@@ -454,7 +454,7 @@ The sequence starts when ``rst_n`` is released and runs without software. The st
      -
      -
 
-The fixed part therefore takes 799 cycles (15.98 µs). The lock_time row of the performance table gives the whole time to lock without the header step, which run (E) predates, so the present logic locks 64 cycles (1.28 µs) later than that row. With walk_en low the ring step is followed by the live search of a relock, and the fixed part is 605 cycles (12.10 µs). The preset settling time is the parameter ``PRESET_SETTLE`` (24 cycles) of ``havring_logic``, and each cycle added to it costs three cycles of lock time.
+The fixed part therefore takes 799 cycles (15.98 µs). The lock_time row of the performance table gives the whole time to lock. With walk_en low the ring step is followed by the live search of a relock, and the fixed part is 605 cycles (12.10 µs). The preset settling time is the parameter ``PRESET_SETTLE`` (24 cycles) of ``havring_logic``, and each cycle added to it costs three cycles of lock time.
 
 The header step lets the ring's header settle through the start-up bypass of its gate filter before the filter is switched in. ``hdr_rel`` rises exactly ``RELEASE_CYCLES`` reference cycles after ``ring_en``, and the two discarded ring cycles follow it, so no count is taken with the bypass on. ``RELEASE_CYCLES`` is a parameter of ``havring_logic`` (64 cycles, 1.28 µs, from 1 to 256), and each cycle added to it costs one cycle of lock time. Only reset lowers ``ring_en`` and ``bias_en``, so ``hdr_rel`` then stays high through the walk, the trim, lock, backstop steps, relock, a change of N and a failed search. It falls together with ``bias_en`` and ``ring_en`` when ``rst_n`` is asserted.
 
@@ -528,7 +528,7 @@ trim_override applies TRIM value to the pump at once, in place of the code from 
 Performance
 -----------
 
-Every figure but the jitter table comes from run (E), the sign-off run named in the README's results (`.ci/run` on a clean clone of commit 149ccd3, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` after 28 minutes of wall time on 8 cores), and each table is printed from its logs by ``scripts/results_table.py``. Run (F), on commit 78b2ec5, the first with the header gate filter, the sequencer's release and every ring started in the macro's order, gave the jitter table below, but its loop bench did not finish at tt and ff_cold, so the other tables stay those of run (E). The Source column names the netlist behind each row: the twin ring's Magic extraction (capacitance only), the schematics with their estimated junction, wire and bottom-plate loads, or the loop model, which is fed by block tables that the model bench measures on the extracted ring and the schematics at the same corner. In the loop bench's settling run the detector, phase window, pump, filter, comparators and bias are on transistors, and the ring and divider are behavioural, fitted to the extracted ring in the band that the search picks. Its transistor run holds the whole analog part for ten reference cycles after a 0.5 ns step, started from the ring and bias settled for 300 ns at the lock point.
+Every figure comes from run (G), the sign-off run named in the README's results (`.ci/run` on a clean clone of commit 72d83ac, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` and `signoff/ring_hot.toml` after 71 minutes of wall time on 8 cores), and each table is printed from its logs by ``scripts/results_table.py``. The loop bench gave no figure in that run, because it ran out its 45 minutes at tt and ff_cold and stopped on its first start deck's operating point at ss_hot, so its rows read "not finished" (Limitations). The Source column names the netlist behind each row: the twin ring's Magic extraction (capacitance only), the schematics with their estimated junction, wire and bottom-plate loads, or the loop model, which is fed by block tables that the model bench measures on the extracted ring and the schematics at the same corner. In the loop bench's settling run the detector, phase window, pump, filter, comparators and bias are on transistors, and the ring and divider are behavioural, fitted to the extracted ring in the band that the search picks. Its transistor run holds the whole analog part for ten reference cycles after a 0.5 ns step, started from the ring and bias settled for 300 ns at the lock point.
 
 .. list-table:: Performance at the sign-off corners
    :header-rows: 1
@@ -543,57 +543,57 @@ Every figure but the jitter table comes from run (E), the sign-off run named in 
    * - f_high, band 0 at the corner's vtl (MHz)
      - Extracted layout, ring bench
      - ≥ 1000
-     - 1645
-     - 1408
-     - 2042
+     - 1606
+     - 1373
+     - 1995
    * - f_low, band 31 at the corner's vth (MHz)
      - Extracted layout, ring bench
      - ≤ 800
-     - 551
-     - 451
-     - 741
+     - 493
+     - 403
+     - 667
    * - band_overlap (% of a band's fine range)
      - Extracted layout, ring bench
      - ≥ 25
-     - 73.5
-     - 70.6
-     - 73.9
+     - 68.0
+     - 64.4
+     - 68.5
    * - monotonic, least band step at vmid (%)
      - Extracted layout, ring bench
      - ≥ 0.5
-     - 1.55
-     - 1.61
-     - 1.47
+     - 1.65
+     - 1.69
+     - 1.57
    * - analog_worth (unit loads)
      - Extracted layout, ring bench
      - ≥ 1.5
-     - 4.14
-     - 3.91
-     - 4.22
+     - 3.53
+     - 3.33
+     - 3.61
    * - kvco_low, least gain over vtl to vth against vmid
      - Extracted layout, ring bench
      - ≥ 0.76
-     - 0.776
-     - 0.817
-     - 0.699
+     - 0.772
+     - 0.815
+     - 0.706
    * - kvco_high, greatest gain against vmid
      - Extracted layout, ring bench
      - ≤ 1.3
-     - 1.162
-     - 1.049
-     - 1.233
+     - 1.222
+     - 1.137
+     - 1.231
    * - unit_cap, C_u / (2 C_in/31 + C_j)
      - Schematic cells, ring bench
      - ≥ 1.0
+     - 3.73
+     - 4.19
      - 3.26
-     - 3.68
-     - 2.85
    * - C_u, unit MIM (fF)
      - Schematic cells, ring bench
      -  
-     - 4.10
-     - 4.48
-     - 3.71
+     - 4.87
+     - 5.34
+     - 4.41
    * - C_in, stage input (fF)
      - Schematic cells, ring bench
      -  
@@ -603,51 +603,51 @@ Every figure but the jitter table comes from run (E), the sign-off run named in 
    * - C_j, unit switch junction (fF)
      - Schematic cells, ring bench
      -  
-     - 0.277
-     - 0.289
-     - 0.268
+     - 0.329
+     - 0.343
+     - 0.318
    * - fixed load on a stage node (fF)
      - Extracted layout, ring bench
      -  
-     - 24.8
-     - 24.7
-     - 25.0
+     - 25.4
+     - 25.2
+     - 25.5
    * - twin_pull (row at tt)
      - Extracted layout, ring bench
      - 0.25 to 0.75
      - 0.476
-     - 0.468
-     - 0.464
+     - 0.477
+     - 0.484
    * - span, band 0 over band 31 at vmid (stretch)
      - Extracted layout, ring bench
      -  
-     - 2.70
-     - 2.84
-     - 2.49
+     - 2.95
+     - 3.12
+     - 2.71
    * - f_mid, band 15 at vmid (MHz, stretch)
      - Extracted layout, ring bench
      -  
-     - 817
-     - 676
-     - 1078
+     - 746
+     - 614
+     - 990
    * - supply_pushing, band 15 at vmid (%/V, own row)
      - Extracted layout, ring bench
      - -25 to 25
      - 3.1
-     - 6.6
+     - 7.7
      - 4.6
    * - header_headroom, least drop across the header (V, own row)
      - Extracted layout, ring bench
      - ≥ 0.15
-     - 0.319
+     - 0.317
      - 0.253
-     - 0.383
+     - 0.381
    * - band 0's fastest point, fast-band run (MHz)
      - Extracted layout with schematic neighbours, ring bench
      -  
-     - 1724
-     - 1457
-     - 2173
+     - 1682
+     - 1419
+     - 2123
    * - header drop in the fast-band run (V)
      - Extracted layout with schematic neighbours, ring bench
      -  
@@ -675,45 +675,45 @@ Every figure but the jitter table comes from run (E), the sign-off run named in 
    * - drawn_ratio, band 0 drawn over bare schematic (own row)
      - Extracted layout over schematic, drawn bench
      - ≥ 0.8
-     - 0.856
-     - 0.842
-     - 0.874
+     - 0.851
+     - 0.837
+     - 0.869
    * - band 0 at vmid, drawn (MHz)
      - Extracted layout, drawn bench
      -  
-     - 1527
-     - 1314
-     - 1904
+     - 1493
+     - 1282
+     - 1864
    * - band 0 at vmid, bare schematic (MHz)
      - Schematic, drawn bench
      -  
-     - 1782
-     - 1560
-     - 2178
+     - 1753
+     - 1532
+     - 2146
    * - lock_time, from reset, walk included (µs)
      - Model, model bench
      - ≤ 20
-     - 16.68
-     - 16.42
-     - 16.78
+     - 17.96
+     - 17.74
+     - 18.16
    * - bw_low, least bandwidth over the bands in use (MHz)
      - Model, model bench
      - ≥ 1.5
-     - 1.93
-     - 1.98
-     - 2.01
+     - 1.81
+     - 2.08
+     - 2.10
    * - bw_high, greatest bandwidth (MHz)
      - Model, model bench
      - ≤ 3.5
-     - 2.50
-     - 2.50
+     - 2.42
+     - 2.57
      - 2.43
    * - peaking (dB)
      - Model, model bench
      - ≤ 2
-     - 1.15
-     - 0.97
-     - 1.31
+     - 1.20
+     - 0.94
+     - 1.27
    * - monitor error at N = 16 and 20 (%)
      - Model, model bench
      - ≤ 0.1
@@ -729,9 +729,9 @@ Every figure but the jitter table comes from run (E), the sign-off run named in 
    * - clk_out overspeed with out_en high (%, own row)
      - Model, model bench
      - ≤ 1
-     - 0.44
-     - 0.49
-     - 0.40
+     - 0.79
+     - 0.84
+     - 0.82
    * - divider errors at N = 16 to 20
      - Schematic, model bench
      - 0
@@ -747,57 +747,57 @@ Every figure but the jitter table comes from run (E), the sign-off run named in 
    * - lock_tt and lock_all (1 held)
      - Schematic with the extracted ring, loop bench
      - 1
-     - 1
-     - 1
-     - 1
+     - not finished
+     - not finished
+     - not finished
    * - static_phase (ps)
      - Schematic with a fitted ring, loop bench
      - ≤ 100
-     - 8.1
-     - 50.2
-     - 0.2
+     - not finished
+     - not finished
+     - not finished
    * - power, vdda and vddd at 1.0 GHz (mW)
      - Schematic with the extracted ring, loop bench
      - ≤ 14 at tt
-     - 2.07
-     - 1.76
-     - 2.52
+     - not finished
+     - not finished
+     - not finished
    * - duty at clk_out (%)
      - Schematic with the extracted ring, loop bench
      - 40 to 60
-     - 44.1
-     - 47.6
-     - 42.2
+     - not finished
+     - not finished
+     - not finished
    * - model_match, model against the transistor run's 0.5 ns step (%)
      - Model against schematic with the extracted ring, loop bench
      - ≤ 20
-     - 3.4
-     - 12.3
-     - 3.4
+     - not finished
+     - not finished
+     - not finished
    * - model_match_settling, model against the settling run's 2 ns step (%, own row)
      - Model against schematic with a fitted ring, loop bench
      - ≤ 20
-     - 8.3
-     - 6.0
-     - 7.7
+     - not finished
+     - not finished
+     - not finished
    * - band in the loop
      - Model on the extracted layout, loop bench
      -  
-     - 9
-     - 5
-     - 18
+     - not finished
+     - not finished
+     - not finished
    * - pump code in the loop
      - Model on the extracted layout, loop bench
      -  
-     - 13
-     - 11
-     - 16
+     - not finished
+     - not finished
+     - not finished
    * - spur, reference spur (dBc, row at ss_hot)
      - Schematic with the extracted ring's gain, spur bench
      - ≤ -33
-     - -74.1
-     - -72.5
-     - -71.9
+     - -73.3
+     - -71.2
+     - -71.5
    * - pump_match, source against sink over 0.40 to 0.75 V (%)
      - Schematic, spur bench
      - ≤ 5
@@ -867,32 +867,59 @@ Every figure but the jitter table comes from run (E), the sign-off run named in 
    * - CPU time, ring bench (s)
      - Run log
      -  
-     - 468
-     - 474
-     - 465
+     - 1168
+     - 1091
+     - 1331
    * - CPU time, model bench (s)
      - Run log
      -  
-     - 960
-     - 935
-     - 921
+     - 2399
+     - 1925
+     - 2102
    * - CPU time, loop bench (s)
      - Run log
      -  
-     - 1053
-     - 943
-     - 1081
+     - not finished
+     - not finished
+     - not finished
    * - CPU time, spur bench (s)
      - Run log
      -  
-     - 354
-     - 339
-     - 356
+     - 1118
+     - 1009
+     - 1189
+
+The ring runs fastest at fast transistors and 125 °C, so ``signoff/ring_hot.toml`` holds its slowest band there, with bcs passives, at 1.14 V (ff_hot_low) and 1.26 V (ff_hot_high).
+
+.. list-table:: Slowest band at fast transistors and 125 °C
+   :header-rows: 1
+   :widths: 40 24 10 13 13
+
+   * - Parameter
+     - Source
+     - Limit
+     - ff_hot_low
+     - ff_hot_high
+   * - f_low, band 31 at the point's vth (MHz)
+     - Extracted layout, ring bench
+     - ≤ 800
+     - 768.4
+     - 763.4
+   * - band 31 at the point's vhi (MHz)
+     - Extracted layout, ring bench
+     -  
+     - 758.9
+     - 756.7
+   * - CPU time, ring bench (s)
+     - Run log
+     -  
+     - 352
+     - 349
 
 Jitter (estimate)
 ~~~~~~~~~~~~~~~~~
 
-The random jitter at 1.0 GHz, integrated from 10 kHz to 25 MHz, is an estimate from the extracted ring's impulse sensitivity and the blocks' ``.noise`` runs, taken through the loop model's transfers at the lock point of each corner, because ngspice has no periodic noise analysis. The ring's noise is taken device by device, each through its own sensitivity. The header's gate filter keeps the bias block's noise off the ring, and the header and bias term, which the header's own channel noise sets, is still the largest. The table is generated by ``scripts/results_table.py`` from the model bench of run (F), ``.ci/run`` on a clean clone of commit 78b2ec5. Run (E), before the filter and the device-by-device estimate, gave 50.27, 54.16 and 47.01 ps.
+The random jitter at 1.0 GHz, integrated from 10 kHz to 25 MHz, is an estimate from the extracted ring's impulse sensitivity and the blocks' ``.noise`` runs, taken through the loop model's transfers at the lock point of each corner, because ngspice has no periodic noise analysis. The ring's noise is taken device by device, each through its own sensitivity. The header's gate filter keeps the bias block's noise off the ring, and the header and bias term, which the header's own channel noise sets, is still the largest. The table is generated by ``scripts/results_table.py`` from the model bench of run (G).
 
 .. list-table:: Random jitter by source (estimate)
    :header-rows: 1
@@ -907,74 +934,74 @@ The random jitter at 1.0 GHz, integrated from 10 kHz to 25 MHz, is an estimate f
    * - jitter, 10 kHz to 25 MHz at 1.0 GHz (ps rms)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      - ≤ 12
-     - 6.84
-     - 7.65
-     - 6.09
+     - 7.36
+     - 7.80
+     - 6.04
    * - ring devices (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 3.35
-     - 4.06
-     - 3.02
+     - 3.61
+     - 4.29
+     - 2.99
    * - ring devices, stage NMOS (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 1.21
-     - 1.47
+     - 1.28
+     - 1.68
      - 1.04
    * - ring devices, stage PMOS (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 2.06
-     - 2.46
-     - 1.74
+     - 2.21
+     - 2.59
+     - 1.73
    * - ring devices, merging NAND (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 2.22
-     - 2.68
-     - 2.16
+     - 2.40
+     - 2.80
+     - 2.13
    * - ring devices, analog slices (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 0.59
-     - 0.82
-     - 0.43
+     - 0.66
+     - 0.80
+     - 0.42
    * - ring devices, band switches (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 0.51
-     - 0.64
-     - 0.44
+     - 0.53
+     - 0.62
+     - 0.43
    * - header and bias (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 5.76
-     - 6.13
-     - 5.19
+     - 6.22
+     - 6.18
+     - 5.14
    * - filter and control node (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 1.09
-     - 1.57
+     - 1.12
+     - 1.54
      - 0.65
    * - pump (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 1.091
-     - 1.363
-     - 0.797
+     - 1.103
+     - 1.352
+     - 0.798
    * - divider (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 0.090
-     - 0.145
-     - 0.056
+     - 0.086
+     - 0.143
+     - 0.057
    * - detector (ps)
      - Model with .noise and the extracted ring's ISF, model bench (estimate)
      -  
-     - 0.077
-     - 0.124
+     - 0.073
+     - 0.122
      - 0.048
 
 Logic implementation (stock flow)
@@ -1005,7 +1032,7 @@ The flow bench routes the logic through the stock OpenROAD flow for sg13g2_stdce
    * - cells after synthesis
      - Yosys, logic bench
      -  
-     - 5340
+     - 5352
    * - route_violations
      - Routed logic, flow bench
      - 0
@@ -1013,41 +1040,41 @@ The flow bench routes the logic through the stock OpenROAD flow for sg13g2_stdce
    * - setup_slack, worst of slow and fast (ns)
      - Routed logic, flow bench
      - ≥ 0
-     - 0.358
+     - 0.433
    * - hold_slack, worst of slow and fast (ns)
      - Routed logic, flow bench
      - ≥ 0
-     - 0.066
+     - 0.092
    * - logic_power at the typical corner (mW)
      - Routed logic, flow bench
      - ≤ 1.5
-     - 1.485
+     - 1.487
    * - wrap counter lag, slow corner (ns, own row)
      - Routed logic, flow bench
      - ≤ 2.84
-     - 1.040
+     - 0.916
    * - wrap counter lag, fast corner (ns, own row)
      - Routed logic, flow bench
      - ≤ 1.94
-     - 0.430
+     - 0.384
    * - CPU time, logic bench (s)
      - Run log
      -  
-     - 55
+     - 67
    * - CPU time, flow bench (s)
      - Run log
      -  
-     - 536
+     - 808
 
-The table is from run (E), which predates the header step. On commit e1b2f9e, which holds that step, the flow bench (``signoff sim signoff/havring.toml flow --corner tt``) gave a logic_power of 1.488 mW, a setup_slack of 0.489 ns, a hold_slack of 0.077 ns, wrap counter lags of 0.992 and 0.412 ns and no route violation on the routed logic, and the logic bench of commit 97ca2c3 passed all 23 of its cases with 5,331 cells after synthesis.
+The table is from run (G).
 
 Limitations
 -----------
 
 This release does not yet meet or contain the following.
 
-* kvco_low is missed at ff_cold (0.699 against at least 0.76, run (E), extracted layout). The low gains are in bands 0 and 1, which run near 2 GHz and lie above the bands in use at that corner.
-* In run (F) the loop bench's transistor ring started about 1% off the lock point, because its held ring curve started the ring with the header filter in. That is mended, and the bench then met every row at ss_hot, but at tt its first start deck finds no operating point and the bench stops (``signoff/pending``, lock_tt).
+* kvco_low is missed at ff_cold (0.706 against at least 0.76, run (G), extracted layout). The low gains are in bands 0 and 1, which run near 2 GHz and lie above the bands in use at that corner.
+* The loop bench gave no figure in run (G). It ran out its 45 minutes at tt and ff_cold under CI's own load, and at ss_hot its first start deck found no operating point and the bench stopped, so lock on transistors, the static phase error, power, duty and the model's match to the transistors are not shown for this release (``signoff/pending``, lock_tt).
 * There is no reference-loss detector. The logic is clocked by ``ref_clk``, so if the reference stops, ``lock`` and ``out_en`` stay high and ``clk_out`` runs on while the loop drifts.
 * There is no power-down. ``preset`` is high in reset, through the open-loop steps and after a failed search, and the filter's preset string draws current whenever it is.
 * There is no top-level netlist with the ports of this datasheet yet. The analog part and the logic have not been simulated together on transistors. The logic runs against the loop model, and the loop bench drives the logic's pins from sources.

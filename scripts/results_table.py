@@ -162,8 +162,15 @@ def figures(root, config, bench, corner):
     return {name: float(value) for name, value in FIGURE.findall(logs[0].read_text(errors="replace"))}
 
 
-def table(root, style, group="corners"):
-    """Rows of one group of the results table, as Markdown or as an RST list-table body."""
+UNFINISHED = "not finished"
+
+
+def table(root, style, group="corners", unfinished=()):
+    """Rows of one group of the results table, as Markdown or as an RST list-table body.
+
+    A bench named in unfinished ran out of its time in that run: its cells read UNFINISHED where its log
+    lacks the figure, and a figure that it did print is an error, because the bench then finished.
+    """
     listing, corners = GROUPS[group]
     rows = globals()[listing]
     found = {}
@@ -175,6 +182,11 @@ def table(root, style, group="corners"):
             if key not in found:
                 found[key] = figures(root, config, bench, corner)
             value = found[key].get(name)
+            if bench in unfinished:
+                if value is not None:
+                    raise KeyError(f"{bench} at {corner} printed {name}, so it is not unfinished")
+                cells.append(UNFINISHED)
+                continue
             if value is None:
                 raise KeyError(f"{bench} at {corner} printed no {name}")
             cells.append(format(value, form))
@@ -187,12 +199,19 @@ def table(root, style, group="corners"):
 
 
 def main():
-    if len(sys.argv) not in (3, 4) or sys.argv[2] not in ("md", "rst") or (len(sys.argv) == 4
-                                                                            and sys.argv[3] not in GROUPS):
-        print(f"usage: results_table.py BUILD_SIGNOFF_FOLDER md|rst [{'|'.join(GROUPS)}]", file=sys.stderr)
+    args = sys.argv[1:]
+    unfinished = ()
+    if "--unfinished" in args:
+        at = args.index("--unfinished")
+        unfinished = tuple(args[at + 1:])
+        args = args[:at]
+    if len(args) not in (2, 3) or args[1] not in ("md", "rst") or (len(args) == 3 and args[2] not in GROUPS) \
+            or ("--unfinished" in sys.argv and not unfinished):
+        print(f"usage: results_table.py BUILD_SIGNOFF_FOLDER md|rst [{'|'.join(GROUPS)}] [--unfinished BENCH ...]",
+              file=sys.stderr)
         sys.exit(2)
     try:
-        print(table(*sys.argv[1:]))
+        print(table(*args, unfinished=unfinished))
     except (FileNotFoundError, KeyError) as error:
         print(f"results table: {error}", file=sys.stderr)
         sys.exit(1)

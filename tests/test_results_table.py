@@ -87,3 +87,26 @@ def test_hot_table_reads_the_hot_configuration_in_its_point_order(tmp_path):
     lines = results_table.table(tmp_path, "md", "hot").splitlines()
     assert lines[0].endswith("| ≤ 800 | 768.4 | 763.4 |")
     assert lines[1].endswith("| 758.9 | 756.7 |")
+
+
+def test_an_unfinished_bench_reads_not_finished_and_the_others_their_figures(tmp_path, monkeypatch):
+    print("table with the loop bench named unfinished")
+    monkeypatch.setattr(results_table, "ROWS", [
+        ("f_high", "extracted ring", "havring", "ring", "f_high_mhz", "≥ 1000", ".0f"),
+        ("lock", "loop", "havring", "loop", "lock_held", "1", ".0f")])
+    for corner in results_table.CORNERS:
+        write(tmp_path, "havring", "ring", corner, "f_high_mhz = 1500\n")
+        write(tmp_path, "havring", "loop", corner, "loop bench at the corner\n")
+    lines = results_table.table(tmp_path, "md", unfinished=("loop",)).splitlines()
+    assert lines[0].endswith("| 1500 | 1500 | 1500 |")
+    assert lines[1].endswith("| not finished | not finished | not finished |")
+    with pytest.raises(KeyError):
+        results_table.table(tmp_path, "md")
+
+
+def test_an_unfinished_bench_that_printed_its_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(results_table, "ROWS", [("lock", "loop", "havring", "loop", "lock_held", "1", ".0f")])
+    for corner in results_table.CORNERS:
+        write(tmp_path, "havring", "loop", corner, "lock_held = 1\n")
+    with pytest.raises(KeyError, match="not unfinished"):
+        results_table.table(tmp_path, "md", unfinished=("loop",))

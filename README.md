@@ -18,53 +18,55 @@ To integrate the macro, you need `doc/datasheet.rst`. It gives the operating con
 
 ## Results
 
-The tables give the rows of the specification at the three sign-off corners from run (E), except the jitter table, which comes from run (F) (below): `.ci/run` on a clean clone of commit 149ccd3, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` after 28 minutes of wall time on 8 cores. The clone had no shared folder beside it, so signoff's comparison with the locked limits read N/A in that run. `scripts/results_table.py` prints the tables from that run's logs. The twin ring is drawn, and every ring, model, loop and spur figure comes from its Magic extraction (capacitance only), with the other blocks as schematics with their estimated junction, wire and bottom-plate loads. The Source column names the netlist and the bench behind each row. The model rows come from the loop model, which is fed by block tables that the `model` bench measures on the extracted ring and the schematics at the same corner. signoff's own report calls these rows "on the schematic", because the other blocks are schematics, while the ring's netlist in them is the extracted one.
+The tables give the rows of the specification from run (G): `.ci/run` on a clean clone of commit 72d83ac, with an empty home folder, which ended SIGNOFF OPEN for `signoff/havring.toml` and SIGNOFF PASS for `signoff/twinring.toml` and `signoff/ring_hot.toml` after 71 minutes of wall time on 8 cores. The clone had no shared folder beside it, so signoff's comparison with the locked limits read N/A in that run. `scripts/results_table.py` prints the tables from that run's logs. The twin ring is drawn, and every ring, model and spur figure comes from its Magic extraction (capacitance only), with the other blocks as schematics with their estimated junction, wire and bottom-plate loads. The Source column names the netlist and the bench behind each row. The model rows come from the loop model, which is fed by block tables that the `model` bench measures on the extracted ring and the schematics at the same corner. signoff's own report calls these rows "on the schematic", because the other blocks are schematics, while the ring's netlist in them is the extracted one.
+
+The loop bench gave no figure in run (G). At tt and ff_cold it ran out its 45 minutes under CI's own load, with its settling runs near lock, and at ss_hot its first start deck found no operating point and the bench stopped, so its rows read "not finished" and stand in `signoff/pending` (lock_tt).
 
 | Row | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| f_high, band 0 at the corner's vtl (MHz) | Extracted layout, ring bench | ≥ 1000 | 1645 | 1408 | 2042 |
-| f_low, band 31 at the corner's vth (MHz) | Extracted layout, ring bench | ≤ 800 | 551 | 451 | 741 |
-| band_overlap (% of a band's fine range) | Extracted layout, ring bench | ≥ 25 | 73.5 | 70.6 | 73.9 |
-| monotonic, least band step at vmid (%) | Extracted layout, ring bench | ≥ 0.5 | 1.55 | 1.61 | 1.47 |
-| analog_worth (unit loads) | Extracted layout, ring bench | ≥ 1.5 | 4.14 | 3.91 | 4.22 |
-| kvco_low, least gain over vtl to vth against vmid | Extracted layout, ring bench | ≥ 0.76 | 0.776 | 0.817 | 0.699 |
-| kvco_high, greatest gain against vmid | Extracted layout, ring bench | ≤ 1.3 | 1.162 | 1.049 | 1.233 |
-| unit_cap, C_u / (2 C_in/31 + C_j) | Schematic cells, ring bench | ≥ 1.0 | 3.26 | 3.68 | 2.85 |
-| C_u, unit MIM (fF) | Schematic cells, ring bench |  | 4.10 | 4.48 | 3.71 |
+| f_high, band 0 at the corner's vtl (MHz) | Extracted layout, ring bench | ≥ 1000 | 1606 | 1373 | 1995 |
+| f_low, band 31 at the corner's vth (MHz) | Extracted layout, ring bench | ≤ 800 | 493 | 403 | 667 |
+| band_overlap (% of a band's fine range) | Extracted layout, ring bench | ≥ 25 | 68.0 | 64.4 | 68.5 |
+| monotonic, least band step at vmid (%) | Extracted layout, ring bench | ≥ 0.5 | 1.65 | 1.69 | 1.57 |
+| analog_worth (unit loads) | Extracted layout, ring bench | ≥ 1.5 | 3.53 | 3.33 | 3.61 |
+| kvco_low, least gain over vtl to vth against vmid | Extracted layout, ring bench | ≥ 0.76 | 0.772 | 0.815 | 0.706 |
+| kvco_high, greatest gain against vmid | Extracted layout, ring bench | ≤ 1.3 | 1.222 | 1.137 | 1.231 |
+| unit_cap, C_u / (2 C_in/31 + C_j) | Schematic cells, ring bench | ≥ 1.0 | 3.73 | 4.19 | 3.26 |
+| C_u, unit MIM (fF) | Schematic cells, ring bench |  | 4.87 | 5.34 | 4.41 |
 | C_in, stage input (fF) | Schematic cells, ring bench |  | 15.18 | 14.42 | 16.03 |
-| C_j, unit switch junction (fF) | Schematic cells, ring bench |  | 0.277 | 0.289 | 0.268 |
-| fixed load on a stage node (fF) | Extracted layout, ring bench |  | 24.8 | 24.7 | 25.0 |
-| twin_pull (row at tt) | Extracted layout, ring bench | 0.25 to 0.75 | 0.476 | 0.468 | 0.464 |
-| span, band 0 over band 31 at vmid (stretch) | Extracted layout, ring bench |  | 2.70 | 2.84 | 2.49 |
-| f_mid, band 15 at vmid (MHz, stretch) | Extracted layout, ring bench |  | 817 | 676 | 1078 |
-| supply_pushing, band 15 at vmid (%/V, own row) | Extracted layout, ring bench | -25 to 25 | 3.1 | 6.6 | 4.6 |
-| header_headroom, least drop across the header (V, own row) | Extracted layout, ring bench | ≥ 0.15 | 0.319 | 0.253 | 0.383 |
-| band 0's fastest point, fast-band run (MHz) | Extracted layout with schematic neighbours, ring bench |  | 1724 | 1457 | 2173 |
+| C_j, unit switch junction (fF) | Schematic cells, ring bench |  | 0.329 | 0.343 | 0.318 |
+| fixed load on a stage node (fF) | Extracted layout, ring bench |  | 25.4 | 25.2 | 25.5 |
+| twin_pull (row at tt) | Extracted layout, ring bench | 0.25 to 0.75 | 0.476 | 0.477 | 0.484 |
+| span, band 0 over band 31 at vmid (stretch) | Extracted layout, ring bench |  | 2.95 | 3.12 | 2.71 |
+| f_mid, band 15 at vmid (MHz, stretch) | Extracted layout, ring bench |  | 746 | 614 | 990 |
+| supply_pushing, band 15 at vmid (%/V, own row) | Extracted layout, ring bench | -25 to 25 | 3.1 | 7.7 | 4.6 |
+| header_headroom, least drop across the header (V, own row) | Extracted layout, ring bench | ≥ 0.15 | 0.317 | 0.253 | 0.381 |
+| band 0's fastest point, fast-band run (MHz) | Extracted layout with schematic neighbours, ring bench |  | 1682 | 1419 | 2123 |
 | header drop in the fast-band run (V) | Extracted layout with schematic neighbours, ring bench |  | 0.386 | 0.318 | 0.451 |
 | fast_divider, N = 16, 19, 20 exact there (own row) | Schematic on the extracted ring, ring bench | 1 | 1 | 1 | 1 |
 | fast_prescaler, div8 and Johnson count there (own row) | Schematic on the extracted ring, ring bench | 1 | 1 | 1 | 1 |
 | fast_driver, clk_out there (own row) | Schematic on the extracted ring, ring bench | 1 | 1 | 1 | 1 |
-| drawn_ratio, band 0 drawn over bare schematic (own row) | Extracted layout over schematic, drawn bench | ≥ 0.8 | 0.856 | 0.842 | 0.874 |
-| band 0 at vmid, drawn (MHz) | Extracted layout, drawn bench |  | 1527 | 1314 | 1904 |
-| band 0 at vmid, bare schematic (MHz) | Schematic, drawn bench |  | 1782 | 1560 | 2178 |
-| lock_time, from reset, walk included (µs) | Model, model bench | ≤ 20 | 16.68 | 16.42 | 16.78 |
-| bw_low, least bandwidth over the bands in use (MHz) | Model, model bench | ≥ 1.5 | 1.93 | 1.98 | 2.01 |
-| bw_high, greatest bandwidth (MHz) | Model, model bench | ≤ 3.5 | 2.50 | 2.50 | 2.43 |
-| peaking (dB) | Model, model bench | ≤ 2 | 1.15 | 0.97 | 1.31 |
+| drawn_ratio, band 0 drawn over bare schematic (own row) | Extracted layout over schematic, drawn bench | ≥ 0.8 | 0.851 | 0.837 | 0.869 |
+| band 0 at vmid, drawn (MHz) | Extracted layout, drawn bench |  | 1493 | 1282 | 1864 |
+| band 0 at vmid, bare schematic (MHz) | Schematic, drawn bench |  | 1753 | 1532 | 2146 |
+| lock_time, from reset, walk included (µs) | Model, model bench | ≤ 20 | 17.96 | 17.74 | 18.16 |
+| bw_low, least bandwidth over the bands in use (MHz) | Model, model bench | ≥ 1.5 | 1.81 | 2.08 | 2.10 |
+| bw_high, greatest bandwidth (MHz) | Model, model bench | ≤ 3.5 | 2.42 | 2.57 | 2.43 |
+| peaking (dB) | Model, model bench | ≤ 2 | 1.20 | 0.94 | 1.27 |
 | monitor error at N = 16 and 20 (%) | Model, model bench | ≤ 0.1 | 0.000 | 0.000 | 0.000 |
 | drift_hold (1 held) | Model, model bench | 1 | 1 | 1 | 1 |
-| clk_out overspeed with out_en high (%, own row) | Model, model bench | ≤ 1 | 0.44 | 0.49 | 0.40 |
+| clk_out overspeed with out_en high (%, own row) | Model, model bench | ≤ 1 | 0.79 | 0.84 | 0.82 |
 | divider errors at N = 16 to 20 | Schematic, model bench | 0 | 0 | 0 | 0 |
 | prescaler_recovery, worst of 16 starts (cycles) | Schematic, model bench | ≤ 8 | 5 | 5 | 5 |
-| lock_tt and lock_all (1 held) | Schematic with the extracted ring, loop bench | 1 | 1 | 1 | 1 |
-| static_phase (ps) | Schematic with a fitted ring, loop bench | ≤ 100 | 8.1 | 50.2 | 0.2 |
-| power, vdda and vddd at 1.0 GHz (mW) | Schematic with the extracted ring, loop bench | ≤ 14 at tt | 2.07 | 1.76 | 2.52 |
-| duty at clk_out (%) | Schematic with the extracted ring, loop bench | 40 to 60 | 44.1 | 47.6 | 42.2 |
-| model_match, model against the transistor run's 0.5 ns step (%) | Model against schematic with the extracted ring, loop bench | ≤ 20 | 3.4 | 12.3 | 3.4 |
-| model_match_settling, model against the settling run's 2 ns step (%, own row) | Model against schematic with a fitted ring, loop bench | ≤ 20 | 8.3 | 6.0 | 7.7 |
-| band in the loop | Model on the extracted layout, loop bench |  | 9 | 5 | 18 |
-| pump code in the loop | Model on the extracted layout, loop bench |  | 13 | 11 | 16 |
-| spur, reference spur (dBc, row at ss_hot) | Schematic with the extracted ring's gain, spur bench | ≤ -33 | -74.1 | -72.5 | -71.9 |
+| lock_tt and lock_all (1 held) | Schematic with the extracted ring, loop bench | 1 | not finished | not finished | not finished |
+| static_phase (ps) | Schematic with a fitted ring, loop bench | ≤ 100 | not finished | not finished | not finished |
+| power, vdda and vddd at 1.0 GHz (mW) | Schematic with the extracted ring, loop bench | ≤ 14 at tt | not finished | not finished | not finished |
+| duty at clk_out (%) | Schematic with the extracted ring, loop bench | 40 to 60 | not finished | not finished | not finished |
+| model_match, model against the transistor run's 0.5 ns step (%) | Model against schematic with the extracted ring, loop bench | ≤ 20 | not finished | not finished | not finished |
+| model_match_settling, model against the settling run's 2 ns step (%, own row) | Model against schematic with a fitted ring, loop bench | ≤ 20 | not finished | not finished | not finished |
+| band in the loop | Model on the extracted layout, loop bench |  | not finished | not finished | not finished |
+| pump code in the loop | Model on the extracted layout, loop bench |  | not finished | not finished | not finished |
+| spur, reference spur (dBc, row at ss_hot) | Schematic with the extracted ring's gain, spur bench | ≤ -33 | -73.3 | -71.2 | -71.5 |
 | pump_match, source against sink over 0.40 to 0.75 V (%) | Schematic, spur bench | ≤ 5 | 2.66 | 3.10 | 2.95 |
 | pump_step_min_faster (LSB, own row) | Schematic, pump bench | ≥ 0.5 | 0.989 | 0.989 | 0.989 |
 | pump_step_max_faster (LSB, own row) | Schematic, pump bench | ≤ 1.5 | 1.009 | 1.013 | 1.007 |
@@ -76,27 +78,35 @@ The tables give the rows of the specification at the three sign-off corners from
 | err1 with fb early (ns, own row) | Schematic, phwin deck | 0.7 to 1.3 | 1.000 | 1.233 | 0.784 |
 | err2 with fb late (ns, own row) | Schematic, phwin deck | 1.5 to 2.5 | 1.888 | 2.327 | 1.522 |
 | err2 with fb early (ns, own row) | Schematic, phwin deck | 1.5 to 2.5 | 1.953 | 2.404 | 1.514 |
-| CPU time, ring bench (s) | Run log |  | 468 | 474 | 465 |
-| CPU time, model bench (s) | Run log |  | 960 | 935 | 921 |
-| CPU time, loop bench (s) | Run log |  | 1053 | 943 | 1081 |
-| CPU time, spur bench (s) | Run log |  | 354 | 339 | 356 |
+| CPU time, ring bench (s) | Run log |  | 1168 | 1091 | 1331 |
+| CPU time, model bench (s) | Run log |  | 2399 | 1925 | 2102 |
+| CPU time, loop bench (s) | Run log |  | not finished | not finished | not finished |
+| CPU time, spur bench (s) | Run log |  | 1118 | 1009 | 1189 |
 
-The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench takes it at the lock point of 1.0 GHz at each corner from the extracted ring's impulse sensitivity and the blocks' `.noise` runs, through the loop model's transfers (design notes, Jitter estimate). `doc/phase_noise.png` shows the phase noise by source at the worst corner (run (E)). The table below is generated by `scripts/results_table.py` from run (F), `.ci/run` on a clean clone of commit 78b2ec5, whose model bench takes the ring's noise device by device, with vring's own kicked sensitivity, and has the header's gate filtered (design notes, Ring noise device by device and Header gate filter). Run (E), before both, gave 50.27, 54.16 and 47.01 ps in all, of which the header and bias gave 48.53, 51.54 and 45.57 ps and the ring, with each stage taken as one source, 13.00, 16.51 and 11.52 ps.
+The ring runs fastest at fast transistors and 125 °C, so `signoff/ring_hot.toml` holds the slowest band there, with bcs passives, at both ends of the supply (ff_hot_low at 1.14 V, ff_hot_high at 1.26 V).
+
+| Row | Source | Limit | ff_hot_low | ff_hot_high |
+|---|---|---|---|---|
+| f_low, band 31 at the point's vth (MHz) | Extracted layout, ring bench | ≤ 800 | 768.4 | 763.4 |
+| band 31 at the point's vhi (MHz) | Extracted layout, ring bench |  | 758.9 | 756.7 |
+| CPU time, ring bench (s) | Run log |  | 352 | 349 |
+
+The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench takes it at the lock point of 1.0 GHz at each corner from the extracted ring's impulse sensitivity, each ring device's own `.noise` and the other blocks' `.noise` runs, through the loop model's transfers (design notes, Jitter estimate, Ring noise device by device and Header gate filter). `doc/phase_noise.png` shows the phase noise by source at the worst corner, ss_hot (run (G)).
 
 | Row | Source | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| jitter, 10 kHz to 25 MHz at 1.0 GHz (ps rms) | Model with .noise and the extracted ring's ISF, model bench (estimate) | ≤ 12 | 6.84 | 7.65 | 6.09 |
-| ring devices (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 3.35 | 4.06 | 3.02 |
-| ring devices, stage NMOS (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.21 | 1.47 | 1.04 |
-| ring devices, stage PMOS (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 2.06 | 2.46 | 1.74 |
-| ring devices, merging NAND (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 2.22 | 2.68 | 2.16 |
-| ring devices, analog slices (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.59 | 0.82 | 0.43 |
-| ring devices, band switches (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.51 | 0.64 | 0.44 |
-| header and bias (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 5.76 | 6.13 | 5.19 |
-| filter and control node (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.09 | 1.57 | 0.65 |
-| pump (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.091 | 1.363 | 0.797 |
-| divider (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.090 | 0.145 | 0.056 |
-| detector (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.077 | 0.124 | 0.048 |
+| jitter, 10 kHz to 25 MHz at 1.0 GHz (ps rms) | Model with .noise and the extracted ring's ISF, model bench (estimate) | ≤ 12 | 7.36 | 7.80 | 6.04 |
+| ring devices (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 3.61 | 4.29 | 2.99 |
+| ring devices, stage NMOS (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.28 | 1.68 | 1.04 |
+| ring devices, stage PMOS (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 2.21 | 2.59 | 1.73 |
+| ring devices, merging NAND (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 2.40 | 2.80 | 2.13 |
+| ring devices, analog slices (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.66 | 0.80 | 0.42 |
+| ring devices, band switches (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.53 | 0.62 | 0.43 |
+| header and bias (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 6.22 | 6.18 | 5.14 |
+| filter and control node (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.12 | 1.54 | 0.65 |
+| pump (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 1.103 | 1.352 | 0.798 |
+| divider (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.086 | 0.143 | 0.057 |
+| detector (ps) | Model with .noise and the extracted ring's ISF, model bench (estimate) |  | 0.073 | 0.122 | 0.048 |
 
 The logic's rows come from the benches that no corner bears on: the logic bench (RTL in Icarus against the model) and the flow bench (the routed logic, timed at the flow's slow and fast corners with a 5% derate, its power at the typical corner).
 
@@ -105,21 +115,19 @@ The logic's rows come from the benches that no corner bears on: the logic bench 
 | logic bench, failed cases | RTL in Icarus, logic bench | 0 | 0 |
 | out-of-band target flagged (1 raised) | RTL in Icarus, logic bench | 1 | 1 |
 | unknown outputs after reset | RTL in Icarus, logic bench | 0 | 0 |
-| cells after synthesis | Yosys, logic bench |  | 5340 |
+| cells after synthesis | Yosys, logic bench |  | 5352 |
 | route_violations | Routed logic, flow bench | 0 | 0 |
-| setup_slack, worst of slow and fast (ns) | Routed logic, flow bench | ≥ 0 | 0.358 |
-| hold_slack, worst of slow and fast (ns) | Routed logic, flow bench | ≥ 0 | 0.066 |
-| logic_power at the typical corner (mW) | Routed logic, flow bench | ≤ 1.5 | 1.485 |
-| wrap counter lag, slow corner (ns, own row) | Routed logic, flow bench | ≤ 2.84 | 1.040 |
-| wrap counter lag, fast corner (ns, own row) | Routed logic, flow bench | ≤ 1.94 | 0.430 |
-| CPU time, logic bench (s) | Run log |  | 55 |
-| CPU time, flow bench (s) | Run log |  | 536 |
+| setup_slack, worst of slow and fast (ns) | Routed logic, flow bench | ≥ 0 | 0.433 |
+| hold_slack, worst of slow and fast (ns) | Routed logic, flow bench | ≥ 0 | 0.092 |
+| logic_power at the typical corner (mW) | Routed logic, flow bench | ≤ 1.5 | 1.487 |
+| wrap counter lag, slow corner (ns, own row) | Routed logic, flow bench | ≤ 2.84 | 0.916 |
+| wrap counter lag, fast corner (ns, own row) | Routed logic, flow bench | ≤ 1.94 | 0.384 |
+| CPU time, logic bench (s) | Run log |  | 67 |
+| CPU time, flow bench (s) | Run log |  | 808 |
 
-Run (E) predates the sequencer's header step (logic guide, Power-up sequence), which holds the walk until `hdr_rel` has released the header filter's start-up bypass and adds 32 reference cycles (0.64 µs) to every lock from reset, so the lock_time rows above are that much short of the present logic. On commit 97ca2c3 the logic bench (`signoff sim signoff/havring.toml logic --corner tt`) passed all 23 of its cases with 5,331 cells after synthesis and no unknown output, and locked the typical synthetic tables at N = 20 in 17.10 µs (RTL in Icarus against the model). The flow bench (`signoff sim signoff/havring.toml flow --corner tt`) on commit e1b2f9e, whose RTL and flow files are those of 97ca2c3, gave on the routed logic a logic_power of 1.488 mW, a setup_slack of 0.489 ns, a hold_slack of 0.077 ns, wrap counter lags of 0.992 and 0.412 ns at the slow and fast corners and no route violation, in 456 s of CPU.
+The five fixed-seed mismatch samples at tt give a least overlap of 67.3 to 68.8% and a least band step of 1.62 to 1.64% (ring bench), and detector and pump offsets of 17.2, 18.3, 20.2, 12.2 and 24.8 ps (spur bench, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there, as is jitter_stretch (at most 9 ps) at every corner. The bandwidth bench, which carries bw_low_tt for the planted pump fault, gave the model bench's 1.813 MHz at tt. Four of the five planted faults were caught. The fault that halves bit 4 of the pump's DAC was not, because the codes in use at tt do not use that bit, and it stands in `signoff/pending` as a listed miss. The bench runs of (G) took 367 minutes of one thread together (38 runs, faults, the twin ring's drawn bench and `signoff/ring_hot.toml` included, besides the loop bench and the deck runs, which print no CPU figure), the macro's spec check 65 minutes of wall time and its faults 5.5 minutes. That is over the 60 minutes and about 200 minutes of one thread that CI aims at, which `signoff/pending` lists (ci_cpu_time).
 
-The five fixed-seed mismatch samples at tt give a least overlap of 72.5 to 74.3% and a least band step of 1.49 to 1.53% (ring bench), and detector and pump offsets of 24.6, 40.1, 40.1, 16.4 and 15.5 ps (spur bench, pump_offset_mismatch, at most 100). The spur row is judged at ss_hot, and its stretch row (at most -36 dBc) is met there. The bandwidth bench, which carries bw_low_tt for the planted pump fault, gave the model bench's 1.934 MHz at tt. Three of the four planted faults were caught. The DAC fault was not, because the codes in use at tt do not use the halved bit, and it stands in `signoff/pending` as a listed miss. The bench runs of (E) took 187 minutes of one thread together (38 runs, faults and the twin ring's drawn bench included, besides the three phase-window deck runs, which print no CPU figure), the spec check 26 minutes of wall time and the faults 2 minutes.
-
-Run (F), `.ci/run` on a clean clone of commit 78b2ec5 with the header gate filter, the sequencer's release and every ring deck started in the macro's order, met the jitter row at every corner (6.84, 7.65 and 6.09 ps) and caught four of the five planted faults, but ended SIGNOFF FAIL after 67 minutes: the loop bench did not finish at tt and ff_cold within its 45 minutes, its transistor ring started about 1% off the lock point, lock_held read 0 at ss_hot one reference cycle past the lock rule, and resume_match read -0.0139% at ff_cold (design notes, Run (F)). Those rows now stand in `signoff/pending`, so the other tables stay those of run (E). Two rows are missed in run (E): kvco_low at ff_cold (0.699), in bands 0 and 1, which run near 2 GHz far above the bands in use there, and the jitter estimate at every corner, where the bias block's noise on the ring's header is the largest term. Since run (E) the bias block filters the header's gate (300 kΩ and 30 pF) behind a start-up bypass that the sequencer's hdr_rel opens 64 reference cycles after ring_en. That takes the header and bias term to 5.71, 6.46 and 4.88 ps at tt, ss_hot and ff_cold (model bench on commits 6d8e8bd, aed71d2 and 3984984, the tt figure through `scripts/header_term.py` because that run's ring noise stopped on its kick check), and the estimate to 18.3 ps at ss_hot and 12.8 ps at ff_cold, where the ring's own flicker noise sets most of it. The benches still start the ring with the filter in, so their ring figures wait for the macro's start order (design notes, Header gate filter). The stretch rows jitter_stretch and duty_stretch (42.2% at ff_cold against 45 to 55%) are missed too, and they gate nothing. `signoff/pending` lists every row and part that is open, with its figure and reason.
+One row is missed among those measured: kvco_low at ff_cold (0.706), in bands 0 and 1, which run near 2 GHz far above the bands in use there. `signoff/pending` lists every row and part that is open, with its figure and reason.
 
 ## Using the project
 
@@ -173,7 +181,7 @@ The logic is synthesisable SystemVerilog in `logic/`, one module a function, wit
 | `bias` | deck, `bench/bias.sp` | Besides the block's currents, taps and start, runs the twin ring's schematic on the header in the macro's start order and gives the header's current at the filter's release against its settled value (own row header_release). |
 | `pushing`, `bandstep` | decks, `bench/pushing.sp`, `bench/bandstep.sp` | The twin ring's frequency across a 5% vdda step both ways, and the header's current across a band step, with the header's gate filter in, run by hand. |
 
-The whole transistor loop with the phase window in the deck runs at about 26 ms of one thread a 20 ps step and needs about 35 minutes a corner to settle the step, over the specification's 30, so the loop bench takes the specification's two-run form, and each loop figure names its run. Lock and the static phase error come from the settling run, and the count, the correction's sign, power and duty from the transistor run. The static_phase figure is the mean offset over the 20 reference cycles at which the lock rule first holds after the 2 ns step, so at ss_hot its 50.2 ps still holds the step's slow tail and the effect of the behavioural feedback edge (design notes, Static phase of the settling run at ss_hot). `make whole_loop CORNER=tt` runs the whole transistor loop at one corner outside CI, from the 2 ns step placed behind a feedback edge of the settled ring's saved state as in the loop bench's transistor run, and it gave 8.0, 7.6 and 12.0 ps at tt, ss_hot and ff_cold at its own first lock, with the model within 7.5, 19.9 and 6.3% of it over the edges from the step to lock (design notes, Whole transistor loop). Lock is held when, over the last 20 reference cycles of the settling run, every feedback edge lies within 150 ps of its own reference edge with as many feedback as reference edges, the offsets vary by less than 10 ps and the ring runs within 100 ppm of 20 times the reference, and when the transistor run shows 20 ring cycles between successive feedback edges and an error that moves toward zero. model_match compares the model's 0.5 ns step with the transistor run at the ten reference edges from the first that the pump acts on, as sqrt(Σd²/Σe²), with d the model's phase error less the transistors' and e the transistors'. A loop gain 1.5 times the truth gives about 28% and one 1.1 times gives about 7% over those ten edges (`tests/test_loopmeasure.py`), and a model run on the tt tables of run (C) changes them by under one percentage point from 10 to 60 edges, so ten are enough. model_match_settling is the same figure against the settling run over its whole record.
+The whole transistor loop with the phase window in the deck runs at about 26 ms of one thread a 20 ps step and needs about 35 minutes a corner to settle the step, over the specification's 30, so the loop bench takes the specification's two-run form, and each loop figure names its run. Lock and the static phase error come from the settling run, and the count, the correction's sign, power and duty from the transistor run. The static_phase figure is the mean offset over the 20 reference cycles at which the lock rule first holds after the 2 ns step, so at ss_hot its 50.2 ps of run (E) still holds the step's slow tail and the effect of the behavioural feedback edge (design notes, Static phase of the settling run at ss_hot). `make whole_loop CORNER=tt` runs the whole transistor loop at one corner outside CI, from the 2 ns step placed behind a feedback edge of the settled ring's saved state as in the loop bench's transistor run, and it gave 8.0, 7.6 and 12.0 ps at tt, ss_hot and ff_cold at its own first lock, with the model within 7.5, 19.9 and 6.3% of it over the edges from the step to lock (design notes, Whole transistor loop). Lock is held when, over the last 20 reference cycles of the settling run, every feedback edge lies within 150 ps of its own reference edge with as many feedback as reference edges, the offsets vary by less than 10 ps and the ring runs within 100 ppm of 20 times the reference, and when the transistor run shows 20 ring cycles between successive feedback edges and an error that moves toward zero. model_match compares the model's 0.5 ns step with the transistor run at the ten reference edges from the first that the pump acts on, as sqrt(Σd²/Σe²), with d the model's phase error less the transistors' and e the transistors'. A loop gain 1.5 times the truth gives about 28% and one 1.1 times gives about 7% over those ten edges (`tests/test_loopmeasure.py`), and a model run on the tt tables of run (C) changes them by under one percentage point from 10 to 60 edges, so ten are enough. model_match_settling is the same figure against the settling run over its whole record.
 
 The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loopmeasure.py` and `havring/blocks.py`, and the loop response's bandwidth and peaking in `model/measure.py`, with their tests in `tests/`. Nothing under `model/` imports from `havring/`.
 
@@ -184,7 +192,7 @@ The measurements live in `havring/measure.py`, `havring/tuning.py`, `havring/loo
 - `doc/design_notes.rst`: design failures met while building, with cause and fix.
 - `doc/corner_crossings.rst`: the block benches, and the ring and loop benches on the extracted ring, at the crossings of the supply, temperature and passive ranges.
 - `doc/logic.rst`: the logic's power-up sequence, rules and registers.
-- `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png`: drawn by `scripts/plot_tuning.py`, `scripts/plot_lock.py` and `scripts/plot_phase_noise.py` (`make plots`) from run (E): the tt runs of the ring and loop benches on the extracted ring (the lock transient is the settling run's), and the model bench's jitter estimate at its worst corner (ss_hot).
+- `doc/tuning_curves.png`, `doc/lock_transient.png` and `doc/phase_noise.png`: drawn by `scripts/plot_tuning.py`, `scripts/plot_lock.py` and `scripts/plot_phase_noise.py` (`make plots`): the tuning curves from the ring bench at tt and the phase noise from the model bench's jitter estimate at its worst corner (ss_hot), both of run (G) on the extracted ring, and the lock transient from the loop bench's settling run at tt of run (E), on the ring before its header filter and enlarged bank unit, because the loop bench gave no figure in run (G).
 - `doc/layout.png`: the twin ring's layout, drawn by `scripts/plot_layout.py` (`make layout_picture`).
 
 ## Continuous integration
