@@ -1372,3 +1372,5 @@ Run (G)
    ``.ci/run`` on a clean clone of commit 72d83ac, with an empty home folder, ended SIGNOFF OPEN for ``signoff/havring.toml`` and SIGNOFF PASS for ``signoff/twinring.toml`` and ``signoff/ring_hot.toml`` after 71 minutes of wall time. Every ring row above came out as in the hand runs to the last digit, and f_low_hot read 768.4 and 763.4 MHz. The model bench kept its rows at every corner: lock_time 17.96, 17.74 and 18.16 µs at tt, ss_hot and ff_cold, bandwidth 1.81 to 2.57 MHz, peaking at most 1.27 dB, clk_out overspeed at most 0.84% and jitter 7.36, 7.80 and 6.04 ps (ring 3.61, 4.29 and 2.99 ps, header and bias 6.22, 6.18 and 5.14 ps), against 6.84, 7.65 and 6.09 ps in run (F). The spur bench gave -71.2 dBc at ss_hot. resume_match and resume_match_model read +0.0031% at ff_cold, inside their 0.01%, and left ``signoff/pending``.
 
    The loop bench gave no figure. At tt and ff_cold it ran out its 45 minutes, the settling run within 7.0 ps of lock after 85 reference cycles at tt and within 7.6 ps after 90 at ff_cold, and at ss_hot the start deck ``loop_bias`` found no operating point, ngspice fell back to the transient operating point that the bench refuses, and the bench stopped. This is the same fragile operating point that stopped it at tt on commit 459b69c (Loop bench with the filtered header), not mended here. The bench runs took 367 minutes of one thread over the 38 runs that printed a CPU figure, of which ``signoff/ring_hot.toml`` took 349 and 352 s.
+
+   ``make loop`` on a fresh clone of commit 5ed4047 with an empty home, on an otherwise idle machine, ran the loop bench at tt to its end in 38 minutes of wall time, the whole analog part's start deck alone taking about 22 minutes of CPU. Its transistor ring settled at an fb period of 20.0010 ns (-3 ppm over the last window), but the check run's feedback edge came 1315 ps after its planned time, so the first phase error was +744.9 ps in place of the planned 0.5 ns step, the last -833.4 ps, with 20 ring cycles between every pair of feedback edges, and the model comparison stopped on records whose fifth edges lay 20 ns apart. The cause was not found, and the loop rows stay in ``signoff/pending``.
