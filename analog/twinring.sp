@@ -27,7 +27,7 @@ XMB n2b ring_en out vring vssa ring_mnand
 XF10 n1a n1b fine_on0 vssa ring_load side=1.75u wsw=0.36u
 XF11 n1a n1b fine_on1 vssa ring_load side=1.75u wsw=0.36u
 XF12 n1a n1b fine_on2 vssa ring_load side=1.75u wsw=0.36u
-* stage 1 coarse cells, 3.55u side for 4 units with the perimeter term
+* stage 1 coarse cells, 3.55u side for 4 units with the perimeter term, switch width with the plate area
 XC10 n1a n1b coarse_on0 vssa ring_load side=3.55u wsw=1.44u
 XC11 n1a n1b coarse_on1 vssa ring_load side=3.55u wsw=1.44u
 XC12 n1a n1b coarse_on2 vssa ring_load side=3.55u wsw=1.44u
@@ -52,7 +52,7 @@ XV13 n1a n1b vctrl vssa ring_load side=3.0u wsw=0.58u
 XF20 n2a n2b fine_on0 vssa ring_load side=1.75u wsw=0.36u
 XF21 n2a n2b fine_on1 vssa ring_load side=1.75u wsw=0.36u
 XF22 n2a n2b fine_on2 vssa ring_load side=1.75u wsw=0.36u
-* stage 2 coarse cells, 3.55u side for 4 units with the perimeter term
+* stage 2 coarse cells, 3.55u side for 4 units with the perimeter term, switch width with the plate area
 XC20 n2a n2b coarse_on0 vssa ring_load side=3.55u wsw=1.44u
 XC21 n2a n2b coarse_on1 vssa ring_load side=3.55u wsw=1.44u
 XC22 n2a n2b coarse_on2 vssa ring_load side=3.55u wsw=1.44u

@@ -16,7 +16,7 @@ The filter is R = 15 kΩ in rppd in series with C1 = 40 pF, with C2 = 1.2 pF acr
 
 held to 1 to 63, with 63 taken if the slope is zero or negative. GAIN resets to 60, which centres the bandwidth over the three corners in the loop model.
 
-The twin ring is the one drawn block (``layout/twinring.py``, about 31 by 201 µm). Each stage carries three fine cells of one unit, seven coarse cells of four units and the four analog slices. A saturated header of 112 fingers (2 µm by 1 µm) starves both rings from a current that the bias block's cascoded reference sets. The header's gate (vhdr) is fed from the bias block's diode through a low-pass of 300 kΩ and 30 pF to vdda, with a time constant near 10 µs, which keeps the bias block's own noise off the ring. A bypass across the resistor holds vhdr on the diode from bias_en until the sequencer raises ``hdr_rel``, 64 reference cycles after ring_en, so that the 32 pF's slew and the ring's start settle before the filter is let in.
+The twin ring is the one drawn block (``layout/twinring.py``, 31.2 by 209.0 µm). Each stage carries three fine cells of one unit, seven coarse cells of four units and the four analog slices. A saturated header of 112 fingers (2 µm by 1 µm) starves both rings from a current that the bias block's cascoded reference sets. The header's gate (vhdr) is fed from the bias block's diode through a low-pass of 300 kΩ and 30 pF to vdda, with a time constant near 10 µs, which keeps the bias block's own noise off the ring. A bypass across the resistor holds vhdr on the diode from bias_en until the sequencer raises ``hdr_rel``, 64 reference cycles after ring_en, so that the 32 pF's slew and the ring's start settle before the filter is let in.
 
 Operating conditions
 --------------------

@@ -1289,10 +1289,10 @@ Run (E)
 Slowest band at fast transistors and heat
 -----------------------------------------
 
-The sign-off corners pair fast transistors with -40 °C alone, while the starved ring runs faster hot than cold, and its slow bands more so than its fast ones. Band 31 at vth read 741 MHz at ff_cold and 851.3 MHz at ff, bcs passives, 125 °C and 1.14 V (843.5 MHz at 1.26 V), against at most 800 MHz, while band 0 at vtl moved only from 2042 to about 2129 MHz. The band plan had been sized at the sign-off corners, so with N = 16 the search would have found its target below band 31 at these two points and raised search_fail. ``signoff/ring_hot.toml`` now holds the row f_low_hot at both points, ff_hot_low and ff_hot_high, on the ring bench's ``--slowest`` mode, which starts the extracted ring with the real bias, driver and divider loads as the ring bench does and measures band 31 at the bias block's five taps (about 250 s of CPU a point on the idle machine).
+The sign-off corners pair fast transistors with -40 °C alone, while the starved ring runs faster hot than cold, and its slow bands more so than its fast ones. Band 31 at vth read 741 MHz at ff_cold in run (E) and 851.3 MHz at ff, bcs passives, 125 °C and 1.14 V (843.5 MHz at 1.26 V, ``signoff sim signoff/ring_hot.toml ring`` on commit 8049c4d), against at most 800 MHz, while band 0 at vtl read 2042 MHz at ff_cold in run (E) and 2128.7 MHz at the hot point at 1.14 V (the unchanged row of the screening below). The band plan had been sized at the sign-off corners, so with N = 16 the search would have found its target below band 31 at these two points and raised search_fail. ``signoff/ring_hot.toml`` now holds the row f_low_hot at both points, ff_hot_low and ff_hot_high, on the ring bench's ``--slowest`` mode, which starts the extracted ring with the real bias, driver and divider loads as the ring bench does and measures band 31 at the bias block's five taps (about 250 s of CPU a point on the idle machine).
 
 Enlarged bank unit
-   The range could move down at its slow end, because f_high kept 41% of margin at ss_hot. Six changes were first screened at ff_hot_low on the extracted netlist, with its devices scaled in place rather than redrawn (band 31 at vth and band 0 at vtl, in MHz):
+   The range could move down at its slow end, because f_high kept 41% of margin at ss_hot in run (E) (1408 MHz). Six changes were first screened at ff_hot_low on the extracted netlist of that signoff run, with its devices scaled in place rather than redrawn, each run through ``havring/ringtable.py``'s start and table as the ``--slowest`` mode runs it (band 31 at vth and band 0 at vtl, in MHz). The scaling was done by a scratch script outside the repository, which was not kept, so these figures can be repeated only by editing the extracted netlist by hand.
 
    .. list-table::
       :header-rows: 1
